@@ -1,0 +1,1 @@
+"""Shared helpers of romsa's command benches."""

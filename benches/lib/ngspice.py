@@ -1,0 +1,79 @@
+"""Run one ngspice deck in batch mode and read its measures.
+
+ASAP7 can abort a run and still exit 0, and a failed `meas` keeps an old
+value, so every run here must end with the marker line that the deck's
+control block echoes last, and every measure asked for must be printed as
+`name = number` after the run.  Anything else raises SimError, which the
+benches turn into a non-zero exit: a run that did not finish is never a
+figure.
+"""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+DONE = "romsa_run_finished"
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_LINE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({_NUM})\b")
+
+
+class SimError(RuntimeError):
+    """A simulation that did not run to its end, or lacks a measure."""
+
+
+def env():
+    """Header, netlist and run folder given by signoff (or set by hand)."""
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        raise SimError(f"{missing.args[0]} is not set: run under signoff or set it by hand")
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimError(f"{path} does not exist")
+    folder.mkdir(parents=True, exist_ok=True)
+    return header, netlist, folder
+
+
+def corner_params(header):
+    """The .param values of the corner header (vdd, res_scale, ...)."""
+    params = {}
+    for line in Path(header).read_text().splitlines():
+        m = re.match(r"^\s*\.param\s+(\w+)\s*=\s*(" + _NUM + r")\s*$", line, re.I)
+        if m:
+            params[m.group(1).lower()] = float(m.group(2))
+    return params
+
+
+def run(deck, folder, name, want=(), timeout=None):
+    """Write DECK to FOLDER/NAME.sp, run it, return {measure: value}.
+
+    The deck's .control block must print its measures with `print` or
+    `echo name = value` and end with `echo romsa_run_finished`.  WANT lists
+    the names that must be present.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sp = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    sp.write_text(deck)
+    try:
+        proc = subprocess.run(["ngspice", "-b", sp.name], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimError(f"{sp}: ngspice did not end within {timeout} s")
+    text = proc.stdout + proc.stderr
+    log.write_text(text)
+    if DONE not in proc.stdout:
+        tail = "\n".join(text.strip().splitlines()[-15:])
+        raise SimError(f"{sp}: ngspice did not run to its end (exit {proc.returncode}); see {log}\n{tail}")
+    values = {}
+    for line in proc.stdout.splitlines():
+        m = _LINE.match(line)
+        if m:
+            values[m.group(1).lower()] = float(m.group(2))
+    missing = [w for w in want if w.lower() not in values]
+    if missing:
+        raise SimError(f"{sp}: no value for {', '.join(missing)}; see {log}")
+    return values
