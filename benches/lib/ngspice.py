@@ -13,6 +13,10 @@ import subprocess
 from pathlib import Path
 
 DONE = "romsa_run_finished"
+# Messages of a run that stopped early: the deck's end marker still prints
+# after a failed `run`, so these are searched for in the whole log.
+FAILURES = ("Transient solution failed", "Timestep too small", "simulation interrupted",
+            "doAnalyses: iteration limit", "run simulation(s) aborted")
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _LINE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({_NUM})\b")
 
@@ -65,6 +69,10 @@ def run(deck, folder, name, want=(), timeout=None):
         raise SimError(f"{sp}: ngspice did not end within {timeout} s")
     text = proc.stdout + proc.stderr
     log.write_text(text)
+    failed = [m for m in FAILURES if m.lower() in text.lower()]
+    if failed:
+        tail = "\n".join(text.strip().splitlines()[-15:])
+        raise SimError(f"{sp}: ngspice reports '{failed[0]}'; see {log}\n{tail}")
     if DONE not in proc.stdout:
         tail = "\n".join(text.strip().splitlines()[-15:])
         raise SimError(f"{sp}: ngspice did not run to its end (exit {proc.returncode}); see {log}\n{tail}")

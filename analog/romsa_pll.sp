@@ -1,0 +1,44 @@
+* romsa_pll: the whole PLL macro.  Wires only: every device sits in a leaf.
+*
+* ref      250 MHz CMOS reference
+* en       bias, ring, pulsers and gm on
+* band     ring capacitor band, band4..band0 (0 fastest)
+* trim     gm trim code, trim3..trim0 (Gm = Gm0 (0.70 + 0.04 code))
+* n        divide ratio, n4..n0 (14..18)
+* hold     forces the control through the loop filter's switches; vsel1..0
+*          picks mid (00), +dV (01) or -dV (10)
+* fll_en   frequency-lock helper (dead-zone PFD and charge pump) on
+* div_rst  holds the divider
+* clk_out  CMOS output clock (the user's 30 fF)
+* div_clk  divided clock, to the logic
+* fll_active  high through a ref cycle after a qualified PFD pulse
+*
+* Loop sign: the sampler's inp takes ph0n, so the loop locks with the
+* rising crossing of ph0p - ph0n at the sampling instant (a fast ring reads
+* a negative sample and the gm lowers Vc).
+* Lock offset: the divider is clocked from phase 6 of 8 (ph2 inverted,
+* 6 T/8 after ph0's rising crossing).  With the buffer and divider delay
+* (CML crossing to div_clk rising: 59 ps tt, 78 ss, 45 ff, divider bench)
+* the divided edge lands -4 ps (tt), +16 ps (ss), -18 ps (ff) from the
+* sampling instant at 4 GHz: |o| <= 20 ps, inside the 50 ps dead zone.
+* the PFD's ref input is a replica pulser's pulseb, whose rising edge is the
+* sampling instant.  Phases without a load of their own drive a dummy
+* buffer, so every phase sees one cml2cmos.
+.subckt romsa_pll ref en band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
++ n4 n3 n2 n1 n0 hold vsel1 vsel0 fll_en div_rst clk_out div_clk fll_active vdd vss
+Xcgm  en ibias_gm ibias_cp ibias_pul vdd vss cgm_bias
+Xswb  en itail vdd vss swing_bias
+Xring vcp vcn band4 band3 band2 band1 band0 itail ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vdd vss ring
+Xpul  ref en pulse pulseb vdd vss pulser
+Xsam  ph0n ph0p pulse pulseb sp sn vdd vss sampler
+Xgm   sp sn trim3 trim2 trim1 trim0 ibias_gm vcp vcn vdd vss gm
+Xlf   vcp vcn hold vsel1 vsel0 vdd vss loop_filter
+Xrep  ref en pref prefb vdd vss pulser
+Xpfd  prefb div_clk fll_en up dn fll_active vdd vss pfd_dz
+Xcp   up dn fll_en ibias_cp vcp vcn vdd vss cp
+Xbout ph0p ph0n clk_out vdd vss cml2cmos
+Xbdiv ph2n ph2p dclk vdd vss cml2cmos
+Xbd1  ph1p ph1n dum1 vdd vss cml2cmos
+Xbd3  ph3p ph3n dum3 vdd vss cml2cmos
+Xdiv  dclk n4 n3 n2 n1 n0 div_rst div_clk vdd vss divider
+.ends

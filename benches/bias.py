@@ -1,0 +1,285 @@
+#!/usr/bin/env python3
+"""bias bench: cgm_bias and loop_filter on transistors, at one corner.
+
+Run from the repository root with SIGNOFF_HEADER, SIGNOFF_NETLIST and
+SIGNOFF_DIR set (signoff sets them).  Five ngspice runs, one after another:
+
+  bias_en    cgm_bias, each output into an nmos_lvt nfin=2 diode; .op with en
+             low (off currents), then en rises at 5 ns with vdd steady:
+             currents 100 ns after en, settling to 2 %, power.
+  ramp_fast  vdd (and en, tied to it) ramps 0 -> vdd in 1 ns from all-zero
+             initial conditions (uic); currents at 100 ns.
+  ramp_slow  the same with a 1 us ramp; currents at 1.1 us.
+  hold       loop_filter with hold high and a 5 uA differential current
+             pushed into vcp (out of vcn): vsel 10 (from .op), 00 at 20 ns,
+             01 at 100 ns (10 read at 19 ns, 00 at 99 ns, 01 at 169 ns:
+             settled); the current is removed at 170 ns, hold falls at
+             205 ns, Vc is read 100 ns later.
+             hold_settle_ns: the 00 -> 01 step, to within 1 mV.
+  leak       loop_filter .op with hold low and vcp, vcn forced at Vc = +0.3,
+             0, -0.3 V about vdd/2: the current drawn from the forcing sources.
+
+Time step: trap, 1 ps, in every run but ramp_slow, which takes a 10 ps
+maximum step (1.1 M steps at 1 ps would cost ~9 min a corner; the bias
+settles in ~0.3 ns, so 10 ps resolves a 1 us ramp).  About 6.5 min a corner.
+
+Figures (name = value): ibias_gm_ua ibias_cp_ua ibias_pul_ua ib_r_product
+settle_ns ibias_off_na startup_ok bias_power_uw vc_hold_mid_mv vc_hold_pos_mv
+vc_hold_neg_mv vc_after_release_mv filter_leak_na, and for the datasheet
+hold_settle_ns filter_leak_mid_na filter_hold_power_uw
+filter_idle_power_uw.  Any failed run or missing measure exits non-zero.
+"""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from lib.ngspice import SimError, corner_params, env, run  # noqa: E402
+
+WIRE = "{0.15f*wire_scale*cap_scale}"
+T_EN = 5e-9          # en rising edge in bias_en
+T_IB = T_EN + 100e-9  # currents are read 100 ns after en
+SETTLE_BAND = 0.02    # settle_ns: to within 2 % of the final current
+STARTUP_BAND = 0.05   # startup_ok: after a ramp, within 5 % of bias_en's value
+DIST = 5e-6           # differential disturbing current in the hold run
+
+
+def head(header, netlist):
+    return f"""* romsa bias bench
+.option method=trap
+.include {header}
+.include {netlist}
+"""
+
+
+def bias_loads():
+    """cgm_bias X1 with its three outputs into nmos_lvt nfin=2 diodes via 0 V meters."""
+    return f"""X1 en ibg ibc ibp vddb 0 cgm_bias
+Vmg ibg dg 0
+Vmc ibc dc 0
+Vmp ibp dp 0
+Ndg dg dg 0 0 nmos_lvt l=20n nfin=2
+Ndc dc dc 0 0 nmos_lvt l=20n nfin=2
+Ndp dp dp 0 0 nmos_lvt l=20n nfin=2
+Cdg dg 0 {WIRE}
+Cdc dc 0 {WIRE}
+Cdp dp 0 {WIRE}
+"""
+
+
+def deck_bias_en(header, netlist):
+    # abstol 1e-14: with en low the bias carries only fA-pA leakage, and at
+    # ff (-40 C) the .op does not converge at the default 1 pA.
+    return head(header, netlist) + f""".option abstol=1e-14
+Vdd vddb 0 {{vdd}}
+Ven en 0 pwl(0 0 {T_EN} 0 {T_EN + 20e-12} {{vdd}})
+{bias_loads()}
+.tran 1p {T_IB + 1e-9}
+.control
+op
+echo off_g = $&i(Vmg)
+echo off_c = $&i(Vmc)
+echo off_p = $&i(Vmp)
+run
+meas tran ig find i(Vmg) at={T_IB}
+meas tran ic find i(Vmc) at={T_IB}
+meas tran ip find i(Vmp) at={T_IB}
+meas tran idd find i(Vdd) at={T_IB}
+wrdata bias_en_wave.txt i(Vmg) i(Vmc) i(Vmp)
+echo ig_out = $&ig
+echo ic_out = $&ic
+echo ip_out = $&ip
+echo idd_out = $&idd
+echo romsa_run_finished
+.endc
+.end
+"""
+
+
+def deck_ramp(header, netlist, t_ramp, t_stop, tmax):
+    return head(header, netlist) + f"""Vdd vddb 0 pwl(0 0 {t_ramp} {{vdd}})
+Ven en vddb 0
+{bias_loads()}
+.tran 1p {t_stop} 0 {tmax} uic
+.control
+run
+meas tran ig find i(Vmg) at={t_stop}
+meas tran ic find i(Vmc) at={t_stop}
+meas tran ip find i(Vmp) at={t_stop}
+echo ig_out = $&ig
+echo ic_out = $&ic
+echo ip_out = $&ip
+echo romsa_run_finished
+.endc
+.end
+"""
+
+
+# hold run timeline (s): 10 from .op, 00 at H_MID, 01 at H_POS, current off
+# at H_DOFF, hold falls at H_REL, end 100 ns later
+H_MID, H_POS, H_DOFF, H_REL = 20e-9, 100e-9, 170e-9, 205e-9
+H_END = H_REL + 100e-9
+EDGE = 20e-12
+
+
+def deck_hold(header, netlist):
+    def step(t0, v0, v1):
+        return f"{t0} {v0} {t0 + EDGE} {v1}"
+    vsel1 = f"pwl(0 {{vdd}} {step(H_MID, '{vdd}', 0)})"
+    vsel0 = f"pwl(0 0 {step(H_POS, 0, '{vdd}')})"
+    hold = f"pwl(0 {{vdd}} {step(H_REL, '{vdd}', 0)})"
+    dist = f"pwl(0 {DIST} {H_DOFF} {DIST} {H_DOFF + 100e-12} 0)"
+    return head(header, netlist) + f"""Vdd vddf 0 {{vdd}}
+Vh hold 0 {hold}
+Vs1 vsel1 0 {vsel1}
+Vs0 vsel0 0 {vsel0}
+Idist vcn vcp {dist}
+X2 vcp vcn hold vsel1 vsel0 vddf 0 loop_filter
+.tran 1p {H_END}
+.control
+run
+let vc = v(vcp) - v(vcn)
+meas tran vneg find vc at={H_MID - 1e-9}
+meas tran vmid find vc at={H_POS - 1e-9}
+meas tran vpos find vc at={H_DOFF - 1e-9}
+meas tran vrel find vc at={H_REL - 0.1e-9}
+meas tran vaft find vc at={H_REL + 100e-9}
+meas tran ihold avg i(Vdd) from={H_DOFF - 20e-9} to={H_DOFF - 1e-9}
+meas tran iidle avg i(Vdd) from={H_END - 10e-9} to={H_END}
+wrdata hold_wave.txt vc
+echo vpos_out = $&vpos
+echo vneg_out = $&vneg
+echo vmid_out = $&vmid
+echo vrel_out = $&vrel
+echo vaft_out = $&vaft
+echo ihold_out = $&ihold
+echo iidle_out = $&iidle
+echo romsa_run_finished
+.endc
+.end
+"""
+
+
+LEAK_VC = (0.3, 0.0, -0.3)
+
+
+def deck_leak(header, netlist):
+    body = head(header, netlist) + """Vdd vddf 0 {vdd}
+Vh hold 0 0
+Vs1 vsel1 0 0
+Vs0 vsel0 0 {vdd}
+Vp vcp 0 {vdd/2 + vcd/2}
+Vn vcn 0 {vdd/2 - vcd/2}
+.param vcd = 0
+X2 vcp vcn hold vsel1 vsel0 vddf 0 loop_filter
+.control
+"""
+    for k, vc in enumerate(LEAK_VC):
+        body += f"""alterparam vcd = {vc}
+reset
+op
+echo leak_p{k} = $&i(Vp)
+echo leak_n{k} = $&i(Vn)
+"""
+    body += """echo romsa_run_finished
+.endc
+.end
+"""
+    return body
+
+
+def settle_time(t, y, t0, final, band):
+    """Time after t0 from which y stays within band of final (None if never)."""
+    sel = t >= t0
+    t, y = t[sel], y[sel]
+    out = np.abs(y - final) > band
+    if not out.any():
+        return 0.0
+    last = np.nonzero(out)[0][-1]
+    if last + 1 >= len(t):
+        return None
+    return t[last + 1] - t0
+
+
+def main():
+    header, netlist, folder = env()
+    p = corner_params(header)
+    for need in ("vdd", "res_scale"):
+        if need not in p:
+            raise SimError(f"{header} sets no .param {need}")
+    vdd = p["vdd"]
+    figs = {}
+    notes = []
+
+    # --- cgm_bias: en rising, off currents, power
+    out = ("off_g", "off_c", "off_p", "ig_out", "ic_out", "ip_out", "idd_out")
+    r = run(deck_bias_en(header, netlist), folder, "bias_en", want=out)
+    ig, ic, ip = r["ig_out"], r["ic_out"], r["ip_out"]  # + to - through each meter: into the diode
+    figs["ibias_gm_ua"] = ig * 1e6
+    figs["ibias_cp_ua"] = ic * 1e6
+    figs["ibias_pul_ua"] = ip * 1e6
+    figs["ib_r_product"] = ig * 1e6 * p["res_scale"]
+    figs["ibias_off_na"] = max(abs(r["off_g"]), abs(r["off_c"]), abs(r["off_p"])) * 1e9
+    figs["bias_power_uw"] = -r["idd_out"] * vdd * 1e6
+    w = np.loadtxt(folder / "bias_en_wave.txt")
+    t = w[:, 0]
+    settle = []
+    for col, final in ((1, ig), (3, ic), (5, ip)):
+        s = settle_time(t, w[:, col], T_EN, final, SETTLE_BAND * final)
+        if s is None:
+            raise SimError("bias_en: an output never settled within 2 %")
+        settle.append(s)
+    figs["settle_ns"] = max(settle) * 1e9
+
+    # --- start-up from all-zero initial conditions at two supply ramps
+    ok = 1
+    for name, t_ramp, t_stop, tmax in (("ramp_fast", 1e-9, 100e-9, 1e-12),
+                                       ("ramp_slow", 1e-6, 1.1e-6, 10e-12)):
+        r = run(deck_ramp(header, netlist, t_ramp, t_stop, tmax), folder, name,
+                want=("ig_out", "ic_out", "ip_out"))
+        got = [r["ig_out"], r["ic_out"], r["ip_out"]]
+        for g, ref in zip(got, (ig, ic, ip)):
+            if abs(g - ref) > STARTUP_BAND * ref:
+                ok = 0
+        notes.append(f"{name}: outputs " + ", ".join(f"{g * 1e6:.3f}" for g in got) + " uA")
+    figs["startup_ok"] = ok
+
+    # --- loop_filter hold and release
+    want = ("vpos_out", "vneg_out", "vmid_out", "vrel_out", "vaft_out", "ihold_out", "iidle_out")
+    r = run(deck_hold(header, netlist), folder, "hold", want=want)
+    figs["vc_hold_mid_mv"] = r["vmid_out"] * 1e3
+    figs["vc_hold_pos_mv"] = r["vpos_out"] * 1e3
+    figs["vc_hold_neg_mv"] = r["vneg_out"] * 1e3
+    figs["vc_after_release_mv"] = (r["vaft_out"] - r["vrel_out"]) * 1e3
+    figs["filter_hold_power_uw"] = -r["ihold_out"] * vdd * 1e6
+    figs["filter_idle_power_uw"] = -r["iidle_out"] * vdd * 1e6
+    w = np.loadtxt(folder / "hold_wave.txt")
+    t, vc = w[:, 0], w[:, 1]
+    # 00 -> 01 step (0.1 V): settle to within 1 mV of the value 69 ns later
+    sel = t < H_DOFF - 0.5e-9
+    s1 = settle_time(t[sel], vc[sel], H_POS, r["vpos_out"], 1e-3)
+    if s1 is None:
+        raise SimError("hold: Vc never settled within 1 mV")
+    figs["hold_settle_ns"] = s1 * 1e9
+
+    # --- loop_filter leakage with hold low
+    want = [f"leak_{s}{k}" for k in range(len(LEAK_VC)) for s in "pn"]
+    r = run(deck_leak(header, netlist), folder, "leak", want=want)
+    leak = [max(abs(r[f"leak_p{k}"]), abs(r[f"leak_n{k}"])) for k in range(len(LEAK_VC))]
+    figs["filter_leak_na"] = max(leak) * 1e9
+    figs["filter_leak_mid_na"] = leak[LEAK_VC.index(0.0)] * 1e9
+
+    print(f"# bias bench: header {header}, vdd {vdd} V, res_scale {p['res_scale']}")
+    for n in notes:
+        print(f"# note: {n}")
+    for name, value in figs.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SimError as err:
+        print(f"# error: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,29 @@
+# romsa design review table
+
+The project's own record of the plan's review findings: each finding of the
+design review of the plan (DR-1 to DR-8), and each case of the second review,
+with the test or run that shows it and where it stands. "Built" means the
+test exists and runs in `signoff run signoff/romsa.toml`; its figures are in
+that run's report (`build/signoff/romsa/report.json`) and in the README's
+table, which names the run. "Pending" means the test is not built yet; its
+row or key is in `signoff/pending`, and the issue that will build it is
+named.
+
+## First review (findings DR-1 to DR-8)
+
+| finding | test or run that shows it | status |
+|---|---|---|
+| DR-1 loop shape: bandwidth and peaking over the R·C corners | model rows `bandwidth`, `peaking` at every corner and N, hold delay in the model, trim ±2 codes; known-answer test of the \|H\| computation | pending: the model and noise budget are not built (`model` in `signoff/pending`); the filter values of the fix (R 10 kΩ, C1 16 pF, C2 0.6 pF) are built in `analog/loop_filter.sp` |
+| DR-2 FLL dead zone parks the loop at its edge | `pfd_cp` bench: net charge against ref–div skew over ±300 ps, zero only inside ±D, no coincident pulses (`dz_pos_ps`, `dz_neg_ps`, `coincident_pulses`); `loop` bench logs fll_active a cycle; the model sweep of lock offset and start phase | built: the `pfd_cp` bench and the loop's fll_active log; pending: the model sweep (`model`) |
+| DR-3 band plan narrower than the corner spread | `ring` bench: ff slowest band at control low (`range_low`), ss fastest band at control high (`range_high`), wire ×1 and ×2; `divider` bench at each corner's fastest band | built: ring and divider benches (figures in the run) |
+| DR-4 swing not held; the trim cannot see it | `ring` bench prints the swing per side at each corner (`swing_p_mv`, `swing_n_mv`), from `swing_bias`; sampler bench prints the slew `ks_mv_per_ps`; the model prints the untrimmed spread | built: ring and sampler figures; pending: the model's untrimmed spread (`model`) |
+| DR-5 the trim measures the wrong gain | logic bench known answers (codes in the ratio of N; ρ = 0.7 sets trim_fail); model `bw_mhz` at N = 14, 16, 18 with Kvco ±25% | pending: logic and model (`logic`, `model`); the gm's trim law Gm0·(0.70 + 0.04·code) is built in `analog/gm.sp` and printed by the sampler bench (`gm_us_code0/8/15`) |
+| DR-6 a change of N or a loss of lock has no way back | logic bench and model: lock at 14, write 18, relock; PSLVERR on busy writes; bring-up case | pending: `logic`, `model`, `bringup` |
+| DR-7 a 3 mV gm offset swamps the sampler | sampler bench: C_hold and the 50-seed offset with the gm outputs held (`c_hold_ff`, `offset_mv_3sigma`, `spe_3sigma_ps`); loop bench spur at every corner (`ref_spur`) | built: sampler bench and the loop's `spur_dbc`; the per-sample kick on the ring is pending (`ring_kick`) |
+| DR-8 benches do not fit 1 ps steps and the CI limit | the full deck's steps a second over 20 ns at tt and ss (docs/notes/loop-deck-speed.md); the loop bench starts from a chosen band, trim 8 and the held filter and lasts ≤ 0.6 µs; whole check timed on 8 cores | built: speed probe and loop bench; the 2-core estimate is in the note |
+
+## Second review
+
+| case | test or run that shows it | status |
+|---|---|---|
+| 1 static phase error misses the gm's finite output resistance, and the sampler bench can hide it | sampler bench holds the gm outputs at Vc = 0 and at ±0.12 V (the largest lock voltage once the band search takes the nearer band), and prints `spe_ps_pos`, `spe_ps_neg`, `gm_rout`; the loop bench takes the band nearest the target; project row `gm_rout` (Gm·Rout ≥ 20) | see the README's table for the run's figures |
