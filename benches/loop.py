@@ -3,14 +3,13 @@
 
 What it runs (one ngspice transient of the whole deck, analog/romsa_pll.sp
 with the listed cells):
-  1. the ring's tuning at Vc = 0 over every band, measured in this run by
-     benches/lib/ringtune.py on the same ring, bias and loads; the band whose
-     frequency at mid control is nearest 4 GHz is taken (the nearer of the
-     two that border it, as the band search should leave it);
-  2. the deck: trim code 8, N = 16, the filter held at mid (hold high,
-     vsel = 00) while the biases and the ring start, then hold released and,
-     on a ref edge, the divider reset released and the FLL enabled;
-     trap, time step at most 1 ps, TSTOP at most 0.6 us.
+  1. the band: a 5-bit search at mid control over the ring's tuning,
+     measured in this run by benches/lib/ringtune.py on the same ring, bias
+     and loads, ending on the nearer of the two bands that border 4 GHz;
+  2. the deck: trim code 8, N = 16, the filter preset at mid (C1 empty,
+     vcp = vcn = vdd/2, as hold with vsel = 00 leaves it), hold low; 0.1 ns
+     after the second ref edge the divider reset is released and the FLL
+     enabled; trap, time step at most 1 ps, 389 ns (97 ref cycles).
 
 What it prints (figures, `name = value`):
   locked        1 only if fll_active stayed low over the last 64 ref cycles
@@ -53,11 +52,32 @@ def bits(value, width):
 
 
 def choose_band(header, netlist, folder):
-    """Band whose mid-control frequency is nearest the target, measured now."""
+    """The band a 5-bit search leaves, measured on the ring now.
+
+    As the logic's band search does: from the most significant bit, a bit
+    stays set while the ring at mid control is still faster than the
+    target (more capacitance, slower); then the nearer of the two bands
+    that border the target is taken.  Each point is one ringtune run on
+    the same ring, bias and loads as the deck's.
+    """
     from lib import ringtune
-    table = ringtune.tune(header, netlist, Path(folder) / "tune", vcs=(0.0,))
-    best = min(table, key=lambda row: abs(row["f_ghz"] * 1e9 - F_TARGET))
-    return int(best["band"]), best["f_ghz"]
+    seen = {}
+
+    def f_at(band):
+        if band not in seen:
+            rows = ringtune.tune(header, netlist, Path(folder) / "tune", bands=[band],
+                                 vcs=(0.0,), name=f"tune_b{band}")
+            seen[band] = rows[0]["f_ghz"] * 1e9
+            print(f"# band {band}: {seen[band] / 1e9:.4f} GHz at Vc = 0")
+        return seen[band]
+
+    code = 0
+    for bit in (16, 8, 4, 2, 1):
+        if f_at(code | bit) > F_TARGET:
+            code |= bit
+    near = [b for b in (code, code + 1) if 0 <= b <= 31]
+    best = min(near, key=lambda b: abs(f_at(b) - F_TARGET))
+    return best, f_at(best) / 1e9
 
 
 def make_deck(header, netlist, band, tstop=TSTOP, trim=TRIM, n=N_DIV, extra="",
