@@ -1,6 +1,6 @@
 # romsa: make targets.
-#   make          the main job: the loop bench at tt (prints its figures) and
-#                 the lock-transient plot
+#   make          the main job: the loop bench at tt (prints its figures; about
+#                 3 hours, docs/notes/loop-deck-speed.md) and the lock-transient plot
 #   make test     everything CI runs: the tests of the project's Python, then
 #                 the whole sign-off, which must end SIGNOFF OPEN or better
 #   make plots    the committed PNG plots, from the last tt runs
@@ -10,7 +10,8 @@ SIMDIR := build/signoff
 
 .PHONY: all loop-tt ring-tt plots test unit signoff clean
 
-all: loop-tt plots
+all: loop-tt
+	$(PYTHON) tools/plots.py --lock
 
 loop-tt:
 	signoff sim $(CFG) loop --corner tt
@@ -26,8 +27,9 @@ unit:
 
 signoff:
 	@echo "# open items (signoff/pending):"; cat signoff/pending
+	@mkdir -p build
 	signoff run $(CFG) 2>&1 | tee build/signoff.log
-	@tail -1 build/signoff.log | grep -E '^SIGNOFF (PASS|OPEN)$$'
+	@tail -1 build/signoff.log | grep -E '^SIGNOFF (PASS|OPEN)( |$$)'
 
 test: unit signoff
 

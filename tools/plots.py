@@ -8,7 +8,8 @@
                              (loop_trace.csv written by benches/loop.py)
 
 Each input is the newest file of that name under build/ whose path names
-the tt corner, or the path given as an argument: plots.py [TUNING [TRACE]].
+the tt corner, or the path given as an argument: plots.py [TUNING [TRACE]];
+`plots.py --lock` draws only the lock transient.
 The plots name the file they were drawn from.
 """
 import csv
@@ -71,6 +72,11 @@ def lock(path):
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
+    if sys.argv[1:] == ["--lock"]:
+        trace = newest("loop_trace.csv")
+        lock(trace.resolve())
+        print(f"# plot drawn from {trace}")
+        return
     tune = Path(sys.argv[1]) if len(sys.argv) > 1 else newest("tuning.csv")
     trace = Path(sys.argv[2]) if len(sys.argv) > 2 else newest("loop_trace.csv")
     tuning(tune.resolve())
