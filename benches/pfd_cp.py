@@ -3,16 +3,23 @@
 
 vcp and vcn are held by sources (vdd/2, and vdd/2 +- 0.15 V for the pump
 current); ibias is an ideal 10 uA/res_scale source from vdd (cgm_bias tracks
-1/R).  Runs, all with trap and a 1 ps maximum step.  Transients start with uic (no
-operating point): at ff (-40 C) the DC operating point of pfd_dz does not
-converge in ngspice 45 with these models.  Every run holds en low for its
-first 300 ps or more, and charges, coincidences and en checks count only
-from SETTLE_PS on, after the uic start-up has settled:
+1/R).  Runs, all with trap and a 1 ps maximum step.  Transients start with
+uic (no operating point): at ff (-40 C) the DC operating point of pfd_dz
+does not converge in ngspice 45 with these models.  The cp's mirror gates
+carry bypass capacitors that take nanoseconds to settle from zero, so the
+cp's nodes are given its DC operating point as .ic (solved first for the
+cp alone: en high, up = dn = 0, vcp = vcn = vdd/2, the state it holds
+before the first pulse), and every transient holds en low for its first
+2.5 ns or more.  Coincidences and en checks count from SETTLE_PS on:
 
-  sweep    one ref edge per run (the flip-flops start from an en-low reset),
-           div delayed by skew = t_div - t_ref over -300..+300 ps in 10 ps
-           steps, then 2 ps steps inside the 10 ps intervals where the charge
-           leaves zero.  Net charge into vcp and vcn per edge; a single edge
+  sweep    one transient a sweep: BIAS_NS with en low, four warm-up slots
+           (up and dn pulses; the uic start leaves the nodes between the
+           cp's switches and mirrors far from their idle level), then one
+           ref edge per slot of SLOT_PS: ref and div fall again before the
+           slot ends, so the PFD starts every slot idle and armed.  div is
+           delayed by skew = t_div - t_ref over -300..+300 ps in 10 ps
+           steps, then 2 ps steps inside the 10 ps intervals where the
+           charge leaves zero.  Net charge into vcp and vcn per slot; a slot
            is one ref cycle of the PFD (all its state is reset within it).
   fll      ref at 250 MHz (shaped as the pulser's pulseb: low 60 ps before
            each rising edge), div 50 % duty, 6 edges, skew per edge
@@ -30,6 +37,9 @@ from SETTLE_PS on, after the uic start-up has settled:
 Figures (signed skews, ps; charges into vcp, fC):
   dz_pos_ps, dz_neg_ps   skews where |charge| first exceeds Q_THR, by linear
                          interpolation between sweep points
+  q_cm_p300_fc, q_cm_n300_fc  common-mode charge of one pulse at +-300 ps skew,
+                         charge into vcp plus charge into vcn (zero for a
+                         balanced pump); q_cm_max_fc the larger magnitude
   icp_ua, icp_mismatch_pct, q_at_p300_fc, q_at_n300_fc, coincident_pulses,
   leak_na, fll_active_ok, pfd_cp_power_uw, and as information dz_center_ps,
   icp_min_ua, icp_max_ua, en_low_ok, pfd_cp_power_fll_uw.
@@ -44,45 +54,98 @@ from lib.ngspice import SimError, corner_params, env, run  # noqa: E402
 
 Q_THR_FC = 0.1        # "charge leaves zero": 2 ps of a 50 uA pump
 VEDGE_PS = 20         # 0-to-vdd edge time of ref and div
-T0_PS = 400           # the earlier edge of each sweep run
+BIAS_NS = 4           # sweep: cp bias settling before the first slot
+SLOT_PS = 1000        # sweep: one skew a slot (the cp bias recovers, tau about 0.3 ns)
+T0_PS = 250           # sweep: the earlier edge, into its slot
+FALL_PS = 750         # sweep: ref and div fall, into the slot
 SETTLE_PS = 350       # uic start-up settled; charge and checks count from here
-TAIL_PS = 250         # simulated time after the later edge
+WARMUP = [300, -300] * 2  # sweep: up and dn pulses before the measured slots
 TRAN = ".options method=trap\n"
 
 
-def common(header, netlist, vdd, vcp, vcn):
+def common(header, netlist, vdd, vcp, vcn, ic=""):
     return (f"* romsa pfd_cp bench\n.include {header}\n.include {netlist}\n{TRAN}"
             f"Vdd vdd 0 {{vdd}}\n"
             f"Ib vdd ibias dc {{10u/res_scale}}\n"
-            f"Vp vcp 0 {vcp}\nVn vcn 0 {vcn}\n")
+            f"Vp vcp 0 {vcp}\nVn vcn 0 {vcn}\n{ic}")
 
 
-def sweep_deck(header, netlist, vdd, skews, tag):
-    """One tran per skew, parameters changed with alterparam."""
+CP_PORTS = ("up", "dn", "en", "ibias", "vcp", "vcn", "vdd", "vss")
+
+
+def cp_nodes(netlist):
+    """Internal nodes of the cp subcircuit, read from the netlist."""
+    inside, nodes = False, set()
+    for line in Path(netlist).read_text().splitlines():
+        tok = line.split()
+        if not tok:
+            continue
+        if tok[0].lower() == ".subckt":
+            inside = len(tok) > 1 and tok[1].lower() == "cp"
+            continue
+        if tok[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and tok[0][0].upper() in "NRC":
+            nodes.update(tok[1:5] if tok[0][0].upper() == "N" else tok[1:3])
+    return sorted(n for n in nodes if n.lower() not in CP_PORTS)
+
+
+def cp_op_deck(header, netlist, vdd, nodes):
+    """cp alone at its idle operating point; prints every node to reuse as .ic."""
     d = common(header, netlist, vdd, "{vdd/2}", "{vdd/2}")
-    d += (".param tr=150p td=150p\n"
-          "Vepfd enp 0 pwl(0 0 300p 0 310p {vdd})\n"
-          "Vecp enc 0 {vdd}\n"
-          f"Vref ref 0 pwl(0 0 {{tr}} 0 {{tr+{VEDGE_PS}p}} {{vdd}})\n"
-          f"Vdiv div 0 pwl(0 0 {{td}} 0 {{td+{VEDGE_PS}p}} {{vdd}})\n"
+    d += ("Vup up 0 0\nVdn dn 0 0\nVen en 0 {vdd}\n"
+          "Xcp up dn en ibias vcp vcn vdd 0 cp\n.control\nop\n")
+    names = ["ic_ibias"] + [f"ic_{i}" for i in range(len(nodes))]
+    d += "let ic_ibias = v(ibias)\necho ic_ibias = $&ic_ibias\n"
+    for i, n in enumerate(nodes):
+        d += f"let ic_{i} = v(xcp.{n})\necho ic_{i} = $&ic_{i}\n"
+    d += "echo romsa_run_finished\n.endc\n.end\n"
+    return d, names
+
+
+def sweep_deck(header, netlist, vdd, skews, tag, ic=""):
+    """All skews in one transient: BIAS_NS with the PFD's en low (the cp's
+    bias and its bypass capacitors settle), then one slot of SLOT_PS a skew.
+    In each slot ref and div rise once (the earlier at T0_PS into the slot,
+    the other |skew| later) and both fall at FALL_PS: the PFD is reset and
+    idle again before the next slot.  Charge into vcp and vcn is integrated
+    over each slot.  The WARMUP slots come first and are not measured: the
+    uic start leaves the nodes between the cp's switches and mirrors far
+    below their idle level (about 0.1 V instead of vdd/2), and the first
+    pulse of each side would carry that start-up error."""
+    d = common(header, netlist, vdd, "{vdd/2}", "{vdd/2}", ic)
+    t_en = BIAS_NS * 1000 - 200
+    rpts, dpts = ["0 0"], ["0 0"]
+    meas = ""
+    for i, sk in enumerate(WARMUP + list(skews)):
+        b = BIAS_NS * 1000 + i * SLOT_PS
+        tr = b + T0_PS + max(0, -sk)
+        td = b + T0_PS + max(0, sk)
+        for pts, t in ((rpts, tr), (dpts, td)):
+            pts += [f"{t}p 0", f"{t + VEDGE_PS}p {{vdd}}",
+                    f"{b + FALL_PS}p {{vdd}}", f"{b + FALL_PS + VEDGE_PS}p 0"]
+        if i < len(WARMUP):
+            continue
+        j = i - len(WARMUP)
+        meas += (f"meas tran qp_{tag}{j} integ i(Vp) from={b}p to={b + SLOT_PS}p\n"
+                 f"meas tran qn_{tag}{j} integ i(Vn) from={b}p to={b + SLOT_PS}p\n")
+    tend = BIAS_NS * 1000 + (len(WARMUP) + len(skews)) * SLOT_PS
+    d += (f"Vepfd enp 0 pwl(0 0 {t_en}p 0 {t_en + 10}p {{vdd}})\n"
+          "Vecp enc 0 {vdd}\n.ic v(enc)={vdd}\n"
+          f"Vref ref 0 pwl({' '.join(rpts)})\n"
+          f"Vdiv div 0 pwl({' '.join(dpts)})\n"
           "Xpfd ref div enp up dn fll_active vdd 0 pfd_dz\n"
           "Xcp up dn enc ibias vcp vcn vdd 0 cp\n"
-          ".control\nset wr_singlescale\nset wr_vecnames\n")
-    for i, s in enumerate(skews):
-        tr = T0_PS + max(0, -s)
-        td = T0_PS + max(0, s)
-        tend = T0_PS + abs(s) + TAIL_PS
-        d += (f"alterparam tr={tr}p\nalterparam td={td}p\nreset\n"
-              f"tran 1p {tend}p 0 1p uic\n"
-              f"meas tran qp_{tag}{i} integ i(Vp) from={SETTLE_PS}p to={tend}p\n"
-              f"meas tran qn_{tag}{i} integ i(Vn) from={SETTLE_PS}p to={tend}p\n"
-              f"wrdata {tag}{i}.txt v(up) v(dn)\n")
-    d += "echo romsa_run_finished\n.endc\n.end\n"
+          ".control\nset wr_singlescale\nset wr_vecnames\n"
+          f"tran 1p {tend}p 0 1p uic\n{meas}"
+          f"wrdata {tag}.txt v(up) v(dn)\n"
+          "echo romsa_run_finished\n.endc\n.end\n")
     return d
 
 
-def fll_deck(header, netlist, vdd, edges_ns, skews_ps, en_rise_ns, tend_ns):
-    d = common(header, netlist, vdd, "{vdd/2}", "{vdd/2}")
+def fll_deck(header, netlist, vdd, edges_ns, skews_ps, en_rise_ns, tend_ns, ic=""):
+    d = common(header, netlist, vdd, "{vdd/2}", "{vdd/2}", ic)
     # ref: pulseb-like, low 60 ps before each rising edge
     low_ps = 60
     pts = ["0 {vdd}"]
@@ -172,15 +235,24 @@ def main():
     for stale in list(folder.glob("[cf]*.txt")):
         stale.unlink()          # waveform files are read back: never a stale one
 
+    # ---- cp operating point, the transients' initial condition for the cp ----
+    nodes = cp_nodes(netlist)
+    deck, names = cp_op_deck(header, netlist, vdd, nodes)
+    op = run(deck, folder, "cp_op", want=names)
+    # the source-driven nodes too: a uic start from zero would step them
+    # and kick the cp's bias nodes through their capacitances
+    ic = (f".ic v(vdd)={vdd} v(vcp)={vdd / 2} v(vcn)={vdd / 2} v(ibias)={op['ic_ibias']:.6g} " +
+          " ".join(f"v(xcp.{n})={op[f'ic_{i}']:.6g}" for i, n in enumerate(nodes)) + "\n")
+
     # ---- sweep, coarse ----
     coarse = list(range(-300, 301, 10))
-    vals = run(sweep_deck(header, netlist, vdd, coarse, "c"), folder, "sweep_coarse",
+    vals = run(sweep_deck(header, netlist, vdd, coarse, "c", ic), folder, "sweep_coarse",
                want=[f"qp_c{i}" for i in range(len(coarse))] +
                     [f"qn_c{i}" for i in range(len(coarse))])
     curve = {}
     for i, s in enumerate(coarse):
         curve[s] = (vals[f"qp_c{i}"] * 1e15, vals[f"qn_c{i}"] * 1e15)
-        coinc += coincident(read_table(folder / f"c{i}.txt"), vhalf, SETTLE_PS * 1e-12)
+    coinc += coincident(read_table(folder / "c.txt"), vhalf, SETTLE_PS * 1e-12)
     # ---- sweep, 2 ps inside the intervals where the charge leaves zero ----
     fine = []
     for sgn in (1, -1):
@@ -191,17 +263,17 @@ def main():
                 break
     if len(fine) != 8:
         raise SimError("could not bracket both edges of the dead zone in the coarse sweep")
-    vals = run(sweep_deck(header, netlist, vdd, fine, "f"), folder, "sweep_fine",
+    vals = run(sweep_deck(header, netlist, vdd, fine, "f", ic), folder, "sweep_fine",
                want=[f"qp_f{i}" for i in range(len(fine))] +
                     [f"qn_f{i}" for i in range(len(fine))])
     for i, s in enumerate(fine):
         curve[s] = (vals[f"qp_f{i}"] * 1e15, vals[f"qn_f{i}"] * 1e15)
-        coinc += coincident(read_table(folder / f"f{i}.txt"), vhalf, SETTLE_PS * 1e-12)
+    coinc += coincident(read_table(folder / "f.txt"), vhalf, SETTLE_PS * 1e-12)
     pts = sorted(curve.items())
     with open(folder / "charge_vs_skew.csv", "w") as f:
-        f.write("skew_ps,q_vcp_fc,q_vcn_fc\n")
+        f.write("skew_ps,q_vcp_fc,q_vcn_fc,q_cm_fc\n")
         for s, (qp, qn) in pts:
-            f.write(f"{s},{qp:.5f},{qn:.5f}\n")
+            f.write(f"{s},{qp:.5f},{qn:.5f},{qp + qn:.5f}\n")
     dz_pos, dz_neg = dz_edges([(s, q[0]) for s, q in pts])
 
     # ---- fll_active at 250 MHz ----
@@ -209,7 +281,7 @@ def main():
     skews = [150, 150, 20, -250, 20, 20]
     en_rise = 2.5
     tend = edges[-1] + 2.5
-    run(fll_deck(header, netlist, vdd, edges, skews, en_rise, tend), folder, "fll")
+    run(fll_deck(header, netlist, vdd, edges, skews, en_rise, tend, ic), folder, "fll")
     rows = read_table(folder / "fll.txt")
     coinc += coincident(rows, vhalf, SETTLE_PS * 1e-12)
 
@@ -266,6 +338,11 @@ def main():
     print(f"icp_max_ua = {max(pump) * 1e6:.3f}")
     print(f"q_at_p300_fc = {curve[300][0]:.4f}")
     print(f"q_at_n300_fc = {curve[-300][0]:.4f}")
+    q_cm_p = curve[300][0] + curve[300][1]
+    q_cm_n = curve[-300][0] + curve[-300][1]
+    print(f"q_cm_p300_fc = {q_cm_p:.4f}")
+    print(f"q_cm_n300_fc = {q_cm_n:.4f}")
+    print(f"q_cm_max_fc = {max(abs(q_cm_p), abs(q_cm_n)):.4f}")
     print(f"coincident_pulses = {coinc}")
     print(f"leak_na = {leak * 1e9:.4f}")
     print(f"fll_active_ok = {int(ok)}")

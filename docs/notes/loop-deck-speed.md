@@ -26,7 +26,9 @@ so the whole check takes about 3 hours on 8 cores and over 8 on 2: far
 over the plan's 45 and 120 minutes.
 
 **Fix, open.** The cost is the number of FinFETs evaluated each
-iteration.  The lever is a leaner deck: dummy phase loads that copy only
-the buffer's input stage, a PFD qualifier of an RC delay instead of
-inverter chains, and the loop run kept to the 97 cycles the lock
-criterion needs.  Listed in `signoff/pending` until the bench fits.
+iteration.  The lever is a leaner deck.  Done: pfd_dz from 204 to 98
+FinFETs (qualifier and clear pulse from RC delays), taking the deck from
+about 800 to about 694 (a 13 % cut; its own bench ran 2.5 times faster).
+Still to do: dummy phase loads that copy only the buffer's input stage,
+and the loop run kept to the 97 cycles the lock criterion needs.  Listed
+in `signoff/pending` (`loop_speed`) until the bench fits.

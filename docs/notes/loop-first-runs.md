@@ -19,5 +19,7 @@ because the deck costs about 25 minutes a 60 ns under load.
 0.321 V while the charge pump fired: the pump's NMOS side delivers about
 1 fC a cycle more than its PMOS side (pfd_cp bench) into a common-mode
 node of about 0.15 pF that only the gm's CMFB holds.  The swing bias's
-replica expects vdd/2.  Fix to try: balance the pump's two sides, or
-give the common mode more capacitance.
+replica expects vdd/2.  Fixed in cp (its PMOS mirrors resized, switch
+drivers strengthened): the common-mode charge a pulse is now within
+0.052 fC at +-300 ps at every corner (pfd_cp bench, 2026-12-20 18:29 to
+18:44 UTC; see cp-common-mode note).

@@ -13,3 +13,6 @@ pump also needs about 10 ps of qualified pulse before any charge shows up.
 Fix: 18 inverters (Dq about 88 ps), which leaves D near 50 ps at tt. D is a
 difference of gate delays, so it scales with the corner's gate speed and
 stays inside the 20..91 ps window the plan sets (|o| < D < T_vco/2 - |o|).
+
+Later: the inverter lines were replaced by an RC qualifier (note "pfd_dz:
+204 FinFETs, a quarter of the loop deck"); D is now 54 ps at tt.

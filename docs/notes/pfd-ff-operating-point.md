@@ -20,3 +20,9 @@ counts charge and checks only after 350 ps, so its leakage figures carry
 no shunt current. A deck that needs an operating point with pfd_dz at ff
 (the loop bench) needs uic or rshunt=1e9; note that rshunt=1e9 puts about
 0.35 nA on each of vcp and vcn, a third of the cp's 1 nA leakage budget.
+
+Later: the rebuilt pfd_dz still has no operating point at ff (tried
+2026-12-20), so the bench still starts with uic.  Since the cp's mirror
+gates carry bypass capacitors, the bench gives the cp its own operating
+point as .ic and holds en low for the first 2.5 ns or more (note "cp: each
+pulse moved the vcp/vcn common mode by about 0.9 fC").

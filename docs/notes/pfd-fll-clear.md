@@ -12,3 +12,7 @@ never cleared.
 Fix: the clear pulse is now five gate delays (about 25 ps), the flag gate's
 clear-path PMOS have two fins, and the cell states that ref must stay low
 for at least 40 ps before each rising edge.
+
+Later: the flag and its clear were rebuilt with fewer devices (note
+"pfd_dz: 204 FinFETs, a quarter of the loop deck"); the clear is now an RC
+pulse of about 44 ps at tt, and the flag gate's set path is two 2-fin PMOS.

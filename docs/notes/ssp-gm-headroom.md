@@ -18,3 +18,22 @@ resistors (no saturation headroom). Pair Vds >= 0.13 V and stage-2 Vsd
 least Vsd there. Stacking it (two devices in series) to raise Rout was
 tried and failed: the lower device went into triode at the high output and
 Rout fell to ~1 MOhm; reverted.
+
+**Failed again (2026-12-20, ss).** The sampler bench's DC decks fed the gm
+10 uA/res_scale (8.3 uA at ss) while cgm_bias gave it 10.9 uA in the lock
+runs. At that current the stage-1 load drop grew by 47 mV, the stage-2
+PMOS had 0.067 V Vsd and the sinks 0.081 V Vds at the output extremes, so the
+real Gm*Rout at ss was 12.5, not the 17.5 printed, and Vc = +-0.12 V moved
+the ss lock point by +-2.3 ps.
+
+**Cause.** A constant-gm current is ~T/R (I*R ~ n*Ut*ln K): 31% above
+10 uA/res_scale at 125 C. Any drop made of it across a resistor moves with
+temperature, and the stage-2 headroom at ss hot had no margin for it.
+
+**Fix.** Stage 1 runs on a resistor tail: its current is (vdd - 0.125 V -
+Vgs1)/R, ~1/R at every corner, so the load drop is a fixed 0.18 V. The
+loads went from 30 k to 45 k (A1 x1.4) and stage 2 from lvt to rvt (its
+larger Vsg takes the extra drop), Rd2 250 k -> 450 k to keep Gm ~2.1 uS at
+tt. The bench's DC decks now use the current cgm_bias gives. Gm*Rout at
+the real bias: 25.3 ss, 35 tt, 36 ff (scratch DC runs; bench figures in the
+report of the run).
