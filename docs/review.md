@@ -14,7 +14,7 @@ named.
 | finding | test or run that shows it | status |
 |---|---|---|
 | DR-1 loop shape: bandwidth and peaking over the R·C corners | model rows `bandwidth`, `peaking` at every corner and N, hold delay in the model, trim ±2 codes; known-answer test of the \|H\| computation | pending: the model and noise budget are not built (`model` in `signoff/pending`); the filter values of the fix (R 10 kΩ, C1 16 pF, C2 0.6 pF) are built in `analog/loop_filter.sp` |
-| DR-2 FLL dead zone parks the loop at its edge | `pfd_cp` bench: net charge against ref–div skew over ±300 ps, zero only inside ±D, no coincident pulses (`dz_pos_ps`, `dz_neg_ps`, `coincident_pulses`); `loop` bench logs fll_active a cycle; the model sweep of lock offset and start phase | built: `pfd_cp` bench, dead zone +48.6/−50.4 ps at tt, +72.9/−76.5 ss, +32.7/−34.4 ff, no coincident pulses (README runs S1, H); lock offset set by the divider tap (phase 6 of 8) to −4/+16/−18 ps from the divider bench's delays; the loop bench logs fll_active a cycle; pending: the model sweep (`model_sweep`) |
+| DR-2 FLL dead zone parks the loop at its edge | `pfd_cp` bench: net charge against ref–div skew over ±300 ps, zero only inside ±D, no coincident pulses (`dz_pos_ps`, `dz_neg_ps`, `coincident_pulses`); `loop` bench logs fll_active a cycle; the model sweep of lock offset and start phase | built: `pfd_cp` bench, dead zone +54.1/−54.4 ps at tt, +75.1/−76.4 ss, +34.5/−34.5 ff, no coincident pulses (README run H2); lock offset set by the divider tap (phase 6 of 8) to −4/+16/−18 ps from the divider bench's delays; the loop bench logs fll_active a cycle; pending: the model sweep (`model_sweep`) |
 | DR-3 band plan narrower than the corner spread | `ring` bench: ff slowest band at control low (`range_low`), ss fastest band at control high (`range_high`), wire ×1 and ×2; `divider` bench at each corner's fastest band | built and met: range_low 1.96 tt / 1.43 ss / 2.87 ff GHz, range_high 8.70 / 6.47 / 12.3 GHz, overlap ≥ 90 %; wire ×2 at tt 1.95 / 8.48 GHz; divider 0 errors at each corner's fastest band (README runs S1, H) |
 | DR-4 swing not held; the trim cannot see it | `ring` bench prints the swing per side at each corner (`swing_p_mv`, `swing_n_mv`), from `swing_bias`; sampler bench prints the slew `ks_mv_per_ps`; the model prints the untrimmed spread | built, not met: the static I·R is held within 3.5 % but the oscillation swing is 188 mV at tt, −19 % at ss and +11 % at ff (`ring_swing` in `signoff/pending`); the sampler bench prints the slew; pending: the model's untrimmed spread (`model`) |
 | DR-5 the trim measures the wrong gain | logic bench known answers (codes in the ratio of N; ρ = 0.7 sets trim_fail); model `bw_mhz` at N = 14, 16, 18 with Kvco ±25% | pending: logic and model (`logic`, `model`); the gm's trim law Gm0·(0.70 + 0.04·code) is built in `analog/gm.sp` and printed by the sampler bench (`gm_us_code0/8/15`) |
