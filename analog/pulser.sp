@@ -12,9 +12,11 @@
 * stage drives the NAND's large d3 inputs (16 + 24 fins): a slow,
 * heavily loaded ramp into a strong NAND spreads least (1.63:1).
 * Widths with the sampler load (pulser probe): ss 75, tt 56, ff 46 ps.
-* Output stage sized for matching, not speed: the sampling edge is
-* pulseb, the reference edge pulse; their skew (pbi + pulseb against pulse)
-* must not scatter with threshold mismatch, so those inverters are 6-24 fins.
+* Output stage: the sampling edge is pulseb, the reference edge pulse, and
+* their skew must not scatter with threshold mismatch.  pulseb is pulse
+* inverted (one stage): only that stage's mismatch moves the skew (0.07 ps
+* sigma at ss), where two parallel paths from pn moved it 0.37 ps sigma
+* (note ssp-sampling-edge).
 .subckt pulser ref en pulse pulseb vdd vss
 * --- input buffer: a = !ref, b = ref (1 fin each: ref is a CMOS clock)
 Nap a ref vdd vdd pmos_lvt l=20n nfin=1
@@ -43,17 +45,16 @@ Ngp3 pn en vdd vdd pmos_slvt l=20n nfin=2
 Ngn1 pn b g1 vss nmos_slvt l=20n nfin=9
 Ngn2 g1 d3 g2 vss nmos_slvt l=20n nfin=24
 Ngn3 g2 en vss vss nmos_slvt l=20n nfin=9
-* --- outputs.  pulse = !pn drives the dummies (2 x 12 fins).  pulseb is
-*     pn through two inverters, pbi and a strong one (2 x 24 switch fins):
-*     its rise trails pulse's fall by ~7 ps, about the switches' tracking
-*     lag plus their early turn-off on pulseb's ramp, so the effective
-*     sampling instant sits near pulse's falling edge.
-Nop pulse pn vdd vdd pmos_slvt l=20n nfin=12
-Non pulse pn vss vss nmos_slvt l=20n nfin=9
-Nqp pbi pn vdd vdd pmos_slvt l=20n nfin=6
-Nqn pbi pn vss vss nmos_slvt l=20n nfin=6
-Nobp pulseb pbi vdd vdd pmos_slvt l=20n nfin=24
-Nobn pulseb pbi vss vss nmos_slvt l=20n nfin=18
+* --- outputs.  pulse = !pn drives the dummies (2 x 24 fins) and the pulseb
+*     inverter: 18/14 fins for a sharp fall (its mismatch then moves pulse
+*     and pulseb together).  pulseb = !pulse drives the switches (2 x 48
+*     fins); 9/7 fins set its rise ~9 ps after pulse's fall, about the
+*     switches' tracking lag plus their early turn-off on pulseb's ramp, so
+*     the effective sampling instant sits near pulse's falling edge.
+Nop pulse pn vdd vdd pmos_slvt l=20n nfin=18
+Non pulse pn vss vss nmos_slvt l=20n nfin=14
+Nobp pulseb pulse vdd vdd pmos_slvt l=20n nfin=9
+Nobn pulseb pulse vss vss nmos_slvt l=20n nfin=7
 * --- wire loads on every driven net
 Cw1 a vss {0.15f*wire_scale*cap_scale}
 Cw2 b vss {0.15f*wire_scale*cap_scale}
@@ -71,5 +72,4 @@ Cw19 g1 vss {0.15f*wire_scale*cap_scale}
 Cw20 g2 vss {0.15f*wire_scale*cap_scale}
 Cw21 pulse vss {0.15f*wire_scale*cap_scale}
 Cw22 pulseb vss {0.15f*wire_scale*cap_scale}
-Cw23 pbi vss {0.15f*wire_scale*cap_scale}
 .ends pulser

@@ -5,15 +5,20 @@ What it runs (every deck through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in
 $SIGNOFF_DIR; trap, time step 1 ps):
   * Lock transients.  Three copies of pulser -> sampler -> gm (trim code 8),
     each with its own supply, share one ideal 4 GHz CML input and one
-    250 MHz reference.  The gm outputs are held by sources at common mode
-    vdd/2 and differential Vc = 0 (mid), +0.12 V (pos) and -0.12 V (neg).
+    250 MHz reference.  The gm outputs are held by a floating source at
+    differential Vc = 0 (mid), +0.12 V (pos) and -0.12 V (neg); their common
+    mode is the gm's own CMFB's, as on the loop filter.  (Sources to ground
+    at vdd/2 +- Vc/2 made the sinks carry the CMFB's replica current instead
+    of the stage-2 current, a state the loop never has; with mismatch it put
+    some seeds' sinks or PMOS in triode.)
     0.12 V is the largest lock voltage when the band search takes the nearer
     band: half the ss band step of about 0.17 V, plus margin.  Input: inp - inn
     = -0.25 V sin(w (t - t_x)), i.e. per side 0.125 V around vdd - 0.125 V,
     like the ring's ph0 (high ~vdd, low ~vdd - 0.25 V); the top level feeds
     ph0n to inp, so lock is at the falling crossing of inp - inn (t_x).
-    A copy's figure is the mean of (i(ioutp) - i(ioutn))/2, the circulating
-    current into the filter, over one ref period after two settling periods.
+    A copy's figure is the mean of the current through the floating source,
+    the circulating current into the filter (into ioutp, out of ioutn), over
+    one ref period after two settling periods.
     The lock point is the t_x at which that mean is zero; its offset from the
     sampling instant (pulse falling through vdd/2 at the sampler) is the
     static phase error, in ps (positive: ring crossing after the instant).
@@ -30,18 +35,24 @@ $SIGNOFF_DIR; trap, time step 1 ps):
     moves the zero by a few ps; the bench checks |I/slope| < 8 ps and fails
     otherwise.  Each seed's own sampling instant is measured in its run.
   * DC decks of the gm alone: Gm at trim codes 0, 8, 15 (+-10 mV around
-    the input common mode vdd - 0.125 V, outputs at vdd/2), output
-    resistance (differential, code 8, Vc = +-0.12 V), and the gm's own
-    input offset over the same 50 seeds (one deck, 50 copies).
+    the input common mode vdd - 0.125 V, outputs held differentially as in
+    the lock runs), output resistance (differential, code 8, Vc = +-0.12 V),
+    and the gm's own input offset over the same 50 seeds (one deck, 50
+    copies).  Their ibias is the current cgm_bias gave in the nominal lock
+    run (ibm), not 10 uA/res_scale: the constant-gm current is ~T/R, 31%
+    above that at ss hot.
   * AC deck: hold capacitance per side in differential mode, switches open
     (sampler hold nodes driven; includes the gm input and switch parasitics).
   * Convergence: the hold nodes float through an off switch in the
-    operating point, which at ff cold left the matrix near-singular in some
-    seeds; every node gets rshunt = 1e12 Ohm (0.6 pA on a hold node: 0.2 mV
-    common mode, ~0 differential, over a ref period), the default gmin, and
-    a .nodeset of the hold nodes at the input common mode.  cgm_bias's operating point did not converge in the
-    lock deck at ff; the bench then falls back to the ideal ibias and says
-    so in a note line.
+    operating point.  Every node gets rshunt = 1e12 Ohm (0.6 pA on a hold
+    node: 0.2 mV common mode, ~0 differential, over a ref period), and an
+    .ic (without uic) holds the hold nodes at the input common mode while
+    the operating point is solved.  Without it the operating point with
+    cgm_bias did not converge at ff cold, and elsewhere the hold nodes
+    started far from the input, which the gm's slow common-mode loop did
+    not recover from within the run.  Should the lock deck with cgm_bias
+    still fail, the bench falls back to the ideal ibias and says so in a
+    note line.
   * Start-up: the lock window is the period after a short (2 ns) first one;
     a 5-cycle run at tt (earlier sizing) put its mean current 3 nA (0.2 ps)
     from the periodic value, a bias shared by every run of a corner.  A
@@ -53,7 +64,10 @@ t_insert_ps (ref pin crossing vdd/2 rising to the sampling instant),
 c_hold_ff, gm_us_code0, gm_us_code8, gm_us_code15, rout_mohm, gm_rout,
 ks_mv_per_ps (input slew at the crossing), offset_mv_3sigma (sampler + gm,
 input-referred, |mean| + 3 sigma of the mismatch shift at Vc = 0),
-gm_offset_mv_3sigma (gm alone), ssp_power_uw (pulser + sampler + gm supply
+gm_offset_mv_3sigma (gm alone), sampler_offset_mv_3sigma (the seeds' offset
+less the part their gm's own output current explains: sampler and pulser),
+pulseb_lag_sigma_ps (seed scatter of pulseb's rise against pulse's fall),
+ssp_power_uw (pulser + sampler + gm supply
 plus the gm's ibias, mid copy), pulseb_lag_ps (pulseb rising after pulse
 falling).  Exits non-zero on any failed run or missing measure.
 """
@@ -173,14 +187,17 @@ def lock_deck(header, netlist, t_x, sfx, extra, vdd, has_cgm, cases, ibias="{10u
               f"Xpul_{k} ref en pulse_{k} pulseb_{k} vdd_{k} 0 pulser{sfx}",
               f"Xsam_{k} inp inn pulse_{k} pulseb_{k} hp_{k} hn_{k} vdd_{k} 0 sampler{sfx}",
               f"Xgm_{k} hp_{k} hn_{k} trim3 trim2 trim1 trim0 ibias_{k} op_{k} on_{k} vdd_{k} 0 gm{sfx}",
-              f"vop_{k} op_{k} 0 {{vdd/2+{vc/2:g}}}",
-              f"von_{k} on_{k} 0 {{vdd/2-{vc/2:g}}}"]
+              f"vc_{k} op_{k} on_{k} {vc:g}"]
     # hold nodes float through off switches in the operating point: start
     # the solver at the input common mode (ff cold failed without it)
-    d.append(".nodeset " + " ".join(f"v(h{s}_{k})={vdd - 0.125:.4f}" for k, _ in cases for s in "pn"))
+    # (.ic without uic holds them there while the operating point is solved:
+    # a floating hold node otherwise settles on leakage, far from the input,
+    # and the gm's common-mode loop, on ~0.3 uA into 200 fF, takes ~100 ns
+    # to recover from the wrong input common mode)
+    d.append(".ic " + " ".join(f"v(h{s}_{k})={vdd - 0.125:.4f}" for k, _ in cases for s in "pn"))
     d += [".option method=trap rshunt=1e12", f".tran 1p {TSTOP:g}", ".control", "run"]
     for k, _ in cases:
-        d += [f"let iq{k} = (i(vop_{k})-i(von_{k}))/2",
+        d += [f"let iq{k} = i(vc_{k})",
               f"meas tran iq_{k} avg iq{k} from={WIN0:g} to={WIN1:g}",
               f"meas tran ts_{k} when v(pulse_{k})={vdd/2:g} fall=2",
               f"meas tran tbr_{k} when v(pulseb_{k})={vdd/2:g} rise=2"]
@@ -200,26 +217,28 @@ def lock_run(header, netlist, folder, name, t_x, sfx, extra, vdd, has_cgm, cases
     return run(lock_deck(header, netlist, t_x, sfx, extra, vdd, has_cgm, cases, **kw), folder, name, want=want)
 
 
-def gm_dc_deck(header, netlist, vdd, extra="", copies=("",)):
-    """gm alone: Gm at codes 0/8/15, Rout at code 8; one gm per copy suffix."""
+def gm_dc_deck(header, netlist, vdd, ibias, extra="", copies=("",)):
+    """gm alone: Gm at codes 0/8/15, Rout at code 8; one gm per copy suffix.
+    IBIAS is the current the constant-gm bias gave in the nominal lock run:
+    the gm's operating point (its CMFB replica) is the one it has in lock."""
     vcm = vdd - 0.125
     d = ["* sampler bench: gm dc", f".include {header}", f".include {netlist}", extra,
          "vdd vdd 0 {vdd}", "vip inp 0 {vdd-0.125}", "vin inn 0 {vdd-0.125}",
          trim_lines(TRIM_CODE, vdd)]
     for j, sfx in enumerate(copies):
-        d += [f"ib{j} vdd ib{j} {{10u/res_scale}}",
+        d += [f"ib{j} vdd ib{j} {ibias:.6e}",
               f"X{j} inp inn trim3 trim2 trim1 trim0 ib{j} op{j} on{j} vdd 0 gm{sfx}",
-              f"vop{j} op{j} 0 {{vdd/2}}", f"von{j} on{j} 0 {{vdd/2}}"]
+              f"vc{j} op{j} on{j} 0"]
     d += [".option gmin=1e-15", ".control"]
 
     def point(tag, vid, vc, code):
         out = [f"alter vip dc = {vcm + vid/2:.6f}", f"alter vin dc = {vcm - vid/2:.6f}"]
         out += [f"alter vt{b} dc = {vdd if (code >> b) & 1 else 0.0}" for b in range(4)]
         for j in range(len(copies)):
-            out += [f"alter vop{j} dc = {vdd/2 + vc/2:.6f}", f"alter von{j} dc = {vdd/2 - vc/2:.6f}"]
+            out.append(f"alter vc{j} dc = {vc:.6f}")
         out.append("op")
         for j in range(len(copies)):
-            out += [f"let q = (i(vop{j})-i(von{j}))/2", f"echo {tag}_{j} = $&q"]
+            out += [f"let q = i(vc{j})", f"echo {tag}_{j} = $&q"]
         return out
     return d, point
 
@@ -275,7 +294,7 @@ def main():
     ks = abs(rc["vdb"] - rc["vda"]) / 2.0 * 1e3             # V per 2 ps -> mV/ps
 
     # ---- gm DC: Gm per code, Rout ------------------------------------------
-    d, point = gm_dc_deck(header, netlist, vdd)
+    d, point = gm_dc_deck(header, netlist, vdd, rc["ibm"])
     body = []
     for code in (0, 8, 15):
         body += point(f"ip{code}", 0.01, 0.0, code) + point(f"in{code}", -0.01, 0.0, code)
@@ -297,7 +316,7 @@ def main():
     # constant-gm bias gave in the nominal run (ibm): cgm_bias's own mismatch
     # only scales Gm by a few per cent, which moves no zero crossing, and
     # leaving its 25 devices out keeps a seed run to ~10 s.
-    gm_texts, spe_mid = [], []
+    gm_texts, spe_mid, lags = [], [], []
     seed_blocks = [b for b in blocks if b != "cgm_bias"]
     for n, seed in enumerate(SEEDS):
         tag = f"s{n:02d}"
@@ -309,7 +328,8 @@ def main():
         if abs(shift) > LIN_PS:
             raise SimError(f"seed {seed}: lock moved {shift:.2f} ps, outside the linear range")
         spe_mid.append((t0_mid - r["ts_mid"]) * 1e12 + shift)
-    d, point = gm_dc_deck(header, netlist, vdd, "\n".join(gm_texts),
+        lags.append(r["tbr_mid"] - r["ts_mid"])
+    d, point = gm_dc_deck(header, netlist, vdd, rc["ibm"], "\n".join(gm_texts),
                           copies=[f"_s{n:02d}" for n in range(len(SEEDS))])
     body = point("o", 0.0, 0.0, 8) + point("p", 0.0, 0.12, 8) + point("q", 0.0, -0.12, 8)
     deck = "\n".join(d + body + ["echo romsa_run_finished", ".endc", ".end"]) + "\n"
@@ -332,6 +352,11 @@ def main():
     offset3 = abs(off.mean()) + 3 * off.std(ddof=1)
     gmo = i0 / (gm_us[8] * 1e-6) * 1e3                 # gm alone, input-referred mV
     gm_off3 = abs(gmo.mean()) + 3 * gmo.std(ddof=1)
+    # the sampler and pulser's share: the seed's lock shift less the part its
+    # gm's own output current at Vc = 0 explains (i0 / slope)
+    sam = (spe["mid"] - nominal["mid"] + i0 / slope["mid"] * 1e12) * ks
+    sam_off3 = abs(sam.mean()) + 3 * sam.std(ddof=1)
+    lag = np.array(lags) * 1e12
 
     # ---- hold capacitance (AC, switches open) -------------------------------
     vcm = vdd - 0.125
@@ -339,10 +364,10 @@ def main():
         "* sampler bench: hold capacitance", f".include {header}", f".include {netlist}",
         "vdd vdd 0 {vdd}", "vpu pulse 0 0", "vpb pulseb 0 {vdd}",
         "vip inp 0 {vdd-0.125}", "vin inn 0 {vdd-0.125}", trim_lines(TRIM_CODE, vdd),
-        "ib vdd ibias {10u/res_scale}",
+        f"ib vdd ibias {rc['ibm']:.6e}",
         "X1 inp inn pulse pulseb hp hn vdd 0 sampler",
         "X2 hp hn trim3 trim2 trim1 trim0 ibias op on vdd 0 gm",
-        "vop op 0 {vdd/2}", "von on 0 {vdd/2}",
+        "vc op on 0",
         f"vhp hp 0 dc {vcm:.6f} ac 0.5", f"vhn hn 0 dc {vcm:.6f} ac -0.5",
         ".option gmin=1e-15", ".control", "ac lin 1 1e9 1e9",
         "let c = -imag(i(vhp))/(2*pi*1e9)/0.5", "echo c_hold = $&c",
@@ -366,6 +391,8 @@ def main():
     print(f"ks_mv_per_ps = {ks:.3f}")
     print(f"offset_mv_3sigma = {offset3:.3f}")
     print(f"gm_offset_mv_3sigma = {gm_off3:.3f}")
+    print(f"sampler_offset_mv_3sigma = {sam_off3:.3f}")
+    print(f"pulseb_lag_sigma_ps = {lag.std(ddof=1):.3f}")
     power = vdd * (-rc["isup"] + rc["ibm"]) * 1e6
     print(f"ssp_power_uw = {power:.2f}")
     return 0

@@ -19,7 +19,7 @@ named.
 | DR-4 swing not held; the trim cannot see it | `ring` bench prints the swing per side at each corner (`swing_p_mv`, `swing_n_mv`), from `swing_bias`; sampler bench prints the slew `ks_mv_per_ps`; the model prints the untrimmed spread | built, not met: the static I·R is held within 3.5 % but the oscillation swing is 188 mV at tt, −19 % at ss and +11 % at ff (`ring_swing` in `signoff/pending`); the sampler bench prints the slew; pending: the model's untrimmed spread (`model`) |
 | DR-5 the trim measures the wrong gain | logic bench known answers (codes in the ratio of N; ρ = 0.7 sets trim_fail); model `bw_mhz` at N = 14, 16, 18 with Kvco ±25% | pending: logic and model (`logic`, `model`); the gm's trim law Gm0·(0.70 + 0.04·code) is built in `analog/gm.sp` and printed by the sampler bench (`gm_us_code0/8/15`) |
 | DR-6 a change of N or a loss of lock has no way back | logic bench and model: lock at 14, write 18, relock; PSLVERR on busy writes; bring-up case | pending: `logic`, `model`, `bringup` |
-| DR-7 a 3 mV gm offset swamps the sampler | sampler bench: C_hold and the 50-seed offset with the gm outputs held (`c_hold_ff`, `offset_mv_3sigma`, `spe_3sigma_ps`); loop bench spur at every corner (`ref_spur`) | built: sampler bench, C_hold 12.3–13.5 fF, gm offset 10.7–11.5 mV at 3σ; not met: sampler+gm offset 13–20 mV against 18 mV, static_phase 6.66 ps at ss (run S2); the loop's `spur_dbc` is printed at tt; pending: the per-sample kick (`ring_kick`) |
+| DR-7 a 3 mV gm offset swamps the sampler | sampler bench: C_hold and the 50-seed offset with the gm outputs held (`c_hold_ff`, `offset_mv_3sigma`, `spe_3sigma_ps`); loop bench spur at every corner (`ref_spur`) | built: sampler bench (README run H3): C_hold 13.2–14.0 fF; sampler and pulser offset 2.5–3.5 mV at 3σ (6 mV share); gm offset 11.6–11.8 mV but 12.5 mV at ss against its 12 mV share, the total (14.3 mV) inside the 18 mV of both shares; static_phase 2.5–3.7 ps; the loop's `spur_dbc` is printed at tt; pending: the per-sample kick (`ring_kick`) |
 | DR-8 benches do not fit 1 ps steps and the CI limit | the full deck's steps a second over 20 ns at tt and ss (docs/notes/loop-deck-speed.md); the loop bench starts from a chosen band, trim 8 and the held filter and lasts ≤ 0.6 µs; whole check timed on 8 cores | built, finding stands: the full deck runs at 39 (tt) and 41 (ss) steps a second, so the loop bench's 389 ns take about 2.7 hours a corner, far over the plan's check time (`loop_speed` in `signoff/pending`) |
 
 ## Second review
@@ -30,4 +30,4 @@ file.
 
 | case | test or run that shows it | status |
 |---|---|---|
-| 1 static phase error misses the gm's finite output resistance, and the sampler bench can hide it | sampler bench holds the gm outputs at Vc = 0 and at ±0.12 V (the largest lock voltage once the band search takes the nearer band), and prints `spe_ps_pos`, `spe_ps_neg`, `gm_rout`; the loop bench takes the band nearest the target; project row `gm_rout` (Gm·Rout ≥ 20) | held, still open: with Vc held at ±0.12 V the lock point moves +1.22/−0.27 ps at tt and +1.65/−2.95 ps at ss; Gm·Rout is 26.1 at tt and ff but 17.5 at ss (run S2), listed as `romsa:spec:gm_rout` and `romsa:spec:static_phase` |
+| 1 static phase error misses the gm's finite output resistance, and the sampler bench can hide it | sampler bench holds the gm outputs at Vc = 0 and at ±0.12 V (the largest lock voltage once the band search takes the nearer band), and prints `spe_ps_pos`, `spe_ps_neg`, `gm_rout`; the loop bench takes the band nearest the target; project row `gm_rout` (Gm·Rout ≥ 20) | held, fixed: the first cut moved the lock point +1.65/−2.95 ps at ss with Vc held at ±0.12 V and had Gm·Rout 17.5 there (run S2, 17:24 UTC). Causes: the bias current at ss hot starved the gm's second stage, the sampler's switches leaked the held value, and the bench forced the common mode. Fixed in gm, sampler and the bench: Gm·Rout 35.8 / 25.1 / 36.4 and static_phase 2.50 / 3.68 / 2.47 ps at tt / ss / ff (run H3); project row `gm_rout` keeps the case |

@@ -34,6 +34,8 @@ temperature, and the stage-2 headroom at ss hot had no margin for it.
 Vgs1)/R, ~1/R at every corner, so the load drop is a fixed 0.18 V. The
 loads went from 30 k to 45 k (A1 x1.4) and stage 2 from lvt to rvt (its
 larger Vsg takes the extra drop), Rd2 250 k -> 450 k to keep Gm ~2.1 uS at
-tt. The bench's DC decks now use the current cgm_bias gives. Gm*Rout at
-the real bias: 25.3 ss, 35 tt, 36 ff (scratch DC runs; bench figures in the
-report of the run).
+tt. The bench's DC decks now use the current cgm_bias gives. Sampler
+bench, hand runs of 2026-12-20 (ss 18:28, tt 18:36, ff 18:43 UTC): Gm*Rout
+25.1 ss, 35.8 tt, 36.4 ff; Vc = +-0.12 V moves the lock point +0.88/-0.89 ps
+at ss (0.76 ps from Gm*Rout and Ks; the rest is the 90% lock slope, note
+ssp-hold-droop).

@@ -17,3 +17,12 @@ pair at 0.15 uA a side that drives the filter nodes directly, with
 1 MOhm-degenerated sinks set by a gate-sensing CMFB. Sensitivity run at tt:
 input pair 2.0 mV, stage-2 pair 1.4 mV, sinks 0.6 mV sigma each side
 (before the pairs were raised to 150 and 100 fins); 50 seeds: 3.6 mV sigma.
+
+**Still short at ss (2026-12-20).** After the headroom and CMFB changes
+(notes ssp-gm-headroom, ssp-gm-cmfb-replica) the gm alone is 11.8 mV tt,
+12.5 ss, 11.6 ff at 3 sigma (sampler bench, hand runs 18:28-18:51 UTC;
+ss: mean 1.3 mV, sigma 3.75 mV). By hand: input pair 2.3, stage-2 pair
+2.0 (2.8 / A1) mV sigma. 200-fin sinks moved the 50-seed output-current
+sigma only from 6.15 to 6.09 nA (scratch DC deck, ss): the pairs dominate.
+Next steps: the stage-2 pair at 200 fins (~0.03 V less Vsd at ss) or more
+stage-1 gain; neither run yet.
