@@ -242,8 +242,5 @@ def simulate(header, netlist, folder, band, vdd, tstop=TSTOP, name="loop", **dec
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except ngspice.SimError as err:
-        print(f"# loop bench failed: {err}", file=sys.stderr)
-        sys.exit(1)
+    from lib.ngspice import bench_main
+    bench_main(main)

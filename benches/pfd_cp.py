@@ -353,8 +353,5 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except SimError as err:
-        print(f"# error: {err}", file=sys.stderr)
-        sys.exit(1)
+    from lib.ngspice import bench_main
+    bench_main(main)

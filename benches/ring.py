@@ -89,8 +89,5 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ngspice.SimError, KeyError, ValueError) as err:
-        print(f"# error: {err}")
-        sys.exit(1)
+    from lib.ngspice import bench_main
+    bench_main(main)

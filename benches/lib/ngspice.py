@@ -85,3 +85,13 @@ def run(deck, folder, name, want=(), timeout=None):
     if missing:
         raise SimError(f"{sp}: no value for {', '.join(missing)}; see {log}")
     return values
+
+
+def bench_main(main):
+    """Run a bench's MAIN; a SimError is printed and exits 1 (never a figure)."""
+    import sys
+    try:
+        sys.exit(main())
+    except SimError as err:
+        print(f"# error: {err}", file=sys.stderr)
+        sys.exit(1)
