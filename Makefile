@@ -1,6 +1,7 @@
 # romsa: make targets.
-#   make          the main job: the loop bench at tt (prints its figures; about
-#                 3 hours, docs/notes/loop-deck-speed.md) and the lock-transient plot
+#   make          the main job: the loop bench at tt, run whole by
+#                 tools/handrun.py (prints its figures; about 2.7 hours,
+#                 docs/notes/loop-deck-speed.md), and the lock-transient plot
 #   make test     everything CI runs: the tests of the project's Python, then
 #                 the whole sign-off, which must end SIGNOFF OPEN or better
 #   make plots    the committed PNG plots, from the last tt runs
@@ -13,8 +14,9 @@ SIMDIR := build/signoff
 all: loop-tt
 	$(PYTHON) tools/plots.py --lock
 
+# signoff stops the loop bench at its `minutes` (75), short of its 2.7 hours
 loop-tt:
-	signoff sim $(CFG) loop --corner tt
+	$(PYTHON) tools/handrun.py loop tt
 
 ring-tt:
 	signoff sim $(CFG) ring --corner tt

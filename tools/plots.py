@@ -64,7 +64,7 @@ def lock(path):
     axes[2].step(t, [int(r["fll_active"]) for r in data], where="post", lw=1, color="C3")
     axes[2].set_ylabel("fll_active")
     axes[2].set_xlabel("time (ns)")
-    axes[0].set_title("romsa transistor loop locking at 4 GHz, tt (N = 16)", fontsize=10)
+    axes[0].set_title("romsa transistor loop at 4 GHz, tt (N = 16)", fontsize=10)
     fig.text(0.01, 0.005, f"from {path.relative_to(ROOT)}", fontsize=6)
     fig.tight_layout()
     fig.savefig(OUT / "lock_tt.png")

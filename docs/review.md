@@ -1,8 +1,8 @@
 # romsa design review table
 
 The project's own record of the plan's review findings: each finding of the
-design review of the plan (DR-1 to DR-8), and each case of the second review,
-with the test or run that shows it and where it stands. "Built" means the
+design review of the plan (DR-1 to DR-8), with the test or run that shows
+it and where it stands. "Built" means the
 test exists and runs in `signoff run signoff/romsa.toml`; its figures are in
 that run's report (`build/signoff/romsa/report.json`) and in the README's
 table, which names the run. "Pending" means the test is not built yet; its
@@ -24,10 +24,8 @@ named.
 
 ## Second review
 
-The second review's cases were filed against the plan; the project keeps
-them here, beside the first review's findings, rather than in a second
-file.
-
-| case | test or run that shows it | status |
-|---|---|---|
-| 1 static phase error misses the gm's finite output resistance, and the sampler bench can hide it | sampler bench holds the gm outputs at Vc = 0 and at ±0.12 V (the largest lock voltage once the band search takes the nearer band), and prints `spe_ps_pos`, `spe_ps_neg`, `gm_rout`; the loop bench takes the band nearest the target; project row `gm_rout` (Gm·Rout ≥ 20) | held, fixed: the first cut moved the lock point +1.65/−2.95 ps at ss with Vc held at ±0.12 V and had Gm·Rout 17.5 there (run S2, 17:24 UTC). Causes: the bias current at ss hot starved the gm's second stage, the sampler's switches leaked the held value, and the bench forced the common mode. Fixed in gm, sampler and the bench: Gm·Rout 35.8 / 25.1 / 36.4 and static_phase 2.50 / 3.68 / 2.47 ps at tt / ss / ff (run H3); project row `gm_rout` keeps the case |
+The second review's cases, with the run that showed each, its fix and the
+check that keeps it, are entered in the review document the second review
+asked for, "romsa: cases from the second review" (doc/design_review.rst).
+Case 1 (static phase error and the gm's output resistance) is fixed; the
+project row `gm_rout` keeps it.

@@ -1,7 +1,7 @@
 # loop: the whole transistor deck runs at about 40 steps a second
 
 **Measured (DR-8).** The full deck (analog/romsa_pll.sp with every leaf
-cell, about 800 FinFETs), trap, 1 ps maximum step, one ngspice thread,
+cell, about 800 FinFETs then), trap, 1 ps maximum step, one ngspice thread,
 20 ns from the operating point, band 12, run on 2026-12-20 by
 build-folder probes of the loop bench's deck (`loop.make_deck`):
 
@@ -18,17 +18,45 @@ FinFET an iteration).  `.option bypass=1` changed nothing (the compiled
 model is evaluated every iteration); a 5 ps maximum step took 29
 iterations a point and saved only half.
 
-**What it means.** The plan assumed a few hundred steps a second.  At 40,
-the loop bench's 389 ns (97 ref cycles: about 32 to acquire, then 64
-judged) is 389 000 steps, about 2.7 hours a corner on one core, and 0.6
-us would be over 4 hours.  The three corners run side by side on 8 cores,
-so the whole check takes about 3 hours on 8 cores and over 8 on 2: far
-over the plan's 45 and 120 minutes.
+**Second probe, simulator options** (698 FinFETs after the pfd_dz cut;
+3 ns at tt, band 12, seven probes side by side, 2026-12-20 22:13 UTC,
+ngspice's `rusage all`):
 
-**Fix, open.** The cost is the number of FinFETs evaluated each
-iteration.  The lever is a leaner deck.  Done: pfd_dz from 204 to 98
-FinFETs (qualifier and clear pulse from RC delays), taking the deck from
-about 800 to about 694 (a 13 % cut; its own bench ran 2.5 times faster).
-Still to do: dummy phase loads that copy only the buffer's input stage,
-and the loop run kept to the 97 cycles the lock criterion needs.  Listed
-in `signoff/pending` (`loop_speed`) until the bench fits.
+| options | iterations / points | load time | steps a second |
+|---|---|---|---|
+| defaults (reltol 1e-3, vntol 1 uV, abstol 1 pA) | 9661 / 3014 | 69.3 s | 36 |
+| abstol 1e-10 | 9616 / 3014 | 58.9 s | 42 |
+| vntol 1e-5 | 9648 / 3014 | 66.5 s | 37 |
+| reltol 2e-3 | 9570 / 3014 | 67.1 s | 37 |
+| KLU | 9661 / 3014 | 64.9 s | 39 |
+| sparse | 9661 / 3014 | 66.0 s | 37 |
+| gear | 9728 / 3014 | 66.1 s | 38 |
+
+Every option left 3.2 iterations a point; the spread of the load time is
+the machine's, not the option's.  Only tolerances far too loose for this
+loop (reltol 1e-2, vntol 1 mV, abstol 1 uA, 1.5 ns probe) brought it to
+2.4 a point, while the gm holds the control with 57 nA.  The cost is
+about 10 us a FinFET an iteration with the machine loaded, and nothing in
+the simulator's settings moves it.
+
+**What it means.** The lock criterion needs 64 ref cycles with the FLL
+quiet and about 20 to 30 more to acquire: 340 to 390 ns, 340 000 to
+390 000 steps of 1 ps, 2.4 to 2.7 hours a corner at 40 steps a second.
+CI allows 2 hours for everything (the previous stop, of 2026-12-20, was
+refused because its CI run, with the loop bench allowed 300 minutes a
+corner, had not ended after 7200 s).  To judge lock within 75 minutes the bench would
+need about 80 steps a second, i.e. a deck of about 360 FinFETs: half of
+today's 698 (ring 152, divider 166, pfd_dz 98, four cml2cmos 88, two
+pulsers 52, loop_filter 49, cp 26, cgm_bias 24, swing_bias 20, gm 19,
+sampler 4).  The leaner leaves still open (dummy phase loads that copy
+only the buffer's input stage, the PFD fed from the sampling pulser, a
+smaller filter decoder, differential band switches) come to about 150
+FinFETs, not 340.
+
+**Fix, partly.** The loop bench keeps its 389 ns at 1 ps steps, and CI
+keeps its 2 hours: in `signoff/romsa.toml` the loop bench is listed first
+and signoff stops it at 75 minutes, so its rows (lock_tt, lock, power,
+ref_spur) fail in CI and stand in `signoff/pending` with the figures of
+the whole runs made outside signoff (`make loop-tt`, tools/handrun.py,
+which gives the bench the same header and cells with no time-out).
+`loop_speed` in `signoff/pending` stays until the bench fits.
