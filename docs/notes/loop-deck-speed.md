@@ -39,6 +39,14 @@ loop (reltol 1e-2, vntol 1 mV, abstol 1 uA, 1.5 ns probe) brought it to
 about 10 us a FinFET an iteration with the machine loaded, and nothing in
 the simulator's settings moves it.
 
+**Third probe, the step** (3 ns at tt, band 12, three probes side by side
+with four loop runs, 2026-12-20 23:35 UTC): a 1 ps maximum step gave 3014
+points, 3.2 iterations a point, 0.035 ns simulated a second; 2 ps gave
+1514 points, 3.6 a point, 0.056 ns a second (1.6 times faster); 3 ps
+stopped at 2.88 ns with "Timestep too small" at the constant-gm bias's
+enable node.  So the step cannot grow past 2 ps on this kit, and at 2 ps
+the 389 ns would still take about 1.9 hours.
+
 **What it means.** The lock criterion needs 64 ref cycles with the FLL
 quiet and about 20 to 30 more to acquire: 340 to 390 ns, 340 000 to
 390 000 steps of 1 ps, 2.4 to 2.7 hours a corner at 40 steps a second.
