@@ -14,7 +14,7 @@ SIMDIR := build/signoff
 all: loop-tt
 	$(PYTHON) tools/plots.py --lock
 
-# signoff stops the loop bench at its `minutes` (75), short of its 2.7 hours
+# signoff stops the loop bench at its `minutes` (60), short of its 2.7 hours
 loop-tt:
 	$(PYTHON) tools/handrun.py loop tt
 

@@ -52,18 +52,18 @@ quiet and about 20 to 30 more to acquire: 340 to 390 ns, 340 000 to
 390 000 steps of 1 ps, 2.4 to 2.7 hours a corner at 40 steps a second.
 CI allows 2 hours for everything (the previous stop, of 2026-12-20, was
 refused because its CI run, with the loop bench allowed 300 minutes a
-corner, had not ended after 7200 s).  To judge lock within 75 minutes the bench would
-need about 80 steps a second, i.e. a deck of about 360 FinFETs: half of
-today's 698 (ring 152, divider 166, pfd_dz 98, four cml2cmos 88, two
+corner, had not ended after 7200 s).  To judge lock within 60 minutes the bench would
+need about 100 steps a second, i.e. a deck of about 290 FinFETs: less
+than half of today's 698 (ring 152, divider 166, pfd_dz 98, four cml2cmos 88, two
 pulsers 52, loop_filter 49, cp 26, cgm_bias 24, swing_bias 20, gm 19,
 sampler 4).  The leaner leaves still open (dummy phase loads that copy
 only the buffer's input stage, the PFD fed from the sampling pulser, a
 smaller filter decoder, differential band switches) come to about 150
-FinFETs, not 340.
+FinFETs, not 400.
 
 **Fix, partly.** The loop bench keeps its 389 ns at 1 ps steps, and CI
-keeps its 2 hours: in `signoff/romsa.toml` the loop bench is listed first
-and signoff stops it at 75 minutes, so its rows (lock_tt, lock, power,
+keeps its 2 hours: in `signoff/romsa.toml` signoff stops the loop bench
+at 60 minutes, so its rows (lock_tt, lock, power,
 ref_spur) fail in CI and stand in `signoff/pending` with the figures of
 the whole runs made outside signoff (`make loop-tt`, tools/handrun.py,
 which gives the bench the same header and cells with no time-out).
