@@ -142,6 +142,19 @@ def crossings(t, v, level, rising=True):
     return t[idx] + frac * (t[idx + 1] - t[idx])
 
 
+def _offset(events, samp, edge):
+    """EVENTS nearest to the first sampling instant after EDGE, minus that
+    instant (s); nan where there is none."""
+    later = samp[samp >= edge]
+    if not later.size or not events.size:
+        return float("nan")
+    s = later[0]
+    if s >= edge + T_REF:
+        return float("nan")
+    d = events - s
+    return float(d[np.argmin(abs(d))])
+
+
 def analyse(vec, vdd, tstop):
     t = vec["time"]
     ph = vec["v(x1.ph0p)"] - vec["v(x1.ph0n)"]
@@ -161,7 +174,8 @@ def analyse(vec, vdd, tstop):
         m = (t >= e) & (t < e + T_REF)
         count = int(np.count_nonzero((ring_up >= e) & (ring_up < e + T_REF)))
         high = int(fll[m].max() > vdd / 2) if m.any() else -1
-        rows.append((k, e, count, high, float(vc[m].mean()) if m.any() else float("nan")))
+        rows.append((k, e, count, high, float(vc[m].mean()) if m.any() else float("nan"),
+                     _offset(divr, samp, e), _offset(ring_up, samp, e)))
     last64 = rows[-64:]
     last32 = rows[-32:]
     quiet = all(r[3] == 0 for r in last64)
@@ -233,14 +247,34 @@ def simulate(header, netlist, folder, band, vdd, tstop=TSTOP, name="loop", **dec
     print("# fll_active log, one character a ref cycle from the first: " + log)
     counts = " ".join(str(r[2]) for r in res["rows"])
     print("# ring cycles a ref cycle: " + counts)
-    with open(Path(folder) / "loop_trace.csv", "w") as fh:
-        fh.write("# written by benches/loop.py: one row a ref cycle\n")
-        fh.write("cycle,t_ns,ring_cycles,fll_active,vc_mv\n")
-        for k, e, c, h, v in res["rows"]:
-            fh.write(f"{k},{e * 1e9:.3f},{c},{h},{v * 1e3:.3f}\n")
+    write_trace(folder, res["rows"])
     return 0
 
 
+def write_trace(folder, rows):
+    """loop_trace.csv: one row a ref cycle (the lock-transient plot's input).
+    div_ps and ring_ps: the divided edge and ph0's rising crossing against
+    that cycle's sampling instant (replica pulser's pulseb rising)."""
+    with open(Path(folder) / "loop_trace.csv", "w") as fh:
+        fh.write("# written by benches/loop.py: one row a ref cycle\n")
+        fh.write("cycle,t_ns,ring_cycles,fll_active,vc_mv,div_ps,ring_ps\n")
+        for k, e, c, h, v, dv, rg in rows:
+            fh.write(f"{k},{e * 1e9:.3f},{c},{h},{v * 1e3:.3f},{dv * 1e12:.2f},{rg * 1e12:.2f}\n")
+
+
+def retrace(folder, vdd):
+    """Rewrite FOLDER's loop_trace.csv from the loop.raw a run left there."""
+    vec = rawfile.read(Path(folder) / "loop.raw")
+    tstop = float(vec["time"][-1])
+    write_trace(folder, analyse(vec, vdd, tstop)["rows"])
+
+
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["--retrace"]:
+        # loop.py --retrace FOLDER VDD: the trace of an earlier run, re-read
+        if len(sys.argv) != 4:
+            sys.exit("usage: loop.py --retrace FOLDER VDD")
+        retrace(sys.argv[2], float(sys.argv[3]))
+        sys.exit(0)
     from lib.ngspice import bench_main
     bench_main(main)
