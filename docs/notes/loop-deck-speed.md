@@ -67,4 +67,8 @@ at 60 minutes, so its rows (lock_tt, lock, power,
 ref_spur) fail in CI and stand in `signoff/pending` with the figures of
 the whole runs made outside signoff (`make loop-tt`, tools/handrun.py,
 which gives the bench the same header and cells with no time-out).
+The whole CI run on a clean clone with this setting (run R of the README,
+2026-12-21 00:56 to 02:34 UTC, with four other simulations on the
+machine) ended `SIGNOFF OPEN` after 98 minutes; the loop's runs started
+31 to 38 minutes in, once the ring's and sampler's runs had freed cores.
 `loop_speed` in `signoff/pending` stays until the bench fits.

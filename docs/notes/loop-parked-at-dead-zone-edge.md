@@ -62,10 +62,26 @@ its half-size dummy, and about 14 fF held while it tracks), so the band the sear
 the loop's.  The FLL, starting 170 MHz slow, let the divided edge run
 935 ps late before it turned, and was still 224 ps out at 389 ns.
 
+**Run P** (build-folder run of the same deck at tt, 80 ns, the filter
+preset at Vc = -34.6 mV, the 4 GHz point of M-tt, saving the sampler's
+held outputs and up/dn; 2026-12-21 01:49 to 02:31 UTC): the divided edge
+came in at +65 ps, the FLL fired (runt up pulses, 0.7 V down to 0.1 V
+peak) until it was at +43 ps, then stayed quiet; ph0's crossing, 69 ps
+late, drew a held sp - sn of +114 to +195 mV, the right sign (raise Vc),
+and moved in by about 2.5 ps a ref cycle (from +69 to +19 ps in 19
+cycles), the control rising by 2 mV.  So the sampling loop has the right
+sign at tt but, with the held voltage saturated near the ring's swing,
+it pulls with only about 0.4 uA (1.6 fC a ref cycle at Gm = 2.13 uS),
+the size of what a barely qualified FLL pulse, or its switches'
+feed-through, can put on the filter.  The lead for the fix: the pfd_cp
+bench counts charge only where it passes its threshold, so a small
+charge of either sign just outside +-D is not yet measured.
+
 **Fix, open (issue 2 stays open).**
-1. Find the current that holds ph0's crossing 52 ps early at tt: a short
-   run from the parked state (Vc preset -35 mV) saving the sampler's held
-   outputs, the gm output currents and up/dn.
+1. Find the current that holds ph0's crossing 52 ps early at tt: the
+   pump's charge a cycle just outside +-D (sign and size, with runt
+   pulses), against the sampling loop's 1.6 fC a cycle; the loop bench
+   should save the held outputs and up/dn.
 2. Load ph0 in the tune deck (benches/lib/ringtune.py) exactly as in the
    loop: the sampler and its pulser on ph0.
 3. DR-2's cure, a loop that cannot rest at the dead zone's edge: the
