@@ -142,17 +142,18 @@ def crossings(t, v, level, rising=True):
     return t[idx] + frac * (t[idx + 1] - t[idx])
 
 
-def _offset(events, samp, edge):
-    """EVENTS nearest to the first sampling instant after EDGE, minus that
-    instant (s); nan where there is none."""
-    later = samp[samp >= edge]
-    if not later.size or not events.size:
+def _nearest(events, instant):
+    """The event nearest to INSTANT, minus INSTANT (s); nan if there is none."""
+    if not events.size:
         return float("nan")
-    s = later[0]
-    if s >= edge + T_REF:
-        return float("nan")
-    d = events - s
+    d = events - instant
     return float(d[np.argmin(abs(d))])
+
+
+def _offset(events, samp, edge):
+    """_nearest for the first sampling instant in the ref cycle from EDGE."""
+    s = samp[(samp >= edge) & (samp < edge + T_REF)]
+    return _nearest(events, s[0]) if s.size else float("nan")
 
 
 def analyse(vec, vdd, tstop):
@@ -197,14 +198,11 @@ def analyse(vec, vdd, tstop):
     amp = 2 / cr.size * abs(np.sum(phase * np.exp(-2j * math.pi * f_ref * cr)))
     spur = 20 * math.log10(max(amp / 2, 1e-12))
     # offsets against the sampling instant (replica pulser's pulseb rising)
+    # (mean over the last 32 cycles' sampling instants)
     s_last = samp[(samp >= t0) & (samp < t1)]
+
     def nearest_offset(events):
-        out = []
-        for s in s_last:
-            if events.size:
-                d = events - s
-                out.append(d[np.argmin(abs(d))])
-        return float(np.mean(out)) if out else float("nan")
+        return float(np.mean([_nearest(events, s) for s in s_last])) if s_last.size else float("nan")
     return {
         "locked": locked,
         "power_mw": power * 1e3,
@@ -262,8 +260,14 @@ def write_trace(folder, rows):
             fh.write(f"{k},{e * 1e9:.3f},{c},{h},{v * 1e3:.3f},{dv * 1e12:.2f},{rg * 1e12:.2f}\n")
 
 
-def retrace(folder, vdd):
-    """Rewrite FOLDER's loop_trace.csv from the loop.raw a run left there."""
+def retrace(folder):
+    """Rewrite FOLDER's loop_trace.csv from the loop.raw a run left there,
+    with vdd from the corner header the run was given (FOLDER/header.spice,
+    as signoff and tools/handrun.py leave it)."""
+    header = Path(folder) / "header.spice"
+    if not header.is_file():
+        raise ngspice.SimError(f"{header} does not exist: the run's corner is unknown")
+    vdd = ngspice.corner_params(header)["vdd"]
     vec = rawfile.read(Path(folder) / "loop.raw")
     tstop = float(vec["time"][-1])
     write_trace(folder, analyse(vec, vdd, tstop)["rows"])
@@ -271,10 +275,10 @@ def retrace(folder, vdd):
 
 if __name__ == "__main__":
     if sys.argv[1:2] == ["--retrace"]:
-        # loop.py --retrace FOLDER VDD: the trace of an earlier run, re-read
-        if len(sys.argv) != 4:
-            sys.exit("usage: loop.py --retrace FOLDER VDD")
-        retrace(sys.argv[2], float(sys.argv[3]))
-        sys.exit(0)
+        # loop.py --retrace FOLDER: the trace of an earlier run, re-read
+        if len(sys.argv) != 3:
+            sys.exit("usage: loop.py --retrace FOLDER")
+        from lib.ngspice import bench_main
+        bench_main(lambda: retrace(sys.argv[2]) or 0)
     from lib.ngspice import bench_main
     bench_main(main)

@@ -22,8 +22,9 @@ The machine ran up to twelve simulations at once in that time.
 | fll_active quiet from cycle | never (high from cycle 4) | never (high from cycle 3) | 53, quiet to the end (43 cycles) |
 | f_out over the last 32 cycles | 3.999 GHz | 4.007 GHz | 4.001 GHz |
 | Vc over the last 32 cycles | -34.6 mV | 153.9 mV | 24.6 mV |
-| divided edge against the sampling instant | -56 ps | +224 ps, closing 5 ps a cycle | -15 ps |
-| ph0's rising crossing against it | -52 ps | -44 ps | +4 ps |
+| divided edge against the sampling instant, last cycle | -56 ps | +224 ps, closing 5 ps a cycle | -15 ps |
+| ph0's rising crossing against it, last cycle | -52 ps | -44 ps | +4 ps |
+| the bench's lock_offset_ps / sample_offset_ps (means over the last 32 cycles) | -66.1 / -62.2 | 319.8 / 5.2 | -6.3 / 12.4 |
 | power | 3.09 mW | 2.32 mW | 4.23 mW |
 | spur_dbc (last 32 cycles) | -48.3 | -41.5 | -53.4 |
 
