@@ -33,7 +33,9 @@ Runs named in the tables:
   `signoff/pending`), CI exit 0 after 98 minutes. signoff stops the loop
   bench at 60 minutes in CI (docs/notes/loop-deck-speed.md), so R gives no
   loop figure. Later commits change only the docs, the open list's
-  reasons, the plot script and the loop bench's trace output.
+  reasons, the plot script and the loop bench's trace output and analysis
+  code (its figures re-read from the raw output of runs M-tt and M-ff came
+  out identical); the whole of CI was not run again on them.
 - **M-tt**: `signoff sim signoff/romsa.toml loop --corner tt` on the same
   circuits (the loop bench then allowed 300 minutes), 2026-12-20 22:17 to
   2026-12-21 01:36 UTC. **M-ss**, **M-ff**: the loop bench's own functions
