@@ -13,29 +13,19 @@
 * div_clk  divided clock, to the logic
 * fll_active  high through a ref cycle after a qualified PFD pulse
 *
-* Loop sign: the sampler's inp takes ph0n, so the loop locks with the
-* rising crossing of ph0p - ph0n at the sampling instant (a fast ring reads
-* a negative sample and the gm lowers Vc).
+* Loop sign: the sampler's inp takes ph0n (in loop_core), so the loop locks
+* with the rising crossing of ph0p - ph0n at the sampling instant (a fast
+* ring reads a negative sample and the gm lowers Vc).
 * Lock offset: the divider is clocked from phase 6 of 8 (ph2 inverted,
-* 6 T/8 after ph0's rising crossing).  With the buffer and divider delay
-* (CML crossing to div_clk rising: 59 ps tt, 78 ss, 45 ff, divider bench)
-* the divided edge lands -4 ps (tt), +16 ps (ss), -18 ps (ff) from the
-* sampling instant at 4 GHz: |o| <= 20 ps, inside the 50 ps dead zone.
-* the PFD's ref input is a replica pulser's pulseb, whose rising edge is the
-* sampling instant.  Phases without a load of their own drive a dummy
-* buffer, so every phase sees one cml2cmos.
+* 6 T/8 after ph0's rising crossing), so the divided edge lands the divider
+* path's delay less T/4 from the sampling instant.  Phases without a load
+* of their own drive a dummy buffer, so every phase sees one cml2cmos.
 .subckt romsa_pll ref en band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
 + n4 n3 n2 n1 n0 hold vsel1 vsel0 fll_en div_rst clk_out div_clk fll_active vdd vss
-Xcgm  en ibias_gm ibias_cp ibias_pul vdd vss cgm_bias
+Xcore ref en ph0p ph0n trim3 trim2 trim1 trim0 hold vsel1 vsel0 fll_en div_clk fll_active
++ vcp vcn vdd vss loop_core
 Xswb  en itail vdd vss swing_bias
 Xring vcp vcn band4 band3 band2 band1 band0 itail ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vdd vss ring
-Xpul  ref en pulse pulseb vdd vss pulser
-Xsam  ph0n ph0p pulse pulseb sp sn vdd vss sampler
-Xgm   sp sn trim3 trim2 trim1 trim0 ibias_gm vcp vcn vdd vss gm
-Xlf   vcp vcn hold vsel1 vsel0 vdd vss loop_filter
-Xrep  ref en pref prefb vdd vss pulser
-Xpfd  prefb div_clk fll_en up dn fll_active vdd vss pfd_dz
-Xcp   up dn fll_en ibias_cp vcp vcn vdd vss cp
 Xbout ph0p ph0n clk_out vdd vss cml2cmos
 Xbdiv ph2n ph2p dclk vdd vss cml2cmos
 Xbd1  ph1p ph1n dum1 vdd vss cml2cmos
