@@ -1,7 +1,7 @@
 # romsa: make targets.
 #   make          the main job: the loop bench at tt, run whole by
 #                 tools/handrun.py (prints its figures; about 2.7 hours,
-#                 docs/notes/loop-deck-speed.md), and the lock-transient plot
+#                 doc/notes/loop-deck-speed.md), and the lock-transient plot
 #   make test     everything CI runs: the tests of the project's Python, then
 #                 the whole sign-off, which must end SIGNOFF OPEN or better
 #   make plots    the committed PNG plots, from the last tt runs

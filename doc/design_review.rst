@@ -6,7 +6,7 @@ The second review of the plan read the specification and the plan and
 simulated nothing.  Each case that held for the plan is entered here in
 brief, with the shortest run that showed it, its fix and the check that
 keeps it.  The first review's findings (DR-1 to DR-8) stand in the
-project's review table, docs/review.md.
+project's review table, doc/review.md.
 
 Case 1: static phase error and the transconductor's output resistance
 =====================================================================

@@ -4,7 +4,7 @@
     python3 tools/handrun.py BENCH CORNER [--out DIR]
 
 For a bench that needs longer than its `minutes` in signoff/romsa.toml (the
-loop bench: about 2.7 hours a corner, docs/notes/loop-deck-speed.md).  It
+loop bench: about 2.7 hours a corner, doc/notes/loop-deck-speed.md).  It
 gives the bench what signoff gives it, from the same files:
 
   header.spice   the corner of signoff/romsa.limits.toml: the kit's model

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Draw the committed plots from the last runs at tt.
 
-  docs/plots/tuning_tt.png   ring frequency against control, every band
+  doc/plots/tuning_tt.png   ring frequency against control, every band
                              (tuning.csv written by benches/ring.py)
-  docs/plots/lock_tt.png     the transistor loop's control voltage, ring
+  doc/plots/lock_tt.png     the transistor loop's control voltage, ring
                              cycles a ref cycle and fll_active against time
                              (loop_trace.csv written by benches/loop.py)
 

@@ -31,7 +31,7 @@ Runs named in the tables:
   8-core machine with four other simulations running: `SIGNOFF OPEN`
   (5 of 20 specification items passed, every other one on the open list
   `signoff/pending`), CI exit 0 after 98 minutes. signoff stops the loop
-  bench at 60 minutes in CI (docs/notes/loop-deck-speed.md), so R gives no
+  bench at 60 minutes in CI (doc/notes/loop-deck-speed.md), so R gives no
   loop figure. Later commits change only the docs, the open list's
   reasons, the plot script and the loop bench's trace output and analysis
   code (its figures re-read from the raw output of runs M-tt and M-ff came
@@ -40,7 +40,7 @@ Runs named in the tables:
   circuits (the loop bench then allowed 300 minutes), 2026-12-20 22:17 to
   2026-12-21 01:36 UTC. **M-ss**, **M-ff**: the loop bench's own functions
   at ss and ff from a build-folder script with the same corner headers,
-  22:17 to 01:32 and 01:46 UTC (docs/notes/loop-parked-at-dead-zone-edge.md).
+  22:17 to 01:32 and 01:46 UTC (doc/notes/loop-parked-at-dead-zone-edge.md).
 - **H2**, **H3**: the pfd_cp and sampler benches run by hand with the corner
   headers on the present circuits (2026-12-20, 18:29–18:44 and 18:28–18:59
   UTC); **S1**, **H**: the block benches at tt under `signoff sim` and at ss
@@ -63,7 +63,7 @@ Runs named in the tables:
 | bandwidth, peaking, lock_time, jitter, jitter_check, model_agreement | | | | | | not built (model, noise) |
 | logic_bench, bringup, flow_setup, flow_hold, flow_drc | | | | | | not built |
 
-The transistor loop at tt (run M-tt; `docs/plots/lock_tt.png`): the FLL
+The transistor loop at tt (run M-tt; `doc/plots/lock_tt.png`): the FLL
 pulls the ring back from 62 MHz fast and slips it one cycle, the control
 settles at −34.6 mV (3.999 GHz), and the divided edge comes to rest at
 −56 ps from the sampling instant, just outside the 54 ps dead zone, with
@@ -90,8 +90,8 @@ Block figures behind them:
 | constant-gm bias outputs; settling | 9.94 µA; 0.29 ns | 10.55 µA; 0.33 ns | 10.34 µA; 0.27 ns | S1, H |
 | whole deck, steps a second (1 ps step) | 33 | 34 | 32 | M-tt, M-ss, M-ff (up to twelve runs on 8 cores) |
 
-Plots: `docs/plots/tuning_tt.png` (ring tuning, run S1) and
-`docs/plots/lock_tt.png` (the loop at tt, run M-tt; its trace re-read
+Plots: `doc/plots/tuning_tt.png` (ring tuning, run S1) and
+`doc/plots/lock_tt.png` (the loop at tt, run M-tt; its trace re-read
 from the run's raw output by `python3 benches/loop.py --retrace`), drawn
 by `tools/plots.py`.
 
@@ -119,7 +119,7 @@ by `tools/plots.py`.
 | `python3 tools/handrun.py BENCH CORNER` | one command bench at one corner with signoff's corner header and cells, no time-out (not a sign-off) |
 
 The loop bench is long: the whole transistor deck runs at about 40 steps a
-second, so a corner takes about 2.7 hours (docs/notes/loop-deck-speed.md).
+second, so a corner takes about 2.7 hours (doc/notes/loop-deck-speed.md).
 CI allows 2 hours for everything, so in `signoff run` the loop bench is
 stopped at 60 minutes and its rows stay open in `signoff/pending`.
 
@@ -130,7 +130,7 @@ stopped at 60 minutes and its rows stay open in `signoff/pending`.
 | `analog/` | one subcircuit a file: the leaves `delay_cell`, `swing_bias`, `cml2cmos`, `div23`, `div_ctl`, `pulser`, `sampler`, `gm`, `cgm_bias`, `loop_filter`, `pfd_dz`, `cp`; the parents `ring`, `divider`, `romsa_pll` only wire them |
 | `benches/` | command benches (`ring`, `sampler`, `loop`, `pfd_cp`, `divider`, `bias`) and their shared runner (`benches/lib/`) |
 | `signoff/` | `romsa.limits.toml` (the locked limits, an exact copy), `romsa.toml` (cells, benches, own rows), `pending` (the open list) |
-| `docs/` | `interfaces.md` (block contract), `review.md` (review findings and their tests), `notes/` (a note for each design failure met), `plots/` |
+| `doc/` | `interfaces.md` (block contract), `review.md` (review findings and their tests), `notes/` (a note for each design failure met), `plots/` |
 | `tests/` | known-answer tests of the benches' measurements |
 | `tools/plots.py` | draws the committed plots from the last tt runs |
 | `tools/handrun.py` | runs a command bench at one corner outside signoff |

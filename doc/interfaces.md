@@ -2,7 +2,7 @@
 
 The contract between romsa's blocks: signal levels, port order and sign
 conventions. `architecture.md` of the plan sets the ports; this page fixes
-what it leaves open. A block that must differ says so in `docs/notes/`.
+what it leaves open. A block that must differ says so in `doc/notes/`.
 
 ## Every block
 - One subcircuit a file, `analog/NAME.sp`, `.subckt NAME <ports> vdd vss`:

@@ -22,4 +22,4 @@ node of about 0.15 pF that only the gm's CMFB holds.  The swing bias's
 replica expects vdd/2.  Fixed in cp (its PMOS mirrors resized, switch
 drivers strengthened): the common-mode charge a pulse is now within
 0.052 fC at +-300 ps at every corner (pfd_cp bench, 2026-12-20 18:29 to
-18:44 UTC; docs/notes/pfd-cp-common-mode.md).
+18:44 UTC; doc/notes/pfd-cp-common-mode.md).
