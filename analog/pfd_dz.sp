@@ -6,17 +6,20 @@
 *   q = a and (clk or q)           set by clk rising when armed, held, and
 *                                  cleared through a
 * so after a reset with clk high, q stays low until clk has been low and
-* rises again.  rst = (qu and qd) or not en, delayed by one inverter; the raw
+* rises again.  rst = (qu and qd) or not en, delayed by three inverters; the raw
 * pulses qu, qd always reach full swing (no dead zone of their own), and at
 * zero skew both are high for the reset time t_rst (the late side's raw pulse
-* ends about 60 ps after its edge at tt).
-* Pulse qualifier: up = qu and ud, with ud = qu through an RC (R1, C1 into the
-* NAND's input); only the part of a raw pulse longer than Dq (the RC's delay to
-* the NAND threshold) passes.  Raw width = |skew| + t_rst, so no charge flows
-* for |skew| < D = Dq - t_rst (54 ps at tt, 75 at ss, 35 at ff).  Dq > t_rst, so the late
-* side's raw pulse never passes: up and dn are never high together.  Dq
-* follows R*C (x1.38 at ss, x0.68 at ff) and t_rst the gate speed (about x1.5
-* at ss, x0.67 at ff), so D stays within the plan's 20..91 ps window.
+* ends about 80 ps after its edge at tt).
+* Pulse qualifier (details at the devices): the leading side's lead
+* (qu and not qd) charges an RC whose capacitance the ring's band code
+* switches; the pulse is qualified when the RC crosses the gate's threshold
+* before the other flip-flop fires, and then latches until the reset.  So
+* no charge flows for |skew| < D, D ~ T_vco/4 at the band in use (about
+* 62 ps at tt band 12, 66 at ss band 7, 60 at ff band 23), and beyond D
+* the pump sees a whole pulse (from the decision to the reset, 59-73 ps
+* or more at the grid point next to the edge in the pfd_cp bench) or none.
+* The lagging side never fires: up and dn are never high together.
+* band4..band0: the ring's band code (CMOS), the same bits as the ring's.
 * Rising edges count.  up = div late (ref first): raise Vc.
 *
 * fll_active (definition): high through the ref cycle [ref edge k, ref edge
@@ -30,20 +33,23 @@
 * threshold.  Measured after ref's edge (tt / ss / ff): clr 13-57 / 17-87 /
 * 10-38 ps; the flag drops 11-17 ps after clr rises.  A straddling pulse
 * (only dn can straddle: div first, dn ends t_rst plus 2 gates after the
-* ref edge, at 79 / 111 / 58 ps) outlasts the clear by 20 ps or more and so
+* ref edge, at 79 / 111 / 58 ps before the reset gained two inverters, ~20 ps
+* later since) outlasts the clear by 20 ps or more and so
 * sets the flag again for cycle k+1.  A qualified pulse that starts within
 * the master's setup (about 2 gate delays) before edge k counts in cycle
 * k+1 only; every qualified pulse counts in at least one cycle.
 * ref must stay low >= 40 ps before its rising edge (master transparent, X
 * reset); the replica pulser's pulseb is low 40-80 ps.
-* en low: both flip-flops held reset (up, dn low), flag and fll_active low.
+* en low: both flip-flops held reset (up, dn low), flag and fll_active low,
+* and the capture's master set to "no pulse", so the first report after en
+* rises is of the first cycle with en high.
 * Load balance: ref drives flip-flop U and the clock inverter plus the capture
 * flip-flop's ref gates (4 P + 4 N fins); div drives flip-flop D and a dummy
 * inverter of 4 + 4 fins, so ref and div see equal loads.
 * Logic devices are 1-fin lvt unless noted; 2 fins where three are in series
-* or a node is heavily loaded.  98 FinFETs (the previous design had 204).
-* Ports: ref div en up dn fll_active vdd vss
-.subckt pfd_dz ref div en up dn fll_active vdd vss
+* or a node is heavily loaded.  125 FinFETs (10 of them band switches).
+* Ports: ref div en band4 band3 band2 band1 band0 up dn fll_active vdd vss
+.subckt pfd_dz ref div en band4 band3 band2 band1 band0 up dn fll_active vdd vss
 
 * ---- en complement, ref clock for the capture flip-flop, div dummy ----
 Nebp enb en vdd vdd pmos_lvt l=20n nfin=1
@@ -101,30 +107,91 @@ Nr1pc rstx qd r1 vdd pmos_lvt l=20n nfin=2
 Nr1na rstx qu r2 vss nmos_lvt l=20n nfin=2
 Nr1nb r2 qd vss vss nmos_lvt l=20n nfin=2
 Nr1nc rstx enb vss vss nmos_lvt l=20n nfin=1
+* two more inverters (rd1, rd2) lengthen the reset by ~20 ps (tt): near the
+* dead zone's edge the qualifier's latch resolves late, and the pulse it
+* gives lasts from its decision to the reset, so the reset's length is the
+* shortest pulse the pump can see (the dead zone is not set by it)
+Nr3p rd1 rstx vdd vdd pmos_lvt l=20n nfin=1
+Nr3n rd1 rstx vss vss nmos_lvt l=20n nfin=1
+Nr4p rd2 rd1 vdd vdd pmos_lvt l=20n nfin=1
+Nr4n rd2 rd1 vss vss nmos_lvt l=20n nfin=1
 * rst drives the four a-latch reset gates: 2 fins
-Nr2p rst rstx vdd vdd pmos_lvt l=20n nfin=2
-Nr2n rst rstx vss vss nmos_lvt l=20n nfin=2
+Nr2p rst rd2 vdd vdd pmos_lvt l=20n nfin=2
+Nr2n rst rd2 vss vss nmos_lvt l=20n nfin=2
 
-* ---- qualifiers: up = qu and ud, ud = qu through R1 C1 (Dq = t_rst + D) ----
-* R1 C1 = 80 ps; the NAND's threshold on the slow ud ramp sets Dq (about
-* 115 ps at tt); one NAND and a driver a side instead of 18 inverters
-R1u qu ud {40k*res_scale}
-C1u ud vss {2f*cap_scale}
-Nq1pa upb qu vdd vdd pmos_lvt l=20n nfin=1
-Nq1pb upb ud vdd vdd pmos_lvt l=20n nfin=1
-Nq1na upb qu q1 vss nmos_lvt l=20n nfin=2
-Nq1nb q1 ud vss vss nmos_lvt l=20n nfin=2
-* up drives the cp's switch NAND (6 fins) and the flag: 2-fin driver
+* ---- qualifiers: regenerating, timed from the ring's band ----
+* leadu = qu and not qd (a NOR of qub and qd): high only while U has fired
+* and D has not.  It charges ud through R1u into Cq(band); ud reaches the
+* qualifier's threshold only if the lead lasts D, so D is an RC delay that
+* follows the band as the ring's period does (D ~ T_vco/4), and the reset
+* path takes no part: the lead ends when the other flip-flop fires, not at
+* the reset.  The flip-flops are alike, so their clock-to-output delays
+* cancel.  The lagging side's lead (qd and not qu) is never high but for
+* the few ps between the two flip-flops' resets, far below D.
+* upb = not(qu and (ud or up)): once ud crosses, up holds itself high until
+* the PFD resets (qu falls), so a decision near the edge regenerates to a
+* whole pulse (to the reset, about 75 ps at tt; shorter only within a few ps
+* of the edge, where the decision resolves late) or to none.
+* Lead NOR: PMOS 2 fins in series (about 10 kOhm, a third of R1u)
+Nlu1 lu1 qub vdd vdd pmos_lvt l=20n nfin=2
+Nlu2 leadu qd lu1 vdd pmos_lvt l=20n nfin=2
+Nlu3 leadu qub vss vss nmos_lvt l=20n nfin=1
+Nlu4 leadu qd vss vss nmos_lvt l=20n nfin=1
+R1u leadu ud {30k*res_scale}
+* qualifier latch: NMOS 2 fins (2 in series), PMOS 1 fin
+Nq1a upb qu q1 vss nmos_lvt l=20n nfin=2
+Nq1b q1 ud vss vss nmos_lvt l=20n nfin=2
+Nq1c q1 up vss vss nmos_lvt l=20n nfin=2
+Nq1d upb qu vdd vdd pmos_lvt l=20n nfin=1
+Nq1e q2 ud vdd vdd pmos_lvt l=20n nfin=1
+Nq1f upb up q2 vdd pmos_lvt l=20n nfin=1
+* up drives the cp's switch NAND and the flag: 2-fin driver
 Nq2p up upb vdd vdd pmos_lvt l=20n nfin=2
 Nq2n up upb vss vss nmos_lvt l=20n nfin=2
-R1d qd dd {40k*res_scale}
-C1d dd vss {2f*cap_scale}
-Nq3pa dnb qd vdd vdd pmos_lvt l=20n nfin=1
-Nq3pb dnb dd vdd vdd pmos_lvt l=20n nfin=1
-Nq3na dnb qd q3 vss nmos_lvt l=20n nfin=2
-Nq3nb q3 dd vss vss nmos_lvt l=20n nfin=2
+Nld1 ld1 qdb vdd vdd pmos_lvt l=20n nfin=2
+Nld2 leadd qu ld1 vdd pmos_lvt l=20n nfin=2
+Nld3 leadd qdb vss vss nmos_lvt l=20n nfin=1
+Nld4 leadd qu vss vss nmos_lvt l=20n nfin=1
+R1d leadd dd {30k*res_scale}
+Nq3a dnb qd q3 vss nmos_lvt l=20n nfin=2
+Nq3b q3 dd vss vss nmos_lvt l=20n nfin=2
+Nq3c q3 dn vss vss nmos_lvt l=20n nfin=2
+Nq3d dnb qd vdd vdd pmos_lvt l=20n nfin=1
+Nq3e q4 dd vdd vdd pmos_lvt l=20n nfin=1
+Nq3f dnb dn q4 vdd pmos_lvt l=20n nfin=1
 Nq4p dn dnb vdd vdd pmos_lvt l=20n nfin=2
 Nq4n dn dnb vss vss nmos_lvt l=20n nfin=2
+* band-switched capacitance on ud and dd: a fixed part (0.25 fF plus the
+* gates and wire, about 2 units) and binary units of 0.128 fF in series with
+* an NMOS switch (gate = band bit, 1 fin to 8 fins).  The ring's period
+* grows about linearly with the band, T ~ 10.4 ps x (11.7 + band) at tt;
+* D is a constant (the lead NOR and the latch's decision, ~20 ps) plus the
+* RC's ramp: 30 kOhm x 0.128 fF gives 2.8 ps a band, T/4 grows 2.6-2.9 ps
+* a band; both follow R*C over the corners.  Tuned on the pfd_cp sweep:
+* D = 62 ps at tt band 12 (T/4 = 61.5), 110 at tt band 31 (116), 66 at ss
+* band 7 (64), 60 at ff band 23 (63).
+Cu0 ud vss {0.25f*cap_scale}
+Cu1 ud xu0 {0.128f*cap_scale}
+Cu2 ud xu1 {0.256f*cap_scale}
+Cu3 ud xu2 {0.512f*cap_scale}
+Cu4 ud xu3 {1.024f*cap_scale}
+Cu5 ud xu4 {2.048f*cap_scale}
+Nsu0 xu0 band0 vss vss nmos_lvt l=20n nfin=1
+Nsu1 xu1 band1 vss vss nmos_lvt l=20n nfin=1
+Nsu2 xu2 band2 vss vss nmos_lvt l=20n nfin=2
+Nsu3 xu3 band3 vss vss nmos_lvt l=20n nfin=4
+Nsu4 xu4 band4 vss vss nmos_lvt l=20n nfin=8
+Cd0 dd vss {0.25f*cap_scale}
+Cd1 dd xd0 {0.128f*cap_scale}
+Cd2 dd xd1 {0.256f*cap_scale}
+Cd3 dd xd2 {0.512f*cap_scale}
+Cd4 dd xd3 {1.024f*cap_scale}
+Cd5 dd xd4 {2.048f*cap_scale}
+Nsd0 xd0 band0 vss vss nmos_lvt l=20n nfin=1
+Nsd1 xd1 band1 vss vss nmos_lvt l=20n nfin=1
+Nsd2 xd2 band2 vss vss nmos_lvt l=20n nfin=2
+Nsd3 xd3 band3 vss vss nmos_lvt l=20n nfin=4
+Nsd4 xd4 band4 vss vss nmos_lvt l=20n nfin=8
 
 * ---- clear pulse: clr = not(refb or xc), xc = ref delayed by R2 C2 ----
 * xc: pulled low fast (2 fins) while ref is low (40 ps is enough at ss),
@@ -164,6 +231,12 @@ Nm2n mb refb m2 vss nmos_lvt l=20n nfin=1
 Nm1n m2 flag vss vss nmos_lvt l=20n nfin=1
 Nm3p mm mb vdd vdd pmos_lvt l=20n nfin=1
 Nm3n mm mb vss vss nmos_lvt l=20n nfin=1
+* en low: mb pulled high (master reads "no pulse"), whatever ref does, so
+* the capture starts empty when en rises; without it the master kept its
+* operating-point state while ref was high and fll_active rose at enable
+* with no pulse (note hold-fll-active-at-enable).  2 fins: overturns the
+* keeper's two 1-fin NMOS in series.
+Nm6p mb en vdd vdd pmos_lvt l=20n nfin=2
 * master keeper, on while ref is high
 Nm4p m4 mm vdd vdd pmos_lvt l=20n nfin=1
 Nm5p mb refb m4 vdd pmos_lvt l=20n nfin=1
@@ -209,6 +282,8 @@ Cw20 r1 vss {0.15f*wire_scale*cap_scale}
 Cw21 r2 vss {0.15f*wire_scale*cap_scale}
 Cw22 rstx vss {0.15f*wire_scale*cap_scale}
 Cw23 rst vss {0.15f*wire_scale*cap_scale}
+Cw65 rd1 vss {0.15f*wire_scale*cap_scale}
+Cw66 rd2 vss {0.15f*wire_scale*cap_scale}
 Cw24 ud vss {0.15f*wire_scale*cap_scale}
 Cw25 upb vss {0.15f*wire_scale*cap_scale}
 Cw26 q1 vss {0.15f*wire_scale*cap_scale}
@@ -240,4 +315,20 @@ Cw51 s3 vss {0.15f*wire_scale*cap_scale}
 Cw52 fll_active vss {0.15f*wire_scale*cap_scale}
 Cw53 s4 vss {0.15f*wire_scale*cap_scale}
 Cw54 s5 vss {0.15f*wire_scale*cap_scale}
+Cw55 q2 vss {0.15f*wire_scale*cap_scale}
+Cw56 q4 vss {0.15f*wire_scale*cap_scale}
+Cwxu0 xu0 vss {0.15f*wire_scale*cap_scale}
+Cwxd0 xd0 vss {0.15f*wire_scale*cap_scale}
+Cwxu1 xu1 vss {0.15f*wire_scale*cap_scale}
+Cwxd1 xd1 vss {0.15f*wire_scale*cap_scale}
+Cwxu2 xu2 vss {0.15f*wire_scale*cap_scale}
+Cwxd2 xd2 vss {0.15f*wire_scale*cap_scale}
+Cwxu3 xu3 vss {0.15f*wire_scale*cap_scale}
+Cwxd3 xd3 vss {0.15f*wire_scale*cap_scale}
+Cwxu4 xu4 vss {0.15f*wire_scale*cap_scale}
+Cwxd4 xd4 vss {0.15f*wire_scale*cap_scale}
+Cw61 lu1 vss {0.15f*wire_scale*cap_scale}
+Cw62 leadu vss {0.15f*wire_scale*cap_scale}
+Cw63 ld1 vss {0.15f*wire_scale*cap_scale}
+Cw64 leadd vss {0.15f*wire_scale*cap_scale}
 .ends pfd_dz

@@ -22,8 +22,8 @@
 * of their own drive a dummy buffer, so every phase sees one cml2cmos.
 .subckt romsa_pll ref en band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
 + n4 n3 n2 n1 n0 hold vsel1 vsel0 fll_en div_rst clk_out div_clk fll_active vdd vss
-Xcore ref en ph0p ph0n trim3 trim2 trim1 trim0 hold vsel1 vsel0 fll_en div_clk fll_active
-+ vcp vcn vdd vss loop_core
+Xcore ref en ph0p ph0n band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
++ hold vsel1 vsel0 fll_en div_clk fll_active vcp vcn vdd vss loop_core
 Xswb  en itail vdd vss swing_bias
 Xring vcp vcn band4 band3 band2 band1 band0 itail ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vdd vss ring
 Xbout ph0p ph0n clk_out vdd vss cml2cmos

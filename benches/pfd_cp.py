@@ -1,355 +1,505 @@
 #!/usr/bin/env python3
-"""pfd_cp bench: the FLL helper, pfd_dz driving cp, on transistors.
+"""pfd_cp bench: the FLL helper (pfd_dz driving cp) and the loop's rules.
 
-vcp and vcn are held by sources (vdd/2, and vdd/2 +- 0.15 V for the pump
-current); ibias is an ideal 10 uA/res_scale source from vdd (cgm_bias tracks
-1/R).  Runs, all with trap and a 1 ps maximum step.  Transients start with
-uic (no operating point): at ff (-40 C) the DC operating point of pfd_dz
-does not converge in ngspice 45 with these models.  The cp's mirror gates
-carry bypass capacitors that take nanoseconds to settle from zero, so the
-cp's nodes are given its DC operating point as .ic (solved first for the
-cp alone: en high, up = dn = 0, vcp = vcn = vdd/2, the state it holds
-before the first pulse), and every transient holds en low for its first
-2.5 ns or more.  Coincidences and en checks count from SETTLE_PS on:
+Cells: pfd_dz, cp, gm, cgm_bias, cml2cmos, div23, div_ctl (the parent
+analog/divider.sp is included from the repository).
+Everything is transistors at the corner, biased as analog/loop_core.sp
+biases it (cgm_bias -> the gm's bias line -> cp); ref and div enter
+through two-inverter CMOS buffers from PWL sources (benches/pfd_cp.sp).
+Runs, in this order (trap; 2 ps largest step unless said):
 
-  sweep    one transient a sweep: BIAS_NS with en low, four warm-up slots
-           (up and dn pulses; the uic start leaves the nodes between the
-           cp's switches and mirrors far from their idle level), then one
-           ref edge per slot of SLOT_PS: ref and div fall again before the
-           slot ends, so the PFD starts every slot idle and armed.  div is
-           delayed by skew = t_div - t_ref over -300..+300 ps in 10 ps
-           steps, then 2 ps steps inside the 10 ps intervals where the
-           charge leaves zero.  Net charge into vcp and vcn per slot; a slot
-           is one ref cycle of the PFD (all its state is reset within it).
-  fll      ref at 250 MHz (shaped as the pulser's pulseb: low 60 ps before
-           each rising edge), div 50 % duty, 6 edges, skew per edge
-           +150 (en low), +150, +20, -250, +20, +20 ps: fll_active must be
-           high in a cycle exactly when up or dn was high in the cycle
-           before (from the waveforms; intended 0 0 1 1 1 0), en low keeps
-           everything low.  The -250 ps edge makes a dn pulse that
-           starts >= 90 ps before a ref edge and ends after it at every
-           corner, so it must count in both cycles; no pulse edge falls
-           inside the capture's setup time (see pfd_dz).  Then
-           power over a +20 ps (locked) and a +150 ps cycle.
-  dc       cp alone, up / dn held static: pump current at vcp = vcn = vdd/2
-           and at vdd/2 +- 0.15 V; leakage with en low and with up = dn = 0.
+  dc       cgm_bias, gm and cp: the gm's output common mode with its CMFB
+           free (Vc = 0), then, outputs held at that common mode: the gm's
+           saturated output I_sat with its input at +- the ring's
+           differential swing (SWING_V) at trim codes 0, 8, 15, and the
+           pump's up and dn currents (static up / dn) and leakage (en low,
+           and en high with up = dn = 0, outputs at CM and CM +- 0.15 V).
+           I_cp / I_sat for every (up, dn) x (code) x (sign) pair.
+  divider  cml2cmos + divider, one copy a ratio N = 14, 16, 18 at N x 250
+           MHz, the ring's swing through the ring's load resistance, the
+           divider released from reset and its first div_clk edge taken:
+           d_div = div_clk rising less the CML rising crossing before it,
+           and the lock offset o = d_div - T_vco/4 (the divider runs on
+           phase 6 of 8, analog/romsa_pll.sp), T_vco = 4 ns / N.
+  coarse   one transient, one 600 ps slot a skew (div edge less ref edge),
+           8 ps apart around a quarter of the ring's period on each side,
+           at the band of each N (BANDS: ring tune of the corner).
+  fine     one transient: on each side and band, 2 ps apart over the
+           coarse interval where the charge leaves zero and 2 ps either
+           side of it, after an idle slot (the pump's bias recovers).  fll_active is read in the slot after each skew.
+  fll      ref at 250 MHz (shaped as the replica pulser's pulseb), div
+           50 % duty, 6 edges, skews +150 (en low), +150, +20, -250, +20,
+           +20 ps at the N = 16 band: fll_active must be high in a cycle
+           exactly when up or dn was high in the cycle before; power over a
+           locked (+20 ps) cycle.  (1 ps step.)
 
-Figures (signed skews, ps; charges into vcp, fC):
-  dz_pos_ps, dz_neg_ps   skews where |charge| first exceeds Q_THR, by linear
-                         interpolation between sweep points
-  q_cm_p300_fc, q_cm_n300_fc  common-mode charge of one pulse at +-300 ps skew,
-                         charge into vcp plus charge into vcn (zero for a
-                         balanced pump); q_cm_max_fc the larger magnitude
-  icp_ua, icp_mismatch_pct, q_at_p300_fc, q_at_n300_fc, coincident_pulses,
-  leak_na, fll_active_ok, pfd_cp_power_uw, and as information dz_center_ps,
-  icp_min_ua, icp_max_ua, en_low_ok, pfd_cp_power_fll_uw.
-Deterministic: no random sources.  Exits non-zero on any failed run or check
-that cannot be made.
+Figures (skews in ps; charges into vcp in fC):
+  dz_pos_ps, dz_neg_ps      dead-zone edges at the N = 16 band (the skew
+                            where the charge first exceeds Q_THR, by linear
+                            interpolation on the 2 ps grid)
+  dz_margin_ps              least over N of min(dz_pos - o, o - dz_neg)
+                            (the rule: D - |o| >= 25)
+  dz_upper_margin_ps        least over N of 5 T_vco/12 - max(dz_pos - o,
+                            o - dz_neg) (the rule: D + |o| <= 5 T_vco/12)
+  fll_on_pos_ps, fll_on_neg_ps  at the N = 16 band, the first grid skew on
+                            each side whose next slot has fll_active high
+  coincident_pulses         time points with up and dn both high, every run
+  icp_isat_min, icp_isat_max  I_cp / I_sat over up/dn, codes 0/8/15, signs
+  min_pulse_ps              the least qualified charge on the fine grid
+                            (q_least_fc) over I_cp: the shortest pulse the
+                            pump saw near the edges; a regenerating
+                            qualifier gives a whole pulse (about the PFD's
+                            reset time) or none
+  isat_na_code0/8/15, icp_ua, icp_mismatch_pct, leak_na, gm_cm_v,
+  fll_active_ok, pfd_cp_power_uw, and per N: band, d_div, o, margins.
+A table line per band and side gives the charge on the 2 ps grid.
+Deterministic: no random sources.  Any failed run, missing measure or check
+that cannot be made exits non-zero, with no figure of it.
 """
+import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from lib import deadzone  # noqa: E402
 from lib.ngspice import SimError, corner_params, env, run  # noqa: E402
 
-Q_THR_FC = 0.1        # "charge leaves zero": 2 ps of a 50 uA pump
-VEDGE_PS = 20         # 0-to-vdd edge time of ref and div
-BIAS_NS = 4           # sweep: cp bias settling before the first slot
-SLOT_PS = 1000        # sweep: one skew a slot (the cp bias recovers, tau about 0.3 ns)
-T0_PS = 250           # sweep: the earlier edge, into its slot
-FALL_PS = 750         # sweep: ref and div fall, into the slot
-SETTLE_PS = 350       # uic start-up settled; charge and checks count from here
-WARMUP = [300, -300] * 2  # sweep: up and dn pulses before the measured slots
-TRAN = ".options method=trap\n"
+ROOT = Path(__file__).resolve().parent.parent
+PARENT_DIV = ROOT / "analog" / "divider.sp"
+T_REF_PS = 4000.0
+N_LIST = (14, 16, 18)
+# bands for N x 250 MHz: the nearest band at Vc = 0 in the ring tune of the
+# corner (benches/lib/ringtune.py, 2026-12-21 05:11-05:15 UTC, note
+# pfd-dead-zone-from-band.md); the loop's band search may pick a neighbour
+BANDS = {"tt": {14: 16, 16: 12, 18: 10},
+         "ss": {14: 9, 16: 7, 18: 5},
+         "ff": {14: 27, 16: 23, 18: 19}}
+# the ring's per-side peak-to-peak swing at those bands (same tune), V: the
+# gm's input is driven to +- this differential amplitude
+SWING_V = {"tt": 0.19, "ss": 0.15, "ff": 0.21}
+R_RING = 300          # ohm x res_scale: the ring's load, the CML source impedance
+TRIMS = (0, 8, 15)
+FINE_PAD_PS = 2       # fine grid reaches this far beyond the coarse interval
+IDLE = None           # a fine-sweep slot with no pulse, not read
+VEDGE_PS = 20
+# cgm_bias's operating point at ff (-40 C) needs a hint off its zero-current
+# state: its reference diode's gate near its running value (a nodeset only)
+NODESET = ".nodeset v(xcgm.ng)=0.3"
+# ff (-40 C): the pump's idle nodes (between off switches and biased
+# mirrors) and the saturated gm do not converge without a floor on every
+# node: 100 GOhm adds 3.5 pA at vdd/2 on each output, far below the 1 nA
+# the leakage row allows
+DC_OPTIONS = ".option rshunt=1e11 gmin=1e-15"
 
 
-def common(header, netlist, vdd, vcp, vcn, ic=""):
-    return (f"* romsa pfd_cp bench\n.include {header}\n.include {netlist}\n{TRAN}"
-            f"Vdd vdd 0 {{vdd}}\n"
-            f"Ib vdd ibias dc {{10u/res_scale}}\n"
-            f"Vp vcp 0 {vcp}\nVn vcn 0 {vcn}\n{ic}")
-
-
-CP_PORTS = ("up", "dn", "en", "ibias", "vcp", "vcn", "vdd", "vss")
-
-
-def cp_nodes(netlist):
-    """Internal nodes of the cp subcircuit, read from the netlist."""
-    inside, nodes = False, set()
+def finfets(netlist, cell):
+    """FinFET instances (names starting with N) of subckt CELL."""
+    inside, n = False, 0
     for line in Path(netlist).read_text().splitlines():
         tok = line.split()
         if not tok:
             continue
         if tok[0].lower() == ".subckt":
-            inside = len(tok) > 1 and tok[1].lower() == "cp"
-            continue
-        if tok[0].lower() == ".ends":
+            inside = len(tok) > 1 and tok[1].lower() == cell
+        elif tok[0].lower() == ".ends":
             inside = False
-            continue
-        if inside and tok[0][0].upper() in "NRC":
-            nodes.update(tok[1:5] if tok[0][0].upper() == "N" else tok[1:3])
-    return sorted(n for n in nodes if n.lower() not in CP_PORTS)
+        elif inside and tok[0][0] in "Nn":
+            n += 1
+    if n == 0:
+        raise SimError(f"{netlist}: no subcircuit {cell} with FinFETs")
+    return n
 
 
-def cp_op_deck(header, netlist, vdd, nodes):
-    """cp alone at its idle operating point; prints every node to reuse as .ic."""
-    d = common(header, netlist, vdd, "{vdd/2}", "{vdd/2}")
-    d += ("Vup up 0 0\nVdn dn 0 0\nVen en 0 {vdd}\n"
-          "Xcp up dn en ibias vcp vcn vdd 0 cp\n.control\nop\n")
-    names = ["ic_ibias"] + [f"ic_{i}" for i in range(len(nodes))]
-    d += "let ic_ibias = v(ibias)\necho ic_ibias = $&ic_ibias\n"
-    for i, n in enumerate(nodes):
-        d += f"let ic_{i} = v(xcp.{n})\necho ic_{i} = $&ic_{i}\n"
-    d += "echo romsa_run_finished\n.endc\n.end\n"
-    return d, names
+def corner_name(params):
+    name = os.environ.get("SIGNOFF_CORNER")
+    if name in BANDS:
+        return name
+    vdd = params["vdd"]
+    return "ss" if vdd < 0.69 else "ff" if vdd > 0.71 else "tt"
 
 
-def sweep_deck(header, netlist, vdd, skews, tag, ic=""):
-    """All skews in one transient: BIAS_NS with the PFD's en low (the cp's
-    bias and its bypass capacitors settle), then one slot of SLOT_PS a skew.
-    In each slot ref and div rise once (the earlier at T0_PS into the slot,
-    the other |skew| later) and both fall at FALL_PS: the PFD is reset and
-    idle again before the next slot.  Charge into vcp and vcn is integrated
-    over each slot.  The WARMUP slots come first and are not measured: the
-    uic start leaves the nodes between the cp's switches and mirrors far
-    below their idle level (about 0.1 V instead of vdd/2), and the first
-    pulse of each side would carry that start-up error."""
-    d = common(header, netlist, vdd, "{vdd/2}", "{vdd/2}", ic)
-    t_en = BIAS_NS * 1000 - 200
-    rpts, dpts = ["0 0"], ["0 0"]
-    meas = ""
-    for i, sk in enumerate(WARMUP + list(skews)):
-        b = BIAS_NS * 1000 + i * SLOT_PS
-        tr = b + T0_PS + max(0, -sk)
-        td = b + T0_PS + max(0, sk)
-        for pts, t in ((rpts, tr), (dpts, td)):
-            pts += [f"{t}p 0", f"{t + VEDGE_PS}p {{vdd}}",
-                    f"{b + FALL_PS}p {{vdd}}", f"{b + FALL_PS + VEDGE_PS}p 0"]
-        if i < len(WARMUP):
-            continue
-        j = i - len(WARMUP)
-        meas += (f"meas tran qp_{tag}{j} integ i(Vp) from={b}p to={b + SLOT_PS}p\n"
-                 f"meas tran qn_{tag}{j} integ i(Vn) from={b}p to={b + SLOT_PS}p\n")
-    tend = BIAS_NS * 1000 + (len(WARMUP) + len(skews)) * SLOT_PS
-    d += (f"Vepfd enp 0 pwl(0 0 {t_en}p 0 {t_en + 10}p {{vdd}})\n"
-          "Vecp enc 0 {vdd}\n.ic v(enc)={vdd}\n"
-          f"Vref ref 0 pwl({' '.join(rpts)})\n"
-          f"Vdiv div 0 pwl({' '.join(dpts)})\n"
-          "Xpfd ref div enp up dn fll_active vdd 0 pfd_dz\n"
-          "Xcp up dn enc ibias vcp vcn vdd 0 cp\n"
-          ".control\nset wr_singlescale\nset wr_vecnames\n"
-          f"tran 1p {tend}p 0 1p uic\n{meas}"
-          f"wrdata {tag}.txt v(up) v(dn)\n"
-          "echo romsa_run_finished\n.endc\n.end\n")
-    return d
+# ---- dc: I_sat, I_cp, leakage --------------------------------------------
+def dc_deck(header, netlist, vdd, swing):
+    """cgm_bias -> gm (bias line) -> cp, as loop_core wires them."""
+    if not deadzone.gm_biased():
+        raise SimError("loop_core does not bias the cp from the gm's line: the ratio "
+                       "I_cp/I_sat has no fixed mirror to measure")
+    vcm_in = vdd - 0.125
+    d = ["* pfd_cp bench: dc", f".include {header}", f".include {netlist}",
+         "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
+         "Xcgm en ibgm ibcpx ibpul vdd 0 cgm_bias", NODESET, DC_OPTIONS,
+         "Nlc ibcpx ibcpx 0 0 nmos_lvt l=20n nfin=10",
+         "Nlp ibpul ibpul 0 0 nmos_lvt l=20n nfin=10",
+         f"Vgi gip 0 {vcm_in}", f"Vgn gin 0 {vcm_in}"]
+    d += [f"Vtr{b} tr{b} 0 0" for b in range(4)]
+    d += ["Xgm gip gin tr3 tr2 tr1 tr0 ibgm gop gon vdd 0 gm",
+          # first the CMFB free (a floating 0 V source holds Vc = 0)
+          "Vgd gop gon 0",
+          "Vup up 0 0", "Vdn dn 0 0", "Vec enc 0 {vdd}",
+          "Xcp up dn enc ibgm vcp vcn vdd 0 cp",
+          f"Vp vcp 0 {vdd / 2}", f"Vn vcn 0 {vdd / 2}",
+          ".control", "op", "let cm = (v(gop)+v(gon))/2", "echo gm_cm = $&cm"]
+    d += ["echo romsa_run_finished", ".endc", ".end", ""]
+    return "\n".join(d)
 
 
-def fll_deck(header, netlist, vdd, edges_ns, skews_ps, en_rise_ns, tend_ns, ic=""):
-    d = common(header, netlist, vdd, "{vdd/2}", "{vdd/2}", ic)
-    # ref: pulseb-like, low 60 ps before each rising edge
-    low_ps = 60
-    pts = ["0 {vdd}"]
-    for e in edges_ns:
-        t = e * 1000
-        pts += [f"{t - low_ps - VEDGE_PS}p {{vdd}}", f"{t - low_ps}p 0",
-                f"{t}p 0", f"{t + VEDGE_PS}p {{vdd}}"]
-    dpts = ["0 0"]
-    for e, s in zip(edges_ns, skews_ps):
-        t = e * 1000 + s
-        dpts += [f"{t}p 0", f"{t + VEDGE_PS}p {{vdd}}",
-                 f"{t + 2000}p {{vdd}}", f"{t + 2000 + VEDGE_PS}p 0"]
-    en = en_rise_ns * 1000
-    d += (f"Vref ref 0 pwl({' '.join(pts)})\n"
-          f"Vdiv div 0 pwl({' '.join(dpts)})\n"
-          f"Ven en 0 pwl(0 0 {en}p 0 {en + VEDGE_PS}p {{vdd}})\n"
-          "Xpfd ref div en up dn fll_active vdd 0 pfd_dz\n"
-          "Xcp up dn en ibias vcp vcn vdd 0 cp\n"
-          ".control\nset wr_singlescale\nset wr_vecnames\n"
-          f"tran 1p {tend_ns}n 0 1p uic\n"
-          "wrdata fll.txt v(up) v(dn) v(fll_active) v(en) i(Vdd)\n"
-          "echo romsa_run_finished\n.endc\n.end\n")
-    return d
-
-
-def dc_deck(header, netlist, vdd):
-    """cp alone: static up / dn and leakage, vcp and vcn at three levels."""
-    d = common(header, netlist, vdd, "{vdd/2}", "{vdd/2}")
-    d += ("Vup up 0 0\nVdn dn 0 0\nVen en 0 {vdd}\n"
-          "Xcp up dn en ibias vcp vcn vdd 0 cp\n.control\n")
-    cases = [("idle", 0, 0, 1), ("up", 1, 0, 1), ("dn", 0, 1, 1), ("off", 0, 0, 0)]
-    levels = [("m", 0.0), ("l", -0.15), ("h", 0.15)]
+def dc_deck2(header, netlist, vdd, swing, cm):
+    vcm_in = vdd - 0.125
+    d = ["* pfd_cp bench: dc at the CMFB's common mode", f".include {header}",
+         f".include {netlist}", "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
+         "Xcgm en ibgm ibcpx ibpul vdd 0 cgm_bias", NODESET, DC_OPTIONS,
+         "Nlc ibcpx ibcpx 0 0 nmos_lvt l=20n nfin=10",
+         "Nlp ibpul ibpul 0 0 nmos_lvt l=20n nfin=10",
+         f"Vgi gip 0 {vcm_in}", f"Vgn gin 0 {vcm_in}"]
+    d += [f"Vtr{b} tr{b} 0 0" for b in range(4)]
+    d += ["Xgm gip gin tr3 tr2 tr1 tr0 ibgm gop gon vdd 0 gm",
+          f"Vgo gop 0 {cm:.6f}", f"Vgq gon 0 {cm:.6f}",
+          "Vup up 0 0", "Vdn dn 0 0", "Vec enc 0 {vdd}",
+          "Xcp up dn enc ibgm vcp vcn vdd 0 cp",
+          f"Vp vcp 0 {cm:.6f}", f"Vn vcn 0 {cm:.6f}", ".control"]
+    names = []
+    for code in TRIMS:
+        d += [f"alter vtr{b} dc = {vdd if (code >> b) & 1 else 0.0}" for b in range(4)]
+        for sgn, tag in ((1, "p"), (-1, "n")):
+            d += [f"alter vgi dc = {vcm_in + sgn * swing / 2:.6f}",
+                  f"alter vgn dc = {vcm_in - sgn * swing / 2:.6f}", "op",
+                  # circulating output: into ioutp, out of ioutn (positive
+                  # when it raises Vc); a source's current flows + to -, so
+                  # current into a node shows as positive i() of its source
+                  f"let q = (i(vgo) - i(vgq))/2", f"echo isat_{tag}{code} = $&q"]
+            names.append(f"isat_{tag}{code}")
+    d += [f"alter vgi dc = {vcm_in}", f"alter vgn dc = {vcm_in}"]
+    cases = [("up", 1, 0, 1), ("dn", 0, 1, 1), ("idle", 0, 0, 1), ("off", 0, 0, 0)]
     for name, u, dn_, en in cases:
-        d += (f"alter Vup dc = {u * vdd}\nalter Vdn dc = {dn_ * vdd}\n"
-              f"alter Ven dc = {en * vdd}\n")
-        for lv, dv in levels:
-            d += (f"alter Vp dc = {vdd / 2 + dv}\nalter Vn dc = {vdd / 2 - dv}\nop\n"
-                  f"let ip_{name}_{lv} = i(Vp)\nlet in_{name}_{lv} = i(Vn)\n"
-                  f"echo ip_{name}_{lv} = $&ip_{name}_{lv}\n"
-                  f"echo in_{name}_{lv} = $&in_{name}_{lv}\n")
-    d += "echo romsa_run_finished\n.endc\n.end\n"
-    names = [f"{s}_{c}_{lv}" for c, *_ in cases for lv, _ in levels for s in ("ip", "in")]
-    return d, names
+        d += [f"alter vup dc = {u * vdd}", f"alter vdn dc = {dn_ * vdd}",
+              f"alter vec dc = {en * vdd}"]
+        for lv, dv in (("m", 0.0), ("l", -0.15), ("h", 0.15)):
+            d += [f"alter vp dc = {cm + dv:.6f}", f"alter vn dc = {cm - dv:.6f}", "op",
+                  f"let a = i(vp)", f"let b = i(vn)",
+                  f"echo ip_{name}_{lv} = $&a", f"echo in_{name}_{lv} = $&b"]
+            names += [f"ip_{name}_{lv}", f"in_{name}_{lv}"]
+    d += ["echo romsa_run_finished", ".endc", ".end", ""]
+    return "\n".join(d), names
 
 
-def read_table(path):
-    if not Path(path).is_file():
+def ratios(dc):
+    """I_cp / I_sat for every pump direction, trim code and sign.  I_cp is
+    the circulating pump current (into one output, out of the other),
+    I_sat the gm's circulating output current at the saturated input."""
+    icp = {"up": (dc["ip_up_m"] - dc["in_up_m"]) / 2,
+           "dn": (dc["in_dn_m"] - dc["ip_dn_m"]) / 2}
+    isat = {}
+    for code in TRIMS:
+        isat[(code, "p")] = dc[f"isat_p{code}"]
+        isat[(code, "n")] = -dc[f"isat_n{code}"]
+    for k, v in list(icp.items()) + list(isat.items()):
+        if not v > 0:
+            raise SimError(f"pump or gm current {k} has the wrong sign or is zero ({v:.3e} A)")
+    r = [icp[a] / isat[b] for a in icp for b in isat]
+    return icp, isat, min(r), max(r)
+
+
+# ---- divider path delay ------------------------------------------------------
+def div_deck(header, netlist, vdd, swing):
+    d = ["* pfd_cp bench: divider path delay (cml2cmos + divider), N = 14, 16, 18",
+         f".include {header}", f".include {netlist}", f".include {PARENT_DIV}",
+         ".options method=trap", ".option rshunt=1e9", "Vdd vdd 0 {vdd}"]
+    meas, tstop = [], 0.0
+    for n in N_LIST:
+        f = n / T_REF_PS * 1e12
+        T = 1 / f
+        t_rel = 2 * T + 45e-12
+        tstop = max(tstop, t_rel + (n + 2.5) * T)
+        a = swing / 2
+        bits = [(n >> i) & 1 for i in (4, 3, 2, 1, 0)]
+        d += [f"Vsp{n} sp{n} 0 sin({{vdd-{a}}} {a} {f:g})",
+              f"Vsn{n} sn{n} 0 sin({{vdd-{a}}} {-a} {f:g})",
+              f"Rsp{n} sp{n} ip{n} {{{R_RING}*res_scale}}",
+              f"Rsn{n} sn{n} in{n} {{{R_RING}*res_scale}}",
+              # the route from the ring's phase to the buffer (estimate): it
+              # also keeps the node from being a bare R into a series cap
+              f"Cip{n} ip{n} 0 {{5f*cap_scale}}", f"Cin{n} in{n} 0 {{5f*cap_scale}}",
+              f"Xb{n} ip{n} in{n} dclk{n} vdd 0 cml2cmos",
+              f"Vr{n} rst{n} 0 pwl(0 {{vdd}} {t_rel:.6e} {{vdd}} {t_rel + 10e-12:.6e} 0)"]
+        d += [f"Vn{n}_{i} nb{n}_{i} 0 {{{bit}*vdd}}" for i, bit in zip((4, 3, 2, 1, 0), bits)]
+        d += [f"Xd{n} dclk{n} nb{n}_4 nb{n}_3 nb{n}_2 nb{n}_1 nb{n}_0 rst{n} dv{n} vdd 0 divider",
+              # div_clk's load: pfd_dz's div input (about 6 + 6 fins) and wire
+              f"Nlp{n} dl{n} dv{n} vdd vdd pmos_lvt l=20n nfin=6",
+              f"Nln{n} dl{n} dv{n} 0 0 nmos_lvt l=20n nfin=6",
+              f"Cl{n} dv{n} 0 {{0.3f*wire_scale*cap_scale}}"]
+        meas += [f"meas tran t0_{n} when v(ip{n})=v(in{n}) rise=2",
+                 f"meas tran td_{n} when v(dv{n})={vdd / 2} rise=1 from={t_rel:.6e}"]
+    # 1 ps: at ff (-40 C) this deck stops with "Timestep too small" at 2 ps
+    d += [".control", f"tran 1p {tstop:.6e}"] + meas
+    d += ["echo romsa_run_finished", ".endc", ".end", ""]
+    return "\n".join(d), [f"t0_{n}" for n in N_LIST] + [f"td_{n}" for n in N_LIST]
+
+
+def divider_delay(header, netlist, folder, vdd, swing):
+    deck, want = div_deck(header, netlist, vdd, swing)
+    v = run(deck, folder, "divpath", want=want)
+    out = {}
+    for n in N_LIST:
+        T = T_REF_PS / n
+        d = ((v[f"td_{n}"] - v[f"t0_{n}"]) * 1e12) % T
+        out[n] = d
+    return out
+
+
+# ---- dead zone ---------------------------------------------------------------
+def margins(pos, neg, o, T):
+    """Inner margin (the rule's D - |o|) and upper margin (5T/12 - (D + |o|))
+    for a dead zone [neg, pos] and a lock offset o, T the ring period."""
+    inner = min(pos - o, o - neg)
+    outer = max(pos - o, o - neg)
+    return inner, 5 * T / 12 - outer
+
+
+def fll_onset(rows, slots, vhalf):
+    """rows: waveform table (t, up, dn, fll_active); slots: list of (skew,
+    start of the NEXT slot in s).  For each skew, 1 if fll_active is high
+    500 ps into the next slot (after its ref edge has captured the flag)."""
+    out = {}
+    for sk, t_next in slots:
+        t = t_next + 500e-12
+        best = min(rows, key=lambda r: abs(r[0] - t))
+        if abs(best[0] - t) > 5e-12:
+            raise SimError("fll_active: no waveform point near a sample time")
+        out[sk] = 1 if best[3] > vhalf else 0
+    return out
+
+
+def read_rows(path):
+    path = Path(path)
+    if not path.is_file():
         raise SimError(f"{path}: waveform file missing")
-    rows = []
-    lines = Path(path).read_text().split("\n")
-    for line in lines[1:]:
-        if line.strip():
-            rows.append([float(x) for x in line.split()])
-    if not rows:
+    rows = [[float(x) for x in line.split()] for line in path.read_text().split("\n")[1:]
+            if line.strip()]
+    if not rows or len(rows[0]) < 4:
         raise SimError(f"{path}: no waveform data")
     return rows
-
-
-def coincident(rows, vhalf, t_from):
-    return sum(1 for r in rows if r[0] >= t_from and r[1] > vhalf and r[2] > vhalf)
-
-
-def dz_edges(curve):
-    """curve: sorted list of (skew_ps, q_fc).  Interpolated skews where |q|
-    first exceeds Q_THR going outward from the smallest |skew|."""
-    pos = [(s, q) for s, q in curve if s >= 0]
-    neg = sorted([(s, q) for s, q in curve if s <= 0], reverse=True)
-    out = []
-    for side, sgn in ((pos, 1), (neg, -1)):
-        edge = None
-        for (s0, q0), (s1, q1) in zip(side, side[1:]):
-            if sgn * q0 <= Q_THR_FC < sgn * q1:
-                edge = s0 + (Q_THR_FC - sgn * q0) / (sgn * q1 - sgn * q0) * (s1 - s0)
-                break
-        if edge is None:
-            raise SimError("the charge never leaves zero on one side of the sweep")
-        out.append(edge)
-    return out
 
 
 def main():
     header, netlist, folder = env()
     p = corner_params(header)
     vdd = p["vdd"]
-    vhalf = vdd / 2
-    coinc = 0
-    for stale in list(folder.glob("[cf]*.txt")):
-        stale.unlink()          # waveform files are read back: never a stale one
+    corner = corner_name(p)
+    bands = BANDS[corner]
+    swing = SWING_V[corner]
+    for stale in [folder / n for n in ("c.txt", "f.txt", "fll.txt")]:
+        stale.unlink(missing_ok=True)   # read back: never a stale one
+    print(f"# note: corner {corner}, vdd {vdd}, bands {bands}, gm input +-{swing} V, "
+          f"Q_THR {deadzone.Q_THR_FC} fC")
+    fets = {c: finfets(netlist, c) for c in ("pfd_dz", "cp", "gm", "cgm_bias", "cml2cmos",
+                                               "div23", "div_ctl")}
+    n_pfd = fets["pfd_dz"] + fets["cp"] + fets["gm"] + fets["cgm_bias"] + 8
+    n_div = 3 * (fets["cml2cmos"] + 4 * fets["div23"] + fets["div_ctl"] + 2)
+    t_div = max((2 + n + 2.5) * T_REF_PS / n for n in N_LIST) / 1000
+    n_slots = sum(len(range(*deadzone.expected_range(bands[n], p.get("res_scale", 1.0)
+                                                     * p.get("cap_scale", 1.0))[:2],
+                            deadzone.COARSE_PS)) * 2 + 14 for n in N_LIST)
+    t_sw = (2 * (deadzone.BIAS_PS + len(deadzone.WARMUP) * deadzone.SLOT_PS)
+            + n_slots * deadzone.SLOT_PS) / 1000
+    print(f"# budget: divider path {n_div} FinFETs x {t_div:.1f} ns at 1 ps; sweeps "
+          f"{n_pfd} FinFETs x ~{t_sw:.0f} ns at 2 ps; fll {n_pfd} FinFETs x 24 ns at 2 ps; "
+          f"dc operating points")
 
-    # ---- cp operating point, the transients' initial condition for the cp ----
-    nodes = cp_nodes(netlist)
-    deck, names = cp_op_deck(header, netlist, vdd, nodes)
-    op = run(deck, folder, "cp_op", want=names)
-    # the source-driven nodes too: a uic start from zero would step them
-    # and kick the cp's bias nodes through their capacitances
-    ic = (f".ic v(vdd)={vdd} v(vcp)={vdd / 2} v(vcn)={vdd / 2} v(ibias)={op['ic_ibias']:.6g} " +
-          " ".join(f"v(xcp.{n})={op[f'ic_{i}']:.6g}" for i, n in enumerate(nodes)) + "\n")
+    # ---- dc ----
+    v = run(dc_deck(header, netlist, vdd, swing), folder, "dc_cm", want=["gm_cm"])
+    cm = v["gm_cm"]
+    deck, names = dc_deck2(header, netlist, vdd, swing, cm)
+    dc = run(deck, folder, "dc", want=names)
+    icp, isat, rmin, rmax = ratios(dc)
+    leak = max(abs(dc[f"{s}_{c}_{lv}"]) for s in ("ip", "in") for c in ("idle", "off")
+               for lv in ("m", "l", "h"))
+    pump = [abs(dc[f"{s}_{c}_{lv}"]) for s in ("ip", "in") for c in ("up", "dn")
+            for lv in ("m", "l", "h")]
+    i_cp = (icp["up"] + icp["dn"]) / 2
+    mism = 100 * (icp["up"] - icp["dn"]) / i_cp
 
-    # ---- sweep, coarse ----
-    coarse = list(range(-300, 301, 10))
-    vals = run(sweep_deck(header, netlist, vdd, coarse, "c", ic), folder, "sweep_coarse",
-               want=[f"qp_c{i}" for i in range(len(coarse))] +
-                    [f"qn_c{i}" for i in range(len(coarse))])
-    curve = {}
-    for i, s in enumerate(coarse):
-        curve[s] = (vals[f"qp_c{i}"] * 1e15, vals[f"qn_c{i}"] * 1e15)
-    coinc += coincident(read_table(folder / "c.txt"), vhalf, SETTLE_PS * 1e-12)
-    # ---- sweep, 2 ps inside the intervals where the charge leaves zero ----
-    fine = []
-    for sgn in (1, -1):
-        side = sorted((s for s in coarse if sgn * s >= 0), key=abs)
-        for s0, s1 in zip(side, side[1:]):
-            if sgn * curve[s0][0] <= Q_THR_FC < sgn * curve[s1][0]:
-                fine += [s0 + sgn * k for k in (2, 4, 6, 8)]
-                break
-    if len(fine) != 8:
-        raise SimError("could not bracket both edges of the dead zone in the coarse sweep")
-    vals = run(sweep_deck(header, netlist, vdd, fine, "f", ic), folder, "sweep_fine",
-               want=[f"qp_f{i}" for i in range(len(fine))] +
-                    [f"qn_f{i}" for i in range(len(fine))])
-    for i, s in enumerate(fine):
-        curve[s] = (vals[f"qp_f{i}"] * 1e15, vals[f"qn_f{i}"] * 1e15)
-    coinc += coincident(read_table(folder / "f.txt"), vhalf, SETTLE_PS * 1e-12)
-    pts = sorted(curve.items())
-    with open(folder / "charge_vs_skew.csv", "w") as f:
-        f.write("skew_ps,q_vcp_fc,q_vcn_fc,q_cm_fc\n")
-        for s, (qp, qn) in pts:
-            f.write(f"{s},{qp:.5f},{qn:.5f},{qp + qn:.5f}\n")
-    dz_pos, dz_neg = dz_edges([(s, q[0]) for s, q in pts])
+    # ---- divider path ----
+    ddiv = divider_delay(header, netlist, folder, vdd, swing)
 
-    # ---- fll_active at 250 MHz ----
+    # ---- sweeps: coarse, then fine, every band in one run each ----
+    band_list = [bands[n] for n in N_LIST]
+    ic = deadzone.operating_point(header, netlist, folder, "op", band_list[0])
+    rc = p.get("res_scale", 1.0) * p.get("cap_scale", 1.0)
+    coarse_sk, coarse_bd = [], []
+    for b in band_list:
+        lo, hi = deadzone.expected_range(b, rc)
+        for s in range(lo, hi + 1, deadzone.COARSE_PS):
+            coarse_sk += [s, -s]
+            coarse_bd += [b, b]
+    coarse_sk.append(0)            # a last empty slot
+    coarse_bd.append(band_list[-1])
+    qc, co1 = deadzone.sweep(header, netlist, folder, coarse_sk, "c", ic, bands=coarse_bd)
+    per_band = {b: {} for b in band_list}
+    for i, (s, b) in enumerate(zip(coarse_sk[:-1], coarse_bd[:-1])):
+        per_band[b][s] = qc_slot(folder, "c", i)
+    fine_sk, fine_bd = [], []
+    for b in band_list:
+        for s0, s1 in deadzone.bracket(per_band[b]):
+            sgn = 1 if s1 > 0 else -1
+            a, z = sorted((abs(s0), abs(s1)))
+            # an idle slot (skew 0, not read) first: the pump's bias lines
+            # recover from the last pulse of the other side for about a
+            # slot (at ss a tenth of a fC of the other sign in the next one)
+            fine_sk.append(IDLE)
+            fine_bd.append(b)
+            for s in range(a - FINE_PAD_PS, z + FINE_PAD_PS + 1, deadzone.FINE_PS):
+                fine_sk.append(sgn * s)
+                fine_bd.append(b)
+    fine_sk.append(0)
+    fine_bd.append(band_list[-1])
+    qf, co2 = deadzone.sweep(header, netlist, folder, [0 if x is IDLE else x for x in fine_sk],
+                             "f", ic, bands=fine_bd)
+    rows = read_rows(folder / "f.txt")
+    t0 = deadzone.BIAS_PS + len(deadzone.WARMUP) * deadzone.SLOT_PS
+    slots = [(i, (t0 + (i + 1) * deadzone.SLOT_PS) * 1e-12) for i in range(len(fine_sk) - 1)]
+    fll_at = fll_onset(rows, slots, vdd / 2)
+    fine_band = {b: {} for b in band_list}
+    fll_band = {b: {} for b in band_list}
+    for i, (s, b) in enumerate(zip(fine_sk[:-1], fine_bd[:-1])):
+        if s is IDLE:
+            continue
+        fine_band[b][s] = qc_slot(folder, "f", i)
+        fll_band[b][s] = fll_at[i]
+    coinc = co1 + co2
+
+    results = {}
+    q_least = None
+    for n, b in zip(N_LIST, band_list):
+        curve = dict(per_band[b])
+        curve.update(fine_band[b])
+        pos, neg = deadzone.edges([(s, q[0]) for s, q in curve.items()])
+        qs = [abs(q[0]) for s, q in fine_band[b].items() if abs(q[0]) > deadzone.Q_THR_FC]
+        if not qs:
+            raise SimError(f"band {b}: no qualified pulse on the fine grid")
+        q_least = min(qs) if q_least is None else min(q_least, min(qs))
+        T = T_REF_PS / n
+        o = ddiv[n] - T / 4
+        inner, upper = margins(pos, neg, o, T)
+        onp = min((s for s, f in fll_band[b].items() if s > 0 and f), default=None)
+        onn = max((s for s, f in fll_band[b].items() if s < 0 and f), default=None)
+        if onp is None or onn is None:
+            raise SimError(f"band {b}: fll_active never rose on one side of the fine grid")
+        results[n] = dict(band=b, pos=pos, neg=neg, o=o, d_div=ddiv[n], inner=inner,
+                          upper=upper, onp=onp, onn=onn)
+        for side, sgn in (("pos", 1), ("neg", -1)):
+            pts = sorted((s, q[0]) for s, q in fine_band[b].items() if sgn * s > 0)
+            print(f"# table: N={n} band={b} side={side} skew_ps:q_fc " +
+                  " ".join(f"{s}:{q:.3f}" for s, q in pts))
+
+    # ---- fll_active schedule and power at the N = 16 band ----
+    b16 = bands[16]
+    ok, p_lock, co3 = fll_check(header, netlist, folder, vdd, ic, b16)
+    coinc += co3
+
+    r16 = results[16]
+    print(f"dz_pos_ps = {r16['pos']:.2f}")
+    print(f"dz_neg_ps = {r16['neg']:.2f}")
+    print(f"dz_center_ps = {(r16['pos'] + r16['neg']) / 2:.2f}")
+    for n in N_LIST:
+        r = results[n]
+        print(f"band_n{n} = {r['band']}")
+        print(f"dz_pos_n{n}_ps = {r['pos']:.2f}")
+        print(f"dz_neg_n{n}_ps = {r['neg']:.2f}")
+        print(f"d_div_n{n}_ps = {r['d_div']:.2f}")
+        print(f"lock_offset_n{n}_ps = {r['o']:.2f}")
+        print(f"dz_margin_n{n}_ps = {r['inner']:.2f}")
+        print(f"dz_upper_margin_n{n}_ps = {r['upper']:.2f}")
+    print(f"dz_margin_ps = {min(r['inner'] for r in results.values()):.2f}")
+    print(f"dz_upper_margin_ps = {min(r['upper'] for r in results.values()):.2f}")
+    print(f"fll_on_pos_ps = {r16['onp']}")
+    print(f"fll_on_neg_ps = {r16['onn']}")
+    print(f"coincident_pulses = {coinc}")
+    print(f"q_least_fc = {q_least:.4f}")
+    print(f"min_pulse_ps = {q_least * 1e-15 / i_cp * 1e12:.1f}")
+    print(f"gm_cm_v = {cm:.4f}")
+    for code in TRIMS:
+        print(f"isat_na_code{code} = {min(isat[(code, 'p')], isat[(code, 'n')]) * 1e9:.2f}")
+    print(f"icp_isat_min = {rmin:.2f}")
+    print(f"icp_isat_max = {rmax:.2f}")
+    print(f"icp_ua = {i_cp * 1e6:.3f}")
+    print(f"icp_mismatch_pct = {mism:.3f}")
+    print(f"icp_min_ua = {min(pump) * 1e6:.3f}")
+    print(f"icp_max_ua = {max(pump) * 1e6:.3f}")
+    print(f"leak_na = {leak * 1e9:.4f}")
+    print(f"fll_active_ok = {int(ok)}")
+    print(f"pfd_cp_power_uw = {p_lock * 1e6:.3f}")
+    return 0
+
+
+_SLOT_CACHE = {}
+
+
+def qc_slot(folder, tag, i):
+    """Charge (into vcp, into vcn) of slot I of sweep TAG, from its log."""
+    key = (str(folder), tag)
+    if key not in _SLOT_CACHE:
+        import re
+        text = (Path(folder) / f"sweep_{tag}.log").read_text()
+        vals = {}
+        for m in re.finditer(r"^(q[pn]_\w+?)\s*=\s*([-+0-9.eE]+)", text, re.M):
+            vals[m.group(1).lower()] = float(m.group(2)) * 1e15
+        _SLOT_CACHE[key] = vals
+    vals = _SLOT_CACHE[key]
+    try:
+        return vals[f"qp_{tag}{i}"], vals[f"qn_{tag}{i}"]
+    except KeyError:
+        raise SimError(f"sweep {tag}: no charge for slot {i}")
+
+
+def fll_check(header, netlist, folder, vdd, ic, band):
+    """fll_active against the definition over six ref cycles; power."""
     edges = [1 + 4 * k for k in range(6)]
     skews = [150, 150, 20, -250, 20, 20]
     en_rise = 2.5
     tend = edges[-1] + 2.5
-    run(fll_deck(header, netlist, vdd, edges, skews, en_rise, tend, ic), folder, "fll")
-    rows = read_table(folder / "fll.txt")
-    coinc += coincident(rows, vhalf, SETTLE_PS * 1e-12)
+    low_ps = 60
+    rp = ["0 {vdd}"]
+    for e in edges:
+        t = e * 1000
+        rp += [f"{t - low_ps - VEDGE_PS}p {{vdd}}", f"{t - low_ps}p 0",
+               f"{t}p 0", f"{t + VEDGE_PS}p {{vdd}}"]
+    dp = ["0 0"]
+    for e, s in zip(edges, skews):
+        t = e * 1000 + s
+        dp += [f"{t}p 0", f"{t + VEDGE_PS}p {{vdd}}",
+               f"{t + 2000}p {{vdd}}", f"{t + 2000 + VEDGE_PS}p 0"]
+    en = en_rise * 1000
+    bias, _ = deadzone._bias_text(netlist)
+    bsrc, bports = deadzone._band_text(band, netlist)
+    deck = deadzone._fill(header, netlist, {
+        "BIAS": bias, "BANDSRC": bsrc, "BANDPORTS": bports,
+        "REF": " ".join(rp), "DIV": " ".join(dp),
+        "EN": f"0 0 {en}p 0 {en + VEDGE_PS}p {{vdd}}", "IC": ic,
+        "TSTOP": f"{tend}n", "STEP": "2p", "MEAS": "",
+        "WR": "wrdata fll.txt v(up) v(dn) v(fll_active) v(enp) i(Vdd)"})
+    run(deck, folder, "fll")
+    rows = read_rows(folder / "fll.txt")
+    vhalf = vdd / 2
+    co = sum(1 for r in rows if r[0] >= 0.35e-9 and r[1] > vhalf and r[2] > vhalf)
 
-    def window_pulsed(t0, t1):
+    def pulsed(t0, t1):
         return any(t0 <= r[0] < t1 and (r[1] > vhalf or r[2] > vhalf) for r in rows)
 
     def sample(t, col):
-        best = min(rows, key=lambda r: abs(r[0] - t))
-        return best[col]
+        return min(rows, key=lambda r: abs(r[0] - t))[col]
 
-    ok = True
-    pattern = []
+    ok, pattern = True, []
     for k, e in enumerate(edges):
-        t_edge = e * 1e-9
-        prev = (edges[k - 1] if k else 0) * 1e-9
-        want = 1 if (k and window_pulsed(prev, t_edge)) else 0
-        if e < en_rise:
-            want = 0
-        got = 1 if sample(t_edge + 2e-9, 3) > vhalf else 0
+        want = 1 if (k and e > en_rise and pulsed(edges[k - 1] * 1e-9, e * 1e-9)) else 0
+        got = 1 if sample(e * 1e-9 + 2e-9, 3) > vhalf else 0
         pattern.append(got)
-        ok = ok and (got == want)
-    intended = [0, 0, 1, 1, 1, 0]
-    en_low_ok = int(all(r[1] < vhalf and r[2] < vhalf and r[3] < vhalf
-                        for r in rows if SETTLE_PS * 1e-12 <= r[0] < en_rise * 1e-9))
-    if pattern != intended:
-        print(f"# note: fll_active per cycle {pattern}, intended schedule {intended}")
-    # power: vdd current (Vdd's current is negative when it sources)
-    def avg_power(t0, t1):
-        seg = [r for r in rows if t0 <= r[0] <= t1]
-        e = sum((b[0] - a[0]) * (a[5] + b[5]) / 2 for a, b in zip(seg, seg[1:]))
-        return -e / (t1 - t0) * vdd
-    p_lock = avg_power(edges[4] * 1e-9 - 0.5e-9, edges[5] * 1e-9 - 0.5e-9)
-    p_fll = avg_power(edges[1] * 1e-9 - 0.5e-9, edges[2] * 1e-9 - 0.5e-9)
-
-    # ---- dc: pump current and leakage ----
-    deck, names = dc_deck(header, netlist, vdd)
-    dc = run(deck, folder, "dc", want=names)
-    i_up = dc["ip_up_m"]            # into vcp (positive)
-    i_dn = -dc["ip_dn_m"]           # out of vcp (positive)
-    icp = (i_up + i_dn) / 2
-    mism = 100 * (i_up - i_dn) / icp
-    pump = [abs(dc[f"{s}_{c}_{lv}"]) for s in ("ip", "in") for c in ("up", "dn")
-            for lv in ("m", "l", "h")]
-    leak = max(abs(dc[f"{s}_{c}_{lv}"]) for s in ("ip", "in") for c in ("idle", "off")
-               for lv in ("m", "l", "h"))
-
-    print(f"# note: corner header {header}, vdd {vdd}, Q_THR {Q_THR_FC} fC")
-    print(f"dz_pos_ps = {dz_pos:.2f}")
-    print(f"dz_neg_ps = {dz_neg:.2f}")
-    print(f"dz_center_ps = {(dz_pos + dz_neg) / 2:.2f}")
-    print(f"icp_ua = {icp * 1e6:.3f}")
-    print(f"icp_mismatch_pct = {mism:.3f}")
-    print(f"icp_min_ua = {min(pump) * 1e6:.3f}")
-    print(f"icp_max_ua = {max(pump) * 1e6:.3f}")
-    print(f"q_at_p300_fc = {curve[300][0]:.4f}")
-    print(f"q_at_n300_fc = {curve[-300][0]:.4f}")
-    q_cm_p = curve[300][0] + curve[300][1]
-    q_cm_n = curve[-300][0] + curve[-300][1]
-    print(f"q_cm_p300_fc = {q_cm_p:.4f}")
-    print(f"q_cm_n300_fc = {q_cm_n:.4f}")
-    print(f"q_cm_max_fc = {max(abs(q_cm_p), abs(q_cm_n)):.4f}")
-    print(f"coincident_pulses = {coinc}")
-    print(f"leak_na = {leak * 1e9:.4f}")
-    print(f"fll_active_ok = {int(ok)}")
-    print(f"en_low_ok = {en_low_ok}")
-    print(f"pfd_cp_power_uw = {p_lock * 1e6:.3f}")
-    print(f"pfd_cp_power_fll_uw = {p_fll * 1e6:.3f}")
-    return 0
+        ok = ok and got == want
+    if pattern != [0, 0, 1, 1, 1, 0]:
+        print(f"# note: fll_active per cycle {pattern}, intended [0, 0, 1, 1, 1, 0]")
+    seg = [r for r in rows if edges[4] * 1e-9 - 0.5e-9 <= r[0] <= edges[5] * 1e-9 - 0.5e-9]
+    e = sum((b[0] - a[0]) * (a[5] + b[5]) / 2 for a, b in zip(seg, seg[1:]))
+    p_lock = -e / (seg[-1][0] - seg[0][0]) * vdd
+    return ok, p_lock, co
 
 
 if __name__ == "__main__":

@@ -1,43 +1,266 @@
-=====================================
-romsa: cases from the second review
-=====================================
+=====================
+romsa design review
+=====================
 
-The second review of the plan read the specification and the plan and
-simulated nothing.  Each case that held for the plan is entered here in
-brief, with the shortest run that showed it, its fix and the check that
-keeps it.  The first review's findings (DR-1 to DR-8) stand in the
-project's review table, doc/review.md.
+The plan was reviewed three times by reviewers who had no part in it: once
+before any circuit existed (DR-1 to DR-8), once on the first transistor
+loop (LR-1 to LR-7), and once on the two-run lock plan (TR-1 to TR-5).  A
+second reading of the first plan added one case of its own.  Each finding
+is entered here with its failing case, its severity, the fix, the test or
+run that covers it, and where it stands.  "Built" means the test runs in
+``signoff run signoff/romsa.toml``; "pending" means its row or key stands
+in ``signoff/pending`` with its reason.  Runs are named as in the README.
 
-Case 1: static phase error and the transconductor's output resistance
-=====================================================================
+Severity: *high* blocks a binding row, *medium* can move a binding row
+past its limit at some corner, *low* costs margin or a figure's honesty.
 
-What held
-   The band search stops on one side of the target, so at lock the
-   control can sit up to about half a band step from mid: at ss about
-   0.12 V with the nearer band taken (0.17 V with the lower one).  The gm
-   must then drive its own output resistance with a steady input error,
-   and a sampler bench that holds the gm outputs balanced never sees it.
+First review of the plan
+========================
 
-Shortest run that showed it
-   Sampler bench at every corner under ``signoff sim`` (run S2,
-   2026-12-20, 17:24 to 17:46 UTC) with the gm outputs held at
-   Vc = +-0.12 V: the lock point moved +1.65 / -2.95 ps at ss, and
-   Gm*Rout was 17.5 there.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 6 24 20 16
 
-Causes and fixes
-   At ss and hot, the bias current starved the gm's second stage; the
-   sampler's switches leaked the held value; the bench forced the common
-   mode that the gm's own CMFB should set.  Fixed in ``analog/gm.sp``,
-   ``analog/sampler.sp`` and ``benches/sampler.py``; the loop bench takes
-   the nearer of the two bands that border the target.  Afterwards
-   (run H3, 2026-12-20): Gm*Rout 35.8 / 25.1 / 36.4 and static phase
-   error 2.50 / 3.68 / 2.47 ps at tt / ss / ff, against 5 ps.
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - DR-1
+     - Loop shape: f_c 8 MHz, zero 2 MHz, pole 32 MHz with the hold's
+       2 ns delay give -3 dB at 13.8 MHz at tt and 2.24 dB peaking at ff.
+     - high
+     - Gm*R 0.020; R 10 kOhm, C1 16 pF, C2 0.6 pF (built in
+       ``loop_filter``).
+     - Model rows ``bandwidth`` and ``peaking`` at every corner and N with
+       the hold delay, trim codes +-2 off; a known-answer test of the |H|
+       computation.
+     - Pending: the model does not exist yet (key ``model``).
+   * - DR-2
+     - The FLL's dead zone (+-155 to +-185 ps) is wider than the SSPD's
+       basin; the loop parks at its edge with the pump firing every cycle.
+     - high
+     - Dead zone by qualifying pulses, D about T_vco/4; lock offset by the
+       divider's tap; I_cp/I_sat 80 to 110 (LR-2).
+     - ``pfd_cp`` bench (charge against skew on a 2 ps grid around +-D,
+       fll_active onset, coincident pulses; rows ``dz_margin``,
+       ``dz_upper_margin``, ``pfd_coincident``, ``pfd_whole_pulse``); the
+       settling run (``loop``) logs fll_active a cycle.
+     - Built (see LR-2).  The model's sweep of start phase and lock offset
+       is pending (key ``model_sweep``).
+   * - DR-3
+     - Band plan narrower than the corner spread: range_low fails at ff,
+       range_high at ss.
+     - high
+     - Bands span 2.2 to 7 GHz at tt; the divider divides up to each
+       corner's fastest band.
+     - ``ring`` bench rows ``range_low``, ``range_high``,
+       ``band_overlap`` (and wire x2), over the window the gm holds
+       (LR-4); ``divider`` bench at the ring's fastest band measured in
+       the same run (row ``divider_errors``).
+     - Built.
+   * - DR-4
+     - Ring tails from the constant-gm bias move the swing -15 % to +30 %,
+       which a frequency-count trim cannot see.
+     - medium
+     - ``swing_bias``: I = k*VDD/R for the ring tails.
+     - ``ring`` bench prints the swing against control per corner;
+       ``bias`` bench row ``swing_ir_err``.
+     - Built; the static I*R holds, the oscillation swing does not (LR-5).
+   * - DR-5
+     - The trim measures Kvco, not the loop gain; N = 14 and 18 get one
+       code.
+     - high
+     - Loop gain proportional to N*dC; code from the ratio; trim_fail on
+       clamping.
+     - Logic bench known answers; model bandwidth at N = 14, 16, 18.
+     - Pending (keys ``logic``, ``model``).
+   * - DR-6
+     - A change of N or a loss of lock has no way back.
+     - high
+     - NDIV double-buffered; PSLVERR while busy; auto-relock.
+     - Logic bench, model and bring-up cases.
+     - Pending (keys ``logic``, ``model``, ``bringup``).
+   * - DR-7
+     - A 3 mV gm offset needs 800 fins a side and a 65-90 fF hold node;
+       the spur fails.
+     - medium
+     - gm 12 mV, sampler 6 mV, systematic 10 mV at 3 sigma; C_s plus gm
+       input <= 15 fF.
+     - ``sampler`` bench (``static_phase``, ``c_hold_ff``); ``hold`` bench
+       spur at every corner (``ref_spur``).
+     - Built.  The per-sample kick on the ring is pending (key
+       ``ring_kick``).
+   * - DR-8
+     - The benches do not fit 1 ps steps and CI's time.
+     - high
+     - Measure steps a second first; lock by two runs (LR-1).
+     - The deck's speed (note loop-deck-speed); each bench prints its
+       budget; CI timed (README).
+     - Built (see LR-1 and the README's times).
 
-Check that keeps it
-   The sampler bench holds the gm outputs at Vc = 0 and +-0.12 V and
-   prints ``spe_ps_pos``, ``spe_ps_neg`` and ``gm_rout``; the project's
-   own row ``gm_rout`` in ``signoff/romsa.toml`` asks Gm*Rout >= 20 at
-   every corner.
+Second reading of the plan
+==========================
 
-Status
-   Fixed.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 6 24 20 16
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - 1
+     - At lock the control can sit half a band step from mid (0.12 V at
+       ss), so the gm drives its own output resistance with a steady
+       input error; with the outputs held at +-0.12 V the lock point moved
+       +1.65 / -2.95 ps at ss and Gm*Rout was 17.5 (run S2).
+     - medium
+     - gm with more stage-1 gain and a CMFB replica; rvt sampler switches;
+       the loop takes the nearer band.
+     - ``sampler`` bench holds the gm outputs at 0 and +-0.12 V; own row
+       ``gm_rout`` (Gm*Rout >= 20).
+     - Built.
+
+Review of the first transistor loop
+===================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 6 24 20 16
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - LR-1
+     - The whole deck runs at 33 to 40 steps a second, so 389 ns take
+       about 3 hours a corner; CI stopped the loop bench at 60 minutes and
+       lock_tt could never be met there.
+     - high
+     - The specification's two runs: the settling run with the ring and
+       divider behavioural and fitted at the corner (bench ``loop``), and
+       ten transistor cycles started in lock (bench ``hold``).  The whole
+       deck's settle is ``make loop-whole``.
+     - Rows ``lock_tt``, ``lock`` (settling run); ``hold_tt``, ``hold``,
+       ``ref_spur``, ``power`` (ten cycles).
+     - STATUS_LR1
+   * - LR-2
+     - Outside +-D the pump gives 12.5 nA a ps of skew while the
+       saturated sampling loop gives 0.2 to 0.4 uA, so the FLL's null sits
+       at the dead zone's edge and the edge crawls for hundreds of ns.
+     - high
+     - Pump biased from the gm's bias line, I_cp/I_sat 80 to 110 at every
+       trim code; dead zone timed from the ring's band; a qualifier that
+       latches, so the pump sees a whole pulse or none.
+     - ``pfd_cp`` rows ``icp_isat_min``, ``icp_isat_max``,
+       ``pfd_whole_pulse``; the settling run from outside the dead zone at
+       every corner.
+     - STATUS_LR2
+   * - LR-3
+     - The sampler bench drives an ideal 0.25 V sine; the ring gives 4.7
+       mV/ps at tt and 3.8 at ss through about 300 ohm, so the static
+       phase error is near its limit at ss.
+     - medium
+     - Drive the sampler and the divider's buffer from the transistor ring.
+     - ``static_phase`` on that bench.
+     - Pending: the sampler bench still uses the ideal sine (key
+       ``sampler_ring_drive``).
+   * - LR-4
+     - The ring bench credits +-0.3 V of control at a common mode pinned at
+       vdd/2, with one buffer on ph0; the loop at ss needed 150 mV where
+       the tune said 81 mV.
+     - high
+     - Range and overlap over the window the gm holds (input error within
+       10 mV), at the CMFB's common mode, ph0 loaded by the sampler and
+       pulser; the loop and hold benches search their band on the same
+       loading.
+     - ``ring`` rows (their wording in the limits says so).
+     - STATUS_LR4
+   * - LR-5
+     - The oscillation swing is 188 / 152 / 208 mV at tt / ss / ff, so the
+       loop gain is 0.82 / 0.52 / 1.07 of the plan's, past what the trim
+       can correct at ss.
+     - high
+     - Hold the oscillation swing, or a trim that measures the loop gain.
+     - Ring bench prints the swing against control; the model's bandwidth
+       rows after trim.
+     - Pending (keys ``ring_swing``, ``model``).
+   * - LR-6
+     - Benches that pass what they should not: spur and power of unlocked
+       runs, a fallback to an ideal bias, no rows for pfd_cp, divider and
+       bias, a typed-in top band.
+     - medium
+     - No figure from a failed or unlocked run; the fallback is an error;
+       own rows; the divider's top band from the ring in the same run;
+       buffered reference edges; known-answer tests.
+     - Rows of ``pfd_cp``, ``divider`` and ``bias``; the unit tests.
+     - Built.
+   * - LR-7
+     - ss at -40 C and 0.665 V, and ff at 125 C, are never simulated.
+     - medium
+     - Each block's shortest bench once at the specification's crossings.
+     - Runs outside CI.
+     - Pending (key ``crossings``).
+
+Review of the two-run plan
+==========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 6 24 20 16
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - TR-1
+     - A +10 ps start tests only a sign, and the settling run uses the
+       fitted ring, so a whole-deck swing 20 % low passes both runs.
+     - high
+     - model_agreement on the hold bench: the model from the same state
+       over the same ten cycles against the transistors.
+     - Row ``model_agreement``.
+     - Pending: the model does not exist yet.
+   * - TR-2
+     - A fixed pump cannot hold I_cp/I_sat in 80 to 110 across trim and N.
+     - high
+     - The gm's stage 2 saturates on one tail that copies the gm's bias
+       line, which the pump copies too, so the ratio is set by fins.
+     - ``pfd_cp`` rows ``icp_isat_min``, ``icp_isat_max`` at codes 0, 8,
+       15 and every corner.
+     - STATUS_TR2
+   * - TR-3
+     - A gate-delay dead zone spreads 2.2:1 and cannot fit its window (ff
+       had 14 ps of margin, ss 95 ps of reach).
+     - high
+     - D from an RC whose capacitor follows the ring's band code, the
+       reset path kept out of it: D about T_vco/4.
+     - ``pfd_cp`` rows ``dz_margin``, ``dz_upper_margin`` at the bands of
+       N = 14, 16, 18.
+     - STATUS_TR3
+   * - TR-4
+     - The benches overrun the time budget (410 to 530 core-minutes
+       against 360).
+     - high
+     - Settling run within 20 minutes a corner; each bench prints its
+       budget; the ring bench reads only the window's ends.
+     - CI's wall time and each bench's (README).
+     - STATUS_TR4
+   * - TR-5
+     - The settled criterion passes a loop 12 ps off the SSPD's null with
+       its integrator held.
+     - high
+     - Also ph0's crossing within 5 ps of the sampling instant over the
+       last 8 cycles; the control preset 2 to 5 MHz off; tau = R*C1 at the
+       corner.
+     - The settling run's judgement and its known-answer tests
+       (``tests/test_loop_measures.py``).
+     - Built.

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Run one command bench at one corner outside signoff, with no time-out.
 
-    python3 tools/handrun.py BENCH CORNER [--out DIR]
+    python3 tools/handrun.py BENCH CORNER [--out DIR] [--command CMD]
 
 For a bench that needs longer than its `minutes` in signoff/romsa.toml (the
 loop bench: about 2.7 hours a corner, doc/notes/loop-deck-speed.md).  It
@@ -14,7 +14,10 @@ gives the bench what signoff gives it, from the same files:
                  bench's `cell` key of signoff/romsa.toml
   .spiceinit     one ngspice thread and the kit's compiled BSIM-CMG
 
-then runs the bench's command from the project's root with SIGNOFF_HEADER,
+then runs the bench's command (or CMD, a script that is not a sign-off bench,
+given the same header and BENCH's cells: `make loop-whole` runs
+benches/whole.py so with the loop bench's cells) from the project's root
+with SIGNOFF_HEADER,
 SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER set, and exits with its
 status.  This is not a sign-off: only `signoff run` judges the rows.
 """
@@ -42,6 +45,8 @@ def main():
     ap.add_argument("bench")
     ap.add_argument("corner")
     ap.add_argument("--out", type=Path, help="run folder (default build/hand/BENCH/CORNER)")
+    ap.add_argument("--command", help="run this command instead of the bench's, with the "
+                    "bench's header and cells (a script that is not a sign-off bench)")
     args = ap.parse_args()
 
     cfg = tomllib.loads(CONFIG.read_text())
@@ -57,6 +62,12 @@ def main():
     bench, corner = benches[args.bench], corners[args.corner]
     if "command" not in bench:
         fail(f"bench '{args.bench}' is a deck; run it with signoff sim")
+    command = shlex.split(args.command) if args.command is not None else shlex.split(bench["command"])
+    if not command:
+        fail("--command is empty")
+    script = ROOT / command[1] if len(command) > 1 and command[1].endswith(".py") else None
+    if script is not None and not script.is_file():
+        fail(f"{script} does not exist")
     if corner["process"] not in MODELS:
         fail(f"corner '{args.corner}' has process '{corner['process']}', "
              f"for which the kit has no model file here")
@@ -102,8 +113,10 @@ def main():
                SPICE_USERINIT_DIR=str(out))
     for k, v in params.items():
         env[f"SIGNOFF_{k.upper()}"] = str(v)
-    print(f"# handrun: bench {args.bench} at {args.corner} in {out} (not a sign-off)", flush=True)
-    proc = subprocess.run(shlex.split(bench["command"]), cwd=ROOT, env=env)
+    what = f"bench {args.bench}" if args.command is None else \
+        f"'{args.command}' with the cells of bench {args.bench}"
+    print(f"# handrun: {what} at {args.corner} in {out} (not a sign-off)", flush=True)
+    proc = subprocess.run(command, cwd=ROOT, env=env)
     sys.exit(proc.returncode)
 
 

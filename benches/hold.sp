@@ -1,0 +1,88 @@
+* romsa hold bench: the whole transistor macro (analog/romsa_pll.sp) started
+* in lock.  benches/hold.py fills every field written between at signs and runs it twice: a short
+* pre-run with the reference held low up to one late edge (the ring's period
+* and phase, the divider's first edge and the reference-to-sampling delay),
+* then the real run, ten reference cycles from the placed reference.
+* Up to the first reference edge the two runs are the same deck.
+*
+* Nets one level inside the macro: x1.ph0p/n, x1.vcp/n (ring and filter);
+* x1.xcore.xlf.x (C1's plate), x1.xcore.prefb (the sampling instant:
+* the replica pulser's pulseb rising), x1.xcore.sp/sn (the held sample).
+.include @header@
+.include @netlist@
+.include @analog@/ring.sp
+.include @analog@/divider.sp
+.include @analog@/loop_core.sp
+.include @analog@/romsa_pll.sp
+
+* the macro's supply; the reference buffer has its own, so i(vdd) is the macro's
+Vdd vdd 0 {vdd}
+Vddr vddr 0 {vdd}
+Ven en 0 {vdd}
+
+* reference: a PULSE source with 20 ps edges into two CMOS inverters (the
+* source impedance the macro sees); the macro's ref pin drives two pulser
+* input inverters (1 fin each), so 2 and 4 fins give ~10 ps edges
+Vrs rs 0 PULSE(0 {vdd} @ref_first@ 20p 20p @ref_high@ @ref_period@)
+Nr1p rb rs vddr vddr pmos_lvt l=20n nfin=2
+Nr1n rb rs 0 0 nmos_lvt l=20n nfin=2
+Nr2p ref rb vddr vddr pmos_lvt l=20n nfin=4
+Nr2n ref rb 0 0 nmos_lvt l=20n nfin=4
+Cwrb rb 0 {0.15f*wire_scale*cap_scale}
+Cwref ref 0 {0.15f*wire_scale*cap_scale}
+
+* codes: band, trim 8, N = 16; hold low with vsel 00 (filter free)
+Vband4 band4 0 @band4@
+Vband3 band3 0 @band3@
+Vband2 band2 0 @band2@
+Vband1 band1 0 @band1@
+Vband0 band0 0 @band0@
+Vtrim3 trim3 0 @trim3@
+Vtrim2 trim2 0 @trim2@
+Vtrim1 trim1 0 @trim1@
+Vtrim0 trim0 0 @trim0@
+Vn4 n4 0 @n4@
+Vn3 n3 0 @n3@
+Vn2 n2 0 @n2@
+Vn1 n1 0 @n1@
+Vn0 n0 0 @n0@
+Vhold hold 0 0
+Vvs1 vsel1 0 0
+Vvs0 vsel0 0 0
+* divider reset released and FLL enabled together, before the first
+* reference edge (the PFD's flip-flops held reset until then)
+Vrst div_rst 0 PWL(0 {vdd} @t_rel@ {vdd} @t_rel_end@ 0)
+Vfll fll_en 0 PWL(0 0 @t_rel@ 0 @t_rel_end@ {vdd})
+
+X1 ref en band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 n4 n3 n2 n1 n0
++ hold vsel1 vsel0 fll_en div_rst clk_out div_clk fll_active vdd 0 romsa_pll
+* the user's load on the output clock
+Cload clk_out 0 {30f*cap_scale}
+
+* TSPC nodes float in one clock phase: a 1 GOhm shunt a node (0.7 nA)
+* gives the operating point a solution and is far slower than a clock
+.option rshunt=1e9
+
+* in lock: the filter preset to the tuned control (C1 charged, no current
+* in R), the held sample at zero (gm balanced), the ring kicked into its
+* mode (ph0 +, ph1 +, ph2 -, ph3 -)
+.ic v(x1.vcp)=@vcp@ v(x1.vcn)=@vcn@ v(x1.xcore.xlf.x)=@vcp@
+.ic v(x1.xcore.sp)=@vhold@ v(x1.xcore.sn)=@vhold@
+.ic v(x1.ph0p)={vdd} v(x1.ph0n)={vdd-0.25} v(x1.ph1p)={vdd} v(x1.ph1n)={vdd-0.25}
+.ic v(x1.ph2p)={vdd-0.25} v(x1.ph2n)={vdd} v(x1.ph3p)={vdd-0.25} v(x1.ph3n)={vdd}
+* every off band switch's bottom plate charged to the swing's low level,
+* where a long run leaves it (from 0 V the plates charge for tens of ns
+* and the ring's frequency creeps)
+@plates@
+
+.save v(x1.ph0p) v(x1.ph0n) v(x1.vcp) v(x1.vcn) v(x1.xcore.xlf.x)
+.save v(x1.xcore.sp) v(x1.xcore.sn) v(x1.xcore.prefb) v(x1.xcore.up) v(x1.xcore.dn)
+.save v(fll_active) v(div_clk) v(ref) i(vdd)
+.tran @step@ @tstop@ 0 @step@
+.control
+set filetype=binary
+run
+write @raw@
+echo romsa_run_finished
+.endc
+.end

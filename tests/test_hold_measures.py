@@ -1,0 +1,206 @@
+"""Known-answer tests of the hold bench's measurements (benches/hold.py).
+
+Made-up traces of ten reference cycles: a ring at 4 GHz whose rising
+crossing sits +10 ps after each sampling instant and closes to +6 ps, the
+held sample and the control acting against it, fll_active low.  That holds;
+so does its mirror image (-10 ps, both signs swapped).  A ring at 17 cycles
+a reference cycle, an fll_active pulse in one cycle, a held sample or a
+control motion of the wrong sign, and an error that grows do not hold; a
+trace cut short, or a table with a cycle missing, raises.  The spur of a
+known phase modulation under the step's slow drift, the supply power of a
+known current, the control read off a tuning table, and the deck's field
+filling are checked too.
+"""
+import math
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import hold  # noqa: E402
+
+VDD = 0.7
+DT = 1e-12
+S1 = 1e-9                      # first sampling instant (a multiple of the ring period)
+T_REF = hold.T_REF
+
+
+def trace(e0=10e-12, e1=6e-12, f=4e9, held=0.05, dvc=1e-3, fll_cycle=None,
+          tend=S1 + 10 * T_REF + 0.3e-9, beta=0.0, power=1):
+    """Waveforms of the run: the crossing error goes linearly from E0 at the
+    first sampling instant to E1 at the eleventh; the control rises by DVC
+    over the ten cycles from 0.1 V; fll_active high through cycle FLL_CYCLE
+    (1-based, i.e. high through the next cycle, as analog/pfd_dz.sp reports
+    it); a phase modulation of BETA rad at the reference frequency;
+    POWER 2 makes the error's course a parabola."""
+    t = np.arange(0.0, tend, DT)
+    tau = e0 + (e1 - e0) * np.clip((t - S1) / (10 * T_REF), 0, 1) ** power
+    phase = 2 * math.pi * f * (t - tau) + beta * np.sin(2 * math.pi * t / T_REF)
+    ph = 0.25 * np.sin(phase)
+    # pulseb: low for 50 ps before each sampling instant, 10 ps ramps
+    s = S1 + T_REF * np.arange(12)
+    xs, ys = [0.0], [VDD]
+    for x in s:
+        xs += [x - 55e-12, x - 45e-12, x - 5e-12, x + 5e-12]
+        ys += [VDD, 0.0, 0.0, VDD]
+    xs.append(tend + 1e-9)
+    ys.append(VDD)
+    samp = np.interp(t, xs, ys)
+    fll = np.zeros_like(t)
+    fll[t < S1 + 30e-12] = VDD      # a start-up state, reported before cycle 1
+    if fll_cycle is not None:
+        # fll_active reports a cycle through the next one, from 30 ps
+        # after its sampling instant
+        a = S1 + fll_cycle * T_REF + 30e-12
+        fll[(t > a) & (t < a + T_REF)] = VDD
+    vc = 0.1 + dvc * np.clip((t - S1) / (10 * T_REF), 0, 1)
+    hv = np.where(t > S1, held, 0.0)
+    return t, ph, samp, fll, vc, hv
+
+
+def table(**kw):
+    t, ph, samp, fll, vc, hv = trace(**kw)
+    return hold.cycle_table(t, ph, samp, fll, vc, hv, VDD)
+
+
+class HeldJudgement(unittest.TestCase):
+    def test_holds(self):
+        tab = table()
+        held, why = hold.judge(tab)
+        self.assertEqual((held, why), (1, []))
+        self.assertEqual(list(tab["count"]), [16] * 10)
+        self.assertAlmostEqual(tab["err"][0] * 1e12, 10.0, delta=0.2)
+        self.assertAlmostEqual(tab["err"][-1] * 1e12, 6.0, delta=0.2)
+        self.assertAlmostEqual(tab["s"][0], S1, delta=0.1e-12)
+        self.assertAlmostEqual(tab["held"][3], 0.05, delta=1e-9)
+        self.assertAlmostEqual(tab["vc"][-1] - tab["vc_start"], 0.95e-3, delta=0.02e-3)
+
+    def test_mirror_holds(self):
+        held, why = hold.judge(table(e0=-10e-12, e1=-6e-12, held=-0.05, dvc=-1e-3))
+        self.assertEqual((held, why), (1, []))
+
+    def test_error_through_zero_counts_right(self):
+        # the crossing moves from after to before the sampling instant: the
+        # count windows sit half a ring period off, so every cycle stays 16
+        tab = table(e0=10e-12, e1=-3e-12)
+        self.assertEqual(list(tab["count"]), [16] * 10)
+        self.assertEqual(hold.judge(tab)[0], 1)
+
+    def test_wrong_count(self):
+        tab = table(f=4.25e9)
+        held, why = hold.judge(tab)
+        self.assertEqual(held, 0)
+        self.assertIn(17, set(tab["count"]))
+        self.assertTrue(any("count" in w for w in why))
+
+    def test_fll_active_cycle(self):
+        tab = table(fll_cycle=5)
+        held, why = hold.judge(tab)
+        self.assertEqual(held, 0)
+        self.assertEqual(list(np.nonzero(tab["fll"])[0] + 1), [5])
+        self.assertTrue(any("fll_active high in cycle(s) [5]" in w for w in why))
+
+    def test_fll_first_and_last_cycle(self):
+        for c in (1, 10):
+            tab = table(fll_cycle=c)
+            self.assertEqual(list(np.nonzero(tab["fll"])[0] + 1), [c])
+
+    def test_fll_after_last_instant(self):
+        # fll_active rising after the eleventh instant reports cycle 10
+        t, ph, samp, fll, vc, hv = trace()
+        fll[t > S1 + 10 * T_REF + 0.12e-9] = VDD
+        tab = hold.cycle_table(t, ph, samp, fll, vc, hv, VDD)
+        self.assertEqual(hold.judge(tab)[0], 0)
+        self.assertEqual(tab["fll"][-1], 1)
+
+    def test_wrong_sign_held(self):
+        held, why = hold.judge(table(held=-0.05))
+        self.assertEqual(held, 0)
+        self.assertTrue(any("held sample" in w for w in why))
+
+    def test_wrong_sign_control(self):
+        held, why = hold.judge(table(dvc=-1e-3))
+        self.assertEqual(held, 0)
+        self.assertTrue(any("control moved" in w for w in why))
+
+    def test_growing_error(self):
+        held, why = hold.judge(table(e0=10e-12, e1=14e-12))
+        self.assertEqual(held, 0)
+        self.assertTrue(any("error grew" in w for w in why))
+
+    def test_no_step(self):
+        held, why = hold.judge(table(e0=1e-12, e1=0.5e-12))
+        self.assertEqual(held, 0)
+        self.assertTrue(any("start error" in w for w in why))
+
+    def test_truncated_trace_fails(self):
+        t, ph, samp, fll, vc, hv = trace(tend=S1 + 9 * T_REF)
+        with self.assertRaises(ValueError):
+            hold.cycle_table(t, ph, samp, fll, vc, hv, VDD)
+        # ends just after the eleventh instant: fll_active's report of cycle 10 is missing
+        t, ph, samp, fll, vc, hv = trace(tend=S1 + 10 * T_REF + 0.12e-9)
+        with self.assertRaises(ValueError):
+            hold.cycle_table(t, ph, samp, fll, vc, hv, VDD)
+
+    def test_short_table_fails(self):
+        tab = table()
+        tab["count"] = tab["count"][:9]
+        with self.assertRaises(ValueError):
+            hold.judge(tab)
+        tab = table()
+        tab["err"] = tab["err"].copy()
+        tab["err"][4] = float("nan")
+        with self.assertRaises(ValueError):
+            hold.judge(tab)
+
+
+class OtherMeasures(unittest.TestCase):
+    def test_spur_under_drift(self):
+        # beta = 0.01 rad: sidebands of beta/2, 20 log10(0.005) = -46.02 dBc,
+        # under a parabolic drift of 20 ps that a straight-line fit would leave
+        for beta, want in ((0.01, -46.02), (0.02, -40.0)):
+            t, ph, samp, fll, vc, hv = trace(beta=beta, e0=10e-12, e1=-10e-12, power=2)
+            s = S1 + T_REF * np.arange(11)
+            spur, period = hold.spur_of_step(t, ph, s)
+            self.assertAlmostEqual(spur, want, delta=0.3)
+            # the drift (-20 ps over 160 ring cycles, a parabola) shortens
+            # the mean period by about 20 ps / 160
+            self.assertAlmostEqual(period, 250e-12 - 20e-12 / 160, delta=0.02e-12)
+
+    def test_spur_of_drift_alone_is_low(self):
+        # a parabolic 20 ps drift reads -62.7 dBc through a straight-line
+        # fit alone; the cubic takes it out
+        t, ph, samp, fll, vc, hv = trace(e0=10e-12, e1=-10e-12, power=2)
+        s = S1 + T_REF * np.arange(11)
+        self.assertLess(hold.spur_of_step(t, ph, s)[0], -100)
+
+    def test_power(self):
+        t = np.arange(0, 10e-9, 1e-12)
+        i = np.where(t < 5e-9, -1e-3, -3e-3)      # 1 mA then 3 mA delivered
+        self.assertAlmostEqual(hold.mean_power(t, i, VDD, 1e-9, 5e-9), 0.7e-3, delta=1e-7)
+        self.assertAlmostEqual(hold.mean_power(t, i, VDD, 5e-9, 9e-9), 2.1e-3, delta=1e-7)
+        with self.assertRaises(ValueError):
+            hold.mean_power(t, i, VDD, 11e-9, 12e-9)
+
+    def test_control_for(self):
+        pts = [(-0.08, 3.90e9), (0.0, 4.06e9), (0.08, 4.15e9)]
+        vc, k = hold.control_for(pts, 4.0e9)
+        self.assertAlmostEqual(vc, -0.08 + 0.10e9 / 2e9, places=9)
+        self.assertAlmostEqual(k, 2e9, delta=1)
+        vc, k = hold.control_for(pts, 3.86e9)      # below the table: the low pair
+        self.assertAlmostEqual(vc, -0.08 - 0.04e9 / 2e9, places=9)
+        with self.assertRaises(ValueError):
+            hold.control_for([(-0.1, 4.1e9), (0.1, 3.9e9)], 4.0e9)
+
+    def test_fill(self):
+        self.assertEqual(hold.fill("a @x@ b @y@", {"x": 1, "y": "z"}), "a 1 b z")
+        with self.assertRaises(ValueError):
+            hold.fill("a @x@ b @y@", {"x": 1})
+        with self.assertRaises(ValueError):
+            hold.fill("a @x@", {"x": 1, "y": 2})
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -21,7 +21,8 @@ what it leaves open. A block that must differ says so in `doc/notes/`.
 | vcp, vcn | common mode vdd/2 (the gm's CMFB), Vc = vcp − vcn within ±0.3 V | Vc > 0 makes the ring faster |
 | band[4:0] | CMOS, port order band4 … band0 | code = capacitance switched in: band 0 is the fastest, band 31 the slowest |
 | itail | gate voltage of the NMOS tail devices | swing_bias drives it; each delay_cell mirrors it |
-| ibias_gm, ibias_cp, ibias_pul | currents that cgm_bias sources from vdd into the user's diode-connected NMOS, 10 µA nominal each | constant-gm: they track 1/R |
+| ibias_gm, ibias_cp, ibias_pul | currents that cgm_bias sources from vdd into the user's diode-connected NMOS, 10 µA nominal each | constant-gm: they track 1/R; ibias_cp is left unused (the cp copies the gm's bias line) |
+| ibias (gm, cp) | the gm's NMOS bias line: ibias_gm into the gm's 200-fin diode; the cp's ibias port is a gate input on the same net (no diode, no current) | the gm's stage-2 tail and the pump copy one line, so I_cp / I_sat is a ratio of fins (doc/notes/cp-bias-from-gm-tail.md) |
 | pulse, pulseb | CMOS; pulse high 40–80 ps from each ref rising edge | the sampler tracks while pulse is high; the sampling instant is pulse's falling edge |
 | up, dn | CMOS pulses from pfd_dz | up = divided clock late: raise Vc (faster) |
 | ioutp, ioutn (gm) | currents into vcp, vcn | inp − inn > 0 drives current into ioutp and out of ioutn (raises Vc) |
@@ -39,10 +40,10 @@ feeds the sampler's inp, not inside the blocks.
 | cgm_bias | en ibias_gm ibias_cp ibias_pul vdd vss |
 | pulser | ref en pulse pulseb vdd vss |
 | sampler | inp inn pulse pulseb outp outn vdd vss |
-| gm | inp inn trim3 trim2 trim1 trim0 ibias ioutp ioutn vdd vss |
+| gm | inp inn trim3 trim2 trim1 trim0 ibias ioutp ioutn vdd vss (ibias: its diode sets the bias line that the cp shares) |
 | loop_filter | vcp vcn hold vsel1 vsel0 vdd vss |
-| pfd_dz | ref div en up dn fll_active vdd vss |
-| cp | up dn en ibias vcp vcn vdd vss |
+| pfd_dz | ref div en band4 band3 band2 band1 band0 up dn fll_active vdd vss (band: the ring's band code, which times the dead zone, D ≈ T_vco/4; doc/notes/pfd-dead-zone-from-band.md) |
+| cp | up dn en ibias vcp vcn vdd vss (ibias: a gate input on the gm's bias line, not a current) |
 | div23 | (its own; see the file) |
 | divider | clk n4 n3 n2 n1 n0 rst div_clk vdd vss |
 | cml2cmos | inp inn out vdd vss |
