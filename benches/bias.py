@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""bias bench: cgm_bias and loop_filter on transistors, at one corner.
+"""bias bench: cgm_bias, swing_bias and loop_filter on transistors, at one corner.
 
 Run from the repository root with SIGNOFF_HEADER, SIGNOFF_NETLIST and
-SIGNOFF_DIR set (signoff sets them).  Five ngspice runs, one after another:
+SIGNOFF_DIR set (signoff sets them).  Six ngspice runs, one after another.
+Every logic edge (en, hold, vsel) comes from a PWL source through two
+inverters of the kit's devices (2/2 then 4/4 fins) on a supply of its own.
 
   bias_en    cgm_bias, each output into an nmos_lvt nfin=2 diode; .op with en
              low (off currents), then en rises at 5 ns with vdd steady:
@@ -10,6 +12,11 @@ SIGNOFF_DIR set (signoff sets them).  Five ngspice runs, one after another:
   ramp_fast  vdd (and en, tied to it) ramps 0 -> vdd in 1 ns from all-zero
              initial conditions (uic); currents at 100 ns.
   ramp_slow  the same with a 1 us ramp; currents at 1.1 us.
+  swing      swing_bias on the tails of four delay cells in an open chain
+             (a static snapshot of the ring, Vc = 0, band 0), .op with en
+             high: each cell's I*RL (the drop over both loads) against
+             k*vdd, k = 0.36.  (An en transient at a 10 ps step stopped
+             with "Timestep too small" at ff, and at 1 ps took ~4 min.)
   hold       loop_filter with hold high and a 5 uA differential current
              pushed into vcp (out of vcn): vsel 10 (from .op), 00 at 20 ns,
              01 at 100 ns (10 read at 19 ns, 00 at 99 ns, 01 at 169 ns:
@@ -19,16 +26,21 @@ SIGNOFF_DIR set (signoff sets them).  Five ngspice runs, one after another:
   leak       loop_filter .op with hold low and vcp, vcn forced at Vc = +0.3,
              0, -0.3 V about vdd/2: the current drawn from the forcing sources.
 
-Time step: trap, 1 ps, in every run but ramp_slow, which takes a 10 ps
-maximum step (1.1 M steps at 1 ps would cost ~9 min a corner; the bias
-settles in ~0.3 ns, so 10 ps resolves a 1 us ramp).  About 6.5 min a corner.
+Time step: at most 10 ps (20 ps on the 1 us ramp): every node here moves
+over hundreds of ps or more (cgm_bias settles in ~0.3 ns, the hold in tens
+of ns), and the simulator takes shorter steps at the edges.  Integration is
+gear: at these steps trap rings on the diode currents (+-2.5 % from one
+step to the next at tt), which gear damps, with the same settled values.
 
 Figures (name = value): ibias_gm_ua ibias_cp_ua ibias_pul_ua ib_r_product
-settle_ns ibias_off_na startup_ok bias_power_uw vc_hold_mid_mv vc_hold_pos_mv
-vc_hold_neg_mv vc_after_release_mv filter_leak_na, and for the datasheet
-hold_settle_ns filter_leak_mid_na filter_hold_power_uw
-filter_idle_power_uw.  Any failed run or missing measure exits non-zero.
+settle_ns ibias_off_na startup_ok bias_power_uw swing_ir_mv
+swing_ir_err_pct (the cell farthest from k*vdd, in % of it)
+vc_hold_mid_mv vc_hold_pos_mv vc_hold_neg_mv vc_after_release_mv
+filter_leak_na, and for the datasheet hold_settle_ns filter_leak_mid_na
+filter_hold_power_uw filter_idle_power_uw.  Any failed run or missing
+measure exits non-zero.
 """
+import re
 import sys
 from pathlib import Path
 
@@ -37,7 +49,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lib.ngspice import SimError, corner_params, env, run  # noqa: E402
 
+CELLS = ("cgm_bias", "swing_bias", "delay_cell", "loop_filter")
 WIRE = "{0.15f*wire_scale*cap_scale}"
+TMAX = 10e-12          # largest time step: the bias nodes move over ns
 T_EN = 5e-9          # en rising edge in bias_en
 T_IB = T_EN + 100e-9  # currents are read 100 ns after en
 SETTLE_BAND = 0.02    # settle_ns: to within 2 % of the final current
@@ -45,9 +59,28 @@ STARTUP_BAND = 0.05   # startup_ok: after a ramp, within 5 % of bias_en's value
 DIST = 5e-6           # differential disturbing current in the hold run
 
 
+K_SWING = 0.36          # swing_bias: I*RL = k*vdd
+N_CELLS = 4             # the ring's four delay cells load itail
+
+
+def driver(src, out, t_pts, supply="vddx"):
+    """A logic edge: PWL source SRC through two inverters (2/2, then 4/4
+    fins: a small standard-cell buffer) into OUT, on SUPPLY. T_PTS is the
+    PWL body at SRC; OUT follows it after two inversions."""
+    return f"""* logic driver: 2/2 then 4/4 fins, a small standard-cell buffer
+V{src} {src} 0 pwl({t_pts})
+N{src}1p {src}b {src} {supply} {supply} pmos_lvt l=20n nfin=2
+N{src}1n {src}b {src} 0 0 nmos_lvt l=20n nfin=2
+N{src}2p {out} {src}b {supply} {supply} pmos_lvt l=20n nfin=4
+N{src}2n {out} {src}b 0 0 nmos_lvt l=20n nfin=4
+Cw{src}b {src}b 0 {WIRE}
+Cw{src}o {out} 0 {WIRE}
+"""
+
+
 def head(header, netlist):
     return f"""* romsa bias bench
-.option method=trap
+.option method=gear
 .include {header}
 .include {netlist}
 """
@@ -73,9 +106,10 @@ def deck_bias_en(header, netlist):
     # ff (-40 C) the .op does not converge at the default 1 pA.
     return head(header, netlist) + f""".option abstol=1e-14
 Vdd vddb 0 {{vdd}}
-Ven en 0 pwl(0 0 {T_EN} 0 {T_EN + 20e-12} {{vdd}})
+Vddx vddx 0 {{vdd}}
+{driver("ensrc", "en", f"0 0 {T_EN} 0 {T_EN + 20e-12} {{vdd}}")}
 {bias_loads()}
-.tran 1p {T_IB + 1e-9}
+.tran 1p {T_IB + 1e-9} 0 {TMAX}
 .control
 op
 echo off_g = $&i(Vmg)
@@ -91,6 +125,38 @@ echo ig_out = $&ig
 echo ic_out = $&ic
 echo ip_out = $&ip
 echo idd_out = $&idd
+echo romsa_run_finished
+.endc
+.end
+"""
+
+
+def deck_swing(header, netlist, vdd):
+    """swing_bias driving the tails of four delay cells in an open chain.
+
+    Cell 0's inputs sit at the CML levels (vdd, vdd - k*vdd), each later
+    cell takes the one before: a static snapshot of the ring, every tail
+    fully steered. An operating point with en high; a cell's I*RL is the
+    drop over both its loads, 2 vdd - v(outp) - v(outn), whatever the share
+    of the off side.
+    """
+    cells = []
+    for k in range(N_CELLS):
+        a, b = ("c0p", "c0n") if k == 0 else (f"o{k - 1}p", f"o{k - 1}n")
+        cells.append(f"Xd{k} {a} {b} o{k}p o{k}n vcp vcn 0 0 0 0 0 itail vdds 0 delay_cell")
+    probes = "\n".join(f"let ir{k} = {2 * vdd:.6g} - v(o{k}p) - v(o{k}n)\n"
+                        f"echo ir{k}_out = $&ir{k}" for k in range(N_CELLS))
+    return head(header, netlist) + f"""Vdd vdds 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vc0p c0p 0 {{vdd}}
+Vc0n c0n 0 {{vdd - {K_SWING}*vdd}}
+Vcp vcp 0 {{vdd/2}}
+Vcn vcn 0 {{vdd/2}}
+X3 en itail vdds 0 swing_bias
+{chr(10).join(cells)}
+.control
+op
+{probes}
 echo romsa_run_finished
 .endc
 .end
@@ -126,17 +192,18 @@ EDGE = 20e-12
 def deck_hold(header, netlist):
     def step(t0, v0, v1):
         return f"{t0} {v0} {t0 + EDGE} {v1}"
-    vsel1 = f"pwl(0 {{vdd}} {step(H_MID, '{vdd}', 0)})"
-    vsel0 = f"pwl(0 0 {step(H_POS, 0, '{vdd}')})"
-    hold = f"pwl(0 {{vdd}} {step(H_REL, '{vdd}', 0)})"
+    vsel1 = f"0 {{vdd}} {step(H_MID, '{vdd}', 0)}"
+    vsel0 = f"0 0 {step(H_POS, 0, '{vdd}')}"
+    hold = f"0 {{vdd}} {step(H_REL, '{vdd}', 0)}"
     dist = f"pwl(0 {DIST} {H_DOFF} {DIST} {H_DOFF + 100e-12} 0)"
     return head(header, netlist) + f"""Vdd vddf 0 {{vdd}}
-Vh hold 0 {hold}
-Vs1 vsel1 0 {vsel1}
-Vs0 vsel0 0 {vsel0}
+Vddx vddx 0 {{vdd}}
+{driver("hsrc", "hold", hold)}
+{driver("s1src", "vsel1", vsel1)}
+{driver("s0src", "vsel0", vsel0)}
 Idist vcn vcp {dist}
 X2 vcp vcn hold vsel1 vsel0 vddf 0 loop_filter
-.tran 1p {H_END}
+.tran 1p {H_END} 0 {TMAX}
 .control
 run
 let vc = v(vcp) - v(vcn)
@@ -209,6 +276,11 @@ def main():
         if need not in p:
             raise SimError(f"{header} sets no .param {need}")
     vdd = p["vdd"]
+    text = netlist.read_text().lower()
+    missing = [c for c in CELLS if not re.search(rf"^\s*\.subckt\s+{c}\b", text, re.M)]
+    if missing:
+        raise SimError(f"{netlist} lacks {', '.join(missing)}: the bench needs "
+                       f"{', '.join(CELLS)}")
     figs = {}
     notes = []
 
@@ -234,8 +306,8 @@ def main():
 
     # --- start-up from all-zero initial conditions at two supply ramps
     ok = 1
-    for name, t_ramp, t_stop, tmax in (("ramp_fast", 1e-9, 100e-9, 1e-12),
-                                       ("ramp_slow", 1e-6, 1.1e-6, 10e-12)):
+    for name, t_ramp, t_stop, tmax in (("ramp_fast", 1e-9, 100e-9, TMAX),
+                                       ("ramp_slow", 1e-6, 1.1e-6, 2 * TMAX)):
         r = run(deck_ramp(header, netlist, t_ramp, t_stop, tmax), folder, name,
                 want=("ig_out", "ic_out", "ip_out"))
         got = [r["ig_out"], r["ic_out"], r["ip_out"]]
@@ -244,6 +316,16 @@ def main():
                 ok = 0
         notes.append(f"{name}: outputs " + ", ".join(f"{g * 1e6:.3f}" for g in got) + " uA")
     figs["startup_ok"] = ok
+
+    # --- swing_bias: I*RL of the ring's cells against k*vdd
+    want = [f"ir{k}_out" for k in range(N_CELLS)]
+    r = run(deck_swing(header, netlist, vdd), folder, "swing", want=want)
+    ir = np.array([r[w] for w in want])
+    err = 100 * (ir / (K_SWING * vdd) - 1)
+    figs["swing_ir_mv"] = ir.mean() * 1e3
+    figs["swing_ir_err_pct"] = err[np.argmax(abs(err))]
+    notes.append("swing: I*RL " + ", ".join(f"{x * 1e3:.2f}" for x in ir)
+                 + f" mV against k*vdd = {K_SWING * vdd * 1e3:.2f} mV")
 
     # --- loop_filter hold and release
     want = ("vpos_out", "vneg_out", "vmid_out", "vrel_out", "vaft_out", "ihold_out", "iidle_out")

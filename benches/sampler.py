@@ -5,7 +5,11 @@ What it runs (every deck through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in
 $SIGNOFF_DIR; trap, time step 1 ps):
   * Lock transients.  Three copies of pulser -> sampler -> gm (trim code 8),
     each with its own supply, share one ideal 4 GHz CML input and one
-    250 MHz reference.  The gm outputs are held by a floating source at
+    250 MHz reference source.  The reference reaches each copy's pulser
+    through its own two-inverter buffer of the kit's devices (2/2 then 4/4
+    fins, the clock tree's last stage) over a 5 fF route (estimate), which
+    also drives the input stage of the replica pulser that shares the
+    reference in the loop.  The gm outputs are held by a floating source at
     differential Vc = 0 (mid), +0.12 V (pos) and -0.12 V (neg); their common
     mode is the gm's own CMFB's, as on the loop filter.  (Sources to ground
     at vdd/2 +- Vc/2 made the sinks carry the CMFB's replica current instead
@@ -51,8 +55,7 @@ $SIGNOFF_DIR; trap, time step 1 ps):
     cgm_bias did not converge at ff cold, and elsewhere the hold nodes
     started far from the input, which the gm's slow common-mode loop did
     not recover from within the run.  Should the lock deck with cgm_bias
-    still fail, the bench falls back to the ideal ibias and says so in a
-    note line.
+    still fail, the bench stops with that reason: no ideal bias stands in.
   * Start-up: the lock window is the period after a short (2 ns) first one;
     a 5-cycle run at tt (earlier sizing) put its mean current 3 nA (0.2 ps)
     from the periodic value, a bias shared by every run of a corner.  A
@@ -85,7 +88,7 @@ SEEDS = list(range(20261220, 20261270))      # 50 fixed seeds
 SIGMA_VT_1FIN = 0.020                         # V, one fin
 F_IN = 4e9
 T_REF = 4e-9
-T_EDGE = 10e-12
+T_EDGE = 20e-12           # ref source edges, ahead of the two-inverter buffer
 # ref edges (rising): a short first cycle fills the hold node and lets the gm
 # settle (2 ns, ~7 of its time constants); the second starts the measured
 # cycle; the third closes it.  The input crosses zero near t = 0, so the
@@ -150,6 +153,25 @@ def mismatched_one(text, name, suffix):
     return m.group(0)
 
 
+def worst_spe(spe):
+    """Worst over the held controls of |mean| + 3 sigma of the static phase error.
+
+    SPE maps each case of VC_CASES (mid, pos, neg) to its seeds' errors in ps.
+    Returns (worst, {case: |mean| + 3 sigma}); sigma is the sample deviation.
+    A case missing, or with fewer than two seeds, or not finite raises
+    ValueError.
+    """
+    per = {}
+    for k, _ in VC_CASES:
+        if k not in spe:
+            raise ValueError(f"no seeds for the {k} case")
+        a = np.asarray(spe[k], dtype=float)
+        if a.size < 2 or not np.all(np.isfinite(a)):
+            raise ValueError(f"{k} case: {a.size} seeds, or a value that is not finite")
+        per[k] = abs(a.mean()) + 3 * a.std(ddof=1)
+    return max(per.values()), per
+
+
 def trim_lines(code, vdd):
     return "\n".join(f"vt{b} trim{b} 0 {vdd if (code >> b) & 1 else 0.0}" for b in range(4))
 
@@ -158,7 +180,25 @@ def ref_source():
     pts = [(0.0, 0)]
     for e, hi in ((E1, 1e-9), (E2, T_REF / 2), (E3, T_REF / 2)):
         pts += [(e, 0), (e + T_EDGE, 1), (e + hi, 1), (e + hi + T_EDGE, 0)]
-    return "vref ref 0 pwl(" + " ".join(f"{t:.4e} {{{'vdd' if v else 0}}}" for t, v in pts) + ")"
+    return "vref refs 0 pwl(" + " ".join(f"{t:.4e} {{{'vdd' if v else 0}}}" for t, v in pts) + ")"
+
+
+def ref_buffer(k):
+    """Copy K's reference: the clock tree's last stage, two inverters of the
+    kit's devices from the source refs, into ref_K; ref_K also carries the
+    input stage of the replica pulser that shares it in the loop."""
+    return "\n".join([
+        "* reference buffer: 2/2 fins, then 4/4 fins for the 5 fF route and two 1/1-fin pulser inputs",
+        f"Nra_p_{k} refa_{k} refs vdd vdd pmos_lvt l=20n nfin=2",
+        f"Nra_n_{k} refa_{k} refs 0 0 nmos_lvt l=20n nfin=2",
+        f"Nrb_p_{k} ref_{k} refa_{k} vdd vdd pmos_lvt l=20n nfin=4",
+        f"Nrb_n_{k} ref_{k} refa_{k} 0 0 nmos_lvt l=20n nfin=4",
+        f"Nrr_p_{k} refr_{k} ref_{k} vdd vdd pmos_lvt l=20n nfin=1",
+        f"Nrr_n_{k} refr_{k} ref_{k} 0 0 nmos_lvt l=20n nfin=1",
+        f"Cwra_{k} refa_{k} 0 {{0.15f*wire_scale*cap_scale}}",
+        "* the reference route into the macro, ~25 um (estimate)",
+        f"Cwrb_{k} ref_{k} 0 {{5f*wire_scale*cap_scale}}",
+        f"Cwrr_{k} refr_{k} 0 {{0.15f*wire_scale*cap_scale}}"])
 
 
 def input_sources(t_x):
@@ -168,8 +208,11 @@ def input_sources(t_x):
             f"vin inn 0 sin({{vdd-0.125}} 0.125 {F_IN:g} 0 0 {ph:.6f})")
 
 
-def lock_deck(header, netlist, t_x, sfx, extra, vdd, has_cgm, cases, ibias="{10u/res_scale}"):
-    """Copies (one per held Vc in CASES) of pulser+sampler+gm."""
+def lock_deck(header, netlist, t_x, sfx, extra, vdd, has_cgm, cases, ibias=None):
+    """Copies (one per held Vc in CASES) of pulser+sampler+gm; without
+    cgm_bias (the seed runs) IBIAS is the gm's bias current."""
+    if not has_cgm and ibias is None:
+        raise SimError("a lock deck without cgm_bias needs the bias current it measured")
     d = [f"* sampler bench lock transient ({sfx or 'nominal'})", f".include {header}", f".include {netlist}",
          extra, "vdd vdd 0 {vdd}", "ven en 0 {vdd}", ref_source(),
          input_sources(t_x), trim_lines(TRIM_CODE, vdd)]
@@ -184,7 +227,8 @@ def lock_deck(header, netlist, t_x, sfx, extra, vdd, has_cgm, cases, ibias="{10u
             d.append(f"ib{k} vdd ib_{k} {ibias}")
         d += [f"vs_{k} vdd_{k} 0 {{vdd}}",
               f"vib_{k} ib_{k} ibias_{k} 0",
-              f"Xpul_{k} ref en pulse_{k} pulseb_{k} vdd_{k} 0 pulser{sfx}",
+              ref_buffer(k),
+              f"Xpul_{k} ref_{k} en pulse_{k} pulseb_{k} vdd_{k} 0 pulser{sfx}",
               f"Xsam_{k} inp inn pulse_{k} pulseb_{k} hp_{k} hn_{k} vdd_{k} 0 sampler{sfx}",
               f"Xgm_{k} hp_{k} hn_{k} trim3 trim2 trim1 trim0 ibias_{k} op_{k} on_{k} vdd_{k} 0 gm{sfx}",
               f"vc_{k} op_{k} on_{k} {vc:g}"]
@@ -202,7 +246,7 @@ def lock_deck(header, netlist, t_x, sfx, extra, vdd, has_cgm, cases, ibias="{10u
               f"meas tran ts_{k} when v(pulse_{k})={vdd/2:g} fall=2",
               f"meas tran tbr_{k} when v(pulseb_{k})={vdd/2:g} rise=2"]
     d += [f"meas tran pw_mid trig v(pulse_mid) val={vdd/2:g} rise=2 targ v(pulse_mid) val={vdd/2:g} fall=2",
-          f"meas tran tref when v(ref)={vdd/2:g} rise=2",
+          f"meas tran tref when v(ref_mid)={vdd/2:g} rise=2",
           f"meas tran isup avg i(vs_mid) from={WIN0:g} to={WIN1:g}",
           f"meas tran ibm avg i(vib_mid) from={WIN0:g} to={WIN1:g}",
           "let vdi = v(inp)-v(inn)",
@@ -251,26 +295,19 @@ def main():
     for need in ("pulser", "sampler", "gm"):
         if need not in subs:
             raise SimError(f"{netlist} has no subcircuit {need}")
-    has_cgm = "cgm_bias" in subs
-    blocks = [b for b in BLOCKS if b in subs]
-    if not has_cgm:
-        print("# note: cgm_bias not in the netlist: ideal 10 uA/res_scale ibias")
+    if "cgm_bias" not in subs:
+        raise SimError(f"{netlist} has no subcircuit cgm_bias: the lock runs need the bias")
+    has_cgm = True
+    blocks = list(BLOCKS)
 
     # ---- nominal lock search (no mismatch, three copies): secant on t_x -----
     t_a = E2 + 0.085e-9
     try:
         ra = lock_run(header, netlist, folder, "lock_nom_a", t_a, "", "", vdd, has_cgm)
     except SimError as err:
-        if not has_cgm:
-            raise
-        # cgm_bias's operating point does not converge in this deck at every
-        # corner (seen at ff); the figures here do not depend on the bias
-        # circuit, only on its current, so the run falls back to the ideal
-        # 10 uA/res_scale ibias and says so.
-        print(f"# note: with cgm_bias the run failed ({str(err).splitlines()[0][-80:]}); "
-              "ideal 10 uA/res_scale ibias used instead")
-        has_cgm = False
-        ra = lock_run(header, netlist, folder, "lock_nom_a", t_a, "", "", vdd, has_cgm)
+        # no ideal bias stands in for cgm_bias: the nominal runs set the
+        # operating point and the current that every later deck uses
+        raise SimError(f"the nominal lock run with cgm_bias failed: {err}")
     t_b = ra["ts_mid"]
     rb = lock_run(header, netlist, folder, "lock_nom_b", t_b, "", "", vdd, has_cgm)
     sl = (rb["iq_mid"] - ra["iq_mid"]) / (t_b - t_a)
@@ -342,12 +379,14 @@ def main():
     for k, t, nom in (("pos", "p", g["rp_0"]), ("neg", "q", g["rn_0"])):
         di = np.array([go[f"{t}_{j}"] for j in range(len(SEEDS))]) - i0
         spe[k] = spe["mid"] + (nominal[k] - nominal["mid"]) - (di - nom) / slope[k] * 1e12
-    worst = 0.0
+    try:
+        worst, per = worst_spe(spe)
+    except ValueError as err:
+        raise SimError(f"static phase error: {err}")
     for k, _ in VC_CASES:
         a = spe[k]
-        v = abs(a.mean()) + 3 * a.std(ddof=1)
-        print(f"# note: {k}: 50 seeds mean {a.mean():+.3f} ps sigma {a.std(ddof=1):.3f} ps -> {v:.3f} ps")
-        worst = max(worst, v)
+        print(f"# note: {k}: {a.size} seeds mean {a.mean():+.3f} ps sigma {a.std(ddof=1):.3f} ps "
+              f"-> {per[k]:.3f} ps")
     off = (spe["mid"] - nominal["mid"]) * ks
     offset3 = abs(off.mean()) + 3 * off.std(ddof=1)
     gmo = i0 / (gm_us[8] * 1e-6) * 1e3                 # gm alone, input-referred mV

@@ -1,7 +1,7 @@
 # loop_filter: hold settles in tens of ns, not ~10 ns
 
 **Not met.** Under hold, a 0.1 V step of vsel settles to 1 mV in about 35 ns at
-tt and slower at ss (bias bench, hold_settle_ns). The brief asked for about
+tt and slower at ss (bias bench, hold_settle_ns). The plan aimed at about
 10 ns.
 
 **Cause.** Under hold the filter must move C1's charge: 1.6 pC for a 0.1 V step
