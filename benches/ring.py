@@ -1,90 +1,154 @@
-"""Ring bench: the transistor ring over every band, at the corner signoff gives.
+"""Ring bench: the transistor ring over every band, across the control window
+the transconductor holds, at the corner signoff gives.
 
-Runs ring + swing_bias with each phase loaded by one cml2cmos (benches/lib/
-ringtune.py), in two decks:
-  1. every band (0..31) at the control's ends, Vc = -0.3 and +0.3 V;
-  2. the three bands around 4 GHz at Vc = -0.05, 0, +0.05 V.
+The window: the gm (trim code 8, biased by cgm_bias) must hold the control
+with an input error within the systematic share of the static phase budget,
+10 mV at the gm's input (5 ps at the ss slew is about 28 mV; gm 12, sampler
+6, systematic 10).  A DC sweep of the gm alone (outputs held by a floating
+source at Vc, common mode left to its own CMFB) finds the input needed for
+zero output current at each Vc; the window ends where that input reaches
+10 mV.  With analog/gm.sp as of 2026-12-21 07:07 UTC it is (gm window
+sweeps of that day):
+
+  corner   window      common mode at the ends   at Vc = 0
+  tt       +-0.274 V   0.251 V                   0.345 V
+  ss       +-0.215 V   0.274 V                   0.326 V
+  ff       +-0.289 V   0.244 V                   0.358 V
+
+The common mode sags by 50 to 115 mV towards the window's ends, and the
+ring's swing falls with it (at ss 157 mV p-p at Vc = 0, 126 mV at the high
+end).
+
+The ring (benches/lib/ringtune.py, deck benches/ringtune.sp) runs loaded
+as in the loop: ph0 drives the output buffer and the sampler (pulser on a
+250 MHz reference through a source impedance, gm on the hold nodes), ph1 to
+ph3 one buffer each; the control sits at the common mode the CMFB gives at
+that Vc.  Runs:
+  1. every band (0..31) at the window's two ends;
+  2. the three bands around 4 GHz at Vc = 0, for the band nearest 4 GHz;
+  3. that band in one run: the window's low end, Vc = 0 and the high end,
+     each held ten periods before its swing is read.
 Prints (figures, `name = value`):
-  f_low_ghz            band 31 at Vc = -0.3 V (range_low: at most 3.5)
-  f_high_ghz           band 0 at Vc = +0.3 V (range_high: at least 4.5)
+  window_low_v, window_high_v      the window's ends (Vc, V)
+  window_cm_low_v, window_cm_high_v  the CMFB's common mode there
+  f_low_ghz            slowest band (31) at the window's low end (range_low)
+  f_high_ghz           fastest band (0) at the window's high end (range_high)
   overlap_pct          least over adjacent bands of f_hi(slower) - f_lo(faster),
-                       as % of the step between their mid frequencies
-                       (mid = mean of the two ends)
-  swing_p_mv, swing_n_mv   peak-to-peak of ph0p, ph0n, band nearest 4 GHz, Vc = 0
-  kvco_ghz_per_v       slope over Vc = +-0.05 V, same band
-  band_4ghz            band whose Vc = 0 frequency is nearest 4 GHz
-  band_step_mhz_4ghz   mean frequency step to its neighbours at Vc = 0
-  ring_power_mw        ring + swing_bias supply power there
-and writes tuning.csv (band, vc, f_ghz) in $SIGNOFF_DIR.  Any failed run or
-missing measure exits non-zero.
+                       as % of the step between their mids (mean of the ends)
+  band_4ghz            band nearest 4 GHz at Vc = 0
+  swing_p_mv_low, swing_p_mv_mid, swing_p_mv_high (and _n_): peak-to-peak of
+                       ph0p, ph0n in that band at the low end, Vc = 0, high end
+  f_4ghz_mid_ghz       that band's frequency at Vc = 0 (run 2)
+  kvco_ghz_per_v       its chord over the window (run 1)
+  band_step_mhz_4ghz   mean step to its neighbours at Vc = 0
+  ring_power_mw        ring + swing_bias supply power at Vc = 0
+and writes tuning.csv (band, vc, f_ghz, swing_p_mv, swing_n_mv, vcm) in
+$SIGNOFF_DIR.  Any failed run or missing measure exits non-zero with no figure.
 """
 import csv
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lib import ngspice, ringtune  # noqa: E402
 
-VC_END = 0.3
-VC_MID = 0.05
+SKIP_SWING = 10       # whole periods before the swing is read
+
+
+def finfets(netlist):
+    """FinFET instances in the tuning deck: four delay cells, swing_bias,
+    four buffers, pulser, sampler and gm."""
+    count, cur = {}, None
+    for line in Path(netlist).read_text().splitlines():
+        low = line.strip().lower()
+        if low.startswith(".subckt"):
+            cur = low.split()[1]
+            count[cur] = 0
+        elif low.startswith(".ends"):
+            cur = None
+        elif cur and low.startswith("n"):
+            count[cur] += 1
+    use = {"delay_cell": 4, "swing_bias": 1, "cml2cmos": 4, "pulser": 1, "sampler": 1, "gm": 1}
+    return sum(n * count.get(c, 0) for c, n in use.items())
 
 
 def main():
+    start = time.time()
     header, netlist, folder = ngspice.env()
     p = ngspice.corner_params(header)
     print(f"# note: corner header {header}, vdd {p.get('vdd')}, res_scale {p.get('res_scale')}, "
           f"cap_scale {p.get('cap_scale')}, wire_scale {p.get('wire_scale')}")
+    fins = finfets(netlist)
+    print(f"# note: budget 67 runs of about 2.3 ring periods and one of about 37 (about 45 ns "
+          f"at tt, 70 ns at ss), {fins} FinFETs, 2 ps step: 23k to 35k steps, 5 to 8 minutes "
+          f"on one thread")
 
-    ends = ringtune.tune(header, netlist, folder, bands=range(32), vcs=(-VC_END, VC_END),
-                         name="ring_ends")
+    win = ringtune.window(header, netlist, folder, name="gm_window")
+    lo, hi = win.low_v, win.high_v
+    print(f"# note: the gm holds Vc from {lo:+.4f} to {hi:+.4f} V within "
+          f"{ringtune.HOLD_ERROR_V * 1e3:.0f} mV of input; output common mode "
+          f"{win.cm_low_v:.4f} V at the low end, {win.cm(0.0):.4f} V at 0, "
+          f"{win.cm_high_v:.4f} V at the high end")
+    inside = [f"{vc:+.2f} V: {e * 1e3:+.2f} mV, cm {c:.4f} V" for vc, e, c in win.rows
+              if e is not None and abs(vc) in (0.1, 0.2, 0.3)]
+    print("# note: gm input for zero current at " + "; ".join(inside))
+
+    ends = ringtune.tune(header, netlist, folder, bands=range(32), vcs=(lo, hi),
+                         name="ring_ends", vcm=win)
+    try:
+        fig = ringtune.range_figures(ends, lo, hi)
+    except ValueError as err:
+        raise ngspice.SimError(str(err))
+
     f = {(r["band"], r["vc"]): r["f_ghz"] for r in ends}
-    lo = {b: f[(b, -VC_END)] for b in range(32)}
-    hi = {b: f[(b, VC_END)] for b in range(32)}
-    mid = {b: 0.5 * (lo[b] + hi[b]) for b in range(32)}
-
-    worst = None
-    for b in range(31):
-        step = mid[b] - mid[b + 1]
-        if not step > 0:
-            raise ngspice.SimError(f"bands {b} and {b + 1} are not in order: "
-                                   f"mid {mid[b]:.4f} and {mid[b + 1]:.4f} GHz")
-        pct = 100.0 * (hi[b + 1] - lo[b]) / step
-        if worst is None or pct < worst[0]:
-            worst = (pct, b)
-
+    mid = {b: 0.5 * (f[(b, lo)] + f[(b, hi)]) for b in range(32)}
     guess = min(range(32), key=lambda b: abs(mid[b] - 4.0))
     near = [b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 31]
-    centre = ringtune.tune(header, netlist, folder, bands=near, vcs=(-VC_MID, 0.0, VC_MID),
-                           name="ring_4ghz")
-    rows = {(r["band"], r["vc"]): r for r in centre}
-    b4 = min(near, key=lambda b: abs(rows[(b, 0.0)]["f_ghz"] - 4.0))
-    r4 = rows[(b4, 0.0)]
-    kvco = (rows[(b4, VC_MID)]["f_ghz"] - rows[(b4, -VC_MID)]["f_ghz"]) / (2 * VC_MID)
-    steps = [abs(rows[(b4, 0.0)]["f_ghz"] - rows[(n, 0.0)]["f_ghz"]) * 1e3
-             for n in near if n != b4 and abs(n - b4) == 1]
+    centre = ringtune.tune(header, netlist, folder, bands=near, vcs=(0.0,), name="ring_4ghz",
+                           vcm=win, period_hint={0.0: 1e-9 / mid[near[0]]})
+    at0 = {r["band"]: r for r in centre}
+    b4 = min(near, key=lambda b: abs(at0[b]["f_ghz"] - 4.0))
+    steps = [abs(at0[b4]["f_ghz"] - at0[n]["f_ghz"]) * 1e3 for n in near if abs(n - b4) == 1]
     if not steps:
         raise ngspice.SimError("no neighbour band around 4 GHz")
+
+    hint = {lo: 1e-9 / f[(b4, lo)], 0.0: 1e-9 / at0[b4]["f_ghz"], hi: 1e-9 / f[(b4, hi)]}
+    swing = ringtune.swing(header, netlist, folder, b4, (lo, 0.0, hi), hint, name="ring_swing",
+                           vcm=win, skip=SKIP_SWING)
+    at = {r["vc"]: r for r in swing}
+    kvco = (f[(b4, hi)] - f[(b4, lo)]) / (hi - lo)
 
     out = Path(folder) / "tuning.csv"
     with out.open("w", newline="") as fh:
         w = csv.writer(fh)
-        w.writerow(["band", "vc", "f_ghz"])
-        for r in sorted(ends + centre, key=lambda r: (r["band"], r["vc"])):
-            w.writerow([r["band"], f"{r['vc']:.3f}", f"{r['f_ghz']:.5f}"])
+        w.writerow(["band", "vc", "f_ghz", "swing_p_mv", "swing_n_mv", "vcm"])
+        for r in sorted(ends + centre + swing, key=lambda r: (r["band"], r["vc"])):
+            w.writerow([r["band"], f"{r['vc']:.4f}", f"{r['f_ghz']:.5f}",
+                        f"{r['swing_p_mv']:.2f}", f"{r['swing_n_mv']:.2f}", f"{r['vcm']:.4f}"])
 
-    print(f"f_low_ghz = {lo[31]:.4f}")
-    print(f"f_high_ghz = {hi[0]:.4f}")
-    print(f"overlap_pct = {worst[0]:.2f}")
-    print(f"swing_p_mv = {r4['swing_p_mv']:.2f}")
-    print(f"swing_n_mv = {r4['swing_n_mv']:.2f}")
-    print(f"kvco_ghz_per_v = {kvco:.4f}")
+    print(f"window_low_v = {lo:.4f}")
+    print(f"window_high_v = {hi:.4f}")
+    print(f"window_cm_low_v = {win.cm_low_v:.4f}")
+    print(f"window_cm_high_v = {win.cm_high_v:.4f}")
+    print(f"f_low_ghz = {fig['f_low_ghz']:.4f}")
+    print(f"f_high_ghz = {fig['f_high_ghz']:.4f}")
+    print(f"overlap_pct = {fig['overlap_pct']:.2f}")
     print(f"band_4ghz = {b4}")
+    for tag, vc in (("low", lo), ("mid", 0.0), ("high", hi)):
+        print(f"swing_p_mv_{tag} = {at[vc]['swing_p_mv']:.2f}")
+        print(f"swing_n_mv_{tag} = {at[vc]['swing_n_mv']:.2f}")
+    print(f"f_4ghz_mid_ghz = {at0[b4]['f_ghz']:.4f}")
+    print(f"kvco_ghz_per_v = {kvco:.4f}")
     print(f"band_step_mhz_4ghz = {sum(steps) / len(steps):.2f}")
-    print(f"ring_power_mw = {r4['p_ring_mw']:.4f}")
-    print(f"# note: least overlap between bands {worst[1]} and {worst[1] + 1}; "
-          f"band {b4} at Vc = 0 runs at {r4['f_ghz']:.4f} GHz; "
-          f"band 0 spans {lo[0]:.3f}..{hi[0]:.3f} GHz, band 31 {lo[31]:.3f}..{hi[31]:.3f} GHz; "
-          f"tuning table in {out}")
+    print(f"ring_power_mw = {at0[b4]['p_ring_mw']:.4f}")
+    a, b = fig["least_pair"]
+    print(f"# note: least overlap between bands {a} and {b}; band 0 spans "
+          f"{f[(0, lo)]:.3f}..{f[(0, hi)]:.3f} GHz, band 31 {f[(31, lo)]:.3f}..{f[(31, hi)]:.3f} GHz")
+    print(f"# note: band {b4} swing against control (ph0p/ph0n, mV p-p): "
+          + ", ".join(f"{vc:+.3f} V {at[vc]['swing_p_mv']:.1f}/{at[vc]['swing_n_mv']:.1f} "
+                      f"at {at[vc]['f_ghz']:.4f} GHz" for vc in (lo, 0.0, hi)))
+    print(f"# note: tuning table in {out}; wall time {time.time() - start:.0f} s")
     return 0
 
 

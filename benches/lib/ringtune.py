@@ -1,112 +1,414 @@
-"""Tuning table of the transistor ring: frequency over bands and control.
+"""The transistor ring's tuning, loaded as in the loop, and the control window
+the transconductor holds.
 
 tune(header, netlist, folder, bands=None, vcs=(-0.3, 0.0, 0.3), name="ringtune",
-     timeout=None) -> list of dict
+     timeout=None, load="loop", vcm="gm", skip=0, period_hint=None) -> list of dict
 
     header   corner header (models, .temp, .param vdd res_scale cap_scale wire_scale)
-    netlist  the listed leaf cells (delay_cell, swing_bias, cml2cmos, ...);
-             the parent analog/ring.sp is included from the repository
-    folder   run folder (deck and log are written there)
+    netlist  the listed leaf cells; the parent analog/ring.sp is included
+             from the repository
+    folder   run folder (decks and logs are written there)
     bands    band codes to visit (default: all, 0..31)
-    vcs      differential control values Vc = vcp - vcn in volts, common
-             mode vdd/2
+    vcs      differential control values Vc = vcp - vcn, V
+    load     "loop": ph0 drives the output buffer (30 fF) and the sampler,
+             whose pulser is clocked by the 250 MHz reference through a
+             source impedance and whose hold nodes drive the gm (trim code 8),
+             the gm's outputs on vcp/vcn; ph1..ph3 drive one cml2cmos each
+             (needs delay_cell, swing_bias, cml2cmos, pulser, sampler and gm
+             in NETLIST).
+             "buffers": one cml2cmos on each phase and nothing else.
+    vcm      control common mode: "gm" (what the gm's CMFB gives at each Vc,
+             from window() run here), a Window from window(), a number (V),
+             or None for vdd/2
+    skip     further whole periods let pass before the measured one (0: the
+             second period of a run)
+    period_hint  {vc: period in s} for the first point at that control
+             (otherwise guessed with a wide margin; the loop benches can
+             leave it out)
     Returns one row a (band, vc) point, in the order visited:
-      band, vc, f_ghz          frequency over the last cycles of the window
-      swing_p_mv, swing_n_mv   peak-to-peak of ph0p and of ph0n over those cycles
-      i_ring_ma, p_ring_mw     supply of ring + swing_bias (the loads have
-                               their own supply), averaged over whole cycles
-    Raises SimError if the run does not finish or a point has no measure
+      band, vc, f_ghz          frequency of the measured period
+      swing_p_mv, swing_n_mv   peak-to-peak of ph0p and of ph0n over it
+      i_ring_ma, p_ring_mw     supply of ring + swing_bias over it (the
+                               loads have their own supply)
+      vcm                      the control's common mode, V
+    Raises SimError if a run does not finish or a point has no measure
     (for example a ring that does not oscillate).
 
-The deck is one ngspice run: ring + swing_bias (en high), each of the eight
-phases loaded by one cml2cmos (ph k p/n into one instance), the control from
-two sources at vdd/2 +- Vc/2, the band bits from CMOS-level sources.  The
-control block visits the points in a snake order (band by band, control up
-then down) so that neighbouring points are close in frequency; each point is
-its own transient (trap, 1 ps step) from an operating point with a kicked
-initial state, lasting a number of periods of the previous point's measured
-period: SETTLE periods for start-up, then MEAS periods measured between
-rising crossings of ph0p - ph0n.
+window(header, netlist, folder, name="gm_window") -> Window
+    The gm alone (benches/gmwindow.sp): its outputs held by a floating
+    source at Vc, common mode left to its CMFB, biased by cgm_bias as in
+    loop_core (needs gm and cgm_bias in NETLIST); DC sweep of the input for
+    zero output current at each Vc.
+    The window ends where that input reaches HOLD_ERROR_V on each side.
+
+swing(header, netlist, folder, band, vcs, period_hint, ...) -> list of dict
+    One run of one band stepping through VCS, each read after ten periods
+    there (the ring bench's swing against control).
+
+plates(band, vdd, phases, ring="xr") -> {node: V}
+    .ic values that start the off band plates where a long run leaves them.
+
+Every point is its own short ngspice run (benches/ringtune.sp, trap, a 2 ps
+step, or less to keep 50 steps a period; a run that stops with "Timestep
+too small", as every one did at ff, -40 C, is run again at half the step,
+and the rest of the call keeps that step).  The first point at each control starts from an operating point with
+a kicked ring and reads its second period (the first is up to 0.35 % slow
+at the window's high end, the second within 0.005 % of a 7 ns run); its
+first reference edge comes 50 ps in, so the sampler's kick falls in the
+start-up.  Every later point at that control starts from the last run's
+state 0.1 period before a rising crossing of ph0, at the new band, and reads
+its second period again (the first is up to 0.15 % slow), with no
+reference edge in the run: 2.2 periods a point instead of 3.
+
+The band capacitors whose switch is off have a floating bottom plate: from
+the operating point (plate at 0 V) the ring's swing drives it below vss, the
+switch conducts on the negative peaks and the frequency creeps for tens of
+ns as the plate charges (band 10 at tt: 0.75 % over 6 ns).  So every start
+sets each off plate where the long run leaves it, its capacitor charged to
+the swing's low level (plates()).
 """
+import math
+import re
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ngspice
+from . import ngspice, rawfile
 
 ROOT = Path(__file__).resolve().parents[2]
 RING = ROOT / "analog" / "ring.sp"
+DECK = ROOT / "benches" / "ringtune.sp"
+GM_DECK = ROOT / "benches" / "gmwindow.sp"
 
-SETTLE = 2.0          # periods allowed for start-up from the kicked state
-MEAS = 2              # periods measured (2 and 3 after 2 and 6 agree within 0.2 %)
-MARGIN = 1.2          # window slack for a point slower than its neighbour
-FIRST_PERIOD = 0.2e-9 # period assumed for band 0 at the first point (slow-corner guess)
-BAND_C0 = 12.0        # fixed node capacitance in band units (for the window guess)
+LOOP_CELLS = ("delay_cell", "swing_bias", "cml2cmos", "pulser", "sampler", "gm")
+WINDOW_CELLS = ("gm", "cgm_bias")
+BUFFER_CELLS = ("delay_cell", "swing_bias", "cml2cmos")
+
+# Systematic share of the static phase budget, input-referred at the gm
+HOLD_ERROR_V = 0.010
+# gm sweep: control out to +-0.45 V in 10 mV, input +-50 mV in 1 mV
+VC_SWEEP, VC_STEP = 0.45, 0.010
+VIN_SWEEP, VIN_STEP = 0.050, 0.001
+
+MAX_STEP = 2e-12       # largest step that runs on this kit
+CYCLE_STEPS = 50       # at least this many steps a ring period (at 10 GHz, 50
+                       # read 0.16 % slow against 100)
+SWING = 0.25           # I*R a side: the kick's high-low, and the plate charge
+MARGIN = 1.04          # run length over the estimated time to the measured crossing
+FIRST_PERIOD = 0.2e-9  # band 0 guess for the first point, taken with GUESS
+GUESS = 1.6            # window slack for a point with no measured neighbour
+BAND_C0 = 12.0         # fixed node capacitance in band units (period estimate)
+TREF1 = 50e-12         # first reference edge of a run; the next is T_REF later
+T_REF = 4e-9
+KICK = 0.2e-9          # reference edge to the end of the sampling pulse, with margin
 
 
-def _first(points):
-    band = points[0][0] if points else 0
-    return FIRST_PERIOD * (BAND_C0 + band) / BAND_C0
+# ---- the control window ------------------------------------------------------
+
+def hold_input(vin, current):
+    """Input at which the gm's output current crosses zero, by linear
+    interpolation over a sweep of the input; None if it does not cross.
+    More than one crossing is an error (the sweep is not monotonic)."""
+    if len(vin) != len(current) or len(vin) < 2:
+        raise ValueError("hold_input: input and current must be equal sweeps of 2 or more")
+    found = []
+    for k in range(len(vin) - 1):
+        a, b = current[k], current[k + 1]
+        if a == 0.0:
+            found.append(vin[k])
+        elif a * b < 0:
+            found.append(vin[k] - a * (vin[k + 1] - vin[k]) / (b - a))
+    if current[-1] == 0.0:
+        found.append(vin[-1])
+    if len(found) > 1:
+        raise ValueError(f"hold_input: {len(found)} zero crossings in one sweep")
+    return found[0] if found else None
 
 
-def _deck(header, netlist, points, vdd):
-    lo = vdd - 0.25
-    hi = vdd
-    # kicked state: ph0 +, ph1 +, ph2 -, ph3 - (a snapshot of the ring mode)
-    ic = {"ph0p": hi, "ph0n": lo, "ph1p": hi, "ph1n": lo,
-          "ph2p": lo, "ph2n": hi, "ph3p": lo, "ph3n": hi}
-    lines = [
-        "* ringtune: ring + swing_bias, every phase loaded by one cml2cmos",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {RING}",
-        "Vdd vdd 0 {vdd}",
-        "Vddl vddl 0 {vdd}",
-        "Ven en 0 {vdd}",
-        "Vvc vc 0 0",
-        "Evcp vcp 0 vol='vdd/2 + v(vc)/2'",
-        "Evcn vcn 0 vol='vdd/2 - v(vc)/2'",
-    ]
-    for b in range(5):
-        lines.append(f"Vb{b} b{b} 0 0")
-    lines += [
-        "Xsb en itail vdd 0 swing_bias",
-        "Xr vcp vcn b4 b3 b2 b1 b0 itail ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vdd 0 ring",
-    ]
+def window_ends(rows, limit=HOLD_ERROR_V):
+    """Ends of the control window from ROWS = [(vc, vin0 or None, cm)], any
+    order, which must include vc = 0.  Walking out from vc = 0 on each side,
+    the window ends where |vin0| reaches LIMIT, interpolated linearly in vc
+    (cm likewise).  Returns (vc_low, cm_low, vc_high, cm_high).  A side that
+    never reaches LIMIT, or jumps past it to no crossing at all, fails."""
+    rows = sorted(rows, key=lambda r: r[0])
+    zero = [i for i, r in enumerate(rows) if abs(r[0]) < 1e-9]
+    if not zero:
+        raise ValueError("window_ends: no row at vc = 0")
+    i0 = zero[0]
+    if rows[i0][1] is None or abs(rows[i0][1]) >= limit:
+        raise ValueError("window_ends: the gm does not hold vc = 0 within the limit")
+    ends = []
+    for step in (-1, 1):
+        i = i0
+        while True:
+            j = i + step
+            if j < 0 or j >= len(rows):
+                raise ValueError(f"window_ends: |input| stays under {limit * 1e3:.1f} mV out to "
+                                 f"vc = {rows[i][0]:+.3f} V; widen the sweep")
+            if rows[j][1] is None:
+                raise ValueError(f"window_ends: no zero-current input at vc = {rows[j][0]:+.3f} V "
+                                 f"next to {rows[i][1] * 1e3:+.2f} mV at {rows[i][0]:+.3f} V")
+            if abs(rows[j][1]) >= limit:
+                (va, ea, ca), (vb, eb, cb) = rows[i], rows[j]
+                x = (limit - abs(ea)) / (abs(eb) - abs(ea))
+                ends.append((va + x * (vb - va), ca + x * (cb - ca)))
+                break
+            i = j
+    (vlo, clo), (vhi, chi) = ends
+    return vlo, clo, vhi, chi
+
+
+@dataclass
+class Window:
+    """The control window the gm holds at one corner (from window())."""
+    low_v: float
+    high_v: float
+    cm_low_v: float
+    cm_high_v: float
+    rows: list = field(default_factory=list)    # (vc, vin0 or None, cm)
+
+    def cm(self, vc):
+        """Output common mode the CMFB gives with the outputs held at VC."""
+        pts = [(v, c) for v, e, c in sorted(self.rows) if e is not None]
+        if not pts or not pts[0][0] - 1e-9 <= vc <= pts[-1][0] + 1e-9:
+            raise ngspice.SimError(f"control {vc:+.3f} V is beyond what the gm can hold "
+                                   f"at this corner")
+        for (va, ca), (vb, cb) in zip(pts, pts[1:]):
+            if va - 1e-9 <= vc <= vb + 1e-9:
+                return ca + (vc - va) / (vb - va) * (cb - ca) if vb > va else ca
+        return pts[0][1]
+
+
+def _fill(path, **subs):
+    text = Path(path).read_text()
+    for key, val in subs.items():
+        text = text.replace(f"@{key}@", str(val))
+    if "@" in "".join(ln for ln in text.splitlines() if not ln.lstrip().startswith("*")):
+        raise ngspice.SimError(f"{path}: a placeholder was left unfilled")
+    return text
+
+
+def _subckts(netlist):
+    return set(m.group(1).lower() for m in
+               re.finditer(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(), re.I | re.M))
+
+
+def _need(netlist, cells, what):
+    missing = [c for c in cells if c not in _subckts(netlist)]
+    if missing:
+        raise ngspice.SimError(f"{what} needs the cells {', '.join(missing)}, which "
+                               f"{netlist} lacks (list them in the bench's cells)")
+
+
+def window(header, netlist, folder, name="gm_window", timeout=None):
+    """Sweep the gm for the control window; see the module docstring."""
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    _need(netlist, WINDOW_CELLS, "the control window")
+    deck = _fill(GM_DECK, HEADER=header, NETLIST=netlist) + "\n".join([
+        ".control",
+        f"dc vid {-VIN_SWEEP} {VIN_SWEEP} {VIN_STEP} vc {-VC_SWEEP} {VC_SWEEP} {VC_STEP}",
+        "set filetype=binary",
+        f"write {name}.raw i(vc) v(vcp) v(vcn)",
+        "echo romsa_run_finished",
+        ".endc", ".end", ""])
+    raw = Path(folder) / f"{name}.raw"
+    if raw.exists():
+        raw.unlink()
+    ngspice.run(deck, folder, name, timeout=timeout)
+    try:
+        d = rawfile.read(raw)
+        vin, cur = d["v(v-sweep)"], d["i(vc)"]
+        cm = 0.5 * (d["v(vcp)"] + d["v(vcn)"])
+        diff = d["v(vcp)"] - d["v(vcn)"]
+    except (OSError, ValueError, KeyError) as err:
+        raise ngspice.SimError(f"{raw}: {err}")
+    n_in = int(round(2 * VIN_SWEEP / VIN_STEP)) + 1
+    n_vc = int(round(2 * VC_SWEEP / VC_STEP)) + 1
+    if vin.size != n_in * n_vc:
+        raise ngspice.SimError(f"{raw}: {vin.size} points, expected {n_in} x {n_vc}")
+    rows = []
+    for k in range(n_vc):
+        s = slice(k * n_in, (k + 1) * n_in)
+        vc = float(diff[s].mean())
+        if abs(diff[s] - vc).max() > 1e-6 or abs(vc - (-VC_SWEEP + k * VC_STEP)) > 1e-6:
+            raise ngspice.SimError(f"{raw}: sweep {k} does not hold vc = {-VC_SWEEP + k * VC_STEP:+.3f} V")
+        vc = round(vc, 6)
+        try:
+            v0 = hold_input(list(vin[s]), list(cur[s]))
+        except ValueError as err:
+            raise ngspice.SimError(f"{raw}: vc = {vc:+.3f} V: {err}")
+        if v0 is None:
+            rows.append((vc, None, float("nan")))
+            continue
+        j = min(int((v0 + VIN_SWEEP) / VIN_STEP), n_in - 2)
+        x = (v0 - vin[s][j]) / (vin[s][j + 1] - vin[s][j])
+        rows.append((vc, v0, float(cm[s][j] + x * (cm[s][j + 1] - cm[s][j]))))
+    try:
+        lo, clo, hi, chi = window_ends(rows)
+    except ValueError as err:
+        raise ngspice.SimError(f"{raw}: {err}")
+    return Window(lo, hi, clo, chi, rows)
+
+
+# ---- the tuning runs ---------------------------------------------------------
+
+def _inputs(k):
+    """(inp, inn) of ring cell K: ph3 crossed into cell 0."""
+    return ("ph3n", "ph3p") if k == 0 else (f"ph{k - 1}p", f"ph{k - 1}n")
+
+
+def plates(band, vdd, phases, ring="xr"):
+    """.ic values of every off band switch's bottom plate, its capacitor
+    charged to the swing's low level: the node's initial value less
+    vdd - SWING.  PHASES maps ph0p..ph3n to their initial values (a phase
+    not given is taken at its centre, vdd - SWING/2); RING is the ring's
+    instance path (for the macro, x1.xring)."""
+    lo = vdd - SWING
+    node = {f"ph{k}{s}": phases.get(f"ph{k}{s}", vdd - SWING / 2) for k in range(4) for s in "pn"}
+    ic = {}
     for k in range(4):
-        lines.append(f"Xl{k} ph{k}p ph{k}n o{k} vddl 0 cml2cmos")
-    lines.append(".ic " + " ".join(f"v({n})={v:.4f}" for n, v in ic.items()))
-    lines += [".options method=trap", ".control", f"set tper = {_first(points):.4e}"]
-    win = SETTLE + MEAS + 1.5
-    prev = points[0][0] if points else 0
-    for i, (band, vc) in enumerate(points):
-        p = f"p{i}"
-        # period guess: the last measured one, scaled by the band's share of
-        # node capacitance (about BAND_C0 units fixed, one unit a code step)
-        scale = (BAND_C0 + band) / (BAND_C0 + prev)
-        prev = band
+        inp, inn = _inputs(k)
+        # the slow gates follow the inputs through Rg: their own value if given
+        gate = {"yp": phases.get(f"{ring}.xd{k}.gps", node[inp]),
+                "yn": phases.get(f"{ring}.xd{k}.gns", node[inn])}
+        plate_on = {"xp": node[f"ph{k}p"], "xn": node[f"ph{k}n"], **gate}
         for b in range(5):
-            lines.append(f"alter vb{b} dc = {vdd if (band >> b) & 1 else 0.0}")
+            if (band >> b) & 1:
+                continue
+            for pre, at in plate_on.items():
+                ic[f"{ring}.xd{k}.{pre}{b}"] = at - lo
+    return ic
+
+
+DRIVEN = ("vdd", "vddl", "en", "vcp", "vcn", "ref", "refs", "band0", "band1", "band2",
+          "band3", "band4", "trim0", "trim1", "trim2", "trim3")
+
+
+def initial_state(band, vdd, load="loop", snapshot=None):
+    """.ic values.  From the operating point: the kicked ring (phases at vdd
+    and vdd - SWING) and the sampler's hold nodes.  From SNAPSHOT (every node of a running ring):
+    all of it but the source-driven nodes and the band plates.  Either way
+    every off band switch's bottom plate from plates(), and every on one at
+    vss."""
+    if snapshot:
+        ic = {n: v for n, v in snapshot.items()
+              if n not in DRIVEN and not re.match(r"xr\.xd\d\.[xy][pn]\d$", n)}
+    else:
+        hi, lo = vdd, vdd - SWING
+        # a snapshot of the ring mode: ph0 +, ph1 +, ph2 -, ph3 -
+        ic = {"ph0p": hi, "ph0n": lo, "ph1p": hi, "ph1n": lo,
+              "ph2p": lo, "ph2n": hi, "ph3p": lo, "ph3n": hi}
+        if load == "loop":
+            ic.update({"sp": vdd - SWING / 2, "sn": vdd - SWING / 2})
+    ic.update(plates(band, vdd, ic))
+    if snapshot:
+        for k in range(4):
+            for b in range(5):
+                if (band >> b) & 1:
+                    ic.update({f"xr.xd{k}.{pre}{b}": 0.0 for pre in ("xp", "xn", "yp", "yn")})
+    return ic
+
+
+def step_for(period):
+    """Time step for a ring of PERIOD: 2 ps, or less to keep CYCLE_STEPS a
+    period, in 0.1 ps."""
+    return max(0.1e-12, min(MAX_STEP, math.floor(period / CYCLE_STEPS / 0.1e-12) * 0.1e-12))
+
+
+def _deck(header, netlist, load, band, vdd, control, reads, tstop, nodeset, dump,
+          snapshot=None, tref1=TREF1, step=MAX_STEP):
+    """One run: CONTROL is [(t, vc, vcm)], the control stepping to vc at t
+    (20 ps ramps); READS is [(tag, rise, after)], each the period from the
+    RISE-th rising crossing of ph0p - ph0n after time AFTER."""
+    text = _fill(DECK, HEADER=header, NETLIST=netlist, RING=RING, TREF1=f"{tref1:.4g}")
+    if load == "buffers":
+        # drop the sampling path and the reference: one buffer a phase only
+        text = re.sub(r"\n\* sampling path.*?(?=\n\s*\n)", "", text, flags=re.S)
+        text = re.sub(r"\n\* reference.*?(?=\n\s*\n)", "", text, flags=re.S)
+    ic = initial_state(band, vdd, load, snapshot)
+    lines = [text]
+    items = list(ic.items())
+    for i in range(0, len(items), 8):
+        lines.append(".ic " + " ".join(f"v({n})={v:.5f}" for n, v in items[i:i + 8]))
+    if nodeset:
+        items = [(n, v) for n, v in nodeset.items() if n not in ic]
+        for i in range(0, len(items), 8):
+            lines.append(".nodeset " + " ".join(f"v({n})={v:.6g}" for n, v in items[i:i + 8]))
+    lines += [".control"]
+    lines += [f"alter vb{b} dc = {vdd if (band >> b) & 1 else 0.0}" for b in range(5)]
+    for side, sign in (("vcp", 1), ("vcn", -1)):
+        pts, last = [], None
+        for t, vc, vcm in control:
+            v = vcm + sign * vc / 2
+            if last is not None:
+                pts.append(f"{t:.5g} {last:.6f}")
+                t += 20e-12
+            pts.append(f"{t:.5g} {v:.6f}")
+            last = v
+        lines.append(f"alter @{side}[pwl] = [ {' '.join(pts)} ]")
+    lines.append(f"tran {step:.3g} {tstop:.5g}")
+    for tag, rise, after in reads:
+        frm = f" from={after:.5g}" if after > 0 else ""
         lines += [
-            f"alter vvc dc = {vc}",
-            f"let {p}_stop = {win * MARGIN * scale:.5g}*$tper",
-            f"let {p}_from = {p}_stop - {(MEAS + 1.2) * MARGIN * scale:.5g}*$tper",
-            f"set tstop = \"$&{p}_stop\"",
-            f"set tfrom = \"$&{p}_from\"",
-            "tran 1p $tstop",
-            f"meas tran {p}_ta when v(ph0p)=v(ph0n) rise=1 from=$tfrom",
-            f"meas tran {p}_tb when v(ph0p)=v(ph0n) rise={MEAS + 1} from=$tfrom",
-            f"set ta = \"$&{p}_ta\"",
-            f"set tb = \"$&{p}_tb\"",
-            f"meas tran {p}_pmax max v(ph0p) from=$ta to=$tb",
-            f"meas tran {p}_pmin min v(ph0p) from=$ta to=$tb",
-            f"meas tran {p}_nmax max v(ph0n) from=$ta to=$tb",
-            f"meas tran {p}_nmin min v(ph0n) from=$ta to=$tb",
-            f"meas tran {p}_idd avg i(vdd) from=$ta to=$tb",
-            f"let {p}_per = ({p}_tb - {p}_ta)/{MEAS}",
-            f"set tper = \"$&{p}_per\"",
-            f"print {p}_ta {p}_tb {p}_pmax {p}_pmin {p}_nmax {p}_nmin {p}_idd",
+            f"meas tran ta{tag} when v(ph0p)=v(ph0n) rise={rise}{frm}",
+            f"meas tran tb{tag} when v(ph0p)=v(ph0n) rise={rise + 1}{frm}",
+            f"set ta = \"$&ta{tag}\"",
+            f"set tb = \"$&tb{tag}\"",
+            f"meas tran pmax{tag} max v(ph0p) from=$ta to=$tb",
+            f"meas tran pmin{tag} min v(ph0p) from=$ta to=$tb",
+            f"meas tran nmax{tag} max v(ph0n) from=$ta to=$tb",
+            f"meas tran nmin{tag} min v(ph0n) from=$ta to=$tb",
+            f"meas tran idd{tag} avg i(vdd) from=$ta to=$tb",
         ]
+    if dump:
+        # every node at every step: the operating point (t = 0) for the next
+        # points' .nodeset, and a state of the running ring for their start
+        lines += ["set filetype=binary", f"write {dump}"]
     lines += ["echo romsa_run_finished", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+MEASURES = ("ta", "tb", "pmax", "pmin", "nmax", "nmin", "idd")
+
+
+def _row(res, tag, band, vc, vcm, vdd, what):
+    g = lambda q: res[f"{q}{tag}"]
+    dt = g("tb") - g("ta")
+    if not dt > 0 or g("ta") <= 0:
+        raise ngspice.SimError(f"{what}: band {band}, vc {vc}: no period")
+    idd = -g("idd")
+    return {
+        "band": band, "vc": vc,
+        "f_ghz": 1e-9 / dt,
+        "swing_p_mv": (g("pmax") - g("pmin")) * 1e3,
+        "swing_n_mv": (g("nmax") - g("nmin")) * 1e3,
+        "i_ring_ma": idd * 1e3,
+        "p_ring_mw": idd * vdd * 1e3,
+        "vcm": vcm,
+    }
+
+
+def _read_dump(path, at=None):
+    """Node voltages of a raw file holding every vector: at t = 0 and, if
+    AT is given, at the time step nearest AT.  The file is removed."""
+    try:
+        d = rawfile.read(path)
+    except (OSError, ValueError) as err:
+        raise ngspice.SimError(f"{path}: {err}")
+    t = d.get("time")
+    if t is None or not t.size:
+        raise ngspice.SimError(f"{path}: no time vector")
+    k = 0 if at is None else int(abs(t - at).argmin())
+    op, snap = {}, {}
+    for key, vec in d.items():
+        m = re.match(r"^v\(([a-z_][\w.]*)\)$", key)
+        if m and vec.size == t.size:
+            op[m.group(1)] = float(vec[0])
+            snap[m.group(1)] = float(vec[k])
+    if len(op) < 20:
+        raise ngspice.SimError(f"{path}: no node voltages")
+    Path(path).unlink()
+    return op, snap
 
 
 def snake(bands, vcs):
@@ -118,33 +420,193 @@ def snake(bands, vcs):
     return pts
 
 
+def _common(vcm, header, netlist, folder, name, vdd):
+    """The control's common mode as a function of Vc (see tune's VCM)."""
+    if isinstance(vcm, str) and vcm == "gm":
+        vcm = window(header, netlist, folder, name=f"{name}_gm")
+    if vcm is None:
+        return lambda vc: vdd / 2
+    if isinstance(vcm, Window):
+        return vcm.cm
+    if isinstance(vcm, (int, float)):
+        return lambda vc: float(vcm)
+    raise ValueError("vcm is 'gm', a Window, a number or None")
+
+
 def tune(header, netlist, folder, bands=None, vcs=(-0.3, 0.0, 0.3), name="ringtune",
-         timeout=None):
-    """Run the ring over BANDS x VCS in one deck; see the module docstring."""
+         timeout=None, load="loop", vcm="gm", skip=0, period_hint=None):
+    """Run the ring over BANDS x VCS; see the module docstring."""
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    folder = Path(folder)
     bands = list(range(32)) if bands is None else [int(b) for b in bands]
     if any(b < 0 or b > 31 for b in bands):
         raise ValueError("band codes are 0..31")
+    if load not in ("loop", "buffers"):
+        raise ValueError("load is 'loop' or 'buffers'")
+    _need(netlist, LOOP_CELLS if load == "loop" else BUFFER_CELLS, f"ringtune load '{load}'")
     vdd = ngspice.corner_params(header)["vdd"]
-    points = snake(bands, [float(v) for v in vcs])
-    want = []
-    for i in range(len(points)):
-        want += [f"p{i}_{q}" for q in ("ta", "tb", "pmax", "pmin", "nmax", "nmin", "idd")]
-    res = ngspice.run(_deck(header, netlist, points, vdd), folder, name, want=want,
-                      timeout=timeout)
-    rows = []
-    for i, (band, vc) in enumerate(points):
-        g = lambda q: res[f"p{i}_{q}"]
-        dt = g("tb") - g("ta")
-        if not dt > 0:
-            raise ngspice.SimError(f"{name}: point {i} (band {band}, vc {vc}) has no period")
-        idd = -g("idd")
-        rows.append({
-            "band": band, "vc": vc,
-            "f_ghz": MEAS / dt / 1e9,
-            "swing_p_mv": (g("pmax") - g("pmin")) * 1e3,
-            "swing_n_mv": (g("nmax") - g("nmin")) * 1e3,
-            "i_ring_ma": idd * 1e3,
-            "p_ring_mw": idd * vdd * 1e3,
-        })
+    common = _common(vcm, header, netlist, folder, name, vdd)
+
+    vcs = [float(v) for v in vcs]
+    # operating points, one a control value: the next point at that control
+    # starts its Newton from it (about 50 iterations instead of 500 or more)
+    period, rows, nodesets, snaps = {}, [], {}, {}
+    top = MAX_STEP         # lowered for the rest once a run needed a finer step
+    for i, (band, vc) in enumerate(snake(bands, vcs)):
+        j = vcs.index(vc)
+        if j not in period and period_hint and vc in period_hint:
+            period[j] = (band, float(period_hint[vc]))
+        if j in period:
+            b0, t0 = period[j]
+            est, slack = t0 * (BAND_C0 + band) / (BAND_C0 + b0), 1.0
+        elif period:
+            b0, t0 = list(period.values())[-1]
+            est, slack = t0 * (BAND_C0 + band) / (BAND_C0 + b0), GUESS
+        else:
+            est, slack = FIRST_PERIOD * (BAND_C0 + band) / BAND_C0, GUESS
+        cm = common(vc)
+        point = f"{name}_p{i}"
+        snap = snaps.get(j)
+        if snap:
+            # a running ring, 0.1 period before a rising crossing, at the
+            # next band: the first period is up to 0.15 % slow, the second
+            # settled; no reference edge within the run
+            rise, lead, tref = skip + 2, 0.15, TREF1 + T_REF
+        else:
+            # from the kick: the first period is up to 0.35 % slow, the second
+            # is settled
+            rise, lead, tref = skip + 2, 0.95, TREF1
+        nodeset = None if snap else nodesets.get(j) or next(iter(nodesets.values()), None)
+        dump = f"{point}_all.raw"
+        longer, step = 1, min(top, step_for(est / slack))
+        for attempt in (1, 2, 3):
+            # a whole number of 10 ps: an end just off the step grid can
+            # leave ngspice a last step too small to take
+            tstop = (lead + rise) * est * MARGIN * slack * longer + 10e-12
+            tstop = math.ceil(tstop / 10e-12) * 10e-12
+            deck = _deck(header, netlist, load, band, vdd, [(0.0, vc, cm)], [("", rise, 0.0)],
+                         tstop, nodeset, dump, snapshot=snap, tref1=tref, step=step)
+            try:
+                res = ngspice.run(deck, folder, point, want=MEASURES, timeout=timeout)
+                break
+            except ngspice.SimError as err:
+                # a window too short for its crossings: once more, twice as
+                # long; a step the kit cannot take (seen at ff, -40 C): half
+                if attempt < 3 and "no value for" in str(err):
+                    longer *= 2
+                elif attempt < 3 and "Timestep too small" in str(err):
+                    step = math.floor(step / 2 / 0.1e-12) * 0.1e-12
+                    top = step
+                else:
+                    raise
+        row = _row(res, "", band, vc, cm, vdd, f"{name} point {i}")
+        op, snaps[j] = _read_dump(folder / dump, at=res["tb"] - 0.1 * (res["tb"] - res["ta"]))
+        if j not in nodesets:
+            nodesets[j] = {n: v for n, v in op.items() if n not in DRIVEN}
+        period[j] = (band, 1e-9 / row["f_ghz"])
+        rows.append(row)
     return rows
+
+
+# ---- the figures of the range rows -----------------------------------------
+
+def range_figures(rows, vc_low, vc_high, bands=32):
+    """f_low, f_high and the least band overlap from tuning ROWS (dicts with
+    band, vc, f_ghz) at the window's ends VC_LOW and VC_HIGH.
+
+    f_low_ghz   the slowest band (the highest code) at VC_LOW
+    f_high_ghz  the fastest band (code 0) at VC_HIGH
+    overlap_pct least over adjacent bands b, b+1 of
+                (f(b+1, high) - f(b, low)) / (mid(b) - mid(b+1)) x 100,
+                mid = mean of a band's two ends
+    Every band 0..BANDS-1 must be present at both ends, rise with the
+    control, and run slower than the band before it (by its mid), else
+    ValueError.  Returns a dict with those three and least_pair (b, b+1).
+    """
+    f = {}
+    for r in rows:
+        for end, vc in (("lo", vc_low), ("hi", vc_high)):
+            if abs(r["vc"] - vc) < 1e-9:
+                f[(int(r["band"]), end)] = float(r["f_ghz"])
+    missing = [f"{b} at the {'low' if e == 'lo' else 'high'} end"
+               for b in range(bands) for e in ("lo", "hi") if (b, e) not in f]
+    if missing:
+        raise ValueError("range_figures: no frequency for band " + ", ".join(missing))
+    for b in range(bands):
+        if not f[(b, "hi")] > f[(b, "lo")] > 0:
+            raise ValueError(f"range_figures: band {b} does not rise with the control "
+                             f"({f[(b, 'lo')]:.4f} to {f[(b, 'hi')]:.4f} GHz)")
+    mid = [0.5 * (f[(b, "lo")] + f[(b, "hi")]) for b in range(bands)]
+    least = None
+    for b in range(bands - 1):
+        step = mid[b] - mid[b + 1]
+        if not step > 0:
+            raise ValueError(f"range_figures: bands {b} and {b + 1} are out of order "
+                             f"(mid {mid[b]:.4f} and {mid[b + 1]:.4f} GHz)")
+        pct = 100.0 * (f[(b + 1, "hi")] - f[(b, "lo")]) / step
+        if least is None or pct < least[0]:
+            least = (pct, b)
+    return {"f_low_ghz": f[(bands - 1, "lo")], "f_high_ghz": f[(0, "hi")],
+            "overlap_pct": least[0], "least_pair": (least[1], least[1] + 1)}
+
+
+def swing_schedule(vcs, periods, skip=10, kicks=True):
+    """Control steps and reads of swing(): [(t, vc)] and [(tag, rise, after)]
+    and the run's end.  The first control is read in period SKIP + 1 from
+    the start, each further one after SKIP whole periods there; with KICKS
+    no read window (two periods from AFTER) holds a reference edge or the
+    two periods after its pulse."""
+    if len(periods) != len(vcs) or not vcs or min(periods) <= 0:
+        raise ValueError("swing_schedule: one positive period for every control")
+    steps, reads = [(0.0, vcs[0])], [("0", skip + 1, 0.0)]
+    t = (skip + 2) * periods[0] * MARGIN
+    if kicks and t > TREF1 + T_REF:
+        raise ValueError(f"swing_schedule: {skip + 1} periods of {periods[0] * 1e12:.0f} ps "
+                         f"run into the second reference edge")
+    for k in range(1, len(vcs)):
+        steps.append((t, vcs[k]))
+        per = periods[k]
+        after = t + skip * per
+        for n in range(1, 1 + int((after + 4 * per) / T_REF) + 1):
+            edge = TREF1 + n * T_REF
+            if kicks and after < edge + KICK + 2 * per and after + 2 * per * MARGIN > edge:
+                after = edge + KICK + 2 * per
+        reads.append((str(k), 1, after))
+        t = after + 2 * per * MARGIN
+    return steps, reads, math.ceil((t + 10e-12) / 10e-12) * 10e-12
+
+
+def swing(header, netlist, folder, band, vcs, period_hint, name="ring_swing", timeout=None,
+          load="loop", vcm="gm", skip=10):
+    """One run of BAND stepping through the controls VCS (swing_schedule()),
+    from PERIOD_HINT {vc: period in s} measured earlier.  Returns tune's
+    rows, in the order of VCS."""
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    folder = Path(folder)
+    _need(netlist, LOOP_CELLS if load == "loop" else BUFFER_CELLS, f"ringtune load '{load}'")
+    vdd = ngspice.corner_params(header)["vdd"]
+    common = _common(vcm, header, netlist, folder, name, vdd)
+    vcs = [float(v) for v in vcs]
+    try:
+        per = [float(period_hint[vc]) for vc in vcs]
+    except (KeyError, TypeError):
+        raise ValueError("swing needs a period hint for every control")
+    try:
+        steps, reads, tstop = swing_schedule(vcs, per, skip, kicks=(load == "loop"))
+    except ValueError as err:
+        raise ngspice.SimError(f"{name}: {err}")
+    control = [(t, vc, common(vc)) for t, vc in steps]
+    step = step_for(min(per))
+    for attempt in (1, 2):
+        deck = _deck(header, netlist, load, band, vdd, control, reads, tstop, None, None,
+                     step=step)
+        try:
+            res = ngspice.run(deck, folder, name, timeout=timeout,
+                              want=[f"{q}{k}" for k in range(len(vcs)) for q in MEASURES])
+            break
+        except ngspice.SimError as err:
+            # a step the kit cannot take: once more at half
+            if attempt == 2 or "Timestep too small" not in str(err):
+                raise
+            step = math.floor(step / 2 / 0.1e-12) * 0.1e-12
+    return [_row(res, str(k), band, vc, common(vc), vdd, name) for k, vc in enumerate(vcs)]

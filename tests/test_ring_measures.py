@@ -1,0 +1,245 @@
+"""Known-answer tests of the ring bench's arithmetic (benches/lib/ringtune.py).
+
+Range and overlap from made-up tuning tables, the gm's zero-current input
+from a made-up sweep, and the control window from made-up rows; a band out
+of order, a missing band or a garbled sweep must fail.
+"""
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from lib import ringtune  # noqa: E402
+
+LO, HI = -0.2, 0.25
+
+
+def table(lo, hi):
+    """Rows of a 32-band table from the frequencies at the two ends."""
+    rows = []
+    for b in range(32):
+        rows.append({"band": b, "vc": LO, "f_ghz": lo[b]})
+        rows.append({"band": b, "vc": HI, "f_ghz": hi[b]})
+    return rows
+
+
+def even(step=0.1, span=0.15, top=8.0):
+    """Bands a STEP apart (GHz), each SPAN wide: overlap (span - step)/step."""
+    lo = [top - step * b - span / 2 for b in range(32)]
+    hi = [top - step * b + span / 2 for b in range(32)]
+    return lo, hi
+
+
+class RangeFigures(unittest.TestCase):
+    def test_known_answer(self):
+        lo, hi = even()
+        fig = ringtune.range_figures(table(lo, hi), LO, HI)
+        self.assertAlmostEqual(fig["f_low_ghz"], 8.0 - 3.1 - 0.075, places=9)
+        self.assertAlmostEqual(fig["f_high_ghz"], 8.0 + 0.075, places=9)
+        # each band overlaps its neighbour by 0.05 of a 0.1 step
+        self.assertAlmostEqual(fig["overlap_pct"], 50.0, places=6)
+
+    def test_ends_read_at_the_right_control(self):
+        # f_low is the slowest band at the LOW end, f_high the fastest at the HIGH end
+        lo, hi = even()
+        fig = ringtune.range_figures(table(lo, hi), LO, HI)
+        self.assertLess(fig["f_low_ghz"], min(hi))
+        self.assertGreater(fig["f_high_ghz"], max(lo))
+        swapped = ringtune.range_figures(
+            [dict(r, vc={LO: HI, HI: LO}[r["vc"]]) for r in table(hi, lo)], LO, HI)
+        self.assertAlmostEqual(swapped["f_low_ghz"], fig["f_low_ghz"], places=9)
+
+    def test_least_overlap_either_order(self):
+        # one pair pulled to a small overlap, another to a larger one: the
+        # least is found whichever comes first in band order
+        def pull(lo, hi, b, gap):
+            hi[b + 1] = lo[b] + gap
+            return 100 * gap / (0.5 * (lo[b] + hi[b]) - 0.5 * (lo[b + 1] + hi[b + 1]))
+
+        for narrow, wide in ((3, 27), (27, 3)):
+            lo, hi = even()
+            want = pull(lo, hi, narrow, 0.01)
+            other = pull(lo, hi, wide, 0.03)
+            self.assertLess(want, other)
+            fig = ringtune.range_figures(table(lo, hi), LO, HI)
+            self.assertEqual(fig["least_pair"], (narrow, narrow + 1))
+            self.assertAlmostEqual(fig["overlap_pct"], want, places=6)
+
+    def test_least_overlap_exact(self):
+        # one band's high end pulled down: bands 9 and 10 overlap by 0.02 GHz
+        # against a step whose mids move with it; worked by hand
+        lo, hi = even()
+        hi[10] = lo[9] + 0.02
+        mid9 = 0.5 * (lo[9] + hi[9])
+        mid10 = 0.5 * (lo[10] + hi[10])
+        want = 100 * 0.02 / (mid9 - mid10)
+        fig = ringtune.range_figures(table(lo, hi), LO, HI)
+        self.assertEqual(fig["least_pair"], (9, 10))
+        self.assertAlmostEqual(fig["overlap_pct"], want, places=6)
+        # and a gap reads negative, not as overlap
+        hi[10] = lo[9] - 0.02
+        fig = ringtune.range_figures(table(lo, hi), LO, HI)
+        self.assertLess(fig["overlap_pct"], 0.0)
+
+    def test_band_out_of_order_fails(self):
+        lo, hi = even()
+        lo[12], lo[13] = lo[13], lo[12]
+        hi[12], hi[13] = hi[13], hi[12]
+        with self.assertRaises(ValueError):
+            ringtune.range_figures(table(lo, hi), LO, HI)
+
+    def test_control_sign_swapped_fails(self):
+        lo, hi = even()
+        with self.assertRaises(ValueError):
+            ringtune.range_figures(table(hi, lo), LO, HI)
+
+    def test_missing_band_fails(self):
+        lo, hi = even()
+        rows = [r for r in table(lo, hi) if not (r["band"] == 17 and r["vc"] == HI)]
+        with self.assertRaises(ValueError):
+            ringtune.range_figures(rows, LO, HI)
+        rows = [r for r in table(lo, hi) if r["band"] != 31]
+        with self.assertRaises(ValueError):
+            ringtune.range_figures(rows, LO, HI)
+
+    def test_other_control_ignored(self):
+        # rows at another control (the swing points) do not enter
+        lo, hi = even()
+        rows = table(lo, hi) + [{"band": 0, "vc": 0.0, "f_ghz": 99.0}]
+        fig = ringtune.range_figures(rows, LO, HI)
+        self.assertAlmostEqual(fig["f_high_ghz"], 8.075, places=9)
+
+
+class HoldInput(unittest.TestCase):
+    def test_known_answer(self):
+        # i = 2 uS (v - 3 mV): zero at +3 mV, on a 1 mV grid and off it
+        vin = [k * 1e-3 for k in range(-10, 11)]
+        cur = [2e-6 * (v - 3e-3) for v in vin]
+        self.assertAlmostEqual(ringtune.hold_input(vin, cur), 3e-3, places=12)
+        cur = [2e-6 * (v + 4.5e-3) for v in vin]
+        self.assertAlmostEqual(ringtune.hold_input(vin, cur), -4.5e-3, places=12)
+
+    def test_falling_current(self):
+        vin = [k * 1e-3 for k in range(-10, 11)]
+        cur = [-1e-6 * (v - 2.5e-3) for v in vin]
+        self.assertAlmostEqual(ringtune.hold_input(vin, cur), 2.5e-3, places=12)
+
+    def test_no_crossing(self):
+        vin = [k * 1e-3 for k in range(-10, 11)]
+        self.assertIsNone(ringtune.hold_input(vin, [1e-6 + 1e-5 * v for v in vin]))
+
+    def test_garbled(self):
+        vin = [k * 1e-3 for k in range(-10, 11)]
+        with self.assertRaises(ValueError):
+            ringtune.hold_input(vin, [1.0, -1.0] * 10 + [1.0])
+        with self.assertRaises(ValueError):
+            ringtune.hold_input(vin, [0.0] * 3)
+
+
+class WindowEnds(unittest.TestCase):
+    @staticmethod
+    def rows(slope_lo, slope_hi):
+        """Input error |e| = slope * vc^2 on each side, cm = 0.34 - 0.5 vc^2."""
+        out = []
+        for k in range(-40, 41):
+            vc = k * 0.01
+            s = slope_lo if vc < 0 else slope_hi
+            out.append((vc, (1 if vc >= 0 else -1) * s * vc * vc, 0.34 - 0.5 * vc * vc))
+        return out
+
+    def test_known_answer_unequal_sides(self):
+        # 10 mV at vc^2 = 0.01 / slope: slope 0.25 -> 0.2 V, slope 0.16 -> 0.25 V;
+        # both orders, so neither side is read from the other
+        for s_lo, s_hi, want_lo, want_hi in ((0.25, 0.16, -0.2, 0.25), (0.16, 0.25, -0.25, 0.2)):
+            lo, clo, hi, chi = ringtune.window_ends(self.rows(s_lo, s_hi))
+            self.assertAlmostEqual(lo, want_lo, delta=1e-3)
+            self.assertAlmostEqual(hi, want_hi, delta=1e-3)
+            self.assertAlmostEqual(clo, 0.34 - 0.5 * want_lo ** 2, delta=2e-4)
+            self.assertAlmostEqual(chi, 0.34 - 0.5 * want_hi ** 2, delta=2e-4)
+
+    def test_order_of_rows_does_not_matter(self):
+        rows = self.rows(0.25, 0.16)
+        self.assertEqual(ringtune.window_ends(rows), ringtune.window_ends(rows[::-1]))
+
+    def test_never_reached_fails(self):
+        with self.assertRaises(ValueError):
+            ringtune.window_ends(self.rows(0.01, 0.25))
+
+    def test_jump_to_no_crossing_fails(self):
+        rows = [(vc, None if vc > 0.1 else e, c) for vc, e, c in self.rows(0.25, 0.16)]
+        with self.assertRaises(ValueError):
+            ringtune.window_ends(rows)
+
+    def test_no_zero_row_fails(self):
+        rows = [r for r in self.rows(0.25, 0.16) if r[0] != 0.0]
+        with self.assertRaises(ValueError):
+            ringtune.window_ends(rows)
+
+
+class SwingSchedule(unittest.TestCase):
+    def test_reads_after_ten_periods(self):
+        per = [0.27e-9, 0.25e-9, 0.24e-9]
+        steps, reads, tstop = ringtune.swing_schedule([-0.3, 0.0, 0.3], per, skip=10)
+        self.assertEqual([v for _, v in steps], [-0.3, 0.0, 0.3])
+        self.assertEqual(reads[0], ("0", 11, 0.0))
+        for (t, _), (_, rise, after), p in zip(steps[1:], reads[1:], per[1:]):
+            self.assertEqual(rise, 1)
+            self.assertGreaterEqual(after - t, 10 * p - 1e-15)
+        self.assertGreater(tstop, reads[-1][2] + 2 * per[-1])
+
+    def test_reads_miss_every_reference_edge(self):
+        # periods that would put a read on the edge at 4.05 or 8.05 ns
+        for p in (0.2e-9, 0.22e-9, 0.25e-9, 0.3e-9):
+            steps, reads, tstop = ringtune.swing_schedule([-0.3, 0.0, 0.3], [p] * 3)
+            edges = [ringtune.TREF1 + n * ringtune.T_REF for n in range(1, 5)]
+            for _, _, after in reads[1:]:
+                for e in edges:
+                    clear = after >= e + ringtune.KICK + 2 * p or after + 2.1 * p <= e
+                    self.assertTrue(clear, f"read at {after:.3e} s meets the edge at {e:.3e} s")
+
+    def test_first_read_past_the_second_edge_fails(self):
+        with self.assertRaises(ValueError):
+            ringtune.swing_schedule([0.0, 0.1], [0.4e-9, 0.4e-9])
+        with self.assertRaises(ValueError):
+            ringtune.swing_schedule([0.0, 0.1], [0.25e-9])
+
+
+class StepFor(unittest.TestCase):
+    def test_known_answers(self):
+        self.assertAlmostEqual(ringtune.step_for(0.25e-9), 2e-12, delta=1e-18)     # 4 GHz: 2 ps
+        self.assertAlmostEqual(ringtune.step_for(0.1e-9), 2e-12, delta=1e-18)      # 10 GHz: 2 ps
+        self.assertAlmostEqual(ringtune.step_for(0.083e-9), 1.6e-12, delta=1e-18)  # 12 GHz
+        self.assertAlmostEqual(ringtune.step_for(0.05e-9), 1e-12, delta=1e-18)     # 20 GHz
+        self.assertLessEqual(ringtune.step_for(1e-9), 2e-12)
+
+
+class InitialState(unittest.TestCase):
+    def test_off_plates_only(self):
+        # band 10 = 01010: switches 1 and 3 on, their plates left to the op
+        ic = ringtune.initial_state(10, 0.7)
+        self.assertNotIn("xr.xd0.xp1", ic)
+        self.assertNotIn("xr.xd2.yn3", ic)
+        # an off plate sits its node's value less the swing's low level
+        self.assertAlmostEqual(ic["xr.xd0.xp0"], 0.25, places=9)   # ph0p kicked high
+        self.assertAlmostEqual(ic["xr.xd0.xn4"], 0.0, places=9)    # ph0n low
+        # cell 0's inputs are ph3 crossed: gps follows ph3n (high)
+        self.assertAlmostEqual(ic["xr.xd0.yp0"], 0.25, places=9)
+        self.assertEqual(len([k for k in ic if k.startswith("xr.")]), 4 * 3 * 4)
+
+    def test_plates_in_the_macro(self):
+        # band 31: every switch on, nothing to set; band 0: 4 cells x 5 bits x 4 plates
+        self.assertEqual(ringtune.plates(31, 0.7, {}), {})
+        ic = ringtune.plates(0, 0.7, {"ph0p": 0.7, "ph0n": 0.45}, ring="x1.xring")
+        self.assertEqual(len(ic), 80)
+        self.assertAlmostEqual(ic["x1.xring.xd0.xp3"], 0.25, places=9)
+        self.assertAlmostEqual(ic["x1.xring.xd0.xn3"], 0.0, places=9)
+        # a phase not given starts at its centre: plate at half the swing
+        self.assertAlmostEqual(ic["x1.xring.xd2.xp0"], 0.125, places=9)
+
+    def test_buffers_have_no_hold_nodes(self):
+        self.assertIn("sp", ringtune.initial_state(0, 0.7))
+        self.assertNotIn("sp", ringtune.initial_state(0, 0.7, load="buffers"))
+
+
+if __name__ == "__main__":
+    unittest.main()
