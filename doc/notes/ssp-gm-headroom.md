@@ -39,3 +39,13 @@ bench, hand runs of 2026-12-20 (ss 18:28, tt 18:36, ff 18:43 UTC): Gm*Rout
 25.1 ss, 35.8 tt, 36.4 ff; Vc = +-0.12 V moves the lock point +0.88/-0.89 ps
 at ss (0.76 ps from Gm*Rout and Ks; the rest is the 90% lock slope, note
 ssp-hold-droop).
+
+**Moved again (2026-12-21, I_sat raise, note ssp-gm-isat-raise).** With
+the stage-2 tail at 2.2x and 122 k source resistors, the loads went from
+45 k to 35 k (load drop 0.14 V): at 45 k the falling side's stage-1
+device reached Vds 0.01 V at the sampled swing and compressed the output.
+The stage-2 pair went from rvt to lvt to give the tail back its Vsd.  At
+Vc = 0 with the output at vdd/2 + 0.06 V (DC, build/h1b/env/head.py,
+07:07 UTC): tail Vsd 0.097 tt / 0.149 ss / 0.095 ff, stage-2 Vsd 0.175 /
+0.096 / 0.198, stage-1 Vds 0.157 / 0.137 / 0.133.  The sinks went to
+l = 40 nm for Rout (Gm*Rout 31 / 23 / 31).
