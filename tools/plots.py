@@ -3,14 +3,15 @@
 
   doc/plots/tuning_tt.png   ring frequency against control, every band
                              (tuning.csv written by benches/ring.py)
-  doc/plots/lock_tt.png     the transistor loop's control voltage, ring
-                             cycles a ref cycle and fll_active against time
-                             (loop_trace.csv written by benches/loop.py)
+  doc/plots/lock_tt.png     the settling run at tt: control voltage, the
+                             divided edge and ph0's crossing against the
+                             sampling instant, ring cycles and fll_active a
+                             ref cycle (loop_trace.csv written by benches/loop.py)
 
 Each input is the newest file of that name under build/ whose path names
 the tt corner, or the path given as an argument: plots.py [TUNING [TRACE]];
-`plots.py --lock` draws only the lock transient.
-The plots name the file they were drawn from.
+`plots.py --lock [RUN_FOLDER]` draws only the lock transient, and only from a
+run that locked at tt.  The plots name the file they were drawn from.
 """
 import csv
 import sys
@@ -21,7 +22,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-OUT = ROOT / "docs" / "plots"
+OUT = ROOT / "doc" / "plots"
 
 
 def newest(name):
@@ -53,23 +54,48 @@ def tuning(path):
     fig.savefig(OUT / "tuning_tt.png")
 
 
+def trace_info(path):
+    """The run's corner, locked flag and dead zone from the trace's comment line."""
+    info = {}
+    with open(path) as fh:
+        for line in fh:
+            if not line.startswith("#"):
+                break
+            for part in line[1:].split(","):
+                if "=" in part:
+                    k, v = part.split("=", 1)
+                    info[k.strip()] = v.strip()
+    if "locked" not in info or "d_ps" not in info:
+        raise SystemExit(f"plots: {path} is not a settling-run trace (no locked, d_ps line)")
+    return info
+
+
 def lock(path):
+    info = trace_info(path)
+    if info["locked"] != "1" or info.get("corner") != "tt":
+        raise SystemExit(f"plots: {path} is from a run that did not lock at tt "
+                         f"(corner {info.get('corner')}, locked {info['locked']}): no plot")
+    d = float(info["d_ps"])
     data = rows(path)
     t = [float(r["t_ns"]) for r in data]
-    fig, axes = plt.subplots(4, 1, figsize=(6, 6.5), dpi=90, sharex=True)
+    fig, axes = plt.subplots(4, 1, figsize=(6, 6.2), dpi=80, sharex=True,
+                             gridspec_kw={"height_ratios": [2, 3, 1, 1]})
     axes[0].plot(t, [float(r["vc_mv"]) for r in data], lw=1)
     axes[0].set_ylabel("Vc (mV)")
-    axes[1].plot(t, [float(r["div_ps"]) for r in data], lw=1, label="divided edge")
-    axes[1].plot(t, [float(r["ring_ps"]) for r in data], lw=1, label="ph0 rising crossing")
-    axes[1].set_ylim(-300, 300)
+    axes[1].axhspan(-d, d, color="C2", alpha=0.12, label=f"dead zone +-{d:.0f} ps")
+    axes[1].plot(t, [float(r["div_ps"]) for r in data], lw=1, marker=".", ms=3,
+                 label="divided edge")
+    axes[1].plot(t, [float(r["ring_ps"]) for r in data], lw=1, marker=".", ms=3,
+                 label="ph0 rising crossing")
     axes[1].set_ylabel("against the\nsampling instant (ps)")
     axes[1].legend(fontsize=7, loc="upper right")
-    axes[2].step(t, [int(r["ring_cycles"]) for r in data], where="post", lw=1)
-    axes[2].set_ylabel("ring cycles\na ref cycle")
-    axes[3].step(t, [int(r["fll_active"]) for r in data], where="post", lw=1, color="C3")
+    axes[2].step(t, [int(r["ring_cycles"]) for r in data], where="mid", lw=1)
+    axes[2].set_ylabel("ring cycles")
+    axes[3].step(t, [int(r["fll_active"]) for r in data], where="mid", lw=1, color="C3")
     axes[3].set_ylabel("fll_active")
     axes[3].set_xlabel("time (ns)")
-    axes[0].set_title("romsa transistor loop at 4 GHz, tt (N = 16)", fontsize=10)
+    axes[0].set_title("romsa settling run at 4 GHz, tt, N = 16 (ring and divider "
+                      "fitted views,\nevery other block transistors)", fontsize=9)
     fig.text(0.01, 0.005, f"from {path.relative_to(ROOT)}", fontsize=6)
     fig.tight_layout()
     fig.savefig(OUT / "lock_tt.png")
@@ -77,8 +103,13 @@ def lock(path):
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    if sys.argv[1:] == ["--lock"]:
-        trace = newest("loop_trace.csv")
+    if sys.argv[1:2] == ["--lock"]:
+        if len(sys.argv) > 3:
+            raise SystemExit("usage: plots.py --lock [RUN_FOLDER]")
+        trace = (Path(sys.argv[2]) / "loop_trace.csv" if len(sys.argv) == 3
+                 else newest("loop_trace.csv"))
+        if not trace.is_file():
+            raise SystemExit(f"plots: {trace} does not exist")
         lock(trace.resolve())
         print(f"# plot drawn from {trace}")
         return
