@@ -16,7 +16,8 @@ it and judges it, at one corner:
             running state, the divider released at T_REL: the ring's
             frequency and the times of its crossings, the divider's first
             edge, and the delay from the reference source's edge to the
-            sampling instant (the replica pulser's pulseb rising);
+            sampling instant (the main pulser's pulse falling, the
+            sampler's lock point, as the sampler bench reads it);
   3. cal    the same deck with the reference placed (below), one cycle: the
             error's change over it less the ring's frequency error is the
             phase the sampler's kick takes from ph0 each cycle, which in lock
@@ -282,7 +283,7 @@ def prerun(header, netlist, folder, band, vc, vdd, n_fet, step=STEP, vcm=None):
     budget(name, tstop, n_fet, step)
     vec = simulate(text, folder, name, tstop)
     t, p, n, dv, pb, vp, vn = need(vec, "time", "v(x1.ph0p)", "v(x1.ph0n)", "v(div_clk)",
-                                   "v(x1.xcore.prefb)", "v(x1.vcp)", "v(x1.vcn)")
+                                   "v(x1.xcore.pulse)", "v(x1.vcp)", "v(x1.vcn)")
     up = edges.crossings(t, p - n, 0.0)
     fit_cr = up[(up > 1e-9) & (up < t_late)]
     if fit_cr.size < 8:
@@ -294,7 +295,7 @@ def prerun(header, netlist, folder, band, vc, vdd, n_fet, step=STEP, vcm=None):
     dr = dr[dr > T_REL]
     if not dr.size or dr[0] > t_late:
         raise ngspice.SimError(f"{name}: no divided edge before {t_late * 1e9:.2f} ns")
-    sr = edges.crossings(t, pb, vdd / 2)
+    sr = edges.crossings(t, pb, vdd / 2, rising=False)
     sr = sr[sr > t_late]
     if not sr.size:
         raise ngspice.SimError(f"{name}: no sampling instant after the late reference edge")
@@ -329,8 +330,8 @@ def calibrate(header, netlist, folder, band, vc, vdd, n_fet, pre, kvco, step=STE
     budget("cal", tstop, n_fet, step)
     vec = simulate(text, folder, "cal", tstop)
     t, p, n, vp, vn, pb = need(vec, "time", "v(x1.ph0p)", "v(x1.ph0n)", "v(x1.vcp)",
-                               "v(x1.vcn)", "v(x1.xcore.prefb)")
-    s = edges.crossings(t, pb, vdd / 2)
+                               "v(x1.vcn)", "v(x1.xcore.pulse)")
+    s = edges.crossings(t, pb, vdd / 2, rising=False)
     if s.size < 2:
         raise ngspice.SimError(f"cal: {s.size} sampling instants, 2 needed")
     up = edges.crossings(t, p - n, 0.0)
@@ -345,10 +346,13 @@ def calibrate(header, netlist, folder, band, vc, vdd, n_fet, pre, kvco, step=STE
 
 
 # ---------------------------------------------------------------- measures
-def cycle_table(t, ph, samp_v, fll, vc, held, vdd, cycles=CYCLES, lag=FLL_LAG):
+def cycle_table(t, ph, samp_v, fll, vc, held, vdd, cycles=CYCLES, lag=FLL_LAG, rising=True):
     """Per reference cycle of the run, from its sampled waveforms:
-    t (s), ph = ph0p - ph0n, samp_v = the replica pulser's pulseb (its
-    rising crossing of vdd/2 is the sampling instant), fll = fll_active,
+    t (s), ph = ph0p - ph0n, samp_v = the waveform whose crossing of vdd/2
+    (rising, or falling with RISING false) is the sampling instant: in the
+    run, the main pulser's pulse falling, where the sampler's lock point
+    sits (the replica's pulseb, the PFD's reference, rises about 10 ps
+    later), fll = fll_active,
     vc = vcp - vcn, held = the sampler's held sp - sn.
 
     Returns a dict of arrays over cycles k = 1..CYCLES (sampling instants
@@ -371,7 +375,7 @@ def cycle_table(t, ph, samp_v, fll, vc, held, vdd, cycles=CYCLES, lag=FLL_LAG):
     t = np.asarray(t, float)
     if t.size < 2 or not np.all(np.diff(t) > 0):
         raise ValueError("time vector empty or not increasing")
-    s = edges.crossings(t, np.asarray(samp_v, float), vdd / 2)
+    s = edges.crossings(t, np.asarray(samp_v, float), vdd / 2, rising=rising)
     if s.size < cycles + 1:
         raise ValueError(f"{s.size} sampling instants, need {cycles + 1}")
     s = s[: cycles + 1]
@@ -518,10 +522,10 @@ def main():
     vec = simulate(text, folder, "hold", tstop)
     t, p, n, vp, vn, pb, fll, sp, sn, dv, idd = need(
         vec, "time", "v(x1.ph0p)", "v(x1.ph0n)", "v(x1.vcp)", "v(x1.vcn)",
-        "v(x1.xcore.prefb)", "v(fll_active)", "v(x1.xcore.sp)", "v(x1.xcore.sn)",
+        "v(x1.xcore.pulse)", "v(fll_active)", "v(x1.xcore.sp)", "v(x1.xcore.sn)",
         "v(div_clk)", "i(vdd)")
     try:
-        tab = cycle_table(t, p - n, pb, fll, vp - vn, sp - sn, vdd)
+        tab = cycle_table(t, p - n, pb, fll, vp - vn, sp - sn, vdd, rising=False)
         held, why = judge(tab)
     except ValueError as err:
         raise ngspice.SimError(f"hold run cannot be judged: {err}")

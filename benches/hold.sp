@@ -76,7 +76,7 @@ Cload clk_out 0 {30f*cap_scale}
 @plates@
 
 .save v(x1.ph0p) v(x1.ph0n) v(x1.vcp) v(x1.vcn) v(x1.xcore.xlf.x)
-.save v(x1.xcore.sp) v(x1.xcore.sn) v(x1.xcore.prefb) v(x1.xcore.up) v(x1.xcore.dn)
+.save v(x1.xcore.sp) v(x1.xcore.sn) v(x1.xcore.prefb) v(x1.xcore.up) v(x1.xcore.dn) v(x1.xcore.pulse)
 .save v(fll_active) v(div_clk) v(ref) i(vdd)
 .tran @step@ @tstop@ 0 @step@
 .control

@@ -34,8 +34,8 @@ First review of the plan
      - Gm*R 0.020; R 10 kOhm, C1 16 pF, C2 0.6 pF (built in
        ``loop_filter``).
      - Model rows ``bandwidth`` and ``peaking`` at every corner and N with
-       the hold delay, trim codes +-2 off; a known-answer test of the |H|
-       computation.
+       the hold delay, trim codes +-2 off; a known-answer test of the magnitude
+       of the closed-loop response.
      - Pending: the model does not exist yet (key ``model``).
    * - DR-2
      - The FLL's dead zone (+-155 to +-185 ps) is wider than the SSPD's
@@ -58,7 +58,7 @@ First review of the plan
      - ``ring`` bench rows ``range_low``, ``range_high``,
        ``band_overlap`` (and wire x2), over the window the gm holds
        (LR-4); ``divider`` bench at the ring's fastest band measured in
-       the same run (row ``divider_errors``).
+       the same run (rows ``div_count``, ``div_count_fast``).
      - Built.
    * - DR-4
      - Ring tails from the constant-gm bias move the swing -15 % to +30 %,
@@ -66,7 +66,7 @@ First review of the plan
      - medium
      - ``swing_bias``: I = k*VDD/R for the ring tails.
      - ``ring`` bench prints the swing against control per corner;
-       ``bias`` bench row ``swing_ir_err``.
+       ``bias`` bench row ``swing_ir``.
      - Built; the static I*R holds, the oscillation swing does not (LR-5).
    * - DR-5
      - The trim measures Kvco, not the loop gain; N = 14 and 18 get one
@@ -149,7 +149,10 @@ Review of the first transistor loop
        deck's settle is ``make loop-whole``.
      - Rows ``lock_tt``, ``lock`` (settling run); ``hold_tt``, ``hold``,
        ``ref_spur``, ``power`` (ten cycles).
-     - STATUS_LR1
+     - Built.  The settling run settled at tt and ff in C1 (crossing in 10
+       and 14 cycles) and at ss in L-loop-ss (README); the ten-cycle run
+       held at ss but not at tt (the error overshoots, README), so
+       ``hold_tt``, ``hold``, ``power`` and ``ref_spur`` stay pending.
    * - LR-2
      - Outside +-D the pump gives 12.5 nA a ps of skew while the
        saturated sampling loop gives 0.2 to 0.4 uA, so the FLL's null sits
@@ -161,7 +164,9 @@ Review of the first transistor loop
      - ``pfd_cp`` rows ``icp_isat_min``, ``icp_isat_max``,
        ``pfd_whole_pulse``; the settling run from outside the dead zone at
        every corner.
-     - STATUS_LR2
+     - Built and met in C1: I_cp/I_sat 82 to 107, shortest qualified pulse
+       42 to 67 ps; the settling run crosses the dead zone's edge in 8 to
+       14 cycles at every corner (it took 35 with the first, weaker gm).
    * - LR-3
      - The sampler bench drives an ideal 0.25 V sine; the ring gives 4.7
        mV/ps at tt and 3.8 at ss through about 300 ohm, so the static
@@ -181,7 +186,8 @@ Review of the first transistor loop
        pulser; the loop and hold benches search their band on the same
        loading.
      - ``ring`` rows (their wording in the limits says so).
-     - STATUS_LR4
+     - Built and met in C1: window +-0.274 / +-0.215 / +-0.289 V at tt / ss
+       / ff, overlap 121 / 58 / 188 %.
    * - LR-5
      - The oscillation swing is 188 / 152 / 208 mV at tt / ss / ff, so the
        loop gain is 0.82 / 0.52 / 1.07 of the plan's, past what the trim
@@ -236,7 +242,8 @@ Review of the two-run plan
        line, which the pump copies too, so the ratio is set by fins.
      - ``pfd_cp`` rows ``icp_isat_min``, ``icp_isat_max`` at codes 0, 8,
        15 and every corner.
-     - STATUS_TR2
+     - Built and met in C1: 83.7-88.6 / 82.1-106.9 / 88.8-91.0 at tt / ss /
+       ff (ss has 3 % of margin at code 15).
    * - TR-3
      - A gate-delay dead zone spreads 2.2:1 and cannot fit its window (ff
        had 14 ps of margin, ss 95 ps of reach).
@@ -245,7 +252,8 @@ Review of the two-run plan
        reset path kept out of it: D about T_vco/4.
      - ``pfd_cp`` rows ``dz_margin``, ``dz_upper_margin`` at the bands of
        N = 14, 16, 18.
-     - STATUS_TR3
+     - Built and met in C1: D - \|o\| >= 54 / 37 / 41 ps, upper margin 30 / 7.7
+       / 23 ps at tt / ss / ff.
    * - TR-4
      - The benches overrun the time budget (410 to 530 core-minutes
        against 360).
@@ -253,7 +261,8 @@ Review of the two-run plan
      - Settling run within 20 minutes a corner; each bench prints its
        budget; the ring bench reads only the window's ends.
      - CI's wall time and each bench's (README).
-     - STATUS_TR4
+     - Built: C1 took 40.5 minutes; the hold bench at ff took 26 minutes,
+       over the 25 a bench may take (key ``bench_time``).
    * - TR-5
      - The settled criterion passes a loop 12 ps off the SSPD's null with
        its integrator held.

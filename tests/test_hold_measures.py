@@ -135,6 +135,16 @@ class HeldJudgement(unittest.TestCase):
         self.assertEqual(held, 0)
         self.assertTrue(any("start error" in w for w in why))
 
+    def test_instant_on_a_falling_edge(self):
+        # the run reads the instant on the main pulser's pulse falling: the
+        # complement of the made-up pulseb gives the same instants and errors
+        t, ph, samp, fll, vc, hv = trace()
+        rise = hold.cycle_table(t, ph, samp, fll, vc, hv, VDD)
+        fall = hold.cycle_table(t, ph, VDD - samp, fll, vc, hv, VDD, rising=False)
+        np.testing.assert_allclose(fall["s"], rise["s"], atol=1e-15)
+        np.testing.assert_allclose(fall["err"], rise["err"], atol=1e-15)
+        self.assertAlmostEqual(fall["err"][0] * 1e12, 10.0, delta=0.05)
+
     def test_truncated_trace_fails(self):
         t, ph, samp, fll, vc, hv = trace(tend=S1 + 9 * T_REF)
         with self.assertRaises(ValueError):

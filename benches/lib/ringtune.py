@@ -597,7 +597,7 @@ def swing(header, netlist, folder, band, vcs, period_hint, name="ring_swing", ti
         raise ngspice.SimError(f"{name}: {err}")
     control = [(t, vc, common(vc)) for t, vc in steps]
     step = step_for(min(per))
-    for attempt in (1, 2):
+    for attempt in (1, 2, 3):
         deck = _deck(header, netlist, load, band, vdd, control, reads, tstop, None, None,
                      step=step)
         try:
@@ -605,8 +605,10 @@ def swing(header, netlist, folder, band, vcs, period_hint, name="ring_swing", ti
                               want=[f"{q}{k}" for k in range(len(vcs)) for q in MEASURES])
             break
         except ngspice.SimError as err:
-            # a step the kit cannot take: once more at half
-            if attempt == 2 or "Timestep too small" not in str(err):
+            # a step the kit cannot take: again at half, twice at most (at ff,
+            # -40 C, the control's step from the window's low end ran only at
+            # 0.5 ps: build/lead/rsw, 2026-12-21)
+            if attempt == 3 or "Timestep too small" not in str(err):
                 raise
             step = math.floor(step / 2 / 0.1e-12) * 0.1e-12
     return [_row(res, str(k), band, vc, common(vc), vdd, name) for k, vc in enumerate(vcs)]

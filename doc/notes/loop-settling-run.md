@@ -40,7 +40,7 @@ transistor deck is the hold bench.
 5. The settling deck (benches/loop.sp): N = 16, trim 8, FLL on, trap,
    2 ps.  ngspice runs on its standard input: it stops every two ref
    cycles from cycle 34, writes its raw file, and the bench judges the
-   trace so far; the run ends when it has settled, or fails at 62 ref
+   trace so far; the run ends when it has settled, or fails at 76 ref
    cycles.
 
 ## Settled
