@@ -41,3 +41,19 @@ pfd_dz) ff holds: error +10.09 to -2.16 ps, kick +2.00 ps a cycle in the
 calibration (build/h5/hold-ff-snap, 06:33 to 07:00 UTC; the tune there from
 the unloaded ringtune of commit 65d4238, whose loaded form did not run at
 ff that morning).
+
+**On the final blocks** (gm with the 2.1x tail and the 13.5 uA pump, the
+error read against the main pulser's falling edge; `signoff sim
+signoff/romsa.toml hold --corner C -j 1`, 2026-12-21 from 08:10 UTC): ss
+holds (+11.2 to -0.8 ps, kick +1.02 ps a cycle), tt does not (+10.4 to
+-7.0 ps, kick +2.19 ps a cycle: the error crosses zero in cycle 6, the held
+sample turns negative in cycle 7 and the control ends 0.08 mV below its
+start, so the control's motion reads the wrong sign).  The same mechanism:
+the preset gives back the kick measured with the held sample at zero,
+while during the step the held sample is +40 to +50 mV and the kick
+smaller.  The earlier form of the bench, which read the error against the
+PFD's reference edge 10 ps after the sampling instant, started these runs
+at +20 ps in truth and overshot further (run C1: tt +9.9 to -10.8 ps, ff
++9.9 to -18.6 ps as it read them).  Fix, open: a preset that gives back the
+kick at the held voltage of the step, or a model of the kick in the loop's
+design (the model bench).
