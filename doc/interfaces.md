@@ -11,7 +11,7 @@ what it leaves open. A block that must differ says so in `doc/notes/`.
 - Wire load: every net a block drives (its internal nets and its outputs,
   not its inputs and not the supplies) carries
   `C... net vss {0.15f*wire_scale*cap_scale}`. Parents (`ring.sp`,
-  `divider.sp`, `romsa_pll.sp`) only wire, and add no load.
+  `divider.sp`, `loop_core.sp`, `romsa_pll.sp`) only wire, and add no load.
 - Digital levels are CMOS, 0 and `vdd`; `en` and `rst` are active high.
 
 ## Signals
@@ -28,7 +28,7 @@ what it leaves open. A block that must differ says so in `doc/notes/`.
 | ioutp, ioutn (gm) | currents into vcp, vcn | inp − inn > 0 drives current into ioutp and out of ioutn (raises Vc) |
 | div_clk | CMOS | its rising edge is the timing edge, one every N clk cycles |
 
-The loop's sign is set at the top level (`romsa_pll.sp`) by which side of ph0
+The loop's sign is set in `loop_core.sp` by which side of ph0
 feeds the sampler's inp, not inside the blocks.
 
 ## Port order
@@ -42,6 +42,7 @@ feeds the sampler's inp, not inside the blocks.
 | sampler | inp inn pulse pulseb outp outn vdd vss |
 | gm | inp inn trim3 trim2 trim1 trim0 ibias ioutp ioutn vdd vss (ibias: its diode sets the bias line that the cp shares) |
 | loop_filter | vcp vcn hold vsel1 vsel0 vdd vss |
+| loop_core | ref en ph0p ph0n band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 hold vsel1 vsel0 fll_en div_clk fll_active vcp vcn vdd vss (every block but the ring, its bias and buffers, and the divider; the whole macro and the settling run share it) |
 | pfd_dz | ref div en band4 band3 band2 band1 band0 up dn fll_active vdd vss (band: the ring's band code, which times the dead zone, D ≈ T_vco/4; doc/notes/pfd-dead-zone-from-band.md) |
 | cp | up dn en ibias vcp vcn vdd vss (ibias: a gate input on the gm's bias line, not a current) |
 | div23 | (its own; see the file) |
