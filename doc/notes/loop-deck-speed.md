@@ -72,3 +72,11 @@ The whole CI run on a clean clone with this setting (run R of the README,
 machine) ended `SIGNOFF OPEN` after 98 minutes; the loop's runs started
 31 to 38 minutes in, once the ring's and sampler's runs had freed cores.
 `loop_speed` in `signoff/pending` stays until the bench fits.
+
+**Fix.** Lock is now judged by the specification's two runs: the settling
+run (bench loop: analog/loop_core.sp in transistors, about 300 FinFETs,
+with the ring and the divider path as views fitted at the corner) at 140
+to 160 steps a second at 2 ps, 16 to 23 minutes a corner; and ten
+reference cycles of the whole deck (bench hold), 16 to 26 minutes a
+corner (doc/notes/loop-settling-run.md; the README's runs C1 and L).  The
+whole deck's settle stays a make target (`make loop-whole`).
