@@ -72,8 +72,14 @@ Runs named in the tables:
   one corner each, `signoff sim signoff/romsa.toml BENCH --corner C -j 1`
   (the loop at ss by `tools/handrun.py` with its cycle limit at 76),
   2026-12-21 from 08:10 UTC, four to five at a time on 8 cores.
-- **C2**: `bash .ci/run` on a clean clone of the final code (see the end of
-  this section).
+- **C2**: `bash .ci/run` on a clean clone of commit 04d77db (the final
+  circuits, benches and open list) with an empty HOME and a copy of the
+  shared folder beside it, 2026-12-21 08:40:18 to 09:20:33 UTC (40.3
+  minutes, nothing else running): 108 unit tests OK, `SIGNOFF OPEN` (24 of
+  39 specification items passed, every failure on the open list), CI exit
+  0. Its figures equal those of C1 and L in the tables below (lock_offset
+  at tt -11.06 ps against C1's -11.07, from the later cycle limit); later
+  commits change only the README, doc/interfaces.md and a note.
 
 All figures are of the schematic (ASAP7 predictive models, estimated wire
 loads, no layout).
