@@ -6,6 +6,8 @@ cells. It takes a 250 MHz reference and delivers 3.5 to 4.5 GHz in 250 MHz
 steps (N = 14 to 18) with a 10 MHz loop bandwidth, on ASAP7 FinFETs at
 0.7 V ±5 %, −40 to 125 °C. It is a pre-layout design on the kit's predictive
 models; every circuit is a hand-written SPICE subcircuit for ngspice 45.
+It is judged by `signoff`, the machine's sign-off command (`signoff run
+signoff/romsa.toml`); only a last line of `SIGNOFF PASS` is signed off.
 
 ```
  ref 250M ─┬─► pulser ─► sampler ─► gm (trim[3:0], CMFB) ──► i_ss ─┐
