@@ -10,26 +10,33 @@ it and judges it, at one corner:
             control ending on the band nearest 4 GHz, then the control for
             4 GHz interpolated between controls of that band, the gain
             there, and the common mode the gm's CMFB gives that control;
-  2. pre    the whole deck with the reference held low up to one late edge,
-            the filter preset to that control (C1 charged by .ic), the held
-            sample at zero, the ring and its band plates kicked into their
-            running state, the divider released at T_REL: the ring's
+  2. pre    the whole deck from its operating point with the reference
+            held low up to one late edge, the filter preset to that
+            control (C1 charged by .ic), the held sample at zero, the ring
+            and its band plates kicked into their running state, the
+            divider released at T_REL, every vector saved: the ring's
             frequency and the times of its crossings, the divider's first
-            edge, and the delay from the reference source's edge to the
+            edge, the delay from the reference source's edge to the
             sampling instant (the main pulser's pulse falling, the
-            sampler's lock point, as the sampler bench reads it);
-  3. cal    the same deck with the reference placed (below), one cycle: the
-            error's change over it less the ring's frequency error is the
-            phase the sampler's kick takes from ph0 each cycle, which in lock
-            C1 makes up; the lock control is the one at which the free ring
-            gains that back (doc/notes/hold-kick-preset.md);
-  4. hold   the deck at the lock control, the reference placed so that the
-            first sampling instant comes START_PS before ph0's rising
-            crossing (a +10 ps phase error: the crossing late) on the ring
-            cycle of the divider's first edge, which so lands in the dead
-            zone (the pre-run's times scaled to the lock control's
-            frequency); ten reference cycles, trap, at the largest step of
-            STEPS that the pre-run could take.
+            sampler's lock point, as the sampler bench reads it), ph0's
+            level at its crossings, and the state of every node SNAP_LEAD
+            before the first reference edge of the runs after it;
+  3. cal    from that state (the held nodes at ph0's crossing level, as in
+            lock), the reference placed on ph0's crossing (no error), two
+            cycles: the error's change over the second less the ring's
+            frequency error is the phase the sampler's kick takes from ph0
+            each cycle, which in lock C1 makes up; the lock control is the
+            one at which the free ring gains that back
+            (doc/notes/hold-kick-preset.md, doc/notes/hold-ff-overshoot.md);
+  4. hold   from the same state with the control moved to the lock
+            control, the reference placed so that the first sampling
+            instant comes START_PS before ph0's rising crossing (a +10 ps
+            phase error: the crossing late) on the ring cycle of the
+            divider's first edge, which so lands in the dead zone (the
+            pre-run's times after the state scaled to the lock control's
+            frequency); ten reference cycles, trap.
+  The runs from the state try a 2 ps step first and keep the largest of
+  STEPS that runs (at ff the start from the operating point needs less).
 
 What it prints (figures, `name = value`):
   held       1 when each of the ten cycles has exactly 16 ring cycles,
@@ -74,10 +81,11 @@ STEP = 2e-12            # largest step that runs on this kit (kit notes)
 STEPS = (2e-12, 1.5e-12, 1e-12)   # tried in turn by the pre-run (2 ps stops at ff)
 T_REL = 0.3e-9          # divider released, FLL enabled (before any reference edge)
 T_TAIL = 0.2e-9         # run past the 11th sampling instant: fll_active reports cycle 10
-VCM_TOL = 3e-3          # common-mode move in the pre-run that calls for a second one
 FLL_LAG = 0.1e-9        # fll_active takes its new report within this of the sampling instant
 VC_SPAN = 0.08          # tune controls at +-VC_SPAN around mid (half a band step: ~75 mV at tt)
 MIN_START_PS = 5.0      # a start error smaller than this shows no sign
+CAL_CYCLES = 2          # calibration cycles; the kick of the last is kept
+SNAP_LEAD = 0.2e-9      # the pre-run's state is taken this long before the runs' first edge
 
 
 # ---------------------------------------------------------------- the deck
@@ -96,21 +104,50 @@ def code_bits(prefix, value, width):
     return {f"{prefix}{i}": ("{vdd}" if (value >> i) & 1 else "0") for i in range(width)}
 
 
+SAVES = (".save v(x1.ph0p) v(x1.ph0n) v(x1.vcp) v(x1.vcn) v(x1.xcore.xlf.x)\n"
+         ".save v(x1.xcore.sp) v(x1.xcore.sn) v(x1.xcore.prefb) v(x1.xcore.up) "
+         "v(x1.xcore.dn) v(x1.xcore.pulse)\n"
+         ".save v(fll_active) v(div_clk) v(ref) i(vdd)")
+# nodes a top-level source drives (never given an .ic from a state)
+DRIVEN = {"vdd", "vddr", "en", "rs", "hold", "vsel1", "vsel0", "div_rst", "fll_en",
+          *(f"band{i}" for i in range(5)), *(f"trim{i}" for i in range(4)),
+          *(f"n{i}" for i in range(5))}
+
+
 def deck(header, netlist, band, vc, vdd, ref_first, ref_period, tstop, raw,
-         t_rel=T_REL, step=STEP, vcm=None):
-    """benches/hold.sp filled: BAND, the filter preset to VC (V) about the
-    common mode VCM (default vdd/2), the first
-    reference edge at REF_FIRST and then every REF_PERIOD, the divider
-    released and the FLL enabled at T_REL, trap at STEP to TSTOP."""
+         t_rel=T_REL, step=STEP, vcm=None, vhold=None, state=None, save_all=False):
+    """benches/hold.sp filled: BAND, the first reference edge at REF_FIRST
+    and then every REF_PERIOD, trap at STEP to TSTOP.  From the operating
+    point (STATE None): the filter preset to VC (V) about the common mode
+    VCM (default vdd/2), both held nodes at VHOLD (default vdd - 0.125 V,
+    the ring's planned crossing level), the ring kicked, the divider
+    released and the FLL enabled at T_REL.  From STATE (node: volts, a
+    running deck's state, see `snapshot`): every node there, the divider
+    released and the FLL on from the start.  SAVE_ALL saves every vector
+    (for a snapshot) instead of the bench's few."""
     cm = vdd / 2 if vcm is None else vcm
+    if state is None:
+        ic = {"x1.vcp": cm + vc / 2, "x1.vcn": cm - vc / 2, "x1.xcore.xlf.x": cm + vc / 2,
+              "x1.xcore.sp": vdd - 0.125 if vhold is None else vhold}
+        ic["x1.xcore.sn"] = ic["x1.xcore.sp"]
+        hi, lo = vdd, vdd - SWING
+        ic.update({"x1.ph0p": hi, "x1.ph0n": lo, "x1.ph1p": hi, "x1.ph1n": lo,
+                   "x1.ph2p": lo, "x1.ph2n": hi, "x1.ph3p": lo, "x1.ph3n": hi})
+        ic.update(plates(band, vdd))
+        rst = f"PWL(0 {{vdd}} {t_rel:.4e} {{vdd}} {t_rel + 10e-12:.4e} 0)"
+        fll = f"PWL(0 0 {t_rel:.4e} 0 {t_rel + 10e-12:.4e} {{vdd}})"
+    else:
+        ic = dict(state)
+        rst, fll = "DC 0", "DC {vdd}"
+    items = list(ic.items())
+    lines = [".ic " + " ".join(f"v({n})={v:.6f}" for n, v in items[i:i + 6])
+             for i in range(0, len(items), 6)]
     values = {
         "header": header, "netlist": netlist, "analog": ANALOG,
         "ref_first": f"{ref_first:.6e}", "ref_high": f"{ref_period / 2 - 20e-12:.6e}",
-        "ref_period": f"{ref_period:.6e}",
-        "t_rel": f"{t_rel:.4e}", "t_rel_end": f"{t_rel + 10e-12:.4e}",
-        "vcp": f"{cm + vc / 2:.6f}", "vcn": f"{cm - vc / 2:.6f}",
-        "vhold": f"{vdd - 0.125:.4f}",
-        "plates": plates(band, vdd),
+        "ref_period": f"{ref_period:.6e}", "rst": rst, "fll": fll,
+        "state": "\n".join(lines),
+        "saves": ".save all" if save_all else SAVES,
         "step": f"{step:.3e}", "tstop": f"{tstop:.6e}", "raw": raw,
     }
     values.update(code_bits("band", band, 5))
@@ -119,25 +156,43 @@ def deck(header, netlist, band, vc, vdd, ref_first, ref_period, tstop, raw,
     return fill(DECK.read_text(), values)
 
 
+def snapshot(vec, at):
+    """The state of a run saved with every vector: each node's voltage at
+    the time point nearest AT (and that time), less the source-driven
+    nodes and the devices' internal nodes (names with #), which the
+    operating point solves from the rest."""
+    t = vec["time"]
+    k = int(abs(t - at).argmin())
+    state = {}
+    for key, v in vec.items():
+        m = re.match(r"^v\(([a-z_][\w.]*)\)$", key)
+        if m and m.group(1) not in DRIVEN and v.size == t.size:
+            state[m.group(1)] = float(v[k])
+    if len(state) < 100:
+        raise ngspice.SimError(f"state at {at * 1e9:.3f} ns: {len(state)} nodes only")
+    return state, float(t[k])
+
+
 SWING = 0.25            # the ring's swing a side (its kick in hold.sp)
 
 
 def plates(band, vdd):
-    """.ic lines: every off band switch's bottom plate (analog/delay_cell.sp,
-    xp/xn on the outputs, yp/yn on the slow gates, which follow the cell's
-    inputs) at its node's kicked voltage less the swing's low level, as in
-    the kick of hold.sp (ph0 +, ph1 +, ph2 -, ph3 -)."""
+    """Initial voltages: every off band switch's bottom plate
+    (analog/delay_cell.sp, xp/xn on the outputs, yp/yn on the slow gates,
+    which follow the cell's inputs) at its node's kicked voltage less the
+    swing's low level, as in the kick of the deck (ph0 +, ph1 +, ph2 -,
+    ph3 -)."""
     hi, lo = vdd, vdd - SWING
     v = {"ph0p": hi, "ph0n": lo, "ph1p": hi, "ph1n": lo,
          "ph2p": lo, "ph2n": hi, "ph3p": lo, "ph3n": hi}
-    ic = []
+    ic = {}
     for k in range(4):
         inp, inn = ("ph3n", "ph3p") if k == 0 else (f"ph{k - 1}p", f"ph{k - 1}n")
         on = {"xp": f"ph{k}p", "xn": f"ph{k}n", "yp": inp, "yn": inn}
         for b in range(5):
             if not (band >> b) & 1:
-                ic += [f"v(x1.xring.xd{k}.{pre}{b})={v[node] - lo:.4f}" for pre, node in on.items()]
-    return "\n".join(".ic " + " ".join(ic[i:i + 8]) for i in range(0, len(ic), 8)) or "* (none off)"
+                ic.update({f"x1.xring.xd{k}.{pre}{b}": v[node] - lo for pre, node in on.items()})
+    return ic
 
 
 def finfets(paths, top, extra_text=""):
@@ -267,10 +322,14 @@ def control_for(points, target):
 
 # ---------------------------------------------------------------- pre-run
 def prerun(header, netlist, folder, band, vc, vdd, n_fet, step=STEP, vcm=None):
-    """The deck with the reference low until one late edge.  Returns the
-    ring's frequency and crossings, the divider's first edge, the delay
-    from the reference source's edge to the sampling instant, and the
-    control's common mode at the late edge."""
+    """The deck from its operating point with the reference low until one
+    late edge, every vector saved.  Returns the ring's frequency and
+    crossings, the mean control over them, the divider's first edge, the
+    delay from the reference source's edge to the sampling instant, the
+    control's common mode at the late edge, ph0's level at its rising
+    crossings, and the state (every node) SNAP_LEAD before the reference
+    edge that puts a sampling instant on the divided edge's ring cycle:
+    the start of the runs after it."""
     # the divider's first edge comes on the 16th or 17th ring edge after
     # the release (analog/divider.sp), so the late reference edge follows
     # 19 ring cycles after it (a ring up to 10 % slow), and the run ends once its sampling
@@ -279,7 +338,7 @@ def prerun(header, netlist, folder, band, vc, vdd, n_fet, step=STEP, vcm=None):
     tstop = t_late + 0.2e-9
     name = "pre"
     text = deck(header, netlist, band, vc, vdd, t_late, 1e-6, tstop, f"{name}.raw", step=step,
-                vcm=vcm)
+                vcm=vcm, save_all=True)
     budget(name, tstop, n_fet, step)
     vec = simulate(text, folder, name, tstop)
     t, p, n, dv, pb, vp, vn = need(vec, "time", "v(x1.ph0p)", "v(x1.ph0n)", "v(div_clk)",
@@ -299,50 +358,99 @@ def prerun(header, netlist, folder, band, vc, vdd, n_fet, step=STEP, vcm=None):
     sr = sr[sr > t_late]
     if not sr.size:
         raise ngspice.SimError(f"{name}: no sampling instant after the late reference edge")
-    return {"f": 1 / float(np.polyfit(j, fit_cr, 1)[0]), "f_early": 1 / first,
-            "f_late": 1 / second, "up": up[up < t_late], "t_div": float(dr[0]),
-            "d_samp": float(sr[0] - t_late),
-            "vcm": float(np.interp(t_late, t, (vp + vn) / 2))}
+    m = (t >= fit_cr[0]) & (t <= fit_cr[-1])
+    pre = {"f": 1 / float(np.polyfit(j, fit_cr, 1)[0]), "f_early": 1 / first,
+           "f_late": 1 / second, "up": up[up < t_late], "t_div": float(dr[0]),
+           "d_samp": float(sr[0] - t_late),
+           "vc_mean": float(np.trapezoid((vp - vn)[m], t[m]) / (t[m][-1] - t[m][0])),
+           "vcm": float(np.interp(t_late, t, (vp + vn) / 2)),
+           "vx": float(np.mean(np.interp(fit_cr, t, (p + n) / 2)))}
+    c_div = pre["up"][np.argmin(abs(pre["up"] - pre["t_div"]))]
+    at = c_div - START_PS * 1e-12 - pre["d_samp"] - SNAP_LEAD
+    if not at > T_REL + 0.1e-9:
+        raise ngspice.SimError(f"{name}: the state would be taken at {at * 1e9:.3f} ns, "
+                               f"before the divider's release")
+    pre["state"], pre["t_snap"] = snapshot(vec, at)
+    return pre
 
 
-def place(pre, scale=1.0):
-    """First sampling instant START_PS before the crossing of the ring
-    cycle that carries the divider's first edge, the reference source's
-    first edge for it, and the divided edge against that instant.  SCALE
-    stretches the pre-run's time axis (its frequency over the run's), for a
-    run whose control differs from the pre-run's."""
-    c_div = pre["up"][np.argmin(abs(pre["up"] - pre["t_div"]))] * scale
-    s1 = c_div - START_PS * 1e-12
-    return s1, s1 - pre["d_samp"], pre["t_div"] * scale - s1
+def place(pre, f_run=None, start_ps=START_PS):
+    """For a run from the pre-run's state (time counted from its t_snap),
+    with the ring free at F_RUN (default the pre-run's frequency): the
+    first sampling instant START_PS before the crossing of the ring cycle
+    that carries the divider's first edge, the reference source's first
+    edge for it, and the divided edge against that instant.  After t_snap
+    the pre-run's crossings and divided edge are stretched by its
+    frequency over F_RUN."""
+    scale = 1.0 if f_run is None else pre["f"] / f_run
+    c_div = pre["up"][np.argmin(abs(pre["up"] - pre["t_div"]))]
+    c_run = (c_div - pre["t_snap"]) * scale
+    s1 = c_run - start_ps * 1e-12
+    return s1, s1 - pre["d_samp"], (pre["t_div"] - pre["t_snap"]) * scale - s1
 
 
-def calibrate(header, netlist, folder, band, vc, vdd, n_fet, pre, kvco, step=STEP, vcm=None):
-    """One reference cycle of the real deck from the pre-run's control and
-    placement.  The error's change over it is the ring's frequency error
+def from_state(header, netlist, folder, name, band, vdd, n_fet, pre, ref_first, tstop, steps,
+               state):
+    """A run of the deck from STATE with the reference from REF_FIRST, at the
+    first step of STEPS that runs (one that stops with "Timestep too
+    small" gives way to the next).  Returns (vectors, step)."""
+    for step in steps:
+        text = deck(header, netlist, band, 0.0, vdd, ref_first, T_REF, tstop, f"{name}.raw",
+                    step=step, state=state)
+        budget(name, tstop, n_fet, step)
+        try:
+            return simulate(text, folder, name, tstop), step
+        except ngspice.SimError as err:
+            if "Timestep too small" not in str(err) or step == steps[-1]:
+                raise
+            print(f"# {name} at a {step * 1e12:g} ps step stopped (Timestep too small): "
+                  f"smaller step", flush=True)
+    raise ValueError("no step given")
+
+
+def calibrate(header, netlist, folder, band, vdd, n_fet, pre, kvco, steps, cycles=CAL_CYCLES):
+    """CYCLES reference cycles of the deck from the pre-run's state, in the
+    lock state: the first sampling instant on ph0's crossing (no phase
+    error).  The error's change over a cycle is the ring's frequency error
     plus the sampler's kick (the phase ph0 loses when the switches connect
     it to the hold nodes each cycle): KICK = de - T (f_t - f) / f_t, with f
     the pre-run's frequency moved by the gain times the control's mean
-    change.  Returns (kick in s a cycle, start error in s)."""
-    s1, ref_first, _ = place(pre)
-    tstop = s1 + T_REF + T_TAIL
-    text = deck(header, netlist, band, vc, vdd, ref_first, T_REF, tstop, "cal.raw", step=step,
-                vcm=vcm)
-    budget("cal", tstop, n_fet, step)
-    vec = simulate(text, folder, "cal", tstop)
+    change from the pre-run's.  The first cycle after the pre-run's quiet
+    reference carries a start-up transient of its own (at tt +2.3 ps, where
+    the second gives +0.8, doc/notes/hold-ff-overshoot.md), so the kick of
+    the last cycle is kept.  Returns (kick in s a cycle, step that ran)."""
+    s1, ref_first, _ = place(pre, start_ps=0.0)
+    tstop = s1 + cycles * T_REF + T_TAIL
+    vec, step = from_state(header, netlist, folder, "cal", band, vdd, n_fet, pre, ref_first,
+                           tstop, steps, pre["state"])
     t, p, n, vp, vn, pb = need(vec, "time", "v(x1.ph0p)", "v(x1.ph0n)", "v(x1.vcp)",
                                "v(x1.vcn)", "v(x1.xcore.pulse)")
     s = edges.crossings(t, pb, vdd / 2, rising=False)
-    if s.size < 2:
-        raise ngspice.SimError(f"cal: {s.size} sampling instants, 2 needed")
+    if s.size < cycles + 1:
+        raise ngspice.SimError(f"cal: {s.size} sampling instants, {cycles + 1} needed")
     up = edges.crossings(t, p - n, 0.0)
-    e = [edges.nearest(up, x) for x in s[:2]]
-    m = (t >= s[0]) & (t < s[1])
-    dvc = float(np.trapezoid((vp - vn)[m], t[m]) / (t[m][-1] - t[m][0])) - vc
-    f = pre["f"] + kvco * dvc
-    kick = (e[1] - e[0]) - T_REF * (F_TARGET - f) / F_TARGET
-    print(f"# cal: error {e[0] * 1e12:+.2f} -> {e[1] * 1e12:+.2f} ps over one cycle, control "
-          f"{dvc * 1e3:+.3f} mV on the preset: kick {kick * 1e12:+.2f} ps a cycle", flush=True)
-    return kick, e[0]
+    e = [edges.nearest(up, x) for x in s[:cycles + 1]]
+    kicks = []
+    for k in range(cycles):
+        m = (t >= s[k]) & (t < s[k + 1])
+        dvc = float(np.trapezoid((vp - vn)[m], t[m]) / (t[m][-1] - t[m][0])) - pre["vc_mean"]
+        f = pre["f"] + kvco * dvc
+        kicks.append((e[k + 1] - e[k]) - T_REF * (F_TARGET - f) / F_TARGET)
+        print(f"# cal cycle {k + 1}: error {e[k] * 1e12:+.2f} -> {e[k + 1] * 1e12:+.2f} ps, "
+              f"control {dvc * 1e3:+.3f} mV on the pre-run's: kick {kicks[-1] * 1e12:+.2f} ps",
+              flush=True)
+    return kicks[-1], step
+
+
+def shifted(state, dvc):
+    """STATE with the control moved by DVC (V): vcp and C1's plate up by
+    half, vcn down by half (no change in R's current)."""
+    out = dict(state)
+    for node, sign in (("x1.vcp", 1), ("x1.xcore.xlf.x", 1), ("x1.vcn", -1)):
+        if node not in out:
+            raise ngspice.SimError(f"state lacks {node}")
+        out[node] += sign * dvc / 2
+    return out
 
 
 # ---------------------------------------------------------------- measures
@@ -476,8 +584,8 @@ def main():
     print(f"# tune: band {band}, control {vc * 1e3:+.2f} mV for {F_TARGET / 1e9:.3f} GHz, "
           f"gain {kvco / 1e9:.3f} GHz/V, common mode {vcm * 1e3:.1f} mV", flush=True)
 
-    # the largest step that runs at this corner, found by the pre-run and
-    # kept for the runs after it (the same deck up to the first edge)
+    # the largest step that runs at this corner from the operating point;
+    # the runs from the pre-run's state try the largest again
     for step in STEPS:
         try:
             pre = prerun(header, netlist, folder, band, vc, vdd, n_fet, step, vcm)
@@ -487,39 +595,39 @@ def main():
                 raise
             print(f"# pre-run at a {step * 1e12:g} ps step stopped (Timestep too small): "
                   f"smaller step", flush=True)
-    # the control's common mode: if it moved in the pre-run from the gm's
-    # window's, start it where the CMFB took it, so it does not creep
-    # through the hold run
-    if abs(pre["vcm"] - vcm) > VCM_TOL:
-        vcm = pre["vcm"]
-        print(f"# control common mode moved to {vcm * 1e3:.1f} mV in the pre-run: "
-              f"pre-run again from there", flush=True)
-        pre = prerun(header, netlist, folder, band, vc, vdd, n_fet, step, vcm)
-    print(f"# pre-run: control {vc * 1e3:+.2f} mV, ring {pre['f'] / 1e9:.5f} GHz "
-          f"({(pre['f'] - F_TARGET) / 1e6:+.2f} MHz; {pre['f_early'] / 1e9:.5f} then "
-          f"{pre['f_late'] / 1e9:.5f} GHz), divided edge {pre['t_div'] * 1e9:.4f} ns, "
-          f"reference to sampling instant {pre['d_samp'] * 1e12:.1f} ps, control common "
-          f"mode {pre['vcm'] * 1e3:.1f} mV", flush=True)
-    kick, e_cal = calibrate(header, netlist, folder, band, vc, vdd, n_fet, pre, kvco, step, vcm)
+    print(f"# pre-run: control {vc * 1e3:+.2f} mV (mean {pre['vc_mean'] * 1e3:+.2f}), ring "
+          f"{pre['f'] / 1e9:.5f} GHz ({(pre['f'] - F_TARGET) / 1e6:+.2f} MHz; "
+          f"{pre['f_early'] / 1e9:.5f} then {pre['f_late'] / 1e9:.5f} GHz), divided edge "
+          f"{pre['t_div'] * 1e9:.4f} ns, reference to sampling instant "
+          f"{pre['d_samp'] * 1e12:.1f} ps, control common mode {pre['vcm'] * 1e3:.1f} mV, "
+          f"ph0's crossing level {pre['vx'] * 1e3:.1f} mV; state of {len(pre['state'])} nodes "
+          f"at {pre['t_snap'] * 1e9:.4f} ns", flush=True)
+    # in lock the held nodes sit at ph0's crossing level
+    for node in ("x1.xcore.sp", "x1.xcore.sn"):
+        pre["state"][node] = pre["vx"]
+    steps = [x for x in STEPS if x >= step] if step == STEPS[0] else [STEPS[0], step]
+    kick, step = calibrate(header, netlist, folder, band, vdd, n_fet, pre, kvco, steps)
     # in lock C1 carries what makes up for the kick: the ring free-running
     # faster by KICK a reference cycle
     f_lock = F_TARGET * (1 + kick / T_REF)
-    vc_lock = vc + (f_lock - pre["f"]) / kvco
+    vc_lock = pre["vc_mean"] + (f_lock - pre["f"]) / kvco
     if abs(vc_lock - vc) > 2 * VC_SPAN:
         raise ngspice.SimError(f"lock control {vc_lock * 1e3:+.1f} mV is {abs(vc_lock - vc) * 1e3:.0f} mV "
                                f"from the tuned one: not a start in lock")
-    # before the first edge the ring runs free at f_lock: the pre-run's
-    # crossings and divided edge come earlier in proportion
-    s1, ref_first, div_off = place(pre, pre["f"] / f_lock)
+    # from the state the ring runs free at f_lock: the pre-run's crossings
+    # and divided edge after it come earlier in proportion
+    s1, ref_first, div_off = place(pre, f_lock)
     print(f"# lock control {vc_lock * 1e3:+.2f} mV (ring free at {f_lock / 1e9:.5f} GHz); "
-          f"placed: first sampling instant {s1 * 1e9:.4f} ns, divided edge {div_off * 1e12:+.1f} ps "
-          f"from it", flush=True)
+          f"placed: first sampling instant {s1 * 1e9:.4f} ns after the state, divided edge "
+          f"{div_off * 1e12:+.1f} ps from it", flush=True)
     vc = vc_lock
     tstop = s1 + CYCLES * T_REF + T_TAIL
-    text = deck(header, netlist, band, vc, vdd, ref_first, T_REF, tstop, "hold.raw", step=step,
-                vcm=vcm)
-    budget("hold", tstop, n_fet, step)
-    vec = simulate(text, folder, "hold", tstop)
+    # the state's control (at t_snap) is not quite the pre-run's mean
+    vc_snap = pre["state"]["x1.vcp"] - pre["state"]["x1.vcn"]
+    print(f"# control in the state {vc_snap * 1e3:+.2f} mV: moved by "
+          f"{(vc_lock - vc_snap) * 1e3:+.3f} mV", flush=True)
+    vec, step = from_state(header, netlist, folder, "hold", band, vdd, n_fet, pre, ref_first,
+                           tstop, [step], shifted(pre["state"], vc_lock - vc_snap))
     t, p, n, vp, vn, pb, fll, sp, sn, dv, idd = need(
         vec, "time", "v(x1.ph0p)", "v(x1.ph0n)", "v(x1.vcp)", "v(x1.vcn)",
         "v(x1.xcore.pulse)", "v(fll_active)", "v(x1.xcore.sp)", "v(x1.xcore.sn)",

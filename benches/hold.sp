@@ -1,9 +1,11 @@
 * romsa hold bench: the whole transistor macro (analog/romsa_pll.sp) started
-* in lock.  benches/hold.py fills every field written between at signs and runs it twice: a short
-* pre-run with the reference held low up to one late edge (the ring's period
-* and phase, the divider's first edge and the reference-to-sampling delay),
-* then the real run, ten reference cycles from the placed reference.
-* Up to the first reference edge the two runs are the same deck.
+* in lock.  benches/hold.py fills every field written between at signs and
+* runs it three times: a pre-run from the operating point with the reference
+* held low up to one late edge (the ring's period and phase, the divider's
+* first edge, the reference-to-sampling delay, and every node's voltage
+* just before the first edge of the runs after it); then the calibration
+* and the hold run, each continuing from that state (every node's .ic, time
+* counted from it, the divider released and the FLL on throughout).
 *
 * Nets one level inside the macro: x1.ph0p/n, x1.vcp/n (ring and filter);
 * x1.xcore.xlf.x (C1's plate), x1.xcore.prefb (the sampling instant:
@@ -50,9 +52,10 @@ Vhold hold 0 0
 Vvs1 vsel1 0 0
 Vvs0 vsel0 0 0
 * divider reset released and FLL enabled together, before the first
-* reference edge (the PFD's flip-flops held reset until then)
-Vrst div_rst 0 PWL(0 {vdd} @t_rel@ {vdd} @t_rel_end@ 0)
-Vfll fll_en 0 PWL(0 0 @t_rel@ 0 @t_rel_end@ {vdd})
+* reference edge (the PFD's flip-flops held reset until then); in a run
+* from the pre-run's state both are already released
+Vrst div_rst 0 @rst@
+Vfll fll_en 0 @fll@
 
 X1 ref en band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 n4 n3 n2 n1 n0
 + hold vsel1 vsel0 fll_en div_rst clk_out div_clk fll_active vdd 0 romsa_pll
@@ -63,21 +66,15 @@ Cload clk_out 0 {30f*cap_scale}
 * gives the operating point a solution and is far slower than a clock
 .option rshunt=1e9
 
-* in lock: the filter preset to the tuned control (C1 charged, no current
-* in R), the held sample at zero (gm balanced), the ring kicked into its
-* mode (ph0 +, ph1 +, ph2 -, ph3 -)
-.ic v(x1.vcp)=@vcp@ v(x1.vcn)=@vcn@ v(x1.xcore.xlf.x)=@vcp@
-.ic v(x1.xcore.sp)=@vhold@ v(x1.xcore.sn)=@vhold@
-.ic v(x1.ph0p)={vdd} v(x1.ph0n)={vdd-0.25} v(x1.ph1p)={vdd} v(x1.ph1n)={vdd-0.25}
-.ic v(x1.ph2p)={vdd-0.25} v(x1.ph2n)={vdd} v(x1.ph3p)={vdd-0.25} v(x1.ph3n)={vdd}
-* every off band switch's bottom plate charged to the swing's low level,
-* where a long run leaves it (from 0 V the plates charge for tens of ns
-* and the ring's frequency creeps)
-@plates@
+* the start.  Pre-run: in lock, the filter preset to the tuned control (C1
+* charged, no current in R), the held sample at zero (gm balanced), the ring
+* kicked into its mode (ph0 +, ph1 +, ph2 -, ph3 -), every off band
+* switch's bottom plate charged to the swing's low level, where a long run
+* leaves it (from 0 V the plates charge for tens of ns and the ring's
+* frequency creeps).  Runs after it: every node of the pre-run's state.
+@state@
 
-.save v(x1.ph0p) v(x1.ph0n) v(x1.vcp) v(x1.vcn) v(x1.xcore.xlf.x)
-.save v(x1.xcore.sp) v(x1.xcore.sn) v(x1.xcore.prefb) v(x1.xcore.up) v(x1.xcore.dn) v(x1.xcore.pulse)
-.save v(fll_active) v(div_clk) v(ref) i(vdd)
+@saves@
 .tran @step@ @tstop@ 0 @step@
 .control
 set filetype=binary

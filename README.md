@@ -47,11 +47,16 @@ transistor settle takes over 30 minutes a corner:
 - the settling run (bench `loop`): the ring and the divider path are measured
   on transistors at the corner, then replaced by behavioural views fitted to
   them (`benches/views/`), and every other block stays transistors; the loop
-  starts with the control 3.5 MHz fast and the divided edge 30 ps outside the
+  starts with the control 2.5 MHz fast and the divided edge 30 ps outside the
   dead zone on the early side, and is judged settled as it runs;
 - ten reference cycles of the whole transistor deck (bench `hold`), started
   in lock with +10 ps of phase error: 16 ring cycles in each, fll_active low,
-  and a correction of the right sign; power and spur come from this run.
+  and a correction of the right sign; power and spur come from this run. The
+  start in lock is measured, not assumed: a pre-run of the deck gives the
+  ring's frequency and phase, two calibration cycles from its state give
+  the phase the sampler's charge takes from the ring each cycle, which C1
+  makes up in lock, and the hold run starts from the same state with the
+  control that gives it back.
 
 ## Results
 

@@ -57,3 +57,25 @@ at +20 ps in truth and overshot further (run C1: tt +9.9 to -10.8 ps, ff
 +9.9 to -18.6 ps as it read them).  Fix, open: a preset that gives back the
 kick at the held voltage of the step, or a model of the kick in the loop's
 design (the model bench).
+
+**Cause, found since.** Not the held voltage: a calibration placed with no
+error (the sampling instant on ph0's crossing, the held sample at zero)
+measured the same +2.31 ps at tt, and the held nodes' preset already sat
+at ph0's crossing level (576.3 mV against 575).  Run over two cycles
+(`python3 tools/handrun.py hold tt --out build/s3/hold-tt`, 2026-12-21
+10:27 UTC) the calibration gave +2.31 ps in its first cycle and +0.78 ps
+in its second (ff, build/s3/hold-ff: +3.70 then +1.47 ps).  The first
+reference cycle after the quiet pre-run carries a start-up transient of
+its own, about +1.5 ps at tt and +2.2 ps at ff, that the cycles after it
+do not repeat; a preset that gave it back every cycle left the ring about
+1.5 MHz fast, and the error ran on through zero.
+
+**Fix.** The calibration runs two cycles from the lock state (no error,
+the held nodes at ph0's crossing level as the pre-run measures it) and
+keeps the second cycle's kick.  With it, on the same deck: tt holds,
++10.32 to +1.82 ps, the error falling 12 to 14 % a cycle with no
+overshoot, held sample +35.8 mV, control +0.64 mV, 3.07 mW, -49.5 dBc
+(build/s3/hold-tt, 10:27 to 10:41 UTC); ff holds, +12.10 to -1.04 ps
+(its placement 2.6 ps late from a common-mode move), 4.18 mW, -53.1 dBc
+(build/s3/hold-ff, 10:15 to 10:50 UTC).  The bench's later form runs the
+calibration and hold runs from the pre-run's state (doc/notes/hold-ff-step.md).

@@ -19,3 +19,23 @@ fails within seconds of starting when the step is too large, and keeps
 the step that ran for the calibration and hold runs (the same deck up to
 the first reference edge).  It prints `step_ps`.  ff at 1.5 ps takes
 29 800 steps for the hold run instead of 22 300.
+
+**Probed again** (build/s3/probe, 2026-12-21 10:10 to 10:30 UTC, the
+pre-run deck at ff with a 2 ps step, 1 ns): with `.option method=gear`,
+`xmu=0.3`, `abstol=1e-10`, `vntol=1e-5`, `reltol=1e-4` it still stopped
+between 0.23 and 0.30 ns; with the reference buffer replaced by a 2 kOhm
+resistor the trouble moved to node ref; with the divider's release at
+0.2 or 0.5 ns it stopped at 0.23 and 0.30 ns.  With `chgtol=1e-16` it ran
+the whole 5.25 ns, but 2992 points in 123 s, no faster than the 1.5 ps
+step (3520 points in 121 s), so nothing is won.  A 1.5 ps run saving every
+vector shows what happens at 0.29 ns: the supply current jumps from 6 to
+30 mA as the output buffers' (cml2cmos) drivers and the TSPC divider
+switch for the first time; their AC-coupled first stages start at their
+own switching point.  Giving those coupling nodes an initial state moved
+the stop to 0.09 ns.
+
+**Since.** The calibration and hold runs continue from the pre-run's
+state (every node's voltage 0.2 ns before their first reference edge), so
+they skip the pre-run's 4.2 ns again; they try 2 ps first.  At ff a
+2 ps step stops there too (within seconds: build/s4/hold-ff), and the
+runs keep 1.5 ps.

@@ -67,3 +67,7 @@ is within 4 MHz of the whole deck), kick +1.61 ps a cycle, lock control
 -27.05 mV; error +9.90 ps to -6.53 ps over the ten cycles, 16 ring cycles
 in each, fll_active low, held sample +59 mV mean, control +0.65 mV;
 held = 1, power 3.064 mW, spur -49.9 dBc.
+
+**Since.** The calibration runs two cycles from the pre-run's state and keeps
+the second (the first carries a start-up transient of its own:
+doc/notes/hold-ff-overshoot.md).
