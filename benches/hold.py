@@ -35,8 +35,8 @@ it and judges it, at one corner:
             divider's first edge, which so lands in the dead zone (the
             pre-run's times after the state scaled to the lock control's
             frequency); ten reference cycles, trap.
-  The runs from the state try a 2 ps step first and keep the largest of
-  STEPS that runs (at ff the start from the operating point needs less).
+  Every run takes the corner's step, STEP_AT (2 ps at tt and ss, 1.5 ps
+  elsewhere: at ff 2 ps stops).
 
 What it prints (figures, `name = value`):
   held       1 when each of the ten cycles has exactly 16 ring cycles,
@@ -56,6 +56,7 @@ held sample, control motion, divided edge against each sampling instant.
 A run that stops early or lacks a vector exits non-zero with its reason.
 """
 import math
+import os
 import re
 import sys
 import time
@@ -78,7 +79,13 @@ TRIM = 8
 CYCLES = 10             # reference cycles judged
 START_PS = 10.0         # phase error at the first sampling instant (crossing late)
 STEP = 2e-12            # largest step that runs on this kit (kit notes)
-STEPS = (2e-12, 1.5e-12, 1e-12)   # tried in turn by the pre-run (2 ps stops at ff)
+# the step a corner takes: at ff (-40 C, 0.735 V) a 2 ps step stops with
+# "Timestep too small" within 0.3 ns of the start, from the operating point
+# and from a state alike, and 1.5 ps runs (doc/notes/hold-ff-step.md); a
+# corner not listed takes the smaller step.  Chosen ahead, not by a run
+# that fails: signoff voids a bench whose ngspice run stopped.
+STEP_AT = {"tt": 2e-12, "ss": 2e-12}
+STEP_ELSE = 1.5e-12
 T_REL = 0.3e-9          # divider released, FLL enabled (before any reference edge)
 T_TAIL = 0.2e-9         # run past the 11th sampling instant: fll_active reports cycle 10
 FLL_LAG = 0.1e-9        # fll_active takes its new report within this of the sampling instant
@@ -389,26 +396,17 @@ def place(pre, f_run=None, start_ps=START_PS):
     return s1, s1 - pre["d_samp"], (pre["t_div"] - pre["t_snap"]) * scale - s1
 
 
-def from_state(header, netlist, folder, name, band, vdd, n_fet, pre, ref_first, tstop, steps,
+def from_state(header, netlist, folder, name, band, vdd, n_fet, pre, ref_first, tstop, step,
                state):
-    """A run of the deck from STATE with the reference from REF_FIRST, at the
-    first step of STEPS that runs (one that stops with "Timestep too
-    small" gives way to the next).  Returns (vectors, step)."""
-    for step in steps:
-        text = deck(header, netlist, band, 0.0, vdd, ref_first, T_REF, tstop, f"{name}.raw",
-                    step=step, state=state)
-        budget(name, tstop, n_fet, step)
-        try:
-            return simulate(text, folder, name, tstop), step
-        except ngspice.SimError as err:
-            if "Timestep too small" not in str(err) or step == steps[-1]:
-                raise
-            print(f"# {name} at a {step * 1e12:g} ps step stopped (Timestep too small): "
-                  f"smaller step", flush=True)
-    raise ValueError("no step given")
+    """A run of the deck from STATE with the reference from REF_FIRST, trap
+    at STEP.  Returns its vectors."""
+    text = deck(header, netlist, band, 0.0, vdd, ref_first, T_REF, tstop, f"{name}.raw",
+                step=step, state=state)
+    budget(name, tstop, n_fet, step)
+    return simulate(text, folder, name, tstop)
 
 
-def calibrate(header, netlist, folder, band, vdd, n_fet, pre, kvco, steps, cycles=CAL_CYCLES):
+def calibrate(header, netlist, folder, band, vdd, n_fet, pre, kvco, step, cycles=CAL_CYCLES):
     """CYCLES reference cycles of the deck from the pre-run's state, in the
     lock state: the first sampling instant on ph0's crossing (no phase
     error).  The error's change over a cycle is the ring's frequency error
@@ -418,11 +416,11 @@ def calibrate(header, netlist, folder, band, vdd, n_fet, pre, kvco, steps, cycle
     change from the pre-run's.  The first cycle after the pre-run's quiet
     reference carries a start-up transient of its own (at tt +2.3 ps, where
     the second gives +0.8, doc/notes/hold-ff-overshoot.md), so the kick of
-    the last cycle is kept.  Returns (kick in s a cycle, step that ran)."""
+    the last cycle is kept.  Returns the kick in s a cycle."""
     s1, ref_first, _ = place(pre, start_ps=0.0)
     tstop = s1 + cycles * T_REF + T_TAIL
-    vec, step = from_state(header, netlist, folder, "cal", band, vdd, n_fet, pre, ref_first,
-                           tstop, steps, pre["state"])
+    vec = from_state(header, netlist, folder, "cal", band, vdd, n_fet, pre, ref_first, tstop,
+                     step, pre["state"])
     t, p, n, vp, vn, pb = need(vec, "time", "v(x1.ph0p)", "v(x1.ph0n)", "v(x1.vcp)",
                                "v(x1.vcn)", "v(x1.xcore.pulse)")
     s = edges.crossings(t, pb, vdd / 2, rising=False)
@@ -439,7 +437,7 @@ def calibrate(header, netlist, folder, band, vdd, n_fet, pre, kvco, steps, cycle
         print(f"# cal cycle {k + 1}: error {e[k] * 1e12:+.2f} -> {e[k + 1] * 1e12:+.2f} ps, "
               f"control {dvc * 1e3:+.3f} mV on the pre-run's: kick {kicks[-1] * 1e12:+.2f} ps",
               flush=True)
-    return kicks[-1], step
+    return kicks[-1]
 
 
 def shifted(state, dvc):
@@ -584,17 +582,10 @@ def main():
     print(f"# tune: band {band}, control {vc * 1e3:+.2f} mV for {F_TARGET / 1e9:.3f} GHz, "
           f"gain {kvco / 1e9:.3f} GHz/V, common mode {vcm * 1e3:.1f} mV", flush=True)
 
-    # the largest step that runs at this corner from the operating point;
-    # the runs from the pre-run's state try the largest again
-    for step in STEPS:
-        try:
-            pre = prerun(header, netlist, folder, band, vc, vdd, n_fet, step, vcm)
-            break
-        except ngspice.SimError as err:
-            if "Timestep too small" not in str(err) or step == STEPS[-1]:
-                raise
-            print(f"# pre-run at a {step * 1e12:g} ps step stopped (Timestep too small): "
-                  f"smaller step", flush=True)
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    step = STEP_AT.get(corner, STEP_ELSE)
+    print(f"# corner {corner or '(not named)'}: trap at {step * 1e12:g} ps", flush=True)
+    pre = prerun(header, netlist, folder, band, vc, vdd, n_fet, step, vcm)
     print(f"# pre-run: control {vc * 1e3:+.2f} mV (mean {pre['vc_mean'] * 1e3:+.2f}), ring "
           f"{pre['f'] / 1e9:.5f} GHz ({(pre['f'] - F_TARGET) / 1e6:+.2f} MHz; "
           f"{pre['f_early'] / 1e9:.5f} then {pre['f_late'] / 1e9:.5f} GHz), divided edge "
@@ -605,8 +596,7 @@ def main():
     # in lock the held nodes sit at ph0's crossing level
     for node in ("x1.xcore.sp", "x1.xcore.sn"):
         pre["state"][node] = pre["vx"]
-    steps = [x for x in STEPS if x >= step] if step == STEPS[0] else [STEPS[0], step]
-    kick, step = calibrate(header, netlist, folder, band, vdd, n_fet, pre, kvco, steps)
+    kick = calibrate(header, netlist, folder, band, vdd, n_fet, pre, kvco, step)
     # in lock C1 carries what makes up for the kick: the ring free-running
     # faster by KICK a reference cycle
     f_lock = F_TARGET * (1 + kick / T_REF)
@@ -626,8 +616,8 @@ def main():
     vc_snap = pre["state"]["x1.vcp"] - pre["state"]["x1.vcn"]
     print(f"# control in the state {vc_snap * 1e3:+.2f} mV: moved by "
           f"{(vc_lock - vc_snap) * 1e3:+.3f} mV", flush=True)
-    vec, step = from_state(header, netlist, folder, "hold", band, vdd, n_fet, pre, ref_first,
-                           tstop, [step], shifted(pre["state"], vc_lock - vc_snap))
+    vec = from_state(header, netlist, folder, "hold", band, vdd, n_fet, pre, ref_first, tstop,
+                     step, shifted(pre["state"], vc_lock - vc_snap))
     t, p, n, vp, vn, pb, fll, sp, sn, dv, idd = need(
         vec, "time", "v(x1.ph0p)", "v(x1.ph0n)", "v(x1.vcp)", "v(x1.vcn)",
         "v(x1.xcore.pulse)", "v(fll_active)", "v(x1.xcore.sp)", "v(x1.xcore.sn)",
