@@ -149,10 +149,12 @@ Review of the first transistor loop
        deck's settle is ``make loop-whole``.
      - Rows ``lock_tt``, ``lock`` (settling run); ``hold_tt``, ``hold``,
        ``ref_spur``, ``power`` (ten cycles).
-     - Built.  The settling run settled at tt and ff in C1 (crossing in 10
-       and 14 cycles) and at ss in L-loop-ss (README); the ten-cycle run
-       held at ss but not at tt (the error overshoots, README), so
-       ``hold_tt``, ``hold``, ``power`` and ``ref_spur`` stay pending.
+     - Built and met in C3 and C4: the settling run settled at every corner
+       (crossing in 9 / 7 / 12 cycles at tt / ss / ff); the ten transistor
+       cycles held at every corner (+10.5 to +1.9, +11.2 to -1.3, +10.3 to
+       +1.9 ps), 3.07 mW at tt, spur -46.0 dBc at worst (README).  The
+       whole deck's settle (``make loop-whole``) is recorded in the README
+       once it has run (key ``loop_whole``).
    * - LR-2
      - Outside +-D the pump gives 12.5 nA a ps of skew while the
        saturated sampling loop gives 0.2 to 0.4 uA, so the FLL's null sits
@@ -261,8 +263,10 @@ Review of the two-run plan
      - Settling run within 20 minutes a corner; each bench prints its
        budget; the ring bench reads only the window's ends.
      - CI's wall time and each bench's (README).
-     - Built: C1 took 40.5 minutes; the hold bench at ff took 26 minutes,
-       over the 25 a bench may take (key ``bench_time``).
+     - Built: in C4 every bench kept within 25 minutes a corner (hold at
+       ff 21.9); the settling run took 17.2 / 19.5 / 20.2 minutes (aim 20)
+       and the whole run 41.5 minutes (aim 30, limit 45), so the aims stay
+       open (key ``bench_time``).
    * - TR-5
      - The settled criterion passes a loop 12 ps off the SSPD's null with
        its integrator held.

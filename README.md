@@ -62,52 +62,50 @@ transistor settle takes over 30 minutes a corner:
 
 Runs named in the tables:
 
-- **C1**: `bash .ci/run` on a clean clone of commit 5077824 with an empty
-  HOME and a copy of the shared folder beside it, 2026-12-21 07:36:23 to
-  08:16:53 UTC (40.5 minutes; the machine otherwise idle until 08:09,
-  then running up to five of the L runs):
-  `SIGNOFF FAIL`, CI exit 2. It failed on two bench faults that later
-  commits mend: the ring bench's swing run at ff stopped with "Timestep
-  too small" (its step now halves twice), and the hold bench read the
-  phase error against the PFD's reference edge, 10 ps after the sampling
-  instant (it now reads it against the main pulser's falling edge, as the
-  sampler and settling-run benches do). The settling run's cycle limit
-  also went from 62 to 76 after C1 (tt and ff had settled before cycle 62).
-  Every other figure below from C1 comes from benches that those commits
-  leave unchanged.
-- **L-ring-ff**, **L-hold-tt/ss/ff**, **L-loop-ss**: the mended benches at
-  one corner each, `signoff sim signoff/romsa.toml BENCH --corner C -j 1`
-  (the loop at ss by `tools/handrun.py` with its cycle limit at 76),
-  2026-12-21 from 08:10 UTC, four to five at a time on 8 cores.
-- **C2**: `bash .ci/run` on a clean clone of commit 04d77db (the final
-  circuits, benches and open list) with an empty HOME and a copy of the
-  shared folder beside it, 2026-12-21 08:40:18 to 09:20:33 UTC (40.3
-  minutes, nothing else running): 108 unit tests OK, `SIGNOFF OPEN` (24 of
-  39 specification items passed, every failure on the open list), CI exit
-  0. Its figures equal those of C1 and L in the tables below (lock_offset
-  at tt -11.06 ps against C1's -11.07, from the later cycle limit); later
-  commits change only the README, doc/interfaces.md and a note.
+- **C1**, **C2**: `bash .ci/run` on clean clones of commits 5077824 and
+  04d77db (2026-12-21, 07:36 to 08:17 and 08:40 to 09:21 UTC, 40.5 and 40.3
+  minutes). Their block figures (ring, sampler, pfd_cp, divider, bias) are
+  the ones below: those benches have not changed since. Their loop and hold
+  figures came from earlier forms of those benches (doc/notes/).
+- **C3**: `bash .ci/run` on a clean clone of commit 74e94bd with an empty
+  HOME and a copy of the shared folder beside it, 2026-12-21 11:17:52 to
+  12:02:08 UTC (44.3 minutes, with three other tasks on the machine:
+  Verilator and Icarus builds and one ngspice run): 108 unit tests OK,
+  `SIGNOFF FAIL`, CI exit 2. Every bench printed its figures, but signoff
+  voided the hold bench at ff because the bench first tried a 2 ps step,
+  which stops there, and fell back to 1.5 ps. Commit ae042ce fixes the step
+  by corner and changes nothing else; the hold run at ff took 1.5 ps in
+  both.
+- **C4**: the same on commit ae042ce, 2026-12-21: `SIGNOFF OPEN`, CI exit
+  0: 108 unit tests OK, 28 of 39 specification items passed and every
+  failure on the open list; 12:05:03 to 12:46:30
+  UTC, 41.5 minutes, with one or two other tasks on the machine. Its
+  figures equal C3's.
+- **S3-loop-C**, **S5-hold-C**: single runs of the present benches at one
+  corner (`python3 tools/handrun.py BENCH C --out build/s3|s5/BENCH-C`),
+  2026-12-21 10:30 to 11:14 UTC, five or six at a time on 8 cores; their
+  figures equal C3's.
 
 All figures are of the schematic (ASAP7 predictive models, estimated wire
 loads, no layout).
 
 | row (specification) | limit | tt | ss | ff | run | state |
 |---|---|---|---|---|---|---|
-| range_low: slowest band, window's low end | ≤ 3.5 GHz | 1.932 | 1.436 | 2.840 | C1, L-ring-ff | met |
-| range_high: fastest band, window's high end | ≥ 4.5 GHz | 8.459 | 6.272 | 12.03 | C1, L-ring-ff | met |
-| band_overlap | ≥ 20 % | 120.7 | 58.3 | 182.2 | C1, L-ring-ff | met |
-| wire ×2 (stretch): range_low / range_high / overlap | as above | 1.928 / 8.242 / 131.3 | 1.433 / 6.094 / 68.8 | 2.835 / 11.76 / 188.1 | C1 | met |
-| static_phase: 3σ, 50 seeds, gm held at Vc = 0, ±0.12 V | ≤ 5 ps | 2.79 | 3.83 | 2.59 | C1 | met |
-| static_phase_wire2 (stretch) | ≤ 5 ps | 3.03 | no value | 2.54 | C1 | ss: one seed's lock moves −12.5 ps, outside the bench's linear range |
-| gm_rout (own row) | ≥ 20 | 31.2 | 23.2 | 31.5 | C1 | met |
-| lock_tt / lock: settling run | = 1 | 1 | 1 | 1 | C1, L-loop-ss | met (ss settled at cycle 74 of its 76) |
-| hold_tt / hold: ten transistor cycles | = 1 | 0 | 1 | 0 | L-hold | **not met** at tt and ff: the error overshoots (below) |
-| ref_spur | ≤ −32 dBc | no figure | −46.0 | no figure | L-hold | met at ss; no figure where the run did not hold |
-| power at 4 GHz | ≤ 20 mW | no figure | | | L-hold-tt | open: the tt run did not hold (2.36 mW at ss) |
+| range_low: slowest band, window's low end | ≤ 3.5 GHz | 1.932 | 1.436 | 2.840 | C1, C3 | met |
+| range_high: fastest band, window's high end | ≥ 4.5 GHz | 8.459 | 6.272 | 12.03 | C1, C3 | met |
+| band_overlap | ≥ 20 % | 120.7 | 58.3 | 182.2 | C1, C3 | met |
+| wire ×2 (stretch): range_low / range_high / overlap | as above | 1.928 / 8.242 / 131.3 | 1.433 / 6.094 / 68.8 | 2.835 / 11.76 / 188.1 | C1, C3 | met |
+| static_phase: 3σ, 50 seeds, gm held at Vc = 0, ±0.12 V | ≤ 5 ps | 2.79 | 3.83 | 2.59 | C1, C3 | met |
+| static_phase_wire2 (stretch) | ≤ 5 ps | 3.03 | no value | 2.54 | C1, C3 | ss: one seed's lock moves −12.5 ps, outside the bench's linear range |
+| gm_rout (own row) | ≥ 20 | 31.2 | 23.2 | 31.5 | C1, C3 | met |
+| lock_tt / lock: settling run | = 1 | 1 | 1 | 1 | C3 | met |
+| hold_tt / hold: ten transistor cycles | = 1 | 1 | 1 | 1 | C3 | met |
+| ref_spur | ≤ −32 dBc | −49.5 | −46.0 | −53.0 | C3 | met |
+| power at 4 GHz (whole deck in the hold run) | ≤ 20 mW | 3.07 | 2.36 | 4.19 | C3 | met |
 | bandwidth, peaking, lock_time, jitter, jitter_check, model_agreement | | | | | | not built (model, noise) |
 | logic_bench, bringup, flow_setup, flow_hold, flow_drc | | | | | | not built |
 
-The loop's own rules and block rows (all met in C1):
+The loop's own rules and block rows (C3, equal to C1's):
 
 | row (own) | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -125,46 +123,42 @@ The loop's own rules and block rows (all met in C1):
 | filter_leak | ≤ 1 nA | 0.19 | 0.96 | 0.30 |
 | hold_settle | ≤ 64 ns | 35.0 | 50.1 | 21.4 |
 
-The settling run (C1; L-loop-ss at ss), N = 16, control preset 3.5 MHz
-fast, divided edge started 30 ps outside the dead zone on the early side:
+The settling run (C3), N = 16, control preset 2.5 MHz fast, divided edge
+started 30 ps outside the dead zone on the early side:
 
 | | tt | ss | ff |
 |---|---|---|---|
 | band; control at lock (fitted) | 12; −29.5 mV | 6; −63.3 mV | 23; +25.6 mV |
 | fitted Kvco, swing, crossing slew | 1.46 GHz/V, 190 mV, 4.93 mV/ps | 1.41 GHz/V, 157 mV, 4.02 mV/ps | 1.35 GHz/V, 206 mV, 5.36 mV/ps |
 | dead zone D (late side) | 62.3 ps | 64.3 ps | 60.4 ps |
-| crossing time (cycles to the last qualified pulse) | 10 | 8 | 14 |
-| locked; lock_offset_ps; sample_offset_ps | 1; −11.1; −1.9 | 1 (at cycle 74, L-loop-ss); +7.8; −3.9 | 1; −23.7; +0.1 |
-| wall time, of it the settle | 16.1 min, 11.6 | 23.1 min, 18.3 (L-loop-ss) | 17.3 min, 9.9 |
+| crossing time (cycles to the last qualified pulse) | 9 | 7 | 12 |
+| settled at cycle (limit 76) | 44 | 54 | 44 |
+| lock_offset_ps; sample_offset_ps | −9.8; −0.6 | +8.5; −3.1 | −20.5; +3.5 |
+| wall time (C4) | 17.2 min | 19.5 min | 20.2 min |
 
-At ss the loop crosses the dead zone's edge in 8 cycles but then settles
-slowly: ph0's crossing closes on the sampling instant at about 1 ps a cycle
-from cycle 60 (the loop gain at ss is about half the plan's, the design
-review's LR-5), and the run settles at cycle 74. In C1, whose limit was 62
-cycles, ss stopped at −11.5 ps on the same path.
-
-The ten transistor cycles (L-hold), started with ph0's crossing 10 ps after
-the sampling instant:
+The ten transistor cycles (C3), started with ph0's crossing 10 ps after the
+sampling instant, from the state of a pre-run of the same deck with the
+control set to give back the sampler's kick:
 
 | | tt | ss | ff |
 |---|---|---|---|
-| band; lock control (preset with the kick given back) | 12; −27.8 mV | 6; −63.6 mV | 23; +28.8 mV |
-| sampler's kick on ph0, calibration cycle | +2.19 ps | +1.02 ps | +2.04 ps |
-| phase error at the first and the eleventh sampling instant | +10.4 → −7.0 ps | +11.2 → −0.8 ps | +10.2 → −15.9 ps |
+| band; lock control | 12; −28.8 mV | 6; −63.6 mV | 23; +26.4 mV |
+| time step | 2 ps | 2 ps | 1.5 ps |
+| sampler's kick on ph0 (second calibration cycle) | +1.19 ps | +1.11 ps | +0.86 ps |
+| phase error at the first and the eleventh sampling instant | +10.5 → +1.9 ps | +11.2 → −1.3 ps | +10.3 → +1.9 ps |
 | 16 ring cycles in each; fll_active low | yes; yes | yes; yes | yes; yes |
-| held sample (mean); control's motion | +13.8 mV; −0.08 mV | +29.0 mV; +0.52 mV | −1.6 mV; −0.74 mV |
-| held | 0 | 1 | 0 |
-| power; spur | not printed | 2.36 mW; −46.0 dBc | not printed |
-| wall time (five runs at a time) | 17.0 min | 17.8 min | 28.1 min |
+| held sample (mean); control's motion | +36.6 mV; +0.65 mV | +28.1 mV; +0.49 mV | +42.0 mV; +0.78 mV |
+| held | 1 | 1 | 1 |
+| power; spur | 3.07 mW; −49.5 dBc | 2.36 mW; −46.0 dBc | 4.19 mW; −53.0 dBc |
+| wall time (C4) | 17.2 min | 15.7 min | 21.9 min |
 
-At tt and ff the error overshoots: the preset gives back the sampler's kick
-as measured with the held sample at zero, but during the step the held
-sample is 40 to 100 mV and the kick smaller, which adds a second
-proportional correction (doc/notes/hold-ff-overshoot.md). At tt the end
-error is smaller than the start, but the control has turned back by then;
-at ff the error ends larger. These rows stay open in `signoff/pending`.
+The error falls 12 to 14 % a cycle at tt and ff, near the plan's
+proportional 16 %; at ss it falls slowly at first and faster later (the loop
+gain at ss is about half the plan's, LR-5). The first cycle's error grows by
+about 1 ps: the first reference edge after the pre-run's quiet stretch
+carries a start-up transient of its own (doc/notes/hold-ff-overshoot.md).
 
-Block figures behind them (C1):
+Block figures behind them (C1, C3):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -175,17 +169,19 @@ Block figures behind them (C1):
 | ring's fastest point (divider bench's top clock) | 8.62 GHz | 6.37 GHz | 12.28 GHz |
 | pulse width; ref pin to sampling instant | 56.3 ps; 83.0 ps | 74.4 ps; 112.1 ps | 45.9 ps; 65.7 ps |
 
-Wall time of each bench at a corner in C1 (minutes, eight at a time on 8
-cores): ring 5.6 / 6.3 / 7.9 (×2: 5.7 / 6.6 / 8.3), sampler 8.7 / 8.5 /
-8.9 (×2: 8.6 / 2.2 / 8.7), loop 16.1 / 17.9 / 17.3, hold 15.6 / 16.0 /
-26.2, pfd_cp 4.9 / 5.6 / 4.8, divider 3.3 / 4.4 / 6.5, bias 1.0 / 1.1 /
-1.1 (tt / ss / ff). The hold bench at ff runs at a 1.5 ps step (2 ps stops
-at the start) and is over the 25 minutes a bench may take.
+Wall time of each bench at a corner in C4 (minutes, eight at a time on 8
+cores; tt / ss / ff): ring 7.8 / 9.0 / 14.8 (×2: 7.6 / 8.8 / 11.5), sampler
+11.7 / 11.9 / 12.0 (×2: 11.5 / 3.3 / 11.7), loop 17.2 / 19.5 / 20.2, hold
+17.2 / 15.7 / 21.9, pfd_cp 5.5 / 6.5 / 5.4, divider 3.3 / 4.7 / 7.0, bias
+1.4 / 1.4 / 1.4. Every bench is within the 25 minutes a bench may take; the
+settling run at ff is 0.2 minutes over the 20 it aims at, and the whole run
+(41.5 minutes) is within the 45 allowed but over the 30 aimed at (key
+bench_time in signoff/pending). In C3, with more work beside it, the same
+benches took up to a third longer.
 
 Plots (drawn by `tools/plots.py`): `doc/plots/tuning_tt.png` (ring tuning
 over the window, C1) and `doc/plots/lock_tt.png` (the settling run at tt,
-C1).
-
+C1, whose preset was 3.5 MHz).
 
 ## What it needs
 
