@@ -6,8 +6,8 @@ CMOS-buffered reference, trim 8, N = 16, FLL on); this script fills it, runs
 it and judges it, at one corner:
 
   1. tune   band and control from a short tune of the ring, loaded as in
-            the loop (benches/lib/ringtune.py): a 5-bit band search at mid
-            control ending on the band nearest 4 GHz, then the control for
+            the loop (benches/lib/ringtune.py): the band nearest 4 GHz at
+            mid control (ringtune.nearest_band, about three runs), then the control for
             4 GHz interpolated between controls of that band, the gain
             there, and the common mode the gm's CMFB gives that control;
   2. pre    the whole deck from its operating point with the reference
@@ -35,8 +35,8 @@ it and judges it, at one corner:
             divider's first edge, which so lands in the dead zone (the
             pre-run's times after the state scaled to the lock control's
             frequency); ten reference cycles, trap.
-  Every run takes the corner's step, STEP_AT (2 ps at tt and ss, 1.5 ps
-  elsewhere: at ff 2 ps stops).
+  Every run takes the corner's step, STEP_AT (2 ps at tt and ss, 1.8 ps at
+  ff, where 2 ps stops; 1.5 ps elsewhere).
 
 What it prints (figures, `name = value`):
   held       1 when each of the ten cycles has exactly 16 ring cycles,
@@ -81,10 +81,11 @@ START_PS = 10.0         # phase error at the first sampling instant (crossing la
 STEP = 2e-12            # largest step that runs on this kit (kit notes)
 # the step a corner takes: at ff (-40 C, 0.735 V) a 2 ps step stops with
 # "Timestep too small" within 0.3 ns of the start, from the operating point
-# and from a state alike, and 1.5 ps runs (doc/notes/hold-ff-step.md); a
-# corner not listed takes the smaller step.  Chosen ahead, not by a run
-# that fails: signoff voids a bench whose ngspice run stopped.
-STEP_AT = {"tt": 2e-12, "ss": 2e-12}
+# and from a state alike, and 1.9 ps within 0.7 ns; 1.8 ps runs
+# (doc/notes/hold-ff-step.md); a corner not listed takes 1.5 ps.  Chosen
+# ahead, not by a run that fails: signoff voids a bench whose ngspice run
+# stopped.
+STEP_AT = {"tt": 2e-12, "ss": 2e-12, "ff": 1.8e-12}
 STEP_ELSE = 1.5e-12
 T_REL = 0.3e-9          # divider released, FLL enabled (before any reference edge)
 T_TAIL = 0.2e-9         # run past the 11th sampling instant: fll_active reports cycle 10
@@ -274,8 +275,9 @@ def need(vec, *names):
 
 # ---------------------------------------------------------------- the tune
 def tune(header, netlist, folder, control=True):
-    """Band nearest F_TARGET at mid control (a 5-bit search, as the logic's),
-    then (CONTROL) the control for F_TARGET, the gain there (Hz/V) and the
+    """Band nearest F_TARGET at mid control (ringtune.nearest_band: predicted
+    from the period's law in the band code, then bracketed by two adjacent
+    bands), then (CONTROL) the control for F_TARGET, the gain there (Hz/V) and the
     common mode the gm's CMFB gives it (V).  The ring is loaded as in the
     loop (sampler, pulser and gm on ph0, a buffer on every phase), with the
     control's common mode from the gm's window, run once here."""
@@ -292,12 +294,7 @@ def tune(header, netlist, folder, control=True):
             print(f"# tune: band {band} {seen[band] / 1e9:.4f} GHz at Vc = 0", flush=True)
         return seen[band]
 
-    code = 0
-    for bit in (16, 8, 4, 2, 1):
-        if f_at(code | bit) > F_TARGET:      # still fast: more capacitance
-            code |= bit
-    near = [b for b in (code, code + 1) if 0 <= b <= 31]
-    band = min(near, key=lambda b: abs(f_at(b) - F_TARGET))
+    band, _ = ringtune.nearest_band(f_at, F_TARGET)
     if not control:
         return band, None, None, None
     rows = ringtune.tune(header, netlist, Path(folder) / "tune", bands=[band],

@@ -187,7 +187,9 @@ def bits(value, width):
 
 
 def search_band(header, netlist, folder, window):
-    """5-bit search at mid control as the logic does, then the nearer band."""
+    """The band nearest 4 GHz at mid control (ringtune.nearest_band: predicted
+    from the period's law in the band code, then bracketed by two adjacent
+    bands; the same band a 5-bit search and a nearer-band pick give)."""
     seen = {}
 
     def f_at(band):
@@ -198,12 +200,7 @@ def search_band(header, netlist, folder, window):
             print(f"# band {band}: {seen[band] / 1e9:.4f} GHz at Vc = 0", flush=True)
         return seen[band]
 
-    code = 0
-    for bit in (16, 8, 4, 2, 1):
-        if f_at(code | bit) > F_TARGET:
-            code |= bit
-    near = [b for b in (code, code + 1) if 0 <= b <= 31]
-    band = min(near, key=lambda b: abs(f_at(b) - F_TARGET))
+    band, _ = ringtune.nearest_band(f_at, F_TARGET)
     return band, f_at(band)
 
 

@@ -10,8 +10,9 @@ the loop bench's cells:
 
 What it runs (one ngspice transient of benches/hold.sp, the whole macro
 analog/romsa_pll.sp with the listed cells):
-  1. the band: a 5-bit search at mid control over the ring's tuning,
-     measured in this run by benches/lib/ringtune.py (benches/hold.tune);
+  1. the band nearest 4 GHz at mid control over the ring's tuning,
+     measured in this run by benches/lib/ringtune.py (benches/hold.tune,
+     ringtune.nearest_band);
   2. the deck: trim code 8, N = 16, the filter preset at mid (C1 empty,
      vcp = vcn = vdd/2, as hold with vsel = 00 leaves it), the held sample
      at zero, the reference from 1 ns through its two-inverter buffer;
@@ -109,7 +110,7 @@ def analyse(vec, vdd, tstop):
 
 
 def choose_band(header, netlist, folder):
-    """The band a 5-bit search at mid control leaves (hold.tune's search;
+    """The band nearest 4 GHz at mid control (hold.tune's search;
     the deck's control starts at vdd/2 +- 0, as hold with vsel = 00
     leaves it)."""
     return hold.tune(header, netlist, folder, control=False)[0]

@@ -36,7 +36,12 @@ First review of the plan
      - Model rows ``bandwidth`` and ``peaking`` at every corner and N with
        the hold delay, trim codes +-2 off; a known-answer test of the magnitude
        of the closed-loop response.
-     - Pending: the model does not exist yet (key ``model``).
+     - Built: bench ``model`` (the fit at the corner, the model's lock at
+       N = 14, 16, 18, and |H| with the hold delay at the trim code the
+       logic chose; rows ``bandwidth``, ``peaking``); known answers in
+       ``tests/test_model_loop.py`` (a factor of 2 in the loop gain, the
+       hold delay left out).  Figures in the README (runs S10, C5).  Trim
+       codes +-2 off their ideal are not run yet (key ``trim_bandwidth``).
    * - DR-2
      - The FLL's dead zone (+-155 to +-185 ps) is wider than the SSPD's
        basin; the loop parks at its edge with the pump firing every cycle.
@@ -75,13 +80,20 @@ First review of the plan
      - Loop gain proportional to N*dC; code from the ratio; trim_fail on
        clamping.
      - Logic bench known answers; model bandwidth at N = 14, 16, 18.
-     - Pending (keys ``logic``, ``model``).
+     - Built: rho = N*dC counted in half counts, code by a 4-step
+       search, trim_fail on clamping (``rtl/trim_cal.sv``); the logic
+       bench's DR-5 case (equal count differences at N = 14 and 18 give
+       Gm in the ratio of N) and the model bench's bandwidth at every N.
+       The trim sees the ring's gain only: at ss it clamps at code 15
+       with trim_fail at N = 14 (LR-5, key ``trim_bandwidth``).
    * - DR-6
      - A change of N or a loss of lock has no way back.
      - high
      - NDIV double-buffered; PSLVERR while busy; auto-relock.
      - Logic bench, model and bring-up cases.
-     - Pending (keys ``logic``, ``model``, ``bringup``).
+     - Built in the logic and its bench around the model (lock at 14,
+       NDIV 18, relock in a new band; writes while busy; auto-relock after
+       a loss).  The bring-up case is pending (key ``bringup``).
    * - DR-7
      - A 3 mV gm offset needs 800 fins a side and a 65-90 fF hold node;
        the spur fails.
@@ -198,7 +210,9 @@ Review of the first transistor loop
      - Hold the oscillation swing, or a trim that measures the loop gain.
      - Ring bench prints the swing against control; the model's bandwidth
        rows after trim.
-     - Pending (keys ``ring_swing``, ``model``).
+     - Pending (keys ``ring_swing``, ``trim_bandwidth``): the model bench
+       shows the spread it leaves (README: untrimmed 6.8 MHz at ss, and
+       the trim clamped at ss, N = 14).
    * - LR-6
      - Benches that pass what they should not: spur and power of unlocked
        runs, a fallback to an ideal bias, no rows for pfd_cp, divider and

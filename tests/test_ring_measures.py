@@ -243,3 +243,46 @@ class InitialState(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class NearestBand(unittest.TestCase):
+    """ringtune.nearest_band: the band nearest a target from few runs."""
+
+    @staticmethod
+    def ring(c0=12.0, f16=3.4e9, wobble=0.01):
+        import math
+
+        def f_at(b):
+            return f16 * (c0 + 16) / (c0 + b) * (1 + wobble * math.sin(b))
+        return f_at
+
+    def check(self, target, **kw):
+        f_at = self.ring(**kw)
+        calls = []
+
+        def counted(b):
+            calls.append(b)
+            return f_at(b)
+        band, seen = ringtune.nearest_band(counted, target)
+        best = min(range(32), key=lambda b: abs(f_at(b) - target))
+        self.assertEqual(band, best)
+        self.assertEqual(len(calls), len(set(calls)), "a band measured twice")
+        return calls
+
+    def test_typical_three_runs(self):
+        self.assertEqual(len(self.check(4e9)), 3)
+
+    def test_fast_ring_and_other_law(self):
+        self.assertLessEqual(len(self.check(4e9, f16=4.9e9, c0=10.0)), 4)
+
+    def test_ends(self):
+        self.check(9e9)     # faster than band 0: band 0
+        self.check(1e9)     # slower than band 31: band 31
+
+    def test_frequency_rising_with_band_fails(self):
+        with self.assertRaises(ValueError):
+            ringtune.nearest_band(lambda b: 3e9 + 0.1e9 * b, 4e9)
+
+    def test_non_positive_fails(self):
+        with self.assertRaises(ValueError):
+            ringtune.nearest_band(lambda b: 0.0, 4e9)

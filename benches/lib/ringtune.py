@@ -411,6 +411,56 @@ def _read_dump(path, at=None):
     return op, snap
 
 
+def nearest_band(f_at, target, first=16, c0=BAND_C0, tries=6):
+    """The band (0..31) whose frequency at mid control is nearest TARGET
+    (Hz), with F_AT(band) measuring one band (each at most once).  The
+    ring's period goes about as (c0 + band) (the band switches add
+    capacitance in proportion to the code), so the band for TARGET is
+    predicted from FIRST, measured, predicted again from the nearer of the
+    two, and then walked one band at a time toward TARGET until two
+    adjacent bands bracket it or an end band is reached: usually three
+    runs, where a 5-bit search takes five or six.  The frequency must fall
+    as the band rises.  Returns (band, {band: frequency measured})."""
+    seen = {}
+
+    def get(b):
+        if b not in seen:
+            seen[b] = float(f_at(b))
+            if not seen[b] > 0:
+                raise ValueError(f"band {b}: frequency {seen[b]} is not positive")
+        return seen[b]
+
+    def nearest():
+        return min(seen, key=lambda k: abs(seen[k] - target))
+
+    def predict(ref):
+        return max(0, min(31, int(round((c0 + ref) * seen[ref] / target - c0))))
+
+    get(first)
+    for _ in range(2):
+        b = predict(nearest())
+        if b in seen:
+            break
+        get(b)
+    b = nearest()
+    for _ in range(tries):
+        nb = b + 1 if seen[b] > target else b - 1
+        if not 0 <= nb <= 31:
+            break
+        get(nb)
+        lo, hi = min(b, nb), max(b, nb)
+        if seen[lo] >= target >= seen[hi]:
+            break
+        b = nb
+    else:
+        raise ValueError(f"no two adjacent bands bracket {target / 1e9:.4f} GHz "
+                         f"after {tries} steps: {sorted(seen.items())}")
+    order = sorted(seen)
+    if any(seen[a] < seen[c] for a, c in zip(order, order[1:])):
+        raise ValueError(f"frequency does not fall as the band rises: {sorted(seen.items())}")
+    return nearest(), seen
+
+
 def snake(bands, vcs):
     """Visit order: band by band, the control up on one band and down on the next."""
     pts = []

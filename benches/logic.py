@@ -1,0 +1,218 @@
+#!/usr/bin/env python3
+"""Logic bench: the control logic's own bench around the real-number model.
+
+benches/logic/tb_romsa_logic.sv is built once by Verilator and run on the
+given parameter file (main and loss cases), then on two copies of it whose
+ring Kvco puts the trim out of reach (trim_fail); the logic's reset test
+runs in Icarus.  We print every check as a comment and the figure
+`failures = K`.  A build that fails, a missing file, or a run that stops or
+prints no summary exits non-zero with no figure.
+
+    python3 benches/logic.py [--params FILE] [--work DIR]
+
+--params defaults to the hand-written typical file, --work to $SIGNOFF_DIR
+and then build/logic_bench.
+"""
+import argparse
+import hashlib
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "logic"
+TESTBENCH = BENCH / "tb_romsa_logic.sv"
+TOP = "tb_romsa_logic"
+RESET_TB = ROOT / "tests" / "logic" / "reset_tb.sv"
+DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_tt_typical.txt"
+
+# ring Kvco scale, and the code the trim must clamp at (rho 0.6 and 1.8 of
+# the typical's, beyond the codes' 0.68 .. 1.32)
+KVCO_CASES = ((0.6, 15), (1.8, 0))
+
+BUILD_TIMEOUT_S = 900
+RUN_TIMEOUT_S = 300
+
+RUN_LINE = re.compile(r"^LOGIC_RUN (\S+) checks=(\d+) failures=(\d+) model_errors=(\d+)", re.M)
+FAILURES_LINE = re.compile(r"^failures = (\d+)\s*$", re.M)
+
+
+class CannotRun(RuntimeError):
+    """The bench could not run to its end: no figure."""
+
+
+def model_sim():
+    """model/sim.py, for the model's file list and order."""
+    spec = importlib.util.spec_from_file_location("romsa_model_sim", ROOT / "model" / "sim.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def sources(sim):
+    files = [sim.MODEL / f for f in sim.MODEL_FILES] + sim.rtl_files() + [sim.MODEL / "romsa_model.sv", TESTBENCH]
+    missing = [str(f) for f in files if not f.is_file()]
+    if missing:
+        raise CannotRun(f"missing source: {', '.join(missing)}")
+    return files
+
+
+def run(cmd, cwd, timeout, what):
+    try:
+        return subprocess.run([str(c) for c in cmd], cwd=cwd, capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError as err:
+        raise CannotRun(f"{what}: {err}") from err
+    except subprocess.TimeoutExpired as err:
+        raise CannotRun(f"{what} took over {timeout} s") from err
+
+
+def tail(text, lines=30):
+    return "\n".join(text.strip().splitlines()[-lines:])
+
+
+def build(sim, work):
+    """Verilator build of the bench in work/obj, again only when a source changed."""
+    files = sources(sim)
+    digest = hashlib.sha256()
+    for f in files + [sim.MODEL / i for i in sim.INCLUDES]:
+        digest.update(str(f).encode())
+        digest.update(f.read_bytes())
+    exe, stamp = work / "obj" / TOP, work / "build.stamp"
+    if exe.exists() and stamp.exists() and stamp.read_text() == digest.hexdigest():
+        return exe
+    stamp.unlink(missing_ok=True)
+    # one build job: the machine's cores are shared; the logic's files carry
+    # no timescale and take the model's
+    cmd = ["verilator", "--binary", "--timing", "--build-jobs", "1", "-Wno-fatal",
+           f"-I{sim.MODEL}", "--timescale", "1ps/1fs", "--top-module", TOP,
+           "-Mdir", work / "obj", "-o", TOP] + files
+    done = run(cmd, work, BUILD_TIMEOUT_S, "the Verilator build")
+    (work / "build.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not exe.exists():
+        raise CannotRun(f"Verilator build failed (exit {done.returncode}):\n{tail(done.stdout + done.stderr)}")
+    stamp.write_text(digest.hexdigest())
+    return exe
+
+
+def kvco_scaled(source, factor, dest):
+    """The parameter file with every band's ring_f scaled by factor about its
+    frequency at vc = 0 (so the band search sees the same ring)."""
+    lines = source.read_text().splitlines()
+    grid = {}
+    for line in lines:
+        fields = line.split("#")[0].split()
+        if fields[:1] == ["ring_f"]:
+            grid.setdefault(int(fields[1]), []).append((float(fields[2]), float(fields[3])))
+    if not grid:
+        raise CannotRun(f"{source}: no ring_f lines")
+
+    def at_zero(points):
+        points = sorted(points)
+        j = 0
+        while j < len(points) - 2 and points[j + 1][0] <= 0.0:
+            j += 1
+        (v0, f0), (v1, f1) = points[j], points[j + 1]
+        return f0 + (f1 - f0) * (0.0 - v0) / (v1 - v0)
+
+    centre = {band: at_zero(points) for band, points in grid.items()}
+    out = [f"# {source.name} with the ring's Kvco scaled {factor:g} about vc = 0 (logic bench, trim_fail)"]
+    for line in lines:
+        fields = line.split("#")[0].split()
+        if fields[:1] == ["ring_f"]:
+            band, vc, f = int(fields[1]), fields[2], float(fields[3])
+            line = f"ring_f {band} {vc} {centre[band] + factor * (f - centre[band]):.6e}"
+        out.append(line)
+    dest.write_text("\n".join(out) + "\n")
+    return dest
+
+
+def model_run(exe, work, params, plusargs, label):
+    """One run of the bench; returns (checks, failures, its lines)."""
+    cmd = [exe, f"+params={params}", "+verilator+error+limit+1000"] + list(plusargs)
+    done = run(cmd, work, RUN_TIMEOUT_S, f"the {label} run")
+    text = done.stdout + done.stderr
+    (work / f"{label}.log").write_text(text)
+    found = RUN_LINE.search(text)
+    if done.returncode != 0 or found is None:
+        raise CannotRun(f"the {label} run stopped (exit {done.returncode}):\n{tail(text)}")
+    lines = [l for l in text.splitlines()
+             if l.startswith(("ok ", "FAIL ", "CASE ", "#", "%Error", "%Warning"))]
+    return int(found.group(2)), int(found.group(3)), lines
+
+
+def reset_test(work):
+    """tests/logic/reset_tb.sv on rtl/*.sv in Icarus; returns (checks, failures, its lines)."""
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    if not RESET_TB.is_file() or not rtl:
+        raise CannotRun(f"missing {RESET_TB} or rtl/*.sv")
+    image = work / "reset.vvp"
+    built = run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", image, RESET_TB] + rtl,
+                work, BUILD_TIMEOUT_S, "the reset test's build")
+    if built.returncode != 0:
+        raise CannotRun(f"Icarus build of the reset test failed:\n{tail(built.stdout + built.stderr)}")
+    done = run(["vvp", "-n", image], work, RUN_TIMEOUT_S, "the reset test")
+    text = done.stdout + done.stderr
+    (work / "reset.log").write_text(text)
+    lines = [l for l in done.stdout.splitlines() if l.strip()]
+    found = FAILURES_LINE.fullmatch(lines[-1]) if lines else None
+    if done.returncode != 0 or found is None:
+        raise CannotRun(f"the reset test stopped (exit {done.returncode}):\n{tail(text)}")
+    counted = re.search(r"^reset test: (\d+) checks", text, re.M)
+    if counted is None:
+        raise CannotRun(f"the reset test printed no count of its checks:\n{tail(text)}")
+    return int(counted.group(1)), int(found.group(1)), [l for l in lines[:-1] if l.startswith(("FAIL", "reset test"))]
+
+
+def main(argv):
+    ap = argparse.ArgumentParser(description="control logic bench around the real-number model")
+    ap.add_argument("--params", default=str(DEFAULT_PARAMS), help="the model's parameter file (typical)")
+    ap.add_argument("--work", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "logic_bench"))
+    a = ap.parse_args(argv)
+    wall0 = time.monotonic()
+    params = Path(a.params).resolve()
+    work = Path(a.work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    if not params.is_file():
+        raise CannotRun(f"no parameter file {params}")
+
+    exe = build(model_sim(), work)
+    runs = [("main", lambda: params, ["+run=main"]),
+            ("loss", lambda: params, ["+run=loss", "+rnm_no_lock_checks"])]
+    for factor, code in KVCO_CASES:
+        runs.append((f"trim_fail_kvco_x{factor:.2f}",
+                     lambda factor=factor: kvco_scaled(params, factor, work / f"kvco_x{factor:.2f}_{params.stem}.txt"),
+                     ["+run=trim_fail", f"+want_code={code}"]))
+
+    checks = failures = 0
+    print(f"# parameters {params}")
+    for label, make_file, plusargs in runs:
+        file = make_file()
+        c, f, lines = model_run(exe, work, file, plusargs, label)
+        checks += c
+        failures += f
+        print(f"# run {label} on {file.name}: {c} checks, {f} failed")
+        for line in lines:
+            print(line if line.startswith("#") else f"# {line}")
+
+    reset_checks, f, lines = reset_test(work)
+    failures += f
+    print(f"# reset test (Icarus): {f} failed")
+    for line in lines:
+        print(f"# {line}")
+
+    print(f"# {checks} checks around the model, {reset_checks} in the reset test; "
+          f"wall time {time.monotonic() - wall0:.0f} s")
+    print(f"failures = {failures}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except CannotRun as err:
+        print(f"logic bench cannot run: {err}", file=sys.stderr)
+        sys.exit(2)

@@ -1,0 +1,480 @@
+// Self-checking bench of the control logic with its loops closed around the
+// real-number model (romsa_model). +run=main, loss or trim_fail picks the
+// cases; +params=FILE is the model's corner.
+`timescale 1ps/1fs
+module tb_romsa_logic;
+  import rnm_pkg::*;
+
+  localparam real T_REF_PS    = 4000.0;   // 250 MHz
+  localparam real F_REF       = 250.0e6;
+  localparam int  LOCK_BUDGET = 750;      // cycles, 3 us
+  localparam int  HOLD_CYCLES = 32;       // held after lock for the model's checks
+
+  localparam logic [7:0] CTRL = 8'h00, NDIV = 8'h04, BAND = 8'h08, TRIM = 8'h0c;
+  localparam logic [7:0] STATUS = 8'h10, TRIMCFG = 8'h18;
+  localparam int ENABLE = 1, START = 2, AUTO_RELOCK = 4, BAND_MANUAL = 8, TRIM_MANUAL = 16;
+  localparam int LOCKED = 1, LOST_LOCK = 2, TRIM_FAIL = 4, BAND_FAIL = 8, BUSY = 16;
+
+  logic        ref_clk = 1'b0, presetn = 1'b0;
+  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [7:0]  paddr = '0;
+  logic [31:0] pwdata = '0, prdata;
+  logic        pready, pslverr, locked, div_clk;
+  real         phase_err, vc, freq;
+  int          ring_cycles, ring_count;
+
+  romsa_model dut (
+    .ref_clk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
+    .pslverr, .locked, .div_clk, .phase_err, .vc, .freq, .ring_cycles, .ring_count);
+
+  // reference, with a phase jump on request: the next edge comes late
+  real jump_ps = 0.0;
+
+  initial begin
+    real half;
+    forever begin
+      half    = T_REF_PS / 2.0 + jump_ps;
+      jump_ps = 0.0;
+      #(half);
+      ref_clk = ~ref_clk;
+    end
+  end
+
+  // the trim point the loop closed from
+  logic [1:0] preset_vsel = 2'b00;
+  always @(negedge dut.hold) preset_vsel = dut.vsel;
+
+  // checks
+  int    checks = 0, failures = 0, case_checks, case_failures, errors_at_case;
+  string case_name;
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    case_checks++;
+    if (ok) $display("ok    %s: %s", case_name, what);
+    else begin
+      failures++;
+      case_failures++;
+      $display("FAIL  %s: %s", case_name, what);
+    end
+  endtask
+
+  task automatic begin_case(input string name);
+    case_name      = name;
+    case_checks    = 0;
+    case_failures  = 0;
+    errors_at_case = dut.n_errors;
+  endtask
+
+  // model checks that fired in the case, less those the case caused itself
+  task automatic end_case(input int expected_model_errors);
+    int fired;
+    fired = dut.n_errors - errors_at_case;
+    check(fired == expected_model_errors,
+          $sformatf("%0d model checks fired (%0d expected)", fired, expected_model_errors));
+    $display("CASE  %s: %s, %0d of %0d checks failed", case_name,
+             case_failures == 0 ? "pass" : "FAIL", case_failures, case_checks);
+  endtask
+
+  // bus: set-up phase, then access phase, driven on the falling edge
+  task automatic apb(input bit write, input logic [7:0] addr, input logic [31:0] data,
+                     output logic [31:0] rdata, output logic err);
+    @(negedge ref_clk);
+    psel = 1'b1; penable = 1'b0; pwrite = write; paddr = addr; pwdata = data;
+    @(negedge ref_clk);
+    penable = 1'b1;
+    @(posedge ref_clk);
+    rdata = prdata;
+    err   = pslverr;
+    @(negedge ref_clk);
+    psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+  endtask
+
+  task automatic write_reg(input logic [7:0] addr, input logic [31:0] data, output logic err);
+    logic [31:0] unused;
+    apb(1'b1, addr, data, unused, err);
+  endtask
+
+  task automatic read_reg(input logic [7:0] addr, output int value);
+    logic        err;
+    logic [31:0] data;
+    apb(1'b0, addr, 32'd0, data, err);
+    value = int'(data);
+  endtask
+
+  task automatic write_ok(input logic [7:0] addr, input int data);
+    logic err;
+    write_reg(addr, data, err);
+    check(!err, $sformatf("write 0x%0h to 0x%02h accepted", data, addr));
+  endtask
+
+  // A fresh part: reset, then release on a falling edge. The model's checks
+  // see only reference edges with presetn high, so a later reset comes after
+  // the macro is disabled (locked low) and lies between two edges.
+  real t_release;
+
+  task automatic power_up();
+    logic err;
+    if (presetn === 1'b1) begin
+      write_reg(CTRL, 0, err);
+      repeat (2) @(posedge ref_clk);
+      #(T_REF_PS / 4.0);
+      presetn = 1'b0;
+    end else begin
+      repeat (4) @(posedge ref_clk);
+    end
+    @(negedge ref_clk);
+    presetn   = 1'b1;
+    t_release = $realtime;
+  endtask
+
+  // reference cycles until locked (at most limit), or -1
+  task automatic wait_locked(input int limit, output int cycles);
+    cycles = -1;
+    for (int i = 1; i <= limit; i++) begin
+      @(posedge ref_clk);
+      if (locked === 1'b1) begin
+        cycles = i;
+        return;
+      end
+    end
+  endtask
+
+  function automatic real since_us(input real t0);
+    return ($realtime - t0) * 1e-6;
+  endfunction
+
+  // the band search ends on the slowest band still at or above the target at
+  // vc = 0; 0.5 % allows for the count's start-up against its 128 ns window
+  function automatic bit band_right(input int code, input int n_value);
+    real target, margin;
+    target = n_value * F_REF;
+    margin = 0.005 * target;
+    return (code == 0 || ring_freq(code, 0.0) >= target - margin)
+        && (code == 31 || ring_freq(code + 1, 0.0) <= target + margin);
+  endfunction
+
+  // the trim's code, as the logic computes it from rho = N x delta2 / 2
+  function automatic int code_formula(input int n_value, input int delta2, input int rho_target);
+    real rho, ideal;
+    if (delta2 <= 0) return 15;
+    rho   = n_value * delta2 / 2.0;
+    ideal = $ceil((rho_target / rho - 0.70) / 0.04 - 0.5);
+    if (ideal < 0.0) return 0;
+    if (ideal > 15.0) return 15;
+    return int'(ideal);
+  endfunction
+
+  function automatic real gm_relative(input int code);
+    return 0.70 + 0.04 * code;
+  endfunction
+
+  function automatic real vsel_volts(input logic [1:0] code);
+    return (code == 2'b01) ? lf_dv : (code == 2'b10) ? -lf_dv : 0.0;
+  endfunction
+
+  // ---- cold start at N ----
+  int cold_delta2 [19];
+  int cold_trim [19];
+  int cold_band [19];
+
+  task automatic cold_start(input int n_value);
+    int  cycles, band_read, trim_read, status, ndiv_read, rho_target, delta2;
+    real lock_us, control, tolerance;
+    begin_case($sformatf("cold_n%0d", n_value));
+    power_up();
+    write_ok(NDIV, n_value);
+    write_ok(CTRL, ENABLE | START);
+    wait_locked(LOCK_BUDGET + 100, cycles);
+    lock_us = since_us(t_release);
+    check(cycles > 0 && lock_us <= 3.0,
+          $sformatf("locked %0.3f us after reset release (at most 3)", cycles > 0 ? lock_us : -1.0));
+    repeat (HOLD_CYCLES) @(posedge ref_clk);
+    control = vc;
+    read_reg(BAND, band_read);
+    read_reg(TRIM, trim_read);
+    read_reg(STATUS, status);
+    read_reg(NDIV, ndiv_read);
+    read_reg(TRIMCFG, rho_target);
+    delta2 = dut.u_ctrl.u_trim.delta2;
+    check(band_read == int'(dut.band) && trim_read == int'(dut.trim),
+          $sformatf("BAND reads %0d, TRIM %0d: the codes the macro has (%0d, %0d)",
+                    band_read, trim_read, dut.band, dut.trim));
+    check(status == LOCKED, $sformatf("STATUS 0x%02h: locked only", status));
+    check(ndiv_read == n_value && int'(dut.n) == n_value,
+          $sformatf("NDIV reads %0d, n %0d", ndiv_read, dut.n));
+    check(band_right(band_read, n_value),
+          $sformatf("band %0d: %0.3f GHz at vc 0, band %0d %0.3f GHz, target %0.3f GHz", band_read,
+                    ring_freq(band_read, 0.0) * 1e-9, band_read + 1,
+                    band_read < 31 ? ring_freq(band_read + 1, 0.0) * 1e-9 : 0.0, n_value * F_REF * 1e-9));
+    check(trim_read == code_formula(n_value, delta2, rho_target),
+          $sformatf("trim %0d for a count difference of %0.1f (rho %0.1f): formula %0d", trim_read,
+                    delta2 / 2.0, n_value * delta2 / 2.0, code_formula(n_value, delta2, rho_target)));
+    // the logic's estimate errs by about a half count in each window
+    tolerance = lf_dv / 2.0 + 2.0 * lf_dv / (delta2 > 1 ? delta2 : 1);
+    check(control - vsel_volts(preset_vsel) <= tolerance && vsel_volts(preset_vsel) - control <= tolerance,
+          $sformatf("closed from %0.3f V (vsel %b), the trim point nearest the lock control %0.4f V",
+                    vsel_volts(preset_vsel), preset_vsel, control));
+    cold_delta2[n_value] = delta2;
+    cold_trim[n_value]   = trim_read;
+    cold_band[n_value]   = band_read;
+    $display("#     N %0d: lock %0.3f us, band %0d, trim %0d, count difference %0.1f, closed from vsel %b, control at lock %0.4f V",
+             n_value, lock_us, band_read, trim_read, delta2 / 2.0, preset_vsel, control);
+    end_case(0);
+  endtask
+
+  // ---- DR-5: Gm goes as 1 / (N x count difference) ----
+  // Kvco goes as the band's frequency, so the cold starts at 14 and 18
+  // normally read equal count differences and the ratio is 18 / 14. A half
+  // count apart, the ratio follows the two readings.
+  task automatic gain_ratio();
+    real ratio, ideal, tolerance, rho14, rho18;
+    begin_case("trim_ratio");
+    rho14 = 14 * cold_delta2[14] / 2.0;
+    rho18 = 18 * cold_delta2[18] / 2.0;
+    if (cold_delta2[14] == cold_delta2[18])
+      $display("#     equal count differences at N 14 and 18 (%0.1f)", cold_delta2[14] / 2.0);
+    else
+      $display("#     count differences %0.1f at N 14 and %0.1f at N 18", cold_delta2[14] / 2.0,
+               cold_delta2[18] / 2.0);
+    ratio = gm_relative(cold_trim[14]) / gm_relative(cold_trim[18]);
+    ideal = rho18 / rho14;
+    // each code is within half a step (0.02) of the ideal Gm
+    tolerance = 0.02 * (1.0 + ideal) / (gm_relative(cold_trim[18]) - 0.02);
+    check(ratio > ideal - tolerance && ratio < ideal + tolerance,
+          $sformatf("Gm(code %0d) / Gm(code %0d) = %0.3f, N x count difference 18 / 14 gives %0.3f (+-%0.3f)",
+                    cold_trim[14], cold_trim[18], ratio, ideal, tolerance));
+    end_case(0);
+  endtask
+
+  // ---- DR-6: lock at 14, then NDIV = 18 and a start ----
+  task automatic new_n();
+    int  cycles, band14, band18, status, ndiv_read;
+    bit  steady;
+    real t_start;
+    begin_case("new_n");
+    power_up();
+    write_ok(NDIV, 14);
+    write_ok(CTRL, ENABLE | START);
+    wait_locked(LOCK_BUDGET + 100, cycles);
+    check(cycles > 0 && int'(dut.n) == 14, $sformatf("locked at N 14 after %0d cycles", cycles));
+    repeat (HOLD_CYCLES) @(posedge ref_clk);
+    read_reg(BAND, band14);
+    write_ok(NDIV, 18);
+    steady = 1'b1;
+    repeat (16) begin
+      @(posedge ref_clk);
+      steady &= locked === 1'b1 && int'(dut.n) == 14;
+    end
+    read_reg(NDIV, ndiv_read);
+    check(steady && ndiv_read == 18, $sformatf("NDIV 18 written (reads %0d): n stays 14, still locked", ndiv_read));
+    write_ok(CTRL, ENABLE | START);
+    t_start = $realtime;
+    read_reg(STATUS, status);
+    check((status & (LOCKED | BUSY)) == BUSY, $sformatf("after the start STATUS 0x%02h: busy, not locked", status));
+    wait_locked(LOCK_BUDGET + 100, cycles);
+    check(cycles > 0 && since_us(t_start) <= 3.0,
+          $sformatf("relocked %0.3f us after the start (at most 3)", cycles > 0 ? since_us(t_start) : -1.0));
+    repeat (HOLD_CYCLES) @(posedge ref_clk);
+    read_reg(BAND, band18);
+    check(int'(dut.n) == 18 && band18 != band14 && band_right(band18, 18),
+          $sformatf("at N %0d in band %0d (was %0d at N 14)", dut.n, band18, band14));
+    end_case(0);
+  endtask
+
+  // ---- writes while busy are refused and change nothing ----
+  task automatic busy_writes();
+    int   cycles, band_auto, trim_auto, value, band_read, trim_read;
+    logic err_n, err_b, err_t;
+    begin_case("busy_writes");
+    power_up();
+    write_ok(CTRL, ENABLE | START);
+    wait_locked(LOCK_BUDGET + 100, cycles);
+    check(cycles > 0, "first lock at N 16");
+    read_reg(BAND, band_auto);
+    read_reg(TRIM, trim_auto);
+    // manual codes set while not busy
+    write_ok(BAND, band_auto);
+    write_ok(TRIM, trim_auto);
+
+    write_ok(CTRL, ENABLE | START);
+    repeat (60) @(posedge ref_clk);
+    write_reg(NDIV, 15, err_n);
+    write_reg(BAND, 3, err_b);
+    write_reg(TRIM, 2, err_t);
+    check(err_n && err_b && err_t && dut.u_ctrl.u_seq.band_run,
+          $sformatf("in the band search: PSLVERR on NDIV %b, BAND %b, TRIM %b", err_n, err_b, err_t));
+    while (!dut.u_ctrl.u_seq.trim_run) @(posedge ref_clk);
+    repeat (100) @(posedge ref_clk);
+    write_reg(NDIV, 15, err_n);
+    write_reg(BAND, 3, err_b);
+    write_reg(TRIM, 2, err_t);
+    check(err_n && err_b && err_t && dut.u_ctrl.u_seq.trim_run,
+          $sformatf("in the trim: PSLVERR on NDIV %b, BAND %b, TRIM %b", err_n, err_b, err_t));
+    while (dut.hold !== 1'b0) @(posedge ref_clk);
+    write_reg(NDIV, 15, err_n);
+    write_reg(BAND, 3, err_b);
+    write_reg(TRIM, 2, err_t);
+    check(err_n && err_b && err_t && locked !== 1'b1,
+          $sformatf("loop closed, not yet locked: PSLVERR on NDIV %b, BAND %b, TRIM %b", err_n, err_b, err_t));
+    wait_locked(LOCK_BUDGET + 100, cycles);
+    read_reg(NDIV, value);
+    read_reg(BAND, band_read);
+    read_reg(TRIM, trim_read);
+    check(cycles > 0 && value == 16 && int'(dut.n) == 16 && band_read == band_auto && trim_read == trim_auto,
+          $sformatf("locked again at N 16 (NDIV reads %0d), band %0d, trim %0d as before", value, band_read, trim_read));
+
+    // the manual codes kept what was written before
+    write_ok(CTRL, ENABLE | START | BAND_MANUAL | TRIM_MANUAL);
+    repeat (4) @(posedge ref_clk);
+    read_reg(BAND, band_read);
+    read_reg(TRIM, trim_read);
+    check(band_read == band_auto && trim_read == trim_auto,
+          $sformatf("manual start: BAND %0d, TRIM %0d (written %0d, %0d before the refused 3, 2)",
+                    band_read, trim_read, band_auto, trim_auto));
+    wait_locked(LOCK_BUDGET + 100, cycles);
+    check(cycles > 0, $sformatf("manual band and trim lock (%0d cycles)", cycles));
+    repeat (HOLD_CYCLES) @(posedge ref_clk);
+    end_case(0);
+  endtask
+
+  // ---- NDIV outside 14..18 ----
+  task automatic bad_ndiv();
+    int   value, cycles;
+    logic err;
+    int   bad [4] = '{13, 19, 0, 31};
+    begin_case("bad_ndiv");
+    power_up();
+    write_ok(NDIV, 14);
+    foreach (bad[i]) begin
+      write_reg(NDIV, bad[i], err);
+      read_reg(NDIV, value);
+      check(err && value == 14, $sformatf("NDIV %0d: PSLVERR %b, NDIV reads %0d (14)", bad[i], err, value));
+    end
+    write_ok(CTRL, ENABLE | START);
+    wait_locked(LOCK_BUDGET + 100, cycles);
+    check(cycles > 0 && int'(dut.n) == 14, $sformatf("the start takes N %0d", dut.n));
+    repeat (HOLD_CYCLES) @(posedge ref_clk);
+    end_case(0);
+  endtask
+
+  // ---- loss of lock: a reference phase jump ----
+  // The model counts the jump's one long period as a check that fired.
+  task automatic lose_lock(input real jump, output int cycles);
+    jump_ps = jump;
+    cycles = -1;
+    for (int i = 1; i <= 200; i++) begin
+      @(posedge ref_clk);
+      if (locked !== 1'b1) begin
+        cycles = i;
+        return;
+      end
+    end
+  endtask
+
+  task automatic loss_of_lock(input real jump);
+    int  cycles, status;
+    bit  idle;
+    real t_loss;
+    begin_case("loss_relock");
+    power_up();
+    write_ok(CTRL, ENABLE | START | AUTO_RELOCK);
+    wait_locked(LOCK_BUDGET + 100, cycles);
+    check(cycles > 0, "first lock at N 16, auto-relock on");
+    repeat (HOLD_CYCLES) @(posedge ref_clk);
+    lose_lock(jump, cycles);
+    t_loss = $realtime;
+    check(cycles > 0, $sformatf("a %0.0f ps reference phase jump: locked clears after %0d cycles", jump, cycles));
+    read_reg(STATUS, status);
+    check((status & (LOST_LOCK | BUSY | LOCKED)) == (LOST_LOCK | BUSY),
+          $sformatf("STATUS 0x%02h: lost_lock, busy (the sequence reruns)", status));
+    wait_locked(LOCK_BUDGET + 100, cycles);
+    check(cycles > 0 && since_us(t_loss) <= 3.0 && int'(dut.n) == 16,
+          $sformatf("relocked at N %0d %0.3f us after the loss (at most 3)", dut.n,
+                    cycles > 0 ? since_us(t_loss) : -1.0));
+    repeat (HOLD_CYCLES) @(posedge ref_clk);
+    read_reg(STATUS, status);
+    check(status == (LOCKED | LOST_LOCK), $sformatf("STATUS 0x%02h: locked, lost_lock kept", status));
+    write_ok(STATUS, LOST_LOCK);
+    read_reg(STATUS, status);
+    check(status == LOCKED, $sformatf("lost_lock cleared by a write of 1 (STATUS 0x%02h)", status));
+    end_case(1);
+
+    begin_case("loss_no_relock");
+    write_ok(CTRL, ENABLE);
+    lose_lock(jump, cycles);
+    check(cycles > 0, $sformatf("auto-relock off: locked clears after %0d cycles", cycles));
+    idle = 1'b1;
+    repeat (20) begin
+      @(posedge ref_clk);
+      idle &= dut.u_ctrl.u_seq.busy === 1'b0 && dut.hold === 1'b0;
+    end
+    read_reg(STATUS, status);
+    check(idle && (status & (LOST_LOCK | BUSY)) == LOST_LOCK,
+          $sformatf("no rerun: loop kept closed, STATUS 0x%02h (lost_lock, not busy)", status));
+    end_case(1);
+  endtask
+
+  // ---- a trim that cannot succeed ----
+  task automatic trim_fail(input int want_code);
+    int cycles, status, trim_read;
+    begin_case($sformatf("trim_fail_code%0d", want_code));
+    power_up();
+    write_ok(CTRL, ENABLE | START);
+    cycles = 0;
+    while (dut.hold !== 1'b0 && cycles < LOCK_BUDGET) begin
+      @(posedge ref_clk);
+      cycles++;
+    end
+    repeat (4) @(posedge ref_clk);
+    read_reg(STATUS, status);
+    read_reg(TRIM, trim_read);
+    check(dut.hold === 1'b0 && (status & TRIM_FAIL) != 0 && trim_read == want_code,
+          $sformatf("trim_fail set (STATUS 0x%02h), code clamped at %0d (reads %0d), loop closed",
+                    status, want_code, trim_read));
+    check((status & BAND_FAIL) == 0, "band search unaffected");
+    wait_locked(LOCK_BUDGET, cycles);
+    if (cycles > 0)
+      $display("#     %s: the loop locked %0.3f us after reset release with the clamped code",
+               case_name, since_us(t_release));
+    else
+      $display("#     %s: the loop did not lock in 3 us with the clamped code", case_name);
+    repeat (HOLD_CYCLES) @(posedge ref_clk);
+    end_case(0);
+  endtask
+
+  // ---- the run ----
+  initial begin
+    string run;
+    int    want_code;
+    real   jump;
+    if (!$value$plusargs("run=%s", run)) run = "main";
+    if (!$value$plusargs("want_code=%d", want_code)) want_code = 15;
+    if (!$value$plusargs("jump_ps=%f", jump)) jump = 1000.0;
+    if (run == "main") begin
+      cold_start(14);
+      cold_start(16);
+      cold_start(18);
+      gain_ratio();
+      new_n();
+      busy_writes();
+      bad_ndiv();
+    end else if (run == "loss") begin
+      loss_of_lock(jump);
+    end else if (run == "trim_fail") begin
+      trim_fail(want_code);
+    end else begin
+      $fatal(1, "tb_romsa_logic: unknown +run=%s", run);
+    end
+    $display("LOGIC_RUN %s checks=%0d failures=%0d model_errors=%0d", run, checks, failures, dut.n_errors);
+    $finish;
+  end
+
+  // a run that hangs is a failed check, not a crash
+  initial begin
+    #(200.0e6);
+    $display("FAIL  %s: the run did not finish in 200 us", case_name);
+    $display("LOGIC_RUN timeout checks=%0d failures=%0d model_errors=%0d", checks + 1, failures + 1, dut.n_errors);
+    $finish;
+  end
+endmodule

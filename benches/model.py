@@ -1,0 +1,284 @@
+#!/usr/bin/env python3
+"""Model bench: block benches -> fit -> real-number model, at one corner.
+
+  1. fit    model/fit.py measures the blocks on transistors at the corner
+            and writes the parameter file of doc/model.md into $SIGNOFF_DIR
+            (about 10 to 12 minutes of one ngspice thread; its own budget
+            lines say what each run costs)
+  2. lock   for N = 14, 16 and 18, the real-number model with the control
+            logic inside it runs from reset release to the lock flag
+            (model/sim.py, lock(params, N, workdir)): lock time, and the band
+            and trim code the logic chose
+  3. loop   the closed loop from the fitted parameters at that band and
+            trim, linear and continuous in time (architecture, "Loop
+            design"):
+              G(s) = Ks Gm Zd(s) Kvco / s exp(-s T/2),   H = G / (1 + G)
+            Ks    ring_amp x ring_slew_ratio at the lock control (V/rad: the
+                  sampled slope, volts a radian of ring phase)
+            Gm    the gm table at the trim code (S)
+            Zd    the filter's differential impedance (R + 1/sC1) || 1/sC2
+            Kvco  2 pi df/dVc at the lock control (rad/s/V), the slope of the
+                  ring table's segment there, as the model interpolates it
+            T/2   the hold's half-cycle delay (T = t_ref): DR-1's lesson, the
+                  -3 dB point moves 10 % without it
+            The lock control is where the table's band runs at N x 250 MHz.
+
+Figures (`name = value`):
+  bw_mhz            -3 dB frequency of |H| after trim: of the three N, the one
+                    farthest from 10 MHz (each N on a comment line)
+  peaking_db        largest over N of max |H| in dB
+  bw_untrimmed_mhz  -3 dB frequency at trim code 8, the one farthest from 10 MHz
+                    (bw_untrimmed_spread_mhz: largest less smallest over N)
+  lock_us           largest over N of the model's reset-release-to-lock time
+and comment lines with every N's band, trim, trim_fail, lock control, Ks, Gm,
+Kvco, phase margin.  A fit that fails, a model run that fails or does not
+lock, a band search that fails, a loop with no phase margin or no -3 dB point
+exits non-zero with its reason, and no figure.
+"""
+import importlib
+import importlib.machinery
+import importlib.util
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+# the bench's own folder would shadow the model package (model/) by this
+# file's name: drop it, and reach benches/lib by its full path below
+_here = str(Path(__file__).resolve().parent)
+sys.path[:] = [p for p in sys.path if Path(p or ".").resolve() != Path(_here)]
+
+
+def _model_package():
+    """The package model/ of the repository, whatever else is on sys.path."""
+    want = (ROOT / "model").resolve()
+    mod = sys.modules.get("model")
+    if mod is not None and any(Path(q).resolve() == want for q in getattr(mod, "__path__", [])):
+        return mod
+    spec = importlib.machinery.PathFinder.find_spec("model", [str(ROOT)])
+    if spec is None:
+        raise ImportError(f"no package model in {ROOT}")
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules["model"] = mod
+    spec.loader.exec_module(mod)
+    return mod
+
+
+_model_package()
+fit = importlib.import_module("model.fit")
+from lib import ngspice  # noqa: E402  (benches/ is on sys.path through model.fit)
+
+N_LIST = (14, 16, 18)
+MAX_CYCLES = 2500      # reference cycles a lock run may take (10 us): a lock past the
+                       # 3 us of row lock_time is still measured, and judged by the row
+TARGET_MHZ = 10.0
+UNTRIMMED = 8
+M3DB = 1 / math.sqrt(2)
+F_LO, F_HI = 1e4, 1e9        # the frequency range searched (Hz)
+GRID = 6000                  # log-spaced points over it before refining
+
+
+# ---------------------------------------------------------------- the loop
+def open_loop(f, ks, gm, r, c1, c2, kvco, delay):
+    """G(j 2 pi f): KS (V/rad) x GM (S) x Zd x KVCO (rad/s/V) / s x
+    exp(-s DELAY), Zd = (R + 1/sC1) || 1/sC2 (Ohm).  F may be an array."""
+    s = 2j * np.pi * np.asarray(f, float)
+    z1 = r + 1 / (s * c1)
+    zd = z1 / (1 + s * c2 * z1)
+    return ks * gm * zd * kvco / s * np.exp(-s * delay)
+
+
+def closed_loop(f, *loop):
+    g = open_loop(f, *loop)
+    return g / (1 + g)
+
+
+def _bisect(fun, a, b, it=200):
+    """Root of FUN between A and B (FUN(A), FUN(B) of opposite signs), in log f."""
+    fa = fun(a)
+    for _ in range(it):
+        m = math.sqrt(a * b)
+        fm = fun(m)
+        if (fm < 0) == (fa < 0):
+            a, fa = m, fm
+        else:
+            b = m
+        if b / a - 1 < 1e-10:
+            break
+    return math.sqrt(a * b)
+
+
+def loop_figures(ks, gm, r, c1, c2, kvco, delay, f_lo=F_LO, f_hi=F_HI):
+    """-3 dB frequency (Hz), peaking (dB), its frequency, the unity-gain
+    frequency of G (Hz) and the phase margin (degrees) of the loop.  The
+    -3 dB point is the first frequency above the peak where |H| falls to
+    1/sqrt 2.  Raises ValueError for a loop with no phase margin (unstable
+    in closed loop) or with no -3 dB point in [F_LO, F_HI]."""
+    loop = (ks, gm, r, c1, c2, kvco, delay)
+    for name, v in zip(("ks", "gm", "r", "c1", "c2", "kvco", "delay"), loop):
+        if not math.isfinite(v) or v < 0 or (v == 0 and name not in ("c2", "delay")):
+            raise ValueError(f"loop: {name} = {v!r}")
+    f = np.logspace(math.log10(f_lo), math.log10(f_hi), GRID)
+    g = open_loop(f, *loop)
+    h = abs(g / (1 + g))
+    # unity gain and phase margin (|G| falls through 1 once for this loop)
+    above = np.nonzero(abs(g) >= 1)[0]
+    if not above.size or above[-1] == f.size - 1:
+        raise ValueError("loop: |G| does not fall through 1 in the range")
+    k = above[-1]
+    fc = _bisect(lambda x: abs(open_loop(x, *loop)) - 1, f[k], f[k + 1])
+    # phase of G unwrapped from the lowest frequency, where it is -180 deg
+    # plus the zero's lead (two integrators)
+    phase = np.unwrap(np.angle(g))
+    pm = 180 + math.degrees(float(np.interp(math.log(fc), np.log(f), phase)))
+    if not pm > 0:
+        raise ValueError(f"loop: phase margin {pm:.1f} degrees, unstable")
+    # peak: grid maximum, refined by golden section in log f
+    i = int(np.argmax(h))
+    a, b = f[max(i - 1, 0)], f[min(i + 1, f.size - 1)]
+    mag = lambda x: abs(closed_loop(x, *loop))     # noqa: E731
+    gr = (math.sqrt(5) - 1) / 2
+    for _ in range(100):
+        x1 = math.exp(math.log(b) - gr * (math.log(b) - math.log(a)))
+        x2 = math.exp(math.log(a) + gr * (math.log(b) - math.log(a)))
+        if mag(x1) < mag(x2):
+            a = x1
+        else:
+            b = x2
+    f_pk = math.sqrt(a * b)
+    peak = max(mag(f_pk), float(h[i]))
+    below = np.nonzero((h < M3DB) & (f > f[i]))[0]
+    if not below.size:
+        raise ValueError("loop: |H| stays above -3 dB in the range")
+    j = below[0]
+    bw = _bisect(lambda x: mag(x) - M3DB, f[j - 1], f[j])
+    return {"bw_hz": bw, "peak_db": 20 * math.log10(peak), "f_peak_hz": f_pk, "fc_hz": fc,
+            "pm_deg": pm}
+
+
+def loop_at(p, band, trim, n):
+    """The loop's quantities from fitted parameters P (fit.read_params) at
+    BAND and TRIM code for divide ratio N: lock control, Ks, Gm, Kvco, R,
+    C1, C2 and the hold delay.  Raises ValueError when the band cannot
+    reach N x f_ref within its grid."""
+    f = n / p["t_ref"]
+    vc = fit.lock_control(p["ring_f"], band, f)
+    if vc is None:
+        raise ValueError(f"band {band} does not reach {f / 1e9:.3f} GHz on its grid")
+    if trim not in p["gm"]:
+        raise ValueError(f"no gm entry at trim code {trim}")
+    amp = fit.interp(p["ring_amp"], band, vc)
+    return {"vc": vc, "ks": amp * p["ring_slew_ratio"], "gm": p["gm"][trim][0],
+            "kvco": 2 * math.pi * fit.slope(p["ring_f"], band, vc), "r": p["lf_r"],
+            "c1": p["lf_c1"], "c2": p["lf_c2"], "delay": p["t_ref"] / 2, "amp": amp}
+
+
+def figures_at(p, band, trim, n):
+    q = loop_at(p, band, trim, n)
+    res = loop_figures(q["ks"], q["gm"], q["r"], q["c1"], q["c2"], q["kvco"], q["delay"])
+    res.update(q)
+    return res
+
+
+def farthest(values, target=TARGET_MHZ):
+    """The value of VALUES farthest from TARGET (the worst for a window
+    around it)."""
+    return max(values, key=lambda v: abs(v - target))
+
+
+# ---------------------------------------------------------------- the bench
+LOCK_KEYS = ("locked", "lock_us", "band", "trim", "trim_fail", "band_fail", "wall_s")
+
+
+def lock_runs(sim, params, folder, n_list=N_LIST):
+    """model.sim.lock for every N, in one work folder (the model is built
+    once there; each run's log is kept as run_nN.log); raises SimError with
+    the reason on a run that fails, does not lock, or whose band search
+    failed."""
+    out = {}
+    work = Path(folder)
+    work.mkdir(parents=True, exist_ok=True)
+    for n in n_list:
+        t0 = time.monotonic()
+        try:
+            r = sim.lock(str(params), n, str(work), max_cycles=MAX_CYCLES)
+        except Exception as err:               # the model's own error, with its reason
+            raise ngspice.SimError(f"model run N = {n} failed: {type(err).__name__}: {err}")
+        finally:
+            if (work / "run.log").is_file():
+                (work / "run.log").replace(work / f"run_n{n}.log")
+        missing = [k for k in LOCK_KEYS if k not in r]
+        if missing:
+            raise ngspice.SimError(f"model run N = {n}: no {', '.join(missing)} in its result")
+        print(f"# model N = {n}: locked {int(bool(r['locked']))}, {r['lock_us']} us, band "
+              f"{r['band']}, trim {r['trim']}, trim_fail {int(bool(r['trim_fail']))}, band_fail "
+              f"{int(bool(r['band_fail']))} ({r['wall_s']:.1f} s model, "
+              f"{time.monotonic() - t0:.1f} s wall)", flush=True)
+        if r["band_fail"]:
+            raise ngspice.SimError(f"model run N = {n}: the band search failed (band_fail)")
+        if not r["locked"]:
+            raise ngspice.SimError(f"model run N = {n}: not locked within the run")
+        lock_us = float(r["lock_us"])
+        if not (math.isfinite(lock_us) and lock_us > 0):
+            raise ngspice.SimError(f"model run N = {n}: lock time {r['lock_us']!r}")
+        out[n] = dict(r, lock_us=lock_us, band=int(r["band"]), trim=int(r["trim"]))
+    return out
+
+
+def main():
+    header, netlist, folder = ngspice.env()
+    corner = os.environ.get("SIGNOFF_CORNER", "corner")
+    wire = ngspice.corner_params(header).get("wire_scale", 1.0)
+    if wire != 1.0:
+        # row bandwidth_wire2 (stretch): the fit at doubled wire loads,
+        # bandwidth only, is not built (signoff/pending, key
+        # bandwidth_wire2); the whole fit here would take another 10
+        # minutes a corner
+        raise ngspice.SimError(f"wire_scale {wire:g}: the model bench at doubled wire loads "
+                               f"(row bandwidth_wire2) is not built yet")
+    wall0 = time.monotonic()
+    params = Path(folder) / f"romsa_{corner}.params"
+    fit.run(header, netlist, Path(folder) / "fit", out=params)
+    p = fit.read_params(params)
+    try:
+        sim = importlib.import_module("model.sim")
+    except ImportError as err:
+        raise ngspice.SimError(f"the model (model/sim.py) cannot be imported: {err}")
+    runs = lock_runs(sim, params, Path(folder) / "sim")
+
+    trimmed, untrimmed = {}, {}
+    for n, r in runs.items():
+        try:
+            trimmed[n] = figures_at(p, r["band"], r["trim"], n)
+            untrimmed[n] = figures_at(p, r["band"], UNTRIMMED, n)
+        except ValueError as err:
+            raise ngspice.SimError(f"N = {n}, band {r['band']}, trim {r['trim']}: {err}")
+    for n, r in runs.items():
+        t, u = trimmed[n], untrimmed[n]
+        print(f"# N = {n}: band {r['band']}, trim {r['trim']}, trim_fail "
+              f"{int(bool(r['trim_fail']))}; lock {r['lock_us']:.3f} us; control "
+              f"{t['vc'] * 1e3:+.1f} mV, Ks {t['ks'] * 1e3:.1f} mV/rad, Gm {t['gm'] * 1e6:.3f} uS, "
+              f"Kvco {t['kvco'] / 2 / math.pi / 1e9:.3f} GHz/V")
+        print(f"#   trimmed: -3 dB {t['bw_hz'] / 1e6:.3f} MHz, peaking {t['peak_db']:.3f} dB at "
+              f"{t['f_peak_hz'] / 1e6:.2f} MHz, unity gain {t['fc_hz'] / 1e6:.2f} MHz, phase "
+              f"margin {t['pm_deg']:.1f} deg; code {UNTRIMMED}: -3 dB {u['bw_hz'] / 1e6:.3f} MHz, "
+              f"peaking {u['peak_db']:.3f} dB")
+    bw = [t["bw_hz"] / 1e6 for t in trimmed.values()]
+    bwu = [u["bw_hz"] / 1e6 for u in untrimmed.values()]
+    print(f"bw_mhz = {farthest(bw):.4f}")
+    print(f"peaking_db = {max(t['peak_db'] for t in trimmed.values()):.4f}")
+    print(f"bw_untrimmed_mhz = {farthest(bwu):.4f}")
+    print(f"bw_untrimmed_spread_mhz = {max(bwu) - min(bwu):.4f}")
+    print(f"lock_us = {max(r['lock_us'] for r in runs.values()):.4f}")
+    print(f"# bandwidth after trim {min(bw):.3f} to {max(bw):.3f} MHz, at code {UNTRIMMED} "
+          f"{min(bwu):.3f} to {max(bwu):.3f} MHz over N = {', '.join(map(str, runs))}")
+    print(f"# parameter file {params}; bench wall time {time.monotonic() - wall0:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    ngspice.bench_main(main)

@@ -1,0 +1,906 @@
+#!/usr/bin/env python3
+"""Fit the real-number model's parameters at one corner (doc/model.md).
+
+    python3 model/fit.py [OUT]      under $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
+                                    $SIGNOFF_DIR (the loop bench's cells); OUT
+                                    defaults to $SIGNOFF_DIR/romsa_<corner>.params
+    fit.run(header, netlist, folder, out) -> (params, info), as benches/model.py calls it
+
+Every figure comes from a transistor run at the corner, through the
+project's own bench libraries (benches/lib, benches/loop.py, benches/pfd_cp.py),
+one ngspice thread at a time.  In run order, with the wall time of each at
+tt on one thread beside a sign-off run using the other cores (build/fit-tt,
+2026-12-21): lf under 1 s, window 8 s, ring 256 s, divpath 116-129 s, kick
+77-126 s, gm 20 s, pfd 121-135 s; about 10 to 11 minutes in all.
+
+  lf      the filter's R, C1, C2: the header's res_scale and cap_scale times
+          10 kOhm, 16 pF, 0.6 pF (analog/loop_filter.sp; the filter is
+          passive, nothing to simulate); lf_dv from a DC operating point of
+          the filter with hold = 1 at vsel 01 and 10 (benches/model/lf_dv.sp)
+  window  the control window the gm holds and the CMFB's common mode
+          against Vc (benches/lib/ringtune.window: DC sweep of the gm)
+  ring    the ring loaded as in the loop (ringtune.tune, load 'loop', the
+          control at the CMFB's common mode) at bands 0, 8, 16, 24, 31 and at
+          the bands nearest N x 250 MHz for N = 14, 16, 18 (chosen from a fill
+          of the first five), each at seven controls: the window's ends,
+          +-lf_dv (the trim points), +-lf_dv/2 and 0.  ring_f is the frequency
+          of the second period after the kick, ring_amp the differential
+          amplitude (ph0p's and ph0n's peak-to-peak, averaged) over it.  The
+          other bands are filled: the period linear in the band code between
+          neighbouring measured bands (the band switches add capacitance in
+          proportion to the code), the amplitude likewise.
+  divpath the N = 16 band at its 4 GHz control (benches/loop.py fit_ring:
+          ring, divider, sampler and gm, 1 ps step): ring_slew_ratio (slew at
+          ph0's crossing over the sine's), div_delay (div_clk's rising edge
+          less ph0's nearest rising crossing plus a quarter period: the divider's
+          path, from the tap's crossing at 3/4 of a ring cycle, as the model's
+          divider takes it), ph0's crossing level (the gm's input)
+  kick    the tune's deck (ringtune) at that band and control with the
+          replica pulser and its dummy sampler added as in loop_core, two
+          runs: the free ring's crossings, then two sampling instants placed
+          on ph0's rising crossing (as in lock, the held sample at the
+          crossing level): samp_kick is the step in ph0's crossing times at
+          the second (a straight line plus a slow drift fitted across it),
+          samp_delay the reference pin's rising edge to the main pulser's
+          pulse falling, and the replica's pulseb rising (the PFD's
+          reference) against that instant
+  gm      a DC sweep of the gm at each trim code 0..15 (benches/model/
+          gm_table.sp): Gm the slope at zero output, isat the output at +-
+          the ring's differential amplitude at the lock control (mean of the
+          two signs), gm_offset the input at zero output (code 8); cp_i the
+          pump's up and dn currents on the gm's bias line at each code
+  pfd     the dead zone at the bands of N = 14, 16, 18 (benches/lib/
+          deadzone.py sweeps of pfd_dz driving cp, biased as in loop_core): a
+          coarse 8 ps grid, then 2 ps inside the edge, an idle slot before
+          each side.  pfd_d is half the zone's width, a straight line in the
+          band code through the three (the qualifier's RC is switched by the
+          band code, doc/notes/pfd-dead-zone-from-band.md); pfd_offset the
+          zone's centre (skew div - ref at pfd_dz) plus the replica's pulseb
+          against the sampling instant; pfd_min_pulse the least qualified
+          charge on the 2 ps grid over the pump current
+  samp_kick, measured above, is the phase ph0 loses at each sample in s of
+  ring time.
+
+Anything that does not run to its end, lacks a measure, or gives a value
+that is not a finite number stops the fit (SimError): no parameter file is
+written from a failed run.
+"""
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+if str(BENCHES) not in sys.path:
+    sys.path.append(str(BENCHES))
+from lib import deadzone, edges, ngspice, rawfile, ringtune  # noqa: E402
+
+DECKS = BENCHES / "model"
+T_REF = 4e-9
+F_REF = 1 / T_REF
+BASE_BANDS = (0, 8, 16, 24, 31)
+LOCK_N = (14, 16, 18)
+N_MID = 16
+CODES = range(16)
+BANDS = range(32)
+# the filter of analog/loop_filter.sp at res_scale = cap_scale = 1
+LF_R, LF_C1, LF_C2 = 10e3, 16e-12, 0.6e-12
+# gm sweep: input +-VID_SPAN in VID_STEP (the ring's amplitude is 0.15-0.21 V)
+VID_SPAN, VID_STEP = 0.30, 0.002
+GM_FIT_V = 0.004           # Gm: a line through the sweep within +-4 mV of zero output
+# kick runs: first reference edge (in the start-up, its own sample), the
+# placed ones, and how many ring periods are read around each
+KICK_E1 = 0.3e-9
+KICK_PLACE = 2.8e-9         # the first placed sampling instant near here
+KICK_AFTER = 12             # ring periods after the last placed instant
+KICK_SKIP = 1.0e-9          # crossings before this are not fitted (start-up)
+KICK_GUESS = 1.2e-12        # kick assumed when placing the second instant
+KICK_STEP_AT = {"tt": 2e-12, "ss": 2e-12}   # the kick runs' step a corner
+KICK_STEP_ELSE = 1.5e-12
+# dead zone sweeps (benches/lib/deadzone.py)
+IDLE = None
+
+
+class FitError(ngspice.SimError):
+    """A parameter that cannot be fitted from what the runs gave."""
+
+
+# =====================================================================
+# parameter file: names, writer, reader (doc/model.md)
+# =====================================================================
+# name: (kind, number of keys, number of values)
+SPEC = {
+    "t_ref": ("scalar", 0, 1),
+    "ring_f": ("table", 2, 1),
+    "ring_amp": ("table", 2, 1),
+    "ring_slew_ratio": ("scalar", 0, 1),
+    "samp_delay": ("scalar", 0, 1),
+    "samp_kick": ("scalar", 0, 1),
+    "gm": ("table", 1, 2),
+    "gm_offset": ("scalar", 0, 1),
+    "lf_r": ("scalar", 0, 1),
+    "lf_c1": ("scalar", 0, 1),
+    "lf_c2": ("scalar", 0, 1),
+    "lf_dv": ("scalar", 0, 1),
+    "pfd_d": ("table", 1, 1),
+    "pfd_offset": ("scalar", 0, 1),
+    "pfd_min_pulse": ("scalar", 0, 1),
+    "cp_i": ("table", 1, 1),
+    "div_delay": ("scalar", 0, 1),
+}
+# values that must be positive (the others carry a sign)
+POSITIVE = {"t_ref", "ring_f", "ring_amp", "ring_slew_ratio", "samp_delay", "gm", "lf_r",
+            "lf_c1", "lf_c2", "lf_dv", "pfd_d", "pfd_min_pulse", "cp_i"}
+
+
+def _finite(name, values, keys=False):
+    for v in values:
+        if not isinstance(v, (int, float, np.floating, np.integer)) or not math.isfinite(v):
+            raise ValueError(f"{name}: value {v!r} is not a finite number")
+        if not keys and name in POSITIVE and not v > 0:
+            raise ValueError(f"{name}: value {v!r} must be positive")
+
+
+def check_params(p):
+    """Raise ValueError unless P holds every name of SPEC, complete and
+    finite: scalars a number; ring_f and ring_amp {(band, vc): value} on one
+    grid of at least three controls at every band 0..31; gm {code: (g,
+    isat)} and cp_i {code: i} at every code 0..15; pfd_d {band: d} at every
+    band.  No other name is allowed."""
+    unknown = set(p) - set(SPEC)
+    if unknown:
+        raise ValueError(f"unknown parameter(s) {sorted(unknown)}")
+    for name, (kind, nkeys, nvals) in SPEC.items():
+        if name not in p or p[name] is None:
+            raise ValueError(f"{name}: missing")
+        v = p[name]
+        if kind == "scalar":
+            _finite(name, [v])
+            continue
+        if not isinstance(v, dict) or not v:
+            raise ValueError(f"{name}: an empty table")
+        for key, val in v.items():
+            keys = key if isinstance(key, tuple) else (key,)
+            vals = val if isinstance(val, tuple) else (val,)
+            if len(keys) != nkeys or len(vals) != nvals:
+                raise ValueError(f"{name}: entry {key}: {len(keys)} keys and {len(vals)} "
+                                 f"values, {nkeys} and {nvals} expected")
+            _finite(name, list(keys), keys=True)
+            _finite(name, list(vals))
+    for name in ("ring_f", "ring_amp"):
+        grid = {}
+        for band, vc in p[name]:
+            grid.setdefault(int(band), set()).add(round(float(vc), 9))
+        missing = [b for b in BANDS if b not in grid]
+        if missing:
+            raise ValueError(f"{name}: no entry at band(s) {missing}")
+        few = [b for b in BANDS if len(grid[b]) < 3]
+        if few:
+            raise ValueError(f"{name}: fewer than three controls at band(s) {few}")
+    if set(p["ring_f"]) != set(p["ring_amp"]):
+        raise ValueError("ring_f and ring_amp are not on the same grid")
+    for name, keys in (("gm", CODES), ("cp_i", CODES), ("pfd_d", BANDS)):
+        missing = [k for k in keys if k not in p[name]]
+        if missing:
+            raise ValueError(f"{name}: no entry at {missing}")
+
+
+def _fmt(x):
+    return f"{x:.9g}" if isinstance(x, (int, np.integer)) and not isinstance(x, bool) \
+        else f"{float(x):.7e}"
+
+
+def write_params(path, p, head=(), notes=None):
+    """Write P (see check_params) to PATH in the format of doc/model.md, with
+    the lines of HEAD and, above each name, NOTES[name] as # comments.
+    Refuses (ValueError, nothing written) a missing or non-finite value."""
+    check_params(p)
+    notes = notes or {}
+    out = [f"# {h}" if h else "#" for h in head]
+    for name, (kind, _, _) in SPEC.items():
+        for line in notes.get(name, "").splitlines():
+            out.append(f"# {line}".rstrip())
+        v = p[name]
+        if kind == "scalar":
+            out.append(f"{name} {_fmt(v)}")
+            continue
+        for key in sorted(v):
+            keys = key if isinstance(key, tuple) else (key,)
+            vals = v[key] if isinstance(v[key], tuple) else (v[key],)
+            ks = " ".join(str(int(k)) if i == 0 else f"{float(k):.6f}" for i, k in enumerate(keys))
+            out.append(f"{name} {ks} " + " ".join(_fmt(x) for x in vals))
+    path = Path(path)
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text("\n".join(out) + "\n")
+    tmp.replace(path)
+    return path
+
+
+def read_params(path):
+    """The parameter file at PATH as write_params takes it; raises ValueError
+    on an unknown name, an unparsed line or a missing value."""
+    p = {}
+    for n, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        tok = line.split()
+        name = tok[0]
+        if name not in SPEC:
+            raise ValueError(f"{path}:{n}: unknown name {name}")
+        kind, nkeys, nvals = SPEC[name]
+        if len(tok) != 1 + nkeys + nvals:
+            raise ValueError(f"{path}:{n}: {len(tok) - 1} fields, {nkeys + nvals} expected")
+        try:
+            nums = [float(t) for t in tok[1:]]
+        except ValueError:
+            raise ValueError(f"{path}:{n}: not a number in '{line}'")
+        if kind == "scalar":
+            if name in p:
+                raise ValueError(f"{path}:{n}: {name} given twice")
+            p[name] = nums[0]
+            continue
+        keys = tuple(int(k) if i == 0 else k for i, k in enumerate(nums[:nkeys]))
+        key = keys if nkeys > 1 else keys[0]
+        val = tuple(nums[nkeys:]) if nvals > 1 else nums[nkeys]
+        p.setdefault(name, {})[key] = val
+    check_params(p)
+    return p
+
+
+# =====================================================================
+# the ring's tables
+# =====================================================================
+def vc_grid(low, high, dv):
+    """Controls of the ring table: the window's ends, +-DV (the trim points),
+    +-DV/2 and 0, those strictly inside the window."""
+    if not low < 0 < high:
+        raise FitError(f"window {low:+.3f}..{high:+.3f} V does not hold Vc = 0")
+    inner = [v for v in (-dv, -dv / 2, 0.0, dv / 2, dv) if low + 1e-3 < v < high - 1e-3]
+    return [round(v, 6) for v in [low] + inner + [high]]
+
+
+def fill_bands(measured, bands=BANDS):
+    """MEASURED {band: value at a band}, value a period (or an amplitude):
+    every band of BANDS, the measured ones as they are, the others on the
+    straight line through the nearest measured band below and above
+    (extended from the end pair outside them).  At least two bands."""
+    known = sorted(measured)
+    if len(known) < 2:
+        raise FitError("fill_bands: two measured bands at least")
+    out = {}
+    for b in bands:
+        if b in measured:
+            out[b] = float(measured[b])
+            continue
+        lo = [k for k in known if k < b]
+        hi = [k for k in known if k > b]
+        a, c = (lo[-1], hi[0]) if lo and hi else (known[:2] if not lo else known[-2:])
+        out[b] = measured[a] + (measured[c] - measured[a]) * (b - a) / (c - a)
+    return out
+
+
+def band_fit_check(measured):
+    """How linear the period is in the band code, on MEASURED {band:
+    period}: the worst relative frequency error of one straight line
+    through all of them (least squares), and of each interior measured band
+    predicted from its two measured neighbours (the fill's own error).
+    Returns (line_worst, line_band, fill_worst, fill_band); fill_* are None
+    with fewer than three bands."""
+    b = np.array(sorted(measured), float)
+    t = np.array([measured[int(k)] for k in b])
+    line = np.polyval(np.polyfit(b, t, 1), b)
+    err = t / line - 1           # f_line / f - 1
+    i = int(np.argmax(abs(err)))
+    fill_worst = fill_band = None
+    for j in range(1, len(b) - 1):
+        guess = t[j - 1] + (t[j + 1] - t[j - 1]) * (b[j] - b[j - 1]) / (b[j + 1] - b[j - 1])
+        e = t[j] / guess - 1
+        if fill_worst is None or abs(e) > abs(fill_worst):
+            fill_worst, fill_band = float(e), int(b[j])
+    return float(err[i]), int(b[i]), fill_worst, fill_band
+
+
+def ring_tables(rows, bands=BANDS):
+    """ring_f and ring_amp {(band, vc): value} at every band from tune ROWS
+    (one per measured band and control, every measured band on the same
+    controls).  Returns (ring_f, ring_amp, checks) with checks {vc:
+    band_fit_check(...)}."""
+    by_vc = {}
+    for r in rows:
+        by_vc.setdefault(round(float(r["vc"]), 6), {})[int(r["band"])] = r
+    sets = {frozenset(v) for v in by_vc.values()}
+    if len(sets) != 1:
+        raise FitError("ring_tables: the measured bands differ between controls")
+    ring_f, ring_amp, checks = {}, {}, {}
+    for vc, at in by_vc.items():
+        period = {b: 1e-9 / r["f_ghz"] for b, r in at.items()}
+        amp = {b: 0.5 * (r["swing_p_mv"] + r["swing_n_mv"]) * 1e-3 for b, r in at.items()}
+        checks[vc] = band_fit_check(period)
+        tp, ta = fill_bands(period, bands), fill_bands(amp, bands)
+        for b in bands:
+            ring_f[(b, vc)] = 1.0 / tp[b]
+            ring_amp[(b, vc)] = ta[b]
+    return ring_f, ring_amp, checks
+
+
+def _grid(table, band):
+    pts = sorted((vc, v) for (b, vc), v in table.items() if b == band)
+    if len(pts) < 2:
+        raise FitError(f"no table at band {band}")
+    return np.array([p[0] for p in pts]), np.array([p[1] for p in pts])
+
+
+def interp(table, band, vc):
+    """TABLE {(band, vc): v} at BAND, linear in vc between grid points and
+    extended from the end segments, as the model reads it."""
+    x, y = _grid(table, band)
+    k = int(np.clip(np.searchsorted(x, vc) - 1, 0, len(x) - 2))
+    return float(y[k] + (y[k + 1] - y[k]) * (vc - x[k]) / (x[k + 1] - x[k]))
+
+
+def slope(table, band, vc):
+    """d(TABLE)/d(vc) at BAND and VC: the slope of the grid segment holding
+    VC; at a grid point, the mean of the two segments that meet there."""
+    x, y = _grid(table, band)
+    s = np.diff(y) / np.diff(x)
+    on = np.nonzero(abs(x - vc) < 1e-6)[0]
+    if on.size and 0 < on[0] < len(x) - 1:
+        return float(0.5 * (s[on[0] - 1] + s[on[0]]))
+    k = int(np.clip(np.searchsorted(x, vc) - 1, 0, len(s) - 1))
+    return float(s[k])
+
+
+def lock_control(ring_f, band, f):
+    """The control at which the ring at BAND runs at F (linear between grid
+    points); None when F is outside the band's grid."""
+    x, y = _grid(ring_f, band)
+    for k in range(len(x) - 1):
+        lo, hi = sorted((y[k], y[k + 1]))
+        if lo <= f <= hi and y[k + 1] != y[k]:
+            return float(x[k] + (f - y[k]) * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
+    return None
+
+
+def nearest_band(ring_f, f, vc=0.0):
+    """The band whose frequency at VC is nearest F."""
+    return min(BANDS, key=lambda b: abs(interp(ring_f, b, vc) - f))
+
+
+# =====================================================================
+# runs
+# =====================================================================
+def _fets(netlist, cells):
+    """FinFETs in a deck holding CELLS {name: copies}: leaf cells from
+    NETLIST, the parents (ring, divider) from analog/."""
+    import hold
+    paths = [netlist] + [ROOT / "analog" / f"{q}.sp" for q in ("ring", "divider")]
+    return sum(n * hold.finfets(paths, c) for c, n in cells.items())
+
+
+def budget(what, ns, fets, step_ps=None, points=None):
+    if points is not None:
+        print(f"# budget {what}: {points} DC points x {fets} FinFETs", flush=True)
+    else:
+        print(f"# budget {what}: {ns:.1f} ns x {fets} FinFETs = {ns * fets:.0f} ns.FinFET "
+              f"({ns * 1e3 / step_ps:.0f} steps of {step_ps:g} ps)", flush=True)
+
+
+def _tune_ns(bands, nvc, periods=None):
+    """Simulated ns of a ringtune.tune over BANDS x NVC controls: about 3.1
+    periods for the first point at a control (from the kick) and 2.3 for
+    each after it; PERIODS {band: s}, or ringtune's own estimate."""
+    per = periods or {b: ringtune.FIRST_PERIOD * (ringtune.BAND_C0 + b) / ringtune.BAND_C0
+                      for b in bands}
+    first = 3.1 * per[bands[0]] * nvc
+    return (first + 2.3 * nvc * sum(per[b] for b in bands[1:])) * 1e9
+
+
+def _fill(path, **subs):
+    text = Path(path).read_text()
+    for key, val in subs.items():
+        text = text.replace(f"@{key}@", str(val))
+    if re.search(r"@\w+@", "\n".join(ln for ln in text.splitlines() if not ln.startswith("*"))):
+        raise ngspice.SimError(f"{path}: a placeholder was left unfilled")
+    return text
+
+
+def measure_lf_dv(header, netlist, folder, vdd):
+    """+dV and -dV of the filter's trim points (V); returns their mean size."""
+    deck = _fill(DECKS / "lf_dv.sp", HEADER=header, NETLIST=netlist) + "\n".join([
+        ".control", "op", "let dp = v(vcp) - v(vcn)", "echo dv_pos = $&dp",
+        "alter vs1 dc = {}".format(vdd), "alter vs0 dc = 0", "op",
+        "let dn = v(vcp) - v(vcn)", "echo dv_neg = $&dn",
+        "echo romsa_run_finished", ".endc", ".end", ""])
+    v = ngspice.run(deck, folder, "lf_dv", want=["dv_pos", "dv_neg"])
+    if not (v["dv_pos"] > 0 > v["dv_neg"]):
+        raise FitError(f"trim points {v['dv_pos']:+.4f} / {v['dv_neg']:+.4f} V: wrong signs")
+    return v["dv_pos"], v["dv_neg"]
+
+
+def measure_gm(header, netlist, folder, vdd, vin, cm, amp):
+    """DC sweep of the gm at every trim code (benches/model/gm_table.sp) and
+    the pump's currents.  Returns ({code: (g, isat)}, {code: offset},
+    {code: (i_up, i_dn)})."""
+    lines = [_fill(DECKS / "gm_table.sp", HEADER=header, NETLIST=netlist, VIN=f"{vin:.6f}",
+                   CM=f"{cm:.6f}"), ".control", "set wr_singlescale", "set wr_vecnames"]
+    want = []
+    for code in CODES:
+        lines += [f"alter vt{b} dc = {vdd if (code >> b) & 1 else 0.0}" for b in range(4)]
+        lines += [f"dc vid {-VID_SPAN} {VID_SPAN} {VID_STEP}", f"wrdata gm_code{code}.txt i(vc)",
+                  "alter vid dc = 0"]
+        for tag, up, dn in (("up", vdd, 0.0), ("dn", 0.0, vdd)):
+            lines += [f"alter vup dc = {up}", f"alter vdn dc = {dn}", "op",
+                      f"let q = (i(vcpp) - i(vcpn))/2", f"echo cp_{tag}{code} = $&q"]
+            want.append(f"cp_{tag}{code}")
+        lines += ["alter vup dc = 0", "alter vdn dc = 0"]
+    lines += ["echo romsa_run_finished", ".endc", ".end", ""]
+    for code in CODES:
+        (Path(folder) / f"gm_code{code}.txt").unlink(missing_ok=True)
+    v = ngspice.run("\n".join(lines), folder, "gm_table", want=want)
+    table, offset, pump = {}, {}, {}
+    for code in CODES:
+        path = Path(folder) / f"gm_code{code}.txt"
+        if not path.is_file():
+            raise ngspice.SimError(f"{path}: the gm sweep wrote no data")
+        data = np.loadtxt(path, skiprows=1)
+        x, i = data[:, 0], data[:, 1]
+        if x.size < 0.9 * (2 * VID_SPAN / VID_STEP):
+            raise ngspice.SimError(f"{path}: {x.size} points, the sweep stopped early")
+        try:
+            x0 = ringtune.hold_input(list(x), list(i))
+        except ValueError as err:
+            raise FitError(f"gm code {code}: {err}")
+        if x0 is None:
+            raise FitError(f"gm code {code}: the output never crosses zero")
+        m = abs(x - x0) <= GM_FIT_V + 1e-9
+        g = float(np.polyfit(x[m], i[m], 1)[0])
+        if not (x[0] <= x0 - amp and x0 + amp <= x[-1]):
+            raise FitError(f"gm code {code}: +-{amp:.3f} V lies outside the sweep")
+        isat = 0.5 * (float(np.interp(x0 + amp, x, i)) - float(np.interp(x0 - amp, x, i)))
+        table[code], offset[code] = (g, isat), float(x0)
+        pump[code] = (v[f"cp_up{code}"], -v[f"cp_dn{code}"])
+    return table, offset, pump
+
+
+def _edges_deck(text, edges_at):
+    """The ringtune deck TEXT with its reference a PWL of rising edges at
+    EDGES_AT (20 ps ramps, 1.98 ns high), and the replica pulser with its
+    dummy sampler on the reference as in analog/loop_core.sp."""
+    pts = ["0 0"]
+    for t in edges_at:
+        pts += [f"{t:.6e} 0", f"{t + 20e-12:.6e} {{vdd}}", f"{t + 2e-9:.6e} {{vdd}}",
+                f"{t + 2.02e-9:.6e} 0"]
+    src = f"Vrefs refs 0 PWL({' '.join(pts)})"
+    text, n = re.subn(r"^Vrefs refs 0 PULSE\(.*\)$", src, text, flags=re.M)
+    if n != 1:
+        raise ngspice.SimError("ringtune deck: no reference source to replace")
+    rep = ("* replica pulser and its dummy sampler, as in analog/loop_core.sp\n"
+           "Xrep ref en pref prefb vddl 0 pulser\n"
+           "Xsrep vddl vddl pref prefb dsp dsn vddl 0 sampler\n")
+    return text.replace(".options method=trap", rep + ".options method=trap", 1)
+
+
+def _kick_run(header, netlist, folder, name, band, vc, cm, vdd, edges_at, tstop, step):
+    # a whole number of 10 ps (an end off the step grid can leave a last
+    # step too small to take, benches/lib/ringtune.py)
+    tstop = math.ceil(tstop / 10e-12) * 10e-12
+    text = ringtune._deck(header, netlist, "loop", band, vdd, [(0.0, vc, cm)], [], tstop,
+                          None, None, tref1=1e-6, step=step)
+    text = _edges_deck(text, edges_at)
+    raw = f"{name}.raw"
+    text = text.replace("echo romsa_run_finished",
+                        f"set filetype=binary\nwrite {raw} v(ph0p) v(ph0n) v(pulse) v(prefb) "
+                        f"v(ref)\necho romsa_run_finished", 1)
+    (Path(folder) / raw).unlink(missing_ok=True)
+    ngspice.run(text, folder, name)
+    vec = rawfile.read(Path(folder) / raw)
+    if vec["time"][-1] < tstop - step:
+        raise ngspice.SimError(f"{name}: run stopped at {vec['time'][-1]:.4g} s of {tstop:.4g}")
+    return vec
+
+
+def kick_fit(cross, instants, period, skip=KICK_SKIP):
+    """Kick at each sampling instant from ph0's rising crossings CROSS: a
+    least-squares fit of t_k = t0 + k T + q k^2 + sum_j K_j [k after
+    instant j], leaving out the crossings from half a period before each
+    instant to 1.5 periods after it (the switches' transient).  Returns
+    ([K_j], T, q, largest residue), all in s."""
+    cross = np.asarray(cross, float)
+    cross = cross[cross > skip]
+    k = np.round((cross - cross[0]) / period)
+    keep = np.ones(cross.size, bool)
+    for s in instants:
+        keep &= ~((cross > s - 0.5 * period) & (cross < s + 1.5 * period))
+    cols = [np.ones(cross.size), k, k ** 2] + [(cross > s).astype(float) for s in instants]
+    a = np.column_stack(cols)[keep]
+    if keep.sum() < a.shape[1] + 4:
+        raise FitError(f"kick fit: {keep.sum()} crossings for {a.shape[1]} unknowns")
+    for s in instants:
+        before = np.count_nonzero(keep & (cross < s))
+        after = np.count_nonzero(keep & (cross > s))
+        if before < 4 or after < 4:
+            raise FitError("kick fit: fewer than four crossings on a side of an instant")
+    sol, *_ = np.linalg.lstsq(a, cross[keep], rcond=None)
+    resid = cross[keep] - a @ sol
+    return [float(x) for x in sol[3:]], float(sol[1]), float(sol[2]), float(np.max(abs(resid)))
+
+
+def measure_kick(header, netlist, folder, band, vc, cm, vdd, period, fets):
+    """The sampler's kick on ph0 and the sampling path's delays (see the
+    module docstring).  Returns a dict."""
+    # at ff (-40 C, 0.735 V) a 2 ps step stops with "Timestep too small" in
+    # this deck as in the hold bench's (doc/notes/hold-ff-step.md): the
+    # corner's step is chosen ahead, 2 ps at tt and ss, 1.5 ps elsewhere
+    step = min(ringtune.step_for(period), KICK_STEP_AT.get(corner_name(), KICK_STEP_ELSE))
+    t_a = KICK_PLACE + 3 * period
+    budget("kick, free ring", t_a * 1e9, fets, step * 1e12)
+    va = _kick_run(header, netlist, folder, "kick_a", band, vc, cm, vdd, [KICK_E1], t_a, step)
+    t = va["time"]
+    ph = va["v(ph0p)"] - va["v(ph0n)"]
+    up = edges.crossings(t, ph, 0.0)
+    fall = edges.crossings(t, va["v(pulse)"], vdd / 2, rising=False)
+    pin = edges.crossings(t, va["v(ref)"], vdd / 2)
+    if not (fall.size and pin.size):
+        raise ngspice.SimError("kick_a: no sampling pulse")
+    lag = float(fall[0] - KICK_E1)           # source's edge to the pulse falling
+    free = up[up > KICK_SKIP]
+    if free.size < 6:
+        raise ngspice.SimError(f"kick_a: {free.size} ring crossings after {KICK_SKIP * 1e9} ns")
+    per = float(np.polyfit(np.arange(free.size), free, 1)[0])
+    c2 = float(free[np.argmin(abs(free - KICK_PLACE))])
+    if c2 > t[-1] - period:
+        raise ngspice.SimError("kick_a: the placed crossing is not inside the free run")
+    # the second placed instant: 16 free periods on, plus the kick it meets
+    c3 = c2 + round(T_REF / per) * per + KICK_GUESS
+    e2, e3 = c2 - lag, c3 - lag
+    t_b = c3 + KICK_AFTER * per
+    budget("kick, placed", t_b * 1e9, fets, step * 1e12)
+    vb = _kick_run(header, netlist, folder, "kick_b", band, vc, cm, vdd, [KICK_E1, e2, e3],
+                   t_b, step)
+    t = vb["time"]
+    ph = vb["v(ph0p)"] - vb["v(ph0n)"]
+    up = edges.crossings(t, ph, 0.0)
+    fall = edges.crossings(t, vb["v(pulse)"], vdd / 2, rising=False)
+    pin = edges.crossings(t, vb["v(ref)"], vdd / 2)
+    prefb = edges.crossings(t, vb["v(prefb)"], vdd / 2)
+    if fall.size < 3 or pin.size < 3 or prefb.size < 3:
+        raise ngspice.SimError("kick_b: fewer than three sampling pulses")
+    s = fall[1:3]
+    kicks, per_b, drift, resid = kick_fit(up, s, per)
+    # how well each instant sat on ph0's crossing (the crossing near it)
+    place = [edges.nearest(up, x) for x in s]
+    delay = [float(f - pin[pin < f][-1]) for f in s]
+    rep = [edges.nearest(prefb, f) for f in s]
+    # amplitude after ten periods of the run, before the first placed instant
+    m = (t > s[0] - 2.5 * per) & (t < s[0] - 0.5 * per)
+    amp = 0.5 * float(ph[m].max() - ph[m].min())
+    return {"kick": kicks[-1], "kicks": kicks, "period": per_b, "drift": drift, "resid": resid,
+            "place": place, "samp_delay": float(np.mean(delay)), "delays": delay,
+            "replica": float(np.mean(rep)), "amp_late": amp, "lag": lag}
+
+
+def measure_pfd(header, netlist, folder, bands, rc, fets):
+    """Dead zone at each of BANDS (see the module docstring).  Returns
+    ({band: (pos, neg)} in ps, the least qualified charge in fC, the
+    coincident-pulse count)."""
+    import pfd_cp
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in ("c.txt", "f.txt"):
+        (folder / stale).unlink(missing_ok=True)
+    ic = deadzone.operating_point(header, netlist, folder, "op", bands[0])
+    coarse_sk, coarse_bd = [], []
+    for b in bands:
+        lo, hi = deadzone.expected_range(b, rc)
+        for s in range(lo, hi + 1, deadzone.COARSE_PS):
+            coarse_sk += [s, -s]
+            coarse_bd += [b, b]
+    coarse_sk.append(0)
+    coarse_bd.append(bands[-1])
+    ns = (deadzone.BIAS_PS + (len(deadzone.WARMUP) + len(coarse_sk)) * deadzone.SLOT_PS) / 1e3
+    budget("dead zone, coarse", ns, fets, deadzone.STEP_PS)
+    _, co1 = deadzone.sweep(header, netlist, folder, coarse_sk, "c", ic, bands=coarse_bd)
+    curve = {b: {} for b in bands}
+    for i, (s, b) in enumerate(zip(coarse_sk[:-1], coarse_bd[:-1])):
+        curve[b][s] = pfd_cp.qc_slot(folder, "c", i)
+    fine_sk, fine_bd = [], []
+    for b in bands:
+        for s0, s1 in deadzone.bracket(curve[b]):
+            sgn = 1 if s1 > 0 else -1
+            a, z = sorted((abs(s0), abs(s1)))
+            fine_sk.append(IDLE)
+            fine_bd.append(b)
+            for s in range(a + deadzone.FINE_PS, z, deadzone.FINE_PS):
+                fine_sk.append(sgn * s)
+                fine_bd.append(b)
+    fine_sk.append(0)
+    fine_bd.append(bands[-1])
+    ns = (deadzone.BIAS_PS + (len(deadzone.WARMUP) + len(fine_sk)) * deadzone.SLOT_PS) / 1e3
+    budget("dead zone, fine", ns, fets, deadzone.STEP_PS)
+    _, co2 = deadzone.sweep(header, netlist, folder, [0 if x is IDLE else x for x in fine_sk],
+                            "f", ic, bands=fine_bd)
+    fine = {b: {} for b in bands}
+    for i, (s, b) in enumerate(zip(fine_sk[:-1], fine_bd[:-1])):
+        if s is not IDLE:
+            fine[b][s] = pfd_cp.qc_slot(folder, "f", i)
+    out, q_least = {}, None
+    for b in bands:
+        both = dict(curve[b])
+        both.update(fine[b])
+        out[b] = deadzone.edges([(s, q[0]) for s, q in both.items()])
+        # qualified: past the threshold with the side's own sign (a residue
+        # of the other sign is the pump's bias recovering from the slot before)
+        qs = [abs(q[0]) for s, q in both.items() if math.copysign(1, s) * q[0] > deadzone.Q_THR_FC]
+        if not qs:
+            raise FitError(f"band {b}: no qualified pulse in the sweeps")
+        q_least = min(qs) if q_least is None else min(q_least, min(qs))
+        print(f"# dead zone band {b}: skew_ps:q_fc " + " ".join(
+            f"{s}:{q[0]:.3f}" for s, q in sorted(both.items())), flush=True)
+    return out, q_least, co1 + co2
+
+
+# =====================================================================
+# the fit
+# =====================================================================
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER") or "corner"
+
+
+def run(header, netlist, folder, out=None, log=print):
+    """Measure and fit at the corner of HEADER; write the parameter file to
+    OUT (default FOLDER/romsa_<corner>.params).  Returns (params, info)."""
+    import loop
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    out = Path(out) if out else folder / f"romsa_{corner_name()}.params"
+    cp = ngspice.corner_params(header)
+    vdd, rs, cs = cp["vdd"], cp.get("res_scale", 1.0), cp.get("cap_scale", 1.0)
+    wall0, times, info = time.monotonic(), {}, {}
+
+    def lap(name, t0):
+        times[name] = time.monotonic() - t0
+        log(f"# time {name}: {times[name]:.0f} s")
+
+    p = {"t_ref": T_REF}
+    # ---- filter -------------------------------------------------------
+    t0 = time.monotonic()
+    p["lf_r"], p["lf_c1"], p["lf_c2"] = LF_R * rs, LF_C1 * cs, LF_C2 * cs
+    budget("lf_dv", 0, _fets(netlist, {"loop_filter": 1}), points=2)
+    dvp, dvn = measure_lf_dv(header, netlist, folder, vdd)
+    p["lf_dv"] = 0.5 * (dvp - dvn)
+    log(f"# lf_dv: +{dvp * 1e3:.2f} / {dvn * 1e3:.2f} mV (vdd/7 = {vdd / 7 * 1e3:.2f} mV)")
+    lap("lf", t0)
+
+    # ---- window ---------------------------------------------------------
+    t0 = time.monotonic()
+    nwin = int(round(2 * ringtune.VC_SWEEP / ringtune.VC_STEP + 1) *
+               round(2 * ringtune.VIN_SWEEP / ringtune.VIN_STEP + 1))
+    budget("window", 0, _fets(netlist, {"gm": 1, "cgm_bias": 1}), points=nwin)
+    win = ringtune.window(header, netlist, folder / "ring", name="gm_window")
+    log(f"# window the gm holds: {win.low_v * 1e3:+.1f} to {win.high_v * 1e3:+.1f} mV, "
+        f"common mode {win.cm(0.0):.4f} V at Vc = 0")
+    lap("window", t0)
+
+    # ---- ring -----------------------------------------------------------
+    t0 = time.monotonic()
+    vcs = vc_grid(win.low_v, win.high_v, p["lf_dv"])
+    ring_fets = _fets(netlist, {"delay_cell": 4, "swing_bias": 1, "cml2cmos": 4, "pulser": 1,
+                                "sampler": 1, "gm": 1})
+    budget(f"ring tune, bands {list(BASE_BANDS)} x {len(vcs)} controls",
+           _tune_ns(BASE_BANDS, len(vcs)), ring_fets, ringtune.MAX_STEP * 1e12)
+    # one tune a control, each stepping through the bands from a kick at
+    # its first: a point then starts from a running ring at the same
+    # control, as the ring bench's tunes do (at ff, -40 C, a start from the
+    # state of another control failed its operating point)
+    rows = []
+    for k, vc in enumerate(vcs):
+        rows += ringtune.tune(header, netlist, folder / "ring", bands=BASE_BANDS, vcs=(vc,),
+                              name=f"ring_base_v{k}", vcm=win)
+    f0, _, _ = ring_tables(rows)
+    lock_bands = {n: nearest_band(f0, n * F_REF) for n in LOCK_N}
+    extra = sorted(set(lock_bands.values()) - set(BASE_BANDS))
+    if extra:
+        hint = {vc: 1 / interp(f0, extra[0], vc) for vc in vcs}
+        budget(f"ring tune, bands {extra} x {len(vcs)} controls",
+               _tune_ns(extra, len(vcs), {b: 1 / interp(f0, b, 0.0) for b in extra}),
+               ring_fets, ringtune.MAX_STEP * 1e12)
+        for k, vc in enumerate(vcs):
+            rows += ringtune.tune(header, netlist, folder / "ring", bands=extra, vcs=(vc,),
+                                  name=f"ring_lock_v{k}", vcm=win, period_hint={vc: hint[vc]})
+    p["ring_f"], p["ring_amp"], checks = ring_tables(rows)
+    measured = sorted({int(r["band"]) for r in rows})
+    line = max(checks.values(), key=lambda c: abs(c[0]))
+    fill = max((c for c in checks.values() if c[2] is not None), key=lambda c: abs(c[2]))
+    log(f"# ring measured at bands {measured}, controls {', '.join(f'{v:+.4f}' for v in vcs)} V")
+    log(f"# period against band: one straight line through the measured bands is off by "
+        f"{line[0] * 100:+.2f} % in f at worst (band {line[1]}); a measured band "
+        f"predicted from its measured neighbours, as the fill does, {fill[2] * 100:+.2f} % "
+        f"at worst (band {fill[3]})")
+    info.update(measured=measured, vcs=vcs, line_err=line[0], fill_err=fill[2])
+    # the bands the loop will use now, from the whole table
+    lock_bands = {n: nearest_band(p["ring_f"], n * F_REF) for n in LOCK_N}
+    lock_vc = {}
+    for n, b in lock_bands.items():
+        v = lock_control(p["ring_f"], b, n * F_REF)
+        if v is None:
+            raise FitError(f"band {b} does not reach {n * F_REF / 1e9:.2f} GHz in the window")
+        lock_vc[n] = v
+        log(f"# N = {n}: band {b}, lock control {v * 1e3:+.1f} mV, Kvco "
+            f"{slope(p['ring_f'], b, v) / 1e9:.3f} GHz/V, amplitude "
+            f"{interp(p['ring_amp'], b, v) * 1e3:.1f} mV")
+    # trim points: chord against the slope at mid (architecture: within 5 %)
+    for n, b in lock_bands.items():
+        dv = p["lf_dv"]
+        chord = (interp(p["ring_f"], b, dv) - interp(p["ring_f"], b, -dv)) / (2 * dv)
+        mid = slope(p["ring_f"], b, 0.0)
+        log(f"# N = {n}, band {b}: trim chord {chord / 1e9:.3f} GHz/V against "
+            f"{mid / 1e9:.3f} at mid ({(chord / mid - 1) * 100:+.1f} %)")
+    info.update(lock_bands=lock_bands, lock_vc=lock_vc)
+    lap("ring", t0)
+
+    # ---- slew and divider path at the N = 16 band ----------------------
+    t0 = time.monotonic()
+    b16, v16 = lock_bands[N_MID], lock_vc[N_MID]
+    # loop_fit.sp: ring, swing_bias, four buffers, divider, two pulsers and
+    # samplers, the gm and one delay cell (its output resistance)
+    div_fets = _fets(netlist, {"ring": 1, "divider": 1, "swing_bias": 1, "cml2cmos": 4,
+                               "pulser": 2, "sampler": 2, "gm": 1, "delay_cell": 1})
+    budget(f"divider path (loop.fit_ring), band {b16}", loop.FIT_STOP * 1e9, div_fets,
+           loop.FIT_STEP * 1e12)
+    (folder / "divpath").mkdir(exist_ok=True)
+    fr = loop.fit_ring(header, netlist, folder / "divpath", b16, v16, win.cm(v16), vdd)
+    _, ratio = loop.shape_for(fr["slew"], fr["amp"], fr["f"])
+    p["ring_slew_ratio"] = ratio
+    # the model clocks its divider on the tap (ph2 inverted) at 3/4 of a ring
+    # cycle after ph0's crossing (model/rnm_divider.sv): div_delay runs from
+    # there, so that div_clk lands where the transistor path puts it against
+    # ph0 (the tap's own spacing from ph0, measured, folded in)
+    p["div_delay"] = fr["offset"] + 0.25 / fr["f"]
+    log(f"# band {b16} at {v16 * 1e3:+.1f} mV with the divider: {fr['f'] / 1e9:.5f} GHz "
+        f"(table {interp(p['ring_f'], b16, v16) / 1e9:.5f}), amplitude {fr['amp'] * 1e3:.1f} mV "
+        f"(table {interp(p['ring_amp'], b16, v16) * 1e3:.1f}), slew {fr['slew'] * 1e-9:.3f} "
+        f"mV/ps, ratio {ratio:.4f}; div_clk {fr['offset'] * 1e12:+.2f} ps from ph0's crossing, "
+        f"{fr['d_tap'] * 1e12:.2f} ps after its tap's, which comes {fr['tap_spacing'] * 1e12:.2f} "
+        f"ps after ph0's (3/4 of the period is {0.75e12 / fr['f']:.2f}); div_delay "
+        f"{p['div_delay'] * 1e12:.2f} ps; ph0 level {fr['vcm']:.4f} V")
+    info.update(ph0_level=fr["vcm"], f_divpath=fr["f"])
+    lap("divpath", t0)
+
+    # ---- kick and the sampling path's delays ----------------------------
+    t0 = time.monotonic()
+    kfets = ring_fets + _fets(netlist, {"pulser": 1, "sampler": 1})
+    k = measure_kick(header, netlist, folder / "kick", b16, v16, win.cm(v16), vdd,
+                     1 / interp(p["ring_f"], b16, v16), kfets)
+    p["samp_kick"] = k["kick"]
+    p["samp_delay"] = k["samp_delay"]
+    log(f"# kick: {', '.join(f'{x * 1e12:+.3f}' for x in k['kicks'])} ps at the two placed "
+        f"instants (ph0's crossing {', '.join(f'{x * 1e12:+.2f}' for x in k['place'])} ps "
+        f"from them); fit residue {k['resid'] * 1e12:.3f} ps; ring {1e-9 / k['period']:.5f} "
+        f"GHz; amplitude after ten periods {k['amp_late'] * 1e3:.1f} mV (tune "
+        f"{interp(p['ring_amp'], b16, v16) * 1e3:.1f})")
+    log(f"# reference pin to the sampling instant {k['samp_delay'] * 1e12:.2f} ps "
+        f"({', '.join(f'{x * 1e12:.2f}' for x in k['delays'])}); replica pulseb rising "
+        f"{k['replica'] * 1e12:+.2f} ps from it")
+    lap("kick", t0)
+
+    # ---- gm and pump ------------------------------------------------------
+    t0 = time.monotonic()
+    amp16 = interp(p["ring_amp"], b16, v16)
+    gfets = _fets(netlist, {"gm": 1, "cgm_bias": 1, "cp": 1})
+    budget("gm table", 0, gfets, points=16 * (int(2 * VID_SPAN / VID_STEP) + 1 + 2))
+    gm, off, pump = measure_gm(header, netlist, folder / "gm", vdd, fr["vcm"], win.cm(0.0),
+                               amp16)
+    p["gm"] = gm
+    p["gm_offset"] = off[8]
+    p["cp_i"] = {c: 0.5 * (u + d) for c, (u, d) in pump.items()}
+    ratios = [p["cp_i"][c] / gm[c][1] for c in CODES]
+    log("# gm (uS / nA at +-{:.0f} mV): ".format(amp16 * 1e3) + ", ".join(
+        f"{c}: {g * 1e6:.3f}/{i * 1e9:.1f}" for c, (g, i) in gm.items()))
+    log(f"# gm offset {min(off.values()) * 1e6:+.2f} to {max(off.values()) * 1e6:+.2f} uV "
+        f"over the codes; pump up {min(u for u, _ in pump.values()) * 1e6:.3f} to "
+        f"{max(u for u, _ in pump.values()) * 1e6:.3f} uA, dn "
+        f"{min(d for _, d in pump.values()) * 1e6:.3f} to "
+        f"{max(d for _, d in pump.values()) * 1e6:.3f} uA; I_cp / I_sat {min(ratios):.1f} "
+        f"to {max(ratios):.1f} (rule 80..110)")
+    info.update(icp_isat=(min(ratios), max(ratios)))
+    lap("gm", t0)
+
+    # ---- dead zone --------------------------------------------------------
+    t0 = time.monotonic()
+    pfets = _fets(netlist, {"pfd_dz": 1, "cp": 1, "gm": 1, "cgm_bias": 1}) + 8
+    dz_bands = sorted(set(lock_bands.values()))
+    dz, q_least, coinc = measure_pfd(header, netlist, folder / "pfd", dz_bands, rs * cs, pfets)
+    half = {b: 0.5 * (pos - neg) * 1e-12 for b, (pos, neg) in dz.items()}
+    centre = {b: 0.5 * (pos + neg) * 1e-12 for b, (pos, neg) in dz.items()}
+    if len(half) < 2:
+        raise FitError(f"dead zone measured at one band ({dz_bands}): no line in the code")
+    line_d = np.polyfit(list(half), list(half.values()), 1)
+    p["pfd_d"] = {b: float(np.polyval(line_d, b)) for b in BANDS}
+    worst = max(abs(np.polyval(line_d, b) - d) for b, d in half.items())
+    i_cp = p["cp_i"][8]
+    p["pfd_min_pulse"] = q_least * 1e-15 / i_cp
+    p["pfd_offset"] = float(np.mean(list(centre.values()))) + k["replica"]
+    for b, (pos, neg) in dz.items():
+        log(f"# dead zone band {b}: {pos:+.2f} / {neg:+.2f} ps (D {half[b] * 1e12:.2f} ps, "
+            f"centre {centre[b] * 1e12:+.2f} ps)")
+    log(f"# pfd_d = {line_d[1] * 1e12:.3f} + {line_d[0] * 1e12:.4f} x band ps; off the "
+        f"measured bands by {worst * 1e12:.3f} ps at worst; least qualified charge "
+        f"{q_least:.3f} fC; up and dn together at {coinc} time points")
+    info.update(dz=dz, coincident=coinc)
+    lap("pfd", t0)
+
+    times["total"] = time.monotonic() - wall0
+    info["times"] = times
+    corner = corner_name()
+    head = [f"romsa model parameters, corner {corner} (model/fit.py, "
+            f"{time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())})",
+            f"header {header}: vdd {vdd}, res_scale {rs}, cap_scale {cs}, "
+            f"wire_scale {cp.get('wire_scale', 1)}",
+            f"fit wall time {times['total']:.0f} s on one ngspice thread", ""]
+    notes = {
+        "t_ref": "reference period (s): the specification's 250 MHz",
+        "ring_f": (f"ring frequency (Hz) at band, control Vc (V).  Measured (ringtune, loaded as "
+                   f"in the loop, control at the CMFB's common mode) at bands {measured};\n"
+                   f"the others are fitted: period linear in the band code between the "
+                   f"neighbouring measured bands\n(one straight line through all would be "
+                   f"{line[0] * 100:+.2f} % off at band {line[1]}; the fill, checked on a "
+                   f"measured band from its neighbours, {fill[2] * 100:+.2f} % at band "
+                   f"{fill[3]})"),
+        "ring_amp": ("amplitude (V) of ph0p - ph0n, same grid and bands: ph0p's and ph0n's "
+                     "peak-to-peak over the tune's period, averaged;\nthe other bands "
+                     "linear in the code between measured ones"),
+        "ring_slew_ratio": (f"slew at ph0's crossing over the sine's, band {b16} at "
+                            f"{v16 * 1e3:+.1f} mV with the divider and sampler "
+                            f"(benches/loop.py fit_ring)"),
+        "samp_delay": ("reference pin (vdd/2, rising) to the main pulser's pulse falling, "
+                       "mean of two instants in the kick run"),
+        "samp_kick": (f"measured: the step in ph0's crossing times at a sampling instant "
+                      f"placed on the crossing (second of two 4 ns apart;\nthe first gave "
+                      f"{k['kicks'][0] * 1e12:+.3f} ps), band {b16} at {v16 * 1e3:+.1f} mV, "
+                      f"control held by sources"),
+        "gm": (f"trim code, Gm (S) at zero output, isat (A) at +-{amp16 * 1e3:.1f} mV "
+               f"(the ring's amplitude at N = 16's lock);\nDC sweep of the gm biased by "
+               f"cgm_bias, outputs held at the CMFB's common mode, input common mode "
+               f"{fr['vcm']:.4f} V"),
+        "gm_offset": "input (V) for zero output at code 8 (no mismatch)",
+        "lf_r": f"10 kOhm x res_scale {rs}: the filter is passive, not simulated",
+        "lf_c1": f"16 pF x cap_scale {cs}",
+        "lf_c2": f"0.6 pF x cap_scale {cs}",
+        "lf_dv": (f"measured: hold = 1, vsel 01 gives {dvp * 1e3:+.2f} mV, vsel 10 "
+                  f"{dvn * 1e3:+.2f} mV (the ladder's vdd/7 = {vdd / 7 * 1e3:.2f} mV)"),
+        "pfd_d": (f"dead zone half-width (s): measured at bands {dz_bands} ("
+                  + ", ".join(f"{b}: {half[b] * 1e12:.2f} ps" for b in dz_bands) +
+                  "),\nthe others on the least-squares line in the band code "
+                  f"(off the measured by {worst * 1e12:.2f} ps at worst)"),
+        "pfd_offset": ("dead zone's centre (div - ref at pfd_dz, mean over the bands) plus "
+                       "the replica pulseb's lag on the sampling instant"),
+        "pfd_min_pulse": (f"least qualified charge on the 2 ps grid, {q_least:.3f} fC, "
+                          f"over the pump current at code 8"),
+        "cp_i": "pump current (A), mean of up and dn, on the gm's bias line at each trim code",
+        "div_delay": (f"the divider's tap crossing (ph2 inverted, 3/4 of a ring cycle after "
+                      f"ph0's) to div_clk rising: div_clk less ph0's nearest\nrising crossing "
+                      f"({fr['offset'] * 1e12:+.2f} ps) plus a quarter period, band {b16} at "
+                      f"N = 16 (loop.fit_ring; the tap's own delay {fr['d_tap'] * 1e12:.2f} ps)"),
+    }
+    write_params(out, p, head, notes)
+    log(f"# parameter file {out}")
+    log(f"# fit times (s): " + ", ".join(f"{k_} {v:.0f}" for k_, v in times.items()))
+    return p, info
+
+
+def main(argv):
+    header, netlist, folder = ngspice.env()
+    out = Path(argv[1]) if len(argv) > 1 else None
+    run(header, netlist, folder, out)
+    return 0
+
+
+if __name__ == "__main__":
+    ngspice.bench_main(lambda: main(sys.argv))

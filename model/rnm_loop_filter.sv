@@ -1,0 +1,56 @@
+// rnm_loop_filter -- analog/loop_filter.sp: C2 across vcp - vcn, R in series
+// with C1 across it (differential values), fed by the gm and the pump.
+// With a constant current i between events, and q = C2 vc + C1 u (u on C1),
+// w = vc - u:
+//   q(t) = q0 + i s
+//   w(t) = w_inf + (w0 - w_inf) exp(-s/tau2),  w_inf = i R C1/(C1+C2),
+//                                             tau2 = R C1 C2/(C1+C2)
+//   vc   = (q + C1 w)/(C1+C2)
+//        = vc0 + i/(C1+C2) s + C1 (w_inf - w0)/(C1+C2) (1 - exp(-s/tau2))
+// The last line is the trajectory the ring integrates (ports vc_*).
+// hold = 1 forces vc to 0 (vsel 00 or 11), +lf_dv (01) or -lf_dv (10) and
+// empties R (u = vc); the gm and pump currents then go into the switches.
+// The hold's settling (tens of ns) is folded away.
+`timescale 1ps/1fs
+module rnm_loop_filter (
+  input  real        i_gm,
+  input  real        i_cp,
+  input  logic       hold,
+  input  logic [1:0] vsel,
+  output real        vc_t0, vc0, vc_slope, vc_exp, vc_tau,
+  output real        vc
+);
+  import rnm_pkg::*;
+  `include "rnm_time.svh"
+  real t_f = 0.0, q = 0.0, w = 0.0, i = 0.0;
+  real ct, tau2, s, w_inf, vh;
+
+  initial begin
+    vc_t0 = 0.0; vc0 = 0.0; vc_slope = 0.0; vc_exp = 0.0; vc_tau = 1.0; vc = 0.0;
+  end
+
+  always @(i_gm or i_cp or hold or vsel) if (loaded) begin
+    ct   = lf_c1 + lf_c2;
+    tau2 = lf_r * lf_c1 * lf_c2 / ct;
+    // to now, on the current that flowed since the last event
+    s = now_s() - t_f;
+    w_inf = i * lf_r * lf_c1 / ct;
+    q += i * s;
+    w  = w_inf + (w - w_inf) * $exp(-s / tau2);
+    t_f = now_s();
+    if (hold === 1'b1) begin
+      vh = (vsel === 2'b01) ? lf_dv : (vsel === 2'b10) ? -lf_dv : 0.0;
+      q = ct * vh;
+      w = 0.0;
+      i = 0.0;
+    end else
+      i = i_gm + i_cp;
+    w_inf    = i * lf_r * lf_c1 / ct;
+    vc       = (q + lf_c1 * w) / ct;
+    vc_slope = i / ct;
+    vc_exp   = lf_c1 * (w_inf - w) / ct;
+    vc_tau   = tau2;
+    vc0      = vc;
+    vc_t0    = t_f;
+  end
+endmodule

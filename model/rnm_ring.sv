@@ -1,0 +1,127 @@
+// rnm_ring -- the ring (analog/ring.sp with swing_bias folded in) as its phase.
+//   p: ring phase in cycles, dp/dt = f(band, vc(t)); p is whole at ph0's
+//   rising crossing (ph0p - ph0n = a sin(2 pi p)).
+//   vc(t) is the loop filter's trajectory, vc0 + vc_slope u + vc_exp (1 -
+//   exp(-u/vc_tau)), u = t - vc_t0, so p over any interval is exact
+//   (rnm_pkg::ring_phase).
+// Ports at this level:
+//   vc_*        the control vcp - vcn as the filter's trajectory (from its
+//               last event on)
+//   band, en    band code (0 fastest); en starts the ring at p = 0 (the
+//               swing_bias settling, a few ns, is folded away)
+//   samp        the sampler's pulse, its load on ph0: at its falling edge
+//               (the sampling instant) the ring gives ph0 and then loses
+//               samp_kick of ring time to the sampler's charge
+//   ph0_p/f/a   ph0 at the last sampling instant: phase (before the kick),
+//               frequency (Hz), amplitude a of ph0p - ph0n (V)
+//   ph2         ph2p > ph2n: high for frac(p) in [1/4, 3/4) (ph2 lags ph0 by
+//               T/4); the divider's clock is its complement (romsa_pll's
+//               Xbdiv takes ph2n, ph2p), rising at frac(p) = 3/4
+//   freq        ring frequency (Hz) at the last event
+// Each ph2 edge is an event: its time solves p(t) = target (Newton, 1e-16 s)
+// and is re-solved whenever the trajectory changes.
+`timescale 1ps/1fs
+// Delays are times the model computes at run time (a few may be 0).
+/* verilator lint_off ZERODLY */
+module rnm_ring (
+  input  real        vc_t0, vc0, vc_slope, vc_exp, vc_tau,
+  input  logic [4:0] band,
+  input  logic       en,
+  input  logic       samp,
+  output real        ph0_p, ph0_f, ph0_a,
+  output logic       ph2,
+  output real        freq
+);
+  import rnm_pkg::*;
+  `include "rnm_time.svh"
+
+  // state: phase p_r at time t_r (s); the trajectory re-based at t_r
+  real t_r = 0.0, p_r = 0.0;
+  real rv0 = 0.0, rb = 0.0, rc = 0.0, rtau = 1.0;
+  int  rband = 0;
+  bit  on = 0;
+  real target = 0.25;           // phase of the next ph2 edge
+  real t_due = 1e30;            // its time (ps); 1e30: none
+  logic wake = 0;
+
+  initial begin
+    ph2 = 0;
+    freq = 0.0;
+    ph0_p = 0.0; ph0_f = 0.0; ph0_a = 0.0;
+  end
+
+  // move the state to time t on the trajectory it has
+  task automatic advance(input real t);
+    real d;
+    d = t - t_r;
+    if (on && d > 0.0) begin
+      p_r += ring_phase(rband, rv0, rb, rc, rtau, d);
+      rv0  = traj_v(rv0, rb, rc, rtau, d);
+      rc   = rc * $exp(-d / rtau);
+    end
+    t_r = t;
+    if (on) freq = ring_freq(rband, rv0);
+  endtask
+
+  // wake-up at t_due (ps): a stale wake (the time moved since) does nothing
+  task automatic reschedule();
+    real need;
+    if (!on) begin
+      t_due = 1e30;
+      return;
+    end
+    need  = target - p_r;
+    t_due = (t_r + ring_solve(rband, rv0, rb, rc, rtau, need)) * 1e12;
+    fork
+      begin
+        if (t_due < 1e29) begin
+          #(t_due > now_ps() ? t_due - now_ps() : 0.0);
+          wake = 1'b1;
+        end
+      end
+    join_none
+  endtask
+
+  // the filter's trajectory, the band or en changed
+  always @(vc_t0 or vc0 or vc_slope or vc_exp or vc_tau or band or en) if (loaded) begin
+    advance(now_s());
+    // take the new trajectory, re-based at now
+    rtau = vc_tau > 0.0 ? vc_tau : 1.0;
+    rv0  = traj_v(vc0, vc_slope, vc_exp, rtau, t_r - vc_t0);
+    rb   = vc_slope;
+    rc   = vc_exp * $exp(-(t_r - vc_t0) / rtau);
+    if (!$isunknown(band)) rband = int'(band);
+    if (en === 1'b1 && !on) begin
+      on = 1;
+      p_r = 0.0;
+      target = 0.25;
+      ph2 = 0;
+    end else if (en !== 1'b1 && on) begin
+      on = 0;
+      freq = 0.0;
+    end
+    if (on) freq = ring_freq(rband, rv0);
+    reschedule();
+  end
+
+  // sampling instant: ph0 to the sampler, then the sampler's kick
+  always @(negedge samp) if (loaded && on) begin
+    advance(now_s());
+    ph0_f = freq;
+    ph0_a = ring_ampl(rband, rv0);
+    ph0_p = p_r;
+    p_r  -= samp_kick * freq;
+    reschedule();
+  end
+
+  // ph2 edge
+  always @(posedge wake) begin
+    wake = 1'b0;
+    if (on && now_ps() > t_due - 1e-3 && now_ps() < t_due + 1e-3) begin
+      advance(now_s());
+      ph2 = (target - $floor(target) < 0.5);   // 1/4: rising, 3/4: falling
+      target += 0.5;
+      reschedule();
+    end
+  end
+endmodule

@@ -1,0 +1,25 @@
+// rnm_sampler -- analog/sampler.sp: track and hold of ph0.
+//   v_k = r a sin(2 pi (m - p(s_k))),  r = ring_slew_ratio,
+// m the whole number of ring cycles nearest p(s_k): positive when ph0's
+// rising crossing comes after the sampling instant (inp takes ph0n in
+// loop_core).  The value is held until the next sample: the zero-order hold
+// that gives the loop its half-cycle delay.
+// ph0_* come from the ring at the sampling instant (its pulse's fall).
+// phase_err (observation): ph0's crossing minus the sampling instant (s),
+// (m - p)/f at the sampled frequency.
+`timescale 1ps/1fs
+module rnm_sampler (
+  input  real ph0_p, ph0_f, ph0_a,
+  output real vs,
+  output real phase_err
+);
+  import rnm_pkg::*;
+  real m;
+  initial begin vs = 0.0; phase_err = 0.0; end
+
+  always @(ph0_p or ph0_f or ph0_a) if (loaded && ph0_f > 0.0) begin
+    m = $floor(ph0_p + 0.5);
+    vs = ring_slew_ratio * ph0_a * $sin(2.0 * 3.14159265358979323846 * (m - ph0_p));
+    phase_err = (m - ph0_p) / ph0_f;
+  end
+endmodule

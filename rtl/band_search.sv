@@ -1,0 +1,70 @@
+// Band search.
+// A five-step successive approximation from the top bit down, with the loop
+// held open at mid control. Each step tries the code found so far with the
+// next bit set and counts divided edges over 32 reference cycles from a
+// divider reset. A count of 32 or more means the 32nd divided edge came
+// before the window's closing edge (the synchroniser's sample at that edge
+// decides a near tie), so the ring is fast at that code and the bit stays;
+// band 0 is the fastest, so a higher code is slower.
+module band_search (
+  input  logic       pclk,
+  input  logic       presetn,
+  input  logic       load,
+  input  logic       band_manual,
+  input  logic [4:0] band_written,
+  input  logic       run,
+  input  logic       meas_done,
+  input  logic [8:0] meas_count,
+  output logic       measure,
+  output logic [4:0] band,
+  output logic       done,
+  output logic       fail
+);
+  localparam logic [8:0] TARGET_COUNT = 9'd32;
+
+  logic       active, fast;
+  logic [2:0] bit_index;
+  logic [4:0] code, kept;
+
+  assign fast = meas_count >= TARGET_COUNT;
+  assign kept = fast ? band : code;
+
+  always_ff @(posedge pclk or negedge presetn)
+    if (!presetn) begin
+      band      <= 5'd16;
+      code      <= '0;
+      bit_index <= 3'd4;
+      active    <= 1'b0;
+      measure   <= 1'b0;
+      done      <= 1'b0;
+      fail      <= 1'b0;
+    end else begin
+      measure <= 1'b0;
+      done    <= 1'b0;
+      fail    <= 1'b0;
+      if (load) band <= band_manual ? band_written : 5'd16;
+
+      if (!run) begin
+        active <= 1'b0;
+      end else if (!active) begin
+        active    <= 1'b1;
+        code      <= '0;
+        bit_index <= 3'd4;
+        band      <= 5'b10000;
+        measure   <= 1'b1;
+      end else if (meas_done) begin
+        if (bit_index == 3'd0) begin
+          // Band 0 is never tried itself: ending there means band 1 was
+          // already slow, far beyond any corner's spread.
+          band <= kept;
+          done <= 1'b1;
+          fail <= (kept == 5'd0 && !fast) || (kept == 5'd31 && fast);
+        end else begin
+          code      <= kept;
+          bit_index <= bit_index - 3'd1;
+          band      <= kept | (5'd1 << (bit_index - 3'd1));
+          measure   <= 1'b1;
+        end
+      end
+    end
+endmodule

@@ -1,0 +1,478 @@
+`timescale 1ns / 1fs
+// Unit bench of romsa_ctrl around the crude stand-in PLL (pll_standin).
+module ctrl_standin_tb;
+  localparam logic [7:0] CTRL = 8'h00, NDIV = 8'h04, BAND = 8'h08, TRIM = 8'h0c;
+  localparam logic [7:0] STATUS = 8'h10, LOCKCFG = 8'h14, TRIMCFG = 8'h18;
+  localparam int ENABLE = 1, START = 2, AUTO_RELOCK = 4, BAND_MANUAL = 8, TRIM_MANUAL = 16;
+  localparam int LOCKED = 1, LOST_LOCK = 2;
+  localparam int LOCK_BUDGET = 750;   // cycles, 3 us at 250 MHz
+  localparam real F_REF = 250.0e6;
+  localparam real RHO_TARGET = 114.0;
+  localparam logic [2:0] ACQUIRE = 3'd4;   // sequencer state: loop closed, not yet locked
+
+  logic        pclk = 1'b0, presetn = 1'b0;
+  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [7:0]  paddr = '0;
+  logic [31:0] pwdata = '0, prdata;
+  logic        pready, pslverr;
+  logic        en, hold, fll_en, div_rst, div_clk, fll_active, locked;
+  logic [4:0]  band, n;
+  logic [3:0]  trim;
+  logic [1:0]  vsel;
+  logic        pll_fll_active, fll_forced = 1'b0, fll_forced_value = 1'b0;
+
+  assign fll_active = fll_forced ? fll_forced_value : pll_fll_active;
+
+  always #2 pclk = ~pclk;
+
+  romsa_ctrl dut (.*);
+
+  pll_standin pll (
+    .ref_clk(pclk), .en, .band, .trim, .n, .hold, .vsel, .fll_en, .div_rst,
+    .div_clk, .fll_active(pll_fll_active)
+  );
+
+  int failures = 0;
+  int band_cycles = 0, trim_cycles = 0;
+  logic [1:0] preset_vsel = 2'b00;
+
+  always @(posedge pclk) begin
+    band_cycles += dut.band_run;
+    trim_cycles += dut.trim_run;
+  end
+
+  // the trim point the loop closes from
+  always @(negedge hold) preset_vsel = vsel;
+
+  task automatic check(input bit ok, input string what);
+    if (ok) $display("ok    %s", what);
+    else begin
+      failures++;
+      $display("FAIL  %s", what);
+    end
+  endtask
+
+  // bus
+  task automatic apb(input bit write, input logic [7:0] addr, input logic [31:0] data,
+                     output logic [31:0] rdata, output logic err);
+    @(negedge pclk);
+    psel = 1'b1; penable = 1'b0; pwrite = write; paddr = addr; pwdata = data;
+    @(negedge pclk);
+    penable = 1'b1;
+    #1;
+    rdata = prdata;
+    err   = pslverr;
+    @(negedge pclk);
+    psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+  endtask
+
+  task automatic write_reg(input logic [7:0] addr, input logic [31:0] data, output logic err);
+    logic [31:0] unused;
+    apb(1'b1, addr, data, unused, err);
+  endtask
+
+  task automatic read_reg(input logic [7:0] addr, output logic [31:0] data);
+    logic err;
+    apb(1'b0, addr, 32'd0, data, err);
+  endtask
+
+  task automatic write_ok(input logic [7:0] addr, input logic [31:0] data);
+    logic err;
+    write_reg(addr, data, err);
+    if (err) check(1'b0, $sformatf("write 0x%08h to 0x%02h accepted", data, addr));
+  endtask
+
+  // a fresh part: reset, stand-in to its defaults
+  task automatic power_up();
+    presetn = 1'b0;
+    pll.f_mult   = 1.0;
+    pll.kvco_rel = 0.365;
+    pll.kvco_abs = 0.0;
+    repeat (3) @(negedge pclk);
+    band_cycles = 0;
+    trim_cycles = 0;
+    presetn = 1'b1;
+    repeat (2) @(negedge pclk);
+  endtask
+
+  // cycles until locked, or -1
+  task automatic wait_locked(input int limit, output int cycles);
+    cycles = -1;
+    for (int i = 0; i < limit; i++) begin
+      @(negedge pclk);
+      if (locked) begin
+        cycles = i + 1;
+        return;
+      end
+    end
+  endtask
+
+  // cycles until the sequencer reaches a state
+  task automatic wait_state(input int limit, input logic [2:0] state, output int cycles);
+    cycles = -1;
+    for (int i = 0; i < limit; i++) begin
+      @(negedge pclk);
+      if (dut.u_seq.state == state) begin
+        cycles = i + 1;
+        return;
+      end
+    end
+  endtask
+
+  // the trim's code for a count difference delta2 (half counts) at N
+  function automatic int code_formula(input int n_value, input int delta2);
+    real rho, ideal;
+    if (delta2 <= 0) return 15;
+    rho   = n_value * delta2 / 2.0;
+    ideal = (RHO_TARGET / rho - 0.70) / 0.04;
+    ideal = $ceil(ideal - 0.5);
+    if (ideal < 0.0) return 0;
+    if (ideal > 15.0) return 15;
+    return int'(ideal);
+  endfunction
+
+  function automatic int delta2_of();
+    return dut.u_trim.delta2;
+  endfunction
+
+  // the trim point nearest the lock control dV (4 W - 1 - h+ - h-) / (h+ - h-),
+  // from the two windows' half counts (W = 96)
+  function automatic logic [1:0] preset_formula(input int half_plus, input int half_minus);
+    real control;
+    if (half_plus <= half_minus) return 2'b00;
+    control = (4.0 * 96 - 1 - half_plus - half_minus) / (half_plus - half_minus);
+    if (control < -0.5) return 2'b10;
+    if (control > 0.5) return 2'b01;
+    return 2'b00;
+  endfunction
+
+  // the band the search should end on: slowest band still at or above target
+  function automatic bit band_right(input int code, input int n_value);
+    real target, margin;
+    target = n_value * F_REF;
+    margin = 0.005 * target;  // the divider's delay against a 128 ns window
+    return (code == 0 || pll.band_freq(code) >= target - margin)
+        && (code == 31 || pll.band_freq(code + 1) <= target + margin);
+  endfunction
+
+  // ---- cold start at N ----
+  task automatic cold_start(input int n_value);
+    int cycles, delta2, want_trim;
+    logic [31:0] value;
+    power_up();
+    write_ok(NDIV, n_value);
+    write_ok(CTRL, ENABLE | START);
+    wait_locked(1200, cycles);
+    check(cycles > 0 && cycles <= LOCK_BUDGET,
+          $sformatf("N = %0d: locked %0d cycles after start (budget %0d)", n_value, cycles, LOCK_BUDGET));
+    check(n == n_value, $sformatf("N = %0d: n output %0d", n_value, n));
+    // A cycle into each stage and one out of it. The trim closes 8 cycles
+    // after its last window when the loop starts from -dV, where that window
+    // held the filter, and 17 when the filter must first settle at a new
+    // trim point.
+    want_trim = 2 * 116 + ((preset_vsel == 2'b10) ? 8 : 17);
+    check(band_cycles == 5 * 40 + 2 && trim_cycles == want_trim,
+          $sformatf("N = %0d: band search %0d cycles (5 x 40 + 2), trim %0d (%0d, vsel %b)",
+                    n_value, band_cycles, trim_cycles, want_trim, preset_vsel));
+    check(preset_vsel == preset_formula(dut.u_trim.half_plus, dut.u_trim.half_plus - delta2_of()),
+          $sformatf("N = %0d: closed from vsel %b, formula %b", n_value, preset_vsel,
+                    preset_formula(dut.u_trim.half_plus, dut.u_trim.half_plus - delta2_of())));
+    check(band_right(band, n_value),
+          $sformatf("N = %0d: band %0d brackets %0.3f GHz (%0.3f .. %0.3f)", n_value, band,
+                    n_value * F_REF / 1e9, pll.band_freq(band) / 1e9, pll.band_freq(band + 1) / 1e9));
+    delta2 = dut.u_trim.delta2;
+    check(delta2 / 2.0 - pll.ideal_delta() <= 0.5 && pll.ideal_delta() - delta2 / 2.0 <= 0.5,
+          $sformatf("N = %0d: count difference %0.1f against %0.2f", n_value, delta2 / 2.0, pll.ideal_delta()));
+    check(trim == code_formula(n_value, delta2),
+          $sformatf("N = %0d: trim %0d, formula %0d", n_value, trim, code_formula(n_value, delta2)));
+    read_reg(STATUS, value);
+    check(value == LOCKED, $sformatf("N = %0d: STATUS 0x%02h (locked only)", n_value, value));
+    read_reg(BAND, value);
+    check(value == band, $sformatf("N = %0d: BAND reads %0d", n_value, value));
+    read_reg(TRIM, value);
+    check(value == trim, $sformatf("N = %0d: TRIM reads %0d", n_value, value));
+    check(hold == 1'b0 && fll_en == 1'b1 && div_rst == 1'b0 && vsel == 2'b00,
+          $sformatf("N = %0d: loop closed (hold 0, fll_en 1, div_rst 0, vsel 00)", n_value));
+  endtask
+
+  // ---- register writes while busy ----
+  task automatic writes_while_busy();
+    logic err;
+    logic [31:0] value;
+    int cycles;
+    power_up();
+    // a write right behind the start is refused too
+    write_ok(CTRL, ENABLE | START);
+    write_reg(NDIV, 14, err);
+    check(err, "NDIV write in the cycle after start gives PSLVERR");
+    repeat (40) @(negedge pclk);
+    check(dut.busy, "busy during band search");
+    write_reg(NDIV, 15, err);
+    check(err, "NDIV write while busy gives PSLVERR");
+    write_reg(BAND, 3, err);
+    check(err, "BAND write while busy gives PSLVERR");
+    write_reg(TRIM, 2, err);
+    check(err, "TRIM write while busy gives PSLVERR");
+    read_reg(NDIV, value);
+    check(value == 16, $sformatf("NDIV still 16 (reads %0d)", value));
+    check(dut.u_regs.band_written == 16 && dut.u_regs.trim_written == 8,
+          "manual BAND and TRIM unchanged");
+    write_reg(LOCKCFG, 32'h440, err);
+    check(!err, "LOCKCFG write while busy accepted");
+    wait_locked(1200, cycles);
+    check(cycles > 0 && n == 16, "the sequence goes on to lock at N = 16");
+    write_reg(NDIV, 15, err);
+    check(!err, "NDIV write once locked accepted");
+    check(n == 16, "n keeps 16 until a start");
+  endtask
+
+  // ---- invalid NDIV and unlisted addresses ----
+  task automatic bad_writes();
+    logic err;
+    logic [31:0] value;
+    logic [31:0] bad [5] = '{32'd13, 32'd19, 32'd0, 32'h30, 32'hffff_fff0};
+    logic [7:0]  unlisted [4] = '{8'h1c, 8'h02, 8'h11, 8'h80};
+    power_up();
+    foreach (bad[i]) begin
+      write_reg(NDIV, bad[i], err);
+      read_reg(NDIV, value);
+      check(err && value == 16, $sformatf("NDIV = 0x%0h: PSLVERR %0b, NDIV reads %0d", bad[i], err, value));
+    end
+    write_reg(NDIV, 14, err);
+    read_reg(NDIV, value);
+    check(!err && value == 14 && n == 16, "NDIV = 14 accepted, n stays 16 until a start");
+    foreach (unlisted[i]) begin
+      write_reg(unlisted[i], 32'hffff_ffff, err);
+      check(err, $sformatf("write to 0x%02h gives PSLVERR", unlisted[i]));
+      apb(1'b0, unlisted[i], 32'd0, value, err);
+      check(err && value == 0, $sformatf("read of 0x%02h gives PSLVERR and 0", unlisted[i]));
+    end
+    check(dut.u_regs.enable == 0 && dut.u_regs.quiet_cycles == 64 && dut.u_regs.rho_target == 114,
+          "refused writes changed no register");
+    read_reg(LOCKCFG, value);
+    check(value == 32'h440, $sformatf("LOCKCFG reset 0x%03h", value));
+    read_reg(TRIMCFG, value);
+    check(value == 114, $sformatf("TRIMCFG reset %0d", value));
+  endtask
+
+  // ---- loss of lock, with and without auto-relock ----
+  task automatic loss_of_lock(input bit relock);
+    int cycles, old_band;
+    logic [31:0] value;
+    power_up();
+    write_ok(CTRL, ENABLE | START | (relock ? AUTO_RELOCK : 0));
+    wait_locked(1200, cycles);
+    check(cycles > 0, $sformatf("auto_relock %0b: first lock", relock));
+    old_band = band;
+    // the ring jumps 8 % fast, as a supply step would make it
+    repeat (20) @(negedge pclk);
+    pll.f_mult = 1.08;
+    for (cycles = 0; cycles < 40 && locked; cycles++) @(posedge pclk);
+    check(!locked, $sformatf("auto_relock %0b: locked clears %0d cycles after the step", relock, cycles));
+    @(negedge pclk);
+    check(dut.u_regs.lost_lock, $sformatf("auto_relock %0b: lost_lock set", relock));
+    if (relock) begin
+      check(dut.busy && hold, "auto-relock reruns the sequence (busy, loop held)");
+      wait_locked(1200, cycles);
+      check(cycles > 0 && cycles <= LOCK_BUDGET, $sformatf("relocked %0d cycles after the loss", cycles));
+      check(band > old_band && band_right(band, 16),
+            $sformatf("relock in a slower band code (%0d, was %0d)", band, old_band));
+    end else begin
+      repeat (4) @(negedge pclk);
+      check(!dut.busy && fll_en && !hold, "without auto-relock the loop stays closed, not busy");
+    end
+    write_ok(STATUS, LOST_LOCK);
+    read_reg(STATUS, value);
+    check((value & LOST_LOCK) == 0, "lost_lock clears on a write of 1");
+  endtask
+
+  // ---- LOCKCFG: quiet count and the loss window ----
+  // fll_active is forced in patterns of period 3 (at most 3 in any 8 cycles)
+  // and then of period 2 (4 in any 8)
+  task automatic lock_window();
+    int cycles;
+    power_up();
+    write_ok(LOCKCFG, 32'h400 | 100);
+    write_ok(BAND, 15);
+    write_ok(CTRL, ENABLE | START | BAND_MANUAL | TRIM_MANUAL);
+    while (!fll_en) @(negedge pclk);
+    wait_locked(600, cycles);
+    check(cycles >= 100 + 2 && cycles < 140, $sformatf("quiet 100: locked %0d cycles after closing", cycles));
+    fll_forced = 1'b1;
+    for (int i = 0; i < 30; i++) begin
+      fll_forced_value = (i % 3 == 0);
+      @(negedge pclk);
+    end
+    fll_forced_value = 1'b0;
+    repeat (3) @(negedge pclk);
+    check(locked && !dut.u_regs.lost_lock, "3 of 8 cycles active: still locked");
+    for (cycles = 0; cycles < 20 && locked; cycles++) begin
+      fll_forced_value = (cycles % 2 == 0);
+      @(negedge pclk);
+    end
+    fll_forced = 1'b0;
+    @(negedge pclk);
+    check(!locked && dut.u_regs.lost_lock && cycles <= 10,
+          $sformatf("4 of 8 cycles active: lock lost after %0d cycles", cycles));
+  endtask
+
+  // ---- a new N through a start (lock at 14, write 18) ----
+  task automatic new_n();
+    int cycles, old_band;
+    power_up();
+    write_ok(NDIV, 14);
+    write_ok(CTRL, ENABLE | START);
+    wait_locked(1200, cycles);
+    check(cycles > 0 && n == 14, "locked at N = 14");
+    old_band = band;
+    write_ok(NDIV, 18);
+    repeat (10) @(negedge pclk);
+    check(n == 14 && locked, "NDIV = 18 written: n stays 14, still locked");
+    write_ok(CTRL, ENABLE | START);
+    @(negedge pclk);
+    check(!locked && dut.busy, "start: locked clears, busy, in the next cycle");
+    wait_locked(1200, cycles);
+    check(cycles > 0 && cycles <= LOCK_BUDGET && n == 18,
+          $sformatf("start: relocked at N = 18 after %0d cycles", cycles));
+    check(band != old_band && band_right(band, 18),
+          $sformatf("in a new band (%0d, was %0d)", band, old_band));
+  endtask
+
+  // ---- trims that cannot succeed ----
+  task automatic trim_failure(input real kvco_rel, input int want_code, input string what);
+    int cycles;
+    power_up();
+    pll.kvco_rel = kvco_rel;
+    write_ok(CTRL, ENABLE | START);
+    wait_state(800, ACQUIRE, cycles);
+    check(cycles > 0, $sformatf("%s: trim finished", what));
+    check(dut.u_regs.trim_fail && trim == want_code,
+          $sformatf("%s: trim_fail %0b, code %0d (want 1, %0d)", what, dut.u_regs.trim_fail, trim, want_code));
+  endtask
+
+  // ---- band searches that cannot succeed ----
+  task automatic band_failure(input real f_mult, input int want_band, input string what);
+    power_up();
+    pll.f_mult = f_mult;
+    write_ok(CTRL, ENABLE | START);
+    repeat (16 + 5 * 40 + 4) @(negedge pclk);
+    check(dut.u_regs.band_fail && band == want_band && !dut.busy && hold && !fll_en,
+          $sformatf("%s: band_fail %0b, band %0d, busy %0b", what, dut.u_regs.band_fail, band, dut.busy));
+  endtask
+
+  // ---- known count differences ----
+  // Kvco is set for a count difference of exactly delta (a multiple of half
+  // a count) and the manual band 15 put where both windows end a quarter of a
+  // divided cycle from the nearest half, so the reading is exact.
+  task automatic known_trim(input int n_value, input real delta, input int want_code,
+                            input bit want_fail, output int code);
+    int cycles, delta2;
+    real offset;
+    power_up();
+    offset       = 0.25 - delta / 2.0 - 0.5 * $floor((0.25 - delta / 2.0) / 0.5);
+    pll.f_mult   = n_value * F_REF * (1.0 + offset / 96.0) / pll.band_freq(15);
+    pll.kvco_abs = delta * n_value * F_REF / (96.0 * 2.0 * pll.dv);
+    write_ok(BAND, 15);
+    write_ok(NDIV, n_value);
+    write_ok(CTRL, ENABLE | START | BAND_MANUAL);
+    wait_state(800, ACQUIRE, cycles);
+    delta2 = dut.u_trim.delta2;
+    code   = trim;
+    check(delta2 == int'(2.0 * delta) && code == want_code && code == code_formula(n_value, delta2)
+          && dut.u_regs.trim_fail == want_fail,
+          $sformatf("N = %0d, count difference %0.1f (read %0.1f), rho %0.1f: code %0d, trim_fail %0b (want %0d, %0b)",
+                    n_value, delta, delta2 / 2.0, n_value * delta2 / 2.0, code,
+                    dut.u_regs.trim_fail, want_code, want_fail));
+  endtask
+
+  // ---- the trim point the loop closes from ----
+  // Band 15 placed so that the lock control is at `control` (V).
+  task automatic preset_point(input real control, input logic [1:0] want_vsel);
+    int cycles, want_trim;
+    power_up();
+    pll.f_mult = 16 * F_REF / (pll.band_freq(15) * (1.0 + pll.kvco_rel * control));
+    write_ok(BAND, 15);
+    write_ok(CTRL, ENABLE | START | BAND_MANUAL);
+    wait_locked(800, cycles);
+    want_trim = 2 * 116 + ((want_vsel == 2'b10) ? 8 : 17);
+    check(cycles > 0 && preset_vsel == want_vsel && trim_cycles == want_trim,
+          $sformatf("lock control %+0.3f V: closed from vsel %b (want %b), trim %0d cycles (%0d), locked %0d",
+                    control, preset_vsel, want_vsel, trim_cycles, want_trim, cycles));
+  endtask
+
+  // ---- both manual ----
+  task automatic manual_codes();
+    int cycles;
+    power_up();
+    write_ok(BAND, 15);
+    write_ok(TRIM, 5);
+    write_ok(CTRL, ENABLE | START | BAND_MANUAL | TRIM_MANUAL);
+    repeat (10) @(negedge pclk);
+    check(band == 15 && trim == 5 && !hold && fll_en, "manual band and trim: loop closed after the bias start");
+    wait_locked(600, cycles);
+    check(cycles >= 64 + 2, $sformatf("manual band and trim: locked %0d cycles after closing (64 quiet)", cycles));
+    write_ok(CTRL, 0);
+    repeat (2) @(negedge pclk);
+    check(!en && hold && div_rst && !fll_en && !locked && !dut.busy, "enable cleared: macro off, loop held");
+  endtask
+
+  initial begin
+    int code14, code18, code;
+    real gm_ratio;
+
+    $display("# cold starts");
+    cold_start(14);
+    cold_start(16);
+    cold_start(18);
+
+    $display("# registers");
+    writes_while_busy();
+    bad_writes();
+
+    $display("# loss of lock and a new N");
+    loss_of_lock(1'b1);
+    loss_of_lock(1'b0);
+    lock_window();
+    new_n();
+
+    $display("# failures of calibration");
+    trim_failure(0.02, 15, "Kvco 25 times low");
+    trim_failure(2.0, 0, "Kvco 5.5 times high");
+    trim_failure(0.0, 15, "no Kvco");
+    band_failure(3.0, 31, "ring 3 times fast");
+    band_failure(0.3, 0, "ring 3 times slow");
+
+    $display("# known count differences");
+    // equal differences at N = 14 and 18: codes 8 and 2, Gm in the ratio of N
+    known_trim(14, 8.0, 8, 1'b0, code14);
+    known_trim(18, 8.0, 2, 1'b0, code18);
+    // either side of the clamps at N = 16: ideal codes 18.1, 14.9, 0.3, -1.3
+    known_trim(16, 5.0, 15, 1'b1, code);
+    known_trim(16, 5.5, 15, 1'b0, code);
+    known_trim(16, 10.0, 0, 1'b0, code);
+    known_trim(16, 11.0, 0, 1'b1, code);
+    gm_ratio = (0.70 + 0.04 * code14) / (0.70 + 0.04 * code18);
+    check(gm_ratio > 18.0 / 14.0 - 0.04 / 0.78 && gm_ratio < 18.0 / 14.0 + 0.04 / 0.78,
+          $sformatf("Gm(N = 14) / Gm(N = 18) = %0.3f against 18/14 = %0.3f", gm_ratio, 18.0 / 14.0));
+
+    $display("# trim point at closing");
+    preset_point(-0.085, 2'b10);
+    preset_point(-0.035, 2'b00);
+    preset_point(0.035, 2'b00);
+    preset_point(0.085, 2'b01);
+
+    $display("# manual codes");
+    manual_codes();
+
+    $display("failures = %0d", failures);
+    $finish(0);
+  end
+
+  // whole-run guard
+  initial begin
+    #400000;
+    $display("FAIL  bench timed out");
+    $display("failures = %0d", failures + 1);
+    $finish(0);
+  end
+endmodule

@@ -1,0 +1,137 @@
+"""The control logic (rtl/): reset test and stand-in bench in Icarus,
+synthesis in Yosys, lint in Verilator, and the logic bench's own Python.
+
+Each bench prints `failures = K` as its last line; a missing line, a
+non-zero K or a failed compile fails the test.  The reset test is also run on
+a copy of the RTL with one flop's reset value removed, where it must fail.
+"""
+import importlib.util
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+BENCH = ROOT / "tests" / "logic"
+
+
+def run(cmd, timeout=300):
+    return subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
+
+
+def bench_failures(testbench, rtl, work):
+    """Compile and run a bench; return (failures or None, stdout + stderr)."""
+    image = Path(work) / (testbench[0].stem + ".vvp")
+    built = run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image),
+                 *map(str, testbench), *map(str, rtl)])
+    if built.returncode != 0:
+        return None, built.stdout + built.stderr
+    ran = run(["vvp", "-n", str(image)])
+    text = ran.stdout + ran.stderr
+    lines = [line for line in ran.stdout.splitlines() if line.strip()]
+    match = re.fullmatch(r"failures = (\d+)", lines[-1].strip()) if lines else None
+    if ran.returncode != 0 or match is None:
+        return None, text
+    return int(match.group(1)), text
+
+
+class LogicBenches(unittest.TestCase):
+    def setUp(self):
+        self.assertTrue(RTL, "no rtl/*.sv")
+        self.work = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.work.cleanup()
+
+    def test_reset(self):
+        failures, text = bench_failures([BENCH / "reset_tb.sv"], RTL, self.work.name)
+        self.assertEqual(failures, 0, text[-3000:])
+
+    def test_reset_catches_unknown_output(self):
+        copy = Path(self.work.name) / "rtl"
+        shutil.copytree(ROOT / "rtl", copy)
+        seq = copy / "seq.sv"
+        source = seq.read_text()
+        broken = source.replace("      en     <= 1'b0;\n", "", 1)
+        self.assertNotEqual(broken, source, "seq.sv no longer resets en as expected")
+        seq.write_text("// deliberate test bug: en has no reset value\n" + broken)
+        failures, text = bench_failures([BENCH / "reset_tb.sv"],
+                                        sorted(copy.glob("*.sv")), self.work.name)
+        self.assertIsNotNone(failures, text[-3000:])
+        self.assertGreater(failures, 0, "the reset test missed an unknown en")
+
+    def test_standin_bench(self):
+        failures, text = bench_failures([BENCH / "pll_standin.sv", BENCH / "ctrl_standin_tb.sv"],
+                                        RTL, self.work.name)
+        self.assertEqual(failures, 0, "\n".join(
+            line for line in text.splitlines() if not line.startswith("ok ")))
+
+
+class LogicTools(unittest.TestCase):
+    def test_yosys_synthesis(self):
+        res = run(["yosys", "-q", "-p",
+                   "read_slang rtl/*.sv --top romsa_ctrl; synth -top romsa_ctrl; check -assert"])
+        self.assertEqual(res.returncode, 0, (res.stdout + res.stderr)[-3000:])
+        self.assertNotIn("ERROR", res.stdout + res.stderr)
+
+    def test_verilator_lint(self):
+        res = run(["verilator", "--lint-only", "-Wall", "--top-module", "romsa_ctrl",
+                   *map(str, RTL)])
+        self.assertEqual(res.returncode, 0, res.stderr[-3000:])
+        self.assertNotIn("%Warning", res.stderr)
+
+
+def logic_bench():
+    spec = importlib.util.spec_from_file_location("romsa_logic_bench", ROOT / "benches" / "logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+class LogicBenchScript(unittest.TestCase):
+    """benches/logic.py without its simulations (the sign-off runs those)."""
+
+    def setUp(self):
+        self.bench = logic_bench()
+        self.work = tempfile.TemporaryDirectory()
+        self.folder = Path(self.work.name)
+
+    def tearDown(self):
+        self.work.cleanup()
+
+    def test_kvco_scaled_about_zero(self):
+        # band 0 has vc = 0 on its grid; band 1 does not (f(0) = 2.2 GHz by
+        # interpolation between -0.2 and +0.2 V)
+        source = self.folder / "grid.txt"
+        source.write_text("t_ref 4e-9\n"
+                          "ring_f 0 -0.3 3.7e9\nring_f 0 0 4.0e9\nring_f 0 0.3 4.6e9   # uneven\n"
+                          "ring_f 1 -0.2 2.0e9\nring_f 1 0.2 2.4e9\nring_f 1 0.4 2.5e9\n")
+        out = self.bench.kvco_scaled(source, 0.5, self.folder / "half.txt").read_text()
+        got = {(int(b), float(v)): float(f) for _, b, v, f in
+               (line.split() for line in out.splitlines() if line.startswith("ring_f"))}
+        want = {(0, -0.3): 3.85e9, (0, 0.0): 4.0e9, (0, 0.3): 4.3e9,
+                (1, -0.2): 2.1e9, (1, 0.2): 2.3e9, (1, 0.4): 2.35e9}
+        self.assertEqual(set(got), set(want))
+        for key, value in want.items():
+            self.assertAlmostEqual(got[key] / value, 1.0, places=6, msg=str(key))
+        self.assertIn("t_ref 4e-9", out)
+
+    def test_kvco_scaled_refuses_a_file_without_ring(self):
+        source = self.folder / "empty.txt"
+        source.write_text("t_ref 4e-9\n")
+        with self.assertRaises(self.bench.CannotRun):
+            self.bench.kvco_scaled(source, 0.6, self.folder / "out.txt")
+
+    def test_missing_parameter_file_gives_no_figure(self):
+        res = run([sys.executable, "benches/logic.py", "--params", str(self.folder / "none.txt"),
+                   "--work", str(self.folder / "work")])
+        self.assertNotEqual(res.returncode, 0)
+        self.assertNotRegex(res.stdout, r"(?m)^failures = ")
+
+
+if __name__ == "__main__":
+    unittest.main()

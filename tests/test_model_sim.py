@@ -1,0 +1,63 @@
+"""Smoke test of the real-number model (model/, doc/model.md).
+
+Builds the lock bench once (model/sim.py: Verilator unless ROMSA_MODEL_SIM
+says icarus), then checks a cold start to lock at N = 16 within the
+specification's 3 us on the hand-written typical-corner parameters, and that
+bad parameter files stop the run with a clear message.
+"""
+import shutil
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import sim  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+TYPICAL = CASES / "model_tt_typical.txt"
+LOCK_LIMIT_US = 3.0          # lock time, reset release to the lock flag
+
+
+class ModelSim(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.work = Path(tempfile.mkdtemp(prefix="romsa_model_"))
+        sim.build(cls.work)
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.work, ignore_errors=True)
+
+    def test_lock_n16(self):
+        r = sim.lock(TYPICAL, 16, self.work)
+        print(f"\nmodel lock at N = 16 ({sim.simulator()}): {r}")
+        self.assertEqual(r["locked"], 1, r)
+        self.assertLessEqual(r["lock_us"], LOCK_LIMIT_US, r)
+        self.assertEqual(r["band"], 12, r)           # 4.04 GHz at Vc = 0 is nearest 4 GHz
+        self.assertEqual((r["trim_fail"], r["band_fail"]), (0, 0), r)
+
+    def test_unknown_name(self):
+        with self.assertRaises(sim.SimError) as e:
+            sim.lock(CASES / "model_unknown_name.txt", 16, self.work)
+        self.assertIn("model_unknown_name.txt:4: unknown parameter name 'ring_gain'", str(e.exception))
+
+    def test_line_not_parsed(self):
+        with self.assertRaises(sim.SimError) as e:
+            sim.lock(CASES / "model_bad_line.txt", 16, self.work)
+        self.assertIn("model_bad_line.txt:4: cannot parse 'lf_r' (not a number: '10k')", str(e.exception))
+
+    def test_missing_parameter(self):
+        # the typical file without div_delay
+        text = "".join(l for l in TYPICAL.read_text().splitlines(True)
+                       if not l.startswith("div_delay"))
+        short = self.work / "model_no_div_delay.txt"
+        short.write_text(text)
+        with self.assertRaises(sim.SimError) as e:
+            sim.lock(short, 16, self.work)
+        self.assertIn("missing parameter 'div_delay'", str(e.exception))
+
+
+if __name__ == "__main__":
+    unittest.main()

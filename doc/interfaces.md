@@ -55,3 +55,58 @@ seed and the corner's `.param`s), `$SIGNOFF_NETLIST` (the listed cells) and
 work in `$SIGNOFF_DIR`; ngspice finds the tool's `.spiceinit` through
 `$SPICE_USERINIT_DIR`. `benches/lib/ngspice.py` runs a deck and refuses a run
 that did not reach its end marker.
+
+## Control logic (rtl/, SystemVerilog)
+Top module `romsa_ctrl`, one clock domain, `pclk`, which the system ties to
+the 250 MHz reference (the logic runs on reference edges), plus the divided
+clock's own counter. Ports:
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| pclk, presetn | in | 1 | reference clock; active-low reset (APB's) |
+| psel, penable, pwrite | in | 1 | APB-style slave (no wait states: pready = 1) |
+| paddr | in | 8 | byte address, registers on 4-byte steps |
+| pwdata / prdata | in / out | 32 | |
+| pready, pslverr | out | 1 | pslverr on an invalid write (below) or address |
+| en | out | 1 | macro enable (bias, ring) |
+| band | out | 5 | ring band code (0 fastest) |
+| trim | out | 4 | gm trim code, Gm = Gm0 (0.70 + 0.04 code) |
+| n | out | 5 | divide ratio N = 14..18, taken from NDIV only when a sequence starts |
+| hold, vsel | out | 1, 2 | filter forced (hold = 1) to Vc = 0 (vsel 00), +dV (01), -dV (10) |
+| fll_en, div_rst | out | 1 | FLL enable; divider reset (active high) |
+| div_clk | in | 1 | divided clock, its own domain (counted in Gray code) |
+| fll_active | in | 1 | the PFD's qualified-pulse flag (synchronised) |
+| locked | out | 1 | STATUS.locked |
+
+Registers (32 bits, unused bits read 0):
+
+| addr | name | bits |
+|---|---|---|
+| 0x00 | CTRL | 0 enable, 1 start (write 1 starts a sequence, reads 0), 2 auto_relock, 3 band_manual, 4 trim_manual |
+| 0x04 | NDIV | 4:0 N; only 14..18 accepted (else PSLVERR, no change); reset value 16 |
+| 0x08 | BAND | 4:0 band in use (read); the manual band (write) |
+| 0x0C | TRIM | 3:0 trim in use (read); the manual trim (write) |
+| 0x10 | STATUS | 0 locked, 1 lost_lock (sticky), 2 trim_fail (sticky), 3 band_fail (sticky), 4 busy; write 1 clears a sticky bit |
+| 0x14 | LOCKCFG | 7:0 quiet cycles for lock (reset 64); 11:8 loss count in an 8-cycle window (reset 4) |
+| 0x18 | TRIMCFG | 15:0 rho_target, the wanted N x count difference of the trim (reset from the design, see the logic's source) |
+
+A write to NDIV, BAND or TRIM while busy gives PSLVERR and changes nothing;
+so does any address not listed.
+
+Timing the macro sees (rtl/seq.sv, rtl/trim_cal.sv): n takes NDIV one
+reference cycle after a start, with locked already low and the divider held
+in reset; the band search holds the filter at Vc = 0 (hold = 1, vsel = 00)
+and runs 5 steps of 40 cycles; the trim counts 96 cycles at +dV and at -dV
+(116 cycles a window with its settling and read-out) and then leaves the
+filter held at the trim point (-dV, 0 or +dV) nearest the lock control its
+two counts place; the loop closes (hold = 0) from there, and fll_en rises
+half a reference cycle after the divider's release (a falling-edge flop),
+so the PFD's first reference pulse meets a released divider; fll_en falls
+with hold.
+
+## Model parameter file (model/, one a corner)
+Plain text written by `model/fit.py`, one `name value ...` a line, `#`
+comments; the model reads it at time 0 (plusarg `+params=FILE`) and stops
+with an error on an unknown name, a missing one or an unparsed line.
+Units are SI (s, V, A, Hz, F, Ohm). The names and the equations that use
+them are in `doc/model.md`.

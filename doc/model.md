@@ -1,0 +1,191 @@
+# romsa real-number model
+
+The model (`model/`, SystemVerilog) is romsa's loop as equations, one module
+a block with the ports of its subcircuit, run event by event at the
+reference edges, the sampling instants, the ring's tap edges, the divided
+clock's edges and the pump's pulse edges; between events every state moves
+by its closed-form solution, so there is no time step. The control logic
+(`rtl/`) runs inside it unchanged. Its parameters come from block benches at
+one corner (`model/fit.py`), one file a corner.
+
+## Parameter file
+`name value ...` a line, `#` starts a comment. Tables repeat the name with
+their keys first. Units are SI. Every name below is required (tables at
+every band 0..31 or code 0..15); an unknown name, a missing one, a line that
+does not parse (a field that is not a plain number, a wrong field count, a
+key out of range, a repeated entry) or a value the equations cannot take
+stops the run with `$fatal` and names the file, the line and the field.
+
+| name | values | meaning (and where the fit takes it) |
+|---|---|---|
+| t_ref | s | reference period, 4e-9 (the bench drives the reference; the model checks its period against t_ref to 1 ps) |
+| ring_f | band vc f | ring frequency (Hz) at band 0..31 and control vc (V); a grid of at least three vc a band (at most 16); the model interpolates linearly in vc between grid points and extends the end segments (ring tune, loaded as in the loop) |
+| ring_amp | band vc a | peak a (V) of ph0p − ph0n, so ph0p − ph0n = a sin(2π p): the swing of one side, peak to peak; linear in vc on its own grid (the fit uses ring_f's), held at the grid's ends |
+| ring_slew_ratio | r | slew at the crossing over the sine's (about 1.03) |
+| samp_delay | s | reference pin to sampling instant (the main pulser's pulse falling) |
+| samp_kick | s | phase ph0 loses at each sample (the sampler's charge), in s of ring time |
+| gm | code g isat | small-signal Gm (S) and saturated output (A) at trim code 0..15; the output is isat·tanh(g·v/isat) |
+| gm_offset | v | the gm's input offset (V) |
+| lf_r, lf_c1, lf_c2 | value | the filter's differential R (Ohm), C1, C2 (F) at the corner's res_scale and cap_scale |
+| lf_dv | v | the trim points' control, ±dV (V), with hold = 1 and vsel 01 / 10 |
+| pfd_d | band d | dead zone D (s) at each band: the lead a flip-flop must keep for its pulse to qualify |
+| pfd_offset | s | lock offset: divided edge against the sampling instant at the pump's null |
+| pfd_min_pulse | s | shortest qualified pulse the pump passes whole, the one at the dead zone's edge (a qualified pulse lasts from the decision to the reset) |
+| cp_i | code i | pump current (A) at trim code 0..15 (it copies the gm's tail) |
+| div_delay | s | the divider's clock crossing (ph2 inverted, 3/4 of a ring cycle after ph0's) to div_clk's rising edge |
+
+## Equations
+- Ring: phase p (ring cycles), whole at ph0's rising crossing, with
+  dp/dt = f(band, vc(t)); f linear in vc on each grid segment, so p over an
+  interval is exact for the filter's vc(t): the interval is cut where vc
+  crosses an inner grid point and at vc's one extremum, and each piece is
+  f_j·Δt + k_j·∫(vc − vc_j)dt in closed form. The ring starts at p = 0
+  when en rises (swing_bias's few ns of settling folded away). f ≤ 0 at a
+  reached vc stops the run.
+- Divider: its clock is ph2 inverted (romsa_pll's Xbdiv takes ph2n, ph2p):
+  rising edges at p = k + 3/4. div_clk rises div_delay after every N-th
+  rising edge (N = n for n ≥ 8, else n + 8) and falls div_delay after the
+  2nd; it is high while div_rst holds the divider, and after div_rst falls
+  the count starts at the clock's first falling edge (analog/divider.sp).
+  Each tap edge's time solves p(t) = k + 1/4 or k + 3/4 by Newton steps
+  on the phase (slope f), kept in a bracket, to 1e-16 s; it is solved again
+  whenever vc's trajectory changes.
+- Sampler and gm: at each sampling instant s_k = ref edge + samp_delay, the
+  held value v_k = r·a·sin(2π(m − p(s_k))), with m the nearest whole
+  number of ring cycles, a = ring_amp(band, vc(s_k)) and
+  r = ring_slew_ratio: positive when ph0's rising crossing comes after the
+  sampling instant (late), which raises vc and speeds the ring (the sign
+  loop_core.sp sets); the gm drives i_k = isat·tanh(g·(v_k + gm_offset)/isat)
+  into the filter from s_k until s_k+1 (the hold: a zero-order hold, the
+  half-cycle delay). The ring's phase then drops by samp_kick·f(s_k) cycles
+  (samp_kick/T_vco).
+- Filter: C2 on vc = vcp − vcn; R in series with C1 across it. With a
+  constant current i between events, q = C2·vc + C1·u (u on C1) and
+  w = vc − u:
+  q(t) = q0 + i·s, w(t) = w∞ + (w0 − w∞)·e^(−s/τ2), w∞ = i·R·C1/(C1+C2),
+  τ2 = R·C1·C2/(C1+C2), so
+  vc(t) = vc0 + i/(C1+C2)·s + C1·(w∞ − w0)/(C1+C2)·(1 − e^(−s/τ2)).
+  i is the gm's current plus the pump's. hold = 1 forces vc to 0 (vsel 00
+  or 11), +lf_dv (01) or −lf_dv (10) and empties R (u = vc); the gm and
+  pump then drive the switches, not the filter; the hold's settling (tens of
+  ns) is folded away.
+- PFD and pump: the PFD's reference edge is the replica pulser's, at
+  s_k + pfd_offset, so its skew is x = (divided edge) − s_k − pfd_offset.
+  The flip-flop that fires first leads; if the other has not fired
+  D = pfd_d(band) later, its pulse qualifies: up (x > 0: a late divided
+  edge, raises vc) or dn goes high from that decision until the reset,
+  pfd_min_pulse after the other edge, so it lasts |x| − D + pfd_min_pulse;
+  |x| < D gives no pulse. The pump drives cp_i(trim) into the filter while
+  up (out while dn) is high: the charge is q = cp_i·(|x| − D + pfd_min_pulse).
+  Edges while a flip-flop is set do nothing, so a missing divided edge
+  keeps up high over several cycles (the frequency detector).
+  fll_active is high through the PFD's reference cycle [edge k, edge k+1)
+  exactly when up or dn was high in [edge k−1, edge k) (analog/pfd_dz.sp),
+  so it is 1 for a cycle in which the pump had a qualified pulse.
+  fll_en low resets the PFD and stops the pump.
+
+Changes from the first wording of this page: the pump's charge flows as a
+constant current from the PFD's decision to its reset, not as a packet at
+the decision. The filter takes constant currents in closed form, so this is
+exact and needs no forecast of the later edge, which a packet at the
+decision (before that edge) would. The charge is cp_i·(|x| − D +
+pfd_min_pulse), not cp_i·(|x| − D), since the qualifier regenerates to a
+whole pulse ending at the reset (pfd_min_pulse is that pulse at |x| = D).
+ring_amp's a is the peak of ph0p − ph0n, the swing of one side (0.19 V at
+tt: 2π·f·a·r = 4.93 mV/ps, the crossing slew of the settling run), not
+twice it.
+
+## Blocks (model/)
+| file | module | subcircuit | ports at this level |
+|---|---|---|---|
+| rnm_pkg.sv | package rnm_pkg | — | the parameters, the file reader, vc's trajectory, ring_phase and ring_solve |
+| rnm_ring.sv | rnm_ring | ring (+ swing_bias) | vc trajectory (vc_t0, vc0, vc_slope, vc_exp, vc_tau), band, en, samp (the sampler's pulse: its load on ph0) → ph0 at the sampling instant (phase, f, a), ph2, freq |
+| rnm_pulser.sv | rnm_pulser | pulser (main; REPLICA = 1 the PFD's) | ref_clk, en → pulse, pulseb |
+| rnm_sampler.sv | rnm_sampler | sampler | ph0 (phase, f, a) → vs (outp − outn), phase_err |
+| rnm_gm.sv | rnm_gm | gm (+ cgm_bias) | vs, trim, en → i_gm |
+| rnm_loop_filter.sv | rnm_loop_filter | loop_filter | i_gm, i_cp, hold, vsel → vc trajectory, vc |
+| rnm_pfd_dz.sv | rnm_pfd_dz | pfd_dz | ref_clk (the replica's pulseb), div, en (fll_en), band → up, dn, fll_active |
+| rnm_cp.sv | rnm_cp | cp | up, dn, en (fll_en), trim (its bias is the gm's trimmed line) → i_cp |
+| rnm_divider.sv | rnm_divider | divider | clk (ph2 inverted), n, rst → div_clk |
+| romsa_model.sv | romsa_model | romsa_pll | below |
+| tb_romsa_lock.sv | tb_romsa_lock | — | the lock bench |
+
+Folded away: swing_bias into the ring's en, cgm_bias into the gm's, the
+pulsers' and the pump's enables, the cml2cmos buffers (the divider's tap
+buffer's delay is in div_delay; clk_out and the dummy buffers are not
+modelled). Currents are in A into vcp (out of vcn); voltages are
+differential. `rnm_time.svh` holds the time helpers each module includes.
+
+romsa_model's ports: `ref_clk` (the 250 MHz reference, a logic input the
+bench drives; its rising edge is the reference edge and pclk; `ref` is a
+SystemVerilog keyword), `presetn` and the APB bus (`psel penable pwrite
+paddr pwdata prdata pready pslverr`, to romsa_ctrl), `locked`, `div_clk`,
+and observations: `phase_err` (real, s: ph0's crossing minus the last
+sampling instant, (m − p)/f), `vc` (real, V, at the filter's last event),
+`freq` (real, Hz, at the ring's last event), `ring_cycles` (int: ring
+cycles, counted at the divider's clock, since the last sampling instant)
+and `ring_count` (int: those in the last whole reference cycle). The counts
+run between sampling instants, not reference edges: in lock the tap edges
+sit T/4 before the sampling instant, so the count cannot flicker there.
+
+## Events and time
+`timescale 1ps/1fs`: times are reals in s inside the model, delays are
+realtime. A block that waits for a computed time keeps it (t_due), forks a
+delay to it and acts at the wake only if t_due is still that time, so a
+re-solved edge simply leaves a stale wake that does nothing. No
+intra-assignment delays (Verilator 5.046 reads their right-hand side late
+and loses events), no level-sensitive handlers with side effects (Verilator
+runs them as logic, at times of its own: edges only there).
+
+## Checks (romsa_model)
+At each reference edge, `$error` (counted in `n_errors`) when the
+reference period differs from t_ref by over 1 ps, and when, in a
+reference cycle wholly inside lock: fll_active is high; ring_count is not N;
+the band differs from the band at lock. Register behaviour the model can
+see: n changes only at a sequence start, i.e. not while locked, and with
+the divider held in reset in the cycle it changes or the next. The plusarg
+`+rnm_no_lock_checks` turns off the three lock checks for benches that
+disturb a locked loop on purpose. Verilator stops at the first `$error`;
+Icarus goes on and the bench prints the count.
+
+## Simulators
+Both run the same sources: Icarus Verilog 13 (`iverilog -g2012`) and
+Verilator 5.046 (`verilator --binary --timing --build-jobs 1`, with
+`--timescale 1ps/1fs` for the logic's files, which carry no timescale).
+The benches should use **Verilator**: a 3 µs cold start to lock takes 0.1 to
+0.2 s there against about 6 s in Icarus (both on the typical case, the
+machine loaded), so a sweep over N and corners costs the build (about 45 s,
+one job) and then nothing; the bring-up code builds against it too.
+Icarus is for X: it is 4-state, so an unreset flop of the logic reaches
+the model as X (the model's blocks take X on en or a code as off, and an X
+band as band 0), where Verilator's 2-state build shows 0. The logic's reset
+test runs under Icarus.
+Constructs both take: real ports, a package of reals and real arrays,
+`$fgets` and string methods (`len`, `substr`, indexing), `$sscanf` of one
+token, `fork`/`join_none` delays. Avoided: `$sscanf` return counts (they
+differ), string `case` and `"\r"` (Icarus), associative arrays and array
+`ref` arguments (Icarus), `$realtime` in a package function (Icarus), the
+system time scaled in place (Verilator drops the fraction of a ps).
+
+## Running it
+`model/sim.py`: `lock(params_file, n, workdir, max_cycles=750)` builds
+once a workdir (again when a source changes) and returns locked, lock_us
+(reset release to the lock flag), band, trim, trim_fail, band_fail and the
+run's wall time; it raises `sim.SimError` with the simulator's message on a
+failed build, a stopped run or a failed check. `ROMSA_MODEL_SIM=icarus`
+picks Icarus. `make -C model` runs N = 16 on the hand-written typical
+parameters (`tests/cases/model_tt_typical.txt`, not a fit), `make -C model
+sweep` N = 14..18, `make -C model trace` writes the per-cycle trace;
+`tests/test_model_sim.py` is the smoke test.
+
+For a C++ harness (bring-up): build romsa_model (not the bench) with
+`verilator --cc --exe --build --timing --build-jobs 1 --timescale 1ps/1fs
+-Imodel --top-module romsa_model`, the files in sim.py's order but
+`tb_romsa_lock.sv`; the real ports are `double` members. The model has
+delays of its own, so the harness moves time through the model's events
+(`while (eventsPending() && nextTimeSlot() <= t) { time(nextTimeSlot());
+eval(); }`) up to each of its own edges. Context time counts the model's
+precision, fs (a reference cycle is 4,000,000); the model's period check
+stops a harness that gets this wrong. `+params=FILE` goes in through
+`commandArgs(argc, argv)`. Checked with a scratch harness: lock at N = 16
+in 2.96 µs of model time, 0.09 s of wall time.
