@@ -161,7 +161,7 @@ Review of the first transistor loop
        deck's settle is ``make loop-whole``.
      - Rows ``lock_tt``, ``lock`` (settling run); ``hold_tt``, ``hold``,
        ``ref_spur``, ``power`` (ten cycles).
-     - Built and met in C3 and C4: the settling run settled at every corner
+     - Built and met in C3, C4 and C5: the settling run settled at every corner
        (crossing in 9 / 7 / 12 cycles at tt / ss / ff); the ten transistor
        cycles held at every corner (+10.5 to +1.9, +11.2 to -1.3, +10.3 to
        +1.9 ps), 3.07 mW at tt, spur -46.0 dBc at worst (README).  The
@@ -277,10 +277,10 @@ Review of the two-run plan
      - Settling run within 20 minutes a corner; each bench prints its
        budget; the ring bench reads only the window's ends.
      - CI's wall time and each bench's (README).
-     - Built: in C4 every bench kept within 25 minutes a corner (hold at
-       ff 21.9); the settling run took 17.2 / 19.5 / 20.2 minutes (aim 20)
-       and the whole run 41.5 minutes (aim 30, limit 45), so the aims stay
-       open (key ``bench_time``).
+     - Built: in C5 every bench kept within 25 minutes a corner (at most
+       16.1) and the settling run within 20 (15.0 to 16.1); the whole run
+       took 37.2 minutes (limit 45), over the 30 aimed at (key
+       ``bench_time``).
    * - TR-5
      - The settled criterion passes a loop 12 ps off the SSPD's null with
        its integrator held.

@@ -94,6 +94,16 @@ Runs named in the tables:
   failure on the open list; 12:05:03 to 12:46:30
   UTC, 41.5 minutes, with one or two other tasks on the machine. Its
   figures equal C3's.
+- **C5**: the same on commit 0ad57f2 (the logic, the model, benches model
+  and logic), 2026-12-21 13:23:26 to 14:00:39 UTC (37.2 minutes; the
+  whole-deck settle, the one other run, was paused while CI used seven or
+  more cores): 149
+  unit tests OK, `SIGNOFF OPEN` (31 of 39 specification items passed, every
+  failure on the open list), CI exit 0. Its loop and hold figures equal
+  C4's.
+- **S10-model-C**: the model bench at one corner (`python3 tools/handrun.py
+  model C --out build/s10/model-C`), 2026-12-21 12:45 to 13:22 UTC; its
+  figures equal C5's.
 - **S3-loop-C**, **S5-hold-C**: single runs of the present benches at one
   corner (`python3 tools/handrun.py BENCH C --out build/s3|s5/BENCH-C`),
   2026-12-21 10:30 to 11:14 UTC, five or six at a time on 8 cores; their
@@ -115,8 +125,13 @@ loads, no layout).
 | hold_tt / hold: ten transistor cycles | = 1 | 1 | 1 | 1 | C3 | met |
 | ref_spur | ≤ −32 dBc | −49.5 | −46.0 | −53.0 | C3 | met |
 | power at 4 GHz (whole deck in the hold run) | ≤ 20 mW | 3.07 | 2.36 | 4.19 | C3 | met |
-| bandwidth, peaking, lock_time, jitter, jitter_check, model_agreement | | | | | | not built (model, noise) |
-| logic_bench, bringup, flow_setup, flow_hold, flow_drc | | | | | | not built |
+| bandwidth: after trim, farthest of N = 14, 16, 18 (model) | 7 to 13 MHz | 12.30 | 8.54 | 13.10 | C5 | **not met** at ff (below) |
+| peaking (model) | ≤ 2 dB | 1.11 | 0.96 | 1.40 | C5 | met |
+| lock_time: reset release to lock flag, largest over N (model) | ≤ 3 µs | 2.58 | 2.64 | 2.77 | C5 | met |
+| logic_bench: failed checks (no corner) | 0 | 0 | | | C5 | met |
+| bandwidth_untrimmed (stretch, printed): trim code 8 | | 12.86 | 6.83 | 17.21 | C5 | printed |
+| jitter, jitter_check, model_agreement | | | | | | not built (noise; the hold bench's model run) |
+| bringup, flow_setup, flow_hold, flow_drc | | | | | | not built |
 
 The loop's own rules and block rows (C3, equal to C1's):
 
@@ -147,7 +162,7 @@ started 30 ps outside the dead zone on the early side:
 | crossing time (cycles to the last qualified pulse) | 9 | 7 | 12 |
 | settled at cycle (limit 76) | 44 | 54 | 44 |
 | lock_offset_ps; sample_offset_ps | −9.8; −0.6 | +8.5; −3.1 | −20.5; +3.5 |
-| wall time (C4) | 17.2 min | 19.5 min | 20.2 min |
+| wall time (C5) | 15.4 min | 16.1 min | 15.0 min |
 
 The ten transistor cycles (C3), started with ph0's crossing 10 ps after the
 sampling instant, from the state of a pre-run of the same deck with the
@@ -156,20 +171,54 @@ control set to give back the sampler's kick:
 | | tt | ss | ff |
 |---|---|---|---|
 | band; lock control | 12; −28.8 mV | 6; −63.6 mV | 23; +26.4 mV |
-| time step | 2 ps | 2 ps | 1.5 ps |
+| time step (C3, C4; C5 at ff: 1.8 ps, the same figures) | 2 ps | 2 ps | 1.5 ps |
 | sampler's kick on ph0 (second calibration cycle) | +1.19 ps | +1.11 ps | +0.86 ps |
 | phase error at the first and the eleventh sampling instant | +10.5 → +1.9 ps | +11.2 → −1.3 ps | +10.3 → +1.9 ps |
 | 16 ring cycles in each; fll_active low | yes; yes | yes; yes | yes; yes |
 | held sample (mean); control's motion | +36.6 mV; +0.65 mV | +28.1 mV; +0.49 mV | +42.0 mV; +0.78 mV |
 | held | 1 | 1 | 1 |
 | power; spur | 3.07 mW; −49.5 dBc | 2.36 mW; −46.0 dBc | 4.19 mW; −53.0 dBc |
-| wall time (C4) | 17.2 min | 15.7 min | 21.9 min |
+| wall time (C5) | 14.0 min | 13.6 min | 16.1 min |
 
 The error falls 12 to 14 % a cycle at tt and ff, near the plan's
 proportional 16 %; at ss it falls slowly at first and faster later (the loop
 gain at ss is about half the plan's, LR-5). The first cycle's error grows by
 about 1 ps: the first reference edge after the pre-run's quiet stretch
 carries a start-up transient of its own (doc/notes/hold-ff-overshoot.md).
+
+The model bench (C5): the fit at the corner, the real-number model's
+lock from reset release at N = 14, 16 and 18 with the logic inside, and the
+closed loop's |H| (hold delay included) at the band and trim code the logic
+chose:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| bandwidth after trim, N = 14 / 16 / 18 (MHz) | 11.35 / 9.67 / 12.30 | 8.75 / 8.54 / 8.78 | 10.48 / 13.10 / 12.10 |
+| bw_mhz (farthest from 10 MHz); limit 7 to 13 | 12.30 | 8.54 | **13.10** |
+| peaking_db (largest); limit 2 | 1.11 | 0.96 | 1.40 |
+| bandwidth at trim code 8 (spread over N) | 12.86 (3.95) | 6.83 (1.05) | 17.21 (7.55) |
+| lock_us (largest, reset release to the lock flag); limit 3 | 2.58 | 2.64 | 2.77 |
+| band / trim code at N = 14, 16, 18 | 15/14, 12/10, 9/7 | 8/15 (trim_fail), 6/15, 4/11 | 27/10, 22/6, 18/2 |
+| bench wall time (C5) | 10.9 min | 12.5 min | 15.8 min |
+
+Bandwidth misses by 0.1 MHz at ff, N = 16: the band search ends on the last
+band that is still fast at mid control (band 22), whose lock control is
+-54 mV where Kvco is 1.9 GHz/V, while the trim measured the gain around mid
+control; band 23 would lock at +26 mV. At tt the same puts N = 18 (band 9,
+-91 mV) at 12.30 MHz. At ss the trim reaches its end (code 15, trim_fail at N = 14):
+the ring's swing and Gm*R are low there, and the trim counts only the
+ring's gain (LR-5). All three stay open (keys band_nearest, trim_bandwidth).
+
+The logic bench (C5, no corner, the typical fit model/fit_tt.params):
+cold starts at N = 14, 16 and 18 (2.58 / 2.62 / 2.57 µs to the lock flag,
+band and trim read back over APB and checked against the band table and
+the trim's formula), lock at 14 then NDIV = 18 and a new start (relock in
+a new band), writes of NDIV, BAND and TRIM while busy (PSLVERR, nothing
+changes), invalid NDIV, a reference phase jump that loses lock and the
+auto-relock, a Kvco out of the trim's reach both ways (trim_fail, code
+clamped), and equal count differences at N = 14 and 18 giving Gm in the
+ratio of N; with the reset test in Icarus (no unknown output in 28 072
+checks): `failures = 0`.
 
 Block figures behind them (C1, C3):
 
@@ -182,19 +231,21 @@ Block figures behind them (C1, C3):
 | ring's fastest point (divider bench's top clock) | 8.62 GHz | 6.37 GHz | 12.28 GHz |
 | pulse width; ref pin to sampling instant | 56.3 ps; 83.0 ps | 74.4 ps; 112.1 ps | 45.9 ps; 65.7 ps |
 
-Wall time of each bench at a corner in C4 (minutes, eight at a time on 8
-cores; tt / ss / ff): ring 7.8 / 9.0 / 14.8 (×2: 7.6 / 8.8 / 11.5), sampler
-11.7 / 11.9 / 12.0 (×2: 11.5 / 3.3 / 11.7), loop 17.2 / 19.5 / 20.2, hold
-17.2 / 15.7 / 21.9, pfd_cp 5.5 / 6.5 / 5.4, divider 3.3 / 4.7 / 7.0, bias
-1.4 / 1.4 / 1.4. Every bench is within the 25 minutes a bench may take; the
-settling run at ff is 0.2 minutes over the 20 it aims at, and the whole run
-(41.5 minutes) is within the 45 allowed but over the 30 aimed at (key
-bench_time in signoff/pending). In C3, with more work beside it, the same
-benches took up to a third longer.
+Wall time of each bench at a corner in C5 (minutes, eight at a time on 8
+cores; tt / ss / ff): ring 6.3 / 7.3 / 11.2 (×2: 6.2 / 7.0 / 9.1), sampler
+9.1 / 9.1 / 9.4 (×2: 9.2 / 2.4 / 9.3), model 10.9 / 12.5 / 15.8 (×2: stops
+at once, not built), loop 15.4 / 16.1 / 15.0, hold 14.0 / 13.6 / 16.1,
+pfd_cp 4.8 / 4.8 / 4.6, divider 3.3 / 3.7 / 5.5, bias 1.2 / 1.1 / 1.2,
+logic 1.0. Every bench is within the 25 minutes a bench may take and the
+settling run within its 20; the whole run (37.2 minutes) is within the 45
+allowed but over the 30 aimed at (key bench_time in signoff/pending). The
+loop and hold benches now find their band in about three ring runs
+(ringtune.nearest_band) and the hold bench runs at 1.8 ps at ff; in C4 they
+took up to 20.2 and 21.9 minutes.
 
 Plots (drawn by `tools/plots.py`): `doc/plots/tuning_tt.png` (ring tuning
 over the window, C1) and `doc/plots/lock_tt.png` (the settling run at tt,
-C1, whose preset was 3.5 MHz).
+C5).
 
 ## What it needs
 
@@ -215,6 +266,8 @@ C1, whose preset was 3.5 MHz).
 | `make test` | what CI runs: the Python known-answer tests, then `signoff run signoff/romsa.toml`, which must end `SIGNOFF OPEN` or better |
 | `make loop-whole` | the whole transistor deck's settle at tt, outside the sign-off (about 2.7 hours) |
 | `signoff sim signoff/romsa.toml BENCH --corner tt` | one bench at one corner while designing |
+| `python3 benches/logic.py --params model/fit_tt.params --work DIR` | the logic bench by hand (about a minute) |
+| `make -C tests/logic` | the logic's reset test and stand-in bench in Icarus |
 | `python3 tools/handrun.py BENCH CORNER` | one command bench at one corner with signoff's corner header and cells, no time-out (not a sign-off) |
 | `bash .ci/run` | CI: installs what the project uses, then `make test` |
 
