@@ -35,8 +35,8 @@ it and judges it, at one corner:
             divider's first edge, which so lands in the dead zone (the
             pre-run's times after the state scaled to the lock control's
             frequency); ten reference cycles, trap.
-  Every run takes the corner's step, STEP_AT (2 ps at tt and ss, 1.8 ps at
-  ff, where 2 ps stops; 1.5 ps elsewhere).
+  Every run takes the corner's step, ngspice.corner_step (2 ps at tt and
+  ss, 1.8 ps at ff, where 2 ps stops; 1.5 ps elsewhere).
 
 What it prints (figures, `name = value`):
   held       1 when each of the ten cycles has exactly 16 ring cycles,
@@ -79,14 +79,6 @@ TRIM = 8
 CYCLES = 10             # reference cycles judged
 START_PS = 10.0         # phase error at the first sampling instant (crossing late)
 STEP = 2e-12            # largest step that runs on this kit (kit notes)
-# the step a corner takes: at ff (-40 C, 0.735 V) a 2 ps step stops with
-# "Timestep too small" within 0.3 ns of the start, from the operating point
-# and from a state alike, and 1.9 ps within 0.7 ns; 1.8 ps runs
-# (doc/notes/hold-ff-step.md); a corner not listed takes 1.5 ps.  Chosen
-# ahead, not by a run that fails: signoff voids a bench whose ngspice run
-# stopped.
-STEP_AT = {"tt": 2e-12, "ss": 2e-12, "ff": 1.8e-12}
-STEP_ELSE = 1.5e-12
 T_REL = 0.3e-9          # divider released, FLL enabled (before any reference edge)
 T_TAIL = 0.2e-9         # run past the 11th sampling instant: fll_active reports cycle 10
 FLL_LAG = 0.1e-9        # fll_active takes its new report within this of the sampling instant
@@ -580,7 +572,7 @@ def main():
           f"gain {kvco / 1e9:.3f} GHz/V, common mode {vcm * 1e3:.1f} mV", flush=True)
 
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    step = STEP_AT.get(corner, STEP_ELSE)
+    step = ngspice.corner_step(corner)
     print(f"# corner {corner or '(not named)'}: trap at {step * 1e12:g} ps", flush=True)
     pre = prerun(header, netlist, folder, band, vc, vdd, n_fet, step, vcm)
     print(f"# pre-run: control {vc * 1e3:+.2f} mV (mean {pre['vc_mean'] * 1e3:+.2f}), ring "

@@ -100,8 +100,6 @@ KICK_PLACE = 2.8e-9         # the first placed sampling instant near here
 KICK_AFTER = 12             # ring periods after the last placed instant
 KICK_SKIP = 1.0e-9          # crossings before this are not fitted (start-up)
 KICK_GUESS = 1.2e-12        # kick assumed when placing the second instant
-KICK_STEP_AT = {"tt": 2e-12, "ss": 2e-12}   # the kick runs' step a corner
-KICK_STEP_ELSE = 1.5e-12
 # dead zone sweeps (benches/lib/deadzone.py)
 IDLE = None
 
@@ -534,10 +532,9 @@ def kick_fit(cross, instants, period, skip=KICK_SKIP):
 def measure_kick(header, netlist, folder, band, vc, cm, vdd, period, fets):
     """The sampler's kick on ph0 and the sampling path's delays (see the
     module docstring).  Returns a dict."""
-    # at ff (-40 C, 0.735 V) a 2 ps step stops with "Timestep too small" in
-    # this deck as in the hold bench's (doc/notes/hold-ff-step.md): the
-    # corner's step is chosen ahead, 2 ps at tt and ss, 1.5 ps elsewhere
-    step = min(ringtune.step_for(period), KICK_STEP_AT.get(corner_name(), KICK_STEP_ELSE))
+    # at ff a 2 ps step stops in this deck as in the hold bench's: the
+    # corner's step, chosen ahead (ngspice.corner_step)
+    step = min(ringtune.step_for(period), ngspice.corner_step(corner_name()))
     t_a = KICK_PLACE + 3 * period
     budget("kick, free ring", t_a * 1e9, fets, step * 1e12)
     va = _kick_run(header, netlist, folder, "kick_a", band, vc, cm, vdd, [KICK_E1], t_a, step)

@@ -97,3 +97,12 @@ class Runner(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class CornerStep(unittest.TestCase):
+    """The trap step a corner takes is one table, chosen ahead."""
+
+    def test_known_and_other_corners(self):
+        self.assertEqual(ngspice.corner_step("tt"), 2e-12)
+        self.assertEqual(ngspice.corner_step("ff"), 1.8e-12)
+        self.assertEqual(ngspice.corner_step("nokit"), ngspice.OTHER_STEP)

@@ -40,6 +40,21 @@ def env():
     return header, netlist, folder
 
 
+# The largest trap step that a deck holding the pulser and the sampler takes
+# at each corner: at ff (-40 C, 0.735 V) 2 ps stops with "Timestep too small"
+# within the first nanosecond and 1.9 ps by 0.7 ns, while 1.8 ps runs
+# (doc/notes/hold-ff-step.md); a corner not listed takes 1.5 ps.  Chosen
+# ahead, never by a run that stops: signoff voids a bench whose run stopped.
+CORNER_STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 1.8e-12}
+OTHER_STEP = 1.5e-12
+
+
+def corner_step(corner=None):
+    """CORNER_STEP of CORNER (default $SIGNOFF_CORNER)."""
+    corner = os.environ.get("SIGNOFF_CORNER", "") if corner is None else corner
+    return CORNER_STEP.get(corner, OTHER_STEP)
+
+
 def corner_params(header):
     """The .param values of the corner header (vdd, res_scale, ...)."""
     params = {}

@@ -21,6 +21,8 @@ pulser and the sampler.
 
 **Fix.** (1) The fit runs one tune a control, each stepping through the
 bands as the ring bench does. (2) The kick runs take their step from the
-corner, chosen ahead: 2 ps at tt and ss, 1.5 ps elsewhere. The bench then
+corner, chosen ahead, from the one table the hold bench uses too
+(benches/lib/ngspice.py, corner_step: 2 ps at tt and ss, 1.8 ps at ff;
+both kick runs of build/s10/model-ff2 ran again at 1.8 ps in build/s11). The bench then
 ran at ff (build/s10/model-ff2, 13:06 to 13:22 UTC, 952 s): bandwidth
 10.48 to 13.10 MHz over N = 14, 16, 18, peaking 1.40 dB, lock 2.77 us.
