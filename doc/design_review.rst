@@ -277,9 +277,9 @@ Review of the two-run plan
      - Settling run within 20 minutes a corner; each bench prints its
        budget; the ring bench reads only the window's ends.
      - CI's wall time and each bench's (README).
-     - Built: in C5 every bench kept within 25 minutes a corner (at most
-       16.1) and the settling run within 20 (15.0 to 16.1); the whole run
-       took 37.2 minutes (limit 45), over the 30 aimed at (key
+     - Built: in C6 every bench kept within 25 minutes a corner (at most
+       14.8) and the settling run within 20 (11.9 to 13.6); the whole run
+       took 32.3 minutes (limit 45), over the 30 aimed at (key
        ``bench_time``).
    * - TR-5
      - The settled criterion passes a loop 12 ps off the SSPD's null with

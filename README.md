@@ -99,8 +99,14 @@ Runs named in the tables:
   whole-deck settle, the one other run, was paused while CI used seven or
   more cores): 149
   unit tests OK, `SIGNOFF OPEN` (31 of 39 specification items passed, every
-  failure on the open list), CI exit 0. Its loop and hold figures equal
-  C4's.
+  failure on the open list), CI exit 0. Its loop figures and its hold
+  figures at tt and ss equal C4's; at ff the hold bench ran at 1.8 ps.
+- **C6**: the same on commit 2028cb9 (one corner step table for the hold
+  bench and the model fit, the typical fit replaced by C5's), 2026-12-21
+  14:10:20 to 14:42:36 UTC (32.3 minutes, nothing else running): 150 unit
+  tests OK, `SIGNOFF OPEN` (31 of 39 items passed, every failure on the
+  open list), CI exit 0. Its figures equal C5's (lock time at ff 2.762 µs
+  against 2.766, the fit's kick runs at 1.8 ps).
 - **S10-model-C**: the model bench at one corner (`python3 tools/handrun.py
   model C --out build/s10/model-C`), 2026-12-21 12:45 to 13:22 UTC; its
   figures equal C5's.
@@ -164,21 +170,24 @@ started 30 ps outside the dead zone on the early side:
 | lock_offset_ps; sample_offset_ps | −9.8; −0.6 | +8.5; −3.1 | −20.5; +3.5 |
 | wall time (C5) | 15.4 min | 16.1 min | 15.0 min |
 
-The ten transistor cycles (C3), started with ph0's crossing 10 ps after the
+The ten transistor cycles (C5), started with ph0's crossing 10 ps after the
 sampling instant, from the state of a pre-run of the same deck with the
 control set to give back the sampler's kick:
 
 | | tt | ss | ff |
 |---|---|---|---|
 | band; lock control | 12; −28.8 mV | 6; −63.6 mV | 23; +26.4 mV |
-| time step (C3, C4; C5 at ff: 1.8 ps, the same figures) | 2 ps | 2 ps | 1.5 ps |
+| time step | 2 ps | 2 ps | 1.8 ps |
 | sampler's kick on ph0 (second calibration cycle) | +1.19 ps | +1.11 ps | +0.86 ps |
-| phase error at the first and the eleventh sampling instant | +10.5 → +1.9 ps | +11.2 → −1.3 ps | +10.3 → +1.9 ps |
+| phase error at the first and the eleventh sampling instant | +10.5 → +1.9 ps | +11.2 → −1.3 ps | +10.3 → +1.8 ps |
 | 16 ring cycles in each; fll_active low | yes; yes | yes; yes | yes; yes |
-| held sample (mean); control's motion | +36.6 mV; +0.65 mV | +28.1 mV; +0.49 mV | +42.0 mV; +0.78 mV |
+| held sample (mean); control's motion | +36.6 mV; +0.65 mV | +28.1 mV; +0.49 mV | +41.5 mV; +0.77 mV |
 | held | 1 | 1 | 1 |
 | power; spur | 3.07 mW; −49.5 dBc | 2.36 mW; −46.0 dBc | 4.19 mW; −53.0 dBc |
 | wall time (C5) | 14.0 min | 13.6 min | 16.1 min |
+
+At ff, C3 and C4 ran at 1.5 ps and gave +10.3 → +1.9 ps, +42.0 mV and
++0.78 mV, with the same power and spur.
 
 The error falls 12 to 14 % a cycle at tt and ff, near the plan's
 proportional 16 %; at ss it falls slowly at first and faster later (the loop
@@ -231,17 +240,18 @@ Block figures behind them (C1, C3):
 | ring's fastest point (divider bench's top clock) | 8.62 GHz | 6.37 GHz | 12.28 GHz |
 | pulse width; ref pin to sampling instant | 56.3 ps; 83.0 ps | 74.4 ps; 112.1 ps | 45.9 ps; 65.7 ps |
 
-Wall time of each bench at a corner in C5 (minutes, eight at a time on 8
-cores; tt / ss / ff): ring 6.3 / 7.3 / 11.2 (×2: 6.2 / 7.0 / 9.1), sampler
-9.1 / 9.1 / 9.4 (×2: 9.2 / 2.4 / 9.3), model 10.9 / 12.5 / 15.8 (×2: stops
-at once, not built), loop 15.4 / 16.1 / 15.0, hold 14.0 / 13.6 / 16.1,
-pfd_cp 4.8 / 4.8 / 4.6, divider 3.3 / 3.7 / 5.5, bias 1.2 / 1.1 / 1.2,
-logic 1.0. Every bench is within the 25 minutes a bench may take and the
-settling run within its 20; the whole run (37.2 minutes) is within the 45
-allowed but over the 30 aimed at (key bench_time in signoff/pending). The
-loop and hold benches now find their band in about three ring runs
-(ringtune.nearest_band) and the hold bench runs at 1.8 ps at ff; in C4 they
-took up to 20.2 and 21.9 minutes.
+Wall time of each bench at a corner in C6 (minutes, eight at a time on 8
+cores, nothing else running; tt / ss / ff): ring 5.8 / 6.8 / 9.7 (×2: 6.1 /
+6.7 / 7.7), sampler 8.1 / 8.4 / 7.5 (×2: 7.0 / 2.0 / 7.6), model 8.2 / 9.4 /
+12.0 (×2: stops at once, not built), loop 11.9 / 13.6 / 13.4, hold 12.1 /
+11.9 / 14.8, pfd_cp 4.9 / 4.5 / 4.3, divider 3.1 / 3.8 / 5.0, bias 1.1 /
+1.1 / 1.1, logic 0.8. Every bench is within the 25 minutes a bench may take
+and the settling run within its 20; the whole run (32.3 minutes) is within
+the 45 allowed but over the 30 aimed at (key bench_time in
+signoff/pending). C5, with the paused whole-deck settle resuming in its
+last minutes, took 37.2; C4, before the loop and hold benches found their
+band in about three ring runs (ringtune.nearest_band) and before the hold
+bench ran at 1.8 ps at ff, 41.5.
 
 Plots (drawn by `tools/plots.py`): `doc/plots/tuning_tt.png` (ring tuning
 over the window, C1) and `doc/plots/lock_tt.png` (the settling run at tt,
