@@ -3,8 +3,10 @@
 
 benches/logic/tb_romsa_logic.sv is built once by Verilator and run on the
 given parameter file (main and loss cases), then on two copies of it whose
-ring Kvco puts the trim out of reach (trim_fail); the logic's reset test
-runs in Icarus.  We print every check as a comment and the figure
+ring Kvco puts the trim out of reach (trim_fail), and on two copies whose
+ring is scaled so that the band above the one the search ends on locks near
+mid (the logic must move to it) or past the search's resolution (it must
+not); the logic's reset test runs in Icarus.  We print every check as a comment and the figure
 `failures = K`.  A build that fails, a missing file, or a run that stops or
 prints no summary exits non-zero with no figure.
 
@@ -33,6 +35,16 @@ DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_tt_typical.txt"
 # ring Kvco scale, and the code the trim must clamp at (rho 0.6 and 1.8 of
 # the typical's, beyond the codes' 0.68 .. 1.32)
 KVCO_CASES = ((0.6, 15), (1.8, 0))
+
+# band move: the band above the searched one made to lock at this share of
+# dV above mid, and whether the logic must move there. 1/8: about 0.4 % of f
+# slow at mid, inside the search's last half count (1/64 of f), with the
+# searched band a band step (4 to 5 %) fast; 3/4: about 2 % slow, past it.
+# At N = 16 the trim's chord is 13 half counts at tt, at the move's floor
+# of 12 (rtl/trim_cal.sv), so the cases run at N = 16 only where the file's
+# chord is well above it; the bench picks N = 14 (chord about 15).
+BAND_MOVE_N = 14
+BAND_MOVE_CASES = ((0.125, True), (0.75, False))
 
 BUILD_TIMEOUT_S = 900
 RUN_TIMEOUT_S = 300
@@ -130,6 +142,64 @@ def kvco_scaled(source, factor, dest):
     return dest
 
 
+def ring_table(lines):
+    """{band: [(vc, f), ...] sorted} from a parameter file's lines."""
+    grid = {}
+    for line in lines:
+        fields = line.split("#")[0].split()
+        if fields[:1] == ["ring_f"]:
+            grid.setdefault(int(fields[1]), []).append((float(fields[2]), float(fields[3])))
+    return {band: sorted(points) for band, points in grid.items()}
+
+
+def ring_at(points, vc):
+    """f at vc, linear between grid points and on the end segments (the model's rule)."""
+    j = 0
+    while j < len(points) - 2 and points[j + 1][0] <= vc:
+        j += 1
+    (v0, f0), (v1, f1) = points[j], points[j + 1]
+    return f0 + (f1 - f0) * (vc - v0) / (v1 - v0)
+
+
+def scalar(lines, name):
+    for line in lines:
+        fields = line.split("#")[0].split()
+        if fields[:1] == [name] and len(fields) == 2:
+            return float(fields[1])
+    raise CannotRun(f"no {name} in the parameter file")
+
+
+def band_move_scaled(source, share, n, dest):
+    """The parameter file with every ring_f scaled by one factor so that, at
+    divide ratio n, the band above the one the search ends on runs at n
+    f_ref at a control share x lf_dv above mid. Returns (the file, the band
+    the search ends on, the band above it)."""
+    lines = source.read_text().splitlines()
+    grid = ring_table(lines)
+    if not grid:
+        raise CannotRun(f"{source}: no ring_f lines")
+    target = n / scalar(lines, "t_ref")
+    vc = share * scalar(lines, "lf_dv")
+    pairs = [b for b in grid if b >= 1 and b - 1 in grid and len(grid[b]) >= 2 and len(grid[b - 1]) >= 2]
+    if not pairs:
+        raise CannotRun(f"{source}: no two neighbouring bands in ring_f")
+    above = min(pairs, key=lambda b: abs(ring_at(grid[b], vc) / target - 1))
+    factor = target / ring_at(grid[above], vc)
+    # the search must end on the band below: fast at mid, the one above slow
+    if not (factor * ring_at(grid[above - 1], 0.0) >= target > factor * ring_at(grid[above], 0.0)):
+        raise CannotRun(f"{source}: no ring scale puts band {above} at {vc * 1e3:.1f} mV with band "
+                        f"{above - 1} fast at mid")
+    out = [f"# {source.name} with every ring_f scaled {factor:.6f}: band {above} runs at N = {n} at "
+           f"{vc * 1e3:+.1f} mV (logic bench, band move)"]
+    for line in lines:
+        fields = line.split("#")[0].split()
+        if fields[:1] == ["ring_f"]:
+            line = f"ring_f {fields[1]} {fields[2]} {factor * float(fields[3]):.7e}"
+        out.append(line)
+    dest.write_text("\n".join(out) + "\n")
+    return dest, above - 1, above
+
+
 def model_run(exe, work, params, plusargs, label):
     """One run of the bench; returns (checks, failures, its lines)."""
     cmd = [exe, f"+params={params}", "+verilator+error+limit+1000"] + list(plusargs)
@@ -186,6 +256,12 @@ def main(argv):
         runs.append((f"trim_fail_kvco_x{factor:.2f}",
                      lambda factor=factor: kvco_scaled(params, factor, work / f"kvco_x{factor:.2f}_{params.stem}.txt"),
                      ["+run=trim_fail", f"+want_code={code}"]))
+    for share, moves in BAND_MOVE_CASES:
+        file, searched, above = band_move_scaled(params, share, BAND_MOVE_N,
+                                                 work / f"band_move_{share:.3f}dv_{params.stem}.txt")
+        runs.append((f"band_move_{share:.3f}dv", lambda file=file: file,
+                     ["+run=band_move", f"+n={BAND_MOVE_N}", f"+want_searched={searched}",
+                      f"+want_band={above if moves else searched}"]))
 
     checks = failures = 0
     print(f"# parameters {params}")

@@ -30,6 +30,11 @@ Figures (`name = value`):
   bw_untrimmed_mhz  -3 dB frequency at trim code 8, the one farthest from 10 MHz
                     (bw_untrimmed_spread_mhz: largest less smallest over N)
   lock_us           largest over N of the model's reset-release-to-lock time
+  bw_trim_m2_mhz    smallest over N of the -3 dB frequency with the code two
+                    below the one the logic chose (clamped at 0), and
+  bw_trim_p2_mhz    largest over N with it two above (clamped at 15): how far
+                    a trim that errs by two codes moves the bandwidth
+                    (DR-5, LR-5; doc/trim.md); no row judges them
 and comment lines with every N's band, trim, trim_fail, lock control, Ks, Gm,
 Kvco, phase margin.  A fit that fails, a model run that fails or does not
 lock, a band search that fails, a loop with no phase margin or no -3 dB point
@@ -184,6 +189,13 @@ def figures_at(p, band, trim, n):
     return res
 
 
+def trim_off2(code, lo=0, hi=15):
+    """The codes two below and two above CODE, clamped to LO..HI."""
+    if not lo <= code <= hi:
+        raise ValueError(f"trim code {code} outside {lo}..{hi}")
+    return max(code - 2, lo), min(code + 2, hi)
+
+
 def farthest(values, target=TARGET_MHZ):
     """The value of VALUES farthest from TARGET (the worst for a window
     around it)."""
@@ -250,11 +262,12 @@ def main():
         raise ngspice.SimError(f"the model (model/sim.py) cannot be imported: {err}")
     runs = lock_runs(sim, params, Path(folder) / "sim")
 
-    trimmed, untrimmed = {}, {}
+    trimmed, untrimmed, off2 = {}, {}, {}
     for n, r in runs.items():
         try:
             trimmed[n] = figures_at(p, r["band"], r["trim"], n)
             untrimmed[n] = figures_at(p, r["band"], UNTRIMMED, n)
+            off2[n] = {c: figures_at(p, r["band"], c, n) for c in trim_off2(r["trim"])}
         except ValueError as err:
             raise ngspice.SimError(f"N = {n}, band {r['band']}, trim {r['trim']}: {err}")
     for n, r in runs.items():
@@ -267,6 +280,10 @@ def main():
               f"{t['f_peak_hz'] / 1e6:.2f} MHz, unity gain {t['fc_hz'] / 1e6:.2f} MHz, phase "
               f"margin {t['pm_deg']:.1f} deg; code {UNTRIMMED}: -3 dB {u['bw_hz'] / 1e6:.3f} MHz, "
               f"peaking {u['peak_db']:.3f} dB")
+    for n, r in runs.items():
+        lo, hi = trim_off2(r["trim"])
+        print(f"#   codes two off: {lo}: -3 dB {off2[n][lo]['bw_hz'] / 1e6:.3f} MHz, "
+              f"{hi}: -3 dB {off2[n][hi]['bw_hz'] / 1e6:.3f} MHz (N = {n})")
     bw = [t["bw_hz"] / 1e6 for t in trimmed.values()]
     bwu = [u["bw_hz"] / 1e6 for u in untrimmed.values()]
     print(f"bw_mhz = {farthest(bw):.4f}")
@@ -274,6 +291,8 @@ def main():
     print(f"bw_untrimmed_mhz = {farthest(bwu):.4f}")
     print(f"bw_untrimmed_spread_mhz = {max(bwu) - min(bwu):.4f}")
     print(f"lock_us = {max(r['lock_us'] for r in runs.values()):.4f}")
+    print(f"bw_trim_m2_mhz = {min(off2[n][trim_off2(r['trim'])[0]]['bw_hz'] for n, r in runs.items()) / 1e6:.4f}")
+    print(f"bw_trim_p2_mhz = {max(off2[n][trim_off2(r['trim'])[1]]['bw_hz'] for n, r in runs.items()) / 1e6:.4f}")
     print(f"# bandwidth after trim {min(bw):.3f} to {max(bw):.3f} MHz, at code {UNTRIMMED} "
           f"{min(bwu):.3f} to {max(bwu):.3f} MHz over N = {', '.join(map(str, runs))}")
     print(f"# parameter file {params}; bench wall time {time.monotonic() - wall0:.0f} s")

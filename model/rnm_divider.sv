@@ -6,6 +6,12 @@
 // of each period (high two clock cycles).
 // clk is the ring's tap (ph2 inverted, rising at frac(p) = 3/4); div_delay
 // covers the CML crossing to div_clk (cml2cmos and the retiming flop).
+// Start state (tb_romsa_step): st_edge > 0 (s) runs the divider without a
+// reset and places its count so that div_clk rises at the clock edge
+// nearest st_edge - div_delay: at each clock edge until that one, the
+// edges still to come are counted from the last clock period and the
+// count set from them; div_clk stays low up to that edge, which so is the
+// first divided edge.  st_edge < 0: none.
 `timescale 1ps/1fs
 // Delays are times the model computes at run time (a few may be 0).
 /* verilator lint_off ZERODLY */
@@ -13,6 +19,7 @@ module rnm_divider (
   input  logic       clk,
   input  logic [4:0] n,
   input  logic       rst,
+  input  real        st_edge,
   output logic       div_clk
 );
   import rnm_pkg::*;
@@ -23,6 +30,9 @@ module rnm_divider (
   int   cnt = 0, nd;
   real  t_out = 1e30;   // when q reaches div_clk (ps)
   logic wake = 0;
+  bit   placed = 0;
+  real  t_clk = -1.0;   // the last clock edge (s), while placing
+  int   kk;
 
   initial div_clk = 1'b1;
   // the path's delay: q reaches div_clk div_delay later (q changes at most
@@ -57,13 +67,35 @@ module rnm_divider (
     cnt = 0;
   end
 
-  always @(posedge clk) if (run) begin
+  // a start state: the edges still to come to the placed one, kk, from
+  // the last clock period; the count then makes the kk-th edge from now
+  // the N-th (cnt reaches nd there)
+  task automatic place();
+    real t, per;
+    t = now_s();
+    if (t_clk > 0.0 && t - t_clk > 1e-12) begin
+      per = t - t_clk;
+      kk = int'($floor((st_edge - div_delay - t) / per + 0.5));
+      if (kk < 0)
+        $fatal(1, "rnm_divider: the divided edge to place at %g s comes before the ring's second tap edge", st_edge);
+      cnt = ((nd - kk - 1) % nd + nd) % nd;
+      run = 1;
+      if (kk == 0) placed = 1;
+    end
+    t_clk = t;
+  endtask
+
+  always @(posedge clk) begin
     nd = $isunknown(n) ? 16 : (n >= 8 ? int'(n) : int'(n) + 8);
-    cnt++;
-    if (cnt == 2) q = 1'b0;
-    if (cnt >= nd) begin
-      q = 1'b1;
-      cnt = 0;
+    if (st_edge > 0.0 && !placed && rst !== 1'b1) place();
+    if (run) begin
+      cnt++;
+      if (cnt == 2) q = 1'b0;
+      if (cnt >= nd) begin
+        q = 1'b1;
+        cnt = 0;
+      end
+      if (st_edge > 0.0 && !placed) q = 1'b0;      // the placed edge is the first
     end
   end
 endmodule

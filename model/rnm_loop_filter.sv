@@ -11,12 +11,18 @@
 // hold = 1 forces vc to 0 (vsel 00 or 11), +lf_dv (01) or -lf_dv (10) and
 // empties R (u = vc); the gm and pump currents then go into the switches.
 // The hold's settling (tens of ns) is folded away.
+// Start state (tb_romsa_step): st_t > 0 places vc = st_vc and C1's voltage
+// u = st_vc1 at time st_t (s).  Until then, at every event, q and w are set
+// so that the current the filter now has brings them there at st_t:
+//   q = q_a - i (st_t - t),  w = w_inf + (w_a - w_inf) exp((st_t - t)/tau2)
+// (q_a = C2 st_vc + C1 st_vc1, w_a = st_vc - st_vc1); st_t < 0: none.
 `timescale 1ps/1fs
 module rnm_loop_filter (
   input  real        i_gm,
   input  real        i_cp,
   input  logic       hold,
   input  logic [1:0] vsel,
+  input  real        st_t, st_vc, st_vc1,
   output real        vc_t0, vc0, vc_slope, vc_exp, vc_tau,
   output real        vc
 );
@@ -43,8 +49,15 @@ module rnm_loop_filter (
       q = ct * vh;
       w = 0.0;
       i = 0.0;
-    end else
+    end else begin
       i = i_gm + i_cp;
+      if (st_t > 0.0 && t_f < st_t) begin
+        s = st_t - t_f;
+        w_inf = i * lf_r * lf_c1 / ct;
+        q = lf_c2 * st_vc + lf_c1 * st_vc1 - i * s;
+        w = w_inf + (st_vc - st_vc1 - w_inf) * $exp(s / tau2);
+      end
+    end
     w_inf    = i * lf_r * lf_c1 / ct;
     vc       = (q + lf_c1 * w) / ct;
     vc_slope = i / ct;

@@ -14,6 +14,8 @@
 // fll_active: high through [ref edge k, ref edge k+1) exactly when up or dn
 // was high at some time in [ref edge k-1, ref edge k).
 // en (fll_en) low: both flip-flops reset, no pulses, fll_active low.
+// st_fll: fll_active's value before the first reference edge (a start
+// state, tb_romsa_step; 0 for a cold start), taken at its rise.
 `timescale 1ps/1fs
 // Delays are times the model computes at run time (a few may be 0).
 /* verilator lint_off ZERODLY */
@@ -22,6 +24,7 @@ module rnm_pfd_dz (
   input  logic       div,
   input  logic       en,
   input  logic [4:0] band,
+  input  logic       st_fll,
   output logic       up,
   output logic       dn,
   output logic       fll_active
@@ -32,7 +35,9 @@ module rnm_pfd_dz (
   real  t_dec = 1e30, t_rst = 1e30;     // due times (ps) of the decision and the reset
   logic wake_dec = 0, wake_rst = 0;
 
+  bit   started = 0;
   initial begin up = 0; dn = 0; fll_active = 0; end
+  always @(posedge st_fll) if (!started) fll_active = 1'b1;
 
   task automatic clear();
     qu = 0; qd = 0; up = 0; dn = 0; resetting = 0;
@@ -61,6 +66,7 @@ module rnm_pfd_dz (
 
   always @(posedge ref_clk) if (loaded) begin
     // capture: report the cycle that ends here
+    if (en === 1'b1) started = 1;
     fll_active = (en === 1'b1) && seen;
     seen = up | dn;
     if (en === 1'b1 && !qu && !resetting) begin

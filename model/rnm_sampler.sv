@@ -7,17 +7,23 @@
 // ph0_* come from the ring at the sampling instant (its pulse's fall).
 // phase_err (observation): ph0's crossing minus the sampling instant (s),
 // (m - p)/f at the sampled frequency.
+// st_vs: the value held before the first sample (a start state,
+// tb_romsa_step; 0 for a cold start).
 `timescale 1ps/1fs
 module rnm_sampler (
   input  real ph0_p, ph0_f, ph0_a,
+  input  real st_vs,
   output real vs,
   output real phase_err
 );
   import rnm_pkg::*;
   real m;
+  bit  sampled = 0;
   initial begin vs = 0.0; phase_err = 0.0; end
+  always @(st_vs) if (!sampled) vs = st_vs;
 
   always @(ph0_p or ph0_f or ph0_a) if (loaded && ph0_f > 0.0) begin
+    sampled = 1;
     m = $floor(ph0_p + 0.5);
     vs = ring_slew_ratio * ph0_a * $sin(2.0 * 3.14159265358979323846 * (m - ph0_p));
     phase_err = (m - ph0_p) / ph0_f;

@@ -1,14 +1,11 @@
-// romsa_model -- romsa's real-number model: the blocks of analog/romsa_pll.sp
-// (loop_core's blocks inlined) as their equations, wired as there, with the
-// control logic romsa_ctrl inside it.  Event-driven: reference edges,
-// sampling instants, ring tap edges, divided-clock edges and the pump's
-// pulse edges; between events every state moves by its closed form.
-// Folded away: swing_bias (into the ring's en), cgm_bias (into the gm's,
-// pulsers' and pump's en), the cml2cmos buffers (the divider's clock is ph2
-// inverted, its buffer delay is in div_delay; clk_out is not modelled).
+// romsa_model -- romsa's real-number model: romsa_core (the blocks of
+// analog/romsa_pll.sp as their equations) driven by the control logic
+// romsa_ctrl, as in the macro, and the model's checks.
 // Parameters: +params=FILE (doc/model.md), read at time 0.
 // Plusarg +rnm_no_lock_checks turns off the checks made while locked (for
-// benches that disturb a locked loop on purpose).
+// benches that disturb a locked loop on purpose); +ring_p0=P sets the
+// ring's phase at en's rise to P cycles (0 unless given: a sweep of the
+// start phase).
 `timescale 1ps/1fs
 module romsa_model (
   input  logic        ref_clk,        // 250 MHz reference; pclk of the logic
@@ -37,16 +34,17 @@ module romsa_model (
   logic [4:0] band, n;
   logic [3:0] trim;
   logic [1:0] vsel;
-  // ---- analog nets ----
-  logic pulse, pulseb, pref, prefb, ph2, dclk, up, dn, fll_active;
-  real  vc_t0, vc0, vc_slope, vc_exp, vc_tau;
-  real  ph0_p, ph0_f, ph0_a, vs, i_gm, i_cp;
+  // ---- from the core ----
+  logic pulse, dclk, ph0, up, dn, fll_active;
+  real  vs;
+  real  ring_p0 = 0.0;
 
   initial begin
-    string file;
-    if (!$value$plusargs("params=%s", file))
-      $fatal(1, "romsa_model: no parameter file: give +params=FILE");
-    read_params(file);
+    string s;
+    if ($value$plusargs("ring_p0=%s", s)) begin
+      if (!is_real_token(s)) $fatal(1, "romsa_model: +ring_p0=%s is not a number", s);
+      ring_p0 = to_real(s);
+    end
   end
 
   romsa_ctrl u_ctrl (
@@ -57,31 +55,14 @@ module romsa_model (
     .fll_en(fll_en), .div_rst(div_rst), .div_clk(div_clk),
     .fll_active(fll_active), .locked(locked));
 
-  // loop_core
-  rnm_pulser #(.REPLICA(0)) u_pul (.ref_clk(ref_clk), .en(en), .pulse(pulse), .pulseb(pulseb));
-  rnm_pulser #(.REPLICA(1)) u_rep (.ref_clk(ref_clk), .en(en), .pulse(pref), .pulseb(prefb));
-  rnm_sampler u_sam (.ph0_p(ph0_p), .ph0_f(ph0_f), .ph0_a(ph0_a), .vs(vs), .phase_err(phase_err));
-  rnm_gm u_gm (.vs(vs), .trim(trim), .en(en), .i_gm(i_gm));
-  rnm_loop_filter u_lf (.i_gm(i_gm), .i_cp(i_cp), .hold(hold), .vsel(vsel),
-    .vc_t0(vc_t0), .vc0(vc0), .vc_slope(vc_slope), .vc_exp(vc_exp), .vc_tau(vc_tau), .vc(vc));
-  rnm_pfd_dz u_pfd (.ref_clk(prefb), .div(div_clk), .en(fll_en), .band(band),
-    .up(up), .dn(dn), .fll_active(fll_active));
-  rnm_cp u_cp (.up(up), .dn(dn), .en(fll_en), .trim(trim), .i_cp(i_cp));
-  // ring, its tap buffer (Xbdiv: ph2n, ph2p) and the divider
-  rnm_ring u_ring (.vc_t0(vc_t0), .vc0(vc0), .vc_slope(vc_slope), .vc_exp(vc_exp), .vc_tau(vc_tau),
-    .band(band), .en(en), .samp(pulse),
-    .ph0_p(ph0_p), .ph0_f(ph0_f), .ph0_a(ph0_a), .ph2(ph2), .freq(freq));
-  assign dclk = ~ph2;
-  rnm_divider u_div (.clk(dclk), .n(n), .rst(div_rst), .div_clk(div_clk));
-
-  // ---- ring cycles a reference cycle: tap edges between sampling instants
-  // (in lock they sit T/4 before them, so the count does not jitter) ----
-  initial begin ring_cycles = 0; ring_count = 0; end
-  always @(posedge dclk) ring_cycles++;
-  always @(negedge pulse) begin
-    ring_count  = ring_cycles;
-    ring_cycles = 0;
-  end
+  romsa_core u_core (
+    .ref_clk(ref_clk), .en(en), .hold(hold), .vsel(vsel), .fll_en(fll_en), .div_rst(div_rst),
+    .band(band), .trim(trim), .n(n),
+    .ring_p0(ring_p0), .st_cross(-1.0), .st_samp(-1.0), .st_kick0(-1.0), .st_vc(0.0), .st_vc1(0.0), .st_vs(0.0),
+    .st_div(-1.0), .st_fll(1'b0),
+    .div_clk(div_clk), .fll_active(fll_active),
+    .pulse(pulse), .dclk(dclk), .ph0(ph0), .up(up), .dn(dn), .vs(vs),
+    .phase_err(phase_err), .vc(vc), .freq(freq), .ring_cycles(ring_cycles), .ring_count(ring_count));
 
   // ---- checks ----
   int   n_errors = 0;

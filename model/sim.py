@@ -1,15 +1,33 @@
-"""Build and run the model's lock bench (model/tb_romsa_lock.sv).
+"""Build and run the model's benches: the lock bench (model/tb_romsa_lock.sv)
+and the step bench (model/tb_romsa_step.sv).
 
-lock(params_file, n, workdir, max_cycles=750) builds the model with the
-control logic (rtl/) once a workdir, runs one cold start to lock at divide
-ratio n from reset release, and returns what the bench read back:
+lock(params_file, n, workdir, max_cycles=750, ring_p0=0.0, plusargs=())
+builds the model with the control logic (rtl/) once a workdir, runs one
+cold start to lock at divide ratio n from reset release, and returns what
+the bench read back:
 
     {'locked': 0/1, 'lock_us': float or None, 'band': int, 'trim': int,
-     'trim_fail': 0/1, 'band_fail': 0/1, 'wall_s': float}
+     'trim_fail': 0/1, 'band_fail': 0/1, 'f_close': Hz, 'vc_close': V,
+     'fll_tail': int, 'skew_close': s, 'skew_pulse': s or None,
+     'vc_lo': V, 'vc_hi': V, 'wall_s': float}
 
-wall_s is the run's wall time (not the build's).  A failed build, a run that
-stops ($fatal, a bad parameter file), a run without its result line, or a
-model check ($error) raises SimError with the simulator's own message.
+ring_p0 is the ring's phase (cycles) at en's rise; plusargs go to the bench
+as they are (tb_romsa_lock's header lists them: +ctrl, +band, +trim,
++hold_cycles).  f_close and vc_close are the ring's frequency and the
+control where the loop closes (0 if it never does); fll_tail counts the
+cycles with fll_active high in the run's last 64; skew_close is the first
+divided edge after the closing minus its sampling instant, skew_pulse that
+of the last cycle with a pump pulse after the closing (None: none);
+vc_lo and vc_hi are the control's extremes after the closing (V, read at
+the reference edges; vc_close both when the loop never closes).
+wall_s is the run's wall
+time (not the build's).  A failed build, a run that stops ($fatal, a bad
+parameter file), a run without its result line, or a model check ($error)
+raises SimError with the simulator's own message.
+
+step(params_file, state, cycles, workdir) runs the loop from a state (see
+its docstring): romsa_core with the logic's outputs fixed, from the first
+sampling instant t0 for `cycles` instants; one dict an instant.
 
 The simulator is Verilator unless ROMSA_MODEL_SIM=icarus (doc/model.md says
 why: a 3 us lock run takes about 0.2 s there and 30 s in Icarus).
@@ -28,12 +46,15 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
 RTL = ROOT / "rtl"
 TOP = "tb_romsa_lock"
+STEP_TOP = "tb_romsa_step"
 
-# the model, package first; the logic goes between the blocks and the top
+# the model, package first, the core last; the logic goes between the
+# blocks and the top
 MODEL_FILES = ["rnm_pkg.sv", "rnm_ring.sv", "rnm_pulser.sv", "rnm_sampler.sv",
                "rnm_gm.sv", "rnm_cp.sv", "rnm_loop_filter.sv", "rnm_pfd_dz.sv",
-               "rnm_divider.sv"]
+               "rnm_divider.sv", "romsa_core.sv"]
 TOP_FILES = ["romsa_model.sv", "tb_romsa_lock.sv"]
+STEP_FILES = ["tb_romsa_step.sv"]
 INCLUDES = ["rnm_time.svh"]
 
 BUILD_TIMEOUT_S = 900
@@ -41,7 +62,9 @@ RUN_TIMEOUT_S = 600
 
 RESULT = re.compile(
     r"^ROMSA_LOCK locked=(\d) lock_us=(\S+) band=(\d+) trim=(\d+) "
-    r"trim_fail=(\d) band_fail=(\d) n=(\d+) errors=(\d+)", re.M)
+    r"trim_fail=(\d) band_fail=(\d) n=(\d+) errors=(\d+) "
+    r"f_close=(\S+) vc_close=(\S+) fll_tail=(\d+) skew_close=(\S+) skew_pulse=(\S+) "
+    r"vc_lo=(\S+) vc_hi=(\S+)", re.M)
 
 
 class SimError(RuntimeError):
@@ -65,7 +88,9 @@ def rtl_files():
     return files + [RTL / "romsa_ctrl.sv"]
 
 
-def sources():
+def sources(top=TOP):
+    if top == STEP_TOP:
+        return [MODEL / f for f in MODEL_FILES + STEP_FILES]
     return ([MODEL / f for f in MODEL_FILES] + rtl_files()
             + [MODEL / f for f in TOP_FILES])
 
@@ -86,34 +111,37 @@ def _run(cmd, cwd, timeout, what):
     return p
 
 
-def build(workdir):
-    """Build the lock bench into workdir (again only if a source changed);
-    return the command that runs it."""
+def build(workdir, top=TOP):
+    """Build a bench (the lock bench unless top says tb_romsa_step) into
+    workdir (again only if a source changed); return the command that runs
+    it.  The lock bench keeps obj/ and build.stamp, the step bench
+    obj_step/ and step.stamp, so both share a workdir."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     sim = simulator()
-    files = sources()
-    stamp = workdir / "build.stamp"
+    files = sources(top)
+    tag = "" if top == TOP else "_step"
+    stamp = workdir / ("build.stamp" if top == TOP else "step.stamp")
     digest = _digest(sim, files)
     if sim == "verilator":
-        exe = workdir / "obj" / TOP
+        exe = workdir / f"obj{tag}" / top
         run_cmd = [str(exe)]
         # one build job: the machine's cores are shared.  The logic's files
         # carry no timescale, so they take the model's.  Warnings are kept in
         # build.log and do not stop the build.
         cmd = ["verilator", "--binary", "--timing", "--build-jobs", "1", "-Wno-fatal",
-               f"-I{MODEL}", "--timescale", "1ps/1fs", "--top-module", TOP,
-               "-Mdir", str(workdir / "obj"), "-o", TOP] + [str(f) for f in files]
+               f"-I{MODEL}", "--timescale", "1ps/1fs", "--top-module", top,
+               "-Mdir", str(workdir / f"obj{tag}"), "-o", top] + [str(f) for f in files]
     else:
-        exe = workdir / f"{TOP}.vvp"
+        exe = workdir / f"{top}.vvp"
         run_cmd = ["vvp", "-n", str(exe)]
-        cmd = ["iverilog", "-g2012", f"-I{MODEL}", "-s", TOP, "-o", str(exe)] + [str(f) for f in files]
+        cmd = ["iverilog", "-g2012", f"-I{MODEL}", "-s", top, "-o", str(exe)] + [str(f) for f in files]
     if exe.exists() and stamp.exists() and stamp.read_text() == digest:
         return run_cmd
     if stamp.exists():
         stamp.unlink()
     p = _run(cmd, workdir, BUILD_TIMEOUT_S, "the build")
-    (workdir / "build.log").write_text(p.stdout + p.stderr)
+    (workdir / f"build{tag}.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or not exe.exists():
         raise SimError(f"{sim} build failed (exit {p.returncode}):\n{_tail(p.stdout + p.stderr)}")
     stamp.write_text(digest)
@@ -144,9 +172,12 @@ def run(params_file, n, workdir, max_cycles=750, plusargs=()):
     return m, out, wall
 
 
-def lock(params_file, n, workdir, max_cycles=750):
+def lock(params_file, n, workdir, max_cycles=750, ring_p0=0.0, plusargs=()):
     """Cold start to lock at divide ratio n; see the module's doc."""
-    m, _, wall = run(params_file, n, workdir, max_cycles)
+    extra = list(plusargs)
+    if ring_p0 != 0.0:
+        extra.append(f"+ring_p0={float(ring_p0)!r}")
+    m, _, wall = run(params_file, n, workdir, max_cycles, extra)
     locked = int(m.group(1))
     return {
         "locked": locked,
@@ -155,8 +186,161 @@ def lock(params_file, n, workdir, max_cycles=750):
         "trim": int(m.group(4)),
         "trim_fail": int(m.group(5)),
         "band_fail": int(m.group(6)),
+        "f_close": float(m.group(9)),
+        "vc_close": float(m.group(10)),
+        "fll_tail": int(m.group(11)),
+        "skew_close": float(m.group(12)),
+        "skew_pulse": None if m.group(13) == "none" else float(m.group(13)),
+        "vc_lo": float(m.group(14)),
+        "vc_hi": float(m.group(15)),
         "wall_s": wall,
     }
+
+
+# ---------------------------------------------------------------- step
+# the start state: key -> (kind, what), every key required
+STATE_KEYS = {
+    "t0": (float, "s: the first sampling instant (the reference edge comes samp_delay before it)"),
+    "phase_err": (float, "s: ph0's rising crossing nearest t0 minus t0 (> 0: the crossing late)"),
+    "vc": (float, "V: vcp - vcn at t0"),
+    "vc1": (float, "V: C1's differential voltage at t0 (vc1 = vc: no current in R)"),
+    "vs": (float, "V: the held sample (the gm's input, outp - outn) before t0"),
+    "div": (float, "s: the first divided rising edge minus t0"),
+    "fll_active": (int, "0/1: fll_active before the first reference edge"),
+    "band": (int, "0..31: the ring's band"),
+    "trim": (int, "0..15: the gm's (and pump's) trim code"),
+    "n": (int, "14..18: the divide ratio"),
+    "fll_en": (int, "0/1: the FLL helper (PFD and pump) on"),
+}
+# optional: key -> what; left out, the bench takes its default
+STATE_OPTIONAL = {
+    "kick0": "s: the phase (s of ring time) the first pulse after t0 (instant 1's) takes, "
+             "when it differs from samp_kick (a transistor start's first cycle); samp_kick if left out",
+}
+STEP_KEYS = ("k", "t", "phase_err", "vc", "vs", "fll_active", "ring_cycles", "div")
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+STEP_LINE = re.compile(
+    rf"^ROMSA_STEP (\d+) ({_NUM}) ({_NUM}) ({_NUM}) ({_NUM}) ([01]) (\d+) ({_NUM}|none)$")
+STEP_END = re.compile(r"^ROMSA_STEP_END cycles=(\d+)$", re.M)
+
+
+def _state_args(state):
+    """The step bench's plusargs from a state dict; SimError on a missing,
+    unknown or ill-typed key."""
+    if not isinstance(state, dict):
+        raise SimError(f"state must be a dict of {sorted(STATE_KEYS)}, not {type(state).__name__}")
+    missing = sorted(set(STATE_KEYS) - set(state))
+    unknown = sorted(set(state) - set(STATE_KEYS) - set(STATE_OPTIONAL))
+    if missing:
+        raise SimError(f"state: missing key(s) {', '.join(missing)}")
+    if unknown:
+        raise SimError(f"state: unknown key(s) {', '.join(unknown)} "
+                       f"(known: {', '.join(sorted(STATE_KEYS) + sorted(STATE_OPTIONAL))})")
+    args = []
+    kinds = dict((k, kind) for k, (kind, _) in STATE_KEYS.items())
+    kinds.update((k, float) for k in STATE_OPTIONAL)
+    for key, kind in kinds.items():
+        if key not in state:
+            continue
+        v = state[key]
+        if isinstance(v, bool) or not isinstance(v, (int, float)):
+            raise SimError(f"state: {key} = {v!r} is not a number")
+        if kind is int:
+            if float(v) != int(v):
+                raise SimError(f"state: {key} = {v!r} is not a whole number")
+            args.append(f"+{key}={int(v)}")
+        else:
+            v = float(v)
+            if v != v or v in (float("inf"), float("-inf")):
+                raise SimError(f"state: {key} = {v!r} is not finite")
+            args.append(f"+{key}={v!r}")
+    return args
+
+
+def parse_step(out, cycles):
+    """The step bench's lines, one dict an instant; SimError when a line is
+    missing, out of order or garbled, or the end line is absent."""
+    rows = []
+    for line in out.splitlines():
+        if not line.startswith("ROMSA_STEP "):
+            continue
+        m = STEP_LINE.match(line.rstrip())
+        if m is None:
+            raise SimError(f"step bench: garbled line: {line!r}")
+        k = int(m.group(1))
+        if k != len(rows):
+            raise SimError(f"step bench: line for instant {k} where {len(rows)} was due: {line!r}")
+        rows.append({
+            "k": k, "t": float(m.group(2)), "phase_err": float(m.group(3)),
+            "vc": float(m.group(4)), "vs": float(m.group(5)),
+            "fll_active": int(m.group(6)), "ring_cycles": int(m.group(7)),
+            "div": None if m.group(8) == "none" else float(m.group(8)),
+        })
+    end = STEP_END.search(out)
+    if end is None:
+        raise SimError(f"step bench: no end line (ROMSA_STEP_END); {len(rows)} of {cycles} lines")
+    if int(end.group(1)) != cycles or len(rows) != cycles:
+        raise SimError(f"step bench: {len(rows)} lines, end line says {end.group(1)}, want {cycles}")
+    return rows
+
+
+def step(params_file, state, cycles, workdir):
+    """The loop from a start state, `cycles` sampling instants.
+
+    romsa_core (no logic) with en = 1, hold = 0, div_rst = 0 and the codes
+    of `state`; every state placed at the first sampling instant t0.
+    state keys (all required, SI units; STATE_KEYS has them):
+      t0          s   the first sampling instant; the reference edge comes
+                      samp_delay before it, then one every 4 ns
+      phase_err   s   ph0's rising crossing nearest t0 minus t0 (> 0: the
+                      crossing late), as the ring has it at t0 (t0's own
+                      kick, at its pulse's start, is part of the state, and
+                      the sample at t0 sees this phase); within half a ring
+                      period
+      vc          V   vcp - vcn at t0
+      vc1         V   C1's differential voltage at t0 (the R-C1 branch)
+      vs          V   the held sample (the gm's input) before t0
+      div         s   the first divided rising edge minus t0, in (-2, 8) ns;
+                      the divider's count is placed on the ring's tap edge
+                      nearest it (div_delay after that edge), so the edge
+                      lands within half a ring cycle of it
+      fll_active  0/1 fll_active before the first reference edge
+      band, trim, n, fll_en   the logic's codes (n 14..18, fll_en 0/1)
+      kick0       s   optional: the phase (s of ring time) the first pulse
+                      after t0 (instant 1's) takes (samp_kick if left out)
+    Returns one dict an instant k = 0..cycles-1 (STEP_KEYS):
+      k, t (s, the instant, in t0's frame), phase_err (s, ph0's rising
+      crossing nearest the instant minus the instant; row 0 gives the
+      state's), vc (V, at the instant), vs (V, the sample taken there),
+      fll_active (0/1, fll_active's report of the cycle from the instant),
+      ring_cycles (tap edges from this instant to the next), div (s, the
+      divided rising edge nearest the instant within 2 ns minus the
+      instant, or None).
+    A bad state, a failed build or run, or a missing or garbled output line
+    raises SimError.  The bench is built once a source digest (obj_step/ in
+    workdir).
+    """
+    args = _state_args(state)
+    cycles = int(cycles)
+    if not 1 <= cycles <= 4095:
+        raise SimError(f"cycles = {cycles}: want 1..4095")
+    out = _run_step(params_file, args + [f"+cycles={cycles}"], workdir)
+    return parse_step(out, cycles)
+
+
+def _run_step(params_file, plusargs, workdir):
+    """Run the step bench with these plusargs; its output, or SimError."""
+    run_cmd = build(workdir, STEP_TOP)
+    params = Path(params_file).resolve()
+    if not params.is_file():
+        raise SimError(f"parameter file {params} is missing")
+    p = _run(run_cmd + [f"+params={params}"] + list(plusargs), Path(workdir).resolve(),
+             RUN_TIMEOUT_S, "the step run")
+    out = p.stdout + p.stderr
+    (Path(workdir).resolve() / "step.log").write_text(out)
+    if p.returncode != 0 or "ROMSA_STEP_END" not in out:
+        raise SimError(f"step run failed (exit {p.returncode}):\n{_tail(out)}")
+    return out
 
 
 def main(argv):

@@ -4,10 +4,23 @@
 // After lock it runs +hold_cycles (32) more cycles, so the model's checks
 // on a locked loop see it.
 // Plusargs: +params=FILE (the corner), +n=N (16), +max_cycles=C (750),
-// +trace=FILE (one line a reference cycle: t, vc, f, phase error, ring
-// count, fll_active, divided edge minus sampling instant; SI units).
+// +hold_cycles=H (32), +trace=FILE (one line a reference cycle: t, vc, f,
+// phase error, ring count, fll_active, divided edge minus sampling
+// instant; SI units), +ring_p0=P (the ring's phase at en's rise, cycles;
+// 0), +ctrl=V (CTRL's value for the start, decimal: 3 enable and start,
+// 27 = 0x1B adds band_manual and trim_manual), +band=B and +trim=T (written to BAND and
+// TRIM before the start when given: the manual codes).
 // Last line: "ROMSA_LOCK locked=.. lock_us=.. band=.. trim=.. trim_fail=..
-// band_fail=.. n=.. errors=.." (model/sim.py reads it).
+// band_fail=.. n=.. errors=.. f_close=.. vc_close=.. fll_tail=..
+// skew_close=.. skew_pulse=.. vc_lo=.. vc_hi=.." (model/sim.py reads it):
+// f_close and
+// vc_close are the ring's frequency (Hz) and the control (V) where the loop
+// closes (hold's fall; 0 if it never does), fll_tail the cycles with
+// fll_active high in the last 64 of the run, skew_close the first divided
+// edge after the closing minus its sampling instant (s), skew_pulse the same
+// in the last cycle with a pump pulse after the closing (none: no pulse),
+// vc_lo and vc_hi the control's extremes after the closing (V, read at the
+// reference edges).
 `timescale 1ps/1fs
 module tb_romsa_lock;
   localparam real T_REF_PS = 4000.0;     // 250 MHz
@@ -19,6 +32,10 @@ module tb_romsa_lock;
   real         phase_err, vc, freq;
   int          ring_cycles, ring_count;
   int          n = 16, max_cycles = 750, hold_cycles = 32, cycles = 0, tf = 0;
+  int          ctrl = 3, man_band = -1, man_trim = -1;
+  real         f_close = 0.0, vc_close = 0.0;
+  bit          fll_hist [64];
+  int          fll_at = 0;
   real         t_rel, t_lock = -1.0;
   logic [31:0] rd_band, rd_trim, rd_status;
   string       trace;
@@ -58,10 +75,47 @@ module tb_romsa_lock;
   // skew of the divided edge against the sampling instant of its cycle
   real t_now, t_samp = 0.0, skew = 0.0;
   always @(negedge dut.pulse) t_samp = $realtime;
+  // after the loop closes: the first divided edge's skew, and the skew of
+  // the last cycle with a pump pulse (dn follows its divided edge, up
+  // comes before it)
+  bit  closed = 0, first_div = 0, up_due = 0, pulsed = 0;
+  real skew_close = 0.0, skew_pulse = 0.0, vc_lo = 0.0, vc_hi = 0.0;
   always @(posedge div_clk) begin
     t_now = $realtime;
     skew = (t_now - t_samp < T_REF_PS / 2 ? t_now - t_samp : t_now - t_samp - T_REF_PS) * 1e-12;
+    if (closed && !first_div) begin first_div = 1; skew_close = skew; end
+    if (up_due) begin up_due = 0; skew_pulse = skew; end
   end
+  function automatic string pulse_text();
+    string t;
+    t = "none";
+    if (pulsed) t = $sformatf("%.6e", skew_pulse);
+    return t;
+  endfunction
+  always @(posedge dut.up) if (closed) begin up_due = 1; pulsed = 1; end
+  always @(posedge dut.dn) if (closed) begin skew_pulse = skew; pulsed = 1; end
+  // where the loop closes, and fll_active over the run's last 64 cycles
+  always @(negedge dut.hold) begin
+    f_close  = freq;
+    vc_close = vc;
+    vc_lo    = vc;
+    vc_hi    = vc;
+    closed   = 1;
+  end
+  always @(posedge ref_clk) begin
+    fll_hist[fll_at % 64] = dut.fll_active === 1'b1;
+    fll_at++;
+    if (closed) begin
+      if (vc < vc_lo) vc_lo = vc;
+      if (vc > vc_hi) vc_hi = vc;
+    end
+  end
+  function automatic int fll_tail();
+    int c = 0;
+    for (int i = 0; i < 64; i++) if (i < fll_at && fll_hist[i]) c++;
+    return c;
+  endfunction
+
   always @(posedge ref_clk) if (tf != 0) begin
     t_now = $realtime;
     $fwrite(tf, "%.6e %.6e %.6e %.6e %0d %0d %.6e\n", t_now * 1e-12, vc, freq, phase_err,
@@ -72,6 +126,9 @@ module tb_romsa_lock;
     void'($value$plusargs("n=%d", n));
     void'($value$plusargs("max_cycles=%d", max_cycles));
     void'($value$plusargs("hold_cycles=%d", hold_cycles));
+    void'($value$plusargs("ctrl=%d", ctrl));
+    void'($value$plusargs("band=%d", man_band));
+    void'($value$plusargs("trim=%d", man_trim));
     if ($value$plusargs("trace=%s", trace)) tf = $fopen(trace, "w");
     repeat (4) @(posedge ref_clk);
     @(negedge ref_clk);
@@ -80,7 +137,9 @@ module tb_romsa_lock;
     fork
       begin
         apb_write(8'h04, n);              // NDIV
-        apb_write(8'h00, 32'h3);          // CTRL: enable, start
+        if (man_band >= 0) apb_write(8'h08, man_band);   // BAND (manual)
+        if (man_trim >= 0) apb_write(8'h0C, man_trim);   // TRIM (manual)
+        apb_write(8'h00, ctrl);           // CTRL: enable, start (and the manual bits)
       end
       begin
         while (locked !== 1'b1 && cycles < max_cycles) begin
@@ -98,12 +157,15 @@ module tb_romsa_lock;
     apb_read(8'h10, rd_status);
     if (tf != 0) $fclose(tf);
     if (t_lock >= 0.0)
-      $display("ROMSA_LOCK locked=1 lock_us=%.6f band=%0d trim=%0d trim_fail=%0d band_fail=%0d n=%0d errors=%0d",
+      $display("ROMSA_LOCK locked=1 lock_us=%.6f band=%0d trim=%0d trim_fail=%0d band_fail=%0d n=%0d errors=%0d f_close=%.6e vc_close=%.6e fll_tail=%0d skew_close=%.6e skew_pulse=%s vc_lo=%.6e vc_hi=%.6e",
                (t_lock - t_rel) * 1e-6, rd_band[4:0], rd_trim[3:0], rd_status[2], rd_status[3], n,
-               dut.n_errors);
+               dut.n_errors, f_close, vc_close, fll_tail(), skew_close,
+               pulse_text(), vc_lo, vc_hi);
     else
-      $display("ROMSA_LOCK locked=0 lock_us=none band=%0d trim=%0d trim_fail=%0d band_fail=%0d n=%0d errors=%0d",
-               rd_band[4:0], rd_trim[3:0], rd_status[2], rd_status[3], n, dut.n_errors);
+      $display("ROMSA_LOCK locked=0 lock_us=none band=%0d trim=%0d trim_fail=%0d band_fail=%0d n=%0d errors=%0d f_close=%.6e vc_close=%.6e fll_tail=%0d skew_close=%.6e skew_pulse=%s vc_lo=%.6e vc_hi=%.6e",
+               rd_band[4:0], rd_trim[3:0], rd_status[2], rd_status[3], n, dut.n_errors,
+               f_close, vc_close, fll_tail(), skew_close,
+               pulse_text(), vc_lo, vc_hi);
     $finish;
   end
 endmodule

@@ -6,6 +6,10 @@
 // before the window's closing edge (the synchroniser's sample at that edge
 // decides a near tie), so the ring is fast at that code and the bit stays;
 // band 0 is the fastest, so a higher code is slower.
+// The search tests both neighbours of the boundary it ends on: the band found
+// (fast, or band 0 untested) and the band above it (slow). We keep the slow
+// one's count in half counts (slow_half, as the trim reads its windows), so
+// the trim can tell whether that band lies nearer the target (move_up).
 module band_search (
   input  logic       pclk,
   input  logic       presetn,
@@ -15,34 +19,53 @@ module band_search (
   input  logic       run,
   input  logic       meas_done,
   input  logic [8:0] meas_count,
+  input  logic       meas_late,
+  input  logic       move_up,
   output logic       measure,
   output logic [4:0] band,
+  output logic [9:0] slow_half,
+  output logic       slow_valid,
   output logic       done,
   output logic       fail
 );
   localparam logic [8:0] TARGET_COUNT = 9'd32;
 
-  logic       active, fast;
+  logic       active, fast, end_fail;
   logic [2:0] bit_index;
   logic [4:0] code, kept;
 
-  assign fast = meas_count >= TARGET_COUNT;
-  assign kept = fast ? band : code;
+  assign fast     = meas_count >= TARGET_COUNT;
+  assign kept     = fast ? band : code;
+  assign end_fail = (kept == 5'd0 && !fast) || (kept == 5'd31 && fast);
+
+  // slow_valid: the band in use came from this sequence's search and the
+  // band above it was measured (every search that does not fail); a load
+  // (a new sequence) or a move clears it.
 
   always_ff @(posedge pclk or negedge presetn)
     if (!presetn) begin
-      band      <= 5'd16;
-      code      <= '0;
-      bit_index <= 3'd4;
-      active    <= 1'b0;
-      measure   <= 1'b0;
-      done      <= 1'b0;
-      fail      <= 1'b0;
+      band       <= 5'd16;
+      slow_half  <= '0;
+      slow_valid <= 1'b0;
+      code       <= '0;
+      bit_index  <= 3'd4;
+      active     <= 1'b0;
+      measure    <= 1'b0;
+      done       <= 1'b0;
+      fail       <= 1'b0;
     end else begin
       measure <= 1'b0;
       done    <= 1'b0;
       fail    <= 1'b0;
-      if (load) band <= band_manual ? band_written : 5'd16;
+      if (load) begin
+        band       <= band_manual ? band_written : 5'd16;
+        slow_valid <= 1'b0;
+      end
+      // one band slower, asked by the trim; never past band 31
+      if (move_up && slow_valid && band != 5'd31) begin
+        band       <= band + 5'd1;
+        slow_valid <= 1'b0;
+      end
 
       if (!run) begin
         active <= 1'b0;
@@ -53,12 +76,15 @@ module band_search (
         band      <= 5'b10000;
         measure   <= 1'b1;
       end else if (meas_done) begin
+        // each slow step lowers the upper end, so the last is the band above
+        if (!fast) slow_half <= {meas_count, !meas_late};
         if (bit_index == 3'd0) begin
           // Band 0 is never tried itself: ending there means band 1 was
           // already slow, far beyond any corner's spread.
           band <= kept;
           done <= 1'b1;
-          fail <= (kept == 5'd0 && !fast) || (kept == 5'd31 && fast);
+          fail       <= end_fail;
+          slow_valid <= !end_fail;
         end else begin
           code      <= kept;
           bit_index <= bit_index - 3'd1;

@@ -8,7 +8,8 @@
 module div_count #(
   // 96 cycles at the fastest band and N = 14 is about 275 edges
   parameter int WIDTH = 9,
-  parameter int TRIM_WINDOW = 96
+  parameter int TRIM_WINDOW = 96,
+  parameter int SEARCH_WINDOW = 32
 ) (
   input  logic             pclk,
   input  logic             presetn,
@@ -26,7 +27,7 @@ module div_count #(
   // window. The filter's hold needs 16 cycles after a vsel change before we
   // count; a band change only needs the band switches to settle.
   localparam logic [6:0] SETTLE_SHORT = 7'd4;
-  localparam logic [6:0] WINDOW_SHORT = 7'd32;
+  localparam logic [6:0] WINDOW_SHORT = 7'(SEARCH_WINDOW);
   localparam logic [6:0] SETTLE_LONG  = 7'd16;
   localparam logic [6:0] WINDOW_LONG  = 7'(TRIM_WINDOW);
 

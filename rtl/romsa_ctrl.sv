@@ -1,5 +1,6 @@
 // romsa control logic: APB registers, start-up sequencer, band search, gm
-// trim, lock monitor and the divided-clock counter.
+// trim (which may move the band found one band slower), lock monitor and the
+// divided-clock counter.
 // Everything runs on pclk, the 250 MHz reference, except the counter's own
 // div_clk flops. Three things cross into pclk: the divided count (Gray code,
 // two flops, in div_count), fll_active (two flops, in lock_mon) and div_clk's
@@ -34,8 +35,9 @@ module romsa_ctrl #(
   input  logic        fll_active,
   output logic        locked
 );
-  // reference cycles a trim window counts
-  localparam int TRIM_WINDOW = 96;
+  // reference cycles a trim window counts, and a band search step (div_count)
+  localparam int TRIM_WINDOW   = 96;
+  localparam int SEARCH_WINDOW = 32;
 
   // registers
   logic        enable, start, auto_relock, band_manual, trim_manual;
@@ -48,6 +50,8 @@ module romsa_ctrl #(
   logic       busy, load, closing, band_run, trim_run;
   logic       band_measure, band_done, band_fail;
   logic       trim_measure, trim_done, trim_fail;
+  logic       move_up, slow_valid;
+  logic [9:0] slow_half;
   logic       lost;
 
   // measurement
@@ -71,17 +75,18 @@ module romsa_ctrl #(
 
   band_search u_band (
     .pclk, .presetn, .load, .band_manual, .band_written, .run(band_run),
-    .meas_done, .meas_count,
-    .measure(band_measure), .band, .done(band_done), .fail(band_fail)
+    .meas_done, .meas_count, .meas_late, .move_up,
+    .measure(band_measure), .band, .slow_half, .slow_valid,
+    .done(band_done), .fail(band_fail)
   );
 
-  trim_cal #(.WINDOW(TRIM_WINDOW)) u_trim (
+  trim_cal #(.WINDOW(TRIM_WINDOW), .SEARCH_WINDOW(SEARCH_WINDOW)) u_trim (
     .pclk, .presetn, .load, .trim_manual, .trim_written, .run(trim_run),
-    .meas_done, .meas_count, .meas_late, .n, .rho_target,
-    .measure(trim_measure), .trim, .vsel, .done(trim_done), .fail(trim_fail)
+    .meas_done, .meas_count, .meas_late, .n, .rho_target, .slow_half, .slow_valid,
+    .measure(trim_measure), .move_up, .trim, .vsel, .done(trim_done), .fail(trim_fail)
   );
 
-  div_count #(.TRIM_WINDOW(TRIM_WINDOW)) u_count (
+  div_count #(.TRIM_WINDOW(TRIM_WINDOW), .SEARCH_WINDOW(SEARCH_WINDOW)) u_count (
     .pclk, .presetn, .div_clk,
     .release_div(closing), .abort(!(band_run || trim_run)),
     .measure(band_measure || trim_measure), .long_window(trim_run),

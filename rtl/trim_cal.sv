@@ -6,10 +6,14 @@
 // Rather than divide, a four-step successive approximation finds the largest
 // code whose midpoint with the code below, rho (68 + 4 code), is still under
 // 100 rho_target; a tie so goes to the lower code.
-// The same two counts place the lock control, so we leave the filter held at
-// the trim point nearest it (-dV, 0 or +dV) and the loop closes from there.
+// The same two counts place the lock control. After a band search they also
+// say whether the band above, whose count the search kept, locks nearer mid
+// (below); if so we move to it. We leave the filter held at the trim point
+// nearest the lock control of the band in use (-dV, 0 or +dV) and the loop
+// closes from there. The code stays the one the measured rho gives.
 module trim_cal #(
-  parameter int WINDOW = 96
+  parameter int WINDOW        = 96,
+  parameter int SEARCH_WINDOW = 32
 ) (
   input  logic        pclk,
   input  logic        presetn,
@@ -22,7 +26,10 @@ module trim_cal #(
   input  logic        meas_late,
   input  logic [4:0]  n,
   input  logic [15:0] rho_target,
+  input  logic [9:0]  slow_half,
+  input  logic        slow_valid,
   output logic        measure,
+  output logic        move_up,
   output logic [3:0]  trim,
   output logic [1:0]  vsel,
   output logic        done,
@@ -34,6 +41,33 @@ module trim_cal #(
 
   // 2 (4 W - 1) for div_count's trim window of W cycles
   localparam logic [11:0] LOCK_SUM = 12'(2 * (4 * WINDOW - 1));
+
+  // Band move. Units of the window sum S = h+ + h-: 4 W = 384 units are
+  // N fref, so one unit is 0.26 % of f.
+  // The band step is 2.6 to 3.4 % of f at ff, 3.9 to 5.0 % at tt and 5.2 to
+  // 6.6 % at ss over the bands that reach 3.5 to 4.5 GHz (ring_f of the fits
+  // of run C6; 2.5 to 8.2 % over all bands). A fixed half step, 1.3 to
+  // 3.3 %, would move too often at ss or too seldom at ff, so we read both
+  // sides: band B's excess at mid from the trim, S - (4 W - 1), to +-1 unit,
+  // and band B+1's shortfall from the search's half count h1 over 32 cycles,
+  // 3 (127 - 2 h1), known only to its bin of 6 units (1/64 of f).
+  // We move when
+  //   h1 = 63     B+1 runs 0 to 1/64 of f slow at mid (0 to 6 units);
+  //   D > 12      its lock control, at most 6/D dV above mid on B's chord
+  //               D = h+ - h-, then lies within dV/2, where the ring's gain
+  //               holds (0.88 of the chord in the C6 fits; 0.75 from dV/2
+  //               to dV and 0.2 to 0.4 beyond, which at ss, on the top code,
+  //               would give 4.4 MHz);
+  //   excess > 3  B runs above the target by more than the middle of B+1's
+  //               bin: B+1 is the nearer, past half the band step so read.
+  // B+1's lock control then lies between mid and dV/2: the loop closes from
+  // mid. The code stays the one B's chord gives (B+1's own chord is smaller
+  // by the band step, about one code).
+  localparam int UNIT_RATIO = WINDOW / SEARCH_WINDOW;               // 3
+  localparam logic [9:0]         SLOW_NEAR   = 10'(2 * SEARCH_WINDOW - 1);
+  localparam logic signed [10:0] MOVE_DELTA  = 11'(4 * UNIT_RATIO);  // 12
+  localparam logic signed [12:0] MOVE_EXCESS = 13'(UNIT_RATIO);      // 3
+  localparam logic signed [12:0] LOCK_HALF   = 13'(4 * WINDOW - 1);
 
   // The filter's hold settles in 64 ns (16 cycles) after vsel changes. hold
   // falls two edges after this count runs out.
@@ -55,6 +89,9 @@ module trim_cal #(
   logic               below, above;
   logic        [11:0] sum_minus, sum_plus;
   logic        [3:0]  settle;
+  logic signed [10:0] delta_now;
+  logic signed [12:0] excess;
+  logic               move;
 
   // Each window is read in half counts, 2C + 1 with no divided edge in its
   // last half cycle and 2C with one, so C+ - C- errs by half a count where
@@ -69,6 +106,12 @@ module trim_cal #(
   // With no gain (h+ <= h-) we stay at 0.
   assign sum_minus = 12'(half_plus) + 12'(half_count) * 12'd3;
   assign sum_plus  = 12'(half_plus) * 12'd3 + 12'(half_count);
+
+  // band move, as the MINUS window closes (half_count is then h-)
+  assign delta_now = $signed({1'b0, half_plus}) - $signed({1'b0, half_count});
+  assign excess    = $signed({3'b000, half_plus}) + $signed({3'b000, half_count}) - LOCK_HALF;
+  assign move      = slow_valid && slow_half == SLOW_NEAR
+                  && delta_now > MOVE_DELTA && excess > MOVE_EXCESS;
 
   // code search
   assign trial         = code | (4'd1 << bit_index);
@@ -86,6 +129,7 @@ module trim_cal #(
       trim      <= 4'd8;
       vsel      <= VSEL_MID;
       measure   <= 1'b0;
+      move_up   <= 1'b0;
       done      <= 1'b0;
       fail      <= 1'b0;
       half_plus <= '0;
@@ -97,6 +141,7 @@ module trim_cal #(
       settle    <= '0;
     end else begin
       measure <= 1'b0;
+      move_up <= 1'b0;
       done    <= 1'b0;
       fail    <= 1'b0;
       if (load) trim <= trim_manual ? trim_written : 4'd8;
@@ -120,8 +165,13 @@ module trim_cal #(
           end
         MINUS:
           if (meas_done) begin
-            delta2 <= $signed({1'b0, half_plus}) - $signed({1'b0, half_count});
-            if (half_plus > half_count && sum_minus > LOCK_SUM) begin
+            delta2 <= delta_now;
+            if (move) begin
+              // one band slower; the band and vsel settle together
+              move_up <= 1'b1;
+              vsel    <= VSEL_MID;
+              settle  <= PRESET_WAIT;
+            end else if (half_plus > half_count && sum_minus > LOCK_SUM) begin
               vsel <= VSEL_MINUS;
             end else if (half_plus > half_count && sum_plus < LOCK_SUM) begin
               vsel   <= VSEL_PLUS;

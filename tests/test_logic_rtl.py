@@ -64,6 +64,19 @@ class LogicBenches(unittest.TestCase):
         self.assertIsNotNone(failures, text[-3000:])
         self.assertGreater(failures, 0, "the reset test missed an unknown en")
 
+    def test_standin_catches_a_band_move_the_wrong_way(self):
+        copy = Path(self.work.name) / "rtl"
+        shutil.copytree(ROOT / "rtl", copy)
+        search = copy / "band_search.sv"
+        source = search.read_text()
+        broken = source.replace("band       <= band + 5'd1;", "band       <= band - 5'd1;", 1)
+        self.assertNotEqual(broken, source, "band_search.sv no longer moves up as expected")
+        search.write_text("// deliberate test bug: the band move goes one band faster\n" + broken)
+        failures, text = bench_failures([BENCH / "pll_standin.sv", BENCH / "ctrl_standin_tb.sv"],
+                                        sorted(copy.glob("*.sv")), self.work.name)
+        self.assertIsNotNone(failures, text[-3000:])
+        self.assertGreater(failures, 0, "the stand-in bench missed a band move the wrong way")
+
     def test_standin_bench(self):
         failures, text = bench_failures([BENCH / "pll_standin.sv", BENCH / "ctrl_standin_tb.sv"],
                                         RTL, self.work.name)
@@ -125,6 +138,39 @@ class LogicBenchScript(unittest.TestCase):
         source.write_text("t_ref 4e-9\n")
         with self.assertRaises(self.bench.CannotRun):
             self.bench.kvco_scaled(source, 0.6, self.folder / "out.txt")
+
+    def test_band_move_scaled_known_answer(self):
+        # at vc = 0.05 band 1 runs at 4.1 GHz, nearest N = 16's 4 GHz: every
+        # ring_f scales by 4 / 4.1, which leaves band 0 fast at mid (4.29 GHz)
+        # and band 1 slow (3.90 GHz)
+        source = self.folder / "bands.txt"
+        source.write_text("t_ref 4e-9\nlf_dv 0.1\n"
+                          "ring_f 0 -0.1 4.2e9\nring_f 0 0 4.4e9\nring_f 0 0.1 4.6e9\n"
+                          "ring_f 1 -0.1 3.8e9\nring_f 1 0 4.0e9\nring_f 1 0.1 4.2e9\n"
+                          "ring_f 2 -0.1 3.5e9\nring_f 2 0 3.6e9\nring_f 2 0.1 3.7e9\n")
+        dest, searched, above = self.bench.band_move_scaled(source, 0.5, 16, self.folder / "moved.txt")
+        self.assertEqual((searched, above), (0, 1))
+        got = {(int(b), float(v)): float(f) for _, b, v, f in
+               (line.split() for line in dest.read_text().splitlines() if line.startswith("ring_f"))}
+        self.assertAlmostEqual(got[(1, 0.1)] / (4.2e9 * 4 / 4.1), 1.0, places=6)
+        self.assertAlmostEqual(got[(0, 0.0)] / (4.4e9 * 4 / 4.1), 1.0, places=6)
+        self.assertIn("lf_dv 0.1", dest.read_text())
+        # at 0.75 dV band 1 is nearest again (4.15 GHz) but scaled by 4 / 4.15
+        # band 0 still runs fast at mid: the same pair
+        _, searched, above = self.bench.band_move_scaled(source, 0.75, 16, self.folder / "m2.txt")
+        self.assertEqual((searched, above), (0, 1))
+
+    def test_band_move_scaled_refuses_a_ring_it_cannot_place(self):
+        # band 0 slower than band 1: no scale makes the search end below band 1
+        source = self.folder / "upside.txt"
+        source.write_text("t_ref 4e-9\nlf_dv 0.1\n"
+                          "ring_f 0 -0.1 3.0e9\nring_f 0 0.1 3.2e9\n"
+                          "ring_f 1 -0.1 3.9e9\nring_f 1 0.1 4.1e9\n")
+        with self.assertRaises(self.bench.CannotRun):
+            self.bench.band_move_scaled(source, 0.125, 16, self.folder / "out.txt")
+        (self.folder / "one.txt").write_text("t_ref 4e-9\nlf_dv 0.1\nring_f 3 -0.1 3.9e9\nring_f 3 0.1 4.1e9\n")
+        with self.assertRaises(self.bench.CannotRun):
+            self.bench.band_move_scaled(self.folder / "one.txt", 0.125, 16, self.folder / "out2.txt")
 
     def test_missing_parameter_file_gives_no_figure(self):
         res = run([sys.executable, "benches/logic.py", "--params", str(self.folder / "none.txt"),

@@ -325,6 +325,14 @@ class Bench(unittest.TestCase):
         self.assertEqual(bench.farthest([9.0, 10.5, 12.0]), 12.0)
         self.assertEqual(bench.farthest([7.5, 10.5, 12.0]), 7.5)
 
+    def test_trim_codes_two_off(self):
+        self.assertEqual(bench.trim_off2(8), (6, 10))
+        self.assertEqual(bench.trim_off2(1), (0, 3))
+        self.assertEqual(bench.trim_off2(14), (12, 15))
+        for bad in (-1, 16):
+            with self.assertRaises(ValueError):
+                bench.trim_off2(bad)
+
     def test_lock_runs_refuse_failures(self):
         class Sim:
             def __init__(self, **over):

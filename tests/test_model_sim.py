@@ -2,8 +2,10 @@
 
 Builds the lock bench once (model/sim.py: Verilator unless ROMSA_MODEL_SIM
 says icarus), then checks a cold start to lock at N = 16 within the
-specification's 3 us on the hand-written typical-corner parameters, and that
-bad parameter files stop the run with a clear message.
+specification's 3 us on the hand-written typical-corner parameters, that
+bad parameter files stop the run with a clear message, and that the ring's
+start phase (+ring_p0) moves the run by its fraction of a cycle only: a
+whole cycle gives the same run, half a cycle another one.
 """
 import shutil
 import sys
@@ -37,6 +39,20 @@ class ModelSim(unittest.TestCase):
         self.assertLessEqual(r["lock_us"], LOCK_LIMIT_US, r)
         self.assertEqual(r["band"], 12, r)           # 4.04 GHz at Vc = 0 is nearest 4 GHz
         self.assertEqual((r["trim_fail"], r["band_fail"]), (0, 0), r)
+
+    def test_ring_start_phase(self):
+        runs = {}
+        for p0 in (0.0, 1.0, 0.5):
+            trace = self.work / f"trace_p0_{p0}.txt"
+            m, _, _ = sim.run(TYPICAL, 16, self.work, 750, [f"+ring_p0={p0!r}", f"+trace={trace}"])
+            runs[p0] = (m.group(0).split(" wall")[0], trace.read_text())
+        self.assertEqual(runs[0.0], runs[1.0])
+        self.assertNotEqual(runs[0.0][1], runs[0.5][1])
+        r = sim.lock(TYPICAL, 16, self.work, ring_p0=0.5)
+        self.assertEqual(r["locked"], 1, r)
+        with self.assertRaises(sim.SimError) as e:
+            sim.run(TYPICAL, 16, self.work, 750, ["+ring_p0=0.5x"])
+        self.assertIn("+ring_p0=0.5x is not a number", str(e.exception))
 
     def test_unknown_name(self):
         with self.assertRaises(sim.SimError) as e:

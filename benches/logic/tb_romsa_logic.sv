@@ -1,6 +1,6 @@
 // Self-checking bench of the control logic with its loops closed around the
-// real-number model (romsa_model). +run=main, loss or trim_fail picks the
-// cases; +params=FILE is the model's corner.
+// real-number model (romsa_model). +run=main, loss, trim_fail or band_move
+// picks the cases; +params=FILE is the model's corner.
 `timescale 1ps/1fs
 module tb_romsa_logic;
   import rnm_pkg::*;
@@ -40,9 +40,11 @@ module tb_romsa_logic;
     end
   end
 
-  // the trim point the loop closed from
+  // the trim point the loop closed from, and the band the search ended on
   logic [1:0] preset_vsel = 2'b00;
+  int         searched = -1;
   always @(negedge dut.hold) preset_vsel = dut.vsel;
+  always @(posedge dut.u_ctrl.trim_run) searched = int'(dut.band);
 
   // checks
   int    checks = 0, failures = 0, case_checks, case_failures, errors_at_case;
@@ -154,6 +156,52 @@ module tb_romsa_logic;
         && (code == 31 || ring_freq(code + 1, 0.0) <= target + margin);
   endfunction
 
+  // the control (V) at which a band runs at N x f_ref, by bisection on the
+  // model's table (f rises with vc); outside +-0.3 V it returns the end
+  function automatic real lock_control(input int code, input int n_value);
+    real lo, hi, mid, target;
+    target = n_value * F_REF;
+    lo = -0.3;
+    hi = 0.3;
+    repeat (60) begin
+      mid = (lo + hi) / 2.0;
+      if (ring_freq(code, mid) < target) lo = mid;
+      else hi = mid;
+    end
+    return (lo + hi) / 2.0;
+  endfunction
+
+  // The trim's band move (rtl/trim_cal.sv), from the logic's own counts:
+  // after a search, one band slower when the search read that band within
+  // one half count of its target (63 of 64), the chord h+ - h- exceeds 12
+  // half counts, and the band found lies more than 3 units (of 384) above.
+  function automatic bit move_formula();
+    int h_plus, h_minus;
+    h_plus  = int'(dut.u_ctrl.u_trim.half_plus);
+    h_minus = h_plus - int'(dut.u_ctrl.u_trim.delta2);
+    return int'(dut.u_ctrl.u_band.slow_half) == 63 && h_plus - h_minus > 12
+        && h_plus + h_minus - (4 * 96 - 1) > 3;
+  endfunction
+
+  // The band in use: the one the search ended on, or after a move the band
+  // above it, whose lock control then lies between mid and dV/2 and nearer
+  // mid. The move must follow the formula.
+  function automatic bit band_in_use_right(input int code, input int n_value);
+    real above, found;
+    if ((code != searched) != move_formula()) return 1'b0;
+    if (code == searched) return band_right(code, n_value);
+    above = lock_control(code, n_value);
+    found = lock_control(searched, n_value);
+    return code == searched + 1 && band_right(searched, n_value)
+        && above >= 0.0 && above <= lf_dv / 2.0 && above <= -found;
+  endfunction
+
+  function automatic string band_story(input int code, input int n_value);
+    return $sformatf("search %0d (%0.3f GHz at vc 0, lock control %0.4f V), band in use %0d (lock control %0.4f V), move %0b, formula %0b",
+                     searched, ring_freq(searched, 0.0) * 1e-9, lock_control(searched, n_value), code,
+                     lock_control(code, n_value), code != searched, move_formula());
+  endfunction
+
   // the trim's code, as the logic computes it from rho = N x delta2 / 2
   function automatic int code_formula(input int n_value, input int delta2, input int rho_target);
     real rho, ideal;
@@ -203,10 +251,7 @@ module tb_romsa_logic;
     check(status == LOCKED, $sformatf("STATUS 0x%02h: locked only", status));
     check(ndiv_read == n_value && int'(dut.n) == n_value,
           $sformatf("NDIV reads %0d, n %0d", ndiv_read, dut.n));
-    check(band_right(band_read, n_value),
-          $sformatf("band %0d: %0.3f GHz at vc 0, band %0d %0.3f GHz, target %0.3f GHz", band_read,
-                    ring_freq(band_read, 0.0) * 1e-9, band_read + 1,
-                    band_read < 31 ? ring_freq(band_read + 1, 0.0) * 1e-9 : 0.0, n_value * F_REF * 1e-9));
+    check(band_in_use_right(band_read, n_value), band_story(band_read, n_value));
     check(trim_read == code_formula(n_value, delta2, rho_target),
           $sformatf("trim %0d for a count difference of %0.1f (rho %0.1f): formula %0d", trim_read,
                     delta2 / 2.0, n_value * delta2 / 2.0, code_formula(n_value, delta2, rho_target)));
@@ -277,8 +322,8 @@ module tb_romsa_logic;
           $sformatf("relocked %0.3f us after the start (at most 3)", cycles > 0 ? since_us(t_start) : -1.0));
     repeat (HOLD_CYCLES) @(posedge ref_clk);
     read_reg(BAND, band18);
-    check(int'(dut.n) == 18 && band18 != band14 && band_right(band18, 18),
-          $sformatf("at N %0d in band %0d (was %0d at N 14)", dut.n, band18, band14));
+    check(int'(dut.n) == 18 && band18 != band14 && band_in_use_right(band18, 18),
+          $sformatf("at N %0d in band %0d (was %0d at N 14): %s", dut.n, band18, band14, band_story(band18, 18)));
     end_case(0);
   endtask
 
@@ -443,13 +488,56 @@ module tb_romsa_logic;
     end_case(0);
   endtask
 
+  // ---- the band move ----
+  // The bench scales the ring (every ring_f) so that at N = n_value the band
+  // above the one the search ends on runs at the target at a control the
+  // bench chose: near mid (the search's band then locks about a band step
+  // below mid, past half of it: the logic must move) or past the search's
+  // 1/64 of f (it must not).
+  task automatic band_move(input int n_value, input int want_searched, input int want_band);
+    int  cycles, band_read;
+    real lock_us, control, want_control, tolerance, found;
+    begin_case($sformatf("band_move_n%0d_%0d_to_%0d", n_value, want_searched, want_band));
+    power_up();
+    write_ok(NDIV, n_value);
+    write_ok(CTRL, ENABLE | START);
+    wait_locked(LOCK_BUDGET + 100, cycles);
+    lock_us = since_us(t_release);
+    check(cycles > 0 && lock_us <= 3.0,
+          $sformatf("locked %0.3f us after reset release (at most 3)", cycles > 0 ? lock_us : -1.0));
+    repeat (HOLD_CYCLES) @(posedge ref_clk);
+    control = vc;
+    read_reg(BAND, band_read);
+    found        = lock_control(searched, n_value);
+    want_control = lock_control(want_band, n_value);
+    check(searched == want_searched && band_read == want_band && band_in_use_right(band_read, n_value),
+          $sformatf("want search %0d, band %0d: %s", want_searched, want_band, band_story(band_read, n_value)));
+    if (want_band != want_searched)
+      check(found < -want_control, $sformatf("band %0d locks at %0.4f V, beyond half the step to band %0d at %0.4f V",
+                                             searched, found, want_band, want_control));
+    // after a move the loop closes from mid; otherwise from the nearest point
+    check(want_band == want_searched || preset_vsel == 2'b00,
+          $sformatf("closed from vsel %b (mid after a move)", preset_vsel));
+    tolerance = lf_dv / 2.0 + 2.0 * lf_dv / (dut.u_ctrl.u_trim.delta2 > 1 ? dut.u_ctrl.u_trim.delta2 : 1);
+    check(control - vsel_volts(preset_vsel) <= tolerance && vsel_volts(preset_vsel) - control <= tolerance,
+          $sformatf("closed from %0.3f V, the trim point nearest the lock control %0.4f V", vsel_volts(preset_vsel), control));
+    check(control - want_control < 0.01 && want_control - control < 0.01,
+          $sformatf("control at lock %0.4f V, band %0d's lock control %0.4f V", control, band_read, want_control));
+    $display("#     band move: search %0d, band %0d, closed from vsel %b, control at lock %0.4f V, lock %0.3f us",
+             searched, band_read, preset_vsel, control, lock_us);
+    end_case(0);
+  endtask
+
   // ---- the run ----
   initial begin
     string run;
-    int    want_code;
+    int    want_code, want_searched, want_band, n_move;
     real   jump;
     if (!$value$plusargs("run=%s", run)) run = "main";
     if (!$value$plusargs("want_code=%d", want_code)) want_code = 15;
+    if (!$value$plusargs("want_searched=%d", want_searched)) want_searched = -1;
+    if (!$value$plusargs("want_band=%d", want_band)) want_band = -1;
+    if (!$value$plusargs("n=%d", n_move)) n_move = 16;
     if (!$value$plusargs("jump_ps=%f", jump)) jump = 1000.0;
     if (run == "main") begin
       cold_start(14);
@@ -463,6 +551,9 @@ module tb_romsa_logic;
       loss_of_lock(jump);
     end else if (run == "trim_fail") begin
       trim_fail(want_code);
+    end else if (run == "band_move") begin
+      if (want_searched < 0 || want_band < 0) $fatal(1, "tb_romsa_logic: band_move needs +want_searched and +want_band");
+      band_move(n_move, want_searched, want_band);
     end else begin
       $fatal(1, "tb_romsa_logic: unknown +run=%s", run);
     end

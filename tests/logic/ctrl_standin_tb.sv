@@ -35,14 +35,16 @@ module ctrl_standin_tb;
   int failures = 0;
   int band_cycles = 0, trim_cycles = 0;
   logic [1:0] preset_vsel = 2'b00;
+  int searched = -1;
 
   always @(posedge pclk) begin
     band_cycles += dut.band_run;
     trim_cycles += dut.trim_run;
   end
 
-  // the trim point the loop closes from
+  // the trim point the loop closes from, and the band the search ended on
   always @(negedge hold) preset_vsel = vsel;
+  always @(posedge dut.trim_run) searched = band;
 
   task automatic check(input bit ok, input string what);
     if (ok) $display("ok    %s", what);
@@ -135,15 +137,28 @@ module ctrl_standin_tb;
     return dut.u_trim.delta2;
   endfunction
 
+  // The trim's band move (rtl/trim_cal.sv): after a search, one band slower
+  // when the search read that band within one half count of its target
+  // (half count 63 of 64), the chord D = h+ - h- exceeds 12 half counts and
+  // the band found lies more than 3 units (of 384) above the target.
+  function automatic bit move_formula(input int half_plus, input int half_minus, input int slow_half);
+    return slow_half == 63 && half_plus - half_minus > 12 && half_plus + half_minus - (4 * 96 - 1) > 3;
+  endfunction
+
   // the trim point nearest the lock control dV (4 W - 1 - h+ - h-) / (h+ - h-),
-  // from the two windows' half counts (W = 96)
-  function automatic logic [1:0] preset_formula(input int half_plus, input int half_minus);
+  // from the two windows' half counts (W = 96); after a move, mid
+  function automatic logic [1:0] preset_formula(input int half_plus, input int half_minus, input bit moved);
     real control;
+    if (moved) return 2'b00;
     if (half_plus <= half_minus) return 2'b00;
     control = (4.0 * 96 - 1 - half_plus - half_minus) / (half_plus - half_minus);
     if (control < -0.5) return 2'b10;
     if (control > 0.5) return 2'b01;
     return 2'b00;
+  endfunction
+
+  function automatic bit moved_by_formula();
+    return move_formula(dut.u_trim.half_plus, dut.u_trim.half_plus - delta2_of(), dut.u_band.slow_half);
   endfunction
 
   // the band the search should end on: slowest band still at or above target
@@ -153,6 +168,15 @@ module ctrl_standin_tb;
     margin = 0.005 * target;  // the divider's delay against a 128 ns window
     return (code == 0 || pll.band_freq(code) >= target - margin)
         && (code == 31 || pll.band_freq(code + 1) <= target + margin);
+  endfunction
+
+  // the band in use: the searched one, or after a move the one above it,
+  // whose lock control lies within dV/2 above mid and nearer mid
+  function automatic bit band_in_use_right(input int code, input int n_value);
+    if (code == searched) return band_right(code, n_value);
+    return code == searched + 1 && band_right(searched, n_value)
+        && pll.lock_control(code) >= 0.0 && pll.lock_control(code) <= pll.dv / 2.0
+        && pll.lock_control(code) <= -pll.lock_control(searched);
   endfunction
 
   // ---- cold start at N ----
@@ -174,15 +198,17 @@ module ctrl_standin_tb;
     check(band_cycles == 5 * 40 + 2 && trim_cycles == want_trim,
           $sformatf("N = %0d: band search %0d cycles (5 x 40 + 2), trim %0d (%0d, vsel %b)",
                     n_value, band_cycles, trim_cycles, want_trim, preset_vsel));
-    check(preset_vsel == preset_formula(dut.u_trim.half_plus, dut.u_trim.half_plus - delta2_of()),
+    check(preset_vsel == preset_formula(dut.u_trim.half_plus, dut.u_trim.half_plus - delta2_of(), band != searched),
           $sformatf("N = %0d: closed from vsel %b, formula %b", n_value, preset_vsel,
-                    preset_formula(dut.u_trim.half_plus, dut.u_trim.half_plus - delta2_of())));
-    check(band_right(band, n_value),
-          $sformatf("N = %0d: band %0d brackets %0.3f GHz (%0.3f .. %0.3f)", n_value, band,
-                    n_value * F_REF / 1e9, pll.band_freq(band) / 1e9, pll.band_freq(band + 1) / 1e9));
+                    preset_formula(dut.u_trim.half_plus, dut.u_trim.half_plus - delta2_of(), band != searched)));
+    check((band != searched) == moved_by_formula() && band_in_use_right(band, n_value),
+          $sformatf("N = %0d: search %0d brackets %0.3f GHz (%0.3f .. %0.3f), band in use %0d (move %0b, formula %0b; lock control %+0.3f V, above %+0.3f V)",
+                    n_value, searched, n_value * F_REF / 1e9, pll.band_freq(searched) / 1e9,
+                    pll.band_freq(searched + 1) / 1e9, band, band != searched, moved_by_formula(),
+                    pll.lock_control(searched), pll.lock_control(searched + 1)));
     delta2 = dut.u_trim.delta2;
-    check(delta2 / 2.0 - pll.ideal_delta() <= 0.5 && pll.ideal_delta() - delta2 / 2.0 <= 0.5,
-          $sformatf("N = %0d: count difference %0.1f against %0.2f", n_value, delta2 / 2.0, pll.ideal_delta()));
+    check(delta2 / 2.0 - pll.ideal_delta(searched) <= 0.5 && pll.ideal_delta(searched) - delta2 / 2.0 <= 0.5,
+          $sformatf("N = %0d: count difference %0.1f against %0.2f", n_value, delta2 / 2.0, pll.ideal_delta(searched)));
     check(trim == code_formula(n_value, delta2),
           $sformatf("N = %0d: trim %0d, formula %0d", n_value, trim, code_formula(n_value, delta2)));
     read_reg(STATUS, value);
@@ -275,7 +301,7 @@ module ctrl_standin_tb;
       check(dut.busy && hold, "auto-relock reruns the sequence (busy, loop held)");
       wait_locked(1200, cycles);
       check(cycles > 0 && cycles <= LOCK_BUDGET, $sformatf("relocked %0d cycles after the loss", cycles));
-      check(band > old_band && band_right(band, 16),
+      check(band > old_band && band_in_use_right(band, 16),
             $sformatf("relock in a slower band code (%0d, was %0d)", band, old_band));
     end else begin
       repeat (4) @(negedge pclk);
@@ -334,7 +360,7 @@ module ctrl_standin_tb;
     wait_locked(1200, cycles);
     check(cycles > 0 && cycles <= LOCK_BUDGET && n == 18,
           $sformatf("start: relocked at N = 18 after %0d cycles", cycles));
-    check(band != old_band && band_right(band, 18),
+    check(band != old_band && band_in_use_right(band, 18),
           $sformatf("in a new band (%0d, was %0d)", band, old_band));
   endtask
 
@@ -400,6 +426,26 @@ module ctrl_standin_tb;
                     control, preset_vsel, want_vsel, trim_cycles, want_trim, cycles));
   endtask
 
+  // ---- the band move after a search ----
+  // At N = 16 the ring is scaled so that band 15 runs at the target at
+  // control c15 (V); the search ends on band 14, which locks about a band
+  // step (104 mV) below that. kvco_rel sets the trim's chord D.
+  task automatic band_move(input real c15, input real kvco_rel, input bit want_move);
+    int cycles;
+    logic [1:0] want_vsel;
+    power_up();
+    pll.kvco_rel = kvco_rel;
+    pll.f_mult   = 16 * F_REF / (pll.band_freq(15) * (1.0 + kvco_rel * c15));
+    write_ok(CTRL, ENABLE | START);
+    wait_locked(1200, cycles);
+    want_vsel = preset_formula(dut.u_trim.half_plus, dut.u_trim.half_plus - delta2_of(), want_move);
+    check(searched == 14 && band == (want_move ? 15 : 14) && moved_by_formula() == want_move
+          && preset_vsel == want_vsel && cycles > 0 && cycles <= LOCK_BUDGET && !dut.u_regs.band_fail,
+          $sformatf("band 15 locking at %+0.3f V, band 14 at %+0.3f V, D %0d half counts, search half count %0d: search %0d, band %0d (want %0d), closed from vsel %b (want %b), locked %0d cycles",
+                    pll.lock_control(15), pll.lock_control(14), delta2_of(), dut.u_band.slow_half,
+                    searched, band, want_move ? 15 : 14, preset_vsel, want_vsel, cycles));
+  endtask
+
   // ---- both manual ----
   task automatic manual_codes();
     int cycles;
@@ -460,6 +506,12 @@ module ctrl_standin_tb;
     preset_point(-0.035, 2'b00);
     preset_point(0.035, 2'b00);
     preset_point(0.085, 2'b01);
+
+    $display("# band move");
+    band_move(0.010, 0.365, 1'b1);   // band 15 nearer, within dV/2: move, close from mid
+    band_move(0.060, 0.365, 1'b0);   // band 15 2.2 % slow at mid, past the search's 1/64
+    band_move(0.095, 0.365, 1'b0);   // band 14 itself near mid
+    band_move(0.010, 0.250, 1'b0);   // chord D under 12: 1/64 of f could lie past dV/2
 
     $display("# manual codes");
     manual_codes();

@@ -65,9 +65,14 @@ module pll_standin (
     return (f > 0.0) ? f : 0.0;
   endfunction
 
-  // the count difference the trim should see, in counts
-  function automatic real ideal_delta();
-    return 96.0 * kvco(band) * 2.0 * dv / (n * 1.0e9 / t_ref);
+  // the count difference the trim should see on a band, in counts
+  function automatic real ideal_delta(input int code);
+    return 96.0 * kvco(code) * 2.0 * dv / (n * 1.0e9 / t_ref);
+  endfunction
+
+  // the control at which a band runs at N x f_ref (V)
+  function automatic real lock_control(input int code);
+    return (n * 1.0e9 / t_ref - band_freq(code)) / kvco(code);
   endfunction
 
   always @(posedge div_rst) begin

@@ -104,6 +104,29 @@ half a reference cycle after the divider's release (a falling-edge flop),
 so the PFD's first reference pulse meets a released divider; fll_en falls
 with hold.
 
+Band choice (rtl/band_search.sv, rtl/trim_cal.sv). The search ends on the
+slowest band B still fast at Vc = 0, so B locks between a band step below
+mid and mid. After a search (not with BAND manual) the logic moves to band
+B + 1 when that band locks nearer mid within dV/2, judged from counts it
+already has, in half counts h (2C + 1 with no divided edge in a window's last
+half cycle, 2C with one):
+- B + 1's own search window (32 cycles at Vc = 0) read 63, so it runs 0 to
+  1/64 of N x f_ref slow at mid;
+- the trim's chord h+ - h- on band B exceeds 12, so that 1/64 of f lies
+  within dV/2 of control on it (the ring's gain holds there; above dV/2 it
+  falls to 0.75 of the chord and beyond dV to 0.2 to 0.4);
+- h+ + h- - (4 x 96 - 1) > 3: band B runs above the target at mid by more
+  than 3/384 of f, the middle of B + 1's 1/64, so B + 1 is the nearer.
+
+The band step is 2.6 to 6.6 % of f over the corners' bands that reach 3.5
+to 4.5 GHz (fits of run C6), so the rule measures both sides rather than
+holding a fixed half step. On a move, BAND changes to B + 1 as the trim's
+last window closes, the filter is held at Vc = 0 (B + 1's lock control lies
+between mid and dV/2), and the loop closes 16 cycles later, as after any
+change of trim point; the trim code stays the one the chord of band B gives.
+Band 31 is never passed (a search that ends there has failed: band_fail).
+A manual band is kept as written.
+
 ## Model parameter file (model/, one a corner)
 Plain text written by `model/fit.py`, one `name value ...` a line, `#`
 comments; the model reads it at time 0 (plusarg `+params=FILE`) and stops

@@ -39,9 +39,11 @@ stops the run with `$fatal` and names the file, the line and the field.
   dp/dt = f(band, vc(t)); f linear in vc on each grid segment, so p over an
   interval is exact for the filter's vc(t): the interval is cut where vc
   crosses an inner grid point and at vc's one extremum, and each piece is
-  f_j·Δt + k_j·∫(vc − vc_j)dt in closed form. The ring starts at p = 0
-  when en rises (swing_bias's few ns of settling folded away). f ≤ 0 at a
-  reached vc stops the run.
+  f_j·Δt + k_j·∫(vc − vc_j)dt in closed form. The ring starts at p = p0
+  when en rises (swing_bias's few ns of settling folded away); p0 is 0
+  unless the plusarg `+ring_p0=P` (cycles) gives it, which the DR-2 sweep
+  uses to move the ring's phase at the divider's release over a ring
+  period. f ≤ 0 at a reached vc stops the run.
 - Divider: its clock is ph2 inverted (romsa_pll's Xbdiv takes ph2n, ph2p):
   rising edges at p = k + 3/4. div_clk rises div_delay after every N-th
   rising edge (N = n for n ≥ 8, else n + 8) and falls div_delay after the
@@ -57,8 +59,10 @@ stops the run with `$fatal` and names the file, the line and the field.
   sampling instant (late), which raises vc and speeds the ring (the sign
   loop_core.sp sets); the gm drives i_k = isat·tanh(g·(v_k + gm_offset)/isat)
   into the filter from s_k until s_k+1 (the hold: a zero-order hold, the
-  half-cycle delay). The ring's phase then drops by samp_kick·f(s_k) cycles
-  (samp_kick/T_vco).
+  half-cycle delay). The sampler's charge takes samp_kick·f cycles
+  (samp_kick/T_vco) from the ring's phase when its track switches close, at
+  the pulse's rising edge (the reference edge, samp_delay before s_k), so
+  the held sample sees the phase after the kick.
 - Filter: C2 on vc = vcp − vcn; R in series with C1 across it. With a
   constant current i between events, q = C2·vc + C1·u (u on C1) and
   w = vc − u:
@@ -95,20 +99,33 @@ ring_amp's a is the peak of ph0p − ph0n, the swing of one side (0.19 V at
 tt: 2π·f·a·r = 4.93 mV/ps, the crossing slew of the settling run), not
 twice it.
 
+The sampler's kick first came at the sampling instant, after the sample, so
+the model's sample read zero one kick late (at a crossing +1.19 ps after
+the instant at tt) and its phase error jumped by a kick as the crossing
+passed the instant. In the whole transistor deck the kick comes when the
+switches close, at the pulse's start: the hold bench's held sample against
+the crossing error is a line through zero at +0.1 ps (tt, 2026-12-21,
+hold run of 15:41 to 16:01 UTC). The kick now comes at the pulse's rising
+edge; the lock point, the steady control (f = N/(T − samp_kick)) and the
+kick's share of the control are as before, the phase error's jump sits at
+−samp_delay, far from lock.
+
 ## Blocks (model/)
 | file | module | subcircuit | ports at this level |
 |---|---|---|---|
 | rnm_pkg.sv | package rnm_pkg | — | the parameters, the file reader, vc's trajectory, ring_phase and ring_solve |
-| rnm_ring.sv | rnm_ring | ring (+ swing_bias) | vc trajectory (vc_t0, vc0, vc_slope, vc_exp, vc_tau), band, en, samp (the sampler's pulse: its load on ph0) → ph0 at the sampling instant (phase, f, a), ph2, freq |
+| rnm_ring.sv | rnm_ring | ring (+ swing_bias) | vc trajectory (vc_t0, vc0, vc_slope, vc_exp, vc_tau), band, en, samp (the sampler's pulse: its load on ph0), the start (p_start, st_cross, st_samp, st_kick0) → ph0 at the sampling instant (phase, f, a), ph0 (PH0 = 1), ph2, freq |
 | rnm_pulser.sv | rnm_pulser | pulser (main; REPLICA = 1 the PFD's) | ref_clk, en → pulse, pulseb |
-| rnm_sampler.sv | rnm_sampler | sampler | ph0 (phase, f, a) → vs (outp − outn), phase_err |
+| rnm_sampler.sv | rnm_sampler | sampler | ph0 (phase, f, a), st_vs → vs (outp − outn), phase_err |
 | rnm_gm.sv | rnm_gm | gm (+ cgm_bias) | vs, trim, en → i_gm |
-| rnm_loop_filter.sv | rnm_loop_filter | loop_filter | i_gm, i_cp, hold, vsel → vc trajectory, vc |
-| rnm_pfd_dz.sv | rnm_pfd_dz | pfd_dz | ref_clk (the replica's pulseb), div, en (fll_en), band → up, dn, fll_active |
+| rnm_loop_filter.sv | rnm_loop_filter | loop_filter | i_gm, i_cp, hold, vsel, the start (st_t, st_vc, st_vc1) → vc trajectory, vc |
+| rnm_pfd_dz.sv | rnm_pfd_dz | pfd_dz | ref_clk (the replica's pulseb), div, en (fll_en), band, st_fll → up, dn, fll_active |
 | rnm_cp.sv | rnm_cp | cp | up, dn, en (fll_en), trim (its bias is the gm's trimmed line) → i_cp |
-| rnm_divider.sv | rnm_divider | divider | clk (ph2 inverted), n, rst → div_clk |
-| romsa_model.sv | romsa_model | romsa_pll | below |
-| tb_romsa_lock.sv | tb_romsa_lock | — | the lock bench |
+| rnm_divider.sv | rnm_divider | divider | clk (ph2 inverted), n, rst, st_edge → div_clk |
+| romsa_core.sv | romsa_core | romsa_pll without the logic | the logic's outputs (en, hold, vsel, fll_en, div_rst, band, trim, n) and the start state → div_clk, fll_active and the observations |
+| romsa_model.sv | romsa_model | romsa_pll | romsa_core driven by romsa_ctrl, and the checks; ports below |
+| tb_romsa_lock.sv | tb_romsa_lock | — | the lock bench: a cold start |
+| tb_romsa_step.sv | tb_romsa_step | — | the step bench: the core from a start state |
 
 Folded away: swing_bias into the ring's en, cgm_bias into the gm's, the
 pulsers' and the pump's enables, the cml2cmos buffers (the divider's tap
@@ -127,6 +144,8 @@ cycles, counted at the divider's clock, since the last sampling instant)
 and `ring_count` (int: those in the last whole reference cycle). The counts
 run between sampling instants, not reference edges: in lock the tap edges
 sit T/4 before the sampling instant, so the count cannot flicker there.
+Its plusargs: `+params=FILE`, `+rnm_no_lock_checks` (below) and
+`+ring_p0=P`, the ring's phase at en's rise in cycles (0 unless given).
 
 ## Events and time
 `timescale 1ps/1fs`: times are reals in s inside the model, delays are
@@ -148,6 +167,61 @@ the divider held in reset in the cycle it changes or the next. The plusarg
 disturb a locked loop on purpose. Verilator stops at the first `$error`;
 Icarus goes on and the bench prints the count.
 
+## Start state (tb_romsa_step)
+`romsa_core` takes the logic's outputs as inputs; `romsa_model` is the core
+with `romsa_ctrl` driving it, and `tb_romsa_step` drives it with fixed
+codes (en = 1, hold = 0, div_rst = 0; band, trim, n and fll_en given) from
+a state given at the first sampling instant t0. Its plusargs, all required
+(SI units): `+params`, `+cycles=K`, `+band`, `+trim`, `+n`, `+fll_en`,
+`+t0` (the first sampling instant), `+phase_err` (ph0's rising crossing
+nearest t0 minus t0; > 0: the crossing late), `+vc` (vcp − vcn at t0),
+`+vc1` (C1's voltage at t0), `+vs` (the held sample, the gm's input, before
+t0), `+div` (the first divided rising edge minus t0), `+fll_active` (its
+level before the first reference edge); optional `+kick0` (the kick of the
+first pulse after t0, when it differs from samp_kick).
+
+Timeline: the model runs in its own time, shifted so that its first
+instant prints as t0. The ring starts one reference cycle before the first
+reference edge (which comes samp_delay before t0); the filter's release is
+its first event. How each block takes its state (the `st_*` ports; each
+left at −1, 0 for st_fll, in `romsa_model`):
+- the filter: at every event before t0, q and w are set so that the
+  current it now has brings them to the given vc and vc1 at t0 (q = q_a −
+  i·(t0 − t), w = w∞ + (w_a − w∞)·e^((t0 − t)/τ2)), so vc's trajectory
+  before t0 is the one that arrives there;
+- the ring: at every event before the crossing t0 + phase_err (the
+  filter's start, t0's own kick at its pulse's start, a pump pulse), the
+  phase is set so that p is whole at that time on the trajectory it has;
+  the crossing is so the actual one, t0's kick inside it, and the sample at
+  t0 sees exactly phase_err;
+- the sampler holds vs until its first sample; the PFD shows fll_active
+  until its first reference edge;
+- the divider runs without a reset: at each tap edge until the placed one,
+  the edges still to come to t0 + div − div_delay are counted from the last
+  tap period and the count set so that the tap edge nearest it is the N-th;
+  div_clk stays low up to it. The divided edge so lands on the ring's tap
+  edge nearest the one asked (row 0's div says where).
+One line an instant k: `ROMSA_STEP k t phase_err vc vs fll_active
+ring_cycles div` (the crossing nearest the instant minus the instant, from
+ph0's own edges, the core built with PH0 = 1; vc from the filter's
+trajectory at the instant; the sample taken there; fll_active's report of
+the cycle from the instant; tap edges to the next instant; the divided
+rising edge nearest the instant, within 2 ns, minus it, or none), then
+`ROMSA_STEP_END cycles=K`. A missing or garbled plusarg, a phase_err past
+half a ring period or a divided edge outside (−2, 8) ns of t0 stops the run
+with `$fatal` naming it.
+
+Known answers (tests/test_model_step.py, Icarus): open loop (g = 0, FLL
+off) the crossing and the divided edge move by N/f − T + samp_kick a cycle
+to 0.01 ps, and vc relaxes through R as e^(−t/τ2) from vc1 ≠ vc to 1 nV; a
++10 ps start samples r·a·sin(2π f·10 ps); the divided edge lands on the
+tap edge nearest the one asked, div_delay after it, to 0.01 ps; a divided
+edge 200 ps late pumps vc up and fll_active reports the cycle (neither with
+the FLL off); from zero error at the table's
+lock control the loop ends at the table's control for f = N/(T −
+samp_kick), to 1 % of the kick's share (0.67 mV at tt), its phase error
+peaking at 6.2 kicks.
+
 ## Simulators
 Both run the same sources: Icarus Verilog 13 (`iverilog -g2012`) and
 Verilator 5.046 (`verilator --binary --timing --build-jobs 1`, with
@@ -168,15 +242,75 @@ differ), string `case` and `"\r"` (Icarus), associative arrays and array
 system time scaled in place (Verilator drops the fraction of a ps).
 
 ## Running it
-`model/sim.py`: `lock(params_file, n, workdir, max_cycles=750)` builds
-once a workdir (again when a source changes) and returns locked, lock_us
-(reset release to the lock flag), band, trim, trim_fail, band_fail and the
-run's wall time; it raises `sim.SimError` with the simulator's message on a
-failed build, a stopped run or a failed check. `ROMSA_MODEL_SIM=icarus`
-picks Icarus. `make -C model` runs N = 16 on the hand-written typical
-parameters (`tests/cases/model_tt_typical.txt`, not a fit), `make -C model
-sweep` N = 14..18, `make -C model trace` writes the per-cycle trace;
-`tests/test_model_sim.py` is the smoke test.
+`model/sim.py`: `lock(params_file, n, workdir, max_cycles=750, ring_p0=0.0,
+plusargs=())` builds once a workdir (again when a source changes) and
+returns locked, lock_us (reset release to the lock flag), band, trim,
+trim_fail, band_fail, f_close and vc_close (where the loop closes),
+fll_tail (fll_active cycles in the run's last 64), skew_close and
+skew_pulse (the first divided edge after the closing, and the one of the
+last cycle with a pump pulse, against their sampling instants), vc_lo and
+vc_hi (the control's extremes after the closing) and the run's wall time;
+plusargs reach tb_romsa_lock (`+ctrl`, `+band`, `+trim` for the manual
+codes, `+hold_cycles`). `step(params_file, state, cycles, workdir)` runs
+tb_romsa_step (built once a source digest in workdir's `obj_step/`) and
+returns one dict an instant (its docstring lists the keys and units). Both
+raise `sim.SimError` with the simulator's message on a failed build, a
+stopped run, a failed check, a bad state or a missing or garbled output
+line. `ROMSA_MODEL_SIM=icarus` picks Icarus. `make -C model` runs N = 16 on
+the hand-written typical parameters (`tests/cases/model_tt_typical.txt`,
+not a fit), `make -C model sweep` N = 14..18, `make -C model trace` writes
+the per-cycle trace; `tests/test_model_sim.py` is the smoke test (with the
+start phase: a whole cycle gives the same run, half a cycle another one).
+
+## DR-2 sweep (model/sweep.py)
+`python3 model/sweep.py --workdir build/model-sweep [PARAMS ...]` (the
+three C6 fits unless files are given): at each file, N = 14, 16 and 18 (the
+review asks 14 and 18; 16 is its failing case), lock offset pfd_offset and
+±10 ps (changed copies of the file in the workdir, named in the output),
+three ways to close the loop and 16 ring start phases each (+ring_p0 = j/16,
+which moves the ring's phase at the divider's release over a ring period,
+the first divided edges so landing all around the dead zone):
+- auto: the logic's own start (band search, trim, closing at the trim
+  point nearest the lock control);
+- fast, slow: BAND and TRIM manual (CTRL 0x1B), the loop closed from mid
+  control in the band just faster, and just slower, than N × 250 MHz at
+  vc = 0, at the trim code the automatic run chose: both signs of frequency
+  error at every corner and N, through the logic's own registers and its
+  whole start-up (a step-bench start state would skip the logic that
+  "locked" and "fll_active quiet" are read from).
+Each run has 6 µs to lock and 128 cycles after it under the model's lock
+checks. ok: locked within 3 µs of reset release and quiet after; late;
+parked (never locked, or fll_active high after lock); check (another lock
+check, e.g. a ring cycle slipped after lock); off_grid (the control left its
+band's ring_f grid, where the model only extends the table). One line a
+run, then `dr2_runs`, `dr2_parked`, `dr2_late`, `dr2_check`,
+`dr2_off_grid`, `dr2_slowest_us`, the runs by the sign of the frequency
+error at closing and by mode. A run that fails to build or run stops the
+sweep with its reason (exit 1). Known answers of its pieces:
+tests/test_model_sweep.py.
+
+Run (C6 fits, `python3 model/sweep.py --workdir build/h2a/model-sweep`,
+Verilator, 2026-12-21 16:30 UTC, 168 s wall with the build):
+
+| figure | all | N = 14, 18 only |
+|---|---|---|
+| dr2_runs | 1296 | 864 |
+| dr2_parked | 6 | 0 |
+| dr2_late | 0 | 0 |
+| dr2_check | 42 | 0 |
+| dr2_off_grid | 96 | 48 |
+| dr2_slowest_us (of the runs that locked) | 2.834 | 2.706 |
+| frequency error at closing > 0 / < 0 | 672 / 576 | 432 / 432 |
+
+Every automatic start (432, 2.098 to 2.834 µs) and every start from the
+faster band (432, 0.762 to 1.098 µs) locks and stays quiet; the last pump
+pulse comes at −80 to +103 ps from the sampling instant, just outside the
+dead zone (D 52 to 78 ps), and none parks at its edge. All 144 failures are
+starts from mid control in the slower band where its lock control lies past
+the trim points: tt N = 16 (band 13, +181 mV: locks at 3.98 µs, then slips
+a ring cycle), ss N = 16 (band 7, 4 GHz out of reach inside the window) and
+ss N = 18 (band 5, +214 mV; the control overshoots to +292 mV, past the
+grid). The cause and what the logic should do: doc/notes/model-dr2-slow-band.md.
 
 For a C++ harness (bring-up): build romsa_model (not the bench) with
 `verilator --cc --exe --build --timing --build-jobs 1 --timescale 1ps/1fs
