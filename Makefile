@@ -6,11 +6,17 @@
 #                   the whole sign-off, which must end SIGNOFF OPEN or better
 #   make loop-whole the whole transistor deck's settle at tt (about 2.7 hours)
 #   make plots      the committed PNG plots, from the last tt runs
+#   make crossings  every block's shortest bench at the corner crossings
+#                   (LR-7), two at a time, about 50 minutes; writes
+#                   doc/crossings.md (its sign-off column needs a whole
+#                   sign-off's report first)
+#   make model-sweep the DR-2 sweep on the model at the committed fits
+#                   (model/fit_{tt,ss,ff}.params), about 3 minutes
 SHELL  := /bin/bash
 PYTHON ?= python3
 CFG    := signoff/romsa.toml
 
-.PHONY: all loop-tt loop-whole ring-tt plots test unit signoff clean
+.PHONY: all loop-tt loop-whole ring-tt plots crossings model-sweep test unit signoff clean
 
 all: loop-tt
 
@@ -26,6 +32,12 @@ ring-tt:
 
 plots:
 	$(PYTHON) tools/plots.py
+
+crossings:
+	$(PYTHON) tools/crossings.py $(if $(wildcard build/signoff/romsa/report.json),--signoff build/signoff/romsa/report.json)
+
+model-sweep:
+	$(PYTHON) model/sweep.py --workdir build/model-sweep $(SWEEP_PARAMS)
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

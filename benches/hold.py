@@ -35,6 +35,21 @@ it and judges it, at one corner:
             divider's first edge, which so lands in the dead zone (the
             pre-run's times after the state scaled to the lock control's
             frequency); ten reference cycles, trap.
+  5. fit    the real-number model's parameters at the corner from this
+            bench's own runs (doc/model.md; model/fit.py's measurements and
+            writer), into $SIGNOFF_DIR/romsa_<corner>_hold.params: the ring
+            table at the hold's band and a neighbour on the tune's controls
+            and the lock control +-RING_DV (a few more tune points), set to
+            the pre-run's whole-deck frequency and amplitude; the slew ratio,
+            the ref pin to sampling delay and the replica's lag from the
+            pre-run; the kick from the calibration's last cycle; div_delay
+            from the hold run's divided edges; lf_dv, the gm and pump table
+            and the dead zone at the hold's band by short block runs; the
+            filter from the header.  About 80 s at tt.
+  6. model  the model (model/sim.py step, built once in $SIGNOFF_DIR/model,
+            about a minute) from the hold run's state at its first sampling
+            instant (start_state) over the same ten cycles; then once more
+            with every kick at samp_kick (printed, not a figure).
   Every run takes the corner's step, ngspice.corner_step (2 ps at tt and
   ss, 1.8 ps at ff, where 2 ps stops; 1.5 ps elsewhere).
 
@@ -50,9 +65,17 @@ What it prints (figures, `name = value`):
   spur_dbc   reference spur of ph0 (benches/lib/edges.spur_dbc) over the
              ten cycles, after the step's own slow phase transient is taken
              out by a cubic fit (see `spur_of_step`)
+  step_error_pct
+             the largest |model - transistor| of the phase error over the
+             ten sampling instants after the start, as a share of the start
+             error, in % (step_error_pct); none when the model's run fails
+             or a point is missing
 power_mw and spur_dbc only when held = 1.  Also (not figures): band,
 control, the phase error at each sampling instant, start and end error,
-held sample, control motion, divided edge against each sampling instant.
+held sample, control motion, divided edge against each sampling instant,
+and the model's trajectory beside the transistors'.  The start state, the
+transistor trajectory and the model's go to $SIGNOFF_DIR as
+hold_start_state.txt, hold_trajectory.txt and hold_model_trajectory.txt.
 A run that stops early or lacks a vector exits non-zero with its reason.
 """
 import math
@@ -266,22 +289,26 @@ def need(vec, *names):
 
 
 # ---------------------------------------------------------------- the tune
-def tune(header, netlist, folder, control=True):
+def tune(header, netlist, folder, control=True, record=None):
     """Band nearest F_TARGET at mid control (ringtune.nearest_band: predicted
     from the period's law in the band code, then bracketed by two adjacent
     bands), then (CONTROL) the control for F_TARGET, the gain there (Hz/V) and the
     common mode the gm's CMFB gives it (V).  The ring is loaded as in the
     loop (sampler, pulser and gm on ph0, a buffer on every phase), with the
-    control's common mode from the gm's window, run once here."""
+    control's common mode from the gm's window, run once here.  RECORD (a
+    dict), when given, receives the window (win) and every tune row (rows)."""
     from lib import ringtune
-    seen = {}
+    seen, kept = {}, []
     win = ringtune.window(header, netlist, Path(folder) / "tune")
     loaded = {"load": "loop", "vcm": win}
+    if record is not None:
+        record.update(win=win, rows=kept)
 
     def f_at(band):
         if band not in seen:
             rows = ringtune.tune(header, netlist, Path(folder) / "tune", bands=[band],
                                  vcs=(0.0,), name=f"tune_b{band}", **loaded)
+            kept.extend(rows)
             seen[band] = rows[0]["f_ghz"] * 1e9
             print(f"# tune: band {band} {seen[band] / 1e9:.4f} GHz at Vc = 0", flush=True)
         return seen[band]
@@ -291,6 +318,7 @@ def tune(header, netlist, folder, control=True):
         return band, None, None, None
     rows = ringtune.tune(header, netlist, Path(folder) / "tune", bands=[band],
                          vcs=(-VC_SPAN, VC_SPAN), name=f"tune_b{band}_vc", **loaded)
+    kept.extend(rows)
     pts = sorted([(r["vc"], r["f_ghz"] * 1e9) for r in rows] + [(0.0, f_at(band))])
     for vc, f in pts:
         print(f"# tune: band {band} Vc = {vc * 1e3:+.0f} mV: {f / 1e9:.4f} GHz")
@@ -361,6 +389,19 @@ def prerun(header, netlist, folder, band, vc, vdd, n_fet, step=STEP, vcm=None):
            "vc_mean": float(np.trapezoid((vp - vn)[m], t[m]) / (t[m][-1] - t[m][0])),
            "vcm": float(np.interp(t_late, t, (vp + vn) / 2)),
            "vx": float(np.mean(np.interp(fit_cr, t, (p + n) / 2)))}
+    pre.update(free_ring(t, p - n, fit_cr[j.size // 2:]))
+    # the sampling path at the late edge: the macro's ref pin (vdd/2,
+    # rising) to the sampling instant, and the replica's pulseb (the PFD's
+    # reference) rising against that instant
+    ref, prefb = need(vec, "v(ref)", "v(x1.xcore.prefb)")
+    pin = edges.crossings(t, ref, vdd / 2)
+    pin = pin[pin < sr[0]]
+    rep = edges.crossings(t, prefb, vdd / 2)
+    if not pin.size or not rep.size:
+        raise ngspice.SimError(f"{name}: no ref pin edge or replica pulseb before the sampling "
+                               f"instant")
+    pre["d_pin"] = float(sr[0] - pin[-1])
+    pre["replica"] = edges.nearest(rep, sr[0])
     c_div = pre["up"][np.argmin(abs(pre["up"] - pre["t_div"]))]
     at = c_div - START_PS * 1e-12 - pre["d_samp"] - SNAP_LEAD
     if not at > T_REL + 0.1e-9:
@@ -368,6 +409,24 @@ def prerun(header, netlist, folder, band, vc, vdd, n_fet, step=STEP, vcm=None):
                                f"before the divider's release")
     pre["state"], pre["t_snap"] = snapshot(vec, at)
     return pre
+
+
+def free_ring(t, ph, cross):
+    """ph0's amplitude (V, half the peak-to-peak of PH = ph0p - ph0n) and
+    its slew at the rising crossings (V/s, a line through +-3 ps of each),
+    over the crossings CROSS of a free-running ring."""
+    cross = np.asarray(cross, float)
+    if cross.size < 4:
+        raise ngspice.SimError(f"{cross.size} ring crossings: too few for amplitude and slew")
+    m = (t >= cross[0]) & (t <= cross[-1])
+    slews = []
+    for c in cross:
+        w = (t > c - 3e-12) & (t < c + 3e-12)
+        if np.count_nonzero(w) >= 3:
+            slews.append(np.polyfit(t[w], ph[w], 1)[0])
+    if len(slews) < cross.size // 2:
+        raise ngspice.SimError("too few time points at the ring's crossings for its slew")
+    return {"amp": float((ph[m].max() - ph[m].min()) / 2), "slew": float(np.mean(slews))}
 
 
 def place(pre, f_run=None, start_ps=START_PS):
@@ -405,7 +464,8 @@ def calibrate(header, netlist, folder, band, vdd, n_fet, pre, kvco, step, cycles
     change from the pre-run's.  The first cycle after the pre-run's quiet
     reference carries a start-up transient of its own (at tt +2.3 ps, where
     the second gives +0.8, doc/notes/hold-ff-overshoot.md), so the kick of
-    the last cycle is kept.  Returns the kick in s a cycle."""
+    the last cycle is kept.  Returns the kick of each cycle in s, the last
+    the one kept."""
     s1, ref_first, _ = place(pre, start_ps=0.0)
     tstop = s1 + cycles * T_REF + T_TAIL
     vec = from_state(header, netlist, folder, "cal", band, vdd, n_fet, pre, ref_first, tstop,
@@ -426,7 +486,7 @@ def calibrate(header, netlist, folder, band, vdd, n_fet, pre, kvco, step, cycles
         print(f"# cal cycle {k + 1}: error {e[k] * 1e12:+.2f} -> {e[k + 1] * 1e12:+.2f} ps, "
               f"control {dvc * 1e3:+.3f} mV on the pre-run's: kick {kicks[-1] * 1e12:+.2f} ps",
               flush=True)
-    return kicks[-1]
+    return kicks
 
 
 def shifted(state, dvc):
@@ -558,6 +618,395 @@ def mean_power(t, i_vdd, vdd, a, b):
     return float(np.trapezoid(ii, tt) / (tt[-1] - tt[0]) * vdd)
 
 
+# ---------------------------------------------------------------- the model's fit
+RING_DV = 0.015         # table controls beside the lock control (V): the ring's gain
+                        # there, not the chord over +-VC_SPAN
+GRID_GAP = 0.005        # a control this close to one already in the table is left out
+PARAMS_NAME = "romsa_{corner}_hold.params"
+
+
+def _module(name, path):
+    """The module at PATH (model/ is not a package on this path: benches/model
+    holds decks)."""
+    import importlib.util
+    if name in sys.modules:
+        return sys.modules[name]
+    spec = importlib.util.spec_from_file_location(name, path)
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules[name] = mod
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def fit_module():
+    return _module("romsa_model_fit", ROOT / "model" / "fit.py")
+
+
+def sim_module():
+    return _module("romsa_model_sim", ROOT / "model" / "sim.py")
+
+
+def shown(path):
+    """PATH relative to the project's root where it lies inside it."""
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def table_controls(vc_lock, span=VC_SPAN, dv=RING_DV, gap=GRID_GAP):
+    """The ring table's controls: the tune's -SPAN, 0 and +SPAN, and the lock
+    control +-DV (each left out when within GAP of one already there)."""
+    out = [-span, 0.0, span]
+    for v in (vc_lock - dv, vc_lock + dv):
+        if all(abs(v - x) >= gap for x in out):
+            out.append(v)
+    return sorted(round(v, 6) for v in out)
+
+
+def neighbour(band, measured):
+    """The band next to BAND for the table's second measured band: one the
+    band search measured already, else BAND + 1 (BAND - 1 at the top code)."""
+    for b in (band + 1, band - 1):
+        if b in measured and 0 <= b <= 31:
+            return b
+    return band + 1 if band < 31 else band - 1
+
+
+def ring_points(header, netlist, folder, band, rec, vc_lock):
+    """Tune rows at BAND and its neighbour on table_controls(VC_LOCK): the
+    tune's rows as they are (REC from tune), the missing points run here,
+    one ringtune call a control (a point then starts from a running ring at
+    its own control).  Returns (rows, controls, neighbour, names of the
+    runs made here)."""
+    from lib import ringtune
+    grid = table_controls(vc_lock)
+    rows = {}
+    for r in rec["rows"]:
+        rows[(int(r["band"]), round(float(r["vc"]), 6))] = r
+    other = neighbour(band, {b for b, _ in rows})
+    f0 = {b: r["f_ghz"] * 1e9 for (b, v), r in rows.items() if v == 0.0}
+    made = []
+    for k, vc in enumerate(grid):
+        todo = [b for b in (band, other) if (b, vc) not in rows]
+        if not todo:
+            continue
+        name = f"fit_ring_v{k}"
+        hint = {vc: 1 / f0[todo[0]]} if todo[0] in f0 else None
+        fit = fit_module()
+        fit.budget(f"{name}, ring tune at bands {todo}, {vc * 1e3:+.1f} mV",
+                   fit._tune_ns(todo, 1, {b: 1 / f0.get(b, f0[band]) for b in todo}),
+                   fit._fets(netlist, {"delay_cell": 4, "swing_bias": 1, "cml2cmos": 4,
+                                       "pulser": 1, "sampler": 1, "gm": 1}),
+                   ringtune.MAX_STEP * 1e12)
+        for r in ringtune.tune(header, netlist, Path(folder) / "tune", bands=todo, vcs=(vc,),
+                               name=name, load="loop", vcm=rec["win"], period_hint=hint):
+            rows[(int(r["band"]), round(float(r["vc"]), 6))] = r
+        made.append(f"{name} (bands {todo}, {vc * 1e3:+.1f} mV)")
+    keep = [r for (b, v), r in sorted(rows.items()) if b in (band, other) and v in grid]
+    return keep, grid, other, made
+
+
+def anchored(table, factor):
+    return {key: value * factor for key, value in table.items()}
+
+
+def hold_fit(header, netlist, folder, band, rec, pre, kicks, vc_lock, hold_tab, t, ph, div,
+             run_name):
+    """The model's parameters at the corner from this bench's runs (module
+    docstring, step 5).  Returns (params, head, notes, info)."""
+    fit = fit_module()
+    cp = ngspice.corner_params(header)
+    vdd, rs, cs = cp["vdd"], cp.get("res_scale", 1.0), cp.get("cap_scale", 1.0)
+    folder = Path(folder)
+    t0 = time.monotonic()
+    p = {"t_ref": T_REF}
+
+    laps = {}
+
+    def lap(what, since):
+        laps[what] = time.monotonic() - since
+        print(f"# time fit {what}: {laps[what]:.0f} s", flush=True)
+        return time.monotonic()
+
+    # filter
+    p["lf_r"], p["lf_c1"], p["lf_c2"] = fit.LF_R * rs, fit.LF_C1 * cs, fit.LF_C2 * cs
+    fit.budget("lf_dv", 0, fit._fets(netlist, {"loop_filter": 1}), points=2)
+    dvp, dvn = fit.measure_lf_dv(header, netlist, folder / "fit", vdd)
+    p["lf_dv"] = 0.5 * (dvp - dvn)
+    t1 = lap("lf_dv", t0)
+
+    # ring: the tune's table, set to the whole deck's frequency and amplitude
+    rows, grid, other, made = ring_points(header, netlist, folder, band, rec, vc_lock)
+    t1 = lap("ring", t1)
+    ring_f, ring_amp, _ = fit.ring_tables(rows)
+    k_f = pre["f"] / fit.interp(ring_f, band, pre["vc_mean"])
+    k_a = pre["amp"] / fit.interp(ring_amp, band, pre["vc_mean"])
+    p["ring_f"], p["ring_amp"] = anchored(ring_f, k_f), anchored(ring_amp, k_a)
+    bad = [b for b in range(32) if min(p["ring_amp"][(b, v)] for v in grid) <= 0
+           or min(p["ring_f"][(b, v)] for v in grid) <= 0]
+    if bad:
+        raise ngspice.SimError(f"ring table filled from bands {band} and {other} is not "
+                               f"positive at band(s) {bad}")
+    p["ring_slew_ratio"] = pre["slew"] / (2 * math.pi * pre["f"] * pre["amp"])
+    kvco = fit.slope(p["ring_f"], band, vc_lock)
+    a_lock = fit.interp(p["ring_amp"], band, vc_lock)
+
+    # sampler
+    p["samp_delay"] = pre["d_pin"]
+    p["samp_kick"] = kicks[-1]
+
+    # divider path: div_clk against ph0's nearest rising crossing, over the
+    # hold run's divided edges, plus a quarter period (fit.py's div_delay)
+    s = hold_tab["s"]
+    up = edges.crossings(t, ph, 0.0)
+    d_edges = edges.crossings(t, div, vdd / 2)
+    d_edges = d_edges[(d_edges > s[0]) & (d_edges < s[-1])]
+    if d_edges.size < CYCLES - 1:
+        raise ngspice.SimError(f"hold: {d_edges.size} divided edges in the ten cycles")
+    offs = np.array([-edges.nearest(up, x) for x in d_edges])
+    cr = up[(up >= s[0]) & (up < s[-1])]
+    period = float(np.polyfit(np.arange(cr.size), cr, 1)[0])
+    p["div_delay"] = float(np.mean(offs)) + 0.25 * period
+    if p["div_delay"] < 0:
+        p["div_delay"] += period
+
+    # gm and pump: a DC sweep at every code, the input at ph0's crossing
+    # level, the pump's outputs at the control's common mode
+    fit.budget("gm table", 0, fit._fets(netlist, {"gm": 1, "cgm_bias": 1, "cp": 1}),
+               points=16 * (int(2 * fit.VID_SPAN / fit.VID_STEP) + 1 + 2))
+    gm, off, pump = fit.measure_gm(header, netlist, folder / "gm", vdd, pre["vx"], pre["vcm"],
+                                   a_lock)
+    p["gm"] = gm
+    p["gm_offset"] = off[TRIM]
+    t1 = lap("gm", t1)
+    p["cp_i"] = {c: 0.5 * (u + d) for c, (u, d) in pump.items()}
+
+    # dead zone at the band (the ten cycles visit no other; the table holds
+    # its value at every band)
+    pfets = fit._fets(netlist, {"pfd_dz": 1, "cp": 1, "gm": 1, "cgm_bias": 1}) + 8
+    dz_bands = [band]
+    dz, q_least, coinc = fit.measure_pfd(header, netlist, folder / "pfd", dz_bands, rs * cs,
+                                         pfets)
+    half = {b: 0.5 * (pos - neg) * 1e-12 for b, (pos, neg) in dz.items()}
+    centre = {b: 0.5 * (pos + neg) * 1e-12 for b, (pos, neg) in dz.items()}
+    p["pfd_d"] = {b: half[band] for b in range(32)}
+    p["pfd_offset"] = centre[band] + pre["replica"]
+    p["pfd_min_pulse"] = q_least * 1e-15 / p["cp_i"][TRIM]
+    lap("pfd", t1)
+    fit.check_params(p)
+    wall = time.monotonic() - t0
+
+    corner = os.environ.get("SIGNOFF_CORNER", "") or "corner"
+    head = [f"romsa model parameters, corner {corner}, from the hold bench's own runs "
+            f"(benches/hold.py, {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())})",
+            f"run folder {run_name}; header {shown(header)}: vdd {vdd}, res_scale {rs}, "
+            f"cap_scale {cs}, wire_scale {cp.get('wire_scale', 1)}",
+            "runs named below are the decks of that folder: tune/ (ringtune points), pre, "
+            "cal, hold, fit/lf_dv, gm/gm_table, pfd/ (dead-zone sweeps c and f)",
+            f"the ten cycles run at band {band} only: ring_f and ring_amp are measured at bands "
+            f"{band} and {other}; the other bands are filled by model/fit.py fill_bands",
+            f"(period and amplitude linear in the band code); pfd_d is measured at band {band} "
+            f"and holds that value at every band", f"fit runs of this bench beyond its hold runs: "
+            f"{wall:.0f} s", ""]
+    notes = {
+        "t_ref": "reference period (s): the bench's reference source",
+        "ring_f": (f"ring frequency (Hz): tune points (ringtune, loaded as in the loop) at bands "
+                   f"{band} and {other}, controls {', '.join(f'{v * 1e3:+.1f}' for v in grid)} "
+                   f"mV;\nrun here: {'; '.join(made) or 'none'};\nevery value times "
+                   f"{k_f:.6f}, the pre-run's free ring ({pre['f'] / 1e9:.5f} GHz at "
+                   f"{pre['vc_mean'] * 1e3:+.2f} mV, whole deck) over the table there"),
+        "ring_amp": (f"amplitude (V) of ph0p - ph0n on the same points, times {k_a:.5f}: the "
+                     f"pre-run's {pre['amp'] * 1e3:.1f} mV over the table at its control"),
+        "ring_slew_ratio": (f"pre-run: slew at ph0's rising crossings {pre['slew'] * 1e-9:.3f} "
+                            f"mV/ps over 2 pi f a ({pre['f'] / 1e9:.5f} GHz, "
+                            f"{pre['amp'] * 1e3:.1f} mV)"),
+        "samp_delay": "pre-run: the macro's ref pin rising (vdd/2) to the main pulser's pulse falling",
+        "samp_kick": (f"calibration run cal, cycle {len(kicks)} of {len(kicks)} (cycle 1 gave "
+                      f"{kicks[0] * 1e12:+.3f} ps, the start-up transient)"),
+        "gm": (f"gm_table: DC sweep at each trim code, input common mode {pre['vx']:.4f} V "
+               f"(pre-run: ph0's crossing level), isat at +-{a_lock * 1e3:.1f} mV (ring_amp at "
+               f"the lock control {vc_lock * 1e3:+.2f} mV)"),
+        "gm_offset": f"gm_table: input for zero output at code {TRIM}",
+        "lf_r": f"10 kOhm x res_scale {rs} (the header; the filter is passive)",
+        "lf_c1": f"16 pF x cap_scale {cs} (the header)",
+        "lf_c2": f"0.6 pF x cap_scale {cs} (the header)",
+        "lf_dv": f"fit/lf_dv: operating points, vsel 01 {dvp * 1e3:+.2f} mV, vsel 10 {dvn * 1e3:+.2f} mV",
+        "pfd_d": (f"pfd sweeps (benches/lib/deadzone.py): half the dead zone at band {band}, "
+                  f"{half[band] * 1e12:.2f} ps, given at every band (not measured there)"),
+        "pfd_offset": (f"pfd sweeps: the zone's centre at band {band} "
+                       f"({centre[band] * 1e12:+.2f} ps) plus the pre-run's replica pulseb "
+                       f"against the sampling instant ({pre['replica'] * 1e12:+.2f} ps)"),
+        "pfd_min_pulse": (f"pfd sweeps: least qualified charge {q_least:.3f} fC over cp_i at "
+                          f"code {TRIM}"),
+        "cp_i": "gm_table: the pump's up and dn currents on the gm's bias line, their mean",
+        "div_delay": (f"hold run: div_clk rising less ph0's nearest rising crossing, mean over "
+                      f"its {d_edges.size} divided edges ({np.mean(offs) * 1e12:+.2f} ps), plus "
+                      f"a quarter of the ring's period over the ten cycles"),
+    }
+    info = {"kvco": kvco, "a_lock": a_lock, "k_f": k_f, "k_a": k_a, "grid": grid,
+            "other": other, "coincident": coinc, "wall": wall}
+    return p, head, notes, info
+
+
+# ---------------------------------------------------------------- the comparison
+# the start state, as model/sim.py step() takes it
+STATE_KEYS = ("t0", "phase_err", "vc", "vc1", "vs", "div", "fll_active", "band", "trim", "n",
+              "fll_en", "kick0")
+INT_KEYS = ("fll_active", "band", "trim", "n", "fll_en")
+
+
+def start_state(t, vec, tab, band, vdd, kick0, lead=5e-12, quiet=150e-12):
+    """The transistor run's state at its first sampling instant s_1 (TAB
+    from cycle_table), in STATE_KEYS: t0 = s_1 (s, in the run); phase_err =
+    ph0's crossing against it (s, the table's first error); vc = vcp - vcn
+    and vc1 = C1's voltage, v(x1.xcore.xlf.x) - v(x1.vcn) (V); vs = the held
+    sample sp - sn LEAD before the main pulser's pulse rises ahead of s_1
+    (the switches then track ph0 until s_1); div = the nearest divided edge
+    against s_1 (s); fll_active at QUIET before s_1 (before the first
+    reference edge); the codes; KICK0, the phase (s) the next pulse takes
+    from ph0 (the calibration's first cycle, which starts from the same
+    state: the first cycle after the pre-run's quiet reference carries a
+    start-up transient of its own, doc/notes/hold-ff-overshoot.md)."""
+    s1 = float(tab["s"][0])
+    at = lambda name, x=s1: float(np.interp(x, t, vec[name]))
+    divr = edges.crossings(t, vec["v(div_clk)"], vdd / 2)
+    rise = edges.crossings(t, vec["v(x1.xcore.pulse)"], vdd / 2)
+    rise = rise[rise < s1]
+    if not rise.size or rise[-1] - lead < t[0]:
+        raise ValueError("no sampling pulse rising before the first sampling instant")
+    track = float(rise[-1]) - lead
+    state = {"t0": s1, "phase_err": float(tab["err"][0]),
+             "vc": at("v(x1.vcp)") - at("v(x1.vcn)"),
+             "vc1": at("v(x1.xcore.xlf.x)") - at("v(x1.vcn)"),
+             "vs": at("v(x1.xcore.sp)", track) - at("v(x1.xcore.sn)", track),
+             "div": edges.nearest(divr, s1),
+             "fll_active": int(at("v(fll_active)", s1 - quiet) > vdd / 2),
+             "band": int(band), "trim": TRIM, "n": N_DIV, "fll_en": 1, "kick0": float(kick0)}
+    bad = [k for k, v in state.items() if not math.isfinite(v)]
+    if bad:
+        raise ValueError(f"start state: no value for {bad}")
+    return state
+
+
+def write_lines(path, head, rows):
+    text = "".join(f"# {h}\n" if h else "#\n" for h in head)
+    text += "".join(" ".join(str(x) for x in r) + "\n" for r in rows)
+    Path(path).write_text(text)
+    return Path(path)
+
+
+def write_state(path, state, head):
+    return write_lines(path, head, [(k, repr(state[k]) if isinstance(state[k], float)
+                                     else state[k]) for k in STATE_KEYS])
+
+
+def read_state(path):
+    """A state file of write_state: every key of STATE_KEYS once, a number."""
+    state = {}
+    for n, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        tok = line.split()
+        if len(tok) != 2 or tok[0] not in STATE_KEYS or tok[0] in state:
+            raise ValueError(f"{path}:{n}: not a state line: '{line}'")
+        try:
+            v = float(tok[1])
+        except ValueError:
+            raise ValueError(f"{path}:{n}: not a number: '{tok[1]}'")
+        if not math.isfinite(v):
+            raise ValueError(f"{path}:{n}: not a finite number: '{tok[1]}'")
+        state[tok[0]] = int(v) if tok[0] in INT_KEYS else v
+    missing = [k for k in STATE_KEYS if k not in state]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    return state
+
+
+def write_trajectory(path, err, head):
+    return write_lines(path, head, [("err", k, repr(float(e))) for k, e in enumerate(err)])
+
+
+def read_trajectory(path, instants=CYCLES + 1):
+    """The phase error at sampling instants 0..INSTANTS-1 (s) from a file of
+    write_trajectory: each instant once, none missing."""
+    err = {}
+    for n, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        tok = line.split()
+        try:
+            if len(tok) != 3 or tok[0] != "err":
+                raise ValueError
+            k, v = int(tok[1]), float(tok[2])
+        except ValueError:
+            raise ValueError(f"{path}:{n}: not a trajectory line: '{line}'")
+        if k in err or not 0 <= k < instants or not math.isfinite(v):
+            raise ValueError(f"{path}:{n}: instant {k} repeated, out of range or not finite")
+        err[k] = v
+    missing = [k for k in range(instants) if k not in err]
+    if missing:
+        raise ValueError(f"{path}: no phase error at instant(s) {missing}")
+    return np.array([err[k] for k in range(instants)])
+
+
+def step_error_pct(transistor, model, cycles=CYCLES):
+    """Largest |model - transistor| over the CYCLES sampling instants after
+    the start (1..CYCLES), as a share of the transistor's start error |e_0|,
+    in %.  Both trajectories must hold CYCLES + 1 finite values and start at
+    the same error (within 0.05 ps, the model starting from the state);
+    returns (pct, the instant of the largest difference)."""
+    tr = np.asarray(transistor, float)
+    mo = np.asarray(model, float)
+    for what, arr in (("transistor", tr), ("model", mo)):
+        if arr.shape != (cycles + 1,):
+            raise ValueError(f"{what} trajectory: {arr.size} points, {cycles + 1} expected")
+        if not np.all(np.isfinite(arr)):
+            raise ValueError(f"{what} trajectory: a point is missing or not finite")
+    if not abs(tr[0]) >= MIN_START_PS * 1e-12:
+        raise ValueError(f"start error {tr[0] * 1e12:+.2f} ps: no step to compare against")
+    if abs(mo[0] - tr[0]) > 0.05e-12:
+        raise ValueError(f"the model starts at {mo[0] * 1e12:+.3f} ps, the transistors at "
+                         f"{tr[0] * 1e12:+.3f} ps: not the same state")
+    gap = np.abs(mo[1:] - tr[1:])
+    k = int(np.argmax(gap))
+    return float(gap[k] / abs(tr[0]) * 100), k + 1
+
+
+def model_run(params_file, state, workdir, cycles=CYCLES):
+    """The model from STATE over CYCLES reference cycles (model/sim.py step,
+    CYCLES + 1 sampling instants).  Returns its phase error at each (s) and
+    step()'s rows."""
+    sim = sim_module()
+    if not hasattr(sim, "step"):
+        raise ngspice.SimError("model/sim.py has no step(): the model cannot start from a state")
+    try:
+        rows = sim.step(str(params_file), dict(state), cycles + 1, str(workdir))
+    except sim.SimError as err:
+        raise ngspice.SimError(f"model run failed: {err}")
+    try:
+        err = np.array([float(r["phase_err"]) for r in rows])
+    except (KeyError, TypeError, ValueError) as bad:
+        raise ngspice.SimError(f"model run: a row without its phase error ({bad})")
+    if err.shape != (cycles + 1,) or not np.all(np.isfinite(err)):
+        raise ngspice.SimError(f"model run gave {err.size} phase errors, {cycles + 1} expected")
+    return err, rows
+
+
+def compare(params_file, state, transistor, workdir, cycles=CYCLES):
+    """step_error_pct of the model run from STATE against the TRANSISTOR
+    trajectory.  Returns (pct, instant, model trajectory)."""
+    model, rows = model_run(params_file, state, workdir, cycles)
+    try:
+        pct, k = step_error_pct(transistor, model, cycles)
+    except ValueError as err:
+        raise ngspice.SimError(f"no comparison: {err}")
+    return pct, k, model, rows
+
+
 # ---------------------------------------------------------------- main
 def main():
     header, netlist, folder = ngspice.env()
@@ -567,7 +1016,8 @@ def main():
                     text0.split(".include")[-1])
     print(f"# deck: {n_fet} FinFETs (macro and reference buffer)")
 
-    band, vc, kvco, vcm = tune(header, netlist, folder)
+    rec = {}
+    band, vc, kvco, vcm = tune(header, netlist, folder, record=rec)
     print(f"# tune: band {band}, control {vc * 1e3:+.2f} mV for {F_TARGET / 1e9:.3f} GHz, "
           f"gain {kvco / 1e9:.3f} GHz/V, common mode {vcm * 1e3:.1f} mV", flush=True)
 
@@ -585,7 +1035,8 @@ def main():
     # in lock the held nodes sit at ph0's crossing level
     for node in ("x1.xcore.sp", "x1.xcore.sn"):
         pre["state"][node] = pre["vx"]
-    kick = calibrate(header, netlist, folder, band, vdd, n_fet, pre, kvco, step)
+    kicks = calibrate(header, netlist, folder, band, vdd, n_fet, pre, kvco, step)
+    kick = kicks[-1]
     # in lock C1 carries what makes up for the kick: the ring free-running
     # faster by KICK a reference cycle
     f_lock = F_TARGET * (1 + kick / T_REF)
@@ -639,14 +1090,74 @@ def main():
     print(f"control_motion_mv = {(tab['vc'][-1] - tab['vc_start']) * 1e3:.3f}")
     for w in why:
         print(f"# not held: {w}")
-    if not held:
+    if held:
+        print(f"power_mw = {mean_power(t, idd, vdd, s[0], s[-1]) * 1e3:.4f}")
+        spur, period = spur_of_step(t, p - n, s)
+        print(f"spur_dbc = {spur:.2f}")
+        print(f"# ring over the ten cycles: {1e-9 / period:.5f} GHz", flush=True)
+    else:
         print("# not held: power and spur are not printed", file=sys.stderr)
-        return 1
-    print(f"power_mw = {mean_power(t, idd, vdd, s[0], s[-1]) * 1e3:.4f}")
-    spur, period = spur_of_step(t, p - n, s)
-    print(f"spur_dbc = {spur:.2f}")
-    print(f"# ring over the ten cycles: {1e-9 / period:.5f} GHz")
-    return 0
+
+    # the model from the run's start
+    t0 = time.monotonic()
+    stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+    params, head, notes, info = hold_fit(header, netlist, folder, band, rec, pre, kicks,
+                                         vc_lock, tab, t, p - n, dv, shown(folder))
+    params_file = folder / PARAMS_NAME.format(corner=corner or "corner")
+    fit_module().write_params(params_file, params, head, notes)
+    print(f"# model fit ({info['wall']:.0f} s): {params_file}; band {band} and {info['other']} "
+          f"at {', '.join(f'{v * 1e3:+.1f}' for v in info['grid'])} mV, the tune's table times "
+          f"{info['k_f']:.6f} in f and {info['k_a']:.4f} in amplitude; Kvco "
+          f"{info['kvco'] / 1e9:.3f} GHz/V and amplitude {info['a_lock'] * 1e3:.1f} mV at the "
+          f"lock control; slew ratio {params['ring_slew_ratio']:.4f}; kick "
+          f"{params['samp_kick'] * 1e12:+.3f} ps; Gm {params['gm'][TRIM][0] * 1e6:.3f} uS, "
+          f"isat {params['gm'][TRIM][1] * 1e9:.1f} nA, pump {params['cp_i'][TRIM] * 1e6:.3f} uA "
+          f"at code {TRIM}; D {params['pfd_d'][band] * 1e12:.2f} ps, offset "
+          f"{params['pfd_offset'] * 1e12:+.2f} ps; div_delay {params['div_delay'] * 1e12:.2f} ps",
+          flush=True)
+    try:
+        state = start_state(t, vec, tab, band, vdd, kicks[0])
+    except ValueError as err:
+        raise ngspice.SimError(f"hold run: {err}")
+    which = f"the hold run of {shown(folder)} (benches/hold.py, corner {corner or 'corner'}, {stamp})"
+    write_state(folder / "hold_start_state.txt", state,
+                [f"start state at the first sampling instant of {which}",
+                 "(model/sim.py step's keys: t0 s in the run, phase_err and div s against it, "
+                 "vc, vc1, vs V;", "kick0 s: the calibration run's first cycle, from the same "
+                 "state)", ""])
+    write_trajectory(folder / "hold_trajectory.txt", tab["err"],
+                     [f"phase error (s, ph0's crossing minus the instant) at the sampling "
+                      f"instants of {which}", ""])
+    print("# start state: " + ", ".join(
+        f"{k} {state[k] * 1e12:+.3f} ps" if k in ("t0", "phase_err", "div", "kick0") else
+        f"{k} {state[k] * 1e3:+.3f} mV" if k in ("vc", "vc1", "vs") else f"{k} {state[k]}"
+        for k in STATE_KEYS), flush=True)
+    pct, k, model, rows = compare(params_file, state, tab["err"], folder / "model")
+    write_trajectory(folder / "hold_model_trajectory.txt", model,
+                     [f"the model's phase error (s) from the start state of {which}, "
+                      f"parameters {params_file.name}", ""])
+    print("# transistor phase error a sampling instant (ps): "
+          + " ".join(f"{e * 1e12:+.2f}" for e in tab["err"]))
+    print("# model phase error a sampling instant (ps):      "
+          + " ".join(f"{e * 1e12:+.2f}" for e in model))
+    print("# model less transistor (ps):                     "
+          + " ".join(f"{(a - b) * 1e12:+.2f}" for a, b in zip(model, tab["err"])))
+    print("# held sample a cycle, transistor (mV, mid-cycle): "
+          + " ".join(f"{h * 1e3:+.1f}" for h in tab["held"]))
+    print("# sample a cycle, model (mV):                      "
+          + " ".join(f"{r['vs'] * 1e3:+.1f}" for r in rows[:CYCLES]))
+    print("# control at each instant, model (mV): "
+          + " ".join(f"{r['vc'] * 1e3:+.2f}" for r in rows))
+    print("# ring cycles a cycle, model: " + " ".join(str(r["ring_cycles"]) for r in rows[:CYCLES])
+          + "; fll_active: " + "".join(str(r["fll_active"]) for r in rows[:CYCLES]))
+    plain = {key: v for key, v in state.items() if key != "kick0"}
+    pct_plain, k_plain, model_plain, _ = compare(params_file, plain, tab["err"], folder / "model")
+    print("# model without the start-up kick (every kick samp_kick) (ps): "
+          + " ".join(f"{e * 1e12:+.2f}" for e in model_plain))
+    print(f"# model without the start-up kick: step error {pct_plain:.2f} % at instant {k_plain}")
+    print(f"# model run and fit: {time.monotonic() - t0:.0f} s; largest gap at instant {k}")
+    print(f"step_error_pct = {pct:.2f}")
+    return 0 if held else 1
 
 
 if __name__ == "__main__":

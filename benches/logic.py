@@ -6,7 +6,9 @@ given parameter file (main and loss cases), then on two copies of it whose
 ring Kvco puts the trim out of reach (trim_fail), and on two copies whose
 ring is scaled so that the band above the one the search ends on locks near
 mid (the logic must move to it) or past the search's resolution (it must
-not); the logic's reset test runs in Icarus.  We print every check as a comment and the figure
+not); then, on the given file at N = 16, a manual band whose lock control
+lies past +dV (refused with band_fail) and one within the trim points (it
+locks); the logic's reset test runs in Icarus.  We print every check as a comment and the figure
 `failures = K`.  A build that fails, a missing file, or a run that stops or
 prints no summary exits non-zero with no figure.
 
@@ -45,6 +47,13 @@ KVCO_CASES = ((0.6, 15), (1.8, 0))
 # chord is well above it; the bench picks N = 14 (chord about 15).
 BAND_MOVE_N = 14
 BAND_MOVE_CASES = ((0.125, True), (0.75, False))
+
+# manual band cases: N, and the margin by which the far band's frequency at
+# +dV must lie below the target, half a count of the trim's 96-cycle window
+# (1/384 of f), so that the logic's half counts read it slow for certain
+MANUAL_N = 16
+TRIM_WINDOW = 96
+REACH_MARGIN = 1.0 / (4 * TRIM_WINDOW)
 
 BUILD_TIMEOUT_S = 900
 RUN_TIMEOUT_S = 300
@@ -200,6 +209,39 @@ def band_move_scaled(source, share, n, dest):
     return dest, above - 1, above
 
 
+def manual_bands(source, n):
+    """(far, near) at divide ratio n from the file's table: far, the fastest
+    band that runs below n f_ref (1 - REACH_MARGIN) even at +lf_dv (its lock
+    control lies past the trim point); near, the band whose lock control lies
+    nearest mid, within the trim points."""
+    lines = source.read_text().splitlines()
+    grid = ring_table(lines)
+    if not grid:
+        raise CannotRun(f"{source}: no ring_f lines")
+    target = n / scalar(lines, "t_ref")
+    dv = scalar(lines, "lf_dv")
+    slow = [b for b in grid if ring_at(grid[b], dv) < target * (1 - REACH_MARGIN)]
+    if not slow:
+        raise CannotRun(f"{source}: no band runs below N = {n}'s target at +dV")
+    far = min(slow)
+
+    def lock_control(points):
+        lo, hi = -dv, dv
+        if not ring_at(points, lo) <= target <= ring_at(points, hi):
+            return None
+        for _ in range(60):
+            mid = (lo + hi) / 2
+            lo, hi = (mid, hi) if ring_at(points, mid) < target else (lo, mid)
+        return (lo + hi) / 2
+
+    inside = {b: lock_control(grid[b]) for b in grid}
+    inside = {b: vc for b, vc in inside.items() if vc is not None}
+    if not inside:
+        raise CannotRun(f"{source}: no band locks N = {n} within the trim points")
+    near = min(inside, key=lambda b: abs(inside[b]))
+    return far, near
+
+
 def model_run(exe, work, params, plusargs, label):
     """One run of the bench; returns (checks, failures, its lines)."""
     cmd = [exe, f"+params={params}", "+verilator+error+limit+1000"] + list(plusargs)
@@ -262,6 +304,9 @@ def main(argv):
         runs.append((f"band_move_{share:.3f}dv", lambda file=file: file,
                      ["+run=band_move", f"+n={BAND_MOVE_N}", f"+want_searched={searched}",
                       f"+want_band={above if moves else searched}"]))
+    far, near = manual_bands(params, MANUAL_N)
+    runs.append((f"band_manual_n{MANUAL_N}", lambda: params,
+                 ["+run=band_manual", f"+n={MANUAL_N}", f"+far={far}", f"+near={near}", "+want_code=8"]))
 
     checks = failures = 0
     print(f"# parameters {params}")

@@ -40,8 +40,10 @@ First review of the plan
        N = 14, 16, 18, and |H| with the hold delay at the trim code the
        logic chose; rows ``bandwidth``, ``peaking``); known answers in
        ``tests/test_model_loop.py`` (a factor of 2 in the loop gain, the
-       hold delay left out).  Figures in the README (runs S10, C5).  Trim
-       codes +-2 off their ideal are not run yet (key ``trim_bandwidth``).
+       hold delay left out).  Figures in the README.  The bench also
+       prints the bandwidth with the trim code two below and two above the
+       one the logic chose (``bw_trim_m2_mhz``, ``bw_trim_p2_mhz``;
+       doc/trim.md): 7.31 to 11.70 MHz on the C6 fits.
    * - DR-2
      - The FLL's dead zone (+-155 to +-185 ps) is wider than the SSPD's
        basin; the loop parks at its edge with the pump firing every cycle.
@@ -52,8 +54,14 @@ First review of the plan
        fll_active onset, coincident pulses; rows ``dz_margin``,
        ``dz_upper_margin``, ``pfd_coincident``, ``pfd_whole_pulse``); the
        settling run (``loop``) logs fll_active a cycle.
-     - Built (see LR-2).  The model's sweep of start phase and lock offset
-       is pending (key ``model_sweep``).
+     - Built (see LR-2).  The model's sweep (``make model-sweep``,
+       ``model/sweep.py``, outside CI): 1296 cold starts over the ring's
+       start phase, lock offset 0 and +-10 ps, both signs of frequency
+       error, N = 14, 16, 18, at the three fits: none parked or late, the
+       slowest 2.814 us; manual bands whose lock control lies past the trim
+       points are refused with band_fail (doc/notes/model-dr2-slow-band.md).
+       The transistor far-side settle at ss, N = 18 is pending (key
+       ``model_sweep``).
    * - DR-3
      - Band plan narrower than the corner spread: range_low fails at ff,
        range_high at ss.
@@ -84,8 +92,11 @@ First review of the plan
        search, trim_fail on clamping (``rtl/trim_cal.sv``); the logic
        bench's DR-5 case (equal count differences at N = 14 and 18 give
        Gm in the ratio of N) and the model bench's bandwidth at every N.
-       The trim sees the ring's gain only: at ss it clamps at code 15
-       with trim_fail at N = 14 (LR-5, key ``trim_bandwidth``).
+       The band whose lock control is nearest mid is taken
+       (doc/notes/logic-band-nearest.md), so the trim's chord holds the
+       local gain within 12 %.  The trim sees the ring's gain only: at ss
+       it clamps at code 15 with trim_fail at N = 14 (LR-5, key
+       ``trim_bandwidth``; doc/trim.md).
    * - DR-6
      - A change of N or a loss of lock has no way back.
      - high
@@ -93,7 +104,8 @@ First review of the plan
      - Logic bench, model and bring-up cases.
      - Built in the logic and its bench around the model (lock at 14,
        NDIV 18, relock in a new band; writes while busy; auto-relock after
-       a loss).  The bring-up case is pending (key ``bringup``).
+       a loss; a manual band out of reach refused with band_fail).  The
+       bring-up case is pending (key ``bringup``).
    * - DR-7
      - A 3 mV gm offset needs 800 fins a side and a 65-90 fF hold node;
        the spur fails.
@@ -102,8 +114,12 @@ First review of the plan
        input <= 15 fF.
      - ``sampler`` bench (``static_phase``, ``c_hold_ff``); ``hold`` bench
        spur at every corner (``ref_spur``).
-     - Built.  The per-sample kick on the ring is pending (key
-       ``ring_kick``).
+     - Built.  The sampler bench, driven by the ring, prints C_hold and
+       the per-sample kick on the ring (``kick_ps``, from the ring's
+       crossings around a sample: 0.80 / 1.17 / 0.52 ps at tt / ss / ff,
+       single runs of 2026-12-21); the hold bench's calibration measures
+       it in the whole deck (1.19 / 1.11 / 0.86 ps).  The gm's offset at
+       ss is 13.9 mV against its 12 mV budget (LR-3).
    * - DR-8
      - The benches do not fit 1 ps steps and CI's time.
      - high
@@ -188,8 +204,13 @@ Review of the first transistor loop
      - medium
      - Drive the sampler and the divider's buffer from the transistor ring.
      - ``static_phase`` on that bench.
-     - Pending: the sampler bench still uses the ideal sine (key
-       ``sampler_ring_drive``).
+     - Built: the sampler bench runs the transistor ring at the band
+       nearest 4 GHz, measures its waveform and output impedance in the
+       same run and drives the 50 seeds' copies through them, with a check
+       of slew and sampled value against the ring itself
+       (doc/notes/ssp-ring-drive.md).  static_phase 4.21 / 6.21 / 3.63 ps
+       at tt / ss / ff: missed at ss (row ``static_phase`` pending), as
+       the finding predicted.
    * - LR-4
      - The ring bench credits +-0.3 V of control at a common mode pinned at
        vdd/2, with one buffer on ph0; the loop at ss needed 150 mV where
@@ -210,9 +231,10 @@ Review of the first transistor loop
      - Hold the oscillation swing, or a trim that measures the loop gain.
      - Ring bench prints the swing against control; the model's bandwidth
        rows after trim.
-     - Pending (keys ``ring_swing``, ``trim_bandwidth``): the model bench
-       shows the spread it leaves (README: untrimmed 6.8 MHz at ss, and
-       the trim clamped at ss, N = 14).
+     - Pending (keys ``ring_swing``, ``trim_bandwidth``): neither fix is
+       built; the choice and its reasons are in doc/trim.md.  The model
+       bench shows the spread it leaves (README: untrimmed 6.8 MHz at ss,
+       the trim clamped at ss, N = 14) and the bandwidth two codes off.
    * - LR-6
      - Benches that pass what they should not: spur and power of unlocked
        runs, a fallback to an ideal bias, no rows for pfd_cp, divider and
@@ -227,8 +249,12 @@ Review of the first transistor loop
      - ss at -40 C and 0.665 V, and ff at 125 C, are never simulated.
      - medium
      - Each block's shortest bench once at the specification's crossings.
-     - Runs outside CI.
-     - Pending (key ``crossings``).
+     - ``make crossings`` (``tools/crossings.py``, doc/crossings.md),
+       outside CI.
+     - Run once (four crossings at 0.665 V, five block benches): the ring
+       meets every row; the bias, sampler, pfd_cp and divider benches miss
+       rows or stop at some crossing (notes crossing-*); not mended, listed
+       (key ``crossings``).
 
 Review of the two-run plan
 ==========================
@@ -249,8 +275,16 @@ Review of the two-run plan
      - high
      - model_agreement on the hold bench: the model from the same state
        over the same ten cycles against the transistors.
-     - Row ``model_agreement``.
-     - Pending: the model does not exist yet.
+     - Row ``model_agreement`` (``hold.step_error_pct``: the hold bench fits
+       the model from its own runs, starts it from the transistor run's
+       state and compares the ten cycles); ``tests/test_model_agreement.py``
+       (the recorded tt case reproduces its figure, a gm doubled in a copy
+       of its parameters moves it to 43 %).
+     - Built.  Met at tt (5.51 %) and ff (3.57 %) in single runs of
+       2026-12-21; at ss 48.27 %: the transistor ring creeps +0.1 to
+       +1.4 MHz over the ten cycles from its band plates' start, which the
+       model's table cannot follow (doc/notes/hold-model-agreement.md;
+       keys ``model_agreement``, ``ring_creep``).
    * - TR-2
      - A fixed pump cannot hold I_cp/I_sat in 80 to 110 across trim and N.
      - high

@@ -14,12 +14,15 @@ offset, the runs are (a fixed list, no randomness):
   auto       the logic's own sequence (band search, trim, the loop closed at
              the trim point nearest the lock control), the frequency error at
              closing of whichever sign that leaves;
-  fast/slow  BAND and TRIM manual (CTRL.band_manual and trim_manual): the
-             sequence skips both and closes the loop from mid control
-             (hold, vsel 00: vc = 0) in the band just faster (fast: the ring
-             above N x 250 MHz at vc = 0, so the loop must slow it) and the
-             band just slower (slow) than the target, at the trim code the
-             automatic run chose at start phase 0.  These give both signs of
+  fast/slow  BAND and TRIM manual (CTRL.band_manual and trim_manual) in
+             the band just faster (fast: the ring above N x 250 MHz at
+             vc = 0, so the loop must slow it) and the band just slower
+             (slow) than the target, at the trim code the automatic run
+             chose at start phase 0.  The logic skips the search, runs the
+             trim's two windows at +-dV (keeping the written code) and
+             either refuses the band with band_fail, when its counts place
+             the lock control past a trim point, or closes the loop from the
+             trim point nearest the lock control.  These give both signs of
              frequency error at every corner and N by construction, through
              the logic's own registers, with the whole start-up (reset, APB,
              warm-up, closing, lock monitor) as the product runs it; a start
@@ -43,13 +46,25 @@ low, N ring cycles a reference cycle, the band still).  A run is
   off_grid  locked, but the control left the ring_f grid of its band after
             the closing (the model there extends the table's end segment,
             past the window the fit measured: not a figure to trust)
+  refused   a manual band that ended in band_fail (never locked) where the
+            file's own table puts its lock control past +-lf_dv: the
+            target lies below the band's frequency at +lf_dv or above that
+            at -lf_dv.  A clear error for a band out of reach: not a failure
+  wrong_refusal  band_fail where the table puts the lock control inside
+            the trim points, or in an automatic run
+  not_refused    a manual band out of reach by the table that did not end in
+            band_fail
+Within REACH_MARGIN (half a count of the trim's 96-cycle window, 1/384 of
+f) of a trim point's frequency the logic's half counts may read either way,
+so there a refusal counts as refused and a lock is judged as any other.
 One line a run, then the summary:
   dr2_runs = R, dr2_parked = P, dr2_late = L, dr2_check = C,
-  dr2_off_grid = G,
+  dr2_off_grid = G, dr2_refused = F, dr2_wrong_refusal = W,
+  dr2_not_refused = U,
   dr2_slowest_us = X (slowest lock of the runs that locked),
   dr2_ferr_pos / dr2_ferr_neg (runs by the sign of the ring's frequency
-  error where the loop closed), dr2_failed_auto / _fast / _slow (runs not
-  ok, by mode), and a line for each failing case.
+  error where the loop closed), dr2_failed_auto / _fast / _slow (runs
+  neither ok nor refused, by mode), and a line for each failing case.
 A run that fails to build or run (not a model check) stops the sweep: the
 script prints its reason and exits 1 with no summary.
 """
@@ -71,6 +86,9 @@ MAX_CYCLES = 1500           # 6 us: a late lock still gets its time
 HOLD_CYCLES = 128           # cycles under the lock checks after lock
 CTRL_AUTO = 0x03            # enable, start
 CTRL_MANUAL = 0x1B          # enable, start, band_manual, trim_manual
+TRIM_WINDOW = 96            # reference cycles a trim window counts (rtl/romsa_ctrl.sv)
+REACH_MARGIN = 1.0 / (4 * TRIM_WINDOW)   # half a count of a window, as a share of f
+GOOD = ("ok", "refused")
 
 
 def offset_copy(params, delta, workdir):
@@ -109,15 +127,31 @@ def side_bands(p, n):
             "slow": (slow, f0[slow], fit.lock_control(p["ring_f"], slow, target))}
 
 
+def reach(p, band, n):
+    """Whether BAND can lock N x F_REF within the trim points by the table
+    of p: 'in' (f(-lf_dv) < target < f(+lf_dv), each by more than
+    REACH_MARGIN of the target), 'out' (past a trim point by more than the
+    margin) or 'edge' (within it); with the frequencies at -dV and +dV."""
+    target, dv = n * F_REF, p["lf_dv"]
+    f_minus, f_plus = fit.interp(p["ring_f"], band, -dv), fit.interp(p["ring_f"], band, dv)
+    margin = REACH_MARGIN * target
+    if f_plus < target - margin or f_minus > target + margin:
+        return "out", f_minus, f_plus
+    if f_plus > target + margin and f_minus < target - margin:
+        return "in", f_minus, f_plus
+    return "edge", f_minus, f_plus
+
+
 def grid(p, band):
     """The ring_f grid's ends (V) at BAND."""
     vcs = [vc for (b, vc) in p["ring_f"] if b == band]
     return min(vcs), max(vcs)
 
 
-def one(params, n, workdir, mode, p0, band=None, trim=None, p=None):
+def one(params, n, workdir, mode, p0, band=None, trim=None, p=None, where=None):
     """One cold start; a dict with the run's status and figures, or
-    SystemExit when the run fails to build or run."""
+    SystemExit when the run fails to build or run.  WHERE is the manual
+    band's reach by the table (reach()), None for an automatic run."""
     args = [f"+hold_cycles={HOLD_CYCLES}"]
     if mode == "auto":
         args.append(f"+ctrl={CTRL_AUTO}")
@@ -129,9 +163,11 @@ def one(params, n, workdir, mode, p0, band=None, trim=None, p=None):
         status, why = from_checks(str(e))
         if status is None:
             raise SystemExit(f"sweep: run failed ({params}, N = {n}, {mode}, p0 = {p0}):\n{e}")
+        if where == "out":
+            status, why = "not_refused", f"out of reach by the table, but a model check: {why}"
         return {"status": status, "locked": None, "lock_us": None, "band": band, "trim": trim,
                 "f_close": None, "fll_tail": None, "why": why}
-    status, why = classify(r, p)
+    status, why = classify(r, p, where)
     return dict(r, status=status, why=why)
 
 
@@ -147,9 +183,21 @@ def from_checks(message):
     return "check", checks[0]
 
 
-def classify(r, p):
+def classify(r, p, where=None):
     """(status, why) of a finished lock run r (sim.lock's dict) on
-    parameters p: parked, late, off_grid or ok (see the module's doc)."""
+    parameters p: refused, wrong_refusal, not_refused, parked, late,
+    off_grid or ok (see the module's doc).  WHERE is the manual band's
+    reach by the table (reach()), None for an automatic run."""
+    if r["band_fail"]:
+        if r["locked"]:
+            return "wrong_refusal", "band_fail and locked"
+        if where in ("out", "edge"):
+            return "refused", ""
+        return "wrong_refusal", ("band_fail in an automatic run" if where is None else
+                                 "band_fail, but the table puts the lock control inside the trim points")
+    if where == "out":
+        return "not_refused", ("locked" if r["locked"] else "not locked") + \
+            ", but the table puts the lock control past a trim point"
     if not r["locked"]:
         return "parked", (f"not locked in {MAX_CYCLES} cycles (fll_active high in "
                           f"{r['fll_tail']} of the last 64)")
@@ -193,11 +241,15 @@ def main(argv):
         name = params.stem
         for n in a.n:
             sides = side_bands(p, n)
+            where = {}
             for side, (b, f0, vl) in sides.items():
                 vls = "off the grid" if vl is None else f"{vl * 1e3:+.1f} mV"
+                where[side], f_minus, f_plus = reach(p, b, n)
                 print(f"# {name} N = {n}: {side} band {b}, {f0 / 1e9:.4f} GHz at vc = 0 "
                       f"({(f0 - n * F_REF) / 1e6:+.1f} MHz), lock control {vls}, "
-                      f"dead zone D {p['pfd_d'][b] * 1e12:.1f} ps")
+                      f"dead zone D {p['pfd_d'][b] * 1e12:.1f} ps; at -+dV "
+                      f"{(f_minus / (n * F_REF) - 1) * 100:+.2f} / {(f_plus / (n * F_REF) - 1) * 100:+.2f} % "
+                      f"of the target: reach {where[side]}")
             for off in a.offsets_ps:
                 path, old, new = offset_copy(params, off * 1e-12, a.workdir)
                 if off != 0.0:
@@ -214,7 +266,8 @@ def main(argv):
                         else:
                             if trim_auto is None:
                                 raise SystemExit(f"sweep: {name} N = {n}: no automatic run read a trim code back")
-                            r = one(path, n, a.workdir, mode, p0, sides[mode][0], trim_auto, p=p)
+                            r = one(path, n, a.workdir, mode, p0, sides[mode][0], trim_auto, p=p,
+                                    where=where[mode])
                         ferr = None if not r.get("f_close") else r["f_close"] - n * F_REF
                         r.update(corner=name, n=n, offset_ps=off, mode=mode, p0=p0, ferr=ferr)
                         runs.append(r)
@@ -232,22 +285,28 @@ def main(argv):
     n_late = sum(r["status"] == "late" for r in runs)
     n_check = sum(r["status"] == "check" for r in runs)
     n_grid = sum(r["status"] == "off_grid" for r in runs)
+    n_refused = sum(r["status"] == "refused" for r in runs)
+    n_wrong = sum(r["status"] == "wrong_refusal" for r in runs)
+    n_kept = sum(r["status"] == "not_refused" for r in runs)
     print(f"# {len(runs)} runs in {time.monotonic() - t_start:.0f} s wall")
     print(f"dr2_runs = {len(runs)}")
     print(f"dr2_parked = {n_parked}")
     print(f"dr2_late = {n_late}")
     print(f"dr2_check = {n_check}")
     print(f"dr2_off_grid = {n_grid}")
+    print(f"dr2_refused = {n_refused}")
+    print(f"dr2_wrong_refusal = {n_wrong}")
+    print(f"dr2_not_refused = {n_kept}")
     print(f"dr2_slowest_us = {max(locked):.3f}" if locked else "dr2_slowest_us = none")
     print(f"dr2_ferr_pos = {sum(1 for r in runs if r['ferr'] is not None and r['ferr'] > 0)}")
     print(f"dr2_ferr_neg = {sum(1 for r in runs if r['ferr'] is not None and r['ferr'] < 0)}")
     for mode in ("auto", "fast", "slow"):
-        print(f"dr2_failed_{mode} = {sum(r['mode'] == mode and r['status'] != 'ok' for r in runs)}")
+        print(f"dr2_failed_{mode} = {sum(r['mode'] == mode and r['status'] not in GOOD for r in runs)}")
     for mode in ("auto", "fast", "slow"):
         sel = [r["lock_us"] for r in runs if r["mode"] == mode and r["lock_us"] is not None]
         if sel:
             print(f"# {mode}: {len(sel)} locked, {min(sel):.3f} to {max(sel):.3f} us")
-    # the failures by case
+    # the refusals and the failures by case
     cases = {}
     for r in runs:
         if r["status"] != "ok":
@@ -255,7 +314,8 @@ def main(argv):
             cases.setdefault(key, []).append(r["status"])
     for (name, n, mode, band), st in cases.items():
         counts = ", ".join(f"{st.count(s)} {s}" for s in dict.fromkeys(st))
-        print(f"# failed: {name} N = {n} {mode} (band {band}): {counts} of "
+        what = "refused" if set(st) == {"refused"} else "failed"
+        print(f"# {what}: {name} N = {n} {mode} (band {band}): {counts} of "
               f"{sum(1 for r in runs if (r['corner'], r['n'], r['mode']) == (name, n, mode))}")
     # where the pump last fired, against the divided edge (from its sampling instant)
     for name in dict.fromkeys(r["corner"] for r in runs):

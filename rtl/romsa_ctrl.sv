@@ -1,6 +1,6 @@
 // romsa control logic: APB registers, start-up sequencer, band search, gm
-// trim (which may move the band found one band slower), lock monitor and the
-// divided-clock counter.
+// trim (which may move the band found one band slower, and refuses a manual
+// band it cannot lock in), lock monitor and the divided-clock counter.
 // Everything runs on pclk, the 250 MHz reference, except the counter's own
 // div_clk flops. Three things cross into pclk: the divided count (Gray code,
 // two flops, in div_count), fll_active (two flops, in lock_mon) and div_clk's
@@ -49,7 +49,7 @@ module romsa_ctrl #(
   // sequence
   logic       busy, load, closing, band_run, trim_run;
   logic       band_measure, band_done, band_fail;
-  logic       trim_measure, trim_done, trim_fail;
+  logic       trim_measure, trim_done, trim_fail, range_fail;
   logic       move_up, slow_valid;
   logic [9:0] slow_half;
   logic       lost;
@@ -64,12 +64,13 @@ module romsa_ctrl #(
     .enable, .start, .auto_relock, .band_manual, .trim_manual,
     .ndiv, .band_written, .trim_written, .quiet_cycles, .loss_count, .rho_target,
     .band_in_use(band), .trim_in_use(trim), .locked, .busy,
-    .lost_lock_set(lost), .trim_fail_set(trim_fail), .band_fail_set(band_fail)
+    .lost_lock_set(lost), .trim_fail_set(trim_fail),
+    .band_fail_set(band_fail || range_fail)
   );
 
   seq u_seq (
     .pclk, .presetn, .enable, .start, .auto_relock, .band_manual, .trim_manual,
-    .ndiv, .band_done, .band_fail, .trim_done, .locked, .lost,
+    .ndiv, .band_done, .band_fail, .trim_done, .range_fail, .locked, .lost,
     .en, .hold, .fll_en, .closing, .n, .load, .band_run, .trim_run, .busy
   );
 
@@ -81,9 +82,10 @@ module romsa_ctrl #(
   );
 
   trim_cal #(.WINDOW(TRIM_WINDOW), .SEARCH_WINDOW(SEARCH_WINDOW)) u_trim (
-    .pclk, .presetn, .load, .trim_manual, .trim_written, .run(trim_run),
+    .pclk, .presetn, .load, .trim_manual, .trim_written, .band_manual, .run(trim_run),
     .meas_done, .meas_count, .meas_late, .n, .rho_target, .slow_half, .slow_valid,
-    .measure(trim_measure), .move_up, .trim, .vsel, .done(trim_done), .fail(trim_fail)
+    .measure(trim_measure), .move_up, .trim, .vsel, .done(trim_done), .fail(trim_fail),
+    .range_fail
   );
 
   div_count #(.TRIM_WINDOW(TRIM_WINDOW), .SEARCH_WINDOW(SEARCH_WINDOW)) u_count (

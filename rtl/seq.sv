@@ -1,8 +1,11 @@
 // Start-up sequencer.
 // A start (CTRL.start, or a loss of lock with auto-relock) takes the macro
 // through bias and ring start, the band search and the gm trim with the loop
-// held open, then closes the loop and waits for the lock monitor. busy covers
-// the run up to lock or a failed band search; clearing enable stops it.
+// held open, then closes the loop and waits for the lock monitor. With BAND
+// manual the trim's two windows run whatever TRIM says, and a band whose
+// lock control lies past a trim point ends the sequence as a failed search
+// does (range_fail). busy covers the run up to lock or a failed band;
+// clearing enable stops it.
 // The loop closes on one edge (hold falls, the divider is released) and the
 // PFD starts half a cycle later, so its first reference edge is the one the
 // first divided edge belongs to.
@@ -18,6 +21,7 @@ module seq (
   input  logic       band_done,
   input  logic       band_fail,
   input  logic       trim_done,
+  input  logic       range_fail,
   input  logic       locked,
   input  logic       lost,
   output logic       en,
@@ -49,9 +53,8 @@ module seq (
     else case (state)
       WARM:
         if (timer == 4'd0) begin
-          if (!band_manual)     next = BAND;
-          else if (!trim_manual) next = TRIM;
-          else                  next = ACQUIRE;
+          if (band_manual) next = TRIM;
+          else             next = BAND;
         end
       BAND:
         if (band_done) begin
@@ -60,7 +63,10 @@ module seq (
           else                  next = ACQUIRE;
         end
       TRIM:
-        if (trim_done) next = ACQUIRE;
+        if (trim_done) begin
+          if (range_fail) next = FAILED;
+          else            next = ACQUIRE;
+        end
       ACQUIRE:
         if (locked) next = LOCKED;
       default: ;

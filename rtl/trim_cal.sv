@@ -11,6 +11,11 @@
 // (below); if so we move to it. We leave the filter held at the trim point
 // nearest the lock control of the band in use (-dV, 0 or +dV) and the loop
 // closes from there. The code stays the one the measured rho gives.
+// With BAND manual the sequence runs both windows whatever TRIM says (a
+// manual code is kept; only the counts are used) and refuses the band
+// (range_fail) when its lock control lies past a trim point: beyond +dV the
+// ring's gain falls to 0.2 to 0.4 of the chord and the loop rings, slips a
+// ring cycle or leaves the control window.
 module trim_cal #(
   parameter int WINDOW        = 96,
   parameter int SEARCH_WINDOW = 32
@@ -20,6 +25,7 @@ module trim_cal #(
   input  logic        load,
   input  logic        trim_manual,
   input  logic [3:0]  trim_written,
+  input  logic        band_manual,
   input  logic        run,
   input  logic        meas_done,
   input  logic [8:0]  meas_count,
@@ -33,7 +39,8 @@ module trim_cal #(
   output logic [3:0]  trim,
   output logic [1:0]  vsel,
   output logic        done,
-  output logic        fail
+  output logic        fail,
+  output logic        range_fail
 );
   localparam logic [1:0] VSEL_MID   = 2'b00;
   localparam logic [1:0] VSEL_PLUS  = 2'b01;
@@ -69,6 +76,12 @@ module trim_cal #(
   localparam logic signed [12:0] MOVE_EXCESS = 13'(UNIT_RATIO);      // 3
   localparam logic signed [12:0] LOCK_HALF   = 13'(4 * WINDOW - 1);
 
+  // Reach of a manual band. h + 1/2 estimates 2 W f / (N f_ref), 2 W at the
+  // target, so with the chord's line the lock control lies past +dV exactly
+  // when 2 h+ < 4 W - 1 (the ring slow even at +dV) and past -dV when
+  // 2 h- > 4 W - 1 (fast even at -dV); 4 W - 1 is odd, so there is no tie.
+  localparam logic [10:0] LOCK_ODD = 11'(4 * WINDOW - 1);
+
   // The filter's hold settles in 64 ns (16 cycles) after vsel changes. hold
   // falls two edges after this count runs out.
   localparam logic [3:0] PRESET_WAIT = 4'd14;
@@ -91,7 +104,7 @@ module trim_cal #(
   logic        [3:0]  settle;
   logic signed [10:0] delta_now;
   logic signed [12:0] excess;
-  logic               move;
+  logic               move, out_of_reach;
 
   // Each window is read in half counts, 2C + 1 with no divided edge in its
   // last half cycle and 2C with one, so C+ - C- errs by half a count where
@@ -113,6 +126,10 @@ module trim_cal #(
   assign move      = slow_valid && slow_half == SLOW_NEAR
                   && delta_now > MOVE_DELTA && excess > MOVE_EXCESS;
 
+  // a manual band out of reach, as the MINUS window closes
+  assign out_of_reach = band_manual
+                     && ({half_plus, 1'b0} < LOCK_ODD || {half_count, 1'b0} > LOCK_ODD);
+
   // code search
   assign trial         = code | (4'd1 << bit_index);
   assign midpoint      = 8'd68 + {2'b00, trial, 2'b00};
@@ -130,9 +147,10 @@ module trim_cal #(
       vsel      <= VSEL_MID;
       measure   <= 1'b0;
       move_up   <= 1'b0;
-      done      <= 1'b0;
-      fail      <= 1'b0;
-      half_plus <= '0;
+      done       <= 1'b0;
+      fail       <= 1'b0;
+      range_fail <= 1'b0;
+      half_plus  <= '0;
       delta2    <= '0;
       rho2      <= '0;
       target2   <= '0;
@@ -142,8 +160,9 @@ module trim_cal #(
     end else begin
       measure <= 1'b0;
       move_up <= 1'b0;
-      done    <= 1'b0;
-      fail    <= 1'b0;
+      done       <= 1'b0;
+      fail       <= 1'b0;
+      range_fail <= 1'b0;
       if (load) trim <= trim_manual ? trim_written : 4'd8;
       if (settle != 4'd0) settle <= settle - 4'd1;
 
@@ -166,21 +185,29 @@ module trim_cal #(
         MINUS:
           if (meas_done) begin
             delta2 <= delta_now;
-            if (move) begin
-              // one band slower; the band and vsel settle together
-              move_up <= 1'b1;
-              vsel    <= VSEL_MID;
-              settle  <= PRESET_WAIT;
-            end else if (half_plus > half_count && sum_minus > LOCK_SUM) begin
-              vsel <= VSEL_MINUS;
-            end else if (half_plus > half_count && sum_plus < LOCK_SUM) begin
-              vsel   <= VSEL_PLUS;
-              settle <= PRESET_WAIT;
+            if (out_of_reach) begin
+              // refused: the filter back to mid, the code as it was
+              range_fail <= 1'b1;
+              done       <= 1'b1;
+              vsel       <= VSEL_MID;
+              state      <= HALT;
             end else begin
-              vsel   <= VSEL_MID;
-              settle <= PRESET_WAIT;
+              state <= PRODUCT;
+              if (move) begin
+                // one band slower; the band and vsel settle together
+                move_up <= 1'b1;
+                vsel    <= VSEL_MID;
+                settle  <= PRESET_WAIT;
+              end else if (half_plus > half_count && sum_minus > LOCK_SUM) begin
+                vsel <= VSEL_MINUS;
+              end else if (half_plus > half_count && sum_plus < LOCK_SUM) begin
+                vsel   <= VSEL_PLUS;
+                settle <= PRESET_WAIT;
+              end else begin
+                vsel   <= VSEL_MID;
+                settle <= PRESET_WAIT;
+              end
             end
-            state <= PRODUCT;
           end
         PRODUCT: begin
           rho2      <= 16'($signed({1'b0, n})) * 16'(delta2);
@@ -195,11 +222,14 @@ module trim_cal #(
           else                   bit_index <= bit_index - 2'd1;
         end
         // A clamped code, or no gain seen, fails; with no gain we take 15,
-        // where rho_target / rho goes as rho falls to zero.
+        // where rho_target / rho goes as rho falls to zero. A manual code
+        // is kept and does not fail.
         FINISH:
           if (settle == 4'd0) begin
-            trim  <= (delta2 > 0) ? code : 4'd15;
-            fail  <= (delta2 <= 0) || below || above;
+            if (!trim_manual) begin
+              trim <= (delta2 > 0) ? code : 4'd15;
+              fail <= (delta2 <= 0) || below || above;
+            end
             done  <= 1'b1;
             state <= HALT;
           end

@@ -9,7 +9,9 @@ control motion of the wrong sign, and an error that grows do not hold; a
 trace cut short, or a table with a cycle missing, raises.  The spur of a
 known phase modulation under the step's slow drift, the supply power of a
 known current, the control read off a tuning table, and the deck's field
-filling are checked too.
+filling are checked too, and so are the model's inputs read from a run:
+a free ring's amplitude and slew, the start state at the first sampling
+instant, the ring table's controls.
 """
 import math
 import sys
@@ -214,3 +216,57 @@ class OtherMeasures(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ModelInputs(unittest.TestCase):
+    """The hold run's own measurements for the model's fit and start."""
+
+    def test_free_ring(self):
+        # a sine of 0.19 V at 4 GHz: slew 2 pi f a at the crossing
+        t = np.arange(0.0, 3e-9, DT)
+        ph = 0.19 * np.sin(2 * math.pi * 4e9 * t)
+        cross = hold.edges.crossings(t, ph, 0.0)
+        got = hold.free_ring(t, ph, cross[1:])
+        self.assertAlmostEqual(got["amp"], 0.19, delta=0.19e-3)
+        self.assertAlmostEqual(got["slew"] / (2 * math.pi * 4e9 * 0.19), 1.0, delta=0.005)
+
+    def test_free_ring_few_crossings_fail(self):
+        t = np.arange(0.0, 1e-9, DT)
+        ph = 0.19 * np.sin(2 * math.pi * 4e9 * t)
+        with self.assertRaises(hold.ngspice.SimError):
+            hold.free_ring(t, ph, hold.edges.crossings(t, ph, 0.0)[:3])
+
+    def test_table_controls(self):
+        self.assertEqual(hold.table_controls(-0.028),
+                         [-0.08, -0.043, -0.013, 0.0, 0.08])
+        # the lock control near an end: the point beyond it is left out
+        self.assertEqual(hold.table_controls(-0.0636), [-0.08, -0.0486, 0.0, 0.08])
+        self.assertEqual(hold.table_controls(0.0), [-0.08, -0.015, 0.0, 0.015, 0.08])
+
+    def test_neighbour(self):
+        self.assertEqual(hold.neighbour(12, {12, 13, 16}), 13)
+        self.assertEqual(hold.neighbour(23, {16, 22, 23}), 22)
+        self.assertEqual(hold.neighbour(6, {6}), 7)
+        self.assertEqual(hold.neighbour(31, {31}), 30)
+
+    def test_start_state(self):
+        t, ph, samp, fll, vc, hv = trace()
+        tab = hold.cycle_table(t, ph, samp, fll, vc, hv, VDD)
+        vec = {"v(x1.vcp)": 0.35 + vc / 2, "v(x1.vcn)": 0.35 - vc / 2,
+               "v(x1.xcore.xlf.x)": 0.35 + vc / 2 - 0.002,
+               "v(x1.xcore.sp)": 0.57 + hv / 2 + 0.001, "v(x1.xcore.sn)": 0.57 - hv / 2,
+               "v(x1.xcore.pulse)": VDD - samp, "v(fll_active)": fll,
+               "v(div_clk)": np.where((t > S1 + 6e-12) & (t < S1 + 2e-9), VDD, 0.0)}
+        st = hold.start_state(t, vec, tab, 12, VDD, 2.7e-12)
+        self.assertAlmostEqual(st["t0"], S1, delta=0.1e-12)
+        self.assertAlmostEqual(st["phase_err"], 10e-12, delta=0.2e-12)
+        self.assertAlmostEqual(st["vc"], 0.1, delta=1e-6)
+        self.assertAlmostEqual(st["vc1"], 0.098, delta=1e-6)
+        # the held sample before the pulse (0 V there, +1 mV of offset), not the
+        # one the pulse takes
+        self.assertAlmostEqual(st["vs"], 0.001, delta=1e-6)
+        self.assertAlmostEqual(st["div"], 6e-12, delta=1.5e-12)
+        # the trace's fll_active is high before the first instant (its start-up)
+        self.assertEqual((st["fll_active"], st["band"], st["trim"], st["n"], st["fll_en"]),
+                         (1, 12, 8, 16, 1))
+        self.assertEqual(st["kick0"], 2.7e-12)

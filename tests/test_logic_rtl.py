@@ -77,6 +77,19 @@ class LogicBenches(unittest.TestCase):
         self.assertIsNotNone(failures, text[-3000:])
         self.assertGreater(failures, 0, "the stand-in bench missed a band move the wrong way")
 
+    def test_standin_catches_a_band_out_of_reach_kept(self):
+        copy = Path(self.work.name) / "rtl"
+        shutil.copytree(ROOT / "rtl", copy)
+        trim = copy / "trim_cal.sv"
+        source = trim.read_text()
+        broken = source.replace("assign out_of_reach = band_manual\n", "assign out_of_reach = 1'b0 && band_manual\n", 1)
+        self.assertNotEqual(broken, source, "trim_cal.sv no longer judges a manual band's reach as expected")
+        trim.write_text("// deliberate test bug: a manual band out of reach is never refused\n" + broken)
+        failures, text = bench_failures([BENCH / "pll_standin.sv", BENCH / "ctrl_standin_tb.sv"],
+                                        sorted(copy.glob("*.sv")), self.work.name)
+        self.assertIsNotNone(failures, text[-3000:])
+        self.assertGreater(failures, 0, "the stand-in bench missed a manual band out of reach")
+
     def test_standin_bench(self):
         failures, text = bench_failures([BENCH / "pll_standin.sv", BENCH / "ctrl_standin_tb.sv"],
                                         RTL, self.work.name)
@@ -171,6 +184,25 @@ class LogicBenchScript(unittest.TestCase):
         (self.folder / "one.txt").write_text("t_ref 4e-9\nlf_dv 0.1\nring_f 3 -0.1 3.9e9\nring_f 3 0.1 4.1e9\n")
         with self.assertRaises(self.bench.CannotRun):
             self.bench.band_move_scaled(self.folder / "one.txt", 0.125, 16, self.folder / "out2.txt")
+
+    def test_manual_bands_known_answer(self):
+        # N = 16, 4 GHz, dV = 0.1 V: band 1 runs 3.95 / 4.05 GHz at -+dV, its
+        # lock control at 0 (near); band 2 runs 3.98 GHz at +dV, 0.5 % slow
+        # (far: past half a count, 0.26 %); band 3 slower still
+        source = self.folder / "reach.txt"
+        source.write_text("t_ref 4e-9\nlf_dv 0.1\n"
+                          "ring_f 0 -0.1 4.1e9\nring_f 0 0.1 4.3e9\n"
+                          "ring_f 1 -0.1 3.95e9\nring_f 1 0.1 4.05e9\n"
+                          "ring_f 2 -0.1 3.88e9\nring_f 2 0.1 3.98e9\n"
+                          "ring_f 3 -0.1 3.7e9\nring_f 3 0.1 3.8e9\n")
+        self.assertEqual(self.bench.manual_bands(source, 16), (2, 1))
+        # band 2 only 0.1 % slow at +dV: the far band is 3
+        source.write_text(source.read_text().replace("ring_f 2 0.1 3.98e9", "ring_f 2 0.1 3.996e9"))
+        self.assertEqual(self.bench.manual_bands(source, 16), (3, 1))
+        # no band slow at +dV
+        (self.folder / "fast.txt").write_text("t_ref 4e-9\nlf_dv 0.1\nring_f 0 -0.1 3.95e9\nring_f 0 0.1 4.05e9\n")
+        with self.assertRaises(self.bench.CannotRun):
+            self.bench.manual_bands(self.folder / "fast.txt", 16)
 
     def test_missing_parameter_file_gives_no_figure(self):
         res = run([sys.executable, "benches/logic.py", "--params", str(self.folder / "none.txt"),

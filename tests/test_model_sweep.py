@@ -10,7 +10,14 @@ either side of the target, and how a run is judged.
   - a run is parked when it never locked, late past 3 us, off_grid when
     the control left its band's grid on either side, ok otherwise; a model
     check stops it as parked (fll_active high while locked) or check, and
-    a message without a check is a failed run.
+    a message without a check is a failed run;
+  - a manual band's reach by the table: on the made-up tables with
+    dV = 0.1 V at N = 16, band 12 (3.848 / 4.088 GHz at -+dV) is in,
+    band 13 (3.922 GHz at +dV) and band 11 (4.029 GHz at -dV) are out, and a
+    band 0.1 % of f from the target at a trim point is at the edge;
+  - band_fail is refused where the table puts the band out of reach or at
+    the edge, a wrong refusal inside it or in an automatic run, and a lock
+    out of reach is not_refused.
 """
 import sys
 import tempfile
@@ -30,11 +37,12 @@ def made_up(vcs=(-0.2, 0.0, 0.2)):
     for b in range(32):
         for vc in vcs:
             ring_f[(b, vc)] = 1 / (120e-12 + 11e-12 * b) + 1.2e9 * vc
-    return {"ring_f": ring_f}
+    return {"ring_f": ring_f, "lf_dv": 0.1}
 
 
 def run(**over):
-    r = {"locked": 1, "lock_us": 2.5, "band": 12, "fll_tail": 0, "vc_lo": -0.05, "vc_hi": 0.05}
+    r = {"locked": 1, "lock_us": 2.5, "band": 12, "fll_tail": 0, "vc_lo": -0.05, "vc_hi": 0.05,
+         "band_fail": 0}
     r.update(over)
     return r
 
@@ -89,6 +97,28 @@ class SideBands(unittest.TestCase):
             sweep.side_bands(made_up(), 40)        # 10 GHz: every band slower
 
 
+class Reach(unittest.TestCase):
+    def test_known_reach(self):
+        p = made_up()
+        where, f_minus, f_plus = sweep.reach(p, 12, 16)
+        self.assertEqual(where, "in")
+        self.assertAlmostEqual(f_minus, 1 / 252e-12 - 0.12e9, delta=1.0)
+        self.assertAlmostEqual(f_plus, 1 / 252e-12 + 0.12e9, delta=1.0)
+        self.assertEqual(sweep.reach(p, 13, 16)[0], "out")     # slow at +dV
+        self.assertEqual(sweep.reach(p, 11, 16)[0], "out")     # fast at -dV
+
+    def test_edge(self):
+        # band 0 at +dV 0.1 % of f below 4 GHz, inside half a count (0.26 %);
+        # 0.3 % below is out, and 0.3 % above at -dV too
+        for f_plus, want in ((4e9 * 0.999, "edge"), (4e9 * 0.997, "out")):
+            p = {"lf_dv": 0.1, "ring_f": {(0, -0.1): f_plus - 0.2e9, (0, 0.1): f_plus}}
+            self.assertEqual(sweep.reach(p, 0, 16)[0], want, f_plus)
+        p = {"lf_dv": 0.1, "ring_f": {(0, -0.1): 4e9 * 1.003, (0, 0.1): 4.3e9}}
+        self.assertEqual(sweep.reach(p, 0, 16)[0], "out")
+        p = {"lf_dv": 0.1, "ring_f": {(0, -0.1): 4e9 * 1.001, (0, 0.1): 4.3e9}}
+        self.assertEqual(sweep.reach(p, 0, 16)[0], "edge")
+
+
 class Judge(unittest.TestCase):
     def test_classify(self):
         p = made_up()
@@ -99,6 +129,20 @@ class Judge(unittest.TestCase):
         self.assertEqual(sweep.classify(run(vc_hi=0.21), p)[0], "off_grid")
         self.assertEqual(sweep.classify(run(vc_lo=-0.21), p)[0], "off_grid")
         self.assertEqual(sweep.classify(run(vc_lo=-0.2, vc_hi=0.2), p)[0], "ok")
+
+    def test_refusal(self):
+        p = made_up()
+        refused = run(locked=0, lock_us=None, band_fail=1)
+        self.assertEqual(sweep.classify(refused, p, "out")[0], "refused")
+        self.assertEqual(sweep.classify(refused, p, "edge")[0], "refused")
+        self.assertEqual(sweep.classify(refused, p, "in")[0], "wrong_refusal")
+        self.assertEqual(sweep.classify(refused, p, None)[0], "wrong_refusal")
+        self.assertEqual(sweep.classify(run(), p, "out")[0], "not_refused")
+        self.assertEqual(sweep.classify(run(), p, "edge")[0], "ok")
+        self.assertEqual(sweep.classify(run(), p, "in")[0], "ok")
+        self.assertEqual(sweep.classify(run(vc_hi=0.21), p, "edge")[0], "off_grid")
+        self.assertIn("refused", sweep.GOOD)
+        self.assertNotIn("wrong_refusal", sweep.GOOD)
 
     def test_checks(self):
         parked = ("model run failed (exit 1):\n[4e9] %Error: romsa_model.sv:79: romsa_model check at "

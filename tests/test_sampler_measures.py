@@ -1,9 +1,23 @@
-"""Known-answer tests of the sampler bench's static-phase statistic (benches/sampler.py).
+"""Known-answer tests of the sampler bench's measurements (benches/sampler.py).
 
-The worst of mid, pos and neg of |mean| + 3 sigma: seeds with a known mean
-and deviation give it exactly, the worst is found whichever case holds it,
-a negative mean counts by its size, and a missing or short case fails.
+worst_spe: the worst of mid, pos and neg of |mean| + 3 sigma: seeds with a
+known mean and deviation give it exactly, the worst is found whichever case
+holds it, a negative mean counts by its size, and a missing or short case
+fails.
+lock_point: the zero of the mean current from runs with a known zero; the
+two runs nearest zero are used whatever their order; a falling current, one
+run, a repeated t_x or a nan fail.
+kick_from_crossings: crossings of a known period with a known step at the
+sample give the step and the unkicked crossing, of either sign; too few
+crossings, a missed crossing or a nan fail.
+impedance_fit: the response of a known R || C to a charge pulse gives R and
+C; an active (growing) response or short input fails.
+harmonic_fit, series: a waveform of known harmonics comes back exactly.
+op_from_log: the operating point ngspice prints before a transient comes
+back node by node, without branch currents or device-internal nodes; a log
+without the table, or a table cut short, fails.
 """
+import math
 import sys
 import unittest
 from pathlib import Path
@@ -52,6 +66,181 @@ class WorstSpe(unittest.TestCase):
         with self.assertRaises(ValueError):
             sampler.worst_spe({"mid": seeds(0, 1), "pos": seeds(0, 1),
                                "neg": np.array([1.0, np.nan, 2.0])})
+
+
+
+class LockPoint(unittest.TestCase):
+    def test_known_zero(self):
+        # I = 10 nA/ps (t_x - 2.5 ps): the zero at 2.5 ps, the slope 1e4 A/s
+        cur = lambda t: 1e-8 / 1e-12 * (t - 2.5e-12)
+        z, s = sampler.lock_point([(0.0, cur(0.0)), (4e-12, cur(4e-12))])
+        self.assertAlmostEqual(z * 1e12, 2.5, places=9)
+        self.assertAlmostEqual(s, 1e4, places=3)
+
+    def test_nearest_two_in_either_order(self):
+        # a curved current: the two runs nearest zero set the zero, in any order
+        cur = lambda t: 1e4 * (t - 1e-12) + 2e14 * (t - 1e-12) ** 2
+        pts = [(-10e-12, cur(-10e-12)), (0.5e-12, cur(0.5e-12)), (1.5e-12, cur(1.5e-12))]
+        for order in (pts, pts[::-1], [pts[1], pts[0], pts[2]]):
+            z, _ = sampler.lock_point(order)
+            self.assertAlmostEqual(z * 1e12, 1.0, delta=0.01)
+        far, _ = sampler.lock_point(pts[:2])
+        self.assertGreater(abs(far * 1e12 - 1.0), 0.02)      # the far run would move it
+
+    def test_falling_current_fails(self):
+        with self.assertRaises(ValueError):
+            sampler.lock_point([(0.0, 1e-9), (1e-12, -1e-9)])
+
+    def test_bad_input_fails(self):
+        for pts in ([(0.0, 1e-9)], [(1e-12, 1e-9), (1e-12, 2e-9)],
+                    [(0.0, float("nan")), (1e-12, 1e-9)], []):
+            with self.assertRaises(ValueError):
+                sampler.lock_point(pts)
+
+
+class Kick(unittest.TestCase):
+    T = 250e-12
+
+    def crossings(self, step, n=24, k_sample=12, c0=1e-9):
+        j = np.arange(n)
+        return c0 + self.T * j + step * (j > k_sample), c0 + self.T * k_sample + 10e-12
+
+    def test_known_step_both_signs(self):
+        for step in (1.2e-12, -0.7e-12):
+            cr, ts = self.crossings(step)
+            k, per, c_open = sampler.kick_from_crossings(cr, ts, 3 * self.T, 6 * self.T,
+                                                         lead=0.5 * self.T)
+            self.assertAlmostEqual(k * 1e12, step * 1e12, places=6)
+            self.assertAlmostEqual(per * 1e12, 250.0, places=6)
+            self.assertAlmostEqual(c_open, 1e-9 + 12 * self.T, delta=1e-16)
+
+    def test_guard_leaves_out_the_transient(self):
+        # a ring still moving in the first periods after the sample: the guard
+        # keeps those out, so the settled step comes back
+        cr, ts = self.crossings(1.0e-12)
+        cr = cr.copy()
+        cr[13] += 0.6e-12
+        cr[14] += 0.3e-12
+        k, _, _ = sampler.kick_from_crossings(cr, ts, 3 * self.T, lead=0.5 * self.T)
+        self.assertAlmostEqual(k * 1e12, 1.0, places=6)
+        k_all, _, _ = sampler.kick_from_crossings(cr, ts, 0.0, lead=0.5 * self.T)
+        self.assertGreater(k_all * 1e12, 1.05)
+
+    def test_bad_input_fails(self):
+        cr, ts = self.crossings(1e-12)
+        with self.assertRaises(ValueError):          # too few after the guard
+            sampler.kick_from_crossings(cr, ts, 11 * self.T)
+        with self.assertRaises(ValueError):          # a missed crossing
+            sampler.kick_from_crossings(np.delete(cr, 5), ts, 3 * self.T)
+        bad = cr.copy()
+        bad[3] = np.nan
+        with self.assertRaises(ValueError):
+            sampler.kick_from_crossings(bad, ts, 3 * self.T)
+        with self.assertRaises(ValueError):          # not increasing
+            sampler.kick_from_crossings(cr[::-1], ts, 3 * self.T)
+
+
+class Impedance(unittest.TestCase):
+    def response(self, r, c, q_total=0.5e-15, width=5e-12, n=4000, span=80e-12):
+        """Exact response of R || C to a rectangular current pulse."""
+        t = np.linspace(0.0, span, n)
+        i = q_total / width
+        tau = r * c
+        v = np.where(t < width, i * r * (1 - np.exp(-t / tau)),
+                     i * r * (1 - math.exp(-width / tau)) * np.exp(-(t - width) / tau))
+        q = np.minimum(t, width) * i
+        return t, v, q
+
+    def test_known_r_c(self):
+        for r, c in ((260.0, 127e-15), (400.0, 60e-15)):
+            t, v, q = self.response(r, c)
+            rf, cf = sampler.impedance_fit(t, v, q)
+            self.assertAlmostEqual(rf / r, 1.0, delta=0.01)
+            self.assertAlmostEqual(cf / c, 1.0, delta=0.01)
+
+    def test_negative_charge(self):
+        t, v, q = self.response(300.0, 100e-15)
+        rf, cf = sampler.impedance_fit(t, -v, -q)
+        self.assertAlmostEqual(rf, 300.0, delta=3.0)
+        self.assertAlmostEqual(cf * 1e15, 100.0, delta=1.0)
+
+    def test_active_or_short_fails(self):
+        t, v, q = self.response(300.0, 100e-15)
+        with self.assertRaises(ValueError):          # a growing response is no RC
+            sampler.impedance_fit(t, v * np.exp(t / 20e-12), q)
+        with self.assertRaises(ValueError):
+            sampler.impedance_fit(t[:5], v[:5], q[:5])
+        with self.assertRaises(ValueError):
+            sampler.impedance_fit(t, v[:-1], q)
+        bad = v.copy()
+        bad[10] = np.nan
+        with self.assertRaises(ValueError):
+            sampler.impedance_fit(t, bad, q)
+
+
+class Harmonics(unittest.TestCase):
+    def test_known_series(self):
+        per = 250e-12
+        w = 2 * math.pi / per
+        t = np.linspace(1e-9, 1e-9 + 4 * per, 1024, endpoint=False)
+        v = 0.6 + 0.09 * np.cos(w * (t - 1e-9)) - 0.02 * np.sin(3 * w * (t - 1e-9))
+        a0, a, b, rms = sampler.harmonic_fit(t, v, per, 1e-9, 5)
+        self.assertAlmostEqual(a0, 0.6, places=9)
+        self.assertAlmostEqual(a[0], 0.09, places=9)
+        self.assertAlmostEqual(b[2], -0.02, places=9)
+        self.assertLess(rms, 1e-12)
+        tau = np.array([0.0, per / 4])
+        self.assertTrue(np.allclose(sampler.series(a0, a, b, w, tau),
+                                    [0.69, 0.6 + 0.02], atol=1e-12))
+        slope = sampler.series(a0, a, b, w, np.array([0.0]), deriv=True)[0]
+        self.assertAlmostEqual(slope, -0.02 * 3 * w, delta=1e-3 * abs(slope))
+
+    def test_too_few_samples_fails(self):
+        with self.assertRaises(ValueError):
+            sampler.harmonic_fit(np.arange(10.0), np.zeros(10), 4.0, 0.0, 5)
+
+
+
+LOG = """Circuit: * test
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+hp_mid                                0.57627
+xc_mid.xgm.x1                        0.511698
+n.xc_mid.xsam.nsp#di                  0.57627
+op_mid                             -1.25e-03
+a1                                       0.1
+a2                                       0.2
+a3                                       0.3
+a4                                       0.4
+a5                                       0.5
+a6                                       0.6
+vdd#branch                       -0.00282289
+
+ Reference value :  0.00000e+00
+No. of Data Rows : 3232
+"""
+
+
+class OpFromLog(unittest.TestCase):
+    def test_known_table(self):
+        op = sampler.op_from_log(LOG)
+        self.assertEqual(len(op), 10)
+        self.assertAlmostEqual(op["hp_mid"], 0.57627)
+        self.assertAlmostEqual(op["xc_mid.xgm.x1"], 0.511698)
+        self.assertAlmostEqual(op["op_mid"], -1.25e-3)
+        self.assertNotIn("vdd#branch", op)
+        self.assertFalse(any("#" in k for k in op))
+
+    def test_missing_or_short_fails(self):
+        with self.assertRaises(ValueError):
+            sampler.op_from_log(LOG.replace("Initial Transient Solution", "Transient"))
+        short = "\n".join(LOG.splitlines()[:9])
+        with self.assertRaises(ValueError):
+            sampler.op_from_log(short)
 
 
 if __name__ == "__main__":

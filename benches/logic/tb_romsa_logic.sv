@@ -1,6 +1,6 @@
 // Self-checking bench of the control logic with its loops closed around the
-// real-number model (romsa_model). +run=main, loss, trim_fail or band_move
-// picks the cases; +params=FILE is the model's corner.
+// real-number model (romsa_model). +run=main, loss, trim_fail, band_move or
+// band_manual picks the cases; +params=FILE is the model's corner.
 `timescale 1ps/1fs
 module tb_romsa_logic;
   import rnm_pkg::*;
@@ -221,24 +221,35 @@ module tb_romsa_logic;
     return (code == 2'b01) ? lf_dv : (code == 2'b10) ? -lf_dv : 0.0;
   endfunction
 
+  // A fresh part started at N (and manual band band_value, none if negative)
+  // with CTRL = ctrl: the lock within 3 us of reset release is a check; then
+  // held HOLD_CYCLES for the model's checks. Returns the lock time (-1: none)
+  // and the control after the hold.
+  task automatic start_and_lock(input int n_value, input int band_value, input int ctrl,
+                                output real lock_us, output real control);
+    int cycles;
+    power_up();
+    write_ok(NDIV, n_value);
+    if (band_value >= 0) write_ok(BAND, band_value);
+    write_ok(CTRL, ctrl);
+    wait_locked(LOCK_BUDGET + 100, cycles);
+    lock_us = cycles > 0 ? since_us(t_release) : -1.0;
+    check(cycles > 0 && lock_us <= 3.0,
+          $sformatf("locked %0.3f us after reset release (at most 3)", lock_us));
+    repeat (HOLD_CYCLES) @(posedge ref_clk);
+    control = vc;
+  endtask
+
   // ---- cold start at N ----
   int cold_delta2 [19];
   int cold_trim [19];
   int cold_band [19];
 
   task automatic cold_start(input int n_value);
-    int  cycles, band_read, trim_read, status, ndiv_read, rho_target, delta2;
+    int  band_read, trim_read, status, ndiv_read, rho_target, delta2;
     real lock_us, control, tolerance;
     begin_case($sformatf("cold_n%0d", n_value));
-    power_up();
-    write_ok(NDIV, n_value);
-    write_ok(CTRL, ENABLE | START);
-    wait_locked(LOCK_BUDGET + 100, cycles);
-    lock_us = since_us(t_release);
-    check(cycles > 0 && lock_us <= 3.0,
-          $sformatf("locked %0.3f us after reset release (at most 3)", cycles > 0 ? lock_us : -1.0));
-    repeat (HOLD_CYCLES) @(posedge ref_clk);
-    control = vc;
+    start_and_lock(n_value, -1, ENABLE | START, lock_us, control);
     read_reg(BAND, band_read);
     read_reg(TRIM, trim_read);
     read_reg(STATUS, status);
@@ -495,18 +506,10 @@ module tb_romsa_logic;
   // below mid, past half of it: the logic must move) or past the search's
   // 1/64 of f (it must not).
   task automatic band_move(input int n_value, input int want_searched, input int want_band);
-    int  cycles, band_read;
+    int  band_read;
     real lock_us, control, want_control, tolerance, found;
     begin_case($sformatf("band_move_n%0d_%0d_to_%0d", n_value, want_searched, want_band));
-    power_up();
-    write_ok(NDIV, n_value);
-    write_ok(CTRL, ENABLE | START);
-    wait_locked(LOCK_BUDGET + 100, cycles);
-    lock_us = since_us(t_release);
-    check(cycles > 0 && lock_us <= 3.0,
-          $sformatf("locked %0.3f us after reset release (at most 3)", cycles > 0 ? lock_us : -1.0));
-    repeat (HOLD_CYCLES) @(posedge ref_clk);
-    control = vc;
+    start_and_lock(n_value, -1, ENABLE | START, lock_us, control);
     read_reg(BAND, band_read);
     found        = lock_control(searched, n_value);
     want_control = lock_control(want_band, n_value);
@@ -528,10 +531,95 @@ module tb_romsa_logic;
     end_case(0);
   endtask
 
+  // ---- a manual band ----
+  // far: a band whose lock control lies past +dV (the bench's script picks
+  // it from the table). BAND and TRIM manual: the logic runs the trim's two
+  // windows, refuses the band with band_fail and never closes the loop; the
+  // written codes stay. A start with BAND automatic then locks.
+  task automatic band_manual_far(input int n_value, input int far, input int code);
+    int  cycles, status, band_read, trim_read;
+    bit  ever_locked, ever_closed;
+    real lock_us, t_start;
+    begin_case($sformatf("band_manual_far_n%0d_band%0d", n_value, far));
+    power_up();
+    write_ok(NDIV, n_value);
+    write_ok(BAND, far);
+    write_ok(TRIM, code);
+    write_ok(CTRL, ENABLE | START | BAND_MANUAL | TRIM_MANUAL);
+    ever_locked = 1'b0;
+    ever_closed = 1'b0;
+    // the start reaches the sequencer a cycle after the write
+    cycles = 0;
+    while (dut.u_ctrl.u_seq.busy !== 1'b1 && cycles < 8) begin
+      @(posedge ref_clk);
+      cycles++;
+    end
+    while (dut.u_ctrl.u_seq.busy !== 1'b0 && cycles < LOCK_BUDGET) begin
+      @(posedge ref_clk);
+      cycles++;
+      ever_locked |= locked === 1'b1;
+      ever_closed |= dut.hold === 1'b0;
+    end
+    // and a while after: nothing more happens
+    repeat (100) begin
+      @(posedge ref_clk);
+      ever_locked |= locked === 1'b1;
+      ever_closed |= dut.hold === 1'b0;
+    end
+    read_reg(STATUS, status);
+    read_reg(BAND, band_read);
+    read_reg(TRIM, trim_read);
+    check(cycles < LOCK_BUDGET && status == BAND_FAIL && !ever_locked && !ever_closed,
+          $sformatf("band %0d (lock control %0.4f V, dV %0.4f V): refused after %0d cycles, STATUS 0x%02h (band_fail only), locked never, loop never closed",
+                    far, lock_control(far, n_value), lf_dv, cycles, status));
+    check(band_read == far && trim_read == code && dut.hold === 1'b1 && dut.vsel == 2'b00,
+          $sformatf("BAND reads %0d, TRIM %0d (written %0d, %0d); filter held at mid", band_read, trim_read, far, code));
+    write_ok(STATUS, BAND_FAIL);
+    write_ok(CTRL, ENABLE | START);
+    t_start = $realtime;
+    wait_locked(LOCK_BUDGET + 100, cycles);
+    lock_us = cycles > 0 ? since_us(t_start) : -1.0;
+    repeat (HOLD_CYCLES) @(posedge ref_clk);
+    read_reg(STATUS, status);
+    read_reg(BAND, band_read);
+    check(cycles > 0 && lock_us <= 3.0 && status == LOCKED && band_in_use_right(band_read, n_value),
+          $sformatf("then BAND automatic: locked %0.3f us after the start (at most 3), STATUS 0x%02h; %s", lock_us,
+                    status, band_story(band_read, n_value)));
+    end_case(0);
+  endtask
+
+  // near: a band whose lock control lies within the trim points, BAND
+  // manual and TRIM automatic: it locks, from the trim point nearest its
+  // lock control, with the trim's code.
+  task automatic band_manual_near(input int n_value, input int near);
+    int  band_read, trim_read, status, rho_target, delta2;
+    real lock_us, control, tolerance, want_control;
+    begin_case($sformatf("band_manual_near_n%0d_band%0d", n_value, near));
+    start_and_lock(n_value, near, ENABLE | START | BAND_MANUAL, lock_us, control);
+    read_reg(STATUS, status);
+    read_reg(BAND, band_read);
+    read_reg(TRIM, trim_read);
+    read_reg(TRIMCFG, rho_target);
+    delta2 = dut.u_ctrl.u_trim.delta2;
+    want_control = lock_control(near, n_value);
+    check(status == LOCKED && band_read == near,
+          $sformatf("STATUS 0x%02h (locked only), BAND reads %0d (%0d)", status, band_read, near));
+    check(trim_read == code_formula(n_value, delta2, rho_target),
+          $sformatf("trim %0d, formula %0d", trim_read, code_formula(n_value, delta2, rho_target)));
+    tolerance = lf_dv / 2.0 + 2.0 * lf_dv / (delta2 > 1 ? delta2 : 1);
+    check(control - vsel_volts(preset_vsel) <= tolerance && vsel_volts(preset_vsel) - control <= tolerance
+          && control - want_control < 0.01 && want_control - control < 0.01,
+          $sformatf("closed from %0.3f V (vsel %b); control at lock %0.4f V, the table's %0.4f V",
+                    vsel_volts(preset_vsel), preset_vsel, control, want_control));
+    $display("#     manual band %0d: lock %0.3f us, trim %0d, closed from vsel %b, control at lock %0.4f V",
+             near, lock_us, trim_read, preset_vsel, control);
+    end_case(0);
+  endtask
+
   // ---- the run ----
   initial begin
     string run;
-    int    want_code, want_searched, want_band, n_move;
+    int    want_code, want_searched, want_band, n_move, far, near;
     real   jump;
     if (!$value$plusargs("run=%s", run)) run = "main";
     if (!$value$plusargs("want_code=%d", want_code)) want_code = 15;
@@ -551,6 +639,11 @@ module tb_romsa_logic;
       loss_of_lock(jump);
     end else if (run == "trim_fail") begin
       trim_fail(want_code);
+    end else if (run == "band_manual") begin
+      if (!$value$plusargs("far=%d", far) || !$value$plusargs("near=%d", near))
+        $fatal(1, "tb_romsa_logic: band_manual needs +far and +near");
+      band_manual_far(n_move, far, want_code);
+      band_manual_near(n_move, near);
     end else if (run == "band_move") begin
       if (want_searched < 0 || want_band < 0) $fatal(1, "tb_romsa_logic: band_move needs +want_searched and +want_band");
       band_move(n_move, want_searched, want_band);

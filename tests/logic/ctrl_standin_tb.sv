@@ -447,19 +447,59 @@ module ctrl_standin_tb;
   endtask
 
   // ---- both manual ----
+  // The trim's windows still run (the written code is kept) and the loop
+  // closes from the trim point nearest the lock control: band 15 placed at
+  // +0.07 V closes from +dV.
   task automatic manual_codes();
     int cycles;
     power_up();
+    pll.f_mult = 16 * F_REF / (pll.band_freq(15) * (1.0 + pll.kvco_rel * 0.07));
     write_ok(BAND, 15);
     write_ok(TRIM, 5);
     write_ok(CTRL, ENABLE | START | BAND_MANUAL | TRIM_MANUAL);
     repeat (10) @(negedge pclk);
-    check(band == 15 && trim == 5 && !hold && fll_en, "manual band and trim: loop closed after the bias start");
-    wait_locked(600, cycles);
-    check(cycles >= 64 + 2, $sformatf("manual band and trim: locked %0d cycles after closing (64 quiet)", cycles));
+    check(band == 15 && trim == 5 && hold && dut.trim_run,
+          "manual band and trim: the trim's windows run after the bias start, codes as written");
+    wait_locked(800, cycles);
+    check(cycles > 0 && trim == 5 && preset_vsel == 2'b01 && trim_cycles == 2 * 116 + 17
+          && !dut.u_regs.trim_fail && !dut.u_regs.band_fail,
+          $sformatf("manual band and trim: trim %0d kept, %0d cycles of windows, closed from vsel %b (want 01), locked after %0d cycles",
+                    trim, trim_cycles, preset_vsel, cycles));
     write_ok(CTRL, 0);
     repeat (2) @(negedge pclk);
     check(!en && hold && div_rst && !fll_en && !locked && !dut.busy, "enable cleared: macro off, loop held");
+  endtask
+
+  // ---- a manual band the loop cannot hold ----
+  // Band 15 placed with its lock control at `control` (V), past a trim point
+  // (dV = 0.1 V): refused with band_fail after the two windows, codes kept,
+  // loop held at mid; a start with BAND automatic then locks.
+  task automatic band_refused(input real control, input bit trim_manual);
+    int cycles, band_seen;
+    logic [31:0] status;
+    bit ever_locked;
+    power_up();
+    pll.f_mult = 16 * F_REF / (pll.band_freq(15) * (1.0 + pll.kvco_rel * control));
+    write_ok(BAND, 15);
+    write_ok(TRIM, 5);
+    write_ok(CTRL, ENABLE | START | BAND_MANUAL | (trim_manual ? TRIM_MANUAL : 0));
+    ever_locked = 1'b0;
+    repeat (2 * 116 + 40) begin
+      @(negedge pclk);
+      ever_locked |= locked;
+    end
+    read_reg(STATUS, status);
+    check(status == 32'h8 && !ever_locked && band == 15 && trim == (trim_manual ? 5 : 8)
+          && hold && !fll_en && vsel == 2'b00 && trim_cycles == 2 * 116 + 2,
+          $sformatf("lock control %+0.3f V, TRIM %s: STATUS 0x%02h (band_fail only), band %0d, trim %0d, hold %b, vsel %b, %0d trim cycles",
+                    control, trim_manual ? "manual" : "automatic", status, band, trim, hold, vsel, trim_cycles));
+    write_ok(STATUS, 8);
+    write_ok(CTRL, ENABLE | START);
+    wait_locked(1200, cycles);
+    band_seen = band;
+    read_reg(STATUS, status);
+    check(cycles > 0 && band_seen != 15 && status == LOCKED,
+          $sformatf("then BAND automatic: locked after %0d cycles in band %0d, STATUS 0x%02h", cycles, band_seen, status));
   endtask
 
   initial begin
@@ -515,6 +555,9 @@ module ctrl_standin_tb;
 
     $display("# manual codes");
     manual_codes();
+    band_refused(0.15, 1'b1);
+    band_refused(-0.15, 1'b1);
+    band_refused(0.15, 1'b0);
 
     $display("failures = %0d", failures);
     $finish(0);

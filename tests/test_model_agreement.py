@@ -1,0 +1,211 @@
+"""The hold bench's comparison of the model with the transistor run
+(benches/hold.py: step_error_pct, the state and trajectory files, compare).
+
+Known answers of step_error_pct on made-up trajectories, and the recorded
+typical case tests/cases/hold_model_tt/ (the bench's own parameter file,
+the start state and the transistor trajectory of one hold run at tt): the
+model run from that state gives the recorded figure, and the same run with
+the loop gain doubled lands past the 20 % limit.
+"""
+import shutil
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+from unittest import mock
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import hold  # noqa: E402
+from lib import ngspice  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "hold_model_tt"
+LIMIT_PCT = 20.0
+PS = 1e-12
+
+
+def ramp(e0=10.0, e1=2.0):
+    """Eleven instants from E0 to E1 ps, in s."""
+    return np.linspace(e0, e1, hold.CYCLES + 1) * PS
+
+
+class StepError(unittest.TestCase):
+    def test_largest_gap(self):
+        tr = ramp()
+        mo = tr.copy()
+        mo[4] += 1.5 * PS
+        mo[7] -= 0.5 * PS
+        pct, k = hold.step_error_pct(tr, mo)
+        self.assertAlmostEqual(pct, 15.0, places=6)
+        self.assertEqual(k, 4)
+
+    def test_largest_gap_other_order(self):
+        tr = ramp()
+        mo = tr.copy()
+        mo[4] += 0.5 * PS
+        mo[7] -= 1.5 * PS
+        pct, k = hold.step_error_pct(tr, mo)
+        self.assertAlmostEqual(pct, 15.0, places=6)
+        self.assertEqual(k, 7)
+
+    def test_share_of_the_start_error(self):
+        # the same 1.5 ps gap against a 5 ps step is twice the share
+        tr = ramp(5.0, 1.0)
+        mo = tr.copy()
+        mo[10] += 1.5 * PS
+        self.assertAlmostEqual(hold.step_error_pct(tr, mo)[0], 30.0, places=6)
+
+    def test_negative_step(self):
+        tr = -ramp()
+        mo = tr.copy()
+        mo[2] += 1.0 * PS
+        self.assertAlmostEqual(hold.step_error_pct(tr, mo)[0], 10.0, places=6)
+
+    def test_equal_trajectories(self):
+        self.assertEqual(hold.step_error_pct(ramp(), ramp())[0], 0.0)
+
+    def test_missing_point_fails(self):
+        mo = ramp()
+        mo[6] = np.nan
+        with self.assertRaises(ValueError):
+            hold.step_error_pct(ramp(), mo)
+        with self.assertRaises(ValueError):
+            hold.step_error_pct(ramp(), ramp()[:-1])
+        with self.assertRaises(ValueError):
+            hold.step_error_pct(ramp()[:-1], ramp()[:-1])
+
+    def test_other_start_fails(self):
+        mo = ramp()
+        mo[0] += 0.2 * PS
+        with self.assertRaises(ValueError):
+            hold.step_error_pct(ramp(), mo)
+
+    def test_no_step_fails(self):
+        with self.assertRaises(ValueError):
+            hold.step_error_pct(ramp(1.0, 0.5), ramp(1.0, 0.5))
+
+
+class Files(unittest.TestCase):
+    def setUp(self):
+        self.dir = Path(tempfile.mkdtemp(prefix="romsa_agree_"))
+
+    def tearDown(self):
+        shutil.rmtree(self.dir, ignore_errors=True)
+
+    def state(self):
+        return {"t0": 4.2e-9, "phase_err": 10.1e-12, "vc": -0.027, "vc1": -0.0272,
+                "vs": 0.0012, "div": 6.3e-12, "fll_active": 0, "band": 12, "trim": 8, "n": 16,
+                "fll_en": 1, "kick0": 2.7e-12}
+
+    def test_state_round_trip(self):
+        path = hold.write_state(self.dir / "s.txt", self.state(), ["made up"])
+        self.assertEqual(hold.read_state(path), self.state())
+
+    def test_state_missing_key_fails(self):
+        path = hold.write_state(self.dir / "s.txt", self.state(), ["made up"])
+        text = "".join(l for l in path.read_text().splitlines(True) if not l.startswith("vc1"))
+        path.write_text(text)
+        with self.assertRaises(ValueError):
+            hold.read_state(path)
+
+    def test_state_garbled_fails(self):
+        path = hold.write_state(self.dir / "s.txt", self.state(), ["made up"])
+        path.write_text(path.read_text().replace("vc -0.027", "vc -27mV"))
+        with self.assertRaises(ValueError):
+            hold.read_state(path)
+
+    def test_trajectory_round_trip(self):
+        path = hold.write_trajectory(self.dir / "t.txt", ramp(), ["made up"])
+        np.testing.assert_array_equal(hold.read_trajectory(path), ramp())
+
+    def test_trajectory_missing_point_fails(self):
+        path = hold.write_trajectory(self.dir / "t.txt", ramp(), ["made up"])
+        path.write_text("".join(l for l in path.read_text().splitlines(True)
+                                if not l.startswith("err 5 ")))
+        with self.assertRaises(ValueError):
+            hold.read_trajectory(path)
+
+    def test_trajectory_garbled_fails(self):
+        path = hold.write_trajectory(self.dir / "t.txt", ramp(), ["made up"])
+        path.write_text(path.read_text() + "err 3 oops\n")
+        with self.assertRaises(ValueError):
+            hold.read_trajectory(path)
+
+
+class FailingModel(unittest.TestCase):
+    """A model run that fails, or gives too few points, gives no figure."""
+
+    def fake(self, result=None, error=None):
+        class Sim:
+            class SimError(RuntimeError):
+                pass
+
+            @staticmethod
+            def step(params, state, cycles, workdir):
+                if error:
+                    raise Sim.SimError(error)
+                return result
+        return Sim
+
+    def test_model_error(self):
+        sim = self.fake(error="$fatal: bad parameter file")
+        with mock.patch.object(hold, "sim_module", lambda: sim):
+            with self.assertRaises(ngspice.SimError) as e:
+                hold.compare("x.params", {}, ramp(), "/tmp/none")
+        self.assertIn("bad parameter file", str(e.exception))
+
+    def test_short_model_trajectory(self):
+        sim = self.fake(result=[{"k": k, "phase_err": e} for k, e in enumerate(ramp()[:7])])
+        with mock.patch.object(hold, "sim_module", lambda: sim):
+            with self.assertRaises(ngspice.SimError):
+                hold.compare("x.params", {}, ramp(), "/tmp/none")
+
+
+class RecordedCase(unittest.TestCase):
+    """The typical hold run's own case, through the real model."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.work = Path(tempfile.mkdtemp(prefix="romsa_agree_model_"))
+        cls.params = CASE / "romsa_tt_hold.params"
+        cls.state = hold.read_state(CASE / "start_state.txt")
+        cls.transistor = hold.read_trajectory(CASE / "transistor_trajectory.txt")
+        cls.recorded = recorded_pct(CASE / "step_error_pct.txt")
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.work, ignore_errors=True)
+
+    def test_recorded_figure(self):
+        pct, _, _, _ = hold.compare(self.params, self.state, self.transistor, self.work)
+        print(f"\nhold_model_tt: step_error_pct {pct:.2f} (recorded {self.recorded:.2f})")
+        self.assertAlmostEqual(pct, self.recorded, delta=0.01)
+
+    def test_doubled_loop_gain_misses(self):
+        # Deliberate test change: a copy of the case's parameter file with the
+        # gm's g and isat doubled at every trim code (twice the loop gain).
+        fit = hold.fit_module()
+        p = fit.read_params(self.params)
+        p["gm"] = {c: (2 * g, 2 * i) for c, (g, i) in p["gm"].items()}
+        path = fit.write_params(self.work / "romsa_tt_hold_gm2x.params", p,
+                                ["deliberate test change: the gm table of hold_model_tt "
+                                 "doubled (g and isat), so the loop gain is twice the fit's"])
+        pct, k, model, _ = hold.compare(path, self.state, self.transistor, self.work)
+        print(f"\nhold_model_tt, loop gain 2x: step_error_pct {pct:.2f} at instant {k}")
+        self.assertGreater(pct, LIMIT_PCT)
+
+
+def recorded_pct(path):
+    for line in Path(path).read_text().splitlines():
+        line = line.split("#", 1)[0].strip()
+        if line:
+            name, eq, value = line.split()
+            if name == "step_error_pct" and eq == "=":
+                return float(value)
+    raise ValueError(f"{path}: no step_error_pct line")
+
+
+if __name__ == "__main__":
+    unittest.main()

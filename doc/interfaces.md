@@ -86,7 +86,7 @@ Registers (32 bits, unused bits read 0):
 | 0x04 | NDIV | 4:0 N; only 14..18 accepted (else PSLVERR, no change); reset value 16 |
 | 0x08 | BAND | 4:0 band in use (read); the manual band (write) |
 | 0x0C | TRIM | 3:0 trim in use (read); the manual trim (write) |
-| 0x10 | STATUS | 0 locked, 1 lost_lock (sticky), 2 trim_fail (sticky), 3 band_fail (sticky), 4 busy; write 1 clears a sticky bit |
+| 0x10 | STATUS | 0 locked, 1 lost_lock (sticky), 2 trim_fail (sticky), 3 band_fail (sticky: a band search that failed, or a manual band refused, below), 4 busy; write 1 clears a sticky bit |
 | 0x14 | LOCKCFG | 7:0 quiet cycles for lock (reset 64); 11:8 loss count in an 8-cycle window (reset 4) |
 | 0x18 | TRIMCFG | 15:0 rho_target, the wanted N x count difference of the trim (reset from the design, see the logic's source) |
 
@@ -95,8 +95,10 @@ so does any address not listed.
 
 Timing the macro sees (rtl/seq.sv, rtl/trim_cal.sv): n takes NDIV one
 reference cycle after a start, with locked already low and the divider held
-in reset; the band search holds the filter at Vc = 0 (hold = 1, vsel = 00)
-and runs 5 steps of 40 cycles; the trim counts 96 cycles at +dV and at -dV
+in reset; the band search (BAND automatic) holds the filter at Vc = 0
+(hold = 1, vsel = 00) and runs 5 steps of 40 cycles; the trim (TRIM
+automatic, and with BAND manual whatever TRIM says) counts 96 cycles at +dV
+and at -dV
 (116 cycles a window with its settling and read-out) and then leaves the
 filter held at the trim point (-dV, 0 or +dV) nearest the lock control its
 two counts place; the loop closes (hold = 0) from there, and fll_en rises
@@ -125,7 +127,46 @@ last window closes, the filter is held at Vc = 0 (B + 1's lock control lies
 between mid and dV/2), and the loop closes 16 cycles later, as after any
 change of trim point; the trim code stays the one the chord of band B gives.
 Band 31 is never passed (a search that ends there has failed: band_fail).
-A manual band is kept as written.
+A manual band is kept as written, or refused (below).
+
+Manual band (CTRL.band_manual; rtl/trim_cal.sv, rtl/seq.sv). A start with
+BAND manual skips the search and always runs the trim's two windows at +dV
+and -dV, with TRIM automatic or manual; a manual TRIM keeps its written
+code (only the counts are used, and trim_fail is not set). With W = 96
+cycles a window and the half counts h+ and h- above, the lock control lies
+at vc_L = dV (4W - 1 - h+ - h-) / (h+ - h-): past +dV exactly when
+2 h+ < 4W - 1 = 383 (the ring slower than N x f_ref even at +dV) and past
+-dV exactly when 2 h- > 383 (faster even at -dV). Past +dV the ring's gain
+falls to 0.2 to 0.4 of the chord the trim set and the loop rings, slips a
+ring cycle or drives the control out of its window (design review DR-2), so
+the logic refuses such a band. What the user sees:
+- the writes of NDIV, BAND, TRIM and CTRL are accepted (no PSLVERR: a band
+  is judged by measuring it, not when written);
+- STATUS.busy for the warm-up and the two windows, then busy falls with
+  STATUS.band_fail set (sticky until a write of 1 clears it), about 0.98 µs
+  after the start (244 reference cycles in the logic bench); locked never
+  rises, lost_lock and trim_fail are not touched;
+- BAND reads the manual band, TRIM the written code (TRIM manual) or 8
+  (TRIM automatic, the value every start loads);
+- the macro stays enabled with the loop held open at mid control (hold = 1,
+  vsel = 00, fll_en = 0), as after a failed band search, until the next
+  start; a start with BAND automatic then searches and locks as usual.
+
+Otherwise the loop closes from the trim point nearest the lock control, as
+after an automatic trim. Cost: with TRIM manual a manual band start now
+spends the two windows and the closing's settling, 2 x 116 + 8 cycles
+(closing from -dV) or 2 x 116 + 17 (from mid or +dV), 0.96 to 1.00 µs,
+before the loop closes, where it used to close straight after the warm-up;
+with TRIM automatic nothing changes (the windows ran already). On the model
+(DR-2 sweep, fits of run C6) the starts in the band just faster than the
+target locked 0.76 to 1.10 µs after reset release before and 1.63 to
+2.05 µs now. Where the target lies within half a count of a window (1/384
+of f) of the band's frequency at a trim point, the reading depends on the
+ring's phase when the divider is released: on the model, tt N = 14 band
+16, whose lock control lies 1.4 mV inside +dV, is refused at 9 of 16 ring
+start phases and locks at the other 7, and ss N = 14 band 8, 4 mV past -dV,
+is refused at every phase although the automatic start locks in it (from
+-dV). The automatic path (BAND automatic) is unchanged.
 
 ## Model parameter file (model/, one a corner)
 Plain text written by `model/fit.py`, one `name value ...` a line, `#`

@@ -272,45 +272,60 @@ which moves the ring's phase at the divider's release over a ring period,
 the first divided edges so landing all around the dead zone):
 - auto: the logic's own start (band search, trim, closing at the trim
   point nearest the lock control);
-- fast, slow: BAND and TRIM manual (CTRL 0x1B), the loop closed from mid
-  control in the band just faster, and just slower, than N × 250 MHz at
-  vc = 0, at the trim code the automatic run chose: both signs of frequency
-  error at every corner and N, through the logic's own registers and its
-  whole start-up (a step-bench start state would skip the logic that
-  "locked" and "fll_active quiet" are read from).
+- fast, slow: BAND and TRIM manual (CTRL 0x1B) in the band just faster,
+  and just slower, than N × 250 MHz at vc = 0, at the trim code the
+  automatic run chose: the logic runs the trim's two windows (keeping that
+  code), refuses the band with band_fail when its counts place the lock
+  control past ±dV, and otherwise closes the loop from the trim point
+  nearest the lock control. Both signs of frequency error at every corner
+  and N, through the logic's own registers and its whole start-up (a
+  step-bench start state would skip the logic that "locked" and
+  "fll_active quiet" are read from).
 Each run has 6 µs to lock and 128 cycles after it under the model's lock
 checks. ok: locked within 3 µs of reset release and quiet after; late;
 parked (never locked, or fll_active high after lock); check (another lock
 check, e.g. a ring cycle slipped after lock); off_grid (the control left its
-band's ring_f grid, where the model only extends the table). One line a
-run, then `dr2_runs`, `dr2_parked`, `dr2_late`, `dr2_check`,
-`dr2_off_grid`, `dr2_slowest_us`, the runs by the sign of the frequency
-error at closing and by mode. A run that fails to build or run stops the
-sweep with its reason (exit 1). Known answers of its pieces:
-tests/test_model_sweep.py.
+band's ring_f grid, where the model only extends the table); refused
+(band_fail on a manual band whose lock control the file's own table puts
+past ±lf_dv: a clear error, not a failure); wrong_refusal (band_fail on a
+band the table puts inside the trim points, or in an automatic run);
+not_refused (a band out of reach by the table that was not refused). Within
+half a count of a trim window (1/384 of f) of a trim point's frequency
+either reading is accepted. One line a run, then `dr2_runs`, `dr2_parked`,
+`dr2_late`, `dr2_check`, `dr2_off_grid`, `dr2_refused`,
+`dr2_wrong_refusal`, `dr2_not_refused`, `dr2_slowest_us`, the runs by the
+sign of the frequency error at closing and the runs neither ok nor refused
+by mode. A run that fails to build or run stops the sweep with its reason
+(exit 1). Known answers of its pieces: tests/test_model_sweep.py.
 
-Run (C6 fits, `python3 model/sweep.py --workdir build/h2a/model-sweep`,
-Verilator, 2026-12-21 16:30 UTC, 168 s wall with the build):
+Run (C6 fits, `python3 model/sweep.py --workdir build/h5/sweep`,
+Verilator, 2026-12-21 17:01 UTC, 171 s wall with the build):
 
 | figure | all | N = 14, 18 only |
 |---|---|---|
 | dr2_runs | 1296 | 864 |
-| dr2_parked | 6 | 0 |
+| dr2_parked | 0 | 0 |
 | dr2_late | 0 | 0 |
-| dr2_check | 42 | 0 |
-| dr2_off_grid | 96 | 48 |
-| dr2_slowest_us (of the runs that locked) | 2.834 | 2.706 |
-| frequency error at closing > 0 / < 0 | 672 / 576 | 432 / 432 |
+| dr2_check | 0 | 0 |
+| dr2_off_grid | 0 | 0 |
+| dr2_refused | 219 | 123 |
+| dr2_wrong_refusal | 0 | 0 |
+| dr2_not_refused | 0 | 0 |
+| dr2_slowest_us (of the runs that locked) | 2.814 | 2.814 |
+| frequency error at closing > 0 / < 0 | 531 / 546 | 387 / 354 |
+| dr2_failed_auto / fast / slow | 0 / 0 / 0 | 0 / 0 / 0 |
 
-Every automatic start (432, 2.098 to 2.834 µs) and every start from the
-faster band (432, 0.762 to 1.098 µs) locks and stays quiet; the last pump
-pulse comes at −80 to +103 ps from the sampling instant, just outside the
-dead zone (D 52 to 78 ps), and none parks at its edge. All 144 failures are
-starts from mid control in the slower band where its lock control lies past
-the trim points: tt N = 16 (band 13, +181 mV: locks at 3.98 µs, then slips
-a ring cycle), ss N = 16 (band 7, 4 GHz out of reach inside the window) and
-ss N = 18 (band 5, +214 mV; the control overshoots to +292 mV, past the
-grid). The cause and what the logic should do: doc/notes/model-dr2-slow-band.md.
+Every automatic start (432, 2.098 to 2.814 µs, the same runs as before the
+refusal) locks and stays quiet, and so does every manual start the logic
+does not refuse (fast 384, 1.634 to 2.050 µs; slow 261, 1.350 to 2.370 µs:
+the two trim windows cost about 0.9 µs against closing from mid). The
+refusals: the three slow bands whose lock control lies past +dV (tt N = 16
+band 13, ss N = 16 band 7, ss N = 18 band 5), which before locked and then
+slipped a ring cycle (tt) or drove the control off the grid (ss), at every
+start; ss N = 14's fast band 8, 4 mV past −dV, at every start; tt N = 14's
+slow band 16, 1.4 mV inside +dV, at 9 of 16 start phases. The cause, the
+fix and the run before it: the note "DR-2 on the model: a manual band whose
+lock control lies past the trim points".
 
 For a C++ harness (bring-up): build romsa_model (not the bench) with
 `verilator --cc --exe --build --timing --build-jobs 1 --timescale 1ps/1fs

@@ -50,23 +50,88 @@ model as in the sweep:
   locks are not to be trusted. Band 7 cannot reach 4 GHz at ss inside the
   window at all.
 
-## What the logic should do (rtl/ is not changed here)
-1. With BAND manual the sequence closes the loop from mid control whatever
-   the band's error, and with TRIM manual it measures nothing. The trim's two
-   counts at ±dV place the lock control: vc_L = dV (4W − 1 − h+ − h−) /
-   (h+ − h−) in trim_cal's half counts, so vc_L > +dV exactly when
-   2 h+ < 4W − 1 and vc_L < −dV when 2 h− > 4W − 1. Run the counts also for a
-   manual band (keeping a manual trim code) and set band_fail when the lock
-   control lies past ±dV: there the ring's gain is a fraction of its mid
-   value and the loop rings, slips or leaves the control window. Closing
-   from the nearest trim point (as the automatic path does) also shortens
-   the FLL's pull-in.
-2. The lock monitor counts 64 quiet cycles; a divided edge drifting through
-   the dead zone at up to 2D/64 ≈ 2 ps a cycle (a 0.05 % frequency error)
-   passes that test before the SSPD holds it. A longer count (128: 1 ps a
-   cycle) costs 0.26 µs on every start, which the automatic start cannot
-   afford (its slowest lock is 2.834 µs of 3 µs), so the check of item 1 is
-   the fix; a longer count only when the band is manual is the fallback.
+## What the logic now does
+1. A start with BAND manual runs the trim's two windows at +dV and -dV
+   whatever TRIM says (a manual TRIM keeps its written code; only the
+   counts are used). The counts place the lock control: in trim_cal's half
+   counts (2C + 1 with no divided edge in a window's last half cycle, 2C
+   with one), h + 1/2 estimates 2 W f / (N f_ref), 2 W at the target, so on
+   the chord's line vc_L = dV (4W − 1 − h+ − h−) / (h+ − h−), and for
+   h+ > h− vc_L > +dV exactly when 2 h+ < 4W − 1, vc_L < −dV exactly when
+   2 h− > 4W − 1 (4W − 1 = 383 is odd: no tie). Either way the logic
+   refuses the band: band_fail (sticky in STATUS), busy falls, locked never
+   rises, the loop stays held open at mid, BAND and TRIM read what they
+   held. Otherwise the loop closes from the trim point nearest the lock
+   control, as the automatic path does. The automatic path is unchanged:
+   the 432 automatic runs of the sweep below print the same lines (band,
+   trim, lock time, frequency error and edge skews) as on the logic of
+   commit c593ac8 (same sweep, 2026-12-21 17:04 UTC, workdir
+   build/h5/orig/sweep).
+2. Cost: with TRIM manual a manual band start now spends 240 to 249
+   reference cycles (0.96 to 1.00 µs) in the trim before the loop closes;
+   with TRIM automatic it spent them already.
+3. Not done: the lock monitor still counts 64 quiet cycles. A divided edge
+   drifting through the dead zone at up to 2D/64 ≈ 2 ps a cycle passes that
+   test before the SSPD holds it; a longer count (128) would cost 0.26 µs on
+   every start, which the automatic start cannot afford. With the refusal no
+   start of the sweep meets that case.
+
+Run: `python3 model/sweep.py --workdir build/h5/sweep`, the C6 fits
+(model/fit_{tt,ss,ff}.params), Verilator, 2026-12-21 17:01 UTC, 171 s wall
+with the build; repeated in a fresh workdir (build/h5/sweep2) at
+17:09 UTC, 163 s, with the same 1296 run lines. "Before" is the same sweep on the
+logic of commit c593ac8 at 17:04 UTC (157 s), judged by that commit's
+script (no refusals).
+
+| figure | before, all | now, all | now, N = 14, 18 only |
+|---|---|---|---|
+| dr2_runs | 1296 | 1296 | 864 |
+| dr2_parked | 6 | 0 | 0 |
+| dr2_late | 0 | 0 | 0 |
+| dr2_check | 42 | 0 | 0 |
+| dr2_off_grid | 96 | 0 | 0 |
+| dr2_refused | – | 219 | 123 |
+| dr2_wrong_refusal | – | 0 | 0 |
+| dr2_not_refused | – | 0 | 0 |
+| dr2_slowest_us | 2.814 | 2.814 | 2.814 |
+| frequency error at closing > 0 / < 0 | 624 / 624 | 531 / 546 | 387 / 354 |
+| dr2_failed_auto / fast / slow | 0 / 0 / 144 | 0 / 0 / 0 | 0 / 0 / 0 |
+| auto: locked, µs | 432, 2.098 to 2.814 | unchanged | 288, 2.098 to 2.814 |
+| fast: locked, µs | 432, 0.762 to 1.098 | 384, 1.634 to 2.050 | 240, 1.634 to 1.922 |
+| slow: locked, µs | 384, 0.354 to 2.214 | 261, 1.350 to 2.370 | 213, 1.350 to 2.370 |
+
+The refusals, each of 48 runs (16 start phases, 3 lock offsets); the
+sweep judges each against the file's own table (the band's frequency at
+±lf_dv against N × 250 MHz, within half a count, 1/384 of f, either
+reading accepted):
+
+| case | band, f at −dV / +dV against the target | refused |
+|---|---|---|
+| tt N = 16 slow | 13, −6.95 / −0.49 % (lock control +180.6 mV) | 48 |
+| ss N = 16 slow | 7, −7.05 / −1.85 % (off the grid) | 48 |
+| ss N = 18 slow | 5, −6.64 / −1.48 % (+213.8 mV) | 48 |
+| ss N = 14 fast | 8, +0.18 / +5.80 % (−97.0 mV, dV 92.9 mV) | 48 |
+| tt N = 14 slow | 16, −6.40 / +0.04 % (+98.3 mV, dV 99.7 mV) | 27 |
+
+- The three failing cases of the table at the top are refused at every
+  start (0.98 µs after it in the logic bench).
+- ss N = 14, band 8, lies 4 mV past −dV, within the counts' half count. A
+  manual start there is refused at every start, but the automatic start
+  locks in it (closing from −dV, with trim_fail: the top code). Past −dV
+  the gain rises to 1.25 to 1.4 of the chord rather than falling, so this
+  refusal is stricter than the failure needs. The rule was set symmetric;
+  refusing only past +dV, or past −dV by a margin, would keep this band.
+- tt N = 14, band 16, lies 1.4 mV inside +dV: its count at +dV reads
+  either side of 383 with the ring's phase at the divider's release, so it
+  is refused at 9 of the 16 start phases (at every lock offset) and locks,
+  from +dV, at the other 7.
+
+The logic bench (`python3 benches/logic.py --params model/fit_tt.params
+--work build/h5/logic`, 2026-12-21 17:08 UTC, failures = 0) runs a manual
+band 13 at N = 16 on the tt fit: refused with band_fail 244 cycles after
+the start, no PSLVERR, locked never, then a start with BAND automatic locks
+in band 12 in 2.530 µs; a manual band 12 with TRIM automatic locks in
+1.766 µs from mid.
 
 ## Model limits seen here
 The model has no rails on vc: the gm's output stage and the filter's
