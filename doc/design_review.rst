@@ -37,7 +37,7 @@ First review of the plan
        the hold delay, trim codes +-2 off; a known-answer test of the magnitude
        of the closed-loop response.
      - Built: bench ``model`` (the fit at the corner, the model's lock at
-       N = 14, 16, 18, and |H| with the hold delay at the trim code the
+       N = 14, 16, 18, and the magnitude of H with the hold delay at the trim code the
        logic chose; rows ``bandwidth``, ``peaking``); known answers in
        ``tests/test_model_loop.py`` (a factor of 2 in the loop gain, the
        hold delay left out).  Figures in the README.  The bench also
@@ -253,7 +253,7 @@ Review of the first transistor loop
        outside CI.
      - Run once (four crossings at 0.665 V, five block benches): the ring
        meets every row; the bias, sampler, pfd_cp and divider benches miss
-       rows or stop at some crossing (notes crossing-*); not mended, listed
+       rows or stop at some crossing (``doc/notes/crossing-*.md``); not mended, listed
        (key ``crossings``).
 
 Review of the two-run plan
@@ -325,3 +325,54 @@ Review of the two-run plan
      - The settling run's judgement and its known-answer tests
        (``tests/test_loop_measures.py``).
      - Built.
+
+Findings of the project's own runs
+==================================
+
+Faults the project's runs found after the reviews, entered the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 6 24 20 16
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - OR-1
+     - The band search ended on the last band still fast at mid control;
+       at ff, N = 16 it locked at -54 mV where the ring's gain is 1.9
+       GHz/V against the trim's chord: bandwidth 13.10 MHz (runs C5, C6).
+     - high
+     - Move to the next slower band when it locks between mid and half a
+       trim step above (doc/notes/logic-band-nearest.md).
+     - Row ``bandwidth``; the logic bench's band-move cases.
+     - Built and met in C7: 8.17 / 8.54 / 8.41 MHz at tt / ss / ff.
+   * - OR-2
+     - A band set by hand whose lock control lies past the trim points
+       closed from mid, locked and then slipped a ring cycle (tt, N = 16)
+       or left the control window (ss) in the model's DR-2 sweep.
+     - medium
+     - The trim's two windows run for a manual band too; a lock control
+       past +-dV gives band_fail (doc/notes/model-dr2-slow-band.md).
+     - The logic bench's manual-band case; ``make model-sweep``.
+     - Built: 219 such starts refused, none wrongly, none parked.
+   * - OR-3
+     - The transistor ring creeps up to +1.4 MHz over ten cycles from its
+       band plates' preset, so the model's fixed table misses the hold
+       run at ss (step_error_pct 48.27 %).
+     - medium
+     - Preset the floating plates where a long run leaves them, or plates
+       that do not float.
+     - Row ``model_agreement`` at ss.
+     - Pending (keys ``model_agreement``, ``ring_creep``).
+   * - OR-4
+     - At the corner crossings (LR-7) the bias current leaves 8 to 12 uA,
+       swing_ir, filter_leak, gm_rout and the pump's leakage miss at ff
+       hot, and the divider miscounts at its fastest band at ss cold.
+     - medium
+     - Per block, in ``doc/notes/crossing-*.md``; none built.
+     - ``make crossings`` (doc/crossings.md).
+     - Pending (key ``crossings``).

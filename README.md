@@ -110,6 +110,14 @@ Runs named in the tables:
   tests OK, `SIGNOFF OPEN` (31 of 39 items passed, every failure on the
   open list), CI exit 0. Its figures equal C5's (lock time at ff 2.762 µs
   against 2.766, the fit's kick runs at 1.8 ps).
+- **C7**: the same on commit 3fd3e8d (the band move, the model's start
+  state and the DR-2 sweep, the hold bench's model comparison, the sampler
+  bench driven by the ring, the manual-band refusal), 2026-12-21 17:51:59
+  to 18:34:56 UTC (42.9 minutes; the whole-deck settle, the one other run,
+  was stopped for the whole run): 213 unit tests OK, `SIGNOFF OPEN` (31 of
+  39 items passed, every failure on the open list), CI exit 0. Its hold,
+  sampler, model and logic figures equal those of the single runs of the
+  same benches named in the notes (hold and sampler 16:28 to 17:47 UTC).
 - **S10-model-C**: the model bench at one corner (`python3 tools/handrun.py
   model C --out build/s10/model-C`), 2026-12-21 12:45 to 13:22 UTC; its
   figures equal C5's.
@@ -127,20 +135,34 @@ loads, no layout).
 | range_high: fastest band, window's high end | ≥ 4.5 GHz | 8.459 | 6.272 | 12.03 | C1, C3 | met |
 | band_overlap | ≥ 20 % | 120.7 | 58.3 | 182.2 | C1, C3 | met |
 | wire ×2 (stretch): range_low / range_high / overlap | as above | 1.928 / 8.242 / 131.3 | 1.433 / 6.094 / 68.8 | 2.835 / 11.76 / 188.1 | C1, C3 | met |
-| static_phase: 3σ, 50 seeds, gm held at Vc = 0, ±0.12 V | ≤ 5 ps | 2.79 | 3.83 | 2.59 | C1, C3 | met |
-| static_phase_wire2 (stretch) | ≤ 5 ps | 3.03 | no value | 2.54 | C1, C3 | ss: one seed's lock moves −12.5 ps, outside the bench's linear range |
-| gm_rout (own row) | ≥ 20 | 31.2 | 23.2 | 31.5 | C1, C3 | met |
-| lock_tt / lock: settling run | = 1 | 1 | 1 | 1 | C3 | met |
-| hold_tt / hold: ten transistor cycles | = 1 | 1 | 1 | 1 | C3 | met |
-| ref_spur | ≤ −32 dBc | −49.5 | −46.0 | −53.0 | C3 | met |
-| power at 4 GHz (whole deck in the hold run) | ≤ 20 mW | 3.07 | 2.36 | 4.19 | C3 | met |
-| bandwidth: after trim, farthest of N = 14, 16, 18 (model) | 7 to 13 MHz | 12.30 | 8.54 | 13.10 | C5 | **not met** at ff (below) |
-| peaking (model) | ≤ 2 dB | 1.11 | 0.96 | 1.40 | C5 | met |
-| lock_time: reset release to lock flag, largest over N (model) | ≤ 3 µs | 2.58 | 2.64 | 2.77 | C5 | met |
-| logic_bench: failed checks (no corner) | 0 | 0 | | | C5 | met |
-| bandwidth_untrimmed (stretch, printed): trim code 8 | | 12.86 | 6.83 | 17.21 | C5 | printed |
-| jitter, jitter_check, model_agreement | | | | | | not built (noise; the hold bench's model run) |
+| static_phase: 3σ, 50 seeds, gm held at Vc = 0, ±0.12 V, driven by the transistor ring (LR-3) | ≤ 5 ps | 4.21 | 6.21 | 3.63 | C7 | **not met** at ss (below) |
+| static_phase_wire2 (stretch) | ≤ 5 ps | 4.56 | 6.83 | 3.86 | C7 | printed; over at ss |
+| gm_rout (own row) | ≥ 20 | 31.2 | 22.8 | 31.4 | C7 | met |
+| lock_tt / lock: settling run | = 1 | 1 | 1 | 1 | C3, C7 | met |
+| hold_tt / hold: ten transistor cycles | = 1 | 1 | 1 | 1 | C3, C7 | met |
+| ref_spur | ≤ −32 dBc | −49.5 | −46.0 | −53.0 | C3, C7 | met |
+| power at 4 GHz (whole deck in the hold run) | ≤ 20 mW | 3.07 | 2.36 | 4.19 | C3, C7 | met |
+| bandwidth: after trim, farthest of N = 14, 16, 18 (model) | 7 to 13 MHz | 8.17 | 8.54 | 8.41 | C7 | met |
+| peaking (model) | ≤ 2 dB | 1.22 | 0.96 | 1.60 | C7 | met |
+| lock_time: reset release to lock flag, largest over N (model) | ≤ 3 µs | 2.79 | 2.64 | 2.71 | C7 | met |
+| logic_bench: failed checks (no corner) | 0 | 0 | | | C7 | met |
+| bandwidth_untrimmed (stretch, printed): trim code 8, farthest of N (spread over N) | | 8.53 (0.59) | 6.83 (1.05) | 11.65 (1.99) | C7 | printed |
+| model_agreement: model against the ten transistor cycles (hold) | ≤ 20 % | 5.51 | 48.27 | 3.57 | C7 | **not met** at ss (below) |
+| jitter, jitter_check | | | | | | not built (noise) |
 | bringup, flow_setup, flow_hold, flow_drc | | | | | | not built |
+
+The sampler bench now runs the transistor ring at the band nearest 4 GHz,
+measures its waveform and output impedance (255 / 274 / 214 Ω a side) and
+drives the 50 seeds' copies through them (doc/notes/ssp-ring-drive.md);
+its slew at the crossing is 4.54 / 3.70 / 5.00 mV/ps against the ideal
+sine's 6.3, so static_phase grew from 2.79 / 3.83 / 2.59 ps (C1, ideal sine)
+to 4.21 / 6.21 / 3.63 ps (C7), as LR-3 foresaw. At ss the worst case is
+Vc = −0.12 V: |mean| 2.60 ps (1.5 ps of it the gm holding the control
+through Gm·Rout = 22.8) plus 3σ 3.61 ps (the gm's offset 13.9 mV against its
+12 mV budget); a cascoded gm output and a wider first pair are the fixes,
+not built (row static_phase open). The bench also prints the sampler's
+kick on the ring, 0.80 / 1.17 / 0.52 ps a sample, and C_hold 13.5 / 14.1 /
+13.1 fF (C7).
 
 The loop's own rules and block rows (C3, equal to C1's):
 
@@ -160,7 +182,7 @@ The loop's own rules and block rows (C3, equal to C1's):
 | filter_leak | ≤ 1 nA | 0.19 | 0.96 | 0.30 |
 | hold_settle | ≤ 64 ns | 35.0 | 50.1 | 21.4 |
 
-The settling run (C3), N = 16, control preset 2.5 MHz fast, divided edge
+The settling run (C3; C7 gives the same figures), N = 16, control preset 2.5 MHz fast, divided edge
 started 30 ps outside the dead zone on the early side:
 
 | | tt | ss | ff |
@@ -171,9 +193,9 @@ started 30 ps outside the dead zone on the early side:
 | crossing time (cycles to the last qualified pulse) | 9 | 7 | 12 |
 | settled at cycle (limit 76) | 44 | 54 | 44 |
 | lock_offset_ps; sample_offset_ps | −9.8; −0.6 | +8.5; −3.1 | −20.5; +3.5 |
-| wall time (C5) | 15.4 min | 16.1 min | 15.0 min |
+| wall time (C7) | 13.4 min | 16.1 min | 15.9 min |
 
-The ten transistor cycles (C5), started with ph0's crossing 10 ps after the
+The ten transistor cycles (C5; C7 the same, with the lock control at ff +26.7 mV), started with ph0's crossing 10 ps after the
 sampling instant, from the state of a pre-run of the same deck with the
 control set to give back the sampler's kick:
 
@@ -187,7 +209,9 @@ control set to give back the sampler's kick:
 | held sample (mean); control's motion | +36.6 mV; +0.65 mV | +28.1 mV; +0.49 mV | +41.5 mV; +0.77 mV |
 | held | 1 | 1 | 1 |
 | power; spur | 3.07 mW; −49.5 dBc | 2.36 mW; −46.0 dBc | 4.19 mW; −53.0 dBc |
-| wall time (C5) | 14.0 min | 13.6 min | 16.1 min |
+| the model from the same state (C7), its own fit: phase error at the first and the eleventh instant | +10.5 → +1.6 ps | +11.2 → +4.1 ps | +10.3 → +1.6 ps |
+| step_error_pct (largest gap over the ten cycles, share of the start error); limit 20 % | 5.51 | **48.27** | 3.57 |
+| wall time (C7, fit and model included) | 16.1 min | 16.1 min | 20.4 min |
 
 At ff, C3 and C4 ran at 1.5 ps and gave +10.3 → +1.9 ps, +42.0 mV and
 +0.78 mV, with the same power and spur.
@@ -196,41 +220,62 @@ The error falls 12 to 14 % a cycle at tt and ff, near the plan's
 proportional 16 %; at ss it falls slowly at first and faster later (the loop
 gain at ss is about half the plan's, LR-5). The first cycle's error grows by
 about 1 ps: the first reference edge after the pre-run's quiet stretch
-carries a start-up transient of its own (doc/notes/hold-ff-overshoot.md).
+carries a start-up transient of its own (doc/notes/hold-ff-overshoot.md);
+the model takes that first cycle's kick from the bench's calibration
+(kick0), and without it step_error_pct is 11.1 / 48.1 / 18.4 % (single
+runs, doc/notes/hold-model-agreement.md). At ss the model misses: the
+transistor ring runs 0.1 to 1.4 MHz above its table over the ten cycles,
+with or without the step, while the control trajectories agree within
+0.2 mV; the ring's floating band plates are still settling from their
+preset (keys model_agreement, ring_creep). The recorded tt case
+(tests/cases/hold_model_tt/) reproduces 5.51 % in the unit tests and gives
+43.1 % with the gm doubled in a copy of its parameters.
 
-The model bench (C5): the fit at the corner, the real-number model's
+The model bench (C7): the fit at the corner, the real-number model's
 lock from reset release at N = 14, 16 and 18 with the logic inside, and the
 closed loop's |H| (hold delay included) at the band and trim code the logic
 chose:
 
 | | tt | ss | ff |
 |---|---|---|---|
-| bandwidth after trim, N = 14 / 16 / 18 (MHz) | 11.35 / 9.67 / 12.30 | 8.75 / 8.54 / 8.78 | 10.48 / 13.10 / 12.10 |
-| bw_mhz (farthest from 10 MHz); limit 7 to 13 | 12.30 | 8.54 | **13.10** |
-| peaking_db (largest); limit 2 | 1.11 | 0.96 | 1.40 |
-| bandwidth at trim code 8 (spread over N) | 12.86 (3.95) | 6.83 (1.05) | 17.21 (7.55) |
-| lock_us (largest, reset release to the lock flag); limit 3 | 2.58 | 2.64 | 2.77 |
-| band / trim code at N = 14, 16, 18 | 15/14, 12/10, 9/7 | 8/15 (trim_fail), 6/15, 4/11 | 27/10, 22/6, 18/2 |
-| bench wall time (C5) | 10.9 min | 12.5 min | 15.8 min |
+| bandwidth after trim, N = 14 / 16 / 18 (MHz) | 11.35 / 9.67 / 8.17 | 8.75 / 8.54 / 8.78 | 10.48 / 8.90 / 8.41 |
+| bw_mhz (farthest from 10 MHz); limit 7 to 13 | 8.17 | 8.54 | 8.41 |
+| peaking_db (largest); limit 2 | 1.22 | 0.96 | 1.60 |
+| bandwidth at trim code 8 (spread over N) | 8.53 (0.59) | 6.83 (1.05) | 11.65 (1.99) |
+| bandwidth two codes below / above the chosen one (least / largest over N) | 7.42 / 11.70 | 8.08 / 9.33 | 7.31 / 11.30 |
+| lock_us (largest, reset release to the lock flag); limit 3 | 2.79 | 2.64 | 2.71 |
+| band / trim code at N = 14, 16, 18 | 15/14, 12/10, 10/7 | 8/15 (trim_fail), 6/15, 4/11 | 27/10, 23/6, 19/2 |
+| bench wall time (C7) | 10.2 min | 11.5 min | 14.0 min |
 
-Bandwidth misses by 0.1 MHz at ff, N = 16: the band search ends on the last
-band that is still fast at mid control (band 22), whose lock control is
--54 mV where Kvco is 1.9 GHz/V, while the trim measured the gain around mid
-control; band 23 would lock at +26 mV. At tt the same puts N = 18 (band 9,
--91 mV) at 12.30 MHz. At ss the trim reaches its end (code 15, trim_fail at N = 14):
-the ring's swing and Gm*R are low there, and the trim counts only the
-ring's gain (LR-5). All three stay open (keys band_nearest, trim_bandwidth).
+In C5 and C6 the band search ended on the last band still fast at mid
+control, and at ff, N = 16 that band (22) locked at -54 mV where the ring's
+gain is 1.9 GHz/V against the chord the trim measures: 13.10 MHz, over the
+limit. The logic now moves to the next slower band when that one locks
+between mid and half a trim step above it (doc/notes/logic-band-nearest.md),
+which took N = 18 at tt and N = 16 and 18 at ff to the nearer band. At ss
+the trim reaches its end (code 15, trim_fail at N = 14): the ring's swing
+and Gm*R are low there, and the trim counts only the ring's gain (LR-5).
+What the trim holds and what it cannot see, and the choice left open, are
+in doc/trim.md (key trim_bandwidth).
 
-The logic bench (C5, no corner, the typical fit model/fit_tt.params):
-cold starts at N = 14, 16 and 18 (2.58 / 2.62 / 2.57 µs to the lock flag,
-band and trim read back over APB and checked against the band table and
-the trim's formula), lock at 14 then NDIV = 18 and a new start (relock in
-a new band), writes of NDIV, BAND and TRIM while busy (PSLVERR, nothing
-changes), invalid NDIV, a reference phase jump that loses lock and the
-auto-relock, a Kvco out of the trim's reach both ways (trim_fail, code
-clamped), and equal count differences at N = 14 and 18 giving Gm in the
-ratio of N; with the reset test in Icarus (no unknown output in 28 072
-checks): `failures = 0`.
+The DR-2 sweep on the model (`make model-sweep`, outside CI, 2026-12-21
+17:01 UTC on the committed fits): 1296 cold starts (N = 14, 16, 18; 16
+start phases of the ring; lock offset 0 and ±10 ps; the logic's own start
+and manual bands either side of the target), none parked, late or failing a
+lock check, the slowest lock 2.814 µs; 219 starts in a manual band whose
+lock control lies past the trim points are refused with band_fail, as the
+logic now does (doc/notes/model-dr2-slow-band.md).
+
+The logic bench (C7, no corner, the typical fit model/fit_tt.params):
+cold starts at N = 14, 16 and 18 (band and trim read back over APB and
+checked against the band table and the trim's formula), lock at 14 then
+NDIV = 18 and a new start (relock in a new band), writes of NDIV, BAND and
+TRIM while busy (PSLVERR, nothing changes), invalid NDIV, a reference phase
+jump that loses lock and the auto-relock, a Kvco out of the trim's reach
+both ways (trim_fail, code clamped), equal count differences at N = 14 and
+18 giving Gm in the ratio of N, the band move to the nearer band and its
+absence where the next band is far, and a manual band out of reach refused
+with band_fail; with the reset test in Icarus: `failures = 0`.
 
 Block figures behind them (C1, C3):
 
@@ -243,18 +288,33 @@ Block figures behind them (C1, C3):
 | ring's fastest point (divider bench's top clock) | 8.62 GHz | 6.37 GHz | 12.28 GHz |
 | pulse width; ref pin to sampling instant | 56.3 ps; 83.0 ps | 74.4 ps; 112.1 ps | 45.9 ps; 65.7 ps |
 
-Wall time of each bench at a corner in C6 (minutes, eight at a time on 8
-cores, nothing else running; tt / ss / ff): ring 5.8 / 6.8 / 9.7 (×2: 6.1 /
-6.7 / 7.7), sampler 8.1 / 8.4 / 7.5 (×2: 7.0 / 2.0 / 7.6), model 8.2 / 9.4 /
-12.0 (×2: stops at once, not built), loop 11.9 / 13.6 / 13.4, hold 12.1 /
-11.9 / 14.8, pfd_cp 4.9 / 4.5 / 4.3, divider 3.1 / 3.8 / 5.0, bias 1.1 /
-1.1 / 1.1, logic 0.8. Every bench is within the 25 minutes a bench may take
-and the settling run within its 20; the whole run (32.3 minutes) is within
-the 45 allowed but over the 30 aimed at (key bench_time in
-signoff/pending). C5, with the paused whole-deck settle resuming in its
-last minutes, took 37.2; C4, before the loop and hold benches found their
-band in about three ring runs (ringtune.nearest_band) and before the hold
-bench ran at 1.8 ps at ff, 41.5.
+Wall time of each bench at a corner in C7 (minutes, eight at a time on 8
+cores, nothing else running; tt / ss / ff): ring 5.4 / 5.8 / 9.2 (×2: 5.3 /
+5.9 / 7.1), sampler 10.1 / 10.8 / 13.9 (×2: 12.3 / 12.0 / 13.7), model 10.2 /
+11.5 / 14.0 (×2: stops at once, not built), loop 13.4 / 16.1 / 15.9, hold
+16.1 / 16.1 / 20.4, pfd_cp 5.3 / 5.9 / 5.6, divider 4.0 / 4.7 / 5.8, bias
+1.2 / 1.1 / 1.1, logic 2.3. Every bench is within the 25 minutes a bench may
+take and the settling run within its 20; the whole run (42.9 minutes) is
+within the 45 allowed but over the 30 aimed at (key bench_time in
+signoff/pending). C6 took 32.3 minutes; since then the sampler bench runs
+the ring and drives its seeds through it (about 21 more core-minutes over
+its six runs) and the hold bench fits and runs the model (about 3 more
+minutes a corner), and the hold run at ff, the last to start, ends the
+sign-off.
+
+The corner crossings (`make crossings`, outside CI, 2026-12-21 15:35 to
+16:25 UTC; doc/crossings.md): every block's shortest bench at ss −40 °C and
+ff 125 °C, both at 0.665 V, each with fast and with slow passives. The
+ring meets every row at every crossing. The bias current leaves 8 to
+12 µA (6.10 µA at ss cold with slow passives, 16.34 µA at ff hot with fast:
+the constant-gm current goes as T/R), swing_ir reaches +9.2 % and the
+filter leaks 2.2 nA at ff hot, gm_rout falls to 18.8 at ff hot, the pump
+leaks 4.4 to 4.6 nA and I_cp/I_sat reaches 112.9 at ff hot (by hand: the
+pfd_cp bench stops there), and the divider miscounts at its fastest band at
+ss cold with fast passives; some benches stop at a crossing (the bias
+bench's operating point at ss cold, the pfd_cp bench's divider path at ff
+hot, one sampler seed of the ideal-sine form). None of these is mended yet;
+each is listed (key crossings) with its note (doc/notes/crossing-*.md).
 
 Plots (drawn by `tools/plots.py`): `doc/plots/tuning_tt.png` (ring tuning
 over the window, C1) and `doc/plots/lock_tt.png` (the settling run at tt,

@@ -22,7 +22,7 @@ local slope at its lock control, 0.75 to 1.24 of the chord over the window.
 Of the two fixes the design review names (hold the oscillation swing in
 the ring, or a trim that measures the loop gain itself), neither is built.
 The trim stays a count of the ring's gain with the ratio of N (DR-5), and
-the band whose lock control is nearest mid is taken (band_nearest), which
+the band whose lock control is nearest mid is taken (doc/notes/logic-band-nearest.md), which
 keeps the lock control inside ±dV/2 where the chord and the local slope
 agree within 12 %. The reasons:
 
@@ -33,23 +33,26 @@ agree within 12 %. The reasons:
   which means a phase step or a known charge in closed loop and a phase
   reading finer than the dead-zone PFD gives;
 - with the nearest band, the model's bandwidth after trim is inside 7 to
-  13 MHz at every corner and N on the C6 fits (below), so the row is met
-  while the cause stays open.
+  13 MHz at every corner and N (run C7, below), so the row is met while
+  the cause stays open.
 
 What remains is open in signoff/pending (key trim_bandwidth): at ss the
 trim is near the top of its range (code 15 at N = 14 and 16, trim_fail at
-N = 14), and a lock control near mid there gives about 6.2 MHz even at
-code 15; ss meets its floor only because its bands lock below mid, where
-the local slope is above the chord.
+N = 14), and a lock control near mid there would give about 6.2 MHz even
+at code 15 (a study on the C6 tables, doc/notes/logic-band-nearest.md); ss
+meets its floor because its bands lock below mid, where the local slope is
+above the chord.
 
 ## The model with trim codes two off
 
 The closed loop (benches/model.py, |H| with the hold delay) at the band and
 code the logic chose, and at codes two below and two above (clamped to 0
-and 15), on the C6 fits; bands and codes from the model's lock runs with
-the present logic (doc/notes/logic-band-nearest.md, run of 2026-12-21
-16:04 UTC). The code nearest 10 MHz is the one whose bandwidth is nearest
-10 MHz at that band.
+and 15), as the model bench printed them in run C7 (CI, 2026-12-21 17:52
+to 18:35 UTC; its fits equal C6's, and the same figures came from the C6
+fits with the present logic at 16:04 UTC, doc/notes/logic-band-nearest.md).
+The code nearest 10 MHz, worked out on the same fits with benches/model.py's
+figures_at at every code, is the one whose bandwidth is nearest 10 MHz at
+that band.
 
 | corner, N | band | code chosen: MHz | code −2: MHz | code +2: MHz | code nearest 10 MHz |
 |---|---|---|---|---|---|
