@@ -376,3 +376,13 @@ Faults the project's runs found after the reviews, entered the same way.
      - Per block, in ``doc/notes/crossing-*.md``; none built.
      - ``make crossings`` (doc/crossings.md).
      - Pending (key ``crossings``).
+   * - OR-5
+     - The whole deck's settle (``make loop-whole``) at tt ran 97 cycles
+       from mid control with the ring 1 % fast and printed locked = 0: the
+       FLL was still pulling the divided edge in (-870 ps at cycle 39,
+       -221 ps at cycle 95); the model needs 106 cycles of FLL from the
+       same start.
+     - low
+     - A run of about 190 cycles (doc/notes/loop-whole-run-length.md).
+     - ``make loop-whole``, outside CI.
+     - Pending (key ``loop_whole``).

@@ -337,7 +337,7 @@ C5).
 |---|---|
 | `make` | the settling run at tt (about 20 minutes) and the lock-transient plot drawn from it |
 | `make test` | what CI runs: the Python known-answer tests, then `signoff run signoff/romsa.toml`, which must end `SIGNOFF OPEN` or better |
-| `make loop-whole` | the whole transistor deck's settle at tt, outside the sign-off (about 2.7 hours) |
+| `make loop-whole` | the whole transistor deck's settle at tt, outside the sign-off (about 3.3 hours); its 97 cycles are too short to see lock from a start at mid (run of 2026-12-21: doc/notes/loop-whole-run-length.md) |
 | `make model-sweep` | DR-2 on the model: 1296 cold starts over start phase, lock offset, both signs of frequency error and N at the three committed fits (about 3 minutes) |
 | `make crossings` | every block's shortest bench at the corner crossings (LR-7), outside the sign-off (about 50 minutes on two cores); writes `doc/crossings.md` |
 | `signoff sim signoff/romsa.toml BENCH --corner tt` | one bench at one corner while designing |
