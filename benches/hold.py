@@ -290,58 +290,11 @@ def need(vec, *names):
 
 # ---------------------------------------------------------------- the tune
 def tune(header, netlist, folder, control=True, record=None):
-    """Band nearest F_TARGET at mid control (ringtune.nearest_band: predicted
-    from the period's law in the band code, then bracketed by two adjacent
-    bands), then (CONTROL) the control for F_TARGET, the gain there (Hz/V) and the
-    common mode the gm's CMFB gives it (V).  The ring is loaded as in the
-    loop (sampler, pulser and gm on ph0, a buffer on every phase), with the
-    control's common mode from the gm's window, run once here.  RECORD (a
-    dict), when given, receives the window (win) and every tune row (rows)."""
+    """ringtune.tune_to at 4 GHz (F_TARGET), controls +-VC_SPAN: band,
+    control, gain (Hz/V) and the control's common mode."""
     from lib import ringtune
-    seen, kept = {}, []
-    win = ringtune.window(header, netlist, Path(folder) / "tune")
-    loaded = {"load": "loop", "vcm": win}
-    if record is not None:
-        record.update(win=win, rows=kept)
-
-    def f_at(band):
-        if band not in seen:
-            rows = ringtune.tune(header, netlist, Path(folder) / "tune", bands=[band],
-                                 vcs=(0.0,), name=f"tune_b{band}", **loaded)
-            kept.extend(rows)
-            seen[band] = rows[0]["f_ghz"] * 1e9
-            print(f"# tune: band {band} {seen[band] / 1e9:.4f} GHz at Vc = 0", flush=True)
-        return seen[band]
-
-    band, _ = ringtune.nearest_band(f_at, F_TARGET)
-    if not control:
-        return band, None, None, None
-    rows = ringtune.tune(header, netlist, Path(folder) / "tune", bands=[band],
-                         vcs=(-VC_SPAN, VC_SPAN), name=f"tune_b{band}_vc", **loaded)
-    kept.extend(rows)
-    pts = sorted([(r["vc"], r["f_ghz"] * 1e9) for r in rows] + [(0.0, f_at(band))])
-    for vc, f in pts:
-        print(f"# tune: band {band} Vc = {vc * 1e3:+.0f} mV: {f / 1e9:.4f} GHz")
-    vc, kvco = control_for(pts, F_TARGET)
-    return band, vc, kvco, win.cm(vc)
-
-
-def control_for(points, target):
-    """Control giving TARGET from (vc, f) POINTS sorted by vc: linear between
-    the two points that bracket it, else from the nearest pair.  Returns
-    (vc, gain in Hz/V there)."""
-    if len(points) < 2:
-        raise ValueError("two points at least")
-    pairs = list(zip(points[:-1], points[1:]))
-    pick = next(((a, b) for a, b in pairs if min(a[1], b[1]) <= target <= max(a[1], b[1])),
-                None)
-    if pick is None:
-        pick = pairs[0] if abs(target - points[0][1]) < abs(target - points[-1][1]) else pairs[-1]
-    (v0, f0), (v1, f1) = pick
-    k = (f1 - f0) / (v1 - v0)
-    if not k > 0:
-        raise ValueError(f"ring gain {k:.3g} Hz/V is not positive")
-    return v0 + (target - f0) / k, k
+    return ringtune.tune_to(header, netlist, folder, F_TARGET, VC_SPAN, control=control,
+                            record=record)
 
 
 # ---------------------------------------------------------------- pre-run

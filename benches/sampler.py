@@ -25,7 +25,7 @@ on the static phase error those imply (tolerances DRIVE_SLEW_PCT,
 DRIVE_SAMPLE_PS, DRIVE_SPE_PS); the bench fails where they do not.
 
 Steps:
-  1. Tune (benches/hold.py's tune, the hold bench's own): the gm's control
+  1. Tune (benches/lib/ringtune.py's tune_to, as the hold bench tunes): the gm's control
      window, the band nearest 4 GHz at mid control (ringtune.nearest_band),
      and the control for 4 GHz between +-80 mV on that band, with the
      common mode the gm's CMFB gives it; the ring loaded as in the loop.
@@ -154,6 +154,9 @@ CHOLD_DECK = HERE / "sampler_chold.sp"
 SEEDS = list(range(20261220, 20261270))      # 50 fixed seeds
 SIGMA_VT_1FIN = 0.020                         # V, one fin
 N_DIV = 16                                    # ring periods a reference period
+T_REF = 4e-9                                  # 250 MHz reference
+F_RING = N_DIV / T_REF                        # the ring's target, 4 GHz, as the hold bench's
+RING_VC_SPAN = 0.08                           # tune controls at +-80 mV, as the hold bench's
 T_EDGE = 20e-12           # reference source edges, ahead of the two-inverter buffer
 VC_CASES = (("mid", 0.0), ("pos", 0.12), ("neg", -0.12))
 TRIM_CODE = 8
@@ -749,10 +752,9 @@ def main():
           f"{ring_fets} FinFETs, lock deck {3 * path_fets} (+ cgm_bias in the nominal runs)",
           flush=True)
 
-    # ---- 1. tune, as the hold bench's ---------------------------------------
-    import hold
-    band, vc_r, kvco, vcm_r = hold.tune(header, netlist, folder)
-    f_tune = hold.F_TARGET
+    # ---- 1. tune, as the hold bench tunes ------------------------------------
+    band, vc_r, kvco, vcm_r = ringtune.tune_to(header, netlist, folder, F_RING, RING_VC_SPAN)
+    f_tune = F_RING
     print(f"# tune: band {band}, control {vc_r * 1e3:+.2f} mV for {f_tune / 1e9:.3f} GHz, "
           f"gain {kvco / 1e9:.3f} GHz/V, common mode {vcm_r * 1e3:.1f} mV "
           f"({time.monotonic() - wall0:.0f} s)", flush=True)

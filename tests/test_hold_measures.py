@@ -22,6 +22,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import hold  # noqa: E402
+from lib import ringtune  # noqa: E402
 
 VDD = 0.7
 DT = 1e-12
@@ -198,13 +199,13 @@ class OtherMeasures(unittest.TestCase):
 
     def test_control_for(self):
         pts = [(-0.08, 3.90e9), (0.0, 4.06e9), (0.08, 4.15e9)]
-        vc, k = hold.control_for(pts, 4.0e9)
+        vc, k = ringtune.control_for(pts, 4.0e9)
         self.assertAlmostEqual(vc, -0.08 + 0.10e9 / 2e9, places=9)
         self.assertAlmostEqual(k, 2e9, delta=1)
-        vc, k = hold.control_for(pts, 3.86e9)      # below the table: the low pair
+        vc, k = ringtune.control_for(pts, 3.86e9)      # below the table: the low pair
         self.assertAlmostEqual(vc, -0.08 - 0.04e9 / 2e9, places=9)
         with self.assertRaises(ValueError):
-            hold.control_for([(-0.1, 4.1e9), (0.1, 3.9e9)], 4.0e9)
+            ringtune.control_for([(-0.1, 4.1e9), (0.1, 3.9e9)], 4.0e9)
 
     def test_fill(self):
         self.assertEqual(hold.fill("a @x@ b @y@", {"x": 1, "y": "z"}), "a 1 b z")

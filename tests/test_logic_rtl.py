@@ -51,43 +51,36 @@ class LogicBenches(unittest.TestCase):
         failures, text = bench_failures([BENCH / "reset_tb.sv"], RTL, self.work.name)
         self.assertEqual(failures, 0, text[-3000:])
 
-    def test_reset_catches_unknown_output(self):
+    def planted(self, name, old, new, bug, benches):
+        """Failures of BENCHES on a copy of rtl/ whose NAME has OLD replaced
+        by NEW, headed by the deliberate test bug's line BUG."""
         copy = Path(self.work.name) / "rtl"
         shutil.copytree(ROOT / "rtl", copy)
-        seq = copy / "seq.sv"
-        source = seq.read_text()
-        broken = source.replace("      en     <= 1'b0;\n", "", 1)
-        self.assertNotEqual(broken, source, "seq.sv no longer resets en as expected")
-        seq.write_text("// deliberate test bug: en has no reset value\n" + broken)
-        failures, text = bench_failures([BENCH / "reset_tb.sv"],
-                                        sorted(copy.glob("*.sv")), self.work.name)
+        target = copy / name
+        source = target.read_text()
+        broken = source.replace(old, new, 1)
+        self.assertNotEqual(broken, source, f"{name} no longer holds the text the test bug changes")
+        target.write_text(f"// deliberate test bug: {bug}\n" + broken)
+        failures, text = bench_failures(benches, sorted(copy.glob("*.sv")), self.work.name)
         self.assertIsNotNone(failures, text[-3000:])
+        return failures
+
+    def test_reset_catches_unknown_output(self):
+        failures = self.planted("seq.sv", "      en     <= 1'b0;\n", "", "en has no reset value",
+                                [BENCH / "reset_tb.sv"])
         self.assertGreater(failures, 0, "the reset test missed an unknown en")
 
     def test_standin_catches_a_band_move_the_wrong_way(self):
-        copy = Path(self.work.name) / "rtl"
-        shutil.copytree(ROOT / "rtl", copy)
-        search = copy / "band_search.sv"
-        source = search.read_text()
-        broken = source.replace("band       <= band + 5'd1;", "band       <= band - 5'd1;", 1)
-        self.assertNotEqual(broken, source, "band_search.sv no longer moves up as expected")
-        search.write_text("// deliberate test bug: the band move goes one band faster\n" + broken)
-        failures, text = bench_failures([BENCH / "pll_standin.sv", BENCH / "ctrl_standin_tb.sv"],
-                                        sorted(copy.glob("*.sv")), self.work.name)
-        self.assertIsNotNone(failures, text[-3000:])
+        failures = self.planted("band_search.sv", "band       <= band + 5'd1;",
+                                "band       <= band - 5'd1;", "the band move goes one band faster",
+                                [BENCH / "pll_standin.sv", BENCH / "ctrl_standin_tb.sv"])
         self.assertGreater(failures, 0, "the stand-in bench missed a band move the wrong way")
 
     def test_standin_catches_a_band_out_of_reach_kept(self):
-        copy = Path(self.work.name) / "rtl"
-        shutil.copytree(ROOT / "rtl", copy)
-        trim = copy / "trim_cal.sv"
-        source = trim.read_text()
-        broken = source.replace("assign out_of_reach = band_manual\n", "assign out_of_reach = 1'b0 && band_manual\n", 1)
-        self.assertNotEqual(broken, source, "trim_cal.sv no longer judges a manual band's reach as expected")
-        trim.write_text("// deliberate test bug: a manual band out of reach is never refused\n" + broken)
-        failures, text = bench_failures([BENCH / "pll_standin.sv", BENCH / "ctrl_standin_tb.sv"],
-                                        sorted(copy.glob("*.sv")), self.work.name)
-        self.assertIsNotNone(failures, text[-3000:])
+        failures = self.planted("trim_cal.sv", "assign out_of_reach = band_manual\n",
+                                "assign out_of_reach = 1'b0 && band_manual\n",
+                                "a manual band out of reach is never refused",
+                                [BENCH / "pll_standin.sv", BENCH / "ctrl_standin_tb.sv"])
         self.assertGreater(failures, 0, "the stand-in bench missed a manual band out of reach")
 
     def test_standin_bench(self):

@@ -662,3 +662,60 @@ def swing(header, netlist, folder, band, vcs, period_hint, name="ring_swing", ti
                 raise
             step = math.floor(step / 2 / 0.1e-12) * 0.1e-12
     return [_row(res, str(k), band, vc, common(vc), vdd, name) for k, vc in enumerate(vcs)]
+
+
+def tune_to(header, netlist, folder, f_target, vc_span, control=True, record=None):
+    """The band nearest F_TARGET at mid control (nearest_band: predicted from
+    the period's law in the band code, then bracketed by two adjacent bands),
+    then (CONTROL) the control for F_TARGET from runs at -VC_SPAN, 0 and
+    +VC_SPAN, the gain there (Hz/V) and the common mode the gm's CMFB gives
+    it (V): (band, vc, gain, common mode), the last three None without
+    CONTROL.  The ring is loaded as in the loop (sampler, pulser and gm on
+    ph0, a buffer on every phase), with the control's common mode from the
+    gm's window, run once here.  RECORD (a dict), when given, receives the
+    window (win) and every tune row (rows).  The hold, sampler and
+    whole-deck benches take their ring from it."""
+    seen, kept = {}, []
+    win = window(header, netlist, Path(folder) / "tune")
+    loaded = {"load": "loop", "vcm": win}
+    if record is not None:
+        record.update(win=win, rows=kept)
+
+    def f_at(band):
+        if band not in seen:
+            rows = tune(header, netlist, Path(folder) / "tune", bands=[band],
+                        vcs=(0.0,), name=f"tune_b{band}", **loaded)
+            kept.extend(rows)
+            seen[band] = rows[0]["f_ghz"] * 1e9
+            print(f"# tune: band {band} {seen[band] / 1e9:.4f} GHz at Vc = 0", flush=True)
+        return seen[band]
+
+    band, _ = nearest_band(f_at, f_target)
+    if not control:
+        return band, None, None, None
+    rows = tune(header, netlist, Path(folder) / "tune", bands=[band],
+                vcs=(-vc_span, vc_span), name=f"tune_b{band}_vc", **loaded)
+    kept.extend(rows)
+    pts = sorted([(r["vc"], r["f_ghz"] * 1e9) for r in rows] + [(0.0, f_at(band))])
+    for vc, f in pts:
+        print(f"# tune: band {band} Vc = {vc * 1e3:+.0f} mV: {f / 1e9:.4f} GHz")
+    vc, kvco = control_for(pts, f_target)
+    return band, vc, kvco, win.cm(vc)
+
+
+def control_for(points, target):
+    """Control giving TARGET from (vc, f) POINTS sorted by vc: linear between
+    the two points that bracket it, else from the nearest pair.  Returns
+    (vc, gain in Hz/V there)."""
+    if len(points) < 2:
+        raise ValueError("two points at least")
+    pairs = list(zip(points[:-1], points[1:]))
+    pick = next(((a, b) for a, b in pairs if min(a[1], b[1]) <= target <= max(a[1], b[1])),
+                None)
+    if pick is None:
+        pick = pairs[0] if abs(target - points[0][1]) < abs(target - points[-1][1]) else pairs[-1]
+    (v0, f0), (v1, f1) = pick
+    k = (f1 - f0) / (v1 - v0)
+    if not k > 0:
+        raise ValueError(f"ring gain {k:.3g} Hz/V is not positive")
+    return v0 + (target - f0) / k, k
