@@ -118,6 +118,11 @@ Runs named in the tables:
   39 items passed, every failure on the open list), CI exit 0. Its hold,
   sampler, model and logic figures equal those of the single runs of the
   same benches named in the notes (hold and sampler 16:28 to 17:47 UTC).
+- **C8**: the same on commit 4cbccab (the ring's tune moved into
+  benches/lib, one helper for the logic tests' planted bugs), 2026-12-21
+  18:52:17 to 19:34:05 UTC (41.8 minutes, nothing else running): 213 unit
+  tests OK, `SIGNOFF OPEN` (31 of 39 items passed, every failure on the
+  open list), CI exit 0. Every figure equals C7's; only run times differ.
 - **S10-model-C**: the model bench at one corner (`python3 tools/handrun.py
   model C --out build/s10/model-C`), 2026-12-21 12:45 to 13:22 UTC; its
   figures equal C5's.
@@ -288,14 +293,14 @@ Block figures behind them (C1, C3):
 | ring's fastest point (divider bench's top clock) | 8.62 GHz | 6.37 GHz | 12.28 GHz |
 | pulse width; ref pin to sampling instant | 56.3 ps; 83.0 ps | 74.4 ps; 112.1 ps | 45.9 ps; 65.7 ps |
 
-Wall time of each bench at a corner in C7 (minutes, eight at a time on 8
-cores, nothing else running; tt / ss / ff): ring 5.4 / 5.8 / 9.2 (×2: 5.3 /
-5.9 / 7.1), sampler 10.1 / 10.8 / 13.9 (×2: 12.3 / 12.0 / 13.7), model 10.2 /
-11.5 / 14.0 (×2: stops at once, not built), loop 13.4 / 16.1 / 15.9, hold
-16.1 / 16.1 / 20.4, pfd_cp 5.3 / 5.9 / 5.6, divider 4.0 / 4.7 / 5.8, bias
-1.2 / 1.1 / 1.1, logic 2.3. Every bench is within the 25 minutes a bench may
-take and the settling run within its 20; the whole run (42.9 minutes) is
-within the 45 allowed but over the 30 aimed at (key bench_time in
+Wall time of each bench at a corner in C8 (minutes, eight at a time on 8
+cores, nothing else running; tt / ss / ff): ring 4.7 / 5.5 / 8.5 (×2: 4.9 /
+5.9 / 6.7), sampler 9.8 / 10.1 / 12.0 (×2: 10.4 / 9.8 / 11.7), model 8.4 /
+10.2 / 13.8 (×2: stops at once, not built), loop 13.6 / 16.8 / 16.6, hold
+17.6 / 17.3 / 21.3, pfd_cp 5.3 / 5.5 / 5.2, divider 3.8 / 4.8 / 6.6, bias
+1.3 / 1.3 / 1.4, logic 2.3. Every bench is within the 25 minutes a bench may
+take and the settling run within its 20; the whole run (41.8 minutes; C7
+42.9) is within the 45 allowed but over the 30 aimed at (key bench_time in
 signoff/pending). C6 took 32.3 minutes; since then the sampler bench runs
 the ring and drives its seeds through it (about 21 more core-minutes over
 its six runs) and the hold bench fits and runs the model (about 3 more
