@@ -28,13 +28,15 @@ it and judges it, at one corner:
             each cycle, which in lock C1 makes up; the lock control is the
             one at which the free ring gains that back
             (doc/notes/hold-kick-preset.md, doc/notes/hold-ff-overshoot.md);
-  4. hold   from the same state with the control moved to the lock
-            control, the reference placed so that the first sampling
+            its state SNAP_LEAD before its third reference edge is the
+            hold's start, the sampling path then having cycled in lock;
+  4. hold   from the calibration's state with the control moved to the
+            lock control, the reference placed so that the next sampling
             instant comes START_PS before ph0's rising crossing (a +10 ps
             phase error: the crossing late) on the ring cycle of the
-            divider's first edge, which so lands in the dead zone (the
-            pre-run's times after the state scaled to the lock control's
-            frequency); ten reference cycles, trap.
+            divided edge, which so lands in the dead zone (the
+            calibration's times after the state scaled to the lock
+            control's frequency); ten reference cycles, trap.
   5. fit    the real-number model's parameters at the corner from this
             bench's own runs (doc/model.md; model/fit.py's measurements and
             writer), into $SIGNOFF_DIR/romsa_<corner>_hold.params: the ring
@@ -398,11 +400,11 @@ def place(pre, f_run=None, start_ps=START_PS):
 
 
 def from_state(header, netlist, folder, name, band, vdd, n_fet, pre, ref_first, tstop, step,
-               state):
+               state, save_all=False):
     """A run of the deck from STATE with the reference from REF_FIRST, trap
-    at STEP.  Returns its vectors."""
+    at STEP (every vector saved with SAVE_ALL).  Returns its vectors."""
     text = deck(header, netlist, band, 0.0, vdd, ref_first, T_REF, tstop, f"{name}.raw",
-                step=step, state=state)
+                step=step, state=state, save_all=save_all)
     budget(name, tstop, n_fet, step)
     return simulate(text, folder, name, tstop)
 
@@ -417,19 +419,34 @@ def calibrate(header, netlist, folder, band, vdd, n_fet, pre, kvco, step, cycles
     change from the pre-run's.  The first cycle after the pre-run's quiet
     reference carries a start-up transient of its own (at tt +2.3 ps, where
     the second gives +0.8, doc/notes/hold-ff-overshoot.md), so the kick of
-    the last cycle is kept.  Returns the kick of each cycle in s, the last
-    the one kept."""
+    the last cycle is kept.  The run goes on to SNAP_LEAD before the next
+    reference edge, where its state is taken: the hold run starts there,
+    after the sampling path has cycled in lock (the first cycle after the
+    pre-run is no start in lock).  Returns the kick of each cycle in s (the
+    last the one kept) and that start: its state and time, ph0's rising
+    crossing and the divided edge nearest the next sampling instant."""
     s1, ref_first, _ = place(pre, start_ps=0.0)
+    t_snap = ref_first + cycles * T_REF - SNAP_LEAD
     tstop = s1 + cycles * T_REF + T_TAIL
     vec = from_state(header, netlist, folder, "cal", band, vdd, n_fet, pre, ref_first, tstop,
-                     step, pre["state"])
-    t, p, n, vp, vn, pb = need(vec, "time", "v(x1.ph0p)", "v(x1.ph0n)", "v(x1.vcp)",
-                               "v(x1.vcn)", "v(x1.xcore.pulse)")
+                     step, pre["state"], save_all=True)
+    t, p, n, vp, vn, pb, dv = need(vec, "time", "v(x1.ph0p)", "v(x1.ph0n)", "v(x1.vcp)",
+                                   "v(x1.vcn)", "v(x1.xcore.pulse)", "v(div_clk)")
     s = edges.crossings(t, pb, vdd / 2, rising=False)
     if s.size < cycles + 1:
         raise ngspice.SimError(f"cal: {s.size} sampling instants, {cycles + 1} needed")
     up = edges.crossings(t, p - n, 0.0)
     e = [edges.nearest(up, x) for x in s[:cycles + 1]]
+    divr = edges.crossings(t, dv, vdd / 2)
+    if not divr.size:
+        raise ngspice.SimError("cal: no divided edge")
+    nxt = float(s[cycles])
+    if not t_snap < nxt:
+        raise ngspice.SimError(f"cal: the state would be taken at {t_snap * 1e9:.3f} ns, after "
+                               f"the sampling instant at {nxt * 1e9:.3f} ns")
+    state, t_taken = snapshot(vec, t_snap)
+    start = {"state": state, "t_snap": t_taken, "cross": nxt + edges.nearest(up, nxt),
+             "t_div": nxt + edges.nearest(divr, nxt)}
     kicks = []
     for k in range(cycles):
         m = (t >= s[k]) & (t < s[k + 1])
@@ -439,7 +456,7 @@ def calibrate(header, netlist, folder, band, vdd, n_fet, pre, kvco, step, cycles
         print(f"# cal cycle {k + 1}: error {e[k] * 1e12:+.2f} -> {e[k + 1] * 1e12:+.2f} ps, "
               f"control {dvc * 1e3:+.3f} mV on the pre-run's: kick {kicks[-1] * 1e12:+.2f} ps",
               flush=True)
-    return kicks
+    return kicks, start
 
 
 def shifted(state, dvc):
@@ -806,11 +823,11 @@ def hold_fit(header, netlist, folder, band, rec, pre, kicks, vc_lock, hold_tab, 
 # ---------------------------------------------------------------- the comparison
 # the start state, as model/sim.py step() takes it
 STATE_KEYS = ("t0", "phase_err", "vc", "vc1", "vs", "div", "fll_active", "band", "trim", "n",
-              "fll_en", "kick0")
+              "fll_en")
 INT_KEYS = ("fll_active", "band", "trim", "n", "fll_en")
 
 
-def start_state(t, vec, tab, band, vdd, kick0, lead=5e-12, quiet=150e-12):
+def start_state(t, vec, tab, band, vdd, lead=5e-12, quiet=150e-12):
     """The transistor run's state at its first sampling instant s_1 (TAB
     from cycle_table), in STATE_KEYS: t0 = s_1 (s, in the run); phase_err =
     ph0's crossing against it (s, the table's first error); vc = vcp - vcn
@@ -818,10 +835,9 @@ def start_state(t, vec, tab, band, vdd, kick0, lead=5e-12, quiet=150e-12):
     sample sp - sn LEAD before the main pulser's pulse rises ahead of s_1
     (the switches then track ph0 until s_1); div = the nearest divided edge
     against s_1 (s); fll_active at QUIET before s_1 (before the first
-    reference edge); the codes; KICK0, the phase (s) the next pulse takes
-    from ph0 (the calibration's first cycle, which starts from the same
-    state: the first cycle after the pre-run's quiet reference carries a
-    start-up transient of its own, doc/notes/hold-ff-overshoot.md)."""
+    reference edge); the codes.  The run starts from the calibration's
+    state after its last cycle, so every pulse takes the steady kick
+    (samp_kick) and the state carries none of its own."""
     s1 = float(tab["s"][0])
     at = lambda name, x=s1: float(np.interp(x, t, vec[name]))
     divr = edges.crossings(t, vec["v(div_clk)"], vdd / 2)
@@ -836,7 +852,7 @@ def start_state(t, vec, tab, band, vdd, kick0, lead=5e-12, quiet=150e-12):
              "vs": at("v(x1.xcore.sp)", track) - at("v(x1.xcore.sn)", track),
              "div": edges.nearest(divr, s1),
              "fll_active": int(at("v(fll_active)", s1 - quiet) > vdd / 2),
-             "band": int(band), "trim": TRIM, "n": N_DIV, "fll_en": 1, "kick0": float(kick0)}
+             "band": int(band), "trim": TRIM, "n": N_DIV, "fll_en": 1}
     bad = [k for k, v in state.items() if not math.isfinite(v)]
     if bad:
         raise ValueError(f"start state: no value for {bad}")
@@ -988,7 +1004,7 @@ def main():
     # in lock the held nodes sit at ph0's crossing level
     for node in ("x1.xcore.sp", "x1.xcore.sn"):
         pre["state"][node] = pre["vx"]
-    kicks = calibrate(header, netlist, folder, band, vdd, n_fet, pre, kvco, step)
+    kicks, start = calibrate(header, netlist, folder, band, vdd, n_fet, pre, kvco, step)
     kick = kicks[-1]
     # in lock C1 carries what makes up for the kick: the ring free-running
     # faster by KICK a reference cycle
@@ -997,20 +1013,24 @@ def main():
     if abs(vc_lock - vc) > 2 * VC_SPAN:
         raise ngspice.SimError(f"lock control {vc_lock * 1e3:+.1f} mV is {abs(vc_lock - vc) * 1e3:.0f} mV "
                                f"from the tuned one: not a start in lock")
-    # from the state the ring runs free at f_lock: the pre-run's crossings
-    # and divided edge after it come earlier in proportion
-    s1, ref_first, div_off = place(pre, f_lock)
+    # the hold starts from the calibration's state after its last cycle; from
+    # there the ring runs free at f_lock, so its next crossing and divided
+    # edge come earlier in proportion to the calibration's frequency
+    vc_snap = start["state"]["x1.vcp"] - start["state"]["x1.vcn"]
+    scale = (pre["f"] + kvco * (vc_snap - pre["vc_mean"])) / f_lock
+    s1 = (start["cross"] - start["t_snap"]) * scale - START_PS * 1e-12
+    ref_first = s1 - pre["d_samp"]
+    div_off = (start["t_div"] - start["t_snap"]) * scale - s1
     print(f"# lock control {vc_lock * 1e3:+.2f} mV (ring free at {f_lock / 1e9:.5f} GHz); "
-          f"placed: first sampling instant {s1 * 1e9:.4f} ns after the state, divided edge "
-          f"{div_off * 1e12:+.1f} ps from it", flush=True)
+          f"placed: first sampling instant {s1 * 1e9:.4f} ns after the calibration's state "
+          f"({start['t_snap'] * 1e9:.4f} ns into it), divided edge {div_off * 1e12:+.1f} ps "
+          f"from it", flush=True)
     vc = vc_lock
     tstop = s1 + CYCLES * T_REF + T_TAIL
-    # the state's control (at t_snap) is not quite the pre-run's mean
-    vc_snap = pre["state"]["x1.vcp"] - pre["state"]["x1.vcn"]
     print(f"# control in the state {vc_snap * 1e3:+.2f} mV: moved by "
           f"{(vc_lock - vc_snap) * 1e3:+.3f} mV", flush=True)
     vec = from_state(header, netlist, folder, "hold", band, vdd, n_fet, pre, ref_first, tstop,
-                     step, shifted(pre["state"], vc_lock - vc_snap))
+                     step, shifted(start["state"], vc_lock - vc_snap))
     t, p, n, vp, vn, pb, fll, sp, sn, dv, idd = need(
         vec, "time", "v(x1.ph0p)", "v(x1.ph0n)", "v(x1.vcp)", "v(x1.vcn)",
         "v(x1.xcore.pulse)", "v(fll_active)", "v(x1.xcore.sp)", "v(x1.xcore.sn)",
@@ -1069,20 +1089,19 @@ def main():
           f"{params['pfd_offset'] * 1e12:+.2f} ps; div_delay {params['div_delay'] * 1e12:.2f} ps",
           flush=True)
     try:
-        state = start_state(t, vec, tab, band, vdd, kicks[0])
+        state = start_state(t, vec, tab, band, vdd)
     except ValueError as err:
         raise ngspice.SimError(f"hold run: {err}")
     which = f"the hold run of {shown(folder)} (benches/hold.py, corner {corner or 'corner'}, {stamp})"
     write_state(folder / "hold_start_state.txt", state,
                 [f"start state at the first sampling instant of {which}",
                  "(model/sim.py step's keys: t0 s in the run, phase_err and div s against it, "
-                 "vc, vc1, vs V;", "kick0 s: the calibration run's first cycle, from the same "
-                 "state)", ""])
+                 "vc, vc1, vs V)", ""])
     write_trajectory(folder / "hold_trajectory.txt", tab["err"],
                      [f"phase error (s, ph0's crossing minus the instant) at the sampling "
                       f"instants of {which}", ""])
     print("# start state: " + ", ".join(
-        f"{k} {state[k] * 1e12:+.3f} ps" if k in ("t0", "phase_err", "div", "kick0") else
+        f"{k} {state[k] * 1e12:+.3f} ps" if k in ("t0", "phase_err", "div") else
         f"{k} {state[k] * 1e3:+.3f} mV" if k in ("vc", "vc1", "vs") else f"{k} {state[k]}"
         for k in STATE_KEYS), flush=True)
     pct, k, model, rows = compare(params_file, state, tab["err"], folder / "model")
@@ -1103,11 +1122,6 @@ def main():
           + " ".join(f"{r['vc'] * 1e3:+.2f}" for r in rows))
     print("# ring cycles a cycle, model: " + " ".join(str(r["ring_cycles"]) for r in rows[:CYCLES])
           + "; fll_active: " + "".join(str(r["fll_active"]) for r in rows[:CYCLES]))
-    plain = {key: v for key, v in state.items() if key != "kick0"}
-    pct_plain, k_plain, model_plain, _ = compare(params_file, plain, tab["err"], folder / "model")
-    print("# model without the start-up kick (every kick samp_kick) (ps): "
-          + " ".join(f"{e * 1e12:+.2f}" for e in model_plain))
-    print(f"# model without the start-up kick: step error {pct_plain:.2f} % at instant {k_plain}")
     print(f"# model run and fit: {time.monotonic() - t0:.0f} s; largest gap at instant {k}")
     print(f"step_error_pct = {pct:.2f}")
     return 0 if held else 1

@@ -1,17 +1,22 @@
 #!/usr/bin/env python3
 """pfd_cp bench: the FLL helper (pfd_dz driving cp) and the loop's rules.
 
-Cells: pfd_dz, cp, gm, cgm_bias, cml2cmos, div23, div_ctl (the parent
-analog/divider.sp is included from the repository).
+Cells: pfd_dz, cp, gm, cgm_bias, cml2cmos, div23, div_ctl, and for the
+ring's tune delay_cell, swing_bias, pulser, sampler (the parents
+analog/divider.sp and analog/ring.sp are included from the repository).
 Everything is transistors at the corner, biased as analog/loop_core.sp
 biases it (cgm_bias -> the gm's bias line -> cp); ref and div enter
 through two-inverter CMOS buffers from PWL sources (benches/pfd_cp.sp).
 Runs, in this order (trap; 2 ps largest step unless said):
 
+  tune     the transistor ring at the corner, loaded as in the loop
+           (delay_cell, swing_bias, cml2cmos, pulser, sampler and gm too):
+           the band nearest N x 250 MHz at mid control for N = 14, 16, 18,
+           and the ring's swing at the N = 16 band after ten periods
   dc       cgm_bias, gm and cp: the gm's output common mode with its CMFB
            free (Vc = 0), then, outputs held at that common mode: the gm's
            saturated output I_sat with its input at +- the ring's
-           differential swing (SWING_V) at trim codes 0, 8, 15, and the
+           differential swing (the tune's) at trim codes 0, 8, 15, and the
            pump's up and dn currents (static up / dn) and leakage (en low,
            and en high with up = dn = 0, outputs at CM and CM +- 0.15 V).
            I_cp / I_sat for every (up, dn) x (code) x (sign) pair.
@@ -23,7 +28,7 @@ Runs, in this order (trap; 2 ps largest step unless said):
            phase 6 of 8, analog/romsa_pll.sp), T_vco = 4 ns / N.
   coarse   one transient, one 600 ps slot a skew (div edge less ref edge),
            8 ps apart around a quarter of the ring's period on each side,
-           at the band of each N (BANDS: ring tune of the corner).
+           at the band of each N.
   fine     one transient: on each side and band, 2 ps apart over the
            coarse interval where the charge leaves zero and 2 ps either
            side of it, after an idle slot (the pump's bias recovers).  fll_active is read in the slot after each skew.
@@ -56,27 +61,19 @@ A table line per band and side gives the charge on the 2 ps grid.
 Deterministic: no random sources.  Any failed run, missing measure or check
 that cannot be made exits non-zero, with no figure of it.
 """
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from lib import deadzone  # noqa: E402
+from lib import deadzone, ringtune  # noqa: E402
 from lib.ngspice import SimError, corner_params, env, run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PARENT_DIV = ROOT / "analog" / "divider.sp"
 T_REF_PS = 4000.0
 N_LIST = (14, 16, 18)
-# bands for N x 250 MHz: the nearest band at Vc = 0 in the ring tune of the
-# corner (benches/lib/ringtune.py, 2026-12-21 05:11-05:15 UTC, note
-# pfd-dead-zone-from-band.md); the loop's band search may pick a neighbour
-BANDS = {"tt": {14: 16, 16: 12, 18: 10},
-         "ss": {14: 9, 16: 7, 18: 5},
-         "ff": {14: 27, 16: 23, 18: 19}}
-# the ring's per-side peak-to-peak swing at those bands (same tune), V: the
-# gm's input is driven to +- this differential amplitude
-SWING_V = {"tt": 0.19, "ss": 0.15, "ff": 0.21}
+# the ring's swing is read after this many whole periods at the N = 16 band
+SWING_SKIP = 9
 R_RING = 300          # ohm x res_scale: the ring's load, the CML source impedance
 TRIMS = (0, 8, 15)
 FINE_PAD_PS = 2       # fine grid reaches this far beyond the coarse interval
@@ -110,12 +107,36 @@ def finfets(netlist, cell):
     return n
 
 
-def corner_name(params):
-    name = os.environ.get("SIGNOFF_CORNER")
-    if name in BANDS:
-        return name
-    vdd = params["vdd"]
-    return "ss" if vdd < 0.69 else "ff" if vdd > 0.71 else "tt"
+def ring_bands(header, netlist, folder):
+    """The transistor ring at this corner, loaded as in the loop
+    (benches/lib/ringtune.py): the band nearest N x 250 MHz at mid control
+    for each N (ringtune.nearest_band, the runs shared between the N), and
+    the ring's per-side peak-to-peak swing at the N = 16 band, read after
+    SWING_SKIP + 1 periods.  Returns ({N: band}, swing in V)."""
+    seen = {}
+    work = Path(folder) / "tune"
+    win = ringtune.window(header, netlist, work)
+
+    def f_at(band):
+        if band not in seen:
+            row = ringtune.tune(header, netlist, work, bands=[band], vcs=(0.0,),
+                                name=f"tune_b{band}", vcm=win)[0]
+            seen[band] = row["f_ghz"] * 1e9
+            print(f"# tune: band {band} {seen[band] / 1e9:.4f} GHz at Vc = 0", flush=True)
+        return seen[band]
+
+    bands = {}
+    for n in N_LIST:
+        try:
+            bands[n], _ = ringtune.nearest_band(f_at, n * 1e12 / T_REF_PS)
+        except ValueError as err:
+            raise SimError(f"ring tune for N = {n}: {err}")
+    row = ringtune.tune(header, netlist, work, bands=[bands[16]], vcs=(0.0,),
+                        name="tune_swing", vcm=win, skip=SWING_SKIP)[0]
+    swing = (row["swing_p_mv"] + row["swing_n_mv"]) / 2e3
+    print(f"# tune: band {bands[16]} swing {row['swing_p_mv']:.1f} / {row['swing_n_mv']:.1f} mV "
+          f"a side after {SWING_SKIP + 1} periods", flush=True)
+    return bands, swing
 
 
 # ---- dc: I_sat, I_cp, leakage --------------------------------------------
@@ -284,12 +305,10 @@ def main():
     header, netlist, folder = env()
     p = corner_params(header)
     vdd = p["vdd"]
-    corner = corner_name(p)
-    bands = BANDS[corner]
-    swing = SWING_V[corner]
     for stale in [folder / n for n in ("c.txt", "f.txt", "fll.txt")]:
         stale.unlink(missing_ok=True)   # read back: never a stale one
-    print(f"# note: corner {corner}, vdd {vdd}, bands {bands}, gm input +-{swing} V, "
+    bands, swing = ring_bands(header, netlist, folder)
+    print(f"# note: vdd {vdd}, bands {bands}, gm input +-{swing:.4f} V, "
           f"Q_THR {deadzone.Q_THR_FC} fC")
     fets = {c: finfets(netlist, c) for c in ("pfd_dz", "cp", "gm", "cgm_bias", "cml2cmos",
                                                "div23", "div_ctl")}

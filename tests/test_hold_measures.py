@@ -258,7 +258,7 @@ class ModelInputs(unittest.TestCase):
                "v(x1.xcore.sp)": 0.57 + hv / 2 + 0.001, "v(x1.xcore.sn)": 0.57 - hv / 2,
                "v(x1.xcore.pulse)": VDD - samp, "v(fll_active)": fll,
                "v(div_clk)": np.where((t > S1 + 6e-12) & (t < S1 + 2e-9), VDD, 0.0)}
-        st = hold.start_state(t, vec, tab, 12, VDD, 2.7e-12)
+        st = hold.start_state(t, vec, tab, 12, VDD)
         self.assertAlmostEqual(st["t0"], S1, delta=0.1e-12)
         self.assertAlmostEqual(st["phase_err"], 10e-12, delta=0.2e-12)
         self.assertAlmostEqual(st["vc"], 0.1, delta=1e-6)
@@ -269,5 +269,5 @@ class ModelInputs(unittest.TestCase):
         self.assertAlmostEqual(st["div"], 6e-12, delta=1.5e-12)
         # the trace's fll_active is high before the first instant (its start-up)
         self.assertEqual((st["fll_active"], st["band"], st["trim"], st["n"], st["fll_en"]),
-                         (1, 12, 8, 16, 1))
-        self.assertEqual(st["kick0"], 2.7e-12)
+                         (1, 12, hold.TRIM, 16, 1))
+        self.assertNotIn("kick0", st)
