@@ -1,10 +1,4 @@
 * cgm_bias -- constant-gm (beta-multiplier) bias for gm, cp and pulser.
-* Ports: en ibias_gm ibias_cp ibias_pul vdd vss
-* Each output sources ~10 uA (tt) from vdd into the user's diode-connected
-* NMOS.  Core: I = f(K)/R (weak/moderate inversion: I*R ~ n*Vt*ln K), so a
-* transconductor biased by a copy has gm ~ 1/R and tracks the resistor spread.
-* en low: PMOS gate line to vdd, NMOS gate line to vss, start-up sense off and
-* its inverter broken: no current path but leakage.
 .subckt cgm_bias en ibias_gm ibias_cp ibias_pul vdd vss
 * --- enable inverter (minimum; drives only switch gates)
 Nie_p enb en vdd vdd pmos_lvt l=20n nfin=1

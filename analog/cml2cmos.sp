@@ -1,11 +1,4 @@
 * cml2cmos -- CML ring phase (high ~vdd, low ~vdd-0.25 V) to a CMOS clock.
-* Pseudo-differential, AC-coupled: each input drives a small coupling cap into
-* an inverter held at its own switching point by a replica (in = out) through a
-* large resistor, so the first stage slices at the input's centre at every
-* corner and the duty stays near 50 %. A weak cross-coupled pair after the
-* second stage keeps the two sides complementary. out is in phase with inp
-* (out high while inp > inn). Both inputs see the same load.
-* Ports: inp inn out vdd vss
 .subckt cml2cmos inp inn out vdd vss
 * coupling: 2 fF against ~1.5 fF of gate -> ~55 % of the CML swing reaches a*;
 * input capacitance ~ 2f in series with the gate, about 1 fF a side

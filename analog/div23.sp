@@ -1,14 +1,4 @@
 * div23 -- Vaucher 2/3 cell in true single-phase clock (TSPC) logic.
-* Two TSPC flops clocked by ck, each with its logic folded into the first
-* (p-latch) stage so the toggle loop is one flop long:
-*   q   <= ~(q | e & p)       (divide by 2; one extra ck cycle when e & p)
-*   eb  <= ~(modin & q)       (e = ~eb: end-of-cycle pulse, one ck cycle wide)
-* fo = q buffered (clock of the next cell, rising with q); modo = e goes to the
-* previous cell's modin; modob = eb. rst (active high, must be released while
-* ck is low; the divider retimes it) forces q = 0 and e = 1: the state right
-* before a division period ends, so the chain restarts as if it had just
-* produced an output edge. A stage-3 output is dynamic while ck is low.
-* Ports: ck p modin rst fo modo modob vdd vss
 .subckt div23 ck p modin rst fo modo modob vdd vss
 * ---- flop Q, stage 1: AOI21 p-latch, aq = ~(q | e&p) while ck low.
 * three PMOS in series -> 3 fins each; NMOS 2 fins (pull-down only)

@@ -1,13 +1,4 @@
 * div_ctl -- the divider's retiming and range-extension logic (TSPC).
-*  - rst is retimed on the falling edge of clk (flop on clkb), so the 2/3 cells
-*    leave reset while clk is low: rsto is the retimed, buffered reset.
-*  - range extension (Vaucher): modin2 = e3 | ~n4 = ~(eb3 & n4); with n4 = 0
-*    the third cell ends every cycle and the chain divides by 8..15,
-*    with n4 = 1 by 16..31.
-*  - div_clk = e1 retimed on clk: its rising edge is one flop after a clk
-*    rising edge, whatever the ripple delay of the chain. It is high 2-3 clk
-*    cycles a period, and high while rst holds the divider.
-* Ports: clk rst n4 eb1 eb3 modin2 rsto div_clk vdd vss
 .subckt div_ctl clk rst n4 eb1 eb3 modin2 rsto div_clk vdd vss
 * clkb for the reset flop (2/2 fins, it clocks one flop)
 Nc1 clkb clk vdd vdd pmos_lvt l=20n nfin=2

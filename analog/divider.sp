@@ -1,11 +1,4 @@
-* divider -- programmable divider, N = n[4:0] = 14..18 (any code 8..31 divides
-* by itself; 0..7 divide by N+8). Four div23 cells in a Vaucher chain
-* (16..31) with range extension on the third cell (8..15) by div_ctl.
-* div_clk rises one flop delay after a clk rising edge, once every N clk
-* cycles; after rst falls, the first rise comes on the N-th clk rising edge
-* that follows the first clk falling edge after the release.
-* Parent: wires only. Leaves: div23 (x4), div_ctl.
-* Ports: clk n4 n3 n2 n1 n0 rst div_clk vdd vss
+* divider -- programmable divider, N = n[4:0] (14..18 in use), Vaucher chain with range extension.
 .subckt divider clk n4 n3 n2 n1 n0 rst div_clk vdd vss
 Xctl clk rst n4 eb1 eb3 modin2 rsto div_clk vdd vss div_ctl
 * cell 0 runs at clk; cell k at clk / 2^k

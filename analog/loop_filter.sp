@@ -1,22 +1,4 @@
 * loop_filter -- second-order passive differential loop filter with hold.
-* Ports: vcp vcn hold vsel1 vsel0 vdd vss
-* Zd(s) between vcp and vcn = (R + 1/sC1) || 1/sC2: R 10 k, C1 16 pF, C2 0.6 pF
-* (zero 1 MHz, pole 27 MHz).  R runs vcp -> x, C1 x -> vcn (floating).
-*
-* hold high forces vcp, vcn and C1's plate x through one NMOS switch each
-* (Sp, Sn, Sx) from two select nodes sp, sn; a mux of strong switches puts
-* sp, sn on taps of a 6:1:1:6 ladder (vdd/2 + dV/2, vdd/2, vdd/2 - dV/2,
-* dV = vdd/7 ~ 0.1 V):
-*   vsel 01: Vc = +dV   vsel 10: Vc = -dV   vsel 00 or 11: Vc = 0, C1 empty.
-* x follows sp (not vcp through R, R*C1 = 160 ns), so C1 charges directly.
-* Only Sp, Sn, Sx touch the filter; they are lvt (a third of slvt's leakage
-* per unit of on-conductance at 125 C) and sized so their off leakage stays
-* near 1 nA a node at ss with a node at 0.2 V.  The mux (slvt, leaky but off
-* the filter) and the ladder set the settling.
-* The ladder runs only while hold is high (~0.8 mA: C1 takes 1.6-3.2 pC);
-* hold low leaves two 120 k keepers (~3 uA) holding the taps at vdd/2, and
-* the mux parks sp, sn on the mid tap, so each off filter switch has its
-* gate at 0 and both terminals >= 0.2 V (Vgs <= -0.2 V).
 .subckt loop_filter vcp vcn hold vsel1 vsel0 vdd vss
 * --- filter
 R1 vcp x {10k*res_scale}

@@ -1,22 +1,4 @@
 * pulser -- ref rising edge to a 40-80 ps sampling pulse.
-* Ports: ref en pulse pulseb vdd vss
-* pulse = b AND d3 AND en, with b = ref buffered and d3 = b inverted and
-* delayed by three slow inverters: pulse rises one NAND plus one inverter
-* after ref, and falls when d3 falls, i.e. its width is the chain delay.
-* pulseb (complement) drives the sampler's PMOS switches; pulse drives only
-* the half-size dummies.  en low forces pn high: pulse low, pulseb high,
-* switches off.
-* Width over corners: the window 40-80 ps is only 2:1, while a plain gate
-* chain spreads ~2.1:1 (rvt) or ~1.8:1 (slvt) from ff cold to ss hot.  The
-* chain is stacked slvt (two 1-fin devices in series a side), and its last
-* stage drives the NAND's large d3 inputs (16 + 24 fins): a slow,
-* heavily loaded ramp into a strong NAND spreads least (1.63:1).
-* Widths with the sampler load (pulser probe): ss 75, tt 56, ff 46 ps.
-* Output stage: the sampling edge is pulseb, the reference edge pulse, and
-* their skew must not scatter with threshold mismatch.  pulseb is pulse
-* inverted (one stage): only that stage's mismatch moves the skew (0.07 ps
-* sigma at ss), where two parallel paths from pn moved it 0.37 ps sigma
-* (note ssp-sampling-edge).
 .subckt pulser ref en pulse pulseb vdd vss
 * --- input buffer: a = !ref, b = ref (1 fin each: ref is a CMOS clock)
 Nap a ref vdd vdd pmos_lvt l=20n nfin=1

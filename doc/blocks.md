@@ -1,0 +1,44 @@
+# How the blocks work
+
+The netlists under `analog/` open with one line and keep the reason for each
+size beside its device. This page gives the operation of the blocks that
+those short lines leave out. Ports are in `doc/interfaces.md`.
+
+## cgm_bias
+
+Each output sources ~10 uA (tt) from vdd into the user's diode-connected NMOS.  Core: I = f(K)/R (weak/moderate inversion: I*R ~ n*Vt*ln K), so a transconductor biased by a copy has gm ~ 1/R and tracks the resistor spread. en low: PMOS gate line to vdd, NMOS gate line to vss, start-up sense off and its inverter broken: no current path but leakage.
+
+## pulser
+
+pulse = b AND d3 AND en, with b = ref buffered and d3 = b inverted and delayed by three slow inverters: pulse rises one NAND plus one inverter after ref, and falls when d3 falls, i.e. its width is the chain delay. pulseb (complement) drives the sampler's PMOS switches; pulse drives only the half-size dummies.  en low forces pn high: pulse low, pulseb high, switches off. Width over corners: the window 40-80 ps is only 2:1, while a plain gate chain spreads ~2.1:1 (rvt) or ~1.8:1 (slvt) from ff cold to ss hot.  The chain is stacked slvt (two 1-fin devices in series a side), and its last stage drives the NAND's large d3 inputs (16 + 24 fins): a slow, heavily loaded ramp into a strong NAND spreads least (1.63:1). Widths with the sampler load (pulser probe): ss 75, tt 56, ff 46 ps. Output stage: the sampling edge is pulseb, the reference edge pulse, and their skew must not scatter with threshold mismatch.  pulseb is pulse inverted (one stage): only that stage's mismatch moves the skew (0.07 ps sigma at ss), where two parallel paths from pn moved it 0.37 ps sigma (note ssp-sampling-edge).
+
+## sampler
+
+Tracks while pulse is high, holds from pulse's falling edge (the sampling instant) for the rest of the 4 ns ref cycle; outp/outn drive the gm. The input sits at vdd - 0.125 V common mode (0.45 .. 0.70 V): an NMOS switch would have ~0.1-0.25 V of gate drive, so the switches are PMOS (Vsg ~0.58 V), opened by pulseb rising one inverter after pulse falls. Tracking lag: the held voltage follows the input through Ron * Chold (~0.25 k x ~14 fF ~ 3.5 ps at tt, more at ss), i.e. it is the input a few ps late; the switches open ~8-10 ps after pulse falls (pulseb's edge, and they turn off before its midpoint), which puts the effective sampling instant near pulse's fall (sampler bench, spe_ps_mid). Hold droop: through the off switches each hold node leaks toward its input's mean, i.e. the held difference decays toward zero.  slvt switches at ss (125 C) lost 18% of it over the 3.9 ns hold, so the lock slope fell to 65% of Gm*Ks and every gm offset and Vc error counted 1.5x; rvt leaks ~50x less (0.8% droop at ss).
+
+## loop_filter
+
+Zd(s) between vcp and vcn = (R + 1/sC1) || 1/sC2: R 10 k, C1 16 pF, C2 0.6 pF (zero 1 MHz, pole 27 MHz).  R runs vcp -> x, C1 x -> vcn (floating).
+
+hold high forces vcp, vcn and C1's plate x through one NMOS switch each (Sp, Sn, Sx) from two select nodes sp, sn; a mux of strong switches puts sp, sn on taps of a 6:1:1:6 ladder (vdd/2 + dV/2, vdd/2, vdd/2 - dV/2, dV = vdd/7 ~ 0.1 V):
+    vsel 01: Vc = +dV   vsel 10: Vc = -dV   vsel 00 or 11: Vc = 0, C1 empty.
+x follows sp (not vcp through R, R*C1 = 160 ns), so C1 charges directly. Only Sp, Sn, Sx touch the filter; they are lvt (a third of slvt's leakage per unit of on-conductance at 125 C) and sized so their off leakage stays near 1 nA a node at ss with a node at 0.2 V.  The mux (slvt, leaky but off the filter) and the ladder set the settling. The ladder runs only while hold is high (~0.8 mA: C1 takes 1.6-3.2 pC); hold low leaves two 120 k keepers (~3 uA) holding the taps at vdd/2, and the mux parks sp, sn on the mid tap, so each off filter switch has its gate at 0 and both terminals >= 0.2 V (Vgs <= -0.2 V).
+
+## cml2cmos
+
+Pseudo-differential, AC-coupled: each input drives a small coupling cap into an inverter held at its own switching point by a replica (in = out) through a large resistor, so the first stage slices at the input's centre at every corner and the duty stays near 50 %. A weak cross-coupled pair after the second stage keeps the two sides complementary. out is in phase with inp (out high while inp > inn). Both inputs see the same load.
+
+## div23
+
+Two TSPC flops clocked by ck, each with its logic folded into the first (p-latch) stage so the toggle loop is one flop long:
+    q   <= ~(q | e & p)       (divide by 2; one extra ck cycle when e & p)
+    eb  <= ~(modin & q)       (e = ~eb: end-of-cycle pulse, one ck cycle wide)
+fo = q buffered (clock of the next cell, rising with q); modo = e goes to the previous cell's modin; modob = eb. rst (active high, must be released while ck is low; the divider retimes it) forces q = 0 and e = 1: the state right before a division period ends, so the chain restarts as if it had just produced an output edge. A stage-3 output is dynamic while ck is low.
+
+## div_ctl
+
+The reset is retimed on the falling edge of clk (a flop on clkb), so the 2/3 cells leave reset while clk is low; rsto is the retimed, buffered reset. The range extension follows Vaucher: modin2 = e3 | ~n4 = ~(eb3 & n4), so with n4 = 0 the third cell ends every cycle and the chain divides by 8..15, and with n4 = 1 by 16..31. div_clk is e1 retimed on clk, so its rising edge comes one flop after a clk rising edge whatever the ripple delay of the chain. It is high 2 to 3 clk cycles a period, and high while rst holds the divider.
+
+## divider
+
+The ratio is N = n[4:0]; any code 8..31 divides by itself and 0..7 divide by N + 8. Four div23 cells in a Vaucher chain (16..31) with range extension on the third cell (8..15) by div_ctl. div_clk rises one flop delay after a clk rising edge, once every N clk cycles; after rst falls, the first rise comes on the N-th clk rising edge that follows the first clk falling edge after the release. It is a parent and only wires its leaves, four div23 cells and one div_ctl.
