@@ -118,6 +118,29 @@ Ngn1 yn1 band1 vss vss nmos_lvt l=20n nfin=4
 Ngn2 yn2 band2 vss vss nmos_lvt l=20n nfin=8
 Ngn3 yn3 band3 vss vss nmos_lvt l=20n nfin=16
 Ngn4 yn4 band4 vss vss nmos_lvt l=20n nfin=32
+* plate keepers: an off plate rests at vdd, so it never swings below vss
+* and its switch never conducts backwards; 200 k stays >= 150 k at ff
+* (x0.8) and loads the node with < 0.2 % of its 300 ohm
+Rkxp0 xp0 vdd {200k*res_scale}
+Rkxp1 xp1 vdd {200k*res_scale}
+Rkxp2 xp2 vdd {200k*res_scale}
+Rkxp3 xp3 vdd {200k*res_scale}
+Rkxp4 xp4 vdd {200k*res_scale}
+Rkxn0 xn0 vdd {200k*res_scale}
+Rkxn1 xn1 vdd {200k*res_scale}
+Rkxn2 xn2 vdd {200k*res_scale}
+Rkxn3 xn3 vdd {200k*res_scale}
+Rkxn4 xn4 vdd {200k*res_scale}
+Rkyp0 yp0 vdd {200k*res_scale}
+Rkyp1 yp1 vdd {200k*res_scale}
+Rkyp2 yp2 vdd {200k*res_scale}
+Rkyp3 yp3 vdd {200k*res_scale}
+Rkyp4 yp4 vdd {200k*res_scale}
+Rkyn0 yn0 vdd {200k*res_scale}
+Rkyn1 yn1 vdd {200k*res_scale}
+Rkyn2 yn2 vdd {200k*res_scale}
+Rkyn3 yn3 vdd {200k*res_scale}
+Rkyn4 yn4 vdd {200k*res_scale}
 * wire loads on every net the cell drives
 Cwop outp vss {0.15f*wire_scale*cap_scale}
 Cwon outn vss {0.15f*wire_scale*cap_scale}

@@ -193,6 +193,20 @@ Nsd2 xd2 band2 vss vss nmos_lvt l=20n nfin=2
 Nsd3 xd3 band3 vss vss nmos_lvt l=20n nfin=4
 Nsd4 xd4 band4 vss vss nmos_lvt l=20n nfin=8
 
+* plate keepers: an off plate rests at vss with ud and dd, so it holds no
+* charge and needs no settling after a band change; 2 M keeps its RC
+* (>= 0.5 ns at ff) far above the ~60 ps ramp
+Rkxu0 xu0 vss {2meg*res_scale}
+Rkxu1 xu1 vss {2meg*res_scale}
+Rkxu2 xu2 vss {2meg*res_scale}
+Rkxu3 xu3 vss {2meg*res_scale}
+Rkxu4 xu4 vss {2meg*res_scale}
+Rkxd0 xd0 vss {2meg*res_scale}
+Rkxd1 xd1 vss {2meg*res_scale}
+Rkxd2 xd2 vss {2meg*res_scale}
+Rkxd3 xd3 vss {2meg*res_scale}
+Rkxd4 xd4 vss {2meg*res_scale}
+
 * ---- clear pulse: clr = not(refb or xc), xc = ref delayed by R2 C2 ----
 * xc: pulled low fast (2 fins) while ref is low (40 ps is enough at ss),
 * charged through R2 after the rising edge; clr is high from 2 gate delays

@@ -13,7 +13,7 @@ it and judges it, at one corner:
   2. pre    the whole deck from its operating point with the reference
             held low up to one late edge, the filter preset to that
             control (C1 charged by .ic), the held sample at zero, the ring
-            and its band plates kicked into their running state, the
+            kicked into its mode, the
             divider released at T_REL, every vector saved: the ring's
             frequency and the times of its crossings, the divider's first
             edge, the delay from the reference source's edge to the
@@ -156,7 +156,6 @@ def deck(header, netlist, band, vc, vdd, ref_first, ref_period, tstop, raw,
         hi, lo = vdd, vdd - SWING
         ic.update({"x1.ph0p": hi, "x1.ph0n": lo, "x1.ph1p": hi, "x1.ph1n": lo,
                    "x1.ph2p": lo, "x1.ph2n": hi, "x1.ph3p": lo, "x1.ph3n": hi})
-        ic.update(plates(band, vdd))
         rst = f"PWL(0 {{vdd}} {t_rel:.4e} {{vdd}} {t_rel + 10e-12:.4e} 0)"
         fll = f"PWL(0 0 {t_rel:.4e} 0 {t_rel + 10e-12:.4e} {{vdd}})"
     else:
@@ -197,25 +196,6 @@ def snapshot(vec, at):
 
 
 SWING = 0.25            # the ring's swing a side (its kick in hold.sp)
-
-
-def plates(band, vdd):
-    """Initial voltages: every off band switch's bottom plate
-    (analog/delay_cell.sp, xp/xn on the outputs, yp/yn on the slow gates,
-    which follow the cell's inputs) at its node's kicked voltage less the
-    swing's low level, as in the kick of the deck (ph0 +, ph1 +, ph2 -,
-    ph3 -)."""
-    hi, lo = vdd, vdd - SWING
-    v = {"ph0p": hi, "ph0n": lo, "ph1p": hi, "ph1n": lo,
-         "ph2p": lo, "ph2n": hi, "ph3p": lo, "ph3n": hi}
-    ic = {}
-    for k in range(4):
-        inp, inn = ("ph3n", "ph3p") if k == 0 else (f"ph{k - 1}p", f"ph{k - 1}n")
-        on = {"xp": f"ph{k}p", "xn": f"ph{k}n", "yp": inp, "yn": inn}
-        for b in range(5):
-            if not (band >> b) & 1:
-                ic.update({f"x1.xring.xd{k}.{pre}{b}": v[node] - lo for pre, node in on.items()})
-    return ic
 
 
 def finfets(paths, top, extra_text=""):

@@ -68,10 +68,8 @@ Cload clk_out 0 {30f*cap_scale}
 
 * the start.  Pre-run: in lock, the filter preset to the tuned control (C1
 * charged, no current in R), the held sample at zero (gm balanced), the ring
-* kicked into its mode (ph0 +, ph1 +, ph2 -, ph3 -), every off band
-* switch's bottom plate charged to the swing's low level, where a long run
-* leaves it (from 0 V the plates charge for tens of ns and the ring's
-* frequency creeps).  Runs after it: every node of the pre-run's state.
+* kicked into its mode (ph0 +, ph1 +, ph2 -, ph3 -).  Runs after it: every
+* node of the pre-run's state.
 @state@
 
 @saves@

@@ -216,9 +216,8 @@ def fit_ring(header, netlist, folder, band, vc, vcm_c, vdd):
     b = bits(band, 5)
     kick = {"ph0p": vdd, "ph0n": vdd - 0.25, "ph1p": vdd, "ph1n": vdd - 0.25,
             "ph2p": vdd - 0.25, "ph2n": vdd, "ph3p": vdd - 0.25, "ph3n": vdd}
-    ic = dict(kick, **ringtune.plates(band, vdd, kick, ring="xring"))
     deck = fill(BENCH / "loop_fit.sp", folder, "loop_fit.sp", ic=" ".join(
-                    f"v({n})={v:.5f}" for n, v in ic.items()),
+                    f"v({n})={v:.5f}" for n, v in kick.items()),
                 header=header, netlist=netlist, ring=ROOT / "analog" / "ring.sp",
                 divider=ROOT / "analog" / "divider.sp", band=band, vc=f"{vc:.6f}",
                 vcm=f"{vcm_c:.6f}", b4=b[0], b3=b[1], b2=b[2], b1=b[3], b0=b[4],

@@ -6,10 +6,9 @@
 .include ${ring_view}
 .include ${divider_view}
 .options method=trap
-* the samplers' hold nodes and the PFD's off band-capacitor plates float
-* behind off switches: 1 GOhm to ground from every node (0.6 nA on a hold
-* node, common mode) and an .ic on the hold nodes give the operating point
-* a solution (1e12 left pfd_dz's plates at nan at ff, -40 C)
+* the samplers' hold nodes float behind off switches: 1 GOhm to ground from
+* every node (0.6 nA on a hold node, common mode) and an .ic on the hold
+* nodes give the operating point a solution
 .option rshunt=1e9
 
 Vdd vdd 0 {vdd}

@@ -60,9 +60,7 @@ Vcin cin 0 {vdd - 0.125}
 Xrc cin cin rop ron vcp vcn b4 b3 b2 b1 b0 itail vdd 0 delay_cell
 Irout 0 rop 10u
 
-* kicked start: a snapshot of the ring mode, and every off band capacitor
-* charged to the swing's low level, where the oscillation leaves it (from 0 V
-* the floating plates charge for tens of ns and the frequency creeps)
+* kicked start: a snapshot of the ring mode
 .ic ${ic}
 .save v(ph0p) v(ph0n) v(ph2p) v(ph2n) v(dclk) v(div_clk) v(ref) v(prefb) v(rop) v(ron)
 .tran ${step} ${tstop} 0 ${step}

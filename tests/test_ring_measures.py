@@ -214,27 +214,17 @@ class StepFor(unittest.TestCase):
 
 
 class InitialState(unittest.TestCase):
-    def test_off_plates_only(self):
-        # band 10 = 01010: switches 1 and 3 on, their plates left to the op
+    def test_plates_left_to_the_op(self):
+        # from the kick: the eight phases and the hold nodes, no band plate
         ic = ringtune.initial_state(10, 0.7)
-        self.assertNotIn("xr.xd0.xp1", ic)
-        self.assertNotIn("xr.xd2.yn3", ic)
-        # an off plate sits its node's value less the swing's low level
-        self.assertAlmostEqual(ic["xr.xd0.xp0"], 0.25, places=9)   # ph0p kicked high
-        self.assertAlmostEqual(ic["xr.xd0.xn4"], 0.0, places=9)    # ph0n low
-        # cell 0's inputs are ph3 crossed: gps follows ph3n (high)
-        self.assertAlmostEqual(ic["xr.xd0.yp0"], 0.25, places=9)
-        self.assertEqual(len([k for k in ic if k.startswith("xr.")]), 4 * 3 * 4)
-
-    def test_plates_in_the_macro(self):
-        # band 31: every switch on, nothing to set; band 0: 4 cells x 5 bits x 4 plates
-        self.assertEqual(ringtune.plates(31, 0.7, {}), {})
-        ic = ringtune.plates(0, 0.7, {"ph0p": 0.7, "ph0n": 0.45}, ring="x1.xring")
-        self.assertEqual(len(ic), 80)
-        self.assertAlmostEqual(ic["x1.xring.xd0.xp3"], 0.25, places=9)
-        self.assertAlmostEqual(ic["x1.xring.xd0.xn3"], 0.0, places=9)
-        # a phase not given starts at its centre: plate at half the swing
-        self.assertAlmostEqual(ic["x1.xring.xd2.xp0"], 0.125, places=9)
+        self.assertEqual(sorted(ic), sorted(["ph0p", "ph0n", "ph1p", "ph1n", "ph2p", "ph2n",
+                                             "ph3p", "ph3n", "sp", "sn"]))
+        self.assertAlmostEqual(ic["ph2p"], 0.45, places=9)
+        # from a running ring: every node but the driven ones and the plates
+        snap = {"ph0p": 0.61, "xr.xd1.gps": 0.5, "xr.xd0.xp3": 0.7, "xr.xd3.yn0": 0.0,
+                "vcp": 0.4, "band2": 0.7}
+        self.assertEqual(ringtune.initial_state(31, 0.7, snapshot=snap),
+                         {"ph0p": 0.61, "xr.xd1.gps": 0.5})
 
     def test_buffers_have_no_hold_nodes(self):
         self.assertIn("sp", ringtune.initial_state(0, 0.7))

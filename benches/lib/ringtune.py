@@ -45,9 +45,6 @@ swing(header, netlist, folder, band, vcs, period_hint, ...) -> list of dict
     One run of one band stepping through VCS, each read after ten periods
     there (the ring bench's swing against control).
 
-plates(band, vdd, phases, ring="xr") -> {node: V}
-    .ic values that start the off band plates where a long run leaves them.
-
 Every point is its own short ngspice run (benches/ringtune.sp, trap, a 2 ps
 step, or less to keep 50 steps a period; a run that stops with "Timestep
 too small", as every one did at ff, -40 C, is run again at half the step,
@@ -60,12 +57,9 @@ state 0.1 period before a rising crossing of ph0, at the new band, and reads
 its second period again (the first is up to 0.15 % slow), with no
 reference edge in the run: 2.2 periods a point instead of 3.
 
-The band capacitors whose switch is off have a floating bottom plate: from
-the operating point (plate at 0 V) the ring's swing drives it below vss, the
-switch conducts on the negative peaks and the frequency creeps for tens of
-ns as the plate charges (band 10 at tt: 0.75 % over 6 ns).  So every start
-sets each off plate where the long run leaves it, its capacitor charged to
-the swing's low level (plates()).
+The band plates are left to the operating point, where their keepers in
+delay_cell hold them (an off plate at vdd, an on one at vss): a start needs
+no plate state.
 """
 import math
 import re
@@ -92,7 +86,7 @@ VIN_SWEEP, VIN_STEP = 0.050, 0.001
 MAX_STEP = 2e-12       # largest step that runs on this kit
 CYCLE_STEPS = 50       # at least this many steps a ring period (at 10 GHz, 50
                        # read 0.16 % slow against 100)
-SWING = 0.25           # I*R a side: the kick's high-low, and the plate charge
+SWING = 0.25           # I*R a side: the kick's high-low
 MARGIN = 1.04          # run length over the estimated time to the measured crossing
 FIRST_PERIOD = 0.2e-9  # band 0 guess for the first point, taken with GUESS
 GUESS = 1.6            # window slack for a point with no measured neighbour
@@ -257,39 +251,15 @@ def _inputs(k):
     return ("ph3n", "ph3p") if k == 0 else (f"ph{k - 1}p", f"ph{k - 1}n")
 
 
-def plates(band, vdd, phases, ring="xr"):
-    """.ic values of every off band switch's bottom plate, its capacitor
-    charged to the swing's low level: the node's initial value less
-    vdd - SWING.  PHASES maps ph0p..ph3n to their initial values (a phase
-    not given is taken at its centre, vdd - SWING/2); RING is the ring's
-    instance path (for the macro, x1.xring)."""
-    lo = vdd - SWING
-    node = {f"ph{k}{s}": phases.get(f"ph{k}{s}", vdd - SWING / 2) for k in range(4) for s in "pn"}
-    ic = {}
-    for k in range(4):
-        inp, inn = _inputs(k)
-        # the slow gates follow the inputs through Rg: their own value if given
-        gate = {"yp": phases.get(f"{ring}.xd{k}.gps", node[inp]),
-                "yn": phases.get(f"{ring}.xd{k}.gns", node[inn])}
-        plate_on = {"xp": node[f"ph{k}p"], "xn": node[f"ph{k}n"], **gate}
-        for b in range(5):
-            if (band >> b) & 1:
-                continue
-            for pre, at in plate_on.items():
-                ic[f"{ring}.xd{k}.{pre}{b}"] = at - lo
-    return ic
-
-
 DRIVEN = ("vdd", "vddl", "en", "vcp", "vcn", "ref", "refs", "band0", "band1", "band2",
           "band3", "band4", "trim0", "trim1", "trim2", "trim3")
 
 
 def initial_state(band, vdd, load="loop", snapshot=None):
     """.ic values.  From the operating point: the kicked ring (phases at vdd
-    and vdd - SWING) and the sampler's hold nodes.  From SNAPSHOT (every node of a running ring):
-    all of it but the source-driven nodes and the band plates.  Either way
-    every off band switch's bottom plate from plates(), and every on one at
-    vss."""
+    and vdd - SWING) and the sampler's hold nodes.  From SNAPSHOT (every node
+    of a running ring): all of it but the source-driven nodes and the band
+    plates, which the operating point sets at the new BAND."""
     if snapshot:
         ic = {n: v for n, v in snapshot.items()
               if n not in DRIVEN and not re.match(r"xr\.xd\d\.[xy][pn]\d$", n)}
@@ -300,12 +270,6 @@ def initial_state(band, vdd, load="loop", snapshot=None):
               "ph2p": lo, "ph2n": hi, "ph3p": lo, "ph3n": hi}
         if load == "loop":
             ic.update({"sp": vdd - SWING / 2, "sn": vdd - SWING / 2})
-    ic.update(plates(band, vdd, ic))
-    if snapshot:
-        for k in range(4):
-            for b in range(5):
-                if (band >> b) & 1:
-                    ic.update({f"xr.xd{k}.{pre}{b}": 0.0 for pre in ("xp", "xn", "yp", "yn")})
     return ic
 
 
