@@ -1,17 +1,14 @@
-* cp -- differential charge pump of the FLL helper, Icp ~13.5 uA, 84-107 x
-* the gm's saturated output (the loop's rule: I_cp / I_sat 80..110).
+* cp -- differential charge pump of the FLL helper, I_cp ~13 uA at trim code 9, a fixed multiple of the gm's I_sat
 *
 * up: current into vcp and out of vcn (raises Vc = vcp - vcn);
 * dn: out of vcp and into vcn.  Each output has a PMOS source and an NMOS
 * sink: a mirror device with its switch on the rail side, which keeps
 * switch feedthrough off vcp/vcn.
-* Bias: ibias is the gm's NMOS bias line (cgm_bias's ibias_gm into the gm's
-* 200-fin diode, 50 nA/fin at tt), joined in loop_core; this cell draws no
-* current from it.  The gm's stage-2 tail, whose half is the gm's saturated
-* output I_sat at every trim code, is a copy of the same line, so I_cp /
-* I_sat is fixed by fins (229 here; 200 -> 320/12300 there) and moves with
-* corner by the devices' Vds and, at ss, by how far the gm saturates at
-* code 0 (doc/notes/cp-bias-from-gm-tail.md, ssp-gm-isat-raise.md).
+* Bias: ibias is the gm's ibcp line (joined in loop_core), the gm's diode
+* fed by a replica of its trimmed stage-2 tail units, so I_cp follows the
+* trim code as the gm's saturated output does; this cell draws no current
+* from the line.  I_cp / I_sat is then a ratio of fins, 80..110 at every
+* code and corner.
 * Common mode: every pulse puts a PMOS charge into one output and takes an
 * NMOS charge out of the other; their difference lands on the vcp/vcn
 * common mode, which only the gm's CMFB holds.  The two are balanced:
@@ -55,8 +52,8 @@ Nd1nb g2 en vss vss nmos_lvt l=20n nfin=4
 Nd2p dne dnn vdd vdd pmos_lvt l=20n nfin=2
 Nd2n dne dnn vss vss nmos_lvt l=20n nfin=4
 
-* ---- bias: ibias is the gm's NMOS bias line (its 200-fin diode, fed by
-* cgm_bias); no diode here, the cp only copies it ----
+* ---- bias: ibias is the gm's ibcp line (its 40-fin diode at ~55 nA a fin at
+* code 9); no diode here, the cp only copies it ----
 * PMOS branch: a 40-fin copy (with a replica of the switch) into the PMOS
 * diode, 2 uA at tt (50 nA/fin, as the outputs)
 Nbc pbias ibias xc vss nmos_lvt l=20n nfin=40
@@ -65,11 +62,8 @@ Npd pbias pbias yb vdd pmos_lvt l=20n nfin=40
 Nps yb vss vdd vdd pmos_sram l=20n nfin=3
 
 * ---- vcp: source (up) and sink (dn) ----
-* mirrors 229 fins at the bias line's 50 nA/fin: 13.5 uA at tt.  The gm's
-* I_sat spreads 1.30x over codes 0..15 at ss (not wholly saturated at
-* code 0), so 229 fins centre ss in the window: ratio 82-107 at ss, 84-89
-* tt, 89-91 ff (both copy the gm's bias line: the ratio is set by fins);
-* 229 fins also keep the mirrors' own mismatch near 1.3 mV (~4 % of I_cp)
+* mirrors 229 fins on the ibcp line: 13 uA at code 9 (tt), 7.7 to 26 uA over
+* the codes; 229 fins keep the mirrors' own mismatch near 1.3 mV (~4 % of I_cp)
 * switches 20 + 20 fins, at twice the 7.3 uA pump's current, as 10 + 10
 * were there: pmos_sram and nmos_rvt leak alike per fin at ss, so the two
 * leakages on each output cancel; 4-fin switches on 7.3 uA degenerated the

@@ -3,7 +3,7 @@
 * ref      250 MHz CMOS reference
 * en       bias, ring, pulsers and gm on
 * band     ring capacitor band, band4..band0 (0 fastest)
-* trim     gm trim code, trim3..trim0 (Gm = Gm0 (0.70 + 0.04 code))
+* trim     gm trim code, trim4..trim0 (Gm = Gm0 (13 + code) / 22)
 * n        divide ratio, n4..n0 (14..18)
 * hold     forces the control through the loop filter's switches; vsel1..0
 *          picks mid (00), +dV (01) or -dV (10)
@@ -20,9 +20,9 @@
 * 6 T/8 after ph0's rising crossing), so the divided edge lands the divider
 * path's delay less T/4 from the sampling instant.  Phases without a load
 * of their own drive a dummy buffer, so every phase sees one cml2cmos.
-.subckt romsa_pll ref en band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
+.subckt romsa_pll ref en band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0
 + n4 n3 n2 n1 n0 hold vsel1 vsel0 fll_en div_rst clk_out div_clk fll_active vdd vss
-Xcore ref en ph0p ph0n band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
+Xcore ref en ph0p ph0n band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0
 + hold vsel1 vsel0 fll_en div_clk fll_active vcp vcn vdd vss loop_core
 Xswb  en itail vdd vss swing_bias
 Xring vcp vcn band4 band3 band2 band1 band0 itail ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vdd vss ring

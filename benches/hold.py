@@ -2,7 +2,7 @@
 """Hold bench: ten reference cycles of the whole transistor PLL, started in lock.
 
 The deck is benches/hold.sp (analog/romsa_pll.sp with the listed cells, a
-CMOS-buffered reference, trim 8, N = 16, FLL on); this script fills it, runs
+CMOS-buffered reference, trim 9, N = 16, FLL on); this script fills it, runs
 it and judges it, at one corner:
 
   1. tune   band and control from a short tune of the ring, loaded as in
@@ -98,7 +98,7 @@ PARENTS = ("ring", "divider", "loop_core", "romsa_pll")
 T_REF = 4e-9            # 250 MHz reference
 N_DIV = 16
 F_TARGET = N_DIV / T_REF
-TRIM = 8
+TRIM = 9
 CYCLES = 10             # reference cycles judged
 START_PS = 10.0         # phase error at the first sampling instant (crossing late)
 STEP = 2e-12            # largest step that runs on this kit (kit notes)
@@ -133,7 +133,7 @@ SAVES = (".save v(x1.ph0p) v(x1.ph0n) v(x1.vcp) v(x1.vcn) v(x1.xcore.xlf.x)\n"
          ".save v(fll_active) v(div_clk) v(ref) i(vdd)")
 # nodes a top-level source drives (never given an .ic from a state)
 DRIVEN = {"vdd", "vddr", "en", "rs", "hold", "vsel1", "vsel0", "div_rst", "fll_en",
-          *(f"band{i}" for i in range(5)), *(f"trim{i}" for i in range(4)),
+          *(f"band{i}" for i in range(5)), *(f"trim{i}" for i in range(5)),
           *(f"n{i}" for i in range(5))}
 
 
@@ -174,7 +174,7 @@ def deck(header, netlist, band, vc, vdd, ref_first, ref_period, tstop, raw,
         "step": f"{step:.3e}", "tstop": f"{tstop:.6e}", "raw": raw,
     }
     values.update(code_bits("band", band, 5))
-    values.update(code_bits("trim", TRIM, 4))
+    values.update(code_bits("trim", TRIM, 5))
     values.update(code_bits("n", N_DIV, 5))
     return fill(DECK.read_text(), values)
 

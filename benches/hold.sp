@@ -33,12 +33,13 @@ Nr2n ref rb 0 0 nmos_lvt l=20n nfin=4
 Cwrb rb 0 {0.15f*wire_scale*cap_scale}
 Cwref ref 0 {0.15f*wire_scale*cap_scale}
 
-* codes: band, trim 8, N = 16; hold low with vsel 00 (filter free)
+* codes: band, trim 9, N = 16; hold low with vsel 00 (filter free)
 Vband4 band4 0 @band4@
 Vband3 band3 0 @band3@
 Vband2 band2 0 @band2@
 Vband1 band1 0 @band1@
 Vband0 band0 0 @band0@
+Vtrim4 trim4 0 @trim4@
 Vtrim3 trim3 0 @trim3@
 Vtrim2 trim2 0 @trim2@
 Vtrim1 trim1 0 @trim1@
@@ -57,7 +58,7 @@ Vvs0 vsel0 0 0
 Vrst div_rst 0 @rst@
 Vfll fll_en 0 @fll@
 
-X1 ref en band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 n4 n3 n2 n1 n0
+X1 ref en band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 n4 n3 n2 n1 n0
 + hold vsel1 vsel0 fll_en div_rst clk_out div_clk fll_active vdd 0 romsa_pll
 * the user's load on the output clock
 Cload clk_out 0 {30f*cap_scale}

@@ -27,7 +27,7 @@ VIEWS = BENCH / "views"
 T_REF = 4e-9
 N_DIV = 16
 F_TARGET = N_DIV / T_REF
-TRIM = 8
+TRIM = 9
 T_FIRST = 3e-9          # first ref rising edge (50 % at +10 ps)
 T_FLL = 1.5e-9          # FLL enabled, with ref and div_clk low
 STEP = 2e-12
@@ -403,7 +403,7 @@ def core_instance(ports, band):
              "vcp", "vcn", "vdd", "vss"} | {f"ph{k}{s}" for k in range(4) for s in "pn"}
     sources, nets, extra = [], [], []
     b = dict(zip([f"band{i}" for i in (4, 3, 2, 1, 0)], bits(band, 5)))
-    t = dict(zip([f"trim{i}" for i in (3, 2, 1, 0)], bits(TRIM, 4)))
+    t = dict(zip([f"trim{i}" for i in (4, 3, 2, 1, 0)], bits(TRIM, 5)))
     for p in ports:
         q = p.lower()
         if q == "vss":

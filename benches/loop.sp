@@ -1,5 +1,5 @@
 * romsa settling run: loop_core in transistors, ring and divider as views fitted at
-* the corner (band ${band}), N = 16, trim 8, FLL on from ${t_fll}
+* the corner (band ${band}), N = 16, trim 9, FLL on from ${t_fll}
 .include ${header}
 .include ${netlist}
 .include ${loop_core}

@@ -38,18 +38,19 @@ Xdiv dclk n4 n3 n2 n1 n0 div_rst div_clk vdd 0 divider
 Cdiv div_clk 0 {3f*cap_scale}
 
 * sampling path on ph0 as in analog/loop_core.sp: pulser, sampler into the gm
-* (trim 8, outputs held at vdd/2), and the replica pulser with its dummy sampler
+* (trim 9, outputs held at vdd/2), and the replica pulser with its dummy sampler
 * whose pulseb rising is the sampling instant
 Vrefs refs 0 PULSE(0 {vdd} ${t_ref} 20p 20p {2n-20p} 4n)
 Rref refs ref 200
 Xpul ref en pulse pulseb vdd 0 pulser
 Xsam ph0n ph0p pulse pulseb sp sn vdd 0 sampler
 Igm vdd ibias_gm {10u/res_scale}
+Vt4 t4 0 0
 Vt3 t3 0 {vdd}
 Vt2 t2 0 0
 Vt1 t1 0 0
-Vt0 t0 0 0
-Xgm sp sn t3 t2 t1 t0 ibias_gm gop gon vdd 0 gm
+Vt0 t0 0 {vdd}
+Xgm sp sn t4 t3 t2 t1 t0 ibias_gm gop gon ibcp vdd 0 gm
 Vgop gop 0 {vdd/2}
 Vgon gon 0 {vdd/2}
 Xrep ref en pref prefb vdd 0 pulser

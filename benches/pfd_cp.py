@@ -4,17 +4,18 @@
 Cells: pfd_dz, cp, gm, cgm_bias, cml2cmos, div23, div_ctl (the parent
 analog/divider.sp is included from the repository).
 Everything is transistors at the corner, biased as analog/loop_core.sp
-biases it (cgm_bias -> the gm's bias line -> cp); ref and div enter
+biases it (cgm_bias -> gm -> the gm's ibcp line -> cp); ref and div enter
 through two-inverter CMOS buffers from PWL sources (benches/pfd_cp.sp).
 Runs, in this order (trap; 2 ps largest step unless said):
 
   dc       cgm_bias, gm and cp: the gm's output common mode with its CMFB
            free (Vc = 0), then, outputs held at that common mode: the gm's
            saturated output I_sat with its input at +- the ring's
-           differential swing (SWING_V) at trim codes 0, 8, 15, and the
-           pump's up and dn currents (static up / dn) and leakage (en low,
-           and en high with up = dn = 0, outputs at CM and CM +- 0.15 V).
-           I_cp / I_sat for every (up, dn) x (code) x (sign) pair.
+           differential swing (SWING_V) and the pump's up and dn currents
+           (static up / dn) at trim codes 0, 16, 31 (the pump follows the
+           code), and at code 9 the pump's currents at CM +- 0.15 V and
+           leakage (en low, and en high with up = dn = 0).  I_cp / I_sat
+           for every (up, dn) x (code) x (sign), each at its own code.
   divider  cml2cmos + divider, one copy a ratio N = 14, 16, 18 at N x 250
            MHz, the ring's swing through the ring's load resistance, the
            divider released from reset and its first div_clk edge taken:
@@ -44,13 +45,13 @@ Figures (skews in ps; charges into vcp in fC):
   fll_on_pos_ps, fll_on_neg_ps  at the N = 16 band, the first grid skew on
                             each side whose next slot has fll_active high
   coincident_pulses         time points with up and dn both high, every run
-  icp_isat_min, icp_isat_max  I_cp / I_sat over up/dn, codes 0/8/15, signs
+  icp_isat_min, icp_isat_max  I_cp / I_sat over up/dn, codes 0/16/31, signs
   min_pulse_ps              the least qualified charge on the fine grid
                             (q_least_fc) over I_cp: the shortest pulse the
                             pump saw near the edges; a regenerating
                             qualifier gives a whole pulse (about the PFD's
                             reset time) or none
-  isat_na_code0/8/15, icp_ua, icp_mismatch_pct, leak_na, gm_cm_v,
+  isat_na_code0/16/31, icp_ua_code0/16/31, icp_ua (code 9), icp_mismatch_pct, leak_na, gm_cm_v,
   fll_active_ok, pfd_cp_power_uw, and per N: band, d_div, o, margins.
 A table line per band and side gives the charge on the 2 ps grid.
 Deterministic: no random sources.  Any failed run, missing measure or check
@@ -78,7 +79,8 @@ BANDS = {"tt": {14: 16, 16: 12, 18: 10},
 # gm's input is driven to +- this differential amplitude
 SWING_V = {"tt": 0.19, "ss": 0.15, "ff": 0.21}
 R_RING = 300          # ohm x res_scale: the ring's load, the CML source impedance
-TRIMS = (0, 8, 15)
+TRIMS = (0, 16, 31)
+TRIM_MID = 9          # Gm0: the code of the leakage and level checks
 FINE_PAD_PS = 2       # fine grid reaches this far beyond the coarse interval
 IDLE = None           # a fine-sweep slot with no pulse, not read
 VEDGE_PS = 20
@@ -131,12 +133,12 @@ def dc_deck(header, netlist, vdd, swing):
          "Nlc ibcpx ibcpx 0 0 nmos_lvt l=20n nfin=10",
          "Nlp ibpul ibpul 0 0 nmos_lvt l=20n nfin=10",
          f"Vgi gip 0 {vcm_in}", f"Vgn gin 0 {vcm_in}"]
-    d += [f"Vtr{b} tr{b} 0 0" for b in range(4)]
-    d += ["Xgm gip gin tr3 tr2 tr1 tr0 ibgm gop gon vdd 0 gm",
+    d += [f"Vtr{b} tr{b} 0 {{vdd}}" if (TRIM_MID >> b) & 1 else f"Vtr{b} tr{b} 0 0" for b in range(5)]
+    d += ["Xgm gip gin tr4 tr3 tr2 tr1 tr0 ibgm gop gon ibcp vdd 0 gm",
           # first the CMFB free (a floating 0 V source holds Vc = 0)
           "Vgd gop gon 0",
           "Vup up 0 0", "Vdn dn 0 0", "Vec enc 0 {vdd}",
-          "Xcp up dn enc ibgm vcp vcn vdd 0 cp",
+          "Xcp up dn enc ibcp vcp vcn vdd 0 cp",
           f"Vp vcp 0 {vdd / 2}", f"Vn vcn 0 {vdd / 2}",
           ".control", "op", "let cm = (v(gop)+v(gon))/2", "echo gm_cm = $&cm"]
     d += ["echo romsa_run_finished", ".endc", ".end", ""]
@@ -151,15 +153,17 @@ def dc_deck2(header, netlist, vdd, swing, cm):
          "Nlc ibcpx ibcpx 0 0 nmos_lvt l=20n nfin=10",
          "Nlp ibpul ibpul 0 0 nmos_lvt l=20n nfin=10",
          f"Vgi gip 0 {vcm_in}", f"Vgn gin 0 {vcm_in}"]
-    d += [f"Vtr{b} tr{b} 0 0" for b in range(4)]
-    d += ["Xgm gip gin tr3 tr2 tr1 tr0 ibgm gop gon vdd 0 gm",
+    d += [f"Vtr{b} tr{b} 0 0" for b in range(5)]
+    d += ["Xgm gip gin tr4 tr3 tr2 tr1 tr0 ibgm gop gon ibcp vdd 0 gm",
           f"Vgo gop 0 {cm:.6f}", f"Vgq gon 0 {cm:.6f}",
           "Vup up 0 0", "Vdn dn 0 0", "Vec enc 0 {vdd}",
-          "Xcp up dn enc ibgm vcp vcn vdd 0 cp",
+          "Xcp up dn enc ibcp vcp vcn vdd 0 cp",
           f"Vp vcp 0 {cm:.6f}", f"Vn vcn 0 {cm:.6f}", ".control"]
     names = []
-    for code in TRIMS:
-        d += [f"alter vtr{b} dc = {vdd if (code >> b) & 1 else 0.0}" for b in range(4)]
+    for code in TRIMS + (TRIM_MID,):
+        d += [f"alter vtr{b} dc = {vdd if (code >> b) & 1 else 0.0}" for b in range(5)]
+        if code == TRIM_MID:
+            break
         for sgn, tag in ((1, "p"), (-1, "n")):
             d += [f"alter vgi dc = {vcm_in + sgn * swing / 2:.6f}",
                   f"alter vgn dc = {vcm_in - sgn * swing / 2:.6f}", "op",
@@ -168,7 +172,14 @@ def dc_deck2(header, netlist, vdd, swing, cm):
                   # current into a node shows as positive i() of its source
                   f"let q = (i(vgo) - i(vgq))/2", f"echo isat_{tag}{code} = $&q"]
             names.append(f"isat_{tag}{code}")
-    d += [f"alter vgi dc = {vcm_in}", f"alter vgn dc = {vcm_in}"]
+        d += [f"alter vgi dc = {vcm_in}", f"alter vgn dc = {vcm_in}"]
+        for name, u, dn_ in (("up", 1, 0), ("dn", 0, 1)):
+            d += [f"alter vup dc = {u * vdd}", f"alter vdn dc = {dn_ * vdd}",
+                  f"alter vp dc = {cm:.6f}", f"alter vn dc = {cm:.6f}", "op",
+                  f"let a = i(vp)", f"let b = i(vn)",
+                  f"echo ip_{name}{code} = $&a", f"echo in_{name}{code} = $&b"]
+            names += [f"ip_{name}{code}", f"in_{name}{code}"]
+        d += ["alter vup dc = 0", "alter vdn dc = 0"]
     cases = [("up", 1, 0, 1), ("dn", 0, 1, 1), ("idle", 0, 0, 1), ("off", 0, 0, 0)]
     for name, u, dn_, en in cases:
         d += [f"alter vup dc = {u * vdd}", f"alter vdn dc = {dn_ * vdd}",
@@ -185,18 +196,28 @@ def dc_deck2(header, netlist, vdd, swing, cm):
 def ratios(dc):
     """I_cp / I_sat for every pump direction, trim code and sign.  I_cp is
     the circulating pump current (into one output, out of the other),
-    I_sat the gm's circulating output current at the saturated input."""
+    I_sat the gm's circulating output current at the saturated input, both
+    at the same trim code (the pump copies the trimmed tail).  Returns the
+    pump currents at code TRIM_MID, I_sat and I_cp by code, and the least
+    and largest ratio."""
+    missing = [k for k in ("ip_up_m", "in_up_m", "ip_dn_m", "in_dn_m") if k not in dc]
+    missing += [f"{k}{c}" for c in TRIMS for k in ("isat_p", "isat_n", "ip_up", "in_up",
+                                                   "ip_dn", "in_dn") if f"{k}{c}" not in dc]
+    if missing:
+        raise SimError(f"dc: no {', '.join(missing)}")
     icp = {"up": (dc["ip_up_m"] - dc["in_up_m"]) / 2,
            "dn": (dc["in_dn_m"] - dc["ip_dn_m"]) / 2}
-    isat = {}
+    isat, icp_code = {}, {}
     for code in TRIMS:
         isat[(code, "p")] = dc[f"isat_p{code}"]
         isat[(code, "n")] = -dc[f"isat_n{code}"]
-    for k, v in list(icp.items()) + list(isat.items()):
+        icp_code[(code, "up")] = (dc[f"ip_up{code}"] - dc[f"in_up{code}"]) / 2
+        icp_code[(code, "dn")] = (dc[f"in_dn{code}"] - dc[f"ip_dn{code}"]) / 2
+    for k, v in list(icp.items()) + list(isat.items()) + list(icp_code.items()):
         if not v > 0:
             raise SimError(f"pump or gm current {k} has the wrong sign or is zero ({v:.3e} A)")
-    r = [icp[a] / isat[b] for a in icp for b in isat]
-    return icp, isat, min(r), max(r)
+    r = [icp_code[(c, a)] / isat[(c, s)] for c in TRIMS for a in ("up", "dn") for s in "pn"]
+    return icp, isat, icp_code, min(r), max(r)
 
 
 # ---- divider path delay ------------------------------------------------------
@@ -310,7 +331,7 @@ def main():
     cm = v["gm_cm"]
     deck, names = dc_deck2(header, netlist, vdd, swing, cm)
     dc = run(deck, folder, "dc", want=names)
-    icp, isat, rmin, rmax = ratios(dc)
+    icp, isat, icp_code, rmin, rmax = ratios(dc)
     leak = max(abs(dc[f"{s}_{c}_{lv}"]) for s in ("ip", "in") for c in ("idle", "off")
                for lv in ("m", "l", "h"))
     pump = [abs(dc[f"{s}_{c}_{lv}"]) for s in ("ip", "in") for c in ("up", "dn")
@@ -419,6 +440,7 @@ def main():
     print(f"gm_cm_v = {cm:.4f}")
     for code in TRIMS:
         print(f"isat_na_code{code} = {min(isat[(code, 'p')], isat[(code, 'n')]) * 1e9:.2f}")
+        print(f"icp_ua_code{code} = {(icp_code[(code, 'up')] + icp_code[(code, 'dn')]) / 2 * 1e6:.3f}")
     print(f"icp_isat_min = {rmin:.2f}")
     print(f"icp_isat_max = {rmax:.2f}")
     print(f"icp_ua = {i_cp * 1e6:.3f}")

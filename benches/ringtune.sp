@@ -39,17 +39,18 @@ Vrefs refs 0 PULSE(0 {vdd} {tref1} 20p 20p 1.98n 4n)
 Rref refs ref 1k
 Cref ref 0 2f
 
-* sampling path on ph0, wired as in loop_core (trim code 8).  The gm's bias
+* sampling path on ph0, wired as in loop_core (trim code 9).  The gm's bias
 * sets only its second stage, which here drives the control sources; the
 * sampler's load is its first stage's input on a resistor tail, so the
 * bias line is left out (no cgm_bias, 24 FinFETs less a point)
+Vt4 trim4 0 0
 Vt3 trim3 0 {vdd}
 Vt2 trim2 0 0
 Vt1 trim1 0 0
-Vt0 trim0 0 0
+Vt0 trim0 0 {vdd}
 Xpul ref en pulse pulseb vddl 0 pulser
 Xsam ph0n ph0p pulse pulseb sp sn vddl 0 sampler
-Xgm sp sn trim3 trim2 trim1 trim0 ibias vcp vcn vddl 0 gm
+Xgm sp sn trim4 trim3 trim2 trim1 trim0 ibias vcp vcn ibcp vddl 0 gm
 
 .param tref1 = @TREF1@
 .options method=trap

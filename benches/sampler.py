@@ -101,8 +101,8 @@ Steps:
      the seed runs: their gm takes the current it gave in the nominal run
      (its mismatch scales Gm by a few per cent and moves no zero).
   6. DC decks of the gm alone (benches/sampler_gm.sp), input common mode at
-     ph0's crossing level: Gm at trim codes 0, 8, 15 (+-10 mV), output
-     resistance (differential, code 8, Vc = +-0.12 V), and each seed's gm
+     ph0's crossing level: Gm at trim codes 0, 9, 16, 31 (+-10 mV), output
+     resistance (differential, code 9, Vc = +-0.12 V), and each seed's gm
      output current at zero input (its own offset).  AC deck
      (benches/sampler_chold.sp): hold capacitance per side, and the open
      sampler's input capacitance.
@@ -116,8 +116,9 @@ stands in.
 Prints (figures): spe_3sigma_ps (worst over mid/pos/neg of |mean| + 3 sigma
 of the 50 seeds), spe_ps_mid, spe_ps_pos, spe_ps_neg (nominal),
 pulse_width_ps, t_insert_ps (ref pin rising through vdd/2 to the sampling
-instant), pulseb_lag_ps, c_hold_ff, kick_ps, gm_us_code0, gm_us_code8,
-gm_us_code15, rout_mohm, gm_rout, ks_mv_per_ps (the ring's slew,
+instant), pulseb_lag_ps, c_hold_ff, kick_ps, gm_us_code0, gm_us_code9,
+gm_us_code16, gm_us_code31, gm_law_err_pct (the largest |Gm(code) / Gm(9)
+/ ((13 + code) / 22) - 1| of those codes), rout_mohm, gm_rout, ks_mv_per_ps (the ring's slew,
 d(ph0p - ph0n)/dt, at its loaded crossing in the nominal mid copy),
 offset_mv_3sigma (sampler + gm, input-referred, |mean| + 3 sigma of the
 seeds' shift at Vc = 0, times ks), gm_offset_mv_3sigma (gm alone),
@@ -159,7 +160,8 @@ F_RING = N_DIV / T_REF                        # the ring's target, 4 GHz, as the
 RING_VC_SPAN = 0.08                           # tune controls at +-80 mV, as the hold bench's
 T_EDGE = 20e-12           # reference source edges, ahead of the two-inverter buffer
 VC_CASES = (("mid", 0.0), ("pos", 0.12), ("neg", -0.12))
-TRIM_CODE = 8
+TRIM_CODE = 9             # Gm0, binary 01001
+GM_CODES = (0, 9, 16, 31)
 LIN_PS = 8.0              # a seed's lock from the nominal slope within this
 BLOCKS = ("pulser", "sampler", "gm")          # mismatched in the seed runs
 
@@ -259,7 +261,7 @@ def mismatched_one(text, name, suffix):
     return m.group(0)
 
 
-DRIVEN = {"vdd", "en", "refs", "trim0", "trim1", "trim2", "trim3",
+DRIVEN = {"vdd", "en", "refs", "trim0", "trim1", "trim2", "trim3", "trim4",
           "vdd_mid", "vdd_pos", "vdd_neg"}
 
 
@@ -316,6 +318,19 @@ def worst_spe(spe):
             raise ValueError(f"{k} case: {a.size} seeds, or a value that is not finite")
         per[k] = abs(a.mean()) + 3 * a.std(ddof=1)
     return max(per.values()), per
+
+
+def gm_law_error(gm):
+    """Largest deviation (per cent) of the trim law over the codes of GM:
+    |Gm(code) / Gm(TRIM_CODE) / ((13 + code) / (13 + TRIM_CODE)) - 1|.  GM
+    maps trim codes to Gm; without TRIM_CODE and one other code, or with a
+    Gm that is not finite and positive, raises ValueError."""
+    if TRIM_CODE not in gm or len(gm) < 2:
+        raise ValueError(f"gm_law_error: code {TRIM_CODE} and one other needed")
+    if not all(math.isfinite(g) and g > 0 for g in gm.values()):
+        raise ValueError("gm_law_error: a Gm that is not finite and positive")
+    g0 = gm[TRIM_CODE]
+    return max(abs(g / g0 / ((13 + c) / (13 + TRIM_CODE)) - 1) * 100 for c, g in gm.items())
 
 
 def lock_point(points):
@@ -705,7 +720,7 @@ def lock_run(header, netlist, folder, name, ring, vdd, t_x, step, sfx="", extra=
 
 # ---------------------------------------------------------------- gm decks
 def trim_alters(code, vdd):
-    return [f"alter vt{b} dc = {vdd if (code >> b) & 1 else 0.0}" for b in range(4)]
+    return [f"alter vt{b} dc = {vdd if (code >> b) & 1 else 0.0}" for b in range(5)]
 
 
 def gm_dc(header, netlist, folder, name, vdd, vcm, ibias, points, extra="", copies=("",)):
@@ -714,7 +729,7 @@ def gm_dc(header, netlist, folder, name, vdd, vcm, ibias, points, extra="", copi
     lines = []
     for j, sfx in enumerate(copies):
         lines += [f"ib{j} vdd ib{j} {ibias:.6e}",
-                  f"X{j} inp inn trim3 trim2 trim1 trim0 ib{j} op{j} on{j} vdd 0 gm{sfx}",
+                  f"X{j} inp inn trim4 trim3 trim2 trim1 trim0 ib{j} op{j} on{j} ibcp{j} vdd 0 gm{sfx}",
                   f"vc{j} op{j} on{j} 0"]
     body = []
     for tag, vid, vc, code in points:
@@ -899,21 +914,25 @@ def main():
     # ---- 6. gm DC and the AC deck ------------------------------------------------
     vx = ring["vx"]
     pts = []
-    for code in (0, 8, 15):
+    for code in GM_CODES:
         pts += [(f"ip{code}", 0.01, 0.0, code), (f"in{code}", -0.01, 0.0, code)]
-    pts += [("rp", 0.0, 0.12, 8), ("rn", 0.0, -0.12, 8)]
+    pts += [("rp", 0.0, 0.12, TRIM_CODE), ("rn", 0.0, -0.12, TRIM_CODE)]
     g = gm_dc(header, netlist, folder, "gm_dc", vdd, vx, ibm, pts)
-    gm_us = {c: (g[f"ip{c}_0"] - g[f"in{c}_0"]) / 0.02 * 1e6 for c in (0, 8, 15)}
+    gm_us = {c: (g[f"ip{c}_0"] - g[f"in{c}_0"]) / 0.02 * 1e6 for c in GM_CODES}
+    try:
+        law_err = gm_law_error(gm_us)
+    except ValueError as err:
+        raise SimError(f"gm DC: {err}")
     gout = (g["rn_0"] - g["rp_0"]) / 0.24             # S, differential
     if gout <= 0:
         raise SimError("output conductance not positive")
     rout = 1.0 / gout
-    go = gm_dc(header, netlist, folder, "gm_seeds", vdd, vx, ibm, [("o", 0.0, 0.0, 8)],
+    go = gm_dc(header, netlist, folder, "gm_seeds", vdd, vx, ibm, [("o", 0.0, 0.0, TRIM_CODE)],
                extra="\n".join(gm_texts), copies=[f"_s{n:02d}" for n in range(len(SEEDS))])
     i0 = np.array([go[f"o_{j}"] for j in range(len(SEEDS))])
     off = np.asarray(shift_mid) * ks
     offset3 = abs(off.mean()) + 3 * off.std(ddof=1)
-    gmo = i0 / (gm_us[8] * 1e-6) * 1e3                 # gm alone, input-referred mV
+    gmo = i0 / (gm_us[TRIM_CODE] * 1e-6) * 1e3                 # gm alone, input-referred mV
     gm_off3 = abs(gmo.mean()) + 3 * gmo.std(ddof=1)
     # the sampler and pulser's share: the seed's lock shift less the part its
     # gm's own output current at Vc = 0 explains (i0 / slope)
@@ -944,11 +963,11 @@ def main():
     print(f"pulseb_lag_ps = {(rc['tbr_mid'] - rc['ts_mid']) * 1e12:.2f}")
     print(f"c_hold_ff = {ch['c_hold'] * 1e15:.2f}")
     print(f"kick_ps = {ring['kick'] * 1e12:.3f}")
-    print(f"gm_us_code0 = {gm_us[0]:.4f}")
-    print(f"gm_us_code8 = {gm_us[8]:.4f}")
-    print(f"gm_us_code15 = {gm_us[15]:.4f}")
+    for code in GM_CODES:
+        print(f"gm_us_code{code} = {gm_us[code]:.4f}")
+    print(f"gm_law_err_pct = {law_err:.3f}")
     print(f"rout_mohm = {rout * 1e-6:.3f}")
-    print(f"gm_rout = {gm_us[8] * 1e-6 * rout:.2f}")
+    print(f"gm_rout = {gm_us[TRIM_CODE] * 1e-6 * rout:.2f}")
     print(f"ks_mv_per_ps = {ks:.3f}")
     print(f"offset_mv_3sigma = {offset3:.3f}")
     print(f"gm_offset_mv_3sigma = {gm_off3:.3f}")

@@ -1,5 +1,5 @@
 * sampler bench: hold capacitance and the sampler's input capacitance
-* Switches open (pulse low, pulseb high), trim code 8, the gm biased at the
+* Switches open (pulse low, pulseb high), trim code 9, the gm biased at the
 * current cgm_bias gave in the nominal lock run.
 *  X1/X2: the hold nodes driven differentially (+-0.5 V ac): C_hold a side,
 *         the gm's input and the switches' parasitics included.
@@ -15,13 +15,14 @@ Vpu pulse 0 0
 Vpb pulseb 0 {vdd}
 Vip inp 0 @VCM@
 Vin inn 0 @VCM@
+Vt4 trim4 0 0
 Vt3 trim3 0 {vdd}
 Vt2 trim2 0 0
 Vt1 trim1 0 0
-Vt0 trim0 0 0
+Vt0 trim0 0 {vdd}
 Ib vdd ibias @IBIAS@
 X1 inp inn pulse pulseb hp hn vdd 0 sampler
-X2 hp hn trim3 trim2 trim1 trim0 ibias op on vdd 0 gm
+X2 hp hn trim4 trim3 trim2 trim1 trim0 ibias op on ibcp vdd 0 gm
 Vc op on 0
 Vhp hp 0 dc @VCM@ ac 0.5
 Vhn hn 0 dc @VCM@ ac -0.5

@@ -22,15 +22,16 @@
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vrefs refs 0 @REF@
+Vt4 trim4 0 0
 Vt3 trim3 0 {vdd}
 Vt2 trim2 0 0
 Vt1 trim1 0 0
-Vt0 trim0 0 0
+Vt0 trim0 0 {vdd}
 
 @BIAS@
 
 * ---- one copy: ring output, clock-tree buffer, pulser, sampler, gm -----
-.subckt ssp_copy refs en ibias trim3 trim2 trim1 trim0 rp rn hp hn op on pulse pulseb vdd vddk
+.subckt ssp_copy refs en ibias trim4 trim3 trim2 trim1 trim0 rp rn hp hn op on pulse pulseb vdd vddk
 * ring ph0 (open-circuit waveform from the Norton sources on the top level)
 Rop vdd rp {rop}
 Cop rp 0 {cop}
@@ -51,13 +52,13 @@ Cwrr refr 0 {0.15f*wire_scale*cap_scale}
 Xpul ref en pulse pulseb vddk 0 pulser@SFX@
 * ph0n into inp, as in loop_core: lock on ph0p - ph0n rising
 Xsam rn rp pulse pulseb hp hn vddk 0 sampler@SFX@
-Xgm hp hn trim3 trim2 trim1 trim0 ibias op on vddk 0 gm@SFX@
+Xgm hp hn trim4 trim3 trim2 trim1 trim0 ibias op on ibcp vddk 0 gm@SFX@
 .ends ssp_copy
 
 * mid: Vc = 0
 Vs_mid vdd_mid 0 {vdd}
 Vib_mid ib_mid ibias_mid 0
-Xc_mid refs en ibias_mid trim3 trim2 trim1 trim0 rp_mid rn_mid hp_mid hn_mid op_mid on_mid
+Xc_mid refs en ibias_mid trim4 trim3 trim2 trim1 trim0 rp_mid rn_mid hp_mid hn_mid op_mid on_mid
 + pulse_mid pulseb_mid vdd vdd_mid ssp_copy
 Bp_mid rp_mid 0 I = @IP_MID@
 Bn_mid rn_mid 0 I = @IN_MID@
@@ -66,7 +67,7 @@ Vc_mid op_mid on_mid @VC_MID@
 * pos: Vc = +0.12 V
 Vs_pos vdd_pos 0 {vdd}
 Vib_pos ib_pos ibias_pos 0
-Xc_pos refs en ibias_pos trim3 trim2 trim1 trim0 rp_pos rn_pos hp_pos hn_pos op_pos on_pos
+Xc_pos refs en ibias_pos trim4 trim3 trim2 trim1 trim0 rp_pos rn_pos hp_pos hn_pos op_pos on_pos
 + pulse_pos pulseb_pos vdd vdd_pos ssp_copy
 Bp_pos rp_pos 0 I = @IP_POS@
 Bn_pos rn_pos 0 I = @IN_POS@
@@ -75,7 +76,7 @@ Vc_pos op_pos on_pos @VC_POS@
 * neg: Vc = -0.12 V
 Vs_neg vdd_neg 0 {vdd}
 Vib_neg ib_neg ibias_neg 0
-Xc_neg refs en ibias_neg trim3 trim2 trim1 trim0 rp_neg rn_neg hp_neg hn_neg op_neg on_neg
+Xc_neg refs en ibias_neg trim4 trim3 trim2 trim1 trim0 rp_neg rn_neg hp_neg hn_neg op_neg on_neg
 + pulse_neg pulseb_neg vdd vdd_neg ssp_copy
 Bp_neg rp_neg 0 I = @IP_NEG@
 Bn_neg rn_neg 0 I = @IN_NEG@

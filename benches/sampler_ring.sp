@@ -50,7 +50,7 @@ Cwra refa 0 {0.15f*wire_scale*cap_scale}
 Cwrb ref 0 {5f*wire_scale*cap_scale}
 Cwrr refr 0 {0.15f*wire_scale*cap_scale}
 
-* sampling path on ph0, wired as in loop_core (trim code 8), the gm biased
+* sampling path on ph0, wired as in loop_core (trim code 9), the gm biased
 * by cgm_bias as in the loop: its bias sets the gm's inner nodes, whose
 * recovery after tracking couples back into the hold nodes (with the bias
 * line open the held value read 5 mV off the lock deck's at tt); the two
@@ -59,13 +59,14 @@ Cwrr refr 0 {0.15f*wire_scale*cap_scale}
 Xcgm en ibias ibias_cpx ibias_pul vddl 0 cgm_bias
 Nib_cp ibias_cpx ibias_cpx 0 0 nmos_lvt l=20n nfin=10
 Nib_pu ibias_pul ibias_pul 0 0 nmos_lvt l=20n nfin=10
+Vt4 trim4 0 0
 Vt3 trim3 0 {vdd}
 Vt2 trim2 0 0
 Vt1 trim1 0 0
-Vt0 trim0 0 0
+Vt0 trim0 0 {vdd}
 Xpul ref en pulse pulseb vddl 0 pulser
 Xsam ph0n ph0p pulse pulseb sp sn vddl 0 sampler
-Xgm sp sn trim3 trim2 trim1 trim0 ibias vcp vcn vddl 0 gm
+Xgm sp sn trim4 trim3 trim2 trim1 trim0 ibias vcp vcn ibcp vddl 0 gm
 
 * charge test: a differential current pulse into ph0 (+ into ph0p, - out
 * of ph0n), 4 ps flat with 1 ps edges; zero in the runs that sample

@@ -13,7 +13,7 @@ analog/romsa_pll.sp with the listed cells):
   1. the band nearest 4 GHz at mid control over the ring's tuning,
      measured in this run by benches/lib/ringtune.py (benches/hold.tune,
      ringtune.nearest_band);
-  2. the deck: trim code 8, N = 16, the filter preset at mid (C1 empty,
+  2. the deck: trim code 9, N = 16, the filter preset at mid (C1 empty,
      vcp = vcn = vdd/2, as hold with vsel = 00 leaves it), the held sample
      at zero, the reference from 1 ns through its two-inverter buffer;
      0.1 ns after the second reference edge the divider reset is released

@@ -422,14 +422,14 @@ def measure_lf_dv(header, netlist, folder, vdd):
 
 
 def measure_gm(header, netlist, folder, vdd, vin, cm, amp):
-    """DC sweep of the gm at every trim code (benches/model/gm_table.sp) and
-    the pump's currents.  Returns ({code: (g, isat)}, {code: offset},
+    """DC sweep of the gm at every trim code (benches/model/gm_table.sp, five
+    trim bits) and the pump's currents on the gm's ibcp line at that code.  Returns ({code: (g, isat)}, {code: offset},
     {code: (i_up, i_dn)})."""
     lines = [_fill(DECKS / "gm_table.sp", HEADER=header, NETLIST=netlist, VIN=f"{vin:.6f}",
                    CM=f"{cm:.6f}"), ".control", "set wr_singlescale", "set wr_vecnames"]
     want = []
     for code in CODES:
-        lines += [f"alter vt{b} dc = {vdd if (code >> b) & 1 else 0.0}" for b in range(4)]
+        lines += [f"alter vt{b} dc = {vdd if (code >> b) & 1 else 0.0}" for b in range(5)]
         lines += [f"dc vid {-VID_SPAN} {VID_SPAN} {VID_STEP}", f"wrdata gm_code{code}.txt i(vc)",
                   "alter vid dc = 0"]
         for tag, up, dn in (("up", vdd, 0.0), ("dn", 0.0, vdd)):

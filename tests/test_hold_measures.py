@@ -269,5 +269,5 @@ class ModelInputs(unittest.TestCase):
         self.assertAlmostEqual(st["div"], 6e-12, delta=1.5e-12)
         # the trace's fll_active is high before the first instant (its start-up)
         self.assertEqual((st["fll_active"], st["band"], st["trim"], st["n"], st["fll_en"]),
-                         (1, 12, 8, 16, 1))
+                         (1, 12, 9, 16, 1))
         self.assertEqual(st["kick0"], 2.7e-12)

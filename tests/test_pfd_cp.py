@@ -102,24 +102,47 @@ class Margins(unittest.TestCase):
 
 
 class Ratio(unittest.TestCase):
+    # the pump follows the code: each code's I_cp against its own I_sat
     def dc(self, isat_scale=1.0):
-        d = {"ip_up_m": 7e-6, "in_up_m": -6e-6,     # up: 6.5 uA circulating
-             "ip_dn_m": -8e-6, "in_dn_m": 7e-6}     # dn: 7.5 uA
-        for code, i in zip(pfd_cp.TRIMS, (0.070e-6, 0.075e-6, 0.080e-6)):
+        d = {"ip_up_m": 7e-6, "in_up_m": -6e-6,     # code 9: up 6.5 uA circulating
+             "ip_dn_m": -8e-6, "in_dn_m": 7e-6}     # dn 7.5 uA
+        for code, i, k in zip(pfd_cp.TRIMS, (0.070e-6, 0.075e-6, 0.080e-6), (0.6, 1.3, 2.0)):
             d[f"isat_p{code}"] = i * isat_scale
             d[f"isat_n{code}"] = -1.02 * i * isat_scale
+            d[f"ip_up{code}"], d[f"in_up{code}"] = 7e-6 * k, -6e-6 * k
+            d[f"ip_dn{code}"], d[f"in_dn{code}"] = -8e-6 * k, 7e-6 * k
         return d
 
     def test_ratio_known(self):
-        icp, isat, rmin, rmax = pfd_cp.ratios(self.dc())
+        icp, isat, icp_code, rmin, rmax = pfd_cp.ratios(self.dc())
         self.assertAlmostEqual(icp["up"], 6.5e-6)
         self.assertAlmostEqual(icp["dn"], 7.5e-6)
-        self.assertAlmostEqual(rmin, 6.5 / (1.02 * 0.080))
-        self.assertAlmostEqual(rmax, 7.5 / 0.070)
+        self.assertAlmostEqual(icp_code[(pfd_cp.TRIMS[2], "dn")], 15e-6)
+        # least: code 0, up over the larger (n) side; largest: code 31, dn over p
+        self.assertAlmostEqual(rmin, 0.6 * 6.5 / (1.02 * 0.070))
+        self.assertAlmostEqual(rmax, 2.0 * 7.5 / 0.080)
+
+    def test_ratio_pump_not_shared_across_codes(self):
+        # a pump that does not follow the code shows as a spread of ratios
+        d = self.dc()
+        for code in pfd_cp.TRIMS:
+            for k in ("ip_up", "in_up", "ip_dn", "in_dn"):
+                d[f"{k}{code}"] = d[f"{k}_m"]
+        _, _, _, rmin, rmax = pfd_cp.ratios(d)
+        self.assertAlmostEqual(rmax / rmin, (7.5 / 0.070) / (6.5 / (1.02 * 0.080)))
 
     def test_ratio_wrong_sign_fails(self):
+        code = pfd_cp.TRIMS[1]
         d = self.dc()
-        d["isat_p8"] = -d["isat_p8"]
+        d[f"isat_p{code}"] = -d[f"isat_p{code}"]
+        with self.assertRaises(SimError):
+            pfd_cp.ratios(d)
+        d = self.dc()
+        d[f"ip_up{code}"], d[f"in_up{code}"] = -7e-6, 6e-6
+        with self.assertRaises(SimError):
+            pfd_cp.ratios(d)
+        d = self.dc()
+        del d[f"ip_dn{pfd_cp.TRIMS[0]}"]
         with self.assertRaises(SimError):
             pfd_cp.ratios(d)
         d = self.dc()

@@ -243,5 +243,32 @@ class OpFromLog(unittest.TestCase):
             sampler.op_from_log(short)
 
 
+class GmLaw(unittest.TestCase):
+    def law(self, k=1.0):
+        return {c: 2.0e-6 * (13 + c) / 22 * (k if c == 31 else 1.0) for c in (0, 9, 16, 31)}
+
+    def test_exact_law(self):
+        self.assertAlmostEqual(sampler.gm_law_error(self.law()), 0.0, places=9)
+
+    def test_one_code_off(self):
+        self.assertAlmostEqual(sampler.gm_law_error(self.law(1.03)), 3.0, places=6)
+        self.assertAlmostEqual(sampler.gm_law_error(self.law(0.97)), 3.0, places=6)
+
+    def test_old_law_fails_wide(self):
+        # the 4-bit law 0.70 + 0.04 code read as 5-bit codes: far off
+        old = {c: 2.0e-6 * (0.70 + 0.04 * c) for c in (0, 9, 16, 31)}
+        self.assertGreater(sampler.gm_law_error(old), 10.0)
+
+    def test_bad_input(self):
+        with self.assertRaises(ValueError):
+            sampler.gm_law_error({0: 1e-6, 16: 2e-6})
+        with self.assertRaises(ValueError):
+            sampler.gm_law_error({9: 1e-6})
+        with self.assertRaises(ValueError):
+            sampler.gm_law_error({9: 1e-6, 0: float("nan")})
+        with self.assertRaises(ValueError):
+            sampler.gm_law_error({9: 1e-6, 0: -1e-6})
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -20,9 +20,10 @@ start).  The charge into vcp and vcn is integrated over each slot.  Before
 the measured slots the PFD's en is low for BIAS_PS and WARMUP slots make one
 up and one dn pulse each (the uic start leaves the nodes between the cp's
 switches and mirrors away from their idle level).  The bias path is read
-from analog/loop_core.sp: the cp's ibias on the gm's bias line (cgm_bias ->
-the gm's diode, whose gate line the cp copies; the gm's inputs at their
-lock common mode and outputs at vdd/2), or on a cgm_bias output.
+from analog/loop_core.sp: the cp's ibias on the gm's ibcp line (cgm_bias ->
+the gm, whose trimmed tail's replica sets the ibcp diode the cp copies; the
+gm's inputs at their lock common mode and outputs at vdd/2, trim code 9),
+or on a cgm_bias output.
 
 measure() runs two sweeps: COARSE_PS apart over the expected range, then
 2 ps apart inside the interval where the charge leaves zero, on each side.
@@ -101,21 +102,22 @@ def _instance(text, name):
 
 
 def gm_biased(loop_core=LOOP_CORE):
-    """True when loop_core feeds the cp's ibias from the gm's bias line
-    (the net on the gm's ibias port), False when from a cgm_bias output."""
+    """True when loop_core feeds the cp's ibias from the gm's ibcp line
+    (the replica of its trimmed stage-2 tail), False when from a cgm_bias
+    output."""
     text = Path(loop_core).read_text()
     cp_ib = _instance(text, "Xcp")[4]        # up dn en ibias ...
-    gm_ib = _instance(text, "Xgm")[7]        # inp inn trim3..0 ibias ...
+    gm_ib = _instance(text, "Xgm")[11]       # inp inn trim4..0 ibias ioutp ioutn ibcp
     cgm = _instance(text, "Xcgm")[2:5]       # en ibias_gm ibias_cp ibias_pul
     if cp_ib == gm_ib:
         return True
     if cp_ib in cgm:
         return False
     raise ngspice.SimError(f"{loop_core}: the cp's ibias ({cp_ib}) comes from neither "
-                           "the gm's bias line nor cgm_bias")
+                           "the gm's ibcp line nor cgm_bias")
 
 
-def _bias_text(netlist, trim=8):
+def _bias_text(netlist, trim=9):
     """The pump's bias path as loop_core wires it, and the instances whose
     nodes take their operating point as the transient's initial condition.
     cgm_bias (en high) always feeds it; no ideal source stands in."""
@@ -133,16 +135,16 @@ def _bias_text(netlist, trim=8):
         lines += ["Vib ibcpx ibias 0", "Nlg ibgm ibgm 0 0 nmos_lvt l=20n nfin=10"]
         return "\n".join(lines), [("xcp", "cp"), ("xcgm", "cgm_bias")]
     if _ports(netlist, "gm") is None:
-        raise ngspice.SimError("the cp is biased from the gm's bias line: gm must be in the netlist")
-    t = [(trim >> b) & 1 for b in (3, 2, 1, 0)]
+        raise ngspice.SimError("the cp is biased from the gm's ibcp line: gm must be in the netlist")
+    t = [(trim >> b) & 1 for b in (4, 3, 2, 1, 0)]
     lines += ["Nlc ibcpx ibcpx 0 0 nmos_lvt l=20n nfin=10",
               "* gm: inputs at the sampler's common mode, outputs at vdd/2",
               "Vgi gip 0 {vdd-0.125}", "Vgn gin 0 {vdd-0.125}",
               "Vgo gop 0 {vdd/2}", "Vgq gon 0 {vdd/2}"]
-    for b, v in zip((3, 2, 1, 0), t):
+    for b, v in zip((4, 3, 2, 1, 0), t):
         lines.append(f"Vtr{b} tr{b} 0 {'{vdd}' if v else 0}")
-    lines += ["Xgm gip gin tr3 tr2 tr1 tr0 ibgm gop gon vdd 0 gm",
-              "Vib ibgm ibias 0"]
+    lines += ["Xgm gip gin tr4 tr3 tr2 tr1 tr0 ibgm gop gon ibcp vdd 0 gm",
+              "Vib ibcp ibias 0"]
     return "\n".join(lines), [("xcp", "cp"), ("xgm", "gm"), ("xcgm", "cgm_bias")]
 
 
@@ -172,7 +174,7 @@ def _band_text(band, netlist):
     return src, "bd4 bd3 bd2 bd1 bd0"
 
 
-def operating_point(header, netlist, folder, name, band=None, trim=8):
+def operating_point(header, netlist, folder, name, band=None, trim=9):
     """The bias and pump nodes at their idle operating point (en high,
     up = dn = 0, vcp = vcn = vdd/2): the .ic line of the transients."""
     bias, insts = _bias_text(netlist, trim)
@@ -195,7 +197,7 @@ def operating_point(header, netlist, folder, name, band=None, trim=8):
             " ".join(f"v({n})={vals[f'ic_{i}']:.6g}" for i, n in enumerate(probes)))
 
 
-def sweep_deck(header, netlist, skews, tag, ic, band=None, trim=8, wave=True, bands=None):
+def sweep_deck(header, netlist, skews, tag, ic, band=None, trim=9, wave=True, bands=None):
     """One transient, one slot a skew (see the module docstring).  BANDS,
     if given, is a band code a skew: the band sources step between slots
     (the caps' nodes sit at vss there), so one run serves several bands."""
@@ -255,7 +257,7 @@ def coincident(path, vhalf, t_from):
     return n
 
 
-def sweep(header, netlist, folder, skews, tag, ic, band=None, trim=8, bands=None):
+def sweep(header, netlist, folder, skews, tag, ic, band=None, trim=9, bands=None):
     """Charge (fC into vcp, into vcn) a slot for each skew, and the count of
     time points with up and dn high together (from the first measured slot)."""
     vals = ngspice.run(sweep_deck(header, netlist, skews, tag, ic, band, trim, bands=bands), folder,

@@ -12,7 +12,7 @@ tune(header, netlist, folder, bands=None, vcs=(-0.3, 0.0, 0.3), name="ringtune",
     vcs      differential control values Vc = vcp - vcn, V
     load     "loop": ph0 drives the output buffer (30 fF) and the sampler,
              whose pulser is clocked by the 250 MHz reference through a
-             source impedance and whose hold nodes drive the gm (trim code 8),
+             source impedance and whose hold nodes drive the gm (trim code 9),
              the gm's outputs on vcp/vcn; ph1..ph3 drive one cml2cmos each
              (needs delay_cell, swing_bias, cml2cmos, pulser, sampler and gm
              in NETLIST).
@@ -281,7 +281,7 @@ def plates(band, vdd, phases, ring="xr"):
 
 
 DRIVEN = ("vdd", "vddl", "en", "vcp", "vcn", "ref", "refs", "band0", "band1", "band2",
-          "band3", "band4", "trim0", "trim1", "trim2", "trim3")
+          "band3", "band4", "trim0", "trim1", "trim2", "trim3", "trim4")
 
 
 def initial_state(band, vdd, load="loop", snapshot=None):

@@ -1,8 +1,9 @@
 * gm_table -- the transconductor's output against its input at every trim
-* code, and the pump's currents on the same bias line (model/fit.py).
+* code, and the pump's currents at that code (model/fit.py).
 * The gm is biased as in analog/loop_core.sp: cgm_bias's ibias_gm into the
-* gm's own diode, the pump's ibias a gate input on that line, cgm_bias's
-* other two outputs open (as in loop_core).  The gm's outputs are held by a
+* gm's own diode, the pump's ibias on the gm's ibcp line (the replica of its
+* trimmed stage-2 tail, so the pump follows the code), cgm_bias's other two
+* outputs open (as in loop_core).  The gm's outputs are held by a
 * floating 0 V source, so their common mode is the gm's own CMFB's, as on
 * the loop filter (benches/gmwindow.sp); i(vc) is the circulating output
 * current, positive into ioutp (raises Vc).  The pump's outputs sit on two
@@ -15,6 +16,7 @@
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 
+Vt4 trim4 0 0
 Vt3 trim3 0 0
 Vt2 trim2 0 0
 Vt1 trim1 0 0
@@ -25,14 +27,14 @@ Eip inp 0 vol='@VIN@ + v(vid)/2'
 Ein inn 0 vol='@VIN@ - v(vid)/2'
 
 Xcgm en ibias_gm ibias_cpx ibias_pul vdd 0 cgm_bias
-Xgm inp inn trim3 trim2 trim1 trim0 ibias_gm vcp vcn vdd 0 gm
+Xgm inp inn trim4 trim3 trim2 trim1 trim0 ibias_gm vcp vcn ibcp vdd 0 gm
 Vc vcp vcn 0
 
-* the pump on the gm's line: up, dn and en from sources, outputs held
+* the pump on the gm's ibcp line: up, dn and en from sources, outputs held
 Vup up 0 0
 Vdn dn 0 0
 Vec enc 0 {vdd}
-Xcp up dn enc ibias_gm cpp cpn vdd 0 cp
+Xcp up dn enc ibcp cpp cpn vdd 0 cp
 Vcpp cpp 0 @CM@
 Vcpn cpn 0 @CM@
 

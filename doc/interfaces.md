@@ -40,11 +40,11 @@ feeds the sampler's inp, not inside the blocks.
 | cgm_bias | en ibias_gm ibias_cp ibias_pul vdd vss |
 | pulser | ref en pulse pulseb vdd vss |
 | sampler | inp inn pulse pulseb outp outn vdd vss |
-| gm | inp inn trim3 trim2 trim1 trim0 ibias ioutp ioutn vdd vss (ibias: its diode sets the bias line that the cp shares) |
+| gm | inp inn trim4 trim3 trim2 trim1 trim0 ibias ioutp ioutn ibcp vdd vss (ibias: from cgm_bias; ibcp: its diode carries a replica of the trimmed stage-2 tail, the line the cp copies; Gm = Gm0 (13 + code) / 22) |
 | loop_filter | vcp vcn hold vsel1 vsel0 vdd vss |
-| loop_core | ref en ph0p ph0n band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 hold vsel1 vsel0 fll_en div_clk fll_active vcp vcn vdd vss (every block but the ring, its bias and buffers, and the divider; the whole macro and the settling run share it) |
+| loop_core | ref en ph0p ph0n band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 hold vsel1 vsel0 fll_en div_clk fll_active vcp vcn vdd vss (every block but the ring, its bias and buffers, and the divider; the whole macro and the settling run share it) |
 | pfd_dz | ref div en band4 band3 band2 band1 band0 up dn fll_active vdd vss (band: the ring's band code, which times the dead zone, D ≈ T_vco/4; doc/notes/pfd-dead-zone-from-band.md) |
-| cp | up dn en ibias vcp vcn vdd vss (ibias: a gate input on the gm's bias line, not a current) |
+| cp | up dn en ibias vcp vcn vdd vss (ibias: a gate input on the gm's ibcp line, not a current) |
 | div23 | (its own; see the file) |
 | divider | clk n4 n3 n2 n1 n0 rst div_clk vdd vss |
 | cml2cmos | inp inn out vdd vss |
