@@ -55,8 +55,9 @@ Steps:
          periods after it left out); positive: the crossings come later;
        - the check: slew of ph0p - ph0n at its crossing nearest the
          sampling instant, and the held value sp - sn HOLD_READ after it,
-         against the lock decks' at the same offset of the ring's
-         (unkicked) crossing from the sampling instant;
+         against each lock copy's (mid, pos and neg: every copy is driven
+         by the model) at the same offset of the ring's (unkicked)
+         crossing from the sampling instant;
        - the output impedance: KICK_GUARD + KICK_SPAN periods after the
          sample, a differential current pulse (Q_TEST a side, 6 ps) at
          ph0's rising crossing; each side's change against the period
@@ -65,7 +66,8 @@ Steps:
          C dv/dt = -v/R + i_test (impedance_fit): R and C a side.  The
          open sampler's input capacitance (AC deck) is taken off C, since
          each lock copy adds its own sampler.
-  4. Lock transients (benches/sampler_lock.sp): three copies, the gm
+  4. Lock transients (benches/sampler_lock.sp): three copies, each with
+     its own cgm_bias (its pump and pulser outputs open, as in loop_core), the gm
      outputs held by a floating source at Vc = 0 (mid), +0.12 V (pos) and
      -0.12 V (neg), each copy driven by its own model of ph0: per side R to
      vdd, C to ground, and the Norton current (vdd - v)/R - C dv/dt of
@@ -84,8 +86,8 @@ Steps:
      the hold bench read it) less the sampling instant (the pulse falling
      through vdd/2), in ps, at the lock point; positive: the crossing
      after the instant.
-  5. Mismatch: 50 fixed seeds (SEEDS), every FinFET of pulser, sampler and
-     gm given delvtrand ~ N(0, 0.020/sqrt(nfin)) V, drawn with
+  5. Mismatch: 50 fixed seeds (SEEDS), every FinFET of pulser, sampler,
+     gm and cgm_bias given delvtrand ~ N(0, 0.020/sqrt(nfin)) V, drawn with
      numpy.random.default_rng(seed) in netlist order; the three copies of a
      seed carry the same draw (one chip at three controls), in one
      transient, each copy at its own nominal lock point.  A seed's lock is
@@ -97,9 +99,10 @@ Steps:
      without uic, op_from_log): at ff with doubled wire loads a seed's own
      failed from every other start; the first reference cycle settles
      what the mismatch moves (two tt seeds: under 0.02 ps against a start
-     with the hold nodes alone held).  cgm_bias is left out of
-     the seed runs: their gm takes the current it gave in the nominal run
-     (its mismatch scales Gm by a few per cent and moves no zero).
+     with the hold nodes alone held).  Every copy, in the nominal runs and
+     in each seed's, is biased by its own cgm_bias (mismatched with the
+     seed's draw, as the rest of the copy): its mismatch scales the gm's
+     tail, so Gm and I_sat, as on the chip.
   6. DC decks of the gm alone (benches/sampler_gm.sp), input common mode at
      ph0's crossing level: Gm at trim codes 0, 9, 16, 31 (+-10 mV), output
      resistance (differential, code 9, Vc = +-0.12 V), and each seed's gm
@@ -129,7 +132,10 @@ ring_vc_mv, ring_f_ghz, ring_swing_mv (ph0p peak to peak), ring_r_ohm,
 ring_c_ff (a side, as handed to the copies), drive_slew_err_pct,
 drive_sample_err_ps, drive_spe_err_ps (the check, model less ring: the
 slew, the held difference over the ring's slew, and the static phase error
-the held and the loaded crossing's differences imply).  Exits non-zero on any failed run or missing measure, and when
+the held and the loaded crossing's differences imply; the largest in size
+over the three copies, each also printed as drive_*_{mid,pos,neg}), and
+gm_cm_mv_{mid,pos,neg} (the gm's output common mode in each nominal copy
+at its lock, so at Vc = 0 and at the window's +-0.12 V).  Exits non-zero on any failed run or missing measure, and when
 the check is out of tolerance.
 """
 import math
@@ -163,7 +169,7 @@ VC_CASES = (("mid", 0.0), ("pos", 0.12), ("neg", -0.12))
 TRIM_CODE = 9             # Gm0, binary 01001
 GM_CODES = (0, 9, 16, 31)
 LIN_PS = 8.0              # a seed's lock from the nominal slope within this
-BLOCKS = ("pulser", "sampler", "gm")          # mismatched in the seed runs
+BLOCKS = ("pulser", "sampler", "gm", "cgm_bias")   # mismatched in the seed runs
 
 # lock deck timing: first reference edge, then START_PERIODS ring periods to
 # the second (a short first cycle fills the hold nodes and lets the gm
@@ -655,6 +661,13 @@ def norton(ring, side, vdd, t_x):
     return " ".join(terms)
 
 
+def copy_bias(sfx):
+    """Each lock copy's own cgm_bias (cells' suffix SFX), its gm output into
+    the copy's bias line, its pump and pulser outputs open as in loop_core."""
+    return "\n".join(f"Xcgm_{k} en ib_{k} ibcpx_{k} ibpul_{k} vdd 0 cgm_bias{sfx}"
+                     for k, _ in VC_CASES)
+
+
 def lock_timing(ring):
     t_ref = N_DIV * ring["period"]
     e2 = E1 + START_PERIODS * ring["period"]
@@ -684,7 +697,9 @@ def lock_deck(header, netlist, ring, vdd, t_x, sfx, extra, bias, step, start=Non
                  f"let q = ts_{k} + {HOLD_READ:.6e}",
                  "set tq = \"$&q\"",
                  f"let hd_{k} = v(hp_{k})-v(hn_{k})",
-                 f"meas tran hv_{k} find hd_{k} at=$tq"]
+                 f"meas tran hv_{k} find hd_{k} at=$tq",
+                 f"let cmx_{k} = (v(op_{k})+v(on_{k}))/2",
+                 f"meas tran cm_{k} avg cmx_{k} from={tm['win0']:.6e} to={tm['win1']:.6e}"]
     meas += [f"meas tran pw_mid trig v(pulse_mid) val={vdd / 2:g} rise=2 targ v(pulse_mid) "
              f"val={vdd / 2:g} fall=2",
              f"meas tran tref when v(xc_mid.ref)={vdd / 2:g} rise=2",
@@ -705,7 +720,8 @@ def lock_deck(header, netlist, ring, vdd, t_x, sfx, extra, bias, step, start=Non
     return fill(LOCK_DECK, values)
 
 
-LOCK_WANT = [f"{w}_{k}" for k, _ in VC_CASES for w in ("iq", "ts", "tbr", "tl", "sl", "hv")] + \
+LOCK_WANT = [f"{w}_{k}" for k, _ in VC_CASES
+             for w in ("iq", "ts", "tbr", "tl", "sl", "hv", "cm")] + \
     ["pw_mid", "tref", "isup", "ibm"]
 
 
@@ -764,7 +780,7 @@ def main():
     ring_fets = 4 * finfet_count(subs, "delay_cell") + finfet_count(subs, "swing_bias") + \
         4 * finfet_count(subs, "cml2cmos") + path_fets + finfet_count(subs, "cgm_bias") + 2
     print(f"# corner {corner or '(not named)'}: trap at {step * 1e12:g} ps; ring deck "
-          f"{ring_fets} FinFETs, lock deck {3 * path_fets} (+ cgm_bias in the nominal runs)",
+          f"{ring_fets} FinFETs, lock deck {3 * path_fets} (each copy with its cgm_bias)",
           flush=True)
 
     # ---- 1. tune, as the hold bench tunes ------------------------------------
@@ -796,7 +812,7 @@ def main():
     t_s = tm["e2"] + ring["d_samp"]           # the expected sampling instant
     print(f"# budget lock runs: {tm['tstop'] * 1e9:.2f} ns x {3 * path_fets} FinFETs "
           f"({tm['tstop'] / step:.0f} steps) a run, {len(SEEDS)} seeds", flush=True)
-    cgm = "Xcgm en ib_mid ib_pos ib_neg vdd 0 cgm_bias"
+    cgm = copy_bias("")
     runs = []
     try:
         runs.append(lock_run(header, netlist, folder, "lock_nom_a", ring, vdd,
@@ -840,37 +856,43 @@ def main():
         op = op_from_log((Path(folder) / "lock_nom_c.log").read_text())
     except (OSError, ValueError) as err:
         raise SimError(f"nominal lock run c: {err}")
-    start = {n: v for n, v in op.items() if n not in DRIVEN and not n.startswith("xcgm.")}
+    start = {n: v for n, v in op.items() if n not in DRIVEN}
 
-    # ---- the check: the model against the ring in the deck ------------------
-    # held value and slew of the mid copy at the ring check's offset of the
+    # ---- the check: the model against the ring in the deck, every copy -------
+    # held value and slew of each copy at the ring check's offset of the
     # unkicked crossing from the sampling instant, interpolated over the runs
-    pts = sorted(((r["t_x"]["mid"] - r["ts_mid"], r["hv_mid"], r["sl_mid"],
-                   r["tl_mid"] - r["t_x"]["mid"]) for r in runs))
-    xs = np.array([q[0] for q in pts])
     d0 = ring["delta_open"]
-    if not xs[0] - 1e-12 <= d0 <= xs[-1] + 1e-12:
-        raise SimError(f"check: the ring's sample sits {d0 * 1e12:+.2f} ps from its crossing, "
-                       f"outside the lock runs' {xs[0] * 1e12:+.2f}..{xs[-1] * 1e12:+.2f} ps")
-    held_m = float(np.polyval(np.polyfit(xs, [q[1] for q in pts], 1), d0))
-    slew_m = float(np.polyval(np.polyfit(xs, [q[2] for q in pts], 1), d0))
-    slew_err = (slew_m - ring["slew"]) / ring["slew"] * 100
-    sample_err_ps = (held_m - ring["held"]) / ring["slew"] * 1e12
-    # the loaded crossing's lag behind the open-circuit one (the sampler's
-    # drag on ph0), and what the two differences make of the static phase
-    # error: the model's lock moves by -(held difference) / (d held / d t_x)
-    drag_m = float(np.polyval(np.polyfit(xs, [q[3] for q in pts], 1), d0))
-    dheld = float(np.polyfit(xs, [q[1] for q in pts], 1)[0])
     drag_r = ring["delta_loaded"] - ring["delta_open"]
-    spe_err_ps = (-(held_m - ring["held"]) / dheld + drag_m - drag_r) * 1e12
-    print(f"# check at {d0 * 1e12:+.2f} ps: slew {slew_m * 1e-9:.3f} (model) / "
-          f"{ring['slew'] * 1e-9:.3f} (ring) mV/ps, held {held_m * 1e3:+.2f} / "
-          f"{ring['held'] * 1e3:+.2f} mV, loaded crossing {drag_m * 1e12:+.2f} / "
-          f"{drag_r * 1e12:+.2f} ps after the open one: the model's static phase error "
-          f"{spe_err_ps:+.3f} ps off the ring's", flush=True)
+    check = {}
+    for k, _ in VC_CASES:
+        pts = sorted(((r["t_x"][k] - r[f"ts_{k}"], r[f"hv_{k}"], r[f"sl_{k}"],
+                       r[f"tl_{k}"] - r["t_x"][k]) for r in runs))
+        xs = np.array([q[0] for q in pts])
+        if not xs[0] - 1e-12 <= d0 <= xs[-1] + 1e-12:
+            raise SimError(f"check, {k}: the ring's sample sits {d0 * 1e12:+.2f} ps from its "
+                           f"crossing, outside the lock runs' {xs[0] * 1e12:+.2f}.."
+                           f"{xs[-1] * 1e12:+.2f} ps")
+        held_m = float(np.polyval(np.polyfit(xs, [q[1] for q in pts], 1), d0))
+        slew_m = float(np.polyval(np.polyfit(xs, [q[2] for q in pts], 1), d0))
+        # the loaded crossing's lag behind the open-circuit one (the
+        # sampler's drag on ph0), and what the two differences make of the
+        # static phase error: the model's lock moves by -(held difference)
+        # / (d held / d t_x)
+        drag_m = float(np.polyval(np.polyfit(xs, [q[3] for q in pts], 1), d0))
+        dheld = float(np.polyfit(xs, [q[1] for q in pts], 1)[0])
+        check[k] = {"slew": (slew_m - ring["slew"]) / ring["slew"] * 100,
+                    "sample": (held_m - ring["held"]) / ring["slew"] * 1e12,
+                    "spe": (-(held_m - ring["held"]) / dheld + drag_m - drag_r) * 1e12}
+        print(f"# check, {k} copy, at {d0 * 1e12:+.2f} ps: slew {slew_m * 1e-9:.3f} (model) / "
+              f"{ring['slew'] * 1e-9:.3f} (ring) mV/ps, held {held_m * 1e3:+.2f} / "
+              f"{ring['held'] * 1e3:+.2f} mV, loaded crossing {drag_m * 1e12:+.2f} / "
+              f"{drag_r * 1e12:+.2f} ps after the open one: the model's static phase error "
+              f"{check[k]['spe']:+.3f} ps off the ring's", flush=True)
+    worst_check = {w: max((check[k][w] for k, _ in VC_CASES), key=abs)
+                   for w in ("slew", "sample", "spe")}
+    slew_err, sample_err_ps, spe_err_ps = (worst_check[w] for w in ("slew", "sample", "spe"))
 
     # ---- 5. mismatch seeds, three copies a transient ---------------------------
-    seed_ib = "\n".join(f"ibs_{k} vdd ib_{k} {ibm:.6e}" for k, _ in VC_CASES)
     spe = {k: [] for k, _ in VC_CASES}
     shift_mid, lags, gm_texts, reruns, walls = [], [], [], 0, []
     for n, seed in enumerate(SEEDS):
@@ -878,13 +900,13 @@ def main():
         extra = mismatched(subs, BLOCKS, seed, tag)
         gm_texts.append(mismatched_one(extra, "gm", tag))
         r = lock_run(header, netlist, folder, f"lock_seed{n:02d}", ring, vdd, t0, step,
-                     sfx="_" + tag, extra=extra, bias=seed_ib, start=start)
+                     sfx="_" + tag, extra=extra, bias=copy_bias("_" + tag), start=start)
         walls.append(r["wall"])
         est = {k: t0[k] - r[f"iq_{k}"] / slope[k] for k, _ in VC_CASES}
         if any(abs(est[k] - t0[k]) * 1e12 > LIN_PS for k, _ in VC_CASES):
             reruns += 1
             r2 = lock_run(header, netlist, folder, f"lock_seed{n:02d}b", ring, vdd, est, step,
-                          sfx="_" + tag, extra=extra, bias=seed_ib, start=start)
+                          sfx="_" + tag, extra=extra, bias=copy_bias("_" + tag), start=start)
             walls.append(r2["wall"])
             for k, _ in VC_CASES:
                 try:
@@ -950,8 +972,8 @@ def main():
     if abs(spe_err_ps) > DRIVE_SPE_PS:
         bad.append(f"static phase error {spe_err_ps:+.3f} ps against +-{DRIVE_SPE_PS} ps")
     if bad:
-        raise SimError("the ring's model does not stand for the ring at this corner: "
-                       + "; ".join(bad))
+        raise SimError("the ring's model does not stand for the ring at this corner "
+                       "(worst of the three copies): " + "; ".join(bad))
 
     # ---- figures ----------------------------------------------------------------
     print(f"spe_3sigma_ps = {worst:.3f}")
@@ -983,6 +1005,11 @@ def main():
     print(f"drive_slew_err_pct = {slew_err:.3f}")
     print(f"drive_sample_err_ps = {sample_err_ps:.3f}")
     print(f"drive_spe_err_ps = {spe_err_ps:.3f}")
+    for k, _ in VC_CASES:
+        print(f"drive_slew_err_pct_{k} = {check[k]['slew']:.3f}")
+        print(f"drive_sample_err_ps_{k} = {check[k]['sample']:.3f}")
+        print(f"drive_spe_err_ps_{k} = {check[k]['spe']:.3f}")
+        print(f"gm_cm_mv_{k} = {rc['cm_' + k] * 1e3:.2f}")
     print(f"# wall time {time.monotonic() - wall0:.0f} s")
     return 0
 
