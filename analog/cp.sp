@@ -16,7 +16,9 @@
 *    (50 nA/fin), so its Vsg, and pbias, sit where the output PMOS's do.
 *  - transients: Cbp (pbias to vdd, its rail) and Cbn (ibias to vss) hold
 *    the mirror gates against the switches' kicks (a 70 mV kick once
-*    starved the PMOS for 50 ps); Cbn also filters the gm's bias line.
+*    starved the PMOS for 50 ps).  The ibcp line is 5 times the old bias
+*    line's impedance, so Cbn is 1 pF: at 50 fF the least whole pulse fell
+*    from 57 to 15 ps at tt (doc/notes/gm-stage2-trim.md).
 *  - timing: the NMOS switch gate (upe, dne) is an inverter of the PMOS
 *    gate; its 4-fin pull-down ends the NMOS pulse as soon as the PMOS one
 *    ends, so both conduct for the same time.
@@ -53,7 +55,7 @@ Nd2p dne dnn vdd vdd pmos_lvt l=20n nfin=2
 Nd2n dne dnn vss vss nmos_lvt l=20n nfin=4
 
 * ---- bias: ibias is the gm's ibcp line (its 40-fin diode at ~55 nA a fin at
-* code 9); no diode here, the cp only copies it ----
+* code 9, ~17 kOhm); no diode here, the cp only copies it ----
 * PMOS branch: a 40-fin copy (with a replica of the switch) into the PMOS
 * diode, 2 uA at tt (50 nA/fin, as the outputs)
 Nbc pbias ibias xc vss nmos_lvt l=20n nfin=40
@@ -80,7 +82,7 @@ Nsn2 xd upe vss vss nmos_rvt l=20n nfin=20
 
 * ---- mirror gate bypass: hold pbias and ibias against the switching kicks ----
 Cbp pbias vdd {100f*cap_scale}
-Cbn ibias vss {50f*cap_scale}
+Cbn ibias vss {1p*cap_scale}
 * ---- wire load on every driven net ----
 Cw2 upn vss {0.15f*wire_scale*cap_scale}
 Cw3 g1 vss {0.15f*wire_scale*cap_scale}

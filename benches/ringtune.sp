@@ -39,10 +39,16 @@ Vrefs refs 0 PULSE(0 {vdd} {tref1} 20p 20p 1.98n 4n)
 Rref refs ref 1k
 Cref ref 0 2f
 
-* sampling path on ph0, wired as in loop_core (trim code 9).  The gm's bias
-* sets only its second stage, which here drives the control sources; the
-* sampler's load is its first stage's input on a resistor tail, so the
-* bias line is left out (no cgm_bias, 24 FinFETs less a point)
+* sampling path on ph0, wired as in loop_core (trim code 9), the gm biased
+* by cgm_bias as in the loop.  Its second stage drives the control sources;
+* left unbiased, its slices' nodes float between off devices and the
+* transient failed at ff (NaN at Vc = -80 mV).  The pump's and the pulser's
+* bias outputs each drive a 10-fin diode, as in benches/sampler_ring.sp
+Xcgm en ibias ibias_cpx ibias_pul vddl 0 cgm_bias
+Nib_cp ibias_cpx ibias_cpx 0 0 nmos_lvt l=20n nfin=10
+Nib_pu ibias_pul ibias_pul 0 0 nmos_lvt l=20n nfin=10
+* a hint off cgm_bias's zero-current state at ff (-40 C), a nodeset only
+.nodeset v(xcgm.ng)=0.3
 Vt4 trim4 0 0
 Vt3 trim3 0 {vdd}
 Vt2 trim2 0 0

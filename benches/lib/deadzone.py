@@ -185,7 +185,10 @@ def operating_point(header, netlist, folder, name, band=None, trim=9):
              # a floor on every node for the idle pump at ff (-40 C)
              ".option rshunt=1e11 gmin=1e-15", ".control", "op"]
     names = []
-    probes = ["ibias"]
+    # the pump's line and the gm's own bias line (cgm_bias's output): with
+    # uic, a line left at 0 V starts the gm's tails, and the pump's line
+    # that copies them, off for tens of ns
+    probes = ["ibias", "ibgm"]
     for inst, cell in insts:
         probes += [f"{inst}.{n}" for n in _nodes(netlist, cell)]
     for i, n in enumerate(probes):
