@@ -54,18 +54,21 @@ and ss at -40 C, both at 0.665 V.
 | output CM at Vc = 0 / +0.12 V, mV | 349 / 344 | 329 / 323 | 368 / 363 | | |
 
 Sampler bench (`signoff sim signoff/romsa.toml sampler --corner C -j 1 --out
-build/s/sampler-C`, commit 55b77d8, tt and ss 22:26-22:34 UTC):
+build/s/sampler-C`, commit 55b77d8, 22:26-22:42 UTC). At ff the gm's window
+reaches past the +-0.45 V that benches/lib/ringtune.py sweeps (see Open), so
+the ff run was made with that sweep at +-0.60 V in the working tree, not
+committed; the window's ends at tt and ss lie inside +-0.45 V.
 
-| | tt | tt, wires x2 | ss | ss, wires x2 |
-|---|---|---|---|---|
-| static_phase (spe_3sigma_ps) | 3.012 | 3.139 | 4.360 | 4.706 |
-| gm_rout | 85.01 | 85.01 | 33.41 | 33.49 |
-| gm_offset_mv_3sigma | 11.00 | 11.00 | 11.22 | 11.22 |
-| offset_mv_3sigma (sampler and gm) | 12.11 | 13.09 | 12.52 | 13.10 |
-| gm_law_err_pct | 0.05 | 0.05 | 0.63 | 0.63 |
-| spe at Vc = -0.12 / 0 / +0.12 V, nominal, ps | 0.17 / 0.49 / 0.80 | 0.21 / 0.52 / 0.85 | -0.91 / 0.23 / 1.34 | -1.10 / 0.05 / 1.18 |
-| gm output CM at Vc = 0 / +-0.12 V, mV | 349.7 / 344.4 | 350.0 / 344.7 | 329.1 / 323.2 | 329.4 / 323.5 |
-| drive check, worst copy: slew %, sample ps, spe ps | -0.72, 0.37, -0.13 | -0.87, 0.50, -0.20 | 0.22, 0.55, -0.17 | -0.38, 0.39, -0.21 |
+| | tt | tt, wires x2 | ss | ss, wires x2 | ff | ff, wires x2 |
+|---|---|---|---|---|---|---|
+| static_phase (spe_3sigma_ps) | 3.012 | 3.139 | 4.360 | 4.706 | 2.914 | 2.960 |
+| gm_rout | 85.01 | 85.01 | 33.41 | 33.49 | 104.76 | 104.79 |
+| gm_offset_mv_3sigma | 11.00 | 11.00 | 11.22 | 11.22 | 10.87 | 10.87 |
+| offset_mv_3sigma (sampler and gm) | 12.11 | 13.09 | 12.52 | 13.10 | 12.09 | 12.27 |
+| gm_law_err_pct | 0.05 | 0.05 | 0.63 | 0.63 | 0.01 | 0.01 |
+| spe at Vc = -0.12 / 0 / +0.12 V, nominal, ps | 0.17 / 0.49 / 0.80 | 0.21 / 0.52 / 0.85 | -0.91 / 0.23 / 1.34 | -1.10 / 0.05 / 1.18 | 0.39 / 0.62 / 0.84 | 0.34 / 0.57 / 0.80 |
+| gm output CM at Vc = 0 / +-0.12 V, mV | 349.7 / 344.4 | 350.0 / 344.7 | 329.1 / 323.2 | 329.4 / 323.5 | 368.6 / 363.1 | 369.0 / 363.6 |
+| drive check, worst copy: slew %, sample ps, spe ps | -0.72, 0.37, -0.13 | -0.87, 0.50, -0.20 | 0.22, 0.55, -0.17 | -0.38, 0.39, -0.21 | -0.35, 0.17, -0.08 | -0.40, 0.32, -0.18 |
 
 pfd_cp bench (`signoff sim signoff/romsa.toml pfd_cp --corner C -j 1 --out
 build/s/pfd_cp-C-6`, commit 55b77d8, 22:24-22:26 UTC), every row met:
