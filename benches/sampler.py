@@ -135,7 +135,9 @@ slew, the held difference over the ring's slew, and the static phase error
 the held and the loaded crossing's differences imply; the largest in size
 over the three copies, each also printed as drive_*_{mid,pos,neg}), and
 gm_cm_mv_{mid,pos,neg} (the gm's output common mode in each nominal copy
-at its lock, so at Vc = 0 and at the window's +-0.12 V).  Exits non-zero on any failed run or missing measure, and when
+at its lock, so at Vc = 0 and at +-0.12 V), gm_window_low_mv,
+gm_window_high_mv (the control window the gm holds, from the tune) and
+gm_cm_window_low_mv, gm_cm_window_high_mv (the common mode at its ends).  Exits non-zero on any failed run or missing measure, and when
 the check is out of tolerance.
 """
 import math
@@ -784,7 +786,10 @@ def main():
           flush=True)
 
     # ---- 1. tune, as the hold bench tunes ------------------------------------
-    band, vc_r, kvco, vcm_r = ringtune.tune_to(header, netlist, folder, F_RING, RING_VC_SPAN)
+    tuned = {}
+    band, vc_r, kvco, vcm_r = ringtune.tune_to(header, netlist, folder, F_RING, RING_VC_SPAN,
+                                               record=tuned)
+    win = tuned["win"]
     f_tune = F_RING
     print(f"# tune: band {band}, control {vc_r * 1e3:+.2f} mV for {f_tune / 1e9:.3f} GHz, "
           f"gain {kvco / 1e9:.3f} GHz/V, common mode {vcm_r * 1e3:.1f} mV "
@@ -996,6 +1001,10 @@ def main():
     print(f"sampler_offset_mv_3sigma = {sam_off3:.3f}")
     print(f"pulseb_lag_sigma_ps = {lag.std(ddof=1):.3f}")
     print(f"ssp_power_uw = {vdd * (-rc['isup'] + ibm) * 1e6:.2f}")
+    print(f"gm_window_low_mv = {win.low_v * 1e3:.1f}")
+    print(f"gm_window_high_mv = {win.high_v * 1e3:.1f}")
+    print(f"gm_cm_window_low_mv = {win.cm_low_v * 1e3:.1f}")
+    print(f"gm_cm_window_high_mv = {win.cm_high_v * 1e3:.1f}")
     print(f"band = {band}")
     print(f"ring_vc_mv = {vc_r * 1e3:.2f}")
     print(f"ring_f_ghz = {ring['f'] / 1e9:.5f}")

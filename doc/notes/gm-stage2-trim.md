@@ -143,6 +143,15 @@ Other failures:
   the outputs' own ~10 fF gives 4.2 ns at tt, 4.6 ns at ss and 3.5 ns at ff,
   with 15 % undershoot; 10 fF a side gives 9.1 / 11.3 / 6.8 ns.
 
+## Other benches with this gm
+
+Runs of this branch (commit 57f2214), not the gm's own rows: the hold bench
+(`signoff sim signoff/romsa.toml hold --corner C -j 1`, 22:43-22:48 UTC) held
+lock at tt and ss, model_agreement 18.7 % at tt and 7.55 % at ss (limit 20; the
+CM now settles in ns, so the ring no longer follows a slow CM drift), ref_spur
+-49.55 / -46.04 dBc. The ring bench (22:48-22:52 UTC) met range_low,
+range_high and band_overlap at tt and ss, wires x1 and x2.
+
 ## Open
 
 The gm holds the control over a wider window: at ff |input| stays under the
