@@ -55,8 +55,9 @@ Steps:
          periods after it left out); positive: the crossings come later;
        - the check: slew of ph0p - ph0n at its crossing nearest the
          sampling instant, and the held value sp - sn HOLD_READ after it,
-         against the lock decks' at the same offset of the ring's
-         (unkicked) crossing from the sampling instant;
+         against each lock copy's (mid, pos and neg: every copy is driven
+         by the model) at the same offset of the ring's (unkicked)
+         crossing from the sampling instant;
        - the output impedance: KICK_GUARD + KICK_SPAN periods after the
          sample, a differential current pulse (Q_TEST a side, 6 ps) at
          ph0's rising crossing; each side's change against the period
@@ -65,7 +66,8 @@ Steps:
          C dv/dt = -v/R + i_test (impedance_fit): R and C a side.  The
          open sampler's input capacitance (AC deck) is taken off C, since
          each lock copy adds its own sampler.
-  4. Lock transients (benches/sampler_lock.sp): three copies, the gm
+  4. Lock transients (benches/sampler_lock.sp): three copies, each with
+     its own cgm_bias (its pump and pulser outputs open, as in loop_core), the gm
      outputs held by a floating source at Vc = 0 (mid), +0.12 V (pos) and
      -0.12 V (neg), each copy driven by its own model of ph0: per side R to
      vdd, C to ground, and the Norton current (vdd - v)/R - C dv/dt of
@@ -84,8 +86,8 @@ Steps:
      the hold bench read it) less the sampling instant (the pulse falling
      through vdd/2), in ps, at the lock point; positive: the crossing
      after the instant.
-  5. Mismatch: 50 fixed seeds (SEEDS), every FinFET of pulser, sampler and
-     gm given delvtrand ~ N(0, 0.020/sqrt(nfin)) V, drawn with
+  5. Mismatch: 50 fixed seeds (SEEDS), every FinFET of pulser, sampler,
+     gm and cgm_bias given delvtrand ~ N(0, 0.020/sqrt(nfin)) V, drawn with
      numpy.random.default_rng(seed) in netlist order; the three copies of a
      seed carry the same draw (one chip at three controls), in one
      transient, each copy at its own nominal lock point.  A seed's lock is
@@ -97,12 +99,13 @@ Steps:
      without uic, op_from_log): at ff with doubled wire loads a seed's own
      failed from every other start; the first reference cycle settles
      what the mismatch moves (two tt seeds: under 0.02 ps against a start
-     with the hold nodes alone held).  cgm_bias is left out of
-     the seed runs: their gm takes the current it gave in the nominal run
-     (its mismatch scales Gm by a few per cent and moves no zero).
+     with the hold nodes alone held).  Every copy, in the nominal runs and
+     in each seed's, is biased by its own cgm_bias (mismatched with the
+     seed's draw, as the rest of the copy): its mismatch scales the gm's
+     tail, so Gm and I_sat, as on the chip.
   6. DC decks of the gm alone (benches/sampler_gm.sp), input common mode at
-     ph0's crossing level: Gm at trim codes 0, 8, 15 (+-10 mV), output
-     resistance (differential, code 8, Vc = +-0.12 V), and each seed's gm
+     ph0's crossing level: Gm at trim codes 0, 9, 16, 31 (+-10 mV), output
+     resistance (differential, code 9, Vc = +-0.12 V), and each seed's gm
      output current at zero input (its own offset).  AC deck
      (benches/sampler_chold.sp): hold capacitance per side, and the open
      sampler's input capacitance.
@@ -116,8 +119,9 @@ stands in.
 Prints (figures): spe_3sigma_ps (worst over mid/pos/neg of |mean| + 3 sigma
 of the 50 seeds), spe_ps_mid, spe_ps_pos, spe_ps_neg (nominal),
 pulse_width_ps, t_insert_ps (ref pin rising through vdd/2 to the sampling
-instant), pulseb_lag_ps, c_hold_ff, kick_ps, gm_us_code0, gm_us_code8,
-gm_us_code15, rout_mohm, gm_rout, ks_mv_per_ps (the ring's slew,
+instant), pulseb_lag_ps, c_hold_ff, kick_ps, gm_us_code0, gm_us_code9,
+gm_us_code16, gm_us_code31, gm_law_err_pct (the largest |Gm(code) / Gm(9)
+/ ((13 + code) / 22) - 1| of those codes), rout_mohm, gm_rout, ks_mv_per_ps (the ring's slew,
 d(ph0p - ph0n)/dt, at its loaded crossing in the nominal mid copy),
 offset_mv_3sigma (sampler + gm, input-referred, |mean| + 3 sigma of the
 seeds' shift at Vc = 0, times ks), gm_offset_mv_3sigma (gm alone),
@@ -128,7 +132,12 @@ ring_vc_mv, ring_f_ghz, ring_swing_mv (ph0p peak to peak), ring_r_ohm,
 ring_c_ff (a side, as handed to the copies), drive_slew_err_pct,
 drive_sample_err_ps, drive_spe_err_ps (the check, model less ring: the
 slew, the held difference over the ring's slew, and the static phase error
-the held and the loaded crossing's differences imply).  Exits non-zero on any failed run or missing measure, and when
+the held and the loaded crossing's differences imply; the largest in size
+over the three copies, each also printed as drive_*_{mid,pos,neg}), and
+gm_cm_mv_{mid,pos,neg} (the gm's output common mode in each nominal copy
+at its lock, so at Vc = 0 and at +-0.12 V), gm_window_low_mv,
+gm_window_high_mv (the control window the gm holds, from the tune) and
+gm_cm_window_low_mv, gm_cm_window_high_mv (the common mode at its ends).  Exits non-zero on any failed run or missing measure, and when
 the check is out of tolerance.
 """
 import math
@@ -159,9 +168,10 @@ F_RING = N_DIV / T_REF                        # the ring's target, 4 GHz, as the
 RING_VC_SPAN = 0.08                           # tune controls at +-80 mV, as the hold bench's
 T_EDGE = 20e-12           # reference source edges, ahead of the two-inverter buffer
 VC_CASES = (("mid", 0.0), ("pos", 0.12), ("neg", -0.12))
-TRIM_CODE = 8
+TRIM_CODE = 9             # Gm0, binary 01001
+GM_CODES = (0, 9, 16, 31)
 LIN_PS = 8.0              # a seed's lock from the nominal slope within this
-BLOCKS = ("pulser", "sampler", "gm")          # mismatched in the seed runs
+BLOCKS = ("pulser", "sampler", "gm", "cgm_bias")   # mismatched in the seed runs
 
 # lock deck timing: first reference edge, then START_PERIODS ring periods to
 # the second (a short first cycle fills the hold nodes and lets the gm
@@ -259,7 +269,7 @@ def mismatched_one(text, name, suffix):
     return m.group(0)
 
 
-DRIVEN = {"vdd", "en", "refs", "trim0", "trim1", "trim2", "trim3",
+DRIVEN = {"vdd", "en", "refs", "trim0", "trim1", "trim2", "trim3", "trim4",
           "vdd_mid", "vdd_pos", "vdd_neg"}
 
 
@@ -316,6 +326,19 @@ def worst_spe(spe):
             raise ValueError(f"{k} case: {a.size} seeds, or a value that is not finite")
         per[k] = abs(a.mean()) + 3 * a.std(ddof=1)
     return max(per.values()), per
+
+
+def gm_law_error(gm):
+    """Largest deviation (per cent) of the trim law over the codes of GM:
+    |Gm(code) / Gm(TRIM_CODE) / ((13 + code) / (13 + TRIM_CODE)) - 1|.  GM
+    maps trim codes to Gm; without TRIM_CODE and one other code, or with a
+    Gm that is not finite and positive, raises ValueError."""
+    if TRIM_CODE not in gm or len(gm) < 2:
+        raise ValueError(f"gm_law_error: code {TRIM_CODE} and one other needed")
+    if not all(math.isfinite(g) and g > 0 for g in gm.values()):
+        raise ValueError("gm_law_error: a Gm that is not finite and positive")
+    g0 = gm[TRIM_CODE]
+    return max(abs(g / g0 / ((13 + c) / (13 + TRIM_CODE)) - 1) * 100 for c, g in gm.items())
 
 
 def lock_point(points):
@@ -640,6 +663,13 @@ def norton(ring, side, vdd, t_x):
     return " ".join(terms)
 
 
+def copy_bias(sfx):
+    """Each lock copy's own cgm_bias (cells' suffix SFX), its gm output into
+    the copy's bias line, its pump and pulser outputs open as in loop_core."""
+    return "\n".join(f"Xcgm_{k} en ib_{k} ibcpx_{k} ibpul_{k} vdd 0 cgm_bias{sfx}"
+                     for k, _ in VC_CASES)
+
+
 def lock_timing(ring):
     t_ref = N_DIV * ring["period"]
     e2 = E1 + START_PERIODS * ring["period"]
@@ -669,7 +699,9 @@ def lock_deck(header, netlist, ring, vdd, t_x, sfx, extra, bias, step, start=Non
                  f"let q = ts_{k} + {HOLD_READ:.6e}",
                  "set tq = \"$&q\"",
                  f"let hd_{k} = v(hp_{k})-v(hn_{k})",
-                 f"meas tran hv_{k} find hd_{k} at=$tq"]
+                 f"meas tran hv_{k} find hd_{k} at=$tq",
+                 f"let cmx_{k} = (v(op_{k})+v(on_{k}))/2",
+                 f"meas tran cm_{k} avg cmx_{k} from={tm['win0']:.6e} to={tm['win1']:.6e}"]
     meas += [f"meas tran pw_mid trig v(pulse_mid) val={vdd / 2:g} rise=2 targ v(pulse_mid) "
              f"val={vdd / 2:g} fall=2",
              f"meas tran tref when v(xc_mid.ref)={vdd / 2:g} rise=2",
@@ -690,7 +722,8 @@ def lock_deck(header, netlist, ring, vdd, t_x, sfx, extra, bias, step, start=Non
     return fill(LOCK_DECK, values)
 
 
-LOCK_WANT = [f"{w}_{k}" for k, _ in VC_CASES for w in ("iq", "ts", "tbr", "tl", "sl", "hv")] + \
+LOCK_WANT = [f"{w}_{k}" for k, _ in VC_CASES
+             for w in ("iq", "ts", "tbr", "tl", "sl", "hv", "cm")] + \
     ["pw_mid", "tref", "isup", "ibm"]
 
 
@@ -705,7 +738,7 @@ def lock_run(header, netlist, folder, name, ring, vdd, t_x, step, sfx="", extra=
 
 # ---------------------------------------------------------------- gm decks
 def trim_alters(code, vdd):
-    return [f"alter vt{b} dc = {vdd if (code >> b) & 1 else 0.0}" for b in range(4)]
+    return [f"alter vt{b} dc = {vdd if (code >> b) & 1 else 0.0}" for b in range(5)]
 
 
 def gm_dc(header, netlist, folder, name, vdd, vcm, ibias, points, extra="", copies=("",)):
@@ -714,7 +747,7 @@ def gm_dc(header, netlist, folder, name, vdd, vcm, ibias, points, extra="", copi
     lines = []
     for j, sfx in enumerate(copies):
         lines += [f"ib{j} vdd ib{j} {ibias:.6e}",
-                  f"X{j} inp inn trim3 trim2 trim1 trim0 ib{j} op{j} on{j} vdd 0 gm{sfx}",
+                  f"X{j} inp inn trim4 trim3 trim2 trim1 trim0 ib{j} op{j} on{j} ibcp{j} vdd 0 gm{sfx}",
                   f"vc{j} op{j} on{j} 0"]
     body = []
     for tag, vid, vc, code in points:
@@ -749,11 +782,14 @@ def main():
     ring_fets = 4 * finfet_count(subs, "delay_cell") + finfet_count(subs, "swing_bias") + \
         4 * finfet_count(subs, "cml2cmos") + path_fets + finfet_count(subs, "cgm_bias") + 2
     print(f"# corner {corner or '(not named)'}: trap at {step * 1e12:g} ps; ring deck "
-          f"{ring_fets} FinFETs, lock deck {3 * path_fets} (+ cgm_bias in the nominal runs)",
+          f"{ring_fets} FinFETs, lock deck {3 * path_fets} (each copy with its cgm_bias)",
           flush=True)
 
     # ---- 1. tune, as the hold bench tunes ------------------------------------
-    band, vc_r, kvco, vcm_r = ringtune.tune_to(header, netlist, folder, F_RING, RING_VC_SPAN)
+    tuned = {}
+    band, vc_r, kvco, vcm_r = ringtune.tune_to(header, netlist, folder, F_RING, RING_VC_SPAN,
+                                               record=tuned)
+    win = tuned["win"]
     f_tune = F_RING
     print(f"# tune: band {band}, control {vc_r * 1e3:+.2f} mV for {f_tune / 1e9:.3f} GHz, "
           f"gain {kvco / 1e9:.3f} GHz/V, common mode {vcm_r * 1e3:.1f} mV "
@@ -781,7 +817,7 @@ def main():
     t_s = tm["e2"] + ring["d_samp"]           # the expected sampling instant
     print(f"# budget lock runs: {tm['tstop'] * 1e9:.2f} ns x {3 * path_fets} FinFETs "
           f"({tm['tstop'] / step:.0f} steps) a run, {len(SEEDS)} seeds", flush=True)
-    cgm = "Xcgm en ib_mid ib_pos ib_neg vdd 0 cgm_bias"
+    cgm = copy_bias("")
     runs = []
     try:
         runs.append(lock_run(header, netlist, folder, "lock_nom_a", ring, vdd,
@@ -825,37 +861,43 @@ def main():
         op = op_from_log((Path(folder) / "lock_nom_c.log").read_text())
     except (OSError, ValueError) as err:
         raise SimError(f"nominal lock run c: {err}")
-    start = {n: v for n, v in op.items() if n not in DRIVEN and not n.startswith("xcgm.")}
+    start = {n: v for n, v in op.items() if n not in DRIVEN}
 
-    # ---- the check: the model against the ring in the deck ------------------
-    # held value and slew of the mid copy at the ring check's offset of the
+    # ---- the check: the model against the ring in the deck, every copy -------
+    # held value and slew of each copy at the ring check's offset of the
     # unkicked crossing from the sampling instant, interpolated over the runs
-    pts = sorted(((r["t_x"]["mid"] - r["ts_mid"], r["hv_mid"], r["sl_mid"],
-                   r["tl_mid"] - r["t_x"]["mid"]) for r in runs))
-    xs = np.array([q[0] for q in pts])
     d0 = ring["delta_open"]
-    if not xs[0] - 1e-12 <= d0 <= xs[-1] + 1e-12:
-        raise SimError(f"check: the ring's sample sits {d0 * 1e12:+.2f} ps from its crossing, "
-                       f"outside the lock runs' {xs[0] * 1e12:+.2f}..{xs[-1] * 1e12:+.2f} ps")
-    held_m = float(np.polyval(np.polyfit(xs, [q[1] for q in pts], 1), d0))
-    slew_m = float(np.polyval(np.polyfit(xs, [q[2] for q in pts], 1), d0))
-    slew_err = (slew_m - ring["slew"]) / ring["slew"] * 100
-    sample_err_ps = (held_m - ring["held"]) / ring["slew"] * 1e12
-    # the loaded crossing's lag behind the open-circuit one (the sampler's
-    # drag on ph0), and what the two differences make of the static phase
-    # error: the model's lock moves by -(held difference) / (d held / d t_x)
-    drag_m = float(np.polyval(np.polyfit(xs, [q[3] for q in pts], 1), d0))
-    dheld = float(np.polyfit(xs, [q[1] for q in pts], 1)[0])
     drag_r = ring["delta_loaded"] - ring["delta_open"]
-    spe_err_ps = (-(held_m - ring["held"]) / dheld + drag_m - drag_r) * 1e12
-    print(f"# check at {d0 * 1e12:+.2f} ps: slew {slew_m * 1e-9:.3f} (model) / "
-          f"{ring['slew'] * 1e-9:.3f} (ring) mV/ps, held {held_m * 1e3:+.2f} / "
-          f"{ring['held'] * 1e3:+.2f} mV, loaded crossing {drag_m * 1e12:+.2f} / "
-          f"{drag_r * 1e12:+.2f} ps after the open one: the model's static phase error "
-          f"{spe_err_ps:+.3f} ps off the ring's", flush=True)
+    check = {}
+    for k, _ in VC_CASES:
+        pts = sorted(((r["t_x"][k] - r[f"ts_{k}"], r[f"hv_{k}"], r[f"sl_{k}"],
+                       r[f"tl_{k}"] - r["t_x"][k]) for r in runs))
+        xs = np.array([q[0] for q in pts])
+        if not xs[0] - 1e-12 <= d0 <= xs[-1] + 1e-12:
+            raise SimError(f"check, {k}: the ring's sample sits {d0 * 1e12:+.2f} ps from its "
+                           f"crossing, outside the lock runs' {xs[0] * 1e12:+.2f}.."
+                           f"{xs[-1] * 1e12:+.2f} ps")
+        held_m = float(np.polyval(np.polyfit(xs, [q[1] for q in pts], 1), d0))
+        slew_m = float(np.polyval(np.polyfit(xs, [q[2] for q in pts], 1), d0))
+        # the loaded crossing's lag behind the open-circuit one (the
+        # sampler's drag on ph0), and what the two differences make of the
+        # static phase error: the model's lock moves by -(held difference)
+        # / (d held / d t_x)
+        drag_m = float(np.polyval(np.polyfit(xs, [q[3] for q in pts], 1), d0))
+        dheld = float(np.polyfit(xs, [q[1] for q in pts], 1)[0])
+        check[k] = {"slew": (slew_m - ring["slew"]) / ring["slew"] * 100,
+                    "sample": (held_m - ring["held"]) / ring["slew"] * 1e12,
+                    "spe": (-(held_m - ring["held"]) / dheld + drag_m - drag_r) * 1e12}
+        print(f"# check, {k} copy, at {d0 * 1e12:+.2f} ps: slew {slew_m * 1e-9:.3f} (model) / "
+              f"{ring['slew'] * 1e-9:.3f} (ring) mV/ps, held {held_m * 1e3:+.2f} / "
+              f"{ring['held'] * 1e3:+.2f} mV, loaded crossing {drag_m * 1e12:+.2f} / "
+              f"{drag_r * 1e12:+.2f} ps after the open one: the model's static phase error "
+              f"{check[k]['spe']:+.3f} ps off the ring's", flush=True)
+    worst_check = {w: max((check[k][w] for k, _ in VC_CASES), key=abs)
+                   for w in ("slew", "sample", "spe")}
+    slew_err, sample_err_ps, spe_err_ps = (worst_check[w] for w in ("slew", "sample", "spe"))
 
     # ---- 5. mismatch seeds, three copies a transient ---------------------------
-    seed_ib = "\n".join(f"ibs_{k} vdd ib_{k} {ibm:.6e}" for k, _ in VC_CASES)
     spe = {k: [] for k, _ in VC_CASES}
     shift_mid, lags, gm_texts, reruns, walls = [], [], [], 0, []
     for n, seed in enumerate(SEEDS):
@@ -863,13 +905,13 @@ def main():
         extra = mismatched(subs, BLOCKS, seed, tag)
         gm_texts.append(mismatched_one(extra, "gm", tag))
         r = lock_run(header, netlist, folder, f"lock_seed{n:02d}", ring, vdd, t0, step,
-                     sfx="_" + tag, extra=extra, bias=seed_ib, start=start)
+                     sfx="_" + tag, extra=extra, bias=copy_bias("_" + tag), start=start)
         walls.append(r["wall"])
         est = {k: t0[k] - r[f"iq_{k}"] / slope[k] for k, _ in VC_CASES}
         if any(abs(est[k] - t0[k]) * 1e12 > LIN_PS for k, _ in VC_CASES):
             reruns += 1
             r2 = lock_run(header, netlist, folder, f"lock_seed{n:02d}b", ring, vdd, est, step,
-                          sfx="_" + tag, extra=extra, bias=seed_ib, start=start)
+                          sfx="_" + tag, extra=extra, bias=copy_bias("_" + tag), start=start)
             walls.append(r2["wall"])
             for k, _ in VC_CASES:
                 try:
@@ -899,21 +941,25 @@ def main():
     # ---- 6. gm DC and the AC deck ------------------------------------------------
     vx = ring["vx"]
     pts = []
-    for code in (0, 8, 15):
+    for code in GM_CODES:
         pts += [(f"ip{code}", 0.01, 0.0, code), (f"in{code}", -0.01, 0.0, code)]
-    pts += [("rp", 0.0, 0.12, 8), ("rn", 0.0, -0.12, 8)]
+    pts += [("rp", 0.0, 0.12, TRIM_CODE), ("rn", 0.0, -0.12, TRIM_CODE)]
     g = gm_dc(header, netlist, folder, "gm_dc", vdd, vx, ibm, pts)
-    gm_us = {c: (g[f"ip{c}_0"] - g[f"in{c}_0"]) / 0.02 * 1e6 for c in (0, 8, 15)}
+    gm_us = {c: (g[f"ip{c}_0"] - g[f"in{c}_0"]) / 0.02 * 1e6 for c in GM_CODES}
+    try:
+        law_err = gm_law_error(gm_us)
+    except ValueError as err:
+        raise SimError(f"gm DC: {err}")
     gout = (g["rn_0"] - g["rp_0"]) / 0.24             # S, differential
     if gout <= 0:
         raise SimError("output conductance not positive")
     rout = 1.0 / gout
-    go = gm_dc(header, netlist, folder, "gm_seeds", vdd, vx, ibm, [("o", 0.0, 0.0, 8)],
+    go = gm_dc(header, netlist, folder, "gm_seeds", vdd, vx, ibm, [("o", 0.0, 0.0, TRIM_CODE)],
                extra="\n".join(gm_texts), copies=[f"_s{n:02d}" for n in range(len(SEEDS))])
     i0 = np.array([go[f"o_{j}"] for j in range(len(SEEDS))])
     off = np.asarray(shift_mid) * ks
     offset3 = abs(off.mean()) + 3 * off.std(ddof=1)
-    gmo = i0 / (gm_us[8] * 1e-6) * 1e3                 # gm alone, input-referred mV
+    gmo = i0 / (gm_us[TRIM_CODE] * 1e-6) * 1e3                 # gm alone, input-referred mV
     gm_off3 = abs(gmo.mean()) + 3 * gmo.std(ddof=1)
     # the sampler and pulser's share: the seed's lock shift less the part its
     # gm's own output current at Vc = 0 explains (i0 / slope)
@@ -931,8 +977,8 @@ def main():
     if abs(spe_err_ps) > DRIVE_SPE_PS:
         bad.append(f"static phase error {spe_err_ps:+.3f} ps against +-{DRIVE_SPE_PS} ps")
     if bad:
-        raise SimError("the ring's model does not stand for the ring at this corner: "
-                       + "; ".join(bad))
+        raise SimError("the ring's model does not stand for the ring at this corner "
+                       "(worst of the three copies): " + "; ".join(bad))
 
     # ---- figures ----------------------------------------------------------------
     print(f"spe_3sigma_ps = {worst:.3f}")
@@ -944,17 +990,21 @@ def main():
     print(f"pulseb_lag_ps = {(rc['tbr_mid'] - rc['ts_mid']) * 1e12:.2f}")
     print(f"c_hold_ff = {ch['c_hold'] * 1e15:.2f}")
     print(f"kick_ps = {ring['kick'] * 1e12:.3f}")
-    print(f"gm_us_code0 = {gm_us[0]:.4f}")
-    print(f"gm_us_code8 = {gm_us[8]:.4f}")
-    print(f"gm_us_code15 = {gm_us[15]:.4f}")
+    for code in GM_CODES:
+        print(f"gm_us_code{code} = {gm_us[code]:.4f}")
+    print(f"gm_law_err_pct = {law_err:.3f}")
     print(f"rout_mohm = {rout * 1e-6:.3f}")
-    print(f"gm_rout = {gm_us[8] * 1e-6 * rout:.2f}")
+    print(f"gm_rout = {gm_us[TRIM_CODE] * 1e-6 * rout:.2f}")
     print(f"ks_mv_per_ps = {ks:.3f}")
     print(f"offset_mv_3sigma = {offset3:.3f}")
     print(f"gm_offset_mv_3sigma = {gm_off3:.3f}")
     print(f"sampler_offset_mv_3sigma = {sam_off3:.3f}")
     print(f"pulseb_lag_sigma_ps = {lag.std(ddof=1):.3f}")
     print(f"ssp_power_uw = {vdd * (-rc['isup'] + ibm) * 1e6:.2f}")
+    print(f"gm_window_low_mv = {win.low_v * 1e3:.1f}")
+    print(f"gm_window_high_mv = {win.high_v * 1e3:.1f}")
+    print(f"gm_cm_window_low_mv = {win.cm_low_v * 1e3:.1f}")
+    print(f"gm_cm_window_high_mv = {win.cm_high_v * 1e3:.1f}")
     print(f"band = {band}")
     print(f"ring_vc_mv = {vc_r * 1e3:.2f}")
     print(f"ring_f_ghz = {ring['f'] / 1e9:.5f}")
@@ -964,6 +1014,11 @@ def main():
     print(f"drive_slew_err_pct = {slew_err:.3f}")
     print(f"drive_sample_err_ps = {sample_err_ps:.3f}")
     print(f"drive_spe_err_ps = {spe_err_ps:.3f}")
+    for k, _ in VC_CASES:
+        print(f"drive_slew_err_pct_{k} = {check[k]['slew']:.3f}")
+        print(f"drive_sample_err_ps_{k} = {check[k]['sample']:.3f}")
+        print(f"drive_spe_err_ps_{k} = {check[k]['spe']:.3f}")
+        print(f"gm_cm_mv_{k} = {rc['cm_' + k] * 1e3:.2f}")
     print(f"# wall time {time.monotonic() - wall0:.0f} s")
     return 0
 

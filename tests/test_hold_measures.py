@@ -271,3 +271,41 @@ class ModelInputs(unittest.TestCase):
         self.assertEqual((st["fll_active"], st["band"], st["trim"], st["n"], st["fll_en"]),
                          (1, 12, hold.TRIM, 16, 1))
         self.assertNotIn("kick0", st)
+
+
+class FreeAndKick(unittest.TestCase):
+    """free_and_kick on crossings with a known period, drift and kick."""
+
+    def crossings(self, period=250e-12, kick=1.2e-12, drift=0.0, n=48):
+        s = np.array([1.02e-9, 1.02e-9 + 4e-9, 1.02e-9 + 8e-9])
+        k = np.arange(n)
+        up = 0.1e-9 + k * period + drift * k ** 2
+        up = up + np.where(up > s[1], kick, 0.0)
+        tv = np.linspace(0, 12e-9, 50)
+        return up, s, (tv, -0.05 + 1e-3 * tv / 12e-9)
+
+    def test_known_kick_and_frequency(self):
+        up, s, vc = self.crossings()
+        kick, f, v, res = hold.free_and_kick(None, up, s, vc)
+        self.assertAlmostEqual(kick, 1.2e-12, delta=1e-15)
+        self.assertAlmostEqual(f, 4e9, delta=1e3)
+        self.assertAlmostEqual(v, -0.05 + 1e-3 * s[1] / 12e-9, delta=1e-9)
+        self.assertLess(res, 1e-15)
+
+    def test_sign_and_factor(self):
+        up, s, vc = self.crossings(kick=-2.4e-12)
+        self.assertAlmostEqual(hold.free_and_kick(None, up, s, vc)[0], -2.4e-12, delta=1e-15)
+
+    def test_drifting_period(self):
+        up, s, vc = self.crossings(drift=2e-16)
+        kick, f, _, _ = hold.free_and_kick(None, up, s, vc)
+        self.assertAlmostEqual(kick, 1.2e-12, delta=2e-15)
+        k_at = (s[1] - 0.1e-9) / 250e-12
+        self.assertAlmostEqual(f, 1 / (250e-12 + 2 * 2e-16 * k_at), delta=2e4)
+
+    def test_too_few_instants_or_crossings_fail(self):
+        up, s, vc = self.crossings()
+        with self.assertRaises(ValueError):
+            hold.free_and_kick(None, up, s[:2], vc)
+        with self.assertRaises(ValueError):
+            hold.free_and_kick(None, up[up < s[1] + 0.3e-9], s, vc)
