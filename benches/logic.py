@@ -34,9 +34,11 @@ TOP = "tb_romsa_logic"
 RESET_TB = ROOT / "tests" / "logic" / "reset_tb.sv"
 DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_tt_typical.txt"
 
-# ring Kvco scale, and the code the trim must clamp at (rho 0.6 and 1.8 of
-# the typical's, beyond the codes' 0.68 .. 1.32)
-KVCO_CASES = ((0.6, 15), (1.8, 0))
+# ring Kvco scale, and the code the trim must clamp at: rho 0.4 and 2.2 of
+# the typical's, beyond the 0.50 .. 1.66 the codes reach (Gm0 (13 + code) /
+# 22, 0.59 to 2.0 Gm0, against 1.02 Gm0 at code 9.4 at tt); the low one also
+# doubles the trim's windows (under 10 half counts apart)
+KVCO_CASES = ((0.4, 31), (2.2, 0))
 
 # band move: the band above the searched one made to lock at this share of
 # dV above mid, and whether the logic must move there. 1/8: about 0.4 % of f
@@ -54,6 +56,9 @@ BAND_MOVE_CASES = ((0.125, True), (0.75, False))
 MANUAL_N = 16
 TRIM_WINDOW = 96
 REACH_MARGIN = 1.0 / (4 * TRIM_WINDOW)
+
+# the trim's middle code, Gm0 (rtl/trim_cal.sv's reset value), written by hand
+MIDDLE_CODE = 9
 
 BUILD_TIMEOUT_S = 900
 RUN_TIMEOUT_S = 300
@@ -306,7 +311,7 @@ def main(argv):
                       f"+want_band={above if moves else searched}"]))
     far, near = manual_bands(params, MANUAL_N)
     runs.append((f"band_manual_n{MANUAL_N}", lambda: params,
-                 ["+run=band_manual", f"+n={MANUAL_N}", f"+far={far}", f"+near={near}", "+want_code=8"]))
+                 ["+run=band_manual", f"+n={MANUAL_N}", f"+far={far}", f"+near={near}", f"+want_code={MIDDLE_CODE}"]))
 
     checks = failures = 0
     print(f"# parameters {params}")

@@ -25,13 +25,13 @@ module apb_regs #(
   output logic        trim_manual,
   output logic [4:0]  ndiv,
   output logic [4:0]  band_written,
-  output logic [3:0]  trim_written,
+  output logic [4:0]  trim_written,
   output logic [7:0]  quiet_cycles,
   output logic [3:0]  loss_count,
   output logic [15:0] rho_target,
 
   input  logic [4:0]  band_in_use,
-  input  logic [3:0]  trim_in_use,
+  input  logic [4:0]  trim_in_use,
   input  logic        locked,
   input  logic        busy,
   input  logic        lost_lock_set,
@@ -82,7 +82,7 @@ module apb_regs #(
       ADDR_CTRL:    read_value[4:0]  = {trim_manual, band_manual, auto_relock, 1'b0, enable};
       ADDR_NDIV:    read_value[4:0]  = ndiv;
       ADDR_BAND:    read_value[4:0]  = band_in_use;
-      ADDR_TRIM:    read_value[3:0]  = trim_in_use;
+      ADDR_TRIM:    read_value[4:0]  = trim_in_use;
       ADDR_STATUS:  read_value[4:0]  = {held, band_fail, trim_fail, lost_lock, locked};
       ADDR_LOCKCFG: read_value[11:0] = {loss_count, quiet_cycles};
       ADDR_TRIMCFG: read_value[15:0] = rho_target;
@@ -101,7 +101,7 @@ module apb_regs #(
       trim_manual  <= 1'b0;
       ndiv         <= 5'd16;
       band_written <= 5'd16;
-      trim_written <= 4'd8;
+      trim_written <= 5'd9;
       quiet_cycles <= 8'd64;
       loss_count   <= 4'd4;
       rho_target   <= RHO_TARGET;
@@ -118,7 +118,7 @@ module apb_regs #(
       end
       if (write && sel_ndiv) ndiv         <= pwdata[4:0];
       if (write && sel_band) band_written <= pwdata[4:0];
-      if (write && sel_trim) trim_written <= pwdata[3:0];
+      if (write && sel_trim) trim_written <= pwdata[4:0];
       if (write && sel_lockcfg) begin
         quiet_cycles <= pwdata[7:0];
         loss_count   <= pwdata[11:8];

@@ -18,17 +18,17 @@ module band_search (
   input  logic [4:0] band_written,
   input  logic       run,
   input  logic       meas_done,
-  input  logic [8:0] meas_count,
+  input  logic [9:0] meas_count,
   input  logic       meas_late,
   input  logic       move_up,
   output logic       measure,
   output logic [4:0] band,
-  output logic [9:0] slow_half,
+  output logic [10:0] slow_half,
   output logic       slow_valid,
   output logic       done,
   output logic       fail
 );
-  localparam logic [8:0] TARGET_COUNT = 9'd32;
+  localparam logic [9:0] TARGET_COUNT = 10'd32;
 
   logic       active, fast, end_fail;
   logic [2:0] bit_index;

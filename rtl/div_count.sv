@@ -6,8 +6,8 @@
 // cycle before the end tells whether the last divided edge fell in the
 // window's last half cycle (late).
 module div_count #(
-  // 96 cycles at the fastest band and N = 14 is about 275 edges
-  parameter int WIDTH = 9,
+  // 192 cycles at the fastest band and N = 14 is about 550 edges
+  parameter int WIDTH = 10,
   parameter int TRIM_WINDOW = 96,
   parameter int SEARCH_WINDOW = 32
 ) (
@@ -18,18 +18,21 @@ module div_count #(
   input  logic             abort,
   input  logic             measure,
   input  logic             long_window,
+  input  logic             double_window,
   output logic             div_rst,
   output logic             done,
   output logic [WIDTH-1:0] count,
   output logic             late
 );
   // Band search 4 + 32 + 4 = 40 cycles a step, trim 16 + 96 + 4 = 116 a
-  // window. The filter's hold needs 16 cycles after a vsel change before we
-  // count; a band change only needs the band switches to settle.
-  localparam logic [6:0] SETTLE_SHORT = 7'd4;
-  localparam logic [6:0] WINDOW_SHORT = 7'(SEARCH_WINDOW);
-  localparam logic [6:0] SETTLE_LONG  = 7'd16;
-  localparam logic [6:0] WINDOW_LONG  = 7'(TRIM_WINDOW);
+  // window, or 16 + 192 + 4 = 212 doubled (double_window with long_window).
+  // The filter's hold needs 16 cycles after a vsel change before we count; a
+  // band change only needs the band switches to settle.
+  localparam logic [7:0] SETTLE_SHORT  = 8'd4;
+  localparam logic [7:0] WINDOW_SHORT  = 8'(SEARCH_WINDOW);
+  localparam logic [7:0] SETTLE_LONG   = 8'd16;
+  localparam logic [7:0] WINDOW_LONG   = 8'(TRIM_WINDOW);
+  localparam logic [7:0] WINDOW_DOUBLE = 8'(2 * TRIM_WINDOW);
 
   function automatic logic [WIDTH-1:0] gray_to_binary(input logic [WIDTH-1:0] gray);
     for (int i = 0; i < WIDTH; i++) gray_to_binary[i] = ^(gray >> i);
@@ -76,10 +79,10 @@ module div_count #(
   // window
   typedef enum logic [1:0] {IDLE, SETTLE, WINDOW, TAIL} phase_t;
   phase_t           phase;
-  logic [6:0]       timer, window;
+  logic [7:0]       timer, window;
   logic [WIDTH-1:0] start_count;
 
-  assign window = long_window ? WINDOW_LONG : WINDOW_SHORT;
+  assign window = !long_window ? WINDOW_SHORT : double_window ? WINDOW_DOUBLE : WINDOW_LONG;
 
   // Counting from the opening edge E0: the window closes at E(window),
   // gray_rise holds the sample of E(k) from E(k+1) on, so the start sample
@@ -103,25 +106,25 @@ module div_count #(
           div_rst <= !release_div;
           if (measure) begin
             phase   <= SETTLE;
-            timer   <= (long_window ? SETTLE_LONG : SETTLE_SHORT) - 7'd1;
+            timer   <= (long_window ? SETTLE_LONG : SETTLE_SHORT) - 8'd1;
             div_rst <= 1'b1;
           end
         end
         SETTLE:
           if (timer == 0) begin
             phase   <= WINDOW;
-            timer   <= window - 7'd1;
+            timer   <= window - 8'd1;
             div_rst <= 1'b0;
           end else begin
-            timer <= timer - 7'd1;
+            timer <= timer - 8'd1;
           end
         WINDOW: begin
-          if (timer == window - 7'd2) start_count <= gray_to_binary(gray_rise);
+          if (timer == window - 8'd2) start_count <= gray_to_binary(gray_rise);
           if (timer == 0) begin
             phase <= TAIL;
-            timer <= 7'd1;
+            timer <= 8'd1;
           end else begin
-            timer <= timer - 7'd1;
+            timer <= timer - 8'd1;
           end
         end
         TAIL:
@@ -131,7 +134,7 @@ module div_count #(
             late  <= gray_rise != gray_fall_aligned;
             done  <= 1'b1;
           end else begin
-            timer <= timer - 7'd1;
+            timer <= timer - 8'd1;
           end
         default: phase <= IDLE;
       endcase

@@ -10,7 +10,8 @@
 module romsa_ctrl #(
   // At tt, Kvco is about 1.46 GHz/V and dV = vdd/7 = 0.1 V, so the trim's
   // count difference is 96 x 1.46e9 x 0.2 / (N x 250e6), about 112/N, and
-  // rho = N x delta about 112; code 8 (Gm0 x 1.02) wants 112 x 1.02 = 114.
+  // rho = N x delta about 112; Gm0 x 114 / 112 wants code 22 x 1.02 - 13 =
+  // 9.4, so 9 (Gm0).
   parameter logic [15:0] RHO_TARGET = 16'd114
 ) (
   input  logic        pclk,
@@ -25,7 +26,7 @@ module romsa_ctrl #(
   output logic        pslverr,
   output logic        en,
   output logic [4:0]  band,
-  output logic [3:0]  trim,
+  output logic [4:0]  trim,
   output logic [4:0]  n,
   output logic        hold,
   output logic [1:0]  vsel,
@@ -42,7 +43,8 @@ module romsa_ctrl #(
   // registers
   logic        enable, start, auto_relock, band_manual, trim_manual;
   logic [4:0]  ndiv, band_written;
-  logic [3:0]  trim_written, loss_count;
+  logic [4:0]  trim_written;
+  logic [3:0]  loss_count;
   logic [7:0]  quiet_cycles;
   logic [15:0] rho_target;
 
@@ -50,13 +52,13 @@ module romsa_ctrl #(
   logic       busy, load, closing, band_run, trim_run;
   logic       band_measure, band_done, band_fail;
   logic       trim_measure, trim_done, trim_fail, range_fail;
-  logic       move_up, slow_valid;
-  logic [9:0] slow_half;
+  logic       move_up, slow_valid, double_window;
+  logic [10:0] slow_half;
   logic       lost;
 
   // measurement
   logic       meas_done, meas_late;
-  logic [8:0] meas_count;
+  logic [9:0] meas_count;
 
   apb_regs #(.RHO_TARGET(RHO_TARGET)) u_regs (
     .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata,
@@ -84,14 +86,14 @@ module romsa_ctrl #(
   trim_cal #(.WINDOW(TRIM_WINDOW), .SEARCH_WINDOW(SEARCH_WINDOW)) u_trim (
     .pclk, .presetn, .load, .trim_manual, .trim_written, .band_manual, .run(trim_run),
     .meas_done, .meas_count, .meas_late, .n, .rho_target, .slow_half, .slow_valid,
-    .measure(trim_measure), .move_up, .trim, .vsel, .done(trim_done), .fail(trim_fail),
+    .measure(trim_measure), .double_window, .move_up, .trim, .vsel, .done(trim_done), .fail(trim_fail),
     .range_fail
   );
 
   div_count #(.TRIM_WINDOW(TRIM_WINDOW), .SEARCH_WINDOW(SEARCH_WINDOW)) u_count (
     .pclk, .presetn, .div_clk,
     .release_div(closing), .abort(!(band_run || trim_run)),
-    .measure(band_measure || trim_measure), .long_window(trim_run),
+    .measure(band_measure || trim_measure), .long_window(trim_run), .double_window,
     .div_rst, .done(meas_done), .count(meas_count), .late(meas_late)
   );
 

@@ -1,42 +1,51 @@
 // Gm trim.
 // The loop gain goes as N times the count difference between the control's
 // trim points, so we hold the filter at +dV and then at -dV, count divided
-// edges over 96 reference cycles from a divider reset at each, and set
-// code = round((rho_target / rho - 0.70) / 0.04) with rho = N (C+ - C-).
-// Rather than divide, a four-step successive approximation finds the largest
-// code whose midpoint with the code below, rho (68 + 4 code), is still under
-// 100 rho_target; a tie so goes to the lower code.
+// edges over 96 reference cycles from a divider reset at each, and set the
+// code nearest 22 rho_target / rho - 13 with rho = N (C+ - C-): the gm is
+// Gm0 (13 + code) / 22, code 0..31.
+// Rather than divide, a five-step successive approximation finds the largest
+// code whose midpoint with the code below, rho (25 + 2 code) / 2, is still
+// under 22 rho_target; a tie so goes to the lower code.
+// Where the two windows differ by under 10 half counts (a weak ring, where
+// the code asked is high), one half count is more than 5 % of rho, so both
+// windows are counted again over 192 cycles and the code is taken from
+// those (rho in quarter counts of a 96-cycle window).
 // The same two counts place the lock control. After a band search they also
 // say whether the band above, whose count the search kept, locks nearer mid
 // (below); if so we move to it. We leave the filter held at the trim point
 // nearest the lock control of the band in use (-dV, 0 or +dV) and the loop
 // closes from there. The code stays the one the measured rho gives.
 // With BAND manual the sequence runs both windows whatever TRIM says (a
-// manual code is kept; only the counts are used) and refuses the band
-// (range_fail) when its lock control lies past a trim point: beyond +dV the
-// ring's gain falls to 0.2 to 0.4 of the chord and the loop rings, slips a
-// ring cycle or leaves the control window.
+// manual code is kept; only the counts are used, never doubled) and refuses
+// the band (range_fail) when its lock control lies past a trim point: beyond
+// +dV the ring's gain falls to 0.2 to 0.4 of the chord and the loop rings,
+// slips a ring cycle or leaves the control window.
 module trim_cal #(
   parameter int WINDOW        = 96,
-  parameter int SEARCH_WINDOW = 32
+  parameter int SEARCH_WINDOW = 32,
+  // count difference (half counts of WINDOW) under which both windows are
+  // counted again over 2 WINDOW
+  parameter int DOUBLE_BELOW  = 10
 ) (
   input  logic        pclk,
   input  logic        presetn,
   input  logic        load,
   input  logic        trim_manual,
-  input  logic [3:0]  trim_written,
+  input  logic [4:0]  trim_written,
   input  logic        band_manual,
   input  logic        run,
   input  logic        meas_done,
-  input  logic [8:0]  meas_count,
+  input  logic [9:0]  meas_count,
   input  logic        meas_late,
   input  logic [4:0]  n,
   input  logic [15:0] rho_target,
-  input  logic [9:0]  slow_half,
+  input  logic [10:0] slow_half,
   input  logic        slow_valid,
   output logic        measure,
+  output logic        double_window,
   output logic        move_up,
-  output logic [3:0]  trim,
+  output logic [4:0]  trim,
   output logic [1:0]  vsel,
   output logic        done,
   output logic        fail,
@@ -47,7 +56,7 @@ module trim_cal #(
   localparam logic [1:0] VSEL_MINUS = 2'b10;
 
   // 2 (4 W - 1) for div_count's trim window of W cycles
-  localparam logic [11:0] LOCK_SUM = 12'(2 * (4 * WINDOW - 1));
+  localparam logic [12:0] LOCK_SUM = 13'(2 * (4 * WINDOW - 1));
 
   // Band move. Units of the window sum S = h+ + h-: 4 W = 384 units are
   // N fref, so one unit is 0.26 % of f.
@@ -71,45 +80,51 @@ module trim_cal #(
   // mid. The code stays the one B's chord gives (B+1's own chord is smaller
   // by the band step, about one code).
   localparam int UNIT_RATIO = WINDOW / SEARCH_WINDOW;               // 3
-  localparam logic [9:0]         SLOW_NEAR   = 10'(2 * SEARCH_WINDOW - 1);
-  localparam logic signed [10:0] MOVE_DELTA  = 11'(4 * UNIT_RATIO);  // 12
-  localparam logic signed [12:0] MOVE_EXCESS = 13'(UNIT_RATIO);      // 3
-  localparam logic signed [12:0] LOCK_HALF   = 13'(4 * WINDOW - 1);
+  localparam logic [10:0]        SLOW_NEAR   = 11'(2 * SEARCH_WINDOW - 1);
+  localparam logic signed [11:0] MOVE_DELTA  = 12'(4 * UNIT_RATIO);  // 12
+  localparam logic signed [13:0] MOVE_EXCESS = 14'(UNIT_RATIO);      // 3
+  localparam logic signed [13:0] LOCK_HALF   = 14'(4 * WINDOW - 1);
+  localparam logic signed [11:0] DOUBLE_DELTA = 12'(DOUBLE_BELOW);
 
   // Reach of a manual band. h + 1/2 estimates 2 W f / (N f_ref), 2 W at the
   // target, so with the chord's line the lock control lies past +dV exactly
   // when 2 h+ < 4 W - 1 (the ring slow even at +dV) and past -dV when
   // 2 h- > 4 W - 1 (fast even at -dV); 4 W - 1 is odd, so there is no tie.
-  localparam logic [10:0] LOCK_ODD = 11'(4 * WINDOW - 1);
+  localparam logic [11:0] LOCK_ODD = 12'(4 * WINDOW - 1);
 
   // The filter's hold settles in 64 ns (16 cycles) after vsel changes. hold
   // falls two edges after this count runs out.
   localparam logic [3:0] PRESET_WAIT = 4'd14;
 
-  typedef enum logic [2:0] {IDLE, PLUS, MINUS, PRODUCT, SEARCH, FINISH, HALT} state_t;
+  typedef enum logic [3:0] {IDLE, PLUS, MINUS, PLUS2, MINUS2, PRODUCT, SEARCH, FINISH, HALT} state_t;
   state_t state;
 
-  // in half counts: rho2 = 2 rho, and target2 = 200 rho_target to match
-  // rho2 (70 + 4 code)
-  logic        [9:0]  half_count, half_plus;
-  logic signed [10:0] delta2;
-  logic signed [15:0] rho2;
+  // rho2 = N delta2 is 2 rho in half counts of 96-cycle windows and 4 rho
+  // in half counts of doubled ones; target2 = 88 or 176 rho_target matches
+  // it in rho2 (25 + 2 code) < target2
+  logic        [10:0] half_count, half_plus;
+  logic signed [11:0] delta2;
+  logic signed [17:0] rho2;
   logic        [23:0] target2;
-  logic        [3:0]  code, trial;
-  logic        [1:0]  bit_index;
-  logic        [7:0]  midpoint;      // 68 + 4 x 15 = 128 needs 8 bits
-  logic signed [25:0] trial_product, target_wide;
+  logic        [4:0]  code, trial;
+  logic        [2:0]  bit_index;
+  logic        [6:0]  midpoint;      // 25 + 2 x 31 = 87 needs 7 bits
+  logic signed [27:0] trial_product, target_wide;
   logic               below, above;
-  logic        [11:0] sum_minus, sum_plus;
+  logic        [12:0] sum_minus, sum_plus;
   logic        [3:0]  settle;
-  logic signed [10:0] delta_now;
-  logic signed [12:0] excess;
+  logic signed [11:0] delta_now;
+  logic signed [13:0] excess;
   logic               move, out_of_reach;
+  logic        [1:0]  vsel_near;     // the trim point chosen, kept over doubled windows
+  logic               doubled;       // delta2 is from the doubled windows
 
   // Each window is read in half counts, 2C + 1 with no divided edge in its
   // last half cycle and 2C with one, so C+ - C- errs by half a count where
   // whole counts err by one: 7 % of rho at N = 16 (about 7 counts) instead of
-  // 14 %, against a code step of 4 %.
+  // 14 %, against a code step of 2.3 to 7.7 % (1 / (13 + code)). Half a
+  // count is 1 / delta2 of rho: 10 % at 10 half counts; under 10 (13 % at
+  // the 7.5 of 1.9 Gm0 at N = 16) the doubled windows halve it.
   assign half_count = {meas_count, !meas_late};
 
   // Nearest trim point. A window of W cycles holds W divided edges at lock,
@@ -117,8 +132,8 @@ module trim_cal #(
   // the lock control is dV (4 W - 1 - h+ - h-) / (h+ - h-). It lies below
   // -dV/2 when h+ + 3 h- > 2 (4 W - 1), above +dV/2 when 3 h+ + h- is less.
   // With no gain (h+ <= h-) we stay at 0.
-  assign sum_minus = 12'(half_plus) + 12'(half_count) * 12'd3;
-  assign sum_plus  = 12'(half_plus) * 12'd3 + 12'(half_count);
+  assign sum_minus = 13'(half_plus) + 13'(half_count) * 13'd3;
+  assign sum_plus  = 13'(half_plus) * 13'd3 + 13'(half_count);
 
   // band move, as the MINUS window closes (half_count is then h-)
   assign delta_now = $signed({1'b0, half_plus}) - $signed({1'b0, half_count});
@@ -131,21 +146,24 @@ module trim_cal #(
                      && ({half_plus, 1'b0} < LOCK_ODD || {half_count, 1'b0} > LOCK_ODD);
 
   // code search
-  assign trial         = code | (4'd1 << bit_index);
-  assign midpoint      = 8'd68 + {2'b00, trial, 2'b00};
-  assign target_wide   = $signed({2'b00, target2});
-  assign trial_product = 26'(rho2) * $signed({18'd0, midpoint});
+  assign trial         = code | (5'd1 << bit_index);
+  assign midpoint      = 7'd25 + {1'b0, trial, 1'b0};
+  assign target_wide   = $signed({4'b0000, target2});
+  assign trial_product = 28'(rho2) * $signed({21'd0, midpoint});
 
-  // half a code below 0 and above 15: rho x 68 and rho x 132
-  assign below = 26'(rho2) * 26'sd68 > target_wide;
-  assign above = 26'(rho2) * 26'sd132 < target_wide;
+  // half a code below 0 and above 31: rho2 x 25 and rho2 x 89
+  assign below = 28'(rho2) * 28'sd25 > target_wide;
+  assign above = 28'(rho2) * 28'sd89 < target_wide;
 
   always_ff @(posedge pclk or negedge presetn)
     if (!presetn) begin
       state     <= IDLE;
-      trim      <= 4'd8;
+      trim      <= 5'd9;
       vsel      <= VSEL_MID;
+      vsel_near <= VSEL_MID;
       measure   <= 1'b0;
+      double_window <= 1'b0;
+      doubled   <= 1'b0;
       move_up   <= 1'b0;
       done       <= 1'b0;
       fail       <= 1'b0;
@@ -163,12 +181,13 @@ module trim_cal #(
       done       <= 1'b0;
       fail       <= 1'b0;
       range_fail <= 1'b0;
-      if (load) trim <= trim_manual ? trim_written : 4'd8;
+      if (load) trim <= trim_manual ? trim_written : 5'd9;
       if (settle != 4'd0) settle <= settle - 4'd1;
 
       if (!run) begin
-        state <= IDLE;
-        vsel  <= VSEL_MID;
+        state         <= IDLE;
+        vsel          <= VSEL_MID;
+        double_window <= 1'b0;
       end else case (state)
         IDLE: begin
           vsel    <= VSEL_PLUS;
@@ -184,7 +203,8 @@ module trim_cal #(
           end
         MINUS:
           if (meas_done) begin
-            delta2 <= delta_now;
+            delta2  <= delta_now;
+            doubled <= 1'b0;
             if (out_of_reach) begin
               // refused: the filter back to mid, the code as it was
               range_fail <= 1'b1;
@@ -192,42 +212,73 @@ module trim_cal #(
               vsel       <= VSEL_MID;
               state      <= HALT;
             end else begin
-              state <= PRODUCT;
-              if (move) begin
-                // one band slower; the band and vsel settle together
-                move_up <= 1'b1;
-                vsel    <= VSEL_MID;
-                settle  <= PRESET_WAIT;
-              end else if (half_plus > half_count && sum_minus > LOCK_SUM) begin
-                vsel <= VSEL_MINUS;
-              end else if (half_plus > half_count && sum_plus < LOCK_SUM) begin
-                vsel   <= VSEL_PLUS;
-                settle <= PRESET_WAIT;
+              // the trim point: the band moved, or nearest the lock control
+              if (move || !(half_plus > half_count)) vsel_near <= VSEL_MID;
+              else if (sum_minus > LOCK_SUM)         vsel_near <= VSEL_MINUS;
+              else if (sum_plus < LOCK_SUM)          vsel_near <= VSEL_PLUS;
+              else                                   vsel_near <= VSEL_MID;
+              if (!trim_manual && !move && delta_now < DOUBLE_DELTA) begin
+                // too few half counts for the code: both windows again, doubled
+                double_window <= 1'b1;
+                vsel          <= VSEL_PLUS;
+                measure       <= 1'b1;
+                state         <= PLUS2;
               end else begin
-                vsel   <= VSEL_MID;
-                settle <= PRESET_WAIT;
+                state <= PRODUCT;
+                if (move) begin
+                  // one band slower; the band and vsel settle together
+                  move_up <= 1'b1;
+                  vsel    <= VSEL_MID;
+                  settle  <= PRESET_WAIT;
+                end else if (half_plus > half_count && sum_minus > LOCK_SUM) begin
+                  vsel <= VSEL_MINUS;
+                end else if (half_plus > half_count && sum_plus < LOCK_SUM) begin
+                  vsel   <= VSEL_PLUS;
+                  settle <= PRESET_WAIT;
+                end else begin
+                  vsel   <= VSEL_MID;
+                  settle <= PRESET_WAIT;
+                end
               end
             end
           end
+        PLUS2:
+          if (meas_done) begin
+            half_plus <= half_count;
+            vsel      <= VSEL_MINUS;
+            measure   <= 1'b1;
+            state     <= MINUS2;
+          end
+        // the code from the doubled windows, the trim point from the first
+        // pair (its rules are set for 96 cycles)
+        MINUS2:
+          if (meas_done) begin
+            delta2        <= delta_now;
+            doubled       <= 1'b1;
+            double_window <= 1'b0;
+            vsel          <= vsel_near;
+            if (vsel_near != VSEL_MINUS) settle <= PRESET_WAIT;
+            state         <= PRODUCT;
+          end
         PRODUCT: begin
-          rho2      <= 16'($signed({1'b0, n})) * 16'(delta2);
-          target2   <= 24'(rho_target) * 24'd200;
+          rho2      <= 18'($signed({1'b0, n})) * 18'(delta2);
+          target2   <= 24'(rho_target) * (doubled ? 24'd176 : 24'd88);
           code      <= '0;
-          bit_index <= 2'd3;
+          bit_index <= 3'd4;
           state     <= SEARCH;
         end
         SEARCH: begin
           if (trial_product < target_wide) code <= trial;
-          if (bit_index == 2'd0) state <= FINISH;
-          else                   bit_index <= bit_index - 2'd1;
+          if (bit_index == 3'd0) state <= FINISH;
+          else                   bit_index <= bit_index - 3'd1;
         end
-        // A clamped code, or no gain seen, fails; with no gain we take 15,
+        // A clamped code, or no gain seen, fails; with no gain we take 31,
         // where rho_target / rho goes as rho falls to zero. A manual code
         // is kept and does not fail.
         FINISH:
           if (settle == 4'd0) begin
             if (!trim_manual) begin
-              trim <= (delta2 > 0) ? code : 4'd15;
+              trim <= (delta2 > 0) ? code : 5'd31;
               fail <= (delta2 <= 0) || below || above;
             end
             done  <= 1'b1;

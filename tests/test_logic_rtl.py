@@ -83,6 +83,20 @@ class LogicBenches(unittest.TestCase):
                                 [BENCH / "pll_standin.sv", BENCH / "ctrl_standin_tb.sv"])
         self.assertGreater(failures, 0, "the stand-in bench missed a manual band out of reach")
 
+    def test_standin_catches_windows_never_doubled(self):
+        failures = self.planted("trim_cal.sv", "if (!trim_manual && !move && delta_now < DOUBLE_DELTA)",
+                                "if (1'b0 && !trim_manual && !move && delta_now < DOUBLE_DELTA)",
+                                "the trim's windows never double",
+                                [BENCH / "pll_standin.sv", BENCH / "ctrl_standin_tb.sv"])
+        self.assertGreater(failures, 0, "the stand-in bench missed windows that never double")
+
+    def test_standin_catches_the_old_law(self):
+        failures = self.planted("trim_cal.sv", "assign midpoint      = 7'd25 + {1'b0, trial, 1'b0};",
+                                "assign midpoint      = 7'd26 + {1'b0, trial, 1'b0};",
+                                "the code's midpoints one half code high",
+                                [BENCH / "pll_standin.sv", BENCH / "ctrl_standin_tb.sv"])
+        self.assertGreater(failures, 0, "the stand-in bench missed midpoints half a code off")
+
     def test_standin_bench(self):
         failures, text = bench_failures([BENCH / "pll_standin.sv", BENCH / "ctrl_standin_tb.sv"],
                                         RTL, self.work.name)

@@ -46,6 +46,17 @@ module tb_romsa_logic;
   always @(negedge dut.hold) preset_vsel = dut.vsel;
   always @(posedge dut.u_ctrl.trim_run) searched = int'(dut.band);
 
+  // the first pair's half counts (96 cycles): they place the trim point and
+  // decide the band move; under 10 half counts apart, doubled windows then
+  // give the code (rtl/trim_cal.sv)
+  localparam int TRIM_MINUS = 2;   // trim_cal's state MINUS
+  int hp96 = 0, hm96 = 0;
+  always @(posedge ref_clk)
+    if (dut.u_ctrl.u_trim.state == TRIM_MINUS && dut.u_ctrl.u_trim.meas_done) begin
+      hp96 = dut.u_ctrl.u_trim.half_plus;
+      hm96 = dut.u_ctrl.u_trim.half_count;
+    end
+
   // checks
   int    checks = 0, failures = 0, case_checks, case_failures, errors_at_case;
   string case_name;
@@ -177,8 +188,8 @@ module tb_romsa_logic;
   // half counts, and the band found lies more than 3 units (of 384) above.
   function automatic bit move_formula();
     int h_plus, h_minus;
-    h_plus  = int'(dut.u_ctrl.u_trim.half_plus);
-    h_minus = h_plus - int'(dut.u_ctrl.u_trim.delta2);
+    h_plus  = hp96;
+    h_minus = hm96;
     return int'(dut.u_ctrl.u_band.slow_half) == 63 && h_plus - h_minus > 12
         && h_plus + h_minus - (4 * 96 - 1) > 3;
   endfunction
@@ -202,19 +213,25 @@ module tb_romsa_logic;
                      lock_control(code, n_value), code != searched, move_formula());
   endfunction
 
-  // the trim's code, as the logic computes it from rho = N x delta2 / 2
-  function automatic int code_formula(input int n_value, input int delta2, input int rho_target);
-    real rho, ideal;
-    if (delta2 <= 0) return 15;
-    rho   = n_value * delta2 / 2.0;
-    ideal = $ceil((rho_target / rho - 0.70) / 0.04 - 0.5);
+  // rho = N x delta2 / 2 from 96-cycle windows, / 4 from doubled ones
+  function automatic real rho_of(input int n_value, input int delta2, input bit doubled);
+    return n_value * delta2 / (doubled ? 4.0 : 2.0);
+  endfunction
+
+  // the trim's code, as the logic computes it: Gm0 (13 + code) / 22 nearest
+  // Gm0 rho_target / rho, a tie to the lower code, clamped to 0..31
+  function automatic int code_formula(input int n_value, input int delta2, input int rho_target,
+                                      input bit doubled);
+    real ideal;
+    if (delta2 <= 0) return 31;
+    ideal = $ceil(22.0 * rho_target / rho_of(n_value, delta2, doubled) - 13.0 - 0.5);
     if (ideal < 0.0) return 0;
-    if (ideal > 15.0) return 15;
+    if (ideal > 31.0) return 31;
     return int'(ideal);
   endfunction
 
   function automatic real gm_relative(input int code);
-    return 0.70 + 0.04 * code;
+    return (13.0 + code) / 22.0;
   endfunction
 
   function automatic real vsel_volts(input logic [1:0] code);
@@ -241,7 +258,7 @@ module tb_romsa_logic;
   endtask
 
   // ---- cold start at N ----
-  int cold_delta2 [19];
+  real cold_rho [19];
   int cold_trim [19];
   int cold_band [19];
 
@@ -256,6 +273,9 @@ module tb_romsa_logic;
     read_reg(NDIV, ndiv_read);
     read_reg(TRIMCFG, rho_target);
     delta2 = dut.u_ctrl.u_trim.delta2;
+    check(dut.u_ctrl.u_trim.doubled == (hp96 - hm96 < 10),
+          $sformatf("windows doubled %0b at %0d half counts apart (under 10 doubles)",
+                    dut.u_ctrl.u_trim.doubled, hp96 - hm96));
     check(band_read == int'(dut.band) && trim_read == int'(dut.trim),
           $sformatf("BAND reads %0d, TRIM %0d: the codes the macro has (%0d, %0d)",
                     band_read, trim_read, dut.band, dut.trim));
@@ -263,19 +283,22 @@ module tb_romsa_logic;
     check(ndiv_read == n_value && int'(dut.n) == n_value,
           $sformatf("NDIV reads %0d, n %0d", ndiv_read, dut.n));
     check(band_in_use_right(band_read, n_value), band_story(band_read, n_value));
-    check(trim_read == code_formula(n_value, delta2, rho_target),
-          $sformatf("trim %0d for a count difference of %0.1f (rho %0.1f): formula %0d", trim_read,
-                    delta2 / 2.0, n_value * delta2 / 2.0, code_formula(n_value, delta2, rho_target)));
+    check(trim_read == code_formula(n_value, delta2, rho_target, dut.u_ctrl.u_trim.doubled),
+          $sformatf("trim %0d for a count difference of %0.2f (rho %0.2f): formula %0d", trim_read,
+                    delta2 / (dut.u_ctrl.u_trim.doubled ? 4.0 : 2.0),
+                    rho_of(n_value, delta2, dut.u_ctrl.u_trim.doubled),
+                    code_formula(n_value, delta2, rho_target, dut.u_ctrl.u_trim.doubled)));
     // the logic's estimate errs by about a half count in each window
-    tolerance = lf_dv / 2.0 + 2.0 * lf_dv / (delta2 > 1 ? delta2 : 1);
+    tolerance = lf_dv / 2.0 + 2.0 * lf_dv / (hp96 - hm96 > 1 ? hp96 - hm96 : 1);
     check(control - vsel_volts(preset_vsel) <= tolerance && vsel_volts(preset_vsel) - control <= tolerance,
           $sformatf("closed from %0.3f V (vsel %b), the trim point nearest the lock control %0.4f V",
                     vsel_volts(preset_vsel), preset_vsel, control));
-    cold_delta2[n_value] = delta2;
+    cold_rho[n_value]    = rho_of(n_value, delta2, dut.u_ctrl.u_trim.doubled);
     cold_trim[n_value]   = trim_read;
     cold_band[n_value]   = band_read;
-    $display("#     N %0d: lock %0.3f us, band %0d, trim %0d, count difference %0.1f, closed from vsel %b, control at lock %0.4f V",
-             n_value, lock_us, band_read, trim_read, delta2 / 2.0, preset_vsel, control);
+    $display("#     N %0d: lock %0.3f us, band %0d, trim %0d, count difference %0.1f (windows doubled %0b), closed from vsel %b, control at lock %0.4f V",
+             n_value, lock_us, band_read, trim_read, (hp96 - hm96) / 2.0, dut.u_ctrl.u_trim.doubled,
+             preset_vsel, control);
     end_case(0);
   endtask
 
@@ -284,19 +307,19 @@ module tb_romsa_logic;
   // normally read equal count differences and the ratio is 18 / 14. A half
   // count apart, the ratio follows the two readings.
   task automatic gain_ratio();
-    real ratio, ideal, tolerance, rho14, rho18;
+    real ratio, ideal, tolerance, rho14, rho18, step;
     begin_case("trim_ratio");
-    rho14 = 14 * cold_delta2[14] / 2.0;
-    rho18 = 18 * cold_delta2[18] / 2.0;
-    if (cold_delta2[14] == cold_delta2[18])
-      $display("#     equal count differences at N 14 and 18 (%0.1f)", cold_delta2[14] / 2.0);
+    rho14 = cold_rho[14];
+    rho18 = cold_rho[18];
+    if (rho14 / 14.0 == rho18 / 18.0)
+      $display("#     equal count differences at N 14 and 18 (%0.2f)", rho14 / 14.0);
     else
-      $display("#     count differences %0.1f at N 14 and %0.1f at N 18", cold_delta2[14] / 2.0,
-               cold_delta2[18] / 2.0);
+      $display("#     count differences %0.2f at N 14 and %0.2f at N 18", rho14 / 14.0, rho18 / 18.0);
     ratio = gm_relative(cold_trim[14]) / gm_relative(cold_trim[18]);
     ideal = rho18 / rho14;
-    // each code is within half a step (0.02) of the ideal Gm
-    tolerance = 0.02 * (1.0 + ideal) / (gm_relative(cold_trim[18]) - 0.02);
+    // each code is within half a step (1/44 of Gm0) of the ideal Gm
+    step = 0.5 / 22.0;
+    tolerance = step * (1.0 + ideal) / (gm_relative(cold_trim[18]) - step);
     check(ratio > ideal - tolerance && ratio < ideal + tolerance,
           $sformatf("Gm(code %0d) / Gm(code %0d) = %0.3f, N x count difference 18 / 14 gives %0.3f (+-%0.3f)",
                     cold_trim[14], cold_trim[18], ratio, ideal, tolerance));
@@ -478,13 +501,17 @@ module tb_romsa_logic;
     power_up();
     write_ok(CTRL, ENABLE | START);
     cycles = 0;
-    while (dut.hold !== 1'b0 && cycles < LOCK_BUDGET) begin
+    // with doubled windows the trim ends about 900 cycles after the start
+    while (dut.hold !== 1'b0 && cycles < 2 * LOCK_BUDGET) begin
       @(posedge ref_clk);
       cycles++;
     end
     repeat (4) @(posedge ref_clk);
     read_reg(STATUS, status);
     read_reg(TRIM, trim_read);
+    check(dut.u_ctrl.u_trim.doubled == (hp96 - hm96 < 10),
+          $sformatf("windows doubled %0b at %0d half counts apart (under 10 doubles)",
+                    dut.u_ctrl.u_trim.doubled, hp96 - hm96));
     check(dut.hold === 1'b0 && (status & TRIM_FAIL) != 0 && trim_read == want_code,
           $sformatf("trim_fail set (STATUS 0x%02h), code clamped at %0d (reads %0d), loop closed",
                     status, want_code, trim_read));
@@ -521,7 +548,7 @@ module tb_romsa_logic;
     // after a move the loop closes from mid; otherwise from the nearest point
     check(want_band == want_searched || preset_vsel == 2'b00,
           $sformatf("closed from vsel %b (mid after a move)", preset_vsel));
-    tolerance = lf_dv / 2.0 + 2.0 * lf_dv / (dut.u_ctrl.u_trim.delta2 > 1 ? dut.u_ctrl.u_trim.delta2 : 1);
+    tolerance = lf_dv / 2.0 + 2.0 * lf_dv / (hp96 - hm96 > 1 ? hp96 - hm96 : 1);
     check(control - vsel_volts(preset_vsel) <= tolerance && vsel_volts(preset_vsel) - control <= tolerance,
           $sformatf("closed from %0.3f V, the trim point nearest the lock control %0.4f V", vsel_volts(preset_vsel), control));
     check(control - want_control < 0.01 && want_control - control < 0.01,
@@ -604,9 +631,10 @@ module tb_romsa_logic;
     want_control = lock_control(near, n_value);
     check(status == LOCKED && band_read == near,
           $sformatf("STATUS 0x%02h (locked only), BAND reads %0d (%0d)", status, band_read, near));
-    check(trim_read == code_formula(n_value, delta2, rho_target),
-          $sformatf("trim %0d, formula %0d", trim_read, code_formula(n_value, delta2, rho_target)));
-    tolerance = lf_dv / 2.0 + 2.0 * lf_dv / (delta2 > 1 ? delta2 : 1);
+    check(trim_read == code_formula(n_value, delta2, rho_target, dut.u_ctrl.u_trim.doubled),
+          $sformatf("trim %0d, formula %0d", trim_read,
+                    code_formula(n_value, delta2, rho_target, dut.u_ctrl.u_trim.doubled)));
+    tolerance = lf_dv / 2.0 + 2.0 * lf_dv / (hp96 - hm96 > 1 ? hp96 - hm96 : 1);
     check(control - vsel_volts(preset_vsel) <= tolerance && vsel_volts(preset_vsel) - control <= tolerance
           && control - want_control < 0.01 && want_control - control < 0.01,
           $sformatf("closed from %0.3f V (vsel %b); control at lock %0.4f V, the table's %0.4f V",
@@ -622,7 +650,7 @@ module tb_romsa_logic;
     int    want_code, want_searched, want_band, n_move, far, near;
     real   jump;
     if (!$value$plusargs("run=%s", run)) run = "main";
-    if (!$value$plusargs("want_code=%d", want_code)) want_code = 15;
+    if (!$value$plusargs("want_code=%d", want_code)) want_code = 31;
     if (!$value$plusargs("want_searched=%d", want_searched)) want_searched = -1;
     if (!$value$plusargs("want_band=%d", want_band)) want_band = -1;
     if (!$value$plusargs("n=%d", n_move)) n_move = 16;

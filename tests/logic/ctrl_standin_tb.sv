@@ -17,7 +17,7 @@ module ctrl_standin_tb;
   logic        pready, pslverr;
   logic        en, hold, fll_en, div_rst, div_clk, fll_active, locked;
   logic [4:0]  band, n;
-  logic [3:0]  trim;
+  logic [4:0]  trim;
   logic [1:0]  vsel;
   logic        pll_fll_active, fll_forced = 1'b0, fll_forced_value = 1'b0;
 
@@ -45,6 +45,23 @@ module ctrl_standin_tb;
   // the trim point the loop closes from, and the band the search ended on
   always @(negedge hold) preset_vsel = vsel;
   always @(posedge dut.trim_run) searched = band;
+
+  // the first pair's half counts (96 cycles), which place the trim point and
+  // decide the band move; doubled windows then replace them in the trim
+  localparam int TRIM_MINUS = 2;   // trim_cal's state MINUS
+  int hp96 = 0, hm96 = 0;
+  always @(posedge pclk)
+    if (dut.u_trim.state == TRIM_MINUS && dut.u_trim.meas_done) begin
+      hp96 = dut.u_trim.half_plus;
+      hm96 = dut.u_trim.half_count;
+    end
+
+  // trim cycles: two windows of 116, two more of 212 when doubled, then 8
+  // cycles to closing from -dV (the last window's point) or 17 when the
+  // filter must settle at a new point
+  function automatic int trim_cycles_formula(input logic [1:0] vsel_closed, input bit doubled);
+    return 2 * 116 + (doubled ? 2 * 212 : 0) + ((vsel_closed == 2'b10) ? 9 : 17);
+  endfunction
 
   task automatic check(input bit ok, input string what);
     if (ok) $display("ok    %s", what);
@@ -121,20 +138,18 @@ module ctrl_standin_tb;
     end
   endtask
 
-  // the trim's code for a count difference delta2 (half counts) at N
-  function automatic int code_formula(input int n_value, input int delta2);
+  // the trim's code for a count difference delta2 (half counts of 96-cycle
+  // windows, or of 192-cycle ones when doubled) at N: Gm0 (13 + code) / 22
+  // nearest Gm0 rho_target / rho, a tie to the lower code
+  function automatic int code_formula(input int n_value, input int delta2, input bit doubled);
     real rho, ideal;
-    if (delta2 <= 0) return 15;
-    rho   = n_value * delta2 / 2.0;
-    ideal = (RHO_TARGET / rho - 0.70) / 0.04;
+    if (delta2 <= 0) return 31;
+    rho   = n_value * delta2 / (doubled ? 4.0 : 2.0);
+    ideal = 22.0 * RHO_TARGET / rho - 13.0;
     ideal = $ceil(ideal - 0.5);
     if (ideal < 0.0) return 0;
-    if (ideal > 15.0) return 15;
+    if (ideal > 31.0) return 31;
     return int'(ideal);
-  endfunction
-
-  function automatic int delta2_of();
-    return dut.u_trim.delta2;
   endfunction
 
   // The trim's band move (rtl/trim_cal.sv): after a search, one band slower
@@ -158,7 +173,7 @@ module ctrl_standin_tb;
   endfunction
 
   function automatic bit moved_by_formula();
-    return move_formula(dut.u_trim.half_plus, dut.u_trim.half_plus - delta2_of(), dut.u_band.slow_half);
+    return move_formula(hp96, hm96, dut.u_band.slow_half);
   endfunction
 
   // the band the search should end on: slowest band still at or above target
@@ -194,23 +209,26 @@ module ctrl_standin_tb;
     // after its last window when the loop starts from -dV, where that window
     // held the filter, and 17 when the filter must first settle at a new
     // trim point.
-    want_trim = 2 * 116 + ((preset_vsel == 2'b10) ? 8 : 17);
+    want_trim = trim_cycles_formula(preset_vsel, dut.u_trim.doubled);
     check(band_cycles == 5 * 40 + 2 && trim_cycles == want_trim,
           $sformatf("N = %0d: band search %0d cycles (5 x 40 + 2), trim %0d (%0d, vsel %b)",
                     n_value, band_cycles, trim_cycles, want_trim, preset_vsel));
-    check(preset_vsel == preset_formula(dut.u_trim.half_plus, dut.u_trim.half_plus - delta2_of(), band != searched),
+    check(preset_vsel == preset_formula(hp96, hm96, band != searched),
           $sformatf("N = %0d: closed from vsel %b, formula %b", n_value, preset_vsel,
-                    preset_formula(dut.u_trim.half_plus, dut.u_trim.half_plus - delta2_of(), band != searched)));
+                    preset_formula(hp96, hm96, band != searched)));
     check((band != searched) == moved_by_formula() && band_in_use_right(band, n_value),
           $sformatf("N = %0d: search %0d brackets %0.3f GHz (%0.3f .. %0.3f), band in use %0d (move %0b, formula %0b; lock control %+0.3f V, above %+0.3f V)",
                     n_value, searched, n_value * F_REF / 1e9, pll.band_freq(searched) / 1e9,
                     pll.band_freq(searched + 1) / 1e9, band, band != searched, moved_by_formula(),
                     pll.lock_control(searched), pll.lock_control(searched + 1)));
-    delta2 = dut.u_trim.delta2;
+    delta2 = hp96 - hm96;
     check(delta2 / 2.0 - pll.ideal_delta(searched) <= 0.5 && pll.ideal_delta(searched) - delta2 / 2.0 <= 0.5,
           $sformatf("N = %0d: count difference %0.1f against %0.2f", n_value, delta2 / 2.0, pll.ideal_delta(searched)));
-    check(trim == code_formula(n_value, delta2),
-          $sformatf("N = %0d: trim %0d, formula %0d", n_value, trim, code_formula(n_value, delta2)));
+    check(dut.u_trim.doubled == (delta2 < 10),
+          $sformatf("N = %0d: windows doubled %0b for %0d half counts", n_value, dut.u_trim.doubled, delta2));
+    check(trim == code_formula(n_value, dut.u_trim.delta2, dut.u_trim.doubled),
+          $sformatf("N = %0d: trim %0d, formula %0d", n_value, trim,
+                    code_formula(n_value, dut.u_trim.delta2, dut.u_trim.doubled)));
     read_reg(STATUS, value);
     check(value == LOCKED, $sformatf("N = %0d: STATUS 0x%02h (locked only)", n_value, value));
     read_reg(BAND, value);
@@ -241,7 +259,7 @@ module ctrl_standin_tb;
     check(err, "TRIM write while busy gives PSLVERR");
     read_reg(NDIV, value);
     check(value == 16, $sformatf("NDIV still 16 (reads %0d)", value));
-    check(dut.u_regs.band_written == 16 && dut.u_regs.trim_written == 8,
+    check(dut.u_regs.band_written == 16 && dut.u_regs.trim_written == 9,
           "manual BAND and TRIM unchanged");
     write_reg(LOCKCFG, 32'h440, err);
     check(!err, "LOCKCFG write while busy accepted");
@@ -370,7 +388,7 @@ module ctrl_standin_tb;
     power_up();
     pll.kvco_rel = kvco_rel;
     write_ok(CTRL, ENABLE | START);
-    wait_state(800, ACQUIRE, cycles);
+    wait_state(1200, ACQUIRE, cycles);
     check(cycles > 0, $sformatf("%s: trim finished", what));
     check(dut.u_regs.trim_fail && trim == want_code,
           $sformatf("%s: trim_fail %0b, code %0d (want 1, %0d)", what, dut.u_regs.trim_fail, trim, want_code));
@@ -388,26 +406,34 @@ module ctrl_standin_tb;
 
   // ---- known count differences ----
   // Kvco is set for a count difference of exactly delta (a multiple of half
-  // a count) and the manual band 15 put where both windows end a quarter of a
-  // divided cycle from the nearest half, so the reading is exact.
+  // a count) and the manual band 15 put where both 96-cycle windows end an
+  // eighth of a divided cycle past a half (and so doubled ones a quarter),
+  // so the reading is exact. Under 10 half counts the windows double.
   task automatic known_trim(input int n_value, input real delta, input int want_code,
                             input bit want_fail, output int code);
-    int cycles, delta2;
+    int cycles, delta2, want_cycles;
+    bit want_double;
     real offset;
     power_up();
-    offset       = 0.25 - delta / 2.0 - 0.5 * $floor((0.25 - delta / 2.0) / 0.5);
+    want_double  = 2.0 * delta < 10.0;
+    offset       = 0.125 - delta / 2.0 - 0.5 * $floor((0.125 - delta / 2.0) / 0.5);
     pll.f_mult   = n_value * F_REF * (1.0 + offset / 96.0) / pll.band_freq(15);
     pll.kvco_abs = delta * n_value * F_REF / (96.0 * 2.0 * pll.dv);
     write_ok(BAND, 15);
     write_ok(NDIV, n_value);
     write_ok(CTRL, ENABLE | START | BAND_MANUAL);
-    wait_state(800, ACQUIRE, cycles);
+    wait_state(1200, ACQUIRE, cycles);
     delta2 = dut.u_trim.delta2;
     code   = trim;
-    check(delta2 == int'(2.0 * delta) && code == want_code && code == code_formula(n_value, delta2)
+    want_cycles = trim_cycles_formula(preset_vsel, want_double);
+    check(delta2 == int'((want_double ? 4.0 : 2.0) * delta) && dut.u_trim.doubled == want_double
+          && (hp96 - hm96) / 2.0 - delta <= 0.25 && delta - (hp96 - hm96) / 2.0 <= 0.25
+          && trim_cycles == want_cycles
+          && code == want_code && code == code_formula(n_value, delta2, want_double)
           && dut.u_regs.trim_fail == want_fail,
-          $sformatf("N = %0d, count difference %0.1f (read %0.1f), rho %0.1f: code %0d, trim_fail %0b (want %0d, %0b)",
-                    n_value, delta, delta2 / 2.0, n_value * delta2 / 2.0, code,
+          $sformatf("N = %0d, count difference %0.2f (read %0.1f, windows doubled %0b, %0d trim cycles of %0d), rho %0.2f: code %0d, trim_fail %0b (want %0d, %0b)",
+                    n_value, delta, (hp96 - hm96) / 2.0, dut.u_trim.doubled, trim_cycles, want_cycles,
+                    n_value * delta2 / (want_double ? 4.0 : 2.0), code,
                     dut.u_regs.trim_fail, want_code, want_fail));
   endtask
 
@@ -420,7 +446,7 @@ module ctrl_standin_tb;
     write_ok(BAND, 15);
     write_ok(CTRL, ENABLE | START | BAND_MANUAL);
     wait_locked(800, cycles);
-    want_trim = 2 * 116 + ((want_vsel == 2'b10) ? 8 : 17);
+    want_trim = trim_cycles_formula(want_vsel, dut.u_trim.doubled);
     check(cycles > 0 && preset_vsel == want_vsel && trim_cycles == want_trim,
           $sformatf("lock control %+0.3f V: closed from vsel %b (want %b), trim %0d cycles (%0d), locked %0d",
                     control, preset_vsel, want_vsel, trim_cycles, want_trim, cycles));
@@ -438,11 +464,11 @@ module ctrl_standin_tb;
     pll.f_mult   = 16 * F_REF / (pll.band_freq(15) * (1.0 + kvco_rel * c15));
     write_ok(CTRL, ENABLE | START);
     wait_locked(1200, cycles);
-    want_vsel = preset_formula(dut.u_trim.half_plus, dut.u_trim.half_plus - delta2_of(), want_move);
+    want_vsel = preset_formula(hp96, hm96, want_move);
     check(searched == 14 && band == (want_move ? 15 : 14) && moved_by_formula() == want_move
           && preset_vsel == want_vsel && cycles > 0 && cycles <= LOCK_BUDGET && !dut.u_regs.band_fail,
           $sformatf("band 15 locking at %+0.3f V, band 14 at %+0.3f V, D %0d half counts, search half count %0d: search %0d, band %0d (want %0d), closed from vsel %b (want %b), locked %0d cycles",
-                    pll.lock_control(15), pll.lock_control(14), delta2_of(), dut.u_band.slow_half,
+                    pll.lock_control(15), pll.lock_control(14), hp96 - hm96, dut.u_band.slow_half,
                     searched, band, want_move ? 15 : 14, preset_vsel, want_vsel, cycles));
   endtask
 
@@ -489,7 +515,7 @@ module ctrl_standin_tb;
       ever_locked |= locked;
     end
     read_reg(STATUS, status);
-    check(status == 32'h8 && !ever_locked && band == 15 && trim == (trim_manual ? 5 : 8)
+    check(status == 32'h8 && !ever_locked && band == 15 && trim == (trim_manual ? 5 : 9)
           && hold && !fll_en && vsel == 2'b00 && trim_cycles == 2 * 116 + 2,
           $sformatf("lock control %+0.3f V, TRIM %s: STATUS 0x%02h (band_fail only), band %0d, trim %0d, hold %b, vsel %b, %0d trim cycles",
                     control, trim_manual ? "manual" : "automatic", status, band, trim, hold, vsel, trim_cycles));
@@ -522,23 +548,30 @@ module ctrl_standin_tb;
     new_n();
 
     $display("# failures of calibration");
-    trim_failure(0.02, 15, "Kvco 25 times low");
+    trim_failure(0.02, 31, "Kvco 25 times low");
     trim_failure(2.0, 0, "Kvco 5.5 times high");
-    trim_failure(0.0, 15, "no Kvco");
+    trim_failure(0.0, 31, "no Kvco");
     band_failure(3.0, 31, "ring 3 times fast");
     band_failure(0.3, 0, "ring 3 times slow");
 
     $display("# known count differences");
-    // equal differences at N = 14 and 18: codes 8 and 2, Gm in the ratio of N
-    known_trim(14, 8.0, 8, 1'b0, code14);
-    known_trim(18, 8.0, 2, 1'b0, code18);
-    // either side of the clamps at N = 16: ideal codes 18.1, 14.9, 0.3, -1.3
-    known_trim(16, 5.0, 15, 1'b1, code);
-    known_trim(16, 5.5, 15, 1'b0, code);
-    known_trim(16, 10.0, 0, 1'b0, code);
-    known_trim(16, 11.0, 0, 1'b1, code);
-    gm_ratio = (0.70 + 0.04 * code14) / (0.70 + 0.04 * code18);
-    check(gm_ratio > 18.0 / 14.0 - 0.04 / 0.78 && gm_ratio < 18.0 / 14.0 + 0.04 / 0.78,
+    // equal differences at N = 14 and 18: ideal codes 9.39 and 4.42, so 9
+    // and 4, Gm in the ratio of N (22 / 17 against 18 / 14)
+    known_trim(14, 8.0, 9, 1'b0, code14);
+    known_trim(18, 8.0, 4, 1'b0, code18);
+    // either side of the doubling at N = 16: 10 half counts stay at 96
+    // cycles (ideal 18.35), 9 double to 18 half counts of 192 (ideal 21.83);
+    // the case of PR-5, 7.5 half counts (1.9 Gm0), doubles to 15 (28.80)
+    known_trim(16, 5.0, 18, 1'b0, code);
+    known_trim(16, 4.5, 22, 1'b0, code);
+    known_trim(16, 3.75, 29, 1'b0, code);
+    // past the top clamp (31.79, doubled), either side of the bottom one
+    // (-0.46, -0.94) at N = 16
+    known_trim(16, 3.5, 31, 1'b1, code);
+    known_trim(16, 12.5, 0, 1'b0, code);
+    known_trim(16, 13.0, 0, 1'b1, code);
+    gm_ratio = (13.0 + code14) / (13.0 + code18);
+    check(gm_ratio > 18.0 / 14.0 - 1.0 / (13.0 + code18) && gm_ratio < 18.0 / 14.0 + 1.0 / (13.0 + code18),
           $sformatf("Gm(N = 14) / Gm(N = 18) = %0.3f against 18/14 = %0.3f", gm_ratio, 18.0 / 14.0));
 
     $display("# trim point at closing");

@@ -7,7 +7,7 @@ module pll_standin (
   input  logic       ref_clk,
   input  logic       en,
   input  logic [4:0] band,
-  input  logic [3:0] trim,
+  input  logic [4:0] trim,
   input  logic [4:0] n,
   input  logic       hold,
   input  logic [1:0] vsel,
@@ -110,7 +110,7 @@ module pll_standin (
     edges = edges + 1;
     if (fll_en === 1'b1) begin
       x  = $realtime + div_delay - (t_open + edges * t_ref);
-      gm = 0.70 + 0.04 * trim;
+      gm = (13.0 + trim) / 22.0;
       // a late divided edge raises the control and speeds the ring
       vc_int     = vc_int + ki * gm * x;
       vc_prop    = kp * gm * x;

@@ -10,7 +10,7 @@ module reset_tb;
   logic [31:0] pwdata, prdata;
   logic        pready, pslverr, en, hold, fll_en, div_rst, locked;
   logic [4:0]  band, n;
-  logic [3:0]  trim;
+  logic [4:0]  trim;
   logic [1:0]  vsel;
 
   romsa_ctrl dut (.*);
@@ -20,9 +20,9 @@ module reset_tb;
   bit  running = 1'b1;
 
   // outputs, and their values in reset
-  wire [67:0] outputs = {prdata, pready, pslverr, en, band, trim, n, hold, vsel,
+  wire [68:0] outputs = {prdata, pready, pslverr, en, band, trim, n, hold, vsel,
                          fll_en, div_rst, locked};
-  wire [67:0] reset_values = {32'd0, 1'b1, 1'b0, 1'b0, 5'd16, 4'd8, 5'd16, 1'b1,
+  wire [68:0] reset_values = {32'd0, 1'b1, 1'b0, 1'b0, 5'd16, 5'd9, 5'd16, 1'b1,
                               2'b00, 1'b0, 1'b1, 1'b0};
 
   task automatic judge(input string when);
