@@ -5,10 +5,13 @@
             and writes the parameter file of doc/model.md into $SIGNOFF_DIR
             (about 10 to 12 minutes of one ngspice thread; its own budget
             lines say what each run costs)
-  2. lock   for N = 14, 16 and 18, the real-number model with the control
+  2. lock   for every N = 14..18, the real-number model with the control
             logic inside it runs from reset release to the lock flag
             (model/sim.py, lock(params, N, workdir)): lock time, and the band
-            and trim code the logic chose
+            and trim code the logic chose; then the same on copies of the
+            fit with every ring_f scaled 0.94 and 1.06 (CR-4: the ring's
+            spread about the fit), for the trim's margin only (0.1 to 1 s a
+            run)
   3. loop   the closed loop from the fitted parameters at that band and
             trim, linear and continuous in time (architecture, "Loop
             design"):
@@ -23,18 +26,22 @@
                   -3 dB point moves 10 % without it
             The lock control is where the table's band runs at N x 250 MHz.
 
-Figures (`name = value`):
-  bw_mhz            -3 dB frequency of |H| after trim: of the three N, the one
+Figures (`name = value`), over every N = 14..18 on the fit's own ring table:
+  bw_mhz            -3 dB frequency of |H| after trim: of the five N, the one
                     farthest from 10 MHz (each N on a comment line)
   peaking_db        largest over N of max |H| in dB
-  bw_untrimmed_mhz  -3 dB frequency at trim code 8, the one farthest from 10 MHz
+  bw_untrimmed_mhz  -3 dB frequency at trim code 9 (Gm0), the one farthest from 10 MHz
                     (bw_untrimmed_spread_mhz: largest less smallest over N)
   lock_us           largest over N of the model's reset-release-to-lock time
   bw_trim_m2_mhz    smallest over N of the -3 dB frequency with the code two
                     below the one the logic chose (clamped at 0), and
-  bw_trim_p2_mhz    largest over N with it two above (clamped at 15): how far
+  bw_trim_p2_mhz    largest over N with it two above (clamped at 31): how far
                     a trim that errs by two codes moves the bandwidth
                     (DR-5, LR-5; doc/trim.md); no row judges them
+  trim_margin_codes least over N = 14..18 and over the ring table scaled
+                    0.94, 1.00 and 1.06 of the chosen code's distance from
+                    the nearer end of 0..31, min(code, 31 - code); a run that
+                    sets trim_fail or band_fail counts -1 (CR-4: at least 2)
 and comment lines with every N's band, trim, trim_fail, lock control, Ks, Gm,
 Kvco, phase margin.  A fit that fails, a model run that fails or does not
 lock, a band search that fails, a loop with no phase margin or no -3 dB point
@@ -77,11 +84,13 @@ _model_package()
 fit = importlib.import_module("model.fit")
 from lib import ngspice  # noqa: E402  (benches/ is on sys.path through model.fit)
 
-N_LIST = (14, 16, 18)
+N_LIST = (14, 15, 16, 17, 18)
+RING_SCALES = (0.94, 1.06)   # the ring table's spread for the trim margin (1.00: the fit's own runs)
+MISSED_MARGIN = -1           # trim_margin_codes of a run that set trim_fail or band_fail
 MAX_CYCLES = 2500      # reference cycles a lock run may take (10 us): a lock past the
                        # 3 us of row lock_time is still measured, and judged by the row
 TARGET_MHZ = 10.0
-UNTRIMMED = 8
+UNTRIMMED = fit.MIDDLE_CODE   # 9: Gm0
 M3DB = 1 / math.sqrt(2)
 F_LO, F_HI = 1e4, 1e9        # the frequency range searched (Hz)
 GRID = 6000                  # log-spaced points over it before refining
@@ -189,7 +198,7 @@ def figures_at(p, band, trim, n):
     return res
 
 
-def trim_off2(code, lo=0, hi=15):
+def trim_off2(code, lo=min(fit.CODES), hi=max(fit.CODES)):
     """The codes two below and two above CODE, clamped to LO..HI."""
     if not lo <= code <= hi:
         raise ValueError(f"trim code {code} outside {lo}..{hi}")
@@ -200,6 +209,65 @@ def farthest(values, target=TARGET_MHZ):
     """The value of VALUES farthest from TARGET (the worst for a window
     around it)."""
     return max(values, key=lambda v: abs(v - target))
+
+
+def trim_margin(r, lo=min(fit.CODES), hi=max(fit.CODES)):
+    """The chosen code's distance from the nearer end of LO..HI, or
+    MISSED_MARGIN for a run R that set trim_fail or band_fail."""
+    if r["trim_fail"] or r["band_fail"]:
+        return MISSED_MARGIN
+    code = int(r["trim"])
+    if not lo <= code <= hi:
+        raise ValueError(f"trim code {code} outside {lo}..{hi}")
+    return min(code - lo, hi - code)
+
+
+def ring_scaled(source, factor, dest):
+    """A copy of the parameter file SOURCE with every ring_f value times
+    FACTOR (the ring's spread about the fit: band, Kvco and all), said so in
+    its first line; everything else as fitted."""
+    lines = Path(source).read_text().splitlines()
+    out = [f"# {Path(source).name} with every ring_f scaled {factor:g} (benches/model.py, "
+           f"the trim's margin)"]
+    seen = 0
+    for line in lines:
+        tok = line.split("#", 1)[0].split()
+        if tok[:1] == ["ring_f"]:
+            if len(tok) != 4:
+                raise ngspice.SimError(f"{source}: ring_f line '{line}' is not 'ring_f BAND VC F'")
+            line = f"ring_f {tok[1]} {tok[2]} {factor * float(tok[3]):.7e}"
+            seen += 1
+        out.append(line)
+    if not seen:
+        raise ngspice.SimError(f"{source}: no ring_f lines to scale")
+    Path(dest).write_text("\n".join(out) + "\n")
+    return Path(dest)
+
+
+def margin_runs(sim, params, folder, scales=RING_SCALES, n_list=N_LIST):
+    """{(scale, n): sim.lock's dict} on ring-scaled copies of PARAMS; a run
+    that stops raises SimError.  Lock is not asked of them (the code is
+    chosen before the loop closes); it is printed."""
+    out = {}
+    work = Path(folder)
+    work.mkdir(parents=True, exist_ok=True)
+    for k in scales:
+        path = ring_scaled(params, k, work / f"ring_x{k:.2f}.params")
+        for n in n_list:
+            try:
+                r = sim.lock(str(path), n, str(work), max_cycles=MAX_CYCLES)
+            except Exception as err:
+                raise ngspice.SimError(f"model run N = {n}, ring x{k:.2f} failed: "
+                                       f"{type(err).__name__}: {err}")
+            finally:
+                if (work / "run.log").is_file():
+                    (work / "run.log").replace(work / f"run_x{k:.2f}_n{n}.log")
+            out[(k, n)] = r
+            lock = f"{r['lock_us']:.3f} us" if r["locked"] else "not locked"
+            print(f"# ring x{k:.2f}, N = {n}: band {r['band']}, trim {r['trim']}, trim_fail "
+                  f"{int(bool(r['trim_fail']))}, band_fail {int(bool(r['band_fail']))}, {lock}; "
+                  f"margin {trim_margin(r)}", flush=True)
+    return out
 
 
 # ---------------------------------------------------------------- the bench
@@ -293,6 +361,13 @@ def main():
     print(f"lock_us = {max(r['lock_us'] for r in runs.values()):.4f}")
     print(f"bw_trim_m2_mhz = {min(off2[n][trim_off2(r['trim'])[0]]['bw_hz'] for n, r in runs.items()) / 1e6:.4f}")
     print(f"bw_trim_p2_mhz = {max(off2[n][trim_off2(r['trim'])[1]]['bw_hz'] for n, r in runs.items()) / 1e6:.4f}")
+    margins = {(1.0, n): trim_margin(r) for n, r in runs.items()}
+    margins.update({key: trim_margin(r) for key, r in margin_runs(sim, params, Path(folder) / "sim").items()})
+    worst = min(margins.values())
+    where = [f"x{k:.2f} N = {n}" for (k, n), m in sorted(margins.items()) if m == worst]
+    print(f"# trim margin (codes from the nearer end, -1: trim_fail or band_fail): least {worst} at "
+          + ", ".join(where))
+    print(f"trim_margin_codes = {worst}")
     print(f"# bandwidth after trim {min(bw):.3f} to {max(bw):.3f} MHz, at code {UNTRIMMED} "
           f"{min(bwu):.3f} to {max(bwu):.3f} MHz over N = {', '.join(map(str, runs))}")
     print(f"# parameter file {params}; bench wall time {time.monotonic() - wall0:.0f} s")

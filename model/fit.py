@@ -44,10 +44,10 @@ tt on one thread beside a sign-off run using the other cores (build/fit-tt,
           samp_delay the reference pin's rising edge to the main pulser's
           pulse falling, and the replica's pulseb rising (the PFD's
           reference) against that instant
-  gm      a DC sweep of the gm at each trim code 0..15 (benches/model/
+  gm      a DC sweep of the gm at each trim code 0..31 (benches/model/
           gm_table.sp): Gm the slope at zero output, isat the output at +-
           the ring's differential amplitude at the lock control (mean of the
-          two signs), gm_offset the input at zero output (code 8); cp_i the
+          two signs), gm_offset the input at zero output (code 9, Gm0); cp_i the
           pump's up and dn currents on the gm's bias line at each code
   pfd     the dead zone at the bands of N = 14, 16, 18 (benches/lib/
           deadzone.py sweeps of pfd_dz driving cp, biased as in loop_core): a
@@ -86,7 +86,8 @@ F_REF = 1 / T_REF
 BASE_BANDS = (0, 8, 16, 24, 31)
 LOCK_N = (14, 16, 18)
 N_MID = 16
-CODES = range(16)
+CODES = range(32)          # trim[4:0]: Gm0 (13 + code) / 22
+MIDDLE_CODE = 9            # Gm0, the trim's reset code (rtl/trim_cal.sv)
 BANDS = range(32)
 # the filter of analog/loop_filter.sp at res_scale = cap_scale = 1
 LF_R, LF_C1, LF_C2 = 10e3, 16e-12, 0.6e-12
@@ -148,8 +149,8 @@ def check_params(p):
     """Raise ValueError unless P holds every name of SPEC, complete and
     finite: scalars a number; ring_f and ring_amp {(band, vc): value} on one
     grid of at least three controls at every band 0..31; gm {code: (g,
-    isat)} and cp_i {code: i} at every code 0..15; pfd_d {band: d} at every
-    band.  No other name is allowed."""
+    isat)} and cp_i {code: i} at every code 0..31 and no other; pfd_d
+    {band: d} at every band.  No other name is allowed."""
     unknown = set(p) - set(SPEC)
     if unknown:
         raise ValueError(f"unknown parameter(s) {sorted(unknown)}")
@@ -184,8 +185,25 @@ def check_params(p):
         raise ValueError("ring_f and ring_amp are not on the same grid")
     for name, keys in (("gm", CODES), ("cp_i", CODES), ("pfd_d", BANDS)):
         missing = [k for k in keys if k not in p[name]]
-        if missing:
-            raise ValueError(f"{name}: no entry at {missing}")
+        extra = sorted(k for k in p[name] if k not in keys)
+        if (missing or extra) and keys is CODES:
+            raise ValueError(f"{name}: entries at codes {_spans(sorted(p[name]))}, the trim has "
+                             f"{_spans(list(CODES))} (trim[4:0]; a file of 16 codes is from the "
+                             f"4-bit trim: regenerate it with model/fit.py)")
+        if missing or extra:
+            raise ValueError(f"{name}: no entry at {missing}" if missing else f"{name}: entries at {extra} out of range")
+
+
+def _spans(keys):
+    """'0..15' for a run of whole numbers, '0..3, 7' for two."""
+    out, i = [], 0
+    while i < len(keys):
+        j = i
+        while j + 1 < len(keys) and keys[j + 1] == keys[j] + 1:
+            j += 1
+        out.append(f"{keys[i]}" if i == j else f"{keys[i]}..{keys[j]}")
+        i = j + 1
+    return ", ".join(out) or "none"
 
 
 def _fmt(x):
@@ -791,11 +809,11 @@ def run(header, netlist, folder, out=None, log=print):
     t0 = time.monotonic()
     amp16 = interp(p["ring_amp"], b16, v16)
     gfets = _fets(netlist, {"gm": 1, "cgm_bias": 1, "cp": 1})
-    budget("gm table", 0, gfets, points=16 * (int(2 * VID_SPAN / VID_STEP) + 1 + 2))
+    budget("gm table", 0, gfets, points=len(CODES) * (int(2 * VID_SPAN / VID_STEP) + 1 + 2))
     gm, off, pump = measure_gm(header, netlist, folder / "gm", vdd, fr["vcm"], win.cm(0.0),
                                amp16)
     p["gm"] = gm
-    p["gm_offset"] = off[8]
+    p["gm_offset"] = off[MIDDLE_CODE]
     p["cp_i"] = {c: 0.5 * (u + d) for c, (u, d) in pump.items()}
     ratios = [p["cp_i"][c] / gm[c][1] for c in CODES]
     log("# gm (uS / nA at +-{:.0f} mV): ".format(amp16 * 1e3) + ", ".join(
@@ -821,7 +839,7 @@ def run(header, netlist, folder, out=None, log=print):
     line_d = np.polyfit(list(half), list(half.values()), 1)
     p["pfd_d"] = {b: float(np.polyval(line_d, b)) for b in BANDS}
     worst = max(abs(np.polyval(line_d, b) - d) for b, d in half.items())
-    i_cp = p["cp_i"][8]
+    i_cp = p["cp_i"][MIDDLE_CODE]
     p["pfd_min_pulse"] = q_least * 1e-15 / i_cp
     p["pfd_offset"] = float(np.mean(list(centre.values()))) + k["replica"]
     for b, (pos, neg) in dz.items():
@@ -866,7 +884,7 @@ def run(header, netlist, folder, out=None, log=print):
                f"(the ring's amplitude at N = 16's lock);\nDC sweep of the gm biased by "
                f"cgm_bias, outputs held at the CMFB's common mode, input common mode "
                f"{fr['vcm']:.4f} V"),
-        "gm_offset": "input (V) for zero output at code 8 (no mismatch)",
+        "gm_offset": f"input (V) for zero output at code {MIDDLE_CODE} (no mismatch)",
         "lf_r": f"10 kOhm x res_scale {rs}: the filter is passive, not simulated",
         "lf_c1": f"16 pF x cap_scale {cs}",
         "lf_c2": f"0.6 pF x cap_scale {cs}",
@@ -879,7 +897,7 @@ def run(header, netlist, folder, out=None, log=print):
         "pfd_offset": ("dead zone's centre (div - ref at pfd_dz, mean over the bands) plus "
                        "the replica pulseb's lag on the sampling instant"),
         "pfd_min_pulse": (f"least qualified charge on the 2 ps grid, {q_least:.3f} fC, "
-                          f"over the pump current at code 8"),
+                          f"over the pump current at code {MIDDLE_CODE}"),
         "cp_i": "pump current (A), mean of up and dn, on the gm's bias line at each trim code",
         "div_delay": (f"the divider's tap crossing (ph2 inverted, 3/4 of a ring cycle after "
                       f"ph0's) to div_clk rising: div_clk less ph0's nearest\nrising crossing "

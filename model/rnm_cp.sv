@@ -1,14 +1,15 @@
 // rnm_cp -- analog/cp.sp: the FLL helper's pump.
 //   i = cp_i(trim) (up - dn)
 // up drives current into vcp and out of vcn (raises vc).  Its bias is the
-// gm's line, so cp_i follows the trim code (the ibias port here is trim).
+// gm's line: it copies the trimmed stage-2 tail, so cp_i follows the trim
+// code (0..31) as the gm's isat does (the ibias port here is trim).
 // en (fll_en) low: no current.
 `timescale 1ps/1fs
 module rnm_cp (
   input  logic       up,
   input  logic       dn,
   input  logic       en,
-  input  logic [3:0] trim,
+  input  logic [4:0] trim,
   output real        i_cp
 );
   import rnm_pkg::*;

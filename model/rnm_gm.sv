@@ -1,12 +1,14 @@
 // rnm_gm -- analog/gm.sp: transconductor, its output into the filter.
 //   i = isat tanh(g (vs + gm_offset) / isat),  g, isat at the trim code
+//   (0..31; the gm is built to Gm0 (13 + code) / 22, the table holds what
+//   the fit measured at each code)
 // i > 0 flows into vcp and out of vcn (raises vc).  cgm_bias is folded in:
 // en low, no current.  The current changes only when the held sample does,
 // so the filter sees it constant between sampling instants.
 `timescale 1ps/1fs
 module rnm_gm (
   input  real        vs,
-  input  logic [3:0] trim,
+  input  logic [4:0] trim,
   input  logic       en,
   output real        i_gm
 );

@@ -5,7 +5,9 @@
 `timescale 1ps/1fs
 package rnm_pkg;
   localparam int NBAND = 32;          // band 0..31
-  localparam int NCODE = 16;          // trim code 0..15
+  localparam int NCODE = 32;          // trim code 0..31 (trim[4:0])
+  localparam string NCODE_WHY = {"the trim has 32 codes, trim[4:0]; a file of 16 codes is from the ",
+                                 "4-bit trim: regenerate it with model/fit.py"};
   localparam int NGRID = 16;          // vc points a band, at most
 
   // ---- parameters, names as in doc/model.md ----
@@ -180,7 +182,7 @@ package rnm_pkg;
           $fatal(1, "romsa_model: %s: cannot parse '%s': want '%s KEY X Y'", where, name, name);
         key = int'(v[1]);
         if (name == "gm") begin
-          if (key >= NCODE) $fatal(1, "romsa_model: %s: gm code %0d out of 0..15", where, key);
+          if (key >= NCODE) $fatal(1, "romsa_model: %s: gm code %0d out of 0..%0d", where, key, NCODE - 1);
           if (gm_set[key]) $fatal(1, "romsa_model: %s: gm code %0d given twice", where, key);
           if (v[3] <= 0.0 || v[2] < 0.0) $fatal(1, "romsa_model: %s: gm needs g >= 0 and isat > 0", where);
           gm_g[key] = v[2];
@@ -210,7 +212,7 @@ package rnm_pkg;
           pfd_d_s[key] = v[2];
           pfd_d_set[key] = 1;
         end else begin
-          if (key >= NCODE) $fatal(1, "romsa_model: %s: cp_i code %0d out of 0..15", where, key);
+          if (key >= NCODE) $fatal(1, "romsa_model: %s: cp_i code %0d out of 0..%0d", where, key, NCODE - 1);
           if (cp_i_set[key]) $fatal(1, "romsa_model: %s: cp_i code %0d given twice", where, key);
           if (v[2] < 0.0) $fatal(1, "romsa_model: %s: cp_i must be >= 0", where);
           cp_i_a[key] = v[2];
@@ -235,8 +237,10 @@ package rnm_pkg;
         $fatal(1, "romsa_model: %s: missing parameter 'pfd_d' for band %0d", file, i);
     end
     for (i = 0; i < NCODE; i++) begin
-      if (!gm_set[i]) $fatal(1, "romsa_model: %s: missing parameter 'gm' for code %0d", file, i);
-      if (!cp_i_set[i]) $fatal(1, "romsa_model: %s: missing parameter 'cp_i' for code %0d", file, i);
+      if (!gm_set[i])
+        $fatal(1, "romsa_model: %s: missing parameter 'gm' for code %0d (%s)", file, i, NCODE_WHY);
+      if (!cp_i_set[i])
+        $fatal(1, "romsa_model: %s: missing parameter 'cp_i' for code %0d (%s)", file, i, NCODE_WHY);
     end
     // values the equations cannot take
     if (t_ref <= 0.0 || lf_r <= 0.0 || lf_c1 <= 0.0 || lf_c2 <= 0.0)

@@ -18,8 +18,6 @@
 //               the first instant's own kick or anything else before it
 //               cannot move the crossing)
 //   st_samp     the first sampling instant (s) of a start state
-//   st_kick0    the phase (s of ring time) the first pulse after st_samp
-//               takes, when it differs from samp_kick (< 0: samp_kick)
 //   samp        the sampler's pulse, its load on ph0: at its rising edge
 //               (the track switches close) ph0 loses samp_kick of ring
 //               time to the sampler's charge; at its falling edge (the
@@ -46,7 +44,6 @@ module rnm_ring #(parameter bit PH0 = 0) (
   input  real        p_start,
   input  real        st_cross,
   input  real        st_samp,
-  input  real        st_kick0,
   output real        ph0_p, ph0_f, ph0_a,
   output logic       ph0,
   output logic       ph2,
@@ -64,7 +61,6 @@ module rnm_ring #(parameter bit PH0 = 0) (
   real t_due = 1e30;            // its time (ps); 1e30: none
   logic wake = 0;
   real t_on = -1.0;             // when en rose (s)
-  bit  first_kick = 0;          // the next pulse is the first after st_samp
 
   initial begin
     ph0 = 0;
@@ -134,7 +130,6 @@ module rnm_ring #(parameter bit PH0 = 0) (
     if (en === 1'b1 && !on) begin
       on = 1;
       t_on = t_r;
-      first_kick = st_kick0 >= 0.0;
       p_r = p_start;
       place_edges();
     end else if (en !== 1'b1 && on) begin
@@ -149,11 +144,7 @@ module rnm_ring #(parameter bit PH0 = 0) (
   // the track switches close: the sampler's kick
   always @(posedge samp) if (loaded && on) begin
     advance(now_s());
-    if (first_kick && st_samp > 0.0 && t_r > st_samp) begin
-      p_r -= st_kick0 * freq;
-      first_kick = 0;
-    end else
-      p_r -= samp_kick * freq;
+    p_r -= samp_kick * freq;
     if (st_cross > 0.0 && t_r < st_cross) anchor();
     reschedule();
   end

@@ -22,13 +22,12 @@ module romsa_core #(parameter bit PH0 = 0) (
   input  logic        fll_en,
   input  logic        div_rst,
   input  logic [4:0]  band,
-  input  logic [3:0]  trim,
+  input  logic [4:0]  trim,
   input  logic [4:0]  n,
   // start state (times in s of simulation time, voltages differential)
   input  real         ring_p0,        // ring phase (cycles) at en's rise
   input  real         st_cross,       // a rising crossing of ph0 to place
   input  real         st_samp,        // the first sampling instant
-  input  real         st_kick0,       // the first sample's kick (s; < 0: samp_kick)
   input  real         st_vc,          // vc at st_samp
   input  real         st_vc1,         // C1's voltage at st_samp
   input  real         st_vs,          // the held sample before st_samp
@@ -78,7 +77,7 @@ module romsa_core #(parameter bit PH0 = 0) (
   // ring, its tap buffer (Xbdiv: ph2n, ph2p) and the divider
   rnm_ring #(.PH0(PH0)) u_ring (.vc_t0(vc_t0), .vc0(vc0), .vc_slope(vc_slope), .vc_exp(vc_exp),
     .vc_tau(vc_tau), .band(band), .en(en), .samp(pulse),
-    .p_start(ring_p0), .st_cross(st_cross), .st_samp(st_samp), .st_kick0(st_kick0),
+    .p_start(ring_p0), .st_cross(st_cross), .st_samp(st_samp),
     .ph0_p(ph0_p), .ph0_f(ph0_f), .ph0_a(ph0_a), .ph0(ph0), .ph2(ph2), .freq(freq));
   assign dclk = ~ph2;
   rnm_divider u_div (.clk(dclk), .n(n), .rst(div_rst), .st_edge(st_div), .div_clk(div_clk));

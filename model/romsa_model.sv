@@ -32,7 +32,7 @@ module romsa_model (
   // ---- the logic's outputs ----
   logic       en, hold, fll_en, div_rst;
   logic [4:0] band, n;
-  logic [3:0] trim;
+  logic [4:0] trim;
   logic [1:0] vsel;
   // ---- from the core ----
   logic pulse, dclk, ph0, up, dn, fll_active;
@@ -58,7 +58,7 @@ module romsa_model (
   romsa_core u_core (
     .ref_clk(ref_clk), .en(en), .hold(hold), .vsel(vsel), .fll_en(fll_en), .div_rst(div_rst),
     .band(band), .trim(trim), .n(n),
-    .ring_p0(ring_p0), .st_cross(-1.0), .st_samp(-1.0), .st_kick0(-1.0), .st_vc(0.0), .st_vc1(0.0), .st_vs(0.0),
+    .ring_p0(ring_p0), .st_cross(-1.0), .st_samp(-1.0), .st_vc(0.0), .st_vc1(0.0), .st_vs(0.0),
     .st_div(-1.0), .st_fll(1'b0),
     .div_clk(div_clk), .fll_active(fll_active),
     .pulse(pulse), .dclk(dclk), .ph0(ph0), .up(up), .dn(dn), .vs(vs),

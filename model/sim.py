@@ -208,14 +208,9 @@ STATE_KEYS = {
     "div": (float, "s: the first divided rising edge minus t0"),
     "fll_active": (int, "0/1: fll_active before the first reference edge"),
     "band": (int, "0..31: the ring's band"),
-    "trim": (int, "0..15: the gm's (and pump's) trim code"),
+    "trim": (int, "0..31: the gm's (and pump's) trim code"),
     "n": (int, "14..18: the divide ratio"),
     "fll_en": (int, "0/1: the FLL helper (PFD and pump) on"),
-}
-# optional: key -> what; left out, the bench takes its default
-STATE_OPTIONAL = {
-    "kick0": "s: the phase (s of ring time) the first pulse after t0 (instant 1's) takes, "
-             "when it differs from samp_kick (a transistor start's first cycle); samp_kick if left out",
 }
 STEP_KEYS = ("k", "t", "phase_err", "vc", "vs", "fll_active", "ring_cycles", "div")
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -230,18 +225,14 @@ def _state_args(state):
     if not isinstance(state, dict):
         raise SimError(f"state must be a dict of {sorted(STATE_KEYS)}, not {type(state).__name__}")
     missing = sorted(set(STATE_KEYS) - set(state))
-    unknown = sorted(set(state) - set(STATE_KEYS) - set(STATE_OPTIONAL))
+    unknown = sorted(set(state) - set(STATE_KEYS))
     if missing:
         raise SimError(f"state: missing key(s) {', '.join(missing)}")
     if unknown:
         raise SimError(f"state: unknown key(s) {', '.join(unknown)} "
-                       f"(known: {', '.join(sorted(STATE_KEYS) + sorted(STATE_OPTIONAL))})")
+                       f"(known: {', '.join(sorted(STATE_KEYS))})")
     args = []
-    kinds = dict((k, kind) for k, (kind, _) in STATE_KEYS.items())
-    kinds.update((k, float) for k in STATE_OPTIONAL)
-    for key, kind in kinds.items():
-        if key not in state:
-            continue
+    for key, (kind, _) in STATE_KEYS.items():
         v = state[key]
         if isinstance(v, bool) or not isinstance(v, (int, float)):
             raise SimError(f"state: {key} = {v!r} is not a number")
@@ -305,9 +296,11 @@ def step(params_file, state, cycles, workdir):
                       nearest it (div_delay after that edge), so the edge
                       lands within half a ring cycle of it
       fll_active  0/1 fll_active before the first reference edge
-      band, trim, n, fll_en   the logic's codes (n 14..18, fll_en 0/1)
-      kick0       s   optional: the phase (s of ring time) the first pulse
-                      after t0 (instant 1's) takes (samp_kick if left out)
+      band, trim, n, fll_en   the logic's codes (trim 0..31, n 14..18,
+                      fll_en 0/1)
+    Every pulse after t0 takes samp_kick: the state must be one the loop's
+    own cycles left (no first-cycle kick is an input; a key kick0 is
+    refused as unknown).
     Returns one dict an instant k = 0..cycles-1 (STEP_KEYS):
       k, t (s, the instant, in t0's frame), phase_err (s, ph0's rising
       crossing nearest the instant minus the instant; row 0 gives the

@@ -158,12 +158,12 @@ module tb_romsa_lock;
     if (tf != 0) $fclose(tf);
     if (t_lock >= 0.0)
       $display("ROMSA_LOCK locked=1 lock_us=%.6f band=%0d trim=%0d trim_fail=%0d band_fail=%0d n=%0d errors=%0d f_close=%.6e vc_close=%.6e fll_tail=%0d skew_close=%.6e skew_pulse=%s vc_lo=%.6e vc_hi=%.6e",
-               (t_lock - t_rel) * 1e-6, rd_band[4:0], rd_trim[3:0], rd_status[2], rd_status[3], n,
+               (t_lock - t_rel) * 1e-6, rd_band[4:0], rd_trim[4:0], rd_status[2], rd_status[3], n,
                dut.n_errors, f_close, vc_close, fll_tail(), skew_close,
                pulse_text(), vc_lo, vc_hi);
     else
       $display("ROMSA_LOCK locked=0 lock_us=none band=%0d trim=%0d trim_fail=%0d band_fail=%0d n=%0d errors=%0d f_close=%.6e vc_close=%.6e fll_tail=%0d skew_close=%.6e skew_pulse=%s vc_lo=%.6e vc_hi=%.6e",
-               rd_band[4:0], rd_trim[3:0], rd_status[2], rd_status[3], n, dut.n_errors,
+               rd_band[4:0], rd_trim[4:0], rd_status[2], rd_status[3], n, dut.n_errors,
                f_close, vc_close, fll_tail(), skew_close,
                pulse_text(), vc_lo, vc_hi);
     $finish;

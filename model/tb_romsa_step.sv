@@ -18,10 +18,9 @@
 //   +div=S        the first divided rising edge, minus t0: the divider's
 //                 count is placed on the ring's tap edge nearest it
 //   +fll_active=0|1  fll_active before the first reference edge
-//   +kick0=S      optional: the phase (s of ring time) that the first pulse
-//                 after t0 (instant 1's) takes, when it differs from
-//                 samp_kick (a transistor start's first cycle); samp_kick
-//                 unless given
+// Every pulse after t0 takes samp_kick: the state is one a cycle of the
+// loop's own has left (the transistor run's third instant or later), so no
+// first-cycle kick is an input (+kick0 is refused).
 // Times in the run are the given frame: model time is shifted so that the
 // first instant is at t0 (the ring starts one reference cycle before the
 // first reference edge, on the start state's trajectory).
@@ -44,8 +43,8 @@ module tb_romsa_step;
   logic       ref_clk = 0, en = 0, hold = 1, fll_en = 0, div_rst = 0;
   logic [1:0] vsel = 2'b00;
   logic [4:0] band = 0, n = 16;
-  logic [3:0] trim = 8;
-  real        ring_p0 = 0.0, st_cross = -1.0, st_samp = -1.0, st_kick0 = -1.0;
+  logic [4:0] trim = 9;
+  real        ring_p0 = 0.0, st_cross = -1.0, st_samp = -1.0;
   real        st_vc = 0.0, st_vc1 = 0.0, st_vs = 0.0, st_div = -1.0;
   logic       st_fll = 0;
   logic       div_clk, fll_active, pulse, dclk, ph0, up, dn;
@@ -55,7 +54,7 @@ module tb_romsa_step;
   romsa_core #(.PH0(1)) dut (
     .ref_clk(ref_clk), .en(en), .hold(hold), .vsel(vsel), .fll_en(fll_en), .div_rst(div_rst),
     .band(band), .trim(trim), .n(n),
-    .ring_p0(ring_p0), .st_cross(st_cross), .st_samp(st_samp), .st_kick0(st_kick0), .st_vc(st_vc), .st_vc1(st_vc1),
+    .ring_p0(ring_p0), .st_cross(st_cross), .st_samp(st_samp), .st_vc(st_vc), .st_vc1(st_vc1),
     .st_vs(st_vs), .st_div(st_div), .st_fll(st_fll),
     .div_clk(div_clk), .fll_active(fll_active),
     .pulse(pulse), .dclk(dclk), .ph0(ph0), .up(up), .dn(dn), .vs(vs),
@@ -84,7 +83,7 @@ module tb_romsa_step;
     return v;
   endfunction
 
-  real t0, pe0, div0, t0m, shift, kick0;
+  real t0, pe0, div0, t0m, shift;
   int  cycles;
 
   // ---- reference: first rising edge at E0_PS ----
@@ -106,7 +105,7 @@ module tb_romsa_step;
     if (t_ref - T_REF_PS * 1e-12 > 1e-12 || T_REF_PS * 1e-12 - t_ref > 1e-12)
       $fatal(1, "tb_romsa_step: t_ref %g s, the bench runs a 4 ns reference", t_ref);
     band   = 5'(arg_int("band", 0, 31));
-    trim   = 4'(arg_int("trim", 0, 15));
+    trim   = 5'(arg_int("trim", 0, 31));
     n      = 5'(arg_int("n", 14, 18));
     fll_en = 1'(arg_int("fll_en", 0, 1));
     st_fll = 1'(arg_int("fll_active", 0, 1));
@@ -116,11 +115,8 @@ module tb_romsa_step;
     st_vc1 = arg_real("vc1");
     st_vs  = arg_real("vs");
     div0   = arg_real("div");
-    if ($test$plusargs("kick0=")) begin
-      kick0 = arg_real("kick0");
-      if (kick0 < 0.0) $fatal(1, "tb_romsa_step: kick0 = %g s must be >= 0", kick0);
-      st_kick0 = kick0;
-    end
+    if ($test$plusargs("kick0="))
+      $fatal(1, "tb_romsa_step: +kick0 is no input: start from a state after the loop's own first cycles");
     // the first instant in model time, as the pulser's delay lands (fs)
     t0m   = E0_PS + $floor(samp_delay * 1e15 + 0.5) * 1e-3;
     shift = t0 - t0m * 1e-12;

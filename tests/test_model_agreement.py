@@ -6,6 +6,12 @@ typical case tests/cases/hold_model_tt/ (the bench's own parameter file,
 the start state and the transistor trajectory of one hold run at tt): the
 model run from that state gives the recorded figure, and the same run with
 the loop gain doubled lands past the 20 % limit.
+
+The recorded case is skipped, loudly, until it is recorded again: it was
+taken with the 4-bit trim (a 16-code parameter file, which the model now
+refuses) and a start at the calibration's first instant with its first
+cycle's kick (kick0), which the model no longer takes (CR-11); the hold
+bench is to start from the calibration's state after its second cycle.
 """
 import shutil
 import sys
@@ -95,9 +101,11 @@ class Files(unittest.TestCase):
         shutil.rmtree(self.dir, ignore_errors=True)
 
     def state(self):
-        return {"t0": 4.2e-9, "phase_err": 10.1e-12, "vc": -0.027, "vc1": -0.0272,
-                "vs": 0.0012, "div": 6.3e-12, "fll_active": 0, "band": 12, "trim": 8, "n": 16,
-                "fll_en": 1, "kick0": 2.7e-12}
+        # the keys the hold bench writes (kick0 while benches/hold.py still has it)
+        values = {"t0": 4.2e-9, "phase_err": 10.1e-12, "vc": -0.027, "vc1": -0.0272,
+                  "vs": 0.0012, "div": 6.3e-12, "fll_active": 0, "band": 12, "trim": 9, "n": 16,
+                  "fll_en": 1, "kick0": 2.7e-12}
+        return {k: values[k] for k in hold.STATE_KEYS}
 
     def test_state_round_trip(self):
         path = hold.write_state(self.dir / "s.txt", self.state(), ["made up"])
@@ -163,6 +171,13 @@ class FailingModel(unittest.TestCase):
                 hold.compare("x.params", {}, ramp(), "/tmp/none")
 
 
+RECORD_AGAIN = ("tests/cases/hold_model_tt was recorded with the 4-bit trim's 16-code fit and a "
+                "first-cycle kick (kick0), neither of which the model takes now: record it again "
+                "from benches/hold.py once it starts after the calibration's second cycle on the "
+                "5-bit gm (open list)")
+
+
+@unittest.skip(RECORD_AGAIN)
 class RecordedCase(unittest.TestCase):
     """The typical hold run's own case, through the real model."""
 

@@ -165,10 +165,11 @@ def made_up_params(vcs=(-0.2, 0.0, 0.2)):
     return {
         "t_ref": 4e-9, "ring_f": ring_f, "ring_amp": ring_amp, "ring_slew_ratio": 1.03,
         "samp_delay": 81e-12, "samp_kick": 0.96e-12,
-        "gm": {c: (1.4e-6 + 0.08e-6 * c, 1.5e-7 + 1e-9 * c) for c in range(16)},
+        "gm": {c: (2.05e-6 * (13 + c) / 22, 1.57e-7 * (13 + c) / 22) for c in range(32)},
         "gm_offset": 2e-7, "lf_r": 1e4, "lf_c1": 16e-12, "lf_c2": 0.6e-12, "lf_dv": 0.0997,
         "pfd_d": {b: 31e-12 + 1e-12 * b for b in range(32)}, "pfd_offset": 3e-12,
-        "pfd_min_pulse": 55e-12, "cp_i": {c: 13.5e-6 for c in range(16)}, "div_delay": -4e-12,
+        "pfd_min_pulse": 55e-12, "cp_i": {c: 13.2e-6 * (13 + c) / 22 for c in range(32)},
+        "div_delay": -4e-12,
     }
 
 
@@ -272,6 +273,26 @@ class ParameterFile(unittest.TestCase):
         p["div_delay"] = None
         self.refused(p)
 
+    def test_sixteen_codes_refused_clearly(self):
+        # a file of the 4-bit trim: gm and cp_i at codes 0..15 only
+        p = made_up_params()
+        p["gm"] = {c: v for c, v in p["gm"].items() if c < 16}
+        p["cp_i"] = {c: v for c, v in p["cp_i"].items() if c < 16}
+        with tempfile.TemporaryDirectory() as d:
+            with self.assertRaises(ValueError) as e:
+                fit.write_params(Path(d) / "p.params", p)
+            self.assertIn("entries at codes 0..15, the trim has 0..31", str(e.exception))
+            self.assertIn("regenerate it with model/fit.py", str(e.exception))
+            # and read back from a file written before the change
+            q = made_up_params()
+            path = fit.write_params(Path(d) / "q.params", q)
+            text = "".join(l for l in path.read_text().splitlines(True)
+                           if not (l.split()[:1] in (["gm"], ["cp_i"]) and int(l.split()[1]) >= 16))
+            path.write_text(text)
+            with self.assertRaises(ValueError) as e:
+                fit.read_params(path)
+            self.assertIn("the trim has 0..31", str(e.exception))
+
     def test_non_finite_refused(self):
         for bad in (float("nan"), float("inf")):
             p = made_up_params()
@@ -287,6 +308,9 @@ class ParameterFile(unittest.TestCase):
     def test_incomplete_tables_refused(self):
         p = made_up_params()
         del p["gm"][15]
+        self.refused(p)
+        p = made_up_params()
+        p["gm"][32] = p["gm"][31]              # a code past trim[4:0]
         self.refused(p)
         p = made_up_params()
         del p["pfd_d"][0]
@@ -307,14 +331,14 @@ class ParameterFile(unittest.TestCase):
 class Bench(unittest.TestCase):
     def test_loop_at_lock_control(self):
         p = made_up_params()
-        q = bench.loop_at(p, 12, 8, 16)
+        q = bench.loop_at(p, 12, 20, 16)
         f16 = 4e9
         f0 = 1 / (120e-12 + 11e-12 * 12)
         self.assertAlmostEqual(q["vc"], (f16 - f0) / 1.2e9, places=9)
         self.assertAlmostEqual(q["kvco"], 2 * math.pi * 1.2e9, delta=1.0)
         # amplitude linear between the grid's 0 and +0.2 V: 0.190 and 0.186 V
         self.assertAlmostEqual(q["ks"], (0.19 - 0.004 * q["vc"] / 0.2) * 1.03, places=9)
-        self.assertAlmostEqual(q["gm"], 1.4e-6 + 0.64e-6)
+        self.assertAlmostEqual(q["gm"], 2.05e-6 * 33 / 22)     # code 20: 1.5 Gm0
         self.assertAlmostEqual(q["delay"], 2e-9)
 
     def test_band_that_cannot_reach_refused(self):
@@ -326,17 +350,60 @@ class Bench(unittest.TestCase):
         self.assertEqual(bench.farthest([7.5, 10.5, 12.0]), 7.5)
 
     def test_trim_codes_two_off(self):
-        self.assertEqual(bench.trim_off2(8), (6, 10))
+        self.assertEqual(bench.trim_off2(9), (7, 11))
         self.assertEqual(bench.trim_off2(1), (0, 3))
-        self.assertEqual(bench.trim_off2(14), (12, 15))
-        for bad in (-1, 16):
+        self.assertEqual(bench.trim_off2(30), (28, 31))
+        self.assertEqual(bench.trim_off2(15), (13, 17))     # no longer the top
+        for bad in (-1, 32):
             with self.assertRaises(ValueError):
                 bench.trim_off2(bad)
+
+    def test_trim_margin(self):
+        r = dict(trim=9, trim_fail=False, band_fail=False)
+        self.assertEqual(bench.trim_margin(r), 9)
+        self.assertEqual(bench.trim_margin(dict(r, trim=30)), 1)
+        self.assertEqual(bench.trim_margin(dict(r, trim=0)), 0)
+        self.assertEqual(bench.trim_margin(dict(r, trim=16)), 15)
+        # a clamped code with trim_fail, or a failed search, is a miss
+        self.assertEqual(bench.trim_margin(dict(r, trim=31, trim_fail=True)), -1)
+        self.assertEqual(bench.trim_margin(dict(r, trim=12, band_fail=True)), -1)
+        with self.assertRaises(ValueError):
+            bench.trim_margin(dict(r, trim=32))
+
+    def test_ring_scaled(self):
+        with tempfile.TemporaryDirectory() as d:
+            src = Path(d) / "p.params"
+            src.write_text("t_ref 4e-9\n# ring_f band vc f\nring_f 3 -0.1 4.0e9\n"
+                           "ring_f 3 0.1 4.2e9  # a note\nlf_dv 0.1\n")
+            out = bench.ring_scaled(src, 0.94, Path(d) / "x.params").read_text()
+            got = [l.split() for l in out.splitlines() if l.startswith("ring_f")]
+            self.assertEqual([(b, v) for _, b, v, _ in got], [("3", "-0.1"), ("3", "0.1")])
+            self.assertAlmostEqual(float(got[0][3]), 3.76e9, delta=1.0)
+            self.assertAlmostEqual(float(got[1][3]), 3.948e9, delta=1.0)
+            self.assertIn("t_ref 4e-9", out)
+            self.assertIn("lf_dv 0.1", out)
+            (Path(d) / "none.params").write_text("t_ref 4e-9\n")
+            with self.assertRaises(bench.ngspice.SimError):
+                bench.ring_scaled(Path(d) / "none.params", 1.06, Path(d) / "y.params")
+
+    def test_margin_runs_count_trim_fail(self):
+        class Sim:
+            def lock(self, params, n, workdir, max_cycles=750):
+                slow = "x0.94" in Path(params).read_text().splitlines()[0] or "0.94" in str(params)
+                return dict(locked=True, lock_us=2.5, band=12, trim=31 if slow else 20,
+                            trim_fail=slow, band_fail=False, wall_s=0.1)
+        with tempfile.TemporaryDirectory() as d, contextlib.redirect_stdout(io.StringIO()):
+            src = Path(d) / "p.params"
+            src.write_text("ring_f 3 -0.1 4.0e9\nring_f 3 0.1 4.2e9\n")
+            out = bench.margin_runs(Sim(), src, Path(d) / "sim", n_list=(14, 18))
+        self.assertEqual(sorted(out), [(0.94, 14), (0.94, 18), (1.06, 14), (1.06, 18)])
+        self.assertEqual({k: bench.trim_margin(r) for k, r in out.items()},
+                         {(0.94, 14): -1, (0.94, 18): -1, (1.06, 14): 11, (1.06, 18): 11})
 
     def test_lock_runs_refuse_failures(self):
         class Sim:
             def __init__(self, **over):
-                self.r = dict(locked=True, lock_us=2.4, band=12, trim=8, trim_fail=False,
+                self.r = dict(locked=True, lock_us=2.4, band=12, trim=9, trim_fail=False,
                               band_fail=False, wall_s=1.0)
                 self.r.update(over)
 

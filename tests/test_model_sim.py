@@ -3,7 +3,8 @@
 Builds the lock bench once (model/sim.py: Verilator unless ROMSA_MODEL_SIM
 says icarus), then checks a cold start to lock at N = 16 within the
 specification's 3 us on the hand-written typical-corner parameters, that
-bad parameter files stop the run with a clear message, and that the ring's
+bad parameter files (a 16-code file of the 4-bit trim among them) stop the
+run with a clear message, and that the ring's
 start phase (+ring_p0) moves the run by its fraction of a cycle only: a
 whole cycle gives the same run, half a cycle another one.
 """
@@ -20,6 +21,28 @@ import sim  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 TYPICAL = CASES / "model_tt_typical.txt"
 LOCK_LIMIT_US = 3.0          # lock time, reset release to the lock flag
+
+
+def traces_agree(a, b, rel=1e-4):
+    """Two per-cycle traces with the same lines, each number within REL of
+    the other's (relative to the larger; a zero must stay zero)."""
+    la, lb = a.splitlines(), b.splitlines()
+    if len(la) != len(lb):
+        return False
+    for x, y in zip(la, lb):
+        fx, fy = x.split(), y.split()
+        if len(fx) != len(fy):
+            return False
+        for u, v in zip(fx, fy):
+            try:
+                u, v = float(u), float(v)
+            except ValueError:
+                if u != v:
+                    return False
+                continue
+            if abs(u - v) > rel * max(abs(u), abs(v)):
+                return False
+    return True
 
 
 class ModelSim(unittest.TestCase):
@@ -46,8 +69,12 @@ class ModelSim(unittest.TestCase):
             trace = self.work / f"trace_p0_{p0}.txt"
             m, _, _ = sim.run(TYPICAL, 16, self.work, 750, [f"+ring_p0={p0!r}", f"+trace={trace}"])
             runs[p0] = (m.group(0).split(" wall")[0], trace.read_text())
-        self.assertEqual(runs[0.0], runs[1.0])
-        self.assertNotEqual(runs[0.0][1], runs[0.5][1])
+        # a whole cycle: the same run, to the rounding of a phase one cycle
+        # larger (the summary line equal, every trace value to 1e-4 of
+        # itself); half a cycle: another run
+        self.assertEqual(runs[0.0][0], runs[1.0][0])
+        self.assertTrue(traces_agree(runs[0.0][1], runs[1.0][1]), "p0 = 0 and 1 differ")
+        self.assertFalse(traces_agree(runs[0.0][1], runs[0.5][1]), "p0 = 0 and 0.5 agree")
         r = sim.lock(TYPICAL, 16, self.work, ring_p0=0.5)
         self.assertEqual(r["locked"], 1, r)
         with self.assertRaises(sim.SimError) as e:
@@ -73,6 +100,17 @@ class ModelSim(unittest.TestCase):
         with self.assertRaises(sim.SimError) as e:
             sim.lock(short, 16, self.work)
         self.assertIn("missing parameter 'div_delay'", str(e.exception))
+
+    def test_sixteen_codes_refused(self):
+        # the typical file cut to the 4-bit trim's codes 0..15
+        text = "".join(l for l in TYPICAL.read_text().splitlines(True)
+                       if not (l.split()[:1] in (["gm"], ["cp_i"]) and int(l.split()[1]) >= 16))
+        short = self.work / "model_16_codes.txt"
+        short.write_text(text)
+        with self.assertRaises(sim.SimError) as e:
+            sim.lock(short, 16, self.work)
+        self.assertIn("missing parameter 'gm' for code 16 (the trim has 32 codes", str(e.exception))
+        self.assertIn("regenerate it with model/fit.py", str(e.exception))
 
 
 if __name__ == "__main__":

@@ -3,7 +3,8 @@ sim.step; doc/model.md, "Start state").
 
 The step bench is built once, under Icarus (a build takes about a second
 there against a minute in Verilator, and these runs are short), on the
-typical parameter file model/fit_tt.params:
+typical parameter file model/fit_tt.params (its 32-code copy by the law
+while it holds the 4-bit trim's 16 codes: tests/model_params.py):
 
   - open loop (every gm code's g set to 0 in a copy, the FLL off): the
     control stays where it was put, and the crossing and the divided edge
@@ -15,9 +16,9 @@ typical parameter file model/fit_tt.params:
     the shared charge, with tau2 = R C1 C2 / (C1 + C2), to 1 nV;
   - a +10 ps start: row 0 gives the crossing as placed, and the sample
     there sees it, r a sin(2 pi f 10 ps) (t0's own kick, at its pulse's
-    start, is inside the state); with kick0 = 2 ps for instant 1's pulse,
-    row 0 is the same and instant 1's crossing comes 2 ps - samp_kick
-    later, to 0.005 ps;
+    start, is inside the state); every later pulse takes samp_kick, and a
+    state with a first-cycle kick (kick0) is refused, by sim.step and by
+    the bench itself;
   - the divided edge lands on the ring's tap edge nearest the one asked,
     div_delay after it, to 0.01 ps; 200 ps late it makes the pump raise vc
     (over 1 mV in the first cycle) and fll_active report the cycle, and
@@ -43,8 +44,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
 import sim  # noqa: E402
+sys.path.insert(0, str(ROOT / "tests"))
+import model_params  # noqa: E402
 
-PARAMS = ROOT / "model" / "fit_tt.params"
+PARAMS = None      # the typical file, set by StepBench.setUpClass
 N = 16
 T = 4e-9
 
@@ -55,7 +58,7 @@ def lock_state(p, **over):
     band = fit.nearest_band(p["ring_f"], N / T)
     vl = fit.lock_control(p["ring_f"], band, N / T)
     st = dict(t0=1e-6, phase_err=0.0, vc=vl, vc1=vl, vs=-p["gm_offset"], div=p["pfd_offset"],
-              fll_active=0, band=band, trim=8, n=N, fll_en=1)
+              fll_active=0, band=band, trim=9, n=N, fll_en=1)
     st.update(over)
     return st
 
@@ -66,6 +69,8 @@ class StepBench(unittest.TestCase):
         cls.env = os.environ.get("ROMSA_MODEL_SIM")
         os.environ["ROMSA_MODEL_SIM"] = "icarus"
         cls.work = Path(tempfile.mkdtemp(prefix="romsa_step_"))
+        global PARAMS
+        PARAMS = model_params.typical(cls.work)
         cls.p = fit.read_params(PARAMS)
         # the open-loop copy: every code's g at 0, so the gm drives nothing
         text = []
@@ -137,13 +142,14 @@ class StepBench(unittest.TestCase):
         self.assertAlmostEqual(rows[0]["vs"] / want, 1.0, delta=1e-6)
         self.assertGreater(rows[0]["vs"], 0.0)           # late: raises vc
         self.assertGreater(rows[1]["vc"], rows[0]["vc"])
-        # instant 1's pulse takes kick0 = 2 ps instead of samp_kick: the
-        # crossing there comes the difference later (the sample at t0 and
-        # so the loop up to that pulse are the same)
-        rows2 = sim.step(PARAMS, dict(st, kick0=2e-12), 2, self.work)
-        self.assertEqual(rows2[0], rows[0])
-        self.assertAlmostEqual(rows2[1]["phase_err"] - rows[1]["phase_err"],
-                               2e-12 - p["samp_kick"], delta=0.005e-12)
+        # instant 1's pulse takes samp_kick like every other: no first-cycle
+        # kick is an input, in sim.step or in the bench's plusargs
+        with self.assertRaises(sim.SimError) as e:
+            sim.step(PARAMS, dict(st, kick0=2e-12), 2, self.work)
+        self.assertIn("unknown key(s) kick0", str(e.exception))
+        with self.assertRaises(sim.SimError) as e:
+            sim._run_step(PARAMS, sim._state_args(st) + ["+cycles=2", "+kick0=2e-12"], self.work)
+        self.assertIn("+kick0 is no input", str(e.exception))
 
     def test_divider_placed(self):
         # the divided edge lands on the tap edge (a quarter period before

@@ -28,8 +28,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
 import sweep  # noqa: E402
-
-PARAMS = ROOT / "model" / "fit_tt.params"
+sys.path.insert(0, str(ROOT / "tests"))
+import model_params  # noqa: E402
 
 
 def made_up(vcs=(-0.2, 0.0, 0.2)):
@@ -50,6 +50,7 @@ def run(**over):
 class OffsetCopy(unittest.TestCase):
     def test_moves_pfd_offset_only(self):
         with tempfile.TemporaryDirectory() as work:
+            PARAMS = model_params.typical(work)
             path, old, new = sweep.offset_copy(PARAMS, 10e-12, work)
             self.assertNotEqual(path, PARAMS)
             self.assertAlmostEqual(new - old, 10e-12, delta=1e-18)
@@ -65,7 +66,7 @@ class OffsetCopy(unittest.TestCase):
             self.assertEqual(same, PARAMS)
 
     def test_bad_files_stop(self):
-        text = PARAMS.read_text()
+        text = model_params.FIT_TT.read_text()
         with tempfile.TemporaryDirectory() as work:
             none = Path(work) / "none.params"
             none.write_text("".join(l for l in text.splitlines(True) if not l.startswith("pfd_offset")))
