@@ -245,28 +245,39 @@ def ring_scaled(source, factor, dest):
 
 
 def margin_runs(sim, params, folder, scales=RING_SCALES, n_list=N_LIST):
-    """{(scale, n): sim.lock's dict} on ring-scaled copies of PARAMS; a run
-    that stops raises SimError.  Lock is not asked of them (the code is
-    chosen before the loop closes); it is printed."""
+    """{(scale, n): sim.lock's dict} on ring-scaled copies of PARAMS.  Lock
+    is not asked of them (the code is chosen before the loop closes); it is
+    printed.  A run that a model check stops after lock (a slip) is printed
+    with its check and run again without the checks made while locked, for
+    its code; a run that stops otherwise raises SimError."""
     out = {}
     work = Path(folder)
     work.mkdir(parents=True, exist_ok=True)
     for k in scales:
         path = ring_scaled(params, k, work / f"ring_x{k:.2f}.params")
         for n in n_list:
-            try:
-                r = sim.lock(str(path), n, str(work), max_cycles=MAX_CYCLES)
-            except Exception as err:
-                raise ngspice.SimError(f"model run N = {n}, ring x{k:.2f} failed: "
-                                       f"{type(err).__name__}: {err}")
-            finally:
-                if (work / "run.log").is_file():
-                    (work / "run.log").replace(work / f"run_x{k:.2f}_n{n}.log")
-            out[(k, n)] = r
+            check = None
+            for plusargs in ((), ("+rnm_no_lock_checks",)):
+                try:
+                    r = sim.lock(str(path), n, str(work), max_cycles=MAX_CYCLES, plusargs=plusargs)
+                    break
+                except Exception as err:
+                    checks = [l.strip() for l in str(err).splitlines() if "romsa_model check" in l]
+                    if plusargs or not checks:
+                        raise ngspice.SimError(f"model run N = {n}, ring x{k:.2f} failed: "
+                                               f"{type(err).__name__}: {err}")
+                    check = checks[0]
+                finally:
+                    if (work / "run.log").is_file():
+                        (work / "run.log").replace(work / f"run_x{k:.2f}_n{n}.log")
+            out[(k, n)] = dict(r, check=check)
             lock = f"{r['lock_us']:.3f} us" if r["locked"] else "not locked"
             print(f"# ring x{k:.2f}, N = {n}: band {r['band']}, trim {r['trim']}, trim_fail "
                   f"{int(bool(r['trim_fail']))}, band_fail {int(bool(r['band_fail']))}, {lock}; "
                   f"margin {trim_margin(r)}", flush=True)
+            if check:
+                print(f"#   MODEL CHECK after lock (the code read from a rerun without the lock "
+                      f"checks; no row of this bench judges it): {check}", flush=True)
     return out
 
 

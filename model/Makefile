@@ -6,6 +6,9 @@
 #   make icarus     N = 16 under Icarus Verilog (4-state; about 6 s a run)
 #   make test       the smoke test (tests/test_model_sim.py)
 #   make clean      remove $(WORK)
+#   make fits       the committed fits fit_{tt,ss,ff}.params from the model
+#                   bench at each corner (signoff sim, one core, 12 to 15
+#                   minutes a corner); for when the gm's 32 codes exist
 # PARAMS=FILE picks a corner's parameter file (model/fit.py writes them).
 PYTHON ?= python3
 ROOT   := $(abspath ..)
@@ -13,7 +16,7 @@ PARAMS ?= $(ROOT)/tests/cases/model_tt_typical.txt
 WORK   ?= $(ROOT)/build/model
 N      ?= 16
 
-.PHONY: all lock sweep trace icarus test clean
+.PHONY: all lock sweep trace icarus test clean fits
 
 all: lock
 
@@ -34,3 +37,9 @@ test:
 
 clean:
 	rm -rf $(WORK)
+
+fits:
+	cd $(ROOT) && for c in tt ss ff; do \
+	  signoff sim signoff/romsa.toml model --corner $$c --out build/s/model-$$c && \
+	  cp build/s/model-$$c/spec/model/$$c/romsa_$$c.params model/fit_$$c.params || exit 1; \
+	done

@@ -388,7 +388,7 @@ class Bench(unittest.TestCase):
 
     def test_margin_runs_count_trim_fail(self):
         class Sim:
-            def lock(self, params, n, workdir, max_cycles=750):
+            def lock(self, params, n, workdir, max_cycles=750, plusargs=()):
                 slow = "x0.94" in Path(params).read_text().splitlines()[0] or "0.94" in str(params)
                 return dict(locked=True, lock_us=2.5, band=12, trim=31 if slow else 20,
                             trim_fail=slow, band_fail=False, wall_s=0.1)
@@ -399,6 +399,34 @@ class Bench(unittest.TestCase):
         self.assertEqual(sorted(out), [(0.94, 14), (0.94, 18), (1.06, 14), (1.06, 18)])
         self.assertEqual({k: bench.trim_margin(r) for k, r in out.items()},
                          {(0.94, 14): -1, (0.94, 18): -1, (1.06, 14): 11, (1.06, 18): 11})
+
+    def test_margin_runs_after_a_lock_check(self):
+        # a slip after lock stops the run; the rerun without the lock checks
+        # gives the code, and the check is kept; any other stop is no figure
+        class Sim:
+            def __init__(self, stop):
+                self.stop, self.calls = stop, []
+
+            def lock(self, params, n, workdir, max_cycles=750, plusargs=()):
+                self.calls.append(tuple(plusargs))
+                if not plusargs or self.stop == "always":
+                    raise RuntimeError(self.stop)
+                return dict(locked=True, lock_us=2.5, band=12, trim=20, trim_fail=False,
+                            band_fail=False, wall_s=0.1)
+        slip = "model run failed:\n%Error: romsa_model check at 2230.000 ns: 16 ring cycles"
+        with tempfile.TemporaryDirectory() as d, contextlib.redirect_stdout(io.StringIO()) as o:
+            src = Path(d) / "p.params"
+            src.write_text("ring_f 3 -0.1 4.0e9\nring_f 3 0.1 4.2e9\n")
+            sim = Sim(slip)
+            out = bench.margin_runs(sim, src, Path(d) / "sim", scales=(1.06,), n_list=(15,))
+            self.assertEqual(sim.calls, [(), ("+rnm_no_lock_checks",)])
+            self.assertEqual(bench.trim_margin(out[(1.06, 15)]), 11)
+            self.assertIn("16 ring cycles", out[(1.06, 15)]["check"])
+            self.assertIn("MODEL CHECK after lock", o.getvalue())
+            for stop in ("no Verilator", "always"):
+                with self.assertRaises(bench.ngspice.SimError):
+                    bench.margin_runs(Sim(stop if stop != "always" else "always"), src,
+                                      Path(d) / "sim", scales=(1.06,), n_list=(15,))
 
     def test_lock_runs_refuse_failures(self):
         class Sim:

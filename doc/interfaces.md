@@ -40,9 +40,9 @@ feeds the sampler's inp, not inside the blocks.
 | cgm_bias | en ibias_gm ibias_cp ibias_pul vdd vss |
 | pulser | ref en pulse pulseb vdd vss |
 | sampler | inp inn pulse pulseb outp outn vdd vss |
-| gm | inp inn trim3 trim2 trim1 trim0 ibias ioutp ioutn vdd vss (ibias: its diode sets the bias line that the cp shares) |
+| gm | inp inn trim4 trim3 trim2 trim1 trim0 ibias ioutp ioutn ibcp vdd vss (trim[4:0]: Gm = Gm0 (13 + code) / 22, code 0..31, the stage-2 tail trimmed; ibias: its diode sets the gm's bias line; ibcp: the trimmed tail's copy that biases the cp, so I_cp goes as (13 + code) too) |
 | loop_filter | vcp vcn hold vsel1 vsel0 vdd vss |
-| loop_core | ref en ph0p ph0n band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 hold vsel1 vsel0 fll_en div_clk fll_active vcp vcn vdd vss (every block but the ring, its bias and buffers, and the divider; the whole macro and the settling run share it) |
+| loop_core | ref en ph0p ph0n band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 hold vsel1 vsel0 fll_en div_clk fll_active vcp vcn vdd vss (every block but the ring, its bias and buffers, and the divider; the whole macro and the settling run share it) |
 | pfd_dz | ref div en band4 band3 band2 band1 band0 up dn fll_active vdd vss (band: the ring's band code, which times the dead zone, D ≈ T_vco/4; doc/notes/pfd-dead-zone-from-band.md) |
 | cp | up dn en ibias vcp vcn vdd vss (ibias: a gate input on the gm's bias line, not a current) |
 | div23 | (its own; see the file) |
@@ -70,7 +70,7 @@ clock's own counter. Ports:
 | pready, pslverr | out | 1 | pslverr on an invalid write (below) or address |
 | en | out | 1 | macro enable (bias, ring) |
 | band | out | 5 | ring band code (0 fastest) |
-| trim | out | 4 | gm trim code, Gm = Gm0 (0.70 + 0.04 code) |
+| trim | out | 5 | gm trim code 0..31, Gm = Gm0 (13 + code) / 22 (0.59 Gm0 at 0, Gm0 at 9, 2.0 Gm0 at 31); I_cp goes as (13 + code) too; reset 9 |
 | n | out | 5 | divide ratio N = 14..18, taken from NDIV only when a sequence starts |
 | hold, vsel | out | 1, 2 | filter forced (hold = 1) to Vc = 0 (vsel 00), +dV (01), -dV (10) |
 | fll_en, div_rst | out | 1 | FLL enable; divider reset (active high) |
@@ -85,7 +85,7 @@ Registers (32 bits, unused bits read 0):
 | 0x00 | CTRL | 0 enable, 1 start (write 1 starts a sequence, reads 0), 2 auto_relock, 3 band_manual, 4 trim_manual |
 | 0x04 | NDIV | 4:0 N; only 14..18 accepted (else PSLVERR, no change); reset value 16 |
 | 0x08 | BAND | 4:0 band in use (read); the manual band (write) |
-| 0x0C | TRIM | 3:0 trim in use (read); the manual trim (write) |
+| 0x0C | TRIM | 4:0 trim in use (read; reset 9); the manual trim (write; reset 9) |
 | 0x10 | STATUS | 0 locked, 1 lost_lock (sticky), 2 trim_fail (sticky), 3 band_fail (sticky: a band search that failed, or a manual band refused, below), 4 busy; write 1 clears a sticky bit |
 | 0x14 | LOCKCFG | 7:0 quiet cycles for lock (reset 64); 11:8 loss count in an 8-cycle window (reset 4) |
 | 0x18 | TRIMCFG | 15:0 rho_target, the wanted N x count difference of the trim (reset from the design, see the logic's source) |
@@ -99,9 +99,12 @@ in reset; the band search (BAND automatic) holds the filter at Vc = 0
 (hold = 1, vsel = 00) and runs 5 steps of 40 cycles; the trim (TRIM
 automatic, and with BAND manual whatever TRIM says) counts 96 cycles at +dV
 and at -dV
-(116 cycles a window with its settling and read-out) and then leaves the
-filter held at the trim point (-dV, 0 or +dV) nearest the lock control its
-two counts place; the loop closes (hold = 0) from there, and fll_en rises
+(116 cycles a window with its settling and read-out); with TRIM automatic,
+no band move, and the two counts under 10 half counts apart, it counts both
+again over 192 cycles (212 cycles a window, 1.70 µs for the pair: PR-5, and
+see doc/trim.md for what that costs the lock time), and takes the code from
+those; it then leaves the filter held at the trim point (-dV, 0 or +dV)
+nearest the lock control the first two counts place; the loop closes (hold = 0) from there, and fll_en rises
 half a reference cycle after the divider's release (a falling-edge flop),
 so the PFD's first reference pulse meets a released divider; fll_en falls
 with hold.
@@ -146,7 +149,7 @@ the logic refuses such a band. What the user sees:
   STATUS.band_fail set (sticky until a write of 1 clears it), about 0.98 µs
   after the start (244 reference cycles in the logic bench); locked never
   rises, lost_lock and trim_fail are not touched;
-- BAND reads the manual band, TRIM the written code (TRIM manual) or 8
+- BAND reads the manual band, TRIM the written code (TRIM manual) or 9
   (TRIM automatic, the value every start loads);
 - the macro stays enabled with the loop held open at mid control (hold = 1,
   vsel = 00, fll_en = 0), as after a failed band search, until the next
@@ -154,7 +157,7 @@ the logic refuses such a band. What the user sees:
 
 Otherwise the loop closes from the trim point nearest the lock control, as
 after an automatic trim. Cost: with TRIM manual a manual band start now
-spends the two windows and the closing's settling, 2 x 116 + 8 cycles
+spends the two windows and the closing's settling, 2 x 116 + 9 cycles
 (closing from -dV) or 2 x 116 + 17 (from mid or +dV), 0.96 to 1.00 µs,
 before the loop closes, where it used to close straight after the warm-up;
 with TRIM automatic nothing changes (the windows ran already). On the model

@@ -9,9 +9,23 @@ by its closed-form solution, so there is no time step. The control logic
 one corner (`model/fit.py`), one file a corner.
 
 ## Parameter file
+A file of the 4-bit trim (gm and cp_i at codes 0..15) is refused, by the
+model and by `fit.read_params`, with that reason. The committed fits
+`model/fit_{tt,ss,ff}.params` are the model bench's own files
+(`$SIGNOFF_DIR/romsa_CORNER.params`), copied once a bench run at that
+corner has measured the gm's 32 codes:
+
+    signoff sim signoff/romsa.toml model --corner tt --out build/s/model-tt
+    cp build/s/model-tt/spec/model/tt/romsa_tt.params model/fit_tt.params
+
+and the same with ss and ff (about 12 to 15 minutes a corner, one core).
+Until then the model's unit tests run on a copy of fit_tt.params re-coded
+by the law (tests/model_params.py, said so in their output), never on a
+committed one.
+
 `name value ...` a line, `#` starts a comment. Tables repeat the name with
 their keys first. Units are SI. Every name below is required (tables at
-every band 0..31 or code 0..15); an unknown name, a missing one, a line that
+every band 0..31 or code 0..31, the 5-bit trim's); an unknown name, a missing one, a line that
 does not parse (a field that is not a plain number, a wrong field count, a
 key out of range, a repeated entry) or a value the equations cannot take
 stops the run with `$fatal` and names the file, the line and the field.
@@ -24,14 +38,14 @@ stops the run with `$fatal` and names the file, the line and the field.
 | ring_slew_ratio | r | slew at the crossing over the sine's (about 1.03) |
 | samp_delay | s | reference pin to sampling instant (the main pulser's pulse falling) |
 | samp_kick | s | phase ph0 loses at each sample (the sampler's charge), in s of ring time |
-| gm | code g isat | small-signal Gm (S) and saturated output (A) at trim code 0..15; the output is isat·tanh(g·v/isat) |
+| gm | code g isat | small-signal Gm (S) and saturated output (A) at trim code 0..31 (the gm is built to Gm0 (13 + code) / 22, its tail with it; the table holds what the fit measured); the output is isat·tanh(g·v/isat) |
 | gm_offset | v | the gm's input offset (V) |
 | lf_r, lf_c1, lf_c2 | value | the filter's differential R (Ohm), C1, C2 (F) at the corner's res_scale and cap_scale |
 | lf_dv | v | the trim points' control, ±dV (V), with hold = 1 and vsel 01 / 10 |
 | pfd_d | band d | dead zone D (s) at each band: the lead a flip-flop must keep for its pulse to qualify |
 | pfd_offset | s | lock offset: divided edge against the sampling instant at the pump's null |
 | pfd_min_pulse | s | shortest qualified pulse the pump passes whole, the one at the dead zone's edge (a qualified pulse lasts from the decision to the reset) |
-| cp_i | code i | pump current (A) at trim code 0..15 (it copies the gm's tail) |
+| cp_i | code i | pump current (A) at trim code 0..31 (it copies the gm's trimmed stage-2 tail, so it goes as 13 + code) |
 | div_delay | s | the divider's clock crossing (ph2 inverted, 3/4 of a ring cycle after ph0's) to div_clk's rising edge |
 
 ## Equations
@@ -114,7 +128,7 @@ kick's share of the control are as before, the phase error's jump sits at
 | file | module | subcircuit | ports at this level |
 |---|---|---|---|
 | rnm_pkg.sv | package rnm_pkg | — | the parameters, the file reader, vc's trajectory, ring_phase and ring_solve |
-| rnm_ring.sv | rnm_ring | ring (+ swing_bias) | vc trajectory (vc_t0, vc0, vc_slope, vc_exp, vc_tau), band, en, samp (the sampler's pulse: its load on ph0), the start (p_start, st_cross, st_samp, st_kick0) → ph0 at the sampling instant (phase, f, a), ph0 (PH0 = 1), ph2, freq |
+| rnm_ring.sv | rnm_ring | ring (+ swing_bias) | vc trajectory (vc_t0, vc0, vc_slope, vc_exp, vc_tau), band, en, samp (the sampler's pulse: its load on ph0), the start (p_start, st_cross, st_samp) → ph0 at the sampling instant (phase, f, a), ph0 (PH0 = 1), ph2, freq |
 | rnm_pulser.sv | rnm_pulser | pulser (main; REPLICA = 1 the PFD's) | ref_clk, en → pulse, pulseb |
 | rnm_sampler.sv | rnm_sampler | sampler | ph0 (phase, f, a), st_vs → vs (outp − outn), phase_err |
 | rnm_gm.sv | rnm_gm | gm (+ cgm_bias) | vs, trim, en → i_gm |
@@ -177,8 +191,11 @@ a state given at the first sampling instant t0. Its plusargs, all required
 nearest t0 minus t0; > 0: the crossing late), `+vc` (vcp − vcn at t0),
 `+vc1` (C1's voltage at t0), `+vs` (the held sample, the gm's input, before
 t0), `+div` (the first divided rising edge minus t0), `+fll_active` (its
-level before the first reference edge); optional `+kick0` (the kick of the
-first pulse after t0, when it differs from samp_kick).
+level before the first reference edge). Every pulse after t0 takes
+samp_kick: the state must be one that the loop's own cycles left (the hold
+bench takes it after the calibration's second cycle, CR-11), so no
+first-cycle kick is an input; `+kick0`, or a key kick0 in `sim.step`'s
+state, is refused.
 
 Timeline: the model runs in its own time, shifted so that its first
 instant prints as t0. The ring starts one reference cycle before the first

@@ -1,4 +1,4 @@
-# The trim and the loop gain (DR-5, LR-5)
+# The trim and the loop gain (DR-5, LR-5, CR-4, PR-5)
 
 The loop's gain is Ks·Gm·R·Kvco/N (architecture, "Loop design"): Ks the
 sampled slope (the ring's differential amplitude times its slew ratio), Gm
@@ -7,6 +7,48 @@ ring's gain at the lock control. The trim (rtl/trim_cal.sv) holds the
 filter at +dV and at -dV, counts divided edges in a window at each, and sets
 the gm's code from rho = N·(C+ − C−), which goes as N·Kvco: Gm·Kvco·N is
 held, so the loop gain is held to the extent that Ks and R do not move.
+
+## The law (trim[4:0])
+
+The gm is built to Gm(code) = Gm0 (13 + code) / 22, code 0..31: 0.59 Gm0
+at 0, Gm0 at 9 (the reset code), 2.0 Gm0 at 31, linear in the code; its
+stage-2 tail is the trimmed part and the pump copies it, so I_cp goes as
+(13 + code) too and I_cp/I_sat is a mirror ratio. The code is the one
+nearest 22·rho_target/rho − 13, clamped to 0..31, and trim_fail is set when
+it clamps (or when no gain is seen, code 31). A five-step successive
+approximation finds the largest code whose midpoint with the code below
+lies under the target, rho·(25 + 2 code) < 44·rho_target, so a tie goes to
+the lower code; no divider. rho_target stays 114 (TRIMCFG's reset): at tt
+rho is about 112, which asks code 9.4, so 9.
+
+One code is 1/(13 + code) of Gm: 7.7 % at code 0, 4.5 % at 9, 2.3 % at 31.
+The 4-bit trim (0.70 + 0.04 code, code 0..15) clamped at 15 with trim_fail
+at ss, N = 14 and 15 (CR-4); the 5-bit range reaches 2.0 Gm0.
+
+## Doubled windows (PR-5) and what they cost
+
+Each window is read in half counts, so rho errs by half a count in
+delta2 = h+ − h− half counts, 1/delta2 of the loop gain: 10 % at 10 half
+counts, 13 % at the 7.5 where 1.9 Gm0 is asked at N = 16. Where the first
+pair (96 cycles each) reads under 10 half counts apart, with TRIM automatic
+and no band move, the logic counts both windows again over 192 cycles and
+takes the code from those (rho2 = N·delta2 then 4 rho, the target 176
+rho_target); the trim point and the band move still come from the first
+pair, whose rules are set for 96 cycles. Known answers in the stand-in
+bench (tests/logic/ctrl_standin_tb.sv): at N = 16, 10 half counts stay at
+96 cycles (code 18), 9 double to 18 (code 22), the 7.5 of PR-5 double to 15
+(code 29), 7 double to 14 and clamp (31, trim_fail).
+
+The cost is 2 × 212 = 424 reference cycles, 1.70 µs, and the lock time
+has 0.2 µs in hand (CR-6): where the windows double, the lock misses its
+3 µs. On the model with the ring's Kvco scaled 0.6 (tt fit re-coded by the
+law, build only; 2026-12-21 21:57 UTC) the windows doubled at N = 14, 16
+and 18 and lock took 4.11, 4.26 and 4.21 µs; the logic bench's
+trim_fail case at Kvco × 0.4 locked at 4.26 µs. On the three fits re-coded
+by the law (tt, ss, ff; N = 14..18 and the ring ×0.94, ×1.06) no start
+doubled: every one locked within 2.95 µs, where a doubled pair alone adds
+1.70 µs. The conflict
+between PR-5 and the lock time is open (doc/notes/logic-trim-5bit.md).
 
 ## What the trim cannot see
 
@@ -36,39 +78,34 @@ agree within 12 %. The reasons:
   13 MHz at every corner and N (run C7, below), so the row is met while
   the cause stays open.
 
-What remains is open in signoff/pending (key trim_bandwidth): at ss the
-trim is near the top of its range (code 15 at N = 14 and 16, trim_fail at
-N = 14), and a lock control near mid there would give about 6.2 MHz even
-at code 15 (a study on the C6 tables, doc/notes/logic-band-nearest.md); ss
-meets its floor because its bands lock below mid, where the local slope is
-above the chord.
+What remains open in signoff/pending (key trim_bandwidth) is the swing and
+Gm·R spread the trim cannot see. With the 4-bit trim the code clamped at
+ss (code 15 and trim_fail at N = 14, run C7); the fifth bit lifts that
+(CR-4), and the model bench judges the margin (below).
 
-## The model with trim codes two off
+## The margin and the model's figures
 
-The closed loop (benches/model.py, |H| with the hold delay) at the band and
-code the logic chose, and at codes two below and two above (clamped to 0
-and 15), as the model bench printed them in run C7 (CI, 2026-12-21 17:52
-to 18:35 UTC; its fits equal C6's, and the same figures came from the C6
-fits with the present logic at 16:04 UTC, doc/notes/logic-band-nearest.md).
-The code nearest 10 MHz, worked out on the same fits with benches/model.py's
-figures_at at every code, is the one whose bandwidth is nearest 10 MHz at
-that band.
+The model bench (benches/model.py) runs every N = 14..18 (CR-5) and prints
+trim_margin_codes: the chosen code's distance from the nearer end of
+0..31, least over N and over the fitted ring table scaled 0.94, 1.00 and
+1.06 (every ring_f times the factor), −1 for a run that set trim_fail or
+band_fail. Row trim_margin asks at least 2. The bandwidth, peaking and lock
+time stay those of the unscaled table, every N.
 
-| corner, N | band | code chosen: MHz | code −2: MHz | code +2: MHz | code nearest 10 MHz |
+The fits are regenerated once the 5-bit gm exists (doc/model.md). On the
+committed 16-code fits re-coded by the law (build only, NOT fits: the gm
+and pump tables at old code 7.5 times (13 + code)/22; benches/model.py's
+steps after the fit run by hand, 2026-12-21 21:56 to 21:57 UTC):
+
+| corner | codes at N = 14..18 | trim_margin_codes | bw after trim (MHz) | peaking (dB) | lock (µs) |
 |---|---|---|---|---|---|
-| tt 14 | 15 | 14: 11.35 | 12: 10.64 | 15: 11.70 | 10 (9.90) |
-| tt 16 | 12 | 10: 9.66 | 8: 8.91 | 12: 10.39 | 11 (10.03) |
-| tt 18 | 10 | 7: 8.17 | 5: 7.42 | 9: 8.89 | 12 (9.94) |
-| ss 14 | 8 | 15: 8.75 | 13: 8.28 | 15: 8.75 | 15 (8.75) |
-| ss 16 | 6 | 15: 8.54 | 13: 8.08 | 15: 8.54 | 15 (8.54) |
-| ss 18 | 4 | 11: 8.78 | 9: 8.19 | 13: 9.33 | 15 (9.85) |
-| ff 14 | 27 | 10: 10.48 | 8: 9.66 | 12: 11.30 | 9 (10.07) |
-| ff 16 | 23 | 6: 8.90 | 4: 8.04 | 8: 9.76 | 9 (10.18) |
-| ff 18 | 19 | 2: 8.41 | 0: 7.31 | 4: 9.50 | 5 (10.04) |
+| tt | 15, 13, 11, 8, 8 | 8 | 7.53 to 11.78 | 1.29 | 2.82 |
+| ss | 20, 20, 15, 14, 12 | 11 | 8.79 to 10.80 | 0.94 | 2.61 |
+| ff | 11, 9, 8, 5, 4 | 4 | 8.33 to 10.39 | 1.61 | 2.80 |
 
-Two codes off the chosen one, the bandwidth stays inside 7 to 13 MHz at
-every corner and N (7.31 to 11.70 MHz). The chosen code is up to five codes
-from the one nearest 10 MHz (tt and ff, N = 18): the trim's target holds
-N·Kvco·Gm, and the swing and the chord's error move the rest. The model
-bench prints the same two figures at each corner (bw_trim_m2_mhz,
-bw_trim_p2_mhz, no row judges them); the README gives them for its run.
+At ff with the ring ×1.06, N = 15, the model locked at 2.166 µs and then
+slipped a ring cycle at 2.230 µs (a lock check: 16 ring cycles in a
+reference cycle); the bench prints such a check and reads the code from a
+rerun without the lock checks (no row of this bench judges it). The
+4-bit trim's table of codes two off (run C7) is in
+doc/notes/logic-trim-5bit.md.
