@@ -116,7 +116,8 @@ module trim_cal #(
   logic signed [11:0] delta_now;
   logic signed [13:0] excess;
   logic               move, out_of_reach;
-  logic        [1:0]  vsel_near;     // the trim point chosen, kept over doubled windows
+  logic        [1:0]  vsel_pick;     // the trim point the first pair places
+  logic        [1:0]  vsel_near;     // the same, kept over doubled windows
   logic               doubled;       // delta2 is from the doubled windows
 
   // Each window is read in half counts, 2C + 1 with no divided edge in its
@@ -134,6 +135,11 @@ module trim_cal #(
   // With no gain (h+ <= h-) we stay at 0.
   assign sum_minus = 13'(half_plus) + 13'(half_count) * 13'd3;
   assign sum_plus  = 13'(half_plus) * 13'd3 + 13'(half_count);
+  // as the MINUS window closes; mid after a band move
+  assign vsel_pick = (move || half_plus <= half_count) ? VSEL_MID
+                   : (sum_minus > LOCK_SUM)           ? VSEL_MINUS
+                   : (sum_plus < LOCK_SUM)            ? VSEL_PLUS
+                   :                                    VSEL_MID;
 
   // band move, as the MINUS window closes (half_count is then h-)
   assign delta_now = $signed({1'b0, half_plus}) - $signed({1'b0, half_count});
@@ -212,11 +218,7 @@ module trim_cal #(
               vsel       <= VSEL_MID;
               state      <= HALT;
             end else begin
-              // the trim point: the band moved, or nearest the lock control
-              if (move || !(half_plus > half_count)) vsel_near <= VSEL_MID;
-              else if (sum_minus > LOCK_SUM)         vsel_near <= VSEL_MINUS;
-              else if (sum_plus < LOCK_SUM)          vsel_near <= VSEL_PLUS;
-              else                                   vsel_near <= VSEL_MID;
+              vsel_near <= vsel_pick;
               if (!trim_manual && !move && delta_now < DOUBLE_DELTA) begin
                 // too few half counts for the code: both windows again, doubled
                 double_window <= 1'b1;
@@ -224,21 +226,12 @@ module trim_cal #(
                 measure       <= 1'b1;
                 state         <= PLUS2;
               end else begin
-                state <= PRODUCT;
-                if (move) begin
-                  // one band slower; the band and vsel settle together
-                  move_up <= 1'b1;
-                  vsel    <= VSEL_MID;
-                  settle  <= PRESET_WAIT;
-                end else if (half_plus > half_count && sum_minus > LOCK_SUM) begin
-                  vsel <= VSEL_MINUS;
-                end else if (half_plus > half_count && sum_plus < LOCK_SUM) begin
-                  vsel   <= VSEL_PLUS;
-                  settle <= PRESET_WAIT;
-                end else begin
-                  vsel   <= VSEL_MID;
-                  settle <= PRESET_WAIT;
-                end
+                // after a move the band and vsel settle together; the filter
+                // is already at -dV from this window
+                move_up <= move;
+                vsel    <= vsel_pick;
+                if (vsel_pick != VSEL_MINUS) settle <= PRESET_WAIT;
+                state   <= PRODUCT;
               end
             end
           end

@@ -29,7 +29,7 @@ module pll_standin (
 
   // Loop: at each divided edge x (ns) is its skew from its reference edge,
   // vc_int += ki gm x and vc_prop = kp gm x, with gm the trim's Gm / Gm0.
-  // At 4 GHz and code 8 the loop poles sit near 0.93 a cycle.
+  // At 4 GHz and code 9 (Gm0) the loop poles sit near 0.93 a cycle.
   real ki = 0.0067;         // V/ns
   real kp = 0.094;          // V/ns
   real vc_int  = 0.0;
