@@ -206,6 +206,22 @@ def _spans(keys):
     return ", ".join(out) or "none"
 
 
+def gm_rising(gm, pump):
+    """Raise FitError unless the gm table {code: (g, isat)} and the pump's
+    {code: (up, dn)} cover CODES and rise with the code, as the law Gm0 (13 +
+    code) / 22 has them: a table that repeats or falls (a gm with fewer trim
+    pins than the codes, a swapped bit) is no fit."""
+    for name, table in (("gm", {c: v[0] for c, v in gm.items()}),
+                        ("pump", {c: 0.5 * (u + d) for c, (u, d) in pump.items()})):
+        if sorted(table) != list(CODES):
+            raise FitError(f"{name} table at codes {_spans(sorted(table))}, want {_spans(list(CODES))}")
+        bad = [c for c in CODES[1:] if not table[c] > table[c - 1]]
+        if bad:
+            raise FitError(f"{name} table does not rise with the code at {_spans(bad)} "
+                           f"(code {bad[0] - 1}: {table[bad[0] - 1]:.4g}, code {bad[0]}: "
+                           f"{table[bad[0]]:.4g}): the trim's bits are not all reaching it")
+
+
 def _fmt(x):
     return f"{x:.9g}" if isinstance(x, (int, np.integer)) and not isinstance(x, bool) \
         else f"{float(x):.7e}"
@@ -812,6 +828,7 @@ def run(header, netlist, folder, out=None, log=print):
     budget("gm table", 0, gfets, points=len(CODES) * (int(2 * VID_SPAN / VID_STEP) + 1 + 2))
     gm, off, pump = measure_gm(header, netlist, folder / "gm", vdd, fr["vcm"], win.cm(0.0),
                                amp16)
+    gm_rising(gm, pump)
     p["gm"] = gm
     p["gm_offset"] = off[MIDDLE_CODE]
     p["cp_i"] = {c: 0.5 * (u + d) for c, (u, d) in pump.items()}

@@ -293,6 +293,25 @@ class ParameterFile(unittest.TestCase):
                 fit.read_params(path)
             self.assertIn("the trim has 0..31", str(e.exception))
 
+    def test_gm_table_must_rise_with_the_code(self):
+        p = made_up_params()
+        gm = dict(p["gm"])
+        pump = {c: (i, i) for c, i in p["cp_i"].items()}
+        fit.gm_rising(gm, pump)                   # the law: no error
+        # a 4-bit gm swept over 32 codes: codes 16..31 repeat 0..15
+        four = {c: gm[c % 16] for c in range(32)}
+        with self.assertRaises(fit.FitError) as e:
+            fit.gm_rising(four, pump)
+        self.assertIn("does not rise with the code at 16", str(e.exception))
+        # bit 1 swapped with bit 0 in the pump
+        swapped = {c: pump[(c & ~3) | ((c & 1) << 1) | ((c >> 1) & 1)] for c in range(32)}
+        with self.assertRaises(fit.FitError):
+            fit.gm_rising(gm, swapped)
+        # sixteen codes only
+        with self.assertRaises(fit.FitError) as e:
+            fit.gm_rising({c: gm[c] for c in range(16)}, pump)
+        self.assertIn("at codes 0..15, want 0..31", str(e.exception))
+
     def test_non_finite_refused(self):
         for bad in (float("nan"), float("inf")):
             p = made_up_params()
