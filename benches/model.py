@@ -340,6 +340,11 @@ def main():
     except ImportError as err:
         raise ngspice.SimError(f"the model (model/sim.py) cannot be imported: {err}")
     runs = lock_runs(sim, params, Path(folder) / "sim")
+    # the trim's margin over the ring's spread, run before any figure prints
+    margins = {(1.0, n): trim_margin(r) for n, r in runs.items()}
+    margins.update({key: trim_margin(r) for key, r in margin_runs(sim, params, Path(folder) / "sim").items()})
+    worst = min(margins.values())
+    where = [f"x{k:.2f} N = {n}" for (k, n), m in sorted(margins.items()) if m == worst]
 
     trimmed, untrimmed, off2 = {}, {}, {}
     for n, r in runs.items():
@@ -372,10 +377,6 @@ def main():
     print(f"lock_us = {max(r['lock_us'] for r in runs.values()):.4f}")
     print(f"bw_trim_m2_mhz = {min(off2[n][trim_off2(r['trim'])[0]]['bw_hz'] for n, r in runs.items()) / 1e6:.4f}")
     print(f"bw_trim_p2_mhz = {max(off2[n][trim_off2(r['trim'])[1]]['bw_hz'] for n, r in runs.items()) / 1e6:.4f}")
-    margins = {(1.0, n): trim_margin(r) for n, r in runs.items()}
-    margins.update({key: trim_margin(r) for key, r in margin_runs(sim, params, Path(folder) / "sim").items()})
-    worst = min(margins.values())
-    where = [f"x{k:.2f} N = {n}" for (k, n), m in sorted(margins.items()) if m == worst]
     print(f"# trim margin (codes from the nearer end, -1: trim_fail or band_fail): least {worst} at "
           + ", ".join(where))
     print(f"trim_margin_codes = {worst}")
