@@ -44,14 +44,40 @@ three fits re-coded by the law (below) no start doubled (every lock within
 a ring does double, PR-5 and CR-6 cannot both be met. The open list gets
 this conflict.
 
-**Found: a slip after lock at ff, ring × 1.06, N = 15.** The ff fit was
-re-coded by the law (build/fit32_ff.params). With every ring_f × 1.06 the
-model locked at 2.166 µs, then the lock check saw 16 ring cycles in a
-reference cycle at 2.230 µs (code 9, band 27). This came from the build-only
-recoded tables with benches/model.py's margin runs, by hand, 21:57 UTC. It
-is to be checked on the regenerated ff fit. The bench now prints such a
-check as a comment and reads the code from a rerun without the lock checks.
-A lock check in the unscaled runs still gives no figure.
+**Found: slips after lock at ff, from an isat that falls with the code.**
+The ff fit was re-coded by the law (build/fit32_ff.params, isat and cp_i
+times (13 + code) / 22 like Gm). On it the model lost lock at ff:
+
+- The margin run with every ring_f × 1.06 at N = 15 locked at 2.166 µs.
+  At 2.230 µs the lock check saw 16 ring cycles in a reference cycle
+  (code 9, band 27; benches/model.py's steps by hand, 21:57 UTC).
+- The DR-2 sweep (`python3 model/sweep.py build/fit32_{tt,ss,ff}.params
+  --n 14 15 16 17 18 --workdir build/model-sweep32`, 22:09 to 22:11 UTC)
+  made 2160 starts. None parked and none were late; the slowest lock took
+  2.838 µs, and 363 manual bands were refused, none wrongly. 5 ff starts
+  stopped on the same check, after the lock flag: N = 14 fast band 27 code
+  11 (once), and N = 18 codes 4 (four times, auto and slow band 19).
+
+Cause: the isat that goes with the code. The same sweep on the ff file at
+N = 14 and 18 tells it (22:12 to 22:13 UTC):
+
+| ff file | starts stopped on a lock check |
+|---|---|
+| 4-bit model and fit (tree of 248dbfa) | 0 of 288 |
+| re-coded, isat held at its Gm0 value | 0 of 288 |
+| re-coded, cp_i held | 4 of 288 |
+
+With the tail trimmed, isat falls to 17/22 of Gm0's at code 4, where ff
+sits at N = 17 and 18. The loop then slews slower when it pulls in, and
+after the lock flag it can still slip a ring cycle.
+
+Fix: not built, and not the logic's to build. The gm's saturated current
+should not fall below about its Gm0 value at the low codes (a tail floor,
+or isat set apart from the trimmed Gm). Otherwise rho_target can be raised
+so that ff's codes sit higher. Both are to be judged on the regenerated ff
+fit. The model bench now prints a lock check from its margin runs and reads
+the code from a rerun without the lock checks. A lock check in the
+unscaled runs still gives no figure.
 
 **Found: the ring start-phase test was exact by luck.** In
 tests/test_model_sim.py, test_ring_start_phase asked for traces equal to
