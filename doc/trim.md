@@ -106,6 +106,11 @@ steps after the fit run by hand, 2026-12-21 21:56 to 21:57 UTC):
 At ff with the ring ×1.06, N = 15, the model locked at 2.166 µs and then
 slipped a ring cycle at 2.230 µs (a lock check: 16 ring cycles in a
 reference cycle); the bench prints such a check and reads the code from a
-rerun without the lock checks (no row of this bench judges it). The
+rerun without the lock checks (no row of this bench judges it). The DR-2
+sweep at N = 14..18 on the same re-coded files stopped 5 of its 720 ff
+starts on that check. The cause is the gm's isat, which falls with the
+code when the tail is trimmed (17/22 of Gm0's at code 4, where ff sits at
+N = 17 and 18). With isat held, no start stopped
+(doc/notes/logic-trim-5bit.md). The
 4-bit trim's table of codes two off (run C7) is in
 doc/notes/logic-trim-5bit.md.
