@@ -6,6 +6,15 @@ typical case tests/cases/hold_model_tt/ (the bench's own parameter file,
 the start state and the transistor trajectory of one hold run at tt): the
 model run from that state gives the recorded figure, and the same run with
 the loop gain doubled lands past the 20 % limit.
+
+The recorded case was taken with the 4-bit trim and a first-cycle kick
+(kick0) given to the model. The model takes no kick0 now (CR-11), and its
+parameter file is re-coded to 32 codes with the run's code 8 at code 9
+(the state's code; its header says how), so the model runs the loop the
+transistor run had; the expected figure is what the model gives from that
+state without kick0, 11.14 % (the run printed 11.1 for the same
+comparison).  The state is read by the model's own keys (model/sim.py),
+whatever benches/hold.py's STATE_KEYS hold.
 """
 import shutil
 import sys
@@ -20,6 +29,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import hold  # noqa: E402
 from lib import ngspice  # noqa: E402
+sys.path.insert(0, str(ROOT / "model"))
+import sim  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "hold_model_tt"
 LIMIT_PCT = 20.0
@@ -95,9 +106,11 @@ class Files(unittest.TestCase):
         shutil.rmtree(self.dir, ignore_errors=True)
 
     def state(self):
-        return {"t0": 4.2e-9, "phase_err": 10.1e-12, "vc": -0.027, "vc1": -0.0272,
-                "vs": 0.0012, "div": 6.3e-12, "fll_active": 0, "band": 12, "trim": 8, "n": 16,
-                "fll_en": 1, "kick0": 2.7e-12}
+        # the keys the hold bench writes (kick0 while benches/hold.py still has it)
+        values = {"t0": 4.2e-9, "phase_err": 10.1e-12, "vc": -0.027, "vc1": -0.0272,
+                  "vs": 0.0012, "div": 6.3e-12, "fll_active": 0, "band": 12, "trim": 9, "n": 16,
+                  "fll_en": 1, "kick0": 2.7e-12}
+        return {k: values[k] for k in hold.STATE_KEYS}
 
     def test_state_round_trip(self):
         path = hold.write_state(self.dir / "s.txt", self.state(), ["made up"])
@@ -163,6 +176,24 @@ class FailingModel(unittest.TestCase):
                 hold.compare("x.params", {}, ramp(), "/tmp/none")
 
 
+def read_case_state(path):
+    """The recorded start state, one 'key value' a line, by sim.STATE_KEYS:
+    every key once, a number, nothing else (no kick0)."""
+    state = {}
+    for n, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        tok = line.split()
+        if len(tok) != 2 or tok[0] not in sim.STATE_KEYS or tok[0] in state:
+            raise ValueError(f"{path}:{n}: not a state line: '{line}'")
+        state[tok[0]] = int(tok[1]) if sim.STATE_KEYS[tok[0]][0] is int else float(tok[1])
+    missing = sorted(set(sim.STATE_KEYS) - set(state))
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    return state
+
+
 class RecordedCase(unittest.TestCase):
     """The typical hold run's own case, through the real model."""
 
@@ -170,7 +201,7 @@ class RecordedCase(unittest.TestCase):
     def setUpClass(cls):
         cls.work = Path(tempfile.mkdtemp(prefix="romsa_agree_model_"))
         cls.params = CASE / "romsa_tt_hold.params"
-        cls.state = hold.read_state(CASE / "start_state.txt")
+        cls.state = read_case_state(CASE / "start_state.txt")
         cls.transistor = hold.read_trajectory(CASE / "transistor_trajectory.txt")
         cls.recorded = recorded_pct(CASE / "step_error_pct.txt")
 

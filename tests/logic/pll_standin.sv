@@ -7,7 +7,7 @@ module pll_standin (
   input  logic       ref_clk,
   input  logic       en,
   input  logic [4:0] band,
-  input  logic [3:0] trim,
+  input  logic [4:0] trim,
   input  logic [4:0] n,
   input  logic       hold,
   input  logic [1:0] vsel,
@@ -29,7 +29,7 @@ module pll_standin (
 
   // Loop: at each divided edge x (ns) is its skew from its reference edge,
   // vc_int += ki gm x and vc_prop = kp gm x, with gm the trim's Gm / Gm0.
-  // At 4 GHz and code 8 the loop poles sit near 0.93 a cycle.
+  // At 4 GHz and code 9 (Gm0) the loop poles sit near 0.93 a cycle.
   real ki = 0.0067;         // V/ns
   real kp = 0.094;          // V/ns
   real vc_int  = 0.0;
@@ -110,7 +110,7 @@ module pll_standin (
     edges = edges + 1;
     if (fll_en === 1'b1) begin
       x  = $realtime + div_delay - (t_open + edges * t_ref);
-      gm = 0.70 + 0.04 * trim;
+      gm = (13.0 + trim) / 22.0;
       // a late divided edge raises the control and speeds the ring
       vc_int     = vc_int + ki * gm * x;
       vc_prop    = kp * gm * x;
