@@ -1,80 +1,45 @@
-* delay_cell -- interpolating CML delay cell of the romsa ring.
-*
-* A fast and a slow NMOS pair share the resistive loads RLp/RLn.  The fast
-* pair is driven by inp/inn directly; the slow pair by a copy of inp/inn
-* delayed by an RC low-pass (Rgp/Rgn into the slow gates, which carry their
-* own band caps so that the delay tracks the band: tau_g ~ 0.13 of the
-* load's R*C in every band), so its output current lags.
-* Vc = vcp - vcn steers a fixed total tail current between the two pairs;
-* the settled swing is the whole tail current times RL (0.25 V a side at
-* tt) whatever the control.
-*
-* Steering: a small pair (Nsa/Nsb, gates vcp/vcn at vdd/2) with split tails
-* (Nta/Ntb, gate itail) and a degeneration resistor Rdeg between its sources.
-* Its drain currents go through PMOS mirrors (1:1) into NMOS diodes that set
-* the big tails at x8; fixed floors (Nflf/Nfls, gate itail) keep ~18 % of the
-* current in each pair.  Total = 16 I(Nta) + 2 I(floor), independent of Vc
-* to -1.7 % at Vc = +-0.1 V and -6.6 % at the ends (PMOS mirror Vds).
-* Vc > 0 (vcp high) puts more current in the fast pair: faster.
-*
-* Bands: 5 binary capacitors on each output, each in series with an NMOS
-* switch to vss, gate = band bit (CMOS); a scaled copy on the slow gates.
-* band code = units switched in: code 0 fastest, code 31 slowest.
-*
-* Non-inverting: outp follows inp after one stage delay.
-* Inputs: inp/inn CML (high ~vdd, low ~vdd-0.25 V); each input sees the fast
-* pair's gate (160 fins) and 400 ohm into the slow gate network.
-* Ports: inp inn outp outn vcp vcn band4 band3 band2 band1 band0 itail vdd vss
+* delay_cell -- interpolating CML delay cell: Vc steers one tail between a fast and an RC-delayed slow pair
 .subckt delay_cell inp inn outp outn vcp vcn band4 band3 band2 band1 band0 itail vdd vss
-* loads: 300 ohm x 0.84 mA (swing_bias sets I = 0.36 vdd / RL) = 0.25 V
+* loads: 300 ohm; swing_bias sets the tail so that I*R gives the set swing
 RLp vdd outp {300*res_scale}
 RLn vdd outn {300*res_scale}
-* fast pair: slvt, 160 fins: ~1.3 uA/fin at Vc = 0, near weak inversion, for
-* gm/I ~ 20 (small-signal gain ~2.4 a stage at I*R = 0.25 V); common source
-* ~0.41 V, so the tails keep their headroom; gate ~7 fF
-Nfp outn inp  sf vss nmos_slvt l=20n nfin=160
-Nfn outp inn  sf vss nmos_slvt l=20n nfin=160
-* slow pair: same devices, gates from the delayed copy
-Nsp outn gps  ss vss nmos_slvt l=20n nfin=160
-Nsn outp gns  ss vss nmos_slvt l=20n nfin=160
-* slow-path delay: Rg into the slow pair's gate (~7 fF) plus band-switched
-* caps (below): tau_g = 400 x ~7 fF = 3 ps at code 0, 400 x ~27 fF = 11 ps
-* at code 31, ~0.13 of the load's R*C; with the weights held in 0.18..0.82
-* this gives about +-8 % of f over Vc = +-0.3 V (1.36 GHz/V at 4 GHz, tt).
+
+* fast pair: slvt 160 fins, ~1.3 uA/fin at Vc = 0 (gm/I ~ 20, gain ~2.4), gate ~7 fF
+Nfp outn inp sf vss nmos_slvt l=20n nfin=160
+Nfn outp inn sf vss nmos_slvt l=20n nfin=160
+* slow pair: the same devices, gates from the delayed copy
+Nsp outn gps ss vss nmos_slvt l=20n nfin=160
+Nsn outp gns ss vss nmos_slvt l=20n nfin=160
+* slow-path delay: 400 ohm x (7 fF + band caps) = 0.13 of the load's RC in every band
 Rgp inp gps {400*res_scale}
 Rgn inn gns {400*res_scale}
-* tails: slvt 64 fins, x8 their diodes (Ndf/Nds, 8 fins); 0.03..0.51 mA each;
-* slvt keeps the diodes' Vds (= Vgs ~0.3 V) near the tails' Vds
+
+* tails: slvt 64 fins, x8 their diodes; slvt keeps the diodes' Vds near the tails'
 Ntf sf bf vss vss nmos_slvt l=20n nfin=64
 Nts ss bs vss vss nmos_slvt l=20n nfin=64
 Ndf bf bf vss vss nmos_slvt l=20n nfin=8
 Nds bs bs vss vss nmos_slvt l=20n nfin=8
-* PMOS mirrors 1:1 from the steering drains: ~30 uA each at Vc = 0; 24 fins
-* keep |Vgs| low so the diode's Vsd stays near the output's (vdd - V(bf))
+* PMOS mirrors 1:1, ~30 uA at Vc = 0; 24 fins keep |Vgs| low for the diodes' Vsd
 Npda pa pa vdd vdd pmos_lvt l=20n nfin=24
 Npdb pb pb vdd vdd pmos_lvt l=20n nfin=24
 Npma bf pa vdd vdd pmos_lvt l=20n nfin=24
 Npmb bs pb vdd vdd pmos_lvt l=20n nfin=24
-* steering pair: slvt 32 fins, weak inversion at ~30 uA; sources ~0.13 V
+* steering pair: slvt 32 fins, weak inversion at ~30 uA; Vc > 0 speeds the ring
 Nsa pa vcp sa vss nmos_slvt l=20n nfin=32
 Nsb pb vcn sb vss nmos_slvt l=20n nfin=32
-* degeneration: I(Nta) x Rdeg ~ 30 uA x 6 k = 0.18 V: steering spread over
-* Vc = +-0.3 V without pushing the low side's split tail far into triode
+* degeneration: 30 uA x 6 k = 0.18 V spreads the steering over Vc = +-0.3 V
 Rdeg sa sb {6k*res_scale}
-* split tails: mirror of swing_bias (same device, same fins as its Nrt)
+* split tails: mirrors of swing_bias's Nrt (same device, 8 fins)
 Nta sa itail vss vss nmos_lvt l=20n nfin=8
 Ntb sb itail vss vss nmos_lvt l=20n nfin=8
-* floors: a fixed share (~18 %) in each tail, so the weights stay within
-* 0.18..0.82 where f rises with the fast weight
+* floors: ~18 % in each pair, so f keeps rising with the fast weight (0.18..0.82)
 Nflf sf itail vss vss nmos_lvt l=20n nfin=32
 Nfls ss itail vss vss nmos_lvt l=20n nfin=32
-* fixed load: with the pairs, the next cell and the wire ~67 fF a node at
-* code 0 (band 0: 7.4..8.7 GHz at tt; >= 4.5 GHz needs margin at ss x1.38)
+
+* fixed load: ~67 fF a node at code 0 with the pairs, the next cell and the wire
 Cfp outp vss {47f*cap_scale}
 Cfn outn vss {47f*cap_scale}
-* output bands: unit 6 fF (code 31 adds 186 fF: band 31 1.96..2.28 GHz at
-* tt, <= 3.5 GHz with margin at ff x0.68), each cap in series with an lvt
-* switch of one fin a fF (Ron*C ~ 7 ps); band4 is 16 units.
+* output bands: 6 fF units (code 31 adds 186 fF), one switch fin a fF (Ron C ~7 ps)
 Cp0 outp xp0 {6f*cap_scale}
 Cp1 outp xp1 {12f*cap_scale}
 Cp2 outp xp2 {24f*cap_scale}
@@ -95,9 +60,7 @@ Nbn1 xn1 band1 vss vss nmos_lvt l=20n nfin=12
 Nbn2 xn2 band2 vss vss nmos_lvt l=20n nfin=24
 Nbn3 xn3 band3 vss vss nmos_lvt l=20n nfin=48
 Nbn4 xn4 band4 vss vss nmos_lvt l=20n nfin=96
-* slow-gate bands: the same code scales the slow path's RC with the load's,
-* unit 0.65 fF (x code 31 = 20 fF, ~3x the gate, as the load grows ~3.8x),
-* switches 2 fins per unit
+* slow-gate bands: 0.65 fF units track the load's bands (code 31: ~3x the gate), 2 fins a unit
 Cgp0 gps yp0 {0.65f*cap_scale}
 Cgp1 gps yp1 {1.3f*cap_scale}
 Cgp2 gps yp2 {2.6f*cap_scale}
@@ -118,9 +81,8 @@ Ngn1 yn1 band1 vss vss nmos_lvt l=20n nfin=4
 Ngn2 yn2 band2 vss vss nmos_lvt l=20n nfin=8
 Ngn3 yn3 band3 vss vss nmos_lvt l=20n nfin=16
 Ngn4 yn4 band4 vss vss nmos_lvt l=20n nfin=32
-* plate keepers: an off plate rests at vdd, so it never swings below vss
-* and its switch never conducts backwards; 200 k stays >= 150 k at ff
-* (x0.8) and loads the node with < 0.2 % of its 300 ohm
+* plate keepers: an off plate rests at vdd, so it never dips below vss and its
+* switch never conducts backwards; 200 k (>= 160 k at ff) loads a node < 0.2 %
 Rkxp0 xp0 vdd {200k*res_scale}
 Rkxp1 xp1 vdd {200k*res_scale}
 Rkxp2 xp2 vdd {200k*res_scale}
@@ -141,7 +103,8 @@ Rkyn1 yn1 vdd {200k*res_scale}
 Rkyn2 yn2 vdd {200k*res_scale}
 Rkyn3 yn3 vdd {200k*res_scale}
 Rkyn4 yn4 vdd {200k*res_scale}
-* wire loads on every net the cell drives
+
+* wire loads
 Cwop outp vss {0.15f*wire_scale*cap_scale}
 Cwon outn vss {0.15f*wire_scale*cap_scale}
 Cwgp gps vss {0.15f*wire_scale*cap_scale}

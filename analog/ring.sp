@@ -1,10 +1,4 @@
-* ring -- four interpolating delay cells in a differential ring.  Wires only.
-* Each cell is non-inverting; the loop closes with ph3 crossed into cell 0,
-* so ph0 follows ph3 inverted and ph(k+1) lags ph(k) by T/8.
-* Every phase drives the next cell's inputs and nothing else here, so the
-* phases carry equal loads inside the ring; the user loads each phase alike.
-* Ports: vcp vcn band4 band3 band2 band1 band0 itail ph0p ph0n ph1p ph1n
-*        ph2p ph2n ph3p ph3n vdd vss
+* ring -- four non-inverting delay cells closed by ph3 crossed into cell 0; ph(k+1) lags ph(k) by T/8
 .subckt ring vcp vcn band4 band3 band2 band1 band0 itail ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vdd vss
 Xd0 ph3n ph3p ph0p ph0n vcp vcn band4 band3 band2 band1 band0 itail vdd vss delay_cell
 Xd1 ph0p ph0n ph1p ph1n vcp vcn band4 band3 band2 band1 band0 itail vdd vss delay_cell

@@ -26,8 +26,16 @@ ph3 one buffer each; the control sits at the common mode the CMFB gives at
 that Vc.  Runs:
   1. every band (0..31) at the window's two ends;
   2. the three bands around 4 GHz at Vc = 0, for the band nearest 4 GHz;
-  3. that band in one run: the window's low end, Vc = 0 and the high end,
-     each held ten periods before its swing is read.
+  3. that band in one run: the window's low end, the trim points -dV, 0
+     and +dV (dV from the loop filter's ladder at the corner) and the high
+     end, each held ten periods before its swing is read; its two
+     neighbours likewise at -dV, 0 and +dV;
+  4. band changes (benches/ringdrift.sp, a buffer on every phase, Vc = 0):
+     of the two pairs of adjacent bands around 4 GHz, the one whose changes
+     switch off more band capacitance (an off plate is the only slow node,
+     an on switch settles at once), from the lower band to the higher and
+     back; each change reads the frequency 16 ns after it (the logic counts
+     from four reference cycles after a change) and 200 ns after it.
 Prints (figures, `name = value`):
   window_low_v, window_high_v      the window's ends (Vc, V)
   window_cm_low_v, window_cm_high_v  the CMFB's common mode there
@@ -38,6 +46,13 @@ Prints (figures, `name = value`):
   band_4ghz            band nearest 4 GHz at Vc = 0
   swing_p_mv_low, swing_p_mv_mid, swing_p_mv_high (and _n_): peak-to-peak of
                        ph0p, ph0n in that band at the low end, Vc = 0, high end
+  swing_err_pct        the largest swing/SET - 1 (signed, %) over both sides
+                       of the band nearest 4 GHz and its neighbours at -dV,
+                       0 and +dV; SET = SWING_SET a side, peak to peak
+  swing_min_mv, swing_max_mv  the least and largest of those swings
+  trim_dv_v            dV
+  drift_pct            the largest |f(16 ns) / f(200 ns) - 1| over the two
+                       changes of run 4 (%)
   f_4ghz_mid_ghz       that band's frequency at Vc = 0 (run 2)
   kvco_ghz_per_v       its chord over the window (run 1)
   band_step_mhz_4ghz   mean step to its neighbours at Vc = 0
@@ -51,9 +66,12 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import fit  # noqa: E402
 from lib import ngspice, ringtune  # noqa: E402
 
 SKIP_SWING = 10       # whole periods before the swing is read
+SWING_SET = 0.205     # the oscillation swing a side, peak to peak (V)
 
 
 def finfets(netlist):
@@ -73,6 +91,38 @@ def finfets(netlist):
     return sum(n * count.get(c, 0) for c, n in use.items())
 
 
+def off_capacitance(a, b):
+    """Band units switched off going from code A to code B."""
+    return sum(1 << k for k in range(5) if (a >> k) & 1 and not (b >> k) & 1)
+
+
+def drift_pair(band):
+    """Of the pairs (band - 1, band) and (band, band + 1) within 0..31, the
+    one whose two changes switch off more band units (the earlier on a tie)."""
+    pairs = [(a, a + 1) for a in (band - 1, band) if 0 <= a and a + 1 <= 31]
+    if not pairs:
+        raise ValueError(f"band {band} has no neighbour")
+    return max(pairs, key=lambda p: off_capacitance(*p) + off_capacitance(p[1], p[0]))
+
+
+def swing_error(rows, target):
+    """The largest swing / TARGET - 1 in % (signed) over both sides of ROWS
+    (dicts with swing_p_mv and swing_n_mv), with the least and largest swing."""
+    if not rows or not target > 0:
+        raise ValueError("swing_error: no rows or no target")
+    sw = [r[k] for r in rows for k in ("swing_p_mv", "swing_n_mv")]
+    if not all(s > 0 for s in sw):
+        raise ValueError("swing_error: a swing is not positive")
+    err = max((100.0 * (s * 1e-3 / target - 1.0) for s in sw), key=abs)
+    return err, min(sw), max(sw)
+
+
+def interpolated_period(f_ends, f_mid, vc, lo, hi):
+    """A period hint at VC from a band's frequencies at LO, 0 and HI (GHz)."""
+    f_end, end = (f_ends[0], lo) if vc < 0 else (f_ends[1], hi)
+    return 1e-9 / (f_mid + (f_end - f_mid) * vc / end)
+
+
 def main():
     start = time.time()
     header, netlist, folder = ngspice.env()
@@ -80,9 +130,10 @@ def main():
     print(f"# note: corner header {header}, vdd {p.get('vdd')}, res_scale {p.get('res_scale')}, "
           f"cap_scale {p.get('cap_scale')}, wire_scale {p.get('wire_scale')}")
     fins = finfets(netlist)
-    print(f"# note: budget 67 runs of about 2.3 ring periods and one of about 37 (about 45 ns "
-          f"at tt, 70 ns at ss), {fins} FinFETs, 2 ps step: 23k to 35k steps, 5 to 8 minutes "
-          f"on one thread")
+    print(f"# note: budget 67 runs of about 2.3 ring periods, one of about 60 and two of about "
+          f"36 (about 80 ns at tt, 110 ns at ss), {fins} FinFETs, 2 ps step: 40k to 55k steps; "
+          f"then the drift run, 405 ns of the ring and its buffers, about 200k steps; 7 to 11 "
+          f"minutes on one thread")
 
     win = ringtune.window(header, netlist, folder, name="gm_window")
     lo, hi = win.low_v, win.high_v
@@ -113,11 +164,26 @@ def main():
     if not steps:
         raise ngspice.SimError("no neighbour band around 4 GHz")
 
-    hint = {lo: 1e-9 / f[(b4, lo)], 0.0: 1e-9 / at0[b4]["f_ghz"], hi: 1e-9 / f[(b4, hi)]}
-    swing = ringtune.swing(header, netlist, folder, b4, (lo, 0.0, hi), hint, name="ring_swing",
-                           vcm=win, skip=SKIP_SWING)
-    at = {r["vc"]: r for r in swing}
+    dv_pos, dv_neg = fit.measure_lf_dv(header, netlist, folder, p["vdd"])
+    dv = round(0.5 * (dv_pos - dv_neg), 4)
+    if not 0 < dv < min(-lo, hi):
+        raise ngspice.SimError(f"trim points +-{dv:.4f} V lie outside the window")
+    swing, held = [], []
+    for b in near:
+        f_ends, f_mid = (f[(b, lo)], f[(b, hi)]), at0[b]["f_ghz"]
+        vcs = (lo, -dv, 0.0, dv, hi) if b == b4 else (-dv, 0.0, dv)
+        hint = {vc: interpolated_period(f_ends, f_mid, vc, lo, hi) if vc else 1e-9 / f_mid
+                for vc in vcs}
+        rows = ringtune.swing(header, netlist, folder, b, vcs, hint, name=f"ring_swing_b{b}",
+                              vcm=win, skip=SKIP_SWING)
+        swing += rows
+        held += [r for r in rows if abs(r["vc"]) <= dv + 1e-9]
+    at = {r["vc"]: r for r in swing if r["band"] == b4}
+    err, sw_min, sw_max = swing_error(held, SWING_SET)
     kvco = (f[(b4, hi)] - f[(b4, lo)]) / (hi - lo)
+
+    low, high = drift_pair(b4)
+    drift = ringtune.drift(header, netlist, folder, low, high, win.cm(0.0))
 
     out = Path(folder) / "tuning.csv"
     with out.open("w", newline="") as fh:
@@ -138,6 +204,11 @@ def main():
     for tag, vc in (("low", lo), ("mid", 0.0), ("high", hi)):
         print(f"swing_p_mv_{tag} = {at[vc]['swing_p_mv']:.2f}")
         print(f"swing_n_mv_{tag} = {at[vc]['swing_n_mv']:.2f}")
+    print(f"trim_dv_v = {dv:.4f}")
+    print(f"swing_err_pct = {err:.2f}")
+    print(f"swing_min_mv = {sw_min:.2f}")
+    print(f"swing_max_mv = {sw_max:.2f}")
+    print(f"drift_pct = {max(abs(r['drift_pct']) for r in drift):.4f}")
     print(f"f_4ghz_mid_ghz = {at0[b4]['f_ghz']:.4f}")
     print(f"kvco_ghz_per_v = {kvco:.4f}")
     print(f"band_step_mhz_4ghz = {sum(steps) / len(steps):.2f}")
@@ -148,6 +219,13 @@ def main():
     print(f"# note: band {b4} swing against control (ph0p/ph0n, mV p-p): "
           + ", ".join(f"{vc:+.3f} V {at[vc]['swing_p_mv']:.1f}/{at[vc]['swing_n_mv']:.1f} "
                       f"at {at[vc]['f_ghz']:.4f} GHz" for vc in (lo, 0.0, hi)))
+    for b in near:
+        print(f"# note: band {b} swing at -dV / 0 / +dV (ph0p/ph0n, mV p-p, SET {SWING_SET * 1e3:.0f}): "
+              + ", ".join(f"{r['swing_p_mv']:.1f}/{r['swing_n_mv']:.1f}" for r in swing
+                          if r["band"] == b and abs(r["vc"]) <= dv + 1e-9))
+    for r in drift:
+        print(f"# note: band {r['from']} -> {r['to']}: {r['f_after_ghz']:.5f} GHz 16 ns after, "
+              f"{r['f_settled_ghz']:.5f} GHz 200 ns after ({r['drift_pct']:+.4f} %)")
     print(f"# note: tuning table in {out}; wall time {time.time() - start:.0f} s")
     return 0
 

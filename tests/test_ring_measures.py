@@ -1,8 +1,9 @@
 """Known-answer tests of the ring bench's arithmetic (benches/lib/ringtune.py).
 
 Range and overlap from made-up tuning tables, the gm's zero-current input
-from a made-up sweep, and the control window from made-up rows; a band out
-of order, a missing band or a garbled sweep must fail.
+from a made-up sweep, the control window from made-up rows, the drift after
+a band change from made-up chirps, and the swing's error; a band out of
+order, a missing band or a garbled sweep must fail.
 """
 import sys
 import unittest
@@ -10,6 +11,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from lib import ringtune  # noqa: E402
+import ring  # noqa: E402
+import numpy as np  # noqa: E402
 
 LO, HI = -0.2, 0.25
 
@@ -229,6 +232,97 @@ class InitialState(unittest.TestCase):
     def test_buffers_have_no_hold_nodes(self):
         self.assertIn("sp", ringtune.initial_state(0, 0.7))
         self.assertNotIn("sp", ringtune.initial_state(0, 0.7, load="buffers"))
+
+
+def chirp(f_before, f_after, changes, tstop, step=2e-12, tau=None):
+    """ph0p - ph0n of a ring at F_BEFORE that steps to F_AFTER at each time
+    of CHANGES in turn (alternating), the new frequency reached at once or,
+    with TAU, approached exponentially from the old one."""
+    t = np.arange(0.0, tstop, step)
+    f = np.full_like(t, f_before)
+    now, old = f_before, f_before
+    for k, tc in enumerate(changes):
+        new = f_after if k % 2 == 0 else f_before
+        if tau is None:
+            f[t >= tc] = new
+        else:
+            m = t >= tc
+            f[m] = new + (old - new) * np.exp(-(t[m] - tc) / tau)
+        old = new
+    phase = 2 * np.pi * np.cumsum(f) * step
+    return t, 0.25 * np.sin(phase)
+
+
+class BandDrift(unittest.TestCase):
+    def test_settled_ring_has_no_drift(self):
+        t, x = chirp(4.0e9, 4.2e9, [2e-9, 205e-9], 410e-9)
+        rows = ringtune.band_drift(t, x, [2e-9, 205e-9])
+        self.assertAlmostEqual(rows[0]["f_after_ghz"], 4.2, delta=2e-4)
+        self.assertAlmostEqual(rows[1]["f_settled_ghz"], 4.0, delta=2e-4)
+        self.assertLess(max(abs(r["drift_pct"]) for r in rows), 0.005)
+
+    def test_creep_has_its_sign(self):
+        # 8 ns settling: e^-2 of the 5 % step is left at 16 ns, about 0.68 %
+        t, x = chirp(4.0e9, 4.2e9, [2e-9, 205e-9], 410e-9, tau=8e-9)
+        up, down = ringtune.band_drift(t, x, [2e-9, 205e-9])
+        self.assertAlmostEqual(up["drift_pct"], -5.0 / 1.05 * np.exp(-2), delta=0.06)
+        self.assertAlmostEqual(down["drift_pct"], 5.0 * np.exp(-2), delta=0.06)
+        # twice the settling time: the drift grows by e^1
+        t, x = chirp(4.0e9, 4.2e9, [2e-9, 205e-9], 410e-9, tau=16e-9)
+        up2, _ = ringtune.band_drift(t, x, [2e-9, 205e-9])
+        self.assertAlmostEqual(up2["drift_pct"] / up["drift_pct"], np.exp(1), delta=0.1)
+
+    def test_short_or_garbled_run_fails(self):
+        t, x = chirp(4.0e9, 4.2e9, [2e-9], 150e-9)
+        with self.assertRaises(ValueError):
+            ringtune.band_drift(t, x, [2e-9])                  # no 200 ns reading
+        with self.assertRaises(ValueError):
+            ringtune.band_drift(t, x[:-1], [2e-9])             # unequal vectors
+        x = x.copy()
+        x[100] = np.nan
+        with self.assertRaises(ValueError):
+            ringtune.band_drift(t, x, [2e-9])
+
+
+class RingFigures(unittest.TestCase):
+    def test_off_capacitance(self):
+        self.assertEqual(ring.off_capacitance(11, 12), 3)      # 01011 -> 01100
+        self.assertEqual(ring.off_capacitance(12, 11), 4)
+        self.assertEqual(ring.off_capacitance(12, 13), 0)
+        self.assertEqual(ring.off_capacitance(24, 23), 8)
+
+    def test_drift_pair(self):
+        self.assertEqual(ring.drift_pair(12), (11, 12))        # 3 + 4 against 0 + 1
+        self.assertEqual(ring.drift_pair(23), (23, 24))        # 0 + 1 against 7 + 8
+        self.assertEqual(ring.drift_pair(0), (0, 1))
+        self.assertEqual(ring.drift_pair(31), (30, 31))
+
+    def test_swing_error_worst_signed(self):
+        rows = [{"swing_p_mv": 205.0, "swing_n_mv": 200.0},
+                {"swing_p_mv": 212.0, "swing_n_mv": 199.0}]
+        err, lo, hi = ring.swing_error(rows, 0.205)
+        self.assertAlmostEqual(err, 100 * (212 / 205 - 1), places=9)
+        self.assertEqual((lo, hi), (199.0, 212.0))
+        rows[0]["swing_n_mv"] = 190.0                          # the low side is now worst
+        self.assertAlmostEqual(ring.swing_error(rows, 0.205)[0], 100 * (190 / 205 - 1), places=9)
+        # half the target: +100 %
+        self.assertAlmostEqual(ring.swing_error([{"swing_p_mv": 410.0, "swing_n_mv": 410.0}],
+                                                0.205)[0], 100.0, places=9)
+
+    def test_swing_error_garbled(self):
+        with self.assertRaises(ValueError):
+            ring.swing_error([], 0.205)
+        with self.assertRaises(ValueError):
+            ring.swing_error([{"swing_p_mv": 0.0, "swing_n_mv": 200.0}], 0.205)
+        with self.assertRaises(KeyError):
+            ring.swing_error([{"swing_p_mv": 200.0}], 0.205)
+
+    def test_interpolated_period(self):
+        # 3.8 / 4.0 / 4.3 GHz at -0.2 / 0 / +0.25 V: 4.15 GHz at +0.125 V
+        self.assertAlmostEqual(ring.interpolated_period((3.8, 4.3), 4.0, 0.125, -0.2, 0.25),
+                               1e-9 / 4.15, delta=1e-16)
+        self.assertAlmostEqual(ring.interpolated_period((3.8, 4.3), 4.0, -0.1, -0.2, 0.25),
+                               1e-9 / 3.9, delta=1e-16)
 
 
 if __name__ == "__main__":

@@ -57,6 +57,11 @@ state 0.1 period before a rising crossing of ph0, at the new band, and reads
 its second period again (the first is up to 0.15 % slow), with no
 reference edge in the run: 2.2 periods a point instead of 3.
 
+drift(header, netlist, folder, low, high, vcm, name="ring_drift") -> list of dict
+    One run of the ring (a buffer on every phase, Vc = 0 at common mode
+    VCM) from band LOW, changed to HIGH and back, each band bit driven
+    through a real edge (benches/ringdrift.sp); band_drift() of each change.
+
 The band plates are left to the operating point, where their keepers in
 delay_cell hold them (an off plate at vdd, an on one at vss): a start needs
 no plate state.
@@ -66,12 +71,15 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ngspice, rawfile
+import numpy as np
+
+from . import edges, ngspice, rawfile
 
 ROOT = Path(__file__).resolve().parents[2]
 RING = ROOT / "analog" / "ring.sp"
 DECK = ROOT / "benches" / "ringtune.sp"
 GM_DECK = ROOT / "benches" / "gmwindow.sp"
+DRIFT_DECK = ROOT / "benches" / "ringdrift.sp"
 
 LOOP_CELLS = ("delay_cell", "swing_bias", "cml2cmos", "pulser", "sampler", "gm")
 WINDOW_CELLS = ("gm", "cgm_bias")
@@ -94,6 +102,11 @@ BAND_C0 = 12.0         # fixed node capacitance in band units (period estimate)
 TREF1 = 50e-12         # first reference edge of a run; the next is T_REF later
 T_REF = 4e-9
 KICK = 0.2e-9          # reference edge to the end of the sampling pulse, with margin
+# band changes: the logic counts from four reference cycles after a change;
+# the settled value is read 200 ns after it
+DRIFT_AFTER = 16e-9
+DRIFT_SETTLED = 200e-9
+DRIFT_START = 2e-9     # first change, after the kicked start
 
 
 # ---- the control window ------------------------------------------------------
@@ -519,6 +532,80 @@ def tune(header, netlist, folder, bands=None, vcs=(-0.3, 0.0, 0.3), name="ringtu
             nodesets[j] = {n: v for n, v in op.items() if n not in DRIVEN}
         period[j] = (band, 1e-9 / row["f_ghz"])
         rows.append(row)
+    return rows
+
+
+# ---- drift after a band change ------------------------------------------------
+
+def band_drift(t, diff, changes, after=DRIFT_AFTER, settled=DRIFT_SETTLED):
+    """The ring's frequency after each band change in CHANGES (s), from its
+    differential phase DIFF (ph0p - ph0n) sampled at T: f_after from the
+    first whole period (rising zero crossings) that starts AFTER past the
+    change, f_settled from the first that starts SETTLED past it, and
+    drift_pct = 100 (f_after / f_settled - 1).  Both readings must end
+    before the next change.  Returns one dict a change (f_after_ghz,
+    f_settled_ghz, drift_pct); a reading with no whole period fails."""
+    t, diff = np.asarray(t, dtype=float), np.asarray(diff, dtype=float)
+    if t.ndim != 1 or t.shape != diff.shape or t.size < 3:
+        raise ValueError("band_drift: time and signal must be equal vectors of 3 or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(diff)) and np.all(np.diff(t) > 0)):
+        raise ValueError("band_drift: time must rise and every sample be finite")
+    if not 0 < after < settled:
+        raise ValueError("band_drift: 0 < after < settled")
+    rise = edges.crossings(t, diff, 0.0)
+    ends = list(changes[1:]) + [t[-1]]
+    rows = []
+    for tc, end in zip(changes, ends):
+        f = []
+        for wait in (after, settled):
+            k = np.nonzero(rise >= tc + wait)[0]
+            if k.size < 2 or rise[k[1]] > end:
+                raise ValueError(f"band_drift: no whole period {wait * 1e9:.0f} ns after "
+                                 f"the change at {tc * 1e9:.2f} ns")
+            f.append(1.0 / (rise[k[1]] - rise[k[0]]))
+        rows.append({"f_after_ghz": f[0] * 1e-9, "f_settled_ghz": f[1] * 1e-9,
+                     "drift_pct": 100.0 * (f[0] / f[1] - 1.0)})
+    return rows
+
+
+def drift(header, netlist, folder, low, high, vcm, name="ring_drift", timeout=None):
+    """Band LOW from the operating point, HIGH at DRIFT_START, LOW again once
+    HIGH's settled period has been read; both changes through band_drift().
+    Returns [{from, to, f_after_ghz, f_settled_ghz, drift_pct}]."""
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    _need(netlist, BUFFER_CELLS, "the drift run")
+    vdd = ngspice.corner_params(header)["vdd"]
+    t1 = DRIFT_START
+    t2 = t1 + DRIFT_SETTLED + 1e-9
+    tstop = t2 + DRIFT_SETTLED + 1e-9
+    pwl = {}
+    for b in range(5):
+        lo, hi = (vdd if (c >> b) & 1 else 0.0 for c in (low, high))
+        pwl[f"B{b}"] = (f"0 {lo} {t1:.4g} {lo} {t1 + 20e-12:.4g} {hi} "
+                        f"{t2:.4g} {hi} {t2 + 20e-12:.4g} {lo}")
+    raw = Path(folder) / f"{name}.raw"
+    step = ngspice.corner_step()
+    for attempt in (1, 2, 3):
+        deck = _fill(DRIFT_DECK, HEADER=header, NETLIST=netlist, RING=RING, VCM=f"{vcm:.6f}",
+                     STEP=f"{step:.3g}", TSTOP=f"{tstop:.6g}", RAW=raw.name, **pwl)
+        if raw.exists():
+            raw.unlink()
+        try:
+            ngspice.run(deck, folder, name, timeout=timeout)
+            break
+        except ngspice.SimError as err:
+            # a step the kit cannot take: again at half, twice at most
+            if attempt == 3 or "Timestep too small" not in str(err):
+                raise
+            step = math.floor(step / 2 / 0.1e-12) * 0.1e-12
+    try:
+        d = rawfile.read(raw)
+        rows = band_drift(d["time"], d["v(ph0p)"] - d["v(ph0n)"], [t1, t2])
+    except (OSError, KeyError, ValueError) as err:
+        raise ngspice.SimError(f"{raw}: {err}")
+    raw.unlink()
+    for row, (a, b) in zip(rows, ((low, high), (high, low))):
+        row.update({"from": a, "to": b})
     return rows
 
 

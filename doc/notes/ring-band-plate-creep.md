@@ -30,7 +30,33 @@ settled frequency: 4.4455 GHz in the first period, then 4.4461 to
 the macro's ring (`x1.xring`), so the loop's decks can start from the same
 state.
 
-**Not fixed.** The cell still leaves the plates floating. Tying each off
-plate to vdd through a small switch driven by the inverted band bit (or a
-large resistor) would give it a defined level in every band and after every
-band change; that changes `delay_cell`.
+**Fixed in the cell (replaces the bench's presets).** Every band plate of
+`delay_cell` now has a 200 kOhm keeper to vdd, so an off plate rests at vdd
+and swings around it, never below vss; its switch never conducts backwards.
+200 kOhm stays at or above 160 kOhm at ff (res_scale 0.8) and loads the
+300 Ohm node by under 0.2 %; a keeper of a one-fin PMOS had cost 20 to 30 %
+of the swing, because an off plate is nearly a short at 4 GHz. The keeper's
+RC is up to 26 ns (band 4, ss), but only the first few ns matter: once the
+plate's lowest point is above vss, where it sits after about 0.2 RC, the
+frequency no longer depends on the plate's level. Measured with a band
+change in the transient (band bits through 1 kOhm, 20 ps edges), hand decks
+`build/p/d*.sp`, ring with one buffer a phase, Vc = 0 (2026-12-21, 21:46 to
+21:49 UTC):
+
+| corner | change (bit switched off) | 1 ns after | 16 ns after | 200 ns after |
+|---|---|---|---|---|
+| tt | 11 -> 12 (bits 0, 1) | 4.06695 GHz | 4.06685 GHz | (run to 20 ns) |
+| tt | 16 -> 15 (bit 4, 96 fF) | 3.58144 GHz | 3.58070 GHz | 3.58071 GHz |
+| ss | 8 -> 7 (bit 3, 48 fF) | 3.88284 GHz | 3.88149 GHz | 3.88144 GHz |
+| ff | 24 -> 23 (bit 3) | 3.97525 GHz | 3.97528 GHz | 3.97522 GHz (60 ns) |
+
+16 ns after the change the ring is within 0.002 % of its value at 200 ns,
+against 0.1 % allowed; the logic's 16 ns wait is long enough and needs no
+hard pull while a band settles. The ring bench now prints this as
+`drift_pct` (run 4 of `benches/ring.py`). The plates of `pfd_dz` got
+2 MOhm keepers to vss, where ud and dd rest, so an off plate holds no
+charge at all; the pfd_cp bench still meets every row at tt with them
+(`signoff sim signoff/romsa.toml pfd_cp --corner tt`, 21:50 UTC: dz_margin
+56.24 ps, icp_isat 83.72 to 88.56). The `.ic` plate presets of ringtune,
+the hold bench and the settling run's ring fit are gone: the operating
+point places every plate.
