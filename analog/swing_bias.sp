@@ -1,15 +1,15 @@
-* swing_bias -- ring tail bias: cells' I*RL = 0.233 vdd + a PTAT term, 0.205 V swing at 4 GHz
+* swing_bias -- ring tail bias: cells' I*RL = 0.236 vdd + a PTAT term, 0.205 V swing at 4 GHz
 .subckt swing_bias en itail vdd vss
 * enable
 Nienp enb en vdd vdd pmos_lvt l=20n nfin=1
 Nienn enb en vss vss nmos_lvt l=20n nfin=1
 
-* target: vdd - ref = vdd Rsa/(Rsa+Rsr) + I(Npk) (Rsa||Rsr), 0.266 / 0.290 / 0.256 V
+* target: vdd - ref = vdd Rsa/(Rsa+Rsr) + I(Npk) (Rsa||Rsr), 0.279 / 0.301 / 0.272 V
 * at tt / ss / ff, the I*R that gives the set swing in the band nearest 4 GHz
 * 16-fin head switch: < 2 mV drop, which scales every tap alike
 Nsw rtop enb vdd vdd pmos_lvt l=20n nfin=16
-* 0.233 of vdd: the share of the target that follows the supply
-Rsa rtop ref {25.8k*res_scale}
+* 0.236 of vdd: the share of the target that follows the supply
+Rsa rtop ref {26.2k*res_scale}
 Rsr ref vss {84.7k*res_scale}
 * mid = vdd/2, the replica's steering gate (the control's common mode)
 Rsm rtop mid {50k*res_scale}
@@ -26,9 +26,9 @@ Rp rs vss {9.8k*res_scale}
 * mirror 1:1, 4 fins: Vsg ~0.3 V leaves headroom at 0.665 V
 Np3 pg pg vdd vdd pmos_lvt l=20n nfin=4
 Np4 ng pg vdd vdd pmos_lvt l=20n nfin=4
-* sink, half of Np1: ~5 uA x 19.8 k = 0.10 V of the target at tt
+* sink, half of Np1 (and its DIBL at Vds ~0.42 V): 5.7 uA x 20 k = 0.11 V of the target at tt
 Npk ref ng vss vss nmos_lvt l=20n nfin=1
-* start-up: 0.14 uA into ng leaves no zero-current state (1.4 % of Np1)
+* start-up: 0.07 uA into ng leaves no zero-current state (0.7 % of Np1)
 Rst rtop ng {5meg*res_scale}
 * off: pg to vdd, ng to vss
 Npen pg en vdd vdd pmos_lvt l=20n nfin=1

@@ -169,8 +169,11 @@ def main():
     if not 0 < dv < min(-lo, hi):
         raise ngspice.SimError(f"trim points +-{dv:.4f} V lie outside the window")
     swing, held = [], []
-    for b in near:
-        f_ends, f_mid = (f[(b, lo)], f[(b, hi)]), at0[b]["f_ghz"]
+    around = [b for b in (b4 - 1, b4, b4 + 1) if 0 <= b <= 31]
+    for b in around:
+        # a band outside run 2 takes the mean of its two ends as its hint
+        f_ends = (f[(b, lo)], f[(b, hi)])
+        f_mid = at0[b]["f_ghz"] if b in at0 else mid[b]
         vcs = (lo, -dv, 0.0, dv, hi) if b == b4 else (-dv, 0.0, dv)
         hint = {vc: interpolated_period(f_ends, f_mid, vc, lo, hi) if vc else 1e-9 / f_mid
                 for vc in vcs}
@@ -219,7 +222,7 @@ def main():
     print(f"# note: band {b4} swing against control (ph0p/ph0n, mV p-p): "
           + ", ".join(f"{vc:+.3f} V {at[vc]['swing_p_mv']:.1f}/{at[vc]['swing_n_mv']:.1f} "
                       f"at {at[vc]['f_ghz']:.4f} GHz" for vc in (lo, 0.0, hi)))
-    for b in near:
+    for b in around:
         print(f"# note: band {b} swing at -dV / 0 / +dV (ph0p/ph0n, mV p-p, SET {SWING_SET * 1e3:.0f}): "
               + ", ".join(f"{r['swing_p_mv']:.1f}/{r['swing_n_mv']:.1f}" for r in swing
                           if r["band"] == b and abs(r["vc"]) <= dv + 1e-9))

@@ -34,16 +34,18 @@ beta multiplier (the circuit of cgm_bias, measured 0.0810 / 0.0990 /
 own beta multiplier (N1 2 fins, N2 16 fins, 9.8 kOhm, 10 uA at tt); a 1-fin
 copy of its diode sinks about 5 uA from the reference tap, whose string
 (25.8 k over 84.7 k) carries the vdd share. The replica then holds the cells'
-I*R at 0.266 / 0.290 / 0.256 V at tt / ss / ff. The set value is 0.205 V p-p
-a side. The cell is unchanged. Ring bench
+I*R at about 0.276 / 0.297 / 0.269 V at tt / ss / ff (the sink's own DIBL at
+its 0.42 V drain adds to the fitted values). The set value is 0.205 V p-p a
+side. The cell is unchanged. Ring bench
 (`signoff sim signoff/romsa.toml ring --corner C --out build/s/ring-C -j 1`,
-started 21:59 (tt, ss) and 22:06 UTC (ff)):
+started 21:59 (tt, ss) and 22:06 UTC (ff); drift_pct 0.0009 / 0.0018 /
+0.0032 %):
 
 | corner | band | swing at -dV / 0 / +dV, band b4-1, b4, b4+1 (mV) | swing_err_pct | f at Vc = 0 | ring power |
 |---|---|---|---|---|---|
 | tt | 13 | 205.8 / 207.1 / 197.9, 205.6 / 206.9 / 197.7, 206.1 / 207.5 / 198.2 | -3.58 | 3.949 GHz | 3.18 mW |
 | ss | 7 | 203.7 / 204.8 / 197.1, 203.6 / 204.6 / 196.8, 202.5 / 203.5 / 195.7 | -4.55 | 4.059 GHz | 2.72 mW |
-| ff | FF_BAND | FF_SWING | FF_ERR | FF_F | FF_P |
+| ff | 23 | 206.0 / 208.8 / 197.2, 206.3 / 209.1 / 197.5, 206.8 / 209.6 / 198.0 (bands 21, 22, 23) | -3.81 | 3.979 GHz | 4.13 mW |
 
 The swing is now flat over the corners to about +-3 %; what is left is the
 fall at +dV, where the fast pair carries more of the tail and the ring runs
@@ -55,6 +57,38 @@ against 2.85) and 21 % larger at ss, so the ring runs 2 to 4 % faster in a
 band; the band nearest 4 GHz moved from 12 to 13 at tt and from 6 to 7 at
 ss. The range rows keep wide margins (tt 1.958 to 8.645 GHz, overlap 123 %;
 ss 1.496 to 6.555 GHz, overlap 56 %).
+
+**Attempt 2: the target centred on the set value.** Attempt 1 met the row
+at every corner, but every figure sat below the set value (195.7 to
+209.6 mV, centre 202.7 mV), because the hand decks that chose the target
+read Vc = 0 only. Rsa went from 25.8 to 26.2 kOhm, which raises the
+target by 1.2 %: vdd - V(ref) = 0.279 / 0.301 / 0.272 V at tt / ss / ff
+(operating point of swing_bias with the four cells' tails). Ring bench
+(`signoff sim signoff/romsa.toml ring --corner C --out build/s2/ring-C -j 1`,
+started 22:17 (tt, ss) and 22:25 UTC (ff)); the swing is now read in the
+band nearest 4 GHz and its two neighbours:
+
+| corner | band | swing at -dV / 0 / +dV, band b4-1, b4, b4+1 (mV) | swing_err_pct | drift_pct | f at Vc = 0 | ring power |
+|---|---|---|---|---|---|---|
+| tt | 13 | 208.0 / 209.4 / 200.0, 208.6 / 210.0 / 200.6, 208.8 / 210.3 / 200.9 | +2.59 | 0.0039 | 3.957 GHz | 3.22 mW |
+| ss | 7 | 206.3 / 207.4 / 199.6, 206.2 / 207.3 / 199.4, 205.1 / 206.2 / 198.3 | -3.29 | 0.0031 | 4.069 GHz | 2.75 mW |
+| ff | FF2_BAND | FF2_SWING | FF2_ERR | FF2_DRIFT | FF2_F | FF2_P |
+
+No third attempt was made. What is left is the fall at +dV; a cell whose
+steering keeps its tail sum with the control's common mode (see below)
+would take about a third of it.
+
+**The control's common mode.** The gm's CMFB lets the common mode fall from
+0.345 V at Vc = 0 to 0.329 V at +-dV and 0.251 V at the window's ends (tt).
+Hand decks at tt, band 13 (`build/p/sw.py`, 22:14 UTC) separate the two
+causes of the fall: at Vc = +0.274 V the swing is 186.1 mV with the common
+mode held at 0.345 V and 165.8 mV at 0.251 V; at -0.274 V, 205.1 and
+183.8 mV; at +dV, 201.5 and 198.4 mV. So the sagging common mode costs
+about 10 % of the swing at the window's ends and 1.5 % at +dV, through the
+split tails (Nta, Ntb) that leave saturation as the steering pair's sources
+fall; the rest of the fall at +dV comes from the faster ring itself. The
+cell was not changed for it: the window rows hold with wide margins, and
+a common mode that does not move with the control is the gm's to give.
 
 The static check of the bias bench (`swing_ir`, the cells' I*R against
 0.36 vdd) no longer describes swing_bias: the target is now
