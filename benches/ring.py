@@ -16,8 +16,8 @@ sweeps of that day):
   ff       +-0.289 V   0.244 V                   0.358 V
 
 The common mode sags by 50 to 115 mV towards the window's ends, and the
-ring's swing falls with it (at ss 157 mV p-p at Vc = 0, 126 mV at the high
-end).
+ring's swing falls with it (at ss 207 mV p-p at Vc = 0, 173 mV at the high
+end); the swing row is judged over the trim points' span only.
 
 The ring (benches/lib/ringtune.py, deck benches/ringtune.sp) runs loaded
 as in the loop: ph0 drives the output buffer and the sampler (pulser on a

@@ -60,3 +60,10 @@ charge at all; the pfd_cp bench still meets every row at tt with them
 56.24 ps, icp_isat 83.72 to 88.56). The `.ic` plate presets of ringtune,
 the hold bench and the settling run's ring fit are gone: the operating
 point places every plate.
+
+The hold bench at ss, the case that showed the creep, run on this cell and
+the swing_bias of note ring-swing-hold (`signoff sim signoff/romsa.toml hold
+--corner ss`, 22:26 to 22:28 UTC): band 7, the phase error falls from
+10.99 to 4.27 ps over the ten cycles, and the model from the same start
+agrees within 12.29 % (model_agreement, 20 allowed; 48.27 % with the
+floating plates).

@@ -72,9 +72,10 @@ band nearest 4 GHz and its two neighbours:
 |---|---|---|---|---|---|---|
 | tt | 13 | 208.0 / 209.4 / 200.0, 208.6 / 210.0 / 200.6, 208.8 / 210.3 / 200.9 | +2.59 | 0.0039 | 3.957 GHz | 3.22 mW |
 | ss | 7 | 206.3 / 207.4 / 199.6, 206.2 / 207.3 / 199.4, 205.1 / 206.2 / 198.3 | -3.29 | 0.0031 | 4.069 GHz | 2.75 mW |
-| ff | FF2_BAND | FF2_SWING | FF2_ERR | FF2_DRIFT | FF2_F | FF2_P |
+| ff | 23 | 208.6 / 211.5 / 199.8, 209.2 / 212.1 / 200.4, 208.6 / 211.5 / 199.7 | +3.47 | 0.0027 | 3.984 GHz | 4.17 mW |
 
-No third attempt was made. What is left is the fall at +dV; a cell whose
+Every corner meets the row, with 1.5 % or more in hand (wire loads doubled
+at tt: +2.77 %). No third attempt was made. What is left is the fall at +dV; a cell whose
 steering keeps its tail sum with the control's common mode (see below)
 would take about a third of it.
 
