@@ -24,9 +24,10 @@ Npda pa pa vdd vdd pmos_lvt l=20n nfin=24
 Npdb pb pb vdd vdd pmos_lvt l=20n nfin=24
 Npma bf pa vdd vdd pmos_lvt l=20n nfin=24
 Npmb bs pb vdd vdd pmos_lvt l=20n nfin=24
-* steering pair: slvt 32 fins, weak inversion at ~30 uA; Vc > 0 speeds the ring
-Nsa pa vcp sa vss nmos_slvt l=20n nfin=32
-Nsb pb vcn sb vss nmos_slvt l=20n nfin=32
+* steering pair: slvt 96 fins, deep weak inversion at ~30 uA, so sa/sb sit ~45 mV higher
+* and the split tails' Vds follows the control's common mode less (f: 0.49 GHz/V of it at ss)
+Nsa pa vcp sa vss nmos_slvt l=20n nfin=96
+Nsb pb vcn sb vss nmos_slvt l=20n nfin=96
 * degeneration: 30 uA x 6 k = 0.18 V spreads the steering over Vc = +-0.3 V
 Rdeg sa sb {6k*res_scale}
 * split tails: mirrors of swing_bias's Nrt (same device, 8 fins)

@@ -38,7 +38,7 @@ Nnen ng enb vss vss nmos_lvt l=20n nfin=1
 * split tail, same device and fins as the cell's Nta
 Nrt sr itail vss vss nmos_lvt l=20n nfin=8
 * steering device at mid, as the cell's Nsa
-Nrs pr mid sr vss nmos_slvt l=20n nfin=32
+Nrs pr mid sr vss nmos_slvt l=20n nfin=96
 * PMOS mirror and NMOS diode, as the cell's Npda, Npma, Ndf
 Nrpd pr pr vdd vdd pmos_lvt l=20n nfin=24
 Nrpm br pr vdd vdd pmos_lvt l=20n nfin=24

@@ -29,7 +29,8 @@ that Vc.  Runs:
   3. that band in one run: the window's low end, the trim points -dV, 0
      and +dV (dV from the loop filter's ladder at the corner) and the high
      end, each held ten periods before its swing is read; its two
-     neighbours likewise at -dV, 0 and +dV;
+     neighbours likewise at -dV, 0 and +dV; that band again at Vc = 0 with
+     the common mode CM_STEP either side of the gm's;
   4. band changes (benches/ringdrift.sp, a buffer on every phase, Vc = 0):
      of the two pairs of adjacent bands around 4 GHz, the one whose changes
      switch off more band capacitance (an off plate is the only slow node,
@@ -53,6 +54,9 @@ Prints (figures, `name = value`):
   trim_dv_v            dV
   drift_pct            the largest |f(16 ns) / f(200 ns) - 1| over the two
                        changes of run 4 (%)
+  cm_gain_ghz_per_v    the band nearest 4 GHz at Vc = 0: its frequency's
+                       slope against the control's common mode, from runs
+                       at the gm's common mode +-CM_STEP
   f_4ghz_mid_ghz       that band's frequency at Vc = 0 (run 2)
   kvco_ghz_per_v       its chord over the window (run 1)
   band_step_mhz_4ghz   mean step to its neighbours at Vc = 0
@@ -72,6 +76,7 @@ from lib import ngspice, ringtune  # noqa: E402
 
 SKIP_SWING = 10       # whole periods before the swing is read
 SWING_SET = 0.205     # the oscillation swing a side, peak to peak (V)
+CM_STEP = 0.010       # the control's common mode about the gm's, for cm_gain (V)
 
 
 def finfets(netlist):
@@ -185,6 +190,13 @@ def main():
     err, sw_min, sw_max = swing_error(held, SWING_SET)
     kvco = (f[(b4, hi)] - f[(b4, lo)]) / (hi - lo)
 
+    # the control's common mode +-CM_STEP about the gm's at Vc = 0
+    cm0 = win.cm(0.0)
+    f_cm = [ringtune.tune(header, netlist, folder, bands=[b4], vcs=(0.0,), vcm=cm0 + s,
+                          name=f"ring_cm{k}", period_hint={0.0: 1e-9 / at0[b4]["f_ghz"]})[0]
+            for k, s in enumerate((-CM_STEP, CM_STEP))]
+    cm_gain = (f_cm[1]["f_ghz"] - f_cm[0]["f_ghz"]) / (2 * CM_STEP)
+
     low, high = drift_pair(b4)
     drift = ringtune.drift(header, netlist, folder, low, high, win.cm(0.0))
 
@@ -212,6 +224,7 @@ def main():
     print(f"swing_min_mv = {sw_min:.2f}")
     print(f"swing_max_mv = {sw_max:.2f}")
     print(f"drift_pct = {max(abs(r['drift_pct']) for r in drift):.4f}")
+    print(f"cm_gain_ghz_per_v = {cm_gain:.4f}")
     print(f"f_4ghz_mid_ghz = {at0[b4]['f_ghz']:.4f}")
     print(f"kvco_ghz_per_v = {kvco:.4f}")
     print(f"band_step_mhz_4ghz = {sum(steps) / len(steps):.2f}")

@@ -79,6 +79,17 @@ at tt: +2.77 %). No third attempt was made. What is left is the fall at +dV; a c
 steering keeps its tail sum with the control's common mode (see below)
 would take about a third of it.
 
+**With the wider steering pair (note ring-cm-sensitivity).** The 96-fin
+steering pair keeps the split tails in saturation, so the fall at +dV is
+smaller. Ring bench (`signoff sim signoff/romsa.toml ring --corner C --out
+build/s3/ring-C -j 1`, started 22:39 (tt, ss) and 22:46 UTC (ff)):
+
+| corner | band | swing at -dV / 0 / +dV, band b4-1, b4, b4+1 (mV) | swing_err_pct | wire x2 | drift_pct | cm_gain_ghz_per_v | ring power |
+|---|---|---|---|---|---|---|---|
+| tt | 13 | 210.0 / 209.6 / 201.8, 210.5 / 210.2 / 202.4, 210.7 / 210.5 / 202.7 | +2.80 | +2.99 | 0.0024 | 0.29 | 3.23 mW |
+| ss | 7 | 208.1 / 207.8 / 201.4, 208.0 / 207.7 / 201.2, 206.9 / 206.6 / 200.1 | -2.41 | +2.04 | 0.0028 | 0.40 | 2.77 mW |
+| ff | FF3_BAND | FF3_SWING | FF3_ERR | FF3_W2 | FF3_DRIFT | FF3_CM | FF3_P |
+
 **The control's common mode.** The gm's CMFB lets the common mode fall from
 0.345 V at Vc = 0 to 0.329 V at +-dV and 0.251 V at the window's ends (tt).
 Hand decks at tt, band 13 (`build/p/sw.py`, 22:14 UTC) separate the two
