@@ -66,4 +66,6 @@ the swing_bias of note ring-swing-hold (`signoff sim signoff/romsa.toml hold
 --corner ss`, 22:26 to 22:28 UTC): band 7, the phase error falls from
 10.99 to 4.27 ps over the ten cycles, and the model from the same start
 agrees within 12.29 % (model_agreement, 20 allowed; 48.27 % with the
-floating plates).
+floating plates). With the 96-fin steering pair of note
+ring-cm-sensitivity (22:46 to 22:48 UTC): 10.99 to 3.03 ps and 6.44 %; at
+tt 3.54 % (22:49 to 22:51 UTC) and at ff 2.37 % (22:56 to 22:59 UTC).

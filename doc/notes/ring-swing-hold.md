@@ -75,20 +75,22 @@ band nearest 4 GHz and its two neighbours:
 | ff | 23 | 208.6 / 211.5 / 199.8, 209.2 / 212.1 / 200.4, 208.6 / 211.5 / 199.7 | +3.47 | 0.0027 | 3.984 GHz | 4.17 mW |
 
 Every corner meets the row, with 1.5 % or more in hand (wire loads doubled
-at tt: +2.77 %). No third attempt was made. What is left is the fall at +dV; a cell whose
-steering keeps its tail sum with the control's common mode (see below)
-would take about a third of it.
+at tt: +2.77 %). What is left is the fall at +dV, about a third of it from
+the control's common mode (see below).
 
-**With the wider steering pair (note ring-cm-sensitivity).** The 96-fin
-steering pair keeps the split tails in saturation, so the fall at +dV is
+**Attempt 3: the wider steering pair (note ring-cm-sensitivity).** Made for
+the ring's sensitivity to the control's common mode; the 96-fin steering
+pair also keeps the split tails in saturation at +dV, so the fall there is
 smaller. Ring bench (`signoff sim signoff/romsa.toml ring --corner C --out
-build/s3/ring-C -j 1`, started 22:39 (tt, ss) and 22:46 UTC (ff)):
+build/s3/ring-C -j 1`, started 22:39 (tt, ss) and 22:46 UTC (ff)); the range
+rows keep their margins (tt 1.967 to 8.709 GHz, overlap 131 %; ss 1.510 to
+6.604 GHz, 55 %; ff 2.850 to 12.25 GHz, 195 %):
 
 | corner | band | swing at -dV / 0 / +dV, band b4-1, b4, b4+1 (mV) | swing_err_pct | wire x2 | drift_pct | cm_gain_ghz_per_v | ring power |
 |---|---|---|---|---|---|---|---|
 | tt | 13 | 210.0 / 209.6 / 201.8, 210.5 / 210.2 / 202.4, 210.7 / 210.5 / 202.7 | +2.80 | +2.99 | 0.0024 | 0.29 | 3.23 mW |
 | ss | 7 | 208.1 / 207.8 / 201.4, 208.0 / 207.7 / 201.2, 206.9 / 206.6 / 200.1 | -2.41 | +2.04 | 0.0028 | 0.40 | 2.77 mW |
-| ff | FF3_BAND | FF3_SWING | FF3_ERR | FF3_W2 | FF3_DRIFT | FF3_CM | FF3_P |
+| ff | 23 | 210.9 / 211.8 / 201.8, 211.5 / 212.4 / 202.4, 210.9 / 211.7 / 201.8 | +3.60 | +3.67 | 0.0004 | 0.15 | 4.18 mW |
 
 **The control's common mode.** The gm's CMFB lets the common mode fall from
 0.345 V at Vc = 0 to 0.329 V at +-dV and 0.251 V at the window's ends (tt).
