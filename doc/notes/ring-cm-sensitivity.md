@@ -30,10 +30,17 @@ mode.
 | 96 fins, split tails l = 60 nm, 8 fins | 0.201 / 0.237 V | 22.4 uA | 198 uA | 0.361 |
 | 96 fins, split tails l = 40 nm, 10 fins | | 28.2 uA | 154 uA | 0.444 |
 | 96 fins, split tails l = 60 nm, 11 fins | | 25.9 uA | 171 uA | 0.410 |
+| 96 fins, split tails l = 60 nm, 14 fins (23:01 UTC) | | 28.6 uA | 151 uA | 0.442 |
+| 96 fins, split tails l = 100 nm, 20 fins (23:01 UTC) | | 27.9 uA | 156 uA | 0.405 |
 
 The longer split tails carry less for the same itail, so the floors' share
 grows (48 % of the tail with l = 60 nm and 8 fins) and the tuning range
-shrinks; the gain they add beyond the wider steering pair is small.
+shrinks; sized back to their current they add little beyond the wider
+steering pair (0.49 to 0.41 GHz/V even at l = 100 nm). With the 96-fin
+pair, +20 mV of common mode still raises the big tails by 1.5 %
+(operating point, `build/p/cmop2.sp`), and by 1.2 % with split tails of
+l = 100 nm: the split tails' output conductance in weak inversion at
+0.17 to 0.19 V of Vds hardly depends on their length on this kit.
 
 **Fix.** The steering pair (and the replica's Nrs) went from 32 to 96 fins.
 In weak inversion its gm, and so the steering, is unchanged, but its
