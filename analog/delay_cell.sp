@@ -1,46 +1,55 @@
-* delay_cell -- interpolating CML delay cell: Vc steers one tail between a fast and an RC-delayed slow pair
+* delay_cell -- interpolating CML delay cell of the ring, binary capacitor bands.
 .subckt delay_cell inp inn outp outn vcp vcn band4 band3 band2 band1 band0 itail vdd vss
-* loads: 300 ohm; swing_bias sets the tail so that I*R gives the set swing
+* loads: 300 ohm x 0.84 mA (swing_bias sets I = 0.36 vdd / RL) = 0.25 V
 RLp vdd outp {300*res_scale}
 RLn vdd outn {300*res_scale}
-
-* fast pair: slvt 160 fins, ~1.3 uA/fin at Vc = 0 (gm/I ~ 20, gain ~2.4), gate ~7 fF
-Nfp outn inp sf vss nmos_slvt l=20n nfin=160
-Nfn outp inn sf vss nmos_slvt l=20n nfin=160
-* slow pair: the same devices, gates from the delayed copy
-Nsp outn gps ss vss nmos_slvt l=20n nfin=160
-Nsn outp gns ss vss nmos_slvt l=20n nfin=160
-* slow-path delay: 400 ohm x (7 fF + band caps) = 0.13 of the load's RC in every band
+* fast pair: slvt, 160 fins: ~1.3 uA/fin at Vc = 0, near weak inversion, for
+* gm/I ~ 20 (small-signal gain ~2.4 a stage at I*R = 0.25 V); common source
+* ~0.41 V, so the tails keep their headroom; gate ~7 fF
+Nfp outn inp  sf vss nmos_slvt l=20n nfin=160
+Nfn outp inn  sf vss nmos_slvt l=20n nfin=160
+* slow pair: same devices, gates from the delayed copy
+Nsp outn gps  ss vss nmos_slvt l=20n nfin=160
+Nsn outp gns  ss vss nmos_slvt l=20n nfin=160
+* slow-path delay: Rg into the slow pair's gate (~7 fF) plus band-switched
+* caps (below): tau_g = 400 x ~7 fF = 3 ps at code 0, 400 x ~27 fF = 11 ps
+* at code 31, ~0.13 of the load's R*C; with the weights held in 0.18..0.82
+* this gives about +-8 % of f over Vc = +-0.3 V (1.36 GHz/V at 4 GHz, tt).
 Rgp inp gps {400*res_scale}
 Rgn inn gns {400*res_scale}
-
-* tails: slvt 64 fins, x8 their diodes; slvt keeps the diodes' Vds near the tails'
+* tails: slvt 64 fins, x8 their diodes (Ndf/Nds, 8 fins); 0.03..0.51 mA each;
+* slvt keeps the diodes' Vds (= Vgs ~0.3 V) near the tails' Vds
 Ntf sf bf vss vss nmos_slvt l=20n nfin=64
 Nts ss bs vss vss nmos_slvt l=20n nfin=64
 Ndf bf bf vss vss nmos_slvt l=20n nfin=8
 Nds bs bs vss vss nmos_slvt l=20n nfin=8
-* PMOS mirrors 1:1, ~30 uA at Vc = 0; 24 fins keep |Vgs| low for the diodes' Vsd
+* PMOS mirrors 1:1 from the steering drains: ~30 uA each at Vc = 0; 24 fins
+* keep |Vgs| low so the diode's Vsd stays near the output's (vdd - V(bf))
 Npda pa pa vdd vdd pmos_lvt l=20n nfin=24
 Npdb pb pb vdd vdd pmos_lvt l=20n nfin=24
 Npma bf pa vdd vdd pmos_lvt l=20n nfin=24
 Npmb bs pb vdd vdd pmos_lvt l=20n nfin=24
-* steering pair: slvt 96 fins, deep weak inversion at ~30 uA, so sa/sb sit ~45 mV higher
-* and the split tails' Vds follows the control's common mode less (f: 0.49 GHz/V of it at ss)
+* steering pair: slvt 96 fins, deep weak inversion at ~30 uA: sa/sb sit ~45 mV higher, so the
+* split tails' Vds follows the control's common mode less (note ring-cm-sensitivity)
 Nsa pa vcp sa vss nmos_slvt l=20n nfin=96
 Nsb pb vcn sb vss nmos_slvt l=20n nfin=96
-* degeneration: 30 uA x 6 k = 0.18 V spreads the steering over Vc = +-0.3 V
+* degeneration: I(Nta) x Rdeg ~ 30 uA x 6 k = 0.18 V: steering spread over
+* Vc = +-0.3 V without pushing the low side's split tail far into triode
 Rdeg sa sb {6k*res_scale}
-* split tails: mirrors of swing_bias's Nrt (same device, 8 fins)
+* split tails: mirror of swing_bias (same device, same fins as its Nrt)
 Nta sa itail vss vss nmos_lvt l=20n nfin=8
 Ntb sb itail vss vss nmos_lvt l=20n nfin=8
-* floors: ~18 % in each pair, so f keeps rising with the fast weight (0.18..0.82)
+* floors: a fixed share (~18 %) in each tail, so the weights stay within
+* 0.18..0.82 where f rises with the fast weight
 Nflf sf itail vss vss nmos_lvt l=20n nfin=32
 Nfls ss itail vss vss nmos_lvt l=20n nfin=32
-
-* fixed load: ~67 fF a node at code 0 with the pairs, the next cell and the wire
+* fixed load: with the pairs, the next cell and the wire ~67 fF a node at
+* code 0 (band 0: 7.4..8.7 GHz at tt; >= 4.5 GHz needs margin at ss x1.38)
 Cfp outp vss {47f*cap_scale}
 Cfn outn vss {47f*cap_scale}
-* output bands: 6 fF units (code 31 adds 186 fF), one switch fin a fF (Ron C ~7 ps)
+* output bands: unit 6 fF (code 31 adds 186 fF: band 31 1.96..2.28 GHz at
+* tt, <= 3.5 GHz with margin at ff x0.68), each cap in series with an lvt
+* switch of one fin a fF (Ron*C ~ 7 ps); band4 is 16 units.
 Cp0 outp xp0 {6f*cap_scale}
 Cp1 outp xp1 {12f*cap_scale}
 Cp2 outp xp2 {24f*cap_scale}
@@ -61,7 +70,9 @@ Nbn1 xn1 band1 vss vss nmos_lvt l=20n nfin=12
 Nbn2 xn2 band2 vss vss nmos_lvt l=20n nfin=24
 Nbn3 xn3 band3 vss vss nmos_lvt l=20n nfin=48
 Nbn4 xn4 band4 vss vss nmos_lvt l=20n nfin=96
-* slow-gate bands: 0.65 fF units track the load's bands (code 31: ~3x the gate), 2 fins a unit
+* slow-gate bands: the same code scales the slow path's RC with the load's,
+* unit 0.65 fF (x code 31 = 20 fF, ~3x the gate, as the load grows ~3.8x),
+* switches 2 fins per unit
 Cgp0 gps yp0 {0.65f*cap_scale}
 Cgp1 gps yp1 {1.3f*cap_scale}
 Cgp2 gps yp2 {2.6f*cap_scale}
@@ -82,8 +93,9 @@ Ngn1 yn1 band1 vss vss nmos_lvt l=20n nfin=4
 Ngn2 yn2 band2 vss vss nmos_lvt l=20n nfin=8
 Ngn3 yn3 band3 vss vss nmos_lvt l=20n nfin=16
 Ngn4 yn4 band4 vss vss nmos_lvt l=20n nfin=32
-* plate keepers: an off plate rests at vdd, so it never dips below vss and its
-* switch never conducts backwards; 200 k (>= 160 k at ff) loads a node < 0.2 %
+* plate keepers: an off plate rests at vdd, so it never swings below vss
+* and its switch never conducts backwards; 200 k stays >= 150 k at ff
+* (x0.8) and loads the node with < 0.2 % of its 300 ohm
 Rkxp0 xp0 vdd {200k*res_scale}
 Rkxp1 xp1 vdd {200k*res_scale}
 Rkxp2 xp2 vdd {200k*res_scale}
@@ -104,8 +116,7 @@ Rkyn1 yn1 vdd {200k*res_scale}
 Rkyn2 yn2 vdd {200k*res_scale}
 Rkyn3 yn3 vdd {200k*res_scale}
 Rkyn4 yn4 vdd {200k*res_scale}
-
-* wire loads
+* wire loads on every net the cell drives
 Cwop outp vss {0.15f*wire_scale*cap_scale}
 Cwon outn vss {0.15f*wire_scale*cap_scale}
 Cwgp gps vss {0.15f*wire_scale*cap_scale}

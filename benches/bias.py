@@ -15,7 +15,9 @@ inverters of the kit's devices (2/2 then 4/4 fins) on a supply of its own.
   swing      swing_bias on the tails of four delay cells in an open chain
              (a static snapshot of the ring, Vc = 0, band 0), .op with en
              high: each cell's I*RL (the drop over both loads) against
-             k*vdd, k = 0.36.  (An en transient at a 10 ps step stopped
+             swing_bias's own target, vdd - v(ref) (its reference tap: a
+             share of vdd plus a PTAT term, analog/swing_bias.sp).  (An en
+             transient at a 10 ps step stopped
              with "Timestep too small" at ff, and at 1 ps took ~4 min.)
   hold       loop_filter with hold high and a 5 uA differential current
              pushed into vcp (out of vcn): vsel 10 (from .op), 00 at 20 ns,
@@ -34,7 +36,8 @@ step to the next at tt), which gear damps, with the same settled values.
 
 Figures (name = value): ibias_gm_ua ibias_cp_ua ibias_pul_ua ib_r_product
 settle_ns ibias_off_na startup_ok bias_power_uw swing_ir_mv
-swing_ir_err_pct (the cell farthest from k*vdd, in % of it)
+swing_ir_err_pct (the cell farthest from the target, in % of it)
+swing_target_mv
 vc_hold_mid_mv vc_hold_pos_mv vc_hold_neg_mv vc_after_release_mv
 filter_leak_na, and for the datasheet hold_settle_ns filter_leak_mid_na
 filter_hold_power_uw filter_idle_power_uw.  Any failed run or missing
@@ -59,7 +62,7 @@ STARTUP_BAND = 0.05   # startup_ok: after a ramp, within 5 % of bias_en's value
 DIST = 5e-6           # differential disturbing current in the hold run
 
 
-K_SWING = 0.36          # swing_bias: I*RL = k*vdd
+K_DRIVE = 0.36          # cell 0's input: vdd and vdd - K_DRIVE*vdd (steers fully)
 N_CELLS = 4             # the ring's four delay cells load itail
 
 
@@ -134,7 +137,7 @@ echo romsa_run_finished
 def deck_swing(header, netlist, vdd):
     """swing_bias driving the tails of four delay cells in an open chain.
 
-    Cell 0's inputs sit at the CML levels (vdd, vdd - k*vdd), each later
+    Cell 0's inputs sit at CML levels (vdd, vdd - K_DRIVE*vdd), each later
     cell takes the one before: a static snapshot of the ring, every tail
     fully steered. An operating point with en high; a cell's I*RL is the
     drop over both its loads, 2 vdd - v(outp) - v(outn), whatever the share
@@ -146,10 +149,11 @@ def deck_swing(header, netlist, vdd):
         cells.append(f"Xd{k} {a} {b} o{k}p o{k}n vcp vcn 0 0 0 0 0 itail vdds 0 delay_cell")
     probes = "\n".join(f"let ir{k} = {2 * vdd:.6g} - v(o{k}p) - v(o{k}n)\n"
                         f"echo ir{k}_out = $&ir{k}" for k in range(N_CELLS))
+    probes += f"\nlet target = {vdd:.6g} - v(x3.ref)\necho target_out = $&target"
     return head(header, netlist) + f"""Vdd vdds 0 {{vdd}}
 Ven en 0 {{vdd}}
 Vc0p c0p 0 {{vdd}}
-Vc0n c0n 0 {{vdd - {K_SWING}*vdd}}
+Vc0n c0n 0 {{vdd - {K_DRIVE}*vdd}}
 Vcp vcp 0 {{vdd/2}}
 Vcn vcn 0 {{vdd/2}}
 X3 en itail vdds 0 swing_bias
@@ -317,15 +321,19 @@ def main():
         notes.append(f"{name}: outputs " + ", ".join(f"{g * 1e6:.3f}" for g in got) + " uA")
     figs["startup_ok"] = ok
 
-    # --- swing_bias: I*RL of the ring's cells against k*vdd
+    # --- swing_bias: I*RL of the ring's cells against its own target
     want = [f"ir{k}_out" for k in range(N_CELLS)]
-    r = run(deck_swing(header, netlist, vdd), folder, "swing", want=want)
+    r = run(deck_swing(header, netlist, vdd), folder, "swing", want=want + ["target_out"])
     ir = np.array([r[w] for w in want])
-    err = 100 * (ir / (K_SWING * vdd) - 1)
+    target = r["target_out"]
+    if not 0.1 < target < 0.5 * vdd:
+        raise SimError(f"swing_bias's target vdd - v(ref) = {target:.4f} V: not a swing")
+    err = 100 * (ir / target - 1)
     figs["swing_ir_mv"] = ir.mean() * 1e3
+    figs["swing_target_mv"] = target * 1e3
     figs["swing_ir_err_pct"] = err[np.argmax(abs(err))]
     notes.append("swing: I*RL " + ", ".join(f"{x * 1e3:.2f}" for x in ir)
-                 + f" mV against k*vdd = {K_SWING * vdd * 1e3:.2f} mV")
+                 + f" mV against the target vdd - v(ref) = {target * 1e3:.2f} mV")
 
     # --- loop_filter hold and release
     want = ("vpos_out", "vneg_out", "vmid_out", "vrel_out", "vaft_out", "ihold_out", "iidle_out")

@@ -22,13 +22,16 @@ it and judges it, at one corner:
             level at its crossings, and the state of every node SNAP_LEAD
             before the first reference edge of the runs after it;
   3. cal    from that state (the held nodes at ph0's crossing level, as in
-            lock), the reference placed on ph0's crossing (no error), two
-            cycles: the error's change over the second less the ring's
-            frequency error is the phase the sampler's kick takes from ph0
-            each cycle, which in lock C1 makes up; the lock control is the
-            one at which the free ring gains that back
-            (doc/notes/hold-kick-preset.md, doc/notes/hold-ff-overshoot.md);
-            its state SNAP_LEAD before its third reference edge is the
+            lock), the reference placed on ph0's crossing (no error):
+            SETTLE_CYCLES cycles, in which the control's common mode
+            settles from the pre-run's preset, then from their end state
+            CAL_CYCLES more, again placed on ph0's crossing.  A fit of
+            ph0's crossings over the last of them (free_and_kick) gives
+            the ring's free frequency and the phase the sampler's kick takes
+            from ph0 each cycle, which in lock C1 makes up; the lock control
+            is the one at which the free ring gains that back
+            (doc/notes/hold-kick-preset.md, doc/notes/hold-cm-settle.md);
+            its state SNAP_LEAD before the next reference edge is the
             hold's start, the sampling path then having cycled in lock;
   4. hold   from the calibration's state with the control moved to the
             lock control, the reference placed so that the next sampling
@@ -53,7 +56,7 @@ it and judges it, at one corner:
             instant (start_state) over the same ten cycles; then once more
             with every kick at samp_kick (printed, not a figure).
   Every run takes the corner's step, ngspice.corner_step (2 ps at tt and
-  ss, 1.8 ps at ff, where 2 ps stops; 1.5 ps elsewhere).
+  ss, 1.5 ps at ff, where 2 ps and 1.8 ps stop; 1.5 ps elsewhere).
 
 What it prints (figures, `name = value`):
   held       1 when each of the ten cycles has exactly 16 ring cycles,
@@ -109,7 +112,10 @@ T_TAIL = 0.2e-9         # run past the 11th sampling instant: fll_active reports
 FLL_LAG = 0.1e-9        # fll_active takes its new report within this of the sampling instant
 VC_SPAN = 0.08          # tune controls at +-VC_SPAN around mid (half a band step: ~75 mV at tt)
 MIN_START_PS = 5.0      # a start error smaller than this shows no sign
-CAL_CYCLES = 2          # calibration cycles; the kick of the last is kept
+SETTLE_CYCLES = 4       # cycles in lock after the pre-run, for the control's common
+                        # mode to settle from its preset (about 5 ns at ss)
+CAL_CYCLES = 2          # then the calibration: the kick of its second cycle is kept,
+                        # and the hold starts from its end
 SNAP_LEAD = 0.2e-9      # the pre-run's state is taken this long before the runs' first edge
 
 
@@ -389,54 +395,93 @@ def from_state(header, netlist, folder, name, band, vdd, n_fet, pre, ref_first, 
     return simulate(text, folder, name, tstop)
 
 
-def calibrate(header, netlist, folder, band, vdd, n_fet, pre, kvco, step, cycles=CAL_CYCLES):
-    """CYCLES reference cycles of the deck from the pre-run's state, in the
-    lock state: the first sampling instant on ph0's crossing (no phase
-    error).  The error's change over a cycle is the ring's frequency error
-    plus the sampler's kick (the phase ph0 loses when the switches connect
-    it to the hold nodes each cycle): KICK = de - T (f_t - f) / f_t, with f
-    the pre-run's frequency moved by the gain times the control's mean
-    change from the pre-run's.  The first cycle after the pre-run's quiet
-    reference carries a start-up transient of its own (at tt +2.3 ps, where
-    the second gives +0.8, doc/notes/hold-ff-overshoot.md), so the kick of
-    the last cycle is kept.  The run goes on to SNAP_LEAD before the next
-    reference edge, where its state is taken: the hold run starts there,
-    after the sampling path has cycled in lock (the first cycle after the
-    pre-run is no start in lock).  Returns the kick of each cycle in s (the
-    last the one kept) and that start: its state and time, ph0's rising
-    crossing and the divided edge nearest the next sampling instant."""
-    s1, ref_first, _ = place(pre, start_ps=0.0)
+def free_and_kick(t, up, s, vc):
+    """The ring's free period and the sampler's kick over the last cycle of a
+    calibration run: UP the rising crossings of ph0, S its sampling instants
+    (the run's last one ends the fit), VC (t, vc) the control.  A least-squares
+    line through the crossings after the second-last instant, with a term
+    for a drifting period (the loop moves the control a little) and a step
+    at the last instant inside the fit, leaving out the crossings from half
+    a period before each instant to 1.5 periods after it:
+        t_k = t0 + k T + q k^2 + K [k after that instant].
+    Returns (K in s, the free frequency at that instant in Hz, the control
+    there in V, the largest residue in s)."""
+    up, s = np.asarray(up, float), np.asarray(s, float)
+    if s.size < 3:
+        raise ValueError(f"{s.size} sampling instants: three needed")
+    a, kick_at, end = s[-3], s[-2], s[-1]
+    period = float(np.median(np.diff(up)))
+    cr = up[(up > a + 1.5 * period) & (up < end - 0.5 * period)]
+    keep = ~((cr > kick_at - 0.5 * period) & (cr < kick_at + 1.5 * period))
+    before = np.count_nonzero(keep & (cr < kick_at))
+    after = np.count_nonzero(keep & (cr > kick_at))
+    if before < 4 or after < 4:
+        raise ValueError(f"{before} and {after} crossings either side of the instant: four needed")
+    k = np.round((cr - cr[0]) / period)
+    cols = np.column_stack([np.ones(cr.size), k, k ** 2, (cr > kick_at).astype(float)])
+    sol, *_ = np.linalg.lstsq(cols[keep], cr[keep], rcond=None)
+    resid = cr[keep] - cols[keep] @ sol
+    k_at = (kick_at - sol[0]) / sol[1]
+    f_at = 1.0 / (sol[1] + 2 * sol[2] * k_at)
+    tv, vv = vc
+    return float(sol[3]), float(f_at), float(np.interp(kick_at, tv, vv)), float(np.max(abs(resid)))
+
+
+def calibrate(header, netlist, folder, band, vdd, n_fet, pre, step, start=None,
+              cycles=CAL_CYCLES, name="cal"):
+    """CYCLES reference cycles of the deck in the lock state, the first
+    sampling instant on ph0's crossing (no phase error): from the pre-run's
+    state, or from START (a state of an earlier calibration run, as
+    returned here).  The free frequency and the sampler's kick (the phase
+    ph0 loses when the switches connect it to the hold nodes) over the last
+    cycle come from the run's crossings (free_and_kick), so neither the
+    pre-run's frequency nor the control's common mode, which settles in the
+    first cycles after the pre-run's preset, enters them.  The run goes on to
+    SNAP_LEAD before the next reference edge, where its state is taken.
+    Returns a dict: kick (s), f (Hz) and vc (V) at the last instant, and
+    the next start: its state and time, ph0's rising crossing and the
+    divided edge nearest the next sampling instant."""
+    if start is None:
+        s1, ref_first, _ = place(pre, start_ps=0.0)
+        state = pre["state"]
+    else:
+        s1 = start["cross"] - start["t_snap"]
+        ref_first = s1 - pre["d_samp"]
+        state = start["state"]
     t_snap = ref_first + cycles * T_REF - SNAP_LEAD
     tstop = s1 + cycles * T_REF + T_TAIL
-    vec = from_state(header, netlist, folder, "cal", band, vdd, n_fet, pre, ref_first, tstop,
-                     step, pre["state"], save_all=True)
+    vec = from_state(header, netlist, folder, name, band, vdd, n_fet, pre, ref_first, tstop,
+                     step, state, save_all=True)
     t, p, n, vp, vn, pb, dv = need(vec, "time", "v(x1.ph0p)", "v(x1.ph0n)", "v(x1.vcp)",
                                    "v(x1.vcn)", "v(x1.xcore.pulse)", "v(div_clk)")
     s = edges.crossings(t, pb, vdd / 2, rising=False)
     if s.size < cycles + 1:
-        raise ngspice.SimError(f"cal: {s.size} sampling instants, {cycles + 1} needed")
+        raise ngspice.SimError(f"{name}: {s.size} sampling instants, {cycles + 1} needed")
     up = edges.crossings(t, p - n, 0.0)
-    e = [edges.nearest(up, x) for x in s[:cycles + 1]]
     divr = edges.crossings(t, dv, vdd / 2)
     if not divr.size:
-        raise ngspice.SimError("cal: no divided edge")
+        raise ngspice.SimError(f"{name}: no divided edge")
     nxt = float(s[cycles])
     if not t_snap < nxt:
-        raise ngspice.SimError(f"cal: the state would be taken at {t_snap * 1e9:.3f} ns, after "
-                               f"the sampling instant at {nxt * 1e9:.3f} ns")
-    state, t_taken = snapshot(vec, t_snap)
-    start = {"state": state, "t_snap": t_taken, "cross": nxt + edges.nearest(up, nxt),
-             "t_div": nxt + edges.nearest(divr, nxt)}
-    kicks = []
-    for k in range(cycles):
-        m = (t >= s[k]) & (t < s[k + 1])
-        dvc = float(np.trapezoid((vp - vn)[m], t[m]) / (t[m][-1] - t[m][0])) - pre["vc_mean"]
-        f = pre["f"] + kvco * dvc
-        kicks.append((e[k + 1] - e[k]) - T_REF * (F_TARGET - f) / F_TARGET)
-        print(f"# cal cycle {k + 1}: error {e[k] * 1e12:+.2f} -> {e[k + 1] * 1e12:+.2f} ps, "
-              f"control {dvc * 1e3:+.3f} mV on the pre-run's: kick {kicks[-1] * 1e12:+.2f} ps",
-              flush=True)
-    return kicks, start
+        raise ngspice.SimError(f"{name}: the state would be taken at {t_snap * 1e9:.3f} ns, "
+                               f"after the sampling instant at {nxt * 1e9:.3f} ns")
+    taken, t_taken = snapshot(vec, t_snap)
+    out = {"start": {"state": taken, "t_snap": t_taken, "cross": nxt + edges.nearest(up, nxt),
+                     "t_div": nxt + edges.nearest(divr, nxt)}}
+    e = [edges.nearest(up, x) for x in s[:cycles + 1]]
+    cm = (vp + vn) / 2
+    print(f"# {name}: phase error a sampling instant (ps) "
+          + " ".join(f"{x * 1e12:+.2f}" for x in e)
+          + "; control's common mode (mV) "
+          + " ".join(f"{np.interp(x, t, cm) * 1e3:.2f}" for x in s[:cycles + 1]), flush=True)
+    try:
+        kick, f, vc, res = free_and_kick(t, up, s[:cycles + 1], (t, vp - vn))
+    except ValueError as err:
+        raise ngspice.SimError(f"{name}: {err}")
+    out.update(kick=kick, f=f, vc=vc)
+    print(f"# {name}: last cycle's kick {kick * 1e12:+.3f} ps, free ring {f / 1e9:.5f} GHz at "
+          f"control {vc * 1e3:+.3f} mV (fit residue {res * 1e12:.3f} ps)", flush=True)
+    return out
 
 
 def shifted(state, dvc):
@@ -662,7 +707,7 @@ def anchored(table, factor):
     return {key: value * factor for key, value in table.items()}
 
 
-def hold_fit(header, netlist, folder, band, rec, pre, kicks, vc_lock, hold_tab, t, ph, div,
+def hold_fit(header, netlist, folder, band, rec, pre, cal, vc_lock, hold_tab, t, ph, div,
              run_name):
     """The model's parameters at the corner from this bench's runs (module
     docstring, step 5).  Returns (params, head, notes, info)."""
@@ -691,7 +736,9 @@ def hold_fit(header, netlist, folder, band, rec, pre, kicks, vc_lock, hold_tab, 
     rows, grid, other, made = ring_points(header, netlist, folder, band, rec, vc_lock)
     t1 = lap("ring", t1)
     ring_f, ring_amp, _ = fit.ring_tables(rows)
-    k_f = pre["f"] / fit.interp(ring_f, band, pre["vc_mean"])
+    # the free ring of the calibration, where the control's common mode has
+    # settled (the pre-run's still moves with its preset)
+    k_f = cal["f"] / fit.interp(ring_f, band, cal["vc"])
     k_a = pre["amp"] / fit.interp(ring_amp, band, pre["vc_mean"])
     p["ring_f"], p["ring_amp"] = anchored(ring_f, k_f), anchored(ring_amp, k_a)
     bad = [b for b in range(32) if min(p["ring_amp"][(b, v)] for v in grid) <= 0
@@ -705,7 +752,7 @@ def hold_fit(header, netlist, folder, band, rec, pre, kicks, vc_lock, hold_tab, 
 
     # sampler
     p["samp_delay"] = pre["d_pin"]
-    p["samp_kick"] = kicks[-1]
+    p["samp_kick"] = cal["kick"]
 
     # divider path: div_clk against ph0's nearest rising crossing, over the
     # hold run's divided edges, plus a quarter period (fit.py's div_delay)
@@ -765,16 +812,17 @@ def hold_fit(header, netlist, folder, band, rec, pre, kicks, vc_lock, hold_tab, 
         "ring_f": (f"ring frequency (Hz): tune points (ringtune, loaded as in the loop) at bands "
                    f"{band} and {other}, controls {', '.join(f'{v * 1e3:+.1f}' for v in grid)} "
                    f"mV;\nrun here: {'; '.join(made) or 'none'};\nevery value times "
-                   f"{k_f:.6f}, the pre-run's free ring ({pre['f'] / 1e9:.5f} GHz at "
-                   f"{pre['vc_mean'] * 1e3:+.2f} mV, whole deck) over the table there"),
+                   f"{k_f:.6f}, the calibration's free ring ({cal['f'] / 1e9:.5f} GHz at "
+                   f"{cal['vc'] * 1e3:+.2f} mV, whole deck, ph0's crossings fitted over its "
+                   f"last cycle) over the table there"),
         "ring_amp": (f"amplitude (V) of ph0p - ph0n on the same points, times {k_a:.5f}: the "
                      f"pre-run's {pre['amp'] * 1e3:.1f} mV over the table at its control"),
         "ring_slew_ratio": (f"pre-run: slew at ph0's rising crossings {pre['slew'] * 1e-9:.3f} "
                             f"mV/ps over 2 pi f a ({pre['f'] / 1e9:.5f} GHz, "
                             f"{pre['amp'] * 1e3:.1f} mV)"),
         "samp_delay": "pre-run: the macro's ref pin rising (vdd/2) to the main pulser's pulse falling",
-        "samp_kick": (f"calibration run cal, cycle {len(kicks)} of {len(kicks)} (cycle 1 gave "
-                      f"{kicks[0] * 1e12:+.3f} ps, the start-up transient)"),
+        "samp_kick": (f"calibration run cal (after {SETTLE_CYCLES} cycles of settle), its "
+                      f"cycle {CAL_CYCLES}: the step in ph0's crossings at the instant"),
         "gm": (f"gm_table: DC sweep at each trim code, input common mode {pre['vx']:.4f} V "
                f"(pre-run: ph0's crossing level), isat at +-{a_lock * 1e3:.1f} mV (ring_amp at "
                f"the lock control {vc_lock * 1e3:+.2f} mV)"),
@@ -984,12 +1032,19 @@ def main():
     # in lock the held nodes sit at ph0's crossing level
     for node in ("x1.xcore.sp", "x1.xcore.sn"):
         pre["state"][node] = pre["vx"]
-    kicks, start = calibrate(header, netlist, folder, band, vdd, n_fet, pre, kvco, step)
-    kick = kicks[-1]
+    # the control's common mode settles from the pre-run's preset over the
+    # first cycles (about 5 ns at ss) and the ring follows it, so the kick
+    # and the lock control come from a second calibration run that starts
+    # where the first ends
+    settle = calibrate(header, netlist, folder, band, vdd, n_fet, pre, step,
+                       cycles=SETTLE_CYCLES, name="settle")
+    cal = calibrate(header, netlist, folder, band, vdd, n_fet, pre, step, start=settle["start"],
+                    cycles=CAL_CYCLES, name="cal")
+    kick, start = cal["kick"], cal["start"]
     # in lock C1 carries what makes up for the kick: the ring free-running
     # faster by KICK a reference cycle
     f_lock = F_TARGET * (1 + kick / T_REF)
-    vc_lock = pre["vc_mean"] + (f_lock - pre["f"]) / kvco
+    vc_lock = cal["vc"] + (f_lock - cal["f"]) / kvco
     if abs(vc_lock - vc) > 2 * VC_SPAN:
         raise ngspice.SimError(f"lock control {vc_lock * 1e3:+.1f} mV is {abs(vc_lock - vc) * 1e3:.0f} mV "
                                f"from the tuned one: not a start in lock")
@@ -997,7 +1052,7 @@ def main():
     # there the ring runs free at f_lock, so its next crossing and divided
     # edge come earlier in proportion to the calibration's frequency
     vc_snap = start["state"]["x1.vcp"] - start["state"]["x1.vcn"]
-    scale = (pre["f"] + kvco * (vc_snap - pre["vc_mean"])) / f_lock
+    scale = (cal["f"] + kvco * (vc_snap - cal["vc"])) / f_lock
     s1 = (start["cross"] - start["t_snap"]) * scale - START_PS * 1e-12
     ref_first = s1 - pre["d_samp"]
     div_off = (start["t_div"] - start["t_snap"]) * scale - s1
@@ -1054,7 +1109,7 @@ def main():
     # the model from the run's start
     t0 = time.monotonic()
     stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
-    params, head, notes, info = hold_fit(header, netlist, folder, band, rec, pre, kicks,
+    params, head, notes, info = hold_fit(header, netlist, folder, band, rec, pre, cal,
                                          vc_lock, tab, t, p - n, dv, shown(folder))
     params_file = folder / PARAMS_NAME.format(corner=corner or "corner")
     fit_module().write_params(params_file, params, head, notes)

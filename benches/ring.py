@@ -1,7 +1,7 @@
 """Ring bench: the transistor ring over every band, across the control window
 the transconductor holds, at the corner signoff gives.
 
-The window: the gm (trim code 9, biased by cgm_bias) must hold the control
+The window: the gm (trim code 8, biased by cgm_bias) must hold the control
 with an input error within the systematic share of the static phase budget,
 10 mV at the gm's input (5 ps at the ss slew is about 28 mV; gm 12, sampler
 6, systematic 10).  A DC sweep of the gm alone (outputs held by a floating

@@ -4,7 +4,7 @@
 The sampler is driven by the transistor ring's ph0 (design review of the
 first transistor loop, LR-3), not by an ideal sine.  Every deck goes
 through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in $SIGNOFF_DIR; trap at the
-corner's step (ngspice.corner_step: 2 ps at tt and ss, 1.8 ps at ff).  The
+corner's step (ngspice.corner_step: 2 ps at tt and ss, 1.5 ps at ff).  The
 netlist must hold delay_cell, swing_bias and cml2cmos besides pulser,
 sampler, gm and cgm_bias.
 

@@ -525,6 +525,12 @@ def _kick_run(header, netlist, folder, name, band, vc, cm, vdd, edges_at, tstop,
     text = ringtune._deck(header, netlist, "loop", band, vdd, [(0.0, vc, cm)], [], tstop,
                           None, None, tref1=1e-6, step=step)
     text = _edges_deck(text, edges_at)
+    # at ff (-40 C) the operating point of this deck (the sliced gm, the
+    # ring's kept plates) failed in every stepping; 1 TOhm on every node
+    # (0.7 pA at vdd) lets it converge
+    text = text.replace(".options method=trap", ".options method=trap\n.option rshunt=1e12", 1)
+    if ".option rshunt" not in text:
+        raise ngspice.SimError(f"{name}: the ringtune deck has no options line to extend")
     raw = f"{name}.raw"
     text = text.replace("echo romsa_run_finished",
                         f"set filetype=binary\nwrite {raw} v(ph0p) v(ph0n) v(pulse) v(prefb) "

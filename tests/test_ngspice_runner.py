@@ -104,5 +104,5 @@ class CornerStep(unittest.TestCase):
 
     def test_known_and_other_corners(self):
         self.assertEqual(ngspice.corner_step("tt"), 2e-12)
-        self.assertEqual(ngspice.corner_step("ff"), 1.8e-12)
+        self.assertEqual(ngspice.corner_step("ff"), 1.5e-12)
         self.assertEqual(ngspice.corner_step("nokit"), ngspice.OTHER_STEP)

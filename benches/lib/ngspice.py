@@ -42,10 +42,11 @@ def env():
 
 # The largest trap step that a deck holding the pulser and the sampler takes
 # at each corner: at ff (-40 C, 0.735 V) 2 ps stops with "Timestep too small"
-# within the first nanosecond and 1.9 ps by 0.7 ns, while 1.8 ps runs
+# within the first nanosecond and 1.9 ps by 0.7 ns; 1.8 ps ran until the
+# sliced gm, with which the hold run stopped at 12 ns, so ff takes 1.5 ps
 # (doc/notes/hold-ff-step.md); a corner not listed takes 1.5 ps.  Chosen
 # ahead, never by a run that stops: signoff voids a bench whose run stopped.
-CORNER_STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 1.8e-12}
+CORNER_STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 1.5e-12}
 OTHER_STEP = 1.5e-12
 
 

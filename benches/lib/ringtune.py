@@ -81,14 +81,15 @@ DECK = ROOT / "benches" / "ringtune.sp"
 GM_DECK = ROOT / "benches" / "gmwindow.sp"
 DRIFT_DECK = ROOT / "benches" / "ringdrift.sp"
 
-LOOP_CELLS = ("delay_cell", "swing_bias", "cml2cmos", "pulser", "sampler", "gm")
+LOOP_CELLS = ("delay_cell", "swing_bias", "cml2cmos", "pulser", "sampler", "gm", "cgm_bias")
 WINDOW_CELLS = ("gm", "cgm_bias")
 BUFFER_CELLS = ("delay_cell", "swing_bias", "cml2cmos")
 
 # Systematic share of the static phase budget, input-referred at the gm
 HOLD_ERROR_V = 0.010
-# gm sweep: control out to +-0.45 V in 10 mV, input +-50 mV in 1 mV
-VC_SWEEP, VC_STEP = 0.45, 0.010
+# gm sweep: control out to +-0.60 V in 10 mV, input +-50 mV in 1 mV (the
+# sliced gm holds +-0.49 V at ff, past the +-0.45 V swept before)
+VC_SWEEP, VC_STEP = 0.60, 0.010
 VIN_SWEEP, VIN_STEP = 0.050, 0.001
 
 MAX_STEP = 2e-12       # largest step that runs on this kit

@@ -42,4 +42,6 @@ Vcpn cpn 0 @CM@
 * state, and the idle pump's nodes a floor (100 GOhm: 3.5 pA at vdd/2), as
 * in benches/pfd_cp.py
 .nodeset v(xcgm.ng)=0.3
-.option rshunt=1e11 gmin=1e-15
+* the DC sweep at ff stalled inside the sweep at a mid code (a slice's node
+* switching) with the default 50 iterations a point; 500 converge
+.option rshunt=1e11 gmin=1e-15 itl2=500

@@ -42,3 +42,15 @@ The reset is retimed on the falling edge of clk (a flop on clkb), so the 2/3 cel
 ## divider
 
 The ratio is N = n[4:0]; any code 8..31 divides by itself and 0..7 divide by N + 8. Four div23 cells in a Vaucher chain (16..31) with range extension on the third cell (8..15) by div_ctl. div_clk rises one flop delay after a clk rising edge, once every N clk cycles; after rst falls, the first rise comes on the N-th clk rising edge that follows the first clk falling edge after the release. It is a parent and only wires its leaves, four div23 cells and one div_ctl.
+
+## delay_cell
+
+A fast and a slow NMOS pair share the resistive loads RLp and RLn. The fast pair is driven by inp and inn directly, and the slow pair by a copy of them delayed by an RC low-pass (Rgp and Rgn into the slow gates, which carry their own band capacitors so that the delay tracks the band, tau_g about 0.13 of the load's R*C in every band), so its output current lags. The control Vc = vcp - vcn steers a fixed total tail current between the two pairs, and the settled swing is the whole tail current times RL whatever the control. Vc > 0 puts more current in the fast pair and the ring runs faster.
+
+The steering is a small pair (Nsa, Nsb, gates on vcp and vcn) with split tails (Nta, Ntb, gate itail) and a degeneration resistor Rdeg between its sources. Its drain currents go through 1:1 PMOS mirrors into NMOS diodes that set the big tails at x8, and fixed floors (Nflf, Nfls) keep about 18 % of the current in each pair. The total, 16 I(Nta) + 2 I(floor), holds within -1.7 % at Vc = +-0.1 V and -6.6 % at the window's ends.
+
+The bands are five binary capacitors on each output, each in series with an NMOS switch to vss whose gate is the band bit, and a scaled copy on the slow gates. The code counts the units switched in, so code 0 is the fastest band. Every plate has a 200 kOhm keeper to vdd, so a plate whose switch is off rests at a DC level and never swings below vss (doc/notes/ring-band-plate-creep.md). The cell is non-inverting. Each input sees the fast pair's gate (160 fins) and 400 Ohm into the slow gate network.
+
+## swing_bias
+
+A replica of the cell's current path at 1/16 scale (split tail, steering device at vdd/2, PMOS mirror, NMOS diode, tail, plus a floor device, a fully-on pair device and a load of 16 RL) ends on node x. An OTA compares x with ref = (1 - k) vdd from a resistor string and drives itail, so I(cell) RL = k vdd with k = 0.36 at every corner, the resistor spread and the mirror errors inside the loop. With en low the string and the OTA's bias are cut and itail is pulled to vss.

@@ -39,3 +39,10 @@ state (every node's voltage 0.2 ns before their first reference edge), so
 they skip the pre-run's 4.2 ns again; they try 2 ps first.  At ff a
 2 ps step stops there too (within seconds: build/s4/hold-ff), and the
 runs keep 1.5 ps.
+
+**Again with the sliced gm.** The hold run at ff, from the calibration's
+state, stopped with "Timestep too small" 12.2 ns into its ten cycles at
+1.8 ps (`signoff sim signoff/romsa.toml hold --corner ff`, scratch branch,
+2026-12-21 23:40 UTC). The corner's step is now 1.5 ps, which C3 and C4
+ran before; it is chosen ahead for every run of the bench and the model's
+fit at ff.

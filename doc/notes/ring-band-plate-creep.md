@@ -69,3 +69,9 @@ agrees within 12.29 % (model_agreement, 20 allowed; 48.27 % with the
 floating plates). With the 96-fin steering pair of note
 ring-cm-sensitivity (22:46 to 22:48 UTC): 10.99 to 3.03 ps and 6.44 %; at
 tt 3.54 % (22:49 to 22:51 UTC) and at ff 2.37 % (22:56 to 22:59 UTC).
+Those hold runs had the held-swing swing_bias of note ring-swing-hold,
+which is not in the landed ring. With the landed ring (keepers, the 96-fin
+steering pair, the replica at 0.36 vdd) and the hold bench's settle and
+calibration of note hold-cm-settle, model_agreement is 11.03 / 17.52 /
+6.80 % at tt / ss / ff (`signoff sim signoff/romsa.toml hold --corner C`,
+2026-12-21 23:50 to 23:57 UTC).

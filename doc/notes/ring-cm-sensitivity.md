@@ -59,3 +59,13 @@ drift run at ss (band 8 -> 7, `build/p/d3.sp`, 21:48 UTC) the plate of bit 4,
 off throughout, went from 0.608 V at 16 ns to 0.646 V at 200 ns while f
 stayed within 0.001 %, and the ring bench's drift run, which starts from
 the operating point, reads 0.0031 % at ss.
+
+**Landed without the swing target.** The 96-fin steering pair (and the
+replica's Nrs) is in the landed ring, with swing_bias's replica still
+holding I*RL at 0.36 vdd: the swing target of note ring-swing-hold moved the
+model's bandwidth and lock time at ss past their limits and stays out. With
+this cell the model bench at ss gives 8.56 MHz, 2.514 us and a trim margin
+of 11 codes (`signoff sim signoff/romsa.toml model --corner ss -j 1`, scratch
+branch, 2026-12-21 23:30 UTC), and the ring bench meets its rows at tt and
+ss (23:30 UTC). The rest of the sensitivity, about 0.4 GHz/V, is a path for
+any common-mode disturbance into the ring (key cm_gain).

@@ -1,6 +1,6 @@
 # ring: the oscillation swing was not held
 
-**Failed.** With swing_bias holding the settled I*R at 0.36 vdd, the swing a
+**Failed, and not merged.** With swing_bias holding the settled I*R at 0.36 vdd, the swing a
 side in the band nearest 4 GHz at Vc = 0 was 189 / 157 / 208 mV p-p at tt / ss
 / ff (ring bench, 2026-12-21), against I*R = 252 / 239 / 265 mV. The row asks
 for one set value between 0.20 and 0.25 V, within +-5 % at every corner and
@@ -108,3 +108,30 @@ The static check of the bias bench (`swing_ir`, the cells' I*R against
 0.36 vdd) no longer describes swing_bias: the target is now
 vdd - V(ref) = 0.233 vdd + the PTAT term, and the bench must compare the
 cells' I*R with that.
+
+**Why none of the three swing targets is in the landed ring.** The held swing comes from a
+larger tail at ss (about 21 % more than the 0.36 vdd replica gives), which
+makes the ring 2 to 5 % faster in a band and its tuning less even at ss.
+With the new transconductor and the 5-bit trim, the model bench at ss
+(`signoff sim signoff/romsa.toml model --corner ss -j 1`, on scratch
+branches, 2026-12-21 23:00 to 23:15 UTC) then gave:
+
+| ring | bw_mhz (limit 7 to 13) | lock_us (limit 3) | trim_margin_codes |
+|---|---|---|---|
+| attempt 3 (96-fin steering, swing target of attempt 2) | 14.56 | 4.29 | 8 |
+| attempt 2 (32-fin steering) | 15.16 | 4.43 | 8 |
+| the cell and swing_bias as before, keepers only | 8.55 | 2.51 | 8 |
+| 96-fin steering, swing_bias at 0.36 vdd (the landed ring) | 8.56 | 2.51 | 11 |
+
+At N = 14 the band search ends on band 9, whose lock control
+(-113 mV) lies past the trim point -dV (-93 mV), where the ring's gain is
+1.32 GHz/V against the 0.92 GHz/V chord the trim measured in band 10, so
+the trimmed bandwidth is 14.6 to 15.2 MHz. At N = 16 (attempt 3) and
+N = 17, 18 (attempt 2) the count difference fell under 10 half counts and
+the trim's doubled windows added 1.7 us. Both bandwidth and lock time
+are binding rows met before, so the swing stays open (key ring_swing)
+until the automatic path refuses a band whose lock control lies past a
+trim point (CR-8) and the loop closes from a preset ladder nearer its lock
+control (PR-3); neither is built yet. The bias bench now compares the
+cells' I*R with swing_bias's own target, vdd - v(ref), which holds for
+either form of swing_bias.
