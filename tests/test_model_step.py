@@ -3,8 +3,7 @@ sim.step; doc/model.md, "Start state").
 
 The step bench is built once, under Icarus (a build takes about a second
 there against a minute in Verilator, and these runs are short), on the
-typical parameter file model/fit_tt.params (its 32-code copy by the law
-while it holds the 4-bit trim's 16 codes: tests/model_params.py):
+typical parameter file model/fit_tt.params (tests/model_params.py):
 
   - open loop (every gm code's g set to 0 in a copy, the FLL off): the
     control stays where it was put, and the crossing and the divided edge
