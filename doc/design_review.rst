@@ -2,9 +2,11 @@
 romsa design review
 =====================
 
-The plan was reviewed three times by reviewers who had no part in it: once
+The plan was reviewed five times by reviewers who had no part in it: once
 before any circuit existed (DR-1 to DR-8), once on the first transistor
-loop (LR-1 to LR-7), and once on the two-run lock plan (TR-1 to TR-5).  A
+loop (LR-1 to LR-7), once on the two-run lock plan (TR-1 to TR-5), once
+at the corners after the logic and model landed (CR-1 to CR-13), and once
+on the plan as changed for those (PR-1 to PR-5).  A
 second reading of the first plan added one case of its own.  Each finding
 is entered here with its failing case, its severity, the fix, the test or
 run that covers it, and where it stands.  "Built" means the test runs in
@@ -94,9 +96,10 @@ First review of the plan
        Gm in the ratio of N) and the model bench's bandwidth at every N.
        The band whose lock control is nearest mid is taken
        (doc/notes/logic-band-nearest.md), so the trim's chord holds the
-       local gain within 12 %.  The trim sees the ring's gain only: at ss
-       it clamps at code 15 with trim_fail at N = 14 (LR-5, key
-       ``trim_bandwidth``; doc/trim.md).
+       local gain within 12 %.  The trim is now five bits on the
+       transconductor's stage-2 tail (CR-4), with the chosen code at least
+       4 codes from either end at every corner and N (row
+       ``trim_margin``); the swing it cannot see is still not held (CR-2).
    * - DR-6
      - A change of N or a loss of lock has no way back.
      - high
@@ -280,11 +283,10 @@ Review of the two-run plan
        state and compares the ten cycles); ``tests/test_model_agreement.py``
        (the recorded tt case reproduces its figure, a gm doubled in a copy
        of its parameters moves it to 43 %).
-     - Built.  Met at tt (5.51 %) and ff (3.57 %) in single runs of
-       2026-12-21; at ss 48.27 %: the transistor ring creeps +0.1 to
-       +1.4 MHz over the ten cycles from its band plates' start, which the
-       model's table cannot follow (doc/notes/hold-model-agreement.md;
-       keys ``model_agreement``, ``ring_creep``).
+     - Built.  With the plate keepers (CR-1) and the hold's settled
+       start (CR-11): 11.03 / 17.52 / 6.80 % at tt / ss / ff (single runs
+       of 2026-12-21; 48.27 % at ss before, the ring creeping from its
+       floating plates).
    * - TR-2
      - A fixed pump cannot hold I_cp/I_sat in 80 to 110 across trim and N.
      - high
@@ -326,6 +328,195 @@ Review of the two-run plan
        (``tests/test_loop_measures.py``).
      - Built.
 
+Review of the corners
+=====================
+
+Figures are of single runs of each bench at one corner (``signoff sim``) on the blocks of this change, 2026-12-21 23:30 to 2026-12-22 00:03 UTC; the README gives the whole sign-off's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 6 24 20 16
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - CR-1
+     - Off band plates float, so the ring creeps about 1.8 MHz over ten
+       cycles at ss (model_agreement 48.27 %).
+     - high
+     - A 200 kOhm keeper from every ring plate to vdd (160 kOhm at ff) and
+       from pfd_dz's plates to vss; the benches' plate presets go.
+     - Own row ``ring_band_drift`` (ring bench: frequency 16 ns after a
+       band change against 200 ns after); row ``model_agreement``.
+     - Built: drift 0.0006 / 0.0019 / 0.0038 % at tt / ss / ff (ring bench,
+       single runs of 2026-12-21, limit 0.1 %); model_agreement 11.03 /
+       17.52 / 6.80 % (hold bench, single runs), met at every corner.
+   * - CR-2
+     - The oscillation swing is 189 / 157 / 208 mV a side against a replica
+       I*R of 252 / 239 / 265 mV; the crossing slew at ss is 3.70 mV/ps.
+     - high
+     - A swing_bias target with a PTAT term (three attempts), set once and
+       never moved; no amplitude loop.
+     - Figure ``ring.swing_err_pct`` (the swing at the band nearest 4 GHz
+       and its neighbours over -dV..+dV against 0.205 V).
+     - Pending (key ``ring_swing``): the three attempts met +-5 % at every
+       corner, but that ring moved the model's bandwidth and lock time past
+       their limits at ss, so it is left out; the landed ring gives -11.09
+       / -27.07 / +2.57 % (doc/notes/ring-swing-hold.md).
+   * - CR-3
+     - Gm*Rout 22.8 at ss and 18.8 at ff hot; offset 13.9 mV at 3 sigma.
+     - high
+     - Stage-2 pair at l = 80 nm in identical degenerated slices, stage 1
+       with a fixed 85 kOhm leg, the CMFB on current-source tails.
+     - Own row ``gm_rout`` at 30 (was 20); row ``static_phase``.
+     - Built: Gm*Rout 85.0 / 33.4 / 104.8, static_phase 3.02 / 4.36 / 2.81
+       ps (sampler bench, single runs), gm offset 11.0 / 11.2 / 10.9 mV at
+       3 sigma (doc/notes/gm-stage2-trim.md).
+   * - CR-4
+     - The 4-bit trim clamps at code 15 at ss, N = 14 and 15 (trim_fail in
+       normal operation).
+     - high
+     - trim[4:0]: Gm = Gm0 (13 + code) / 22 by switching stage-2 slices;
+       the pump copies the trimmed tail (ibcp); the logic's code from the
+       new law.
+     - Own rows ``trim_margin`` (model bench, least distance of the chosen
+       code from either end over N = 14..18 and the ring table x0.94, 1,
+       1.06) and ``gm_trim_law`` (sampler bench, law error <= 3 %); pfd_cp
+       rows at codes 0, 16, 31.
+     - Built: trim_margin 7 / 11 / 4 codes, no trim_fail; law error 0.05 /
+       0.63 / 0.01 %; I_cp/I_sat 83 to 105 (single runs).
+   * - CR-5
+     - Every N was judged at N = 14, 16 and 18 only; N = 17 at tt gave 7.41
+       MHz.
+     - medium
+     - The model bench runs N = 14..18.
+     - Rows ``bandwidth``, ``peaking``, ``lock_time``.
+     - Built: 8.03 / 8.56 / 10.40 MHz, farthest from 10 MHz over N = 14..18
+       (model bench, single runs).
+   * - CR-6
+     - Lock time has 0.2 us in hand; 9 of 59 starts exceed 3 us at the ss-
+       cold crossing's bias.
+     - medium
+     - 16-cycle search windows; the loop closed from a preset ladder
+       nearest the predicted lock control.
+     - Row ``lock_time`` at 2.5 us as a design target.
+     - Pending (key ``lock_margin``): 2.602 / 2.514 / 2.746 us.
+   * - CR-7
+     - A stopped reference leaves ``locked`` high.
+     - high
+     - A ring-clocked watchdog, ``ref_lost``.
+     - Logic bench cases.
+     - Pending (key ``ref_watchdog``).
+   * - CR-8
+     - No way out of a wrong band in the automatic path: no ACQUIRE time-
+       out, the reach check only with BAND manual.
+     - high
+     - ACQUIRE time-out with ``acquire_fail``; the reach check in both
+       paths; CTRL's manual bits taken at a start.
+     - Logic bench cases.
+     - Pending (key ``acquire_out``).
+   * - CR-9
+     - The sampler's 50 seed decks bias the gm by ideal sources; the ring-
+       drive check runs on the mid copy only.
+     - medium
+     - Each copy biased by its own cgm_bias, mismatched with its seed; the
+       drive check on every copy.
+     - Row ``static_phase``.
+     - Built: the worst copy within 0.9 % of slew, 0.55 ps of sample and
+       0.21 ps of static phase (doc/notes/gm-stage2-trim.md).
+   * - CR-10
+     - The pfd_cp bench takes its bands by corner name (dz_margin 23.29 ps
+       with ss's bands at a crossing).
+     - medium
+     - The bench tunes the transistor ring for N x 250 MHz at the corner
+       and reads the swing there.
+     - pfd_cp rows.
+     - Built: bands from the bench's own tune; every pfd_cp row met at tt,
+       ss and ff (single runs).
+   * - CR-11
+     - The hold run's first cycle is not in lock; the model is handed that
+       cycle's kick (kick0).
+     - medium
+     - The hold starts from the calibration's state after its second cycle;
+       kick0 is dropped from the model.  Four settle cycles come first, and
+       the kick comes from a fit of ph0's crossings, because the control's
+       common mode settles from its preset over the first cycles
+       (doc/notes/hold-cm-settle.md).
+     - Row ``model_agreement``; ``tests/test_hold_measures.py``
+       (free_and_kick known answers).
+     - Built: 11.03 / 17.52 / 6.80 % (hold bench, single runs).
+   * - CR-12
+     - ``make`` on a fresh clone stops at the lock plot: nothing installs
+       matplotlib.
+     - low
+     - The make target installs what it imports.
+     - A first run on a clean clone with an empty HOME.
+     - Pending (key ``first_run``).
+   * - CR-13
+     - CI repeats work: the ring's tune in several benches, the Verilated
+       model built seven times.
+     - low
+     - Build once before the sign-off; batch the sampler's seeds.
+     - CI's time.
+     - Pending (key ``ci_repeats``).
+
+Review of the changed plan
+==========================
+
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 6 24 20 16
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - PR-1
+     - A one-fin PMOS keeper loads the ring (band 6's swing 157 to 125 mV
+       at ss).
+     - high
+     - A 200 kOhm resistor (>= 160 kOhm at ff) holds each plate, and the
+       logic's 16 ns settle is long enough for it.
+     - Own row ``ring_band_drift``.
+     - Built (see CR-1).
+   * - PR-2
+     - The ring tail is a frequency control 7 times stronger than Vc; a
+       continuous amplitude loop would corrupt the search and the trim.
+     - high
+     - No amplitude loop; a static target (see CR-2).
+     - Figure ``ring.swing_err_pct``.
+     - Pending with CR-2 (key ``ring_swing``).
+   * - PR-3
+     - A 1 us ACQUIRE time-out would cut the measured pull-in.
+     - medium
+     - A time-out of twice the sweep's slowest acquisition; a preset
+       ladder.
+     - Logic bench; model bench.
+     - Pending (keys ``acquire_out``, ``lock_margin``).
+   * - PR-4
+     - Sixteen-cycle search windows switch off the band move.
+     - medium
+     - 16 cycles for bits 4..1, 32 for bit 0.
+     - Model bench bandwidth at ff, N = 16 and 18.
+     - Pending (key ``lock_margin``).
+   * - PR-5
+     - At 1.9 Gm0 one half count is +-13 % of loop gain; stage-1
+       degeneration cannot reach 2 Gm0; the pump ratio reaches 125 at ss.
+     - high
+     - Stage-2 slice trim that the pump copies (CR-4); the trim's windows
+       doubled to 192 cycles under 10 half counts.
+     - Logic bench known answers (7.5 half counts doubled); pfd_cp rows at
+       codes 0, 16, 31.
+     - Built; the doubled windows cost 1.70 us, so a start that doubles
+       misses lock_time; none doubled on the committed fits (key
+       ``trim_double``).
+
 Findings of the project's own runs
 ==================================
 
@@ -366,8 +557,8 @@ Faults the project's runs found after the reviews, entered the same way.
      - medium
      - Preset the floating plates where a long run leaves them, or plates
        that do not float.
-     - Row ``model_agreement`` at ss.
-     - Pending (keys ``model_agreement``, ``ring_creep``).
+     - Row ``model_agreement`` at ss; own row ``ring_band_drift``.
+     - Built: plates with keepers (CR-1).
    * - OR-4
      - At the corner crossings (LR-7) the bias current leaves 8 to 12 uA,
        swing_ir, filter_leak, gm_rout and the pump's leakage miss at ff
