@@ -34,9 +34,10 @@ that Vc.  Runs:
   4. band changes (benches/ringdrift.sp, a buffer on every phase, Vc = 0):
      of the two pairs of adjacent bands around 4 GHz, the one whose changes
      switch off more band capacitance (an off plate is the only slow node,
-     an on switch settles at once), from the lower band to the higher and
-     back; each change reads the frequency 16 ns after it (the logic counts
-     from four reference cycles after a change) and 200 ns after it.
+     an on switch settles at once), its one change that switches off more
+     units; the frequency 16 ns after it (the logic counts from four
+     reference cycles after a change) and 200 ns after it.  Not run at a
+     doubled wire load, where no row reads it.
 Prints (figures, `name = value`):
   window_low_v, window_high_v      the window's ends (Vc, V)
   window_cm_low_v, window_cm_high_v  the CMFB's common mode there
@@ -52,8 +53,7 @@ Prints (figures, `name = value`):
                        0 and +dV; SET = SWING_SET a side, peak to peak
   swing_min_mv, swing_max_mv  the least and largest of those swings
   trim_dv_v            dV
-  drift_pct            the largest |f(16 ns) / f(200 ns) - 1| over the two
-                       changes of run 4 (%)
+  drift_pct            |f(16 ns) / f(200 ns) - 1| of run 4's change (%)
   cm_gain_ghz_per_v    the band nearest 4 GHz at Vc = 0: its frequency's
                        slope against the control's common mode, from runs
                        at the gm's common mode +-CM_STEP
@@ -137,8 +137,8 @@ def main():
     fins = finfets(netlist)
     print(f"# note: budget 67 runs of about 2.3 ring periods, one of about 60 and two of about "
           f"36 (about 80 ns at tt, 110 ns at ss), {fins} FinFETs, 2 ps step: 40k to 55k steps; "
-          f"then the drift run, 405 ns of the ring and its buffers, about 200k steps; 7 to 11 "
-          f"minutes on one thread")
+          f"then (wire_scale 1 only) the drift run, 203 ns of the ring and its buffers, about "
+          f"100k steps; 4 to 6 minutes on one thread")
 
     win = ringtune.window(header, netlist, folder, name="gm_window")
     lo, hi = win.low_v, win.high_v
@@ -197,8 +197,15 @@ def main():
             for k, s in enumerate((-CM_STEP, CM_STEP))]
     cm_gain = (f_cm[1]["f_ghz"] - f_cm[0]["f_ghz"]) / (2 * CM_STEP)
 
+    # the drift run: the one change of the pair that switches off more band
+    # units, and only at the corner's own wire loads (no wire x2 row reads
+    # it; the run is most of the bench's time)
     low, high = drift_pair(b4)
-    drift = ringtune.drift(header, netlist, folder, low, high, win.cm(0.0))
+    if off_capacitance(high, low) > off_capacitance(low, high):
+        low, high = high, low
+    drift = None
+    if p.get("wire_scale", 1.0) == 1.0:
+        drift = ringtune.drift(header, netlist, folder, low, high, win.cm(0.0), back=False)
 
     out = Path(folder) / "tuning.csv"
     with out.open("w", newline="") as fh:
@@ -223,7 +230,10 @@ def main():
     print(f"swing_err_pct = {err:.2f}")
     print(f"swing_min_mv = {sw_min:.2f}")
     print(f"swing_max_mv = {sw_max:.2f}")
-    print(f"drift_pct = {max(abs(r['drift_pct']) for r in drift):.4f}")
+    if drift is not None:
+        print(f"drift_pct = {max(abs(r['drift_pct']) for r in drift):.4f}")
+    else:
+        print(f"# note: no drift run at wire_scale {p.get('wire_scale')}")
     print(f"cm_gain_ghz_per_v = {cm_gain:.4f}")
     print(f"f_4ghz_mid_ghz = {at0[b4]['f_ghz']:.4f}")
     print(f"kvco_ghz_per_v = {kvco:.4f}")
@@ -239,7 +249,7 @@ def main():
         print(f"# note: band {b} swing at -dV / 0 / +dV (ph0p/ph0n, mV p-p, SET {SWING_SET * 1e3:.0f}): "
               + ", ".join(f"{r['swing_p_mv']:.1f}/{r['swing_n_mv']:.1f}" for r in swing
                           if r["band"] == b and abs(r["vc"]) <= dv + 1e-9))
-    for r in drift:
+    for r in drift or []:
         print(f"# note: band {r['from']} -> {r['to']}: {r['f_after_ghz']:.5f} GHz 16 ns after, "
               f"{r['f_settled_ghz']:.5f} GHz 200 ns after ({r['drift_pct']:+.4f} %)")
     print(f"# note: tuning table in {out}; wall time {time.time() - start:.0f} s")

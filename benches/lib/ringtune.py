@@ -569,21 +569,22 @@ def band_drift(t, diff, changes, after=DRIFT_AFTER, settled=DRIFT_SETTLED):
     return rows
 
 
-def drift(header, netlist, folder, low, high, vcm, name="ring_drift", timeout=None):
-    """Band LOW from the operating point, HIGH at DRIFT_START, LOW again once
-    HIGH's settled period has been read; both changes through band_drift().
-    Returns [{from, to, f_after_ghz, f_settled_ghz, drift_pct}]."""
+def drift(header, netlist, folder, low, high, vcm, name="ring_drift", timeout=None, back=True):
+    """Band LOW from the operating point, HIGH at DRIFT_START, and with BACK
+    LOW again once HIGH's settled period has been read; every change through
+    band_drift().  Returns [{from, to, f_after_ghz, f_settled_ghz, drift_pct}]."""
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     _need(netlist, BUFFER_CELLS, "the drift run")
     vdd = ngspice.corner_params(header)["vdd"]
     t1 = DRIFT_START
     t2 = t1 + DRIFT_SETTLED + 1e-9
-    tstop = t2 + DRIFT_SETTLED + 1e-9
+    tstop = t2 + DRIFT_SETTLED + 1e-9 if back else t2
     pwl = {}
     for b in range(5):
         lo, hi = (vdd if (c >> b) & 1 else 0.0 for c in (low, high))
-        pwl[f"B{b}"] = (f"0 {lo} {t1:.4g} {lo} {t1 + 20e-12:.4g} {hi} "
-                        f"{t2:.4g} {hi} {t2 + 20e-12:.4g} {lo}")
+        pwl[f"B{b}"] = f"0 {lo} {t1:.4g} {lo} {t1 + 20e-12:.4g} {hi}"
+        if back:
+            pwl[f"B{b}"] += f" {t2:.4g} {hi} {t2 + 20e-12:.4g} {lo}"
     raw = Path(folder) / f"{name}.raw"
     step = ngspice.corner_step()
     for attempt in (1, 2, 3):
@@ -601,7 +602,7 @@ def drift(header, netlist, folder, low, high, vcm, name="ring_drift", timeout=No
             step = math.floor(step / 2 / 0.1e-12) * 0.1e-12
     try:
         d = rawfile.read(raw)
-        rows = band_drift(d["time"], d["v(ph0p)"] - d["v(ph0n)"], [t1, t2])
+        rows = band_drift(d["time"], d["v(ph0p)"] - d["v(ph0n)"], [t1, t2] if back else [t1])
     except (OSError, KeyError, ValueError) as err:
         raise ngspice.SimError(f"{raw}: {err}")
     raw.unlink()
