@@ -37,8 +37,8 @@ re-arrangement brings the cost under 0.2 µs:
   edges. A finer one would need the divider's own state, which the macro
   does not bring out.
 
-Fix: none built. The doubling stays as the brief gives it
-(rtl/trim_cal.sv, parameter DOUBLE_BELOW = 10; 0 turns it off). On the
+Fix: none built. The doubling stays as the plan gives it (PR-5;
+rtl/trim_cal.sv, parameter DOUBLE_BELOW = 10; 0 turns it off). On the
 three fits re-coded by the law (below) no start doubled (every lock within
 2.95 µs), so the model bench's lock_us does not show the cost there. Where
 a ring does double, PR-5 and CR-6 cannot both be met. The open list gets
@@ -140,3 +140,10 @@ from the one nearest 10 MHz (tt and ff, N = 18): the trim's target holds
 N·Kvco·Gm, and the swing and the chord's error move the rest. The model
 bench prints the same two figures at each corner (bw_trim_m2_mhz,
 bw_trim_p2_mhz, no row judges them); the README gives them for its run.
+
+**On the committed fits.** The fits of the 5-bit gm (model/fit_{tt,ss,ff}.params,
+from the model bench on these blocks, 2026-12-21 23:31 to 23:53 UTC) set no
+doubled window in the model bench (lock_us 2.602 / 2.514 / 2.746) or in
+`make model-sweep` (2026-12-22 00:01 UTC: 1296 starts at N = 14, 16, 18, 0
+parked, 0 late, slowest 2.766 us), and no start slipped after lock there.
+N = 15 and 17 at ff were not swept.
