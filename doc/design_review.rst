@@ -331,7 +331,7 @@ Review of the two-run plan
 Review of the corners
 =====================
 
-Figures are of single runs of each bench at one corner (``signoff sim``) on the blocks of this change, 2026-12-21 23:30 to 2026-12-22 00:03 UTC; the README gives the whole sign-off's.
+Figures are of run C10, the whole sign-off on a clean clone (README), whose figures equal those of the single runs made while integrating except the ring's drift, whose run then held two band changes.
 
 .. list-table::
    :header-rows: 1
@@ -353,7 +353,7 @@ Figures are of single runs of each bench at one corner (``signoff sim``) on the 
        band change against 200 ns after); row ``model_agreement``.
      - Built: drift 0.0006 / 0.0019 / 0.0038 % at tt / ss / ff (ring bench,
        single runs of 2026-12-21, limit 0.1 %); model_agreement 11.03 /
-       17.52 / 6.80 % (hold bench, single runs), met at every corner.
+       17.52 / 6.80 % , met at every corner.
    * - CR-2
      - The oscillation swing is 189 / 157 / 208 mV a side against a replica
        I*R of 252 / 239 / 265 mV; the crossing slew at ss is 3.70 mV/ps.
@@ -373,7 +373,7 @@ Figures are of single runs of each bench at one corner (``signoff sim``) on the 
        with a fixed 85 kOhm leg, the CMFB on current-source tails.
      - Own row ``gm_rout`` at 30 (was 20); row ``static_phase``.
      - Built: Gm*Rout 85.0 / 33.4 / 104.8, static_phase 3.02 / 4.36 / 2.81
-       ps (sampler bench, single runs), gm offset 11.0 / 11.2 / 10.9 mV at
+       ps , gm offset 11.0 / 11.2 / 10.9 mV at
        3 sigma (doc/notes/gm-stage2-trim.md).
    * - CR-4
      - The 4-bit trim clamps at code 15 at ss, N = 14 and 15 (trim_fail in
@@ -387,7 +387,7 @@ Figures are of single runs of each bench at one corner (``signoff sim``) on the 
        1.06) and ``gm_trim_law`` (sampler bench, law error <= 3 %); pfd_cp
        rows at codes 0, 16, 31.
      - Built: trim_margin 7 / 11 / 4 codes, no trim_fail; law error 0.05 /
-       0.63 / 0.01 %; I_cp/I_sat 83 to 105 (single runs).
+       0.63 / 0.01 %; I_cp/I_sat 83 to 105 .
    * - CR-5
      - Every N was judged at N = 14, 16 and 18 only; N = 17 at tt gave 7.41
        MHz.
@@ -395,7 +395,7 @@ Figures are of single runs of each bench at one corner (``signoff sim``) on the 
      - The model bench runs N = 14..18.
      - Rows ``bandwidth``, ``peaking``, ``lock_time``.
      - Built: 8.03 / 8.56 / 10.40 MHz, farthest from 10 MHz over N = 14..18
-       (model bench, single runs).
+       .
    * - CR-6
      - Lock time has 0.2 us in hand; 9 of 59 starts exceed 3 us at the ss-
        cold crossing's bias.
@@ -435,7 +435,7 @@ Figures are of single runs of each bench at one corner (``signoff sim``) on the 
        and reads the swing there.
      - pfd_cp rows.
      - Built: bands from the bench's own tune; every pfd_cp row met at tt,
-       ss and ff (single runs).
+       ss and ff .
    * - CR-11
      - The hold run's first cycle is not in lock; the model is handed that
        cycle's kick (kick0).
@@ -447,7 +447,7 @@ Figures are of single runs of each bench at one corner (``signoff sim``) on the 
        (doc/notes/hold-cm-settle.md).
      - Row ``model_agreement``; ``tests/test_hold_measures.py``
        (free_and_kick known answers).
-     - Built: 11.03 / 17.52 / 6.80 % (hold bench, single runs).
+     - Built: 11.03 / 17.52 / 6.80 % .
    * - CR-12
      - ``make`` on a fresh clone stops at the lock plot: nothing installs
        matplotlib.
