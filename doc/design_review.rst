@@ -351,9 +351,9 @@ Figures are of run C10, the whole sign-off on a clean clone (README), whose figu
        from pfd_dz's plates to vss; the benches' plate presets go.
      - Own row ``ring_band_drift`` (ring bench: frequency 16 ns after a
        band change against 200 ns after); row ``model_agreement``.
-     - Built: drift 0.0006 / 0.0019 / 0.0038 % at tt / ss / ff (ring bench,
-       single runs of 2026-12-21, limit 0.1 %); model_agreement 11.03 /
-       17.52 / 6.80 % , met at every corner.
+     - Built: drift 0.0004 / 0.0008 / 0.0002 % at tt / ss / ff (limit
+       0.1 %); model_agreement 11.03 / 17.52 / 6.80 %, met at every
+       corner.
    * - CR-2
      - The oscillation swing is 189 / 157 / 208 mV a side against a replica
        I*R of 252 / 239 / 265 mV; the crossing slew at ss is 3.70 mV/ps.
@@ -373,7 +373,7 @@ Figures are of run C10, the whole sign-off on a clean clone (README), whose figu
        with a fixed 85 kOhm leg, the CMFB on current-source tails.
      - Own row ``gm_rout`` at 30 (was 20); row ``static_phase``.
      - Built: Gm*Rout 85.0 / 33.4 / 104.8, static_phase 3.02 / 4.36 / 2.81
-       ps , gm offset 11.0 / 11.2 / 10.9 mV at
+       ps, gm offset 11.0 / 11.2 / 10.9 mV at
        3 sigma (doc/notes/gm-stage2-trim.md).
    * - CR-4
      - The 4-bit trim clamps at code 15 at ss, N = 14 and 15 (trim_fail in
