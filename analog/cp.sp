@@ -1,41 +1,4 @@
-* cp -- differential charge pump of the FLL helper, I_cp ~13 uA at trim code 9, a fixed multiple of the gm's I_sat
-*
-* up: current into vcp and out of vcn (raises Vc = vcp - vcn);
-* dn: out of vcp and into vcn.  Each output has a PMOS source and an NMOS
-* sink: a mirror device with its switch on the rail side, which keeps
-* switch feedthrough off vcp/vcn.
-* Bias: ibias is the gm's ibcp line (joined in loop_core), the gm's diode
-* fed by a replica of its trimmed stage-2 tail units, so I_cp follows the
-* trim code as the gm's saturated output does; this cell draws no current
-* from the line.  I_cp / I_sat is then a ratio of fins, 80..110 at every
-* code and corner.
-* Common mode: every pulse puts a PMOS charge into one output and takes an
-* NMOS charge out of the other; their difference lands on the vcp/vcn
-* common mode, which only the gm's CMFB holds.  The two are balanced:
-*  - current: the PMOS diode Npd runs at the outputs' current density
-*    (50 nA/fin), so its Vsg, and pbias, sit where the output PMOS's do.
-*  - transients: Cbp (pbias to vdd, its rail) and Cbn (ibias to vss) hold
-*    the mirror gates against the switches' kicks (a 70 mV kick once
-*    starved the PMOS for 50 ps).  The ibcp line is 5 times the old bias
-*    line's impedance, so Cbn is 1 pF: at 50 fF the least whole pulse fell
-*    from 57 to 15 ps at tt (doc/notes/gm-stage2-trim.md).
-*  - timing: the NMOS switch gate (upe, dne) is an inverter of the PMOS
-*    gate; its 4-fin pull-down ends the NMOS pulse as soon as the PMOS one
-*    ends, so both conduct for the same time.
-* Leakage: an off switch passes its Ioff through the still-biased mirror
-* device into the output.  The switch flavours are chosen so the two
-* leakages on each output are equal and cancel: pmos_sram and nmos_rvt leak
-* alike per fin at the hot slow corner (about 0.26 nA/fin at 0.35 V), so
-* each output gets 20 + 20 fins.
-* The PMOS reference branch carries a 2-fin replica of the switch so that
-* mirror and outputs see the same stack.
-* en low: all four switch gates off (the idle state).  The mirror gates are
-* left to the bias: pulling them to the rails left the nodes between switch
-* and mirror floating between two off devices, and at ff (-40 C) the
-* operating point then failed to converge.  With cgm_bias off, the gm's
-* diode takes the bias line, and both mirror gates, off.
-* Headroom: outputs work over vdd/2 +- 0.15 V.
-* Ports: up dn en ibias vcp vcn vdd vss
+* cp -- differential charge pump of the FLL helper, biased from the gm's trimmed tail.
 .subckt cp up dn en ibias vcp vcn vdd vss
 
 * ---- switch drivers: upn, dnn (PMOS gates, low = on), upe, dne (NMOS) ----

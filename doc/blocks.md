@@ -54,3 +54,32 @@ The bands are five binary capacitors on each output, each in series with an NMOS
 ## swing_bias
 
 A replica of the cell's current path at 1/16 scale (split tail, steering device at vdd/2, PMOS mirror, NMOS diode, tail, plus a floor device, a fully-on pair device and a load of 16 RL) ends on node x. An OTA compares x with ref = (1 - k) vdd from a resistor string and drives itail, so I(cell) RL = k vdd with k = 0.36 at every corner, the resistor spread and the mirror errors inside the loop. With en low the string and the OTA's bias are cut and itail is pulled to vss.
+
+## pfd_dz
+
+PFD: two resettable edge-triggered flip-flops with D = 1 (U clocked by ref, D by div), each an "armed" latch a and an output latch q:
+
+    a = not(rst or (clk and ab))   set while clk is low, cleared by rst
+    q = a and (clk or q)           set by clk rising when armed, held, and
+    cleared through a
+
+so after a reset with clk high, q stays low until clk has been low and rises again.  rst = (qu and qd) or not en, delayed by three inverters; the raw pulses qu, qd always reach full swing (no dead zone of their own), and at zero skew both are high for the reset time t_rst (the late side's raw pulse ends about 80 ps after its edge at tt). Pulse qualifier (details at the devices): the leading side's lead (qu and not qd) charges an RC whose capacitance the ring's band code switches; the pulse is qualified when the RC crosses the gate's threshold before the other flip-flop fires, and then latches until the reset.  So no charge flows for |skew| < D, D ~ T_vco/4 at the band in use (about 62 ps at tt band 12, 66 at ss band 7, 60 at ff band 23), and beyond D the pump sees a whole pulse (from the decision to the reset, 59-73 ps or more at the grid point next to the edge in the pfd_cp bench) or none. The lagging side never fires: up and dn are never high together. band4..band0: the ring's band code (CMOS), the same bits as the ring's. Rising edges count.  up = div late (ref first): raise Vc.
+
+fll_active (definition): high through the ref cycle [ref edge k, ref edge k+1) exactly when up or dn was high at some time in [ref edge k-1, ref edge k).  A pulse that straddles edge k counts in both cycles. How: a set-dominant flag (set while up or dn is high) is copied at each ref rising edge by a flip-flop (master open while ref is low, slave open while ref is high) whose output is fll_active, and is cleared by a pulse "clr" that starts 2 gate delays after the edge and ends when an RC (R2, C2 at node xc: ref delayed, reset fast while ref is low) reaches the NOR's threshold.  Measured after ref's edge (tt / ss / ff): clr 13-57 / 17-87 / 10-38 ps; the flag drops 11-17 ps after clr rises.  A straddling pulse (only dn can straddle: div first, dn ends t_rst plus 2 gates after the ref edge, at 79 / 111 / 58 ps before the reset gained two inverters, ~20 ps later since) outlasts the clear by 20 ps or more and so sets the flag again for cycle k+1.  A qualified pulse that starts within the master's setup (about 2 gate delays) before edge k counts in cycle k+1 only; every qualified pulse counts in at least one cycle. ref must stay low >= 40 ps before its rising edge (master transparent, X reset); the replica pulser's pulseb is low 40-80 ps. en low: both flip-flops held reset (up, dn low), flag and fll_active low, and the capture's master set to "no pulse", so the first report after en rises is of the first cycle with en high. Load balance: ref drives flip-flop U and the clock inverter plus the capture flip-flop's ref gates (4 P + 4 N fins); div drives flip-flop D and a dummy inverter of 4 + 4 fins, so ref and div see equal loads. Logic devices are 1-fin lvt unless noted; 2 fins where three are in series or a node is heavily loaded.  125 FinFETs (10 of them band switches).
+
+## cp
+
+up: current into vcp and out of vcn (raises Vc = vcp - vcn); dn: out of vcp and into vcn.  Each output has a PMOS source and an NMOS sink: a mirror device with its switch on the rail side, which keeps switch feedthrough off vcp/vcn. Bias: ibias is the gm's ibcp line (joined in loop_core), the gm's diode fed by a replica of its trimmed stage-2 tail units, so I_cp follows the trim code as the gm's saturated output does; this cell draws no current from the line.  I_cp / I_sat is then a ratio of fins, 80..110 at every code and corner. Common mode: every pulse puts a PMOS charge into one output and takes an NMOS charge out of the other; their difference lands on the vcp/vcn common mode, which only the gm's CMFB holds.  The two are balanced:
+
+    - current: the PMOS diode Npd runs at the outputs' current density
+    (50 nA/fin), so its Vsg, and pbias, sit where the output PMOS's do.
+    - transients: Cbp (pbias to vdd, its rail) and Cbn (ibias to vss) hold
+    the mirror gates against the switches' kicks (a 70 mV kick once
+    starved the PMOS for 50 ps).  The ibcp line is 5 times the old bias
+    line's impedance, so Cbn is 1 pF: at 50 fF the least whole pulse fell
+    from 57 to 15 ps at tt (doc/notes/gm-stage2-trim.md).
+    - timing: the NMOS switch gate (upe, dne) is an inverter of the PMOS
+    gate; its 4-fin pull-down ends the NMOS pulse as soon as the PMOS one
+    ends, so both conduct for the same time.
+
+Leakage: an off switch passes its Ioff through the still-biased mirror device into the output.  The switch flavours are chosen so the two leakages on each output are equal and cancel: pmos_sram and nmos_rvt leak alike per fin at the hot slow corner (about 0.26 nA/fin at 0.35 V), so each output gets 20 + 20 fins. The PMOS reference branch carries a 2-fin replica of the switch so that mirror and outputs see the same stack. en low: all four switch gates off (the idle state).  The mirror gates are left to the bias: pulling them to the rails left the nodes between switch and mirror floating between two off devices, and at ff (-40 C) the operating point then failed to converge.  With cgm_bias off, the gm's diode takes the bias line, and both mirror gates, off. Headroom: outputs work over vdd/2 +- 0.15 V.
