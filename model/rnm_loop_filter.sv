@@ -8,8 +8,12 @@
 //   vc   = (q + C1 w)/(C1+C2)
 //        = vc0 + i/(C1+C2) s + C1 (w_inf - w0)/(C1+C2) (1 - exp(-s/tau2))
 // The last line is the trajectory the ring integrates (ports vc_*).
-// hold = 1 forces vc to 0 (vsel 00 or 11), +lf_dv (01) or -lf_dv (10) and
-// empties R (u = vc); the gm and pump currents then go into the switches.
+// hold = 1 forces vc to the preset ladder's level and empties R (u = vc);
+// the gm and pump currents then go into the switches. vsel[2:0]: 000 mid,
+// 001 +dV, 010 -dV, 011 -3dV/4, 100 +dV/4, 101 +dV/2, 110 -dV/4, 111 -dV/2,
+// with dV = lf_dv, the trim point the fit measured (the mean of its two
+// sides): the ladder is a resistor string, so each level is its ratio of
+// the trim point's.
 // The hold's settling (tens of ns) is folded away.
 // Start state (tb_romsa_step): st_t > 0 places vc = st_vc and C1's voltage
 // u = st_vc1 at time st_t (s).  Until then, at every event, q and w are set
@@ -21,7 +25,7 @@ module rnm_loop_filter (
   input  real        i_gm,
   input  real        i_cp,
   input  logic       hold,
-  input  logic [1:0] vsel,
+  input  logic [2:0] vsel,
   input  real        st_t, st_vc, st_vc1,
   output real        vc_t0, vc0, vc_slope, vc_exp, vc_tau,
   output real        vc
@@ -30,6 +34,20 @@ module rnm_loop_filter (
   `include "rnm_time.svh"
   real t_f = 0.0, q = 0.0, w = 0.0, i = 0.0;
   real ct, tau2, s, w_inf, vh;
+
+  // the ladder's level in units of dV; an unknown code gives mid
+  function automatic real ladder(input logic [2:0] code);
+    case (code)
+      3'b001:  return  1.0;
+      3'b010:  return -1.0;
+      3'b011:  return -0.75;
+      3'b100:  return  0.25;
+      3'b101:  return  0.5;
+      3'b110:  return -0.25;
+      3'b111:  return -0.5;
+      default: return  0.0;
+    endcase
+  endfunction
 
   initial begin
     vc_t0 = 0.0; vc0 = 0.0; vc_slope = 0.0; vc_exp = 0.0; vc_tau = 1.0; vc = 0.0;
@@ -45,7 +63,7 @@ module rnm_loop_filter (
     w  = w_inf + (w - w_inf) * $exp(-s / tau2);
     t_f = now_s();
     if (hold === 1'b1) begin
-      vh = (vsel === 2'b01) ? lf_dv : (vsel === 2'b10) ? -lf_dv : 0.0;
+      vh = ladder(vsel) * lf_dv;
       q = ct * vh;
       w = 0.0;
       i = 0.0;

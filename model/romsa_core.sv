@@ -18,7 +18,7 @@ module romsa_core #(parameter bit PH0 = 0) (
   // the logic's outputs
   input  logic        en,
   input  logic        hold,
-  input  logic [1:0]  vsel,
+  input  logic [2:0]  vsel,
   input  logic        fll_en,
   input  logic        div_rst,
   input  logic [4:0]  band,

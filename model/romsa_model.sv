@@ -1,6 +1,8 @@
 // romsa_model -- romsa's real-number model: romsa_core (the blocks of
 // analog/romsa_pll.sp as their equations) driven by the control logic
-// romsa_ctrl, as in the macro, and the model's checks.
+// romsa_ctrl, as in the macro, and the model's checks. The logic's ring_clk
+// is the core's dclk, the ring's tap that clocks the divider (clk_out is
+// not modelled; it carries the same ring).
 // Parameters: +params=FILE (doc/model.md), read at time 0.
 // Plusarg +rnm_no_lock_checks turns off the checks made while locked (for
 // benches that disturb a locked loop on purpose); +ring_p0=P sets the
@@ -33,7 +35,7 @@ module romsa_model (
   logic       en, hold, fll_en, div_rst;
   logic [4:0] band, n;
   logic [4:0] trim;
-  logic [1:0] vsel;
+  logic [2:0] vsel;
   // ---- from the core ----
   logic pulse, dclk, ph0, up, dn, fll_active;
   real  vs;
@@ -53,7 +55,7 @@ module romsa_model (
     .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr),
     .en(en), .band(band), .trim(trim), .n(n), .hold(hold), .vsel(vsel),
     .fll_en(fll_en), .div_rst(div_rst), .div_clk(div_clk),
-    .fll_active(fll_active), .locked(locked));
+    .fll_active(fll_active), .ring_clk(dclk), .locked(locked));
 
   romsa_core u_core (
     .ref_clk(ref_clk), .en(en), .hold(hold), .vsel(vsel), .fll_en(fll_en), .div_rst(div_rst),

@@ -41,7 +41,7 @@ module tb_romsa_step;
   localparam int  MAXK     = 4096;
 
   logic       ref_clk = 0, en = 0, hold = 1, fll_en = 0, div_rst = 0;
-  logic [1:0] vsel = 2'b00;
+  logic [2:0] vsel = 3'b000;
   logic [4:0] band = 0, n = 16;
   logic [4:0] trim = 9;
   real        ring_p0 = 0.0, st_cross = -1.0, st_samp = -1.0;

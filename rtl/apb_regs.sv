@@ -36,7 +36,9 @@ module apb_regs #(
   input  logic        busy,
   input  logic        lost_lock_set,
   input  logic        trim_fail_set,
-  input  logic        band_fail_set
+  input  logic        band_fail_set,
+  input  logic        ref_lost_set,
+  input  logic        acquire_fail_set
 );
   localparam logic [7:0] ADDR_CTRL    = 8'h00;
   localparam logic [7:0] ADDR_NDIV    = 8'h04;
@@ -48,8 +50,8 @@ module apb_regs #(
 
   logic        access, known, held, ndiv_bad, refused, write;
   logic        sel_ctrl, sel_ndiv, sel_band, sel_trim, sel_status, sel_lockcfg, sel_trimcfg;
-  logic        lost_lock, trim_fail, band_fail;
-  logic [2:0]  sticky_clear;
+  logic        lost_lock, trim_fail, band_fail, ref_lost, acquire_fail;
+  logic [4:0]  sticky_clear;
   logic [31:0] read_value;
 
   assign access      = psel && penable;
@@ -83,14 +85,15 @@ module apb_regs #(
       ADDR_NDIV:    read_value[4:0]  = ndiv;
       ADDR_BAND:    read_value[4:0]  = band_in_use;
       ADDR_TRIM:    read_value[4:0]  = trim_in_use;
-      ADDR_STATUS:  read_value[4:0]  = {held, band_fail, trim_fail, lost_lock, locked};
+      ADDR_STATUS:  read_value[6:0]  = {acquire_fail, ref_lost, held, band_fail, trim_fail, lost_lock, locked};
       ADDR_LOCKCFG: read_value[11:0] = {loss_count, quiet_cycles};
       ADDR_TRIMCFG: read_value[15:0] = rho_target;
       default: ;
     endcase
   end
 
-  assign sticky_clear = (write && sel_status) ? pwdata[3:1] : 3'b000;
+  // STATUS bits 1..3 and 5..6 (bit 4, busy, is not sticky)
+  assign sticky_clear = (write && sel_status) ? {pwdata[6:5], pwdata[3:1]} : 5'b00000;
 
   always_ff @(posedge pclk or negedge presetn)
     if (!presetn) begin
@@ -108,6 +111,8 @@ module apb_regs #(
       lost_lock    <= 1'b0;
       trim_fail    <= 1'b0;
       band_fail    <= 1'b0;
+      ref_lost     <= 1'b0;
+      acquire_fail <= 1'b0;
     end else begin
       start <= write && sel_ctrl && pwdata[1];
       if (write && sel_ctrl) begin
@@ -129,5 +134,7 @@ module apb_regs #(
       lost_lock <= lost_lock_set || (lost_lock && !sticky_clear[0]);
       trim_fail <= trim_fail_set || (trim_fail && !sticky_clear[1]);
       band_fail <= band_fail_set || (band_fail && !sticky_clear[2]);
+      ref_lost  <= ref_lost_set || (ref_lost && !sticky_clear[3]);
+      acquire_fail <= acquire_fail_set || (acquire_fail && !sticky_clear[4]);
     end
 endmodule

@@ -1,15 +1,21 @@
 // Band search.
 // A five-step successive approximation from the top bit down, with the loop
 // held open at mid control. Each step tries the code found so far with the
-// next bit set and counts divided edges over 32 reference cycles from a
-// divider reset. A count of 32 or more means the 32nd divided edge came
-// before the window's closing edge (the synchroniser's sample at that edge
-// decides a near tie), so the ring is fast at that code and the bit stays;
-// band 0 is the fastest, so a higher code is slower.
+// next bit set and counts divided edges over a window from a divider reset:
+// 16 reference cycles for bits 4..1, 32 for bit 0 (long_step). A count of
+// the window's cycles or more means that divided edge came before the
+// window's closing edge (the synchroniser's sample at that edge decides a
+// near tie), so the ring is fast at that code and the bit stays; band 0 is
+// the fastest, so a higher code is slower. The reading is a sign, whether
+// the window's last divided edge came before its close, so the shorter
+// window costs only the divider's start-up against 64 ns instead of 128.
 // The search tests both neighbours of the boundary it ends on: the band found
-// (fast, or band 0 untested) and the band above it (slow). We keep the slow
-// one's count in half counts (slow_half, as the trim reads its windows), so
-// the trim can tell whether that band lies nearer the target (move_up).
+// (fast, or band 0 untested) and the band above it (slow). Where bit 0's
+// trial was that slow band (the band found is even), we keep its 32-cycle
+// count in half counts (slow_half, as the trim reads its windows), so the
+// trim can tell whether that band lies nearer the target (move_up); where
+// the band above was tried on a 16-cycle window, its count is too coarse
+// (1/32 of f) for the move's rule, and no move is offered.
 module band_search (
   input  logic       pclk,
   input  logic       presetn,
@@ -22,19 +28,22 @@ module band_search (
   input  logic       meas_late,
   input  logic       move_up,
   output logic       measure,
+  output logic       long_step,
   output logic [4:0] band,
   output logic [10:0] slow_half,
   output logic       slow_valid,
   output logic       done,
   output logic       fail
 );
-  localparam logic [9:0] TARGET_COUNT = 10'd32;
+  localparam logic [9:0] COUNT_SHORT = 10'd16;
+  localparam logic [9:0] COUNT_LONG  = 10'd32;
 
   logic       active, fast, end_fail;
   logic [2:0] bit_index;
   logic [4:0] code, kept;
 
-  assign fast     = meas_count >= TARGET_COUNT;
+  assign long_step = bit_index == 3'd0;
+  assign fast      = meas_count >= (long_step ? COUNT_LONG : COUNT_SHORT);
   assign kept     = fast ? band : code;
   assign end_fail = (kept == 5'd0 && !fast) || (kept == 5'd31 && fast);
 
@@ -84,7 +93,7 @@ module band_search (
           band <= kept;
           done <= 1'b1;
           fail       <= end_fail;
-          slow_valid <= !end_fail;
+          slow_valid <= !end_fail && !fast;
         end else begin
           code      <= kept;
           bit_index <= bit_index - 3'd1;

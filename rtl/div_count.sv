@@ -9,7 +9,8 @@ module div_count #(
   // 192 cycles at the fastest band and N = 14 is about 550 edges
   parameter int WIDTH = 10,
   parameter int TRIM_WINDOW = 96,
-  parameter int SEARCH_WINDOW = 32
+  parameter int SEARCH_WINDOW = 16,
+  parameter int SEARCH_LONG   = 32
 ) (
   input  logic             pclk,
   input  logic             presetn,
@@ -18,18 +19,21 @@ module div_count #(
   input  logic             abort,
   input  logic             measure,
   input  logic             long_window,
+  input  logic             search_long,
   input  logic             double_window,
   output logic             div_rst,
   output logic             done,
   output logic [WIDTH-1:0] count,
   output logic             late
 );
-  // Band search 4 + 32 + 4 = 40 cycles a step, trim 16 + 96 + 4 = 116 a
-  // window, or 16 + 192 + 4 = 212 doubled (double_window with long_window).
+  // Band search 4 + 16 + 4 = 24 cycles a step for bits 4..1 and 4 + 32 + 4
+  // = 40 for bit 0 (search_long), trim 16 + 96 + 4 = 116 a window, or 16 +
+  // 192 + 4 = 212 doubled (double_window with long_window).
   // The filter's hold needs 16 cycles after a vsel change before we count; a
   // band change only needs the band switches to settle.
   localparam logic [7:0] SETTLE_SHORT  = 8'd4;
   localparam logic [7:0] WINDOW_SHORT  = 8'(SEARCH_WINDOW);
+  localparam logic [7:0] WINDOW_SLONG  = 8'(SEARCH_LONG);
   localparam logic [7:0] SETTLE_LONG   = 8'd16;
   localparam logic [7:0] WINDOW_LONG   = 8'(TRIM_WINDOW);
   localparam logic [7:0] WINDOW_DOUBLE = 8'(2 * TRIM_WINDOW);
@@ -82,7 +86,8 @@ module div_count #(
   logic [7:0]       timer, window;
   logic [WIDTH-1:0] start_count;
 
-  assign window = !long_window ? WINDOW_SHORT : double_window ? WINDOW_DOUBLE : WINDOW_LONG;
+  assign window = !long_window ? (search_long ? WINDOW_SLONG : WINDOW_SHORT)
+                : double_window ? WINDOW_DOUBLE : WINDOW_LONG;
 
   // Counting from the opening edge E0: the window closes at E(window),
   // gray_rise holds the sample of E(k) from E(k+1) on, so the start sample

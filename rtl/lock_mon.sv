@@ -5,10 +5,12 @@
 // comes from the PFD's own latch, so it is synchronised here. arm rises a
 // cycle and a half before fll_en, and samples taken before the report of
 // the PFD's first cycle are not counted; locked clears on the edge where arm
-// falls.
+// falls. clear (the reference watchdog) resets it at once, without a
+// reference edge: locked and the quiet count to zero.
 module lock_mon (
   input  logic       pclk,
   input  logic       presetn,
+  input  logic       clear,
   input  logic       fll_active,
   input  logic       arm,
   input  logic [7:0] quiet_cycles,
@@ -21,8 +23,11 @@ module lock_mon (
   logic [7:0] quiet_run;
   logic [6:0] history;
   logic [3:0] ones, loss_limit;
+  logic       rst_n;
 
-  sync2 u_sync (.clk(pclk), .rst_n(presetn), .d(fll_active), .q(active));
+  assign rst_n = presetn && !clear;
+
+  sync2 u_sync (.clk(pclk), .rst_n(rst_n), .d(fll_active), .q(active));
 
   // A loss count of 0 would drop lock at once; read it as 1.
   assign loss_limit = (loss_count == 4'd0) ? 4'd1 : loss_count;
@@ -34,8 +39,8 @@ module lock_mon (
     for (int i = 0; i < 7; i++) ones = ones + {3'b000, history[i]};
   end
 
-  always_ff @(posedge pclk or negedge presetn)
-    if (!presetn) begin
+  always_ff @(posedge pclk or negedge rst_n)
+    if (!rst_n) begin
       locked    <= 1'b0;
       lost      <= 1'b0;
       quiet_run <= '0;

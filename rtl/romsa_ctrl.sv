@@ -1,18 +1,25 @@
 // romsa control logic: APB registers, start-up sequencer, band search, gm
-// trim (which may move the band found one band slower, and refuses a manual
-// band it cannot lock in), lock monitor and the divided-clock counter.
-// Everything runs on pclk, the 250 MHz reference, except the counter's own
-// div_clk flops. Three things cross into pclk: the divided count (Gray code,
-// two flops, in div_count), fll_active (two flops, in lock_mon) and div_clk's
-// reset, which is a pclk flop whose release the divider itself makes safe.
-// Two flops take pclk's falling edge: the count's half-cycle sample and the
-// FLL enable, which must come half a cycle after the divider's release.
+// trim (which may move the band found one band slower, and refuses a band it
+// cannot lock in), lock monitor, the divided-clock counter and the reference
+// watchdog. Everything runs on pclk, the 250 MHz reference, except the
+// counter's own div_clk flops and the watchdog's ring side (ring_clk and
+// ring_clk / 16). Into pclk cross: the divided count (Gray code, two flops,
+// in div_count), fll_active (two flops, in lock_mon), div_clk's reset, which
+// is a pclk flop whose release the divider itself makes safe, and the
+// watchdog's clear (set at once, released on two pclk edges). Out of pclk
+// cross the reference edges' Gray count and the watchdog's arm (two flops on
+// the watchdog's clock). Two flops take pclk's falling edge: the count's
+// half-cycle sample and the FLL enable, which must come half a cycle after
+// the divider's release.
 module romsa_ctrl #(
   // At tt, Kvco is about 1.46 GHz/V and dV = vdd/7 = 0.1 V, so the trim's
   // count difference is 96 x 1.46e9 x 0.2 / (N x 250e6), about 112/N, and
   // rho = N x delta about 112; Gm0 x 114 / 112 wants code 22 x 1.02 - 13 =
   // 9.4, so 9 (Gm0).
-  parameter logic [15:0] RHO_TARGET = 16'd114
+  parameter logic [15:0] RHO_TARGET = 16'd114,
+  // ACQUIRE's time-out, cycles from the loop's closing: twice the slowest
+  // acquisition of the DR-2 sweep (see below)
+  parameter int ACQUIRE_LIMIT = 512
 ) (
   input  logic        pclk,
   input  logic        presetn,
@@ -29,16 +36,19 @@ module romsa_ctrl #(
   output logic [4:0]  trim,
   output logic [4:0]  n,
   output logic        hold,
-  output logic [1:0]  vsel,
+  output logic [2:0]  vsel,
   output logic        fll_en,
   output logic        div_rst,
   input  logic        div_clk,
   input  logic        fll_active,
+  input  logic        ring_clk,
   output logic        locked
 );
-  // reference cycles a trim window counts, and a band search step (div_count)
+  // reference cycles a trim window counts, and a band search step (div_count):
+  // 16 for bits 4..1, 32 for bit 0, whose count the band move reads
   localparam int TRIM_WINDOW   = 96;
-  localparam int SEARCH_WINDOW = 32;
+  localparam int SEARCH_WINDOW = 16;
+  localparam int SEARCH_LONG   = 32;
 
   // registers
   logic        enable, start, auto_relock, band_manual, trim_manual;
@@ -49,7 +59,8 @@ module romsa_ctrl #(
   logic [15:0] rho_target;
 
   // sequence
-  logic       busy, load, closing, band_run, trim_run;
+  logic       busy, load, closing, band_run, trim_run, active, clear, acquire_fail;
+  logic       band_manual_run, trim_manual_run, long_step;
   logic       band_measure, band_done, band_fail;
   logic       trim_measure, trim_done, trim_fail, range_fail;
   logic       move_up, slow_valid, double_window;
@@ -67,38 +78,49 @@ module romsa_ctrl #(
     .ndiv, .band_written, .trim_written, .quiet_cycles, .loss_count, .rho_target,
     .band_in_use(band), .trim_in_use(trim), .locked, .busy,
     .lost_lock_set(lost), .trim_fail_set(trim_fail),
-    .band_fail_set(band_fail || range_fail)
+    .band_fail_set(band_fail || range_fail),
+    .ref_lost_set(clear), .acquire_fail_set(acquire_fail)
   );
 
-  seq u_seq (
-    .pclk, .presetn, .enable, .start, .auto_relock, .band_manual, .trim_manual,
+  seq #(.ACQUIRE_LIMIT(ACQUIRE_LIMIT)) u_seq (
+    .pclk, .presetn, .clear, .enable, .start, .auto_relock,
+    .band_manual_in(band_manual), .trim_manual_in(trim_manual),
     .ndiv, .band_done, .band_fail, .trim_done, .range_fail, .locked, .lost,
-    .en, .hold, .fll_en, .closing, .n, .load, .band_run, .trim_run, .busy
+    .en, .hold, .fll_en, .closing, .n, .load,
+    .band_manual(band_manual_run), .trim_manual(trim_manual_run),
+    .band_run, .trim_run, .busy, .active, .acquire_fail
+  );
+
+  ref_watchdog u_watch (
+    .pclk, .presetn, .en, .arm(active), .ring_clk, .clear
   );
 
   band_search u_band (
-    .pclk, .presetn, .load, .band_manual, .band_written, .run(band_run),
+    .pclk, .presetn, .load, .band_manual(band_manual_run), .band_written, .run(band_run),
     .meas_done, .meas_count, .meas_late, .move_up,
-    .measure(band_measure), .band, .slow_half, .slow_valid,
+    .measure(band_measure), .long_step, .band, .slow_half, .slow_valid,
     .done(band_done), .fail(band_fail)
   );
 
-  trim_cal #(.WINDOW(TRIM_WINDOW), .SEARCH_WINDOW(SEARCH_WINDOW)) u_trim (
-    .pclk, .presetn, .load, .trim_manual, .trim_written, .band_manual, .run(trim_run),
+  trim_cal #(.WINDOW(TRIM_WINDOW), .SEARCH_WINDOW(SEARCH_LONG)) u_trim (
+    .pclk, .presetn, .load, .trim_manual(trim_manual_run), .trim_written,
+    .band_manual(band_manual_run), .run(trim_run),
     .meas_done, .meas_count, .meas_late, .n, .rho_target, .slow_half, .slow_valid,
     .measure(trim_measure), .double_window, .move_up, .trim, .vsel, .done(trim_done), .fail(trim_fail),
     .range_fail
   );
 
-  div_count #(.TRIM_WINDOW(TRIM_WINDOW), .SEARCH_WINDOW(SEARCH_WINDOW)) u_count (
+  div_count #(.TRIM_WINDOW(TRIM_WINDOW), .SEARCH_WINDOW(SEARCH_WINDOW),
+              .SEARCH_LONG(SEARCH_LONG)) u_count (
     .pclk, .presetn, .div_clk,
     .release_div(closing), .abort(!(band_run || trim_run)),
-    .measure(band_measure || trim_measure), .long_window(trim_run), .double_window,
+    .measure(band_measure || trim_measure), .long_window(trim_run),
+    .search_long(long_step), .double_window,
     .div_rst, .done(meas_done), .count(meas_count), .late(meas_late)
   );
 
   lock_mon u_lock (
-    .pclk, .presetn, .fll_active, .arm(closing),
+    .pclk, .presetn, .clear, .fll_active, .arm(closing),
     .quiet_cycles, .loss_count, .locked, .lost
   );
 endmodule

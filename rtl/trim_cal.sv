@@ -13,17 +13,19 @@
 // those (rho in quarter counts of a 96-cycle window).
 // The same two counts place the lock control. After a band search they also
 // say whether the band above, whose count the search kept, locks nearer mid
-// (below); if so we move to it. We leave the filter held at the trim point
-// nearest the lock control of the band in use (-dV, 0 or +dV) and the loop
-// closes from there. The code stays the one the measured rho gives.
+// (below); if so we move to it. We leave the filter held at the step of the
+// preset ladder (vsel, steps of dV/4) nearest the lock control of the band
+// in use, and the loop closes from there. The code stays the one the
+// measured rho gives.
 // With BAND manual the sequence runs both windows whatever TRIM says (a
-// manual code is kept; only the counts are used, never doubled) and refuses
-// the band (range_fail) when its lock control lies past a trim point: beyond
-// +dV the ring's gain falls to 0.2 to 0.4 of the chord and the loop rings,
-// slips a ring cycle or leaves the control window.
+// manual code is kept; only the counts are used, never doubled). With BAND
+// manual or automatic, a band whose lock control lies past a trim point is
+// refused (range_fail): beyond +dV the ring's gain falls to 0.2 to 0.4 of
+// the chord and the loop rings, slips a ring cycle or leaves the control
+// window.
 module trim_cal #(
   parameter int WINDOW        = 96,
-  parameter int SEARCH_WINDOW = 32,
+  parameter int SEARCH_WINDOW = 32,   // the search's bit-0 window, which the move reads
   // count difference (half counts of WINDOW) under which both windows are
   // counted again over 2 WINDOW
   parameter int DOUBLE_BELOW  = 10
@@ -46,17 +48,21 @@ module trim_cal #(
   output logic        double_window,
   output logic        move_up,
   output logic [4:0]  trim,
-  output logic [1:0]  vsel,
+  output logic [2:0]  vsel,
   output logic        done,
   output logic        fail,
   output logic        range_fail
 );
-  localparam logic [1:0] VSEL_MID   = 2'b00;
-  localparam logic [1:0] VSEL_PLUS  = 2'b01;
-  localparam logic [1:0] VSEL_MINUS = 2'b10;
-
-  // 2 (4 W - 1) for div_count's trim window of W cycles
-  localparam logic [12:0] LOCK_SUM = 13'(2 * (4 * WINDOW - 1));
+  // The preset ladder (loop_filter): the held control in units of dV, the
+  // trim point. Codes 000, 001 and 010 are mid and the trim points.
+  localparam logic [2:0] VSEL_MID     = 3'b000;   //  0
+  localparam logic [2:0] VSEL_PLUS    = 3'b001;   // +dV
+  localparam logic [2:0] VSEL_MINUS   = 3'b010;   // -dV
+  localparam logic [2:0] VSEL_M3Q     = 3'b011;   // -3dV/4
+  localparam logic [2:0] VSEL_P1Q     = 3'b100;   // +dV/4
+  localparam logic [2:0] VSEL_PHALF   = 3'b101;   // +dV/2
+  localparam logic [2:0] VSEL_M1Q     = 3'b110;   // -dV/4
+  localparam logic [2:0] VSEL_MHALF   = 3'b111;   // -dV/2
 
   // Band move. Units of the window sum S = h+ + h-: 4 W = 384 units are
   // N fref, so one unit is 0.26 % of f.
@@ -77,8 +83,8 @@ module trim_cal #(
   //   excess > 3  B runs above the target by more than the middle of B+1's
   //               bin: B+1 is the nearer, past half the band step so read.
   // B+1's lock control then lies between mid and dV/2: the loop closes from
-  // mid. The code stays the one B's chord gives (B+1's own chord is smaller
-  // by the band step, about one code).
+  // mid (below). The code stays the one B's chord gives (B+1's own chord
+  // is smaller by the band step, about one code).
   localparam int UNIT_RATIO = WINDOW / SEARCH_WINDOW;               // 3
   localparam logic [10:0]        SLOW_NEAR   = 11'(2 * SEARCH_WINDOW - 1);
   localparam logic signed [11:0] MOVE_DELTA  = 12'(4 * UNIT_RATIO);  // 12
@@ -86,7 +92,7 @@ module trim_cal #(
   localparam logic signed [13:0] LOCK_HALF   = 14'(4 * WINDOW - 1);
   localparam logic signed [11:0] DOUBLE_DELTA = 12'(DOUBLE_BELOW);
 
-  // Reach of a manual band. h + 1/2 estimates 2 W f / (N f_ref), 2 W at the
+  // Reach of a band. h + 1/2 estimates 2 W f / (N f_ref), 2 W at the
   // target, so with the chord's line the lock control lies past +dV exactly
   // when 2 h+ < 4 W - 1 (the ring slow even at +dV) and past -dV when
   // 2 h- > 4 W - 1 (fast even at -dV); 4 W - 1 is odd, so there is no tie.
@@ -111,13 +117,14 @@ module trim_cal #(
   logic        [6:0]  midpoint;      // 25 + 2 x 31 = 87 needs 7 bits
   logic signed [27:0] trial_product, target_wide;
   logic               below, above;
-  logic        [12:0] sum_minus, sum_plus;
   logic        [3:0]  settle;
   logic signed [11:0] delta_now;
   logic signed [13:0] excess;
   logic               move, out_of_reach;
-  logic        [1:0]  vsel_pick;     // the trim point the first pair places
-  logic        [1:0]  vsel_near;     // the same, kept over doubled windows
+  logic signed [13:0] lead;          // 4 W - 1 - S; 0 after a move
+  logic signed [17:0] lead8, d1, d3, d5, d6, d7;
+  logic        [2:0]  vsel_pick;     // the ladder step the first pair places
+  logic        [2:0]  vsel_near;     // the same, kept over doubled windows
   logic               doubled;       // delta2 is from the doubled windows
 
   // Each window is read in half counts, 2C + 1 with no divided edge in its
@@ -128,18 +135,35 @@ module trim_cal #(
   // the 7.5 of 1.9 Gm0 at N = 16) the doubled windows halve it.
   assign half_count = {meas_count, !meas_late};
 
-  // Nearest trim point. A window of W cycles holds W divided edges at lock,
-  // and h + 1/2 estimates twice a window's count from its half counts h, so
-  // the lock control is dV (4 W - 1 - h+ - h-) / (h+ - h-). It lies below
-  // -dV/2 when h+ + 3 h- > 2 (4 W - 1), above +dV/2 when 3 h+ + h- is less.
-  // With no gain (h+ <= h-) we stay at 0.
-  assign sum_minus = 13'(half_plus) + 13'(half_count) * 13'd3;
-  assign sum_plus  = 13'(half_plus) * 13'd3 + 13'(half_count);
-  // as the MINUS window closes; mid after a band move
-  assign vsel_pick = (move || half_plus <= half_count) ? VSEL_MID
-                   : (sum_minus > LOCK_SUM)           ? VSEL_MINUS
-                   : (sum_plus < LOCK_SUM)            ? VSEL_PLUS
-                   :                                    VSEL_MID;
+  // Nearest ladder step. A window of W cycles holds W divided edges at
+  // lock, and h + 1/2 estimates twice a window's count from its half counts
+  // h, so the lock control is x = (4 W - 1 - S) / D in units of dV, S = h+ +
+  // h-, D = h+ - h-. We take the step nearest x, comparing 8 (4 W - 1 - S)
+  // with the midpoints between steps, -7, -5, -3, -1, 1, 3 and 6 times D
+  // (+3dV/4 is not a step: from +dV/2 to +dV the midpoint is 3/4). After a
+  // move, band B+1 runs 0 to 6 units slow at mid (its search count), so on
+  // B's chord its lock control lies at 0 to 6 / D, under dV/2; we close from
+  // mid. (From +dV/4, the step nearest the middle of that, the model locked
+  // later where B+1's lock control lay near 0: 2.68 us against 1.91 at ff,
+  // ring x0.94, N = 17; doc/notes/logic-limits.md.) With no gain (D <= 0)
+  // we stay at 0.
+  assign lead  = move ? 14'sd0 : LOCK_HALF - $signed({3'b000, half_plus}) - $signed({3'b000, half_count});
+  assign lead8 = 18'(lead) * 18'sd8;
+  assign d1    = 18'(delta_now);
+  assign d3    = 18'(delta_now) * 18'sd3;
+  assign d5    = 18'(delta_now) * 18'sd5;
+  assign d6    = 18'(delta_now) * 18'sd6;
+  assign d7    = 18'(delta_now) * 18'sd7;
+  // as the MINUS window closes
+  assign vsel_pick = (delta_now <= 12'sd0) ? VSEL_MID
+                   : (lead8 < -d7)          ? VSEL_MINUS
+                   : (lead8 < -d5)          ? VSEL_M3Q
+                   : (lead8 < -d3)          ? VSEL_MHALF
+                   : (lead8 < -d1)          ? VSEL_M1Q
+                   : (lead8 <= d1)          ? VSEL_MID
+                   : (lead8 <= d3)          ? VSEL_P1Q
+                   : (lead8 < d6)           ? VSEL_PHALF
+                   :                          VSEL_PLUS;
 
   // band move, as the MINUS window closes (half_count is then h-)
   assign delta_now = $signed({1'b0, half_plus}) - $signed({1'b0, half_count});
@@ -147,9 +171,17 @@ module trim_cal #(
   assign move      = slow_valid && slow_half == SLOW_NEAR
                   && delta_now > MOVE_DELTA && excess > MOVE_EXCESS;
 
-  // a manual band out of reach, as the MINUS window closes
-  assign out_of_reach = band_manual
-                     && ({half_plus, 1'b0} < LOCK_ODD || {half_count, 1'b0} > LOCK_ODD);
+  // A band out of reach, as the MINUS window closes. Past +dV (slow even at
+  // +dV) with BAND manual or automatic: a search ends on a band fast at mid,
+  // so in the automatic path this is a band gone wrong since its search.
+  // Past -dV (fast even at -dV) only with BAND manual: the search's band
+  // lies a band step or less below mid, and at ss the band step is about
+  // 2 dV, so the band it finds locks past -dV in normal operation (ss, N =
+  // 14 and 18, at -1.3 and -1.1 dV in the committed fits; the loop closes
+  // from -dV, where the ring's gain is 1.25 to 1.4 of the chord, not less).
+  // After a move the band in use is B+1, within dV/2 by the move's rule.
+  assign out_of_reach = !move
+                     && ({half_plus, 1'b0} < LOCK_ODD || (band_manual && {half_count, 1'b0} > LOCK_ODD));
 
   // code search
   assign trial         = code | (5'd1 << bit_index);

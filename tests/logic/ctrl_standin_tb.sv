@@ -4,37 +4,45 @@ module ctrl_standin_tb;
   localparam logic [7:0] CTRL = 8'h00, NDIV = 8'h04, BAND = 8'h08, TRIM = 8'h0c;
   localparam logic [7:0] STATUS = 8'h10, LOCKCFG = 8'h14, TRIMCFG = 8'h18;
   localparam int ENABLE = 1, START = 2, AUTO_RELOCK = 4, BAND_MANUAL = 8, TRIM_MANUAL = 16;
-  localparam int LOCKED = 1, LOST_LOCK = 2;
+  localparam int LOCKED = 1, LOST_LOCK = 2, BAND_FAIL = 8, BUSY = 16, REF_LOST = 32, ACQUIRE_FAIL = 64;
   localparam int LOCK_BUDGET = 750;   // cycles, 3 us at 250 MHz
   localparam real F_REF = 250.0e6;
   localparam real RHO_TARGET = 114.0;
   localparam logic [2:0] ACQUIRE = 3'd4;   // sequencer state: loop closed, not yet locked
+  localparam int ACQUIRE_LIMIT = 512;      // romsa_ctrl's time-out, cycles
 
   logic        pclk = 1'b0, presetn = 1'b0;
   logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
   logic [7:0]  paddr = '0;
   logic [31:0] pwdata = '0, prdata;
   logic        pready, pslverr;
-  logic        en, hold, fll_en, div_rst, div_clk, fll_active, locked;
+  logic        en, hold, fll_en, div_rst, div_clk, fll_active, locked, ring_clk;
   logic [4:0]  band, n;
   logic [4:0]  trim;
-  logic [1:0]  vsel;
+  logic [2:0]  vsel;
   logic        pll_fll_active, fll_forced = 1'b0, fll_forced_value = 1'b0;
 
   assign fll_active = fll_forced ? fll_forced_value : pll_fll_active;
 
-  always #2 pclk = ~pclk;
+  // the reference; ref_on = 0 stops it (at its low level)
+  bit  ref_on = 1'b1;
+  real ref_half = 2.0;
+  always #(ref_half) if (ref_on || pclk) pclk = ~pclk;
+
+  // busy must be high in the cycle any start is taken (an auto-relock too)
+  int start_not_busy = 0;
+  always @(posedge pclk) if (dut.u_seq.restart && !dut.busy) start_not_busy++;
 
   romsa_ctrl dut (.*);
 
   pll_standin pll (
     .ref_clk(pclk), .en, .band, .trim, .n, .hold, .vsel, .fll_en, .div_rst,
-    .div_clk, .fll_active(pll_fll_active)
+    .div_clk, .fll_active(pll_fll_active), .ring_clk
   );
 
   int failures = 0;
   int band_cycles = 0, trim_cycles = 0;
-  logic [1:0] preset_vsel = 2'b00;
+  logic [2:0] preset_vsel = 3'b000;
   int searched = -1;
 
   always @(posedge pclk) begin
@@ -59,8 +67,8 @@ module ctrl_standin_tb;
   // trim cycles: two windows of 116, two more of 212 when doubled, then 8
   // cycles to closing from -dV (the last window's point) or 17 when the
   // filter must settle at a new point
-  function automatic int trim_cycles_formula(input logic [1:0] vsel_closed, input bit doubled);
-    return 2 * 116 + (doubled ? 2 * 212 : 0) + ((vsel_closed == 2'b10) ? 9 : 17);
+  function automatic int trim_cycles_formula(input logic [2:0] vsel_closed, input bit doubled);
+    return 2 * 116 + (doubled ? 2 * 212 : 0) + ((vsel_closed == 3'b010) ? 9 : 17);
   endfunction
 
   task automatic check(input bit ok, input string what);
@@ -160,16 +168,34 @@ module ctrl_standin_tb;
     return slow_half == 63 && half_plus - half_minus > 12 && half_plus + half_minus - (4 * 96 - 1) > 3;
   endfunction
 
-  // the trim point nearest the lock control dV (4 W - 1 - h+ - h-) / (h+ - h-),
-  // from the two windows' half counts (W = 96); after a move, mid
-  function automatic logic [1:0] preset_formula(input int half_plus, input int half_minus, input bit moved);
-    real control;
-    if (moved) return 2'b00;
-    if (half_plus <= half_minus) return 2'b00;
-    control = (4.0 * 96 - 1 - half_plus - half_minus) / (half_plus - half_minus);
-    if (control < -0.5) return 2'b10;
-    if (control > 0.5) return 2'b01;
-    return 2'b00;
+  // the ladder step (dV/4 steps, no +3dV/4) nearest the lock control
+  // x = (4 W - 1 - h+ - h-) / (h+ - h-) in dV, from the two windows' half
+  // counts (W = 96); after a move, mid
+  function automatic logic [2:0] preset_formula(input int half_plus, input int half_minus, input bit moved);
+    real x;
+    if (moved || half_plus <= half_minus) return 3'b000;
+    x = (4.0 * 96 - 1 - half_plus - half_minus) / (half_plus - half_minus);
+    if (x < -0.875) return 3'b010;
+    if (x < -0.625) return 3'b011;
+    if (x < -0.375) return 3'b111;
+    if (x < -0.125) return 3'b110;
+    if (x <= 0.125) return 3'b000;
+    if (x <= 0.375) return 3'b100;
+    if (x < 0.75)   return 3'b101;
+    return 3'b001;
+  endfunction
+
+  function automatic real ladder_volts(input logic [2:0] code);
+    case (code)
+      3'b001:  return  0.1;
+      3'b010:  return -0.1;
+      3'b011:  return -0.075;
+      3'b100:  return  0.025;
+      3'b101:  return  0.05;
+      3'b110:  return -0.025;
+      3'b111:  return -0.05;
+      default: return  0.0;
+    endcase
   endfunction
 
   function automatic bit moved_by_formula();
@@ -177,10 +203,11 @@ module ctrl_standin_tb;
   endfunction
 
   // the band the search should end on: slowest band still at or above target
+  // (the band move reads only bit 0's 32-cycle count: the band found even)
   function automatic bit band_right(input int code, input int n_value);
     real target, margin;
     target = n_value * F_REF;
-    margin = 0.005 * target;  // the divider's delay against a 128 ns window
+    margin = 0.005 * target;  // the divider's delay against a 64 ns window
     return (code == 0 || pll.band_freq(code) >= target - margin)
         && (code == 31 || pll.band_freq(code + 1) <= target + margin);
   endfunction
@@ -210,8 +237,8 @@ module ctrl_standin_tb;
     // held the filter, and 17 when the filter must first settle at a new
     // trim point.
     want_trim = trim_cycles_formula(preset_vsel, dut.u_trim.doubled);
-    check(band_cycles == 5 * 40 + 2 && trim_cycles == want_trim,
-          $sformatf("N = %0d: band search %0d cycles (5 x 40 + 2), trim %0d (%0d, vsel %b)",
+    check(band_cycles == 4 * 24 + 40 + 2 && trim_cycles == want_trim,
+          $sformatf("N = %0d: band search %0d cycles (4 x 24 + 40 + 2), trim %0d (%0d, vsel %b)",
                     n_value, band_cycles, trim_cycles, want_trim, preset_vsel));
     check(preset_vsel == preset_formula(hp96, hm96, band != searched),
           $sformatf("N = %0d: closed from vsel %b, formula %b", n_value, preset_vsel,
@@ -235,8 +262,8 @@ module ctrl_standin_tb;
     check(value == band, $sformatf("N = %0d: BAND reads %0d", n_value, value));
     read_reg(TRIM, value);
     check(value == trim, $sformatf("N = %0d: TRIM reads %0d", n_value, value));
-    check(hold == 1'b0 && fll_en == 1'b1 && div_rst == 1'b0 && vsel == 2'b00,
-          $sformatf("N = %0d: loop closed (hold 0, fll_en 1, div_rst 0, vsel 00)", n_value));
+    check(hold == 1'b0 && fll_en == 1'b1 && div_rst == 1'b0 && vsel == 3'b000,
+          $sformatf("N = %0d: loop closed (hold 0, fll_en 1, div_rst 0, vsel 000)", n_value));
   endtask
 
   // ---- register writes while busy ----
@@ -399,7 +426,7 @@ module ctrl_standin_tb;
     power_up();
     pll.f_mult = f_mult;
     write_ok(CTRL, ENABLE | START);
-    repeat (16 + 5 * 40 + 4) @(negedge pclk);
+    repeat (16 + 4 * 24 + 40 + 4) @(negedge pclk);
     check(dut.u_regs.band_fail && band == want_band && !dut.busy && hold && !fll_en,
           $sformatf("%s: band_fail %0b, band %0d, busy %0b", what, dut.u_regs.band_fail, band, dut.busy));
   endtask
@@ -439,7 +466,7 @@ module ctrl_standin_tb;
 
   // ---- the trim point the loop closes from ----
   // Band 15 placed so that the lock control is at `control` (V).
-  task automatic preset_point(input real control, input logic [1:0] want_vsel);
+  task automatic preset_point(input real control, input logic [2:0] want_vsel);
     int cycles, want_trim;
     power_up();
     pll.f_mult = 16 * F_REF / (pll.band_freq(15) * (1.0 + pll.kvco_rel * control));
@@ -458,7 +485,7 @@ module ctrl_standin_tb;
   // step (104 mV) below that. kvco_rel sets the trim's chord D.
   task automatic band_move(input real c15, input real kvco_rel, input bit want_move);
     int cycles;
-    logic [1:0] want_vsel;
+    logic [2:0] want_vsel;
     power_up();
     pll.kvco_rel = kvco_rel;
     pll.f_mult   = 16 * F_REF / (pll.band_freq(15) * (1.0 + kvco_rel * c15));
@@ -474,12 +501,12 @@ module ctrl_standin_tb;
 
   // ---- both manual ----
   // The trim's windows still run (the written code is kept) and the loop
-  // closes from the trim point nearest the lock control: band 15 placed at
-  // +0.07 V closes from +dV.
+  // closes from the ladder step nearest the lock control: band 15 placed at
+  // +0.06 V closes from +dV/2.
   task automatic manual_codes();
     int cycles;
     power_up();
-    pll.f_mult = 16 * F_REF / (pll.band_freq(15) * (1.0 + pll.kvco_rel * 0.07));
+    pll.f_mult = 16 * F_REF / (pll.band_freq(15) * (1.0 + pll.kvco_rel * 0.06));
     write_ok(BAND, 15);
     write_ok(TRIM, 5);
     write_ok(CTRL, ENABLE | START | BAND_MANUAL | TRIM_MANUAL);
@@ -487,9 +514,9 @@ module ctrl_standin_tb;
     check(band == 15 && trim == 5 && hold && dut.trim_run,
           "manual band and trim: the trim's windows run after the bias start, codes as written");
     wait_locked(800, cycles);
-    check(cycles > 0 && trim == 5 && preset_vsel == 2'b01 && trim_cycles == 2 * 116 + 17
+    check(cycles > 0 && trim == 5 && preset_vsel == 3'b101 && trim_cycles == 2 * 116 + 17
           && !dut.u_regs.trim_fail && !dut.u_regs.band_fail,
-          $sformatf("manual band and trim: trim %0d kept, %0d cycles of windows, closed from vsel %b (want 01), locked after %0d cycles",
+          $sformatf("manual band and trim: trim %0d kept, %0d cycles of windows, closed from vsel %b (want 101, +dV/2), locked after %0d cycles",
                     trim, trim_cycles, preset_vsel, cycles));
     write_ok(CTRL, 0);
     repeat (2) @(negedge pclk);
@@ -516,7 +543,7 @@ module ctrl_standin_tb;
     end
     read_reg(STATUS, status);
     check(status == 32'h8 && !ever_locked && band == 15 && trim == (trim_manual ? 5 : 9)
-          && hold && !fll_en && vsel == 2'b00 && trim_cycles == 2 * 116 + 2,
+          && hold && !fll_en && vsel == 3'b000 && trim_cycles == 2 * 116 + 2,
           $sformatf("lock control %+0.3f V, TRIM %s: STATUS 0x%02h (band_fail only), band %0d, trim %0d, hold %b, vsel %b, %0d trim cycles",
                     control, trim_manual ? "manual" : "automatic", status, band, trim, hold, vsel, trim_cycles));
     write_ok(STATUS, 8);
@@ -526,6 +553,137 @@ module ctrl_standin_tb;
     read_reg(STATUS, status);
     check(cycles > 0 && band_seen != 15 && status == LOCKED,
           $sformatf("then BAND automatic: locked after %0d cycles in band %0d, STATUS 0x%02h", cycles, band_seen, status));
+  endtask
+
+  // ---- ACQUIRE's time-out ----
+  // fll_active held high from the closing: the loop never locks; after
+  // ACQUIRE_LIMIT cycles acquire_fail, busy low, loop held; then a start
+  // without the fault locks
+  task automatic acquire_timeout();
+    int cycles;
+    logic [31:0] status;
+    bit ever_locked;
+    power_up();
+    write_ok(CTRL, ENABLE | START);
+    while (hold) @(negedge pclk);
+    fll_forced = 1'b1;
+    fll_forced_value = 1'b1;
+    ever_locked = 1'b0;
+    for (cycles = 0; cycles < ACQUIRE_LIMIT + 20 && dut.busy; cycles++) begin
+      @(negedge pclk);
+      ever_locked |= locked;
+    end
+    read_reg(STATUS, status);
+    check(!ever_locked && status == ACQUIRE_FAIL && hold && !fll_en && cycles >= ACQUIRE_LIMIT - 2
+          && cycles <= ACQUIRE_LIMIT + 2,
+          $sformatf("never locks: busy falls %0d cycles after closing (limit %0d), STATUS 0x%02h (acquire_fail only), hold %b",
+                    cycles, ACQUIRE_LIMIT, status, hold));
+    repeat (50) @(negedge pclk);
+    check(!dut.busy && hold && !locked, "no retry: the sequence stays stopped");
+    fll_forced = 1'b0;
+    write_ok(STATUS, ACQUIRE_FAIL);
+    write_ok(CTRL, ENABLE | START);
+    wait_locked(1200, cycles);
+    read_reg(STATUS, status);
+    check(cycles > 0 && cycles <= LOCK_BUDGET && status == LOCKED,
+          $sformatf("a new start locks after %0d cycles, STATUS 0x%02h", cycles, status));
+  endtask
+
+  // ---- CTRL's manual bits while busy ----
+  // taken at the start: set in the band search, they change nothing of the
+  // running sequence (the search and the automatic trim go on)
+  task automatic manual_bits_while_busy();
+    int cycles, want;
+    power_up();
+    write_ok(CTRL, ENABLE | START);
+    repeat (30) @(negedge pclk);
+    write_ok(CTRL, ENABLE | BAND_MANUAL | TRIM_MANUAL);
+    wait_locked(1200, cycles);
+    want = code_formula(16, dut.u_trim.delta2, dut.u_trim.doubled);
+    check(cycles > 0 && band_cycles == 4 * 24 + 40 + 2 && trim == want && band_in_use_right(band, 16)
+          && dut.u_regs.band_manual && dut.u_regs.trim_manual,
+          $sformatf("manual bits written in the search: search %0d cycles, band %0d, trim %0d (formula %0d), locked after %0d cycles",
+                    band_cycles, band, trim, want, cycles));
+  endtask
+
+  // ---- a band gone out of reach in the automatic path ----
+  // the ring falls 12 % slow after the search: slow even at +dV, the band is
+  // refused (band_fail), busy falls
+  task automatic auto_out_of_reach();
+    logic [31:0] status;
+    power_up();
+    write_ok(CTRL, ENABLE | START);
+    while (!dut.trim_run) @(negedge pclk);
+    pll.f_mult = 0.88;
+    while (dut.busy) @(negedge pclk);
+    read_reg(STATUS, status);
+    check(status == BAND_FAIL && hold && !fll_en && !locked,
+          $sformatf("automatic band slow past +dV after its search: STATUS 0x%02h (band_fail only), hold %b", status, hold));
+  endtask
+
+  // ---- the reference stops ----
+  // in lock: locked falls within 100 ns without a reference edge; back on,
+  // ref_lost reads set and (with auto-relock) the loop relocks; stopped in
+  // the band search with the divider held, busy falls
+  task automatic reference_stops(input bit relock, input bit in_search);
+    int cycles;
+    logic [31:0] status;
+    real t_stop, t_fall;
+    power_up();
+    write_ok(CTRL, ENABLE | START | (relock ? AUTO_RELOCK : 0));
+    if (in_search) begin
+      while (!dut.band_run) @(negedge pclk);
+      repeat (30) @(negedge pclk);
+      while (!div_rst) @(negedge pclk);
+    end else begin
+      wait_locked(1200, cycles);
+      repeat (20) @(negedge pclk);
+    end
+    @(posedge pclk);
+    ref_on = 1'b0;
+    t_stop = $realtime;
+    t_fall = -1.0;
+    while ($realtime - t_stop < 1000.0) begin
+      #0.1;
+      if (t_fall < 0.0 && !locked && !dut.busy) t_fall = $realtime;
+    end
+    check(t_fall > 0.0 && t_fall - t_stop <= 100.0 && hold && !fll_en,
+          $sformatf("reference stopped (%s, div_rst %b): locked and busy low %0.1f ns after its last edge, loop held %b",
+                    in_search ? "band search" : "locked", div_rst, t_fall - t_stop, hold));
+    ref_on = 1'b1;
+    repeat (4) @(negedge pclk);
+    read_reg(STATUS, status);
+    check((status & REF_LOST) != 0, $sformatf("reference back: STATUS 0x%02h has ref_lost", status));
+    if (relock) begin
+      wait_locked(1200, cycles);
+      check(cycles > 0 && cycles <= LOCK_BUDGET, $sformatf("auto-relock: relocked %0d cycles after", cycles));
+    end else begin
+      repeat (100) @(negedge pclk);
+      check(!dut.busy && !locked, "no auto-relock: the sequence stays stopped");
+    end
+    write_ok(STATUS, REF_LOST);
+    read_reg(STATUS, status);
+    check((status & REF_LOST) == 0, "ref_lost clears on a write of 1");
+  endtask
+
+  // ---- a reference 1 % slow and 1 % fast: no trip ----
+  // the period changes once locked (the stand-in's loop, which assumes 4 ns,
+  // may then lose lock: only the watchdog is judged)
+  task automatic reference_off_by(input real share);
+    int cycles;
+    bit ever_lost;
+    power_up();
+    write_ok(CTRL, ENABLE | START | AUTO_RELOCK);
+    wait_locked(1200, cycles);
+    ref_half = 2.0 * (1.0 + share);
+    ever_lost = 1'b0;
+    repeat (500) begin
+      @(negedge pclk);
+      ever_lost |= dut.clear;
+    end
+    ref_half = 2.0;
+    check(!ever_lost && !dut.u_regs.ref_lost,
+          $sformatf("reference period %+0.0f %% for 500 cycles: no trip", share * 100.0));
   endtask
 
   initial begin
@@ -575,10 +733,14 @@ module ctrl_standin_tb;
           $sformatf("Gm(N = 14) / Gm(N = 18) = %0.3f against 18/14 = %0.3f", gm_ratio, 18.0 / 14.0));
 
     $display("# trim point at closing");
-    preset_point(-0.085, 2'b10);
-    preset_point(-0.035, 2'b00);
-    preset_point(0.035, 2'b00);
-    preset_point(0.085, 2'b01);
+    preset_point(-0.095, 3'b010);
+    preset_point(-0.075, 3'b011);
+    preset_point(-0.050, 3'b111);
+    preset_point(-0.025, 3'b110);
+    preset_point(0.0, 3'b000);
+    preset_point(0.025, 3'b100);
+    preset_point(0.050, 3'b101);
+    preset_point(0.090, 3'b001);
 
     $display("# band move");
     band_move(0.010, 0.365, 1'b1);   // band 15 nearer, within dV/2: move, close from mid
@@ -591,6 +753,17 @@ module ctrl_standin_tb;
     band_refused(0.15, 1'b1);
     band_refused(-0.15, 1'b1);
     band_refused(0.15, 1'b0);
+    auto_out_of_reach();
+
+    $display("# limits: time-out, manual bits, the reference watchdog");
+    acquire_timeout();
+    manual_bits_while_busy();
+    reference_stops(1'b0, 1'b0);
+    reference_stops(1'b1, 1'b0);
+    reference_stops(1'b0, 1'b1);
+    reference_off_by(0.01);
+    reference_off_by(-0.01);
+    check(start_not_busy == 0, $sformatf("busy high in the cycle every start is taken (%0d cycles not)", start_not_busy));
 
     $display("failures = %0d", failures);
     $finish(0);

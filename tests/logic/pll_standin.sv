@@ -10,11 +10,12 @@ module pll_standin (
   input  logic [4:0] trim,
   input  logic [4:0] n,
   input  logic       hold,
-  input  logic [1:0] vsel,
+  input  logic [2:0] vsel,
   input  logic       fll_en,
   input  logic       div_rst,
   output logic       div_clk,
-  output logic       fll_active
+  output logic       fll_active,
+  output logic       ring_clk
 );
   // ring: bands geometric from 7 GHz (band 0) down to 2.2 GHz (band 31)
   real f_top     = 7.0e9;
@@ -53,8 +54,22 @@ module pll_standin (
     return (kvco_abs != 0.0) ? kvco_abs : kvco_rel * band_freq(code);
   endfunction
 
+  // the filter's preset ladder, in units of dV
+  function automatic real ladder();
+    case (vsel)
+      3'b001:  return  1.0;
+      3'b010:  return -1.0;
+      3'b011:  return -0.75;
+      3'b100:  return  0.25;
+      3'b101:  return  0.5;
+      3'b110:  return -0.25;
+      3'b111:  return -0.5;
+      default: return  0.0;
+    endcase
+  endfunction
+
   function automatic real control();
-    if (hold) return (vsel == 2'b01) ? dv : (vsel == 2'b10) ? -dv : 0.0;
+    if (hold) return ladder() * dv;
     return vc_int + vc_prop;
   endfunction
 
@@ -96,7 +111,7 @@ module pll_standin (
   end
 
   always @(negedge hold) begin
-    vc_int  = (vsel == 2'b01) ? dv : (vsel == 2'b10) ? -dv : 0.0;
+    vc_int  = ladder() * dv;
     vc_prop = 0.0;
   end
 
@@ -117,6 +132,21 @@ module pll_standin (
       fll_active = (x > dead_zone) || (x < -dead_zone);
     end
   endtask
+
+  // the ring's clock (clk_out), at the frequency of the moment
+  initial begin
+    real f;
+    ring_clk = 1'b0;
+    forever begin
+      f = ring_freq();
+      if (f > 0.0) begin
+        #(0.5e9 / f);
+        ring_clk = ~ring_clk;
+      end else begin
+        #(STEP);
+      end
+    end
+  end
 
   initial begin
     real f, dt;

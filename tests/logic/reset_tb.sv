@@ -5,13 +5,13 @@
 // asserted between clock edges.
 module reset_tb;
   logic        pclk = 1'b0, presetn = 1'b1;
-  logic        psel, penable, pwrite, div_clk, fll_active;
+  logic        psel, penable, pwrite, div_clk, fll_active, ring_clk;
   logic [7:0]  paddr;
   logic [31:0] pwdata, prdata;
   logic        pready, pslverr, en, hold, fll_en, div_rst, locked;
   logic [4:0]  band, n;
   logic [4:0]  trim;
-  logic [1:0]  vsel;
+  logic [2:0]  vsel;
 
   romsa_ctrl dut (.*);
 
@@ -20,10 +20,10 @@ module reset_tb;
   bit  running = 1'b1;
 
   // outputs, and their values in reset
-  wire [68:0] outputs = {prdata, pready, pslverr, en, band, trim, n, hold, vsel,
+  wire [69:0] outputs = {prdata, pready, pslverr, en, band, trim, n, hold, vsel,
                          fll_en, div_rst, locked};
-  wire [68:0] reset_values = {32'd0, 1'b1, 1'b0, 1'b0, 5'd16, 5'd9, 5'd16, 1'b1,
-                              2'b00, 1'b0, 1'b1, 1'b0};
+  wire [69:0] reset_values = {32'd0, 1'b1, 1'b0, 1'b0, 5'd16, 5'd9, 5'd16, 1'b1,
+                              3'b000, 1'b0, 1'b1, 1'b0};
 
   task automatic judge(input string when);
     checks++;
@@ -58,6 +58,15 @@ module reset_tb;
   always @(negedge pclk) if (running) begin
     randomise_bus();
     fll_active = $urandom_range(0, 1);
+  end
+
+  // the ring's clock, 0.1 to 0.3 ns a half period
+  initial begin
+    ring_clk = 1'b0;
+    while (running) begin
+      #($urandom_range(100, 300) / 1000.0);
+      ring_clk = ~ring_clk;
+    end
   end
 
   initial begin
