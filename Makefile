@@ -12,11 +12,14 @@
 #                   sign-off's report first)
 #   make model-sweep the DR-2 sweep on the model at the committed fits
 #                   (model/fit_{tt,ss,ff}.params), about 3 minutes
+#   make model-build the Verilated model (lock and step benches) and the
+#                   logic bench, built once into build/model-build, which
+#                   every bench that runs them uses (about a minute)
 SHELL  := /bin/bash
 PYTHON ?= python3
 CFG    := signoff/romsa.toml
 
-.PHONY: all loop-tt loop-whole ring-tt plots crossings model-sweep test unit signoff clean
+.PHONY: all loop-tt loop-whole ring-tt plots crossings model-build model-sweep test unit signoff clean
 
 all: loop-tt
 
@@ -36,6 +39,10 @@ plots:
 crossings:
 	$(PYTHON) tools/crossings.py $(if $(wildcard build/signoff/romsa/report.json),--signoff build/signoff/romsa/report.json)
 
+model-build:
+	$(PYTHON) model/sim.py --build
+	$(PYTHON) benches/logic.py --build
+
 model-sweep:
 	$(PYTHON) model/sweep.py --workdir build/model-sweep $(SWEEP_PARAMS)
 
@@ -49,7 +56,7 @@ signoff:
 	set -o pipefail; signoff run $(CFG) 2>&1 | tee build/signoff.log
 	@tail -1 build/signoff.log | grep -E '^SIGNOFF (PASS|OPEN)( |$$)'
 
-test: unit signoff
+test: model-build unit signoff
 
 clean:
 	rm -rf build

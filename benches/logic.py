@@ -13,9 +13,13 @@ locks); the logic's reset test runs in Icarus.  We print every check as a commen
 prints no summary exits non-zero with no figure.
 
     python3 benches/logic.py [--params FILE] [--work DIR]
+    python3 benches/logic.py --build       (make model-build)
 
 --params defaults to the hand-written typical file, --work to $SIGNOFF_DIR
-and then build/logic_bench.
+and then build/logic_bench.  The bench runs the Verilator build that `make
+model-build` leaves in build/model-build/logic before the sign-off starts; a
+missing build, or one older than its sources, stops it with that reason (no
+figure).  With ROMSA_MODEL_BUILD=workdir it builds in --work instead.
 """
 import argparse
 import hashlib
@@ -60,6 +64,9 @@ REACH_MARGIN = 1.0 / (4 * TRIM_WINDOW)
 # the trim's middle code, Gm0 (rtl/trim_cal.sv's reset value), written by hand
 MIDDLE_CODE = 9
 
+BUILD_DIR = ROOT / "build" / "model-build" / "logic"
+BUILD_COMMAND = "make model-build"
+
 BUILD_TIMEOUT_S = 900
 RUN_TIMEOUT_S = 300
 
@@ -100,15 +107,35 @@ def tail(text, lines=30):
     return "\n".join(text.strip().splitlines()[-lines:])
 
 
-def build(sim, work):
-    """Verilator build of the bench in work/obj, again only when a source changed."""
+def source_digest(sim):
     files = sources(sim)
     digest = hashlib.sha256()
     for f in files + [sim.MODEL / i for i in sim.INCLUDES]:
         digest.update(str(f).encode())
         digest.update(f.read_bytes())
+    return files, digest.hexdigest()
+
+
+def prebuilt(sim):
+    """The bench's build in BUILD_DIR, or CannotRun when it is missing or
+    older than its sources."""
+    _, digest = source_digest(sim)
+    exe, stamp = BUILD_DIR / "obj" / TOP, BUILD_DIR / "build.stamp"
+    if not exe.exists() or not stamp.exists():
+        raise CannotRun(f"no build of the logic bench in {BUILD_DIR}: run `{BUILD_COMMAND}` first "
+                        f"(the bench never builds itself)")
+    if stamp.read_text() != digest:
+        raise CannotRun(f"the logic bench's build in {BUILD_DIR} is older than its sources "
+                        f"(rtl/, model/, benches/logic/): run `{BUILD_COMMAND}` again")
+    return exe
+
+
+def build(sim, work):
+    """Verilator build of the bench in work/obj, again only when a source changed."""
+    work.mkdir(parents=True, exist_ok=True)
+    files, digest = source_digest(sim)
     exe, stamp = work / "obj" / TOP, work / "build.stamp"
-    if exe.exists() and stamp.exists() and stamp.read_text() == digest.hexdigest():
+    if exe.exists() and stamp.exists() and stamp.read_text() == digest:
         return exe
     stamp.unlink(missing_ok=True)
     # one build job: the machine's cores are shared; the logic's files carry
@@ -120,7 +147,7 @@ def build(sim, work):
     (work / "build.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not exe.exists():
         raise CannotRun(f"Verilator build failed (exit {done.returncode}):\n{tail(done.stdout + done.stderr)}")
-    stamp.write_text(digest.hexdigest())
+    stamp.write_text(digest)
     return exe
 
 
@@ -288,7 +315,13 @@ def main(argv):
     ap = argparse.ArgumentParser(description="control logic bench around the real-number model")
     ap.add_argument("--params", default=str(DEFAULT_PARAMS), help="the model's parameter file (typical)")
     ap.add_argument("--work", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "logic_bench"))
+    ap.add_argument("--build", action="store_true", help=f"build the bench into {BUILD_DIR} (make model-build)")
     a = ap.parse_args(argv)
+    if a.build:
+        t0 = time.monotonic()
+        build(model_sim(), BUILD_DIR)
+        print(f"logic bench build: {TOP} in {BUILD_DIR} ({time.monotonic() - t0:.0f} s)")
+        return 0
     wall0 = time.monotonic()
     params = Path(a.params).resolve()
     work = Path(a.work).resolve()
@@ -296,7 +329,8 @@ def main(argv):
     if not params.is_file():
         raise CannotRun(f"no parameter file {params}")
 
-    exe = build(model_sim(), work)
+    sim = model_sim()
+    exe = build(sim, work) if sim.builds_here() else prebuilt(sim)
     runs = [("main", lambda: params, ["+run=main"]),
             ("loss", lambda: params, ["+run=loss", "+rnm_no_lock_checks"])]
     for factor, code in KVCO_CASES:

@@ -9,7 +9,8 @@ the bench read back:
     {'locked': 0/1, 'lock_us': float or None, 'band': int, 'trim': int,
      'trim_fail': 0/1, 'band_fail': 0/1, 'f_close': Hz, 'vc_close': V,
      'fll_tail': int, 'skew_close': s, 'skew_pulse': s or None,
-     'vc_lo': V, 'vc_hi': V, 'wall_s': float}
+     'vc_lo': V, 'vc_hi': V, 'acquire_cycles': int, 'acquire_fail': 0/1,
+     'ref_lost': 0/1, 'wall_s': float}
 
 ring_p0 is the ring's phase (cycles) at en's rise; plusargs go to the bench
 as they are (tb_romsa_lock's header lists them: +ctrl, +band, +trim,
@@ -19,7 +20,9 @@ cycles with fll_active high in the run's last 64; skew_close is the first
 divided edge after the closing minus its sampling instant, skew_pulse that
 of the last cycle with a pump pulse after the closing (None: none);
 vc_lo and vc_hi are the control's extremes after the closing (V, read at
-the reference edges; vc_close both when the loop never closes).
+the reference edges; vc_close both when the loop never closes);
+acquire_cycles the reference cycles from the loop's last closing to locked
+(-1: no lock), acquire_fail and ref_lost STATUS's bits.
 wall_s is the run's wall
 time (not the build's).  A failed build, a run that stops ($fatal, a bad
 parameter file), a run without its result line, or a model check ($error)
@@ -32,7 +35,17 @@ sampling instant t0 for `cycles` instants; one dict an instant.
 The simulator is Verilator unless ROMSA_MODEL_SIM=icarus (doc/model.md says
 why: a 3 us lock run takes about 0.2 s there and 30 s in Icarus).
 
+The build.  Benches (benches/model.py, benches/hold.py through this module,
+model/sweep.py) run the one build that `make model-build` (`python3
+model/sim.py --build`) leaves in build/model-build before the sign-off
+starts: a missing build, or one older than its sources (the digest of every
+source file, as build.stamp and step.stamp keep it), raises SimError with
+that reason and the command that makes it.  With ROMSA_MODEL_BUILD=workdir
+(the unit tests, and this file's command line) each workdir builds its own
+instead, again only when a source changed.
+
 Command line: python3 model/sim.py PARAMS [-n 16] [--workdir build/model]
+              python3 model/sim.py --build     (the benches' build)
 """
 import hashlib
 import os
@@ -57,6 +70,10 @@ TOP_FILES = ["romsa_model.sv", "tb_romsa_lock.sv"]
 STEP_FILES = ["tb_romsa_step.sv"]
 INCLUDES = ["rnm_time.svh"]
 
+# the benches' one build (make model-build)
+BUILD_DIR = ROOT / "build" / "model-build"
+BUILD_COMMAND = "make model-build"
+
 BUILD_TIMEOUT_S = 900
 RUN_TIMEOUT_S = 600
 
@@ -65,6 +82,7 @@ RESULT = re.compile(
     r"trim_fail=(\d) band_fail=(\d) n=(\d+) errors=(\d+) "
     r"f_close=(\S+) vc_close=(\S+) fll_tail=(\d+) skew_close=(\S+) skew_pulse=(\S+) "
     r"vc_lo=(\S+) vc_hi=(\S+)", re.M)
+ACQUIRE = re.compile(r"^ROMSA_ACQUIRE acquire_cycles=(-?\d+) acquire_fail=(\d) ref_lost=(\d)", re.M)
 
 
 class SimError(RuntimeError):
@@ -103,6 +121,40 @@ def _digest(sim, files):
     return h.hexdigest()
 
 
+def _stamp(workdir, top):
+    return Path(workdir) / ("build.stamp" if top == TOP else "step.stamp")
+
+
+def prebuilt(top=TOP):
+    """The command that runs the benches' build of TOP (build/model-build),
+    or SimError when it is missing or older than its sources."""
+    sim = simulator()
+    tag = "" if top == TOP else "_step"
+    exe = (BUILD_DIR / f"obj{tag}" / top) if sim == "verilator" else (BUILD_DIR / f"{top}.vvp")
+    stamp = _stamp(BUILD_DIR, top)
+    if not exe.exists() or not stamp.exists():
+        raise SimError(f"no model build of {top} ({sim}) in {BUILD_DIR}: run `{BUILD_COMMAND}` "
+                       f"first (the benches never build the model themselves)")
+    if stamp.read_text() != _digest(sim, sources(top)):
+        raise SimError(f"the model build of {top} in {BUILD_DIR} is older than its sources "
+                       f"(model/, rtl/): run `{BUILD_COMMAND}` again")
+    return [str(exe)] if sim == "verilator" else ["vvp", "-n", str(exe)]
+
+
+def builds_here():
+    """Whether each workdir builds its own (ROMSA_MODEL_BUILD=workdir)."""
+    mode = os.environ.get("ROMSA_MODEL_BUILD", "")
+    if mode not in ("", "workdir"):
+        raise SimError(f"ROMSA_MODEL_BUILD={mode}: want workdir, or unset for {BUILD_DIR}")
+    return mode == "workdir"
+
+
+def command(workdir, top=TOP):
+    """The command that runs TOP: the workdir's own build with
+    ROMSA_MODEL_BUILD=workdir, else the benches' build."""
+    return build(workdir, top) if builds_here() else prebuilt(top)
+
+
 def _run(cmd, cwd, timeout, what):
     try:
         p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout)
@@ -121,7 +173,7 @@ def build(workdir, top=TOP):
     sim = simulator()
     files = sources(top)
     tag = "" if top == TOP else "_step"
-    stamp = workdir / ("build.stamp" if top == TOP else "step.stamp")
+    stamp = _stamp(workdir, top)
     digest = _digest(sim, files)
     if sim == "verilator":
         exe = workdir / f"obj{tag}" / top
@@ -154,7 +206,8 @@ def _tail(text, lines=40):
 
 def run(params_file, n, workdir, max_cycles=750, plusargs=()):
     """Run the lock bench once; return (parsed result, the run's output, wall s)."""
-    run_cmd = build(workdir)
+    Path(workdir).mkdir(parents=True, exist_ok=True)
+    run_cmd = command(workdir)
     params = Path(params_file).resolve()
     cmd = run_cmd + [f"+params={params}", f"+n={int(n)}", f"+max_cycles={int(max_cycles)}"]
     cmd += list(plusargs)
@@ -177,7 +230,10 @@ def lock(params_file, n, workdir, max_cycles=750, ring_p0=0.0, plusargs=()):
     extra = list(plusargs)
     if ring_p0 != 0.0:
         extra.append(f"+ring_p0={float(ring_p0)!r}")
-    m, _, wall = run(params_file, n, workdir, max_cycles, extra)
+    m, out, wall = run(params_file, n, workdir, max_cycles, extra)
+    a = ACQUIRE.search(out)
+    if a is None:
+        raise SimError(f"model run: no ROMSA_ACQUIRE line:\n{_tail(out)}")
     locked = int(m.group(1))
     return {
         "locked": locked,
@@ -193,6 +249,9 @@ def lock(params_file, n, workdir, max_cycles=750, ring_p0=0.0, plusargs=()):
         "skew_pulse": None if m.group(13) == "none" else float(m.group(13)),
         "vc_lo": float(m.group(14)),
         "vc_hi": float(m.group(15)),
+        "acquire_cycles": int(a.group(1)),
+        "acquire_fail": int(a.group(2)),
+        "ref_lost": int(a.group(3)),
         "wall_s": wall,
     }
 
@@ -323,7 +382,8 @@ def step(params_file, state, cycles, workdir):
 
 def _run_step(params_file, plusargs, workdir):
     """Run the step bench with these plusargs; its output, or SimError."""
-    run_cmd = build(workdir, STEP_TOP)
+    Path(workdir).mkdir(parents=True, exist_ok=True)
+    run_cmd = command(workdir, STEP_TOP)
     params = Path(params_file).resolve()
     if not params.is_file():
         raise SimError(f"parameter file {params} is missing")
@@ -339,12 +399,25 @@ def _run_step(params_file, plusargs, workdir):
 def main(argv):
     import argparse
     ap = argparse.ArgumentParser(description="cold start to lock on the model")
-    ap.add_argument("params", help="parameter file (doc/model.md)")
+    ap.add_argument("params", nargs="?", help="parameter file (doc/model.md)")
+    ap.add_argument("--build", action="store_true",
+                    help=f"build the lock and step benches into {BUILD_DIR} (make model-build)")
     ap.add_argument("-n", type=int, default=16, help="divide ratio, 14..18")
     ap.add_argument("--workdir", default=str(ROOT / "build" / "model"))
     ap.add_argument("--max-cycles", type=int, default=750)
     ap.add_argument("--trace", help="write the bench's per-cycle trace here")
     a = ap.parse_args(argv)
+    if a.build:
+        for top in (TOP, STEP_TOP):
+            t0 = time.monotonic()
+            build(BUILD_DIR, top)
+            prebuilt(top)
+            print(f"model build: {top} in {BUILD_DIR} ({simulator()}, {time.monotonic() - t0:.0f} s)")
+        return 0
+    if a.params is None:
+        ap.error("give a parameter file, or --build")
+    # a hand run builds in its own workdir
+    os.environ.setdefault("ROMSA_MODEL_BUILD", "workdir")
     if a.trace:
         m, out, wall = run(a.params, a.n, a.workdir, a.max_cycles,
                            [f"+trace={Path(a.trace).resolve()}"])

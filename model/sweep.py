@@ -62,11 +62,15 @@ One line a run, then the summary:
   dr2_off_grid = G, dr2_refused = F, dr2_wrong_refusal = W,
   dr2_not_refused = U,
   dr2_slowest_us = X (slowest lock of the runs that locked),
+  dr2_slowest_acquire_cycles = A (the most reference cycles from the loop's
+  closing to locked; ACQUIRE's time-out in rtl/ is twice the largest seen),
   dr2_ferr_pos / dr2_ferr_neg (runs by the sign of the ring's frequency
   error where the loop closed), dr2_failed_auto / _fast / _slow (runs
   neither ok nor refused, by mode), and a line for each failing case.
-A run that fails to build or run (not a model check) stops the sweep: the
-script prints its reason and exits 1 with no summary.
+A run that fails to run (not a model check) stops the sweep: the script
+prints its reason and exits 1 with no summary.  The sweep runs the build
+that `make model-build` leaves in build/model-build (model/sim.py); with
+none, or one older than its sources, it says so and exits 1.
 """
 import argparse
 import sys
@@ -166,7 +170,7 @@ def one(params, n, workdir, mode, p0, band=None, trim=None, p=None, where=None):
         if where == "out":
             status, why = "not_refused", f"out of reach by the table, but a model check: {why}"
         return {"status": status, "locked": None, "lock_us": None, "band": band, "trim": trim,
-                "f_close": None, "fll_tail": None, "why": why}
+                "f_close": None, "fll_tail": None, "acquire_cycles": -1, "why": why}
     status, why = classify(r, p, where)
     return dict(r, status=status, why=why)
 
@@ -231,9 +235,9 @@ def main(argv):
     print(f"# DR-2 model sweep: {len(files)} file(s), N {a.n}, offsets {a.offsets_ps} ps, "
           f"{a.phases} start phases, modes auto/fast/slow; simulator {sim.simulator()}")
     try:
-        sim.build(a.workdir)
+        sim.command(a.workdir)
     except sim.SimError as e:
-        print(f"sweep: the build failed:\n{e}")
+        print(f"sweep: {e}")
         return 1
     runs = []
     for params in files:
@@ -278,7 +282,7 @@ def main(argv):
                         print(f"run {name} N={n} offset_ps={off:+.0f} mode={mode} p0={p0:.4f} "
                               f"status={r['status']} lock_us={lock} band={r['band']} trim={r['trim']} "
                               f"ferr_mhz={fe} fll_tail={r['fll_tail']} skew_close_ps={sc} "
-                              f"skew_last_pulse_ps={sp}"
+                              f"skew_last_pulse_ps={sp} acquire_cycles={r.get('acquire_cycles', -1)}"
                               + (f"  # {r['why']}" if r["why"] else ""), flush=True)
     locked = [r["lock_us"] for r in runs if r["lock_us"] is not None]
     n_parked = sum(r["status"] == "parked" for r in runs)
@@ -298,6 +302,13 @@ def main(argv):
     print(f"dr2_wrong_refusal = {n_wrong}")
     print(f"dr2_not_refused = {n_kept}")
     print(f"dr2_slowest_us = {max(locked):.3f}" if locked else "dr2_slowest_us = none")
+    acq = [r for r in runs if r.get("acquire_cycles", -1) >= 0]
+    if acq:
+        worst = max(acq, key=lambda r: r["acquire_cycles"])
+        print(f"dr2_slowest_acquire_cycles = {worst['acquire_cycles']}  # {worst['corner']} N = {worst['n']} "
+              f"{worst['mode']} p0 = {worst['p0']:.4f} offset {worst['offset_ps']:+.0f} ps")
+    else:
+        print("dr2_slowest_acquire_cycles = none")
     print(f"dr2_ferr_pos = {sum(1 for r in runs if r['ferr'] is not None and r['ferr'] > 0)}")
     print(f"dr2_ferr_neg = {sum(1 for r in runs if r['ferr'] is not None and r['ferr'] < 0)}")
     for mode in ("auto", "fast", "slow"):
