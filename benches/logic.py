@@ -2,7 +2,9 @@
 """Logic bench: the control logic's own bench around the real-number model.
 
 benches/logic/tb_romsa_logic.sv is built once by Verilator and run on the
-given parameter file (main and loss cases), then on two copies of it whose
+given parameter file (main, loss and limits cases: the reference stopped,
+restarted and 1 % off, ACQUIRE's time-out, CTRL's manual bits while busy),
+then on two copies of it whose
 ring Kvco puts the trim out of reach (trim_fail), and on two copies whose
 ring is scaled so that the band above the one the search ends on locks near
 mid (the logic must move to it) or past the search's resolution (it must
@@ -332,7 +334,8 @@ def main(argv):
     sim = model_sim()
     exe = build(sim, work) if sim.builds_here() else prebuilt(sim)
     runs = [("main", lambda: params, ["+run=main"]),
-            ("loss", lambda: params, ["+run=loss", "+rnm_no_lock_checks"])]
+            ("loss", lambda: params, ["+run=loss", "+rnm_no_lock_checks"]),
+            ("limits", lambda: params, ["+run=limits", "+rnm_no_lock_checks"])]
     for factor, code in KVCO_CASES:
         runs.append((f"trim_fail_kvco_x{factor:.2f}",
                      lambda factor=factor: kvco_scaled(params, factor, work / f"kvco_x{factor:.2f}_{params.stem}.txt"),

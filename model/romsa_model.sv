@@ -5,7 +5,9 @@
 // not modelled; it carries the same ring).
 // Parameters: +params=FILE (doc/model.md), read at time 0.
 // Plusarg +rnm_no_lock_checks turns off the checks made while locked (for
-// benches that disturb a locked loop on purpose); +ring_p0=P sets the
+// benches that disturb a locked loop on purpose); ref_period_check = 0 (a
+// bench's own variable) turns off the check of the reference's period, for
+// a bench that runs it off 250 MHz on purpose; +ring_p0=P sets the
 // ring's phase at en's rise to P cycles (0 unless given: a sweep of the
 // start phase).
 `timescale 1ps/1fs
@@ -69,6 +71,7 @@ module romsa_model (
   // ---- checks ----
   int   n_errors = 0;
   bit   lock_checks = 1;
+  bit   ref_period_check = 1;
   logic locked_q = 0;
   logic [4:0] band_lock, n_q;
   int   nd, n_wait = 0;
@@ -86,7 +89,7 @@ module romsa_model (
     // the bench's reference against t_ref (the PFD and sampler assume it)
     t_prev = t_edge;
     t_edge = now_s();
-    if (t_prev >= 0.0 && (t_edge - t_prev - t_ref > 1e-12 || t_prev - t_edge + t_ref > 1e-12))
+    if (ref_period_check && t_prev >= 0.0 && (t_edge - t_prev - t_ref > 1e-12 || t_prev - t_edge + t_ref > 1e-12))
       fail($sformatf("reference period %.4g s, t_ref %.4g s", t_edge - t_prev, t_ref));
     nd = n >= 8 ? int'(n) : int'(n) + 8;
     if (lock_checks && locked_q === 1'b1 && locked === 1'b1) begin

@@ -10,7 +10,7 @@ the bench read back:
      'trim_fail': 0/1, 'band_fail': 0/1, 'f_close': Hz, 'vc_close': V,
      'fll_tail': int, 'skew_close': s, 'skew_pulse': s or None,
      'vc_lo': V, 'vc_hi': V, 'acquire_cycles': int, 'acquire_fail': 0/1,
-     'ref_lost': 0/1, 'wall_s': float}
+     'ref_lost': 0/1, 'searched': int, 'wall_s': float}
 
 ring_p0 is the ring's phase (cycles) at en's rise; plusargs go to the bench
 as they are (tb_romsa_lock's header lists them: +ctrl, +band, +trim,
@@ -22,7 +22,8 @@ of the last cycle with a pump pulse after the closing (None: none);
 vc_lo and vc_hi are the control's extremes after the closing (V, read at
 the reference edges; vc_close both when the loop never closes);
 acquire_cycles the reference cycles from the loop's last closing to locked
-(-1: no lock), acquire_fail and ref_lost STATUS's bits.
+(-1: no lock), acquire_fail and ref_lost STATUS's bits, searched the band
+the search ended on (-1: none, BAND manual).
 wall_s is the run's wall
 time (not the build's).  A failed build, a run that stops ($fatal, a bad
 parameter file), a run without its result line, or a model check ($error)
@@ -82,7 +83,8 @@ RESULT = re.compile(
     r"trim_fail=(\d) band_fail=(\d) n=(\d+) errors=(\d+) "
     r"f_close=(\S+) vc_close=(\S+) fll_tail=(\d+) skew_close=(\S+) skew_pulse=(\S+) "
     r"vc_lo=(\S+) vc_hi=(\S+)", re.M)
-ACQUIRE = re.compile(r"^ROMSA_ACQUIRE acquire_cycles=(-?\d+) acquire_fail=(\d) ref_lost=(\d)", re.M)
+ACQUIRE = re.compile(r"^ROMSA_ACQUIRE acquire_cycles=(-?\d+) acquire_fail=(\d) ref_lost=(\d) "
+                     r"searched=(-?\d+)", re.M)
 
 
 class SimError(RuntimeError):
@@ -252,6 +254,7 @@ def lock(params_file, n, workdir, max_cycles=750, ring_p0=0.0, plusargs=()):
         "acquire_cycles": int(a.group(1)),
         "acquire_fail": int(a.group(2)),
         "ref_lost": int(a.group(3)),
+        "searched": int(a.group(4)),
         "wall_s": wall,
     }
 

@@ -170,7 +170,7 @@ def one(params, n, workdir, mode, p0, band=None, trim=None, p=None, where=None):
         if where == "out":
             status, why = "not_refused", f"out of reach by the table, but a model check: {why}"
         return {"status": status, "locked": None, "lock_us": None, "band": band, "trim": trim,
-                "f_close": None, "fll_tail": None, "acquire_cycles": -1, "why": why}
+                "f_close": None, "fll_tail": None, "acquire_cycles": -1, "searched": -1, "why": why}
     status, why = classify(r, p, where)
     return dict(r, status=status, why=why)
 
@@ -282,7 +282,8 @@ def main(argv):
                         print(f"run {name} N={n} offset_ps={off:+.0f} mode={mode} p0={p0:.4f} "
                               f"status={r['status']} lock_us={lock} band={r['band']} trim={r['trim']} "
                               f"ferr_mhz={fe} fll_tail={r['fll_tail']} skew_close_ps={sc} "
-                              f"skew_last_pulse_ps={sp} acquire_cycles={r.get('acquire_cycles', -1)}"
+                              f"skew_last_pulse_ps={sp} acquire_cycles={r.get('acquire_cycles', -1)} "
+                              f"searched={r.get('searched', -1)}"
                               + (f"  # {r['why']}" if r["why"] else ""), flush=True)
     locked = [r["lock_us"] for r in runs if r["lock_us"] is not None]
     n_parked = sum(r["status"] == "parked" for r in runs)

@@ -21,8 +21,9 @@
 // in the last cycle with a pump pulse after the closing (none: no pulse),
 // vc_lo and vc_hi the control's extremes after the closing (V, read at the
 // reference edges); then "acquire_cycles=.. acquire_fail=.. ref_lost=..":
-// reference cycles from the last closing to locked (-1: no lock) and
-// STATUS's two bits.
+// reference cycles from the last closing to locked (-1: no lock),
+// STATUS's two bits, and "searched=..": the band the search ended on (-1:
+// no search, BAND manual).
 `timescale 1ps/1fs
 module tb_romsa_lock;
   localparam real T_REF_PS = 4000.0;     // 250 MHz
@@ -39,6 +40,7 @@ module tb_romsa_lock;
   bit          fll_hist [64];
   int          fll_at = 0;
   real         t_rel, t_lock = -1.0, t_close = -1.0;
+  int          searched = -1;
   logic [31:0] rd_band, rd_trim, rd_status;
   string       trace;
 
@@ -97,6 +99,7 @@ module tb_romsa_lock;
   always @(posedge dut.up) if (closed) begin up_due = 1; pulsed = 1; end
   always @(posedge dut.dn) if (closed) begin skew_pulse = skew; pulsed = 1; end
   // where the loop closes, and fll_active over the run's last 64 cycles
+  always @(posedge dut.u_ctrl.trim_run) if (dut.u_ctrl.band_manual_run !== 1'b1) searched = int'(dut.u_ctrl.band);
   always @(negedge dut.hold) begin
     t_close  = $realtime;
     f_close  = freq;
@@ -169,9 +172,9 @@ module tb_romsa_lock;
                rd_band[4:0], rd_trim[4:0], rd_status[2], rd_status[3], n, dut.n_errors,
                f_close, vc_close, fll_tail(), skew_close,
                pulse_text(), vc_lo, vc_hi);
-    $display("ROMSA_ACQUIRE acquire_cycles=%0d acquire_fail=%0d ref_lost=%0d",
+    $display("ROMSA_ACQUIRE acquire_cycles=%0d acquire_fail=%0d ref_lost=%0d searched=%0d",
              t_lock >= 0.0 && t_close >= 0.0 ? int'((t_lock - t_close) / T_REF_PS) : -1,
-             rd_status[6], rd_status[5]);
+             rd_status[6], rd_status[5], searched);
     $finish;
   end
 endmodule

@@ -10,12 +10,15 @@
 // the window's last divided edge came before its close, so the shorter
 // window costs only the divider's start-up against 64 ns instead of 128.
 // The search tests both neighbours of the boundary it ends on: the band found
-// (fast, or band 0 untested) and the band above it (slow). Where bit 0's
-// trial was that slow band (the band found is even), we keep its 32-cycle
-// count in half counts (slow_half, as the trim reads its windows), so the
-// trim can tell whether that band lies nearer the target (move_up); where
-// the band above was tried on a 16-cycle window, its count is too coarse
-// (1/32 of f) for the move's rule, and no move is offered.
+// (fast, or band 0 untested) and the band above it (slow), so the trim can
+// tell whether that band lies nearer the target (move_up). Where the band
+// found is even, bit 0's trial was the band above, and we keep its 32-cycle
+// count in half counts (slow_half, slow_valid), as the trim reads its
+// windows. Where it is odd, the band above was tried on a 16-cycle window,
+// too coarse (1/32 of f a half count) for the move's rule; when that window
+// read it within 1/32 of f slow (half count 31, above_near), the trim may
+// measure it again on 32 cycles (its probe: move_up, then move_back if the
+// count says no).
 module band_search (
   input  logic       pclk,
   input  logic       presetn,
@@ -27,11 +30,13 @@ module band_search (
   input  logic [9:0] meas_count,
   input  logic       meas_late,
   input  logic       move_up,
+  input  logic       move_back,
   output logic       measure,
   output logic       long_step,
   output logic [4:0] band,
   output logic [10:0] slow_half,
   output logic       slow_valid,
+  output logic       above_near,
   output logic       done,
   output logic       fail
 );
@@ -58,6 +63,7 @@ module band_search (
       slow_valid <= 1'b0;
       code       <= '0;
       bit_index  <= 3'd4;
+      above_near <= 1'b0;
       active     <= 1'b0;
       measure    <= 1'b0;
       done       <= 1'b0;
@@ -69,12 +75,16 @@ module band_search (
       if (load) begin
         band       <= band_manual ? band_written : 5'd16;
         slow_valid <= 1'b0;
+        above_near <= 1'b0;
       end
-      // one band slower, asked by the trim; never past band 31
-      if (move_up && slow_valid && band != 5'd31) begin
+      // one band slower, asked by the trim (a move, or its probe of the band
+      // above an odd band); never past band 31; and back after a probe
+      if (move_up && (slow_valid || above_near) && band != 5'd31) begin
         band       <= band + 5'd1;
         slow_valid <= 1'b0;
+        above_near <= 1'b0;
       end
+      if (move_back && band != 5'd0) band <= band - 5'd1;
 
       if (!run) begin
         active <= 1'b0;
@@ -94,6 +104,7 @@ module band_search (
           done <= 1'b1;
           fail       <= end_fail;
           slow_valid <= !end_fail && !fast;
+          above_near <= !end_fail && fast && slow_half == 11'(2 * COUNT_SHORT - 1);
         end else begin
           code      <= kept;
           bit_index <= bit_index - 3'd1;

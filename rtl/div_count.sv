@@ -20,6 +20,7 @@ module div_count #(
   input  logic             measure,
   input  logic             long_window,
   input  logic             search_long,
+  input  logic             probe_window,
   input  logic             double_window,
   output logic             div_rst,
   output logic             done,
@@ -28,7 +29,8 @@ module div_count #(
 );
   // Band search 4 + 16 + 4 = 24 cycles a step for bits 4..1 and 4 + 32 + 4
   // = 40 for bit 0 (search_long), trim 16 + 96 + 4 = 116 a window, or 16 +
-  // 192 + 4 = 212 doubled (double_window with long_window).
+  // 192 + 4 = 212 doubled (double_window with long_window); the trim's probe
+  // of the band above, 16 + 32 + 4 = 52 (probe_window with long_window).
   // The filter's hold needs 16 cycles after a vsel change before we count; a
   // band change only needs the band switches to settle.
   localparam logic [7:0] SETTLE_SHORT  = 8'd4;
@@ -87,7 +89,8 @@ module div_count #(
   logic [WIDTH-1:0] start_count;
 
   assign window = !long_window ? (search_long ? WINDOW_SLONG : WINDOW_SHORT)
-                : double_window ? WINDOW_DOUBLE : WINDOW_LONG;
+                : double_window ? WINDOW_DOUBLE
+                : probe_window  ? WINDOW_SLONG : WINDOW_LONG;
 
   // Counting from the opening edge E0: the window closes at E(window),
   // gray_rise holds the sample of E(k) from E(k+1) on, so the start sample

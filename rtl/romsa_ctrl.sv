@@ -63,7 +63,7 @@ module romsa_ctrl #(
   logic       band_manual_run, trim_manual_run, long_step;
   logic       band_measure, band_done, band_fail;
   logic       trim_measure, trim_done, trim_fail, range_fail;
-  logic       move_up, slow_valid, double_window;
+  logic       move_up, move_back, probe, slow_valid, above_near, double_window;
   logic [10:0] slow_half;
   logic       lost;
 
@@ -97,8 +97,8 @@ module romsa_ctrl #(
 
   band_search u_band (
     .pclk, .presetn, .load, .band_manual(band_manual_run), .band_written, .run(band_run),
-    .meas_done, .meas_count, .meas_late, .move_up,
-    .measure(band_measure), .long_step, .band, .slow_half, .slow_valid,
+    .meas_done, .meas_count, .meas_late, .move_up, .move_back,
+    .measure(band_measure), .long_step, .band, .slow_half, .slow_valid, .above_near,
     .done(band_done), .fail(band_fail)
   );
 
@@ -106,7 +106,7 @@ module romsa_ctrl #(
     .pclk, .presetn, .load, .trim_manual(trim_manual_run), .trim_written,
     .band_manual(band_manual_run), .run(trim_run),
     .meas_done, .meas_count, .meas_late, .n, .rho_target, .slow_half, .slow_valid,
-    .measure(trim_measure), .double_window, .move_up, .trim, .vsel, .done(trim_done), .fail(trim_fail),
+    .above_near, .measure(trim_measure), .double_window, .move_up, .move_back, .probe, .trim, .vsel, .done(trim_done), .fail(trim_fail),
     .range_fail
   );
 
@@ -115,7 +115,7 @@ module romsa_ctrl #(
     .pclk, .presetn, .div_clk,
     .release_div(closing), .abort(!(band_run || trim_run)),
     .measure(band_measure || trim_measure), .long_window(trim_run),
-    .search_long(long_step), .double_window,
+    .search_long(long_step), .probe_window(probe), .double_window,
     .div_rst, .done(meas_done), .count(meas_count), .late(meas_late)
   );
 

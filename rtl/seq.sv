@@ -48,9 +48,10 @@ module seq #(
   output logic       active,
   output logic       acquire_fail
 );
-  // Eight cycles of bias and ring start before the band search's own settle:
-  // cgm_bias settles in under 1 ns and the ring's swing in about 10 ns.
-  localparam logic [3:0] WARM_CYCLES = 4'd7;
+  // Four cycles of bias and ring start before the band search's own settle
+  // of four: cgm_bias settles in under 1 ns and the ring's swing in about
+  // 10 ns, so its first count starts 32 ns after en.
+  localparam logic [3:0] WARM_CYCLES = 4'd3;
   localparam int         AW = $clog2(ACQUIRE_LIMIT + 1);
   localparam logic [AW-1:0] ACQUIRE_LAST = AW'(ACQUIRE_LIMIT - 1);
 

@@ -44,9 +44,12 @@ module trim_cal #(
   input  logic [15:0] rho_target,
   input  logic [10:0] slow_half,
   input  logic        slow_valid,
+  input  logic        above_near,
   output logic        measure,
   output logic        double_window,
   output logic        move_up,
+  output logic        move_back,
+  output logic        probe,
   output logic [4:0]  trim,
   output logic [2:0]  vsel,
   output logic        done,
@@ -74,21 +77,27 @@ module trim_cal #(
   // and band B+1's shortfall from the search's half count h1 over 32 cycles,
   // 3 (127 - 2 h1), known only to its bin of 6 units (1/64 of f).
   // We move when
-  //   h1 = 63     B+1 runs 0 to 1/64 of f slow at mid (0 to 6 units);
+  //   h1 = 63     B+1 runs 0 to 1/64 of f slow at mid (0 to 6 units), on
+  //               the search's bit-0 window (B even) or on the trim's probe
+  //               of B+1 (B odd, its 16-cycle window read within 1/32);
   //   D > 12      its lock control, at most 6/D dV above mid on B's chord
   //               D = h+ - h-, then lies within dV/2, where the ring's gain
   //               holds (0.88 of the chord in the C6 fits; 0.75 from dV/2
   //               to dV and 0.2 to 0.4 beyond, which at ss, on the top code,
   //               would give 4.4 MHz);
-  //   excess > 3  B runs above the target by more than the middle of B+1's
-  //               bin: B+1 is the nearer, past half the band step so read.
+  //   excess > 6  B runs above the target by more than B+1's whole bin:
+  //               B+1 is the nearer. (At 3, the bin's middle, as before the
+  //               ladder, a move from B between -6/D and -3/D dV gained no
+  //               bandwidth, B lying within dV/2 where the gain holds, and
+  //               cost a probe and a pull-in: ff N = 14 locked at 2.58 us
+  //               against 2.11; doc/notes/logic-limits.md.)
   // B+1's lock control then lies between mid and dV/2: the loop closes from
   // mid (below). The code stays the one B's chord gives (B+1's own chord
   // is smaller by the band step, about one code).
   localparam int UNIT_RATIO = WINDOW / SEARCH_WINDOW;               // 3
   localparam logic [10:0]        SLOW_NEAR   = 11'(2 * SEARCH_WINDOW - 1);
   localparam logic signed [11:0] MOVE_DELTA  = 12'(4 * UNIT_RATIO);  // 12
-  localparam logic signed [13:0] MOVE_EXCESS = 14'(UNIT_RATIO);      // 3
+  localparam logic signed [13:0] MOVE_EXCESS = 14'(2 * UNIT_RATIO);  // 6
   localparam logic signed [13:0] LOCK_HALF   = 14'(4 * WINDOW - 1);
   localparam logic signed [11:0] DOUBLE_DELTA = 12'(DOUBLE_BELOW);
 
@@ -102,7 +111,7 @@ module trim_cal #(
   // falls two edges after this count runs out.
   localparam logic [3:0] PRESET_WAIT = 4'd14;
 
-  typedef enum logic [3:0] {IDLE, PLUS, MINUS, PLUS2, MINUS2, PRODUCT, SEARCH, FINISH, HALT} state_t;
+  typedef enum logic [3:0] {IDLE, PLUS, MINUS, PLUS2, MINUS2, PRODUCT, SEARCH, FINISH, HALT, PROBE} state_t;
   state_t state;
 
   // rho2 = N delta2 is 2 rho in half counts of 96-cycle windows and 4 rho
@@ -120,10 +129,9 @@ module trim_cal #(
   logic        [3:0]  settle;
   logic signed [11:0] delta_now;
   logic signed [13:0] excess;
-  logic               move, out_of_reach;
-  logic signed [13:0] lead;          // 4 W - 1 - S; 0 after a move
-  logic signed [17:0] lead8, d1, d3, d5, d6, d7;
+  logic               move, probe_due, out_of_reach;
   logic        [2:0]  vsel_pick;     // the ladder step the first pair places
+  logic        [2:0]  vsel_moved;    // the step after a move
   logic        [2:0]  vsel_near;     // the same, kept over doubled windows
   logic               doubled;       // delta2 is from the doubled windows
 
@@ -140,36 +148,43 @@ module trim_cal #(
   // h, so the lock control is x = (4 W - 1 - S) / D in units of dV, S = h+ +
   // h-, D = h+ - h-. We take the step nearest x, comparing 8 (4 W - 1 - S)
   // with the midpoints between steps, -7, -5, -3, -1, 1, 3 and 6 times D
-  // (+3dV/4 is not a step: from +dV/2 to +dV the midpoint is 3/4). After a
-  // move, band B+1 runs 0 to 6 units slow at mid (its search count), so on
-  // B's chord its lock control lies at 0 to 6 / D, under dV/2; we close from
-  // mid. (From +dV/4, the step nearest the middle of that, the model locked
-  // later where B+1's lock control lay near 0: 2.68 us against 1.91 at ff,
-  // ring x0.94, N = 17; doc/notes/logic-limits.md.) With no gain (D <= 0)
-  // we stay at 0.
-  assign lead  = move ? 14'sd0 : LOCK_HALF - $signed({3'b000, half_plus}) - $signed({3'b000, half_count});
-  assign lead8 = 18'(lead) * 18'sd8;
-  assign d1    = 18'(delta_now);
-  assign d3    = 18'(delta_now) * 18'sd3;
-  assign d5    = 18'(delta_now) * 18'sd5;
-  assign d6    = 18'(delta_now) * 18'sd6;
-  assign d7    = 18'(delta_now) * 18'sd7;
-  // as the MINUS window closes
-  assign vsel_pick = (delta_now <= 12'sd0) ? VSEL_MID
-                   : (lead8 < -d7)          ? VSEL_MINUS
-                   : (lead8 < -d5)          ? VSEL_M3Q
-                   : (lead8 < -d3)          ? VSEL_MHALF
-                   : (lead8 < -d1)          ? VSEL_M1Q
-                   : (lead8 <= d1)          ? VSEL_MID
-                   : (lead8 <= d3)          ? VSEL_P1Q
-                   : (lead8 < d6)           ? VSEL_PHALF
-                   :                          VSEL_PLUS;
+  // (+3dV/4 is not a step: from +dV/2 to +dV the midpoint is 3/4). With no
+  // gain (D <= 0) we stay at 0. After a move, band B+1 runs 0 to 6 units
+  // slow at mid, so on B's chord its lock control lies at 0 to 6 / D, under
+  // dV/2: we take the step nearest the middle, 3 / D (+dV/4 for D under 24).
+  function automatic logic [2:0] ladder_step(input logic signed [13:0] lead,
+                                             input logic signed [11:0] d);
+    logic signed [17:0] l8, d1, d3, d5, d6, d7;
+    l8 = 18'(lead) * 18'sd8;
+    d1 = 18'(d);
+    d3 = 18'(d) * 18'sd3;
+    d5 = 18'(d) * 18'sd5;
+    d6 = 18'(d) * 18'sd6;
+    d7 = 18'(d) * 18'sd7;
+    if (d <= 12'sd0)   return VSEL_MID;
+    else if (l8 < -d7) return VSEL_MINUS;
+    else if (l8 < -d5) return VSEL_M3Q;
+    else if (l8 < -d3) return VSEL_MHALF;
+    else if (l8 < -d1) return VSEL_M1Q;
+    else if (l8 <= d1) return VSEL_MID;
+    else if (l8 <= d3) return VSEL_P1Q;
+    else if (l8 < d6)  return VSEL_PHALF;
+    else               return VSEL_PLUS;
+  endfunction
+
+  // as the MINUS window closes, and after a move (on the stored D)
+  assign vsel_pick  = ladder_step(move ? 14'sd3
+                                       : LOCK_HALF - $signed({3'b000, half_plus}) - $signed({3'b000, half_count}),
+                                  delta_now);
+  assign vsel_moved = ladder_step(14'sd3, delta2);
 
   // band move, as the MINUS window closes (half_count is then h-)
   assign delta_now = $signed({1'b0, half_plus}) - $signed({1'b0, half_count});
   assign excess    = $signed({3'b000, half_plus}) + $signed({3'b000, half_count}) - LOCK_HALF;
   assign move      = slow_valid && slow_half == SLOW_NEAR
                   && delta_now > MOVE_DELTA && excess > MOVE_EXCESS;
+  // B odd: the same, with B+1's count still to take (the probe)
+  assign probe_due = above_near && delta_now > MOVE_DELTA && excess > MOVE_EXCESS;
 
   // A band out of reach, as the MINUS window closes. Past +dV (slow even at
   // +dV) with BAND manual or automatic: a search ends on a band fast at mid,
@@ -180,7 +195,7 @@ module trim_cal #(
   // 14 and 18, at -1.3 and -1.1 dV in the committed fits; the loop closes
   // from -dV, where the ring's gain is 1.25 to 1.4 of the chord, not less).
   // After a move the band in use is B+1, within dV/2 by the move's rule.
-  assign out_of_reach = !move
+  assign out_of_reach = !move && !probe_due
                      && ({half_plus, 1'b0} < LOCK_ODD || (band_manual && {half_count, 1'b0} > LOCK_ODD));
 
   // code search
@@ -203,6 +218,8 @@ module trim_cal #(
       double_window <= 1'b0;
       doubled   <= 1'b0;
       move_up   <= 1'b0;
+      move_back <= 1'b0;
+      probe     <= 1'b0;
       done       <= 1'b0;
       fail       <= 1'b0;
       range_fail <= 1'b0;
@@ -214,8 +231,9 @@ module trim_cal #(
       bit_index <= '0;
       settle    <= '0;
     end else begin
-      measure <= 1'b0;
-      move_up <= 1'b0;
+      measure   <= 1'b0;
+      move_up   <= 1'b0;
+      move_back <= 1'b0;
       done       <= 1'b0;
       fail       <= 1'b0;
       range_fail <= 1'b0;
@@ -226,6 +244,7 @@ module trim_cal #(
         state         <= IDLE;
         vsel          <= VSEL_MID;
         double_window <= 1'b0;
+        probe         <= 1'b0;
       end else case (state)
         IDLE: begin
           vsel    <= VSEL_PLUS;
@@ -251,7 +270,15 @@ module trim_cal #(
               state      <= HALT;
             end else begin
               vsel_near <= vsel_pick;
-              if (!trim_manual && !move && delta_now < DOUBLE_DELTA) begin
+              if (probe_due) begin
+                // B+1 at mid on 32 cycles (16 to settle: the filter from
+                // -dV, the band)
+                move_up <= 1'b1;
+                probe   <= 1'b1;
+                vsel    <= VSEL_MID;
+                measure <= 1'b1;
+                state   <= PROBE;
+              end else if (!trim_manual && !move && delta_now < DOUBLE_DELTA) begin
                 // too few half counts for the code: both windows again, doubled
                 double_window <= 1'b1;
                 vsel          <= VSEL_PLUS;
@@ -266,6 +293,21 @@ module trim_cal #(
                 state   <= PRODUCT;
               end
             end
+          end
+        // B+1 within 1/64 slow: keep it, closing from the step after a move;
+        // else back to B, closing from its own step
+        PROBE:
+          if (meas_done) begin
+            probe <= 1'b0;
+            if (half_count == SLOW_NEAR) begin
+              vsel <= vsel_moved;
+              if (vsel_moved != VSEL_MID) settle <= PRESET_WAIT;
+            end else begin
+              move_back <= 1'b1;
+              vsel      <= vsel_near;
+              settle    <= PRESET_WAIT;
+            end
+            state <= PRODUCT;
           end
         PLUS2:
           if (meas_done) begin

@@ -1,6 +1,6 @@
 // Self-checking bench of the control logic with its loops closed around the
-// real-number model (romsa_model). +run=main, loss, trim_fail, band_move or
-// band_manual picks the cases; +params=FILE is the model's corner.
+// real-number model (romsa_model). +run=main, loss, trim_fail, band_move,
+// band_manual or limits picks the cases; +params=FILE is the model's corner.
 `timescale 1ps/1fs
 module tb_romsa_logic;
   import rnm_pkg::*;
@@ -14,6 +14,8 @@ module tb_romsa_logic;
   localparam logic [7:0] STATUS = 8'h10, TRIMCFG = 8'h18;
   localparam int ENABLE = 1, START = 2, AUTO_RELOCK = 4, BAND_MANUAL = 8, TRIM_MANUAL = 16;
   localparam int LOCKED = 1, LOST_LOCK = 2, TRIM_FAIL = 4, BAND_FAIL = 8, BUSY = 16;
+  localparam int REF_LOST = 32, ACQUIRE_FAIL = 64;
+
 
   logic        ref_clk = 1'b0, presetn = 1'b0;
   logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
@@ -27,21 +29,23 @@ module tb_romsa_logic;
     .ref_clk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
     .pslverr, .locked, .div_clk, .phase_err, .vc, .freq, .ring_cycles, .ring_count);
 
-  // reference, with a phase jump on request: the next edge comes late
-  real jump_ps = 0.0;
+  // reference, with a phase jump on request (the next edge comes late), a
+  // period scaled by ref_scale, or stopped (ref_on = 0, at its low level)
+  real jump_ps = 0.0, ref_scale = 1.0;
+  bit  ref_on = 1'b1;
 
   initial begin
     real half;
     forever begin
-      half    = T_REF_PS / 2.0 + jump_ps;
+      half    = T_REF_PS * ref_scale / 2.0 + jump_ps;
       jump_ps = 0.0;
       #(half);
-      ref_clk = ~ref_clk;
+      if (ref_on || ref_clk) ref_clk = ~ref_clk;
     end
   end
 
   // the trim point the loop closed from, and the band the search ended on
-  logic [1:0] preset_vsel = 2'b00;
+  logic [2:0] preset_vsel = 3'b000;
   int         searched = -1;
   always @(negedge dut.hold) preset_vsel = dut.vsel;
   always @(posedge dut.u_ctrl.trim_run) searched = int'(dut.band);
@@ -234,8 +238,31 @@ module tb_romsa_logic;
     return (13.0 + code) / 22.0;
   endfunction
 
-  function automatic real vsel_volts(input logic [1:0] code);
-    return (code == 2'b01) ? lf_dv : (code == 2'b10) ? -lf_dv : 0.0;
+  // the filter's preset ladder (vsel[2:0]) in volts
+  function automatic real vsel_volts(input logic [2:0] code);
+    case (code)
+      3'b001:  return  lf_dv;
+      3'b010:  return -lf_dv;
+      3'b011:  return -0.75 * lf_dv;
+      3'b100:  return  0.25 * lf_dv;
+      3'b101:  return  0.5 * lf_dv;
+      3'b110:  return -0.25 * lf_dv;
+      3'b111:  return -0.5 * lf_dv;
+      default: return  0.0;
+    endcase
+  endfunction
+
+  // The ladder step the loop closed from against the control at lock: within
+  // half a step (dV/8) plus the estimate's error, about a half count in each
+  // window (2 dV / D); past -dV from -dV; after a band move from mid, B+1's
+  // lock control within dV/2 above it.
+  function automatic bit preset_near(input real control, input bit moved);
+    real tolerance, preset;
+    preset = vsel_volts(preset_vsel);
+    if (moved) return preset_vsel == 3'b000 && control >= -0.01 && control <= lf_dv / 2.0 + 0.01;
+    tolerance = lf_dv / 8.0 + 2.0 * lf_dv / (hp96 - hm96 > 1 ? hp96 - hm96 : 1);
+    if (preset_vsel == 3'b010 && control < preset) return 1'b1;
+    return control - preset <= tolerance && preset - control <= tolerance;
   endfunction
 
   // A fresh part started at N (and manual band band_value, none if negative)
@@ -288,10 +315,8 @@ module tb_romsa_logic;
                     delta2 / (dut.u_ctrl.u_trim.doubled ? 4.0 : 2.0),
                     rho_of(n_value, delta2, dut.u_ctrl.u_trim.doubled),
                     code_formula(n_value, delta2, rho_target, dut.u_ctrl.u_trim.doubled)));
-    // the logic's estimate errs by about a half count in each window
-    tolerance = lf_dv / 2.0 + 2.0 * lf_dv / (hp96 - hm96 > 1 ? hp96 - hm96 : 1);
-    check(control - vsel_volts(preset_vsel) <= tolerance && vsel_volts(preset_vsel) - control <= tolerance,
-          $sformatf("closed from %0.3f V (vsel %b), the trim point nearest the lock control %0.4f V",
+    check(preset_near(control, band_read != searched),
+          $sformatf("closed from %0.4f V (vsel %b), the ladder step nearest the lock control %0.4f V",
                     vsel_volts(preset_vsel), preset_vsel, control));
     cold_rho[n_value]    = rho_of(n_value, delta2, dut.u_ctrl.u_trim.doubled);
     cold_trim[n_value]   = trim_read;
@@ -546,11 +571,10 @@ module tb_romsa_logic;
       check(found < -want_control, $sformatf("band %0d locks at %0.4f V, beyond half the step to band %0d at %0.4f V",
                                              searched, found, want_band, want_control));
     // after a move the loop closes from mid; otherwise from the nearest point
-    check(want_band == want_searched || preset_vsel == 2'b00,
+    check(want_band == want_searched || preset_vsel == 3'b000,
           $sformatf("closed from vsel %b (mid after a move)", preset_vsel));
-    tolerance = lf_dv / 2.0 + 2.0 * lf_dv / (hp96 - hm96 > 1 ? hp96 - hm96 : 1);
-    check(control - vsel_volts(preset_vsel) <= tolerance && vsel_volts(preset_vsel) - control <= tolerance,
-          $sformatf("closed from %0.3f V, the trim point nearest the lock control %0.4f V", vsel_volts(preset_vsel), control));
+    check(preset_near(control, want_band != want_searched),
+          $sformatf("closed from %0.4f V, the ladder step nearest the lock control %0.4f V", vsel_volts(preset_vsel), control));
     check(control - want_control < 0.01 && want_control - control < 0.01,
           $sformatf("control at lock %0.4f V, band %0d's lock control %0.4f V", control, band_read, want_control));
     $display("#     band move: search %0d, band %0d, closed from vsel %b, control at lock %0.4f V, lock %0.3f us",
@@ -599,7 +623,7 @@ module tb_romsa_logic;
     check(cycles < LOCK_BUDGET && status == BAND_FAIL && !ever_locked && !ever_closed,
           $sformatf("band %0d (lock control %0.4f V, dV %0.4f V): refused after %0d cycles, STATUS 0x%02h (band_fail only), locked never, loop never closed",
                     far, lock_control(far, n_value), lf_dv, cycles, status));
-    check(band_read == far && trim_read == code && dut.hold === 1'b1 && dut.vsel == 2'b00,
+    check(band_read == far && trim_read == code && dut.hold === 1'b1 && dut.vsel == 3'b000,
           $sformatf("BAND reads %0d, TRIM %0d (written %0d, %0d); filter held at mid", band_read, trim_read, far, code));
     write_ok(STATUS, BAND_FAIL);
     write_ok(CTRL, ENABLE | START);
@@ -634,13 +658,180 @@ module tb_romsa_logic;
     check(trim_read == code_formula(n_value, delta2, rho_target, dut.u_ctrl.u_trim.doubled),
           $sformatf("trim %0d, formula %0d", trim_read,
                     code_formula(n_value, delta2, rho_target, dut.u_ctrl.u_trim.doubled)));
-    tolerance = lf_dv / 2.0 + 2.0 * lf_dv / (hp96 - hm96 > 1 ? hp96 - hm96 : 1);
-    check(control - vsel_volts(preset_vsel) <= tolerance && vsel_volts(preset_vsel) - control <= tolerance
-          && control - want_control < 0.01 && want_control - control < 0.01,
+    check(preset_near(control, 1'b0) && control - want_control < 0.01 && want_control - control < 0.01,
           $sformatf("closed from %0.3f V (vsel %b); control at lock %0.4f V, the table's %0.4f V",
                     vsel_volts(preset_vsel), preset_vsel, control, want_control));
     $display("#     manual band %0d: lock %0.3f us, trim %0d, closed from vsel %b, control at lock %0.4f V",
              near, lock_us, trim_read, preset_vsel, control);
+    end_case(0);
+  endtask
+
+  // ---- the reference stops (the watchdog on the ring's clock) ----
+  // How long locked and busy stay up after the reference's last edge (ns),
+  // polled every 0.1 ns while it is stopped; -1: never fell.
+  real fall_ns;
+
+  task automatic stop_reference(input real stop_ns);
+    real t_stop;
+    @(posedge ref_clk);
+    ref_on  = 1'b0;
+    t_stop  = $realtime;
+    fall_ns = -1.0;
+    while ($realtime - t_stop < stop_ns * 1000.0) begin
+      #100.0;
+      if (fall_ns < 0.0 && locked !== 1'b1 && dut.u_ctrl.busy !== 1'b1)
+        fall_ns = ($realtime - t_stop) * 1e-3;
+    end
+    // back on, its low half first: the edges keep their phase
+    ref_on = 1'b1;
+  endtask
+
+  // stopped 1 us after lock: locked falls within 100 ns; back on, ref_lost is
+  // set, and the sequence reruns with auto-relock or stays stopped without
+  task automatic reference_stops(input bit relock);
+    int  cycles, status;
+    real t_back;
+    begin_case(relock ? "ref_stop_relock" : "ref_stop_locked");
+    power_up();
+    write_ok(CTRL, ENABLE | START | (relock ? AUTO_RELOCK : 0));
+    wait_locked(LOCK_BUDGET + 100, cycles);
+    check(cycles > 0, "first lock at N 16");
+    repeat (250) @(posedge ref_clk);
+    check(locked === 1'b1, "locked 1 us on");
+    stop_reference(1000.0);
+    check(fall_ns >= 0.0 && fall_ns <= 100.0 && dut.hold === 1'b1 && dut.fll_en === 1'b0,
+          $sformatf("reference stopped 1 us: locked and busy low %0.1f ns after its last edge (at most 100), loop held open",
+                    fall_ns));
+    @(posedge ref_clk);
+    t_back = $realtime;
+    read_reg(STATUS, status);
+    check((status & REF_LOST) != 0 && (status & LOCKED) == 0,
+          $sformatf("reference back: STATUS 0x%02h (ref_lost, not locked)", status));
+    if (relock) begin
+      wait_locked(LOCK_BUDGET + 100, cycles);
+      check(cycles > 0 && since_us(t_back) <= 3.0,
+            $sformatf("auto-relock: locked again %0.3f us after the reference came back (at most 3)",
+                      cycles > 0 ? since_us(t_back) : -1.0));
+      repeat (HOLD_CYCLES) @(posedge ref_clk);
+      read_reg(STATUS, status);
+      check(status == (LOCKED | REF_LOST), $sformatf("STATUS 0x%02h: locked, ref_lost kept", status));
+    end else begin
+      repeat (100) @(posedge ref_clk);
+      read_reg(STATUS, status);
+      check(status == REF_LOST && locked !== 1'b1 && dut.hold === 1'b1,
+            $sformatf("no auto-relock: the sequence stays stopped, STATUS 0x%02h (ref_lost only)", status));
+    end
+    write_ok(STATUS, REF_LOST);
+    read_reg(STATUS, status);
+    check((status & REF_LOST) == 0, $sformatf("ref_lost cleared by a write of 1 (STATUS 0x%02h)", status));
+    // the stop's one long reference period
+    end_case(1);
+  endtask
+
+  // stopped in the band search with the divider held (div_rst high): ref_lost
+  // is set and busy falls
+  task automatic reference_stops_in_search();
+    int status;
+    bit held;
+    begin_case("ref_stop_search");
+    power_up();
+    write_ok(CTRL, ENABLE | START);
+    while (dut.u_ctrl.band_run !== 1'b1) @(posedge ref_clk);
+    repeat (30) @(posedge ref_clk);
+    while (dut.div_rst !== 1'b1) @(posedge ref_clk);
+    held = dut.div_rst === 1'b1 && dut.u_ctrl.band_run === 1'b1;
+    stop_reference(1000.0);
+    check(held && fall_ns >= 0.0 && fall_ns <= 100.0 && dut.hold === 1'b1,
+          $sformatf("stopped in the band search, divider held %b: busy low %0.1f ns after the last edge", held, fall_ns));
+    @(posedge ref_clk);
+    read_reg(STATUS, status);
+    check(status == REF_LOST, $sformatf("reference back: STATUS 0x%02h (ref_lost only)", status));
+    write_ok(STATUS, REF_LOST);
+    end_case(1);
+  endtask
+
+  // a reference 1 % slow or fast for 2 us in lock: the watchdog never trips
+  task automatic reference_off(input real scale);
+    int  cycles, status;
+    bit  tripped;
+    begin_case($sformatf("ref_period_x%0.2f", scale));
+    power_up();
+    write_ok(CTRL, ENABLE | START);
+    wait_locked(LOCK_BUDGET + 100, cycles);
+    check(cycles > 0, "first lock at N 16");
+    dut.ref_period_check = 1'b0;
+    ref_scale = scale;
+    tripped = 1'b0;
+    repeat (500) begin
+      @(posedge ref_clk);
+      tripped |= dut.u_ctrl.clear === 1'b1;
+    end
+    ref_scale = 1.0;
+    // the half period already under way keeps the old scale
+    repeat (2) @(posedge ref_clk);
+    #1.0;
+    dut.ref_period_check = 1'b1;
+    read_reg(STATUS, status);
+    check(!tripped && (status & REF_LOST) == 0,
+          $sformatf("reference period x%0.2f for 500 cycles: no trip, STATUS 0x%02h", scale, status));
+    end_case(0);
+  endtask
+
+  // ---- a loop that never locks: ACQUIRE's time-out ----
+  // fll_active forced high from the closing; busy falls with acquire_fail
+  // after the time-out, no retry; then a start without the fault locks
+  task automatic acquire_timeout();
+    int  cycles, status, limit;
+    bit  ever_locked;
+    begin_case("acquire_timeout");
+    limit = dut.u_ctrl.u_seq.ACQUIRE_LIMIT;
+    power_up();
+    write_ok(CTRL, ENABLE | START);
+    while (dut.hold !== 1'b0) @(posedge ref_clk);
+    force dut.fll_active = 1'b1;
+    ever_locked = 1'b0;
+    for (cycles = 0; cycles < limit + 20 && dut.u_ctrl.busy === 1'b1; cycles++) begin
+      @(posedge ref_clk);
+      ever_locked |= locked === 1'b1;
+    end
+    release dut.fll_active;
+    read_reg(STATUS, status);
+    check(!ever_locked && status == ACQUIRE_FAIL && dut.hold === 1'b1 && cycles >= limit - 2 && cycles <= limit + 2,
+          $sformatf("never locks: busy falls %0d cycles after the closing (time-out %0d), STATUS 0x%02h (acquire_fail only), loop held",
+                    cycles, limit, status));
+    repeat (100) @(posedge ref_clk);
+    check(dut.u_ctrl.busy !== 1'b1 && locked !== 1'b1 && dut.hold === 1'b1, "no retry: the sequence stays stopped");
+    write_ok(STATUS, ACQUIRE_FAIL);
+    write_ok(CTRL, ENABLE | START);
+    wait_locked(LOCK_BUDGET + 100, cycles);
+    repeat (HOLD_CYCLES) @(posedge ref_clk);
+    read_reg(STATUS, status);
+    check(cycles > 0 && status == LOCKED,
+          $sformatf("then a new start locks after %0d cycles, STATUS 0x%02h", cycles, status));
+    end_case(0);
+  endtask
+
+  // ---- CTRL's manual bits written while busy: taken only at a start ----
+  task automatic manual_bits_busy();
+    int  cycles, band_read, trim_read, rho_target, status;
+    begin_case("manual_bits_busy");
+    power_up();
+    write_ok(BAND, 3);
+    write_ok(TRIM, 2);
+    write_ok(CTRL, ENABLE | START);
+    repeat (40) @(posedge ref_clk);
+    check(dut.u_ctrl.band_run === 1'b1, "in the band search");
+    write_ok(CTRL, ENABLE | BAND_MANUAL | TRIM_MANUAL);
+    wait_locked(LOCK_BUDGET + 100, cycles);
+    repeat (HOLD_CYCLES) @(posedge ref_clk);
+    read_reg(BAND, band_read);
+    read_reg(TRIM, trim_read);
+    read_reg(TRIMCFG, rho_target);
+    read_reg(STATUS, status);
+    check(cycles > 0 && status == LOCKED && band_read != 3 && band_in_use_right(band_read, 16)
+          && trim_read == code_formula(16, dut.u_ctrl.u_trim.delta2, rho_target, dut.u_ctrl.u_trim.doubled),
+          $sformatf("manual bits set in the search: the automatic sequence goes on, band %0d (%s), trim %0d (formula), STATUS 0x%02h",
+                    band_read, band_story(band_read, 16), trim_read, status));
     end_case(0);
   endtask
 
@@ -672,6 +863,14 @@ module tb_romsa_logic;
         $fatal(1, "tb_romsa_logic: band_manual needs +far and +near");
       band_manual_far(n_move, far, want_code);
       band_manual_near(n_move, near);
+    end else if (run == "limits") begin
+      reference_stops(1'b0);
+      reference_stops(1'b1);
+      reference_stops_in_search();
+      reference_off(0.99);
+      reference_off(1.01);
+      acquire_timeout();
+      manual_bits_busy();
     end else if (run == "band_move") begin
       if (want_searched < 0 || want_band < 0) $fatal(1, "tb_romsa_logic: band_move needs +want_searched and +want_band");
       band_move(n_move, want_searched, want_band);

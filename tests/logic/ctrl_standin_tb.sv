@@ -45,10 +45,18 @@ module ctrl_standin_tb;
   logic [2:0] preset_vsel = 3'b000;
   int searched = -1;
 
+  // the trim's probe of the band above an odd band (32 cycles at mid)
+  int probe_cycles = 0;
   always @(posedge pclk) begin
     band_cycles += dut.band_run;
     trim_cycles += dut.trim_run;
+    probe_cycles += dut.u_trim.probe;
   end
+
+  // band search cycles: 4 steps of 24, one of 40
+  function automatic int search_cycles_formula();
+    return 4 * 24 + 40 + 2;
+  endfunction
 
   // the trim point the loop closes from, and the band the search ended on
   always @(negedge hold) preset_vsel = vsel;
@@ -64,11 +72,15 @@ module ctrl_standin_tb;
       hm96 = dut.u_trim.half_count;
     end
 
-  // trim cycles: two windows of 116, two more of 212 when doubled, then 8
-  // cycles to closing from -dV (the last window's point) or 17 when the
-  // filter must settle at a new point
+  // trim cycles: two windows of 116, two more of 212 when doubled, or a
+  // probe of 52 (16 + 32 + 4) at mid, then 9 cycles to closing where the
+  // filter already is (-dV, the last window's point, or mid after a probe)
+  // or 17 when it must settle at a new step
   function automatic int trim_cycles_formula(input logic [2:0] vsel_closed, input bit doubled);
-    return 2 * 116 + (doubled ? 2 * 212 : 0) + ((vsel_closed == 3'b010) ? 9 : 17);
+    bit probed, there;
+    probed = probe_cycles > 0;
+    there  = probed ? vsel_closed == 3'b000 : vsel_closed == 3'b010;
+    return 2 * 116 + (doubled ? 2 * 212 : 0) + (probed ? 52 : 0) + (there ? 9 : 17);
   endfunction
 
   task automatic check(input bit ok, input string what);
@@ -118,6 +130,7 @@ module ctrl_standin_tb;
     repeat (3) @(negedge pclk);
     band_cycles = 0;
     trim_cycles = 0;
+    probe_cycles = 0;
     presetn = 1'b1;
     repeat (2) @(negedge pclk);
   endtask
@@ -161,20 +174,25 @@ module ctrl_standin_tb;
   endfunction
 
   // The trim's band move (rtl/trim_cal.sv): after a search, one band slower
-  // when the search read that band within one half count of its target
-  // (half count 63 of 64), the chord D = h+ - h- exceeds 12 half counts and
-  // the band found lies more than 3 units (of 384) above the target.
+  // when that band read within one half count of its target on 32 cycles
+  // (half count 63 of 64: the search's bit 0, or the trim's probe), the
+  // chord D = h+ - h- exceeds 12 half counts and the band found lies more
+  // than 6 units (of 384) above the target.
+  int probe_half = -1;
+  always @(posedge pclk) if (dut.u_trim.state == 4'd9 && dut.u_trim.meas_done) probe_half = dut.u_trim.half_count;
   function automatic bit move_formula(input int half_plus, input int half_minus, input int slow_half);
-    return slow_half == 63 && half_plus - half_minus > 12 && half_plus + half_minus - (4 * 96 - 1) > 3;
+    return slow_half == 63 && half_plus - half_minus > 12 && half_plus + half_minus - (4 * 96 - 1) > 6;
   endfunction
 
   // the ladder step (dV/4 steps, no +3dV/4) nearest the lock control
   // x = (4 W - 1 - h+ - h-) / (h+ - h-) in dV, from the two windows' half
-  // counts (W = 96); after a move, mid
+  // counts (W = 96); after a move x = 3 / (h+ - h-), the middle of the band
+  // above's 6 units
   function automatic logic [2:0] preset_formula(input int half_plus, input int half_minus, input bit moved);
     real x;
-    if (moved || half_plus <= half_minus) return 3'b000;
-    x = (4.0 * 96 - 1 - half_plus - half_minus) / (half_plus - half_minus);
+    if (half_plus <= half_minus) return 3'b000;
+    x = moved ? 3.0 / (half_plus - half_minus)
+              : (4.0 * 96 - 1 - half_plus - half_minus) / (half_plus - half_minus);
     if (x < -0.875) return 3'b010;
     if (x < -0.625) return 3'b011;
     if (x < -0.375) return 3'b111;
@@ -199,7 +217,7 @@ module ctrl_standin_tb;
   endfunction
 
   function automatic bit moved_by_formula();
-    return move_formula(hp96, hm96, dut.u_band.slow_half);
+    return move_formula(hp96, hm96, probe_cycles > 0 ? probe_half : dut.u_band.slow_half);
   endfunction
 
   // the band the search should end on: slowest band still at or above target
@@ -237,9 +255,9 @@ module ctrl_standin_tb;
     // held the filter, and 17 when the filter must first settle at a new
     // trim point.
     want_trim = trim_cycles_formula(preset_vsel, dut.u_trim.doubled);
-    check(band_cycles == 4 * 24 + 40 + 2 && trim_cycles == want_trim,
-          $sformatf("N = %0d: band search %0d cycles (4 x 24 + 40 + 2), trim %0d (%0d, vsel %b)",
-                    n_value, band_cycles, trim_cycles, want_trim, preset_vsel));
+    check(band_cycles == search_cycles_formula() && trim_cycles == want_trim,
+          $sformatf("N = %0d: band search %0d cycles (%0d), trim %0d (%0d, vsel %b)",
+                    n_value, band_cycles, search_cycles_formula(), trim_cycles, want_trim, preset_vsel));
     check(preset_vsel == preset_formula(hp96, hm96, band != searched),
           $sformatf("N = %0d: closed from vsel %b, formula %b", n_value, preset_vsel,
                     preset_formula(hp96, hm96, band != searched)));
@@ -414,6 +432,10 @@ module ctrl_standin_tb;
     int cycles;
     power_up();
     pll.kvco_rel = kvco_rel;
+    // without gain the band found must run clearly fast (the stand-in's
+    // band 15 lies within half a count of N = 16's target: a ring with no
+    // gain there reads slow even at +dV on 96 cycles and is refused)
+    if (kvco_rel == 0.0) pll.f_mult = 1.003;
     write_ok(CTRL, ENABLE | START);
     wait_state(1200, ACQUIRE, cycles);
     check(cycles > 0, $sformatf("%s: trim finished", what));
@@ -480,23 +502,27 @@ module ctrl_standin_tb;
   endtask
 
   // ---- the band move after a search ----
-  // At N = 16 the ring is scaled so that band 15 runs at the target at
-  // control c15 (V); the search ends on band 14, which locks about a band
-  // step (104 mV) below that. kvco_rel sets the trim's chord D.
-  task automatic band_move(input real c15, input real kvco_rel, input bit want_move);
+  // At N = 16 the ring is scaled so that band low + 1 runs at the target at
+  // control c_up (V); the search ends on band low, which locks about a band
+  // step (104 mV) below that. kvco_rel sets the trim's chord D. An even low
+  // is bit 0's trial; an odd low takes the search's extra 32-cycle step.
+  task automatic band_move(input int low, input real c_up, input real kvco_rel, input bit want_move);
     int cycles;
     logic [2:0] want_vsel;
     power_up();
     pll.kvco_rel = kvco_rel;
-    pll.f_mult   = 16 * F_REF / (pll.band_freq(15) * (1.0 + kvco_rel * c15));
+    pll.f_mult   = 16 * F_REF / (pll.band_freq(low + 1) * (1.0 + kvco_rel * c_up));
     write_ok(CTRL, ENABLE | START);
     wait_locked(1200, cycles);
     want_vsel = preset_formula(hp96, hm96, want_move);
-    check(searched == 14 && band == (want_move ? 15 : 14) && moved_by_formula() == want_move
-          && preset_vsel == want_vsel && cycles > 0 && cycles <= LOCK_BUDGET && !dut.u_regs.band_fail,
-          $sformatf("band 15 locking at %+0.3f V, band 14 at %+0.3f V, D %0d half counts, search half count %0d: search %0d, band %0d (want %0d), closed from vsel %b (want %b), locked %0d cycles",
-                    pll.lock_control(15), pll.lock_control(14), hp96 - hm96, dut.u_band.slow_half,
-                    searched, band, want_move ? 15 : 14, preset_vsel, want_vsel, cycles));
+    check(searched == low && band == (want_move ? low + 1 : low) && moved_by_formula() == want_move
+          && preset_vsel == want_vsel && cycles > 0 && cycles <= LOCK_BUDGET && !dut.u_regs.band_fail
+          && band_cycles == search_cycles_formula() && trim_cycles == trim_cycles_formula(preset_vsel, 1'b0)
+          && (probe_cycles > 0) == (low % 2 == 1 && hp96 - hm96 > 12 && hp96 + hm96 - 383 > 6),
+          $sformatf("band %0d locking at %+0.3f V, band %0d at %+0.3f V, D %0d half counts, excess %0d, search half count %0d (probe %0b, half count %0d; trim %0d cycles): search %0d, band %0d (want %0d), closed from vsel %b (want %b), locked %0d cycles",
+                    low + 1, pll.lock_control(low + 1), low, pll.lock_control(low), hp96 - hm96, hp96 + hm96 - 383,
+                    dut.u_band.slow_half, probe_cycles > 0, probe_half, trim_cycles, searched, band,
+                    want_move ? low + 1 : low, preset_vsel, want_vsel, cycles));
   endtask
 
   // ---- both manual ----
@@ -600,7 +626,7 @@ module ctrl_standin_tb;
     write_ok(CTRL, ENABLE | BAND_MANUAL | TRIM_MANUAL);
     wait_locked(1200, cycles);
     want = code_formula(16, dut.u_trim.delta2, dut.u_trim.doubled);
-    check(cycles > 0 && band_cycles == 4 * 24 + 40 + 2 && trim == want && band_in_use_right(band, 16)
+    check(cycles > 0 && band_cycles == search_cycles_formula() && trim == want && band_in_use_right(band, 16)
           && dut.u_regs.band_manual && dut.u_regs.trim_manual,
           $sformatf("manual bits written in the search: search %0d cycles, band %0d, trim %0d (formula %0d), locked after %0d cycles",
                     band_cycles, band, trim, want, cycles));
@@ -743,10 +769,12 @@ module ctrl_standin_tb;
     preset_point(0.090, 3'b001);
 
     $display("# band move");
-    band_move(0.010, 0.365, 1'b1);   // band 15 nearer, within dV/2: move, close from mid
-    band_move(0.060, 0.365, 1'b0);   // band 15 2.2 % slow at mid, past the search's 1/64
-    band_move(0.095, 0.365, 1'b0);   // band 14 itself near mid
-    band_move(0.010, 0.250, 1'b0);   // chord D under 12: 1/64 of f could lie past dV/2
+    band_move(14, 0.010, 0.365, 1'b1);   // band 15 nearer, within dV/2: move, close from mid
+    band_move(14, 0.060, 0.365, 1'b0);   // band 15 2.2 % slow at mid, past the search's 1/64
+    band_move(14, 0.095, 0.365, 1'b0);   // band 14 itself near mid
+    band_move(14, 0.010, 0.250, 1'b0);   // chord D under 12: 1/64 of f could lie past dV/2
+    band_move(15, 0.010, 0.365, 1'b1);   // odd: the extra step reads band 16, move
+    band_move(15, 0.060, 0.365, 1'b0);   // odd: band 16 past 1/64 on the extra step
 
     $display("# manual codes");
     manual_codes();
