@@ -17,9 +17,13 @@ module romsa_ctrl #(
   // rho = N x delta about 112; Gm0 x 114 / 112 wants code 22 x 1.02 - 13 =
   // 9.4, so 9 (Gm0).
   parameter logic [15:0] RHO_TARGET = 16'd114,
-  // ACQUIRE's time-out, cycles from the loop's closing: twice the slowest
-  // acquisition of the DR-2 sweep (see below)
-  parameter int ACQUIRE_LIMIT = 512
+  // ACQUIRE's time-out, reference cycles from the loop's closing: twice the
+  // slowest acquisition (closing to locked) of the DR-2 sweep on the
+  // committed fits, 351 cycles (ff, N = 18, the band just slower than the
+  // target, BAND manual, lock offset +10 ps; the slowest automatic start
+  // took 179, ss N = 14): `make model-sweep`, 2026-12-22 03:30 UTC. A guard
+  // against a hang (PR-3), not a retry.
+  parameter int ACQUIRE_LIMIT = 702
 ) (
   input  logic        pclk,
   input  logic        presetn,

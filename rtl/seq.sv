@@ -16,8 +16,8 @@
 // first divided edge belongs to.
 module seq #(
   // Cycles from the loop's closing to locked before ACQUIRE gives up: twice
-  // the slowest the DR-2 sweep measured (see romsa_ctrl).
-  parameter int ACQUIRE_LIMIT = 512
+  // the slowest the DR-2 sweep measured (romsa_ctrl sets it).
+  parameter int ACQUIRE_LIMIT = 702
 ) (
   input  logic       pclk,
   input  logic       presetn,

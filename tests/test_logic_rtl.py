@@ -12,6 +12,7 @@ import subprocess
 import sys
 import tempfile
 import unittest
+from unittest import mock
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -66,7 +67,7 @@ class LogicBenches(unittest.TestCase):
         return failures
 
     def test_reset_catches_unknown_output(self):
-        failures = self.planted("seq.sv", "      en     <= 1'b0;\n", "", "en has no reset value",
+        failures = self.planted("seq.sv", "      en          <= 1'b0;\n", "", "en has no reset value",
                                 [BENCH / "reset_tb.sv"])
         self.assertGreater(failures, 0, "the reset test missed an unknown en")
 
@@ -77,8 +78,8 @@ class LogicBenches(unittest.TestCase):
         self.assertGreater(failures, 0, "the stand-in bench missed a band move the wrong way")
 
     def test_standin_catches_a_band_out_of_reach_kept(self):
-        failures = self.planted("trim_cal.sv", "assign out_of_reach = band_manual\n",
-                                "assign out_of_reach = 1'b0 && band_manual\n",
+        failures = self.planted("trim_cal.sv", "assign out_of_reach = !move && !probe_due\n",
+                                "assign out_of_reach = 1'b0 && !move && !probe_due\n",
                                 "a manual band out of reach is never refused",
                                 [BENCH / "pll_standin.sv", BENCH / "ctrl_standin_tb.sv"])
         self.assertGreater(failures, 0, "the stand-in bench missed a manual band out of reach")
@@ -96,6 +97,25 @@ class LogicBenches(unittest.TestCase):
                                 "the code's midpoints one half code high",
                                 [BENCH / "pll_standin.sv", BENCH / "ctrl_standin_tb.sv"])
         self.assertGreater(failures, 0, "the stand-in bench missed midpoints half a code off")
+
+    def test_standin_catches_a_watchdog_that_never_trips(self):
+        failures = self.planted("ref_watchdog.sv", "trip      <= quiet_next == 4'(QUIET);",
+                                "trip      <= 1'b0;", "the reference watchdog never trips",
+                                [BENCH / "pll_standin.sv", BENCH / "ctrl_standin_tb.sv"])
+        self.assertGreater(failures, 0, "the stand-in bench missed a watchdog that never trips")
+
+    def test_standin_catches_no_acquire_timeout(self):
+        failures = self.planted("seq.sv", "assign timed_out = state == ACQUIRE && acquire_time == ACQUIRE_LAST;",
+                                "assign timed_out = 1'b0;", "ACQUIRE never times out",
+                                [BENCH / "pll_standin.sv", BENCH / "ctrl_standin_tb.sv"])
+        self.assertGreater(failures, 0, "the stand-in bench missed an ACQUIRE without a time-out")
+
+    def test_standin_catches_manual_bits_read_live(self):
+        failures = self.planted("seq.sv", "      if (restart) begin\n        band_manual <= band_manual_in;",
+                                "      begin\n        band_manual <= band_manual_in;",
+                                "CTRL's manual bits read live, not taken at a start",
+                                [BENCH / "pll_standin.sv", BENCH / "ctrl_standin_tb.sv"])
+        self.assertGreater(failures, 0, "the stand-in bench missed manual bits read live")
 
     def test_standin_bench(self):
         failures, text = bench_failures([BENCH / "pll_standin.sv", BENCH / "ctrl_standin_tb.sv"],
@@ -210,6 +230,17 @@ class LogicBenchScript(unittest.TestCase):
         (self.folder / "fast.txt").write_text("t_ref 4e-9\nlf_dv 0.1\nring_f 0 -0.1 3.95e9\nring_f 0 0.1 4.05e9\n")
         with self.assertRaises(self.bench.CannotRun):
             self.bench.manual_bands(self.folder / "fast.txt", 16)
+
+    def test_missing_build_gives_no_figure(self):
+        sim = self.bench.model_sim()
+        with mock.patch.object(self.bench, "BUILD_DIR", self.folder / "none"):
+            with self.assertRaisesRegex(self.bench.CannotRun, "no build.*make model-build"):
+                self.bench.prebuilt(sim)
+            (self.folder / "none" / "obj").mkdir(parents=True)
+            (self.folder / "none" / "obj" / self.bench.TOP).write_text("")
+            (self.folder / "none" / "build.stamp").write_text("a digest of other sources")
+            with self.assertRaisesRegex(self.bench.CannotRun, "older than its sources"):
+                self.bench.prebuilt(sim)
 
     def test_missing_parameter_file_gives_no_figure(self):
         res = run([sys.executable, "benches/logic.py", "--params", str(self.folder / "none.txt"),

@@ -16,6 +16,7 @@ state without kick0, 11.14 % (the run printed 11.1 for the same
 comparison).  The state is read by the model's own keys (model/sim.py),
 whatever benches/hold.py's STATE_KEYS hold.
 """
+import os
 import shutil
 import sys
 import tempfile
@@ -31,6 +32,10 @@ import hold  # noqa: E402
 from lib import ngspice  # noqa: E402
 sys.path.insert(0, str(ROOT / "model"))
 import sim  # noqa: E402
+
+# the unit tests build the model in their own temporary folders, not in
+# build/model-build (make model-build), which the benches use
+os.environ["ROMSA_MODEL_BUILD"] = "workdir"
 
 CASE = ROOT / "tests" / "cases" / "hold_model_tt"
 LIMIT_PCT = 20.0

@@ -8,15 +8,21 @@ run with a clear message, and that the ring's
 start phase (+ring_p0) moves the run by its fraction of a cycle only: a
 whole cycle gives the same run, half a cycle another one.
 """
+import os
 import shutil
 import sys
 import tempfile
 import unittest
+from unittest import mock
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import sim  # noqa: E402
+
+# the unit tests build the model in their own temporary folders, not in
+# build/model-build (make model-build), which the benches use
+os.environ["ROMSA_MODEL_BUILD"] = "workdir"
 
 CASES = ROOT / "tests" / "cases"
 TYPICAL = CASES / "model_tt_typical.txt"
@@ -43,6 +49,36 @@ def traces_agree(a, b, rel=1e-4):
             if abs(u - v) > rel * max(abs(u), abs(v)):
                 return False
     return True
+
+
+class PrebuiltModel(unittest.TestCase):
+    """The benches' build (build/model-build): a missing or stale one is
+    refused with its reason and the command that makes it."""
+
+    def test_missing_build_is_refused(self):
+        with tempfile.TemporaryDirectory() as d, \
+                mock.patch.object(sim, "BUILD_DIR", Path(d)), \
+                mock.patch.dict(os.environ, {"ROMSA_MODEL_BUILD": ""}):
+            with self.assertRaisesRegex(sim.SimError, "no model build.*make model-build"):
+                sim.command(Path(d) / "work")
+            with self.assertRaisesRegex(sim.SimError, "no model build.*make model-build"):
+                sim.prebuilt(sim.STEP_TOP)
+
+    def test_stale_build_is_refused(self):
+        with tempfile.TemporaryDirectory() as d, \
+                mock.patch.object(sim, "BUILD_DIR", Path(d)), \
+                mock.patch.dict(os.environ, {"ROMSA_MODEL_SIM": "verilator"}):
+            exe = Path(d) / "obj" / sim.TOP
+            exe.parent.mkdir()
+            exe.write_text("")
+            (Path(d) / "build.stamp").write_text("a digest of other sources")
+            with self.assertRaisesRegex(sim.SimError, "older than its sources.*make model-build"):
+                sim.prebuilt()
+
+    def test_unknown_build_mode_is_refused(self):
+        with mock.patch.dict(os.environ, {"ROMSA_MODEL_BUILD": "somewhere"}):
+            with self.assertRaises(sim.SimError):
+                sim.builds_here()
 
 
 class ModelSim(unittest.TestCase):

@@ -43,6 +43,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
 import sim  # noqa: E402
+
+# the unit tests build the model in their own temporary folders, not in
+# build/model-build (make model-build), which the benches use
+os.environ["ROMSA_MODEL_BUILD"] = "workdir"
 sys.path.insert(0, str(ROOT / "tests"))
 import model_params  # noqa: E402
 

@@ -9,7 +9,7 @@ module ctrl_standin_tb;
   localparam real F_REF = 250.0e6;
   localparam real RHO_TARGET = 114.0;
   localparam logic [2:0] ACQUIRE = 3'd4;   // sequencer state: loop closed, not yet locked
-  localparam int ACQUIRE_LIMIT = 512;      // romsa_ctrl's time-out, cycles
+  localparam int ACQUIRE_LIMIT = 702;      // romsa_ctrl's time-out, cycles
 
   logic        pclk = 1'b0, presetn = 1'b0;
   logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;

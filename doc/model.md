@@ -41,7 +41,7 @@ stops the run with `$fatal` and names the file, the line and the field.
 | gm | code g isat | small-signal Gm (S) and saturated output (A) at trim code 0..31 (the gm is built to Gm0 (13 + code) / 22, its tail with it; the table holds what the fit measured); the output is isat·tanh(g·v/isat) |
 | gm_offset | v | the gm's input offset (V) |
 | lf_r, lf_c1, lf_c2 | value | the filter's differential R (Ohm), C1, C2 (F) at the corner's res_scale and cap_scale |
-| lf_dv | v | the trim points' control, ±dV (V), with hold = 1 and vsel 01 / 10 |
+| lf_dv | v | the trim points' control, ±dV (V), with hold = 1 and vsel 001 / 010; the ladder's other levels are its ratios |
 | pfd_d | band d | dead zone D (s) at each band: the lead a flip-flop must keep for its pulse to qualify |
 | pfd_offset | s | lock offset: divided edge against the sampling instant at the pump's null |
 | pfd_min_pulse | s | shortest qualified pulse the pump passes whole, the one at the dead zone's edge (a qualified pulse lasts from the decision to the reset) |
@@ -83,10 +83,14 @@ stops the run with `$fatal` and names the file, the line and the field.
   q(t) = q0 + i·s, w(t) = w∞ + (w0 − w∞)·e^(−s/τ2), w∞ = i·R·C1/(C1+C2),
   τ2 = R·C1·C2/(C1+C2), so
   vc(t) = vc0 + i/(C1+C2)·s + C1·(w∞ − w0)/(C1+C2)·(1 − e^(−s/τ2)).
-  i is the gm's current plus the pump's. hold = 1 forces vc to 0 (vsel 00
-  or 11), +lf_dv (01) or −lf_dv (10) and empties R (u = vc); the gm and
-  pump then drive the switches, not the filter; the hold's settling (tens of
-  ns) is folded away.
+  i is the gm's current plus the pump's. hold = 1 forces vc to the preset
+  ladder's level, vsel[2:0] 000 → 0, 001 → +lf_dv, 010 → −lf_dv,
+  011 → −3/4·lf_dv, 100 → +1/4·lf_dv, 101 → +1/2·lf_dv, 110 → −1/4·lf_dv,
+  111 → −1/2·lf_dv (the ladder is a resistor string, so each level is its
+  ratio of the trim point; the fit keeps one lf_dv, the mean of the two
+  sides it measures), and empties R (u = vc); the gm and pump then drive
+  the switches, not the filter; the hold's settling (tens of ns) is folded
+  away.
 - PFD and pump: the PFD's reference edge is the replica pulser's, at
   s_k + pfd_offset, so its skew is x = (divided edge) − s_k − pfd_offset.
   The flip-flop that fires first leads; if the other has not fired
@@ -259,21 +263,40 @@ differ), string `case` and `"\r"` (Icarus), associative arrays and array
 system time scaled in place (Verilator drops the fraction of a ps).
 
 ## Running it
+The build. `make model-build` (`python3 model/sim.py --build` and `python3
+benches/logic.py --build`) builds the lock bench, the step bench and the
+logic bench once, one Verilator job each, into `build/model-build/` (about
+2 minutes), and `make test` runs it before the sign-off starts. The
+benches that run the model (benches/model.py, benches/hold.py through
+model/sim.py, benches/logic.py, model/sweep.py) use that build and never
+build it themselves: a missing build, or one older than its sources (the
+digest of every source file in build.stamp, step.stamp and the logic
+bench's build.stamp), stops them with that reason and the command. With
+`ROMSA_MODEL_BUILD=workdir` each workdir builds its own (the unit tests,
+in their temporary folders, and `python3 model/sim.py PARAMS`).
+
+The logic's ring_clk (the reference watchdog's clock) is romsa_core's dclk,
+the ring's tap that clocks the divider: clk_out is not modelled, and it
+carries the same ring. romsa_model's `ref_period_check` (a bit a bench may
+clear) turns off the reference-period check, for a bench that runs the
+reference off 250 MHz on purpose.
+
 `model/sim.py`: `lock(params_file, n, workdir, max_cycles=750, ring_p0=0.0,
-plusargs=())` builds once a workdir (again when a source changes) and
-returns locked, lock_us (reset release to the lock flag), band, trim,
+plusargs=())` runs one cold start and returns locked, lock_us (reset release to the lock flag), band, trim,
 trim_fail, band_fail, f_close and vc_close (where the loop closes),
 fll_tail (fll_active cycles in the run's last 64), skew_close and
 skew_pulse (the first divided edge after the closing, and the one of the
 last cycle with a pump pulse, against their sampling instants), vc_lo and
-vc_hi (the control's extremes after the closing) and the run's wall time;
+vc_hi (the control's extremes after the closing), acquire_cycles
+(reference cycles from the loop's last closing to locked, -1 without a
+lock), acquire_fail and ref_lost (STATUS) and the run's wall time;
 plusargs reach tb_romsa_lock (`+ctrl`, `+band`, `+trim` for the manual
 codes, `+hold_cycles`). `step(params_file, state, cycles, workdir)` runs
-tb_romsa_step (built once a source digest in workdir's `obj_step/`) and
+tb_romsa_step and
 returns one dict an instant (its docstring lists the keys and units). Both
 raise `sim.SimError` with the simulator's message on a failed build, a
 stopped run, a failed check, a bad state or a missing or garbled output
-line. `ROMSA_MODEL_SIM=icarus` picks Icarus. `make -C model` runs N = 16 on
+line, and on a missing or stale build. `ROMSA_MODEL_SIM=icarus` picks Icarus. `make -C model` runs N = 16 on
 the hand-written typical parameters (`tests/cases/model_tt_typical.txt`,
 not a fit), `make -C model sweep` N = 14..18, `make -C model trace` writes
 the per-cycle trace; `tests/test_model_sim.py` is the smoke test (with the

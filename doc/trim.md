@@ -39,9 +39,12 @@ bench (tests/logic/ctrl_standin_tb.sv): at N = 16, 10 half counts stay at
 96 cycles (code 18), 9 double to 18 (code 22), the 7.5 of PR-5 double to 15
 (code 29), 7 double to 14 and clamp (31, trim_fail).
 
-The cost is 2 × 212 = 424 reference cycles, 1.70 µs, and the lock time
-has 0.2 µs in hand (CR-6): where the windows double, the lock misses its
-3 µs. On the model with the ring's Kvco scaled 0.6 (tt fit re-coded by the
+The cost is 2 × 212 = 424 reference cycles, 1.70 µs. With the 16-cycle
+search windows and the closing from the preset ladder (CR-6,
+doc/notes/logic-limits.md) the lock takes at most 2.48 µs on the committed
+fits (N = 14..18, ring ×0.94 to ×1.06, no window doubled; hand runs of
+model/sim.py, 2026-12-22 03:25 to 03:28 UTC), so where the windows double
+the lock still misses its 3 µs. On the model with the ring's Kvco scaled 0.6 (tt fit re-coded by the
 law, build only; 2026-12-21 21:57 UTC) the windows doubled at N = 14, 16
 and 18 and lock took 4.11, 4.26 and 4.21 µs; the logic bench's
 trim_fail case at Kvco × 0.4 locked at 4.26 µs. On the three fits re-coded
