@@ -187,15 +187,29 @@ module tb_romsa_logic;
   endfunction
 
   // The trim's band move (rtl/trim_cal.sv), from the logic's own counts:
-  // after a search, one band slower when the search read that band within
-  // one half count of its target (63 of 64), the chord h+ - h- exceeds 12
-  // half counts, and the band found lies more than 3 units (of 384) above.
+  // after a search, one band slower when that band read within one half
+  // count of its target on 32 cycles (63 of 64: the search's bit 0 where the
+  // band found is even, the trim's probe where it is odd), the chord h+ - h-
+  // exceeds 12 half counts, and the band found lies more than 6 units (of
+  // 384) above.
+  localparam int TRIM_PROBE = 9;   // trim_cal's state PROBE
+  int probe_half = -1;
+  always @(posedge ref_clk) begin
+    if (dut.u_ctrl.u_trim.state == TRIM_MINUS && dut.u_ctrl.u_trim.meas_done) probe_half = -1;
+    if (dut.u_ctrl.u_trim.state == TRIM_PROBE && dut.u_ctrl.u_trim.meas_done)
+      probe_half = dut.u_ctrl.u_trim.half_count;
+  end
   function automatic bit move_formula();
-    int h_plus, h_minus;
+    int h_plus, h_minus, h_above;
     h_plus  = hp96;
     h_minus = hm96;
-    return int'(dut.u_ctrl.u_band.slow_half) == 63 && h_plus - h_minus > 12
-        && h_plus + h_minus - (4 * 96 - 1) > 3;
+    h_above = searched % 2 == 1 ? probe_half : int'(dut.u_ctrl.u_band.slow_half);
+    return h_above == 63 && h_plus - h_minus > 12 && h_plus + h_minus - (4 * 96 - 1) > 6;
+  endfunction
+
+  // the ladder step after a move: nearest 3 / D dV (+dV/4 under D = 24)
+  function automatic logic [2:0] moved_step();
+    return (8 * 3 <= hp96 - hm96) ? 3'b000 : 3'b100;
   endfunction
 
   // The band in use: the one the search ended on, or after a move the band
@@ -259,7 +273,7 @@ module tb_romsa_logic;
   function automatic bit preset_near(input real control, input bit moved);
     real tolerance, preset;
     preset = vsel_volts(preset_vsel);
-    if (moved) return preset_vsel == 3'b000 && control >= -0.01 && control <= lf_dv / 2.0 + 0.01;
+    if (moved) return preset_vsel == moved_step() && control >= -0.01 && control <= lf_dv / 2.0 + 0.01;
     tolerance = lf_dv / 8.0 + 2.0 * lf_dv / (hp96 - hm96 > 1 ? hp96 - hm96 : 1);
     if (preset_vsel == 3'b010 && control < preset) return 1'b1;
     return control - preset <= tolerance && preset - control <= tolerance;
@@ -571,8 +585,8 @@ module tb_romsa_logic;
       check(found < -want_control, $sformatf("band %0d locks at %0.4f V, beyond half the step to band %0d at %0.4f V",
                                              searched, found, want_band, want_control));
     // after a move the loop closes from mid; otherwise from the nearest point
-    check(want_band == want_searched || preset_vsel == 3'b000,
-          $sformatf("closed from vsel %b (mid after a move)", preset_vsel));
+    check(want_band == want_searched || preset_vsel == moved_step(),
+          $sformatf("closed from vsel %b (after a move %b)", preset_vsel, moved_step()));
     check(preset_near(control, want_band != want_searched),
           $sformatf("closed from %0.4f V, the ladder step nearest the lock control %0.4f V", vsel_volts(preset_vsel), control));
     check(control - want_control < 0.01 && want_control - control < 0.01,
