@@ -286,10 +286,11 @@ LOCK_KEYS = ("locked", "lock_us", "band", "trim", "trim_fail", "band_fail", "wal
 
 
 def lock_runs(sim, params, folder, n_list=N_LIST):
-    """model.sim.lock for every N, in one work folder (the model is built
-    once there; each run's log is kept as run_nN.log); raises SimError with
-    the reason on a run that fails, does not lock, or whose band search
-    failed."""
+    """model.sim.lock for every N, in one work folder (the model is the one
+    build of `make model-build`, build/model-build; each run's log is kept as
+    run_nN.log); raises SimError with the reason on a run that fails, does
+    not lock, whose band search failed, or when that build is missing or
+    older than its sources."""
     out = {}
     work = Path(folder)
     work.mkdir(parents=True, exist_ok=True)

@@ -12,8 +12,8 @@ runs C5 and C6 and committed with their generator, model/fit_{tt,ss,ff}.params).
 offset, the runs are (a fixed list, no randomness):
 
   auto       the logic's own sequence (band search, trim, the loop closed at
-             the trim point nearest the lock control), the frequency error at
-             closing of whichever sign that leaves;
+             the preset ladder's step nearest the lock control), the
+             frequency error at closing of whichever sign that leaves;
   fast/slow  BAND and TRIM manual (CTRL.band_manual and trim_manual) in
              the band just faster (fast: the ring above N x 250 MHz at
              vc = 0, so the loop must slow it) and the band just slower
@@ -22,7 +22,7 @@ offset, the runs are (a fixed list, no randomness):
              trim's two windows at +-dV (keeping the written code) and
              either refuses the band with band_fail, when its counts place
              the lock control past a trim point, or closes the loop from the
-             trim point nearest the lock control.  These give both signs of
+             ladder step nearest the lock control.  These give both signs of
              frequency error at every corner and N by construction, through
              the logic's own registers, with the whole start-up (reset, APB,
              warm-up, closing, lock monitor) as the product runs it; a start

@@ -29,9 +29,12 @@ TYPICAL = CASES / "model_tt_typical.txt"
 LOCK_LIMIT_US = 3.0          # lock time, reset release to the lock flag
 
 
-def traces_agree(a, b, rel=1e-4):
+def traces_agree(a, b, rel=1e-4, floor=1e-15):
     """Two per-cycle traces with the same lines, each number within REL of
-    the other's (relative to the larger; a zero must stay zero)."""
+    the other's (relative to the larger) or within FLOOR of it: a phase one
+    cycle larger rounds differently, and where the phase error passes near
+    zero (0.17 ps at N = 16 on the typical file) that is 3e-17 s, a larger
+    share of it than REL; 1e-15 is a femtosecond of phase, a femtovolt."""
     la, lb = a.splitlines(), b.splitlines()
     if len(la) != len(lb):
         return False
@@ -46,7 +49,7 @@ def traces_agree(a, b, rel=1e-4):
                 if u != v:
                     return False
                 continue
-            if abs(u - v) > rel * max(abs(u), abs(v)):
+            if abs(u - v) > max(rel * max(abs(u), abs(v)), floor):
                 return False
     return True
 

@@ -654,7 +654,7 @@ module tb_romsa_logic;
   endtask
 
   // near: a band whose lock control lies within the trim points, BAND
-  // manual and TRIM automatic: it locks, from the trim point nearest its
+  // manual and TRIM automatic: it locks, from the ladder step nearest its
   // lock control, with the trim's code.
   task automatic band_manual_near(input int n_value, input int near);
     int  band_read, trim_read, status, rho_target, delta2;

@@ -115,21 +115,21 @@ takes NDIV one reference cycle after a start, with locked already low and
 the divider held in reset; 4 cycles of bias and ring start; the band search
 (BAND automatic) holds the filter at Vc = 0 (hold = 1, vsel = 000) and runs
 4 steps of 24 cycles (a 16-cycle window) and one of 40 (32 cycles, bit 0),
-138 cycles with its hand-over, plus one step of 40 when the band found is
-odd and the band above read within 1/32 of f on its 16-cycle window (below);
-the trim (TRIM automatic, and with BAND manual whatever TRIM says) counts
+138 cycles with its hand-over; the trim (TRIM automatic, and with BAND manual whatever TRIM says) counts
 96 cycles at +dV and at -dV (116 cycles a window with its settling and
-read-out); with TRIM automatic, no band move, and the two counts under 10
+read-out), and where the band move needs it, 32 cycles of the band above at
+mid (its probe, 52 cycles, below); with TRIM automatic, no band move, and the two counts under 10
 half counts apart, it counts both again over 192 cycles (212 cycles a
 window, 1.70 µs for the pair: PR-5, and see doc/trim.md for what that costs
 the lock time), and takes the code from those; it then leaves the filter
 held at the ladder step nearest the lock control the first two counts
 place, x = (4W - 1 - S) / D in units of dV with S = h+ + h- and D = h+ - h-
 (W = 96, half counts h below), the step nearest x (midpoints at -7/8,
--5/8, -3/8, -1/8, +1/8, +3/8 and +3/4), mid after a band move and with no
-gain (D <= 0); the loop closes (hold = 0) from there, 9 cycles after the
-last window from -dV (where it already is) and 17 from any other step
-(the filter's hold settles in 16); fll_en rises half a reference cycle
+-5/8, -3/8, -1/8, +1/8, +3/8 and +3/4); after a band move the step nearest
+3/D (+dV/4 for D under 24), and mid with no gain (D <= 0); the loop closes
+(hold = 0) from there, 9 cycles after the last window where the filter
+already is (-dV, or mid after a probe) and 17 from any other step (the
+filter's hold settles in 16); fll_en rises half a reference cycle
 after the divider's release (a falling-edge flop), so the PFD's first
 reference pulse meets a released divider; fll_en falls with hold.
 
@@ -156,7 +156,9 @@ the lock monitor (locked and its quiet count to 0); en and n stay. It is
 released two reference edges after the reference moves again, and sets
 STATUS.ref_lost on those edges; with auto-relock the sequence then reruns.
 A watchdog cycle is 4.6 ns at 3.5 GHz, so locked falls about 11 cycles,
-50 ns, after the last reference edge (100 ns allowed); at the fastest
+50 ns, after the last reference edge (100 ns allowed; in the logic bench,
+tt fit, N = 16, about 4 GHz, 42.4 to 43.2 ns: `signoff sim
+signoff/romsa.toml logic -j 1`, 2026-12-22 03:39 UTC); at the fastest
 band (12.5 GHz at ff's window end) it is 1.3 ns, so a reference period 1 %
 long spans at most 4 of the 8. It does not trip at start-up (armed by the
 sequence), in IDLE, with the divider held (it does not use div_clk), or
@@ -170,22 +172,25 @@ already has, in half counts h (2C + 1 with no divided edge in a window's last
 half cycle, 2C with one):
 - B + 1's own 32-cycle count at Vc = 0 read 63 (half counts), so it runs 0
   to 1/64 of N x f_ref slow at mid. Where B is even, bit 0's trial was
-  B + 1; where B is odd, B + 1 was tried on a 16-cycle window (1/32 of f a
-  half count), and the search measures it again on 32 cycles when that
-  window read 31 (40 cycles, only then; no move otherwise);
+  B + 1. Where B is odd, B + 1 was tried on a 16-cycle window (1/32 of f a
+  half count); when that read 31 and the two conditions below hold, the
+  trim probes B + 1 at mid on 32 cycles after its windows (52 cycles with
+  the filter's settling) and moves back to B if the probe reads less;
 - the trim's chord h+ - h- on band B exceeds 12, so that 1/64 of f lies
   within dV/2 of control on it (the ring's gain holds there; above dV/2 it
   falls to 0.75 of the chord and beyond dV to 0.2 to 0.4);
-- h+ + h- - (4 x 96 - 1) > 3: band B runs above the target at mid by more
-  than 3/384 of f, the middle of B + 1's 1/64, so B + 1 is the nearer.
+- h+ + h- - (4 x 96 - 1) > 6: band B runs above the target at mid by more
+  than 6/384 of f, B + 1's whole 1/64, so B + 1 is the nearer for certain
+  (with 6 or less and a chord over 12 half counts, B lies within dV/2 of
+  mid, where the ring's gain holds: doc/notes/logic-limits.md).
 
 The band step is 2.6 to 6.6 % of f over the corners' bands that reach 3.5
 to 4.5 GHz (fits of run C6), so the rule measures both sides rather than
 holding a fixed half step. On a move, BAND changes to B + 1 as the trim's
-last window closes, the filter is held at Vc = 0 (B + 1's lock control lies
-between mid and dV/2), and the loop closes 16 cycles later, as after any
-change of ladder step; the trim code stays the one the chord of band B
-gives. Band 31 is never passed (a search that ends there has failed:
+last window closes (or its probe starts), the filter is held at the ladder
+step nearest 3/D, the middle of B + 1's range 0 to 6/D (+dV/4 for D under
+24), and the loop closes 16 cycles later, as after any change of ladder
+step; the trim code stays the one the chord of band B gives. Band 31 is never passed (a search that ends there has failed:
 band_fail). A manual band is kept as written, or refused (below).
 
 Reach (rtl/trim_cal.sv, CR-8). With W = 96 cycles a window and the half
@@ -199,9 +204,8 @@ BAND manual or automatic (range_fail, STATUS.band_fail, the sequence
 stops as after a failed search). A band past -dV is refused only with BAND
 manual: the automatic search's band lies at most a band step below mid,
 and at ss the band step is about 2 dV, so on the committed fits the
-automatic start at ss N = 14 and 18 (and tt N = 18, tt ring x0.94 N = 14)
-lies past -dV in normal operation and locks from -dV
-(doc/notes/logic-limits.md). After a band move the check is not made (the
+automatic start at ss N = 14 and 18 lies past -dV (-1.31 and -1.11 dV) in
+normal operation and locks from -dV (doc/notes/logic-limits.md). After a band move the check is not made (the
 move's rule places B + 1 within dV/2).
 
 Manual band (CTRL.band_manual; rtl/trim_cal.sv, rtl/seq.sv). A start with

@@ -310,13 +310,13 @@ review asks 14 and 18; 16 is its failing case), lock offset pfd_offset and
 three ways to close the loop and 16 ring start phases each (+ring_p0 = j/16,
 which moves the ring's phase at the divider's release over a ring period,
 the first divided edges so landing all around the dead zone):
-- auto: the logic's own start (band search, trim, closing at the trim
-  point nearest the lock control);
+- auto: the logic's own start (band search, trim, closing at the preset
+  ladder's step nearest the lock control);
 - fast, slow: BAND and TRIM manual (CTRL 0x1B) in the band just faster,
   and just slower, than N × 250 MHz at vc = 0, at the trim code the
   automatic run chose: the logic runs the trim's two windows (keeping that
   code), refuses the band with band_fail when its counts place the lock
-  control past ±dV, and otherwise closes the loop from the trim point
+  control past ±dV, and otherwise closes the loop from the ladder step
   nearest the lock control. Both signs of frequency error at every corner
   and N, through the logic's own registers and its whole start-up (a
   step-bench start state would skip the logic that "locked" and
@@ -335,7 +335,10 @@ either reading is accepted. One line a run, then `dr2_runs`, `dr2_parked`,
 `dr2_late`, `dr2_check`, `dr2_off_grid`, `dr2_refused`,
 `dr2_wrong_refusal`, `dr2_not_refused`, `dr2_slowest_us`, the runs by the
 sign of the frequency error at closing and the runs neither ok nor refused
-by mode. A run that fails to build or run stops the sweep with its reason
+by mode, and `dr2_slowest_acquire_cycles` (reference cycles from the
+loop's closing to locked; ACQUIRE's time-out is twice it). It runs the
+build of `make model-build` and stops without it, or with one older than
+its sources. A run that fails to run stops the sweep with its reason
 (exit 1). Known answers of its pieces: tests/test_model_sweep.py.
 
 Run (C6 fits, `python3 model/sweep.py --workdir build/h5/sweep`,
@@ -366,6 +369,21 @@ start; ss N = 14's fast band 8, 4 mV past −dV, at every start; tt N = 14's
 slow band 16, 1.4 mV inside +dV, at 9 of 16 start phases. The cause, the
 fix and the run before it: the note "DR-2 on the model: a manual band whose
 lock control lies past the trim points".
+
+Run on the committed fits (model/fit_{tt,ss,ff}.params) with the logic of
+the preset ladder, the 16/32-cycle search windows, the probe of the band
+above an odd band and the automatic reach check (`make model-sweep`,
+Verilator, 2026-12-22 03:30:37 to 03:31:47 UTC, 70 s wall, one core):
+1296 runs; dr2_parked 0, dr2_late 0, dr2_check 0, dr2_off_grid 0,
+dr2_wrong_refusal 0, dr2_not_refused 0, dr2_failed_auto / fast / slow
+0 / 0 / 0; dr2_refused 240, all manual bands out of reach by the table (tt
+N = 18 fast band 9, ss N = 14 fast band 8, ss N = 16 slow band 7, ss N = 18
+fast band 4 and slow band 5, 48 of 48 each); no automatic start refused;
+dr2_slowest_us 2.466 (automatic 2.042 to 2.438 µs, fast 1.514 to 1.774,
+slow 1.406 to 2.466); dr2_slowest_acquire_cycles 351 (ff N = 18, slow band,
+lock offset +10 ps; the slowest automatic start 179 cycles, ss N = 14),
+which sets ACQUIRE's time-out at 702 cycles (rtl/romsa_ctrl.sv); frequency
+error at closing > 0 / < 0: 960 / 96.
 
 For a C++ harness (bring-up): build romsa_model (not the bench) with
 `verilator --cc --exe --build --timing --build-jobs 1 --timescale 1ps/1fs
