@@ -83,3 +83,16 @@ stand-in's "no Kvco" case: band 15 lies within half a count of N = 16's
 target, so a ring without gain read slow even at +dV on 96 cycles and was
 refused (band_fail) where the case wants trim_fail; the stand-in now runs
 that case 0.3 % fast.
+
+**The loop's figures on this logic.** Bandwidth and peaking after trim at
+the band and code the logic chose, N = 14..18, ring table unscaled:
+
+- tt, the model bench refitted from transistors (`signoff sim
+  signoff/romsa.toml model --corner tt -j 1`, 2026-12-22 03:40:35 to
+  03:50:53 UTC, 10.3 minutes wall and CPU): bw_mhz 8.032 (8.032 to 10.916
+  over N), peaking_db 1.237, lock_us 2.426, trim_margin_codes 7;
+- ss and ff, benches/model.py's figures_at on the committed fits (hand
+  runs, 03:28 to 03:32 UTC): ss 8.562 to 9.039 MHz, peaking at most
+  0.955 dB; ff 9.978 to 10.892 MHz, at most 1.437 dB.
+
+Before the probe (item 2) tt N = 18 gave 6.16 MHz; with it, 8.25.
