@@ -5,7 +5,8 @@
 // held open, then closes the loop and waits for the lock monitor. CTRL's
 // manual bits are taken at the start, like NDIV. A band whose lock control
 // lies past a trim point ends the sequence as a failed search does
-// (range_fail), with BAND manual or automatic. ACQUIRE gives up after
+// (range_fail): past either with BAND manual, past +dV in the automatic path
+// (trim_cal says why). ACQUIRE gives up after
 // ACQUIRE_LIMIT cycles (acquire_fail, no retry). busy covers the run up to
 // lock or a failure, and the cycle a start is taken; clearing enable stops
 // it.
