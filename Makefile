@@ -43,7 +43,7 @@ model-build:
 	$(PYTHON) model/sim.py --build
 	$(PYTHON) benches/logic.py --build
 
-model-sweep:
+model-sweep: model-build
 	$(PYTHON) model/sweep.py --workdir build/model-sweep $(SWEEP_PARAMS)
 
 unit:
