@@ -11,14 +11,14 @@
 * The band code also times the PFD's dead zone (D about T_vco/4).
 * The pump's bias is the gm's ibcp line, a copy of its trimmed stage-2 tail.
 * Ports: ref en ph0p ph0n band4 band3 band2 band1 band0 trim4 trim3 trim2
-*        trim1 trim0 hold vsel1 vsel0 fll_en div_clk fll_active vcp vcn vdd vss
+*        trim1 trim0 hold vsel2 vsel1 vsel0 fll_en div_clk fll_active vcp vcn vdd vss
 .subckt loop_core ref en ph0p ph0n band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0
-+ hold vsel1 vsel0 fll_en div_clk fll_active vcp vcn vdd vss
++ hold vsel2 vsel1 vsel0 fll_en div_clk fll_active vcp vcn vdd vss
 Xcgm  en ibias_gm ibias_cpx ibias_pul vdd vss cgm_bias
 Xpul  ref en pulse pulseb vdd vss pulser
 Xsam  ph0n ph0p pulse pulseb sp sn vdd vss sampler
 Xgm   sp sn trim4 trim3 trim2 trim1 trim0 ibias_gm vcp vcn ibcp vdd vss gm
-Xlf   vcp vcn hold vsel1 vsel0 vdd vss loop_filter
+Xlf   vcp vcn hold vsel2 vsel1 vsel0 vdd vss loop_filter
 Xrep  ref en pref prefb vdd vss pulser
 Xsrep vdd vdd pref prefb dsp dsn vdd vss sampler
 Xpfd  prefb div_clk fll_en band4 band3 band2 band1 band0 up dn fll_active vdd vss pfd_dz

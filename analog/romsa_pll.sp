@@ -5,8 +5,8 @@
 * band     ring capacitor band, band4..band0 (0 fastest)
 * trim     gm trim code, trim4..trim0 (Gm = Gm0 (13 + code) / 22)
 * n        divide ratio, n4..n0 (14..18)
-* hold     forces the control through the loop filter's switches; vsel1..0
-*          picks mid (00), +dV (01) or -dV (10)
+* hold     forces the control through the loop filter's switches; vsel2..0
+*          picks mid (000), +dV (001), -dV (010) or a ladder step in dV/4
 * fll_en   frequency-lock helper (dead-zone PFD and charge pump) on
 * div_rst  holds the divider
 * clk_out  CMOS output clock (the user's 30 fF)
@@ -21,9 +21,9 @@
 * path's delay less T/4 from the sampling instant.  Phases without a load
 * of their own drive a dummy buffer, so every phase sees one cml2cmos.
 .subckt romsa_pll ref en band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0
-+ n4 n3 n2 n1 n0 hold vsel1 vsel0 fll_en div_rst clk_out div_clk fll_active vdd vss
++ n4 n3 n2 n1 n0 hold vsel2 vsel1 vsel0 fll_en div_rst clk_out div_clk fll_active vdd vss
 Xcore ref en ph0p ph0n band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0
-+ hold vsel1 vsel0 fll_en div_clk fll_active vcp vcn vdd vss loop_core
++ hold vsel2 vsel1 vsel0 fll_en div_clk fll_active vcp vcn vdd vss loop_core
 Xswb  en itail vdd vss swing_bias
 Xring vcp vcn band4 band3 band2 band1 band0 itail ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vdd vss ring
 Xbout ph0p ph0n clk_out vdd vss cml2cmos

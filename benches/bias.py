@@ -2,7 +2,7 @@
 """bias bench: cgm_bias, swing_bias and loop_filter on transistors, at one corner.
 
 Run from the repository root with SIGNOFF_HEADER, SIGNOFF_NETLIST and
-SIGNOFF_DIR set (signoff sets them).  Six ngspice runs, one after another.
+SIGNOFF_DIR set (signoff sets them).  Seven ngspice runs, one after another.
 Every logic edge (en, hold, vsel) comes from a PWL source through two
 inverters of the kit's devices (2/2 then 4/4 fins) on a supply of its own.
 
@@ -20,28 +20,45 @@ inverters of the kit's devices (2/2 then 4/4 fins) on a supply of its own.
              transient at a 10 ps step stopped
              with "Timestep too small" at ff, and at 1 ps took ~4 min.)
   hold       loop_filter with hold high and a 5 uA differential current
-             pushed into vcp (out of vcn): vsel 10 (from .op), 00 at 20 ns,
-             01 at 100 ns (10 read at 19 ns, 00 at 99 ns, 01 at 169 ns:
-             settled); the current is removed at 170 ns, hold falls at
-             205 ns, Vc is read 100 ns later.
-             hold_settle_ns: the 00 -> 01 step, to within 1 mV.
+             pushed into vcp (out of vcn), vsel2 at 0: vsel 010 (from .op),
+             000 at 20 ns, 001 at 100 ns (010 read at 19 ns, 000 at 99 ns,
+             001 at 169 ns: settled); the current is removed at 170 ns, hold
+             falls at 205 ns, Vc is read 100 ns later.
+  ladder     loop_filter with hold high and no disturbance.  Operating
+             points at each vsel code: the held Vc of the eight levels, and
+             each level's error against k/4 of the +dV (001) or -dV (010)
+             level, in % of dV/4 (dV = half their difference; the model
+             takes each level as that fraction of the trim points).  Then
+             one transient a step the logic can ask, each from the operating
+             point of its first code: mid (000) and both trim points (001,
+             010) to every other code, 21 steps of 80 ns.
+             hold_settle_ns: the slowest of them to within 1 mV of its
+             target's operating point.
   leak       loop_filter .op with hold low and vcp, vcn forced at Vc = +0.3,
              0, -0.3 V about vdd/2: the current drawn from the forcing sources.
 
-Time step: at most 10 ps (20 ps on the 1 us ramp): every node here moves
-over hundreds of ps or more (cgm_bias settles in ~0.3 ns, the hold in tens
-of ns), and the simulator takes shorter steps at the edges.  Integration is
-gear: at these steps trap rings on the diode currents (+-2.5 % from one
-step to the next at tt), which gear damps, with the same settled values.
+Time step: at most 10 ps (20 ps on the 1 us ramp, 50 ps on the ladder's
+steps, whose settling at 10 ps differed by at most 0.05 ns): every node here
+moves over hundreds of ps or more (cgm_bias settles in ~0.3 ns, the hold in
+tens of ns), and the simulator takes shorter steps at the edges.
+Integration is gear: at these steps trap rings on the diode currents
+(+-2.5 % from one step to the next at tt), which gear damps, with the same
+settled values.  The hold and ladder decks take chgtol 1e-16 (the charge
+tolerance of the step control, 1e-14 by default): at the default, steps
+stopped with "Timestep too small" within 15 ps of a vsel edge (the ladder
+deck at tt, 6 of 21; the hold deck at ff, from the edge at 100 ns; reltol,
+abstol, vntol, gmin, KLU or a 10 ps step did not help).
 
 Figures (name = value): ibias_gm_ua ibias_cp_ua ibias_pul_ua ib_r_product
 settle_ns ibias_off_na startup_ok bias_power_uw swing_ir_mv
 swing_ir_err_pct (the cell farthest from the target, in % of it)
 swing_target_mv
 vc_hold_mid_mv vc_hold_pos_mv vc_hold_neg_mv vc_after_release_mv
-filter_leak_na, and for the datasheet hold_settle_ns filter_leak_mid_na
-filter_hold_power_uw filter_idle_power_uw.  Any failed run or missing
-measure exits non-zero.
+filter_leak_na hold_settle_ns ladder_err_pct (the level farthest off, in %
+of dV/4), and for the datasheet filter_leak_mid_na filter_hold_power_uw
+filter_idle_power_uw, vc_lvl_CODE_mv and ladder_err_pct_CODE of each code,
+and hold_settle_from_CODE_ns (the slowest step from 000, 001 and 010).  Any
+failed run or missing measure exits non-zero.
 """
 import re
 import sys
@@ -200,13 +217,15 @@ def deck_hold(header, netlist):
     vsel0 = f"0 0 {step(H_POS, 0, '{vdd}')}"
     hold = f"0 {{vdd}} {step(H_REL, '{vdd}', 0)}"
     dist = f"pwl(0 {DIST} {H_DOFF} {DIST} {H_DOFF + 100e-12} 0)"
-    return head(header, netlist) + f"""Vdd vddf 0 {{vdd}}
+    return head(header, netlist) + f""".option chgtol=1e-16
+Vdd vddf 0 {{vdd}}
 Vddx vddx 0 {{vdd}}
 {driver("hsrc", "hold", hold)}
+{driver("s2src", "vsel2", "0 0")}
 {driver("s1src", "vsel1", vsel1)}
 {driver("s0src", "vsel0", vsel0)}
 Idist vcn vcp {dist}
-X2 vcp vcn hold vsel1 vsel0 vddf 0 loop_filter
+X2 vcp vcn hold vsel2 vsel1 vsel0 vddf 0 loop_filter
 .tran 1p {H_END} 0 {TMAX}
 .control
 run
@@ -232,18 +251,77 @@ echo romsa_run_finished
 """
 
 
+# the ladder: vsel code -> Vc in units of dV/4 (the fixed interface)
+LADDER = {"000": 0, "001": 4, "010": -4, "011": -3, "100": 1, "101": 2, "110": -1, "111": -2}
+TRIM_CODES = ("000", "001", "010")   # the codes a step starts from: mid, +dV, -dV
+L_STEP = 2e-9        # the vsel edge in each step transient
+L_SEG = 80e-9        # each step runs this long after its edge (the limit is 64 ns)
+L_TMAX = 50e-12      # largest step of the step transients (10 ps gave the same settling +-0.05 ns)
+HOLD_BAND = 1e-3     # hold_settle: to within 1 mV of the target's operating point
+
+
+def ladder_steps():
+    """(from, to) of every step the logic can ask: from mid and from each
+    trim point to every other code."""
+    return [(a, b) for a in TRIM_CODES for b in LADDER if b != a]
+
+
+def deck_ladder(header, netlist):
+    """Operating points at every code, then one transient a step, with
+    hold high and no disturbance; each transient starts from the operating
+    point of its first code."""
+    def src(bit):
+        return (f"0 {{a{bit}*vdd}} {L_STEP} {{a{bit}*vdd}} "
+                f"{L_STEP + EDGE} {{b{bit}*vdd}}")
+    body = head(header, netlist) + f""".option chgtol=1e-16
+.param a2 = 0 a1 = 0 a0 = 0 b2 = 0 b1 = 0 b0 = 0
+Vdd vddf 0 {{vdd}}
+Vddx vddx 0 {{vdd}}
+Vh hold 0 {{vdd}}
+{driver("s2src", "vsel2", src(2))}
+{driver("s1src", "vsel1", src(1))}
+{driver("s0src", "vsel0", src(0))}
+X2 vcp vcn hold vsel2 vsel1 vsel0 vddf 0 loop_filter
+.control
+"""
+    def setp(a, b):
+        return "\n".join(f"alterparam {n}{k} = {c}" for n, code in (("a", a), ("b", b))
+                          for k, c in zip((2, 1, 0), code))
+    for code in LADDER:
+        body += f"""{setp(code, code)}
+reset
+op
+let vc = v(vcp) - v(vcn)
+echo lvl_{code} = $&vc
+"""
+    for k, (a, b) in enumerate(ladder_steps()):
+        body += f"""{setp(a, b)}
+reset
+tran 1p {L_STEP + L_SEG} 0 {L_TMAX}
+let vc = v(vcp) - v(vcn)
+wrdata step_{a}_{b}.txt vc
+echo step{k} = 1
+"""
+    body += """echo romsa_run_finished
+.endc
+.end
+"""
+    return body
+
+
 LEAK_VC = (0.3, 0.0, -0.3)
 
 
 def deck_leak(header, netlist):
     body = head(header, netlist) + """Vdd vddf 0 {vdd}
 Vh hold 0 0
+Vs2 vsel2 0 0
 Vs1 vsel1 0 0
 Vs0 vsel0 0 {vdd}
 Vp vcp 0 {vdd/2 + vcd/2}
 Vn vcn 0 {vdd/2 - vcd/2}
 .param vcd = 0
-X2 vcp vcn hold vsel1 vsel0 vddf 0 loop_filter
+X2 vcp vcn hold vsel2 vsel1 vsel0 vddf 0 loop_filter
 .control
 """
     for k, vc in enumerate(LEAK_VC):
@@ -346,12 +424,48 @@ def main():
     figs["filter_idle_power_uw"] = -r["iidle_out"] * vdd * 1e6
     w = np.loadtxt(folder / "hold_wave.txt")
     t, vc = w[:, 0], w[:, 1]
-    # 00 -> 01 step (0.1 V): settle to within 1 mV of the value 69 ns later
+    # 000 -> 001 under the 5 uA disturbance, to within 1 mV of the value 69 ns
+    # later: the step the bench judged before the ladder (a note, to compare)
     sel = t < H_DOFF - 0.5e-9
-    s1 = settle_time(t[sel], vc[sel], H_POS, r["vpos_out"], 1e-3)
-    if s1 is None:
-        raise SimError("hold: Vc never settled within 1 mV")
-    figs["hold_settle_ns"] = s1 * 1e9
+    s1 = settle_time(t[sel], vc[sel], H_POS, r["vpos_out"], HOLD_BAND)
+    notes.append("hold: 000 -> 001 with 5 uA pushed in settles to 1 mV in "
+                 + ("(never)" if s1 is None else f"{s1 * 1e9:.2f} ns"))
+
+    # --- the ladder: levels and every step
+    steps = ladder_steps()
+    want = [f"lvl_{c}" for c in LADDER] + [f"step{k}" for k in range(len(steps))]
+    r = run(deck_ladder(header, netlist), folder, "ladder", want=want)
+    lvl = {c: r[f"lvl_{c}"] for c in LADDER}
+    dv = 0.5 * (lvl["001"] - lvl["010"])
+    if not dv > 0:
+        raise SimError(f"ladder: +dV {lvl['001']:+.4f} V, -dV {lvl['010']:+.4f} V: wrong signs")
+    worst = 0.0
+    for c, k in LADDER.items():
+        figs[f"vc_lvl_{c}_mv"] = lvl[c] * 1e3
+    for c, k in LADDER.items():
+        if abs(k) == 4:
+            continue
+        ideal = abs(k) / 4 * (lvl["001"] if k > 0 else lvl["010"])
+        err = 100 * (lvl[c] - ideal) / (dv / 4)
+        figs[f"ladder_err_pct_{c}"] = err
+        if abs(err) > abs(worst):
+            worst = err
+    figs["ladder_err_pct"] = worst
+    settle = {}
+    for a, b in steps:
+        w = np.loadtxt(folder / f"step_{a}_{b}.txt")
+        s = settle_time(w[:, 0], w[:, 1], L_STEP, lvl[b], HOLD_BAND)
+        if s is None:   # still out at the end: the run's length is a lower bound
+            notes.append(f"ladder: {a} -> {b} not within 1 mV after {L_SEG * 1e9:.0f} ns")
+            s = L_SEG
+        settle[(a, b)] = s
+    for a in TRIM_CODES:
+        figs[f"hold_settle_from_{a}_ns"] = max(s for (x, _), s in settle.items() if x == a) * 1e9
+    slow = max(settle, key=settle.get)
+    figs["hold_settle_ns"] = settle[slow] * 1e9
+    notes.append("ladder: settling to 1 mV (ns), " + ", ".join(
+        f"{a}->{b} {s * 1e9:.1f}" for (a, b), s in settle.items())
+        + f"; slowest {slow[0]} -> {slow[1]}")
 
     # --- loop_filter leakage with hold low
     want = [f"leak_{s}{k}" for k in range(len(LEAK_VC)) for s in "pn"]

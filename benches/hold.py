@@ -140,7 +140,7 @@ SAVES = (".save v(x1.ph0p) v(x1.ph0n) v(x1.vcp) v(x1.vcn) v(x1.xcore.xlf.x)\n"
          "v(x1.xcore.dn) v(x1.xcore.pulse)\n"
          ".save v(fll_active) v(div_clk) v(ref) i(vdd)")
 # nodes a top-level source drives (never given an .ic from a state)
-DRIVEN = {"vdd", "vddr", "en", "rs", "hold", "vsel1", "vsel0", "div_rst", "fll_en",
+DRIVEN = {"vdd", "vddr", "en", "rs", "hold", "vsel2", "vsel1", "vsel0", "div_rst", "fll_en",
           *(f"band{i}" for i in range(5)), *(f"trim{i}" for i in range(5)),
           *(f"n{i}" for i in range(5))}
 

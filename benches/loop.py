@@ -398,7 +398,7 @@ def finfets(files, top):
 
 def core_instance(ports, band):
     """Xcore on nets named as its ports, and sources for its code inputs."""
-    known = {"ref", "en", "hold", "vsel1", "vsel0", "fll_en", "div_clk", "fll_active",
+    known = {"ref", "en", "hold", "vsel2", "vsel1", "vsel0", "fll_en", "div_clk", "fll_active",
              "vcp", "vcn", "vdd", "vss"} | {f"ph{k}{s}" for k in range(4) for s in "pn"}
     sources, nets, extra = [], [], []
     b = dict(zip([f"band{i}" for i in (4, 3, 2, 1, 0)], bits(band, 5)))

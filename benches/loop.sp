@@ -17,6 +17,7 @@ Ven en 0 {vdd}
 Vrefs refs 0 PULSE(0 {vdd} ${t_ref} 20p 20p {2n-20p} 4n)
 Rref refs ref 200
 Vhold hold 0 0
+Vvs2 vsel2 0 0
 Vvs1 vsel1 0 0
 Vvs0 vsel0 0 0
 Vfll fll_en 0 PWL(0 0 ${t_fll} 0 ${t_fll_end} {vdd})

@@ -7,6 +7,7 @@
 
 Vdd vdd 0 {vdd}
 Vhold hold 0 {vdd}
+Vs2 vsel2 0 0
 Vs1 vsel1 0 0
 Vs0 vsel0 0 {vdd}
-Xlf vcp vcn hold vsel1 vsel0 vdd 0 loop_filter
+Xlf vcp vcn hold vsel2 vsel1 vsel0 vdd 0 loop_filter
