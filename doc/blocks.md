@@ -20,9 +20,19 @@ Tracks while pulse is high, holds from pulse's falling edge (the sampling instan
 
 Zd(s) between vcp and vcn = (R + 1/sC1) || 1/sC2: R 10 k, C1 16 pF, C2 0.6 pF (zero 1 MHz, pole 27 MHz).  R runs vcp -> x, C1 x -> vcn (floating).
 
-hold high forces vcp, vcn and C1's plate x through one NMOS switch each (Sp, Sn, Sx) from two select nodes sp, sn; a mux of strong switches puts sp, sn on taps of a 6:1:1:6 ladder (vdd/2 + dV/2, vdd/2, vdd/2 - dV/2, dV = vdd/7 ~ 0.1 V):
-    vsel 01: Vc = +dV   vsel 10: Vc = -dV   vsel 00 or 11: Vc = 0, C1 empty.
-x follows sp (not vcp through R, R*C1 = 160 ns), so C1 charges directly. Only Sp, Sn, Sx touch the filter; they are lvt (a third of slvt's leakage per unit of on-conductance at 125 C) and sized so their off leakage stays near 1 nA a node at ss with a node at 0.2 V.  The mux (slvt, leaky but off the filter) and the ladder set the settling. The ladder runs only while hold is high (~0.8 mA: C1 takes 1.6-3.2 pC); hold low leaves two 120 k keepers (~3 uA) holding the taps at vdd/2, and the mux parks sp, sn on the mid tap, so each off filter switch has its gate at 0 and both terminals >= 0.2 V (Vgs <= -0.2 V).
+hold high forces vcp, vcn and C1's plate x through one NMOS switch each (Sp, Sx, Sn) from two select nodes sp, sn.  A mux of strong switches puts sp on tap +K and sn on tap -K of a resistor string, 325 : 8 x 15 : 330 Ohm between its two enable switches, whose taps sit at vdd/2 + K dV/8 (K = -4..4, dV = vdd x 120/840 = vdd/7, about 0.1 V), so the held control is Vc = K dV/4 at the common mode vdd/2:
+
+    vsel[2:0]  000   001   010   011     100    101    110    111
+    Vc         0     +dV   -dV   -3dV/4  +dV/4  +dV/2  -dV/4  -dV/2
+    K          0     4     -4    -3      1      2      -1     -2
+
+000 (mid, C1 empty), 001 and 010 (the trim points) are the codes of the two-bit filter, at the same levels, dV and common mode (99.73 mV at tt, the committed fits' value).  Why a ladder: the loop closes from the step nearest the lock control that the trim's counts predict (design review, CR-6 and PR-3).  A band the search finds is fast at mid, so its lock control lies between -dV and 0 (+dV makes the ring faster); after the logic's band move, between 0 and +dV/2.  Three bits cannot hold the nine steps of dV/4 with mid and both trim points, so +3dV/4 is the one left out.  The model takes each level as K/4 of the trim-point levels; the string gives that ratio by construction, and the bias bench prints each level's error against it (ladder_err_pct_CODE, in % of dV/4; at most 0.001 % at tt, ss and ff, against +-5 %).
+
+Decode: vsel is decoded without hold (a NAND2 predecode of vsel1, vsel0 and a NOR2 line driver a code with vsel2), so only hold moves the filter switches: with the ladder off every tap sits within 0.2 mV of vdd/2, and a mux that follows vsel then leaves the off filter switches as the mid tap did.  On release the filter switches open two stages after hold falls and the ladder turns off two stages later, so the taps stand until the switches are open.  vsel should not change in the reference cycle in which hold falls: a mux change racing the switches' opening could move C1's charge by about 2 % of the step (an estimate: some 50 ps of overlap against Sx C1 of about 3 ns at tt; not simulated).
+
+Only Sp, Sx and Sn touch the filter.  They are lvt (a third of slvt's leakage per unit of on-conductance at 125 C) and sized to the leakage limit, about 108 fins a side at ss with a node at 0.2 V: Sx 88 and Sp 16 fins on the vcp side, Sn 96.  C1's charge flows through Sx and Sn, so Sx has the fins and Sp keeps only what the gm's sub-uA current needs (about 1.1 k at tt).  The mux (slvt, 512 fins a switch, leaky but off the filter) and the string set the rest of the path: at ss, Sx 0.25 k, Sn 0.16 k, the mux 0.05 k and the string 0.12 k between the trim points' taps (operating points with 100 uA pushed through, 2026-12-22).  The string draws 0.83 mA (tt) only while hold is high; hold low leaves two 120 k keepers (about 3 uA) holding the taps at vdd/2.  That current is the least the settling allows: with the string's resistance scaled up 1.5 times (0.55 mA) the +dV -> -dV step took 63.6 ns at ss, and at twice (0.42 mA) 69.9 ns, against the logic's 16-cycle wait of 64 ns.
+
+Settling under hold, to within 1 mV of each code's operating point, over every step the logic can ask (mid and both trim points to every other code, 21 steps; the bias bench's ladder deck): the slowest is the trim step +dV -> -dV, 37.5 ns at tt, 57.4 ns at ss and 22.8 ns at ff; steps from mid take at most 32.7, 49.7 and 19.9 ns (`signoff sim signoff/romsa.toml bias --corner C -j 1`, commit 20565d8, 2026-12-22 03:29 to 03:34 UTC).  The held levels at ss and ff are 92.87 and 105.53 mV for dV.  Filter leakage with hold low: 0.19, 0.96 and 0.30 nA at tt, ss and ff (the same runs).
 
 ## cml2cmos
 
