@@ -122,10 +122,9 @@ Cdp dp 0 {WIRE}
 
 
 def deck_bias_en(header, netlist):
-    # abstol 1e-14: with en low the bias carries only fA-pA leakage, and at
-    # ff (-40 C) the .op does not converge at the default 1 pA.
-    return head(header, netlist) + f""".option abstol=1e-14
-Vdd vddb 0 {{vdd}}
+    # default abstol (1 pA): its off currents agree with 1e-14's to 3 digits
+    # at tt, ss and ff, and 1e-14 stopped the ss-cold crossing's operating point
+    return head(header, netlist) + f"""Vdd vddb 0 {{vdd}}
 Vddx vddx 0 {{vdd}}
 {driver("ensrc", "en", f"0 0 {T_EN} 0 {T_EN + 20e-12} {{vdd}}")}
 {bias_loads()}
