@@ -2,7 +2,7 @@
 """bias bench: cgm_bias, swing_bias and loop_filter on transistors, at one corner.
 
 Run from the repository root with SIGNOFF_HEADER, SIGNOFF_NETLIST and
-SIGNOFF_DIR set (signoff sets them).  Seven ngspice runs, one after another.
+SIGNOFF_DIR set (signoff sets them).  Eight ngspice runs, one after another.
 Every logic edge (en, hold, vsel) comes from a PWL source through two
 inverters of the kit's devices (2/2 then 4/4 fins) on a supply of its own.
 
@@ -34,17 +34,21 @@ inverters of the kit's devices (2/2 then 4/4 fins) on a supply of its own.
              010) to every other code, 21 steps of 80 ns.
              hold_settle_ns: the slowest of them to within 1 mV of its
              target's operating point.
+  rise       hold rises with vsel 000 and C1 charged to Vc = +-0.3 V (the
+             window's ends, as at a relock): hold_rise_settle_ns, to within
+             1 mV of mid (for the datasheet; the logic waits 16 cycles
+             after hold rises as after a vsel change).
   leak       loop_filter .op with hold low and vcp, vcn forced at Vc = +0.3,
              0, -0.3 V about vdd/2: the current drawn from the forcing sources.
 
-Time step: at most 10 ps (20 ps on the 1 us ramp, 50 ps on the ladder's
-steps, whose settling at 10 ps differed by at most 0.05 ns): every node here
+Time step: at most 10 ps (20 ps on the 1 us ramp, 50 ps in the ladder and
+rise decks, whose settling at 10 ps differed by at most 0.05 ns): every node here
 moves over hundreds of ps or more (cgm_bias settles in ~0.3 ns, the hold in
 tens of ns), and the simulator takes shorter steps at the edges.
 Integration is gear: at these steps trap rings on the diode currents
 (+-2.5 % from one step to the next at tt), which gear damps, with the same
-settled values.  The hold and ladder decks take chgtol 1e-16 (the charge
-tolerance of the step control, 1e-14 by default): at the default, steps
+settled values.  The hold, ladder and rise decks take chgtol 1e-16 (the
+charge tolerance of the step control, 1e-14 by default): at the default, steps
 stopped with "Timestep too small" within 15 ps of a vsel edge (the ladder
 deck at tt, 6 of 21; the hold deck at ff, from the edge at 100 ns; reltol,
 abstol, vntol, gmin, KLU or a 10 ps step did not help).
@@ -57,8 +61,8 @@ vc_hold_mid_mv vc_hold_pos_mv vc_hold_neg_mv vc_after_release_mv
 filter_leak_na hold_settle_ns ladder_err_pct (the level farthest off, in %
 of dV/4), and for the datasheet filter_leak_mid_na filter_hold_power_uw
 filter_idle_power_uw, vc_lvl_CODE_mv and ladder_err_pct_CODE of each code,
-and hold_settle_from_CODE_ns (the slowest step from 000, 001 and 010).  Any
-failed run or missing measure exits non-zero.
+hold_settle_from_CODE_ns (the slowest step from 000, 001 and 010) and
+hold_rise_settle_ns.  Any failed run or missing measure exits non-zero.
 """
 import re
 import sys
@@ -308,6 +312,38 @@ echo step{k} = 1
     return body
 
 
+RISE_VC = (0.3, -0.3)  # the control when hold rises (the window's ends)
+
+
+def deck_rise(header, netlist):
+    """hold rises at L_STEP with vsel 000 and C1 charged to each RISE_VC (an
+    .ic on vcp, vcn and x): the settle to mid before the band search."""
+    body = head(header, netlist) + f""".option chgtol=1e-16
+.param vci = 0
+Vdd vddf 0 {{vdd}}
+Vddx vddx 0 {{vdd}}
+{driver("hsrc", "hold", f"0 0 {L_STEP} 0 {L_STEP + EDGE} {{vdd}}")}
+Vs2 vsel2 0 0
+Vs1 vsel1 0 0
+Vs0 vsel0 0 0
+X2 vcp vcn hold vsel2 vsel1 vsel0 vddf 0 loop_filter
+.ic v(vcp)={{vdd/2 + vci/2}} v(vcn)={{vdd/2 - vci/2}} v(x2.x)={{vdd/2 + vci/2}}
+.control
+"""
+    for k, vc in enumerate(RISE_VC):
+        body += f"""alterparam vci = {vc}
+reset
+tran 1p {L_STEP + L_SEG} 0 {L_TMAX}
+let vc = v(vcp) - v(vcn)
+wrdata rise_{k}.txt vc
+echo rise{k} = 1
+"""
+    return body + """echo romsa_run_finished
+.endc
+.end
+"""
+
+
 LEAK_VC = (0.3, 0.0, -0.3)
 
 
@@ -465,6 +501,18 @@ def main():
     notes.append("ladder: settling to 1 mV (ns), " + ", ".join(
         f"{a}->{b} {s * 1e9:.1f}" for (a, b), s in settle.items())
         + f"; slowest {slow[0]} -> {slow[1]}")
+
+    # --- hold rising from the window's ends to mid (a datasheet figure)
+    want = [f"rise{k}" for k in range(len(RISE_VC))]
+    run(deck_rise(header, netlist), folder, "rise", want=want)
+    rise = []
+    for k, vc in enumerate(RISE_VC):
+        w = np.loadtxt(folder / f"rise_{k}.txt")
+        s = settle_time(w[:, 0], w[:, 1], L_STEP, lvl["000"], HOLD_BAND)
+        rise.append(L_SEG if s is None else s)
+    figs["hold_rise_settle_ns"] = max(rise) * 1e9
+    notes.append("rise: hold rising at Vc " + ", ".join(
+        f"{vc:+.1f} V settles to mid in {s * 1e9:.1f} ns" for vc, s in zip(RISE_VC, rise)))
 
     # --- loop_filter leakage with hold low
     want = [f"leak_{s}{k}" for k in range(len(LEAK_VC)) for s in "pn"]
