@@ -32,7 +32,7 @@ Decode: vsel is decoded without hold (a NAND2 predecode of vsel1, vsel0 and a NO
 
 Only Sp, Sx and Sn touch the filter.  They are lvt (a third of slvt's leakage per unit of on-conductance at 125 C) and sized to the leakage limit, about 108 fins a side at ss with a node at 0.2 V: Sx 88 and Sp 16 fins on the vcp side, Sn 96.  C1's charge flows through Sx and Sn, so Sx has the fins and Sp keeps only what the gm's sub-uA current needs (about 1.1 k at tt).  The mux (slvt, 512 fins a switch, leaky but off the filter) and the string set the rest of the path: at ss, Sx 0.25 k, Sn 0.16 k, the mux 0.05 k and the string 0.12 k between the trim points' taps (ngspice operating points of the filter alone, code 001, with 100 uA pushed through, 2026-12-22 about 03:25 UTC).  The string draws 0.83 mA (tt) only while hold is high; hold low leaves two 120 k keepers (about 3 uA) holding the taps at vdd/2.  That current is the least the settling allows: with the string's resistance scaled up 1.5 times (0.55 mA) the +dV -> -dV step took 63.6 ns at ss, and at twice (0.42 mA) 69.9 ns, against the logic's 16-cycle wait of 64 ns (ngspice on the bench's ladder deck, 2026-12-22 about 03:14 UTC; the note "loop_filter: the trim step settled in 65 ns at ss against 64").
 
-Settling under hold, to within 1 mV of each code's operating point, over every step the logic can ask (mid and both trim points to every other code, 21 steps; the bias bench's ladder deck): the slowest is the trim step +dV -> -dV, 37.5 ns at tt, 57.4 ns at ss and 22.8 ns at ff; steps from mid take at most 32.7, 49.7 and 19.9 ns (`signoff sim signoff/romsa.toml bias --corner C -j 1`, commit 1ad7361, 2026-12-22 03:40 to 03:45 UTC, 1.4 to 1.8 minutes a corner).  The held levels at ss and ff are 92.87 and 105.53 mV for dV.  Filter leakage with hold low: 0.19, 0.96 and 0.30 nA at tt, ss and ff (the same runs).
+Settling under hold, to within 1 mV of each code's operating point, over every step the logic can ask (mid and both trim points to every other code, 21 steps; the bias bench's ladder deck): the slowest is the trim step +dV -> -dV, 37.5 ns at tt, 57.4 ns at ss and 22.8 ns at ff; steps from mid take at most 32.7, 49.7 and 19.9 ns; hold rising at Vc = +-0.3 V (a relock from the window's ends) settles to mid in 29.4, 48.1 and 16.7 ns (`signoff sim signoff/romsa.toml bias --corner C -j 1`, commit fb1e213, 2026-12-22 03:48 to 03:55 UTC, 1.9 to 2.4 minutes a corner with the machine loaded).  The held levels at ss and ff are 92.87 and 105.53 mV for dV; at the crossing ss, -40 C, 0.665 V with fast passives, 91.59 mV, the trim step 46.3 ns and the hold's rise 41.3 ns (03:57 to 03:59 UTC).  Filter leakage with hold low: 0.19, 0.96 and 0.30 nA at tt, ss and ff (the same runs).
 
 ## cml2cmos
 
