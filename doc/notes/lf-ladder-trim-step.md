@@ -22,7 +22,7 @@ part.  Sx and Sn cannot grow: the leakage limit (1 nA at ss, a node at
 so its leakage, 0.96 nA at ss); Sp carries only the gm's sub-uA current
 and C2's charge.  The mux doubled to 512 fins a switch (off the filter
 nodes, so no leakage cost; its line drivers doubled with it).  Variants
-of the step alone at ss (ngspice on the bench's ladder deck, 03:20 UTC):
+of the step alone at ss (ngspice on the bench's ladder deck, about 03:14 UTC):
 
 | variant | +dV -> -dV at ss |
 |---|---|
