@@ -455,12 +455,34 @@ def measure_lf_dv(header, netlist, folder, vdd):
     return v["dv_pos"], v["dv_neg"]
 
 
+# The gm table's node floor, and the one it runs again with when an operating
+# point fails: at ss, -40 C and 0.665 V (the ss-cold crossing with slow
+# passives) code 10's sweep found no operating point at 1e11 Ohm, and found
+# it at 1e9 (0.35 nA a node at vdd/2, against the gm's 5 uA tails).
+GM_RSHUNT = 1e11
+GM_RSHUNT_RETRY = 1e9
+
+
 def measure_gm(header, netlist, folder, vdd, vin, cm, amp):
+    """The gm table (gm_table_at) at the floor GM_RSHUNT; where an operating
+    point fails there, once more at GM_RSHUNT_RETRY, saying so."""
+    try:
+        return gm_table_at(header, netlist, folder, vdd, vin, cm, amp, GM_RSHUNT)
+    except ngspice.SimError as err:
+        if "timestep too small" not in str(err).lower():
+            raise
+        print(f"# fit: gm_table found no operating point with rshunt {GM_RSHUNT:g} Ohm; "
+              f"run again with {GM_RSHUNT_RETRY:g} Ohm", flush=True)
+        return gm_table_at(header, netlist, folder, vdd, vin, cm, amp, GM_RSHUNT_RETRY)
+
+
+def gm_table_at(header, netlist, folder, vdd, vin, cm, amp, rshunt):
     """DC sweep of the gm at every trim code (benches/model/gm_table.sp, five
     trim bits) and the pump's currents on the gm's ibcp line at that code.  Returns ({code: (g, isat)}, {code: offset},
     {code: (i_up, i_dn)})."""
     lines = [_fill(DECKS / "gm_table.sp", HEADER=header, NETLIST=netlist, VIN=f"{vin:.6f}",
-                   CM=f"{cm:.6f}"), ".control", "set wr_singlescale", "set wr_vecnames"]
+                   CM=f"{cm:.6f}", RSHUNT=f"{rshunt:g}"), ".control", "set wr_singlescale",
+             "set wr_vecnames"]
     want = []
     for code in CODES:
         lines += [f"alter vt{b} dc = {vdd if (code >> b) & 1 else 0.0}" for b in range(5)]

@@ -43,5 +43,7 @@ Vcpn cpn 0 @CM@
 * in benches/pfd_cp.py
 .nodeset v(xcgm.ng)=0.3
 * the DC sweep at ff stalled inside the sweep at a mid code (a slice's node
-* switching) with the default 50 iterations a point; 500 converge
-.option rshunt=1e11 gmin=1e-15 itl2=500
+* switching) with the default 50 iterations a point; 500 converge.  The floor
+* is @RSHUNT@ Ohm: 1e11, or 1e9 where fit.py runs the deck again after an
+* operating point that failed (ss at -40 C and 0.665 V, code 10)
+.option rshunt=@RSHUNT@ gmin=1e-15 itl2=500

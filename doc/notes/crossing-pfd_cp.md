@@ -63,3 +63,16 @@ passives, the pump's 16.9 µA against the gm's saturated output of 150 to
   flavour chosen at both, or a stacked switch with the middle node held to
   the output's voltage while off), and recentre the ratio window so that
   ff hot with slow passives stays under 110.
+
+**Run of 2026-12-22 (make crossings on the blocks of commit 6f61732, 03:00 to
+04:22 UTC).** The bench now tunes its own ring (CR-10), but it measured
+nothing at any of the four crossings:
+- ss, −40 °C, 0.665 V (both passive cases): the DC deck (dc.sp) found no
+  operating point; ngspice names node xcgm.enb, cgm_bias's enable inverter.
+  The model bench's gm table stopped the same way at ss −40 °C with slow
+  passives, at trim code 10 only, and found its point with every node's floor
+  at 1 GOhm instead of 100 GOhm (model/fit.py runs it again so, and says so).
+  The same retry is the likely mend here; not made.
+- ff, 125 °C, 0.665 V (both cases): the divider path's transient (divpath.sp)
+  found no initial point (node ip14), the cml2cmos latch start described
+  above; not mended.
