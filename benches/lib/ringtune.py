@@ -45,10 +45,11 @@ swing(header, netlist, folder, band, vcs, period_hint, ...) -> list of dict
     One run of one band stepping through VCS, each read after ten periods
     there (the ring bench's swing against control).
 
-Every point is its own short ngspice run (benches/ringtune.sp, trap, a 2 ps
-step, or less to keep 50 steps a period; a run that stops with "Timestep
-too small", as every one did at ff, -40 C, is run again at half the step,
-and the rest of the call keeps that step).  The first point at each control starts from an operating point with
+Every point is its own short ngspice run (benches/ringtune.sp, trap, the
+corner's step, ngspice.corner_step: 2 ps at tt and ss, 1.5 ps at ff, or
+less to keep 50 steps a period; a run that stops with "Timestep too
+small", as every one did at ff, -40 C, with 2 ps, is run again at half the
+step, and the rest of the call keeps that step).  The first point at each control starts from an operating point with
 a kicked ring and reads its second period (the first is up to 0.35 % slow
 at the window's high end, the second within 0.005 % of a 7 ns run); its
 first reference edge comes 50 ps in, so the sampler's kick falls in the
@@ -269,14 +270,32 @@ DRIVEN = ("vdd", "vddl", "en", "vcp", "vcn", "ref", "refs", "band0", "band1", "b
           "band3", "band4", "trim0", "trim1", "trim2", "trim3", "trim4")
 
 
+PLATE = re.compile(r"^xr\.xd\d\.[xy][pn](\d)$")
+
+
+def plate_guess(names, band, vdd):
+    """A .nodeset for each band plate among NAMES (node names of an earlier
+    run of the same deck) at BAND: an on switch holds its plate at vss, the
+    keeper an off one at vdd.  Left to itself, the operating point of a
+    start from a running ring (every other node held by .ic) found the plates
+    only by gmin stepping, about half of a point's run time at tt; with
+    this guess it converges at once, to the same values (a ring_ends point
+    at tt, 2026-12-22 03:12 UTC: every measure alike to the last digit)."""
+    guess = {}
+    for n in names:
+        m = PLATE.match(n)
+        if m:
+            guess[n] = 0.0 if (band >> int(m.group(1))) & 1 else vdd
+    return guess
+
+
 def initial_state(band, vdd, load="loop", snapshot=None):
     """.ic values.  From the operating point: the kicked ring (phases at vdd
     and vdd - SWING) and the sampler's hold nodes.  From SNAPSHOT (every node
     of a running ring): all of it but the source-driven nodes and the band
     plates, which the operating point sets at the new BAND."""
     if snapshot:
-        ic = {n: v for n, v in snapshot.items()
-              if n not in DRIVEN and not re.match(r"xr\.xd\d\.[xy][pn]\d$", n)}
+        ic = {n: v for n, v in snapshot.items() if n not in DRIVEN and not PLATE.match(n)}
     else:
         hi, lo = vdd, vdd - SWING
         # a snapshot of the ring mode: ph0 +, ph1 +, ph2 -, ph3 -
@@ -479,7 +498,10 @@ def tune(header, netlist, folder, bands=None, vcs=(-0.3, 0.0, 0.3), name="ringtu
     # operating points, one a control value: the next point at that control
     # starts its Newton from it (about 50 iterations instead of 500 or more)
     period, rows, nodesets, snaps = {}, [], {}, {}
-    top = MAX_STEP         # lowered for the rest once a run needed a finer step
+    # the corner's step, chosen ahead (at ff every run stopped at 2 ps and
+    # took the halved 1 ps for the rest); lowered for the rest once a run
+    # needed a finer step
+    top = min(MAX_STEP, ngspice.corner_step())
     for i, (band, vc) in enumerate(snake(bands, vcs)):
         j = vcs.index(vc)
         if j not in period and period_hint and vc in period_hint:
@@ -505,6 +527,10 @@ def tune(header, netlist, folder, bands=None, vcs=(-0.3, 0.0, 0.3), name="ringtu
             # is settled
             rise, lead, tref = skip + 2, 0.95, TREF1
         nodeset = None if snap else nodesets.get(j) or next(iter(nodesets.values()), None)
+        # the plates at this band (the snapshot's and the nodeset's are another band's)
+        known = snap or nodeset
+        if known:
+            nodeset = {**(nodeset or {}), **plate_guess(known, band, vdd)}
         dump = f"{point}_all.raw"
         longer, step = 1, min(top, step_for(est / slack))
         for attempt in (1, 2, 3):
@@ -699,7 +725,7 @@ def swing(header, netlist, folder, band, vcs, period_hint, name="ring_swing", ti
     except ValueError as err:
         raise ngspice.SimError(f"{name}: {err}")
     control = [(t, vc, common(vc)) for t, vc in steps]
-    step = step_for(min(per))
+    step = min(step_for(min(per)), ngspice.corner_step())
     for attempt in (1, 2, 3):
         deck = _deck(header, netlist, load, band, vdd, control, reads, tstop, None, None,
                      step=step)
