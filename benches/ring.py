@@ -36,8 +36,14 @@ that Vc.  Runs:
      switch off more band capacitance (an off plate is the only slow node,
      an on switch settles at once), its one change that switches off more
      units; the frequency 16 ns after it (the logic counts from four
-     reference cycles after a change) and 200 ns after it.  Not run at a
-     doubled wire load, where no row reads it.
+     reference cycles after a change) and 200 ns after it.
+At a doubled wire load (wire_scale 2) the rows read f_low_ghz, f_high_ghz
+and overlap_pct only (range_low_wire2, range_high_wire2,
+band_overlap_wire2), which come from the window and run 1: runs 2, 3 and
+4 are not made there (about two fifths of the bench's time at that load,
+the drift run most of the rest), and the figures of them (band_4ghz, the
+swings, trim_dv_v, swing_*, drift_pct, cm_gain_ghz_per_v, f_4ghz_mid_ghz,
+kvco_ghz_per_v, band_step_mhz_4ghz, ring_power_mw) are not printed there.
 Prints (figures, `name = value`):
   window_low_v, window_high_v      the window's ends (Vc, V)
   window_cm_low_v, window_cm_high_v  the CMFB's common mode there
@@ -128,6 +134,35 @@ def interpolated_period(f_ends, f_mid, vc, lo, hi):
     return 1e-9 / (f_mid + (f_end - f_mid) * vc / end)
 
 
+def full_run(params):
+    """Runs 2 to 4 are made at the corner's own wire loads only (wire_scale
+    1, or none given): at a doubled load no row reads them."""
+    return params.get("wire_scale", 1.0) == 1.0
+
+
+def write_table(folder, rows):
+    """tuning.csv in FOLDER from tune ROWS, by band and control."""
+    out = Path(folder) / "tuning.csv"
+    with out.open("w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["band", "vc", "f_ghz", "swing_p_mv", "swing_n_mv", "vcm"])
+        for r in sorted(rows, key=lambda r: (r["band"], r["vc"])):
+            w.writerow([r["band"], f"{r['vc']:.4f}", f"{r['f_ghz']:.5f}",
+                        f"{r['swing_p_mv']:.2f}", f"{r['swing_n_mv']:.2f}", f"{r['vcm']:.4f}"])
+    return out
+
+
+def print_range(win, fig):
+    """The window's and run 1's figures."""
+    print(f"window_low_v = {win.low_v:.4f}")
+    print(f"window_high_v = {win.high_v:.4f}")
+    print(f"window_cm_low_v = {win.cm_low_v:.4f}")
+    print(f"window_cm_high_v = {win.cm_high_v:.4f}")
+    print(f"f_low_ghz = {fig['f_low_ghz']:.4f}")
+    print(f"f_high_ghz = {fig['f_high_ghz']:.4f}")
+    print(f"overlap_pct = {fig['overlap_pct']:.2f}")
+
+
 def main():
     start = time.time()
     header, netlist, folder = ngspice.env()
@@ -158,6 +193,16 @@ def main():
         raise ngspice.SimError(str(err))
 
     f = {(r["band"], r["vc"]): r["f_ghz"] for r in ends}
+    if not full_run(p):
+        # wire loads doubled: the rows read the range figures only
+        write_table(folder, ends)
+        print_range(win, fig)
+        a, b = fig["least_pair"]
+        print(f"# note: wire_scale {p.get('wire_scale')}: the window and the band ends only "
+              f"(no row reads runs 2 to 4 here); least overlap between bands {a} and {b}; band "
+              f"0 spans {f[(0, lo)]:.3f}..{f[(0, hi)]:.3f} GHz, band 31 "
+              f"{f[(31, lo)]:.3f}..{f[(31, hi)]:.3f} GHz; wall time {time.time() - start:.0f} s")
+        return 0
     mid = {b: 0.5 * (f[(b, lo)] + f[(b, hi)]) for b in range(32)}
     guess = min(range(32), key=lambda b: abs(mid[b] - 4.0))
     near = [b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 31]
@@ -198,30 +243,14 @@ def main():
     cm_gain = (f_cm[1]["f_ghz"] - f_cm[0]["f_ghz"]) / (2 * CM_STEP)
 
     # the drift run: the one change of the pair that switches off more band
-    # units, and only at the corner's own wire loads (no wire x2 row reads
-    # it; the run is most of the bench's time)
+    # units (the run is most of the bench's time)
     low, high = drift_pair(b4)
     if off_capacitance(high, low) > off_capacitance(low, high):
         low, high = high, low
-    drift = None
-    if p.get("wire_scale", 1.0) == 1.0:
-        drift = ringtune.drift(header, netlist, folder, low, high, win.cm(0.0), back=False)
+    drift = ringtune.drift(header, netlist, folder, low, high, win.cm(0.0), back=False)
 
-    out = Path(folder) / "tuning.csv"
-    with out.open("w", newline="") as fh:
-        w = csv.writer(fh)
-        w.writerow(["band", "vc", "f_ghz", "swing_p_mv", "swing_n_mv", "vcm"])
-        for r in sorted(ends + centre + swing, key=lambda r: (r["band"], r["vc"])):
-            w.writerow([r["band"], f"{r['vc']:.4f}", f"{r['f_ghz']:.5f}",
-                        f"{r['swing_p_mv']:.2f}", f"{r['swing_n_mv']:.2f}", f"{r['vcm']:.4f}"])
-
-    print(f"window_low_v = {lo:.4f}")
-    print(f"window_high_v = {hi:.4f}")
-    print(f"window_cm_low_v = {win.cm_low_v:.4f}")
-    print(f"window_cm_high_v = {win.cm_high_v:.4f}")
-    print(f"f_low_ghz = {fig['f_low_ghz']:.4f}")
-    print(f"f_high_ghz = {fig['f_high_ghz']:.4f}")
-    print(f"overlap_pct = {fig['overlap_pct']:.2f}")
+    out = write_table(folder, ends + centre + swing)
+    print_range(win, fig)
     print(f"band_4ghz = {b4}")
     for tag, vc in (("low", lo), ("mid", 0.0), ("high", hi)):
         print(f"swing_p_mv_{tag} = {at[vc]['swing_p_mv']:.2f}")
@@ -230,10 +259,7 @@ def main():
     print(f"swing_err_pct = {err:.2f}")
     print(f"swing_min_mv = {sw_min:.2f}")
     print(f"swing_max_mv = {sw_max:.2f}")
-    if drift is not None:
-        print(f"drift_pct = {max(abs(r['drift_pct']) for r in drift):.4f}")
-    else:
-        print(f"# note: no drift run at wire_scale {p.get('wire_scale')}")
+    print(f"drift_pct = {max(abs(r['drift_pct']) for r in drift):.4f}")
     print(f"cm_gain_ghz_per_v = {cm_gain:.4f}")
     print(f"f_4ghz_mid_ghz = {at0[b4]['f_ghz']:.4f}")
     print(f"kvco_ghz_per_v = {kvco:.4f}")
@@ -249,7 +275,7 @@ def main():
         print(f"# note: band {b} swing at -dV / 0 / +dV (ph0p/ph0n, mV p-p, SET {SWING_SET * 1e3:.0f}): "
               + ", ".join(f"{r['swing_p_mv']:.1f}/{r['swing_n_mv']:.1f}" for r in swing
                           if r["band"] == b and abs(r["vc"]) <= dv + 1e-9))
-    for r in drift or []:
+    for r in drift:
         print(f"# note: band {r['from']} -> {r['to']}: {r['f_after_ghz']:.5f} GHz 16 ns after, "
               f"{r['f_settled_ghz']:.5f} GHz 200 ns after ({r['drift_pct']:+.4f} %)")
     print(f"# note: tuning table in {out}; wall time {time.time() - start:.0f} s")
