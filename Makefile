@@ -16,11 +16,19 @@ SHELL  := /bin/bash
 PYTHON ?= python3
 CFG    := signoff/romsa.toml
 
-.PHONY: all loop-tt loop-whole ring-tt plots crossings model-sweep test unit signoff clean
+.PHONY: all loop-tt loop-whole ring-tt plots pydeps crossings model-sweep test unit signoff clean
 
 all: loop-tt
 
-loop-tt:
+# The Python packages that the benches (numpy) and the plots (matplotlib)
+# import, by pip where the Python in use lacks them
+pydeps:
+	@$(PYTHON) -c 'import numpy' 2>/dev/null || \
+	    $(PYTHON) -m pip install -q --disable-pip-version-check 'numpy>=2,<3'
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || \
+	    $(PYTHON) -m pip install -q --disable-pip-version-check 'matplotlib>=3.8,<4'
+
+loop-tt: pydeps
 	$(PYTHON) tools/handrun.py loop tt --out build/hand/loop/tt
 	$(PYTHON) tools/plots.py --lock build/hand/loop/tt
 
@@ -30,7 +38,7 @@ loop-whole:
 ring-tt:
 	signoff sim $(CFG) ring --corner tt
 
-plots:
+plots: pydeps
 	$(PYTHON) tools/plots.py
 
 crossings:
