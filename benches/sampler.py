@@ -108,7 +108,12 @@ Steps:
      resistance (differential, code 9, Vc = +-0.12 V), and each seed's gm
      output current at zero input (its own offset).  AC deck
      (benches/sampler_chold.sp): hold capacitance per side, and the open
-     sampler's input capacitance.
+     sampler's input capacitance.  Not made at a doubled wire load
+     (wire_scale 2), where the one row read is static_phase_wire2
+     (spe_3sigma_ps): the 50 seeds' gm deck alone took 56 s at tt
+     (2026-12-22 03:17 UTC), and their figures (c_hold_ff, gm_us_code*,
+     gm_law_err_pct, rout_mohm, gm_rout, gm_offset_mv_3sigma,
+     sampler_offset_mv_3sigma) are not printed there.
 Start-up: the hold nodes start at ph0's crossing level (.ic without uic:
 held while the operating point is solved; otherwise they settle on leakage
 far from the input and the gm's slow common-mode loop does not recover
@@ -938,35 +943,15 @@ def main():
               f"-> {per[k]:.3f} ps (offset part 3 sigma {3 * a.std(ddof=1):.3f} ps, systematic "
               f"|mean| {abs(a.mean()):.3f} ps)", flush=True)
 
-    # ---- 6. gm DC and the AC deck ------------------------------------------------
-    vx = ring["vx"]
-    pts = []
-    for code in GM_CODES:
-        pts += [(f"ip{code}", 0.01, 0.0, code), (f"in{code}", -0.01, 0.0, code)]
-    pts += [("rp", 0.0, 0.12, TRIM_CODE), ("rn", 0.0, -0.12, TRIM_CODE)]
-    g = gm_dc(header, netlist, folder, "gm_dc", vdd, vx, ibm, pts)
-    gm_us = {c: (g[f"ip{c}_0"] - g[f"in{c}_0"]) / 0.02 * 1e6 for c in GM_CODES}
-    try:
-        law_err = gm_law_error(gm_us)
-    except ValueError as err:
-        raise SimError(f"gm DC: {err}")
-    gout = (g["rn_0"] - g["rp_0"]) / 0.24             # S, differential
-    if gout <= 0:
-        raise SimError("output conductance not positive")
-    rout = 1.0 / gout
-    go = gm_dc(header, netlist, folder, "gm_seeds", vdd, vx, ibm, [("o", 0.0, 0.0, TRIM_CODE)],
-               extra="\n".join(gm_texts), copies=[f"_s{n:02d}" for n in range(len(SEEDS))])
-    i0 = np.array([go[f"o_{j}"] for j in range(len(SEEDS))])
+    # ---- 6. gm DC and the AC deck (at the corner's own wire loads only) ----------
     off = np.asarray(shift_mid) * ks
     offset3 = abs(off.mean()) + 3 * off.std(ddof=1)
-    gmo = i0 / (gm_us[TRIM_CODE] * 1e-6) * 1e3                 # gm alone, input-referred mV
-    gm_off3 = abs(gmo.mean()) + 3 * gmo.std(ddof=1)
-    # the sampler and pulser's share: the seed's lock shift less the part its
-    # gm's own output current at Vc = 0 explains (i0 / slope)
-    sam = (np.asarray(shift_mid) + i0 / slope["mid"] * 1e12) * ks
-    sam_off3 = abs(sam.mean()) + 3 * sam.std(ddof=1)
     lag = np.array(lags) * 1e12
-    ch = chold(vx, ibm)
+    gm_figures = p.get("wire_scale", 1.0) == 1.0
+    if gm_figures:
+        gm = gm_measure(header, netlist, folder, vdd, ring["vx"], ibm, gm_texts, shift_mid,
+                        slope["mid"], ks)
+        ch = chold(ring["vx"], ibm)
 
     # ---- the check's verdict -----------------------------------------------------
     bad = []
@@ -988,17 +973,23 @@ def main():
     print(f"pulse_width_ps = {rc['pw_mid'] * 1e12:.2f}")
     print(f"t_insert_ps = {(rc['ts_mid'] - rc['tref']) * 1e12:.2f}")
     print(f"pulseb_lag_ps = {(rc['tbr_mid'] - rc['ts_mid']) * 1e12:.2f}")
-    print(f"c_hold_ff = {ch['c_hold'] * 1e15:.2f}")
+    if gm_figures:
+        print(f"c_hold_ff = {ch['c_hold'] * 1e15:.2f}")
     print(f"kick_ps = {ring['kick'] * 1e12:.3f}")
-    for code in GM_CODES:
-        print(f"gm_us_code{code} = {gm_us[code]:.4f}")
-    print(f"gm_law_err_pct = {law_err:.3f}")
-    print(f"rout_mohm = {rout * 1e-6:.3f}")
-    print(f"gm_rout = {gm_us[TRIM_CODE] * 1e-6 * rout:.2f}")
+    if gm_figures:
+        for code in GM_CODES:
+            print(f"gm_us_code{code} = {gm['gm_us'][code]:.4f}")
+        print(f"gm_law_err_pct = {gm['law_err']:.3f}")
+        print(f"rout_mohm = {gm['rout'] * 1e-6:.3f}")
+        print(f"gm_rout = {gm['gm_us'][TRIM_CODE] * 1e-6 * gm['rout']:.2f}")
     print(f"ks_mv_per_ps = {ks:.3f}")
     print(f"offset_mv_3sigma = {offset3:.3f}")
-    print(f"gm_offset_mv_3sigma = {gm_off3:.3f}")
-    print(f"sampler_offset_mv_3sigma = {sam_off3:.3f}")
+    if gm_figures:
+        print(f"gm_offset_mv_3sigma = {gm['gm_off3']:.3f}")
+        print(f"sampler_offset_mv_3sigma = {gm['sam_off3']:.3f}")
+    else:
+        print(f"# note: wire_scale {p.get('wire_scale')}: no gm or hold-capacitance decks (no row "
+              f"reads them here)")
     print(f"pulseb_lag_sigma_ps = {lag.std(ddof=1):.3f}")
     print(f"ssp_power_uw = {vdd * (-rc['isup'] + ibm) * 1e6:.2f}")
     print(f"gm_window_low_mv = {win.low_v * 1e3:.1f}")
@@ -1021,6 +1012,37 @@ def main():
         print(f"gm_cm_mv_{k} = {rc['cm_' + k] * 1e3:.2f}")
     print(f"# wall time {time.monotonic() - wall0:.0f} s")
     return 0
+
+
+def gm_measure(header, netlist, folder, vdd, vx, ibm, gm_texts, shift_mid, slope_mid, ks):
+    """Step 6's DC decks: Gm at GM_CODES and its law's error, the output
+    resistance, and the seeds' offsets (the gm alone, and the sampler's
+    share of SHIFT_MID, the seeds' lock shifts at Vc = 0 in ps)."""
+    pts = []
+    for code in GM_CODES:
+        pts += [(f"ip{code}", 0.01, 0.0, code), (f"in{code}", -0.01, 0.0, code)]
+    pts += [("rp", 0.0, 0.12, TRIM_CODE), ("rn", 0.0, -0.12, TRIM_CODE)]
+    g = gm_dc(header, netlist, folder, "gm_dc", vdd, vx, ibm, pts)
+    gm_us = {c: (g[f"ip{c}_0"] - g[f"in{c}_0"]) / 0.02 * 1e6 for c in GM_CODES}
+    try:
+        law_err = gm_law_error(gm_us)
+    except ValueError as err:
+        raise SimError(f"gm DC: {err}")
+    gout = (g["rn_0"] - g["rp_0"]) / 0.24             # S, differential
+    if gout <= 0:
+        raise SimError("output conductance not positive")
+    rout = 1.0 / gout
+    go = gm_dc(header, netlist, folder, "gm_seeds", vdd, vx, ibm, [("o", 0.0, 0.0, TRIM_CODE)],
+               extra="\n".join(gm_texts), copies=[f"_s{n:02d}" for n in range(len(SEEDS))])
+    i0 = np.array([go[f"o_{j}"] for j in range(len(SEEDS))])
+    gmo = i0 / (gm_us[TRIM_CODE] * 1e-6) * 1e3                 # gm alone, input-referred mV
+    gm_off3 = abs(gmo.mean()) + 3 * gmo.std(ddof=1)
+    # the sampler and pulser's share: the seed's lock shift less the part its
+    # gm's own output current at Vc = 0 explains (i0 / slope)
+    sam = (np.asarray(shift_mid) + i0 / slope_mid * 1e12) * ks
+    sam_off3 = abs(sam.mean()) + 3 * sam.std(ddof=1)
+    return {"gm_us": gm_us, "law_err": law_err, "rout": rout, "gm_off3": gm_off3,
+            "sam_off3": sam_off3}
 
 
 if __name__ == "__main__":
