@@ -216,6 +216,26 @@ class StepFor(unittest.TestCase):
         self.assertLessEqual(ringtune.step_for(1e-9), 2e-12)
 
 
+class Finer(unittest.TestCase):
+    def test_known_answers(self):
+        # over 1 ps: 1 ps (ff's stops at 2 ps ran at 1 ps); then half, in 0.1 ps
+        for step, want in ((2e-12, 1e-12), (1.5e-12, 1e-12), (1e-12, 0.5e-12),
+                           (0.5e-12, 0.2e-12), (0.1e-12, 0.1e-12)):
+            self.assertAlmostEqual(ringtune.finer(step), want, delta=1e-18)
+
+
+class PlateGuess(unittest.TestCase):
+    def test_band_bits(self):
+        names = ["ph0p", "xr.xd0.xp0", "xr.xd0.xn4", "xr.xd3.yp2", "xr.xd2.yn1", "xr.xd1.gps"]
+        # band 5: bits 0 and 2 on (plate at vss), 1 and 4 off (plate at vdd)
+        self.assertEqual(ringtune.plate_guess(names, 5, 0.7),
+                         {"xr.xd0.xp0": 0.0, "xr.xd0.xn4": 0.7, "xr.xd3.yp2": 0.0,
+                          "xr.xd2.yn1": 0.7})
+
+    def test_no_plates_no_guess(self):
+        self.assertEqual(ringtune.plate_guess(["ph0p", "sp"], 31, 0.7), {})
+
+
 class InitialState(unittest.TestCase):
     def test_plates_left_to_the_op(self):
         # from the kick: the eight phases and the hold nodes, no band plate

@@ -48,8 +48,8 @@ swing(header, netlist, folder, band, vcs, period_hint, ...) -> list of dict
 Every point is its own short ngspice run (benches/ringtune.sp, trap, the
 corner's step, ngspice.corner_step: 2 ps at tt and ss, 1.5 ps at ff, or
 less to keep 50 steps a period; a run that stops with "Timestep too
-small", as every one did at ff, -40 C, with 2 ps, is run again at half the
-step, and the rest of the call keeps that step).  The first point at each control starts from an operating point with
+small", as every one did at ff, -40 C, with 2 ps, is run again at a finer
+step (finer: 1 ps, then half), and the rest of the call keeps that step).  The first point at each control starts from an operating point with
 a kicked ring and reads its second period (the first is up to 0.35 % slow
 at the window's high end, the second within 0.005 % of a 7 ns run); its
 first reference edge comes 50 ps in, so the sampler's kick falls in the
@@ -277,10 +277,11 @@ def plate_guess(names, band, vdd):
     """A .nodeset for each band plate among NAMES (node names of an earlier
     run of the same deck) at BAND: an on switch holds its plate at vss, the
     keeper an off one at vdd.  Left to itself, the operating point of a
-    start from a running ring (every other node held by .ic) found the plates
-    only by gmin stepping, about half of a point's run time at tt; with
-    this guess it converges at once, to the same values (a ring_ends point
-    at tt, 2026-12-22 03:12 UTC: every measure alike to the last digit)."""
+    start from a running ring (every other node held by .ic) found the
+    plates only by gmin stepping: 132 of the 893 Newton iterations of a
+    band-ends point at tt; with this guess 6 of 767, and the same values
+    (ring bench points at tt, wire x1 and x2, 2026-12-22 03:12 and 03:54
+    UTC: every measure alike to the last digit)."""
     guess = {}
     for n in names:
         m = PLATE.match(n)
@@ -304,6 +305,15 @@ def initial_state(band, vdd, load="loop", snapshot=None):
         if load == "loop":
             ic.update({"sp": vdd - SWING / 2, "sn": vdd - SWING / 2})
     return ic
+
+
+def finer(step):
+    """The step to run again at after a run stopped with "Timestep too
+    small" at STEP: 1 ps from any step over it (at ff, -40 C, the runs that
+    stopped at 2 ps all ran at 1 ps), else half, in 0.1 ps."""
+    if step > 1e-12 + 1e-18:
+        return 1e-12
+    return max(0.1e-12, math.floor(step / 2 / 0.1e-12 + 1e-9) * 0.1e-12)
 
 
 def step_for(period):
@@ -545,11 +555,11 @@ def tune(header, netlist, folder, bands=None, vcs=(-0.3, 0.0, 0.3), name="ringtu
                 break
             except ngspice.SimError as err:
                 # a window too short for its crossings: once more, twice as
-                # long; a step the kit cannot take (seen at ff, -40 C): half
+                # long; a step the kit cannot take (seen at ff, -40 C): finer
                 if attempt < 3 and "no value for" in str(err):
                     longer *= 2
                 elif attempt < 3 and "Timestep too small" in str(err):
-                    step = math.floor(step / 2 / 0.1e-12) * 0.1e-12
+                    step = finer(step)
                     top = step
                 else:
                     raise
@@ -622,10 +632,10 @@ def drift(header, netlist, folder, low, high, vcm, name="ring_drift", timeout=No
             ngspice.run(deck, folder, name, timeout=timeout)
             break
         except ngspice.SimError as err:
-            # a step the kit cannot take: again at half, twice at most
+            # a step the kit cannot take: again finer, twice at most
             if attempt == 3 or "Timestep too small" not in str(err):
                 raise
-            step = math.floor(step / 2 / 0.1e-12) * 0.1e-12
+            step = finer(step)
     try:
         d = rawfile.read(raw)
         rows = band_drift(d["time"], d["v(ph0p)"] - d["v(ph0n)"], [t1, t2] if back else [t1])
@@ -734,12 +744,12 @@ def swing(header, netlist, folder, band, vcs, period_hint, name="ring_swing", ti
                               want=[f"{q}{k}" for k in range(len(vcs)) for q in MEASURES])
             break
         except ngspice.SimError as err:
-            # a step the kit cannot take: again at half, twice at most (at ff,
+            # a step the kit cannot take: again finer, twice at most (at ff,
             # -40 C, the control's step from the window's low end ran only at
             # 0.5 ps: build/lead/rsw, 2026-12-21)
             if attempt == 3 or "Timestep too small" not in str(err):
                 raise
-            step = math.floor(step / 2 / 0.1e-12) * 0.1e-12
+            step = finer(step)
     return [_row(res, str(k), band, vc, common(vc), vdd, name) for k, vc in enumerate(vcs)]
 
 
