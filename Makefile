@@ -1,7 +1,10 @@
 # romsa: make targets.
-#   make            the settling run at tt (ring and divider fitted at the
-#                   corner, every other block transistors; about 20 minutes)
-#                   and the lock-transient plot drawn from it
+#   make            numpy and matplotlib by pip where missing, the settling
+#                   run at tt (ring and divider fitted at the corner, every
+#                   other block transistors) and the lock-transient plot
+#                   drawn from it: 10.3 minutes on a clean clone of 24e7763
+#                   with an empty HOME, beside other runs on the 8-core
+#                   machine (2026-12-22 04:06 to 04:16 UTC)
 #   make test       everything CI runs: the tests of the project's Python, then
 #                   the whole sign-off, which must end SIGNOFF OPEN or better
 #   make loop-whole the whole transistor deck's settle at tt (about 2.7 hours)

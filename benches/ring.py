@@ -170,10 +170,17 @@ def main():
     print(f"# note: corner header {header}, vdd {p.get('vdd')}, res_scale {p.get('res_scale')}, "
           f"cap_scale {p.get('cap_scale')}, wire_scale {p.get('wire_scale')}")
     fins = finfets(netlist)
-    print(f"# note: budget 67 runs of about 2.3 ring periods, one of about 60 and two of about "
-          f"36 (about 80 ns at tt, 110 ns at ss), {fins} FinFETs, 2 ps step: 40k to 55k steps; "
-          f"then (wire_scale 1 only) the drift run, 203 ns of the ring and its buffers, about "
-          f"100k steps; 4 to 6 minutes on one thread")
+    step = ngspice.corner_step()
+    if full_run(p):
+        print(f"# note: budget 69 runs of about 2.3 ring periods, one of about 60 and two of "
+              f"about 36 (about 80 ns at tt, 110 ns at ss), {fins} FinFETs, at "
+              f"{step * 1e12:g} ps: 40k to 55k steps; then the drift run, 203 ns of the ring and "
+              f"its buffers, about {203e-9 / step / 1e3:.0f}k steps (ring-tt, 2026-12-22 03:08 "
+              f"UTC: 14 minutes on one thread beside other runs, the drift run 8 of them)")
+    else:
+        print(f"# note: budget 64 runs of about 2.3 ring periods (the band ends only), {fins} "
+              f"FinFETs, at {step * 1e12:g} ps: about 20k steps (ring-tt-after, 2026-12-22 "
+              f"04:02 UTC: 4 minutes on one thread beside other runs)")
 
     win = ringtune.window(header, netlist, folder, name="gm_window")
     lo, hi = win.low_v, win.high_v
