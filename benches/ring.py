@@ -40,10 +40,11 @@ that Vc.  Runs:
 At a doubled wire load (wire_scale 2) the rows read f_low_ghz, f_high_ghz
 and overlap_pct only (range_low_wire2, range_high_wire2,
 band_overlap_wire2), which come from the window and run 1: runs 2, 3 and
-4 are not made there (about two fifths of the bench's time at that load,
-the drift run most of the rest), and the figures of them (band_4ghz, the
-swings, trim_dv_v, swing_*, drift_pct, cm_gain_ghz_per_v, f_4ghz_mid_ghz,
-kvco_ghz_per_v, band_step_mhz_4ghz, ring_power_mw) are not printed there.
+4 are not made there (runs 2 and 3 were 142 of the 387 s of the bench at
+that load at tt, ring-tt, 2026-12-22 03:08 UTC; the drift run was already
+left out), and their figures (band_4ghz, the swings, trim_dv_v, swing_*,
+drift_pct, cm_gain_ghz_per_v, f_4ghz_mid_ghz, kvco_ghz_per_v,
+band_step_mhz_4ghz, ring_power_mw) are not printed there.
 Prints (figures, `name = value`):
   window_low_v, window_high_v      the window's ends (Vc, V)
   window_cm_low_v, window_cm_high_v  the CMFB's common mode there
