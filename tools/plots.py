@@ -9,7 +9,7 @@
                              ref cycle (loop_trace.csv written by benches/loop.py)
 
 Each input is the newest file of that name under build/ whose path names
-the tt corner, or the path given as an argument: plots.py [TUNING [TRACE]];
+the tt corner and no wire_scale, or the path given as an argument: plots.py [TUNING [TRACE]];
 `plots.py --lock [RUN_FOLDER]` draws only the lock transient, and only from a
 run that locked at tt.  The plots name the file they were drawn from.
 """
@@ -26,7 +26,11 @@ OUT = ROOT / "doc" / "plots"
 
 
 def newest(name):
-    found = [p for p in (ROOT / "build").rglob(name) if "tt" in str(p.relative_to(ROOT))]
+    # tt at the corner's own loads: a run with wire loads doubled (its
+    # folder names wire_scale; the ring bench writes only its band ends
+    # there) is not the tt plot's
+    found = [p for p in (ROOT / "build").rglob(name) if "tt" in str(p.relative_to(ROOT))
+             and "wire_scale" not in str(p.relative_to(ROOT))]
     if not found:
         raise SystemExit(f"plots: no {name} from a tt run under build/; run the bench first")
     return max(found, key=lambda p: p.stat().st_mtime)
