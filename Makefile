@@ -1,7 +1,10 @@
 # romsa: make targets.
-#   make            the settling run at tt (ring and divider fitted at the
-#                   corner, every other block transistors; about 20 minutes)
-#                   and the lock-transient plot drawn from it
+#   make            numpy and matplotlib by pip where missing, the settling
+#                   run at tt (ring and divider fitted at the corner, every
+#                   other block transistors) and the lock-transient plot
+#                   drawn from it: 10.3 minutes on a clean clone of 24e7763
+#                   with an empty HOME, beside other runs on the 8-core
+#                   machine (2026-12-22 04:06 to 04:16 UTC)
 #   make test       everything CI runs: the tests of the project's Python, then
 #                   the whole sign-off, which must end SIGNOFF OPEN or better
 #   make loop-whole the whole transistor deck's settle at tt (about 2.7 hours)
@@ -19,11 +22,19 @@ SHELL  := /bin/bash
 PYTHON ?= python3
 CFG    := signoff/romsa.toml
 
-.PHONY: all loop-tt loop-whole ring-tt plots crossings model-build model-sweep test unit signoff clean
+.PHONY: all loop-tt loop-whole ring-tt plots pydeps crossings model-build model-sweep test unit signoff clean
 
 all: loop-tt
 
-loop-tt:
+# The Python packages that the benches (numpy) and the plots (matplotlib)
+# import, by pip where the Python in use lacks them
+pydeps:
+	@$(PYTHON) -c 'import numpy' 2>/dev/null || \
+	    $(PYTHON) -m pip install -q --disable-pip-version-check 'numpy>=2,<3'
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || \
+	    $(PYTHON) -m pip install -q --disable-pip-version-check 'matplotlib>=3.8,<4'
+
+loop-tt: pydeps
 	$(PYTHON) tools/handrun.py loop tt --out build/hand/loop/tt
 	$(PYTHON) tools/plots.py --lock build/hand/loop/tt
 
@@ -33,7 +44,7 @@ loop-whole:
 ring-tt:
 	signoff sim $(CFG) ring --corner tt
 
-plots:
+plots: pydeps
 	$(PYTHON) tools/plots.py
 
 crossings:
