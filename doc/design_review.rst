@@ -400,24 +400,41 @@ Figures are of run C10, the whole sign-off on a clean clone (README), whose figu
      - Lock time has 0.2 us in hand; 9 of 59 starts exceed 3 us at the ss-
        cold crossing's bias.
      - medium
-     - 16-cycle search windows; the loop closed from a preset ladder
-       nearest the predicted lock control.
-     - Row ``lock_time`` at 2.5 us as a design target.
-     - Pending (key ``lock_margin``): 2.602 / 2.514 / 2.746 us.
+     - 16-cycle search windows (32 for bit 0); the loop closed from the
+       step of the vsel[2:0] ladder nearest the predicted lock control
+       (+dV/4 after a band move); the band above an odd band probed on 32
+       cycles, since bit 0 then never tried it; the move on an excess over
+       6 units (doc/notes/logic-limits.md).
+     - Own row ``lock_time_target`` (2.5 us, model bench, N = 14..18);
+       ``make model-sweep``; the model on a fit at the ss-cold crossing
+       with slow passives.
+     - @CR6@
    * - CR-7
      - A stopped reference leaves ``locked`` high.
      - high
-     - A ring-clocked watchdog, ``ref_lost``.
-     - Logic bench cases.
-     - Pending (key ``ref_watchdog``).
+     - A watchdog on ring_clk / 16 (a divider only presetn and en hold)
+       counts reference edges in 3-bit Gray code; 8 quiet cycles clear
+       locked, the quiet count and the sequence at once and set the sticky
+       ``ref_lost``; with auto-relock the sequence reruns when the
+       reference returns (rtl/ref_watchdog.sv).
+     - Logic bench cases: reference stopped in lock, restarted with
+       auto-relock, stopped with div_rst high, 1 % slow and fast.
+     - Built: locked and busy fall 42.4 to 43.2 ns after the last edge;
+       relock 2.280 us after it returns; no trip at +-1 % (logic bench,
+       2026-12-22 03:52 UTC; @LOGIC@).
    * - CR-8
      - No way out of a wrong band in the automatic path: no ACQUIRE time-
        out, the reach check only with BAND manual.
      - high
-     - ACQUIRE time-out with ``acquire_fail``; the reach check in both
-       paths; CTRL's manual bits taken at a start.
-     - Logic bench cases.
-     - Pending (key ``acquire_out``).
+     - ACQUIRE time-out of 702 cycles (twice the sweep's slowest
+       acquisition, 351) with the sticky ``acquire_fail`` and no retry;
+       the reach check in the automatic path past +dV; CTRL's manual bits
+       taken at a start; busy high in the cycle a start is taken.
+     - Logic bench cases (a loop that never locks, then a new start; a
+       CTRL write while busy); ``make model-sweep``.
+     - Built, but the automatic path refuses past +dV only: past -dV it
+       would refuse 8 of 30 normal tt and ss starts, since at ss the band
+       step is about 2 dV (key ``reach_auto``).
    * - CR-9
      - The sampler's 50 seed decks bias the gm by ideal sources; the ring-
        drive check runs on the mid copy only.
@@ -452,16 +469,25 @@ Figures are of run C10, the whole sign-off on a clean clone (README), whose figu
      - ``make`` on a fresh clone stops at the lock plot: nothing installs
        matplotlib.
      - low
-     - The make target installs what it imports.
+     - ``make`` and ``make plots`` install numpy and matplotlib by pip
+       where missing (target ``pydeps``).
      - A first run on a clean clone with an empty HOME.
-     - Pending (key ``first_run``).
+     - Built: ``make`` on a clean clone of 24e7763, empty HOME, 10.3
+       minutes, locked = 1, the plot drawn (2026-12-22 04:06 to 04:16 UTC;
+       doc/notes/ci-cost.md).
    * - CR-13
      - CI repeats work: the ring's tune in several benches, the Verilated
        model built seven times.
      - low
-     - Build once before the sign-off; batch the sampler's seeds.
-     - CI's time.
-     - Pending (key ``ci_repeats``).
+     - ``make model-build`` builds the Verilated model and the logic
+       bench once, before the sign-off; the benches refuse a missing or
+       stale build.  At doubled wire loads the ring and the sampler make
+       only what the stretch rows read; ring tunes at the corner's step
+       with their plates guessed.  Batching the sampler's seeds was
+       measured and saves nothing (two seeds in one deck 36.4 s against
+       14.7 + 15.0 s).
+     - CI's time (doc/notes/ci-cost.md).
+     - @CR13@
 
 Review of the changed plan
 ==========================
@@ -495,16 +521,23 @@ Review of the changed plan
    * - PR-3
      - A 1 us ACQUIRE time-out would cut the measured pull-in.
      - medium
-     - A time-out of twice the sweep's slowest acquisition; a preset
-       ladder.
-     - Logic bench; model bench.
-     - Pending (keys ``acquire_out``, ``lock_margin``).
+     - A time-out of twice the sweep's slowest acquisition (702 cycles),
+       no retry; the vsel[2:0] ladder in loop_filter: mid, +-dV, -3dV/4,
+       +-dV/4, +-dV/2 (three bits cannot hold nine levels; +3dV/4, which
+       only a manual band could ask for, is left out).
+     - Logic bench; model bench; own rows ``hold_settle`` (every step)
+       and ``ladder_ratio`` (bias bench).
+     - @PR3@
    * - PR-4
      - Sixteen-cycle search windows switch off the band move.
      - medium
-     - 16 cycles for bits 4..1, 32 for bit 0.
+     - 16 cycles for bits 4..1, 32 for bit 0; where the search ends on an
+       odd band, bit 0 never tried the band above, so the trim probes it
+       on 32 cycles.
      - Model bench bandwidth at ff, N = 16 and 18.
-     - Pending (key ``lock_margin``).
+     - Built: the move still fires at ff, N = 16 (band 22 to 23); at N =
+       18 the search ends on band 19 as before (hand runs of the model,
+       2026-12-22 03:14 to 03:25 UTC).
    * - PR-5
      - At 1.9 Gm0 one half count is +-13 % of loop gain; stage-1
        degeneration cannot reach 2 Gm0; the pump ratio reaches 125 at ss.
@@ -577,3 +610,42 @@ Faults the project's runs found after the reviews, entered the same way.
      - A run of about 190 cycles (doc/notes/loop-whole-run-length.md).
      - ``make loop-whole``, outside CI.
      - Pending (key ``loop_whole``).
+   * - OR-6
+     - The 2-bit filter's trim step (+dV to -dV) was never judged: at ss
+       it took 65.0 ns against the 64 the logic waits (bias bench on the
+       first ladder, 2026-12-22 03:11 UTC).
+     - medium
+     - Filter switches resized (Sp 16, Sx 88 fins), the mux at 512 fins;
+       ``hold_settle`` takes the worst over every step the logic can ask
+       (doc/notes/lf-ladder-trim-step.md).
+     - Own row ``hold_settle``.
+     - @OR6@
+   * - OR-7
+     - With 16-cycle search windows, a search ending on an odd band never
+       measured the band above, so the band move was lost: tt, N = 18
+       stayed in band 9 at -117 mV, 6.16 MHz.
+     - high
+     - The trim probes the band above an odd band on 32 cycles.
+     - Row ``bandwidth``; model bench.
+     - Built: 8.25 MHz there (doc/notes/logic-limits.md).
+   * - OR-8
+     - The model on a fit at the ss-cold crossing with slow passives
+       (-40 C, 0.665 V, R x1.2, C x1.15): N = 17 locks at 2.474 us and the
+       PFD fires once after the lock flag (the model's check stops the
+       run); N = 14 takes 2.634 us, over the 2.5 us target and within 3.
+     - medium
+     - Not built.
+     - ``signoff sim signoff/romsa.toml model --corner ss --at temp=-40
+       --at vdd=0.665 --at res_scale=1.2 --at cap_scale=1.15`` (2026-12-22
+       04:26 to 04:44 UTC).
+     - Pending (key ``crossing_lock``).
+   * - OR-9
+     - At the corner crossings the pfd_cp bench, now tuning its own ring,
+       measures nothing: at ss -40 C no operating point for cgm_bias
+       (node xcgm.enb), at ff 125 C none for the divider path.
+     - medium
+     - The model's gm table found its point at a 1 GOhm node floor and now
+       runs again so; the pfd_cp decks not mended
+       (doc/notes/crossing-pfd_cp.md).
+     - ``make crossings`` (2026-12-22 03:00 to 04:22 UTC).
+     - Pending (key ``crossings``).

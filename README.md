@@ -40,20 +40,28 @@ ring's period at every N.
 
 The control logic (`rtl/`, clocked by the reference) brings the PLL up by
 itself after a start: the ring's band by a search that counts the divided
-clock with the filter held at mid, the gm's 5-bit trim from the count
-difference between the filter's two trim points (the loop gain goes as N
-times that difference; the windows double where the difference is under 10
-half counts), a move to the next slower band when that one locks nearer mid
-(doc/notes/logic-band-nearest.md), then the loop closed from the trim point
-nearest the lock control, and locked after 64 quiet cycles of the PFD; a
-band set by hand whose lock control lies past the trim points is refused
-with band_fail; a loss of lock (the PFD
-active in 4 of 8 cycles) clears it and, with auto-relock, reruns the
-sequence. NDIV is taken only by a new start. Its ports, registers and
-timing are in `doc/interfaces.md`. The real-number model (`model/`, one
-module a block, events at the edges and closed-form states between them,
-`doc/model.md`) carries the logic unchanged; `model/fit.py` fits its
-parameters at a corner from transistor runs of the blocks.
+clock with the filter held at mid (16-cycle windows for bits 4..1, 32 for
+bit 0), the gm's 5-bit trim from the count difference between the filter's
+two trim points (the loop gain goes as N times that difference; the windows
+double where the difference is under 10 half counts), a move to the next
+slower band when that one locks nearer mid (the trim probes the band above
+where the search never tried it; doc/notes/logic-limits.md), then the loop
+closed from the step of the filter's preset ladder (`vsel[2:0]`: mid, ±dV,
+±dV/4, ±dV/2 and −3dV/4) nearest the lock control that the trim's counts
+predict, and locked after 64 quiet cycles of the PFD. A band whose lock
+control lies past the trim points is refused with band_fail (past +dV in the
+automatic path, past either with BAND manual); ACQUIRE gives up after 702
+cycles with the sticky acquire_fail; a loss of lock (the PFD active in 4 of
+8 cycles) clears locked and, with auto-relock, reruns the sequence. A
+watchdog clocked from the ring (clk_out / 16, which the reference domain
+cannot hold in reset) clears locked within about 45 ns when the reference
+stops and sets the sticky ref_lost. NDIV and CTRL's manual bits are taken
+only by a new start. Its ports, registers and timing are in
+`doc/interfaces.md`. The real-number model (`model/`, one module a block,
+events at the edges and closed-form states between them, `doc/model.md`)
+carries the logic unchanged; `model/fit.py` fits its parameters at a corner
+from transistor runs of the blocks; `make model-build` builds it once, before
+the sign-off.
 
 ## Sign-off
 
@@ -175,8 +183,8 @@ The plots (`doc/plots/tuning_tt.png`, ring tuning over the window, C1; `doc/plot
 - `signoff`, the machine's sign-off command (above).
 - ngspice 45 with the ASAP7 models and their compiled BSIM-CMG model under
   `$PDK_ROOT/asap7` (signoff writes the corner headers and `.spiceinit`).
-- Python 3 with numpy 2 (`.ci/run` installs it); matplotlib for `make plots`
-  only.
+- Python 3 with numpy 2 and, for the plots, matplotlib (`make` and `make
+  plots` install both by pip where missing; `.ci/run` installs numpy).
 - Icarus Verilog (the logic's reset test, 4-state), Verilator 5 (the
   real-number model and the logic inside it, 0.1 to 1 s a lock run) and
   Yosys with `read_slang` (the logic's synthesis check).
@@ -185,11 +193,12 @@ The plots (`doc/plots/tuning_tt.png`, ring tuning over the window, C1; `doc/plot
 
 | command | what it does |
 |---|---|
-| `make` | the settling run at tt (about 20 minutes) and the lock-transient plot drawn from it |
-| `make test` | what CI runs: the Python known-answer tests, then `signoff run signoff/romsa.toml`, which must end `SIGNOFF OPEN` or better |
+| `make` | installs numpy and matplotlib by pip where missing, then runs the settling run at tt and draws the lock-transient plot from it (10.3 minutes on a clean clone of 24e7763 with an empty HOME, 2026-12-22 04:06 to 04:16 UTC, beside other runs on the 8-core machine; doc/notes/ci-cost.md) |
+| `make model-build` | the Verilated model (lock and step benches) and the logic bench, built once into `build/model-build`; the model, hold and logic benches and `make model-sweep` use that build and stop, saying so, where it is missing or older than its sources (about 3 minutes) |
+| `make test` | what CI runs: `make model-build`, the Python known-answer tests, then `signoff run signoff/romsa.toml`, which must end `SIGNOFF OPEN` or better |
 | `make loop-whole` | the whole transistor deck's settle at tt, outside the sign-off (about 3.3 hours); its 97 cycles are too short to see lock from a start at mid (run of 2026-12-21: doc/notes/loop-whole-run-length.md) |
-| `make model-sweep` | DR-2 on the model: 1296 cold starts over start phase, lock offset, both signs of frequency error and N at the three committed fits (about 3 minutes) |
-| `make crossings` | every block's shortest bench at the corner crossings (LR-7), outside the sign-off (about 50 minutes on two cores); writes `doc/crossings.md` (its last run is of earlier blocks, key crossings) |
+| `make model-sweep` | DR-2 on the model: 1296 cold starts over start phase, lock offset, both signs of frequency error and N at the three committed fits (about 2 minutes after the build) |
+| `make crossings` | every block's shortest bench at the corner crossings (LR-7), outside the sign-off (about 50 minutes on two cores); writes `doc/crossings.md` (its last run, 2026-12-22, is of the blocks before the ladder, key crossings) |
 | `signoff sim signoff/romsa.toml BENCH --corner tt` | one bench at one corner while designing |
 | `python3 benches/logic.py --params model/fit_tt.params --work DIR` | the logic bench by hand (about a minute) |
 | `make -C tests/logic` | the logic's reset test and stand-in bench in Icarus |
@@ -200,7 +209,7 @@ The plots (`doc/plots/tuning_tt.png`, ring tuning over the window, C1; `doc/plot
 
 | path | holds |
 |---|---|
-| `rtl/` | the control logic, SystemVerilog, one module a file: `romsa_ctrl` (top), `apb_regs`, `seq`, `band_search`, `trim_cal`, `lock_mon`, `div_count`, `sync2`; ports and registers in `doc/interfaces.md` |
+| `rtl/` | the control logic, SystemVerilog, one module a file: `romsa_ctrl` (top), `apb_regs`, `seq`, `band_search`, `trim_cal`, `lock_mon`, `div_count`, `ref_watchdog`, `sync2`; ports and registers in `doc/interfaces.md` |
 | `model/` | the real-number model, one module a block (`rnm_*.sv`), `romsa_core` (the blocks wired), the top `romsa_model` (`romsa_core` with `romsa_ctrl`), its lock bench and its step bench (`tb_romsa_step`: the loop from a given state), `sim.py` (lock and step runs), `fit.py` (the per-corner fit), `sweep.py` (the DR-2 sweep) and `fit_tt.params`, `fit_ss.params`, `fit_ff.params` (fits of the single model-bench runs S-model-tt, -ss and -ff of 2026-12-21, generated by `fit.py`; `make -C model fits` makes them again); equations in `doc/model.md` |
 | `analog/` | one subcircuit a file: the leaves `delay_cell`, `swing_bias`, `cml2cmos`, `div23`, `div_ctl`, `pulser`, `sampler`, `gm`, `cgm_bias`, `loop_filter`, `pfd_dz`, `cp`; the parents `ring`, `divider`, `loop_core` and `romsa_pll` only wire them |
 | `benches/` | command benches (`ring`, `sampler`, `pfd_cp`, `divider`, `bias`, `loop`, `hold`, `model`, `logic`), their decks (`*.sp`), the whole-deck settle (`whole.py`), the settling run's behavioural views (`views/`) and the shared helpers (`lib/`) |
