@@ -51,8 +51,9 @@ it and judges it, at one corner:
             from the hold run's divided edges; lf_dv, the gm and pump table
             and the dead zone at the hold's band by short block runs; the
             filter from the header.  About 80 s at tt.
-  6. model  the model (model/sim.py step, built once in $SIGNOFF_DIR/model,
-            about a minute) from the hold run's state at its first sampling
+  6. model  the model (model/sim.py step, the build that make model-build
+            left in build/model-build; none, or a stale one, stops the
+            bench with that reason) from the hold run's state at its first sampling
             instant (start_state) over the same ten cycles; then once more
             with every kick at samp_kick (printed, not a figure).
   Every run takes the corner's step, ngspice.corner_step (2 ps at tt and

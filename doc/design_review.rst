@@ -331,7 +331,7 @@ Review of the two-run plan
 Review of the corners
 =====================
 
-Figures are of run C10, the whole sign-off on a clean clone (README), whose figures equal those of the single runs made while integrating except the ring's drift, whose run then held two band changes.
+Figures are of run C11, the whole sign-off on a clean clone (README), after the logic and ladder of the next issue; where they moved from run C10 (the ff bandwidth, 10.40 to 10.91 MHz, the logic's 6-unit band move; model_agreement by under 0.1 %), the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -352,7 +352,7 @@ Figures are of run C10, the whole sign-off on a clean clone (README), whose figu
      - Own row ``ring_band_drift`` (ring bench: frequency 16 ns after a
        band change against 200 ns after); row ``model_agreement``.
      - Built: drift 0.0004 / 0.0008 / 0.0002 % at tt / ss / ff (limit
-       0.1 %); model_agreement 11.03 / 17.52 / 6.80 %, met at every
+       0.1 %); model_agreement 11.05 / 17.56 / 6.73 %, met at every
        corner.
    * - CR-2
      - The oscillation swing is 189 / 157 / 208 mV a side against a replica
@@ -394,8 +394,8 @@ Figures are of run C10, the whole sign-off on a clean clone (README), whose figu
      - medium
      - The model bench runs N = 14..18.
      - Rows ``bandwidth``, ``peaking``, ``lock_time``.
-     - Built: 8.03 / 8.56 / 10.40 MHz, farthest from 10 MHz over N = 14..18
-       .
+     - Built: 8.03 / 8.56 / 10.91 MHz, farthest from 10 MHz over N = 14..18
+       (run C11; 10.40 at ff in C10, before the move's 6-unit excess).
    * - CR-6
      - Lock time has 0.2 us in hand; 9 of 59 starts exceed 3 us at the ss-
        cold crossing's bias.
@@ -408,7 +408,9 @@ Figures are of run C10, the whole sign-off on a clean clone (README), whose figu
      - Own row ``lock_time_target`` (2.5 us, model bench, N = 14..18);
        ``make model-sweep``; the model on a fit at the ss-cold crossing
        with slow passives.
-     - @CR6@
+     - Built: lock_time 2.426 / 2.246 / 2.418 us and own row
+       ``lock_time_target`` met in run C11; at the ss-cold crossing with
+       slow passives N = 17 fires the PFD once after the flag (OR-8).
    * - CR-7
      - A stopped reference leaves ``locked`` high.
      - high
@@ -421,7 +423,7 @@ Figures are of run C10, the whole sign-off on a clean clone (README), whose figu
        auto-relock, stopped with div_rst high, 1 % slow and fast.
      - Built: locked and busy fall 42.4 to 43.2 ns after the last edge;
        relock 2.280 us after it returns; no trip at +-1 % (logic bench,
-       2026-12-22 03:52 UTC; @LOGIC@).
+       2026-12-22 03:52 UTC; the logic bench met in run C11).
    * - CR-8
      - No way out of a wrong band in the automatic path: no ACQUIRE time-
        out, the reach check only with BAND manual.
@@ -464,7 +466,7 @@ Figures are of run C10, the whole sign-off on a clean clone (README), whose figu
        (doc/notes/hold-cm-settle.md).
      - Row ``model_agreement``; ``tests/test_hold_measures.py``
        (free_and_kick known answers).
-     - Built: 11.03 / 17.52 / 6.80 % .
+     - Built: 11.05 / 17.56 / 6.73 % (run C11).
    * - CR-12
      - ``make`` on a fresh clone stops at the lock plot: nothing installs
        matplotlib.
@@ -487,7 +489,8 @@ Figures are of run C10, the whole sign-off on a clean clone (README), whose figu
        measured and saves nothing (two seeds in one deck 36.4 s against
        14.7 + 15.0 s).
      - CI's time (doc/notes/ci-cost.md).
-     - @CR13@
+     - Built in part: run C11 took 39.9 minutes of sign-off and 278.7 CPU
+       minutes, over the 200 allowed (key ``bench_time``).
 
 Review of the changed plan
 ==========================
@@ -527,7 +530,8 @@ Review of the changed plan
        only a manual band could ask for, is left out).
      - Logic bench; model bench; own rows ``hold_settle`` (every step)
        and ``ladder_ratio`` (bias bench).
-     - @PR3@
+     - Built: hold_settle 37.48 / 57.36 / 22.78 ns, ladder_ratio within
+       0.001 % (run C11); the time-out fires in the logic bench.
    * - PR-4
      - Sixteen-cycle search windows switch off the band move.
      - medium
@@ -619,7 +623,7 @@ Faults the project's runs found after the reviews, entered the same way.
        ``hold_settle`` takes the worst over every step the logic can ask
        (doc/notes/lf-ladder-trim-step.md).
      - Own row ``hold_settle``.
-     - @OR6@
+     - Built: 57.36 ns at ss in run C11.
    * - OR-7
      - With 16-cycle search windows, a search ending on an odd band never
        measured the band above, so the band move was lost: tt, N = 18

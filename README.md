@@ -92,27 +92,28 @@ transistor settle takes over 30 minutes a corner:
 
 ## Results
 
-The figures below are of run **C10**: `bash .ci/run` on a clean clone of commit ab0f55d with an empty HOME and a copy of the shared folder beside it, 2026-12-22 01:12:38 to 01:54:59 UTC (42.4 minutes, 269 CPU minutes, nothing else running). Its verdict was `SIGNOFF OPEN`; every failure it printed stands in `signoff/pending`. All figures are of the schematic (ASAP7 predictive models, estimated wire loads, no layout). Commits after ab0f55d change only documents. Earlier runs (C1 to C9) are in the history of this file; C9, on 375647e, ended `SIGNOFF FAIL` because the ring bench's first drift run did not finish within its time-out under the sign-off's load (doc/notes/ring-drift-run-time.md).
+The figures below are of run **C11**: `bash .ci/run` on a clean clone of commit 859854a with an empty HOME and a copy of the shared folder beside it, 2026-12-22 05:00:19 to 05:46:17 UTC (46.0 minutes in all: `make model-build` 3.4, the unit tests 3.3, `signoff run` 39.9; 278.7 CPU minutes; nothing else running). Its verdict was `SIGNOFF OPEN` (38 of 44 specification items passed); every failure it printed stands in `signoff/pending`. All figures are of the schematic (ASAP7 predictive models, estimated wire loads, no layout). Commits after 859854a change only documents. Earlier runs (C1 to C10) are in the history of this file.
 
 | row (specification) | limit | tt | ss | ff |
 |---|---|---|---|---|
 | range_low: slowest band, window's low end | ≤ 3.5 GHz | 1.937 | 1.424 | 2.855 |
-| range_high: fastest band, window's high end | ≥ 4.5 GHz | 8.705 | 6.392 | 12.45 |
-| band_overlap | ≥ 20 % | 148.1 | 86.11 | 222 |
+| range_high: fastest band, window's high end | ≥ 4.5 GHz | 8.705 | 6.392 | 12.44 |
+| band_overlap | ≥ 20 % | 148.1 | 86.11 | 221.8 |
 | ring_band_drift (own): 16 ns after a band change against 200 ns | ≤ 0.1 % | 0.0004 | 0.0008 | 0.0002 |
 | static_phase: 3σ, 50 seeds, driven by the transistor ring | ≤ 5 ps | 3.024 | 4.357 | 2.876 |
 | static_phase_wire2 (stretch) | ≤ 5 ps | 3.148 | 4.687 | 2.912 |
 | gm_rout (own) | ≥ 30 | 85.01 | 33.42 | 104.8 |
-| gm_trim_law (own): Gm(code) against Gm0 (13 + code) / 22 | ≤ 3 % | 0.049 | 0.629 | 0.009 |
+| gm_trim_law (own): Gm(code) against Gm0 (13 + code) / 22 | ≤ 3 % | 0.049 | 0.629 | 0.008 |
 | lock_tt / lock: settling run | = 1 | 1 | 1 | 1 |
 | hold_tt / hold: ten transistor cycles | = 1 | 1 | 1 | 1 |
 | ref_spur | ≤ −32 dBc | −49.41 | −46.2 | −53.03 |
 | power at 4 GHz (whole deck in the hold run) | ≤ 20 mW | 3.158 |  |  |
-| model_agreement: model against the ten transistor cycles | ≤ 20 % | 11.03 | 17.52 | 6.8 |
-| bandwidth: after trim, farthest of N = 14..18 (model) | 7 to 13 MHz | 8.032 | 8.562 | 10.4 |
-| bandwidth_untrimmed (stretch, printed): trim code 9 |  | 7.301 | 5.704 | 13.58 |
-| peaking (model) | ≤ 2 dB | 1.237 | 0.9553 | 1.459 |
-| lock_time: reset release to lock flag, largest over N (model) | ≤ 3 µs | 2.602 | 2.514 | 2.746 |
+| model_agreement: model against the ten transistor cycles | ≤ 20 % | 11.05 | 17.56 | 6.73 |
+| bandwidth: after trim, farthest of N = 14..18 (model) | 7 to 13 MHz | 8.032 | 8.562 | 10.91 |
+| bandwidth_untrimmed (stretch, printed): trim code 9 |  | 7.301 | 5.704 | 13.57 |
+| peaking (model) | ≤ 2 dB | 1.237 | 0.9553 | 1.436 |
+| lock_time: reset release to lock flag, largest over N (model) | ≤ 3 µs | 2.426 | 2.246 | 2.418 |
+| lock_time_target (own, CR-6): the same figure's design target | ≤ 2.5 µs | 2.426 | 2.246 | 2.418 |
 | trim_margin (own): the chosen code's distance from either end | ≥ 2 codes | 7 | 11 | 4 |
 | logic_bench: failed checks (no corner) | 0 | 0 | | |
 
@@ -121,23 +122,23 @@ The ten transistor cycles of the hold bench, started in lock with about +10 ps o
 | | tt | ss | ff |
 |---|---|---|---|
 | band | 12 | 6 | 23 |
-| lock control (mV) | -43.023 | -80.276 | 17.696 |
-| sampler's kick on ph0 (calibration's last cycle) | +0.881 ps | +1.194 ps | +0.593 ps |
-| phase error at the first / eleventh instant (ps) | +11.02 → +2.67 | +9.92 → +5.99 | +11.74 → +3.70 |
-| held sample, mean (mV) | 31.98 | 30.55 | 41.16 |
-| control's motion (mV) | 0.433 | 0.350 | 0.591 |
-| power (mW) | 3.1581 | 2.4283 | 4.4310 |
-| model from the same state, first / eleventh instant (ps) | +11.02 → +2.93 | +9.92 → +4.25 | +11.74 → +3.09 |
+| lock control (mV) | -43.023 | -80.277 | 17.689 |
+| sampler's kick on ph0 (calibration's last cycle) | +0.882 ps | +1.194 ps | +0.587 ps |
+| phase error at the first / eleventh instant (ps) | +11.02 → +2.69 | +9.92 → +6.00 | +11.73 → +3.40 |
+| held sample, mean (mV) | 32.00 | 30.57 | 40.17 |
+| control's motion (mV) | 0.434 | 0.350 | 0.609 |
+| power (mW) | 3.1581 | 2.4287 | 4.4310 |
+| model from the same state, first / eleventh instant (ps) | +11.02 → +2.95 | +9.92 → +4.25 | +11.73 → +2.74 |
 
 The model bench at each corner (the fit, the model's lock at N = 14..18 with the logic inside, |H| at the band and code the logic chose):
 
 | | tt | ss | ff |
 |---|---|---|---|
-| bw_mhz (farthest from 10 MHz over N) | 8.0320 | 8.5621 | 10.4020 |
-| peaking_db | 1.2370 | 0.9553 | 1.4591 |
-| lock_us (largest over N) | 2.6020 | 2.5140 | 2.7460 |
-| bandwidth two codes below the chosen one (least over N) | 7.3007 | 7.8847 | 8.8363 |
-| bandwidth two codes above the chosen one (largest over N) | 11.8300 | 9.7150 | 11.5737 |
+| bw_mhz (farthest from 10 MHz over N) | 8.0320 | 8.5620 | 10.9110 |
+| peaking_db | 1.2370 | 0.9553 | 1.4357 |
+| lock_us (largest over N) | 2.4260 | 2.2460 | 2.4180 |
+| bandwidth two codes below the chosen one (least over N) | 7.3007 | 7.8847 | 8.8288 |
+| bandwidth two codes above the chosen one (largest over N) | 11.8300 | 9.7150 | 11.9537 |
 | trim_margin_codes | 7 | 11 | 4 |
 
 The ring bench (band nearest 4 GHz):
@@ -146,8 +147,8 @@ The ring bench (band nearest 4 GHz):
 |---|---|---|---|
 | band | 12 | 6 | 23 |
 | swing_err_pct against 0.205 V (not held, key ring_swing) | -11.09 | -27.07 | 2.57 |
-| cm_gain_ghz_per_v (key cm_gain) | 0.2791 | 0.3118 | 0.1941 |
-| kvco_ghz_per_v (chord over the window) | 0.8523 | 1.0824 | 0.7420 |
+| cm_gain_ghz_per_v (key cm_gain) | 0.2791 | 0.3118 | 0.1937 |
+| kvco_ghz_per_v (chord over the window) | 0.8523 | 1.0824 | 0.7419 |
 | ring power (mW) | 2.8650 | 2.1553 | 4.0846 |
 
 The loop's rules and the block rows (own rows; I_cp/I_sat at trim codes 0, 16 and 31):
@@ -155,28 +156,37 @@ The loop's rules and the block rows (own rows; I_cp/I_sat at trim codes 0, 16 an
 | row (own) | limit | tt | ss | ff |
 |---|---|---|---|---|
 | icp_isat_min | ≥ 80 | 83.05 | 92.02 | 85.98 |
-| icp_isat_max | ≤ 110 | 87.72 | 104.06 | 91.13 |
+| icp_isat_max | ≤ 110 | 87.72 | 104.1 | 91.13 |
 | dz_margin | ≥ 25 ps | 56.18 | 39.95 | 42.68 |
 | dz_upper_margin | ≥ 0 ps | 29.87 | 6.22 | 23.1 |
 | pfd_whole_pulse | ≥ 20 ps | 31.4 | 40.9 | 48.1 |
-| pfd_coincident | 0 | 0.0 | 0.0 | 0.0 |
-| fll_active_def | 1 | 1.0 | 1.0 | 1.0 |
+| pfd_coincident | 0 | 0 | 0 | 0 |
+| fll_active_def | 1 | 1 | 1 | 1 |
 | cp_leak | ≤ 1 nA | 0.3825 | 0.5537 | 0.3785 |
-| div_count | 0 | 0.0 | 0.0 | 0.0 |
-| div_count_fast | 0 | 0.0 | 0.0 | 0.0 |
-| clkout_duty | 45 to 55 % | 49.84 | 49.62 | 49.96 |
-| bias_current | 8 to 12 µA | 9.93566 | 10.5457 | 10.343 |
+| div_count | 0 | 0 | 0 | 0 |
+| div_count_fast | 0 | 0 | 0 | 0 |
+| clkout_duty | 45 to 55 % | 49.84 | 49.62 | 49.97 |
+| bias_current | 8 to 12 µA | 9.936 | 10.55 | 10.34 |
 | bias_settle | ≤ 50 ns | 0.305 | 0.345 | 0.265 |
-| bias_startup | 1 | 1.0 | 1.0 | 1.0 |
-| swing_ir | ±5 % | -1.79817 | -2.31353 | -0.793844 |
-| filter_leak | ≤ 1 nA | 0.192423 | 0.963114 | 0.297113 |
-| hold_settle | ≤ 64 ns | 34.955 | 50.055 | 21.3649 |
+| bias_startup | 1 | 1 | 1 | 1 |
+| swing_ir | ±5 % | -1.798 | -2.314 | -0.7938 |
+| filter_leak | ≤ 1 nA | 0.1925 | 0.9629 | 0.2974 |
+| hold_settle: worst step of the vsel[2:0] ladder | ≤ 64 ns | 37.48 | 57.36 | 22.78 |
+| ladder_ratio: the ladder's level farthest from k/4 of dV | ±5 % | −9.3e-09 | −0.00086 | −0.00057 |
 
-Wall time of each bench at a corner in C10 (minutes, eight at a time on 8 cores; tt / ss / ff, wire ×2 in brackets): ring 13.2 / 12.9 / 16.9 (6.4 / 6.8 / 11.4), sampler 14.1 / 14.0 / 17.8 (13.8 / 13.9 / 17.9), model 8.1 / 8.3 / 11.4, loop 7.9 / 9.4 / 9.0, hold 11.7 / 10.9 / 15.7, pfd_cp 4.4 / 4.1 / 6.4, divider 1.6 / 2.0 / 3.1, bias 0.6 / 0.5 / 0.6, logic 1.3. Every bench kept within 25 minutes a corner, and the whole run within 45 minutes, but over the 30 aimed at; its 269 CPU minutes are over the 200 allowed, so a 2-core machine would need about 135 minutes (key bench_time).
+Wall time of each bench at a corner in C11 (minutes, eight at a time on 8 cores, one ngspice thread each, so about its CPU time; tt / ss / ff, wire ×2 in brackets): ring 12.2 / 11.9 / 13.9 (2.7 / 3.4 / 2.7), sampler 14.3 / 14.4 / 18.4 (13.5 / 14.1 / 19.1), hold 14.6 / 13.8 / 18.1, loop 9.6 / 12.3 / 10.6, model 7.5 / 7.8 / 10.1, pfd_cp 5.0 / 5.1 / 5.9, divider 1.8 / 2.3 / 3.4, bias 1.6 / 1.5 / 1.6, logic under 0.1 (built before the sign-off). Every bench kept within 25 minutes a corner and the sign-off within 45 minutes, over the 30 aimed at. The cuts of CR-13 (the ring and sampler at doubled wire loads make only what the stretch rows read, ring tunes at the corner's step with their plates guessed, the Verilated model built once) took the ring from 67.6 to 46.8 bench-minutes, but the sign-off's CPU stayed at about 270 minutes (278.7 for the whole CI): the hold and loop benches ran slower beside the others than in C10 (46.5 and 32.5 against 38.3 and 26.3), and the bias bench's ladder runs add 3. That is over the 200 allowed; a 2-core machine would need about 140 minutes against CI's 120 (key bench_time). The rest is work the rows read: the sampler's 300 seed transients (94 bench-minutes), the ring's drift runs, the hold's transistor cycles and the settling run; batching the seeds saves nothing (doc/notes/ci-cost.md).
+
+Runs outside the sign-off for the logic at its limits (each named in doc/notes/logic-limits.md and doc/notes/ci-cost.md):
+
+- The logic bench (`signoff sim signoff/romsa.toml logic -j 1`, 2026-12-22 03:52 UTC): failures = 0. With the reference stopped 1 µs in lock, locked and busy fall 42.4 to 43.2 ns after its last edge; with auto-relock the PLL relocks 2.280 µs after the reference returns; stopped in the band search (div_rst high), ref_lost is set and busy falls; a reference 1 % slow or fast never trips the watchdog; a loop that never locks ends with acquire_fail after 702 cycles and a new start then locks; a CTRL write while busy changes nothing.
+- `make model-sweep` (03:30 to 03:32 UTC): 1296 starts, 0 parked, 0 late, no automatic start refused, 240 manual bands refused where their lock control lies past the trim points, none wrongly; slowest lock 2.466 µs, slowest acquisition 351 cycles (the ACQUIRE time-out is twice that).
+- The model on a fit at the ss-cold crossing with slow passives (−40 °C, 0.665 V, R ×1.2, C ×1.15; `signoff sim signoff/romsa.toml model --corner ss --at temp=-40 --at vdd=0.665 --at res_scale=1.2 --at cap_scale=1.15`, 04:26 to 04:44 UTC): N = 14, 15, 16 lock in 2.634, 1.862 and 2.482 µs (N = 18 in 2.458 µs by a hand run of the same fit), within 3 µs; N = 17 locks at 2.474 µs, but its phase error still sits at about 50 ps, near the dead zone's edge, when the flag rises, and the PFD fires once 44 ns later, which the model's check stops on (key crossing_lock).
+- `make` on a clean clone with an empty HOME (04:06 to 04:16 UTC): 10.3 minutes, locked = 1, matplotlib installed by pip, the lock plot drawn.
+- The preset ladder (bias bench, tt / ss / ff, 03:48 to 03:55 UTC on the ladder's branch): every level within 0.001 % of k/4 of the trim point; the slowest step, +dV to −dV, settles in 37.5 / 57.4 / 22.8 ns against the 64 the logic waits; the old 2-bit filter took 65.0 ns for that step at ss, a miss no row had judged (doc/notes/lf-ladder-trim-step.md).
 
 The held swing is not in this ring (key ring_swing; doc/notes/ring-swing-hold.md): three attempts with a swing_bias target that carries a PTAT term met ±5 % at every corner (best +2.80 / −2.41 / +3.60 %), but moved the model's bandwidth and lock time at ss past their limits, so the landed swing_bias still holds I·R at 0.36 vdd.
 
-The plots (`doc/plots/tuning_tt.png`, ring tuning over the window, C1; `doc/plots/lock_tt.png`, the settling run at tt, C5) are of earlier blocks and were not drawn again.
+The plots (`doc/plots/tuning_tt.png`, ring tuning over the window, C1; `doc/plots/lock_tt.png`, the settling run at tt, C5) are of earlier blocks and were not drawn again for this commit (a `make` on a fresh clone draws the lock plot anew in its own build).
 
 ## What it needs
 

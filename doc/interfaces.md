@@ -41,8 +41,8 @@ feeds the sampler's inp, not inside the blocks.
 | pulser | ref en pulse pulseb vdd vss |
 | sampler | inp inn pulse pulseb outp outn vdd vss |
 | gm | inp inn trim4 trim3 trim2 trim1 trim0 ibias ioutp ioutn ibcp vdd vss (trim[4:0]: Gm = Gm0 (13 + code) / 22, code 0..31, the stage-2 tail trimmed; ibias: its diode sets the gm's bias line; ibcp: the trimmed tail's copy that biases the cp, so I_cp goes as (13 + code) too) |
-| loop_filter | vcp vcn hold vsel1 vsel0 vdd vss |
-| loop_core | ref en ph0p ph0n band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 hold vsel1 vsel0 fll_en div_clk fll_active vcp vcn vdd vss (every block but the ring, its bias and buffers, and the divider; the whole macro and the settling run share it) |
+| loop_filter | vcp vcn hold vsel2 vsel1 vsel0 vdd vss (vsel[2:0]: the preset ladder, below) |
+| loop_core | ref en ph0p ph0n band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 hold vsel2 vsel1 vsel0 fll_en div_clk fll_active vcp vcn vdd vss (every block but the ring, its bias and buffers, and the divider; the whole macro and the settling run share it) |
 | pfd_dz | ref div en band4 band3 band2 band1 band0 up dn fll_active vdd vss (band: the ring's band code, which times the dead zone, D ≈ T_vco/4; doc/notes/pfd-dead-zone-from-band.md) |
 | cp | up dn en ibias vcp vcn vdd vss (ibias: a gate input on the gm's ibcp line, not a current) |
 | div23 | (its own; see the file) |
