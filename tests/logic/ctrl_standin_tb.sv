@@ -203,19 +203,6 @@ module ctrl_standin_tb;
     return 3'b001;
   endfunction
 
-  function automatic real ladder_volts(input logic [2:0] code);
-    case (code)
-      3'b001:  return  0.1;
-      3'b010:  return -0.1;
-      3'b011:  return -0.075;
-      3'b100:  return  0.025;
-      3'b101:  return  0.05;
-      3'b110:  return -0.025;
-      3'b111:  return -0.05;
-      default: return  0.0;
-    endcase
-  endfunction
-
   function automatic bit moved_by_formula();
     return move_formula(hp96, hm96, probe_cycles > 0 ? probe_half : dut.u_band.slow_half);
   endfunction
