@@ -115,17 +115,8 @@ def ring_bands(header, netlist, folder):
     for each N (ringtune.nearest_band, the runs shared between the N), and
     the ring's per-side peak-to-peak swing at the N = 16 band, read after
     SWING_SKIP + 1 periods.  Returns ({N: band}, swing in V)."""
-    seen = {}
     work = Path(folder) / "tune"
-    win = ringtune.window(header, netlist, work)
-
-    def f_at(band):
-        if band not in seen:
-            row = ringtune.tune(header, netlist, work, bands=[band], vcs=(0.0,),
-                                name=f"tune_b{band}", vcm=win)[0]
-            seen[band] = row["f_ghz"] * 1e9
-            print(f"# tune: band {band} {seen[band] / 1e9:.4f} GHz at Vc = 0", flush=True)
-        return seen[band]
+    win, f_at, _ = ringtune.band_finder(header, netlist, folder)
 
     bands = {}
     for n in N_LIST:

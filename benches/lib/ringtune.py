@@ -753,37 +753,46 @@ def swing(header, netlist, folder, band, vcs, period_hint, name="ring_swing", ti
     return [_row(res, str(k), band, vc, common(vc), vdd, name) for k, vc in enumerate(vcs)]
 
 
+def band_finder(header, netlist, folder):
+    """The gm's window (run once) and f_at(band): the ring's frequency at mid
+    control on BAND (Hz), each band run once however often it is asked, the
+    ring loaded as in the loop (sampler, pulser and gm on ph0, a buffer on
+    every phase) with the window's common mode.  Returns (window, f_at,
+    rows), rows every tune row run so far.  tune_to and the pfd_cp bench
+    (several targets over one set of runs) find their bands with it."""
+    seen, rows = {}, []
+    win = window(header, netlist, Path(folder) / "tune")
+
+    def f_at(band):
+        if band not in seen:
+            got = tune(header, netlist, Path(folder) / "tune", bands=[band],
+                       vcs=(0.0,), name=f"tune_b{band}", load="loop", vcm=win)
+            rows.extend(got)
+            seen[band] = got[0]["f_ghz"] * 1e9
+            print(f"# tune: band {band} {seen[band] / 1e9:.4f} GHz at Vc = 0", flush=True)
+        return seen[band]
+
+    return win, f_at, rows
+
+
 def tune_to(header, netlist, folder, f_target, vc_span, control=True, record=None):
     """The band nearest F_TARGET at mid control (nearest_band: predicted from
     the period's law in the band code, then bracketed by two adjacent bands),
     then (CONTROL) the control for F_TARGET from runs at -VC_SPAN, 0 and
     +VC_SPAN, the gain there (Hz/V) and the common mode the gm's CMFB gives
     it (V): (band, vc, gain, common mode), the last three None without
-    CONTROL.  The ring is loaded as in the loop (sampler, pulser and gm on
-    ph0, a buffer on every phase), with the control's common mode from the
-    gm's window, run once here.  RECORD (a dict), when given, receives the
-    window (win) and every tune row (rows).  The hold, sampler and
-    whole-deck benches take their ring from it."""
-    seen, kept = {}, []
-    win = window(header, netlist, Path(folder) / "tune")
-    loaded = {"load": "loop", "vcm": win}
+    CONTROL.  The ring is loaded as in the loop (band_finder).  RECORD (a
+    dict), when given, receives the window (win) and every tune row (rows).
+    The hold, sampler and whole-deck benches take their ring from it."""
+    win, f_at, kept = band_finder(header, netlist, folder)
     if record is not None:
         record.update(win=win, rows=kept)
-
-    def f_at(band):
-        if band not in seen:
-            rows = tune(header, netlist, Path(folder) / "tune", bands=[band],
-                        vcs=(0.0,), name=f"tune_b{band}", **loaded)
-            kept.extend(rows)
-            seen[band] = rows[0]["f_ghz"] * 1e9
-            print(f"# tune: band {band} {seen[band] / 1e9:.4f} GHz at Vc = 0", flush=True)
-        return seen[band]
 
     band, _ = nearest_band(f_at, f_target)
     if not control:
         return band, None, None, None
     rows = tune(header, netlist, Path(folder) / "tune", bands=[band],
-                vcs=(-vc_span, vc_span), name=f"tune_b{band}_vc", **loaded)
+                vcs=(-vc_span, vc_span), name=f"tune_b{band}_vc", load="loop", vcm=win)
     kept.extend(rows)
     pts = sorted([(r["vc"], r["f_ghz"] * 1e9) for r in rows] + [(0.0, f_at(band))])
     for vc, f in pts:
