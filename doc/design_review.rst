@@ -331,7 +331,7 @@ Review of the two-run plan
 Review of the corners
 =====================
 
-Figures are of run C11, the whole sign-off on a clean clone (README), after the logic and ladder of the next issue; where they moved from run C10 (the ff bandwidth, 10.40 to 10.91 MHz, the logic's 6-unit band move; model_agreement by under 0.1 %), the row says so.
+Figures are of run C11, the whole sign-off on a clean clone (README; run C12 on e3361f8 gave every figure the same), after the logic and ladder of the next issue; where they moved from run C10 (the ff bandwidth, 10.40 to 10.91 MHz, the logic's 6-unit band move; model_agreement by under 0.1 %), the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -490,7 +490,8 @@ Figures are of run C11, the whole sign-off on a clean clone (README), after the 
        14.7 + 15.0 s).
      - CI's time (doc/notes/ci-cost.md).
      - Built in part: run C11 took 39.9 minutes of sign-off and 278.7 CPU
-       minutes, over the 200 allowed (key ``bench_time``).
+       minutes, run C12 41.7 and 287.6, over the 200 allowed (key
+       ``bench_time``).
 
 Review of the changed plan
 ==========================

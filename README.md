@@ -92,7 +92,7 @@ transistor settle takes over 30 minutes a corner:
 
 ## Results
 
-The figures below are of run **C11**: `bash .ci/run` on a clean clone of commit 859854a with an empty HOME and a copy of the shared folder beside it, 2026-12-22 05:00:19 to 05:46:17 UTC (46.0 minutes in all: `make model-build` 3.4, the unit tests 3.3, `signoff run` 39.9; 278.7 CPU minutes; nothing else running). Its verdict was `SIGNOFF OPEN` (38 of 44 specification items passed); every failure it printed stands in `signoff/pending`. All figures are of the schematic (ASAP7 predictive models, estimated wire loads, no layout). Commits after 859854a change only documents. Earlier runs (C1 to C10) are in the history of this file.
+The figures below are of run **C12**: `bash .ci/run` on a clean clone of commit e3361f8 with an empty HOME and a copy of the shared folder beside it, 2026-12-22 06:01:42 to 06:48:51 UTC (47.2 minutes in all, of which `signoff run` 41.7; 287.6 CPU minutes; nothing else running). Its verdict was `SIGNOFF OPEN` (38 of 44 specification items passed); every failure it printed stands in `signoff/pending`. Every figure of its sign-off (spec/values.csv) equals that of run C11 (a clean clone of 859854a, 05:00:19 to 05:46:17 UTC, 46.0 minutes, 278.7 CPU minutes), which the two commits between them (a shared band search in benches/lib/ringtune.py, a dead function out of a test bench) leave unchanged. All figures are of the schematic (ASAP7 predictive models, estimated wire loads, no layout). Commits after e3361f8 change only documents. Earlier runs (C1 to C11) are in the history of this file.
 
 | row (specification) | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -174,7 +174,7 @@ The loop's rules and the block rows (own rows; I_cp/I_sat at trim codes 0, 16 an
 | hold_settle: worst step of the vsel[2:0] ladder | ≤ 64 ns | 37.48 | 57.36 | 22.78 |
 | ladder_ratio: the ladder's level farthest from k/4 of dV | ±5 % | −9.3e-09 | −0.00086 | −0.00057 |
 
-Wall time of each bench at a corner in C11 (minutes, eight at a time on 8 cores, one ngspice thread each, so about its CPU time; tt / ss / ff, wire ×2 in brackets): ring 12.2 / 11.9 / 13.9 (2.7 / 3.4 / 2.7), sampler 14.3 / 14.4 / 18.4 (13.5 / 14.1 / 19.1), hold 14.6 / 13.8 / 18.1, loop 9.6 / 12.3 / 10.6, model 7.5 / 7.8 / 10.1, pfd_cp 5.0 / 5.1 / 5.9, divider 1.8 / 2.3 / 3.4, bias 1.6 / 1.5 / 1.6, logic under 0.1 (built before the sign-off). Every bench kept within 25 minutes a corner and the sign-off within 45 minutes, over the 30 aimed at. The cuts of CR-13 (the ring and sampler at doubled wire loads make only what the stretch rows read, ring tunes at the corner's step with their plates guessed, the Verilated model built once) took the ring from 67.6 to 46.8 bench-minutes, but the sign-off's CPU stayed at about 270 minutes (278.7 for the whole CI): the hold and loop benches ran slower beside the others than in C10 (46.5 and 32.5 against 38.3 and 26.3), and the bias bench's ladder runs add 3. That is over the 200 allowed; a 2-core machine would need about 140 minutes against CI's 120 (key bench_time). The rest is work the rows read: the sampler's 300 seed transients (94 bench-minutes), the ring's drift runs, the hold's transistor cycles and the settling run; batching the seeds saves nothing (doc/notes/ci-cost.md).
+Wall time of each bench at a corner in C12 (minutes, eight at a time on 8 cores, one ngspice thread each, so about its CPU time; tt / ss / ff, wire ×2 in brackets): ring 13.1 / 12.1 / 15.3 (3.1 / 3.5 / 2.9), sampler 15.3 / 15.2 / 19.9 (15.1 / 15.2 / 19.2), hold 14.1 / 13.5 / 18.4, loop 9.4 / 11.6 / 9.6, model 8.2 / 8.0 / 9.5, pfd_cp 4.9 / 5.2 / 6.5, divider 2.1 / 2.9 / 3.8, bias 1.7 / 1.7 / 1.8, logic under 0.1 (built before the sign-off); 282.6 bench-minutes in all. Every bench kept within 25 minutes a corner and the sign-off within 45 minutes (41.7), over the 30 aimed at. The cuts of CR-13 (the ring and sampler at doubled wire loads make only what the stretch rows read, ring tunes at the corner's step with their plates guessed, the Verilated model built once) took the ring from 67.6 bench-minutes in C10 to 46.8 in C11 and 50.0 in C12, but the sign-off's CPU stayed at about 270 to 280 minutes (278.7 for the whole CI in C11, 287.6 in C12): the hold and loop benches ran slower beside the others than in C10 (46.0 and 30.6 in C12 against 38.3 and 26.3), and the bias bench's ladder runs add 3. That is over the 200 allowed; a 2-core machine would need about 145 minutes against CI's 120 (key bench_time). The rest is work the rows read: the sampler's 300 seed transients (about 95 bench-minutes), the ring's drift runs, the hold's transistor cycles and the settling run; batching the seeds saves nothing (doc/notes/ci-cost.md).
 
 Runs outside the sign-off for the logic at its limits (each named in doc/notes/logic-limits.md and doc/notes/ci-cost.md):
 
