@@ -1,11 +1,4 @@
-"""Phase noise to jitter: the integrations the noise budget is judged by.
-
-We keep the single-sideband phase noise L(f) in dBc/Hz on an offset grid.
-Between grid points L is taken as a power law in f, so a profile made of
-straight lines on a log-log plot integrates exactly.  Every jitter figure
-these functions give is an estimate from simulated sensitivities and device
-noise, never a measurement of random jitter.
-"""
+"""Phase noise to jitter, as estimates from simulated sensitivities and device noise."""
 import math
 
 import numpy as np
@@ -99,15 +92,21 @@ def accumulated_jitter(c, tau):
     return math.sqrt(c * tau)
 
 
+def _check_sources(jitters):
+    if not jitters:
+        raise ProfileError("no sources")
+    bad = [name for name, v in jitters.items() if not (math.isfinite(v) and v >= 0)]
+    if bad:
+        raise ProfileError(f"source jitter not a finite non-negative number: {', '.join(bad)}")
+
+
 def sum_sources(jitters):
     """Total RMS of uncorrelated sources {name: jitter}."""
-    if not jitters:
-        raise ProfileError("no sources to sum")
+    _check_sources(jitters)
     return math.sqrt(sum(v * v for v in jitters.values()))
 
 
 def largest_sources(jitters, count=3):
     """The COUNT largest sources, largest first, as (name, jitter)."""
-    if not jitters:
-        raise ProfileError("no sources to rank")
+    _check_sources(jitters)
     return sorted(jitters.items(), key=lambda item: (-item[1], item[0]))[:count]

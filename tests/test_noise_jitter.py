@@ -60,6 +60,12 @@ class Sources(unittest.TestCase):
         with self.assertRaises(jitter.ProfileError):
             jitter.largest_sources({})
 
+    def test_garbled_source(self):
+        for bad in (float("nan"), -0.1, float("inf")):
+            for pick in (jitter.sum_sources, jitter.largest_sources):
+                with self.subTest(value=bad, pick=pick.__name__), self.assertRaises(jitter.ProfileError):
+                    pick({"ring": 2.0, "gm": bad})
+
 
 class BadInput(unittest.TestCase):
     def test_files_that_must_fail(self):
