@@ -726,8 +726,11 @@ def hold_fit(header, netlist, folder, band, rec, pre, cal, vc_lock, hold_tab, t,
         print(f"# time fit {what}: {laps[what]:.0f} s", flush=True)
         return time.monotonic()
 
-    # filter
-    p["lf_r"], p["lf_c1"], p["lf_c2"] = fit.LF_R * rs, fit.LF_C1 * cs, fit.LF_C2 * cs
+    # filter: R, C1, C2 from its differential impedance as the loop loads it,
+    # the gm at this bench's code and at the pre-run's crossing level
+    lf = fit.measure_lf_ac(header, netlist, folder / "fit", pre["vx"], TRIM)
+    p["lf_r"], p["lf_c1"], p["lf_c2"] = lf["r"], lf["c1"], lf["c2"]
+    print("# lf: " + fit.lf_note(lf, TRIM).replace("\n", " "), flush=True)
     fit.budget("lf_dv", 0, fit._fets(netlist, {"loop_filter": 1}), points=2)
     dvp, dvn = fit.measure_lf_dv(header, netlist, folder / "fit", vdd)
     p["lf_dv"] = 0.5 * (dvp - dvn)
@@ -802,7 +805,8 @@ def hold_fit(header, netlist, folder, band, rec, pre, cal, vc_lock, hold_tab, t,
             f"run folder {run_name}; header {shown(header)}: vdd {vdd}, res_scale {rs}, "
             f"cap_scale {cs}, wire_scale {cp.get('wire_scale', 1)}",
             "runs named below are the decks of that folder: tune/ (ringtune points), pre, "
-            "cal, hold, fit/lf_dv, gm/gm_table, pfd/ (dead-zone sweeps c and f)",
+            f"cal, hold, fit/lf_dv, fit/lf_ac_code{TRIM} (the filter's R, C1, C2), gm/gm_table, "
+            "pfd/ (dead-zone sweeps c and f)",
             f"the ten cycles run at band {band} only: ring_f and ring_amp are measured at bands "
             f"{band} and {other}; the other bands are filled by model/fit.py fill_bands",
             f"(period and amplitude linear in the band code); pfd_d is measured at band {band} "
@@ -828,9 +832,9 @@ def hold_fit(header, netlist, folder, band, rec, pre, cal, vc_lock, hold_tab, t,
                f"(pre-run: ph0's crossing level), isat at +-{a_lock * 1e3:.1f} mV (ring_amp at "
                f"the lock control {vc_lock * 1e3:+.2f} mV)"),
         "gm_offset": f"gm_table: input for zero output at code {TRIM}",
-        "lf_r": f"10 kOhm x res_scale {rs} (the header; the filter is passive)",
-        "lf_c1": f"16 pF x cap_scale {cs} (the header)",
-        "lf_c2": f"0.6 pF x cap_scale {cs} (the header)",
+        "lf_r": f"fit/lf_ac_code{TRIM}: " + fit.lf_note(lf, TRIM),
+        "lf_c1": "fit/lf_ac: the same fit",
+        "lf_c2": "fit/lf_ac: the same fit (C2 with the gm's, switches' and pump's capacitance)",
         "lf_dv": f"fit/lf_dv: operating points, vsel 01 {dvp * 1e3:+.2f} mV, vsel 10 {dvn * 1e3:+.2f} mV",
         "pfd_d": (f"pfd sweeps (benches/lib/deadzone.py): half the dead zone at band {band}, "
                   f"{half[band] * 1e12:.2f} ps, given at every band (not measured there)"),

@@ -13,10 +13,8 @@ tt on one thread beside a sign-off run using the other cores (build/fit-tt,
 2026-12-21): lf under 1 s, window 8 s, ring 256 s, divpath 116-129 s, kick
 77-126 s, gm 20 s, pfd 121-135 s; about 10 to 11 minutes in all.
 
-  lf      the filter's R, C1, C2: the header's res_scale and cap_scale times
-          10 kOhm, 16 pF, 0.6 pF (analog/loop_filter.sp; the filter is
-          passive, nothing to simulate); lf_dv from a DC operating point of
-          the filter with hold = 1 at vsel 01 and 10 (benches/model/lf_dv.sp)
+  lf      lf_dv from a DC operating point of the filter with hold = 1 at
+          vsel 01 and 10 (benches/model/lf_dv.sp)
   window  the control window the gm holds and the CMFB's common mode
           against Vc (benches/lib/ringtune.window: DC sweep of the gm)
   ring    the ring loaded as in the loop (ringtune.tune, load 'loop', the
@@ -49,6 +47,13 @@ tt on one thread beside a sign-off run using the other cores (build/fit-tt,
           the ring's differential amplitude at the lock control (mean of the
           two signs), gm_offset the input at zero output (code 9, Gm0); cp_i the
           pump's up and dn currents on the gm's bias line at each code
+  lf_ac   the filter's R, C1, C2: an AC run of loop_filter loaded as in
+          loop_core (hold low, vsel 000, the gm at ph0's crossing level and
+          the idle pump on vcp/vcn, benches/model/lf_ac.sp), its differential
+          impedance from 10 kHz to 1 GHz fitted by fit_lf (a parallel
+          conductance fitted beside them and left out of the model), at trim
+          codes 0, 9 and 31; code 9's values are the parameters (3 runs of
+          about 3 s)
   pfd     the dead zone at the bands of N = 14, 16, 18 (benches/lib/
           deadzone.py sweeps of pfd_dz driving cp, biased as in loop_core): a
           coarse 8 ps grid, then 2 ps inside the edge, an idle slot before
@@ -89,8 +94,14 @@ N_MID = 16
 CODES = range(32)          # trim[4:0]: Gm0 (13 + code) / 22
 MIDDLE_CODE = 9            # Gm0, the trim's reset code (rtl/trim_cal.sv)
 BANDS = range(32)
-# the filter of analog/loop_filter.sp at res_scale = cap_scale = 1
-LF_R, LF_C1, LF_C2 = 10e3, 16e-12, 0.6e-12
+# the filter's AC run (benches/model/lf_ac.sp): points a decade and span
+LF_AC_PPD, LF_AC_FSTART, LF_AC_FSTOP = 5, 1e4, 1e9
+LF_AC_MIN_POINTS = 10       # four terms to fit, and each corner seen by several points
+LF_AC_MAX_RESID = 0.02      # worst |Z_fit / Z - 1| at any point (measure_lf_ac's docstring)
+LF_GP_MAX = 0.01            # the parallel conductance times R: the model leaves it out
+LF_AC_CODES = (0, MIDDLE_CODE, 31)   # trim codes the model bench's fit runs; it keeps MIDDLE_CODE
+LF_AC_ITER = 60             # Levenberg-Marquardt steps, a fixed count
+LF_FIT_REACH = math.log(1e3)  # R, C1, C2 kept within 1000x of the start
 # gm sweep: input +-VID_SPAN in VID_STEP (the ring's amplitude is 0.15-0.21 V)
 VID_SPAN, VID_STEP = 0.30, 0.002
 GM_FIT_V = 0.004           # Gm: a line through the sweep within +-4 mV of zero output
@@ -455,6 +466,193 @@ def measure_lf_dv(header, netlist, folder, vdd):
     return v["dv_pos"], v["dv_neg"]
 
 
+# ---- the filter's differential impedance (RV-3) ----------------------
+def lf_impedance(f, r, c1, c2, gp=0.0):
+    """Zd of the model's filter (model/rnm_loop_filter.sv) at frequencies F
+    (Hz): C2 across vcp - vcn, R in series with C1 across it, and GP (S), a
+    parallel conductance, beside them."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    return 1.0 / (s * c2 + gp + 1.0 / (r + 1.0 / (s * c1)))
+
+
+def lf_ac_points(fstart=LF_AC_FSTART, fstop=LF_AC_FSTOP, ppd=LF_AC_PPD):
+    """How many frequencies ngspice's `ac dec PPD FSTART FSTOP` gives."""
+    return int(math.floor(ppd * math.log10(fstop / fstart) + 1e-9)) + 1
+
+
+def read_lf_ac(path, points=None):
+    """The AC run's file (wrdata with vector names: frequency, zr, zi, where
+    zr + j zi = v(vcp) - v(vcn) for 1 A in).  Returns (f, z) as arrays.
+    A missing file, a missing column, a field that is not a finite number, a
+    short row, fewer rows than POINTS (a truncated run), frequencies that do
+    not rise, or fewer than LF_AC_MIN_POINTS of them raise FitError."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: the filter's AC run wrote no data")
+    lines = [ln for ln in path.read_text().splitlines() if ln.strip()]
+    if not lines:
+        raise FitError(f"{path}: empty")
+    head = lines[0].split()
+    missing = [c for c in ("frequency", "zr", "zi") if c not in head]
+    if missing:
+        raise FitError(f"{path}: no column {', '.join(missing)} in its header {head}")
+    col = [head.index(c) for c in ("frequency", "zr", "zi")]
+    rows = []
+    for k, ln in enumerate(lines[1:], start=2):
+        fields = ln.split()
+        if len(fields) != len(head):
+            raise FitError(f"{path} line {k}: {len(fields)} fields, the header has "
+                           f"{len(head)} (a truncated or garbled row)")
+        try:
+            vals = [float(fields[c]) for c in col]
+        except ValueError:
+            raise FitError(f"{path} line {k}: a field is not a number: {ln.strip()!r}")
+        if not all(math.isfinite(v) for v in vals):
+            raise FitError(f"{path} line {k}: a field is not finite: {ln.strip()!r}")
+        rows.append(vals)
+    if points is not None and len(rows) != points:
+        raise FitError(f"{path}: {len(rows)} frequencies, the sweep has {points} "
+                       f"(the run stopped early or the file is cut)")
+    if len(rows) < LF_AC_MIN_POINTS:
+        raise FitError(f"{path}: {len(rows)} frequencies, the fit needs at least "
+                       f"{LF_AC_MIN_POINTS}")
+    data = np.array(rows)
+    f, z = data[:, 0], data[:, 1] + 1j * data[:, 2]
+    if f[0] <= 0 or np.any(np.diff(f) <= 0):
+        raise FitError(f"{path}: the frequencies do not rise from above zero")
+    if np.any(z == 0):
+        raise FitError(f"{path}: a zero impedance")
+    return f, z
+
+
+def _lf_start(f, z):
+    """A start for fit_lf from the points alone (Levy's linearisation):
+    Y (1 + s R C1) = s^2 R C1 C2 + s (C1 + C2 + Gp R C1) + Gp, linear in
+    a = R C1, b = R C1 C2, c, d = Gp, solved weighted by 1/|Y|."""
+    s = 2j * np.pi * f
+    y = 1.0 / z
+    a_mat = np.column_stack([-s * y, s ** 2, s, np.ones_like(s)]) / np.abs(y)[:, None]
+    rhs = y / np.abs(y)
+    m = np.vstack([a_mat.real, a_mat.imag])
+    v = np.concatenate([rhs.real, rhs.imag])
+    scale = np.linalg.norm(m, axis=0)
+    a, b, c, d = np.linalg.lstsq(m / scale, v, rcond=None)[0] / scale
+    c2 = b / a if a != 0 else float("nan")
+    c1 = c - c2 - d * a
+    r = a / c1 if c1 != 0 else float("nan")
+    return r, c1, c2, d
+
+
+def fit_lf(f, z, max_resid=LF_AC_MAX_RESID, gp_max=LF_GP_MAX):
+    """R, C1, C2 (and Gp, the parallel conductance) of lf_impedance fitted to
+    the points (F Hz, Z Ohm): Levy's start, then Levenberg-Marquardt on the
+    relative error Z_fit / Z - 1 (real and imaginary parts), R, C1 and C2 in
+    log (kept within 1000 times the start), Gp times the start's R,
+    LF_AC_ITER steps.  Returns a dict: r, c1,
+    c2, gp, resid (worst |Z_fit / Z - 1|), f_zero, f_pole.  Raises FitError
+    when a value is not positive (Gp below -gp_max / R), the worst residual
+    exceeds MAX_RESID, R Gp exceeds GP_MAX, or the points do not reach a
+    decade below the zero and above the pole."""
+    f, z = np.asarray(f, dtype=float), np.asarray(z, dtype=complex)
+    r0, c10, c20, gp0 = _lf_start(f, z)
+    if not all(math.isfinite(x) and x > 0 for x in (r0, c10, c20)):
+        raise FitError(f"filter fit: no positive start (R {r0:.4g} Ohm, C1 {c10:.4g} F, "
+                       f"C2 {c20:.4g} F): the points are not of this network")
+    g_unit = 1.0 / r0
+
+    def unpack(x):
+        return np.exp(x[0]), np.exp(x[1]), np.exp(x[2]), x[3] * g_unit
+
+    def resid(x):
+        e = lf_impedance(f, *unpack(x)) / z - 1.0
+        return np.concatenate([e.real, e.imag])
+
+    x = np.array([math.log(r0), math.log(c10), math.log(c20), gp0 / g_unit])
+    x_start = x.copy()
+    e = resid(x)
+    lam = 1e-3
+    for _ in range(LF_AC_ITER):
+        jac = np.empty((e.size, x.size))
+        for k in range(x.size):
+            dx = np.zeros_like(x)
+            dx[k] = 1e-7
+            jac[:, k] = (resid(x + dx) - resid(x - dx)) / 2e-7
+        jtj, jte = jac.T @ jac, jac.T @ e
+        try:
+            step = np.linalg.solve(jtj + lam * np.diag(np.diag(jtj) + 1e-30), -jte)
+            with np.errstate(all="ignore"):
+                e_new = resid(x + step)
+        except (np.linalg.LinAlgError, FloatingPointError):
+            e_new = None
+        inside = np.all(np.abs((x + step - x_start)[:3]) <= LF_FIT_REACH)
+        if inside and e_new is not None and np.all(np.isfinite(e_new)) and e_new @ e_new < e @ e:
+            x, e, lam = x + step, e_new, lam / 3
+        else:
+            lam *= 4
+    r, c1, c2, gp = (float(q) for q in unpack(x))
+    if not all(math.isfinite(q) for q in (r, c1, c2, gp)):
+        raise FitError("filter fit: the fit ran off to a value that is not finite")
+    worst = float(np.max(np.abs(lf_impedance(f, r, c1, c2, gp) / z - 1.0)))
+    f_zero = 1.0 / (2 * math.pi * r * c1)
+    f_pole = (c1 + c2) / (2 * math.pi * r * c1 * c2)
+    out = dict(r=r, c1=c1, c2=c2, gp=gp, resid=worst, f_zero=f_zero, f_pole=f_pole)
+    if worst > max_resid:
+        raise FitError(f"filter fit: worst |Z_fit / Z - 1| {worst * 100:.2f} % over the "
+                       f"{max_resid * 100:g} % allowed (R {r:.4g} Ohm, C1 {c1:.4g} F, "
+                       f"C2 {c2:.4g} F, Gp {gp:.3g} S): vcp/vcn carry more than R, C1, C2")
+    if gp * r > gp_max or gp * r < -gp_max:
+        raise FitError(f"filter fit: parallel conductance {gp:.3g} S, R Gp {gp * r:.2g} "
+                       f"past +-{gp_max:g}: the model, which leaves it out, would be off")
+    if not (f[0] <= f_zero / 10 and f[-1] >= 10 * f_pole):
+        raise FitError(f"filter fit: the points ({f[0]:.3g} to {f[-1]:.3g} Hz) do not reach "
+                       f"a decade below the zero ({f_zero:.3g} Hz) and above the pole "
+                       f"({f_pole:.3g} Hz)")
+    return out
+
+
+def measure_lf_ac(header, netlist, folder, vin, code, name=None):
+    """The filter's differential impedance as the loop loads it at trim CODE
+    (benches/model/lf_ac.sp: hold low, vsel 000, the gm with its inputs at
+    VIN and its bias from cgm_bias, the idle pump, the wire loads), fitted
+    by fit_lf.  Returns fit_lf's dict with cm and vd, the operating point's
+    common mode and differential control (V).
+
+    The residual bound, LF_AC_MAX_RESID = 2 %: the model's loop gain goes as
+    Zd, and its bandwidth and peaking with it; 2 % of Zd at any frequency
+    moves the bandwidth by about 2 %, a fifth of the 1 MHz the bandwidth
+    row keeps from its nearest limit at any corner.  Past it, vcp/vcn carry
+    something the three elements do not describe, and the model is wrong.
+    The parallel conductance (the gm's output, the off switches and pump) is
+    fitted as a fourth term, so it does not bend R, C1 and C2, and left out
+    of the model: it must keep R Gp under LF_GP_MAX (1 %), where it moves
+    Zd near the loop's bandwidth (about R) by under 1 %."""
+    name = name or f"lf_ac_code{code}"
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    out = folder / f"{name}.txt"
+    out.unlink(missing_ok=True)
+    cp = ngspice.corner_params(header)
+    bits = {f"T{b}": f"{cp['vdd'] if (code >> b) & 1 else 0.0:g}" for b in range(5)}
+    deck = _fill(DECKS / "lf_ac.sp", HEADER=header, NETLIST=netlist, VIN=f"{vin:.6f}",
+                 TRIM=code, PPD=LF_AC_PPD, FSTART=f"{LF_AC_FSTART:g}",
+                 FSTOP=f"{LF_AC_FSTOP:g}", OUT=out.name, **bits)
+    v = ngspice.run(deck, folder, name, want=["lf_ac_cm", "lf_ac_vd"])
+    f, z = read_lf_ac(out, lf_ac_points())
+    res = fit_lf(f, z)
+    res.update(cm=v["lf_ac_cm"], vd=v["lf_ac_vd"], points=f.size, fmin=f[0], fmax=f[-1])
+    return res
+
+
+def lf_note(res, code):
+    """One line of the fit for a parameter file's note and the log."""
+    return (f"fit of Zd (benches/model/lf_ac.sp, hold low, vsel 000, gm at code {code} and "
+            f"the idle pump on vcp/vcn), {res['points']} points {res['fmin']:.3g} to "
+            f"{res['fmax']:.3g} Hz:\nR {res['r'] / 1e3:.4f} kOhm, C1 {res['c1'] * 1e12:.4f} pF, "
+            f"C2 {res['c2'] * 1e12:.4f} pF, parallel {res['gp'] * 1e9:.2f} nS (fitted, not "
+            f"modelled); worst |Z_fit / Z - 1| {res['resid'] * 100:.3f} %; control "
+            f"{res['vd'] * 1e3:+.2f} mV at common mode {res['cm']:.4f} V")
+
+
 # The gm table's node floor, and the one it runs again with when an operating
 # point fails: at ss, -40 C and 0.665 V (the ss-cold crossing with slow
 # passives) code 10's sweep found no operating point at 1e11 Ohm, and found
@@ -730,7 +928,6 @@ def run(header, netlist, folder, out=None, log=print):
     p = {"t_ref": T_REF}
     # ---- filter -------------------------------------------------------
     t0 = time.monotonic()
-    p["lf_r"], p["lf_c1"], p["lf_c2"] = LF_R * rs, LF_C1 * cs, LF_C2 * cs
     budget("lf_dv", 0, _fets(netlist, {"loop_filter": 1}), points=2)
     dvp, dvn = measure_lf_dv(header, netlist, folder, vdd)
     p["lf_dv"] = 0.5 * (dvp - dvn)
@@ -872,6 +1069,22 @@ def run(header, netlist, folder, out=None, log=print):
     info.update(icp_isat=(min(ratios), max(ratios)))
     lap("gm", t0)
 
+    # ---- filter: its differential impedance as the loop loads it -----------
+    t0 = time.monotonic()
+    budget("lf_ac", 0, _fets(netlist, {"loop_filter": 1, "gm": 1, "cgm_bias": 1, "cp": 1}),
+           points=len(LF_AC_CODES) * lf_ac_points())
+    lf_fits = {c: measure_lf_ac(header, netlist, folder / "lf", fr["vcm"], c)
+               for c in LF_AC_CODES}
+    lf = lf_fits[MIDDLE_CODE]
+    p["lf_r"], p["lf_c1"], p["lf_c2"] = lf["r"], lf["c1"], lf["c2"]
+    lf_codes = "; ".join(f"code {c}: R {q['r'] / 1e3:.4f} kOhm, C1 {q['c1'] * 1e12:.4f} pF, "
+                         f"C2 {q['c2'] * 1e12:.4f} pF" for c, q in lf_fits.items()
+                         if c != MIDDLE_CODE)
+    log("# lf: " + lf_note(lf, MIDDLE_CODE).replace("\n", " "))
+    log(f"# lf at the trim's ends (not used): {lf_codes}")
+    info.update(lf=lf, lf_codes=lf_fits)
+    lap("lf_ac", t0)
+
     # ---- dead zone --------------------------------------------------------
     t0 = time.monotonic()
     pfets = _fets(netlist, {"pfd_dz": 1, "cp": 1, "gm": 1, "cgm_bias": 1}) + 8
@@ -930,9 +1143,10 @@ def run(header, netlist, folder, out=None, log=print):
                f"cgm_bias, outputs held at the CMFB's common mode, input common mode "
                f"{fr['vcm']:.4f} V"),
         "gm_offset": f"input (V) for zero output at code {MIDDLE_CODE} (no mismatch)",
-        "lf_r": f"10 kOhm x res_scale {rs}: the filter is passive, not simulated",
-        "lf_c1": f"16 pF x cap_scale {cs}",
-        "lf_c2": f"0.6 pF x cap_scale {cs}",
+        "lf_r": lf_note(lf, MIDDLE_CODE),
+        "lf_c1": f"the same fit (the header's cap_scale {cs} is in the run, not applied here)",
+        "lf_c2": (f"the same fit: C2 with the gm's, switches' and pump's capacitance on vcp/vcn;"
+                  f"\nat the trim's ends, not used: {lf_codes}"),
         "lf_dv": (f"measured: hold = 1, vsel 01 gives {dvp * 1e3:+.2f} mV, vsel 10 "
                   f"{dvn * 1e3:+.2f} mV (the ladder's vdd/7 = {vdd / 7 * 1e3:.2f} mV)"),
         "pfd_d": (f"dead zone half-width (s): measured at bands {dz_bands} ("

@@ -40,7 +40,7 @@ stops the run with `$fatal` and names the file, the line and the field.
 | samp_kick | s | phase ph0 loses at each sample (the sampler's charge), in s of ring time |
 | gm | code g isat | small-signal Gm (S) and saturated output (A) at trim code 0..31 (the gm is built to Gm0 (13 + code) / 22, its tail with it; the table holds what the fit measured); the output is isat·tanh(g·v/isat) |
 | gm_offset | v | the gm's input offset (V) |
-| lf_r, lf_c1, lf_c2 | value | the filter's differential R (Ohm), C1, C2 (F) at the corner's res_scale and cap_scale |
+| lf_r, lf_c1, lf_c2 | value | the filter's differential R (Ohm), C1, C2 (F), fitted at the corner to its differential impedance as the loop loads it: an AC run of loop_filter with hold low (vsel 000), the gm (inputs balanced at the held sample's level, cgm_bias's bias) and the idle pump on vcp/vcn, 10 kHz to 1 GHz at five points a decade (benches/model/lf_ac.sp, fit.measure_lf_ac); Zd = 1 / (s C2 + Gp + 1 / (R + 1/(s C1))), the parallel conductance Gp (the gm's output, the off switches and pump) fitted beside them and left out of the model; the fit fails past 2 % worst residual, R Gp past 1 %, a sweep not a decade beyond the zero and the pole, or an AC file that is missing, cut, garbled or under ten points; C2 so holds the gm's, switches' and pump's capacitance; the model bench fits at trim code 9, the hold bench at its own code |
 | lf_dv | v | the trim points' control, ±dV (V), with hold = 1 and vsel 001 / 010; the ladder's other levels are its ratios |
 | pfd_d | band d | dead zone D (s) at each band: the lead a flip-flop must keep for its pulse to qualify |
 | pfd_offset | s | lock offset: divided edge against the sampling instant at the pump's null |
