@@ -619,8 +619,9 @@ def measure_lf_ac(header, netlist, folder, vin, code, name=None):
 
     The residual bound, LF_AC_MAX_RESID = 2 %: the model's loop gain goes as
     Zd, and its bandwidth and peaking with it; 2 % of Zd at any frequency
-    moves the bandwidth by about 2 %, a fifth of the 1 MHz the bandwidth
-    row keeps from its nearest limit at any corner.  Past it, vcp/vcn carry
+    moves the bandwidth by about 2 % (0.16 MHz at 8 MHz), a sixth of the
+    1.03 MHz the bandwidth row keeps from its lower limit at tt, its least
+    margin at any corner.  Past it, vcp/vcn carry
     something the three elements do not describe, and the model is wrong.
     The parallel conductance (the gm's output, the off switches and pump) is
     fitted as a fourth term, so it does not bend R, C1 and C2, and left out
