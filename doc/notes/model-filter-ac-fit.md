@@ -55,6 +55,19 @@ give it) and after:
 | trim_margin_codes | 7 | 7 |
 | bw_trim_m2_mhz / bw_trim_p2_mhz | 7.3007 / 11.8300 | 7.3091 / 11.8384 |
 
+At ss and ff (`signoff sim signoff/romsa.toml model --corner ss --out
+build/s/model-ss`, 22:01 to 22:09 UTC, and `--corner ff --out
+build/s/model-ff`, 22:01 to 22:11 UTC, the two side by side): the fit gave
+R 11.9981 / 7.9999 kOhm, C1 18.4002 / 13.6000 pF, C2 0.6967 / 0.5174 pF, Gp
+46.5 / 27.9 nS, worst residual 0.068 / 0.089 %:
+
+| figure | ss before (C12) | ss after | ff before (C12) | ff after |
+|---|---|---|---|---|
+| bw_mhz | 8.5620 | 8.5664 | 10.9110 | 10.9258 |
+| peaking_db | 0.9553 | 0.9580 | 1.4357 | 1.4394 |
+| lock_us | 2.2460 | 2.2460 | 2.4180 | 2.4180 |
+| trim_margin_codes | 11 | 11 | 4 | 4 |
+
 The hold bench (`signoff sim signoff/romsa.toml hold --corner tt --out
 build/s/hold-tt`, 21:26 to 21:38 UTC) took the same fit at code 9 (R
 9.99995 kOhm, C1 16.0004 pF, C2 0.6070 pF, worst residual 0.075 %):
