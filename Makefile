@@ -18,11 +18,15 @@
 #   make model-build the Verilated model (lock and step benches) and the
 #                   logic bench, built once into build/model-build, which
 #                   every bench that runs them uses (about a minute)
+#   make hold-pm20  the hold bench started at +20 and -20 ps (held samples of
+#                   60 to 120 mV) at tt, ss and ff, three at once, each in
+#                   build/hold-pm20/CORNER; its goal: the reversing parts of
+#                   model and transistors agree within 20 % of the step
 SHELL  := /bin/bash
 PYTHON ?= python3
 CFG    := signoff/romsa.toml
 
-.PHONY: all loop-tt loop-whole ring-tt plots pydeps crossings model-build model-sweep test unit signoff clean
+.PHONY: all loop-tt loop-whole ring-tt plots pydeps crossings model-build model-sweep hold-pm20 test unit signoff clean
 
 all: loop-tt
 
@@ -53,6 +57,19 @@ crossings:
 model-build:
 	$(PYTHON) model/sim.py --build
 	$(PYTHON) benches/logic.py --build
+
+# the hold bench's +-20 ps start at every corner (RV-5), one run folder and
+# log a corner; fails if any corner's run fails
+HOLD_PM20 := $(foreach c,tt ss ff,build/hold-pm20/$(c).log)
+hold-pm20: model-build
+	@mkdir -p build/hold-pm20
+	@pids=(); for c in tt ss ff; do \
+	    $(PYTHON) tools/handrun.py hold $$c --out build/hold-pm20/$$c \
+	        --command "$(PYTHON) benches/hold.py --start-ps 20" > build/hold-pm20/$$c.log 2>&1 & \
+	    pids+=($$!); done; \
+	fail=0; for p in $${pids[@]}; do wait $$p || fail=1; done; \
+	for f in $(HOLD_PM20); do echo "== $$f"; grep -E '^[a-z_0-9]+ = |reversing|not held' $$f; done; \
+	exit $$fail
 
 model-sweep: model-build
 	$(PYTHON) model/sweep.py --workdir build/model-sweep $(SWEEP_PARAMS)

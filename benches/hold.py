@@ -754,6 +754,7 @@ def hold_fit(header, netlist, folder, band, rec, pre, cal, vc_lock, hold_tab, t,
     # sampler
     p["samp_delay"] = pre["d_pin"]
     p["samp_kick"] = cal["kick"]
+    p["samp_acq_up"], p["samp_acq_dn"], p["samp_acq_even"] = fit.acq_params(header, netlist, folder / "acq", band, vc_lock, pre["vcm"], vdd, 1 / cal["f"])  # noqa: E501
 
     # divider path: div_clk against ph0's nearest rising crossing, over the
     # hold run's divided edges, plus a quarter period (fit.py's div_delay)

@@ -44,6 +44,13 @@ tt on one thread beside a sign-off run using the other cores (build/fit-tt,
           samp_delay the reference pin's rising edge to the main pulser's
           pulse falling, and the replica's pulseb rising (the PFD's
           reference) against that instant
+  acq     the same ring, band and control with the sampling path
+          (benches/model/samp_acq.sp): a free run, then three runs placed
+          from it that sample ph0 at offsets stepping between 0, +-12 and
+          +-25 ps (held samples of either sign up to about 120 mV); acq_fit
+          gives samp_acq_up, samp_acq_dn (the share of a step the held
+          sample keeps half a cycle after its pulse) and samp_acq_even (the
+          capture's even part); about 6 minutes at tt
   gm      a DC sweep of the gm at each trim code 0..31 (benches/model/
           gm_table.sp): Gm the slope at zero output, isat the output at +-
           the ring's differential amplitude at the lock control (mean of the
@@ -131,10 +138,14 @@ SPEC = {
     "pfd_min_pulse": ("scalar", 0, 1),
     "cp_i": ("table", 1, 1),
     "div_delay": ("scalar", 0, 1),
+    "samp_acq_up": ("scalar", 0, 1),
+    "samp_acq_dn": ("scalar", 0, 1),
+    "samp_acq_even": ("scalar", 0, 1),
 }
 # values that must be positive (the others carry a sign)
 POSITIVE = {"t_ref", "ring_f", "ring_amp", "ring_slew_ratio", "samp_delay", "gm", "lf_r",
-            "lf_c1", "lf_c2", "lf_dv", "pfd_d", "pfd_min_pulse", "cp_i"}
+            "lf_c1", "lf_c2", "lf_dv", "pfd_d", "pfd_min_pulse", "cp_i",
+            "samp_acq_up", "samp_acq_dn"}
 
 
 def _finite(name, values, keys=False):
@@ -192,6 +203,12 @@ def check_params(p):
                              f"4-bit trim: regenerate it with model/fit.py)")
         if missing or extra:
             raise ValueError(f"{name}: no entry at {missing}" if missing else f"{name}: entries at {extra} out of range")
+    for name in ("samp_acq_up", "samp_acq_dn"):
+        if not p[name] <= 1.5:
+            raise ValueError(f"{name}: value {p[name]!r} must be at most 1.5")
+    if not abs(p["samp_acq_even"]) <= ACQ_EVEN_MAX:
+        raise ValueError(f"samp_acq_even: value {p['samp_acq_even']!r} must be within "
+                         f"+-{ACQ_EVEN_MAX} /V")
 
 
 def _spans(keys):
@@ -565,6 +582,25 @@ def _kick_run(header, netlist, folder, name, band, vc, cm, vdd, edges_at, tstop,
     return vec
 
 
+def free_ring(vec, vdd, period, name):
+    """From run NAME's waveforms VEC, the ring free after one edge at
+    KICK_E1: (the source's edge to the pulse falling, the ring's period
+    from its crossings after KICK_SKIP, its crossing nearest KICK_PLACE)."""
+    t = vec["time"]
+    up = edges.crossings(t, vec["v(ph0p)"] - vec["v(ph0n)"], 0.0)
+    fall = edges.crossings(t, vec["v(pulse)"], vdd / 2, rising=False)
+    if not fall.size:
+        raise ngspice.SimError(f"{name}: no sampling pulse")
+    free = up[up > KICK_SKIP]
+    if free.size < 6:
+        raise ngspice.SimError(f"{name}: {free.size} ring crossings after {KICK_SKIP * 1e9} ns")
+    per = float(np.polyfit(np.arange(free.size), free, 1)[0])
+    c = float(free[np.argmin(abs(free - KICK_PLACE))])
+    if c > t[-1] - period:
+        raise ngspice.SimError(f"{name}: the placed crossing is not inside the free run")
+    return float(fall[0] - KICK_E1), per, c
+
+
 def kick_fit(cross, instants, period, skip=KICK_SKIP):
     """Kick at each sampling instant from ph0's rising crossings CROSS: a
     least-squares fit of t_k = t0 + k T + q k^2 + sum_j K_j [k after
@@ -600,21 +636,9 @@ def measure_kick(header, netlist, folder, band, vc, cm, vdd, period, fets):
     t_a = KICK_PLACE + 3 * period
     budget("kick, free ring", t_a * 1e9, fets, step * 1e12)
     va = _kick_run(header, netlist, folder, "kick_a", band, vc, cm, vdd, [KICK_E1], t_a, step)
-    t = va["time"]
-    ph = va["v(ph0p)"] - va["v(ph0n)"]
-    up = edges.crossings(t, ph, 0.0)
-    fall = edges.crossings(t, va["v(pulse)"], vdd / 2, rising=False)
-    pin = edges.crossings(t, va["v(ref)"], vdd / 2)
-    if not (fall.size and pin.size):
+    if not edges.crossings(va["time"], va["v(ref)"], vdd / 2).size:
         raise ngspice.SimError("kick_a: no sampling pulse")
-    lag = float(fall[0] - KICK_E1)           # source's edge to the pulse falling
-    free = up[up > KICK_SKIP]
-    if free.size < 6:
-        raise ngspice.SimError(f"kick_a: {free.size} ring crossings after {KICK_SKIP * 1e9} ns")
-    per = float(np.polyfit(np.arange(free.size), free, 1)[0])
-    c2 = float(free[np.argmin(abs(free - KICK_PLACE))])
-    if c2 > t[-1] - period:
-        raise ngspice.SimError("kick_a: the placed crossing is not inside the free run")
+    lag, per, c2 = free_ring(va, vdd, period, "kick_a")
     # the second placed instant: 16 free periods on, plus the kick it meets
     c3 = c2 + round(T_REF / per) * per + KICK_GUESS
     e2, e3 = c2 - lag, c3 - lag
@@ -642,6 +666,224 @@ def measure_kick(header, netlist, folder, band, vc, cm, vdd, period, fets):
     return {"kick": kicks[-1], "kicks": kicks, "period": per_b, "drift": drift, "resid": resid,
             "place": place, "samp_delay": float(np.mean(delay)), "delays": delay,
             "replica": float(np.mean(rep)), "amp_late": amp, "lag": lag}
+
+
+# ---------------------------------------------------------------------
+# the sampler's acquisition of a large step in one pulse (samp_acq_up,
+# samp_acq_dn; benches/model/samp_acq.sp)
+# ---------------------------------------------------------------------
+ACQ_DECK = DECKS / "samp_acq.sp"
+# each placed run: ACQ_HOLD_A pulses at offset a, ACQ_HOLD_B at b, then
+# ACQ_BACK at a again (offset: ph0's rising crossing minus the sampling
+# instant, s; positive gives a positive held sample, as the model's)
+ACQ_PAIRS = ((0.0, 25e-12), (0.0, -25e-12), (12e-12, -12e-12))
+ACQ_HOLD_A, ACQ_HOLD_B, ACQ_BACK = 2, 3, 2
+ACQ_PERIODS = 16            # ring periods between placed instants (T_REF in lock)
+ACQ_MIN_STEP = 0.02         # V: a pulse whose target differs less is not an acquisition
+ACQ_FIT_RESID = 0.1         # the law must fit each step to this share of it
+ACQ_EVEN_MAX = 5.0          # 1/V: an even part past this is not a sampler's
+
+
+def acq_fit(before, after, offsets, f):
+    """Shares acquired by one pulse, from held values BEFORE and AFTER each
+    pulse (V, sp - sn, read half a reference cycle from it) and its OFFSETS
+    (ph0's crossing minus the sampling instant, s) at ring frequency F: a
+    least-squares fit of
+      after = before + alpha (u - before),  u = T + k T^2,
+      T = c sin(2 pi f x) + d,
+    alpha = alpha_up where u > before, alpha_dn where u < before; k is the
+    capture's even-order part (1/V), c and d the ring's sampled amplitude
+    and offset in this run.  The steps (|u - before| >= ACQ_MIN_STEP) must
+    hold at least two pulses of each direction.  Returns {"up", "dn",
+    "even", "c", "d", "resid" (largest residue over its step), "n_up",
+    "n_dn"}; raises FitError on input that is missing, of unequal length,
+    not finite, or that the law does not fit."""
+    try:
+        b, a, x = (np.asarray(q, float) for q in (before, after, offsets))
+        f = float(f)
+    except (TypeError, ValueError) as e:
+        raise FitError(f"acquisition fit: input is not numbers ({e})")
+    if not (b.ndim == a.ndim == x.ndim == 1) or not (b.size == a.size == x.size) or b.size < 6:
+        raise FitError(f"acquisition fit: {b.size}, {a.size} and {x.size} values; at least "
+                       f"six pulses, the same number of each, are needed")
+    if not all(np.all(np.isfinite(q)) for q in (b, a, x)) or not (math.isfinite(f) and f > 0):
+        raise FitError("acquisition fit: a value that is not a finite number")
+    s = np.sin(2 * math.pi * f * x)
+    # start: every pulse whole, the capture odd (a line in s)
+    c, d = np.linalg.lstsq(np.column_stack([s, np.ones_like(s)]), a, rcond=None)[0]
+    th = np.array([1.0, 1.0, 0.0, c, d])
+
+    def capture(th):
+        t = th[3] * s + th[4]
+        return t + th[2] * t * t
+
+    def resid(th):
+        u = capture(th)
+        return b + np.where(u > b, th[0], th[1]) * (u - b) - a
+
+    for _ in range(100):
+        r = resid(th)
+        jac = np.empty((b.size, th.size))
+        for j in range(th.size):
+            dt = np.zeros(th.size)
+            dt[j] = 1e-7 * max(1.0, abs(th[j]))
+            jac[:, j] = (resid(th + dt) - r) / dt[j]
+        step = np.linalg.lstsq(jac, -r, rcond=None)[0]
+        th = th + step
+        if not np.all(np.isfinite(th)):
+            raise FitError("acquisition fit: the fit diverged")
+        if np.max(abs(step)) < 1e-12:
+            break
+    gap = capture(th) - b
+    up, dn = gap >= ACQ_MIN_STEP, gap <= -ACQ_MIN_STEP
+    if up.sum() < 2 or dn.sum() < 2:
+        raise FitError(f"acquisition fit: {up.sum()} steps up and {dn.sum()} down of at least "
+                       f"{ACQ_MIN_STEP * 1e3:.0f} mV; two of each are needed")
+    r = resid(th)
+    big = up | dn
+    worst = float(np.max(abs(r[big]) / abs(gap[big])))
+    if worst > ACQ_FIT_RESID:
+        raise FitError(f"acquisition fit: the law leaves {worst * 100:.1f} % of a step "
+                       f"(at most {ACQ_FIT_RESID * 100:.0f} %)")
+    if not (0 < th[0] <= 1.5 and 0 < th[1] <= 1.5) or abs(th[2]) > ACQ_EVEN_MAX:
+        raise FitError(f"acquisition fit: shares {th[0]:.3f} up, {th[1]:.3f} down (each in "
+                       f"(0, 1.5]), even part {th[2]:.3f}/V (at most {ACQ_EVEN_MAX}/V)")
+    return {"up": float(th[0]), "dn": float(th[1]), "even": float(th[2]), "c": float(th[3]),
+            "d": float(th[4]), "resid": worst, "n_up": int(up.sum()), "n_dn": int(dn.sum())}
+
+
+def read_acq_table(path):
+    """Pulses of an acquisition from a text file, one a line: 'pair offset
+    before after' (s, V, V; '#' starts a comment).  Returns (before, after,
+    offsets) lists; raises FitError on a missing file, a line that does not
+    parse or a file with no pulses."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"acquisition table {path}: no such file")
+    before, after, offsets = [], [], []
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        tok = line.split("#", 1)[0].split()
+        if not tok:
+            continue
+        try:
+            if len(tok) != 4:
+                raise ValueError(f"{len(tok)} fields, 4 expected")
+            int(tok[0])
+            x, b, a = (float(q) for q in tok[1:])
+        except ValueError as e:
+            raise FitError(f"acquisition table {path}:{n}: cannot parse '{line.strip()}' ({e})")
+        offsets.append(x)
+        before.append(b)
+        after.append(a)
+    if not before:
+        raise FitError(f"acquisition table {path}: no pulses")
+    return before, after, offsets
+
+
+def _acq_deck(header, netlist, band, vc, cm, vdd, edges_at, tstop, step, raw):
+    pts = ["0 0"]
+    for t in edges_at:
+        pts += [f"{t:.6e} 0", f"{t + 20e-12:.6e} {vdd}", f"{t + 2e-9:.6e} {vdd}",
+                f"{t + 2.02e-9:.6e} 0"]
+    ic = ringtune.initial_state(band, vdd, "loop")
+    items = list(ic.items())
+    state = "\n".join(".ic " + " ".join(f"v({n})={v:.5f}" for n, v in items[i:i + 8])
+                      for i in range(0, len(items), 8))
+    subs = {"HEADER": header, "NETLIST": netlist, "RING": ringtune.RING,
+            "VCP": f"{cm + vc / 2:.6f}", "VCN": f"{cm - vc / 2:.6f}",
+            "REF": " ".join(pts), "STATE": state, "STEP": f"{step:.3g}",
+            "TSTOP": f"{tstop:.5g}", "RAW": raw}
+    subs.update({f"BAND{b}": f"{vdd if (band >> b) & 1 else 0.0}" for b in range(5)})
+    text = ACQ_DECK.read_text()
+    for key, val in subs.items():
+        text = text.replace(f"@{key}@", str(val))
+    left = re.findall(r"@[A-Z0-9_]+@", text)
+    if left:
+        raise ngspice.SimError(f"{ACQ_DECK.name}: unfilled {sorted(set(left))}")
+    return text
+
+
+def _acq_run(header, netlist, folder, name, band, vc, cm, vdd, edges_at, tstop, step):
+    tstop = math.ceil(tstop / 10e-12) * 10e-12
+    raw = f"{name}.raw"
+    (Path(folder) / raw).unlink(missing_ok=True)
+    ngspice.run(_acq_deck(header, netlist, band, vc, cm, vdd, edges_at, tstop, step, raw),
+                folder, name)
+    vec = rawfile.read(Path(folder) / raw)
+    if vec["time"][-1] < tstop - step:
+        raise ngspice.SimError(f"{name}: run stopped at {vec['time'][-1]:.4g} s of {tstop:.4g}")
+    return vec
+
+
+def acq_pulses(vec, vdd, period):
+    """From a placed run's waveforms: for each sampling pulse after the
+    first (the start-up's), its instant (pulse falling), ph0's nearest rising
+    crossing minus it, and the held sample sp - sn half a reference cycle
+    before and after it (the hold bench's mid-cycle reading; the last is
+    read at the run's end)."""
+    t = vec["time"]
+    ph = vec["v(ph0p)"] - vec["v(ph0n)"]
+    held = vec["v(sp)"] - vec["v(sn)"]
+    up = edges.crossings(t, ph, 0.0)
+    fall = edges.crossings(t, vec["v(pulse)"], vdd / 2, rising=False)
+    if fall.size < 2:
+        raise ngspice.SimError(f"acquisition run: {fall.size} sampling pulses")
+    half = 0.5 * ACQ_PERIODS * period
+    out = []
+    for s in fall[1:]:
+        x = edges.nearest(up, s)
+        pre, post = s - half, min(s + half, t[-1])
+        if post - s < 0.25 * half:
+            raise ngspice.SimError("acquisition run: ends too soon after its last pulse")
+        out.append((float(s), float(x), float(np.interp(pre, t, held)),
+                    float(np.interp(post, t, held))))
+    return out
+
+
+def measure_acq(header, netlist, folder, band, vc, cm, vdd, period, fets, pairs=ACQ_PAIRS):
+    """The sampler's acquisition in one pulse (see ACQ_PAIRS): a free run
+    (one edge in the start-up) gives ph0's crossings and the delay from the
+    source's edge to the sampling instant; each placed run, from the same
+    start, samples ph0 at the pair's offsets.  Returns acq_fit's dict with
+    "pulses": [(pair, instant, offset, before, after)] and "f"."""
+    folder = Path(folder)
+    step = min(ringtune.step_for(period), ngspice.corner_step(corner_name()))
+    t_a = KICK_PLACE + 3 * period
+    budget("acquisition, free ring", t_a * 1e9, fets, step * 1e12)
+    va = _acq_run(header, netlist, folder, "acq_free", band, vc, cm, vdd, [KICK_E1], t_a, step)
+    lag, per, c0 = free_ring(va, vdd, period, "acq_free")
+    rows = []
+    for j, (xa, xb) in enumerate(pairs):
+        xs = [xa] * ACQ_HOLD_A + [xb] * ACQ_HOLD_B + [xa] * ACQ_BACK
+        # instants on the free line, each crossing later by the kicks before it
+        inst = [c0 + k * ACQ_PERIODS * per + k * KICK_GUESS - x for k, x in enumerate(xs)]
+        tstop = inst[-1] + 0.5 * ACQ_PERIODS * per + 10e-12
+        budget(f"acquisition, pair {j}", tstop * 1e9, fets, step * 1e12)
+        vb = _acq_run(header, netlist, folder, f"acq_{j}", band, vc, cm, vdd,
+                      [KICK_E1] + [s - lag for s in inst], tstop, step)
+        got = acq_pulses(vb, vdd, per)
+        if len(got) != len(xs):
+            raise ngspice.SimError(f"acq_{j}: {len(got)} placed pulses of {len(xs)}")
+        rows += [(j,) + g for g in got]
+    fit = acq_fit([r[3] for r in rows], [r[4] for r in rows], [r[2] for r in rows], 1 / per)
+    fit.update(pulses=rows, f=1 / per)
+    return fit
+
+
+def acq_params(header, netlist, folder, band, vc, cm, vdd, period, log=print):
+    """samp_acq_up, samp_acq_dn and samp_acq_even at BAND and control VC
+    (common mode CM), the ring's PERIOD: measure_acq, logged."""
+    fets = _fets(netlist, {"delay_cell": 4, "swing_bias": 1, "cml2cmos": 4, "pulser": 1,
+                           "sampler": 1, "gm": 1, "cgm_bias": 1})
+    a = measure_acq(header, netlist, folder, band, vc, cm, vdd, period, fets)
+    for j, s, x, b, v in a["pulses"]:
+        log(f"# acquisition pair {j}: instant {s * 1e9:.3f} ns, crossing {x * 1e12:+.2f} ps "
+            f"from it, held {b * 1e3:+.1f} -> {v * 1e3:+.1f} mV")
+    log(f"# acquisition: share kept {a['up']:.4f} up, {a['dn']:.4f} down, even part "
+        f"{a['even']:+.3f} /V, sampled amplitude {a['c'] * 1e3:.1f} mV, offset "
+        f"{a['d'] * 1e3:+.2f} mV; {a['n_up']} steps up, {a['n_dn']} down, largest residue "
+        f"{a['resid'] * 100:.1f} % of its step")
+    return a["up"], a["dn"], a["even"]
 
 
 def measure_pfd(header, netlist, folder, bands, rc, fets):
@@ -849,6 +1091,13 @@ def run(header, netlist, folder, out=None, log=print):
         f"{k['replica'] * 1e12:+.2f} ps from it")
     lap("kick", t0)
 
+    # ---- the sampler's acquisition of large steps --------------------------
+    t0 = time.monotonic()
+    p["samp_acq_up"], p["samp_acq_dn"], p["samp_acq_even"] = acq_params(
+        header, netlist, folder / "acq", b16, v16, win.cm(v16), vdd,
+        1 / interp(p["ring_f"], b16, v16), log=log)
+    lap("acquisition", t0)
+
     # ---- gm and pump ------------------------------------------------------
     t0 = time.monotonic()
     amp16 = interp(p["ring_amp"], b16, v16)
@@ -925,6 +1174,11 @@ def run(header, netlist, folder, out=None, log=print):
                       f"placed on the crossing (second of two 4 ns apart;\nthe first gave "
                       f"{k['kicks'][0] * 1e12:+.3f} ps), band {b16} at {v16 * 1e3:+.1f} mV, "
                       f"control held by sources"),
+        "samp_acq_up": ("share of a step up the held sample keeps half a reference cycle after "
+                        "its pulse (benches/model/samp_acq.sp,\nacq/: held values stepped "
+                        "between ph0 offsets of 0, +-12 and +-25 ps; model/fit.py acq_fit)"),
+        "samp_acq_dn": "the same for a step down",
+        "samp_acq_even": "the captured value's even part, w = u + e u^2 (1/V), same runs",
         "gm": (f"trim code, Gm (S) at zero output, isat (A) at +-{amp16 * 1e3:.1f} mV "
                f"(the ring's amplitude at N = 16's lock);\nDC sweep of the gm biased by "
                f"cgm_bias, outputs held at the CMFB's common mode, input common mode "

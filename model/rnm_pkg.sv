@@ -13,6 +13,8 @@ package rnm_pkg;
   // ---- parameters, names as in doc/model.md ----
   real t_ref, ring_slew_ratio, samp_delay, samp_kick, gm_offset;
   real lf_r, lf_c1, lf_c2, lf_dv, pfd_offset, pfd_min_pulse, div_delay;
+  real samp_acq_up, samp_acq_dn;          // share of a step one pulse keeps
+  real samp_acq_even;                     // the capture's even part (1/V)
   int  ring_f_n   [NBAND];                // ring_f: band vc f (grid, sorted by vc)
   real ring_f_vc  [NBAND][NGRID];
   real ring_f_hz  [NBAND][NGRID];
@@ -115,12 +117,13 @@ package rnm_pkg;
     string line, name, where;
     string tok [8];
     real   v [8];
-    bit    seen [13];
+    bit    seen [16];
     int    si;
-    string scalars [13] = '{"t_ref", "ring_slew_ratio", "samp_delay", "samp_kick",
+    string scalars [16] = '{"t_ref", "ring_slew_ratio", "samp_delay", "samp_kick",
                             "gm_offset", "lf_r", "lf_c1", "lf_c2", "lf_dv",
-                            "pfd_offset", "pfd_min_pulse", "div_delay", ""};
-    for (i = 0; i < 13; i++) seen[i] = 0;
+                            "pfd_offset", "pfd_min_pulse", "div_delay",
+                            "samp_acq_up", "samp_acq_dn", "samp_acq_even", ""};
+    for (i = 0; i < 16; i++) seen[i] = 0;
     for (i = 0; i < NBAND; i++) begin
       ring_f_n[i] = 0; ring_amp_n[i] = 0; pfd_d_set[i] = 0;
     end
@@ -174,6 +177,9 @@ package rnm_pkg;
           9:  pfd_offset = v[1];
           10: pfd_min_pulse = v[1];
           11: div_delay = v[1];
+          12: samp_acq_up = v[1];
+          13: samp_acq_dn = v[1];
+          14: samp_acq_even = v[1];
           default: ;
         endcase
       end else if (name == "ring_f" || name == "ring_amp" || name == "gm") begin
@@ -249,6 +255,10 @@ package rnm_pkg;
       $fatal(1, "romsa_model: %s: samp_delay, samp_delay + pfd_offset, div_delay and pfd_min_pulse must be >= 0", file);
     if (ring_slew_ratio <= 0.0)
       $fatal(1, "romsa_model: %s: ring_slew_ratio must be > 0", file);
+    if (samp_acq_up <= 0.0 || samp_acq_up > 1.5 || samp_acq_dn <= 0.0 || samp_acq_dn > 1.5)
+      $fatal(1, "romsa_model: %s: samp_acq_up and samp_acq_dn must be in (0, 1.5]", file);
+    if (samp_acq_even < -5.0 || samp_acq_even > 5.0)
+      $fatal(1, "romsa_model: %s: samp_acq_even must be within +-5 /V", file);
     loaded = 1;
   endtask
 

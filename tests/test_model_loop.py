@@ -169,7 +169,7 @@ def made_up_params(vcs=(-0.2, 0.0, 0.2)):
         "gm_offset": 2e-7, "lf_r": 1e4, "lf_c1": 16e-12, "lf_c2": 0.6e-12, "lf_dv": 0.0997,
         "pfd_d": {b: 31e-12 + 1e-12 * b for b in range(32)}, "pfd_offset": 3e-12,
         "pfd_min_pulse": 55e-12, "cp_i": {c: 13.2e-6 * (13 + c) / 22 for c in range(32)},
-        "div_delay": -4e-12,
+        "div_delay": -4e-12, "samp_acq_up": 0.86, "samp_acq_dn": 0.85, "samp_acq_even": 1.5,
     }
 
 

@@ -14,7 +14,8 @@ typical parameter file model/fit_tt.params (tests/model_params.py):
   - open loop with C1's voltage 2 mV below vc: vc relaxes through R to
     the shared charge, with tau2 = R C1 C2 / (C1 + C2), to 1 nV;
   - a +10 ps start: row 0 gives the crossing as placed, and the sample
-    there sees it, r a sin(2 pi f 10 ps) (t0's own kick, at its pulse's
+    there sees it, u = r a sin(2 pi f 10 ps), taken by the sampler's law
+    from the held vs (t0's own kick, at its pulse's
     start, is inside the state); every later pulse takes samp_kick, and a
     state with a first-cycle kick (kick0) is refused, by sim.step and by
     the bench itself;
@@ -141,8 +142,10 @@ class StepBench(unittest.TestCase):
         self.assertAlmostEqual(rows[0]["vc"], st["vc"], delta=1e-12)
         f = fit.interp(p["ring_f"], st["band"], st["vc"])
         a = fit.interp(p["ring_amp"], st["band"], st["vc"])
-        want = p["ring_slew_ratio"] * a * math.sin(2 * math.pi * f * 10e-12)
-        self.assertAlmostEqual(rows[0]["vs"] / want, 1.0, delta=1e-6)
+        u = p["ring_slew_ratio"] * a * math.sin(2 * math.pi * f * 10e-12)
+        w = u + p["samp_acq_even"] * u * u                # the sampler's law (doc/model.md)
+        want = st["vs"] + (p["samp_acq_up"] if w > st["vs"] else p["samp_acq_dn"]) * (w - st["vs"])
+        self.assertAlmostEqual(rows[0]["vs"] / want, 1.0, delta=1e-5)
         self.assertGreater(rows[0]["vs"], 0.0)           # late: raises vc
         self.assertGreater(rows[1]["vc"], rows[0]["vc"])
         # instant 1's pulse takes samp_kick like every other: no first-cycle

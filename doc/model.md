@@ -38,6 +38,8 @@ stops the run with `$fatal` and names the file, the line and the field.
 | ring_slew_ratio | r | slew at the crossing over the sine's (about 1.03) |
 | samp_delay | s | reference pin to sampling instant (the main pulser's pulse falling) |
 | samp_kick | s | phase ph0 loses at each sample (the sampler's charge), in s of ring time |
+| samp_acq_up, samp_acq_dn | share | share of a step up (down) that the held sample keeps half a reference cycle after its pulse: it relaxes back towards the last held value after the switches open (model/fit.py measure_acq, benches/model/samp_acq.sp) |
+| samp_acq_even | 1/V | the captured value's even-order part, w = u + e·u² (the switch on the lower hold node opens first); same runs |
 | gm | code g isat | small-signal Gm (S) and saturated output (A) at trim code 0..31 (the gm is built to Gm0 (13 + code) / 22, its tail with it; the table holds what the fit measured); the output is isat·tanh(g·v/isat) |
 | gm_offset | v | the gm's input offset (V) |
 | lf_r, lf_c1, lf_c2 | value | the filter's differential R (Ohm), C1, C2 (F) at the corner's res_scale and cap_scale |
@@ -67,11 +69,14 @@ stops the run with `$fatal` and names the file, the line and the field.
   on the phase (slope f), kept in a bracket, to 1e-16 s; it is solved again
   whenever vc's trajectory changes.
 - Sampler and gm: at each sampling instant s_k = ref edge + samp_delay, the
-  held value v_k = r·a·sin(2π(m − p(s_k))), with m the nearest whole
+  sample u_k = r·a·sin(2π(m − p(s_k))), with m the nearest whole
   number of ring cycles, a = ring_amp(band, vc(s_k)) and
   r = ring_slew_ratio: positive when ph0's rising crossing comes after the
   sampling instant (late), which raises vc and speeds the ring (the sign
-  loop_core.sp sets); the gm drives i_k = isat·tanh(g·(v_k + gm_offset)/isat)
+  loop_core.sp sets); the capture w_k = u_k + samp_acq_even·u_k², and the
+  held value v_k = v_k−1 + α·(w_k − v_k−1), α = samp_acq_up where
+  w_k > v_k−1, samp_acq_dn where below (a share under 1 is a memory of one
+  cycle: a pole at z = 1 − α in the sampler); the gm drives i_k = isat·tanh(g·(v_k + gm_offset)/isat)
   into the filter from s_k until s_k+1 (the hold: a zero-order hold, the
   half-cycle delay). The sampler's charge takes samp_kick·f cycles
   (samp_kick/T_vco) from the ring's phase when its track switches close, at
