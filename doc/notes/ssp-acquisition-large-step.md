@@ -38,7 +38,7 @@ Per pulse at tt (mV; "50 ps" and "0.5 ns" after the pulse's fall):
 **Cause.** Two parts, neither of them the direction of the step:
 
 1. *The held value relaxes back after the switches open.* Within about 1 ns
-   (time constant about 0.3 ns) it moves back towards the last held value
+   (time constant about 0.2 ns) it moves back towards the last held value
    by 5 to 14 % of the step, for steps of either sign (table). The tracking
    itself is whole: the hold nodes meet ph0 about 20 ps after the switches
    close, 35 ps before the pulse falls (tt, x = +25.2 ps: sp 654.8 against
@@ -191,5 +191,23 @@ isat·tanh(g·v/isat) against the transistors' at Vc = 0: 0.983 at ±30 mV,
 0.959 at ±60, 0.957 at ±90 and 0.971 at ±120 mV; at the lock control −43.7 mV
 0.955 to 0.984, and the Vc = 0 fit used there 0.951 to 0.976. The tanh's
 knee is softer than the pair's: the model's current is 2 to 5 % low over
-the held samples of the ±20 ps starts, alike for both signs. Left as it is
-(a few percent, and no sign in it).
+the held samples of the ±20 ps starts, alike for both signs. The same check
+at ss and ff (build/gmchk/ss and ff, 22:08 to 22:09 UTC):
+
+| corner, outputs at | ±60 mV | ±90 mV | ±120 mV | output common mode at 0 / +120 / −120 mV |
+|---|---|---|---|---|
+| ss, Vc = 0 | 0.965 / 0.965 | 0.942 / 0.942 | 0.931 / 0.931 | 328.87 / 329.81 / 329.81 |
+| ss, Vc = −82.2 mV (lock) | 0.952 / 0.977 | 0.924 / 0.962 | 0.908 / 0.956 | 326.54 / 329.09 / 325.17 |
+| ss, the Vc = 0 fit at the lock control | 0.929 / 1.014 | | 0.909 / 0.972 | |
+| ff, Vc = 0 | 0.955 / 0.956 | 0.978 / 0.978 | 0.995 / 0.995 | 367.89 / 370.89 / 370.89 |
+| ff, Vc = +17.1 mV (lock) | 0.956 / 0.955 | 0.979 / 0.977 | 0.996 / 0.993 | 367.85 / 370.94 / 370.95 |
+
+(model over transistors, + / − input.) At ss at its lock control the gm is
+no longer odd: the model's current is 9 % low at +120 mV and 4 % at −120,
+and the outputs' common mode moves with the input's sign (+2.55 / −1.37 mV
+at ±120 mV), a path into the ring through cm_gain (0.31 GHz/V at ss) that
+the model lacks. Not mended here: the fit takes the gm's table with its
+outputs at Vc = 0 (model/fit.py measure_gm, called so by the model bench and
+by the hold bench's fit, whose gm line is not this change's), and a law with
+an even part in Vc and the common-mode path are the same open item as the
+start transient above.
