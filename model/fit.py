@@ -670,7 +670,7 @@ def measure_kick(header, netlist, folder, band, vc, cm, vdd, period, fets):
 
 # ---------------------------------------------------------------------
 # the sampler's acquisition of a large step in one pulse (samp_acq_up,
-# samp_acq_dn; benches/model/samp_acq.sp)
+# samp_acq_dn, samp_acq_even; benches/model/samp_acq.sp)
 # ---------------------------------------------------------------------
 ACQ_DECK = DECKS / "samp_acq.sp"
 # each placed run: ACQ_HOLD_A pulses at offset a, ACQ_HOLD_B at b, then

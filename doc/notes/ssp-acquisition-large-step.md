@@ -167,6 +167,22 @@ Reversing part, ½((t − m)₊ − (t − m)₋): +0.00 −0.01 +0.19 +0.65 +1.
 step, against the goal of 20 %: not met** (36.2 % without the law). Common
 part: −0.00 −1.38 −3.28 −5.05 −6.46 −7.51 −8.24 −8.73 −9.05 −9.22 −9.26 ps.
 
+**The same at ss** (copies as above, `--out build/hold-pm20/ss_p20` and
+`ss_m20`, both 22:04 to 22:21 UTC; start states vc −80.31 / −80.34 mV, vs
++13.04 mV). Phase error (ps): transistors +20: +19.24 +18.26 +16.97 +15.54
++14.14 +12.82 +11.63 +10.54 +9.57 +8.69 +7.89; model +19.24 +18.76 +17.87
++16.72 +15.41 +14.04 +12.65 +11.29 +9.98 +8.74 +7.59; transistors −20:
+−20.29 −20.61 −20.79 −20.48 −19.76 −18.69 −17.36 −15.81 −14.09 −12.26 −10.36;
+model −20.29 −20.05 −19.20 −17.95 −16.46 −14.84 −13.17 −11.50 −9.86 −8.29
+−6.80. First held sample: +69.7 against the model's +73.6 (+74.1 without
+the law), −58.2 against −60.3 (−77.8 without). step_error_pct +20 6.61 (7.59
+without), −20 21.24 (24.85 without; both as the review's); held = 1 in both.
+Reversing part +0.00 +0.03 +0.34 +0.68 +1.01 +1.32 +1.58 +1.78 +1.91 +1.96
++1.93 ps, largest 1.96 ps = **9.8 % of the step: met** (10.4 % without the
+law); common part at most −2.61 ps. The control's common mode moves by 1.5
+mV at most here (317.7 → 319.2 with +20, 317.2 → 317.7 → 316.4 with −20).
+The −20 run's step_error_pct still misses model_agreement's 20 %.
+
 **What is left: the control's common mode.** In both runs the transistor
 ring runs fast against the model. The control's common mode (vcp + vcn)/2 at
 each instant (mV): +20: 343.6 348.5 349.1 347.7 346.0 344.8 344.0 343.6
