@@ -76,7 +76,8 @@ stops the run with `$fatal` and names the file, the line and the field.
   loop_core.sp sets); the capture w_k = u_k + samp_acq_even·u_k², and the
   held value v_k = v_k−1 + α·(w_k − v_k−1), α = samp_acq_up where
   w_k > v_k−1, samp_acq_dn where below (a share under 1 is a memory of one
-  cycle: a pole at z = 1 − α in the sampler); the gm drives i_k = isat·tanh(g·(v_k + gm_offset)/isat)
+  cycle: a pole at z = 1 − α in the sampler; known answers of the law and
+  its fit: tests/test_samp_acq.py); the gm drives i_k = isat·tanh(g·(v_k + gm_offset)/isat)
   into the filter from s_k until s_k+1 (the hold: a zero-order hold, the
   half-cycle delay). The sampler's charge takes samp_kick·f cycles
   (samp_kick/T_vco) from the ring's phase when its track switches close, at
@@ -240,7 +241,7 @@ with `$fatal` naming it.
 Known answers (tests/test_model_step.py, Icarus): open loop (g = 0, FLL
 off) the crossing and the divided edge move by N/f − T + samp_kick a cycle
 to 0.01 ps, and vc relaxes through R as e^(−t/τ2) from vc1 ≠ vc to 1 nV; a
-+10 ps start samples r·a·sin(2π f·10 ps); the divided edge lands on the
++10 ps start samples u = r·a·sin(2π f·10 ps), by the sampler's law from the held vs; the divided edge lands on the
 tap edge nearest the one asked, div_delay after it, to 0.01 ps; a divided
 edge 200 ps late pumps vc up and fll_active reports the cycle (neither with
 the FLL off); from zero error at the table's
