@@ -183,6 +183,27 @@ law); common part at most −2.61 ps. The control's common mode moves by 1.5
 mV at most here (317.7 → 319.2 with +20, 317.2 → 317.7 → 316.4 with −20).
 The −20 run's step_error_pct still misses model_agreement's 20 %.
 
+**The same at ff** (`--out build/hold-pm20/ff_p20`, 22:10 to 22:34 UTC,
+and `ff_m20`, 22:24 to 22:46 UTC; start states vc +17.64 / +17.60 mV, vs
++8.34 mV). Phase error (ps): transistors +20: +21.37 +19.76 +17.52 +15.47
++13.75 +12.30 +11.02 +9.82 +8.65 +7.52 +6.45; model +21.37 +20.90 +19.82
++18.47 +17.00 +15.45 +13.85 +12.23 +10.59 +8.96 +7.37; transistors −20:
+−18.20 −18.70 −18.82 −18.53 −17.89 −16.94 −15.74 −14.32 −12.71 −10.93 −9.00;
+model −18.20 −17.46 −16.01 −14.26 −12.37 −10.45 −8.54 −6.68 −4.91 −3.26
+−1.78. First held sample: +110.8 against +107.8 (+109.0 without the law),
+−69.0 against −66.7 (−94.1 without). step_error_pct +20 15.21 (15.52
+without), −20 42.87 (45.28 without); held = 1 in both. Reversing part
+largest 3.15 ps = **15.8 % of the step: met** (15.7 % without the law);
+common part at most −5.02 ps; the control's common mode 364.1 → 371.1 with
++20, 362.4 → 366.7 with −20.
+
+Summary of the ±20 ps runs: the reversing part is 36.3 / 9.8 / 15.8 % of
+the step at tt / ss / ff (goal 20 %: met at ss and ff, not at tt); the law
+moves it by under 0.6 points at any corner, while it brings the first held
+sample of the −20 ps start from 73 to 75 % of the transistors' to within
+4 %. What remains is the common-mode path below, even in the step, which at
+tt holds the −20 ps run's error up and so does not cancel.
+
 **What is left: the control's common mode.** In both runs the transistor
 ring runs fast against the model. The control's common mode (vcp + vcn)/2 at
 each instant (mV): +20: 343.6 348.5 349.1 347.7 346.0 344.8 344.0 343.6
