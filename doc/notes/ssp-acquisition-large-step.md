@@ -183,7 +183,7 @@ law); common part at most −2.61 ps. The control's common mode moves by 1.5
 mV at most here (317.7 → 319.2 with +20, 317.2 → 317.7 → 316.4 with −20).
 The −20 run's step_error_pct still misses model_agreement's 20 %.
 
-**The same at ff** (`--out build/hold-pm20/ff_p20`, 22:10 to 22:34 UTC,
+**The same at ff** (`--out build/hold-pm20/ff_p20`, 22:10 to 22:33 UTC,
 and `ff_m20`, 22:24 to 22:46 UTC; start states vc +17.64 / +17.60 mV, vs
 +8.34 mV). Phase error (ps): transistors +20: +21.37 +19.76 +17.52 +15.47
 +13.75 +12.30 +11.02 +9.82 +8.65 +7.52 +6.45; model +21.37 +20.90 +19.82
