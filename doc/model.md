@@ -38,6 +38,8 @@ stops the run with `$fatal` and names the file, the line and the field.
 | ring_slew_ratio | r | slew at the crossing over the sine's (about 1.03) |
 | samp_delay | s | reference pin to sampling instant (the main pulser's pulse falling) |
 | samp_kick | s | phase ph0 loses at each sample (the sampler's charge), in s of ring time |
+| samp_acq_up, samp_acq_dn | share | share of a step up (down) that the held sample keeps half a reference cycle after its pulse: it relaxes back towards the last held value after the switches open (model/fit.py measure_acq, benches/model/samp_acq.sp) |
+| samp_acq_even | 1/V | the captured value's even-order part, w = u + e·u² (the switch on the lower hold node opens first); same runs |
 | gm | code g isat | small-signal Gm (S) and saturated output (A) at trim code 0..31 (the gm is built to Gm0 (13 + code) / 22, its tail with it; the table holds what the fit measured); the output is isat·tanh(g·v/isat) |
 | gm_offset | v | the gm's input offset (V) |
 | lf_r, lf_c1, lf_c2 | value | the filter's differential R (Ohm), C1, C2 (F), fitted at the corner to its differential impedance as the loop loads it: an AC run of loop_filter with hold low (vsel 000), the gm (inputs balanced at the held sample's level, cgm_bias's bias) and the idle pump on vcp/vcn, 10 kHz to 1 GHz at five points a decade (benches/model/lf_ac.sp, fit.measure_lf_ac); Zd = 1 / (s C2 + Gp + 1 / (R + 1/(s C1))), the parallel conductance Gp (the gm's output, the off switches and pump) fitted beside them and left out of the model; the fit fails past 2 % worst residual, R Gp past 1 %, a sweep not a decade beyond the zero and the pole, or an AC file that is missing, cut, garbled or under ten points; C2 so holds the gm's, switches' and pump's capacitance; the model bench fits at trim code 9, the hold bench at its own code |
@@ -67,11 +69,15 @@ stops the run with `$fatal` and names the file, the line and the field.
   on the phase (slope f), kept in a bracket, to 1e-16 s; it is solved again
   whenever vc's trajectory changes.
 - Sampler and gm: at each sampling instant s_k = ref edge + samp_delay, the
-  held value v_k = r·a·sin(2π(m − p(s_k))), with m the nearest whole
+  sample u_k = r·a·sin(2π(m − p(s_k))), with m the nearest whole
   number of ring cycles, a = ring_amp(band, vc(s_k)) and
   r = ring_slew_ratio: positive when ph0's rising crossing comes after the
   sampling instant (late), which raises vc and speeds the ring (the sign
-  loop_core.sp sets); the gm drives i_k = isat·tanh(g·(v_k + gm_offset)/isat)
+  loop_core.sp sets); the capture w_k = u_k + samp_acq_even·u_k², and the
+  held value v_k = v_k−1 + α·(w_k − v_k−1), α = samp_acq_up where
+  w_k > v_k−1, samp_acq_dn where below (a share under 1 is a memory of one
+  cycle: a pole at z = 1 − α in the sampler; known answers of the law and
+  its fit: tests/test_samp_acq.py); the gm drives i_k = isat·tanh(g·(v_k + gm_offset)/isat)
   into the filter from s_k until s_k+1 (the hold: a zero-order hold, the
   half-cycle delay). The sampler's charge takes samp_kick·f cycles
   (samp_kick/T_vco) from the ring's phase when its track switches close, at
@@ -235,7 +241,7 @@ with `$fatal` naming it.
 Known answers (tests/test_model_step.py, Icarus): open loop (g = 0, FLL
 off) the crossing and the divided edge move by N/f − T + samp_kick a cycle
 to 0.01 ps, and vc relaxes through R as e^(−t/τ2) from vc1 ≠ vc to 1 nV; a
-+10 ps start samples r·a·sin(2π f·10 ps); the divided edge lands on the
++10 ps start samples u = r·a·sin(2π f·10 ps), by the sampler's law from the held vs; the divided edge lands on the
 tap edge nearest the one asked, div_delay after it, to 0.01 ps; a divided
 edge 200 ps late pumps vc up and fll_active reports the cycle (neither with
 the FLL off); from zero error at the table's
