@@ -113,6 +113,7 @@ T_TAIL = 0.2e-9         # run past the 11th sampling instant: fll_active reports
 FLL_LAG = 0.1e-9        # fll_active takes its new report within this of the sampling instant
 VC_SPAN = 0.08          # tune controls at +-VC_SPAN around mid (half a band step: ~75 mV at tt)
 MIN_START_PS = 5.0      # a start error smaller than this shows no sign
+MAX_START_PS = 30.0     # --start-ps at most: the divided edge stays in the dead zone
 SETTLE_CYCLES = 4       # cycles in lock after the pre-run, for the control's common
                         # mode to settle from its preset (about 5 ns at ss)
 CAL_CYCLES = 2          # then the calibration: the kick of its second cycle is kept,
@@ -974,6 +975,53 @@ def step_error_pct(transistor, model, cycles=CYCLES):
     return float(gap[k] / abs(tr[0]) * 100), k + 1
 
 
+def worse_of(pos, neg):
+    """The worse of the two signs' step_error_pct: (pct, sign), sign +1 for
+    POS and -1 for NEG (POS on a tie).  A missing or non-finite figure
+    raises ValueError."""
+    for what, v in (("+", pos), ("-", neg)):
+        if v is None or not math.isfinite(v):
+            raise ValueError(f"step_error_pct of the {what} start: {v}")
+    return (float(neg), -1) if neg > pos else (float(pos), +1)
+
+
+def split_signs(tr_pos, mo_pos, tr_neg, mo_neg, cycles=CYCLES):
+    """The transistor-minus-model trajectories of a +step and a -step run
+    from the same state, split into the part common to both signs (half
+    their sum: a start transient, a drift, a lock-point offset) and the
+    part that reverses with the step (half their difference: the loop's own
+    response).  Each input holds CYCLES + 1 finite phase errors (s).
+    Returns (common, reversing) arrays (s)."""
+    arrs = []
+    for what, a in (("+ transistor", tr_pos), ("+ model", mo_pos), ("- transistor", tr_neg),
+                    ("- model", mo_neg)):
+        a = np.asarray(a, float)
+        if a.shape != (cycles + 1,):
+            raise ValueError(f"{what} trajectory: {a.size} points, {cycles + 1} expected")
+        if not np.all(np.isfinite(a)):
+            raise ValueError(f"{what} trajectory: a point is missing or not finite")
+        arrs.append(a)
+    d_pos, d_neg = arrs[0] - arrs[1], arrs[2] - arrs[3]
+    return 0.5 * (d_pos + d_neg), 0.5 * (d_pos - d_neg)
+
+
+def split_files(tr_pos, mo_pos, tr_neg, mo_neg, instants=CYCLES + 1):
+    """split_signs of four trajectory files (write_trajectory); a missing
+    file or a garbled or short one raises ValueError."""
+    arrs = []
+    for path in (tr_pos, mo_pos, tr_neg, mo_neg):
+        if not Path(path).is_file():
+            raise ValueError(f"{path}: no such trajectory file")
+        arrs.append(read_trajectory(path, instants))
+    return split_signs(*arrs, cycles=instants - 1)
+
+
+def largest(arr):
+    """The value of ARR of largest magnitude (its sign kept)."""
+    arr = np.asarray(arr, float)
+    return float(arr[int(np.argmax(np.abs(arr)))])
+
+
 def model_run(params_file, state, workdir, cycles=CYCLES):
     """The model from STATE over CYCLES reference cycles (model/sim.py step,
     CYCLES + 1 sampling instants).  Returns its phase error at each (s) and
@@ -1006,7 +1054,8 @@ def compare(params_file, state, transistor, workdir, cycles=CYCLES):
 
 
 # ---------------------------------------------------------------- main
-def main():
+def main(argv=None):
+    start_ps = parse_args(sys.argv[1:] if argv is None else argv)
     header, netlist, folder = ngspice.env()
     vdd = ngspice.corner_params(header)["vdd"]
     text0 = deck(header, netlist, 0, 0.0, vdd, 1e-9, T_REF, 1e-9, "x.raw")
@@ -1054,7 +1103,7 @@ def main():
     # edge come earlier in proportion to the calibration's frequency
     vc_snap = start["state"]["x1.vcp"] - start["state"]["x1.vcn"]
     scale = (cal["f"] + kvco * (vc_snap - cal["vc"])) / f_lock
-    s1 = (start["cross"] - start["t_snap"]) * scale - START_PS * 1e-12
+    s1 = (start["cross"] - start["t_snap"]) * scale - start_ps * 1e-12
     ref_first = s1 - pre["d_samp"]
     div_off = (start["t_div"] - start["t_snap"]) * scale - s1
     print(f"# lock control {vc_lock * 1e3:+.2f} mV (ring free at {f_lock / 1e9:.5f} GHz); "
@@ -1062,43 +1111,51 @@ def main():
           f"({start['t_snap'] * 1e9:.4f} ns into it), divided edge {div_off * 1e12:+.1f} ps "
           f"from it", flush=True)
     vc = vc_lock
-    tstop = s1 + CYCLES * T_REF + T_TAIL
+    tstop = s1 + 2 * start_ps * 1e-12 + CYCLES * T_REF + T_TAIL
     print(f"# control in the state {vc_snap * 1e3:+.2f} mV: moved by "
           f"{(vc_lock - vc_snap) * 1e3:+.3f} mV", flush=True)
-    vec = from_state(header, netlist, folder, "hold", band, vdd, n_fet, pre, ref_first, tstop,
-                     step, shifted(start["state"], vc_lock - vc_snap))
-    t, p, n, vp, vn, pb, fll, sp, sn, dv, idd = need(
-        vec, "time", "v(x1.ph0p)", "v(x1.ph0n)", "v(x1.vcp)", "v(x1.vcn)",
-        "v(x1.xcore.pulse)", "v(fll_active)", "v(x1.xcore.sp)", "v(x1.xcore.sn)",
-        "v(div_clk)", "i(vdd)")
-    try:
-        tab = cycle_table(t, p - n, pb, fll, vp - vn, sp - sn, vdd, rising=False)
-        held, why = judge(tab)
-    except ValueError as err:
-        raise ngspice.SimError(f"hold run cannot be judged: {err}")
-    s = tab["s"]
-    divr = edges.crossings(t, dv, vdd / 2)
-    div_off = [edges.nearest(divr, x) * 1e12 for x in s]
-    pre_hi = int(np.max(fll[(t >= s[0]) & (t < s[1] + FLL_LAG)]) > vdd / 2)
-    print(f"# fll_active before the first cycle's report (start-up, not judged): {pre_hi}")
+    # both signs from the same state, two ngspice processes at once (one
+    # thread each): "hold" starts START_PS late, "hold_neg" START_PS early
+    held_state = shifted(start["state"], vc_lock - vc_snap)
+    runs = {+1: ("hold", s1), -1: ("hold_neg", s1 + 2 * start_ps * 1e-12)}
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futs = {sg: pool.submit(from_state, header, netlist, folder, name, band, vdd, n_fet, pre,
+                                x - pre["d_samp"], tstop, step, held_state)
+                for sg, (name, x) in runs.items()}
+        vecs = {sg: f.result() for sg, f in futs.items()}
+    res = {sg: read_run(vecs[sg], vdd, runs[sg][0]) for sg in (+1, -1)}
+    held = int(all(r["held"] for r in res.values()))
 
     print(f"band = {band}")
     print(f"vc_mv = {vc * 1e3:.3f}")
     print(f"step_ps = {step * 1e12:g}")
+    print(f"start_ps = {start_ps:g}")
     print(f"held = {held}")
-    print("# phase error a sampling instant (ps, crossing minus instant): "
-          + " ".join(f"{e * 1e12:+.2f}" for e in tab["err"]))
-    print("# divided edge a sampling instant (ps): " + " ".join(f"{d:+.1f}" for d in div_off))
-    print("# ring cycles a reference cycle: " + " ".join(str(c) for c in tab["count"]))
-    print("# fll_active a reference cycle: " + "".join(str(f) for f in tab["fll"]))
-    print("# held sample a cycle (mV): " + " ".join(f"{h * 1e3:+.1f}" for h in tab["held"]))
-    print("# control a cycle (mV): " + " ".join(f"{v * 1e3:+.2f}" for v in tab["vc"]))
-    print(f"start_error_ps = {tab['err'][0] * 1e12:.3f}")
-    print(f"end_error_ps = {tab['err'][-1] * 1e12:.3f}")
-    print(f"held_sample_mv = {float(np.mean(tab['held'])) * 1e3:.2f}")
-    print(f"control_motion_mv = {(tab['vc'][-1] - tab['vc_start']) * 1e3:.3f}")
-    for w in why:
-        print(f"# not held: {w}")
+    for sg in (+1, -1):
+        r, tag = res[sg], "" if sg > 0 else "_neg"
+        tab = r["tab"]
+        print(f"# {runs[sg][0]} ({'+' if sg > 0 else '-'}{start_ps:g} ps start): held {r['held']}")
+        print("#   phase error a sampling instant (ps, crossing minus instant): "
+              + " ".join(f"{e * 1e12:+.2f}" for e in tab["err"]))
+        print("#   divided edge a sampling instant (ps): "
+              + " ".join(f"{d:+.1f}" for d in r["div_off"]))
+        print("#   ring cycles a reference cycle: " + " ".join(str(c) for c in tab["count"]))
+        print("#   fll_active a reference cycle: " + "".join(str(f) for f in tab["fll"])
+              + f"; before the first cycle's report (start-up, not judged): {r['pre_hi']}")
+        print("#   held sample a cycle (mV): " + " ".join(f"{h * 1e3:+.1f}" for h in tab["held"]))
+        print("#   control a cycle (mV): " + " ".join(f"{v * 1e3:+.2f}" for v in tab["vc"]))
+        print("#   control's common mode a sampling instant (mV): "
+              + " ".join(f"{v * 1e3:.2f}" for v in r["cm"]))
+        print(f"start_error_ps{tag} = {tab['err'][0] * 1e12:.3f}")
+        print(f"end_error_ps{tag} = {tab['err'][-1] * 1e12:.3f}")
+        print(f"held_sample_mv{tag} = {float(np.mean(tab['held'])) * 1e3:.2f}")
+        print(f"control_motion_mv{tag} = {(tab['vc'][-1] - tab['vc_start']) * 1e3:.3f}")
+        for w in r["why"]:
+            print(f"# not held ({runs[sg][0]}): {w}")
+    vec, tab = vecs[+1], res[+1]["tab"]
+    t, p, n, dv, idd = need(vec, "time", "v(x1.ph0p)", "v(x1.ph0n)", "v(div_clk)", "i(vdd)")
+    s = tab["s"]
     if held:
         print(f"power_mw = {mean_power(t, idd, vdd, s[0], s[-1]) * 1e3:.4f}")
         spur, period = spur_of_step(t, p - n, s)
@@ -1107,7 +1164,7 @@ def main():
     else:
         print("# not held: power and spur are not printed", file=sys.stderr)
 
-    # the model from the run's start
+    # the model from each run's start
     t0 = time.monotonic()
     stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     params, head, notes, info = hold_fit(header, netlist, folder, band, rec, pre, cal,
@@ -1124,43 +1181,96 @@ def main():
           f"at code {TRIM}; D {params['pfd_d'][band] * 1e12:.2f} ps, offset "
           f"{params['pfd_offset'] * 1e12:+.2f} ps; div_delay {params['div_delay'] * 1e12:.2f} ps",
           flush=True)
-    try:
-        state = start_state(t, vec, tab, band, vdd)
-    except ValueError as err:
-        raise ngspice.SimError(f"hold run: {err}")
-    which = f"the hold run of {shown(folder)} (benches/hold.py, corner {corner or 'corner'}, {stamp})"
-    write_state(folder / "hold_start_state.txt", state,
-                [f"start state at the first sampling instant of {which}",
-                 "(model/sim.py step's keys: t0 s in the run, phase_err and div s against it, "
-                 "vc, vc1, vs V)", ""])
-    write_trajectory(folder / "hold_trajectory.txt", tab["err"],
-                     [f"phase error (s, ph0's crossing minus the instant) at the sampling "
-                      f"instants of {which}", ""])
-    print("# start state: " + ", ".join(
-        f"{k} {state[k] * 1e12:+.3f} ps" if k in ("t0", "phase_err", "div") else
-        f"{k} {state[k] * 1e3:+.3f} mV" if k in ("vc", "vc1", "vs") else f"{k} {state[k]}"
-        for k in STATE_KEYS), flush=True)
-    pct, k, model, rows = compare(params_file, state, tab["err"], folder / "model")
-    write_trajectory(folder / "hold_model_trajectory.txt", model,
-                     [f"the model's phase error (s) from the start state of {which}, "
-                      f"parameters {params_file.name}", ""])
-    print("# transistor phase error a sampling instant (ps): "
-          + " ".join(f"{e * 1e12:+.2f}" for e in tab["err"]))
-    print("# model phase error a sampling instant (ps):      "
-          + " ".join(f"{e * 1e12:+.2f}" for e in model))
-    print("# model less transistor (ps):                     "
-          + " ".join(f"{(a - b) * 1e12:+.2f}" for a, b in zip(model, tab["err"])))
-    print("# held sample a cycle, transistor (mV, mid-cycle): "
-          + " ".join(f"{h * 1e3:+.1f}" for h in tab["held"]))
-    print("# sample a cycle, model (mV):                      "
-          + " ".join(f"{r['vs'] * 1e3:+.1f}" for r in rows[:CYCLES]))
-    print("# control at each instant, model (mV): "
-          + " ".join(f"{r['vc'] * 1e3:+.2f}" for r in rows))
-    print("# ring cycles a cycle, model: " + " ".join(str(r["ring_cycles"]) for r in rows[:CYCLES])
-          + "; fll_active: " + "".join(str(r["fll_active"]) for r in rows[:CYCLES]))
-    print(f"# model run and fit: {time.monotonic() - t0:.0f} s; largest gap at instant {k}")
+    pcts, models = {}, {}
+    for sg in (+1, -1):
+        name, tab = runs[sg][0], res[sg]["tab"]
+        try:
+            state = start_state(res[sg]["t"], vecs[sg], tab, band, vdd)
+        except ValueError as err:
+            raise ngspice.SimError(f"{name} run: {err}")
+        which = (f"the {name} run of {shown(folder)} (benches/hold.py, corner "
+                 f"{corner or 'corner'}, {stamp})")
+        write_state(folder / f"{name}_start_state.txt", state,
+                    [f"start state at the first sampling instant of {which}",
+                     "(model/sim.py step's keys: t0 s in the run, phase_err and div s against "
+                     "it, vc, vc1, vs V)", ""])
+        write_trajectory(folder / f"{name}_trajectory.txt", tab["err"],
+                         [f"phase error (s, ph0's crossing minus the instant) at the sampling "
+                          f"instants of {which}", ""])
+        print(f"# {name} start state: " + ", ".join(
+            f"{k} {state[k] * 1e12:+.3f} ps" if k in ("t0", "phase_err", "div") else
+            f"{k} {state[k] * 1e3:+.3f} mV" if k in ("vc", "vc1", "vs") else f"{k} {state[k]}"
+            for k in STATE_KEYS), flush=True)
+        pct, k, model, rows = compare(params_file, state, tab["err"], folder / f"model_{name}")
+        pcts[sg], models[sg] = pct, model
+        write_trajectory(folder / f"{name}_model_trajectory.txt", model,
+                         [f"the model's phase error (s) from the start state of {which}, "
+                          f"parameters {params_file.name}", ""])
+        print(f"# {name}: transistor phase error a sampling instant (ps): "
+              + " ".join(f"{e * 1e12:+.2f}" for e in tab["err"]))
+        print(f"# {name}: model phase error a sampling instant (ps):      "
+              + " ".join(f"{e * 1e12:+.2f}" for e in model))
+        print(f"# {name}: transistor less model (ps):                     "
+              + " ".join(f"{(b - a) * 1e12:+.2f}" for a, b in zip(model, tab["err"])))
+        print(f"# {name}: sample a cycle, model (mV): "
+              + " ".join(f"{r['vs'] * 1e3:+.1f}" for r in rows[:CYCLES]))
+        print(f"# {name}: control at each instant, model (mV): "
+              + " ".join(f"{r['vc'] * 1e3:+.2f}" for r in rows))
+        print(f"# {name}: ring cycles a cycle, model: "
+              + " ".join(str(r["ring_cycles"]) for r in rows[:CYCLES])
+              + "; fll_active: " + "".join(str(r["fll_active"]) for r in rows[:CYCLES]))
+        print(f"# {name}: largest gap at instant {k}")
+        print(f"step_error_pct_{'pos' if sg > 0 else 'neg'} = {pct:.2f}")
+    common, rev = split_signs(res[+1]["tab"]["err"], models[+1], res[-1]["tab"]["err"],
+                              models[-1])
+    print("# part common to both signs, transistor less model (ps): "
+          + " ".join(f"{x * 1e12:+.2f}" for x in common))
+    print("# reversing part, transistor less model (ps):            "
+          + " ".join(f"{x * 1e12:+.2f}" for x in rev))
+    print(f"common_part_ps = {largest(common) * 1e12:.3f}")
+    print(f"reversing_part_ps = {largest(rev) * 1e12:.3f}")
+    pct, sg = worse_of(pcts[+1], pcts[-1])
+    print(f"# model runs and fit: {time.monotonic() - t0:.0f} s; the worse sign: "
+          f"{'+' if sg > 0 else '-'}")
     print(f"step_error_pct = {pct:.2f}")
     return 0 if held else 1
+
+
+def read_run(vec, vdd, name):
+    """The cycle table, verdict and printed extras of one hold run."""
+    t, p, n, vp, vn, pb, fll, sp, sn, dv = need(
+        vec, "time", "v(x1.ph0p)", "v(x1.ph0n)", "v(x1.vcp)", "v(x1.vcn)",
+        "v(x1.xcore.pulse)", "v(fll_active)", "v(x1.xcore.sp)", "v(x1.xcore.sn)", "v(div_clk)")
+    try:
+        tab = cycle_table(t, p - n, pb, fll, vp - vn, sp - sn, vdd, rising=False)
+        held, why = judge(tab)
+    except ValueError as err:
+        raise ngspice.SimError(f"{name} run cannot be judged: {err}")
+    s = tab["s"]
+    divr = edges.crossings(t, dv, vdd / 2)
+    return {"t": t, "tab": tab, "held": held, "why": why,
+            "div_off": [edges.nearest(divr, x) * 1e12 for x in s],
+            "pre_hi": int(np.max(fll[(t >= s[0]) & (t < s[1] + FLL_LAG)]) > vdd / 2),
+            "cm": [float(np.interp(x, t, (vp + vn) / 2)) for x in s]}
+
+
+def parse_args(argv):
+    """--start-ps X (default START_PS): the size of the start error, ps; a
+    finite number from MIN_START_PS to MAX_START_PS, else a clear error."""
+    import argparse
+    ap = argparse.ArgumentParser(prog="hold.py", description="hold bench, both signs")
+    ap.add_argument("--start-ps", default=str(START_PS),
+                    help=f"start error in ps, both signs run ({MIN_START_PS:g} to "
+                         f"{MAX_START_PS:g}; default {START_PS:g})")
+    args = ap.parse_args(argv)
+    try:
+        x = float(args.start_ps)
+    except ValueError:
+        ap.error(f"--start-ps: not a number: '{args.start_ps}'")
+    if not math.isfinite(x) or not MIN_START_PS <= x <= MAX_START_PS:
+        ap.error(f"--start-ps: {args.start_ps} ps is outside {MIN_START_PS:g} to "
+                 f"{MAX_START_PS:g} ps (its size: both signs run)")
+    return x
 
 
 if __name__ == "__main__":
