@@ -782,6 +782,16 @@ def hold_fit(header, netlist, folder, band, rec, pre, cal, vc_lock, hold_tab, t,
     t1 = lap("gm", t1)
     p["cp_i"] = {c: 0.5 * (u + d) for c, (u, d) in pump.items()}
 
+    # the control's common-mode path: the ring's gain to it at the lock
+    # control, the gm's output common mode against its input, and its step
+    # response (model/fit.py measure_cm_path)
+    fit.budget("cm path", 0, fit._fets(netlist, {"gm": 1, "cgm_bias": 1, "cp": 1,
+                                                 "loop_filter": 1}), points=61)
+    p["ring_cm_gain"], p["gm_cm_k"], p["cm_tau"], cm_notes = fit.measure_cm_path(
+        header, netlist, folder / "cm", vdd, band, vc_lock, rec["win"], cal["f"], pre["vx"],
+        pre["vcm"], TRIM, gm[TRIM][0], gm[TRIM][1], off[TRIM])
+    t1 = lap("cm path", t1)
+
     # dead zone at the band (the ten cycles visit no other; the table holds
     # its value at every band)
     pfets = fit._fets(netlist, {"pfd_dz": 1, "cp": 1, "gm": 1, "cgm_bias": 1}) + 8
@@ -845,6 +855,7 @@ def hold_fit(header, netlist, folder, band, rec, pre, cal, vc_lock, hold_tab, t,
                       f"its {d_edges.size} divided edges ({np.mean(offs) * 1e12:+.2f} ps), plus "
                       f"a quarter of the ring's period over the ten cycles"),
     }
+    notes.update(cm_notes)
     info = {"kvco": kvco, "a_lock": a_lock, "k_f": k_f, "k_a": k_a, "grid": grid,
             "other": other, "coincident": coinc, "wall": wall}
     return p, head, notes, info
@@ -1179,8 +1190,9 @@ def main(argv=None):
           f"{params['samp_kick'] * 1e12:+.3f} ps; Gm {params['gm'][TRIM][0] * 1e6:.3f} uS, "
           f"isat {params['gm'][TRIM][1] * 1e9:.1f} nA, pump {params['cp_i'][TRIM] * 1e6:.3f} uA "
           f"at code {TRIM}; D {params['pfd_d'][band] * 1e12:.2f} ps, offset "
-          f"{params['pfd_offset'] * 1e12:+.2f} ps; div_delay {params['div_delay'] * 1e12:.2f} ps",
-          flush=True)
+          f"{params['pfd_offset'] * 1e12:+.2f} ps; div_delay {params['div_delay'] * 1e12:.2f} ps; "
+          f"common mode: ring {params['ring_cm_gain'] / 1e9:.4f} GHz/V, gm "
+          f"{params['gm_cm_k']:.4f} V/V^2, tau {params['cm_tau'] * 1e9:.3f} ns", flush=True)
     pcts, models = {}, {}
     for sg in (+1, -1):
         name, tab = runs[sg][0], res[sg]["tab"]

@@ -13,6 +13,8 @@ package rnm_pkg;
   // ---- parameters, names as in doc/model.md ----
   real t_ref, ring_slew_ratio, samp_delay, samp_kick, gm_offset;
   real lf_r, lf_c1, lf_c2, lf_dv, pfd_offset, pfd_min_pulse, div_delay;
+  // the control's common-mode path, optional as a set (absent: none)
+  real ring_cm_gain = 0.0, gm_cm_k = 0.0, cm_tau = 1e-9;
   int  ring_f_n   [NBAND];                // ring_f: band vc f (grid, sorted by vc)
   real ring_f_vc  [NBAND][NGRID];
   real ring_f_hz  [NBAND][NGRID];
@@ -120,7 +122,10 @@ package rnm_pkg;
     string scalars [13] = '{"t_ref", "ring_slew_ratio", "samp_delay", "samp_kick",
                             "gm_offset", "lf_r", "lf_c1", "lf_c2", "lf_dv",
                             "pfd_offset", "pfd_min_pulse", "div_delay", ""};
+    bit    cm_seen [3];
     for (i = 0; i < 13; i++) seen[i] = 0;
+    for (i = 0; i < 3; i++) cm_seen[i] = 0;
+    ring_cm_gain = 0.0; gm_cm_k = 0.0; cm_tau = 1e-9;
     for (i = 0; i < NBAND; i++) begin
       ring_f_n[i] = 0; ring_amp_n[i] = 0; pfd_d_set[i] = 0;
     end
@@ -176,6 +181,15 @@ package rnm_pkg;
           11: div_delay = v[1];
           default: ;
         endcase
+      end else if (name == "ring_cm_gain" || name == "gm_cm_k" || name == "cm_tau") begin
+        // the common-mode path: name value
+        if (nt != 2) $fatal(1, "romsa_model: %s: cannot parse '%s': want '%s VALUE'", where, name, name);
+        key = name == "ring_cm_gain" ? 0 : name == "gm_cm_k" ? 1 : 2;
+        if (cm_seen[key]) $fatal(1, "romsa_model: %s: '%s' given twice", where, name);
+        cm_seen[key] = 1;
+        if (key == 0) ring_cm_gain = v[1];
+        else if (key == 1) gm_cm_k = v[1];
+        else cm_tau = v[1];
       end else if (name == "ring_f" || name == "ring_amp" || name == "gm") begin
         // a table of two values a key: name key x y
         if (nt != 4 || !is_int_token(tok[1]))
@@ -249,6 +263,10 @@ package rnm_pkg;
       $fatal(1, "romsa_model: %s: samp_delay, samp_delay + pfd_offset, div_delay and pfd_min_pulse must be >= 0", file);
     if (ring_slew_ratio <= 0.0)
       $fatal(1, "romsa_model: %s: ring_slew_ratio must be > 0", file);
+    if ((cm_seen[0] || cm_seen[1] || cm_seen[2]) && !(cm_seen[0] && cm_seen[1] && cm_seen[2]))
+      $fatal(1, "romsa_model: %s: ring_cm_gain, gm_cm_k and cm_tau come together or not at all", file);
+    if (cm_tau <= 0.0)
+      $fatal(1, "romsa_model: %s: cm_tau must be > 0", file);
     loaded = 1;
   endtask
 
@@ -378,16 +396,21 @@ package rnm_pkg;
 
   // The time d > 0 at which the ring has gained 'need' cycles: Newton steps
   // on the phase (its slope is f), kept inside a bracket, to 1e-16 s.
-  function automatic real ring_solve(int band, real v0, real b, real c, real tau, real need);
+  // With the common mode's term (cm_phase, cm_at: cm0 now, cmt its target)
+  // in both.
+  function automatic real ring_solve(int band, real v0, real b, real c, real tau, real need,
+                                     real cm0 = 0.0, real cmt = 0.0);
     real lo = 0.0, hi = -1.0, d, dn, p, f;
     int  it;
+    bit  cm_held;
     if (need <= 0.0) return 0.0;
-    d = need / ring_freq(band, v0);
-    if (b == 0.0 && c == 0.0 && d > 0.0) return d;              // vc held: f constant
+    d = need / (ring_freq(band, v0) + ring_cm_gain * cm0);
+    cm_held = ring_cm_gain == 0.0 || cm0 == cmt;
+    if (b == 0.0 && c == 0.0 && cm_held && d > 0.0) return d;   // vc and cm held: f constant
     for (it = 0; it < 200; it++) begin
-      p = ring_phase(band, v0, b, c, tau, d);
+      p = ring_phase(band, v0, b, c, tau, d) + cm_phase(cm0, cmt, d);
       if (p < need) lo = d; else hi = d;
-      f = ring_freq(band, traj_v(v0, b, c, tau, d));
+      f = ring_freq(band, traj_v(v0, b, c, tau, d)) + ring_cm_gain * cm_at(cm0, cmt, d);
       dn = d + (need - p) / f;
       if (hi >= 0.0 && (dn <= lo || dn >= hi)) dn = 0.5 * (lo + hi);
       else if (hi < 0.0 && dn <= lo) dn = 2.0 * lo;
@@ -396,5 +419,32 @@ package rnm_pkg;
     end
     $fatal(1, "romsa_model: ring phase solve did not converge (band %0d, need %g cycles)", band, need);
     return d;
+  endfunction
+
+  // ------------------------------------------------------------------
+  // The control's common mode (relative to lock) moves first-order, time
+  // constant cm_tau, towards its target cmt (the gm's, rnm_gm's held
+  // sample through gm_cm_k), and the ring's frequency follows it at
+  // ring_cm_gain:
+  //   cm(u) = cmt + (cm0 - cmt) exp(-u/cm_tau),  df = ring_cm_gain cm(u)
+  // ------------------------------------------------------------------
+  function automatic real cm_at(real cm0, real cmt, real u);
+    return cmt + (cm0 - cmt) * $exp(-u / cm_tau);
+  endfunction
+
+  // ring phase (cycles) the common mode adds over [0, d]
+  function automatic real cm_phase(real cm0, real cmt, real d);
+    if (d <= 0.0 || ring_cm_gain == 0.0) return 0.0;
+    return ring_cm_gain * (cmt * d + (cm0 - cmt) * cm_tau * em1(d / cm_tau));
+  endfunction
+
+  // the common mode's target for a held sample VS at trim code CODE: the
+  // gm's input past its offset, saturating with its output current
+  //   cmt = gm_cm_k (isat/g tanh(g (vs + gm_offset) / isat))^2
+  function automatic real cm_target(real vs, int code);
+    real x;
+    if (gm_g[code] <= 0.0) x = vs + gm_offset;
+    else x = gm_isat[code] / gm_g[code] * $tanh(gm_g[code] * (vs + gm_offset) / gm_isat[code]);
+    return gm_cm_k * x * x;
   endfunction
 endpackage

@@ -31,6 +31,12 @@
 //               T/4); the divider's clock is its complement (romsa_pll's
 //               Xbdiv takes ph2n, ph2p), rising at frac(p) = 3/4
 //   freq        ring frequency (Hz) at the last event
+//   cm_tgt      the control's common mode's target (V, relative to lock;
+//               romsa_core: rnm_pkg::cm_target of the held sample); the
+//               common mode cm moves to it first-order (cm_tau) and adds
+//               ring_cm_gain cm to the frequency (rnm_pkg::cm_phase); it
+//               starts at its target when en rises (a start in lock, or
+//               from a state whose held sample has stood)
 // Each ph2 edge is an event: its time solves p(t) = target (Newton, 1e-16 s)
 // and is re-solved whenever the trajectory changes.
 `timescale 1ps/1fs
@@ -44,6 +50,7 @@ module rnm_ring #(parameter bit PH0 = 0) (
   input  real        p_start,
   input  real        st_cross,
   input  real        st_samp,
+  input  real        cm_tgt,
   output real        ph0_p, ph0_f, ph0_a,
   output logic       ph0,
   output logic       ph2,
@@ -55,6 +62,7 @@ module rnm_ring #(parameter bit PH0 = 0) (
   // state: phase p_r at time t_r (s); the trajectory re-based at t_r
   real t_r = 0.0, p_r = 0.0;
   real rv0 = 0.0, rb = 0.0, rc = 0.0, rtau = 1.0;
+  real cm_r = 0.0, cm_t = 0.0;  // common mode at t_r and its target (V)
   int  rband = 0;
   bit  on = 0;
   real target = 0.25;           // phase of the next edge (ph2; ph0 too with PH0)
@@ -74,12 +82,13 @@ module rnm_ring #(parameter bit PH0 = 0) (
     real d;
     d = t - t_r;
     if (on && d > 0.0) begin
-      p_r += ring_phase(rband, rv0, rb, rc, rtau, d);
+      p_r += ring_phase(rband, rv0, rb, rc, rtau, d) + cm_phase(cm_r, cm_t, d);
       rv0  = traj_v(rv0, rb, rc, rtau, d);
       rc   = rc * $exp(-d / rtau);
+      cm_r = cm_at(cm_r, cm_t, d);
     end
     t_r = t;
-    if (on) freq = ring_freq(rband, rv0);
+    if (on) freq = ring_freq(rband, rv0) + ring_cm_gain * cm_r;
   endtask
 
   // the next edge above p_r and the levels at p_r (at en's rise)
@@ -95,7 +104,8 @@ module rnm_ring #(parameter bit PH0 = 0) (
   // the start state: p whole at st_cross on the present trajectory; at en's
   // rise the edges follow
   task automatic anchor();
-    p_r = -ring_phase(rband, rv0, rb, rc, rtau, st_cross - t_r);
+    p_r = -ring_phase(rband, rv0, rb, rc, rtau, st_cross - t_r)
+          - cm_phase(cm_r, cm_t, st_cross - t_r);
     if (t_r == t_on) place_edges();
   endtask
 
@@ -107,7 +117,7 @@ module rnm_ring #(parameter bit PH0 = 0) (
       return;
     end
     need  = target - p_r;
-    t_due = (t_r + ring_solve(rband, rv0, rb, rc, rtau, need)) * 1e12;
+    t_due = (t_r + ring_solve(rband, rv0, rb, rc, rtau, need, cm_r, cm_t)) * 1e12;
     fork
       begin
         if (t_due < 1e29) begin
@@ -130,6 +140,7 @@ module rnm_ring #(parameter bit PH0 = 0) (
     if (en === 1'b1 && !on) begin
       on = 1;
       t_on = t_r;
+      cm_r = cm_t;
       p_r = p_start;
       place_edges();
     end else if (en !== 1'b1 && on) begin
@@ -137,7 +148,16 @@ module rnm_ring #(parameter bit PH0 = 0) (
       freq = 0.0;
     end
     if (on && st_cross > 0.0 && t_r < st_cross) anchor();
-    if (on) freq = ring_freq(rband, rv0);
+    if (on) freq = ring_freq(rband, rv0) + ring_cm_gain * cm_r;
+    reschedule();
+  end
+
+  // the common mode's target moved (the held sample changed)
+  always @(cm_tgt) if (loaded) begin
+    advance(now_s());
+    cm_t = cm_tgt;
+    if (!on) cm_r = cm_t;
+    if (on && st_cross > 0.0 && t_r < st_cross) anchor();
     reschedule();
   end
 

@@ -54,6 +54,7 @@ module romsa_core #(parameter bit PH0 = 0) (
   logic pulseb, pref, prefb, ph2;
   real  vc_t0, vc0, vc_slope, vc_exp, vc_tau;
   real  ph0_p, ph0_f, ph0_a, i_gm, i_cp;
+  real  cm_tgt = 0.0;               // V: the control's common mode's target (rnm_pkg::cm_target)
 
   initial begin
     string file;
@@ -68,6 +69,9 @@ module romsa_core #(parameter bit PH0 = 0) (
   rnm_sampler u_sam (.ph0_p(ph0_p), .ph0_f(ph0_f), .ph0_a(ph0_a), .st_vs(st_vs), .vs(vs),
     .phase_err(phase_err));
   rnm_gm u_gm (.vs(vs), .trim(trim), .en(en), .i_gm(i_gm));
+  // the gm's output common mode follows its input (its CMFB, gm.sp)
+  always @(vs or trim or en) if (loaded)
+    cm_tgt = (en !== 1'b1 || $isunknown(trim)) ? 0.0 : cm_target(vs, int'(trim));
   rnm_loop_filter u_lf (.i_gm(i_gm), .i_cp(i_cp), .hold(hold), .vsel(vsel),
     .st_t(st_samp), .st_vc(st_vc), .st_vc1(st_vc1),
     .vc_t0(vc_t0), .vc0(vc0), .vc_slope(vc_slope), .vc_exp(vc_exp), .vc_tau(vc_tau), .vc(vc));
@@ -77,7 +81,7 @@ module romsa_core #(parameter bit PH0 = 0) (
   // ring, its tap buffer (Xbdiv: ph2n, ph2p) and the divider
   rnm_ring #(.PH0(PH0)) u_ring (.vc_t0(vc_t0), .vc0(vc0), .vc_slope(vc_slope), .vc_exp(vc_exp),
     .vc_tau(vc_tau), .band(band), .en(en), .samp(pulse),
-    .p_start(ring_p0), .st_cross(st_cross), .st_samp(st_samp),
+    .p_start(ring_p0), .st_cross(st_cross), .st_samp(st_samp), .cm_tgt(cm_tgt),
     .ph0_p(ph0_p), .ph0_f(ph0_f), .ph0_a(ph0_a), .ph0(ph0), .ph2(ph2), .freq(freq));
   assign dclk = ~ph2;
   rnm_divider u_div (.clk(dclk), .n(n), .rst(div_rst), .st_edge(st_div), .div_clk(div_clk));

@@ -11,10 +11,16 @@ known phase modulation under the step's slow drift, the supply power of a
 known current, the control read off a tuning table, and the deck's field
 filling are checked too, and so are the model's inputs read from a run:
 a free ring's amplitude and slew, the start state at the first sampling
-instant, the ring table's controls.
+instant, the ring table's controls.  Both signs: a made-up pair of runs
+with a known part common to both signs and a known reversing part is
+split back into them, the worse of the two signs is taken in either
+order, and mismatched lengths, a missing or garbled file, or a bad
+--start-ps fail.
 """
 import math
+import shutil
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -309,3 +315,86 @@ class FreeAndKick(unittest.TestCase):
             hold.free_and_kick(None, up, s[:2], vc)
         with self.assertRaises(ValueError):
             hold.free_and_kick(None, up[up < s[1] + 0.3e-9], s, vc)
+
+
+class BothSigns(unittest.TestCase):
+    """The split of a +step and a -step run (benches/hold.py split_signs)."""
+    PS = 1e-12
+
+    def pair(self):
+        k = np.arange(hold.CYCLES + 1)
+        # the loop's own response: 10 ps closing to 2; the model closes a
+        # little slower (a reversing error of 0.05 k ps), and a start
+        # transient common to both signs, -1.5 ps at instant 3
+        common = -1.5 * np.exp(-0.5 * (k - 3) ** 2) * self.PS
+        rev = 0.05 * k * self.PS
+        loop = 10 * np.exp(-k / 6) * self.PS
+        mo_pos, mo_neg = loop, -loop
+        tr_pos = mo_pos + common + rev
+        tr_neg = mo_neg + common - rev
+        return tr_pos, mo_pos, tr_neg, mo_neg, common, rev
+
+    def test_known_parts(self):
+        tr_pos, mo_pos, tr_neg, mo_neg, common, rev = self.pair()
+        c, r = hold.split_signs(tr_pos, mo_pos, tr_neg, mo_neg)
+        np.testing.assert_allclose(c, common, atol=1e-18)
+        np.testing.assert_allclose(r, rev, atol=1e-18)
+        self.assertAlmostEqual(hold.largest(c) / self.PS, -1.5, places=9)
+        self.assertAlmostEqual(hold.largest(r) / self.PS, 0.5, places=9)
+
+    def test_swapped_signs_swap_the_reversing_part(self):
+        tr_pos, mo_pos, tr_neg, mo_neg, common, rev = self.pair()
+        c, r = hold.split_signs(tr_neg, mo_neg, tr_pos, mo_pos)
+        np.testing.assert_allclose(c, common, atol=1e-18)
+        np.testing.assert_allclose(r, -rev, atol=1e-18)
+
+    def test_worse_of_two_both_orders(self):
+        self.assertEqual(hold.worse_of(11.05, 30.07), (30.07, -1))
+        self.assertEqual(hold.worse_of(30.07, 11.05), (30.07, +1))
+        self.assertEqual(hold.worse_of(5.0, 5.0), (5.0, +1))
+
+    def test_worse_of_missing_fails(self):
+        for a, b in ((None, 3.0), (3.0, float("nan")), (float("inf"), 1.0)):
+            with self.assertRaises(ValueError):
+                hold.worse_of(a, b)
+
+    def test_mismatched_lengths_fail(self):
+        tr_pos, mo_pos, tr_neg, mo_neg, _, _ = self.pair()
+        with self.assertRaises(ValueError):
+            hold.split_signs(tr_pos, mo_pos, tr_neg[:-1], mo_neg)
+        with self.assertRaises(ValueError):
+            hold.split_signs(tr_pos, np.append(mo_pos, 0.0), tr_neg, mo_neg)
+        bad = tr_neg.copy()
+        bad[4] = np.nan
+        with self.assertRaises(ValueError):
+            hold.split_signs(tr_pos, mo_pos, bad, mo_neg)
+
+    def test_files(self):
+        work = Path(tempfile.mkdtemp(prefix="romsa_hold_split_"))
+        try:
+            arrs = self.pair()
+            paths = [hold.write_trajectory(work / f"{n}.txt", a, ["test"])
+                     for n, a in zip(("tp", "mp", "tn", "mn"), arrs[:4])]
+            c, r = hold.split_files(*paths)
+            np.testing.assert_allclose(c, arrs[4], atol=1e-18)
+            np.testing.assert_allclose(r, arrs[5], atol=1e-18)
+            with self.assertRaisesRegex(ValueError, "no such trajectory file"):
+                hold.split_files(paths[0], paths[1], work / "missing.txt", paths[3])
+            lines = paths[2].read_text().splitlines()
+            (work / "short.txt").write_text("\n".join(lines[:-1]) + "\n")
+            with self.assertRaisesRegex(ValueError, "no phase error"):
+                hold.split_files(paths[0], paths[1], work / "short.txt", paths[3])
+            (work / "garbled.txt").write_text("\n".join(lines[:-1] + ["err 10 x"]) + "\n")
+            with self.assertRaisesRegex(ValueError, "not a trajectory line"):
+                hold.split_files(paths[0], paths[1], work / "garbled.txt", paths[3])
+        finally:
+            shutil.rmtree(work, ignore_errors=True)
+
+    def test_start_ps_option(self):
+        self.assertEqual(hold.parse_args([]), hold.START_PS)
+        self.assertEqual(hold.parse_args(["--start-ps", "20"]), 20.0)
+        for bad in (["--start-ps", "abc"], ["--start-ps", "-10"], ["--start-ps", "2"],
+                    ["--start-ps", "nan"], ["--start-ps", "inf"], ["--start-ps", "31"],
+                    ["--start"], ["--other", "1"]):
+            with self.assertRaises(SystemExit):
+                hold.parse_args(bad)

@@ -5,7 +5,11 @@ Known answers of step_error_pct on made-up trajectories, and the recorded
 typical case tests/cases/hold_model_tt/ (the bench's own parameter file,
 the start state and the transistor trajectory of one hold run at tt): the
 model run from that state gives the recorded figure, and the same run with
-the loop gain doubled lands past the 20 % limit.
+the loop gain doubled lands past the 20 % limit.  The control's common-mode
+path (ring_cm_gain, gm_cm_k, cm_tau): the same case with a known path moves
+the model's phase error by what a hand sum of the path's phase gives over
+the first cycles (sign and size), and a file with only part of the path is
+refused by the model and by the fit's check.
 
 The recorded case was taken with the 4-bit trim and a first-cycle kick
 (kick0) given to the model. The model takes no kick0 now (CR-11), and its
@@ -16,6 +20,7 @@ state without kick0, 11.14 % (the run printed 11.1 for the same
 comparison).  The state is read by the model's own keys (model/sim.py),
 whatever benches/hold.py's STATE_KEYS hold.
 """
+import math
 import os
 import shutil
 import sys
@@ -231,6 +236,77 @@ class RecordedCase(unittest.TestCase):
         pct, k, model, _ = hold.compare(path, self.state, self.transistor, self.work)
         print(f"\nhold_model_tt, loop gain 2x: step_error_pct {pct:.2f} at instant {k}")
         self.assertGreater(pct, LIMIT_PCT)
+
+
+class CommonModePath(unittest.TestCase):
+    """The model's common-mode path against a hand sum, on the typical case."""
+    GAIN, K, TAU = 0.3e9, 0.6, 1e-9
+
+    @classmethod
+    def setUpClass(cls):
+        cls.work = Path(tempfile.mkdtemp(prefix="romsa_agree_cm_"))
+        cls.fit = hold.fit_module()
+        cls.p = cls.fit.read_params(CASE / "romsa_tt_hold.params")
+        cls.state = read_case_state(CASE / "start_state.txt")
+        cls.transistor = hold.read_trajectory(CASE / "transistor_trajectory.txt")
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.work, ignore_errors=True)
+
+    def with_path(self, name, **cm):
+        p = dict(self.p)
+        p.update(cm)
+        return self.fit.write_params(self.work / name, p, ["test copy of hold_model_tt with "
+                                                           "a common-mode path"])
+
+    def cm_target(self, vs):
+        g, isat = self.p["gm"][int(self.state["trim"])]
+        x = isat / g * math.tanh(g * (vs + self.p["gm_offset"]) / isat)
+        return self.K * x * x
+
+    def test_phase_against_hand_sum(self):
+        _, _, base, rows = hold.compare(CASE / "romsa_tt_hold.params", self.state,
+                                        self.transistor, self.work)
+        path = self.with_path("cm.params", ring_cm_gain=self.GAIN, gm_cm_k=self.K,
+                              cm_tau=self.TAU)
+        _, _, moved, _ = hold.compare(path, self.state, self.transistor, self.work)
+        # the held sample steps at each instant; the common mode follows
+        # first-order; the ring gains GAIN * its integral (cycles), so the
+        # crossing comes that many ring periods earlier
+        t_ref = self.p["t_ref"]
+        cm, area, want = self.cm_target(self.state["vs"]), 0.0, [0.0]
+        for r in rows[:3]:
+            tgt = self.cm_target(r["vs"])
+            area += tgt * t_ref + (cm - tgt) * self.TAU * (1 - math.exp(-t_ref / self.TAU))
+            cm = tgt + (cm - tgt) * math.exp(-t_ref / self.TAU)
+            want.append(-self.GAIN * area / 4.0e9)
+        got = moved[:4] - base[:4]
+        print(f"\nhold_model_tt, common-mode path: model moved by "
+              f"{' '.join(f'{x * 1e12:+.3f}' for x in got)} ps, hand sum "
+              f"{' '.join(f'{x * 1e12:+.3f}' for x in want)} ps")
+        self.assertLess(want[3], -0.2e-12)
+        for k in (2, 3):
+            self.assertAlmostEqual(got[k] / want[k], 1.0, delta=0.25)
+
+    def test_part_of_the_path_refused(self):
+        p = dict(self.p)
+        p.update(ring_cm_gain=self.GAIN, gm_cm_k=self.K)
+        with self.assertRaisesRegex(ValueError, "come together"):
+            self.fit.check_params(p)
+        p.update(cm_tau=-1e-9)
+        with self.assertRaisesRegex(ValueError, "cm_tau"):
+            self.fit.check_params(p)
+        # the model's own reader, on a file the fit's writer would refuse
+        good = self.with_path("cm_full.params", ring_cm_gain=self.GAIN, gm_cm_k=self.K,
+                              cm_tau=self.TAU)
+        text = "\n".join(ln for ln in good.read_text().splitlines()
+                         if not ln.startswith("cm_tau"))
+        part = self.work / "cm_part.params"
+        part.write_text(text + "\n")
+        with self.assertRaises(ngspice.SimError) as err:
+            hold.model_run(part, self.state, self.work)
+        self.assertIn("come together", str(err.exception))
 
 
 def recorded_pct(path):

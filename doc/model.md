@@ -24,7 +24,8 @@ by the law (tests/model_params.py, said so in their output), never on a
 committed one.
 
 `name value ...` a line, `#` starts a comment. Tables repeat the name with
-their keys first. Units are SI. Every name below is required (tables at
+their keys first. Units are SI. Every name below is required (the three of
+the common-mode path only together) (tables at
 every band 0..31 or code 0..31, the 5-bit trim's); an unknown name, a missing one, a line that
 does not parse (a field that is not a plain number, a wrong field count, a
 key out of range, a repeated entry) or a value the equations cannot take
@@ -47,6 +48,9 @@ stops the run with `$fatal` and names the file, the line and the field.
 | pfd_min_pulse | s | shortest qualified pulse the pump passes whole, the one at the dead zone's edge (a qualified pulse lasts from the decision to the reset) |
 | cp_i | code i | pump current (A) at trim code 0..31 (it copies the gm's trimmed stage-2 tail, so it goes as 13 + code) |
 | div_delay | s | the divider's clock crossing (ph2 inverted, 3/4 of a ring cycle after ph0's) to div_clk's rising edge |
+| ring_cm_gain | Hz/V | optional, with gm_cm_k and cm_tau (all three or none; none: no common-mode path): the ring's frequency against the control's common mode at the lock control (two ring tunes at the gm's common mode ±10 mV) |
+| gm_cm_k | V/V² | the gm's output common mode against its input x past its zero-output point, cm(x) − cm(0) = gm_cm_k·(isat/g·tanh(g·x/isat))² at the trim code (DC sweep of the gm, |x| ≤ 60 mV) |
+| cm_tau | s | the common mode's first-order time constant: the gm with the pump and the filter on its outputs, its input stepped by 50 mV, the time to 63 % |
 
 ## Equations
 - Ring: phase p (ring cycles), whole at ph0's rising crossing, with
@@ -58,6 +62,15 @@ stops the run with `$fatal` and names the file, the line and the field.
   unless the plusarg `+ring_p0=P` (cycles) gives it, which the DR-2 sweep
   uses to move the ring's phase at the divider's release over a ring
   period. f ≤ 0 at a reached vc stops the run.
+- The control's common mode (with ring_cm_gain, gm_cm_k and cm_tau): cm,
+  relative to lock, moves first-order towards cmt = gm_cm_k·(isat/g·
+  tanh(g·(vs + gm_offset)/isat))², the gm's even-order response to its held
+  sample (its CMFB does not hold it), with time constant cm_tau, and the
+  ring runs at f(band, vc) + ring_cm_gain·cm; the phase it adds over an
+  interval is ring_cm_gain·(cmt·Δt + (cm0 − cmt)·cm_tau·(1 − e^(−Δt/cm_tau)))
+  (rnm_pkg's cm_phase). cm starts at its target when en rises (a start
+  state's held sample has stood). Only the hold bench's fit measures it;
+  the committed fits carry no common-mode path.
 - Divider: its clock is ph2 inverted (romsa_pll's Xbdiv takes ph2n, ph2p):
   rising edges at p = k + 3/4. div_clk rises div_delay after every N-th
   rising edge (N = n for n ≥ 8, else n + 8) and falls div_delay after the
@@ -132,7 +145,7 @@ kick's share of the control are as before, the phase error's jump sits at
 | file | module | subcircuit | ports at this level |
 |---|---|---|---|
 | rnm_pkg.sv | package rnm_pkg | — | the parameters, the file reader, vc's trajectory, ring_phase and ring_solve |
-| rnm_ring.sv | rnm_ring | ring (+ swing_bias) | vc trajectory (vc_t0, vc0, vc_slope, vc_exp, vc_tau), band, en, samp (the sampler's pulse: its load on ph0), the start (p_start, st_cross, st_samp) → ph0 at the sampling instant (phase, f, a), ph0 (PH0 = 1), ph2, freq |
+| rnm_ring.sv | rnm_ring | ring (+ swing_bias) | vc trajectory (vc_t0, vc0, vc_slope, vc_exp, vc_tau), band, en, samp (the sampler's pulse: its load on ph0), the start (p_start, st_cross, st_samp), cm_tgt (the common mode's target) → ph0 at the sampling instant (phase, f, a), ph0 (PH0 = 1), ph2, freq |
 | rnm_pulser.sv | rnm_pulser | pulser (main; REPLICA = 1 the PFD's) | ref_clk, en → pulse, pulseb |
 | rnm_sampler.sv | rnm_sampler | sampler | ph0 (phase, f, a), st_vs → vs (outp − outn), phase_err |
 | rnm_gm.sv | rnm_gm | gm (+ cgm_bias) | vs, trim, en → i_gm |
