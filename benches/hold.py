@@ -119,6 +119,9 @@ SETTLE_CYCLES = 4       # cycles in lock after the pre-run, for the control's co
 CAL_CYCLES = 2          # then the calibration: the kick of its second cycle is kept,
                         # and the hold starts from its end
 SNAP_LEAD = 0.2e-9      # the pre-run's state is taken this long before the runs' first edge
+CM_VS = 0.040           # the common-mode run: the held sample this far from lock's (V),
+                        # about the first samples of a 10 ps start
+CM_END = 0.25e-9        # and it ends this long before its first sampling instant
 
 
 # ---------------------------------------------------------------- the deck
@@ -148,7 +151,8 @@ DRIVEN = {"vdd", "vddr", "en", "rs", "hold", "vsel2", "vsel1", "vsel0", "div_rst
 
 
 def deck(header, netlist, band, vc, vdd, ref_first, ref_period, tstop, raw,
-         t_rel=T_REL, step=STEP, vcm=None, vhold=None, state=None, save_all=False):
+         t_rel=T_REL, step=STEP, vcm=None, vhold=None, state=None, save_all=False,
+         fll_on=True):
     """benches/hold.sp filled: BAND, the first reference edge at REF_FIRST
     and then every REF_PERIOD, trap at STEP to TSTOP.  From the operating
     point (STATE None): the filter preset to VC (V) about the common mode
@@ -157,7 +161,8 @@ def deck(header, netlist, band, vc, vdd, ref_first, ref_period, tstop, raw,
     released and the FLL enabled at T_REL.  From STATE (node: volts, a
     running deck's state, see `snapshot`): every node there, the divider
     released and the FLL on from the start.  SAVE_ALL saves every vector
-    (for a snapshot) instead of the bench's few."""
+    (for a snapshot) instead of the bench's few.  FLL_ON False holds fll_en
+    low in a run from STATE (the pump off)."""
     cm = vdd / 2 if vcm is None else vcm
     if state is None:
         ic = {"x1.vcp": cm + vc / 2, "x1.vcn": cm - vc / 2, "x1.xcore.xlf.x": cm + vc / 2,
@@ -170,7 +175,7 @@ def deck(header, netlist, band, vc, vdd, ref_first, ref_period, tstop, raw,
         fll = f"PWL(0 0 {t_rel:.4e} 0 {t_rel + 10e-12:.4e} {{vdd}})"
     else:
         ic = dict(state)
-        rst, fll = "DC 0", "DC {vdd}"
+        rst, fll = "DC 0", "DC {vdd}" if fll_on else "DC 0"
     items = list(ic.items())
     lines = [".ic " + " ".join(f"v({n})={v:.6f}" for n, v in items[i:i + 6])
              for i in range(0, len(items), 6)]
@@ -388,11 +393,11 @@ def place(pre, f_run=None, start_ps=START_PS):
 
 
 def from_state(header, netlist, folder, name, band, vdd, n_fet, pre, ref_first, tstop, step,
-               state, save_all=False):
+               state, save_all=False, fll_on=True):
     """A run of the deck from STATE with the reference from REF_FIRST, trap
     at STEP (every vector saved with SAVE_ALL).  Returns its vectors."""
     text = deck(header, netlist, band, 0.0, vdd, ref_first, T_REF, tstop, f"{name}.raw",
-                step=step, state=state, save_all=save_all)
+                step=step, state=state, save_all=save_all, fll_on=fll_on)
     budget(name, tstop, n_fet, step)
     return simulate(text, folder, name, tstop)
 
@@ -484,6 +489,35 @@ def calibrate(header, netlist, folder, band, vdd, n_fet, pre, step, start=None,
     print(f"# {name}: last cycle's kick {kick * 1e12:+.3f} ps, free ring {f / 1e9:.5f} GHz at "
           f"control {vc * 1e3:+.3f} mV (fit residue {res * 1e12:.3f} ps)", flush=True)
     return out
+
+
+def cm_step_fit(t, cm, t_end):
+    """The control's common mode's step response in the common-mode run:
+    CM (V) at times T (s, from the run's start, where the held sample
+    steps) up to T_END, fitted by cm(0) + A (1 - exp(-t/tau)) (least
+    squares in A at each tau of a grid from 0.1 to 30 ns, then the best).
+    Returns (A in V, tau in s, the largest residue in V).  Too few points,
+    a value not finite, or a best tau at the grid's end (no first-order
+    step inside the window) raises ValueError."""
+    t, cm = np.asarray(t, float), np.asarray(cm, float)
+    m = (t >= 0) & (t <= t_end)
+    if np.count_nonzero(m) < 20:
+        raise ValueError(f"{np.count_nonzero(m)} points of the common mode: 20 needed")
+    t, y = t[m], cm[m] - float(cm[m][0])
+    if not np.all(np.isfinite(y)):
+        raise ValueError("the common mode is not finite")
+    taus = np.geomspace(0.1e-9, 30e-9, 400)
+    best = None
+    for tau in taus:
+        u = -np.expm1(-t / tau)
+        a = float(np.dot(u, y) / np.dot(u, u))
+        r = float(np.sum((y - a * u) ** 2))
+        if best is None or r < best[0]:
+            best = (r, tau, a, float(np.max(np.abs(y - a * u))))
+    if best[1] in (taus[0], taus[-1]):
+        raise ValueError(f"the common mode's step fits best at tau {best[1] * 1e9:.2f} ns, the "
+                         f"grid's end: no first-order step in {t_end * 1e9:.2f} ns")
+    return best[2], best[1], best[3]
 
 
 def shifted(state, dvc):
@@ -710,7 +744,7 @@ def anchored(table, factor):
 
 
 def hold_fit(header, netlist, folder, band, rec, pre, cal, vc_lock, hold_tab, t, ph, div,
-             run_name):
+             run_name, cm_step):
     """The model's parameters at the corner from this bench's runs (module
     docstring, step 5).  Returns (params, head, notes, info)."""
     fit = fit_module()
@@ -783,13 +817,27 @@ def hold_fit(header, netlist, folder, band, rec, pre, cal, vc_lock, hold_tab, t,
     p["cp_i"] = {c: 0.5 * (u + d) for c, (u, d) in pump.items()}
 
     # the control's common-mode path: the ring's gain to it at the lock
-    # control, the gm's output common mode against its input, and its step
-    # response (model/fit.py measure_cm_path)
-    fit.budget("cm path", 0, fit._fets(netlist, {"gm": 1, "cgm_bias": 1, "cp": 1,
-                                                 "loop_filter": 1}), points=61)
-    p["ring_cm_gain"], p["gm_cm_k"], p["cm_tau"], cm_notes = fit.measure_cm_path(
-        header, netlist, folder / "cm", vdd, band, vc_lock, rec["win"], cal["f"], pre["vx"],
-        pre["vcm"], TRIM, gm[TRIM][0], gm[TRIM][1], off[TRIM])
+    # control (model/fit.py measure_ring_cm_gain); the common mode's rise
+    # and time constant from the cm_step run, its target through the gm's
+    # law (doc/model.md): A = gm_cm_k (x(vs_lock + dvs)^2 - x(vs_lock)^2)
+    p["ring_cm_gain"], ring_cm_note = fit.measure_ring_cm_gain(
+        header, netlist, folder / "cm", band, vc_lock, rec["win"], cal["f"])
+    g9, i9 = gm[TRIM]
+    x_of = lambda v: i9 / g9 * math.tanh(g9 * (v + p["gm_offset"]) / i9)
+    x2 = x_of(cm_step["vs_lock"] + cm_step["dvs"]) ** 2 - x_of(cm_step["vs_lock"]) ** 2
+    p["gm_cm_k"] = cm_step["a"] / x2
+    p["cm_tau"] = cm_step["tau"]
+    cm_notes = {
+        "ring_cm_gain": ring_cm_note,
+        "gm_cm_k": (f"cm_step run (whole deck from the hold's start state, the held sample "
+                    f"{cm_step['vs_lock'] * 1e3:+.2f} -> {(cm_step['vs_lock'] + cm_step['dvs']) * 1e3:+.2f} "
+                    f"mV, the pump off, no sampling until {cm_step['end'] * 1e9:.2f} ns): the "
+                    f"common mode rose {cm_step['a'] * 1e3:.3f} mV from "
+                    f"{cm_step['cm0'] * 1e3:.2f} mV, over the gm law's x^2 difference "
+                    f"{x2 * 1e6:.1f} mV^2 (gm at code {TRIM})"),
+        "cm_tau": (f"cm_step run: first-order fit of the common mode, residue "
+                   f"{cm_step['res'] * 1e3:.3f} mV"),
+    }
     t1 = lap("cm path", t1)
 
     # dead zone at the band (the ten cycles visit no other; the table holds
@@ -1129,12 +1177,35 @@ def main(argv=None):
     # thread each): "hold" starts START_PS late, "hold_neg" START_PS early
     held_state = shifted(start["state"], vc_lock - vc_snap)
     runs = {+1: ("hold", s1), -1: ("hold_neg", s1 + 2 * start_ps * 1e-12)}
+    # beside them, the control's common mode's step response on the whole
+    # deck (not judged): the same state with the held sample CM_VS from
+    # lock's, the reference's first edge a cycle late and the pump off, so
+    # the sample stands until CM_END before the first sampling instant
+    cm_state = dict(held_state)
+    vs_lock = cm_state["x1.xcore.sp"] - cm_state["x1.xcore.sn"]
+    cm_state["x1.xcore.sp"] += CM_VS / 2
+    cm_state["x1.xcore.sn"] -= CM_VS / 2
+    cm_end = s1 + T_REF - CM_END
     from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         futs = {sg: pool.submit(from_state, header, netlist, folder, name, band, vdd, n_fet, pre,
                                 x - pre["d_samp"], tstop, step, held_state)
                 for sg, (name, x) in runs.items()}
+        fcm = pool.submit(from_state, header, netlist, folder, "cm_step", band, vdd, n_fet, pre,
+                          s1 + T_REF - pre["d_samp"], cm_end, step, cm_state, fll_on=False)
         vecs = {sg: f.result() for sg, f in futs.items()}
+        vcm_run = fcm.result()
+    tc, cp_, cn_ = need(vcm_run, "time", "v(x1.vcp)", "v(x1.vcn)")
+    try:
+        cm_a, cm_tau, cm_res = cm_step_fit(tc, (cp_ + cn_) / 2, cm_end)
+    except ValueError as err:
+        raise ngspice.SimError(f"cm_step run: {err}")
+    cm_step = {"vs_lock": vs_lock, "dvs": CM_VS, "a": cm_a, "tau": cm_tau, "res": cm_res,
+               "cm0": float((cp_[0] + cn_[0]) / 2), "end": cm_end}
+    print(f"# cm_step: held sample {vs_lock * 1e3:+.2f} -> {(vs_lock + CM_VS) * 1e3:+.2f} mV: "
+          f"common mode {cm_step['cm0'] * 1e3:.2f} mV, +{cm_a * 1e3:.3f} mV with tau "
+          f"{cm_tau * 1e9:.3f} ns (residue {cm_res * 1e3:.3f} mV, to {cm_end * 1e9:.2f} ns)",
+          flush=True)
     res = {sg: read_run(vecs[sg], vdd, runs[sg][0]) for sg in (+1, -1)}
     held = int(all(r["held"] for r in res.values()))
 
@@ -1179,7 +1250,7 @@ def main(argv=None):
     t0 = time.monotonic()
     stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     params, head, notes, info = hold_fit(header, netlist, folder, band, rec, pre, cal,
-                                         vc_lock, tab, t, p - n, dv, shown(folder))
+                                         vc_lock, tab, t, p - n, dv, shown(folder), cm_step)
     params_file = folder / PARAMS_NAME.format(corner=corner or "corner")
     fit_module().write_params(params_file, params, head, notes)
     print(f"# model fit ({info['wall']:.0f} s): {params_file}; band {band} and {info['other']} "

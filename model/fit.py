@@ -536,94 +536,21 @@ def gm_table_at(header, netlist, folder, vdd, vin, cm, amp, rshunt):
 
 
 CM_STEP = 0.010            # the control's common mode either side of the gm's (V), for ring_cm_gain
-CM_FIT_V = 0.060           # gm_cm_k: the gm's input within this of its zero-output point (V)
-CM_STEP_VID = 0.050        # cm_tau: the gm's input stepped by this from its zero-output point (V)
 
 
-def measure_cm_path(header, netlist, folder, vdd, band, vc, win, f_hint, vin, cm, code, g, isat,
-                    x0):
-    """The control's common-mode path (ring_cm_gain, gm_cm_k, cm_tau; doc/model.md):
-      ring_cm_gain  Hz/V: the ring at BAND and control VC (ringtune, loaded
-                    as in the loop) with the common mode at WIN's +-CM_STEP
-      gm_cm_k       V/V^2: the gm's output common mode (its outputs held
-                    by a floating 0 V source, benches/model/gm_table.sp,
-                    input at VIN, pump at CM, trim CODE) against its input
-                    x = vid - X0 (X0 its zero-output input), least squares
-                    of cm(x) - cm(0) = k (isat/g tanh(g x/isat))^2 over
-                    |x| <= CM_FIT_V (G, ISAT the gm table's at CODE)
-      cm_tau        s: the same deck with the pump's outputs and the loop
-                    filter (hold low) on the gm's outputs, as in loop_core,
-                    the input stepped from X0 to X0 + CM_STEP_VID: the time
-                    to 63 % of the common mode's move (the ring's control
-                    gates are left out)
-    Returns (ring_cm_gain, gm_cm_k, cm_tau, notes dict)."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+def measure_ring_cm_gain(header, netlist, folder, band, vc, win, f_hint):
+    """ring_cm_gain (Hz/V, doc/model.md): the ring at BAND and control VC
+    (ringtune, loaded as in the loop) with the control's common mode at
+    WIN's (the gm's CMFB) +-CM_STEP; F_HINT its frequency there.  Returns
+    (gain, a note)."""
     cm0 = win.cm(vc)
-    f = [ringtune.tune(header, netlist, folder / "tune", bands=[band], vcs=(vc,), vcm=cm0 + d,
-                       name=f"fit_cm{k}", period_hint={vc: 1 / f_hint})[0]["f_ghz"] * 1e9
-         for k, d in enumerate((-CM_STEP, CM_STEP))]
+    f = [ringtune.tune(header, netlist, Path(folder) / "tune", bands=[band], vcs=(vc,),
+                       vcm=cm0 + d, name=f"fit_cm{k}", period_hint={vc: 1 / f_hint})[0]["f_ghz"]
+         * 1e9 for k, d in enumerate((-CM_STEP, CM_STEP))]
     gain = (f[1] - f[0]) / (2 * CM_STEP)
-    base = _fill(DECKS / "gm_table.sp", HEADER=header, NETLIST=netlist, VIN=f"{vin:.6f}",
-                 CM=f"{cm:.6f}", RSHUNT=f"{GM_RSHUNT:g}")
-    bits = [f"alter vt{b} dc = {vdd if (code >> b) & 1 else 0.0}" for b in range(5)]
-    out = folder / "gm_cm.txt"
-    out.unlink(missing_ok=True)
-    lines = [base, ".control", "set wr_singlescale", "set wr_vecnames"] + bits + [
-        f"dc vid {x0 - CM_FIT_V:.6f} {x0 + CM_FIT_V + 1e-9:.6f} 0.002",
-        "let cmo = (v(vcp) + v(vcn)) / 2", f"wrdata {out.name} cmo",
-        "echo romsa_run_finished", ".endc", ".end", ""]
-    ngspice.run("\n".join(lines), folder, "gm_cm")
-    if not out.is_file():
-        raise ngspice.SimError(f"{out}: the gm's common-mode sweep wrote no data")
-    data = np.loadtxt(out, skiprows=1)
-    if data.ndim != 2 or data.shape[0] < 50:
-        raise ngspice.SimError(f"{out}: {data.shape[0] if data.ndim == 2 else 0} points, the "
-                               f"sweep stopped early")
-    x, y = data[:, 0] - x0, data[:, 1] - float(np.interp(x0, data[:, 0], data[:, 1]))
-    u = (isat / g * np.tanh(g * x / isat)) ** 2
-    k = float(np.dot(u, y) / np.dot(u, u))
-    res = float(np.max(np.abs(y - k * u)))
-    # the common mode's step response with the filter and the pump on it
-    tr = folder / "gm_cm_step.txt"
-    tr.unlink(missing_ok=True)
-    text = base.replace("Vid vid 0 0", f"Vid vid 0 PWL(0 {x0:.6f} 1n {x0:.6f} 1.01n "
-                                         f"{x0 + CM_STEP_VID:.6f})")
-    text = text.replace("Xcp up dn enc ibcp cpp cpn vdd 0 cp", "Xcp up dn enc ibcp vcp vcn vdd 0 cp")
-    text = re.sub(r"^Vcp[pn] .*$", "", text, flags=re.M)
-    text += ("\nVh hold 0 0\nVs2 vsel2 0 0\nVs1 vsel1 0 0\nVs0 vsel0 0 0\n"
-             "Xlf vcp vcn hold vsel2 vsel1 vsel0 vdd 0 loop_filter\n")
-    lines = [text, ".control", "set wr_singlescale", "set wr_vecnames"] + \
-        [f"alter vt{b} dc = {vdd if (code >> b) & 1 else 0.0}" for b in range(5)] + [
-        "tran 5p 41n", "let cmo = (v(vcp) + v(vcn)) / 2", f"wrdata {tr.name} cmo",
-        "echo romsa_run_finished", ".endc", ".end", ""]
-    ngspice.run("\n".join(lines), folder, "gm_cm_step")
-    if not tr.is_file():
-        raise ngspice.SimError(f"{tr}: the common mode's step run wrote no data")
-    data = np.loadtxt(tr, skiprows=1)
-    t, v = data[:, 0], data[:, 1]
-    if t[-1] < 40e-9:
-        raise ngspice.SimError(f"{tr}: the step run stopped at {t[-1] * 1e9:.2f} ns")
-    v0 = float(np.interp(0.95e-9, t, v))
-    v1 = float(np.mean(v[t > 36e-9]))
-    if not abs(v1 - v0) > 1e-5:
-        raise FitError(f"the common mode moved {abs(v1 - v0) * 1e3:.4f} mV after the gm's "
-                       f"input step: no step response to time")
-    m = (t > 1.01e-9) & ((v - v0) / (v1 - v0) >= 1 - math.exp(-1))
-    if not np.any(m):
-        raise FitError("the common mode never reached 63 % of its step")
-    tau = float(t[m][0] - 1.01e-9)
-    notes = {
-        "ring_cm_gain": (f"ringtune at band {band}, control {vc * 1e3:+.2f} mV, the common mode "
-                         f"{(cm0 - CM_STEP) * 1e3:.1f} and {(cm0 + CM_STEP) * 1e3:.1f} mV: "
-                         f"{f[0] / 1e9:.5f} and {f[1] / 1e9:.5f} GHz"),
-        "gm_cm_k": (f"gm_cm: the gm's output common mode against its input at code {code}, "
-                    f"|x| <= {CM_FIT_V * 1e3:.0f} mV, fit residue {res * 1e3:.3f} mV"),
-        "cm_tau": (f"gm_cm_step: the gm with the pump and the filter on its outputs, input "
-                   f"+{CM_STEP_VID * 1e3:.0f} mV: common mode {v0 * 1e3:.2f} -> "
-                   f"{v1 * 1e3:.2f} mV, 63 % at {tau * 1e9:.2f} ns"),
-    }
-    return gain, k, tau, notes
+    return gain, (f"ringtune at band {band}, control {vc * 1e3:+.2f} mV, the common mode "
+                  f"{(cm0 - CM_STEP) * 1e3:.1f} and {(cm0 + CM_STEP) * 1e3:.1f} mV: "
+                  f"{f[0] / 1e9:.5f} and {f[1] / 1e9:.5f} GHz")
 
 
 def _edges_deck(text, edges_at):
