@@ -34,12 +34,18 @@ it and judges it, at one corner:
             its state SNAP_LEAD before the next reference edge is the
             hold's start, the sampling path then having cycled in lock;
   4. hold   from the calibration's state with the control moved to the
-            lock control, the reference placed so that the next sampling
-            instant comes START_PS before ph0's rising crossing (a +10 ps
-            phase error: the crossing late) on the ring cycle of the
-            divided edge, which so lands in the dead zone (the
+            lock control (about 0.06 mV at tt: a state the loop holds),
+            two runs at once, one ngspice process each: "hold" with the
+            reference placed so that the next sampling instant comes
+            START_PS (--start-ps, default 10) before ph0's rising crossing
+            (the crossing late), "hold_neg" START_PS after it, on the ring
+            cycle of the divided edge, which so lands in the dead zone (the
             calibration's times after the state scaled to the lock
-            control's frequency); ten reference cycles, trap.
+            control's frequency); ten reference cycles each, trap.  Then
+            cm_step: the same state with the held sample CM_VS from lock's,
+            the pump off and the reference a cycle late, until CM_END before
+            its first sampling instant: the control's common mode's rise
+            and time constant (cm_step_fit), for the model.
   5. fit    the real-number model's parameters at the corner from this
             bench's own runs (doc/model.md; model/fit.py's measurements and
             writer), into $SIGNOFF_DIR/romsa_<corner>_hold.params: the ring
@@ -50,17 +56,18 @@ it and judges it, at one corner:
             pre-run; the kick from the calibration's last cycle; div_delay
             from the hold run's divided edges; lf_dv, the gm and pump table
             and the dead zone at the hold's band by short block runs; the
-            filter from the header.  About 80 s at tt.
+            filter from the header; the common-mode path (ring_cm_gain by
+            two ring tunes at the gm's common mode +-10 mV, gm_cm_k and
+            cm_tau from cm_step).  About 150 s at tt.
   6. model  the model (model/sim.py step, the build that make model-build
             left in build/model-build; none, or a stale one, stops the
-            bench with that reason) from the hold run's state at its first sampling
-            instant (start_state) over the same ten cycles; then once more
-            with every kick at samp_kick (printed, not a figure).
+            bench with that reason) from each hold run's state at its first
+            sampling instant (start_state) over the same ten cycles.
   Every run takes the corner's step, ngspice.corner_step (2 ps at tt and
   ss, 1.5 ps at ff, where 2 ps and 1.8 ps stop; 1.5 ps elsewhere).
 
 What it prints (figures, `name = value`):
-  held       1 when each of the ten cycles has exactly 16 ring cycles,
+  held       1 when, in both runs, each of the ten cycles has exactly 16 ring cycles,
              fll_active stays low (its report of each of the ten cycles,
              which it gives through the cycle after), and the correction
              has the right sign:
@@ -76,12 +83,20 @@ What it prints (figures, `name = value`):
              ten sampling instants after the start, as a share of the start
              error, in % (step_error_pct); none when the model's run fails
              or a point is missing
-power_mw and spur_dbc only when held = 1.  Also (not figures): band,
+  step_error_pct_pos, step_error_pct_neg
+             the same figure of each run; step_error_pct is the worse
+  common_part_ps, reversing_part_ps
+             the largest of half the sum and half the difference of the two
+             runs' transistor-minus-model trajectories (split_signs): what
+             does not reverse with the step, and the loop's own error
+power_mw and spur_dbc, of the + run, only when held = 1.  Also (not figures): band,
 control, the phase error at each sampling instant, start and end error,
 held sample, control motion, divided edge against each sampling instant,
-and the model's trajectory beside the transistors'.  The start state, the
-transistor trajectory and the model's go to $SIGNOFF_DIR as
-hold_start_state.txt, hold_trajectory.txt and hold_model_trajectory.txt.
+and the model's trajectory beside the transistors'.  Each run's start
+state, transistor trajectory and model trajectory go to $SIGNOFF_DIR as
+NAME_start_state.txt, NAME_trajectory.txt and NAME_model_trajectory.txt
+(NAME hold or hold_neg); the control's common mode at each sampling
+instant is printed for both.
 A run that stops early or lacks a vector exits non-zero with its reason.
 """
 import math
@@ -1177,17 +1192,18 @@ def main(argv=None):
     # thread each): "hold" starts START_PS late, "hold_neg" START_PS early
     held_state = shifted(start["state"], vc_lock - vc_snap)
     runs = {+1: ("hold", s1), -1: ("hold_neg", s1 + 2 * start_ps * 1e-12)}
-    # beside them, the control's common mode's step response on the whole
-    # deck (not judged): the same state with the held sample CM_VS from
-    # lock's, the reference's first edge a cycle late and the pump off, so
-    # the sample stands until CM_END before the first sampling instant
+    # after them (two processes at a time), the control's common mode's
+    # step response on the whole deck (not judged): the same state with the
+    # held sample CM_VS from lock's, the reference's first edge a cycle late
+    # and the pump off, so the sample stands until CM_END before the first
+    # sampling instant (about a ninth of a hold run)
     cm_state = dict(held_state)
     vs_lock = cm_state["x1.xcore.sp"] - cm_state["x1.xcore.sn"]
     cm_state["x1.xcore.sp"] += CM_VS / 2
     cm_state["x1.xcore.sn"] -= CM_VS / 2
     cm_end = s1 + T_REF - CM_END
     from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         futs = {sg: pool.submit(from_state, header, netlist, folder, name, band, vdd, n_fet, pre,
                                 x - pre["d_samp"], tstop, step, held_state)
                 for sg, (name, x) in runs.items()}

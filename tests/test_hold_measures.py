@@ -398,3 +398,35 @@ class BothSigns(unittest.TestCase):
                     ["--start"], ["--other", "1"]):
             with self.assertRaises(SystemExit):
                 hold.parse_args(bad)
+
+
+class CommonModeStep(unittest.TestCase):
+    """cm_step_fit: the control's common mode's first-order step."""
+    T = np.arange(0.0, 4.3e-9, 2e-12)
+
+    def test_known_step(self):
+        for a, tau in ((1.6e-3, 2.5e-9), (0.8e-3, 1.0e-9), (-1.2e-3, 0.5e-9)):
+            cm = 0.343 + a * (1 - np.exp(-self.T / tau))
+            got_a, got_tau, res = hold.cm_step_fit(self.T, cm, 4.2e-9)
+            self.assertAlmostEqual(got_a / a, 1.0, delta=0.02)
+            self.assertAlmostEqual(got_tau / tau, 1.0, delta=0.03)
+            self.assertLess(res, 0.01 * abs(a))
+
+    def test_window_and_start(self):
+        # points after T_END are left out; the level at t = 0 is the base
+        cm = 0.343 + 1e-3 * (1 - np.exp(-self.T / 1e-9))
+        cm[self.T > 3e-9] += 5e-3
+        a, tau, _ = hold.cm_step_fit(self.T, cm, 3e-9)
+        self.assertAlmostEqual(a, 1e-3, delta=2e-5)
+
+    def test_no_step_in_the_window_fails(self):
+        with self.assertRaises(ValueError):
+            hold.cm_step_fit(self.T, 0.343 + 1e-3 * self.T / 4.3e-9, 4.2e-9)   # a ramp
+
+    def test_short_or_bad_input_fails(self):
+        with self.assertRaises(ValueError):
+            hold.cm_step_fit(self.T[:10], 0.343 + 0 * self.T[:10], 4.2e-9)
+        cm = 0.343 + 1e-3 * (1 - np.exp(-self.T / 1e-9))
+        cm[100] = np.nan
+        with self.assertRaises(ValueError):
+            hold.cm_step_fit(self.T, cm, 4.2e-9)
