@@ -24,8 +24,10 @@ it and judges it, at one corner:
   3. cal    from that state (the held nodes at ph0's crossing level, as in
             lock), the reference placed on ph0's crossing (no error):
             SETTLE_CYCLES cycles, in which the control's common mode
-            settles from the pre-run's preset, then from their end state
-            CAL_CYCLES more, again placed on ph0's crossing.  A fit of
+            settles from the pre-run's preset, then from their end state,
+            with the control moved to the lock control the settle's own
+            kick and free ring give, CAL_CYCLES more, again placed on
+            ph0's crossing.  A fit of
             ph0's crossings over the last of them (free_and_kick) gives
             the ring's free frequency and the phase the sampler's kick takes
             from ph0 each cycle, which in lock C1 makes up; the lock control
@@ -34,7 +36,8 @@ it and judges it, at one corner:
             its state SNAP_LEAD before the next reference edge is the
             hold's start, the sampling path then having cycled in lock;
   4. hold   from the calibration's state with the control moved to the
-            lock control (about 0.06 mV at tt: a state the loop holds),
+            lock control (the calibration ran at the settle's estimate of
+            it, so the move is small: a state the loop holds),
             two runs at once, one ngspice process each: "hold" with the
             reference placed so that the next sampling instant comes
             START_PS (--start-ps, default 10) before ph0's rising crossing
@@ -1162,6 +1165,16 @@ def main(argv=None):
     # where the first ends
     settle = calibrate(header, netlist, folder, band, vdd, n_fet, pre, step,
                        cycles=SETTLE_CYCLES, name="settle")
+    # the settle's own kick and free ring give a first lock control; the
+    # calibration starts there, so that its end state is one the loop holds
+    # and the hold's own move is small (2.6 mV at ss when the calibration
+    # ran at the settle's control)
+    vc_first = settle["vc"] + (F_TARGET * (1 + settle["kick"] / T_REF) - settle["f"]) / kvco
+    st = settle["start"]["state"]
+    move = vc_first - (st["x1.vcp"] - st["x1.vcn"])
+    settle["start"]["state"] = shifted(st, move)
+    print(f"# settle: first lock control {vc_first * 1e3:+.2f} mV; the calibration starts "
+          f"there (control moved by {move * 1e3:+.3f} mV)", flush=True)
     cal = calibrate(header, netlist, folder, band, vdd, n_fet, pre, step, start=settle["start"],
                     cycles=CAL_CYCLES, name="cal")
     kick, start = cal["kick"], cal["start"]

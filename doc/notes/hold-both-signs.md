@@ -68,6 +68,7 @@ carry the path (key cm_gain).
 |---|---|---|---|---|---|
 | T1 | no common-mode path | 11.05 / 30.04 | −1.867 / 0.777 | | |
 | A | path from the gm's DC sweep (0.616 V/V², tanh form) and its step with the filter and pump (0.84 ns), ring 0.323 GHz/V | 6.05 / 19.12 | −0.732 / 0.988 | | |
+| B | path from the whole deck (cm_step: +1.313 mV for a held sample 5.50 → 45.50 mV, τ 1.72 ns, gm_cm_k 0.824 V/V²), ring 0.323 GHz/V | 8.31 / 14.98 | −0.391 / 0.990 | @SS@ | @FF@ |
 
 Runs: T1 `signoff sim signoff/romsa.toml hold --corner tt --out
 build/s/two-tt` (commit of the two-sign bench, 2026-12-22 21:25 to 21:40
@@ -76,3 +77,28 @@ parameters of `model/fit.py` (a measurement since replaced) from T1's header,
 run by hand at 21:37 UTC (not a bench run). Attempt A left a −0.73 ps
 common part: the gm alone gives 1.0 to 1.3 mV at 50 mV where the whole deck
 gives about 1.6, so the path is now measured on the whole deck.
+B: `signoff sim signoff/romsa.toml hold --corner tt --out build/s/b-tt`
+(commit f2a99d8, 2026-12-22 21:41:52 to 21:55:40 UTC, 13.8 minutes, beside
+nothing else of this branch); @SSRUN@; @FFRUN@.
+
+Run B at tt, phase error at the sampling instants (ps):
+
+| run | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| + transistors | +11.01 | +10.45 | +9.35 | +8.11 | +6.92 | +5.88 | +5.00 | +4.26 | +3.65 | +3.13 | +2.69 |
+| + model | +11.02 | +10.42 | +9.23 | +7.88 | +6.57 | +5.39 | +4.37 | +3.51 | +2.80 | +2.23 | +1.77 |
+| − transistors | −8.63 | −8.63 | −8.39 | −7.88 | −7.16 | −6.27 | −5.28 | −4.23 | −3.16 | −2.10 | −1.11 |
+| − model | −8.63 | −8.38 | −7.80 | −6.98 | −6.02 | −5.01 | −3.99 | −3.00 | −2.07 | −1.22 | −0.46 |
+| common part | 0 | −0.10 | −0.23 | −0.33 | −0.39 | −0.39 | −0.33 | −0.24 | −0.13 | +0.01 | +0.13 |
+| reversing part | 0 | +0.14 | +0.36 | +0.56 | +0.74 | +0.87 | +0.96 | +0.99 | +0.97 | +0.89 | +0.78 |
+
+held = 1 in both runs, power 3.1581 mW and spur −49.41 dBc (the + run, as
+before). The reversing part grew from 0.78 to 0.99 ps: with the common
+part taken out, what is left is mostly the loop's own response, the model's
+transistor-minus-model difference growing with the step's sign (the model
+corrects a little faster than the transistors in both runs).
+
+**Both signs placed.** The −10 ps run starts at −8.63 ps at tt (the + run at
++11.02): both sit about +1.2 ps from where they were placed, so the −
+run's figure is taken against a smaller start. The placement is the
+bench's as reviewed; it is not corrected here.
