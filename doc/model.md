@@ -49,8 +49,8 @@ stops the run with `$fatal` and names the file, the line and the field.
 | cp_i | code i | pump current (A) at trim code 0..31 (it copies the gm's trimmed stage-2 tail, so it goes as 13 + code) |
 | div_delay | s | the divider's clock crossing (ph2 inverted, 3/4 of a ring cycle after ph0's) to div_clk's rising edge |
 | ring_cm_gain | Hz/V | optional, with gm_cm_k and cm_tau (all three or none; none: no common-mode path): the ring's frequency against the control's common mode at the lock control (two ring tunes at the gm's common mode ±10 mV) |
-| gm_cm_k | V/V² | the gm's output common mode against its input x past its zero-output point, cm(x) − cm(0) = gm_cm_k·(isat/g·tanh(g·x/isat))² at the trim code (DC sweep of the gm, |x| ≤ 60 mV) |
-| cm_tau | s | the common mode's first-order time constant: the gm with the pump and the filter on its outputs, its input stepped by 50 mV, the time to 63 % |
+| gm_cm_k | V/V² | the control's common mode against the held sample x past the gm's zero-output point, cm(x) − cm(0) = gm_cm_k·(isat/g·tanh(g·x/isat))² at the trim code: the hold bench's cm_step run (the whole deck from the hold's start state with the held sample 40 mV from lock's, the pump off, no sampling for 4 ns), its rise over the law's x² difference |
+| cm_tau | s | the common mode's first-order time constant: the same run, a first-order fit of its rise |
 
 ## Equations
 - Ring: phase p (ring cycles), whole at ph0's rising crossing, with
