@@ -68,7 +68,7 @@ hold-pm20: model-build
 	        --command "$(PYTHON) benches/hold.py --start-ps 20" > build/hold-pm20/$$c.log 2>&1 & \
 	    pids+=($$!); done; \
 	fail=0; for p in $${pids[@]}; do wait $$p || fail=1; done; \
-	for f in $(HOLD_PM20); do echo "== $$f"; grep -E '^[a-z_0-9]+ = |reversing|not held' $$f; done; \
+	for f in $(HOLD_PM20); do echo "== $$f"; grep -E '^[a-z_0-9]+ = |not held' $$f; done; \
 	exit $$fail
 
 model-sweep: model-build

@@ -24,8 +24,10 @@ it and judges it, at one corner:
   3. cal    from that state (the held nodes at ph0's crossing level, as in
             lock), the reference placed on ph0's crossing (no error):
             SETTLE_CYCLES cycles, in which the control's common mode
-            settles from the pre-run's preset, then from their end state
-            CAL_CYCLES more, again placed on ph0's crossing.  A fit of
+            settles from the pre-run's preset, then from their end state,
+            with the control moved to the lock control the settle's own
+            kick and free ring give, CAL_CYCLES more, again placed on
+            ph0's crossing.  A fit of
             ph0's crossings over the last of them (free_and_kick) gives
             the ring's free frequency and the phase the sampler's kick takes
             from ph0 each cycle, which in lock C1 makes up; the lock control
@@ -34,12 +36,19 @@ it and judges it, at one corner:
             its state SNAP_LEAD before the next reference edge is the
             hold's start, the sampling path then having cycled in lock;
   4. hold   from the calibration's state with the control moved to the
-            lock control, the reference placed so that the next sampling
-            instant comes START_PS before ph0's rising crossing (a +10 ps
-            phase error: the crossing late) on the ring cycle of the
-            divided edge, which so lands in the dead zone (the
+            lock control (the calibration ran at the settle's estimate of
+            it, so the move is small: a state the loop holds),
+            two runs at once, one ngspice process each: "hold" with the
+            reference placed so that the next sampling instant comes
+            START_PS (--start-ps, default 10) before ph0's rising crossing
+            (the crossing late), "hold_neg" START_PS after it, on the ring
+            cycle of the divided edge, which so lands in the dead zone (the
             calibration's times after the state scaled to the lock
-            control's frequency); ten reference cycles, trap.
+            control's frequency); ten reference cycles each, trap.  Then
+            cm_step: the same state with the held sample CM_VS from lock's,
+            the pump off and the reference a cycle late, until CM_END before
+            its first sampling instant: the control's common mode's rise
+            and time constant (cm_step_fit), for the model.
   5. fit    the real-number model's parameters at the corner from this
             bench's own runs (doc/model.md; model/fit.py's measurements and
             writer), into $SIGNOFF_DIR/romsa_<corner>_hold.params: the ring
@@ -49,18 +58,21 @@ it and judges it, at one corner:
             the ref pin to sampling delay and the replica's lag from the
             pre-run; the kick from the calibration's last cycle; div_delay
             from the hold run's divided edges; lf_dv, the gm and pump table
-            and the dead zone at the hold's band by short block runs; the
-            filter from the header.  About 80 s at tt.
+            and the dead zone at the hold's band by short block runs; R,
+            C1 and C2 from an AC run of the loaded filter (fit.measure_lf_ac);
+            the sampler's one-pulse acquisition (fit.acq_params); the
+            common-mode path (ring_cm_gain by
+            two ring tunes at the gm's common mode +-10 mV, gm_cm_k and
+            cm_tau from cm_step).  About 150 s at tt.
   6. model  the model (model/sim.py step, the build that make model-build
             left in build/model-build; none, or a stale one, stops the
-            bench with that reason) from the hold run's state at its first sampling
-            instant (start_state) over the same ten cycles; then once more
-            with every kick at samp_kick (printed, not a figure).
+            bench with that reason) from each hold run's state at its first
+            sampling instant (start_state) over the same ten cycles.
   Every run takes the corner's step, ngspice.corner_step (2 ps at tt and
   ss, 1.5 ps at ff, where 2 ps and 1.8 ps stop; 1.5 ps elsewhere).
 
 What it prints (figures, `name = value`):
-  held       1 when each of the ten cycles has exactly 16 ring cycles,
+  held       1 when, in both runs, each of the ten cycles has exactly 16 ring cycles,
              fll_active stays low (its report of each of the ten cycles,
              which it gives through the cycle after), and the correction
              has the right sign:
@@ -76,12 +88,23 @@ What it prints (figures, `name = value`):
              ten sampling instants after the start, as a share of the start
              error, in % (step_error_pct); none when the model's run fails
              or a point is missing
-power_mw and spur_dbc only when held = 1.  Also (not figures): band,
+  step_error_pct_pos, step_error_pct_neg
+             the same figure of each run; step_error_pct is the worse
+  common_part_ps, reversing_part_ps
+             the largest of half the sum and half the difference of the two
+             runs' transistor-minus-model trajectories (split_signs): what
+             does not reverse with the step, and the loop's own error
+  reversing_part_pct
+             |reversing_part_ps| as a share of the mean of the two runs'
+             start errors, in % (the goal of make hold-pm20: 20 at most)
+power_mw and spur_dbc, of the + run, only when held = 1.  Also (not figures): band,
 control, the phase error at each sampling instant, start and end error,
 held sample, control motion, divided edge against each sampling instant,
-and the model's trajectory beside the transistors'.  The start state, the
-transistor trajectory and the model's go to $SIGNOFF_DIR as
-hold_start_state.txt, hold_trajectory.txt and hold_model_trajectory.txt.
+and the model's trajectory beside the transistors'.  Each run's start
+state, transistor trajectory and model trajectory go to $SIGNOFF_DIR as
+NAME_start_state.txt, NAME_trajectory.txt and NAME_model_trajectory.txt
+(NAME hold or hold_neg); the control's common mode at each sampling
+instant is printed for both.
 A run that stops early or lacks a vector exits non-zero with its reason.
 """
 import math
@@ -113,11 +136,15 @@ T_TAIL = 0.2e-9         # run past the 11th sampling instant: fll_active reports
 FLL_LAG = 0.1e-9        # fll_active takes its new report within this of the sampling instant
 VC_SPAN = 0.08          # tune controls at +-VC_SPAN around mid (half a band step: ~75 mV at tt)
 MIN_START_PS = 5.0      # a start error smaller than this shows no sign
+MAX_START_PS = 30.0     # --start-ps at most: the divided edge stays in the dead zone
 SETTLE_CYCLES = 4       # cycles in lock after the pre-run, for the control's common
                         # mode to settle from its preset (about 5 ns at ss)
 CAL_CYCLES = 2          # then the calibration: the kick of its second cycle is kept,
                         # and the hold starts from its end
 SNAP_LEAD = 0.2e-9      # the pre-run's state is taken this long before the runs' first edge
+CM_VS = 0.040           # the common-mode run: the held sample this far from lock's (V),
+                        # about the first samples of a 10 ps start
+CM_END = 0.25e-9        # and it ends this long before its first sampling instant
 
 
 # ---------------------------------------------------------------- the deck
@@ -147,7 +174,8 @@ DRIVEN = {"vdd", "vddr", "en", "rs", "hold", "vsel2", "vsel1", "vsel0", "div_rst
 
 
 def deck(header, netlist, band, vc, vdd, ref_first, ref_period, tstop, raw,
-         t_rel=T_REL, step=STEP, vcm=None, vhold=None, state=None, save_all=False):
+         t_rel=T_REL, step=STEP, vcm=None, vhold=None, state=None, save_all=False,
+         fll_on=True):
     """benches/hold.sp filled: BAND, the first reference edge at REF_FIRST
     and then every REF_PERIOD, trap at STEP to TSTOP.  From the operating
     point (STATE None): the filter preset to VC (V) about the common mode
@@ -156,7 +184,8 @@ def deck(header, netlist, band, vc, vdd, ref_first, ref_period, tstop, raw,
     released and the FLL enabled at T_REL.  From STATE (node: volts, a
     running deck's state, see `snapshot`): every node there, the divider
     released and the FLL on from the start.  SAVE_ALL saves every vector
-    (for a snapshot) instead of the bench's few."""
+    (for a snapshot) instead of the bench's few.  FLL_ON False holds fll_en
+    low in a run from STATE (the pump off)."""
     cm = vdd / 2 if vcm is None else vcm
     if state is None:
         ic = {"x1.vcp": cm + vc / 2, "x1.vcn": cm - vc / 2, "x1.xcore.xlf.x": cm + vc / 2,
@@ -169,7 +198,7 @@ def deck(header, netlist, band, vc, vdd, ref_first, ref_period, tstop, raw,
         fll = f"PWL(0 0 {t_rel:.4e} 0 {t_rel + 10e-12:.4e} {{vdd}})"
     else:
         ic = dict(state)
-        rst, fll = "DC 0", "DC {vdd}"
+        rst, fll = "DC 0", "DC {vdd}" if fll_on else "DC 0"
     items = list(ic.items())
     lines = [".ic " + " ".join(f"v({n})={v:.6f}" for n, v in items[i:i + 6])
              for i in range(0, len(items), 6)]
@@ -387,11 +416,11 @@ def place(pre, f_run=None, start_ps=START_PS):
 
 
 def from_state(header, netlist, folder, name, band, vdd, n_fet, pre, ref_first, tstop, step,
-               state, save_all=False):
+               state, save_all=False, fll_on=True):
     """A run of the deck from STATE with the reference from REF_FIRST, trap
     at STEP (every vector saved with SAVE_ALL).  Returns its vectors."""
     text = deck(header, netlist, band, 0.0, vdd, ref_first, T_REF, tstop, f"{name}.raw",
-                step=step, state=state, save_all=save_all)
+                step=step, state=state, save_all=save_all, fll_on=fll_on)
     budget(name, tstop, n_fet, step)
     return simulate(text, folder, name, tstop)
 
@@ -483,6 +512,35 @@ def calibrate(header, netlist, folder, band, vdd, n_fet, pre, step, start=None,
     print(f"# {name}: last cycle's kick {kick * 1e12:+.3f} ps, free ring {f / 1e9:.5f} GHz at "
           f"control {vc * 1e3:+.3f} mV (fit residue {res * 1e12:.3f} ps)", flush=True)
     return out
+
+
+def cm_step_fit(t, cm, t_end):
+    """The control's common mode's step response in the common-mode run:
+    CM (V) at times T (s, from the run's start, where the held sample
+    steps) up to T_END, fitted by cm(0) + A (1 - exp(-t/tau)) (least
+    squares in A at each tau of a grid from 0.1 to 30 ns, then the best).
+    Returns (A in V, tau in s, the largest residue in V).  Too few points,
+    a value not finite, or a best tau at the grid's end (no first-order
+    step inside the window) raises ValueError."""
+    t, cm = np.asarray(t, float), np.asarray(cm, float)
+    m = (t >= 0) & (t <= t_end)
+    if np.count_nonzero(m) < 20:
+        raise ValueError(f"{np.count_nonzero(m)} points of the common mode: 20 needed")
+    t, y = t[m], cm[m] - float(cm[m][0])
+    if not np.all(np.isfinite(y)):
+        raise ValueError("the common mode is not finite")
+    taus = np.geomspace(0.1e-9, 30e-9, 400)
+    best = None
+    for tau in taus:
+        u = -np.expm1(-t / tau)
+        a = float(np.dot(u, y) / np.dot(u, u))
+        r = float(np.sum((y - a * u) ** 2))
+        if best is None or r < best[0]:
+            best = (r, tau, a, float(np.max(np.abs(y - a * u))))
+    if best[1] in (taus[0], taus[-1]):
+        raise ValueError(f"the common mode's step fits best at tau {best[1] * 1e9:.2f} ns, the "
+                         f"grid's end: no first-order step in {t_end * 1e9:.2f} ns")
+    return best[2], best[1], best[3]
 
 
 def shifted(state, dvc):
@@ -709,9 +767,10 @@ def anchored(table, factor):
 
 
 def hold_fit(header, netlist, folder, band, rec, pre, cal, vc_lock, hold_tab, t, ph, div,
-             run_name):
+             run_name, cm_step, acq):
     """The model's parameters at the corner from this bench's runs (module
-    docstring, step 5).  Returns (params, head, notes, info)."""
+    docstring, step 5); ACQ is fit.acq_params's (up, down, even), run beside
+    the hold runs.  Returns (params, head, notes, info)."""
     fit = fit_module()
     cp = ngspice.corner_params(header)
     vdd, rs, cs = cp["vdd"], cp.get("res_scale", 1.0), cp.get("cap_scale", 1.0)
@@ -757,7 +816,7 @@ def hold_fit(header, netlist, folder, band, rec, pre, cal, vc_lock, hold_tab, t,
     # sampler
     p["samp_delay"] = pre["d_pin"]
     p["samp_kick"] = cal["kick"]
-    p["samp_acq_up"], p["samp_acq_dn"], p["samp_acq_even"] = fit.acq_params(header, netlist, folder / "acq", band, vc_lock, pre["vcm"], vdd, 1 / cal["f"])  # noqa: E501
+    p["samp_acq_up"], p["samp_acq_dn"], p["samp_acq_even"] = acq
 
     # divider path: div_clk against ph0's nearest rising crossing, over the
     # hold run's divided edges, plus a quarter period (fit.py's div_delay)
@@ -784,6 +843,30 @@ def hold_fit(header, netlist, folder, band, rec, pre, cal, vc_lock, hold_tab, t,
     p["gm_offset"] = off[TRIM]
     t1 = lap("gm", t1)
     p["cp_i"] = {c: 0.5 * (u + d) for c, (u, d) in pump.items()}
+
+    # the control's common-mode path: the ring's gain to it at the lock
+    # control (model/fit.py measure_ring_cm_gain); the common mode's rise
+    # and time constant from the cm_step run, its target through the gm's
+    # law (doc/model.md): A = gm_cm_k (x(vs_lock + dvs)^2 - x(vs_lock)^2)
+    p["ring_cm_gain"], ring_cm_note = fit.measure_ring_cm_gain(
+        header, netlist, folder / "cm", band, vc_lock, rec["win"], cal["f"])
+    g9, i9 = gm[TRIM]
+    x_of = lambda v: i9 / g9 * math.tanh(g9 * (v + p["gm_offset"]) / i9)
+    x2 = x_of(cm_step["vs_lock"] + cm_step["dvs"]) ** 2 - x_of(cm_step["vs_lock"]) ** 2
+    p["gm_cm_k"] = cm_step["a"] / x2
+    p["cm_tau"] = cm_step["tau"]
+    cm_notes = {
+        "ring_cm_gain": ring_cm_note,
+        "gm_cm_k": (f"cm_step run (whole deck from the hold's start state, the held sample "
+                    f"{cm_step['vs_lock'] * 1e3:+.2f} -> {(cm_step['vs_lock'] + cm_step['dvs']) * 1e3:+.2f} "
+                    f"mV, the pump off, no sampling until {cm_step['end'] * 1e9:.2f} ns): the "
+                    f"common mode rose {cm_step['a'] * 1e3:.3f} mV from "
+                    f"{cm_step['cm0'] * 1e3:.2f} mV, over the gm law's x^2 difference "
+                    f"{x2 * 1e6:.1f} mV^2 (gm at code {TRIM})"),
+        "cm_tau": (f"cm_step run: first-order fit of the common mode, residue "
+                   f"{cm_step['res'] * 1e3:.3f} mV"),
+    }
+    t1 = lap("cm path", t1)
 
     # dead zone at the band (the ten cycles visit no other; the table holds
     # its value at every band)
@@ -849,6 +932,7 @@ def hold_fit(header, netlist, folder, band, rec, pre, cal, vc_lock, hold_tab, t,
                       f"its {d_edges.size} divided edges ({np.mean(offs) * 1e12:+.2f} ps), plus "
                       f"a quarter of the ring's period over the ten cycles"),
     }
+    notes.update(cm_notes)
     info = {"kvco": kvco, "a_lock": a_lock, "k_f": k_f, "k_a": k_a, "grid": grid,
             "other": other, "coincident": coinc, "wall": wall}
     return p, head, notes, info
@@ -979,6 +1063,53 @@ def step_error_pct(transistor, model, cycles=CYCLES):
     return float(gap[k] / abs(tr[0]) * 100), k + 1
 
 
+def worse_of(pos, neg):
+    """The worse of the two signs' step_error_pct: (pct, sign), sign +1 for
+    POS and -1 for NEG (POS on a tie).  A missing or non-finite figure
+    raises ValueError."""
+    for what, v in (("+", pos), ("-", neg)):
+        if v is None or not math.isfinite(v):
+            raise ValueError(f"step_error_pct of the {what} start: {v}")
+    return (float(neg), -1) if neg > pos else (float(pos), +1)
+
+
+def split_signs(tr_pos, mo_pos, tr_neg, mo_neg, cycles=CYCLES):
+    """The transistor-minus-model trajectories of a +step and a -step run
+    from the same state, split into the part common to both signs (half
+    their sum: a start transient, a drift, a lock-point offset) and the
+    part that reverses with the step (half their difference: the loop's own
+    response).  Each input holds CYCLES + 1 finite phase errors (s).
+    Returns (common, reversing) arrays (s)."""
+    arrs = []
+    for what, a in (("+ transistor", tr_pos), ("+ model", mo_pos), ("- transistor", tr_neg),
+                    ("- model", mo_neg)):
+        a = np.asarray(a, float)
+        if a.shape != (cycles + 1,):
+            raise ValueError(f"{what} trajectory: {a.size} points, {cycles + 1} expected")
+        if not np.all(np.isfinite(a)):
+            raise ValueError(f"{what} trajectory: a point is missing or not finite")
+        arrs.append(a)
+    d_pos, d_neg = arrs[0] - arrs[1], arrs[2] - arrs[3]
+    return 0.5 * (d_pos + d_neg), 0.5 * (d_pos - d_neg)
+
+
+def split_files(tr_pos, mo_pos, tr_neg, mo_neg, instants=CYCLES + 1):
+    """split_signs of four trajectory files (write_trajectory); a missing
+    file or a garbled or short one raises ValueError."""
+    arrs = []
+    for path in (tr_pos, mo_pos, tr_neg, mo_neg):
+        if not Path(path).is_file():
+            raise ValueError(f"{path}: no such trajectory file")
+        arrs.append(read_trajectory(path, instants))
+    return split_signs(*arrs, cycles=instants - 1)
+
+
+def largest(arr):
+    """The value of ARR of largest magnitude (its sign kept)."""
+    arr = np.asarray(arr, float)
+    return float(arr[int(np.argmax(np.abs(arr)))])
+
+
 def model_run(params_file, state, workdir, cycles=CYCLES):
     """The model from STATE over CYCLES reference cycles (model/sim.py step,
     CYCLES + 1 sampling instants).  Returns its phase error at each (s) and
@@ -1011,7 +1142,8 @@ def compare(params_file, state, transistor, workdir, cycles=CYCLES):
 
 
 # ---------------------------------------------------------------- main
-def main():
+def main(argv=None):
+    start_ps = parse_args(sys.argv[1:] if argv is None else argv)
     header, netlist, folder = ngspice.env()
     vdd = ngspice.corner_params(header)["vdd"]
     text0 = deck(header, netlist, 0, 0.0, vdd, 1e-9, T_REF, 1e-9, "x.raw")
@@ -1044,6 +1176,16 @@ def main():
     # where the first ends
     settle = calibrate(header, netlist, folder, band, vdd, n_fet, pre, step,
                        cycles=SETTLE_CYCLES, name="settle")
+    # the settle's own kick and free ring give a first lock control; the
+    # calibration starts there, so that its end state is one the loop holds
+    # and the hold's own move is small (2.6 mV at ss when the calibration
+    # ran at the settle's control)
+    vc_first = settle["vc"] + (F_TARGET * (1 + settle["kick"] / T_REF) - settle["f"]) / kvco
+    st = settle["start"]["state"]
+    move = vc_first - (st["x1.vcp"] - st["x1.vcn"])
+    settle["start"]["state"] = shifted(st, move)
+    print(f"# settle: first lock control {vc_first * 1e3:+.2f} mV; the calibration starts "
+          f"there (control moved by {move * 1e3:+.3f} mV)", flush=True)
     cal = calibrate(header, netlist, folder, band, vdd, n_fet, pre, step, start=settle["start"],
                     cycles=CAL_CYCLES, name="cal")
     kick, start = cal["kick"], cal["start"]
@@ -1059,7 +1201,7 @@ def main():
     # edge come earlier in proportion to the calibration's frequency
     vc_snap = start["state"]["x1.vcp"] - start["state"]["x1.vcn"]
     scale = (cal["f"] + kvco * (vc_snap - cal["vc"])) / f_lock
-    s1 = (start["cross"] - start["t_snap"]) * scale - START_PS * 1e-12
+    s1 = (start["cross"] - start["t_snap"]) * scale - start_ps * 1e-12
     ref_first = s1 - pre["d_samp"]
     div_off = (start["t_div"] - start["t_snap"]) * scale - s1
     print(f"# lock control {vc_lock * 1e3:+.2f} mV (ring free at {f_lock / 1e9:.5f} GHz); "
@@ -1067,43 +1209,81 @@ def main():
           f"({start['t_snap'] * 1e9:.4f} ns into it), divided edge {div_off * 1e12:+.1f} ps "
           f"from it", flush=True)
     vc = vc_lock
-    tstop = s1 + CYCLES * T_REF + T_TAIL
+    tstop = s1 + 2 * start_ps * 1e-12 + CYCLES * T_REF + T_TAIL
     print(f"# control in the state {vc_snap * 1e3:+.2f} mV: moved by "
           f"{(vc_lock - vc_snap) * 1e3:+.3f} mV", flush=True)
-    vec = from_state(header, netlist, folder, "hold", band, vdd, n_fet, pre, ref_first, tstop,
-                     step, shifted(start["state"], vc_lock - vc_snap))
-    t, p, n, vp, vn, pb, fll, sp, sn, dv, idd = need(
-        vec, "time", "v(x1.ph0p)", "v(x1.ph0n)", "v(x1.vcp)", "v(x1.vcn)",
-        "v(x1.xcore.pulse)", "v(fll_active)", "v(x1.xcore.sp)", "v(x1.xcore.sn)",
-        "v(div_clk)", "i(vdd)")
+    # both signs from the same state, two ngspice processes at once (one
+    # thread each): "hold" starts START_PS late, "hold_neg" START_PS early
+    held_state = shifted(start["state"], vc_lock - vc_snap)
+    runs = {+1: ("hold", s1), -1: ("hold_neg", s1 + 2 * start_ps * 1e-12)}
+    # after them (two processes at a time), the control's common mode's
+    # step response on the whole deck (not judged): the same state with the
+    # held sample CM_VS from lock's, the reference's first edge a cycle late
+    # and the pump off, so the sample stands until CM_END before the first
+    # sampling instant (about a ninth of a hold run)
+    cm_state = dict(held_state)
+    vs_lock = cm_state["x1.xcore.sp"] - cm_state["x1.xcore.sn"]
+    cm_state["x1.xcore.sp"] += CM_VS / 2
+    cm_state["x1.xcore.sn"] -= CM_VS / 2
+    cm_end = s1 + T_REF - CM_END
+    # beside them, the sampler's one-pulse acquisition for the model's fit
+    # (its block runs need only the band, the lock control and the ring's
+    # period), so the bench's wall time does not grow by it
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        futs = {sg: pool.submit(from_state, header, netlist, folder, name, band, vdd, n_fet, pre,
+                                x - pre["d_samp"], tstop, step, held_state)
+                for sg, (name, x) in runs.items()}
+        facq = pool.submit(fit_module().acq_params, header, netlist, folder / "acq", band,
+                           vc_lock, pre["vcm"], vdd, 1 / cal["f"])
+        fcm = pool.submit(from_state, header, netlist, folder, "cm_step", band, vdd, n_fet, pre,
+                          s1 + T_REF - pre["d_samp"], cm_end, step, cm_state, fll_on=False)
+        vecs = {sg: f.result() for sg, f in futs.items()}
+        vcm_run = fcm.result()
+        acq = facq.result()
+    tc, cp_, cn_ = need(vcm_run, "time", "v(x1.vcp)", "v(x1.vcn)")
     try:
-        tab = cycle_table(t, p - n, pb, fll, vp - vn, sp - sn, vdd, rising=False)
-        held, why = judge(tab)
+        cm_a, cm_tau, cm_res = cm_step_fit(tc, (cp_ + cn_) / 2, cm_end)
     except ValueError as err:
-        raise ngspice.SimError(f"hold run cannot be judged: {err}")
-    s = tab["s"]
-    divr = edges.crossings(t, dv, vdd / 2)
-    div_off = [edges.nearest(divr, x) * 1e12 for x in s]
-    pre_hi = int(np.max(fll[(t >= s[0]) & (t < s[1] + FLL_LAG)]) > vdd / 2)
-    print(f"# fll_active before the first cycle's report (start-up, not judged): {pre_hi}")
+        raise ngspice.SimError(f"cm_step run: {err}")
+    cm_step = {"vs_lock": vs_lock, "dvs": CM_VS, "a": cm_a, "tau": cm_tau, "res": cm_res,
+               "cm0": float((cp_[0] + cn_[0]) / 2), "end": cm_end}
+    print(f"# cm_step: held sample {vs_lock * 1e3:+.2f} -> {(vs_lock + CM_VS) * 1e3:+.2f} mV: "
+          f"common mode {cm_step['cm0'] * 1e3:.2f} mV, +{cm_a * 1e3:.3f} mV with tau "
+          f"{cm_tau * 1e9:.3f} ns (residue {cm_res * 1e3:.3f} mV, to {cm_end * 1e9:.2f} ns)",
+          flush=True)
+    res = {sg: read_run(vecs[sg], vdd, runs[sg][0]) for sg in (+1, -1)}
+    held = int(all(r["held"] for r in res.values()))
 
     print(f"band = {band}")
     print(f"vc_mv = {vc * 1e3:.3f}")
     print(f"step_ps = {step * 1e12:g}")
+    print(f"start_ps = {start_ps:g}")
     print(f"held = {held}")
-    print("# phase error a sampling instant (ps, crossing minus instant): "
-          + " ".join(f"{e * 1e12:+.2f}" for e in tab["err"]))
-    print("# divided edge a sampling instant (ps): " + " ".join(f"{d:+.1f}" for d in div_off))
-    print("# ring cycles a reference cycle: " + " ".join(str(c) for c in tab["count"]))
-    print("# fll_active a reference cycle: " + "".join(str(f) for f in tab["fll"]))
-    print("# held sample a cycle (mV): " + " ".join(f"{h * 1e3:+.1f}" for h in tab["held"]))
-    print("# control a cycle (mV): " + " ".join(f"{v * 1e3:+.2f}" for v in tab["vc"]))
-    print(f"start_error_ps = {tab['err'][0] * 1e12:.3f}")
-    print(f"end_error_ps = {tab['err'][-1] * 1e12:.3f}")
-    print(f"held_sample_mv = {float(np.mean(tab['held'])) * 1e3:.2f}")
-    print(f"control_motion_mv = {(tab['vc'][-1] - tab['vc_start']) * 1e3:.3f}")
-    for w in why:
-        print(f"# not held: {w}")
+    for sg in (+1, -1):
+        r, tag = res[sg], "" if sg > 0 else "_neg"
+        tab = r["tab"]
+        print(f"# {runs[sg][0]} ({'+' if sg > 0 else '-'}{start_ps:g} ps start): held {r['held']}")
+        print("#   phase error a sampling instant (ps, crossing minus instant): "
+              + " ".join(f"{e * 1e12:+.2f}" for e in tab["err"]))
+        print("#   divided edge a sampling instant (ps): "
+              + " ".join(f"{d:+.1f}" for d in r["div_off"]))
+        print("#   ring cycles a reference cycle: " + " ".join(str(c) for c in tab["count"]))
+        print("#   fll_active a reference cycle: " + "".join(str(f) for f in tab["fll"])
+              + f"; before the first cycle's report (start-up, not judged): {r['pre_hi']}")
+        print("#   held sample a cycle (mV): " + " ".join(f"{h * 1e3:+.1f}" for h in tab["held"]))
+        print("#   control a cycle (mV): " + " ".join(f"{v * 1e3:+.2f}" for v in tab["vc"]))
+        print("#   control's common mode a sampling instant (mV): "
+              + " ".join(f"{v * 1e3:.2f}" for v in r["cm"]))
+        print(f"start_error_ps{tag} = {tab['err'][0] * 1e12:.3f}")
+        print(f"end_error_ps{tag} = {tab['err'][-1] * 1e12:.3f}")
+        print(f"held_sample_mv{tag} = {float(np.mean(tab['held'])) * 1e3:.2f}")
+        print(f"control_motion_mv{tag} = {(tab['vc'][-1] - tab['vc_start']) * 1e3:.3f}")
+        for w in r["why"]:
+            print(f"# not held ({runs[sg][0]}): {w}")
+    vec, tab = vecs[+1], res[+1]["tab"]
+    t, p, n, dv, idd = need(vec, "time", "v(x1.ph0p)", "v(x1.ph0n)", "v(div_clk)", "i(vdd)")
+    s = tab["s"]
     if held:
         print(f"power_mw = {mean_power(t, idd, vdd, s[0], s[-1]) * 1e3:.4f}")
         spur, period = spur_of_step(t, p - n, s)
@@ -1112,11 +1292,11 @@ def main():
     else:
         print("# not held: power and spur are not printed", file=sys.stderr)
 
-    # the model from the run's start
+    # the model from each run's start
     t0 = time.monotonic()
     stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     params, head, notes, info = hold_fit(header, netlist, folder, band, rec, pre, cal,
-                                         vc_lock, tab, t, p - n, dv, shown(folder))
+                                         vc_lock, tab, t, p - n, dv, shown(folder), cm_step, acq)
     params_file = folder / PARAMS_NAME.format(corner=corner or "corner")
     fit_module().write_params(params_file, params, head, notes)
     print(f"# model fit ({info['wall']:.0f} s): {params_file}; band {band} and {info['other']} "
@@ -1127,45 +1307,101 @@ def main():
           f"{params['samp_kick'] * 1e12:+.3f} ps; Gm {params['gm'][TRIM][0] * 1e6:.3f} uS, "
           f"isat {params['gm'][TRIM][1] * 1e9:.1f} nA, pump {params['cp_i'][TRIM] * 1e6:.3f} uA "
           f"at code {TRIM}; D {params['pfd_d'][band] * 1e12:.2f} ps, offset "
-          f"{params['pfd_offset'] * 1e12:+.2f} ps; div_delay {params['div_delay'] * 1e12:.2f} ps",
-          flush=True)
-    try:
-        state = start_state(t, vec, tab, band, vdd)
-    except ValueError as err:
-        raise ngspice.SimError(f"hold run: {err}")
-    which = f"the hold run of {shown(folder)} (benches/hold.py, corner {corner or 'corner'}, {stamp})"
-    write_state(folder / "hold_start_state.txt", state,
-                [f"start state at the first sampling instant of {which}",
-                 "(model/sim.py step's keys: t0 s in the run, phase_err and div s against it, "
-                 "vc, vc1, vs V)", ""])
-    write_trajectory(folder / "hold_trajectory.txt", tab["err"],
-                     [f"phase error (s, ph0's crossing minus the instant) at the sampling "
-                      f"instants of {which}", ""])
-    print("# start state: " + ", ".join(
-        f"{k} {state[k] * 1e12:+.3f} ps" if k in ("t0", "phase_err", "div") else
-        f"{k} {state[k] * 1e3:+.3f} mV" if k in ("vc", "vc1", "vs") else f"{k} {state[k]}"
-        for k in STATE_KEYS), flush=True)
-    pct, k, model, rows = compare(params_file, state, tab["err"], folder / "model")
-    write_trajectory(folder / "hold_model_trajectory.txt", model,
-                     [f"the model's phase error (s) from the start state of {which}, "
-                      f"parameters {params_file.name}", ""])
-    print("# transistor phase error a sampling instant (ps): "
-          + " ".join(f"{e * 1e12:+.2f}" for e in tab["err"]))
-    print("# model phase error a sampling instant (ps):      "
-          + " ".join(f"{e * 1e12:+.2f}" for e in model))
-    print("# model less transistor (ps):                     "
-          + " ".join(f"{(a - b) * 1e12:+.2f}" for a, b in zip(model, tab["err"])))
-    print("# held sample a cycle, transistor (mV, mid-cycle): "
-          + " ".join(f"{h * 1e3:+.1f}" for h in tab["held"]))
-    print("# sample a cycle, model (mV):                      "
-          + " ".join(f"{r['vs'] * 1e3:+.1f}" for r in rows[:CYCLES]))
-    print("# control at each instant, model (mV): "
-          + " ".join(f"{r['vc'] * 1e3:+.2f}" for r in rows))
-    print("# ring cycles a cycle, model: " + " ".join(str(r["ring_cycles"]) for r in rows[:CYCLES])
-          + "; fll_active: " + "".join(str(r["fll_active"]) for r in rows[:CYCLES]))
-    print(f"# model run and fit: {time.monotonic() - t0:.0f} s; largest gap at instant {k}")
+          f"{params['pfd_offset'] * 1e12:+.2f} ps; div_delay {params['div_delay'] * 1e12:.2f} ps; "
+          f"common mode: ring {params['ring_cm_gain'] / 1e9:.4f} GHz/V, gm "
+          f"{params['gm_cm_k']:.4f} V/V^2, tau {params['cm_tau'] * 1e9:.3f} ns", flush=True)
+    pcts, models = {}, {}
+    for sg in (+1, -1):
+        name, tab = runs[sg][0], res[sg]["tab"]
+        try:
+            state = start_state(res[sg]["t"], vecs[sg], tab, band, vdd)
+        except ValueError as err:
+            raise ngspice.SimError(f"{name} run: {err}")
+        which = (f"the {name} run of {shown(folder)} (benches/hold.py, corner "
+                 f"{corner or 'corner'}, {stamp})")
+        write_state(folder / f"{name}_start_state.txt", state,
+                    [f"start state at the first sampling instant of {which}",
+                     "(model/sim.py step's keys: t0 s in the run, phase_err and div s against "
+                     "it, vc, vc1, vs V)", ""])
+        write_trajectory(folder / f"{name}_trajectory.txt", tab["err"],
+                         [f"phase error (s, ph0's crossing minus the instant) at the sampling "
+                          f"instants of {which}", ""])
+        print(f"# {name} start state: " + ", ".join(
+            f"{k} {state[k] * 1e12:+.3f} ps" if k in ("t0", "phase_err", "div") else
+            f"{k} {state[k] * 1e3:+.3f} mV" if k in ("vc", "vc1", "vs") else f"{k} {state[k]}"
+            for k in STATE_KEYS), flush=True)
+        pct, k, model, rows = compare(params_file, state, tab["err"], folder / f"model_{name}")
+        pcts[sg], models[sg] = pct, model
+        write_trajectory(folder / f"{name}_model_trajectory.txt", model,
+                         [f"the model's phase error (s) from the start state of {which}, "
+                          f"parameters {params_file.name}", ""])
+        print(f"# {name}: transistor phase error a sampling instant (ps): "
+              + " ".join(f"{e * 1e12:+.2f}" for e in tab["err"]))
+        print(f"# {name}: model phase error a sampling instant (ps):      "
+              + " ".join(f"{e * 1e12:+.2f}" for e in model))
+        print(f"# {name}: transistor less model (ps):                     "
+              + " ".join(f"{(b - a) * 1e12:+.2f}" for a, b in zip(model, tab["err"])))
+        print(f"# {name}: sample a cycle, model (mV): "
+              + " ".join(f"{r['vs'] * 1e3:+.1f}" for r in rows[:CYCLES]))
+        print(f"# {name}: control at each instant, model (mV): "
+              + " ".join(f"{r['vc'] * 1e3:+.2f}" for r in rows))
+        print(f"# {name}: ring cycles a cycle, model: "
+              + " ".join(str(r["ring_cycles"]) for r in rows[:CYCLES])
+              + "; fll_active: " + "".join(str(r["fll_active"]) for r in rows[:CYCLES]))
+        print(f"# {name}: largest gap at instant {k}")
+        print(f"step_error_pct_{'pos' if sg > 0 else 'neg'} = {pct:.2f}")
+    common, rev = split_signs(res[+1]["tab"]["err"], models[+1], res[-1]["tab"]["err"],
+                              models[-1])
+    print("# part common to both signs, transistor less model (ps): "
+          + " ".join(f"{x * 1e12:+.2f}" for x in common))
+    print("# reversing part, transistor less model (ps):            "
+          + " ".join(f"{x * 1e12:+.2f}" for x in rev))
+    print(f"common_part_ps = {largest(common) * 1e12:.3f}")
+    print(f"reversing_part_ps = {largest(rev) * 1e12:.3f}")
+    step_mean = 0.5 * (abs(res[+1]["tab"]["err"][0]) + abs(res[-1]["tab"]["err"][0]))
+    print(f"reversing_part_pct = {abs(largest(rev)) / step_mean * 100:.2f}")
+    pct, sg = worse_of(pcts[+1], pcts[-1])
+    print(f"# model runs and fit: {time.monotonic() - t0:.0f} s; the worse sign: "
+          f"{'+' if sg > 0 else '-'}")
     print(f"step_error_pct = {pct:.2f}")
     return 0 if held else 1
+
+
+def read_run(vec, vdd, name):
+    """The cycle table, verdict and printed extras of one hold run."""
+    t, p, n, vp, vn, pb, fll, sp, sn, dv = need(
+        vec, "time", "v(x1.ph0p)", "v(x1.ph0n)", "v(x1.vcp)", "v(x1.vcn)",
+        "v(x1.xcore.pulse)", "v(fll_active)", "v(x1.xcore.sp)", "v(x1.xcore.sn)", "v(div_clk)")
+    try:
+        tab = cycle_table(t, p - n, pb, fll, vp - vn, sp - sn, vdd, rising=False)
+        held, why = judge(tab)
+    except ValueError as err:
+        raise ngspice.SimError(f"{name} run cannot be judged: {err}")
+    s = tab["s"]
+    divr = edges.crossings(t, dv, vdd / 2)
+    return {"t": t, "tab": tab, "held": held, "why": why,
+            "div_off": [edges.nearest(divr, x) * 1e12 for x in s],
+            "pre_hi": int(np.max(fll[(t >= s[0]) & (t < s[1] + FLL_LAG)]) > vdd / 2),
+            "cm": [float(np.interp(x, t, (vp + vn) / 2)) for x in s]}
+
+
+def parse_args(argv):
+    """--start-ps X (default START_PS): the size of the start error, ps; a
+    finite number from MIN_START_PS to MAX_START_PS, else a clear error."""
+    import argparse
+    ap = argparse.ArgumentParser(prog="hold.py", description="hold bench, both signs")
+    ap.add_argument("--start-ps", default=str(START_PS),
+                    help=f"start error in ps, both signs run ({MIN_START_PS:g} to "
+                         f"{MAX_START_PS:g}; default {START_PS:g})")
+    args = ap.parse_args(argv)
+    try:
+        x = float(args.start_ps)
+    except ValueError:
+        ap.error(f"--start-ps: not a number: '{args.start_ps}'")
+    if not math.isfinite(x) or not MIN_START_PS <= x <= MAX_START_PS:
+        ap.error(f"--start-ps: {args.start_ps} ps is outside {MIN_START_PS:g} to "
+                 f"{MAX_START_PS:g} ps (its size: both signs run)")
+    return x
 
 
 if __name__ == "__main__":

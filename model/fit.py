@@ -152,11 +152,17 @@ SPEC = {
     "samp_acq_up": ("scalar", 0, 1),
     "samp_acq_dn": ("scalar", 0, 1),
     "samp_acq_even": ("scalar", 0, 1),
+    "ring_cm_gain": ("scalar", 0, 1),
+    "gm_cm_k": ("scalar", 0, 1),
+    "cm_tau": ("scalar", 0, 1),
 }
+# the control's common-mode path: all three or none (none: the model has no
+# common-mode path into the ring; the model bench's fits do not measure it)
+OPTIONAL = ("ring_cm_gain", "gm_cm_k", "cm_tau")
 # values that must be positive (the others carry a sign)
 POSITIVE = {"t_ref", "ring_f", "ring_amp", "ring_slew_ratio", "samp_delay", "gm", "lf_r",
             "lf_c1", "lf_c2", "lf_dv", "pfd_d", "pfd_min_pulse", "cp_i",
-            "samp_acq_up", "samp_acq_dn"}
+            "samp_acq_up", "samp_acq_dn", "cm_tau"}
 
 
 def _finite(name, values, keys=False):
@@ -176,7 +182,12 @@ def check_params(p):
     unknown = set(p) - set(SPEC)
     if unknown:
         raise ValueError(f"unknown parameter(s) {sorted(unknown)}")
+    given = [n for n in OPTIONAL if p.get(n) is not None]
+    if given and len(given) != len(OPTIONAL):
+        raise ValueError(f"{', '.join(OPTIONAL)} come together: only {', '.join(given)} given")
     for name, (kind, nkeys, nvals) in SPEC.items():
+        if name in OPTIONAL and not given:
+            continue
         if name not in p or p[name] is None:
             raise ValueError(f"{name}: missing")
         v = p[name]
@@ -263,6 +274,8 @@ def write_params(path, p, head=(), notes=None):
     notes = notes or {}
     out = [f"# {h}" if h else "#" for h in head]
     for name, (kind, _, _) in SPEC.items():
+        if name in OPTIONAL and p.get(name) is None:
+            continue
         for line in notes.get(name, "").splitlines():
             out.append(f"# {line}".rstrip())
         v = p[name]
@@ -736,6 +749,24 @@ def gm_table_at(header, netlist, folder, vdd, vin, cm, amp, rshunt):
         table[code], offset[code] = (g, isat), float(x0)
         pump[code] = (v[f"cp_up{code}"], -v[f"cp_dn{code}"])
     return table, offset, pump
+
+
+CM_STEP = 0.010            # the control's common mode either side of the gm's (V), for ring_cm_gain
+
+
+def measure_ring_cm_gain(header, netlist, folder, band, vc, win, f_hint):
+    """ring_cm_gain (Hz/V, doc/model.md): the ring at BAND and control VC
+    (ringtune, loaded as in the loop) with the control's common mode at
+    WIN's (the gm's CMFB) +-CM_STEP; F_HINT its frequency there.  Returns
+    (gain, a note)."""
+    cm0 = win.cm(vc)
+    f = [ringtune.tune(header, netlist, Path(folder) / "tune", bands=[band], vcs=(vc,),
+                       vcm=cm0 + d, name=f"fit_cm{k}", period_hint={vc: 1 / f_hint})[0]["f_ghz"]
+         * 1e9 for k, d in enumerate((-CM_STEP, CM_STEP))]
+    gain = (f[1] - f[0]) / (2 * CM_STEP)
+    return gain, (f"ringtune at band {band}, control {vc * 1e3:+.2f} mV, the common mode "
+                  f"{(cm0 - CM_STEP) * 1e3:.1f} and {(cm0 + CM_STEP) * 1e3:.1f} mV: "
+                  f"{f[0] / 1e9:.5f} and {f[1] / 1e9:.5f} GHz")
 
 
 def _edges_deck(text, edges_at):
