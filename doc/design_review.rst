@@ -2,14 +2,15 @@
 romsa design review
 =====================
 
-The plan was reviewed five times by reviewers who had no part in it: once
+The plan was reviewed six times by reviewers who had no part in it: once
 before any circuit existed (DR-1 to DR-8), once on the first transistor
 loop (LR-1 to LR-7), once on the two-run lock plan (TR-1 to TR-5), once
-at the corners after the logic and model landed (CR-1 to CR-13), and once
-on the plan as changed for those (PR-1 to PR-5).  A
-second reading of the first plan added one case of its own.  Each finding
-is entered here with its failing case, its severity, the fix, the test or
-run that covers it, and where it stands.  "Built" means the test runs in
+at the corners after the logic and model landed (CR-1 to CR-13), once on
+the plan as changed for those (PR-1 to PR-5), and once on the corners'
+landing (RV-1 to RV-5).  A second reading of the first plan added one
+case of its own.  Each finding is entered here with its failing case,
+its severity, the fix, the test or run that covers it, and where it
+stands.  "Built" means the test runs in
 ``signoff run signoff/romsa.toml``; "pending" means its row or key stands
 in ``signoff/pending`` with its reason.  Runs are named as in the README.
 
@@ -554,6 +555,79 @@ Review of the changed plan
      - Built; the doubled windows cost 1.70 us, so a start that doubles
        misses lock_time; none doubled on the committed fits (key
        ``trim_double``).
+
+Review of the corners' landing
+==============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 6 24 20 16
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - RV-1
+     - The watchdog's ring-side divider runs at 12.5 GHz in standard
+       cells (69 to 90 ps clock-to-Q in the slow library), and the macro
+       has no ring-clock pin.
+     - high
+     - A leaf ring_div16 in the macro, its output a pin; the watchdog on
+       that pin.
+     - Divider bench count of ring_div16 at every corner; the logic
+       bench's stopped-reference case.
+     - Not built (key ``watchdog_clock``).
+   * - RV-2
+     - static_phase is judged with the gm held at 0 and +-0.12 V, short
+       of where the loop locks at ss (about -0.19 V after a skipped move).
+     - medium
+     - The sampler bench's negative copy one band step (or 2 dV) below
+       mid, the positive one at +dV.
+     - Row ``static_phase`` at the new controls; the model bench's lock
+       control range.
+     - Not built (key ``static_phase_controls``).
+   * - RV-3
+     - The model's R, C1 and C2 were typed constants: nothing on vcp/vcn
+       and no slip in loop_filter.sp moved a model row.
+     - high
+     - An AC run of the filter loaded as in loop_core (hold low, the gm
+       and the idle pump on vcp/vcn), R, C1, C2 and a parallel conductance
+       fitted to Zd from 10 kHz to 1 GHz; the fit fails past 2 % residual
+       or R Gp past 1 % (doc/notes/model-filter-ac-fit.md).
+     - Known-answer tests (tests/test_lf_fit.py); the model and hold
+       benches' fits; a copy with C1 = 8 pF at tt.
+     - Built: the copy's bandwidth predicted 8.613 MHz, measured 8.613,
+       and its peaking (2.344 dB) misses the peaking row, so a C1 slip is
+       caught.
+   * - RV-4
+     - CI's CPU leaves no room: 287.6 CPU minutes in run C12 against 200.
+     - high
+     - Cuts that change how a figure is computed, not which.
+     - CPU minutes of the whole CI on a clean clone, per bench.
+     - Pending (key ``bench_time``).
+   * - RV-5
+     - The hold bench judged a +10 ps start only; a -10 ps start gave
+       30.04 % at tt. The common part (up to -1.87 ps) is the control's
+       common mode, which rises with the held sample's square (the gm's
+       CMFB does not hold it) and which the ring follows at 0.2 to 0.4
+       GHz/V; at ss the start moved the control 2.6 mV from the
+       calibration's. Past +-20 ps the sampler keeps 84 to 89 % of a step
+       in one pulse, for either sign, and its capture has an even part.
+     - high
+     - The bench runs both signs from one calibrated state and judges the
+       worse; the calibration starts at the settle's lock control; the
+       model carries the common-mode path (ring_cm_gain, gm_cm_k, cm_tau,
+       measured by the hold bench) and the sampler's acquisition
+       (samp_acq_up, samp_acq_dn, samp_acq_even, measured by the model and
+       hold benches). No circuit mend was landed: a stiffer CMFB halves the
+       rise at best and moves the common mode 30 to 70 mV; 16 fF hold
+       capacitors and a doubled pulseb driver were screened and left
+       (doc/notes/hold-both-signs.md,
+       doc/notes/ssp-acquisition-large-step.md).
+     - Row ``model_agreement`` (the worse sign); ``make hold-pm20``.
+     - @RV5_STATUS@
 
 Findings of the project's own runs
 ==================================

@@ -60,8 +60,12 @@ only by a new start. Its ports, registers and timing are in
 `doc/interfaces.md`. The real-number model (`model/`, one module a block,
 events at the edges and closed-form states between them, `doc/model.md`)
 carries the logic unchanged; `model/fit.py` fits its parameters at a corner
-from transistor runs of the blocks; `make model-build` builds it once, before
-the sign-off.
+from transistor runs of the blocks (the filter's R, C1 and C2 from an AC run
+of the filter as the loop loads it; the sampler's share of a large step kept
+in one pulse, each direction, and its capture's even part); the hold bench's
+fit adds the control's common-mode path into the ring (the gm's output
+common mode rises with the held sample's square, and the ring follows it);
+`make model-build` builds it once, before the sign-off.
 
 ## Sign-off
 
@@ -80,15 +84,21 @@ transistor settle takes over 30 minutes a corner:
   starts with the control 2.5 MHz fast and the divided edge 30 ps outside the
   dead zone on the early side, and is judged settled as it runs;
 - ten reference cycles of the whole transistor deck (bench `hold`), started
-  in lock with +10 ps of phase error: 16 ring cycles in each, fll_active low,
-  and a correction of the right sign; power and spur come from this run. The
-  start in lock is measured, not assumed: a pre-run of the deck gives the
-  ring's phase, four cycles in lock let the control's common mode settle
-  from its preset, two calibration cycles from their end give the ring's
-  free frequency and the phase the sampler's charge takes from the ring each
-  cycle (a fit of ph0's crossings), which C1 makes up in lock, and the hold
-  run starts from the calibration's end state with the control that gives
-  it back (doc/notes/hold-cm-settle.md).
+  in lock with +10 ps of phase error and, from the same state, with -10 ps
+  (two runs at once): in each, 16 ring cycles a cycle, fll_active low, and
+  a correction of the right sign; power and spur come from the +10 ps run.
+  The start in lock is measured, not assumed: a pre-run of the deck gives
+  the ring's phase, four cycles in lock let the control's common mode
+  settle from its preset and give a first lock control, two calibration
+  cycles at that control give the ring's free frequency and the phase the
+  sampler's charge takes from the ring each cycle (a fit of ph0's
+  crossings), which C1 makes up in lock, and both hold runs start from the
+  calibration's end state with the control that gives it back
+  (doc/notes/hold-cm-settle.md, doc/notes/hold-both-signs.md). The model
+  runs from each run's own start state, on a fit from the bench's own runs;
+  model_agreement takes the worse sign, and the bench prints the part of
+  the difference common to both signs and the part that reverses with the
+  step.
 
 ## Results
 
@@ -207,6 +217,7 @@ The plots (`doc/plots/tuning_tt.png`, ring tuning over the window, C1; `doc/plot
 | `make model-build` | the Verilated model (lock and step benches) and the logic bench, built once into `build/model-build`; the model, hold and logic benches and `make model-sweep` use that build and stop, saying so, where it is missing or older than its sources (about 3 minutes) |
 | `make test` | what CI runs: `make model-build`, the Python known-answer tests, then `signoff run signoff/romsa.toml`, which must end `SIGNOFF OPEN` or better |
 | `make loop-whole` | the whole transistor deck's settle at tt, outside the sign-off (about 3.3 hours); its 97 cycles are too short to see lock from a start at mid (run of 2026-12-21: doc/notes/loop-whole-run-length.md) |
+| `make hold-pm20` | the hold bench started at +20 and -20 ps (held samples of 60 to 120 mV) at tt, ss and ff at once, each in build/hold-pm20/CORNER; its goal is reversing_part_pct, the reversing part of model against transistors, within 20 % of the step (about 25 minutes) |
 | `make model-sweep` | DR-2 on the model: 1296 cold starts over start phase, lock offset, both signs of frequency error and N at the three committed fits (about 2 minutes after the build) |
 | `make crossings` | every block's shortest bench at the corner crossings (LR-7), outside the sign-off (about 50 minutes on two cores); writes `doc/crossings.md` (its last run, 2026-12-22, is of the blocks before the ladder, key crossings) |
 | `signoff sim signoff/romsa.toml BENCH --corner tt` | one bench at one corner while designing |
