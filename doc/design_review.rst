@@ -606,7 +606,8 @@ Review of the corners' landing
      - high
      - Cuts that change how a figure is computed, not which.
      - CPU minutes of the whole CI on a clean clone, per bench.
-     - Pending (key ``bench_time``).
+     - Pending (key ``bench_time``): 330.2 CPU minutes in run C14, with
+       the hold's second sign and the model's acquisition runs.
    * - RV-5
      - The hold bench judged a +10 ps start only; a -10 ps start gave
        30.04 % at tt. The common part (up to -1.87 ps) is the control's
@@ -627,7 +628,12 @@ Review of the corners' landing
        (doc/notes/hold-both-signs.md,
        doc/notes/ssp-acquisition-large-step.md).
      - Row ``model_agreement`` (the worse sign); ``make hold-pm20``.
-     - @RV5_STATUS@
+     - Built: model_agreement 12.95 / 14.00 / 18.25 % (the worse sign at
+       tt / ss / ff, run C14; the minus run 12.95 / 4.84 / 13.01). At
+       +-20 ps the reversing part is 33.46 / 10.86 / 17.46 % of the step
+       (make hold-pm20, 2026-12-22 23:03 UTC): missed at tt after three
+       recorded attempts (key ``hold_pm20``); the circuit's common-mode
+       path stays open (keys ``cm_gain``, ``cm_model``).
 
 Findings of the project's own runs
 ==================================

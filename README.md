@@ -102,7 +102,7 @@ transistor settle takes over 30 minutes a corner:
 
 ## Results
 
-The figures below are of run **C12**: `bash .ci/run` on a clean clone of commit e3361f8 with an empty HOME and a copy of the shared folder beside it, 2026-12-22 06:01:42 to 06:48:51 UTC (47.2 minutes in all, of which `signoff run` 41.7; 287.6 CPU minutes; nothing else running). Its verdict was `SIGNOFF OPEN` (38 of 44 specification items passed); every failure it printed stands in `signoff/pending`. Every figure of its sign-off (spec/values.csv) equals that of run C11 (a clean clone of 859854a, 05:00:19 to 05:46:17 UTC, 46.0 minutes, 278.7 CPU minutes), which the two commits between them (a shared band search in benches/lib/ringtune.py, a dead function out of a test bench) leave unchanged. All figures are of the schematic (ASAP7 predictive models, estimated wire loads, no layout). Commits after e3361f8 change only documents. Earlier runs (C1 to C11) are in the history of this file.
+The figures below are of run **C14**: `bash .ci/run` on a clean clone of commit fc35b41 with an empty HOME and a copy of the shared folder beside it, 2026-12-22 23:26:18 to 2026-12-23 00:18:26 UTC (52.1 minutes in all, of which `signoff run` 46.1; 330.2 CPU minutes, user and system time by `/usr/bin/time -v`; nothing else running). Its verdict was `SIGNOFF OPEN` (38 of 44 specification items passed); every failure it printed stands in `signoff/pending`. It is the first run with the hold bench's two signs, the filter's AC fit and the model's acquisition law and common-mode path; every figure of the ring, sampler, loop, pfd_cp, divider and bias benches equals that of run C12 (a clean clone of e3361f8, 2026-12-22 06:01 to 06:49 UTC, 47.2 minutes, 287.6 CPU minutes), which changed no circuit since. All figures are of the schematic (ASAP7 predictive models, estimated wire loads, no layout). Commits after fc35b41 change only documents and the open list. Earlier runs are in the history of this file.
 
 | row (specification) | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -118,38 +118,64 @@ The figures below are of run **C12**: `bash .ci/run` on a clean clone of commit 
 | hold_tt / hold: ten transistor cycles | = 1 | 1 | 1 | 1 |
 | ref_spur | ≤ −32 dBc | −49.41 | −46.2 | −53.03 |
 | power at 4 GHz (whole deck in the hold run) | ≤ 20 mW | 3.158 |  |  |
-| model_agreement: model against the ten transistor cycles | ≤ 20 % | 11.05 | 17.56 | 6.73 |
-| bandwidth: after trim, farthest of N = 14..18 (model) | 7 to 13 MHz | 8.032 | 8.562 | 10.91 |
-| bandwidth_untrimmed (stretch, printed): trim code 9 |  | 7.301 | 5.704 | 13.57 |
-| peaking (model) | ≤ 2 dB | 1.237 | 0.9553 | 1.436 |
-| lock_time: reset release to lock flag, largest over N (model) | ≤ 3 µs | 2.426 | 2.246 | 2.418 |
-| lock_time_target (own, CR-6): the same figure's design target | ≤ 2.5 µs | 2.426 | 2.246 | 2.418 |
+| model_agreement: model against the ten transistor cycles, worse of +10 and −10 ps | ≤ 20 % | 12.95 | 14.00 | 18.25 |
+| bandwidth: after trim, farthest of N = 14..18 (model) | 7 to 13 MHz | 8.042 | 8.566 | 10.93 |
+| bandwidth_untrimmed (stretch, printed): trim code 9 |  | 7.309 | 5.709 | 13.58 |
+| peaking (model) | ≤ 2 dB | 1.240 | 0.9580 | 1.439 |
+| lock_time: reset release to lock flag, largest over N (model) | ≤ 3 µs | 2.426 | 2.250 | 2.418 |
+| lock_time_target (own, CR-6): the same figure's design target | ≤ 2.5 µs | 2.426 | 2.250 | 2.418 |
 | trim_margin (own): the chosen code's distance from either end | ≥ 2 codes | 7 | 11 | 4 |
 | logic_bench: failed checks (no corner) | 0 | 0 | | |
 
-The ten transistor cycles of the hold bench, started in lock with about +10 ps of phase error after four settle cycles and two calibration cycles:
+The ten transistor cycles of the hold bench, started in lock with about +10 ps and, from the same calibrated state, about −10 ps of phase error (after four settle cycles and two calibration cycles at the settle's lock control):
 
 | | tt | ss | ff |
 |---|---|---|---|
 | band | 12 | 6 | 23 |
-| lock control (mV) | -43.023 | -80.277 | 17.689 |
-| sampler's kick on ph0 (calibration's last cycle) | +0.882 ps | +1.194 ps | +0.587 ps |
-| phase error at the first / eleventh instant (ps) | +11.02 → +2.69 | +9.92 → +6.00 | +11.73 → +3.40 |
-| held sample, mean (mV) | 32.00 | 30.57 | 40.17 |
-| control's motion (mV) | 0.434 | 0.350 | 0.609 |
-| power (mW) | 3.1581 | 2.4287 | 4.4310 |
-| model from the same state, first / eleventh instant (ps) | +11.02 → +2.95 | +9.92 → +4.25 | +11.73 → +2.74 |
+| lock control (mV) | -43.024 | -80.295 | 17.689 |
+| the hold's start moves the control by (mV) | +0.074 | +0.514 | +0.055 |
+| sampler's kick on ph0 (calibration's last cycle) | +0.882 ps | +1.280 ps | +0.587 ps |
+| held sample, mean, + / − run (mV) | 32.01 / −29.78 | 29.58 / −26.13 | 40.32 / −23.30 |
+| control's motion, + / − run (mV) | 0.433 / −0.553 | 0.392 / −0.533 | 0.606 / −0.381 |
+| power, + run (mW) | 3.1581 | 2.4287 | 4.4310 |
+| step_error_pct, + / − run (%) | 11.37 / 12.95 | 14.00 / 4.84 | 18.25 / 13.01 |
+| part common to both signs, largest (ps) | +0.377 | +0.932 | +1.570 |
+| reversing part, largest (ps; % of the mean start) | +1.068 (10.87) | +0.588 (5.89) | +0.775 (7.86) |
+| the fit's common-mode path: ring_cm_gain (GHz/V), common mode's rise for 40 mV of held sample (mV), τ (ns) | 0.32, +1.318, 1.720 | 0.38, +0.489, 1.469 | 0.19, +1.815, 1.220 |
+| the fit's filter: R (kΩ), C1 (pF), C2 (pF), worst residual | 10.000, 16.000, 0.6070, 0.075 % | 11.998, 18.400, 0.6967, 0.068 % | 8.000, 13.600, 0.5174, 0.089 % |
+| the fit's acquisition: share kept up / down, even part (1/V) | 0.851 / 0.863, 1.51 | 0.877 / 0.894, 1.46 | 0.840 / 0.842, 1.49 |
+
+The phase error at the eleven sampling instants (ps; transistors, then the model from the same state):
+
+| corner, run | trajectory |
+|---|---|
+| tt, +10 transistors | +11.02 +10.45 +9.35 +8.11 +6.92 +5.88 +5.00 +4.26 +3.65 +3.13 +2.68 |
+| tt, +10 model | +11.02 +10.47 +9.27 +7.84 +6.43 +5.16 +4.07 +3.17 +2.45 +1.88 +1.43 |
+| tt, −10 transistors | −8.63 −8.62 −8.39 −7.88 −7.15 −6.27 −5.28 −4.23 −3.16 −2.10 −1.11 |
+| tt, −10 model | −8.63 −8.37 −7.82 −7.04 −6.14 −5.16 −4.17 −3.19 −2.25 −1.39 −0.61 |
+| ss, +10 transistors | +9.79 +9.61 +9.32 +8.90 +8.42 +7.91 +7.41 +6.92 +6.47 +6.05 +5.67 |
+| ss, +10 model | +9.79 +9.60 +9.12 +8.50 +7.82 +7.13 +6.47 +5.84 +5.27 +4.75 +4.29 |
+| ss, −10 transistors | −10.19 −10.02 −9.64 −8.95 −8.01 −6.93 −5.75 −4.54 −3.33 −2.15 −1.05 |
+| ss, −10 model | −10.19 −9.96 −9.40 −8.60 −7.63 −6.59 −5.52 −4.46 −3.43 −2.45 −1.54 |
+| ff, +10 transistors | +11.73 +11.12 +9.95 +8.72 +7.64 +6.73 +5.95 +5.24 +4.60 +4.00 +3.45 |
+| ff, +10 model | +11.73 +11.10 +9.82 +8.34 +6.87 +5.51 +4.33 +3.33 +2.51 +1.86 +1.35 |
+| ff, −10 transistors | −7.99 −7.83 −7.20 −6.22 −5.01 −3.69 −2.34 −1.05 +0.13 +1.13 +1.96 |
+| ff, −10 model | −7.99 −7.59 −6.78 −5.75 −4.63 −3.51 −2.42 −1.41 −0.51 +0.27 +0.92 |
+
+The −10 ps starts sit at −8.63 / −10.19 / −7.99 ps as placed (key cm_model). At ff the common part grows late in the run (+1.57 ps at the eleventh instant), where the transistors' common mode falls back to lock's while the held sample still stands.
 
 The model bench at each corner (the fit, the model's lock at N = 14..18 with the logic inside, |H| at the band and code the logic chose):
 
 | | tt | ss | ff |
 |---|---|---|---|
-| bw_mhz (farthest from 10 MHz over N) | 8.0320 | 8.5620 | 10.9110 |
-| peaking_db | 1.2370 | 0.9553 | 1.4357 |
-| lock_us (largest over N) | 2.4260 | 2.2460 | 2.4180 |
-| bandwidth two codes below the chosen one (least over N) | 7.3007 | 7.8847 | 8.8288 |
-| bandwidth two codes above the chosen one (largest over N) | 11.8300 | 9.7150 | 11.9537 |
+| bw_mhz (farthest from 10 MHz over N) | 8.0415 | 8.5664 | 10.9258 |
+| peaking_db | 1.2398 | 0.9580 | 1.4394 |
+| lock_us (largest over N; the lock runs carry the sampler's acquisition law) | 2.4260 | 2.2500 | 2.4180 |
+| bandwidth two codes below the chosen one (least over N) | 7.3091 | 7.8899 | 8.8396 |
+| bandwidth two codes above the chosen one (largest over N) | 11.8384 | 9.7170 | 11.9699 |
 | trim_margin_codes | 7 | 11 | 4 |
+
+The model bench's bandwidth and peaking come from its closed-form |H|, which leaves out the sampler's one-cycle memory (key samp_memory_bw), and its fit does not measure the common-mode path, which only the hold bench's fit carries (key cm_model).
 
 The ring bench (band nearest 4 GHz):
 
@@ -184,7 +210,23 @@ The loop's rules and the block rows (own rows; I_cp/I_sat at trim codes 0, 16 an
 | hold_settle: worst step of the vsel[2:0] ladder | ≤ 64 ns | 37.48 | 57.36 | 22.78 |
 | ladder_ratio: the ladder's level farthest from k/4 of dV | ±5 % | −9.3e-09 | −0.00086 | −0.00057 |
 
-Wall time of each bench at a corner in C12 (minutes, eight at a time on 8 cores, one ngspice thread each, so about its CPU time; tt / ss / ff, wire ×2 in brackets): ring 13.1 / 12.1 / 15.3 (3.1 / 3.5 / 2.9), sampler 15.3 / 15.2 / 19.9 (15.1 / 15.2 / 19.2), hold 14.1 / 13.5 / 18.4, loop 9.4 / 11.6 / 9.6, model 8.2 / 8.0 / 9.5, pfd_cp 4.9 / 5.2 / 6.5, divider 2.1 / 2.9 / 3.8, bias 1.7 / 1.7 / 1.8, logic under 0.1 (built before the sign-off); 282.6 bench-minutes in all. Every bench kept within 25 minutes a corner and the sign-off within 45 minutes (41.7), over the 30 aimed at. The cuts of CR-13 (the ring and sampler at doubled wire loads make only what the stretch rows read, ring tunes at the corner's step with their plates guessed, the Verilated model built once) took the ring from 67.6 bench-minutes in C10 to 46.8 in C11 and 50.0 in C12, but the sign-off's CPU stayed at about 270 to 280 minutes (278.7 for the whole CI in C11, 287.6 in C12): the hold and loop benches ran slower beside the others than in C10 (46.0 and 30.6 in C12 against 38.3 and 26.3), and the bias bench's ladder runs add 3. That is over the 200 allowed; a 2-core machine would need about 145 minutes against CI's 120 (key bench_time). The rest is work the rows read: the sampler's 300 seed transients (about 95 bench-minutes), the ring's drift runs, the hold's transistor cycles and the settling run; batching the seeds saves nothing (doc/notes/ci-cost.md).
+Wall time of each bench at a corner in C14 (minutes from its first file to its log's last line, eight benches at a time on 8 cores; tt / ss / ff, wire ×2 in brackets): ring 12.6 / 12.1 / 14.7 (2.8 / 3.4 / 2.8), sampler 14.1 / 14.4 / 18.0 (13.4 / 13.9 / 18.6), hold 17.6 / 17.2 / 21.4, model 12.1 / 11.9 / 18.1, loop 8.8 / 10.9 / 9.5, pfd_cp 7.0 / 7.4 / 9.7, divider 3.4 / 3.8 / 5.0, bias 2.2 / 2.3 / 2.1, logic under 0.1; 311.2 bench-minutes in all against 282.6 in C12. The hold bench now runs three ngspice processes at once (its two hold runs and the sampler's acquisition runs, then the common mode's step run), so its CPU is above its wall time; the model bench's fit gained the acquisition runs (about 5 minutes a corner) and the filter's AC runs (seconds). Every bench kept within 25 minutes a corner (the largest the hold at ff, 21.4), but the sign-off took 46.1 minutes against the 45 allowed and 30 aimed at, and the whole CI 330.2 CPU minutes against 200: a 2-core machine would need about 165 minutes against CI's 120 (key bench_time). The sign-off started the hold benches 21 to 25 minutes into its run, after the ring, sampler, model and loop benches, so the hold sets its end.
+
+`make hold-pm20` (commit 57e069f, 2026-12-22 23:03:53 to 23:23:24 UTC, the three corners at once beside a hold bench at tt; doc/notes/hold-pm20.md), the hold bench at +20 and −20 ps:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| step_error_pct, + / − run (%) | 9.12 / 59.95 | 6.02 / 17.64 | 13.69 / 24.84 |
+| part common to both signs, largest (ps) | −4.72 | −1.72 | −2.23 |
+| reversing part, largest (ps) | +6.60 | +2.15 | +3.45 |
+| reversing_part_pct (goal ≤ 20 %) | **33.46** | 10.86 | 17.46 |
+| held, + / − run | 1 / 0 | 1 / 1 | 1 / 1 |
+| +20 transistors, first → eleventh instant (ps) | +20.55 → +4.05 | +19.13 → +7.59 | +21.38 → +6.50 |
+| +20 model (ps) | +20.55 → +2.18 | +19.13 → +6.43 | +21.38 → +3.58 |
+| −20 transistors (ps) | −18.88 → −19.75 | −20.48 → −11.22 | −18.19 → −8.88 |
+| −20 model (ps) | −18.88 → −8.43 | −20.48 → −8.15 | −18.19 → −4.90 |
+
+At tt the −20 ps run is not held: its error grows for five cycles, the held sample stands at −84 to −88 mV, and the gm's output common mode, which rises with the held sample's square, speeds the ring up; the make target exits with an error for it. The goal is met at ss and ff and missed at tt after three recorded attempts (key hold_pm20).
 
 Runs outside the sign-off for the logic at its limits (each named in doc/notes/logic-limits.md and doc/notes/ci-cost.md):
 
@@ -217,7 +259,7 @@ The plots (`doc/plots/tuning_tt.png`, ring tuning over the window, C1; `doc/plot
 | `make model-build` | the Verilated model (lock and step benches) and the logic bench, built once into `build/model-build`; the model, hold and logic benches and `make model-sweep` use that build and stop, saying so, where it is missing or older than its sources (about 3 minutes) |
 | `make test` | what CI runs: `make model-build`, the Python known-answer tests, then `signoff run signoff/romsa.toml`, which must end `SIGNOFF OPEN` or better |
 | `make loop-whole` | the whole transistor deck's settle at tt, outside the sign-off (about 3.3 hours); its 97 cycles are too short to see lock from a start at mid (run of 2026-12-21: doc/notes/loop-whole-run-length.md) |
-| `make hold-pm20` | the hold bench started at +20 and -20 ps (held samples of 60 to 120 mV) at tt, ss and ff at once, each in build/hold-pm20/CORNER; its goal is reversing_part_pct, the reversing part of model against transistors, within 20 % of the step (about 25 minutes) |
+| `make hold-pm20` | the hold bench started at +20 and -20 ps (held samples of 60 to 120 mV) at tt, ss and ff at once, each in build/hold-pm20/CORNER; its goal is reversing_part_pct, the reversing part of model against transistors, within 20 % of the step; it exits with an error where a run is not held (about 20 minutes) |
 | `make model-sweep` | DR-2 on the model: 1296 cold starts over start phase, lock offset, both signs of frequency error and N at the three committed fits (about 2 minutes after the build) |
 | `make crossings` | every block's shortest bench at the corner crossings (LR-7), outside the sign-off (about 50 minutes on two cores); writes `doc/crossings.md` (its last run, 2026-12-22, is of the blocks before the ladder, key crossings) |
 | `signoff sim signoff/romsa.toml BENCH --corner tt` | one bench at one corner while designing |
