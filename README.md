@@ -102,7 +102,7 @@ transistor settle takes over 30 minutes a corner:
 
 ## Results
 
-The figures below are of run **C14**: `bash .ci/run` on a clean clone of commit fc35b41 with an empty HOME and a copy of the shared folder beside it, 2026-12-22 23:26:18 to 2026-12-23 00:18:26 UTC (52.1 minutes in all, of which `signoff run` 46.1; 330.2 CPU minutes, user and system time by `/usr/bin/time -v`; nothing else running). Its verdict was `SIGNOFF OPEN` (38 of 44 specification items passed); every failure it printed stands in `signoff/pending`. It is the first run with the hold bench's two signs, the filter's AC fit and the model's acquisition law and common-mode path; every figure of the ring, sampler, loop, pfd_cp, divider and bias benches equals that of run C12 (a clean clone of e3361f8, 2026-12-22 06:01 to 06:49 UTC, 47.2 minutes, 287.6 CPU minutes), which changed no circuit since. All figures are of the schematic (ASAP7 predictive models, estimated wire loads, no layout). Commits after fc35b41 change only documents and the open list. Earlier runs are in the history of this file.
+The figures below are of run **C14**: `bash .ci/run` on a clean clone of commit fc35b41 with an empty HOME and a copy of the shared folder beside it, 2026-12-22 23:26:18 to 2026-12-23 00:18:26 UTC (52.1 minutes in all, of which `signoff run` 46.1; 330.2 CPU minutes, user and system time by `/usr/bin/time -v`; nothing else running). Its verdict was `SIGNOFF OPEN` (38 of 44 specification items passed); every failure it printed stands in `signoff/pending`. It is the first run with the hold bench's two signs, the filter's AC fit and the model's acquisition law and common-mode path; every figure of the ring, sampler, loop, pfd_cp, divider and bias benches equals that of run C12 (a clean clone of e3361f8, 2026-12-22 06:01 to 06:49 UTC, 47.2 minutes, 287.6 CPU minutes), which changed no circuit since. All figures are of the schematic (ASAP7 predictive models, estimated wire loads, no layout). Commits after fc35b41 change only documents, the open list and the committed fits (model/fit_*.params, copied from C14's own model bench; the logic bench and make model-sweep were run on them, not the whole CI). Earlier runs are in the history of this file.
 
 | row (specification) | limit | tt | ss | ff |
 |---|---|---|---|---|
