@@ -543,6 +543,15 @@ def cm_step_fit(t, cm, t_end):
     return best[2], best[1], best[3]
 
 
+def lock_control(run, kvco):
+    """The control at which the free ring of a calibration RUN (its kick,
+    free frequency f and control vc at the last instant) gains back the
+    sampler's kick each cycle: in lock C1 carries what makes up for it, the
+    ring free-running faster by the kick a reference cycle.  KVCO in Hz/V."""
+    f_lock = F_TARGET * (1 + run["kick"] / T_REF)
+    return run["vc"] + (f_lock - run["f"]) / kvco
+
+
 def shifted(state, dvc):
     """STATE with the control moved by DVC (V): vcp and C1's plate up by
     half, vcn down by half (no change in R's current)."""
@@ -1180,7 +1189,7 @@ def main(argv=None):
     # calibration starts there, so that its end state is one the loop holds
     # and the hold's own move is small (2.6 mV at ss when the calibration
     # ran at the settle's control)
-    vc_first = settle["vc"] + (F_TARGET * (1 + settle["kick"] / T_REF) - settle["f"]) / kvco
+    vc_first = lock_control(settle, kvco)
     st = settle["start"]["state"]
     move = vc_first - (st["x1.vcp"] - st["x1.vcn"])
     settle["start"]["state"] = shifted(st, move)
@@ -1189,10 +1198,8 @@ def main(argv=None):
     cal = calibrate(header, netlist, folder, band, vdd, n_fet, pre, step, start=settle["start"],
                     cycles=CAL_CYCLES, name="cal")
     kick, start = cal["kick"], cal["start"]
-    # in lock C1 carries what makes up for the kick: the ring free-running
-    # faster by KICK a reference cycle
     f_lock = F_TARGET * (1 + kick / T_REF)
-    vc_lock = cal["vc"] + (f_lock - cal["f"]) / kvco
+    vc_lock = lock_control(cal, kvco)
     if abs(vc_lock - vc) > 2 * VC_SPAN:
         raise ngspice.SimError(f"lock control {vc_lock * 1e3:+.1f} mV is {abs(vc_lock - vc) * 1e3:.0f} mV "
                                f"from the tuned one: not a start in lock")
@@ -1216,7 +1223,8 @@ def main(argv=None):
     # thread each): "hold" starts START_PS late, "hold_neg" START_PS early
     held_state = shifted(start["state"], vc_lock - vc_snap)
     runs = {+1: ("hold", s1), -1: ("hold_neg", s1 + 2 * start_ps * 1e-12)}
-    # after them (two processes at a time), the control's common mode's
+    # after them (three processes at a time with the acquisition below), the
+    # control's common mode's
     # step response on the whole deck (not judged): the same state with the
     # held sample CM_VS from lock's, the reference's first edge a cycle late
     # and the pump off, so the sample stands until CM_END before the first

@@ -769,15 +769,22 @@ def measure_ring_cm_gain(header, netlist, folder, band, vc, win, f_hint):
                   f"{f[0] / 1e9:.5f} and {f[1] / 1e9:.5f} GHz")
 
 
+def edges_pwl(edges_at, high):
+    """PWL points of a reference low from 0, with a rising edge at each of
+    EDGES_AT (20 ps ramps, 1.98 ns high) to HIGH (a number or a deck's
+    parameter expression)."""
+    pts = ["0 0"]
+    for t in edges_at:
+        pts += [f"{t:.6e} 0", f"{t + 20e-12:.6e} {high}", f"{t + 2e-9:.6e} {high}",
+                f"{t + 2.02e-9:.6e} 0"]
+    return " ".join(pts)
+
+
 def _edges_deck(text, edges_at):
     """The ringtune deck TEXT with its reference a PWL of rising edges at
     EDGES_AT (20 ps ramps, 1.98 ns high), and the replica pulser with its
     dummy sampler on the reference as in analog/loop_core.sp."""
-    pts = ["0 0"]
-    for t in edges_at:
-        pts += [f"{t:.6e} 0", f"{t + 20e-12:.6e} {{vdd}}", f"{t + 2e-9:.6e} {{vdd}}",
-                f"{t + 2.02e-9:.6e} 0"]
-    src = f"Vrefs refs 0 PWL({' '.join(pts)})"
+    src = f"Vrefs refs 0 PWL({edges_pwl(edges_at, '{vdd}')})"
     text, n = re.subn(r"^Vrefs refs 0 PULSE\(.*\)$", src, text, flags=re.M)
     if n != 1:
         raise ngspice.SimError("ringtune deck: no reference source to replace")
@@ -1011,17 +1018,13 @@ def read_acq_table(path):
 
 
 def _acq_deck(header, netlist, band, vc, cm, vdd, edges_at, tstop, step, raw):
-    pts = ["0 0"]
-    for t in edges_at:
-        pts += [f"{t:.6e} 0", f"{t + 20e-12:.6e} {vdd}", f"{t + 2e-9:.6e} {vdd}",
-                f"{t + 2.02e-9:.6e} 0"]
     ic = ringtune.initial_state(band, vdd, "loop")
     items = list(ic.items())
     state = "\n".join(".ic " + " ".join(f"v({n})={v:.5f}" for n, v in items[i:i + 8])
                       for i in range(0, len(items), 8))
     subs = {"HEADER": header, "NETLIST": netlist, "RING": ringtune.RING,
             "VCP": f"{cm + vc / 2:.6f}", "VCN": f"{cm - vc / 2:.6f}",
-            "REF": " ".join(pts), "STATE": state, "STEP": f"{step:.3g}",
+            "REF": edges_pwl(edges_at, vdd), "STATE": state, "STEP": f"{step:.3g}",
             "TSTOP": f"{tstop:.5g}", "RAW": raw}
     subs.update({f"BAND{b}": f"{vdd if (band >> b) & 1 else 0.0}" for b in range(5)})
     text = ACQ_DECK.read_text()

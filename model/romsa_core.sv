@@ -54,7 +54,7 @@ module romsa_core #(parameter bit PH0 = 0) (
   logic pulseb, pref, prefb, ph2;
   real  vc_t0, vc0, vc_slope, vc_exp, vc_tau;
   real  ph0_p, ph0_f, ph0_a, i_gm, i_cp;
-  real  cm_tgt = 0.0;               // V: the control's common mode's target (rnm_pkg::cm_target)
+  real  cm_tgt;                     // V: the control's common mode's target (rnm_gm)
 
   initial begin
     string file;
@@ -68,10 +68,7 @@ module romsa_core #(parameter bit PH0 = 0) (
   rnm_pulser #(.REPLICA(1)) u_rep (.ref_clk(ref_clk), .en(en), .pulse(pref), .pulseb(prefb));
   rnm_sampler u_sam (.ph0_p(ph0_p), .ph0_f(ph0_f), .ph0_a(ph0_a), .st_vs(st_vs), .vs(vs),
     .phase_err(phase_err));
-  rnm_gm u_gm (.vs(vs), .trim(trim), .en(en), .i_gm(i_gm));
-  // the gm's output common mode follows its input (its CMFB, gm.sp)
-  always @(vs or trim or en) if (loaded)
-    cm_tgt = (en !== 1'b1 || $isunknown(trim)) ? 0.0 : cm_target(vs, int'(trim));
+  rnm_gm u_gm (.vs(vs), .trim(trim), .en(en), .i_gm(i_gm), .cm_tgt(cm_tgt));
   rnm_loop_filter u_lf (.i_gm(i_gm), .i_cp(i_cp), .hold(hold), .vsel(vsel),
     .st_t(st_samp), .st_vc(st_vc), .st_vc1(st_vc1),
     .vc_t0(vc_t0), .vc0(vc0), .vc_slope(vc_slope), .vc_exp(vc_exp), .vc_tau(vc_tau), .vc(vc));

@@ -102,7 +102,7 @@ transistor settle takes over 30 minutes a corner:
 
 ## Results
 
-The figures below are of run **C14**: `bash .ci/run` on a clean clone of commit fc35b41 with an empty HOME and a copy of the shared folder beside it, 2026-12-22 23:26:18 to 2026-12-23 00:18:26 UTC (52.1 minutes in all, of which `signoff run` 46.1; 330.2 CPU minutes, user and system time by `/usr/bin/time -v`; nothing else running). Its verdict was `SIGNOFF OPEN` (38 of 44 specification items passed); every failure it printed stands in `signoff/pending`. It is the first run with the hold bench's two signs, the filter's AC fit and the model's acquisition law and common-mode path; every figure of the ring, sampler, loop, pfd_cp, divider and bias benches equals that of run C12 (a clean clone of e3361f8, 2026-12-22 06:01 to 06:49 UTC, 47.2 minutes, 287.6 CPU minutes), which changed no circuit since. All figures are of the schematic (ASAP7 predictive models, estimated wire loads, no layout). Commits after fc35b41 change only documents, the open list and the committed fits (model/fit_*.params, copied from C14's own model bench; the logic bench and make model-sweep were run on them, not the whole CI). Earlier runs are in the history of this file.
+The figures below are of run **C14**: `bash .ci/run` on a clean clone of commit fc35b41 with an empty HOME and a copy of the shared folder beside it, 2026-12-22 23:26:18 to 2026-12-23 00:18:26 UTC (52.1 minutes in all, of which `signoff run` 46.1; 330.2 CPU minutes, user and system time by `/usr/bin/time -v`; nothing else running). Its verdict was `SIGNOFF OPEN` (38 of 44 specification items passed); every failure it printed stands in `signoff/pending`. It is the first run with the hold bench's two signs, the filter's AC fit and the model's acquisition law and common-mode path; every figure of the ring, sampler, loop, pfd_cp, divider and bias benches equals that of run C12 (a clean clone of e3361f8, 2026-12-22 06:01 to 06:49 UTC, 47.2 minutes, 287.6 CPU minutes), which changed no circuit since. All figures are of the schematic (ASAP7 predictive models, estimated wire loads, no layout). Commits after fc35b41 change documents, the open list and the committed fits (model/fit_*.params, copied from C14's own model bench; the logic bench and make model-sweep were run on them), and three changes of form from a review of the change, none of which moves a figure: the gm's output common mode computed in rnm_gm rather than beside it in romsa_core, the hold bench's lock control in one function for the settle and the calibration, and one writer of the placed reference edges in model/fit.py for the kick and acquisition decks. After them the model from each of C14's six hold start states gave C14's model trajectories to the femtosecond, the hold bench at tt alone (`signoff sim signoff/romsa.toml hold --corner tt`, 2026-12-23 00:30 to 00:42 UTC) printed every figure and trajectory of C14's, and the 295 unit tests and the logic bench passed; the whole CI was not run again. Earlier runs are in the history of this file.
 
 | row (specification) | limit | tt | ss | ff |
 |---|---|---|---|---|

@@ -154,7 +154,7 @@ kick's share of the control are as before, the phase error's jump sits at
 | rnm_ring.sv | rnm_ring | ring (+ swing_bias) | vc trajectory (vc_t0, vc0, vc_slope, vc_exp, vc_tau), band, en, samp (the sampler's pulse: its load on ph0), the start (p_start, st_cross, st_samp), cm_tgt (the common mode's target) → ph0 at the sampling instant (phase, f, a), ph0 (PH0 = 1), ph2, freq |
 | rnm_pulser.sv | rnm_pulser | pulser (main; REPLICA = 1 the PFD's) | ref_clk, en → pulse, pulseb |
 | rnm_sampler.sv | rnm_sampler | sampler | ph0 (phase, f, a), st_vs → vs (outp − outn), phase_err |
-| rnm_gm.sv | rnm_gm | gm (+ cgm_bias) | vs, trim, en → i_gm |
+| rnm_gm.sv | rnm_gm | gm (+ cgm_bias) | vs, trim, en → i_gm, cm_tgt (its outputs' common mode's target, to the ring) |
 | rnm_loop_filter.sv | rnm_loop_filter | loop_filter | i_gm, i_cp, hold, vsel, the start (st_t, st_vc, st_vc1) → vc trajectory, vc |
 | rnm_pfd_dz.sv | rnm_pfd_dz | pfd_dz | ref_clk (the replica's pulseb), div, en (fll_en), band, st_fll → up, dn, fll_active |
 | rnm_cp.sv | rnm_cp | cp | up, dn, en (fll_en), trim (its bias is the gm's trimmed line) → i_cp |
