@@ -103,11 +103,25 @@ def run(deck, folder, name, want=(), timeout=None):
     return values
 
 
+def cpu_seconds():
+    """User plus system CPU seconds of this process and of the simulations it
+    has waited for (resource.getrusage, RUSAGE_SELF and RUSAGE_CHILDREN)."""
+    import resource
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    sims = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + sims.ru_utime + sims.ru_stime
+
+
 def bench_main(main):
-    """Run a bench's MAIN; a SimError is printed and exits 1 (never a figure)."""
+    """Run a bench's MAIN; a SimError is printed and exits 1 (never a figure).
+    Its last line is a comment with the CPU time the run used (the project's
+    CI budget, doc/notes/ci-cost.md), printed whether it passed or not."""
     import sys
     try:
         sys.exit(main())
     except SimError as err:
         print(f"# error: {err}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(f"# cpu: {cpu_seconds():.1f} s user + system, this bench and its simulations",
+              flush=True)
