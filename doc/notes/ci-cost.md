@@ -183,3 +183,27 @@ exit 0, beside two other runs of this work and the other helpers' on the
 8-core machine. pip installed matplotlib 3.11.2 (numpy was there); the
 settling run at tt locked; `doc/plots/lock_tt.png` was drawn from its
 loop_trace.csv (the one file the run changes in the clone).
+
+## Budgets for what comes next (kept by the noise budget, the flow, the bring-up and the faults)
+
+The specification's check allows 200 CPU minutes for the whole of CI (the
+build, the unit tests and every bench at every corner) once the noise
+budget, the flow and the four faults are in, so that a 2-core machine ends
+CI within its 120 minutes. What the present CI uses is measured on a clean
+clone (the section on RV-4's cuts, below); what is still to come is held to
+these budgets, each measured by its bench's `# cpu:` line (user plus system
+time of the bench and its simulations, benches/lib/ngspice.py) or, for a
+command that is not a bench, by `/usr/bin/time -v`:
+
+| part | budget | what it covers |
+|---|---|---|
+| noise budget (run by the model bench) | 5 CPU minutes a corner, 15 in all | the ISF's kick transient, the `.noise` runs at the cycle's bias points, the shaping and integration in Python, and the sqrt(tau) check's seeded transient (0.1 us at most, the ring alone) |
+| each planted fault aimed at a bench | under 6 CPU minutes a corner (under 18 in all) | a fault reruns its row at every corner, so it aims at a short bench (divider, pfd_cp, bias, logic) or at a short copy of a row's run |
+| the fault that must move a model row | the model bench's own cost a corner (the one exception) | it reruns the model bench, whose cost is the first reason to keep that bench short |
+| the flow (Yosys and OpenROAD on the logic, slow and fast corners) | 10 minutes | one command bench with no corners |
+| the bring-up (C++ against the Verilated model) | inside the logic bench's 2 minutes' class | one command bench with no corners |
+
+Sum of the budgets: 15 + 3 x 18 + one model bench (about 20 today) + 10 +
+2, about 100 CPU minutes at most, so the present CI must stay near 100 to
+keep the whole within 200; what it reaches is the section below, and what
+is left over is on the open list under key bench_time.
