@@ -21,8 +21,13 @@ launched by a clk rising edge when it follows it by less than half a clock
 period. Each wrong or missing edge is one error.
 The clk_out copy (benches/divider_clkout.sp) runs on its own at 4 GHz into
 30 fF: its delay, duty, power and input capacitance.
+ring_div16 (benches/divider_div16.sp) runs at the top clock on a cml2cmos,
+as on romsa_pll's dummy tap, with en raised through a two-inverter buffer
+while the clock runs: after en rises, the divided output must rise every 16
+clk rises from its first rise, which must come within 16 clk rises (plus
+the stages' lag) of en; each missing or extra divided edge is one error.
 
-Figures: div_errors_4ghz, div_errors_fast, f_fast_ghz; at 4 GHz, N = 16:
+Figures: div_errors_4ghz, div_errors_fast, div16_errors_fast, f_fast_ghz; at 4 GHz, N = 16:
 div_path_delay_ps (CML crossing at the cml2cmos pins to div_clk rising),
 div_delay_ps (clk rising to div_clk rising), div_power_mw; buf_delay_ps
 (CML crossing to clk_out, mean of both edges), buf_duty_pct, buf_power_mw,
@@ -45,7 +50,8 @@ HERE = Path(__file__).resolve().parent
 PARENT = HERE.parent / "analog" / "divider.sp"
 DECK = HERE / "divider.sp"
 DECK_CLKOUT = HERE / "divider_clkout.sp"
-CELLS = ("cml2cmos", "div23", "div_ctl", "delay_cell", "swing_bias")
+DECK_DIV16 = HERE / "divider_div16.sp"
+CELLS = ("cml2cmos", "div23", "div_ctl", "delay_cell", "swing_bias", "ring_div16")
 
 F_MAIN = 4e9
 N_LIST = (14, 15, 16, 17, 18)
@@ -65,6 +71,12 @@ VC_GAIN = 1.08       # f at Vc = +0.3 V over f at Vc = 0 (band estimate only)
 STEP = 2e-12
 T_PRE = 1            # clock cycles before the reset is released
 T_POST = 1           # clock cycles after the last judged div_clk edge
+DIV16 = 16           # ring_div16's ratio
+DIV16_PERIODS = 6    # whole divided periods judged after en rises
+DIV16_LAG = 4        # clk rises from a launching edge to the divided rise it
+                     # makes, at most: four stages and two inverters, under
+                     # 2 clock periods at the top clock of every corner
+DIV16_PRE = 2.37     # clock cycles before en rises (no set phase of the clock)
 RST_LAG = 20e-12     # reset source edge after the node's CML crossing: clk rises ~40 ps
                      # after it (tt), the reset buffer takes ~20 ps, so the
                      # release lands near a clk rising edge, half a cycle from
@@ -82,6 +94,14 @@ def fill(template, **values):
     return text
 
 
+def first_crossing(t, v, level, rising, missing):
+    """The first crossing of V through LEVEL; ValueError(MISSING) if none."""
+    found = crossings(t, v, level, rising=rising)
+    if found.size == 0:
+        raise ValueError(missing)
+    return found[0]
+
+
 def divided_errors(t, clk, div, rst, vdd, n, periods=PERIODS):
     """Errors of one divide-by-N case; returns (errors, div_clk rises judged).
 
@@ -96,10 +116,7 @@ def divided_errors(t, clk, div, rst, vdd, n, periods=PERIODS):
     """
     t, clk, div, rst = (np.asarray(x, dtype=float) for x in (t, clk, div, rst))
     h = vdd / 2
-    release = crossings(t, rst, h, rising=False)
-    if release.size == 0:
-        raise ValueError("no reset release in the waveform")
-    t_rel = release[0]
+    t_rel = first_crossing(t, rst, h, False, "no reset release in the waveform")
     cr = crossings(t, clk, h, rising=True)
     cf = crossings(t, clk, h, rising=False)
     if cr.size < 3:
@@ -127,6 +144,61 @@ def divided_errors(t, clk, div, rst, vdd, n, periods=PERIODS):
         if inside.size != n or not launched_by(dr[k + 1], inside[-1]):
             errors += 1
     return errors, dr
+
+
+def div16_errors(t, clk, out, en, vdd, ratio=DIV16, lag=DIV16_LAG):
+    """Missing and extra divided edges of a divide-by-RATIO started by en.
+
+    Returns (errors, out rises judged, clk rises after en). Every out rise
+    after en's rise (through vdd/2) is placed in clk periods after the first
+    clk rise that follows en (the clock is steady, so its median period
+    scales them). The second rise anchors a grid of due rises every RATIO
+    periods, from the first place after LAG - RATIO (ring_div16's reset
+    state makes its first toggle an output rise, so a rise is due within
+    LAG periods of en's first clk rise: a later start misses it) to LAG
+    periods before the run's end; a rise matches a due place from one period early
+    (a first stage released while clk is high toggles on en itself) to half
+    a period late. A due place without a rise is missing; a rise that
+    matches none, or a second one at the same place, is extra. Fewer than
+    two rises count every due place from en's first clk rise as missing. A
+    trace that is missing, unequal in length, without an en rise or with too
+    few clk rises raises ValueError.
+    """
+    for name, x in (("t", t), ("clk", clk), ("out", out), ("en", en)):
+        if x is None or np.size(x) == 0:
+            raise ValueError(f"no {name} trace")
+    t, clk, out, en = (np.asarray(x, dtype=float) for x in (t, clk, out, en))
+    if not t.size == clk.size == out.size == en.size:
+        raise ValueError(f"traces of unequal length: t {t.size}, clk {clk.size}, "
+                         f"out {out.size}, en {en.size}")
+    h = vdd / 2
+    t_en = first_crossing(t, en, h, True, "en does not rise")
+    cr = crossings(t, clk, h, rising=True)
+    cr = cr[cr > t_en]
+    if cr.size < 2 * ratio + lag:
+        raise ValueError(f"{cr.size} clk rises after en: {2 * ratio + lag} needed")
+    period = float(np.median(np.diff(cr)))
+    end = (t[-1] - cr[0]) / period - lag     # places judged
+    dr = crossings(t, out, h, rising=True)
+    dr = dr[dr > t_en]
+    pos = (dr - cr[0]) / period
+    judged = pos <= end
+    dr, pos = dr[judged], pos[judged]
+    if pos.size < 2:
+        return int(end // ratio) + 1 - pos.size, dr, cr.size
+    anchor = pos[1]
+    k0 = -int((anchor - (lag - ratio)) // ratio)   # the earliest due place
+    due = anchor + ratio * np.arange(k0, int((end - anchor) // ratio) + 1)
+    due = due[due > lag - ratio]
+    hit = np.zeros(due.size, dtype=bool)
+    extra = 0
+    for x in pos:
+        m = np.nonzero(~hit & (x >= due - 1.0) & (x <= due + 0.5))[0]
+        if m.size:
+            hit[m[0]] = True
+        else:
+            extra += 1
+    return int(np.count_nonzero(~hit)) + extra, dr, cr.size
 
 
 def path_delays(t, cml, clk, div_rises, vdd):
@@ -174,6 +246,49 @@ def buffer_figures(t, cml, out, vdd, period):
         raise ValueError(f"buffer delay {delay * 1e12:.1f} ps: not in phase with its input")
     highs = [o_f[o_f > x][0] - x for x in o_r if np.any(o_f > x)]
     return delay, float(np.mean(highs)) / period
+
+
+def net_users(text, subckt, net):
+    """Instances of SUBCKT in a netlist TEXT with NET among their nodes:
+    [(name, nodes, model)], continuation lines joined, comments dropped,
+    names compared in lower case. The nodes of an X or N line are its
+    tokens between the name and the last (subcircuit or model), parameters
+    left out; of an R, C, L, V, I or B line, the two after the name; any
+    other line is an error. Raises ValueError when SUBCKT is not there or
+    NET is not one of its pins."""
+    lines = []
+    for line in text.splitlines():
+        line = line.split(";")[0]
+        if line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    net, subckt = net.lower(), subckt.lower()
+    users, inside, pins = [], False, None
+    for line in lines:
+        tok = [x for x in line.lower().split() if "=" not in x]
+        if not tok:
+            continue
+        if tok[0] == ".subckt" and len(tok) > 1 and tok[1] == subckt:
+            inside, pins = True, tok[2:]
+        elif tok[0] == ".ends":
+            inside = False
+        elif inside:
+            if tok[0][0] in "xn":
+                nodes = tok[1:-1]
+            elif tok[0][0] in "rclvib":
+                nodes = tok[1:3]
+            else:
+                raise ValueError(f"{subckt}: cannot read the line '{line.strip()}'")
+            if net in nodes:
+                users.append((tok[0], nodes, tok[-1]))
+    if pins is None:
+        raise ValueError(f"no subcircuit {subckt} in the netlist")
+    if net not in pins:
+        raise ValueError(f"{net} is not a pin of {subckt}")
+    return users
 
 
 def finfets(text, name):
@@ -252,6 +367,33 @@ def case(header, netlist, folder, f, swing, band, params, n):
     return name, err, dr, (t, cml, clk), vals
 
 
+def case_div16(header, netlist, folder, f, swing, band, params):
+    """ring_div16 at clock F, started by en: (name, errors, out rises, clk
+    rises after en, measures)."""
+    vdd = params["vdd"]
+    T = 1.0 / f
+    t_en = DIV16_PRE * T
+    t_stop = t_en + (DIV16_PERIODS * DIV16 + DIV16_LAG + 2) * T
+    name = f"div16_{f / 1e9:.3f}g".replace(".", "p")
+    vals, _ = run_stepped(DECK_DIV16, folder, name, ("id", "tend"), header=header,
+                          netlist=netlist, fclk=f"{f:.6e}", swing=f"{swing:.5f}",
+                          amp=f"{open_circuit(swing, f, band, params):.5f}", band=band,
+                          ten=f"{t_en:.6e}", tstop=f"{t_stop:.6e}")
+    wave = Path(folder) / "div16_wave.txt"
+    d = np.loadtxt(wave, ndmin=2)
+    wave.rename(Path(folder) / f"{name}_wave.txt")
+    if d.shape[1] < 6:
+        raise SimError(f"{name}: {d.shape[1]} columns in the waveform, 6 needed")
+    t = d[:, 0]
+    if t[-1] < 0.999 * vals["tend"]:
+        raise SimError(f"{name}: transient stopped at {t[-1]:.4e} s of {vals['tend']:.4e} s")
+    try:
+        err, dr, n_clk = div16_errors(t, d[:, 1], d[:, 3], d[:, 5], vdd)
+    except ValueError as e:
+        raise SimError(f"{name}: {e}")
+    return name, err, dr, n_clk, vals
+
+
 def main():
     header, netlist, folder = env()
     params = corner_params(header)
@@ -290,8 +432,11 @@ def main():
     budget = sum(c / f for f, c in cycles.items()) * 1e9
     buf = finfets(text, "cml2cmos")
     count = buf + 4 * finfets(text, "div23") + finfets(text, "div_ctl") + 4
+    d16 = buf + finfets(text, "ring_div16") + 4
+    t16 = (DIV16_PRE + DIV16_PERIODS * DIV16 + DIV16_LAG + 2) / f_fast * 1e9
     print(f"# budget: {budget:.0f} ns x {count} FinFETs at {STEP * 1e12:g} ps "
-          f"(divider cases), {12 / F_MAIN * 1e9:.0f} ns x {buf} (clk_out)")
+          f"(divider cases), {12 / F_MAIN * 1e9:.0f} ns x {buf} (clk_out), "
+          f"{t16:.0f} ns x {d16} (ring_div16)")
 
     # clk_out buffer at 4 GHz into 30 fF
     T = 1.0 / F_MAIN
@@ -342,8 +487,17 @@ def main():
                 figures["div_power_mw"] = -vals["id"] * vdd * 1e3
                 print(f"# note: the divider's cml2cmos draws {-vals['ic'] * vdd * 1e3:.4f} mW")
 
+    # ring_div16 at the top clock, on a tap like romsa_pll's dummy buffers
+    name, err16, dr16, n_clk, v16 = case_div16(header, netlist, folder, f_fast, swing_fast, 0,
+                                               params)
+    print(f"# note: {name}: {err16} missing or extra of {dr16.size} divided rises judged "
+          f"over {n_clk} clk rises after en; rises at "
+          + " ".join(f"{x * 1e9:.4f}" for x in dr16) + " ns; ring_div16 draws "
+          f"{-v16['id'] * vdd * 1e3:.4f} mW")
+
     print(f"div_errors_4ghz = {errors['4ghz']}")
     print(f"div_errors_fast = {errors['fast']}")
+    print(f"div16_errors_fast = {err16}")
     print(f"f_fast_ghz = {fast['f_ghz']:.4f}")
     if "div_path_delay_ps" not in figures:
         raise SimError(f"N = {N_MAIN} at {F_MAIN / 1e9:g} GHz divided wrong: no delay or power figure")

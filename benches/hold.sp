@@ -60,7 +60,7 @@ Vrst div_rst 0 @rst@
 Vfll fll_en 0 @fll@
 
 X1 ref en band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 n4 n3 n2 n1 n0
-+ hold vsel2 vsel1 vsel0 fll_en div_rst clk_out div_clk fll_active vdd 0 romsa_pll
++ hold vsel2 vsel1 vsel0 fll_en div_rst clk_out div_clk fll_active ring_div16 vdd 0 romsa_pll
 * the user's load on the output clock
 Cload clk_out 0 {30f*cap_scale}
 

@@ -39,6 +39,7 @@ module romsa_core #(parameter bit PH0 = 0) (
   // observations
   output logic        pulse,          // the main pulser's pulse (falls at the sampling instant)
   output logic        dclk,           // the divider's clock, ph2 inverted
+  output logic        ring_div16,     // the ring's phase / 16 (the watchdog's clock)
   output logic        ph0,            // ph0p > ph0n (PH0 = 1 only)
   output logic        up,
   output logic        dn,
@@ -82,6 +83,18 @@ module romsa_core #(parameter bit PH0 = 0) (
     .ph0_p(ph0_p), .ph0_f(ph0_f), .ph0_a(ph0_a), .ph0(ph0), .ph2(ph2), .freq(freq));
   assign dclk = ~ph2;
   rnm_divider u_div (.clk(dclk), .n(n), .rst(div_rst), .st_edge(st_div), .div_clk(div_clk));
+
+  // ring_div16 (analog/ring_div16.sp): four toggle stages that en low holds
+  // at 0 and that step at each ring cycle, so the first cycle sets them all
+  // and out rises; out is high for 8 ring cycles of 16. The leaf sits on a
+  // dummy tap (ph1, rising 1/8 of a cycle after ph0); here it steps at
+  // dclk's rise (ph2 inverted, 3/4 of a cycle): a fixed offset of 3/8 of a
+  // ring cycle, which no watchdog figure reads, and no event of its own.
+  logic [3:0] rd16;
+  always @(posedge dclk or negedge en)
+    if (!en) rd16 <= 4'd0;
+    else     rd16 <= rd16 - 4'd1;
+  assign ring_div16 = rd16[3];
 
   // ---- ring cycles a reference cycle: tap edges between sampling instants
   // (in lock they sit T/4 before them, so the count does not jitter) ----

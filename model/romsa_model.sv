@@ -1,8 +1,8 @@
 // romsa_model -- romsa's real-number model: romsa_core (the blocks of
 // analog/romsa_pll.sp as their equations) driven by the control logic
-// romsa_ctrl, as in the macro, and the model's checks. The logic's ring_clk
-// is the core's dclk, the ring's tap that clocks the divider (clk_out is
-// not modelled; it carries the same ring).
+// romsa_ctrl, as in the macro, and the model's checks. The logic's
+// ring_div16 is the core's: the ring's phase divided by 16 (clk_out is not
+// modelled; it carries the same ring).
 // Parameters: +params=FILE (doc/model.md), read at time 0.
 // Plusarg +rnm_no_lock_checks turns off the checks made while locked (for
 // benches that disturb a locked loop on purpose); ref_period_check = 0 (a
@@ -39,7 +39,7 @@ module romsa_model (
   logic [4:0] trim;
   logic [2:0] vsel;
   // ---- from the core ----
-  logic pulse, dclk, ph0, up, dn, fll_active;
+  logic pulse, dclk, ph0, up, dn, fll_active, ring_div16;
   real  vs;
   real  ring_p0 = 0.0;
 
@@ -57,7 +57,7 @@ module romsa_model (
     .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr),
     .en(en), .band(band), .trim(trim), .n(n), .hold(hold), .vsel(vsel),
     .fll_en(fll_en), .div_rst(div_rst), .div_clk(div_clk),
-    .fll_active(fll_active), .ring_clk(dclk), .locked(locked));
+    .fll_active(fll_active), .ring_div16(ring_div16), .locked(locked));
 
   romsa_core u_core (
     .ref_clk(ref_clk), .en(en), .hold(hold), .vsel(vsel), .fll_en(fll_en), .div_rst(div_rst),
@@ -65,7 +65,7 @@ module romsa_model (
     .ring_p0(ring_p0), .st_cross(-1.0), .st_samp(-1.0), .st_vc(0.0), .st_vc1(0.0), .st_vs(0.0),
     .st_div(-1.0), .st_fll(1'b0),
     .div_clk(div_clk), .fll_active(fll_active),
-    .pulse(pulse), .dclk(dclk), .ph0(ph0), .up(up), .dn(dn), .vs(vs),
+    .pulse(pulse), .dclk(dclk), .ring_div16(ring_div16), .ph0(ph0), .up(up), .dn(dn), .vs(vs),
     .phase_err(phase_err), .vc(vc), .freq(freq), .ring_cycles(ring_cycles), .ring_count(ring_count));
 
   // ---- checks ----

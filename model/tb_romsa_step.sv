@@ -57,7 +57,7 @@ module tb_romsa_step;
     .ring_p0(ring_p0), .st_cross(st_cross), .st_samp(st_samp), .st_vc(st_vc), .st_vc1(st_vc1),
     .st_vs(st_vs), .st_div(st_div), .st_fll(st_fll),
     .div_clk(div_clk), .fll_active(fll_active),
-    .pulse(pulse), .dclk(dclk), .ph0(ph0), .up(up), .dn(dn), .vs(vs),
+    .pulse(pulse), .dclk(dclk), .ring_div16(), .ph0(ph0), .up(up), .dn(dn), .vs(vs),
     .phase_err(phase_err), .vc(vc), .freq(freq), .ring_cycles(ring_cycles), .ring_count(ring_count));
 
   // ---- the state's plusargs: every one required, each a plain number ----

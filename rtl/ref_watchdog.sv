@@ -1,30 +1,31 @@
 // Reference watchdog.
 // Every other flop of the logic runs on the reference, so a reference that
 // stops would leave locked high while the ring runs away. We watch it from
-// the ring's side: a divider on ring_clk, which only presetn and en hold in
-// reset (never div_rst), clocks a watchdog that samples a Gray count of
-// reference edges. When the count stands still for QUIET watchdog cycles
-// while armed (a sequence running or locked), trip rises and stays until
-// the count moves again. clear follows trip at once (an asynchronous set:
-// the reference may have stopped) and falls two reference edges after
+// the ring's side: the macro's ring_div16 (the ring divided by 16 in TSPC
+// stages that only the macro's en resets, never div_rst; no standard cell
+// runs at the ring's 12.5 GHz) clocks a watchdog that samples a Gray count
+// of reference edges; its flops are held in reset by presetn or en low and
+// released on ring_div16. When the count stands still for QUIET watchdog
+// cycles while armed (a sequence running or locked), trip rises and stays
+// until the count moves again. clear follows trip at once (an asynchronous
+// set: the reference may have stopped) and falls two reference edges after
 // trip does (a synchronous release); it clears the sequencer and the lock
 // monitor.
-// Sizes: ring_clk / 16 is 4.6 ns a watchdog cycle at 3.5 GHz, so a trip
-// comes about 3 + 8 = 11 cycles, 50 ns, after the last reference edge
-// (70 ns if the ring falls to 2.5 GHz); at the fastest band (about 10 GHz
-// at ff, 12.5 GHz at the window's end) it is 1.3 ns, so a 4.04 ns reference
-// period (1 % slow) spans at most 4 watchdog cycles of the 8. Three Gray
-// bits alias only a whole 8 reference edges a watchdog cycle (a 500 MHz
-// ring), far below any band.
+// Sizes: a watchdog cycle is 16 ring cycles from the macro, 4.6 ns at
+// 3.5 GHz, so a trip comes about 3 + 8 = 11 cycles, 50 ns, after the last
+// reference edge (70 ns if the ring falls to 2.5 GHz); at the fastest band
+// (about 10 GHz at ff, 12.5 GHz at the window's end) it is 1.28 ns, the
+// clock the flow constrains, so a 4.04 ns reference period (1 % slow) spans
+// at most 4 watchdog cycles of the 8. Three Gray bits alias only a whole 8
+// reference edges a watchdog cycle (a 500 MHz ring), far below any band.
 module ref_watchdog #(
-  parameter int DIV_LOG2 = 4,   // ring_clk / 16
-  parameter int QUIET    = 8    // watchdog cycles without a reference edge
+  parameter int QUIET = 8       // watchdog cycles without a reference edge
 ) (
   input  logic pclk,
   input  logic presetn,
   input  logic en,         // macro enable (pclk domain): low holds the ring side
   input  logic arm,        // pclk flop: a sequence running or locked
-  input  logic ring_clk,   // the ring's clock, as clk_out carries it
+  input  logic ring_div16, // the macro's ring / 16 (0.78 GHz at most)
   output logic clear       // to the sequencer and lock monitor: async set, sync release
 );
   // reference domain: edges counted in Gray code
@@ -41,31 +42,21 @@ module ref_watchdog #(
       ref_gray <= ref_bin_next ^ (ref_bin_next >> 1);
     end
 
-  // ring domain: reset asserted with presetn or en low, released on ring_clk
+  // watchdog domain: reset asserted with presetn or en low, released on
+  // ring_div16 through two flops, so every flop below leaves reset a whole
+  // watchdog cycle before its next edge.
   logic       ring_run_n;
-  logic [1:0] ring_rst_sync;
-  logic       ring_rst_n;
+  logic [1:0] wd_rst_sync;
+  logic       wd_rst_n;
 
   assign ring_run_n = presetn && en;
 
-  always_ff @(posedge ring_clk or negedge ring_run_n)
-    if (!ring_run_n) ring_rst_sync <= '0;
-    else             ring_rst_sync <= {ring_rst_sync[0], 1'b1};
+  always_ff @(posedge ring_div16 or negedge ring_run_n)
+    if (!ring_run_n) wd_rst_sync <= '0;
+    else             wd_rst_sync <= {wd_rst_sync[0], 1'b1};
 
-  assign ring_rst_n = ring_rst_sync[1];
+  assign wd_rst_n = wd_rst_sync[1];
 
-  // the divider; constrained at the fastest band (12.5 GHz)
-  logic [DIV_LOG2-1:0] ring_div;
-  logic                wd_clk;
-
-  always_ff @(posedge ring_clk or negedge ring_rst_n)
-    if (!ring_rst_n) ring_div <= '0;
-    else             ring_div <= ring_div + 1'b1;
-
-  assign wd_clk = ring_div[DIV_LOG2-1];
-
-  // watchdog domain. Its reset is released on ring_clk, 2^(DIV_LOG2-1)
-  // ring cycles before wd_clk's first edge: no synchroniser needed there.
   // quiet counts watchdog cycles without a reference edge while armed and
   // stays at QUIET, once there, until the reference moves again.
   logic [2:0] gray_meta, gray_seen, gray_last;
@@ -78,8 +69,8 @@ module ref_watchdog #(
     else if (!arm_wd)             quiet_next = '0;
     else                          quiet_next = quiet + 4'd1;
 
-  always_ff @(posedge wd_clk or negedge ring_rst_n)
-    if (!ring_rst_n) begin
+  always_ff @(posedge ring_div16 or negedge wd_rst_n)
+    if (!wd_rst_n) begin
       gray_meta <= '0;
       gray_seen <= '0;
       gray_last <= '0;

@@ -2,8 +2,8 @@
 // trim (which may move the band found one band slower, and refuses a band it
 // cannot lock in), lock monitor, the divided-clock counter and the reference
 // watchdog. Everything runs on pclk, the 250 MHz reference, except the
-// counter's own div_clk flops and the watchdog's ring side (ring_clk and
-// ring_clk / 16). Into pclk cross: the divided count (Gray code, two flops,
+// counter's own div_clk flops and the watchdog's ring side (on ring_div16,
+// the macro's ring / 16). Into pclk cross: the divided count (Gray code, two flops,
 // in div_count), fll_active (two flops, in lock_mon), div_clk's reset, which
 // is a pclk flop whose release the divider itself makes safe, and the
 // watchdog's clear (set at once, released on two pclk edges). Out of pclk
@@ -45,7 +45,7 @@ module romsa_ctrl #(
   output logic        div_rst,
   input  logic        div_clk,
   input  logic        fll_active,
-  input  logic        ring_clk,
+  input  logic        ring_div16,
   output logic        locked
 );
   // reference cycles a trim window counts, and a band search step (div_count):
@@ -96,7 +96,7 @@ module romsa_ctrl #(
   );
 
   ref_watchdog u_watch (
-    .pclk, .presetn, .en, .arm(active), .ring_clk, .clear
+    .pclk, .presetn, .en, .arm(active), .ring_div16, .clear
   );
 
   band_search u_band (

@@ -4,6 +4,10 @@ Made-up waveforms: a 4 GHz clock with 10 ps edges, a reset released near a
 clock rising edge, and a div_clk whose rises are placed by hand. A divider
 that counts N is right; one that counts N + 1, or whose edge comes from the
 clock's falling edge, is wrong; a waveform without a release fails.
+ring_div16's count: a 12.5 GHz clock, en raised between two clock rises and
+out's rises placed by hand (a right /16, released with the clock high or low;
+a /8; a /32; a missing rise; an extra rise; a late start; a flat out); a
+missing trace, unequal traces, no en rise or too short a run fail.
 """
 import sys
 import unittest
@@ -121,6 +125,137 @@ class Delays(unittest.TestCase):
         out = square(t, np.arange(12) * T + T / 2 + 40e-12 - EDGE / 2, T / 2)
         with self.assertRaises(ValueError):
             divider.buffer_figures(t[t > T], cml[t > T], out[t > T], VDD, T)
+
+
+T16 = 80e-12                   # 12.5 GHz, the window's end
+LAT16 = 95e-12                 # launching edge to out's rise: over a period
+
+
+def waves16(ratio=16, cycles=110, t_en=2.4 * T16, drop=(), add=(), start_extra=0,
+            on_en=False, flat=False):
+    """t, clk, out, en for ring_div16: clk rising crossings at k T16, en
+    rising through VDD/2 at T_EN, out rising LAT16 after the launching
+    event: the first clk rise after en (or en itself with ON_EN, a first
+    stage released while clk is high), then every RATIO clk rises; DROP
+    removes the rises of those indices, ADD puts rises at those clk
+    periods after the first launch; START_EXTRA delays the first launch by
+    that many periods; FLAT leaves out low."""
+    t = np.arange(0, cycles * T16, STEP)
+    clk = square(t, np.arange(cycles) * T16 - EDGE / 2, T16 / 2)
+    en = VDD * np.clip((t - t_en + EDGE / 2) / EDGE, 0, 1)
+    k1 = int(np.ceil(t_en / T16))                    # first clk rise after en
+    first = (t_en - k1 * T16 if on_en else 0.0) + (k1 + start_extra) * T16
+    launches = [first] + [(k1 + start_extra + j * ratio) * T16 for j in range(1, cycles // ratio + 1)]
+    launches = [x for i, x in enumerate(launches) if i not in drop]
+    launches += [(k1 + a) * T16 for a in add]
+    launches = [x for x in launches if x + LAT16 < (cycles - 1) * T16]
+    out = np.zeros_like(t) if flat else square(t, [x + LAT16 - EDGE / 2 for x in sorted(launches)],
+                                               3 * T16)
+    return t, clk, out, en
+
+
+class Div16Errors(unittest.TestCase):
+    def test_right_divide_by_16_has_no_error(self):
+        for on_en in (False, True):
+            for t_en in (2.1 * T16, 2.4 * T16, 2.9 * T16):
+                t, clk, out, en = waves16(t_en=t_en, on_en=on_en)
+                err, dr, n = divider.div16_errors(t, clk, out, en, VDD)
+                self.assertEqual(err, 0, (on_en, t_en))
+                self.assertEqual(dr.size, 7)
+                self.assertGreaterEqual(n, 2 * 16 + divider.DIV16_LAG)
+
+    def test_divide_by_8_counts_every_extra_rise(self):
+        t, clk, out, en = waves16(ratio=8)
+        err, dr, _ = divider.div16_errors(t, clk, out, en, VDD)
+        # 13 rises judged: the second anchors the grid, so the 7 on the
+        # first's places are extra, and the place 16 before the anchor
+        # (inside the start window) is missing: 8
+        self.assertEqual(err, 8)
+        self.assertEqual(dr.size, 13)
+
+    def test_divide_by_32_counts_every_missing_rise(self):
+        t, clk, out, en = waves16(ratio=32)
+        err, dr, _ = divider.div16_errors(t, clk, out, en, VDD)
+        self.assertEqual((err, dr.size), (3, 4))
+
+    def test_one_missing_rise_is_one_error(self):
+        for k in (1, 3, 5):
+            t, clk, out, en = waves16(drop=(k,))
+            err, dr, _ = divider.div16_errors(t, clk, out, en, VDD)
+            self.assertEqual(err, 1, k)
+            self.assertEqual(dr.size, 6)
+
+    def test_one_extra_rise_is_one_error(self):
+        t, clk, out, en = waves16(add=(40,))
+        err, _, _ = divider.div16_errors(t, clk, out, en, VDD)
+        self.assertEqual(err, 1)
+
+    def test_late_start_misses_its_first_rise(self):
+        t, clk, out, en = waves16(start_extra=16)
+        err, _, _ = divider.div16_errors(t, clk, out, en, VDD)
+        self.assertEqual(err, 1)
+
+    def test_flat_out_misses_every_rise(self):
+        t, clk, out, en = waves16(flat=True)
+        err, dr, _ = divider.div16_errors(t, clk, out, en, VDD)
+        self.assertEqual(dr.size, 0)
+        self.assertEqual(err, 7)
+
+    def test_missing_or_garbled_trace_fails(self):
+        t, clk, out, en = waves16()
+        with self.assertRaisesRegex(ValueError, "no out trace"):
+            divider.div16_errors(t, clk, None, en, VDD)
+        with self.assertRaisesRegex(ValueError, "no clk trace"):
+            divider.div16_errors(t, np.array([]), out, en, VDD)
+        with self.assertRaisesRegex(ValueError, "unequal length"):
+            divider.div16_errors(t, clk, out[:-5], en, VDD)
+        with self.assertRaisesRegex(ValueError, "en does not rise"):
+            divider.div16_errors(t, clk, out, np.zeros_like(t), VDD)
+        t, clk, out, en = waves16(cycles=30)
+        with self.assertRaisesRegex(ValueError, "clk rises after en"):
+            divider.div16_errors(t, clk, out, en, VDD)
+
+
+ROMSA_PLL = Path(__file__).resolve().parent.parent / "analog" / "romsa_pll.sp"
+
+
+class ClkOutLoad(unittest.TestCase):
+    """clk_out is judged into the user's 30 fF only (the divider bench's
+    clk_out copy): in romsa_pll nothing but its cml2cmos, Xbout, and the pin
+    may be on it."""
+
+    def users(self, text):
+        return divider.net_users(text, "romsa_pll", "clk_out")
+
+    def test_romsa_pll_has_only_the_output_buffer_on_clk_out(self):
+        users = self.users(ROMSA_PLL.read_text())
+        self.assertEqual([(u[0], u[2]) for u in users], [("xbout", "cml2cmos")])
+        self.assertEqual(users[0][1][2], "clk_out")      # its output, not an input
+
+    def test_known_answers(self):
+        pll = """* a test macro
+.subckt romsa_pll ref en clk_out
++ ring_div16 vdd vss
+Xbout ph0p ph0n clk_out vdd vss cml2cmos
+Xbd1  ph1p ph1n tap1 vdd vss cml2cmos
+* Xd16 clk_out en ring_div16 vdd vss ring_div16
+.ends
+"""
+        self.assertEqual([u[0] for u in self.users(pll)], ["xbout"])
+        extra = pll.replace("Xbd1  ph1p ph1n tap1", "Xd16 clk_out\n+ en ring_div16 vdd vss ring_div16\nXbd1  ph1p ph1n tap1")
+        self.assertEqual([u[0] for u in self.users(extra)], ["xbout", "xd16"])
+        cap = pll.replace(".ends", "Cx CLK_OUT vss {1f*cap_scale}\n.ends")
+        self.assertEqual([u[0] for u in self.users(cap)], ["xbout", "cx"])
+        fet = pll.replace(".ends", "Nx q clk_out vss vss nmos_lvt l=20n nfin=1\n.ends")
+        self.assertEqual([u[0] for u in self.users(fet)], ["xbout", "nx"])
+
+    def test_garbled_netlist_fails(self):
+        with self.assertRaisesRegex(ValueError, "no subcircuit romsa_pll"):
+            self.users("* empty\n")
+        with self.assertRaisesRegex(ValueError, "not a pin"):
+            self.users(".subckt romsa_pll ref en vdd vss\nXbout a b clk_out vdd vss cml2cmos\n.ends\n")
+        with self.assertRaisesRegex(ValueError, "cannot read"):
+            self.users(".subckt romsa_pll clk_out vdd vss\nEx clk_out 0 a 0 1\n.ends\n")
 
 
 class Fill(unittest.TestCase):

@@ -16,7 +16,7 @@ module ctrl_standin_tb;
   logic [7:0]  paddr = '0;
   logic [31:0] pwdata = '0, prdata;
   logic        pready, pslverr;
-  logic        en, hold, fll_en, div_rst, div_clk, fll_active, locked, ring_clk;
+  logic        en, hold, fll_en, div_rst, div_clk, fll_active, locked, ring_div16;
   logic [4:0]  band, n;
   logic [4:0]  trim;
   logic [2:0]  vsel;
@@ -37,7 +37,7 @@ module ctrl_standin_tb;
 
   pll_standin pll (
     .ref_clk(pclk), .en, .band, .trim, .n, .hold, .vsel, .fll_en, .div_rst,
-    .div_clk, .fll_active(pll_fll_active), .ring_clk
+    .div_clk, .fll_active(pll_fll_active), .ring_div16
   );
 
   int failures = 0;

@@ -15,7 +15,7 @@ module pll_standin (
   input  logic       div_rst,
   output logic       div_clk,
   output logic       fll_active,
-  output logic       ring_clk
+  output logic       ring_div16
 );
   // ring: bands geometric from 7 GHz (band 0) down to 2.2 GHz (band 31)
   real f_top     = 7.0e9;
@@ -133,16 +133,18 @@ module pll_standin (
     end
   endtask
 
-  // the ring's clock (clk_out), at the frequency of the moment
+  // the macro's ring_div16: the ring at the frequency of the moment,
+  // divided by 16, held low while en is low
   initial begin
     real f;
-    ring_clk = 1'b0;
+    ring_div16 = 1'b0;
     forever begin
       f = ring_freq();
-      if (f > 0.0) begin
-        #(0.5e9 / f);
-        ring_clk = ~ring_clk;
+      if (en === 1'b1 && f > 0.0) begin
+        #(8.0e9 / f);
+        ring_div16 = en === 1'b1 ? ~ring_div16 : 1'b0;
       end else begin
+        ring_div16 = 1'b0;
         #(STEP);
       end
     end

@@ -5,7 +5,7 @@
 // asserted between clock edges.
 module reset_tb;
   logic        pclk = 1'b0, presetn = 1'b1;
-  logic        psel, penable, pwrite, div_clk, fll_active, ring_clk;
+  logic        psel, penable, pwrite, div_clk, fll_active, ring_div16;
   logic [7:0]  paddr;
   logic [31:0] pwdata, prdata;
   logic        pready, pslverr, en, hold, fll_en, div_rst, locked;
@@ -60,12 +60,13 @@ module reset_tb;
     fll_active = $urandom_range(0, 1);
   end
 
-  // the ring's clock, 0.1 to 0.3 ns a half period
+  // the macro's ring_div16, 0.64 to 4.8 ns a half period (a ring of 12.5
+  // down to 1.67 GHz)
   initial begin
-    ring_clk = 1'b0;
+    ring_div16 = 1'b0;
     while (running) begin
-      #($urandom_range(100, 300) / 1000.0);
-      ring_clk = ~ring_clk;
+      #($urandom_range(640, 4800) / 1000.0);
+      ring_div16 = ~ring_div16;
     end
   end
 

@@ -53,6 +53,10 @@ The reset is retimed on the falling edge of clk (a flop on clkb), so the 2/3 cel
 
 The ratio is N = n[4:0]; any code 8..31 divides by itself and 0..7 divide by N + 8. Four div23 cells in a Vaucher chain (16..31) with range extension on the third cell (8..15) by div_ctl. div_clk rises one flop delay after a clk rising edge, once every N clk cycles; after rst falls, the first rise comes on the N-th clk rising edge that follows the first clk falling edge after the release. It is a parent and only wires its leaves, four div23 cells and one div_ctl.
 
+## ring_div16
+
+The watchdog's clock: the ring's CMOS tap divided by 16, out = q4 through two inverters. Four TSPC toggle stages (the 9-transistor flop with q fed back to d, q = ~d sampled at each clock rise), each clocked by the q of the one before; the first runs at the ring's clock (up to 12.5 GHz at ff's window end) and is sized as div23, the others at 1 fin (2 for the series PMOS). en low (the macro's en, never div_rst) blocks each q's pull-up and pulls q to 0, so every stage but the first sits in its precharge phase and no node floats; the first clock rise after en (or en itself, released while clk is high) sets every stage and out rises, then once every 16 clock rises. A stage-3 output is dynamic while its clock is low. romsa_pll hangs it on the ph1 dummy buffer's output, so the ring's and the divider's loads stay as they were and clk_out carries only its 30 fF. 50 FinFETs.
+
 ## delay_cell
 
 A fast and a slow NMOS pair share the resistive loads RLp and RLn. The fast pair is driven by inp and inn directly, and the slow pair by a copy of them delayed by an RC low-pass (Rgp and Rgn into the slow gates, which carry their own band capacitors so that the delay tracks the band, tau_g about 0.13 of the load's R*C in every band), so its output current lags. The control Vc = vcp - vcn steers a fixed total tail current between the two pairs, and the settled swing is the whole tail current times RL whatever the control. Vc > 0 puts more current in the fast pair and the ring runs faster.

@@ -27,6 +27,7 @@ what it leaves open. A block that must differ says so in `doc/notes/`.
 | up, dn | CMOS pulses from pfd_dz | up = divided clock late: raise Vc (faster) |
 | ioutp, ioutn (gm) | currents into vcp, vcn | inp − inn > 0 drives current into ioutp and out of ioutn (raises Vc) |
 | div_clk | CMOS | its rising edge is the timing edge, one every N clk cycles |
+| ring_div16 | CMOS, low while en is low | the ring divided by 16 (about 0.09 to 0.78 GHz over the bands and corners): rises at the first ring cycle after en, then once every 16; the watchdog's clock |
 
 The loop's sign is set in `loop_core.sp` by which side of ph0
 feeds the sampler's inp, not inside the blocks.
@@ -48,6 +49,8 @@ feeds the sampler's inp, not inside the blocks.
 | div23 | (its own; see the file) |
 | divider | clk n4 n3 n2 n1 n0 rst div_clk vdd vss |
 | cml2cmos | inp inn out vdd vss |
+| ring_div16 | clk en out vdd vss (clk: a cml2cmos output; en: the macro's en, its only reset) |
+| romsa_pll | ref en band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 n4 n3 n2 n1 n0 hold vsel2 vsel1 vsel0 fll_en div_rst clk_out div_clk fll_active ring_div16 vdd vss (ring_div16 from the ph1 dummy buffer's output; only the output buffer is on clk_out) |
 
 ## Running a bench outside signoff
 Benches are command benches: they read `$SIGNOFF_HEADER` (models, `.temp`,
@@ -60,7 +63,7 @@ that did not reach its end marker.
 Top module `romsa_ctrl`. It runs on `pclk`, which the system ties to the
 250 MHz reference (the logic runs on reference edges), plus two clocks of
 its own: the divided clock's counter, and the reference watchdog on the
-ring's clock (`ring_clk`, divided by 16). Ports:
+macro's `ring_div16` (the ring divided by 16 in the macro). Ports:
 
 | port | dir | width | meaning |
 |---|---|---|---|
@@ -77,7 +80,7 @@ ring's clock (`ring_clk`, divided by 16). Ports:
 | fll_en, div_rst | out | 1 | FLL enable; divider reset (active high); reset 0, 1 |
 | div_clk | in | 1 | divided clock, its own domain (counted in Gray code) |
 | fll_active | in | 1 | the PFD's qualified-pulse flag (synchronised) |
-| ring_clk | in | 1 | the ring's clock as the macro's clk_out carries it (3.5 to 12.5 GHz); only the watchdog's divider runs on it |
+| ring_div16 | in | 1 | the macro's ring_div16: the ring / 16, at most 0.78 GHz (12.5 GHz at ff's window end); only the watchdog runs on it. The flow constrains it as a clock of 1.28 ns (12.5 GHz / 16), asynchronous to pclk and div_clk |
 | locked | out | 1 | STATUS.locked |
 
 `vsel[2:0]`, the preset ladder (loop_filter: a resistor string, so each
@@ -146,8 +149,10 @@ until the next start; NDIV, BAND and TRIM are writable again.
 
 Reference watchdog (rtl/ref_watchdog.sv, CR-7). Every other flop of the
 logic runs on the reference, so a stopped reference is seen from the ring's
-side: ring_clk divided by 16 (reset only by presetn or en low, never by
-div_rst) clocks a watchdog that samples a 3-bit Gray count of reference
+side: the macro's ring_div16, the ring divided by 16 in TSPC stages that
+only the macro's en resets (no standard cell runs at the ring's 12.5 GHz),
+clocks a watchdog, held in reset by presetn or en low and released on
+ring_div16 through two flops, that samples a 3-bit Gray count of reference
 edges through two flops. While a sequence runs or the loop is locked, 8
 watchdog cycles without a change trip it. The trip clears at once, without
 a reference edge, the sequencer (to IDLE: busy low, the ACQUIRE wait gone,
@@ -155,12 +160,13 @@ hold = 1 so the loop opens at the ladder step vsel holds, fll_en = 0) and
 the lock monitor (locked and its quiet count to 0); en and n stay. It is
 released two reference edges after the reference moves again, and sets
 STATUS.ref_lost on those edges; with auto-relock the sequence then reruns.
-A watchdog cycle is 4.6 ns at 3.5 GHz, so locked falls about 11 cycles,
+A watchdog cycle is 16 ring cycles, 4.6 ns at 3.5 GHz, so locked falls about 11 cycles,
 50 ns, after the last reference edge (100 ns allowed; in the logic bench,
 tt fit, N = 16, about 4 GHz, 42.4 to 43.2 ns: `signoff sim
 signoff/romsa.toml logic -j 1`, 2026-12-22 03:39 UTC); at the fastest
-band (12.5 GHz at ff's window end) it is 1.3 ns, so a reference period 1 %
-long spans at most 4 of the 8. It does not trip at start-up (armed by the
+band (12.5 GHz at ff's window end) it is 1.28 ns, the clock the flow
+constrains for ring_div16, so a reference period 1 % long spans at most 4
+of the 8. It does not trip at start-up (armed by the
 sequence), in IDLE, with the divider held (it does not use div_clk), or
 with the reference 1 % slow or fast (the logic bench's cases).
 
