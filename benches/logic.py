@@ -10,8 +10,11 @@ ring is scaled so that the band above the one the search ends on locks near
 mid (the logic must move to it) or past the search's resolution (it must
 not); then, on the given file at N = 16, a manual band whose lock control
 lies past +dV (refused with band_fail) and one within the trim points (it
-locks); the logic's reset test runs in Icarus.  We print every check as a comment and the figure
-`failures = K`.  A build that fails, a missing file, or a run that stops or
+locks); the logic's reset test runs in Icarus.  We print every check as a comment, the
+figure `failures = K`, and `watchdog_clear_ns`, the longest time from the
+reference's last edge to locked and busy low over the stopped-reference
+cases (the watchdog on the macro's ring_div16; their checks allow 100 ns,
+about 45 is the design's).  A build that fails, a missing file, or a run that stops or
 prints no summary exits non-zero with no figure.
 
     python3 benches/logic.py [--params FILE] [--work DIR]
@@ -74,6 +77,8 @@ RUN_TIMEOUT_S = 300
 
 RUN_LINE = re.compile(r"^LOGIC_RUN (\S+) checks=(\d+) failures=(\d+) model_errors=(\d+)", re.M)
 FAILURES_LINE = re.compile(r"^failures = (\d+)\s*$", re.M)
+# the stopped-reference cases' checks (benches/logic/tb_romsa_logic.sv)
+CLEAR_LINE = re.compile(r"^# \S+\s+ref_stop_\w+: .* low (-?[\d.]+) ns after (?:its|the) last edge", re.M)
 
 
 class CannotRun(RuntimeError):
@@ -351,6 +356,7 @@ def main(argv):
                  ["+run=band_manual", f"+n={MANUAL_N}", f"+far={far}", f"+near={near}", f"+want_code={MIDDLE_CODE}"]))
 
     checks = failures = 0
+    printed = []
     print(f"# parameters {params}")
     for label, make_file, plusargs in runs:
         file = make_file()
@@ -359,7 +365,9 @@ def main(argv):
         failures += f
         print(f"# run {label} on {file.name}: {c} checks, {f} failed")
         for line in lines:
-            print(line if line.startswith("#") else f"# {line}")
+            printed.append(line if line.startswith("#") else f"# {line}")
+            print(printed[-1])
+    clear_ns = watchdog_clear_ns("\n".join(printed))
 
     reset_checks, f, lines = reset_test(work)
     failures += f
@@ -370,12 +378,27 @@ def main(argv):
     print(f"# {checks} checks around the model, {reset_checks} in the reset test; "
           f"wall time {time.monotonic() - wall0:.0f} s")
     print(f"failures = {failures}")
+    print(f"watchdog_clear_ns = {clear_ns:.1f}")
     return 0
 
 
+def watchdog_clear_ns(text):
+    """The longest time (ns) from the reference's last edge to locked and
+    busy low over the stopped-reference cases' lines in TEXT; a case that
+    never cleared (-1) counts as infinite. No such line is an error."""
+    found = [float(x) for x in CLEAR_LINE.findall(text)]
+    if not found:
+        raise CannotRun("no stopped-reference case printed its time to clear")
+    return max(float("inf") if x < 0 else x for x in found)
+
+
 if __name__ == "__main__":
+    from lib.ngspice import cpu_seconds
     try:
         sys.exit(main(sys.argv[1:]))
     except CannotRun as err:
         print(f"logic bench cannot run: {err}", file=sys.stderr)
         sys.exit(2)
+    finally:
+        print(f"# cpu: {cpu_seconds():.1f} s user + system, this bench and its simulations",
+              flush=True)

@@ -104,6 +104,18 @@ class LogicBenches(unittest.TestCase):
                                 [BENCH / "pll_standin.sv", BENCH / "ctrl_standin_tb.sv"])
         self.assertGreater(failures, 0, "the stand-in bench missed a watchdog that never trips")
 
+    def test_standin_catches_a_watchdog_that_divides_ring_div16_again(self):
+        failures = self.planted(
+            "ref_watchdog.sv",
+            "  always_ff @(posedge ring_div16 or negedge wd_rst_n)\n    if (!wd_rst_n) begin",
+            "  logic [3:0] again;\n"
+            "  always_ff @(posedge ring_div16 or negedge wd_rst_n)\n"
+            "    if (!wd_rst_n) again <= '0; else again <= again + 4'd1;\n"
+            "  always_ff @(posedge again[3] or negedge wd_rst_n)\n    if (!wd_rst_n) begin",
+            "the watchdog divides the macro's ring_div16 by 16 once more",
+            [BENCH / "pll_standin.sv", BENCH / "ctrl_standin_tb.sv"])
+        self.assertGreater(failures, 0, "the stand-in bench missed a watchdog 16 times slow")
+
     def test_standin_catches_no_acquire_timeout(self):
         failures = self.planted("seq.sv", "assign timed_out = state == ACQUIRE && acquire_time == ACQUIRE_LAST;",
                                 "assign timed_out = 1'b0;", "ACQUIRE never times out",
@@ -247,6 +259,24 @@ class LogicBenchScript(unittest.TestCase):
                    "--work", str(self.folder / "work")])
         self.assertNotEqual(res.returncode, 0)
         self.assertNotRegex(res.stdout, r"(?m)^failures = ")
+
+    def test_watchdog_clear_known_answer(self):
+        lines = [
+            "# ok    ref_stop_locked: reference stopped 1 us: locked and busy low 44.5 ns after its last edge (at most 100), loop held open",
+            "# ok    ref_stop_locked: reference back: STATUS 0x20 (ref_lost, not locked)",
+            "# FAIL  ref_stop_search: stopped in the band search, divider held 1: busy low 81.0 ns after the last edge",
+            "# ok    ref_period_x1.01: reference period x1.01 for 500 cycles: no trip, STATUS 0x00",
+        ]
+        clear = self.bench.watchdog_clear_ns
+        self.assertEqual(clear("\n".join(lines)), 81.0)
+        self.assertEqual(clear("\n".join(reversed(lines))), 81.0)
+        self.assertEqual(clear(lines[0]), 44.5)
+        never = lines[0].replace("44.5", "-1.0")
+        self.assertEqual(clear("\n".join([lines[2], never])), float("inf"))
+        with self.assertRaisesRegex(self.bench.CannotRun, "no stopped-reference case"):
+            clear("\n".join(lines[1:2] + lines[3:]))
+        with self.assertRaisesRegex(self.bench.CannotRun, "no stopped-reference case"):
+            clear(lines[0].replace(" ns after", " after"))
 
 
 if __name__ == "__main__":
