@@ -162,8 +162,9 @@ released two reference edges after the reference moves again, and sets
 STATUS.ref_lost on those edges; with auto-relock the sequence then reruns.
 A watchdog cycle is 16 ring cycles, 4.6 ns at 3.5 GHz, so locked falls about 11 cycles,
 50 ns, after the last reference edge (100 ns allowed; in the logic bench,
-tt fit, N = 16, about 4 GHz, 42.4 to 43.2 ns: `signoff sim
-signoff/romsa.toml logic -j 1`, 2026-12-22 03:39 UTC); at the fastest
+tt fit, N = 16, about 4 GHz, 41.0 to 44.5 ns, its figure
+watchdog_clear_ns: `signoff sim signoff/romsa.toml logic`, 2026-12-23
+02:00 UTC); at the fastest
 band (12.5 GHz at ff's window end) it is 1.28 ns, the clock the flow
 constrains for ring_div16, so a reference period 1 % long spans at most 4
 of the 8. It does not trip at start-up (armed by the

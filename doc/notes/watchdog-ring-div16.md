@@ -51,16 +51,25 @@ figure div16_errors_fast, row div16_count_fast (max 0):
 |---|---|---|---|---|---|---|
 | tt (01:54 to 01:58 UTC) | 8.7171 | 0 | 7 (101) | 0.0087 | 128.2 | 4.2, 3.4 |
 | ss (01:54 to 01:59 UTC) | 6.4376 | 0 | 7 (101) | 0.0060 | 155.2 | 4.7, 3.8 |
-| ff | see below | | | | | |
+| ff (01:59 to 02:03 UTC) | 12.4186 | 0 | 7 (101) | 0.0137 | 220.0 | 4.0, 5.0 |
 
-Every other figure of the divider bench at tt and ss equals run C14's. The
-case alone costs about 10 s of CPU (a hand run of it at ff, 12.42 GHz,
-1 ps step: 10.3 s); the rest of the bench's CPU is the same runs as C14's,
-on a machine shared by five benches at a time.
+Every other figure of the divider bench at every corner equals run C14's.
+C14 printed no CPU line, so its wall minutes stand beside; the case alone
+costs about 10 s of CPU a corner (a hand run of it at ff, 12.42 GHz, where
+the 2 ps step collapses and it runs again at 1 ps: 10.3 s); the rest of
+the bench's CPU is the same runs as C14's, on a machine shared by five
+benches at a time.
+
+Margin, by hand runs of the same case with the fast point's swing
+(2026-12-23 02:11 UTC): 0 errors at 15 GHz at ff (1.21 times the top
+clock) and at 8.5 GHz at ss (1.32 times). A copy of the leaf whose output
+follows the third stage (a divide by 8, a deliberate test bug in an export
+of the commit, not in the project) gives div16_errors_fast = 8 at tt.
 
 At the slowest bands, where a TSPC stage's dynamic node holds longest,
 hand runs of the same case (`python3 tools/handrun.py divider C --command
-...`, 2026-12-23 01:53 UTC): ss at 1.424 GHz (125 C, the window's low end
+CMD`, CMD a short script outside the project that calls the bench's
+case_div16 at a given clock and swing; 2026-12-23 01:53 UTC): ss at 1.424 GHz (125 C, the window's low end
 at ss) and ff at 2.855 GHz gave 0 errors over 101 clock rises. These are
 not in the bench.
 
@@ -69,7 +78,11 @@ Logic bench, `signoff sim signoff/romsa.toml logic --out build/s/logic`
 around the model, 28360 in the reset test); the stopped-reference cases
 clear locked and busy 44.5 (locked, no relock), 44.5 (auto-relock) and
 41.0 ns (in the band search) after the reference's last edge (C14: 42.7,
-42.4, 43.2), printed as watchdog_clear_ns = 44.5; CPU 1.8 s.
+42.4, 43.2, in the same order), printed as watchdog_clear_ns = 44.5; CPU
+1.8 s.
+
+Unit tests, `python3 -m unittest discover -s tests -p 'test_*.py'`
+(2026-12-23 02:03 to 02:07 UTC): 308 tests, OK.
 
 The stand-in bench and the reset test (Icarus) pass on the new port; a
 planted copy of the watchdog that divides ring_div16 by 16 once more fails
