@@ -81,6 +81,19 @@ clear locked and busy 44.5 (locked, no relock), 44.5 (auto-relock) and
 42.4, 43.2, in the same order), printed as watchdog_clear_ns = 44.5; CPU
 1.8 s.
 
+The model's lock on run C14's own model-bench fits (romsa_C.params in
+C14's model folders) at N = 14..18, every corner, through model/sim.py's
+lock on the new build (2026-12-23 02:12 UTC): the 15 lock times, bands
+and trim codes equal C14's model bench's to the printed digit (tt 2.426,
+2.23, 2.298, 1.99, 2.374 us; the watchdog never trips in a cold start).
+
+Loads: the dummy buffer's input is AC-coupled through 2 fF and three
+inverter stages stand between it and its output, so the ring's phase sees
+the same input whether the output drives nothing, ring_div16's first stage
+or clk_out's 30 fF (the clk_out buffer's input, 30 fF on its output:
+0.597 fF at tt in the divider bench above). The settling run's deck (the
+loop bench's loop_fit.sp) still leaves Xbd1's output unloaded.
+
 Unit tests, `python3 -m unittest discover -s tests -p 'test_*.py'`
 (2026-12-23 02:03 to 02:07 UTC): 308 tests, OK.
 
