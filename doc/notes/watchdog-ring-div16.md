@@ -83,7 +83,7 @@ clear locked and busy 44.5 (locked, no relock), 44.5 (auto-relock) and
 
 The model's lock on run C14's own model-bench fits (romsa_C.params in
 C14's model folders) at N = 14..18, every corner, through model/sim.py's
-lock on the new build (2026-12-23 02:12 UTC): the 15 lock times, bands
+lock on the new build (2026-12-23 02:11 UTC): the 15 lock times, bands
 and trim codes equal C14's model bench's to the printed digit (tt 2.426,
 2.23, 2.298, 1.99, 2.374 us; the watchdog never trips in a cold start).
 
