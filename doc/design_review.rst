@@ -415,7 +415,8 @@ Figures are of run C11, the whole sign-off on a clean clone (README; run C12 on 
    * - CR-7
      - A stopped reference leaves ``locked`` high.
      - high
-     - A watchdog on ring_clk / 16 (a divider only presetn and en hold)
+     - A watchdog on the ring / 16 (since RV-1 the macro's ring_div16,
+       which only en holds; before it a divider in the logic)
        counts reference edges in 3-bit Gray code; 8 quiet cycles clear
        locked, the quiet count and the sequence at once and set the sticky
        ``ref_lost``; with auto-relock the sequence reruns when the
@@ -576,9 +577,15 @@ Review of the corners' landing
      - high
      - A leaf ring_div16 in the macro, its output a pin; the watchdog on
        that pin.
-     - Divider bench count of ring_div16 at every corner; the logic
-       bench's stopped-reference case.
-     - Not built (key ``watchdog_clock``).
+     - Own row ``div16_count_fast`` (the divider bench counts ring_div16
+       behind a cml2cmos at its fastest point, band 0 at the control's
+       high end, every corner); the logic bench's stopped-reference case;
+       a unit test that nothing but the output buffer is on clk_out.
+     - Built (analog/ring_div16.sp, 50 FinFETs, on the ph1 dummy tap,
+       doc/notes/watchdog-ring-div16.md): div16_errors_fast 0 at tt / ss /
+       ff (8.717 / 6.438 / 12.419 GHz; single divider runs, 2026-12-23
+       01:54 to 02:03 UTC); the stopped reference clears locked in 44.5 ns
+       at most (logic bench, 02:00 UTC).
    * - RV-2
      - static_phase is judged with the gm held at 0 and +-0.12 V, short
        of where the loop locks at ss (about -0.19 V after a skipped move).

@@ -18,9 +18,11 @@ signoff/romsa.toml`); only a last line of `SIGNOFF PASS` is signed off.
            │        divider (TSPC 2/3 chain with range extension)   ▼
            │          ▲ cml2cmos (tap: phase 6 of 8)                ring: 4 × delay_cell,
            │          └──────────────────────────────────────────── band[4:0], vcp/vcn
-           │                                                        └─► cml2cmos ─► clk_out, 30 fF
+           │                                                        ├─► cml2cmos ─► clk_out, 30 fF
+           │                                                        └─► cml2cmos (ph1 dummy) ─► ring_div16 (÷16, en) ─► pin ring_div16
            ▼
  control logic (rtl/, ref domain): sequencer · band search · gm trim · lock monitor · APB
+ reference watchdog (rtl/): clocked by the macro's ring_div16 (≤ 0.78 GHz; the flow's clock 1.28 ns)
  cgm_bias: constant-gm current for the gm's bias line
  swing_bias: I = k·VDD/R for the ring tails
 ```
@@ -53,8 +55,8 @@ control lies past the trim points is refused with band_fail (past +dV in the
 automatic path, past either with BAND manual); ACQUIRE gives up after 702
 cycles with the sticky acquire_fail; a loss of lock (the PFD active in 4 of
 8 cycles) clears locked and, with auto-relock, reruns the sequence. A
-watchdog clocked from the ring (clk_out / 16, which the reference domain
-cannot hold in reset) clears locked within about 45 ns when the reference
+watchdog clocked from the ring (the macro's ring_div16, the ring divided by
+16 in TSPC stages, which the reference domain cannot hold in reset) clears locked within about 45 ns when the reference
 stops and sets the sticky ref_lost. NDIV and CTRL's manual bits are taken
 only by a new start. Its ports, registers and timing are in
 `doc/interfaces.md`. The real-number model (`model/`, one module a block,

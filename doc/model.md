@@ -294,9 +294,10 @@ bench's build.stamp), stops them with that reason and the command. With
 `ROMSA_MODEL_BUILD=workdir` each workdir builds its own (the unit tests,
 in their temporary folders, and `python3 model/sim.py PARAMS`).
 
-The logic's ring_clk (the reference watchdog's clock) is romsa_core's dclk,
-the ring's tap that clocks the divider: clk_out is not modelled, and it
-carries the same ring. romsa_model's `ref_period_check` (a bit a bench may
+The logic's ring_div16 (the reference watchdog's clock) is romsa_core's
+ring_div16: the ring's tap edges divided by 16, held at 0 while en is low,
+as analog/ring_div16.sp does on the ph1 dummy tap (a fixed 3/8-cycle
+offset); clk_out is not modelled. romsa_model's `ref_period_check` (a bit a bench may
 clear) turns off the reference-period check, for a bench that runs the
 reference off 250 MHz on purpose.
 
