@@ -116,7 +116,8 @@ def ring_bands(header, netlist, folder):
     the ring's per-side peak-to-peak swing at the N = 16 band, read after
     SWING_SKIP + 1 periods.  Returns ({N: band}, swing in V)."""
     work = Path(folder) / "tune"
-    win, f_at, _ = ringtune.band_finder(header, netlist, folder)
+    # each run sized from the bands measured before it (the same readings)
+    win, f_at, _ = ringtune.band_finder(header, netlist, folder, hinted=True)
 
     bands = {}
     for n in N_LIST:
@@ -124,8 +125,10 @@ def ring_bands(header, netlist, folder):
             bands[n], _ = ringtune.nearest_band(f_at, n * 1e12 / T_REF_PS)
         except ValueError as err:
             raise SimError(f"ring tune for N = {n}: {err}")
-    row = ringtune.tune(header, netlist, work, bands=[bands[16]], vcs=(0.0,),
-                        name="tune_swing", vcm=win, skip=SWING_SKIP)[0]
+    b16 = bands[16]
+    row = ringtune.tune(header, netlist, work, bands=[b16], vcs=(0.0,), name="tune_swing",
+                        vcm=win, skip=SWING_SKIP,
+                        period_hint={0.0: ringtune.band_hint({b16: f_at(b16)}, b16)})[0]
     swing = (row["swing_p_mv"] + row["swing_n_mv"]) / 2e3
     print(f"# tune: band {bands[16]} swing {row['swing_p_mv']:.1f} / {row['swing_n_mv']:.1f} mV "
           f"a side after {SWING_SKIP + 1} periods", flush=True)

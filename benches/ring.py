@@ -36,7 +36,12 @@ that Vc.  Runs:
      switch off more band capacitance (an off plate is the only slow node,
      an on switch settles at once), its one change that switches off more
      units; the frequency 16 ns after it (the logic counts from four
-     reference cycles after a change) and 200 ns after it.
+     reference cycles after a change), against the settled ring's at the
+     new band: a run from the operating point at that band, where every
+     band plate sits at its DC value, its mean frequency 6 to 10 ns in
+     (ringtune.drift; it stands for the frequency 200 ns after the change,
+     which a 203 ns run read before, within 0.0005 %,
+     doc/notes/ring-pfd-bench-cost.md).
 At a doubled wire load (wire_scale 2) the rows read f_low_ghz, f_high_ghz
 and overlap_pct only (range_low_wire2, range_high_wire2,
 band_overlap_wire2), which come from the window and run 1: runs 2, 3 and
@@ -60,7 +65,7 @@ Prints (figures, `name = value`):
                        0 and +dV; SET = SWING_SET a side, peak to peak
   swing_min_mv, swing_max_mv  the least and largest of those swings
   trim_dv_v            dV
-  drift_pct            |f(16 ns) / f(200 ns) - 1| of run 4's change (%)
+  drift_pct            |f(16 ns) / f(settled) - 1| of run 4's change (%)
   cm_gain_ghz_per_v    the band nearest 4 GHz at Vc = 0: its frequency's
                        slope against the control's common mode, from runs
                        at the gm's common mode +-CM_STEP
@@ -175,9 +180,8 @@ def main():
     if full_run(p):
         print(f"# note: budget 69 runs of about 2.3 ring periods, one of about 60 and two of "
               f"about 36 (about 80 ns at tt, 110 ns at ss), {fins} FinFETs, at "
-              f"{step * 1e12:g} ps: 40k to 55k steps; then the drift run, 203 ns of the ring and "
-              f"its buffers, about {203e-9 / step / 1e3:.0f}k steps (ring-tt, 2026-12-22 03:08 "
-              f"UTC: 14 minutes on one thread beside other runs, the drift run 8 of them)")
+              f"{step * 1e12:g} ps: 40k to 55k steps; then the drift runs, 19 ns and 10 ns of "
+              f"the ring and its buffers, about {29e-9 / step / 1e3:.0f}k steps")
     else:
         print(f"# note: budget 64 runs of about 2.3 ring periods (the band ends only), {fins} "
               f"FinFETs, at {step * 1e12:g} ps: about 20k steps (ring-tt-after, 2026-12-22 "
@@ -250,12 +254,12 @@ def main():
             for k, s in enumerate((-CM_STEP, CM_STEP))]
     cm_gain = (f_cm[1]["f_ghz"] - f_cm[0]["f_ghz"]) / (2 * CM_STEP)
 
-    # the drift run: the one change of the pair that switches off more band
-    # units (the run is most of the bench's time)
+    # the drift runs: the one change of the pair that switches off more band
+    # units, and the ring settled at its new band
     low, high = drift_pair(b4)
     if off_capacitance(high, low) > off_capacitance(low, high):
         low, high = high, low
-    drift = ringtune.drift(header, netlist, folder, low, high, win.cm(0.0), back=False)
+    drift = ringtune.drift(header, netlist, folder, low, high, win.cm(0.0))
 
     out = write_table(folder, ends + centre + swing)
     print_range(win, fig)
@@ -267,7 +271,7 @@ def main():
     print(f"swing_err_pct = {err:.2f}")
     print(f"swing_min_mv = {sw_min:.2f}")
     print(f"swing_max_mv = {sw_max:.2f}")
-    print(f"drift_pct = {max(abs(r['drift_pct']) for r in drift):.4f}")
+    print(f"drift_pct = {abs(drift['drift_pct']):.4f}")
     print(f"cm_gain_ghz_per_v = {cm_gain:.4f}")
     print(f"f_4ghz_mid_ghz = {at0[b4]['f_ghz']:.4f}")
     print(f"kvco_ghz_per_v = {kvco:.4f}")
@@ -283,9 +287,8 @@ def main():
         print(f"# note: band {b} swing at -dV / 0 / +dV (ph0p/ph0n, mV p-p, SET {SWING_SET * 1e3:.0f}): "
               + ", ".join(f"{r['swing_p_mv']:.1f}/{r['swing_n_mv']:.1f}" for r in swing
                           if r["band"] == b and abs(r["vc"]) <= dv + 1e-9))
-    for r in drift:
-        print(f"# note: band {r['from']} -> {r['to']}: {r['f_after_ghz']:.5f} GHz 16 ns after, "
-              f"{r['f_settled_ghz']:.5f} GHz 200 ns after ({r['drift_pct']:+.4f} %)")
+    print(f"# note: band {drift['from']} -> {drift['to']}: {drift['f_after_ghz']:.5f} GHz 16 ns "
+          f"after, {drift['f_settled_ghz']:.5f} GHz settled ({drift['drift_pct']:+.4f} %)")
     print(f"# note: tuning table in {out}; wall time {time.time() - start:.0f} s")
     return 0
 

@@ -274,34 +274,84 @@ def chirp(f_before, f_after, changes, tstop, step=2e-12, tau=None):
 
 
 class BandDrift(unittest.TestCase):
+    SPAN = (6e-9, 10e-9)
+
+    def runs(self, f_before, f_after, tau=None, f_settled=None):
+        """The change run (F_BEFORE to F_AFTER at 2 ns, with TAU) and the
+        settled run (at F_SETTLED, default F_AFTER)."""
+        change = chirp(f_before, f_after, [2e-9], 19e-9, tau=tau)
+        settled = chirp(f_after if f_settled is None else f_settled, 0.0, [], 10.01e-9)
+        return change, settled
+
     def test_settled_ring_has_no_drift(self):
-        t, x = chirp(4.0e9, 4.2e9, [2e-9, 205e-9], 410e-9)
-        rows = ringtune.band_drift(t, x, [2e-9, 205e-9])
-        self.assertAlmostEqual(rows[0]["f_after_ghz"], 4.2, delta=2e-4)
-        self.assertAlmostEqual(rows[1]["f_settled_ghz"], 4.0, delta=2e-4)
-        self.assertLess(max(abs(r["drift_pct"]) for r in rows), 0.005)
+        change, settled = self.runs(4.0e9, 4.2e9)
+        row = ringtune.band_drift(change, settled, 2e-9, span=self.SPAN)
+        self.assertAlmostEqual(row["f_after_ghz"], 4.2, delta=2e-4)
+        self.assertAlmostEqual(row["f_settled_ghz"], 4.2, delta=2e-5)
+        self.assertLess(abs(row["drift_pct"]), 0.005)
 
     def test_creep_has_its_sign(self):
-        # 8 ns settling: e^-2 of the 5 % step is left at 16 ns, about 0.68 %
-        t, x = chirp(4.0e9, 4.2e9, [2e-9, 205e-9], 410e-9, tau=8e-9)
-        up, down = ringtune.band_drift(t, x, [2e-9, 205e-9])
+        # 8 ns settling: e^-2 of the 5 % step is left at 16 ns, about 0.64 %
+        change, settled = self.runs(4.0e9, 4.2e9, tau=8e-9)
+        up = ringtune.band_drift(change, settled, 2e-9, span=self.SPAN)
         self.assertAlmostEqual(up["drift_pct"], -5.0 / 1.05 * np.exp(-2), delta=0.06)
+        change, settled = self.runs(4.2e9, 4.0e9, tau=8e-9)
+        down = ringtune.band_drift(change, settled, 2e-9, span=self.SPAN)
         self.assertAlmostEqual(down["drift_pct"], 5.0 * np.exp(-2), delta=0.06)
         # twice the settling time: the drift grows by e^1
-        t, x = chirp(4.0e9, 4.2e9, [2e-9, 205e-9], 410e-9, tau=16e-9)
-        up2, _ = ringtune.band_drift(t, x, [2e-9, 205e-9])
+        change, settled = self.runs(4.0e9, 4.2e9, tau=16e-9)
+        up2 = ringtune.band_drift(change, settled, 2e-9, span=self.SPAN)
         self.assertAlmostEqual(up2["drift_pct"] / up["drift_pct"], np.exp(1), delta=0.1)
 
+    def test_each_run_read_for_its_own_figure(self):
+        # the change run at 4.2 GHz 16 ns after, the settled run at 4.21 GHz
+        # (-0.2375 %) or 4.19 GHz (+0.2387 %)
+        for f_set in (4.21e9, 4.19e9):
+            change, settled = self.runs(4.0e9, 4.2e9, f_settled=f_set)
+            row = ringtune.band_drift(change, settled, 2e-9, span=self.SPAN)
+            self.assertAlmostEqual(row["f_after_ghz"], 4.2, delta=2e-4)
+            self.assertAlmostEqual(row["f_settled_ghz"], f_set * 1e-9, delta=2e-5)
+            self.assertAlmostEqual(row["drift_pct"], 100 * (4.2e9 / f_set - 1), delta=0.005)
+        # the runs given the other way round: the 10 ns settled run has no
+        # reading 16 ns after the change
+        with self.assertRaises(ValueError):
+            ringtune.band_drift(settled, change, 2e-9, span=self.SPAN)
+
     def test_short_or_garbled_run_fails(self):
-        t, x = chirp(4.0e9, 4.2e9, [2e-9], 150e-9)
-        with self.assertRaises(ValueError):
-            ringtune.band_drift(t, x, [2e-9])                  # no 200 ns reading
-        with self.assertRaises(ValueError):
-            ringtune.band_drift(t, x[:-1], [2e-9])             # unequal vectors
+        change, settled = self.runs(4.0e9, 4.2e9)
+        t, x = change
+        with self.assertRaises(ValueError):                    # no reading 16 ns after
+            ringtune.band_drift((t[t < 17e-9], x[t < 17e-9]), settled, 2e-9, span=self.SPAN)
+        ts, xs = settled
+        with self.assertRaises(ValueError):                    # settled run ends in its span
+            ringtune.band_drift(change, (ts[ts < 6.3e-9], xs[ts < 6.3e-9]), 2e-9,
+                                span=self.SPAN)
+        with self.assertRaises(ValueError):                    # unequal vectors
+            ringtune.band_drift((t, x[:-1]), settled, 2e-9, span=self.SPAN)
         x = x.copy()
         x[100] = np.nan
         with self.assertRaises(ValueError):
-            ringtune.band_drift(t, x, [2e-9])
+            ringtune.band_drift((t, x), settled, 2e-9, span=self.SPAN)
+
+
+class BandHint(unittest.TestCase):
+    def test_known_answer(self):
+        # band 28 from band 16 at 5 GHz: 200 ps x (12 + 28) / (12 + 16) x 1.1
+        self.assertAlmostEqual(ringtune.band_hint({16: 5e9}, 28), 1.1 * 200e-12 * 40 / 28,
+                               delta=1e-18)
+        # a faster band is hinted shorter
+        self.assertAlmostEqual(ringtune.band_hint({16: 5e9}, 4, slack=1.0), 200e-12 * 16 / 28,
+                               delta=1e-18)
+
+    def test_nearest_band_either_order(self):
+        for seen in ({12: 4e9, 20: 3e9}, {20: 3e9, 12: 4e9}):
+            self.assertAlmostEqual(ringtune.band_hint(seen, 13, slack=1.0),
+                                   250e-12 * 25 / 24, delta=1e-18)
+            self.assertAlmostEqual(ringtune.band_hint(seen, 19, slack=1.0),
+                                   1 / 3e9 * 31 / 32, delta=1e-18)
+
+    def test_nothing_measured(self):
+        self.assertIsNone(ringtune.band_hint({}, 12))
 
 
 class RingFigures(unittest.TestCase):

@@ -25,6 +25,7 @@ tune(header, netlist, folder, bands=None, vcs=(-0.3, 0.0, 0.3), name="ringtune",
     period_hint  {vc: period in s} for the first point at that control
              (otherwise guessed with a wide margin; the loop benches can
              leave it out)
+    step     the largest time step (default the corner's, ngspice.corner_step)
     Returns one row a (band, vc) point, in the order visited:
       band, vc, f_ghz          frequency of the measured period
       swing_p_mv, swing_n_mv   peak-to-peak of ph0p and of ph0n over it
@@ -58,10 +59,14 @@ state 0.1 period before a rising crossing of ph0, at the new band, and reads
 its second period again (the first is up to 0.15 % slow), with no
 reference edge in the run: 2.2 periods a point instead of 3.
 
-drift(header, netlist, folder, low, high, vcm, name="ring_drift") -> list of dict
-    One run of the ring (a buffer on every phase, Vc = 0 at common mode
-    VCM) from band LOW, changed to HIGH and back, each band bit driven
-    through a real edge (benches/ringdrift.sp); band_drift() of each change.
+drift(header, netlist, folder, low, high, vcm, name="ring_drift") -> dict
+    The ring (a buffer on every phase, Vc = 0 at common mode VCM,
+    benches/ringdrift.sp) in two runs: from band LOW, changed to HIGH at
+    DRIFT_START, each band bit driven through a real edge, until one period
+    has been read DRIFT_AFTER past the change; and at HIGH from its own
+    operating point, where every band plate sits at its DC value as in the
+    ring long settled at HIGH, read over SETTLED_SPAN; band_drift() of the
+    two.
 
 The band plates are left to the operating point, where their keepers in
 delay_cell hold them (an off plate at vdd, an on one at vss): a start needs
@@ -100,15 +105,21 @@ SWING = 0.25           # I*R a side: the kick's high-low
 MARGIN = 1.04          # run length over the estimated time to the measured crossing
 FIRST_PERIOD = 0.2e-9  # band 0 guess for the first point, taken with GUESS
 GUESS = 1.6            # window slack for a point with no measured neighbour
+HINT_SLACK = 1.1       # band_hint's slack over the period's law (the law missed by
+                       # 2 to 4 % between bands 16 and 28 or 8 at ff and ss)
 BAND_C0 = 12.0         # fixed node capacitance in band units (period estimate)
 TREF1 = 50e-12         # first reference edge of a run; the next is T_REF later
 T_REF = 4e-9
 KICK = 0.2e-9          # reference edge to the end of the sampling pulse, with margin
-# band changes: the logic counts from four reference cycles after a change;
-# the settled value is read 200 ns after it
+# band changes: the logic counts from four reference cycles after a change
 DRIFT_AFTER = 16e-9
-DRIFT_SETTLED = 200e-9
-DRIFT_START = 2e-9     # first change, after the kicked start
+DRIFT_START = 2e-9     # the change, after the kicked start
+DRIFT_TAIL = 1e-9      # run on after DRIFT_AFTER: the period read there ends in it
+# the settled ring: a run at the new band from its operating point, its mean
+# frequency over the whole periods within this span of its start (the kick
+# has died by 4 ns at tt; 6 to 10 ns came within 0.0005 % of the frequency
+# read 200 ns after a change, doc/notes/ring-pfd-bench-cost.md)
+SETTLED_SPAN = (6e-9, 10e-9)
 
 
 # ---- the control window ------------------------------------------------------
@@ -491,7 +502,7 @@ def _common(vcm, header, netlist, folder, name, vdd):
 
 
 def tune(header, netlist, folder, bands=None, vcs=(-0.3, 0.0, 0.3), name="ringtune",
-         timeout=None, load="loop", vcm="gm", skip=0, period_hint=None):
+         timeout=None, load="loop", vcm="gm", skip=0, period_hint=None, step=None):
     """Run the ring over BANDS x VCS; see the module docstring."""
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     folder = Path(folder)
@@ -511,7 +522,7 @@ def tune(header, netlist, folder, bands=None, vcs=(-0.3, 0.0, 0.3), name="ringtu
     # the corner's step, chosen ahead (at ff every run stopped at 2 ps and
     # took the halved 1 ps for the rest); lowered for the rest once a run
     # needed a finer step
-    top = min(MAX_STEP, ngspice.corner_step())
+    top = min(MAX_STEP, step or ngspice.corner_step())
     for i, (band, vc) in enumerate(snake(bands, vcs)):
         j = vcs.index(vc)
         if j not in period and period_hint and vc in period_hint:
@@ -574,77 +585,89 @@ def tune(header, netlist, folder, bands=None, vcs=(-0.3, 0.0, 0.3), name="ringtu
 
 # ---- drift after a band change ------------------------------------------------
 
-def band_drift(t, diff, changes, after=DRIFT_AFTER, settled=DRIFT_SETTLED):
-    """The ring's frequency after each band change in CHANGES (s), from its
-    differential phase DIFF (ph0p - ph0n) sampled at T: f_after from the
-    first whole period (rising zero crossings) that starts AFTER past the
-    change, f_settled from the first that starts SETTLED past it, and
-    drift_pct = 100 (f_after / f_settled - 1).  Both readings must end
-    before the next change.  Returns one dict a change (f_after_ghz,
-    f_settled_ghz, drift_pct); a reading with no whole period fails."""
+def _whole_periods(t, diff, what):
+    """Rising zero crossings of DIFF (ph0p - ph0n) sampled at T, checked."""
     t, diff = np.asarray(t, dtype=float), np.asarray(diff, dtype=float)
     if t.ndim != 1 or t.shape != diff.shape or t.size < 3:
-        raise ValueError("band_drift: time and signal must be equal vectors of 3 or more")
+        raise ValueError(f"band_drift: {what}: time and signal must be equal vectors of 3 or more")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(diff)) and np.all(np.diff(t) > 0)):
-        raise ValueError("band_drift: time must rise and every sample be finite")
-    if not 0 < after < settled:
-        raise ValueError("band_drift: 0 < after < settled")
-    rise = edges.crossings(t, diff, 0.0)
-    ends = list(changes[1:]) + [t[-1]]
-    rows = []
-    for tc, end in zip(changes, ends):
-        f = []
-        for wait in (after, settled):
-            k = np.nonzero(rise >= tc + wait)[0]
-            if k.size < 2 or rise[k[1]] > end:
-                raise ValueError(f"band_drift: no whole period {wait * 1e9:.0f} ns after "
-                                 f"the change at {tc * 1e9:.2f} ns")
-            f.append(1.0 / (rise[k[1]] - rise[k[0]]))
-        rows.append({"f_after_ghz": f[0] * 1e-9, "f_settled_ghz": f[1] * 1e-9,
-                     "drift_pct": 100.0 * (f[0] / f[1] - 1.0)})
-    return rows
+        raise ValueError(f"band_drift: {what}: time must rise and every sample be finite")
+    return edges.crossings(t, diff, 0.0)
 
 
-def drift(header, netlist, folder, low, high, vcm, name="ring_drift", timeout=None, back=True):
-    """Band LOW from the operating point, HIGH at DRIFT_START, and with BACK
-    LOW again once HIGH's settled period has been read; every change through
-    band_drift().  Returns [{from, to, f_after_ghz, f_settled_ghz, drift_pct}]."""
+def band_drift(change, settled, t_change, after=DRIFT_AFTER, span=SETTLED_SPAN):
+    """The ring's frequency AFTER past a band change against the settled
+    ring's at the new band.  CHANGE and SETTLED are (t, ph0p - ph0n) of the
+    run whose band changes at T_CHANGE and of the run that starts at the new
+    band from its operating point.  f_after is the first whole period
+    (rising zero crossings) of CHANGE that starts AFTER past the change;
+    f_settled the mean frequency of SETTLED's whole periods within SPAN
+    (from its first rising crossing at or after span[0] to its last at or
+    before span[1], two periods at least); drift_pct = 100 (f_after /
+    f_settled - 1).  Returns {f_after_ghz, f_settled_ghz, drift_pct}; a
+    reading with no whole period fails."""
+    if not after > 0 or not 0 <= span[0] < span[1]:
+        raise ValueError("band_drift: after > 0 and 0 <= span[0] < span[1]")
+    rise = _whole_periods(*change, "the change run")
+    k = np.nonzero(rise >= t_change + after)[0]
+    if k.size < 2:
+        raise ValueError(f"band_drift: no whole period {after * 1e9:.0f} ns after the change "
+                         f"at {t_change * 1e9:.2f} ns")
+    f_after = 1.0 / (rise[k[1]] - rise[k[0]])
+    rise = _whole_periods(*settled, "the settled run")
+    k = np.nonzero((rise >= span[0]) & (rise <= span[1]))[0]
+    if k.size < 3:
+        raise ValueError(f"band_drift: fewer than two whole periods of the settled run "
+                         f"from {span[0] * 1e9:g} to {span[1] * 1e9:g} ns")
+    f_settled = (k.size - 1) / (rise[k[-1]] - rise[k[0]])
+    return {"f_after_ghz": f_after * 1e-9, "f_settled_ghz": f_settled * 1e-9,
+            "drift_pct": 100.0 * (f_after / f_settled - 1.0)}
+
+
+def drift(header, netlist, folder, low, high, vcm, name="ring_drift", timeout=None, step=None):
+    """Band LOW from the operating point, HIGH at DRIFT_START; and HIGH from
+    its own operating point; through band_drift().  Returns {from, to,
+    f_after_ghz, f_settled_ghz, drift_pct}."""
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     _need(netlist, BUFFER_CELLS, "the drift run")
     vdd = ngspice.corner_params(header)["vdd"]
     t1 = DRIFT_START
-    t2 = t1 + DRIFT_SETTLED + 1e-9
-    tstop = t2 + DRIFT_SETTLED + 1e-9 if back else t2
-    pwl = {}
-    for b in range(5):
-        lo, hi = (vdd if (c >> b) & 1 else 0.0 for c in (low, high))
-        pwl[f"B{b}"] = f"0 {lo} {t1:.4g} {lo} {t1 + 20e-12:.4g} {hi}"
-        if back:
-            pwl[f"B{b}"] += f" {t2:.4g} {hi} {t2 + 20e-12:.4g} {lo}"
-    raw = Path(folder) / f"{name}.raw"
-    step = ngspice.corner_step()
-    for attempt in (1, 2, 3):
-        deck = _fill(DRIFT_DECK, HEADER=header, NETLIST=netlist, RING=RING, VCM=f"{vcm:.6f}",
-                     STEP=f"{step:.3g}", TSTOP=f"{tstop:.6g}", RAW=raw.name, **pwl)
-        if raw.exists():
-            raw.unlink()
+    runs = {}
+    for tag, first, tstop in (("change", low, t1 + DRIFT_AFTER + DRIFT_TAIL),
+                              ("settled", high, SETTLED_SPAN[1] + 10e-12)):
+        pwl = {}
+        for b in range(5):
+            lo, hi = (vdd if (c >> b) & 1 else 0.0 for c in (first, high))
+            pwl[f"B{b}"] = f"0 {lo} {t1:.4g} {lo} {t1 + 20e-12:.4g} {hi}"
+        run = f"{name}_{tag}"
+        raw = Path(folder) / f"{run}.raw"
+        dt = step or ngspice.corner_step()
+        for attempt in (1, 2, 3):
+            deck = _fill(DRIFT_DECK, HEADER=header, NETLIST=netlist, RING=RING,
+                         VCM=f"{vcm:.6f}", STEP=f"{dt:.3g}", TSTOP=f"{tstop:.6g}",
+                         RAW=raw.name, **pwl)
+            if raw.exists():
+                raw.unlink()
+            try:
+                ngspice.run(deck, folder, run, timeout=timeout)
+                break
+            except ngspice.SimError as err:
+                # a step the kit cannot take: again finer, twice at most
+                if attempt == 3 or "Timestep too small" not in str(err):
+                    raise
+                dt = finer(dt)
         try:
-            ngspice.run(deck, folder, name, timeout=timeout)
-            break
-        except ngspice.SimError as err:
-            # a step the kit cannot take: again finer, twice at most
-            if attempt == 3 or "Timestep too small" not in str(err):
-                raise
-            step = finer(step)
+            d = rawfile.read(raw)
+            runs[tag] = (d["time"], d["v(ph0p)"] - d["v(ph0n)"])
+        except (OSError, KeyError, ValueError) as err:
+            raise ngspice.SimError(f"{raw}: {err}")
+        raw.unlink()
     try:
-        d = rawfile.read(raw)
-        rows = band_drift(d["time"], d["v(ph0p)"] - d["v(ph0n)"], [t1, t2] if back else [t1])
-    except (OSError, KeyError, ValueError) as err:
-        raise ngspice.SimError(f"{raw}: {err}")
-    raw.unlink()
-    for row, (a, b) in zip(rows, ((low, high), (high, low))):
-        row.update({"from": a, "to": b})
-    return rows
+        row = band_drift(runs["change"], runs["settled"], t1)
+    except ValueError as err:
+        raise ngspice.SimError(f"{name}: {err}")
+    row.update({"from": low, "to": high})
+    return row
 
 
 # ---- the figures of the range rows -----------------------------------------
@@ -716,7 +739,7 @@ def swing_schedule(vcs, periods, skip=10, kicks=True):
 
 
 def swing(header, netlist, folder, band, vcs, period_hint, name="ring_swing", timeout=None,
-          load="loop", vcm="gm", skip=10):
+          load="loop", vcm="gm", skip=10, step=None):
     """One run of BAND stepping through the controls VCS (swing_schedule()),
     from PERIOD_HINT {vc: period in s} measured earlier.  Returns tune's
     rows, in the order of VCS."""
@@ -735,7 +758,7 @@ def swing(header, netlist, folder, band, vcs, period_hint, name="ring_swing", ti
     except ValueError as err:
         raise ngspice.SimError(f"{name}: {err}")
     control = [(t, vc, common(vc)) for t, vc in steps]
-    step = min(step_for(min(per)), ngspice.corner_step())
+    step = min(step_for(min(per)), step or ngspice.corner_step())
     for attempt in (1, 2, 3):
         deck = _deck(header, netlist, load, band, vdd, control, reads, tstop, None, None,
                      step=step)
@@ -753,20 +776,35 @@ def swing(header, netlist, folder, band, vcs, period_hint, name="ring_swing", ti
     return [_row(res, str(k), band, vc, common(vc), vdd, name) for k, vc in enumerate(vcs)]
 
 
-def band_finder(header, netlist, folder):
+def band_hint(seen, band, slack=HINT_SLACK):
+    """A period hint (s) for BAND from SEEN {band: frequency in Hz measured},
+    by the period's law in the band code from the nearest band measured,
+    times SLACK; None when nothing has been measured."""
+    if not seen:
+        return None
+    b0 = min(seen, key=lambda b: (abs(b - band), b))
+    return slack * (BAND_C0 + band) / (BAND_C0 + b0) / seen[b0]
+
+
+def band_finder(header, netlist, folder, hinted=False):
     """The gm's window (run once) and f_at(band): the ring's frequency at mid
     control on BAND (Hz), each band run once however often it is asked, the
     ring loaded as in the loop (sampler, pulser and gm on ph0, a buffer on
     every phase) with the window's common mode.  Returns (window, f_at,
     rows), rows every tune row run so far.  tune_to and the pfd_cp bench
-    (several targets over one set of runs) find their bands with it."""
+    (several targets over one set of runs) find their bands with it.  With
+    HINTED, each band after the first runs only as long as band_hint()
+    asks: the same run up to its end, so the same reading, in about 40 %
+    of the time of a run sized by the first band's guess."""
     seen, rows = {}, []
     win = window(header, netlist, Path(folder) / "tune")
 
     def f_at(band):
         if band not in seen:
+            hint = band_hint(seen, band) if hinted else None
             got = tune(header, netlist, Path(folder) / "tune", bands=[band],
-                       vcs=(0.0,), name=f"tune_b{band}", load="loop", vcm=win)
+                       vcs=(0.0,), name=f"tune_b{band}", load="loop", vcm=win,
+                       period_hint={0.0: hint} if hint else None)
             rows.extend(got)
             seen[band] = got[0]["f_ghz"] * 1e9
             print(f"# tune: band {band} {seen[band] / 1e9:.4f} GHz at Vc = 0", flush=True)
