@@ -77,6 +77,7 @@ and writes tuning.csv (band, vc, f_ghz, swing_p_mv, swing_n_mv, vcm) in
 $SIGNOFF_DIR.  Any failed run or missing measure exits non-zero with no figure.
 """
 import csv
+import os
 import sys
 import time
 from pathlib import Path
@@ -89,6 +90,19 @@ from lib import ngspice, ringtune  # noqa: E402
 SKIP_SWING = 10       # whole periods before the swing is read
 SWING_SET = 0.205     # the oscillation swing a side, peak to peak (V)
 CM_STEP = 0.010       # the control's common mode about the gm's, for cm_gain (V)
+# The bench's largest step where it is not the corner's: at ff every run of
+# this bench ran at 1.8 ps, where the corner's 1.5 ps is set by the hold
+# bench's 12 ns run with the sliced gm and 2 ps stops in the first
+# nanosecond, the drift deck's too (doc/notes/ring-pfd-bench-cost.md: the
+# figures at 1.5 and 1.8 ps)
+STEP = {"ff": 1.8e-12}
+
+
+def bench_step(corner=None):
+    """The largest step of this bench's runs at CORNER (default
+    $SIGNOFF_CORNER): STEP's, else the corner's."""
+    corner = os.environ.get("SIGNOFF_CORNER", "") if corner is None else corner
+    return STEP.get(corner, ngspice.corner_step(corner))
 
 
 def finfets(netlist):
@@ -176,7 +190,7 @@ def main():
     print(f"# note: corner header {header}, vdd {p.get('vdd')}, res_scale {p.get('res_scale')}, "
           f"cap_scale {p.get('cap_scale')}, wire_scale {p.get('wire_scale')}")
     fins = finfets(netlist)
-    step = ngspice.corner_step()
+    step = bench_step()
     if full_run(p):
         print(f"# note: budget 69 runs of about 2.3 ring periods, one of about 60 and two of "
               f"about 36 (about 80 ns at tt, 110 ns at ss), {fins} FinFETs, at "
@@ -198,7 +212,7 @@ def main():
     print("# note: gm input for zero current at " + "; ".join(inside))
 
     ends = ringtune.tune(header, netlist, folder, bands=range(32), vcs=(lo, hi),
-                         name="ring_ends", vcm=win)
+                         name="ring_ends", vcm=win, step=step)
     try:
         fig = ringtune.range_figures(ends, lo, hi)
     except ValueError as err:
@@ -219,7 +233,7 @@ def main():
     guess = min(range(32), key=lambda b: abs(mid[b] - 4.0))
     near = [b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 31]
     centre = ringtune.tune(header, netlist, folder, bands=near, vcs=(0.0,), name="ring_4ghz",
-                           vcm=win, period_hint={0.0: 1e-9 / mid[near[0]]})
+                           vcm=win, period_hint={0.0: 1e-9 / mid[near[0]]}, step=step)
     at0 = {r["band"]: r for r in centre}
     b4 = min(near, key=lambda b: abs(at0[b]["f_ghz"] - 4.0))
     steps = [abs(at0[b4]["f_ghz"] - at0[n]["f_ghz"]) * 1e3 for n in near if abs(n - b4) == 1]
@@ -240,7 +254,7 @@ def main():
         hint = {vc: interpolated_period(f_ends, f_mid, vc, lo, hi) if vc else 1e-9 / f_mid
                 for vc in vcs}
         rows = ringtune.swing(header, netlist, folder, b, vcs, hint, name=f"ring_swing_b{b}",
-                              vcm=win, skip=SKIP_SWING)
+                              vcm=win, skip=SKIP_SWING, step=step)
         swing += rows
         held += [r for r in rows if abs(r["vc"]) <= dv + 1e-9]
     at = {r["vc"]: r for r in swing if r["band"] == b4}
@@ -250,7 +264,8 @@ def main():
     # the control's common mode +-CM_STEP about the gm's at Vc = 0
     cm0 = win.cm(0.0)
     f_cm = [ringtune.tune(header, netlist, folder, bands=[b4], vcs=(0.0,), vcm=cm0 + s,
-                          name=f"ring_cm{k}", period_hint={0.0: 1e-9 / at0[b4]["f_ghz"]})[0]
+                          name=f"ring_cm{k}", period_hint={0.0: 1e-9 / at0[b4]["f_ghz"]},
+                          step=step)[0]
             for k, s in enumerate((-CM_STEP, CM_STEP))]
     cm_gain = (f_cm[1]["f_ghz"] - f_cm[0]["f_ghz"]) / (2 * CM_STEP)
 
@@ -259,7 +274,7 @@ def main():
     low, high = drift_pair(b4)
     if off_capacitance(high, low) > off_capacitance(low, high):
         low, high = high, low
-    drift = ringtune.drift(header, netlist, folder, low, high, win.cm(0.0))
+    drift = ringtune.drift(header, netlist, folder, low, high, win.cm(0.0), step=step)
 
     out = write_table(folder, ends + centre + swing)
     print_range(win, fig)
