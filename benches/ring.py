@@ -90,12 +90,13 @@ from lib import ngspice, ringtune  # noqa: E402
 SKIP_SWING = 10       # whole periods before the swing is read
 SWING_SET = 0.205     # the oscillation swing a side, peak to peak (V)
 CM_STEP = 0.010       # the control's common mode about the gm's, for cm_gain (V)
-# The bench's largest step where it is not the corner's: at ff every run of
-# this bench ran at 1.8 ps, where the corner's 1.5 ps is set by the hold
-# bench's 12 ns run with the sliced gm and 2 ps stops in the first
-# nanosecond, the drift deck's too (doc/notes/ring-pfd-bench-cost.md: the
-# figures at 1.5 and 1.8 ps)
-STEP = {"ff": 1.8e-12}
+# The bench's largest step where it is not the corner's: at ff the corner's
+# 1.5 ps is set by the hold bench's 12 ns run with the sliced gm; this
+# bench's runs ran at 1.7 ps, where 1.8 ps stopped its first band-end point
+# at 0.44 ns and 2 ps the drift deck at 0.11 ns (doc/notes/ring-pfd-bench-cost.md:
+# the figures at 1.5 and 1.7 ps).  A run that stops all the same runs
+# again at the corner's step (ringtune.finer)
+STEP = {"ff": 1.7e-12}
 
 
 def bench_step(corner=None):

@@ -318,10 +318,13 @@ def initial_state(band, vdd, load="loop", snapshot=None):
     return ic
 
 
-def finer(step):
+def finer(step, corner=None):
     """The step to run again at after a run stopped with "Timestep too
-    small" at STEP: 1 ps from any step over it (at ff, -40 C, the runs that
-    stopped at 2 ps all ran at 1 ps), else half, in 0.1 ps."""
+    small" at STEP: CORNER (the corner's own step) where STEP, a bench's
+    own, is over it; else 1 ps from any step over it (at ff, -40 C, the
+    runs that stopped at 2 ps all ran at 1 ps), else half, in 0.1 ps."""
+    if corner and step > corner + 1e-18:
+        return corner
     if step > 1e-12 + 1e-18:
         return 1e-12
     return max(0.1e-12, math.floor(step / 2 / 0.1e-12 + 1e-9) * 0.1e-12)
@@ -570,7 +573,7 @@ def tune(header, netlist, folder, bands=None, vcs=(-0.3, 0.0, 0.3), name="ringtu
                 if attempt < 3 and "no value for" in str(err):
                     longer *= 2
                 elif attempt < 3 and "Timestep too small" in str(err):
-                    step = finer(step)
+                    step = finer(step, ngspice.corner_step())
                     top = step
                 else:
                     raise
@@ -655,7 +658,7 @@ def drift(header, netlist, folder, low, high, vcm, name="ring_drift", timeout=No
                 # a step the kit cannot take: again finer, twice at most
                 if attempt == 3 or "Timestep too small" not in str(err):
                     raise
-                dt = finer(dt)
+                dt = finer(dt, ngspice.corner_step())
         try:
             d = rawfile.read(raw)
             runs[tag] = (d["time"], d["v(ph0p)"] - d["v(ph0n)"])
@@ -772,7 +775,7 @@ def swing(header, netlist, folder, band, vcs, period_hint, name="ring_swing", ti
             # 0.5 ps: build/lead/rsw, 2026-12-21)
             if attempt == 3 or "Timestep too small" not in str(err):
                 raise
-            step = finer(step)
+            step = finer(step, ngspice.corner_step())
     return [_row(res, str(k), band, vc, common(vc), vdd, name) for k, vc in enumerate(vcs)]
 
 
