@@ -28,7 +28,7 @@ that Vc.  Runs:
   2. the three bands around 4 GHz at Vc = 0, for the band nearest 4 GHz;
   3. that band in one run: the window's low end, the trim points -dV, 0
      and +dV (dV from the loop filter's ladder at the corner) and the high
-     end, each held ten periods before its swing is read; its two
+     end, each held six periods before its swing is read; its two
      neighbours likewise at -dV, 0 and +dV; that band again at Vc = 0 with
      the common mode CM_STEP either side of the gm's;
   4. band changes (benches/ringdrift.sp, a buffer on every phase, Vc = 0):
@@ -87,7 +87,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import fit  # noqa: E402
 from lib import ngspice, ringtune  # noqa: E402
 
-SKIP_SWING = 10       # whole periods before the swing is read
+SKIP_SWING = 6        # whole periods before the swing is read (against 10 at tt: the
+                      # held swings within 0.05 mV, the window's ends within 0.2 mV)
 SWING_SET = 0.205     # the oscillation swing a side, peak to peak (V)
 CM_STEP = 0.010       # the control's common mode about the gm's, for cm_gain (V)
 # The bench's largest step where it is not the corner's: at ff the corner's
