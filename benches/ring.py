@@ -77,7 +77,6 @@ and writes tuning.csv (band, vc, f_ghz, swing_p_mv, swing_n_mv, vcm) in
 $SIGNOFF_DIR.  Any failed run or missing measure exits non-zero with no figure.
 """
 import csv
-import os
 import sys
 import time
 from pathlib import Path
@@ -91,20 +90,6 @@ SKIP_SWING = 6        # whole periods before the swing is read (against 10 at tt
                       # held swings within 0.05 mV, the window's ends within 0.2 mV)
 SWING_SET = 0.205     # the oscillation swing a side, peak to peak (V)
 CM_STEP = 0.010       # the control's common mode about the gm's, for cm_gain (V)
-# The bench's largest step where it is not the corner's: at ff the corner's
-# 1.5 ps is set by the hold bench's 12 ns run with the sliced gm; this
-# bench's runs ran at 1.7 ps, where 1.8 ps stopped its first band-end point
-# at 0.44 ns and 2 ps the drift deck at 0.11 ns (doc/notes/ring-pfd-bench-cost.md:
-# the figures at 1.5 and 1.7 ps).  A run that stops all the same runs
-# again at the corner's step (ringtune.finer)
-STEP = {"ff": 1.7e-12}
-
-
-def bench_step(corner=None):
-    """The largest step of this bench's runs at CORNER (default
-    $SIGNOFF_CORNER): STEP's, else the corner's."""
-    corner = os.environ.get("SIGNOFF_CORNER", "") if corner is None else corner
-    return STEP.get(corner, ngspice.corner_step(corner))
 
 
 def finfets(netlist):
@@ -192,7 +177,7 @@ def main():
     print(f"# note: corner header {header}, vdd {p.get('vdd')}, res_scale {p.get('res_scale')}, "
           f"cap_scale {p.get('cap_scale')}, wire_scale {p.get('wire_scale')}")
     fins = finfets(netlist)
-    step = bench_step()
+    step = ngspice.corner_step()
     if full_run(p):
         print(f"# note: budget 69 runs of about 2.3 ring periods, one of about 60 and two of "
               f"about 36 (about 80 ns at tt, 110 ns at ss), {fins} FinFETs, at "
@@ -214,7 +199,7 @@ def main():
     print("# note: gm input for zero current at " + "; ".join(inside))
 
     ends = ringtune.tune(header, netlist, folder, bands=range(32), vcs=(lo, hi),
-                         name="ring_ends", vcm=win, step=step)
+                         name="ring_ends", vcm=win)
     try:
         fig = ringtune.range_figures(ends, lo, hi)
     except ValueError as err:
@@ -235,7 +220,7 @@ def main():
     guess = min(range(32), key=lambda b: abs(mid[b] - 4.0))
     near = [b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 31]
     centre = ringtune.tune(header, netlist, folder, bands=near, vcs=(0.0,), name="ring_4ghz",
-                           vcm=win, period_hint={0.0: 1e-9 / mid[near[0]]}, step=step)
+                           vcm=win, period_hint={0.0: 1e-9 / mid[near[0]]})
     at0 = {r["band"]: r for r in centre}
     b4 = min(near, key=lambda b: abs(at0[b]["f_ghz"] - 4.0))
     steps = [abs(at0[b4]["f_ghz"] - at0[n]["f_ghz"]) * 1e3 for n in near if abs(n - b4) == 1]
@@ -256,7 +241,7 @@ def main():
         hint = {vc: interpolated_period(f_ends, f_mid, vc, lo, hi) if vc else 1e-9 / f_mid
                 for vc in vcs}
         rows = ringtune.swing(header, netlist, folder, b, vcs, hint, name=f"ring_swing_b{b}",
-                              vcm=win, skip=SKIP_SWING, step=step)
+                              vcm=win, skip=SKIP_SWING)
         swing += rows
         held += [r for r in rows if abs(r["vc"]) <= dv + 1e-9]
     at = {r["vc"]: r for r in swing if r["band"] == b4}
@@ -266,8 +251,7 @@ def main():
     # the control's common mode +-CM_STEP about the gm's at Vc = 0
     cm0 = win.cm(0.0)
     f_cm = [ringtune.tune(header, netlist, folder, bands=[b4], vcs=(0.0,), vcm=cm0 + s,
-                          name=f"ring_cm{k}", period_hint={0.0: 1e-9 / at0[b4]["f_ghz"]},
-                          step=step)[0]
+                          name=f"ring_cm{k}", period_hint={0.0: 1e-9 / at0[b4]["f_ghz"]})[0]
             for k, s in enumerate((-CM_STEP, CM_STEP))]
     cm_gain = (f_cm[1]["f_ghz"] - f_cm[0]["f_ghz"]) / (2 * CM_STEP)
 
@@ -276,7 +260,7 @@ def main():
     low, high = drift_pair(b4)
     if off_capacitance(high, low) > off_capacitance(low, high):
         low, high = high, low
-    drift = ringtune.drift(header, netlist, folder, low, high, win.cm(0.0), step=step)
+    drift = ringtune.drift(header, netlist, folder, low, high, win.cm(0.0))
 
     out = write_table(folder, ends + centre + swing)
     print_range(win, fig)

@@ -223,12 +223,6 @@ class Finer(unittest.TestCase):
                            (0.5e-12, 0.2e-12), (0.1e-12, 0.1e-12)):
             self.assertAlmostEqual(ringtune.finer(step), want, delta=1e-18)
 
-    def test_bench_step_falls_back_to_the_corners(self):
-        # a bench's own 1.7 ps over the corner's 1.5 ps: 1.5 ps, then 1 ps
-        self.assertAlmostEqual(ringtune.finer(1.7e-12, 1.5e-12), 1.5e-12, delta=1e-18)
-        self.assertAlmostEqual(ringtune.finer(1.5e-12, 1.5e-12), 1e-12, delta=1e-18)
-        self.assertAlmostEqual(ringtune.finer(1e-12, 2e-12), 0.5e-12, delta=1e-18)
-
 
 class PlateGuess(unittest.TestCase):
     def test_band_bits(self):
@@ -366,11 +360,6 @@ class RingFigures(unittest.TestCase):
         self.assertEqual(ring.off_capacitance(12, 11), 4)
         self.assertEqual(ring.off_capacitance(12, 13), 0)
         self.assertEqual(ring.off_capacitance(24, 23), 8)
-
-    def test_bench_step(self):
-        # ff its own 1.7 ps; tt and ss the corner's 2 ps; a corner not listed 1.5 ps
-        for corner, want in (("ff", 1.7e-12), ("tt", 2e-12), ("ss", 2e-12), ("ff_hot", 1.5e-12)):
-            self.assertAlmostEqual(ring.bench_step(corner), want, delta=1e-18, msg=corner)
 
     def test_drift_pair(self):
         self.assertEqual(ring.drift_pair(12), (11, 12))        # 3 + 4 against 0 + 1

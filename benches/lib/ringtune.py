@@ -25,7 +25,6 @@ tune(header, netlist, folder, bands=None, vcs=(-0.3, 0.0, 0.3), name="ringtune",
     period_hint  {vc: period in s} for the first point at that control
              (otherwise guessed with a wide margin; the loop benches can
              leave it out)
-    step     the largest time step (default the corner's, ngspice.corner_step)
     Returns one row a (band, vc) point, in the order visited:
       band, vc, f_ghz          frequency of the measured period
       swing_p_mv, swing_n_mv   peak-to-peak of ph0p and of ph0n over it
@@ -318,13 +317,10 @@ def initial_state(band, vdd, load="loop", snapshot=None):
     return ic
 
 
-def finer(step, corner=None):
+def finer(step):
     """The step to run again at after a run stopped with "Timestep too
-    small" at STEP: CORNER (the corner's own step) where STEP, a bench's
-    own, is over it; else 1 ps from any step over it (at ff, -40 C, the
-    runs that stopped at 2 ps all ran at 1 ps), else half, in 0.1 ps."""
-    if corner and step > corner + 1e-18:
-        return corner
+    small" at STEP: 1 ps from any step over it (at ff, -40 C, the runs that
+    stopped at 2 ps all ran at 1 ps), else half, in 0.1 ps."""
     if step > 1e-12 + 1e-18:
         return 1e-12
     return max(0.1e-12, math.floor(step / 2 / 0.1e-12 + 1e-9) * 0.1e-12)
@@ -505,7 +501,7 @@ def _common(vcm, header, netlist, folder, name, vdd):
 
 
 def tune(header, netlist, folder, bands=None, vcs=(-0.3, 0.0, 0.3), name="ringtune",
-         timeout=None, load="loop", vcm="gm", skip=0, period_hint=None, step=None):
+         timeout=None, load="loop", vcm="gm", skip=0, period_hint=None):
     """Run the ring over BANDS x VCS; see the module docstring."""
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     folder = Path(folder)
@@ -525,7 +521,7 @@ def tune(header, netlist, folder, bands=None, vcs=(-0.3, 0.0, 0.3), name="ringtu
     # the corner's step, chosen ahead (at ff every run stopped at 2 ps and
     # took the halved 1 ps for the rest); lowered for the rest once a run
     # needed a finer step
-    top = min(MAX_STEP, step or ngspice.corner_step())
+    top = min(MAX_STEP, ngspice.corner_step())
     for i, (band, vc) in enumerate(snake(bands, vcs)):
         j = vcs.index(vc)
         if j not in period and period_hint and vc in period_hint:
@@ -573,7 +569,7 @@ def tune(header, netlist, folder, bands=None, vcs=(-0.3, 0.0, 0.3), name="ringtu
                 if attempt < 3 and "no value for" in str(err):
                     longer *= 2
                 elif attempt < 3 and "Timestep too small" in str(err):
-                    step = finer(step, ngspice.corner_step())
+                    step = finer(step)
                     top = step
                 else:
                     raise
@@ -627,7 +623,7 @@ def band_drift(change, settled, t_change, after=DRIFT_AFTER, span=SETTLED_SPAN):
             "drift_pct": 100.0 * (f_after / f_settled - 1.0)}
 
 
-def drift(header, netlist, folder, low, high, vcm, name="ring_drift", timeout=None, step=None):
+def drift(header, netlist, folder, low, high, vcm, name="ring_drift", timeout=None):
     """Band LOW from the operating point, HIGH at DRIFT_START; and HIGH from
     its own operating point; through band_drift().  Returns {from, to,
     f_after_ghz, f_settled_ghz, drift_pct}."""
@@ -644,10 +640,10 @@ def drift(header, netlist, folder, low, high, vcm, name="ring_drift", timeout=No
             pwl[f"B{b}"] = f"0 {lo} {t1:.4g} {lo} {t1 + 20e-12:.4g} {hi}"
         run = f"{name}_{tag}"
         raw = Path(folder) / f"{run}.raw"
-        dt = step or ngspice.corner_step()
+        step = ngspice.corner_step()
         for attempt in (1, 2, 3):
             deck = _fill(DRIFT_DECK, HEADER=header, NETLIST=netlist, RING=RING,
-                         VCM=f"{vcm:.6f}", STEP=f"{dt:.3g}", TSTOP=f"{tstop:.6g}",
+                         VCM=f"{vcm:.6f}", STEP=f"{step:.3g}", TSTOP=f"{tstop:.6g}",
                          RAW=raw.name, **pwl)
             if raw.exists():
                 raw.unlink()
@@ -658,7 +654,7 @@ def drift(header, netlist, folder, low, high, vcm, name="ring_drift", timeout=No
                 # a step the kit cannot take: again finer, twice at most
                 if attempt == 3 or "Timestep too small" not in str(err):
                     raise
-                dt = finer(dt, ngspice.corner_step())
+                step = finer(step)
         try:
             d = rawfile.read(raw)
             runs[tag] = (d["time"], d["v(ph0p)"] - d["v(ph0n)"])
@@ -742,7 +738,7 @@ def swing_schedule(vcs, periods, skip=10, kicks=True):
 
 
 def swing(header, netlist, folder, band, vcs, period_hint, name="ring_swing", timeout=None,
-          load="loop", vcm="gm", skip=10, step=None):
+          load="loop", vcm="gm", skip=10):
     """One run of BAND stepping through the controls VCS (swing_schedule()),
     from PERIOD_HINT {vc: period in s} measured earlier.  Returns tune's
     rows, in the order of VCS."""
@@ -761,7 +757,7 @@ def swing(header, netlist, folder, band, vcs, period_hint, name="ring_swing", ti
     except ValueError as err:
         raise ngspice.SimError(f"{name}: {err}")
     control = [(t, vc, common(vc)) for t, vc in steps]
-    step = min(step_for(min(per)), step or ngspice.corner_step())
+    step = min(step_for(min(per)), ngspice.corner_step())
     for attempt in (1, 2, 3):
         deck = _deck(header, netlist, load, band, vdd, control, reads, tstop, None, None,
                      step=step)
@@ -775,7 +771,7 @@ def swing(header, netlist, folder, band, vcs, period_hint, name="ring_swing", ti
             # 0.5 ps: build/lead/rsw, 2026-12-21)
             if attempt == 3 or "Timestep too small" not in str(err):
                 raise
-            step = finer(step, ngspice.corner_step())
+            step = finer(step)
     return [_row(res, str(k), band, vc, common(vc), vdd, name) for k, vc in enumerate(vcs)]
 
 
