@@ -116,8 +116,9 @@ def ring_bands(header, netlist, folder):
     the ring's per-side peak-to-peak swing at the N = 16 band, read after
     SWING_SKIP + 1 periods.  Returns ({N: band}, swing in V)."""
     work = Path(folder) / "tune"
-    # each run sized from the bands measured before it (the same readings)
-    win, f_at, _ = ringtune.band_finder(header, netlist, folder, hinted=True)
+    # each run sized from the bands measured before it (the same readings);
+    # every run at Vc = 0, so the gm's window swept there only
+    win, f_at, _ = ringtune.band_finder(header, netlist, folder, hinted=True, centre=True)
 
     bands = {}
     for n in N_LIST:

@@ -219,13 +219,17 @@ def _need(netlist, cells, what):
                                f"{netlist} lacks (list them in the bench's cells)")
 
 
-def window(header, netlist, folder, name="gm_window", timeout=None):
-    """Sweep the gm for the control window; see the module docstring."""
+def window(header, netlist, folder, name="gm_window", timeout=None, centre=False):
+    """Sweep the gm for the control window; see the module docstring.  With
+    CENTRE the input is swept at Vc = 0 only (101 points for 12221): a
+    Window whose ends are its centre, for a bench that needs the common
+    mode at Vc = 0 only; the gm must hold Vc = 0 within HOLD_ERROR_V."""
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     _need(netlist, WINDOW_CELLS, "the control window")
     deck = _fill(GM_DECK, HEADER=header, NETLIST=netlist) + "\n".join([
         ".control",
-        f"dc vid {-VIN_SWEEP} {VIN_SWEEP} {VIN_STEP} vc {-VC_SWEEP} {VC_SWEEP} {VC_STEP}",
+        f"dc vid {-VIN_SWEEP} {VIN_SWEEP} {VIN_STEP}" +
+        ("" if centre else f" vc {-VC_SWEEP} {VC_SWEEP} {VC_STEP}"),
         "set filetype=binary",
         f"write {name}.raw i(vc) v(vcp) v(vcn)",
         "echo romsa_run_finished",
@@ -242,15 +246,15 @@ def window(header, netlist, folder, name="gm_window", timeout=None):
     except (OSError, ValueError, KeyError) as err:
         raise ngspice.SimError(f"{raw}: {err}")
     n_in = int(round(2 * VIN_SWEEP / VIN_STEP)) + 1
-    n_vc = int(round(2 * VC_SWEEP / VC_STEP)) + 1
+    n_vc, vc_first = (1, 0.0) if centre else (int(round(2 * VC_SWEEP / VC_STEP)) + 1, -VC_SWEEP)
     if vin.size != n_in * n_vc:
         raise ngspice.SimError(f"{raw}: {vin.size} points, expected {n_in} x {n_vc}")
     rows = []
     for k in range(n_vc):
         s = slice(k * n_in, (k + 1) * n_in)
         vc = float(diff[s].mean())
-        if abs(diff[s] - vc).max() > 1e-6 or abs(vc - (-VC_SWEEP + k * VC_STEP)) > 1e-6:
-            raise ngspice.SimError(f"{raw}: sweep {k} does not hold vc = {-VC_SWEEP + k * VC_STEP:+.3f} V")
+        if abs(diff[s] - vc).max() > 1e-6 or abs(vc - (vc_first + k * VC_STEP)) > 1e-6:
+            raise ngspice.SimError(f"{raw}: sweep {k} does not hold vc = {vc_first + k * VC_STEP:+.3f} V")
         vc = round(vc, 6)
         try:
             v0 = hold_input(list(vin[s]), list(cur[s]))
@@ -262,6 +266,11 @@ def window(header, netlist, folder, name="gm_window", timeout=None):
         j = min(int((v0 + VIN_SWEEP) / VIN_STEP), n_in - 2)
         x = (v0 - vin[s][j]) / (vin[s][j + 1] - vin[s][j])
         rows.append((vc, v0, float(cm[s][j] + x * (cm[s][j + 1] - cm[s][j]))))
+    if centre:
+        if rows[0][1] is None or abs(rows[0][1]) >= HOLD_ERROR_V:
+            raise ngspice.SimError(f"{raw}: the gm does not hold vc = 0 within "
+                                   f"{HOLD_ERROR_V * 1e3:.0f} mV")
+        return Window(0.0, 0.0, rows[0][2], rows[0][2], rows)
     try:
         lo, clo, hi, chi = window_ends(rows)
     except ValueError as err:
@@ -785,7 +794,7 @@ def band_hint(seen, band, slack=HINT_SLACK):
     return slack * (BAND_C0 + band) / (BAND_C0 + b0) / seen[b0]
 
 
-def band_finder(header, netlist, folder, hinted=False):
+def band_finder(header, netlist, folder, hinted=False, centre=False):
     """The gm's window (run once) and f_at(band): the ring's frequency at mid
     control on BAND (Hz), each band run once however often it is asked, the
     ring loaded as in the loop (sampler, pulser and gm on ph0, a buffer on
@@ -794,9 +803,11 @@ def band_finder(header, netlist, folder, hinted=False):
     (several targets over one set of runs) find their bands with it.  With
     HINTED, each band after the first runs only as long as band_hint()
     asks: the same run up to its end, so the same reading, in about 40 %
-    of the time of a run sized by the first band's guess."""
+    of the time of a run sized by the first band's guess.  With CENTRE the
+    window is swept at Vc = 0 only (window()), for a bench whose runs are
+    all at Vc = 0."""
     seen, rows = {}, []
-    win = window(header, netlist, Path(folder) / "tune")
+    win = window(header, netlist, Path(folder) / "tune", centre=centre)
 
     def f_at(band):
         if band not in seen:
