@@ -12,7 +12,9 @@ Runs, in this order (trap; 2 ps largest step unless said):
   tune     the transistor ring at the corner, loaded as in the loop
            (delay_cell, swing_bias, cml2cmos, pulser, sampler and gm too):
            the band nearest N x 250 MHz at mid control for N = 14, 16, 18,
-           and the ring's swing at the N = 16 band after ten periods
+           and the ring's swing at the N = 16 band after ten periods; each
+           run after the first as long as the bands measured before it ask
+           (ringtune.band_hint), the gm's window swept at Vc = 0 only
   dc       cgm_bias, gm and cp: the gm's output common mode with its CMFB
            free (Vc = 0), then, outputs held at that common mode: the gm's
            saturated output I_sat with its input at +- the ring's

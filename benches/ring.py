@@ -40,8 +40,8 @@ that Vc.  Runs:
      new band: a run from the operating point at that band, where every
      band plate sits at its DC value, its mean frequency 6 to 10 ns in
      (ringtune.drift; it stands for the frequency 200 ns after the change,
-     which a 203 ns run read before, within 0.0005 %,
-     doc/notes/ring-pfd-bench-cost.md).
+     which a 203 ns run read before, within 0.0005 %: the note "The ring
+     and pfd_cp benches' CPU", section 1).
 At a doubled wire load (wire_scale 2) the rows read f_low_ghz, f_high_ghz
 and overlap_pct only (range_low_wire2, range_high_wire2,
 band_overlap_wire2), which come from the window and run 1: runs 2, 3 and
@@ -179,8 +179,8 @@ def main():
     fins = finfets(netlist)
     step = ngspice.corner_step()
     if full_run(p):
-        print(f"# note: budget 69 runs of about 2.3 ring periods, one of about 60 and two of "
-              f"about 36 (about 80 ns at tt, 110 ns at ss), {fins} FinFETs, at "
+        print(f"# note: budget 69 runs of about 2.3 ring periods, one of about 45 and two of "
+              f"about 27 (about 70 ns at tt, 95 ns at ss), {fins} FinFETs, at "
               f"{step * 1e12:g} ps: 40k to 55k steps; then the drift runs, 19 ns and 10 ns of "
               f"the ring and its buffers, about {29e-9 / step / 1e3:.0f}k steps")
     else:

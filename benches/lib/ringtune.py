@@ -117,7 +117,7 @@ DRIFT_TAIL = 1e-9      # run on after DRIFT_AFTER: the period read there ends in
 # the settled ring: a run at the new band from its operating point, its mean
 # frequency over the whole periods within this span of its start (the kick
 # has died by 4 ns at tt; 6 to 10 ns came within 0.0005 % of the frequency
-# read 200 ns after a change, doc/notes/ring-pfd-bench-cost.md)
+# read 200 ns after a change: the note "The ring and pfd_cp benches' CPU")
 SETTLED_SPAN = (6e-9, 10e-9)
 
 
