@@ -10,7 +10,7 @@ import unittest
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from lib import ringtune  # noqa: E402
+from lib import ngspice, ringtune  # noqa: E402
 import ring  # noqa: E402
 import numpy as np  # noqa: E402
 
@@ -177,6 +177,21 @@ class WindowEnds(unittest.TestCase):
         rows = [r for r in self.rows(0.25, 0.16) if r[0] != 0.0]
         with self.assertRaises(ValueError):
             ringtune.window_ends(rows)
+
+
+class CentreWindow(unittest.TestCase):
+    def test_known_answer(self):
+        win = ringtune.centre_window([(0.0, 0.4e-3, 0.349)])
+        self.assertEqual((win.low_v, win.high_v), (0.0, 0.0))
+        self.assertAlmostEqual(win.cm(0.0), 0.349, delta=1e-12)
+        with self.assertRaises(ngspice.SimError):          # no control but the centre
+            win.cm(0.1)
+
+    def test_not_held_or_garbled_fails(self):
+        for rows in ([(0.0, None, float("nan"))], [(0.0, 0.012, 0.35)], [(0.0, -0.010, 0.35)],
+                     [(0.1, 0.001, 0.35)], [], [(0.0, 0.001, 0.35), (0.01, 0.001, 0.35)]):
+            with self.assertRaises(ValueError, msg=rows):
+                ringtune.centre_window(rows)
 
 
 class SwingSchedule(unittest.TestCase):

@@ -34,12 +34,13 @@ tune(header, netlist, folder, bands=None, vcs=(-0.3, 0.0, 0.3), name="ringtune",
     Raises SimError if a run does not finish or a point has no measure
     (for example a ring that does not oscillate).
 
-window(header, netlist, folder, name="gm_window") -> Window
+window(header, netlist, folder, name="gm_window", centre=False) -> Window
     The gm alone (benches/gmwindow.sp): its outputs held by a floating
     source at Vc, common mode left to its CMFB, biased by cgm_bias as in
     loop_core (needs gm and cgm_bias in NETLIST); DC sweep of the input for
     zero output current at each Vc.
     The window ends where that input reaches HOLD_ERROR_V on each side.
+    With CENTRE, Vc = 0 only (a Window whose ends are its centre).
 
 swing(header, netlist, folder, band, vcs, period_hint, ...) -> list of dict
     One run of one band stepping through VCS, each read after ten periods
@@ -177,6 +178,18 @@ def window_ends(rows, limit=HOLD_ERROR_V):
     return vlo, clo, vhi, chi
 
 
+def centre_window(rows, limit=HOLD_ERROR_V):
+    """A Window from ROWS = [(vc, vin0 or None, cm)] of a sweep at vc = 0
+    only: its ends at its centre, its common mode there.  The gm must hold
+    vc = 0 within LIMIT, else ValueError."""
+    if len(rows) != 1 or abs(rows[0][0]) > 1e-9:
+        raise ValueError("centre_window: one row, at vc = 0")
+    vc, vin0, cm = rows[0]
+    if vin0 is None or abs(vin0) >= limit:
+        raise ValueError(f"centre_window: the gm does not hold vc = 0 within {limit * 1e3:.0f} mV")
+    return Window(0.0, 0.0, cm, cm, list(rows))
+
+
 @dataclass
 class Window:
     """The control window the gm holds at one corner (from window())."""
@@ -267,10 +280,10 @@ def window(header, netlist, folder, name="gm_window", timeout=None, centre=False
         x = (v0 - vin[s][j]) / (vin[s][j + 1] - vin[s][j])
         rows.append((vc, v0, float(cm[s][j] + x * (cm[s][j + 1] - cm[s][j]))))
     if centre:
-        if rows[0][1] is None or abs(rows[0][1]) >= HOLD_ERROR_V:
-            raise ngspice.SimError(f"{raw}: the gm does not hold vc = 0 within "
-                                   f"{HOLD_ERROR_V * 1e3:.0f} mV")
-        return Window(0.0, 0.0, rows[0][2], rows[0][2], rows)
+        try:
+            return centre_window(rows)
+        except ValueError as err:
+            raise ngspice.SimError(f"{raw}: {err}")
     try:
         lo, clo, hi, chi = window_ends(rows)
     except ValueError as err:
