@@ -187,17 +187,32 @@ narrower coarse range would move the bracket where the coarse charge sits
 near the threshold. The first band of the search keeps its guess (2.31 ns;
 0.61 to 1.23 ns would do, but a short guess costs a rerun at ss).
 
+## The last commit at ss
+
+Both benches at ss from an export of the cuts (ring-ss-F, bcf80b1, 02:49:47
+to 02:55:16 UTC; pfd-ss-F, 4684585, 02:54:33 to 02:58:15 UTC), against
+C14's figures at ss (no before-run's CPU at ss here):
+
+- ring: drift_pct 0.0007 against 0.0008 (4.38063 GHz 16 ns after in both;
+  settled 4.38060 against 4.38059 at 200 ns); swing_err_pct -27.08 against
+  -27.07, swing_min_mv 149.49 against 149.50, swing_max_mv 157.17 against
+  157.20, the window's ends' swings within 0.03 mV; every other figure at
+  wire_scale 1 and 2 equal. CPU 327.9 s at wire_scale 1 (329 s of wall
+  time, the drift runs 50 s), 197.0 s at wire_scale 2.
+- pfd_cp: every figure and table line equal to C14's; CPU 221.0 s.
+
 ## What is met
 
 - The ring bench at tt: 874.0 s of CPU before, 448.8 s after (wire_scale
   1: 726.6 to 299.2 s, 41 %; wire_scale 2 untouched, 147.4 s): half of the
   bench within 1 %, the run at wire_scale 1 well under half. The drift
-  runs take 59 s of wall time at tt (523 s before), 67 s at ff (538 s in
-  C14). ss was not run.
-- pfd_cp: 27.4 % of its CPU off at ff, 15.1 % at tt (ss not run), short
-  of a third. What is left
+  runs take 59 s of wall time at tt (523 s before), 50 s at ss and 67 s
+  at ff (388 s and 538 s in C14).
+- pfd_cp: 27.4 % of its CPU off at ff, 15.1 % at tt (no before-run at ss),
+  short of a third. What is left
   is the divider path at 1 ps (kept: above), the coarse and fine sweeps
   and the fll run, whose decks the rows read as they are (above).
 - Every row's figure is equal before and after, but drift_pct (0.0004 to
-  0.0007 % at tt, 0.0002 to 0.0005 % at ff, limit 0.1 %) and the swings
-  (within 0.05 mV where swing_err_pct reads them).
+  0.0007 % at tt, 0.0008 to 0.0007 % at ss, 0.0002 to 0.0005 % at ff,
+  limit 0.1 %) and the swings (within 0.05 mV where swing_err_pct reads
+  them; swing_err_pct -27.07 to -27.08 at ss).
