@@ -111,7 +111,7 @@ The figures below are of run **C14**: `bash .ci/run` on a clean clone of commit 
 | range_low: slowest band, window's low end | ≤ 3.5 GHz | 1.937 | 1.424 | 2.855 |
 | range_high: fastest band, window's high end | ≥ 4.5 GHz | 8.705 | 6.392 | 12.44 |
 | band_overlap | ≥ 20 % | 148.1 | 86.11 | 221.8 |
-| ring_band_drift (own): 16 ns after a band change against 200 ns | ≤ 0.1 % | 0.0004 | 0.0008 | 0.0002 |
+| ring_band_drift (own): 16 ns after a band change against the settled ring at the new band | ≤ 0.1 % | 0.0004 | 0.0008 | 0.0002 |
 | static_phase: 3σ, 50 seeds, driven by the transistor ring | ≤ 5 ps | 3.024 | 4.357 | 2.876 |
 | static_phase_wire2 (stretch) | ≤ 5 ps | 3.148 | 4.687 | 2.912 |
 | gm_rout (own) | ≥ 30 | 85.01 | 33.42 | 104.8 |
