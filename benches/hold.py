@@ -69,7 +69,10 @@ it and judges it, at one corner:
             bench with that reason) from each hold run's state at its first
             sampling instant (start_state) over the same ten cycles.
   Every run takes the corner's step, ngspice.corner_step (2 ps at tt and
-  ss, 1.5 ps at ff, where 2 ps and 1.8 ps stop; 1.5 ps elsewhere).
+  ss, 1.5 ps at ff; 1.5 ps elsewhere).  At ff 2 ps stops, and 1.8 ps runs
+  but gives another trajectory: the ring's frequency moves with the step
+  (trap's phase error), so a step is changed for the whole chain of runs
+  or not at all (note "Hold and loop benches: CPU cuts").
 
 What it prints (figures, `name = value`):
   held       1 when, in both runs, each of the ten cycles has exactly 16 ring cycles,

@@ -5,6 +5,15 @@ The transistor ring and divider path are measured first and fitted as
 views (benches/views/); analog/loop_core.sp (every other block, in
 transistors) then settles with them from a preset outside the dead zone,
 in benches/loop.sp.  The run is judged in chunks and stops once settled.
+
+The transistor runs take the corner's step (ngspice.corner_step: 2 ps at tt
+and ss, 1.5 ps at ff), the ring's tune and the fit run (loop_fit) alike, so
+the view's f(Vc) and the loaded ring's shift are read at one step; the
+settling run, with no ring or divider in transistors, takes 2 ps at every
+corner.  The fit run took 1 ps before; at 2 ps the ring reads 215 ppm slower
+(trap's own phase error, the tune's too) and the divider path 0.3 ps later,
+and the settling run settles at the same cycle (note "Hold and loop benches:
+CPU cuts").
 """
 import math
 import os
@@ -43,7 +52,8 @@ QUIET = 32              # cycles with fll_active low after the last pulse
 VC_SPAN = 0.2           # f(Vc) within the window the gm holds, at most +-VC_SPAN
 FIT_POINTS = 5
 BUF_LOAD = 1e-15        # cml2cmos input on each phase (2 fF into ~1.5 fF of gate)
-FIT_STEP = 1e-12
+FIT_STEP = 1e-12         # fit_ring's default step (model/fit.py's divider path runs it so);
+                         # this bench passes the corner's (module docstring)
 FIT_STOP = 5.6e-9
 FIT_REL = 0.6e-9
 
@@ -211,8 +221,10 @@ def fill(template, folder, name, **values):
     return text
 
 
-def fit_ring(header, netlist, folder, band, vc, vcm_c, vdd):
-    """The loaded transistor ring at VC: period, swing, slew, divider path."""
+def fit_ring(header, netlist, folder, band, vc, vcm_c, vdd, step=None):
+    """The loaded transistor ring at VC: period, swing, slew, divider path,
+    trap at STEP (default FIT_STEP)."""
+    step = FIT_STEP if step is None else step
     b = bits(band, 5)
     kick = {"ph0p": vdd, "ph0n": vdd - 0.25, "ph1p": vdd, "ph1n": vdd - 0.25,
             "ph2p": vdd - 0.25, "ph2n": vdd, "ph3p": vdd - 0.25, "ph3n": vdd}
@@ -222,7 +234,7 @@ def fit_ring(header, netlist, folder, band, vc, vcm_c, vdd):
                 divider=ROOT / "analog" / "divider.sp", band=band, vc=f"{vc:.6f}",
                 vcm=f"{vcm_c:.6f}", b4=b[0], b3=b[1], b2=b[2], b1=b[3], b0=b[4],
                 t_rel=f"{FIT_REL:.4e}", t_rel_end=f"{FIT_REL + 10e-12:.4e}",
-                t_ref="1n", step=f"{FIT_STEP:.3g}", tstop=f"{FIT_STOP:.4e}")
+                t_ref="1n", step=f"{step:.3g}", tstop=f"{FIT_STOP:.4e}")
     raw = Path(folder) / "loop_fit.raw"
     if raw.exists():
         raw.unlink()
@@ -528,7 +540,7 @@ def measure(header, netlist, folder):
           f"{resid / 1e6:.2f} MHz; 4 GHz at {vc_tune * 1e3:.2f} mV", flush=True)
 
     vcm_c = window.cm(vc_tune)
-    fit = fit_ring(header, netlist, folder, band, vc_tune, vcm_c, vdd)
+    fit = fit_ring(header, netlist, folder, band, vc_tune, vcm_c, vdd, ngspice.corner_step())
     shift = fit["f"] - F_TARGET          # loaded ring at vc_tune against the tune's 4 GHz
     coef[-1] += shift
     roots = [r.real for r in np.roots(coef) if abs(r.imag) < 1e-9 and vcs[0] <= r.real <= vcs[-1]]
