@@ -68,11 +68,14 @@ it and judges it, at one corner:
             left in build/model-build; none, or a stale one, stops the
             bench with that reason) from each hold run's state at its first
             sampling instant (start_state) over the same ten cycles.
-  Every run takes the corner's step, ngspice.corner_step (2 ps at tt and
-  ss, 1.5 ps at ff; 1.5 ps elsewhere).  At ff 2 ps stops, and 1.8 ps runs
-  but gives another trajectory: the ring's frequency moves with the step
-  (trap's phase error), so a step is changed for the whole chain of runs
-  or not at all (note "Hold and loop benches: CPU cuts").
+  The tune and the pre-run take the corner's step, ngspice.corner_step
+  (2 ps at tt and ss, 1.5 ps at ff; 1.5 ps elsewhere); the runs from a
+  state (settle, cal, hold, hold_neg, cm_step) take STATE_STEP where it is
+  set: 1.8 ps at ff, where 2 ps stops.  The ring's frequency moves with the
+  step (trap's phase error, about -0.29 MHz/ps^2), and the calibration
+  takes it at its own step, so the whole chain runs at one step: a run of
+  it that stops on its step has them all run again at the corner's (note
+  "Hold and loop benches: CPU cuts").
 
 What it prints (figures, `name = value`):
   held       1 when, in both runs, each of the ten cycles has exactly 16 ring cycles,
@@ -147,6 +150,8 @@ CAL_CYCLES = 2          # then the calibration: the kick of its second cycle is 
 SNAP_LEAD = 0.2e-9      # the pre-run's state is taken this long before the runs' first edge
 CM_VS = 0.040           # the common-mode run: the held sample this far from lock's (V),
                         # about the first samples of a 10 ps start
+STATE_STEP = {"ff": 1.8e-12}    # the runs from a state (settle, cal, hold, cm_step) at ff: the
+                                # whole chain at 1.8 ps gives 1.5 ps's figures (module docstring)
 CM_END = 0.25e-9        # and it ends this long before its first sampling instant
 
 
@@ -1153,35 +1158,13 @@ def compare(params_file, state, transistor, workdir, cycles=CYCLES):
     return pct, k, model, rows
 
 
-# ---------------------------------------------------------------- main
-def main(argv=None):
-    start_ps = parse_args(sys.argv[1:] if argv is None else argv)
-    header, netlist, folder = ngspice.env()
-    vdd = ngspice.corner_params(header)["vdd"]
-    text0 = deck(header, netlist, 0, 0.0, vdd, 1e-9, T_REF, 1e-9, "x.raw")
-    n_fet = finfets([netlist] + [ANALOG / f"{p}.sp" for p in PARENTS], "romsa_pll",
-                    text0.split(".include")[-1])
-    print(f"# deck: {n_fet} FinFETs (macro and reference buffer)")
-
-    rec = {}
-    band, vc, kvco, vcm = tune(header, netlist, folder, record=rec)
-    print(f"# tune: band {band}, control {vc * 1e3:+.2f} mV for {F_TARGET / 1e9:.3f} GHz, "
-          f"gain {kvco / 1e9:.3f} GHz/V, common mode {vcm * 1e3:.1f} mV", flush=True)
-
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    step = ngspice.corner_step(corner)
-    print(f"# corner {corner or '(not named)'}: trap at {step * 1e12:g} ps", flush=True)
-    pre = prerun(header, netlist, folder, band, vc, vdd, n_fet, step, vcm)
-    print(f"# pre-run: control {vc * 1e3:+.2f} mV (mean {pre['vc_mean'] * 1e3:+.2f}), ring "
-          f"{pre['f'] / 1e9:.5f} GHz ({(pre['f'] - F_TARGET) / 1e6:+.2f} MHz; "
-          f"{pre['f_early'] / 1e9:.5f} then {pre['f_late'] / 1e9:.5f} GHz), divided edge "
-          f"{pre['t_div'] * 1e9:.4f} ns, reference to sampling instant "
-          f"{pre['d_samp'] * 1e12:.1f} ps, control common mode {pre['vcm'] * 1e3:.1f} mV, "
-          f"ph0's crossing level {pre['vx'] * 1e3:.1f} mV; state of {len(pre['state'])} nodes "
-          f"at {pre['t_snap'] * 1e9:.4f} ns", flush=True)
-    # in lock the held nodes sit at ph0's crossing level
-    for node in ("x1.xcore.sp", "x1.xcore.sn"):
-        pre["state"][node] = pre["vx"]
+def chain(header, netlist, folder, band, vdd, n_fet, pre, step, kvco, vc, start_ps):
+    """From the pre-run's state, trap at STEP: the settle, the calibration
+    and, from its end state at the lock control, the two hold runs, the
+    cm_step run and (beside them) the sampler's acquisition for the fit.
+    VC is the tuned control (the lock control must lie near it).  Returns
+    a dict: cal, vc_lock, s1, runs, vecs (by sign), vcm_run, acq, vs_lock,
+    cm_end."""
     # the control's common mode settles from the pre-run's preset over the
     # first cycles (about 5 ns at ss) and the ring follows it, so the kick
     # and the lock control come from a second calibration run that starts
@@ -1218,7 +1201,6 @@ def main(argv=None):
           f"placed: first sampling instant {s1 * 1e9:.4f} ns after the calibration's state "
           f"({start['t_snap'] * 1e9:.4f} ns into it), divided edge {div_off * 1e12:+.1f} ps "
           f"from it", flush=True)
-    vc = vc_lock
     tstop = s1 + 2 * start_ps * 1e-12 + CYCLES * T_REF + T_TAIL
     print(f"# control in the state {vc_snap * 1e3:+.2f} mV: moved by "
           f"{(vc_lock - vc_snap) * 1e3:+.3f} mV", flush=True)
@@ -1252,6 +1234,70 @@ def main(argv=None):
         vecs = {sg: f.result() for sg, f in futs.items()}
         vcm_run = fcm.result()
         acq = facq.result()
+    return {"cal": cal, "vc_lock": vc_lock, "s1": s1, "runs": runs, "vecs": vecs,
+            "vcm_run": vcm_run, "acq": acq, "vs_lock": vs_lock, "cm_end": cm_end}
+
+
+def at_one_step(run, state_step, step):
+    """RUN(STATE_STEP), the chain of runs from a state; where ngspice stops
+    on that step (stopped_by_step) and it is not the corner's STEP, RUN(STEP)
+    again, the whole chain (a run at another step than its calibration's
+    would start off lock).  Returns (RUN's result, the step it took); any
+    other error, or a stop at STEP itself, is raised."""
+    try:
+        return run(state_step), state_step
+    except ngspice.SimError as err:
+        if state_step == step or not stopped_by_step(err):
+            raise
+        print(f"# runs from a state stopped at {state_step * 1e12:g} ps ({err}); the settle, "
+              f"cal, hold and cm_step runs again at {step * 1e12:g} ps", flush=True)
+    return run(step), step
+
+
+def stopped_by_step(err):
+    """True when the SimError ERR is ngspice stopping on its time step."""
+    text = str(err).lower()
+    return "timestep too small" in text or "transient solution failed" in text
+
+
+# ---------------------------------------------------------------- main
+def main(argv=None):
+    start_ps = parse_args(sys.argv[1:] if argv is None else argv)
+    header, netlist, folder = ngspice.env()
+    vdd = ngspice.corner_params(header)["vdd"]
+    text0 = deck(header, netlist, 0, 0.0, vdd, 1e-9, T_REF, 1e-9, "x.raw")
+    n_fet = finfets([netlist] + [ANALOG / f"{p}.sp" for p in PARENTS], "romsa_pll",
+                    text0.split(".include")[-1])
+    print(f"# deck: {n_fet} FinFETs (macro and reference buffer)")
+
+    rec = {}
+    band, vc, kvco, vcm = tune(header, netlist, folder, record=rec)
+    print(f"# tune: band {band}, control {vc * 1e3:+.2f} mV for {F_TARGET / 1e9:.3f} GHz, "
+          f"gain {kvco / 1e9:.3f} GHz/V, common mode {vcm * 1e3:.1f} mV", flush=True)
+
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    step = ngspice.corner_step(corner)
+    print(f"# corner {corner or '(not named)'}: trap at {step * 1e12:g} ps", flush=True)
+    pre = prerun(header, netlist, folder, band, vc, vdd, n_fet, step, vcm)
+    print(f"# pre-run: control {vc * 1e3:+.2f} mV (mean {pre['vc_mean'] * 1e3:+.2f}), ring "
+          f"{pre['f'] / 1e9:.5f} GHz ({(pre['f'] - F_TARGET) / 1e6:+.2f} MHz; "
+          f"{pre['f_early'] / 1e9:.5f} then {pre['f_late'] / 1e9:.5f} GHz), divided edge "
+          f"{pre['t_div'] * 1e9:.4f} ns, reference to sampling instant "
+          f"{pre['d_samp'] * 1e12:.1f} ps, control common mode {pre['vcm'] * 1e3:.1f} mV, "
+          f"ph0's crossing level {pre['vx'] * 1e3:.1f} mV; state of {len(pre['state'])} nodes "
+          f"at {pre['t_snap'] * 1e9:.4f} ns", flush=True)
+    # in lock the held nodes sit at ph0's crossing level
+    for node in ("x1.xcore.sp", "x1.xcore.sn"):
+        pre["state"][node] = pre["vx"]
+    state_step = STATE_STEP.get(corner, step)
+    print(f"# runs from a state: trap at {state_step * 1e12:g} ps", flush=True)
+    ch, step = at_one_step(
+        lambda h: chain(header, netlist, folder, band, vdd, n_fet, pre, h, kvco, vc, start_ps),
+        state_step, step)
+    cal, vc_lock, s1, runs, vecs, vcm_run, acq, vs_lock, cm_end = (
+        ch[k] for k in ("cal", "vc_lock", "s1", "runs", "vecs", "vcm_run", "acq", "vs_lock",
+                        "cm_end"))
+    vc = vc_lock
     tc, cp_, cn_ = need(vcm_run, "time", "v(x1.vcp)", "v(x1.vcn)")
     try:
         cm_a, cm_tau, cm_res = cm_step_fit(tc, (cp_ + cn_) / 2, cm_end)

@@ -15,7 +15,9 @@ instant, the ring table's controls.  Both signs: a made-up pair of runs
 with a known part common to both signs and a known reversing part is
 split back into them, the worse of the two signs is taken in either
 order, and mismatched lengths, a missing or garbled file, or a bad
---start-ps fail.
+--start-ps fail.  The runs from a state keep a larger step where ngspice
+runs it and are all run again at the corner's where it stops on it; any
+other error, or a stop at the corner's step, fails.
 """
 import math
 import shutil
@@ -430,3 +432,60 @@ class CommonModeStep(unittest.TestCase):
         cm[100] = np.nan
         with self.assertRaises(ValueError):
             hold.cm_step_fit(self.T, cm, 4.2e-9)
+
+
+class OneStep(unittest.TestCase):
+    """at_one_step: the chain of runs from a state at STATE_STEP, and all of
+    it again at the corner's step where ngspice stops on the larger one."""
+    STOP = hold.ngspice.SimError("x/hold.sp: ngspice reports 'Timestep too small'; see x/hold.log")
+
+    def chain(self, fail_at=(), error=None):
+        calls = []
+
+        def run(h):
+            calls.append(h)
+            if h in fail_at:
+                raise error or self.STOP
+            return {"step": h}
+        return run, calls
+
+    def test_larger_step_kept_when_it_runs(self):
+        run, calls = self.chain()
+        self.assertEqual(hold.at_one_step(run, 1.8e-12, 1.5e-12), ({"step": 1.8e-12}, 1.8e-12))
+        self.assertEqual(calls, [1.8e-12])
+
+    def test_stop_runs_the_whole_chain_at_the_corner_step(self):
+        run, calls = self.chain(fail_at=(1.8e-12,))
+        self.assertEqual(hold.at_one_step(run, 1.8e-12, 1.5e-12), ({"step": 1.5e-12}, 1.5e-12))
+        self.assertEqual(calls, [1.8e-12, 1.5e-12])
+
+    def test_stop_at_the_corner_step_fails(self):
+        run, calls = self.chain(fail_at=(1.5e-12,))
+        with self.assertRaises(hold.ngspice.SimError):
+            hold.at_one_step(run, 1.5e-12, 1.5e-12)
+        run, calls = self.chain(fail_at=(1.8e-12, 1.5e-12))
+        with self.assertRaises(hold.ngspice.SimError):
+            hold.at_one_step(run, 1.8e-12, 1.5e-12)
+        self.assertEqual(calls, [1.8e-12, 1.5e-12])
+
+    def test_other_errors_are_not_retried(self):
+        other = hold.ngspice.SimError("hold: run stopped at 2e-08 s of 4e-08 s")
+        run, calls = self.chain(fail_at=(1.8e-12,), error=other)
+        with self.assertRaises(hold.ngspice.SimError):
+            hold.at_one_step(run, 1.8e-12, 1.5e-12)
+        self.assertEqual(calls, [1.8e-12])
+        run, calls = self.chain(fail_at=(1.8e-12,), error=ValueError("Timestep too small"))
+        with self.assertRaises(ValueError):
+            hold.at_one_step(run, 1.8e-12, 1.5e-12)
+
+    def test_stopped_by_step(self):
+        self.assertTrue(hold.stopped_by_step(self.STOP))
+        self.assertTrue(hold.stopped_by_step(hold.ngspice.SimError(
+            "ngspice reports 'Transient solution failed'")))
+        self.assertFalse(hold.stopped_by_step(hold.ngspice.SimError("raw file lacks v(ref)")))
+
+    def test_state_step_only_where_set_and_larger(self):
+        for corner in ("tt", "ss"):
+            self.assertNotIn(corner, hold.STATE_STEP)
+        self.assertEqual(hold.STATE_STEP["ff"], 1.8e-12)
+        self.assertGreater(hold.STATE_STEP["ff"], hold.ngspice.corner_step("ff"))

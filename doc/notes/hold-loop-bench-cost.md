@@ -6,11 +6,13 @@ minutes; run C14, a clean clone of fc35b41 on 2026-12-22 23:26 to
 2026-12-23 00:18 UTC, took 330.2).
 
 **Result.** The loop bench: its fit run (benches/loop_fit.sp, the ring and
-divider path) now takes the corner's step instead of 1 ps, about 25 CPU s
-a corner at tt and ss and 10 at ff, 3 to 4 % of the bench; the settling
-run, 70 to 78 % of it, is the run the rows read and ends at the cycle the
-judge settles on. The hold bench: nothing cut. The ff step stays (below);
-the settle and calibration stay; the two hold runs stay whole; what is
+divider path) takes the corner's step instead of 1 ps, about 25 CPU s a
+corner at tt and ss and 10 at ff, 3 to 4 % of the bench; the settling run,
+70 to 78 % of it, is the run the rows read and ends at the cycle the judge
+settles on. The hold bench: at ff the runs from a state (settle, cal, the
+two hold runs, cm_step) take 1.8 ps instead of 1.5, the whole chain at one
+step, 17 % fewer of their steps, @FFCUT@; tt and ss are unchanged. The
+settle and calibration stay, the two hold runs stay whole, and what is
 left that the hold's model never reads sits in model/fit.py (gm table,
 acquisition), listed at the end. Neither bench reaches a third.
 
@@ -98,10 +100,11 @@ run C14), so the chunking costs nothing. Its step is the plan's 2 ps; the
 views cost about 1 % of a step (the view check, 309 ns of views alone,
 takes 7 s). What it simulates is what lock_tt and lock read.
 
-## The step at ff in the hold bench (not cut)
+## The step at ff in the hold bench (cut)
 
-Runs of run C14's ff hold deck from its state (the calibration's end) at
-other steps, one ngspice process each, build/conv/ff2:
+First, runs of run C14's ff hold deck from its own state (the
+calibration's end, made at 1.5 ps) at other steps, one ngspice process
+each (build/conv/ff2):
 
 | step | UTC | result |
 |---|---|---|
@@ -110,21 +113,50 @@ other steps, one ngspice process each, build/conv/ff2:
 | 1.5 ps (C14) | | +11.73 → +3.45 ps, 40.3 mV, +0.606 mV, 4.4310 mW, -53.03 dBc |
 | 1.2 ps | 02:00:31 to 02:10:21 | ran (33 886 points, 549.5 CPU s); +11.79 → +1.83 ps, 35.1 mV, +0.429 mV, 4.4305 mW, -52.94 dBc |
 
-The end error moves as the step squared (about 2.0 ps per ps²). The
-same at tt, run C14's tt hold deck from its state at 1.5 ps instead of 2
+The end error moves as the step squared (about 2.0 ps per ps²). The same
+at tt, run C14's tt hold deck from its state at 1.5 ps instead of 2
 (build/conv/tt15, 02:12:56 to 02:19:31 UTC, 395.2 CPU s): +11.08 → -0.41
-ps against +11.02 → +2.69, the first cycle already 0.47 ps lower.
-Cause: trap's phase error slows the ring by about 0.29 MHz/ps² (the fit
-runs above), and the state's lock control was calibrated at the run's own
-step: at 1.5 ps the ring runs about 0.5 MHz faster than the 2 ps state
-expects, 0.5 ps a reference cycle. A run "from the same state at two
-steps" therefore cannot show a step converged on this bench; only the
-whole chain (tune, pre, settle, cal and hold) at each step can, since the
-calibration takes the ring's frequency at the step it runs. At ff 1.8 ps
-is at most 17 % fewer steps for the runs from a state (the pre-run from
-the operating point stops above 1.5 ps there), about 8 % of the bench at
-ff; the whole-chain pair of runs at ff (about 45 minutes of three
-processes) was not made, and the step stays 1.5 ps.
+ps against +11.02 → +2.69, the first cycle already 0.47 ps lower. Cause:
+trap's phase error slows the ring by about 0.29 MHz/ps² (the fit runs of
+the loop bench above), and the state's lock control was calibrated at the
+run's own step: at 1.5 ps the ring runs about 0.5 MHz faster than the 2 ps
+state expects, 0.5 ps a reference cycle. So a run "from the same state at
+two steps" cannot show a step converged on this bench; the whole chain
+(settle, cal and the hold runs) at each step can, since the calibration
+takes the ring's frequency at the step it runs. The pre-run, from the
+operating point, stops above 1.5 ps at ff (note "hold: a 2 ps step stops
+at ff") and keeps it; it only places the runs after it.
+
+Then the whole bench at ff with the runs from a state at 1.8 ps
+(`signoff sim signoff/romsa.toml hold --corner ff --out build/s/hold-ff18`,
+2026-12-23 02:36:44 to 02:52:08 UTC, the bench with that one change) against
+run C14's ff (1.5 ps):
+
+| figure | C14 (1.5 ps) | 1.8 ps chain |
+|---|---|---|
+| held | 1 | 1 |
+| + run, phase error at the eleven instants (ps) | +11.73 +11.12 +9.95 +8.72 +7.64 +6.73 +5.95 +5.24 +4.60 +4.00 +3.45 | +11.70 +11.11 +9.98 +8.80 +7.75 +6.85 +6.08 +5.39 +4.75 +4.16 +3.62 |
+| − run (ps) | -7.99 -7.83 -7.20 -6.22 -5.01 -3.69 -2.34 -1.05 +0.13 +1.13 +1.96 | -8.03 -7.86 -7.20 -6.19 -4.95 -3.61 -2.25 -0.94 +0.24 +1.25 +2.07 |
+| + model (ps) | +11.73 ... +1.86 +1.35 | +11.70 ... +2.01 +1.50 |
+| step_error_pct_pos / neg, step_error_pct | 18.25 / 13.01, 18.25 | 18.35 / 12.23, 18.35 |
+| common_part_ps, reversing_part_ps, reversing_part_pct | 1.570, 0.775, 7.86 | 1.547, 0.799, 8.10 |
+| held_sample_mv + / − | 40.32 / -23.30 | 40.58 / -22.80 |
+| control_motion_mv + / − | 0.606 / -0.381 | 0.599 / -0.387 |
+| start / end error + (ps) | 11.733 / 3.451 | 11.703 / 3.618 |
+| start / end error − (ps) | -7.991 / 1.955 | -8.028 / 2.074 |
+| power_mw, spur_dbc | 4.4310, -53.03 | 4.4314, -53.02 |
+| lock control (mV), kick (ps) | 17.689, +0.587 | 17.948, +0.590 |
+| points: settle, cal, hold, hold_neg, cm_step | 11 061, 5 693, 27 123, 27 123, 2 691 | 9 224, 4 752, 22 628, 22 629, 2 244 |
+
+Tolerance: held the same; each transistor phase error within 0.3 ps of a
+10 ps step (3 %, a tenth of the model's agreement figure's 20 % limit in
+its units), step_error_pct within 1 point, the common and reversing parts
+within 0.1 ps, power within 0.1 %, spur within 0.5 dB. The largest moves:
+0.17 ps (+ run, eighth to eleventh instants), 0.78 points (neg), 0.03 ps,
+0.01 %, 0.01 dB. The lock control moves by 0.26 mV, the ring's own trap
+error at the new step, which the chain takes in and no figure reads.
+
+@FFCPU@
 
 ## The hold's settle and calibration (not cut)
 
@@ -149,9 +181,13 @@ codes and a parameter file with one code. The acquisition (20 % of the
 bench) is the model's parameter on every pulse, and its length is that
 file's owner's.
 
-## Runs of this work not listed above
+## The hold bench at tt today
 
-`signoff sim signoff/romsa.toml hold --corner tt --out build/s/hold-tt`
-(commit 8a5c8fc's hold bench; this work changes only its docstring),
-from 02:21 UTC: its `# cpu:` line is the hold's CPU today, given in the
-report of this work.
+`signoff sim signoff/romsa.toml hold --corner tt --out build/s/hold-tt` on
+commit 7f3b1e7 (the hold bench as at 8a5c8fc but for its docstring),
+2026-12-23 02:19:37 to 02:31:14 UTC, beside other runs: every figure and
+trajectory equal to run C14's tt; `# cpu:` 1281.2 s (697.5 s wall). Its
+runs: hold 292 s and hold_neg 293 s wall (beside each other), the
+acquisition about 269 s beside them, settle 116, cal 56, pre 45, cm_step
+30, the fit 135 (gm table 80, dead zone 29, ring points 17, common-mode
+gain 7, filter 3). That change leaves tt as it was.
