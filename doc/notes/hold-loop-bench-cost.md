@@ -1,6 +1,6 @@
 # Hold and loop benches: CPU cuts
 
-**Asked.** The hold and loop benches each a third or more off in CPU,
+**Aim.** The hold and loop benches each a third or more off in CPU,
 every figure they print kept within a stated tolerance (the CI's 200 CPU
 minutes; run C14, a clean clone of fc35b41 on 2026-12-22 23:26 to
 2026-12-23 00:18 UTC, took 330.2).
@@ -11,7 +11,9 @@ corner at tt and ss and 10 at ff, 3 to 4 % of the bench; the settling run,
 70 to 78 % of it, is the run the rows read and ends at the cycle the judge
 settles on. The hold bench: at ff the runs from a state (settle, cal, the
 two hold runs, cm_step) take 1.8 ps instead of 1.5, the whole chain at one
-step, 17 % fewer of their steps, @FFCUT@; tt and ss are unchanged. The
+step, 17 % fewer of their steps (about 210 CPU s of the ff bench's
+1750, 12 % there and about 5 % of the hold over its three corners); tt
+and ss are unchanged. The
 settle and calibration stay, the two hold runs stay whole, and what is
 left that the hold's model never reads sits in model/fit.py (gm table,
 acquisition), listed at the end. Neither bench reaches a third.
@@ -58,7 +60,8 @@ loaded ring are read alike.
 Before and after, the whole bench at tt (`signoff sim signoff/romsa.toml
 loop --corner tt --out build/s/loop-tt-before` on commit 8a5c8fc,
 2026-12-23 01:50:26 to 02:01:08 UTC, and `--out build/s/loop-tt-after` with
-the cut, 02:01:19 to 02:11:09 UTC, each beside other runs, load 9):
+the fit run at 2 ps as commit 7f3b1e7 runs it, 02:01:19 to 02:11:09 UTC,
+each beside other runs, load 9):
 
 | figure | before (= C14) | after |
 |---|---|---|
@@ -83,12 +86,12 @@ within 0.5 ps; every figure is inside it. The bench's `# cpu:` fell by
 11.8 s, less than the cut, because the load moved more: the identical
 settling deck ran at 187.2 steps a second in the before-run and 223.9 in
 the after-run. The cut is sized by the back-to-back fit runs above: 24.7 s
-at tt (4.4 % of 559 s), about the same at ss (2 ps there too), 10.4 s at
-ff (1.5 ps).
+at tt (4.4 % of 559 s), 10.4 s at ff (1.5 ps); at ss (2 ps, as tt) not
+measured.
 
 model/fit.py runs loop.fit_ring for the model bench's divider path at
-FIT_STEP (1 ps), which this change keeps as fit_ring's default; that
-bench could pass the corner's step likewise (its owner's choice).
+FIT_STEP (1 ps), which stays fit_ring's default, so the model bench is
+unchanged; it could pass the corner's step likewise (not done here).
 
 ## The loop's settling run (not cut)
 
@@ -149,14 +152,34 @@ run C14's ff (1.5 ps):
 | points: settle, cal, hold, hold_neg, cm_step | 11 061, 5 693, 27 123, 27 123, 2 691 | 9 224, 4 752, 22 628, 22 629, 2 244 |
 
 Tolerance: held the same; each transistor phase error within 0.3 ps of a
-10 ps step (3 %, a tenth of the model's agreement figure's 20 % limit in
-its units), step_error_pct within 1 point, the common and reversing parts
+10 ps step (3 % of it, against the 20 % model_agreement allows),
+step_error_pct within 1 point, the common and reversing parts
 within 0.1 ps, power within 0.1 %, spur within 0.5 dB. The largest moves:
 0.17 ps (+ run, eighth to eleventh instants), 0.78 points (neg), 0.03 ps,
 0.01 %, 0.01 dB. The lock control moves by 0.26 mV, the ring's own trap
 error at the new step, which the chain takes in and no figure reads.
 
-@FFCPU@
+CPU at ff, the bench before the cut (`signoff sim signoff/romsa.toml hold
+--corner ff --out build/s/hold-ff-before` on commit 7f3b1e7, 2026-12-23
+02:54:15 to 03:12:07 UTC: every figure equal to run C14's ff), the trial
+above, and the committed bench (`--out build/s/hold-ff-after` on commit
+d538316, 03:14 to 03:31:04 UTC: every figure equal to the trial's), each
+beside other work on the machine (load 4 to 9):
+
+| run | `# cpu:` (s) | wall (s) | points of the runs from a state | their wall (s): settle, cal, hold, hold_neg, cm_step | acquisition wall (s) |
+|---|---|---|---|---|---|
+| before | 1748.1 | 1072 | 73 691 | 158, 90, 486, 486, 41 | 453 |
+| trial | 1601.8 | 924 | 61 477 | 150, 74, 335, 342, 30 | |
+| committed | 1811.3 | 1019 | 61 477 | 162, 86, 403, 393, 39 | 389 |
+
+The load moved the bench's CPU by more than the cut (the committed run's
+`# cpu:` is above the before-run's with 12 214 fewer points of 841
+FinFETs), so the cut is sized by the work it removes: 16.6 % of the
+points of the runs from a state, which took 1261 s of process time in
+the before-run (their walls, one process each), so about 210 s, 12 % of
+the ff bench; the before-run's 17.9 ms a point of the hold runs (486 s
+for 27 123) against the committed run's 17.8 (403 s for 22 628) shows no
+dearer step.
 
 ## The hold's settle and calibration (not cut)
 
@@ -190,4 +213,4 @@ trajectory equal to run C14's tt; `# cpu:` 1281.2 s (697.5 s wall). Its
 runs: hold 292 s and hold_neg 293 s wall (beside each other), the
 acquisition about 269 s beside them, settle 116, cal 56, pre 45, cm_step
 30, the fit 135 (gm table 80, dead zone 29, ring points 17, common-mode
-gain 7, filter 3). That change leaves tt as it was.
+gain 7, filter 3). STATE_STEP is set at ff only, so tt and ss run as they did.
