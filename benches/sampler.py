@@ -158,6 +158,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lib import edges, ngspice, rawfile, ringtune  # noqa: E402
 from lib.ngspice import SimError, corner_params, env  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import fit  # noqa: E402  (the filter's trim point, as the model's fit measures it)
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 RING_DECK = HERE / "sampler_ring.sp"
@@ -172,9 +175,11 @@ T_REF = 4e-9                                  # 250 MHz reference
 F_RING = N_DIV / T_REF                        # the ring's target, 4 GHz, as the hold bench's
 RING_VC_SPAN = 0.08                           # tune controls at +-80 mV, as the hold bench's
 T_EDGE = 20e-12           # reference source edges, ahead of the two-inverter buffer
-VC_CASES = (("mid", 0.0), ("pos", 0.12), ("neg", -0.12))
+CASES = ("mid", "pos", "neg")  # the gm held at mid, +dV and the lock span's low end
 TRIM_CODE = 9             # Gm0, binary 01001
 GM_CODES = (0, 9, 16, 31)
+STEP_PAIR = 0.015         # V: band-step tune points this far either side of the estimate
+STEP_TRIES = 3
 LIN_PS = 8.0              # a seed's lock from the nominal slope within this
 BLOCKS = ("pulser", "sampler", "gm", "cgm_bias")   # mismatched in the seed runs
 
@@ -317,13 +322,13 @@ def finfet_count(subs, name):
 def worst_spe(spe):
     """Worst over the held controls of |mean| + 3 sigma of the static phase error.
 
-    SPE maps each case of VC_CASES (mid, pos, neg) to its seeds' errors in ps.
+    SPE maps each case of CASES (mid, pos, neg) to its seeds' errors in ps.
     Returns (worst, {case: |mean| + 3 sigma}); sigma is the sample deviation.
     A case missing, or with fewer than two seeds, or not finite raises
     ValueError.
     """
     per = {}
-    for k, _ in VC_CASES:
+    for k in CASES:
         if k not in spe:
             raise ValueError(f"no seeds for the {k} case")
         a = np.asarray(spe[k], dtype=float)
@@ -344,6 +349,52 @@ def gm_law_error(gm):
         raise ValueError("gm_law_error: a Gm that is not finite and positive")
     g0 = gm[TRIM_CODE]
     return max(abs(g / g0 / ((13 + c) / (13 + TRIM_CODE)) - 1) * 100 for c, g in gm.items())
+
+
+def band_step_control(points, f_slower):
+    """The control at which the band runs at F_SLOWER (Hz), the next slower
+    band's frequency at mid: linear between the two tune points (vc, f) of
+    POINTS (any order) nearest it that bracket it, on the negative side.
+    Returns (vc in V, the bracketing pair).  The frequency must rise with
+    the control over the points; fewer than two points, a value that is not
+    finite, two points at one control, or no pair that brackets F_SLOWER
+    (the curve is never extrapolated) raise ValueError."""
+    pts = sorted((float(v), float(f)) for v, f in points)
+    if len(pts) < 2:
+        raise ValueError(f"band_step_control: {len(pts)} tune points, two needed")
+    if not all(math.isfinite(v) and math.isfinite(f) for v, f in pts) or not \
+            math.isfinite(f_slower):
+        raise ValueError("band_step_control: a value that is not finite")
+    for (v0, f0), (v1, f1) in zip(pts, pts[1:]):
+        if not v1 > v0:
+            raise ValueError(f"band_step_control: two points at {v0 * 1e3:+.1f} mV")
+        if not f1 > f0:
+            raise ValueError(f"band_step_control: the frequency does not rise with the "
+                             f"control from {v0 * 1e3:+.1f} to {v1 * 1e3:+.1f} mV")
+    for (v0, f0), (v1, f1) in reversed(list(zip(pts, pts[1:]))):
+        if f0 <= f_slower <= f1:
+            vc = v0 + (f_slower - f0) * (v1 - v0) / (f1 - f0)
+            if not vc < 0:
+                raise ValueError(f"band_step_control: the slower band's frequency is reached "
+                                 f"at {vc * 1e3:+.1f} mV, not below mid")
+            return vc, ((v0, f0), (v1, f1))
+    raise ValueError(f"band_step_control: no two tune points bracket "
+                     f"{f_slower / 1e9:.4f} GHz (points from {pts[0][1] / 1e9:.4f} to "
+                     f"{pts[-1][1] / 1e9:.4f} GHz)")
+
+
+def lock_span(band_step_vc, dv):
+    """The controls the copies are held at: (neg, pos) = (-max(one band step,
+    2 dV), +dV), from BAND_STEP_VC, the control one band step below mid (a
+    negative voltage, band_step_control), and DV, the filter's trim point
+    (positive).  A control of the wrong sign or not finite raises
+    ValueError."""
+    if not (math.isfinite(band_step_vc) and math.isfinite(dv)):
+        raise ValueError("lock_span: a value that is not finite")
+    if not band_step_vc < 0 < dv:
+        raise ValueError(f"lock_span: band step at {band_step_vc * 1e3:+.1f} mV and dV "
+                         f"{dv * 1e3:+.1f} mV: the step must lie below mid and dV above it")
+    return -max(-band_step_vc, 2 * dv), dv
 
 
 def lock_point(points):
@@ -672,7 +723,7 @@ def copy_bias(sfx):
     """Each lock copy's own cgm_bias (cells' suffix SFX), its gm output into
     the copy's bias line, its pump and pulser outputs open as in loop_core."""
     return "\n".join(f"Xcgm_{k} en ib_{k} ibcpx_{k} ibpul_{k} vdd 0 cgm_bias{sfx}"
-                     for k, _ in VC_CASES)
+                     for k in CASES)
 
 
 def lock_timing(ring):
@@ -683,15 +734,16 @@ def lock_timing(ring):
             "tstop": win0 + t_ref + 0.02e-9}
 
 
-def lock_deck(header, netlist, ring, vdd, t_x, sfx, extra, bias, step, start=None):
-    """benches/sampler_lock.sp filled: copy K's crossing at T_X[K]; SFX the
+def lock_deck(header, netlist, ring, vdd, vcs, t_x, sfx, extra, bias, step, start=None):
+    """benches/sampler_lock.sp filled: copy K held at VCS[K] (V), its
+    crossing at T_X[K]; SFX the
     cells' suffix, EXTRA their text, BIAS the bias lines; START (node: V),
     if given, holds those nodes while the operating point is solved (.ic
     without uic), else the hold nodes only, at ph0's crossing level."""
     tm = lock_timing(ring)
     ref = ref_pwl([E1, tm["e2"], tm["e3"]], tm["t_ref"] / 2)
     meas = []
-    for k, _ in VC_CASES:
+    for k in CASES:
         meas += [f"meas tran iq_{k} avg i(vc_{k}) from={tm['win0']:.6e} to={tm['win1']:.6e}",
                  f"meas tran ts_{k} when v(pulse_{k})={vdd / 2:g} fall=2",
                  f"meas tran tbr_{k} when v(pulseb_{k})={vdd / 2:g} rise=2",
@@ -717,25 +769,25 @@ def lock_deck(header, netlist, ring, vdd, t_x, sfx, extra, bias, step, start=Non
               "COP": f"{ring['c']['p']:.6e}", "CON": f"{ring['c']['n']:.6e}",
               "REF": ref, "STEP": f"{step:.3e}", "TSTOP": f"{tm['tstop']:.6e}",
               "IC": ic_lines(start) if start else
-              ".ic " + " ".join(f"v(h{s}_{k})={ring['vx']:.5f}" for k, _ in VC_CASES
+              ".ic " + " ".join(f"v(h{s}_{k})={ring['vx']:.5f}" for k in CASES
                                 for s in "pn"),
               "MEAS": "\n".join(meas)}
-    for k, vc in VC_CASES:
+    for k in CASES:
         values[f"IP_{k.upper()}"] = norton(ring, "p", vdd, t_x[k])
         values[f"IN_{k.upper()}"] = norton(ring, "n", vdd, t_x[k])
-        values[f"VC_{k.upper()}"] = f"{vc:g}"
+        values[f"VC_{k.upper()}"] = f"{vcs[k]:.6f}"
     return fill(LOCK_DECK, values)
 
 
-LOCK_WANT = [f"{w}_{k}" for k, _ in VC_CASES
+LOCK_WANT = [f"{w}_{k}" for k in CASES
              for w in ("iq", "ts", "tbr", "tl", "sl", "hv", "cm")] + \
     ["pw_mid", "tref", "isup", "ibm"]
 
 
-def lock_run(header, netlist, folder, name, ring, vdd, t_x, step, sfx="", extra="", bias="",
-             start=None):
-    res, wall = timed_run(lock_deck(header, netlist, ring, vdd, t_x, sfx, extra, bias, step,
-                                    start), folder, name, want=LOCK_WANT)
+def lock_run(header, netlist, folder, name, ring, vdd, vcs, t_x, step, sfx="", extra="",
+             bias="", start=None):
+    res, wall = timed_run(lock_deck(header, netlist, ring, vdd, vcs, t_x, sfx, extra, bias,
+                                    step, start), folder, name, want=LOCK_WANT)
     res["wall"] = wall
     res["t_x"] = dict(t_x)
     return res
@@ -769,6 +821,56 @@ def gm_dc(header, netlist, folder, name, vdd, vcm, ibias, points, extra="", copi
     return ngspice.run(deck, folder, name, want=want)
 
 
+# ---------------------------------------------------------------- the span
+def band_step(header, netlist, folder, band, rows, win):
+    """The control one band step below mid on BAND (V, band_step_control)
+    and the next slower band's frequency at mid (Hz), from the tune's ROWS
+    (ringtune rows) and further tune points on BAND where they do not
+    bracket it closely: STEP_PAIR mV either side of the estimate from the
+    nearest two points, at most STEP_TRIES times, inside the gm's WIN."""
+    slower = band + 1
+    if slower > 31:
+        raise SimError(f"band {band} is the slowest: there is no band step below it")
+    tdir = Path(folder) / "tune"
+    mid = [r for r in rows if r["band"] == slower and abs(r["vc"]) < 1e-9]
+    if not mid:
+        mid = ringtune.tune(header, netlist, tdir, bands=[slower], vcs=(0.0,),
+                            name=f"tune_b{slower}", load="loop", vcm=win)
+        rows.extend(mid)
+    f_slow = mid[0]["f_ghz"] * 1e9
+    print(f"# tune: band {slower} {f_slow / 1e9:.4f} GHz at Vc = 0 (the next slower band)",
+          flush=True)
+    pts = {round(r["vc"], 6): r["f_ghz"] * 1e9 for r in rows if r["band"] == band}
+    for attempt in range(STEP_TRIES + 1):
+        srt = sorted(pts.items())
+        try:
+            vc, pair = band_step_control(srt, f_slow)
+            if pair[1][0] - pair[0][0] <= 2 * STEP_PAIR + 1e-9:
+                return vc, f_slow
+        except ValueError as err:
+            if "bracket" not in str(err):
+                raise SimError(f"band step on band {band}: {err}")
+            pair = None
+        if attempt == STEP_TRIES:
+            raise SimError(f"band step on band {band}: not bracketed within {2 * STEP_PAIR * 1e3:.0f}"
+                           f" mV after {STEP_TRIES} tries: {srt}")
+        # the estimate from the two points nearest the slower band's frequency
+        (v0, f0), (v1, f1) = sorted(sorted(srt, key=lambda q: abs(q[1] - f_slow))[:2])
+        est = v0 + (f_slow - f0) * (v1 - v0) / (f1 - f0) if pair is None else vc
+        new = [round(est + d, 3) for d in (-STEP_PAIR, STEP_PAIR)]
+        new = [v for v in new if win.low_v <= v <= win.high_v and round(v, 6) not in pts]
+        if not new:
+            raise SimError(f"band step on band {band}: the estimate {est * 1e3:+.1f} mV lies at "
+                           f"the gm's window ({win.low_v * 1e3:+.1f} mV) or its points are run")
+        got = ringtune.tune(header, netlist, tdir, bands=[band], vcs=new,
+                            name=f"tune_b{band}_step{attempt}", load="loop", vcm=win)
+        rows.extend(got)
+        for r in got:
+            pts[round(r["vc"], 6)] = r["f_ghz"] * 1e9
+            print(f"# tune: band {band} Vc = {r['vc'] * 1e3:+.0f} mV: {r['f_ghz']:.4f} GHz",
+                  flush=True)
+
+
 # ---------------------------------------------------------------- main
 def main():
     wall0 = time.monotonic()
@@ -800,6 +902,31 @@ def main():
           f"gain {kvco / 1e9:.3f} GHz/V, common mode {vcm_r * 1e3:.1f} mV "
           f"({time.monotonic() - wall0:.0f} s)", flush=True)
 
+    # ---- 1b. the lock span: one band step below mid, and dV ------------------
+    vc_step, f_slow = band_step(header, netlist, folder, band, tuned["rows"], win)
+    lf_net = netlist if "loop_filter" in subs else ROOT / "analog" / "loop_filter.sp"
+    if lf_net != netlist:
+        print(f"# note: the cell list has no loop_filter: the trim point is read from "
+              f"{lf_net.relative_to(ROOT)}", flush=True)
+    try:
+        dvp, dvn = fit.measure_lf_dv(header, lf_net, folder, vdd)
+    except fit.FitError as err:
+        raise SimError(f"the filter's trim points: {err}")
+    dv = 0.5 * (dvp - dvn)
+    try:
+        vc_neg, vc_pos = lock_span(vc_step, dv)
+    except ValueError as err:
+        raise SimError(str(err))
+    vcs = {"mid": 0.0, "pos": vc_pos, "neg": vc_neg}
+    print(f"# lock span: band {band + 1} runs {f_slow / 1e9:.4f} GHz at mid, band {band} at "
+          f"{vc_step * 1e3:+.2f} mV; trim points {dvp * 1e3:+.2f} / {dvn * 1e3:+.2f} mV: "
+          f"copies at {vc_neg * 1e3:+.2f} and {vc_pos * 1e3:+.2f} mV", flush=True)
+    out = [f"{k} {vcs[k] * 1e3:+.1f} mV" for k in CASES
+           if not win.low_v <= vcs[k] <= win.high_v]
+    if out:
+        raise SimError(f"the gm's control window {win.low_v * 1e3:+.1f}..{win.high_v * 1e3:+.1f}"
+                       f" mV does not hold the copies' controls: " + ", ".join(out))
+
     # the open sampler's input capacitance, for the ring's node: an AC deck
     # at an estimate of the bias (the input side does not depend on it)
     def chold(vcm, ibias):
@@ -825,22 +952,22 @@ def main():
     cgm = copy_bias("")
     runs = []
     try:
-        runs.append(lock_run(header, netlist, folder, "lock_nom_a", ring, vdd,
-                             {k: t_s + 3e-12 for k, _ in VC_CASES}, step, bias=cgm))
+        runs.append(lock_run(header, netlist, folder, "lock_nom_a", ring, vdd, vcs,
+                             {k: t_s + 3e-12 for k in CASES}, step, bias=cgm))
     except SimError as err:
         raise SimError(f"the nominal lock run with cgm_bias failed: {err}")
-    runs.append(lock_run(header, netlist, folder, "lock_nom_b", ring, vdd,
-                         {k: t_s - 3e-12 for k, _ in VC_CASES}, step, bias=cgm))
+    runs.append(lock_run(header, netlist, folder, "lock_nom_b", ring, vdd, vcs,
+                         {k: t_s - 3e-12 for k in CASES}, step, bias=cgm))
     nxt = {}
-    for k, _ in VC_CASES:
+    for k in CASES:
         try:
             nxt[k], _ = lock_point([(r["t_x"][k], r[f"iq_{k}"]) for r in runs])
         except ValueError as err:
             raise SimError(f"nominal {k}: {err}")
-    runs.append(lock_run(header, netlist, folder, "lock_nom_c", ring, vdd, nxt, step, bias=cgm))
+    runs.append(lock_run(header, netlist, folder, "lock_nom_c", ring, vdd, vcs, nxt, step, bias=cgm))
     rc = runs[-1]
     t0, slope, nominal, nominal_open = {}, {}, {}, {}
-    for k, _ in VC_CASES:
+    for k in CASES:
         try:
             t0[k], slope[k] = lock_point([(r["t_x"][k], r[f"iq_{k}"]) for r in runs])
         except ValueError as err:
@@ -874,7 +1001,7 @@ def main():
     d0 = ring["delta_open"]
     drag_r = ring["delta_loaded"] - ring["delta_open"]
     check = {}
-    for k, _ in VC_CASES:
+    for k in CASES:
         pts = sorted(((r["t_x"][k] - r[f"ts_{k}"], r[f"hv_{k}"], r[f"sl_{k}"],
                        r[f"tl_{k}"] - r["t_x"][k]) for r in runs))
         xs = np.array([q[0] for q in pts])
@@ -898,27 +1025,28 @@ def main():
               f"{ring['held'] * 1e3:+.2f} mV, loaded crossing {drag_m * 1e12:+.2f} / "
               f"{drag_r * 1e12:+.2f} ps after the open one: the model's static phase error "
               f"{check[k]['spe']:+.3f} ps off the ring's", flush=True)
-    worst_check = {w: max((check[k][w] for k, _ in VC_CASES), key=abs)
+    worst_check = {w: max((check[k][w] for k in CASES), key=abs)
                    for w in ("slew", "sample", "spe")}
     slew_err, sample_err_ps, spe_err_ps = (worst_check[w] for w in ("slew", "sample", "spe"))
 
     # ---- 5. mismatch seeds, three copies a transient ---------------------------
-    spe = {k: [] for k, _ in VC_CASES}
+    spe = {k: [] for k in CASES}
     shift_mid, lags, gm_texts, reruns, walls = [], [], [], 0, []
     for n, seed in enumerate(SEEDS):
         tag = f"s{n:02d}"
         extra = mismatched(subs, BLOCKS, seed, tag)
         gm_texts.append(mismatched_one(extra, "gm", tag))
-        r = lock_run(header, netlist, folder, f"lock_seed{n:02d}", ring, vdd, t0, step,
+        r = lock_run(header, netlist, folder, f"lock_seed{n:02d}", ring, vdd, vcs, t0, step,
                      sfx="_" + tag, extra=extra, bias=copy_bias("_" + tag), start=start)
         walls.append(r["wall"])
-        est = {k: t0[k] - r[f"iq_{k}"] / slope[k] for k, _ in VC_CASES}
-        if any(abs(est[k] - t0[k]) * 1e12 > LIN_PS for k, _ in VC_CASES):
+        est = {k: t0[k] - r[f"iq_{k}"] / slope[k] for k in CASES}
+        if any(abs(est[k] - t0[k]) * 1e12 > LIN_PS for k in CASES):
             reruns += 1
-            r2 = lock_run(header, netlist, folder, f"lock_seed{n:02d}b", ring, vdd, est, step,
+            r2 = lock_run(header, netlist, folder, f"lock_seed{n:02d}b", ring, vdd, vcs, est,
+                          step,
                           sfx="_" + tag, extra=extra, bias=copy_bias("_" + tag), start=start)
             walls.append(r2["wall"])
-            for k, _ in VC_CASES:
+            for k in CASES:
                 try:
                     est[k], _ = lock_point([(t0[k], r[f"iq_{k}"]), (est[k], r2[f"iq_{k}"])])
                 except ValueError as err:
@@ -927,7 +1055,7 @@ def main():
                     raise SimError(f"seed {seed}, {k}: the lock is still "
                                    f"{(est[k] - r2['t_x'][k]) * 1e12:+.1f} ps from the second run")
             r = r2
-        for k, _ in VC_CASES:
+        for k in CASES:
             spe[k].append((r[f"tl_{k}"] - r[f"ts_{k}"] + est[k] - r["t_x"][k]) * 1e12)
         shift_mid.append(spe["mid"][-1] - nominal["mid"])
         lags.append(r["tbr_mid"] - r["ts_mid"])
@@ -937,7 +1065,7 @@ def main():
         worst, per = worst_spe(spe)
     except ValueError as err:
         raise SimError(f"static phase error: {err}")
-    for k, _ in VC_CASES:
+    for k in CASES:
         a = np.asarray(spe[k])
         print(f"# note: {k}: {a.size} seeds mean {a.mean():+.3f} ps sigma {a.std(ddof=1):.3f} ps "
               f"-> {per[k]:.3f} ps (offset part 3 sigma {3 * a.std(ddof=1):.3f} ps, systematic "
@@ -997,6 +1125,10 @@ def main():
     print(f"gm_cm_window_low_mv = {win.cm_low_v * 1e3:.1f}")
     print(f"gm_cm_window_high_mv = {win.cm_high_v * 1e3:.1f}")
     print(f"band = {band}")
+    print(f"band_step_mv = {vc_step * 1e3:.2f}")
+    print(f"dv_mv = {dv * 1e3:.2f}")
+    print(f"vc_neg_mv = {vc_neg * 1e3:.2f}")
+    print(f"vc_pos_mv = {vc_pos * 1e3:.2f}")
     print(f"ring_vc_mv = {vc_r * 1e3:.2f}")
     print(f"ring_f_ghz = {ring['f'] / 1e9:.5f}")
     print(f"ring_swing_mv = {ring['swing'] * 1e3:.1f}")
@@ -1005,7 +1137,7 @@ def main():
     print(f"drive_slew_err_pct = {slew_err:.3f}")
     print(f"drive_sample_err_ps = {sample_err_ps:.3f}")
     print(f"drive_spe_err_ps = {spe_err_ps:.3f}")
-    for k, _ in VC_CASES:
+    for k in CASES:
         print(f"drive_slew_err_pct_{k} = {check[k]['slew']:.3f}")
         print(f"drive_sample_err_ps_{k} = {check[k]['sample']:.3f}")
         print(f"drive_spe_err_ps_{k} = {check[k]['spe']:.3f}")
