@@ -29,6 +29,28 @@ Steps:
      window, the band nearest 4 GHz at mid control (ringtune.nearest_band),
      and the control for 4 GHz between +-80 mV on that band, with the
      common mode the gm's CMFB gives it; the ring loaded as in the loop.
+     The lock span the copies are held at (band_step, lock_span):
+       - dV, the loop filter's trim point: hold = 1 with vsel 01, less
+         vsel 10, halved (the model's fit's lf_dv, its deck
+         benches/model/lf_dv.sp, about vdd/7);
+       - one band step below mid: on the bench's band, the control at which
+         the ring runs as fast as the next slower band (band + 1) does at
+         mid, linear between two tune points of the band at most
+         2 STEP_PAIR apart that bracket it (further points are run where
+         the tune's do not);
+       - neg = -max(one band step, 2 dV), pos = +dV, mid = 0.
+     Why these: the band search ends on the band that is fast at mid, and
+     the move to the next slower band is made only where that band is the
+     nearer for certain, so a normal lock lies between one band step below
+     mid and mid, and a start the move skips up to a band step below it
+     (at ss the band step is about 2 dV; the model locks N = 14 there near
+     -0.12 V, and a skipped start sits near -0.19 V); where the band step
+     is smaller than 2 dV the span still reaches 2 dV below mid.  Above
+     mid the automatic path refuses a band whose lock lies past +dV.  The
+     earlier +-0.12 V, "the largest lock voltage when the band search takes
+     the nearer band", held neither: the logic does not end on the nearer
+     band.  The gm's control window (ringtune.window) must hold both
+     controls; the bench fails plainly where it does not.
   2. Ring pre-run (benches/sampler_ring.sp): the ring and swing_bias at that
      band and control, loaded as in the loop (ph0: output buffer and the
      sampling path through the bench's clock-tree buffer; ph1..ph3: a buffer
@@ -68,16 +90,21 @@ Steps:
          each lock copy adds its own sampler.
   4. Lock transients (benches/sampler_lock.sp): three copies, each with
      its own cgm_bias (its pump and pulser outputs open, as in loop_core), the gm
-     outputs held by a floating source at Vc = 0 (mid), +0.12 V (pos) and
-     -0.12 V (neg), each copy driven by its own model of ph0: per side R to
+     outputs held by a floating source at Vc = 0 (mid), +dV (pos) and
+     -max(one band step, 2 dV) (neg) (step 1), each copy driven by its own model of ph0: per side R to
      vdd, C to ground, and the Norton current (vdd - v)/R - C dv/dt of
      the measured waveform v, its rising crossing (ph0p - ph0n) at the
      copy's own t_x.  Reference period 16 ring periods (the ring's own
-     frequency), edges E1, E2 = E1 + START_PERIODS ring periods, E3; the
+     frequency), edges E1, E2 = E1 + START_PERIODS ring periods; the
      figure of a copy is the mean current through its floating source over
-     one reference period from E2 + 0.2 ns (into ioutp, out of ioutn).
-     0.12 V is the largest lock voltage when the band search takes the
-     nearer band: half the ss band step of about 0.17 V, plus margin.
+     one reference period (into ioutp, out of ioutn), from two windows of
+     whole ring periods (period_mean): the sample's, from one ring period
+     before E2 + WIN_LEAD to SETTLE_PERIODS after it (the tracking, the
+     sample and the gm's settling after it), and the held window of
+     HELD_PERIODS after that, which stands for the rest of the period; the
+     run ends there (doc/notes/ssp-bench-cost.md: against the mean over a
+     whole reference period from E2 + WIN_LEAD, run to E3 + WIN_LEAD,
+     0.003 to 0.03 ps on the lock at tt).
      Lock point: the t_x at which that mean is zero (lock_point: the secant
      through the two runs nearest zero), searched for each copy on its own
      in three runs.
@@ -140,7 +167,7 @@ slew, the held difference over the ring's slew, and the static phase error
 the held and the loaded crossing's differences imply; the largest in size
 over the three copies, each also printed as drive_*_{mid,pos,neg}), and
 gm_cm_mv_{mid,pos,neg} (the gm's output common mode in each nominal copy
-at its lock, so at Vc = 0 and at +-0.12 V), gm_window_low_mv,
+at its lock, so at Vc = 0, +dV and the span's low end), gm_window_low_mv,
 gm_window_high_mv (the control window the gm holds, from the tune) and
 gm_cm_window_low_mv, gm_cm_window_high_mv (the common mode at its ends).  Exits non-zero on any failed run or missing measure, and when
 the check is out of tolerance.
@@ -185,12 +212,20 @@ BLOCKS = ("pulser", "sampler", "gm", "cgm_bias")   # mismatched in the seed runs
 
 # lock deck timing: first reference edge, then START_PERIODS ring periods to
 # the second (a short first cycle fills the hold nodes and lets the gm
-# settle), a whole reference period to the third.  At tt the nominal lock
-# moved 0.035 ps from 8 periods to 4 and 0.05 ps to 2 (probe runs,
-# 2026-12-21 16:02 UTC); a 1 ps step moved it 0.024 ps from 2 ps.
+# settle).  At tt the nominal lock moved 0.035 ps from 8 periods to 4 and
+# 0.05 ps to 2 (probe runs, 2026-12-21 16:02 UTC); a 1 ps step moved it
+# 0.024 ps from 2 ps.  The mean current of a reference period comes from the
+# second sample's window and a held window after it (period_mean): after a
+# sample the gm's output current settles with about 0.24 ns to within
+# 0.1 nA of its held value by 5 ring periods past E2 + WIN_LEAD (tt, the
+# nominal and twelve seeds, doc/notes/ssp-bench-cost.md), so the sample's
+# window takes those and the held window one period more; the run ends
+# there, at 0.54 of the whole reference period it ran before.
 E1 = 0.17e-9
 START_PERIODS = 4
-WIN_LEAD = 0.2e-9         # the mean current's window starts this after E2
+WIN_LEAD = 0.2e-9         # the held value's settling starts this after E2
+SETTLE_PERIODS = 5        # ring periods of settling after E2 + WIN_LEAD in the sample's window
+HELD_PERIODS = 1          # ring periods of the held window
 HOLD_READ = 0.5e-9        # held value read this long after a sampling instant
 
 # ring runs, in ring periods from the kicked start
@@ -727,11 +762,32 @@ def copy_bias(sfx):
 
 
 def lock_timing(ring):
-    t_ref = N_DIV * ring["period"]
-    e2 = E1 + START_PERIODS * ring["period"]
-    win0 = e2 + WIN_LEAD
-    return {"t_ref": t_ref, "e2": e2, "e3": e2 + t_ref, "win0": win0, "win1": win0 + t_ref,
-            "tstop": win0 + t_ref + 0.02e-9}
+    """Edges and windows of the lock decks (s): E1, E2 and E3 a reference
+    period later (placed, past the run's end); the sample's window from one
+    ring period before E2 + WIN_LEAD to SETTLE_PERIODS after it (the
+    tracking, the sample and the gm's settling), then the held window of
+    HELD_PERIODS, where the run ends."""
+    per = ring["period"]
+    t_ref = N_DIV * per
+    e2 = E1 + START_PERIODS * per
+    s1 = e2 + WIN_LEAD + SETTLE_PERIODS * per
+    h1 = s1 + HELD_PERIODS * per
+    return {"t_ref": t_ref, "e2": e2, "e3": e2 + t_ref, "s0": e2 + WIN_LEAD - per, "s1": s1,
+            "h1": h1, "tstop": h1 + 0.02e-9}
+
+
+def period_mean(sample, held, n_sample=SETTLE_PERIODS + 1, n_div=N_DIV):
+    """A reference period's mean of a quantity from the mean over its
+    sample's window (N_SAMPLE ring periods: the tracking, the sample and
+    the settling) and the mean over the held window after it, which stands
+    for the rest of the period's N_DIV - N_SAMPLE ring periods.  Values
+    that are not finite, or N_SAMPLE outside 1..N_DIV - 1, raise
+    ValueError."""
+    if not (math.isfinite(sample) and math.isfinite(held)):
+        raise ValueError("period_mean: a mean that is not finite")
+    if not 1 <= n_sample < n_div:
+        raise ValueError(f"period_mean: {n_sample} of {n_div} ring periods in the sample's window")
+    return (n_sample * sample + (n_div - n_sample) * held) / n_div
 
 
 def lock_deck(header, netlist, ring, vdd, vcs, t_x, sfx, extra, bias, step, start=None):
@@ -742,9 +798,15 @@ def lock_deck(header, netlist, ring, vdd, vcs, t_x, sfx, extra, bias, step, star
     without uic), else the hold nodes only, at ph0's crossing level."""
     tm = lock_timing(ring)
     ref = ref_pwl([E1, tm["e2"], tm["e3"]], tm["t_ref"] / 2)
+
+    def mean(name, expr):
+        # the reference period's mean, as the sample's and the held window's
+        # (joined by period_mean in lock_run)
+        return [f"meas tran {name}_s avg {expr} from={tm['s0']:.6e} to={tm['s1']:.6e}",
+                f"meas tran {name}_h avg {expr} from={tm['s1']:.6e} to={tm['h1']:.6e}"]
     meas = []
     for k in CASES:
-        meas += [f"meas tran iq_{k} avg i(vc_{k}) from={tm['win0']:.6e} to={tm['win1']:.6e}",
+        meas += mean(f"iq_{k}", f"i(vc_{k})") + [
                  f"meas tran ts_{k} when v(pulse_{k})={vdd / 2:g} fall=2",
                  f"meas tran tbr_{k} when v(pulseb_{k})={vdd / 2:g} rise=2",
                  f"let q = ts_{k} - {0.5 * ring['period']:.6e}",
@@ -757,13 +819,11 @@ def lock_deck(header, netlist, ring, vdd, vcs, t_x, sfx, extra, bias, step, star
                  "set tq = \"$&q\"",
                  f"let hd_{k} = v(hp_{k})-v(hn_{k})",
                  f"meas tran hv_{k} find hd_{k} at=$tq",
-                 f"let cmx_{k} = (v(op_{k})+v(on_{k}))/2",
-                 f"meas tran cm_{k} avg cmx_{k} from={tm['win0']:.6e} to={tm['win1']:.6e}"]
+                 f"let cmx_{k} = (v(op_{k})+v(on_{k}))/2"] + mean(f"cm_{k}", f"cmx_{k}")
     meas += [f"meas tran pw_mid trig v(pulse_mid) val={vdd / 2:g} rise=2 targ v(pulse_mid) "
              f"val={vdd / 2:g} fall=2",
-             f"meas tran tref when v(xc_mid.ref)={vdd / 2:g} rise=2",
-             f"meas tran isup avg i(vs_mid) from={tm['win0']:.6e} to={tm['win1']:.6e}",
-             f"meas tran ibm avg i(vib_mid) from={tm['win0']:.6e} to={tm['win1']:.6e}"]
+             f"meas tran tref when v(xc_mid.ref)={vdd / 2:g} rise=2"] + \
+        mean("isup", "i(vs_mid)") + mean("ibm", "i(vib_mid)")
     values = {"HEADER": header, "NETLIST": netlist, "EXTRA": extra, "SFX": sfx, "BIAS": bias,
               "ROP": f"{ring['r']['p']:.6e}", "RON": f"{ring['r']['n']:.6e}",
               "COP": f"{ring['c']['p']:.6e}", "CON": f"{ring['c']['n']:.6e}",
@@ -779,15 +839,20 @@ def lock_deck(header, netlist, ring, vdd, vcs, t_x, sfx, extra, bias, step, star
     return fill(LOCK_DECK, values)
 
 
-LOCK_WANT = [f"{w}_{k}" for k in CASES
-             for w in ("iq", "ts", "tbr", "tl", "sl", "hv", "cm")] + \
-    ["pw_mid", "tref", "isup", "ibm"]
+MEANS = [f"{w}_{k}" for k in CASES for w in ("iq", "cm")] + ["isup", "ibm"]
+LOCK_WANT = [f"{w}_{k}" for k in CASES for w in ("ts", "tbr", "tl", "sl", "hv")] + \
+    ["pw_mid", "tref"] + [f"{m}_{w}" for m in MEANS for w in "sh"]
 
 
 def lock_run(header, netlist, folder, name, ring, vdd, vcs, t_x, step, sfx="", extra="",
              bias="", start=None):
     res, wall = timed_run(lock_deck(header, netlist, ring, vdd, vcs, t_x, sfx, extra, bias,
                                     step, start), folder, name, want=LOCK_WANT)
+    try:
+        for m in MEANS:
+            res[m] = period_mean(res.pop(f"{m}_s"), res.pop(f"{m}_h"))
+    except ValueError as err:
+        raise SimError(f"{name}: {err}")
     res["wall"] = wall
     res["t_x"] = dict(t_x)
     return res

@@ -6,7 +6,7 @@
 * harmonic series at the ring's own frequency with its rising crossing at
 * the copy's t_x.  The reference reaches each copy's pulser through its own
 * clock-tree buffer; the gm outputs are held by a floating source at
-* Vc = 0 (mid), +0.12 V (pos), -0.12 V (neg), their common mode the gm's
+* Vc = 0 (mid), +dV (pos) and the lock span's low end (neg), VC_*, their common mode the gm's
 * own CMFB's.  Filled by benches/sampler.py (SFX: the cells' suffix, the
 * seed's mismatched copies; BIAS: cgm_bias, or ideal currents in the seed
 * runs).
@@ -64,7 +64,7 @@ Bp_mid rp_mid 0 I = @IP_MID@
 Bn_mid rn_mid 0 I = @IN_MID@
 Vc_mid op_mid on_mid @VC_MID@
 
-* pos: Vc = +0.12 V
+* pos: Vc = +dV (the filter's trim point)
 Vs_pos vdd_pos 0 {vdd}
 Vib_pos ib_pos ibias_pos 0
 Xc_pos refs en ibias_pos trim4 trim3 trim2 trim1 trim0 rp_pos rn_pos hp_pos hn_pos op_pos on_pos
@@ -73,7 +73,7 @@ Bp_pos rp_pos 0 I = @IP_POS@
 Bn_pos rn_pos 0 I = @IN_POS@
 Vc_pos op_pos on_pos @VC_POS@
 
-* neg: Vc = -0.12 V
+* neg: Vc = -max(one band step, 2 dV)
 Vs_neg vdd_neg 0 {vdd}
 Vib_neg ib_neg ibias_neg 0
 Xc_neg refs en ibias_neg trim4 trim3 trim2 trim1 trim0 rp_neg rn_neg hp_neg hn_neg op_neg on_neg

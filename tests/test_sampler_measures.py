@@ -16,6 +16,15 @@ harmonic_fit, series: a waveform of known harmonics comes back exactly.
 op_from_log: the operating point ngspice prints before a transient comes
 back node by node, without branch currents or device-internal nodes; a log
 without the table, or a table cut short, fails.
+band_step_control: a known tune curve gives the control at which it runs
+at the slower band's frequency, whatever the points' order; a frequency
+no two points bracket (a missing point), a falling curve, a repeated
+control, a nan, or a control above mid fail.
+lock_span: unequal band steps and 2 dV, the larger in either place, give
+-max(band step, 2 dV) and +dV; wrong signs or a nan fail.
+period_mean: a current flat after its sample's window gives the whole
+period's mean; the two windows are not interchangeable; a nan or a window
+of no period fails.
 """
 import math
 import sys
@@ -268,6 +277,99 @@ class GmLaw(unittest.TestCase):
             sampler.gm_law_error({9: 1e-6, 0: float("nan")})
         with self.assertRaises(ValueError):
             sampler.gm_law_error({9: 1e-6, 0: -1e-6})
+
+
+class BandStep(unittest.TestCase):
+    # a band's tune curve, f = 4.0 GHz + 1.5 GHz/V vc + 1.0 GHz/V^2 vc^2
+    # (its gain falls toward negative controls), sampled at these controls
+    VCS = (-0.25, -0.20, -0.17, -0.14, -0.08, 0.0, 0.08)
+
+    @staticmethod
+    def f(vc):
+        return 4.0e9 + 1.5e9 * vc + 1.0e9 * vc * vc
+
+    def pts(self, vcs=VCS):
+        return [(v, self.f(v)) for v in vcs]
+
+    def test_known_control(self):
+        # the slower band runs 3.77875 GHz at mid: f(-0.17) exactly
+        vc, pair = sampler.band_step_control(self.pts(), self.f(-0.17))
+        self.assertAlmostEqual(vc, -0.17, places=9)
+        # between points: linear between the two that bracket it
+        target = self.f(-0.155)
+        vc, pair = sampler.band_step_control(self.pts(), target)
+        f0, f1 = self.f(-0.17), self.f(-0.14)
+        self.assertAlmostEqual(vc, -0.17 + 0.03 * (target - f0) / (f1 - f0), places=9)
+        self.assertEqual([q[0] for q in pair], [-0.17, -0.14])
+        self.assertLess(abs(vc + 0.155), 0.001)     # the curve itself, within a mV
+
+    def test_any_order(self):
+        want, _ = sampler.band_step_control(self.pts(), self.f(-0.21))
+        for order in (list(reversed(self.pts())), self.pts()[3:] + self.pts()[:3]):
+            got, _ = sampler.band_step_control(order, self.f(-0.21))
+            self.assertAlmostEqual(got, want, places=12)
+
+    def test_missing_point_fails(self):
+        # the slower band at f(-0.22): without the points below -0.20, nothing brackets it
+        with self.assertRaises(ValueError):
+            sampler.band_step_control(self.pts((-0.20, -0.14, 0.0)), self.f(-0.22))
+        with self.assertRaises(ValueError):
+            sampler.band_step_control(self.pts((-0.08,)), self.f(-0.05))
+
+    def test_bad_curve_fails(self):
+        with self.assertRaises(ValueError):          # falling with the control
+            sampler.band_step_control([(-0.2, 4.0e9), (0.0, 3.9e9)], 3.95e9)
+        with self.assertRaises(ValueError):          # one control twice
+            sampler.band_step_control([(-0.2, 3.7e9), (-0.2, 3.8e9), (0.0, 4e9)], 3.75e9)
+        with self.assertRaises(ValueError):
+            sampler.band_step_control([(-0.2, float("nan")), (0.0, 4e9)], 3.9e9)
+        with self.assertRaises(ValueError):          # the slower band faster than mid
+            sampler.band_step_control(self.pts(), self.f(0.04))
+
+
+class LockSpan(unittest.TestCase):
+    def test_band_step_larger(self):
+        neg, pos = sampler.lock_span(-0.23, 0.10)
+        self.assertAlmostEqual(neg, -0.23, places=12)
+        self.assertAlmostEqual(pos, 0.10, places=12)
+
+    def test_two_dv_larger(self):
+        neg, pos = sampler.lock_span(-0.113, 0.0997)
+        self.assertAlmostEqual(neg, -0.1994, places=12)     # 2 dV, not dV
+        self.assertAlmostEqual(pos, 0.0997, places=12)
+
+    def test_bad_input_fails(self):
+        for step, dv in ((0.1, 0.1), (-0.1, -0.1), (-0.1, 0.0), (float("nan"), 0.1),
+                         (-0.1, float("inf"))):
+            with self.assertRaises(ValueError):
+                sampler.lock_span(step, dv)
+
+
+class PeriodMean(unittest.TestCase):
+    def test_flat_held_current(self):
+        # 16 ring periods: the sample's 6 with a transient, then 10 flat at
+        # -2 nA; the held window's mean stands for them
+        per = np.array([-115, 105, 18, 3.7, -0.2, -1.4] + [-2.0] * 10) * 1e-9
+        got = sampler.period_mean(per[:6].mean(), per[6], n_sample=6, n_div=16)
+        self.assertAlmostEqual(got, per.mean(), places=18)
+
+    def test_windows_not_interchangeable(self):
+        a = sampler.period_mean(10.0, 1.0, n_sample=6, n_div=16)
+        b = sampler.period_mean(1.0, 10.0, n_sample=6, n_div=16)
+        self.assertAlmostEqual(a, (60 + 10) / 16)
+        self.assertAlmostEqual(b, (6 + 100) / 16)
+
+    def test_bench_window(self):
+        self.assertLessEqual(sampler.SETTLE_PERIODS + 1 + sampler.HELD_PERIODS, sampler.N_DIV)
+        self.assertAlmostEqual(sampler.period_mean(3.0, 3.0), 3.0)
+
+    def test_bad_input_fails(self):
+        for args in ((float("nan"), 1.0), (1.0, float("inf"))):
+            with self.assertRaises(ValueError):
+                sampler.period_mean(*args)
+        for n in (0, 16, 17):
+            with self.assertRaises(ValueError):
+                sampler.period_mean(1.0, 2.0, n_sample=n, n_div=16)
 
 
 if __name__ == "__main__":
