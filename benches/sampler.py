@@ -102,9 +102,11 @@ Steps:
      before E2 + WIN_LEAD to SETTLE_PERIODS after it (the tracking, the
      sample and the gm's settling after it), and the held window of
      HELD_PERIODS after that, which stands for the rest of the period; the
-     run ends there (doc/notes/ssp-bench-cost.md: against the mean over a
-     whole reference period from E2 + WIN_LEAD, run to E3 + WIN_LEAD,
-     0.003 to 0.03 ps on the lock at tt).
+     run ends there.  The run before took the mean over a whole reference
+     period from E2 + WIN_LEAD, run to E3 + WIN_LEAD; the two differ in the
+     sample's history (1 ns of hold before E2 against a reference period
+     before E3), by up to about 0.1 ps on a seed's lock
+     (doc/notes/ssp-bench-cost.md).
      Lock point: the t_x at which that mean is zero (lock_point: the secant
      through the two runs nearest zero), searched for each copy on its own
      in three runs.
@@ -216,15 +218,16 @@ BLOCKS = ("pulser", "sampler", "gm", "cgm_bias")   # mismatched in the seed runs
 # 0.05 ps to 2 (probe runs, 2026-12-21 16:02 UTC); a 1 ps step moved it
 # 0.024 ps from 2 ps.  The mean current of a reference period comes from the
 # second sample's window and a held window after it (period_mean): after a
-# sample the gm's output current settles with about 0.24 ns to within
-# 0.1 nA of its held value by 5 ring periods past E2 + WIN_LEAD (tt, the
-# nominal and twelve seeds, doc/notes/ssp-bench-cost.md), so the sample's
-# window takes those and the held window one period more; the run ends
-# there, at 0.54 of the whole reference period it ran before.
+# sample the gm's output current settles with about 0.25 ns (tt) to 0.3 ns
+# (ss) to within 0.2 nA of its held value by 6 ring periods past
+# E2 + WIN_LEAD (probe runs of the nominal and six to twelve seeds a corner,
+# doc/notes/ssp-bench-cost.md), so the sample's window takes those and the
+# held window one period more; the run ends there, at 0.58 of the whole
+# reference period it ran before.
 E1 = 0.17e-9
 START_PERIODS = 4
 WIN_LEAD = 0.2e-9         # the held value's settling starts this after E2
-SETTLE_PERIODS = 5        # ring periods of settling after E2 + WIN_LEAD in the sample's window
+SETTLE_PERIODS = 6        # ring periods of settling after E2 + WIN_LEAD in the sample's window
 HELD_PERIODS = 1          # ring periods of the held window
 HOLD_READ = 0.5e-9        # held value read this long after a sampling instant
 
