@@ -1019,20 +1019,37 @@ def main():
           f"({tm['tstop'] / step:.0f} steps) a run, {len(SEEDS)} seeds", flush=True)
     cgm = copy_bias("")
     runs = []
-    try:
-        runs.append(lock_run(header, netlist, folder, "lock_nom_a", ring, vdd, vcs,
-                             {k: t_s + 3e-12 for k in CASES}, step, bias=cgm))
-    except SimError as err:
-        raise SimError(f"the nominal lock run with cgm_bias failed: {err}")
-    runs.append(lock_run(header, netlist, folder, "lock_nom_b", ring, vdd, vcs,
-                         {k: t_s - 3e-12 for k in CASES}, step, bias=cgm))
+
+    def nominal_run(name, t_x):
+        # from the hold nodes at ph0's level; where that operating point is
+        # not found (ff, wire loads x2, the span's -0.21 V: the transient's
+        # first solution went to nan in run c, runs a and b needed gmin
+        # stepping), once more from run a's, every node held while it is
+        # solved, as the seeds start from run c's
+        try:
+            return lock_run(header, netlist, folder, name, ring, vdd, vcs, t_x, step, bias=cgm)
+        except SimError as err:
+            if not runs:
+                raise SimError(f"the nominal lock run with cgm_bias failed: {err}")
+            first = str(err).splitlines()[0]
+        try:
+            op = op_from_log((Path(folder) / "lock_nom_a.log").read_text())
+        except (OSError, ValueError) as err:
+            raise SimError(f"{name} failed ({first}), and run a gives no start: {err}")
+        print(f"# note: {name}: no operating point from the hold nodes ({first}); again from "
+              f"lock_nom_a's", flush=True)
+        return lock_run(header, netlist, folder, name, ring, vdd, vcs, t_x, step, bias=cgm,
+                        start={n: v for n, v in op.items() if n not in DRIVEN})
+
+    runs.append(nominal_run("lock_nom_a", {k: t_s + 3e-12 for k in CASES}))
+    runs.append(nominal_run("lock_nom_b", {k: t_s - 3e-12 for k in CASES}))
     nxt = {}
     for k in CASES:
         try:
             nxt[k], _ = lock_point([(r["t_x"][k], r[f"iq_{k}"]) for r in runs])
         except ValueError as err:
             raise SimError(f"nominal {k}: {err}")
-    runs.append(lock_run(header, netlist, folder, "lock_nom_c", ring, vdd, vcs, nxt, step, bias=cgm))
+    runs.append(nominal_run("lock_nom_c", nxt))
     rc = runs[-1]
     t0, slope, nominal, nominal_open = {}, {}, {}, {}
     for k in CASES:
