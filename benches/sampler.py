@@ -866,14 +866,20 @@ def trim_alters(code, vdd):
     return [f"alter vt{b} dc = {vdd if (code >> b) & 1 else 0.0}" for b in range(5)]
 
 
-def gm_dc(header, netlist, folder, name, vdd, vcm, ibias, points, extra="", copies=("",)):
+def gm_dc(header, netlist, folder, name, vdd, vcm, ibias, points, extra="", copies=("",),
+          dump=None, nodeset=None):
     """benches/sampler_gm.sp with one gm a copy suffix; POINTS [(tag, vid, vc,
-    code)]: each prints every copy's output current as TAG_J."""
+    code)]: each prints every copy's output current as TAG_J.  DUMP, a tag:
+    every node's voltage is printed after that point's operating point
+    (gm_op_from_log reads them).  NODESET, copy 0's nodes (gm_op_from_log),
+    seeds every copy's operating point (gm_nodesets)."""
     lines = []
     for j, sfx in enumerate(copies):
         lines += [f"ib{j} vdd ib{j} {ibias:.6e}",
                   f"X{j} inp inn trim4 trim3 trim2 trim1 trim0 ib{j} op{j} on{j} ibcp{j} vdd 0 gm{sfx}",
                   f"vc{j} op{j} on{j} 0"]
+    if nodeset:
+        lines += gm_nodesets(nodeset, len(copies))
     body = []
     for tag, vid, vc, code in points:
         body += [f"alter vip dc = {vcm + vid / 2:.6f}", f"alter vin dc = {vcm - vid / 2:.6f}"]
@@ -882,11 +888,52 @@ def gm_dc(header, netlist, folder, name, vdd, vcm, ibias, points, extra="", copi
         body.append("op")
         for j in range(len(copies)):
             body += [f"let q = i(vc{j})", f"echo {tag}_{j} = $&q"]
+        if tag == dump:
+            body.append("print all")
     deck = fill(GM_DECK, {"HEADER": header, "NETLIST": netlist, "EXTRA": extra,
                           "VCM": f"{vcm:.6f}", "COPIES": "\n".join(lines),
                           "POINTS": "\n".join(body)})
     want = [f"{tag}_{j}" for tag, *_ in points for j in range(len(copies))]
     return ngspice.run(deck, folder, name, want=want)
+
+
+GM_TOP = ("ib", "ibcp", "op", "on")      # a gm copy's own nodes on the deck's top level
+
+
+def gm_op_from_log(text):
+    """Copy 0's node voltages from a gm deck's `print all` (gm_dc's DUMP):
+    {"x.NODE": V} for its inner nodes (lines x0.NODE = V, device-internal
+    ones with # left out) and {"NAME": V} for its top-level nodes ib0,
+    ibcp0, op0, on0 (as ib, ibcp, op, on).  Fewer than 10 inner nodes, or a
+    top-level node missing, raises ValueError."""
+    op = {}
+    for ln in text.splitlines():
+        m = re.match(r"^\s*(x0\.[\w.]+|[a-z]+0)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$",
+                     ln)
+        if not m:
+            continue
+        name, v = m.group(1), float(m.group(2))
+        if name.startswith("x0."):
+            op["x." + name[3:]] = v
+        elif name[:-1] in GM_TOP:
+            op[name[:-1]] = v
+    inner = [k for k in op if k.startswith("x.")]
+    missing = [t for t in GM_TOP if t not in op]
+    if len(inner) < 10 or missing:
+        raise ValueError(f"gm_op_from_log: {len(inner)} inner nodes of copy 0 (10 needed), "
+                         f"top-level nodes missing: {', '.join(missing) or 'none'}")
+    return op
+
+
+def gm_nodesets(op, n_copies, per=8):
+    """.nodeset lines giving each of N_COPIES gm copies (X0.., ib0.., ...)
+    copy 0's operating point OP (gm_op_from_log)."""
+    items = []
+    for j in range(n_copies):
+        for k, v in op.items():
+            node = f"x{j}.{k[2:]}" if k.startswith("x.") else f"{k}{j}"
+            items.append(f"v({node})={v:.6f}")
+    return [".nodeset " + " ".join(items[i:i + per]) for i in range(0, len(items), per)]
 
 
 # ---------------------------------------------------------------- the span
@@ -1238,8 +1285,17 @@ def gm_measure(header, netlist, folder, vdd, vx, ibm, gm_texts, shift_mid, slope
     pts = []
     for code in GM_CODES:
         pts += [(f"ip{code}", 0.01, 0.0, code), (f"in{code}", -0.01, 0.0, code)]
-    pts += [("rp", 0.0, 0.12, TRIM_CODE), ("rn", 0.0, -0.12, TRIM_CODE)]
-    g = gm_dc(header, netlist, folder, "gm_dc", vdd, vx, ibm, pts)
+    pts += [("rp", 0.0, 0.12, TRIM_CODE), ("rn", 0.0, -0.12, TRIM_CODE),
+            ("o", 0.0, 0.0, TRIM_CODE)]
+    g = gm_dc(header, netlist, folder, "gm_dc", vdd, vx, ibm, pts, dump="o")
+    # the seeds' deck starts every copy's operating point at the nominal
+    # gm's (.nodeset): from nothing it took 48 to 61 s of gmin stepping for
+    # the 50 copies, from it 9 s and the same currents within 0.3 pA
+    # (doc/notes/ssp-bench-cost.md)
+    try:
+        gm_op = gm_op_from_log((Path(folder) / "gm_dc.log").read_text())
+    except (OSError, ValueError) as err:
+        raise SimError(f"gm DC: {err}")
     gm_us = {c: (g[f"ip{c}_0"] - g[f"in{c}_0"]) / 0.02 * 1e6 for c in GM_CODES}
     try:
         law_err = gm_law_error(gm_us)
@@ -1250,7 +1306,8 @@ def gm_measure(header, netlist, folder, vdd, vx, ibm, gm_texts, shift_mid, slope
         raise SimError("output conductance not positive")
     rout = 1.0 / gout
     go = gm_dc(header, netlist, folder, "gm_seeds", vdd, vx, ibm, [("o", 0.0, 0.0, TRIM_CODE)],
-               extra="\n".join(gm_texts), copies=[f"_s{n:02d}" for n in range(len(SEEDS))])
+               extra="\n".join(gm_texts), copies=[f"_s{n:02d}" for n in range(len(SEEDS))],
+               nodeset=gm_op)
     i0 = np.array([go[f"o_{j}"] for j in range(len(SEEDS))])
     gmo = i0 / (gm_us[TRIM_CODE] * 1e-6) * 1e3                 # gm alone, input-referred mV
     gm_off3 = abs(gmo.mean()) + 3 * gmo.std(ddof=1)

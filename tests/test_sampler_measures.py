@@ -22,6 +22,10 @@ no two points bracket (a missing point), a falling curve, a repeated
 control, a nan, or a control above mid fail.
 lock_span: unequal band steps and 2 dV, the larger in either place, give
 -max(band step, 2 dV) and +dV; wrong signs or a nan fail.
+gm_op_from_log, gm_nodesets: copy 0's nodes of a `print all` come back,
+inner and top-level, without device-internal nodes, branch currents or
+other copies; a dump without a top-level node, or with too few inner
+nodes, fails; each copy gets copy 0's values under its own names.
 period_mean: a current flat after its sample's window gives the whole
 period's mean; the two windows are not interchangeable; a nan or a window
 of no period fails.
@@ -370,6 +374,45 @@ class PeriodMean(unittest.TestCase):
         for n in (0, 16, 17):
             with self.assertRaises(ValueError):
                 sampler.period_mean(1.0, 2.0, n_sample=n, n_div=16)
+
+
+GM_DUMP = """o_0 = 2.11949E-09
+ib0 = 1.2811047068e-01
+ibcp0 = 1.2897448811e-01
+inn = 5.4740000000e-01
+n.x0.n1#di = 1.0e-01
+on0 = 3.3053984744e-01
+op0 = 3.3153984744e-01
+trim0 = 6.6500000000e-01
+vc0#branch = 2.1e-09
+x1.z = 9.9e-01
+""" + "".join(f"x0.n{k} = {0.01 * k:.10e}\n" for k in range(12))
+
+
+class GmOp(unittest.TestCase):
+    def test_known_dump(self):
+        op = sampler.gm_op_from_log(GM_DUMP)
+        self.assertEqual(op["op"], 0.33153984744)
+        self.assertEqual(op["on"], 0.33053984744)
+        self.assertEqual(op["ib"], 0.12811047068)
+        self.assertEqual(op["ibcp"], 0.12897448811)
+        self.assertEqual(op["x.n7"], 0.07)
+        self.assertEqual(len(op), 4 + 12)       # no trim0, branch, n.x0..#, x1 or o_0
+
+    def test_missing_fails(self):
+        with self.assertRaises(ValueError):
+            sampler.gm_op_from_log(GM_DUMP.replace("op0 =", "opx ="))
+        short = "\n".join(ln for ln in GM_DUMP.splitlines() if not ln.startswith("x0.n1"))
+        with self.assertRaises(ValueError):       # x0.n1, x0.n10, x0.n11 gone: 9 inner
+            sampler.gm_op_from_log(short)
+        with self.assertRaises(ValueError):
+            sampler.gm_op_from_log("")
+
+    def test_nodesets(self):
+        lines = sampler.gm_nodesets({"x.a": 0.1, "op": 0.3, "ibcp": 0.2}, 2, per=4)
+        self.assertEqual(lines, [".nodeset v(x0.a)=0.100000 v(op0)=0.300000 v(ibcp0)=0.200000 "
+                                 "v(x1.a)=0.100000",
+                                 ".nodeset v(op1)=0.300000 v(ibcp1)=0.200000"])
 
 
 if __name__ == "__main__":
