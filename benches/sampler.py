@@ -91,22 +91,18 @@ Steps:
   4. Lock transients (benches/sampler_lock.sp): three copies, each with
      its own cgm_bias (its pump and pulser outputs open, as in loop_core), the gm
      outputs held by a floating source at Vc = 0 (mid), +dV (pos) and
-     -max(one band step, 2 dV) (neg) (step 1), each copy driven by its own model of ph0: per side R to
-     vdd, C to ground, and the Norton current (vdd - v)/R - C dv/dt of
+     -max(one band step, 2 dV) (neg) (step 1), each copy driven by its own
+     model of ph0: per side R to vdd, C to ground, and the Norton current (vdd - v)/R - C dv/dt of
      the measured waveform v, its rising crossing (ph0p - ph0n) at the
      copy's own t_x.  Reference period 16 ring periods (the ring's own
-     frequency), edges E1, E2 = E1 + START_PERIODS ring periods; the
+     frequency), edges E1, E2 = E1 + START_PERIODS ring periods, E3; the
      figure of a copy is the mean current through its floating source over
-     one reference period (into ioutp, out of ioutn), from two windows of
-     whole ring periods (period_mean): the sample's, from one ring period
-     before E2 + WIN_LEAD to SETTLE_PERIODS after it (the tracking, the
-     sample and the gm's settling after it), and the held window of
-     HELD_PERIODS after that, which stands for the rest of the period; the
-     run ends there.  The run before took the mean over a whole reference
-     period from E2 + WIN_LEAD, run to E3 + WIN_LEAD; the two differ in the
-     sample's history (1 ns of hold before E2 against a reference period
-     before E3), by up to about 0.1 ps on a seed's lock
-     (doc/notes/ssp-bench-cost.md).
+     one reference period from E2 + 0.2 ns (into ioutp, out of ioutn).  The
+     held current is not flat after the sample: the gm's output settles
+     with about 0.25 to 0.3 ns and its common-mode loop with 4 to 5 ns, so a
+     shorter run that takes the sample's transient at E2 and one held ring
+     period moved static_phase by +0.13 ps at ss (doc/notes/ssp-bench-cost.md)
+     and the whole period is kept.
      Lock point: the t_x at which that mean is zero (lock_point: the secant
      through the two runs nearest zero), searched for each copy on its own
      in three runs.
@@ -214,21 +210,12 @@ BLOCKS = ("pulser", "sampler", "gm", "cgm_bias")   # mismatched in the seed runs
 
 # lock deck timing: first reference edge, then START_PERIODS ring periods to
 # the second (a short first cycle fills the hold nodes and lets the gm
-# settle).  At tt the nominal lock moved 0.035 ps from 8 periods to 4 and
-# 0.05 ps to 2 (probe runs, 2026-12-21 16:02 UTC); a 1 ps step moved it
-# 0.024 ps from 2 ps.  The mean current of a reference period comes from the
-# second sample's window and a held window after it (period_mean): after a
-# sample the gm's output current settles with about 0.25 ns (tt) to 0.3 ns
-# (ss) to within 0.2 nA of its held value by 6 ring periods past
-# E2 + WIN_LEAD (probe runs of the nominal and six to twelve seeds a corner,
-# doc/notes/ssp-bench-cost.md), so the sample's window takes those and the
-# held window one period more; the run ends there, at 0.58 of the whole
-# reference period it ran before.
+# settle), a whole reference period to the third.  At tt the nominal lock
+# moved 0.035 ps from 8 periods to 4 and 0.05 ps to 2 (probe runs,
+# 2026-12-21 16:02 UTC); a 1 ps step moved it 0.024 ps from 2 ps.
 E1 = 0.17e-9
 START_PERIODS = 4
-WIN_LEAD = 0.2e-9         # the held value's settling starts this after E2
-SETTLE_PERIODS = 6        # ring periods of settling after E2 + WIN_LEAD in the sample's window
-HELD_PERIODS = 1          # ring periods of the held window
+WIN_LEAD = 0.2e-9         # the mean current's window starts this after E2
 HOLD_READ = 0.5e-9        # held value read this long after a sampling instant
 
 # ring runs, in ring periods from the kicked start
@@ -765,32 +752,11 @@ def copy_bias(sfx):
 
 
 def lock_timing(ring):
-    """Edges and windows of the lock decks (s): E1, E2 and E3 a reference
-    period later (placed, past the run's end); the sample's window from one
-    ring period before E2 + WIN_LEAD to SETTLE_PERIODS after it (the
-    tracking, the sample and the gm's settling), then the held window of
-    HELD_PERIODS, where the run ends."""
-    per = ring["period"]
-    t_ref = N_DIV * per
-    e2 = E1 + START_PERIODS * per
-    s1 = e2 + WIN_LEAD + SETTLE_PERIODS * per
-    h1 = s1 + HELD_PERIODS * per
-    return {"t_ref": t_ref, "e2": e2, "e3": e2 + t_ref, "s0": e2 + WIN_LEAD - per, "s1": s1,
-            "h1": h1, "tstop": h1 + 0.02e-9}
-
-
-def period_mean(sample, held, n_sample=SETTLE_PERIODS + 1, n_div=N_DIV):
-    """A reference period's mean of a quantity from the mean over its
-    sample's window (N_SAMPLE ring periods: the tracking, the sample and
-    the settling) and the mean over the held window after it, which stands
-    for the rest of the period's N_DIV - N_SAMPLE ring periods.  Values
-    that are not finite, or N_SAMPLE outside 1..N_DIV - 1, raise
-    ValueError."""
-    if not (math.isfinite(sample) and math.isfinite(held)):
-        raise ValueError("period_mean: a mean that is not finite")
-    if not 1 <= n_sample < n_div:
-        raise ValueError(f"period_mean: {n_sample} of {n_div} ring periods in the sample's window")
-    return (n_sample * sample + (n_div - n_sample) * held) / n_div
+    t_ref = N_DIV * ring["period"]
+    e2 = E1 + START_PERIODS * ring["period"]
+    win0 = e2 + WIN_LEAD
+    return {"t_ref": t_ref, "e2": e2, "e3": e2 + t_ref, "win0": win0, "win1": win0 + t_ref,
+            "tstop": win0 + t_ref + 0.02e-9}
 
 
 def lock_deck(header, netlist, ring, vdd, vcs, t_x, sfx, extra, bias, step, start=None):
@@ -801,15 +767,9 @@ def lock_deck(header, netlist, ring, vdd, vcs, t_x, sfx, extra, bias, step, star
     without uic), else the hold nodes only, at ph0's crossing level."""
     tm = lock_timing(ring)
     ref = ref_pwl([E1, tm["e2"], tm["e3"]], tm["t_ref"] / 2)
-
-    def mean(name, expr):
-        # the reference period's mean, as the sample's and the held window's
-        # (joined by period_mean in lock_run)
-        return [f"meas tran {name}_s avg {expr} from={tm['s0']:.6e} to={tm['s1']:.6e}",
-                f"meas tran {name}_h avg {expr} from={tm['s1']:.6e} to={tm['h1']:.6e}"]
     meas = []
     for k in CASES:
-        meas += mean(f"iq_{k}", f"i(vc_{k})") + [
+        meas += [f"meas tran iq_{k} avg i(vc_{k}) from={tm['win0']:.6e} to={tm['win1']:.6e}",
                  f"meas tran ts_{k} when v(pulse_{k})={vdd / 2:g} fall=2",
                  f"meas tran tbr_{k} when v(pulseb_{k})={vdd / 2:g} rise=2",
                  f"let q = ts_{k} - {0.5 * ring['period']:.6e}",
@@ -822,11 +782,13 @@ def lock_deck(header, netlist, ring, vdd, vcs, t_x, sfx, extra, bias, step, star
                  "set tq = \"$&q\"",
                  f"let hd_{k} = v(hp_{k})-v(hn_{k})",
                  f"meas tran hv_{k} find hd_{k} at=$tq",
-                 f"let cmx_{k} = (v(op_{k})+v(on_{k}))/2"] + mean(f"cm_{k}", f"cmx_{k}")
+                 f"let cmx_{k} = (v(op_{k})+v(on_{k}))/2",
+                 f"meas tran cm_{k} avg cmx_{k} from={tm['win0']:.6e} to={tm['win1']:.6e}"]
     meas += [f"meas tran pw_mid trig v(pulse_mid) val={vdd / 2:g} rise=2 targ v(pulse_mid) "
              f"val={vdd / 2:g} fall=2",
-             f"meas tran tref when v(xc_mid.ref)={vdd / 2:g} rise=2"] + \
-        mean("isup", "i(vs_mid)") + mean("ibm", "i(vib_mid)")
+             f"meas tran tref when v(xc_mid.ref)={vdd / 2:g} rise=2",
+             f"meas tran isup avg i(vs_mid) from={tm['win0']:.6e} to={tm['win1']:.6e}",
+             f"meas tran ibm avg i(vib_mid) from={tm['win0']:.6e} to={tm['win1']:.6e}"]
     values = {"HEADER": header, "NETLIST": netlist, "EXTRA": extra, "SFX": sfx, "BIAS": bias,
               "ROP": f"{ring['r']['p']:.6e}", "RON": f"{ring['r']['n']:.6e}",
               "COP": f"{ring['c']['p']:.6e}", "CON": f"{ring['c']['n']:.6e}",
@@ -842,20 +804,15 @@ def lock_deck(header, netlist, ring, vdd, vcs, t_x, sfx, extra, bias, step, star
     return fill(LOCK_DECK, values)
 
 
-MEANS = [f"{w}_{k}" for k in CASES for w in ("iq", "cm")] + ["isup", "ibm"]
-LOCK_WANT = [f"{w}_{k}" for k in CASES for w in ("ts", "tbr", "tl", "sl", "hv")] + \
-    ["pw_mid", "tref"] + [f"{m}_{w}" for m in MEANS for w in "sh"]
+LOCK_WANT = [f"{w}_{k}" for k in CASES
+             for w in ("iq", "ts", "tbr", "tl", "sl", "hv", "cm")] + \
+    ["pw_mid", "tref", "isup", "ibm"]
 
 
 def lock_run(header, netlist, folder, name, ring, vdd, vcs, t_x, step, sfx="", extra="",
              bias="", start=None):
     res, wall = timed_run(lock_deck(header, netlist, ring, vdd, vcs, t_x, sfx, extra, bias,
                                     step, start), folder, name, want=LOCK_WANT)
-    try:
-        for m in MEANS:
-            res[m] = period_mean(res.pop(f"{m}_s"), res.pop(f"{m}_h"))
-    except ValueError as err:
-        raise SimError(f"{name}: {err}")
     res["wall"] = wall
     res["t_x"] = dict(t_x)
     return res

@@ -26,9 +26,6 @@ gm_op_from_log, gm_nodesets: copy 0's nodes of a `print all` come back,
 inner and top-level, without device-internal nodes, branch currents or
 other copies; a dump without a top-level node, or with too few inner
 nodes, fails; each copy gets copy 0's values under its own names.
-period_mean: a current flat after its sample's window gives the whole
-period's mean; the two windows are not interchangeable; a nan or a window
-of no period fails.
 """
 import math
 import sys
@@ -347,33 +344,6 @@ class LockSpan(unittest.TestCase):
                          (-0.1, float("inf"))):
             with self.assertRaises(ValueError):
                 sampler.lock_span(step, dv)
-
-
-class PeriodMean(unittest.TestCase):
-    def test_flat_held_current(self):
-        # 16 ring periods: the sample's 6 with a transient, then 10 flat at
-        # -2 nA; the held window's mean stands for them
-        per = np.array([-115, 105, 18, 3.7, -0.2, -1.4] + [-2.0] * 10) * 1e-9
-        got = sampler.period_mean(per[:6].mean(), per[6], n_sample=6, n_div=16)
-        self.assertAlmostEqual(got, per.mean(), places=18)
-
-    def test_windows_not_interchangeable(self):
-        a = sampler.period_mean(10.0, 1.0, n_sample=6, n_div=16)
-        b = sampler.period_mean(1.0, 10.0, n_sample=6, n_div=16)
-        self.assertAlmostEqual(a, (60 + 10) / 16)
-        self.assertAlmostEqual(b, (6 + 100) / 16)
-
-    def test_bench_window(self):
-        self.assertLessEqual(sampler.SETTLE_PERIODS + 1 + sampler.HELD_PERIODS, sampler.N_DIV)
-        self.assertAlmostEqual(sampler.period_mean(3.0, 3.0), 3.0)
-
-    def test_bad_input_fails(self):
-        for args in ((float("nan"), 1.0), (1.0, float("inf"))):
-            with self.assertRaises(ValueError):
-                sampler.period_mean(*args)
-        for n in (0, 16, 17):
-            with self.assertRaises(ValueError):
-                sampler.period_mean(1.0, 2.0, n_sample=n, n_div=16)
 
 
 GM_DUMP = """o_0 = 2.11949E-09
