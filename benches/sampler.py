@@ -167,7 +167,10 @@ over the three copies, each also printed as drive_*_{mid,pos,neg}), and
 gm_cm_mv_{mid,pos,neg} (the gm's output common mode in each nominal copy
 at its lock, so at Vc = 0, +dV and the span's low end), gm_window_low_mv,
 gm_window_high_mv (the control window the gm holds, from the tune) and
-gm_cm_window_low_mv, gm_cm_window_high_mv (the common mode at its ends).  Exits non-zero on any failed run or missing measure, and when
+gm_cm_window_low_mv, gm_cm_window_high_mv (the common mode at its ends);
+band_step_mv (the control one band step below mid), dv_mv (the filter's
+trim point), vc_neg_mv and vc_pos_mv (the controls the neg and pos copies
+are held at, step 1).  Exits non-zero on any failed run or missing measure, and when
 the check is out of tolerance.
 """
 import math
