@@ -16,6 +16,16 @@ harmonic_fit, series: a waveform of known harmonics comes back exactly.
 op_from_log: the operating point ngspice prints before a transient comes
 back node by node, without branch currents or device-internal nodes; a log
 without the table, or a table cut short, fails.
+band_step_control: a known tune curve gives the control at which it runs
+at the slower band's frequency, whatever the points' order; a frequency
+no two points bracket (a missing point), a falling curve, a repeated
+control, a nan, or a control above mid fail.
+lock_span: unequal band steps and 2 dV, the larger in either place, give
+-max(band step, 2 dV) and +dV; wrong signs or a nan fail.
+gm_op_from_log, gm_nodesets: copy 0's nodes of a `print all` come back,
+inner and top-level, without device-internal nodes, branch currents or
+other copies; a dump without a top-level node, or with too few inner
+nodes, fails; each copy gets copy 0's values under its own names.
 """
 import math
 import sys
@@ -268,6 +278,111 @@ class GmLaw(unittest.TestCase):
             sampler.gm_law_error({9: 1e-6, 0: float("nan")})
         with self.assertRaises(ValueError):
             sampler.gm_law_error({9: 1e-6, 0: -1e-6})
+
+
+class BandStep(unittest.TestCase):
+    # a band's tune curve, f = 4.0 GHz + 1.5 GHz/V vc + 1.0 GHz/V^2 vc^2
+    # (its gain falls toward negative controls), sampled at these controls
+    VCS = (-0.25, -0.20, -0.17, -0.14, -0.08, 0.0, 0.08)
+
+    @staticmethod
+    def f(vc):
+        return 4.0e9 + 1.5e9 * vc + 1.0e9 * vc * vc
+
+    def pts(self, vcs=VCS):
+        return [(v, self.f(v)) for v in vcs]
+
+    def test_known_control(self):
+        # the slower band runs 3.77875 GHz at mid: f(-0.17) exactly
+        vc, pair = sampler.band_step_control(self.pts(), self.f(-0.17))
+        self.assertAlmostEqual(vc, -0.17, places=9)
+        # between points: linear between the two that bracket it
+        target = self.f(-0.155)
+        vc, pair = sampler.band_step_control(self.pts(), target)
+        f0, f1 = self.f(-0.17), self.f(-0.14)
+        self.assertAlmostEqual(vc, -0.17 + 0.03 * (target - f0) / (f1 - f0), places=9)
+        self.assertEqual([q[0] for q in pair], [-0.17, -0.14])
+        self.assertLess(abs(vc + 0.155), 0.001)     # the curve itself, within a mV
+
+    def test_any_order(self):
+        want, _ = sampler.band_step_control(self.pts(), self.f(-0.21))
+        for order in (list(reversed(self.pts())), self.pts()[3:] + self.pts()[:3]):
+            got, _ = sampler.band_step_control(order, self.f(-0.21))
+            self.assertAlmostEqual(got, want, places=12)
+
+    def test_missing_point_fails(self):
+        # the slower band at f(-0.22): without the points below -0.20, nothing brackets it
+        with self.assertRaises(ValueError):
+            sampler.band_step_control(self.pts((-0.20, -0.14, 0.0)), self.f(-0.22))
+        with self.assertRaises(ValueError):
+            sampler.band_step_control(self.pts((-0.08,)), self.f(-0.05))
+
+    def test_bad_curve_fails(self):
+        with self.assertRaises(ValueError):          # falling with the control
+            sampler.band_step_control([(-0.2, 4.0e9), (0.0, 3.9e9)], 3.95e9)
+        with self.assertRaises(ValueError):          # one control twice
+            sampler.band_step_control([(-0.2, 3.7e9), (-0.2, 3.8e9), (0.0, 4e9)], 3.75e9)
+        with self.assertRaises(ValueError):
+            sampler.band_step_control([(-0.2, float("nan")), (0.0, 4e9)], 3.9e9)
+        with self.assertRaises(ValueError):          # the slower band faster than mid
+            sampler.band_step_control(self.pts(), self.f(0.04))
+
+
+class LockSpan(unittest.TestCase):
+    def test_band_step_larger(self):
+        neg, pos = sampler.lock_span(-0.23, 0.10)
+        self.assertAlmostEqual(neg, -0.23, places=12)
+        self.assertAlmostEqual(pos, 0.10, places=12)
+
+    def test_two_dv_larger(self):
+        neg, pos = sampler.lock_span(-0.113, 0.0997)
+        self.assertAlmostEqual(neg, -0.1994, places=12)     # 2 dV, not dV
+        self.assertAlmostEqual(pos, 0.0997, places=12)
+
+    def test_bad_input_fails(self):
+        for step, dv in ((0.1, 0.1), (-0.1, -0.1), (-0.1, 0.0), (float("nan"), 0.1),
+                         (-0.1, float("inf"))):
+            with self.assertRaises(ValueError):
+                sampler.lock_span(step, dv)
+
+
+GM_DUMP = """o_0 = 2.11949E-09
+ib0 = 1.2811047068e-01
+ibcp0 = 1.2897448811e-01
+inn = 5.4740000000e-01
+n.x0.n1#di = 1.0e-01
+on0 = 3.3053984744e-01
+op0 = 3.3153984744e-01
+trim0 = 6.6500000000e-01
+vc0#branch = 2.1e-09
+x1.z = 9.9e-01
+""" + "".join(f"x0.n{k} = {0.01 * k:.10e}\n" for k in range(12))
+
+
+class GmOp(unittest.TestCase):
+    def test_known_dump(self):
+        op = sampler.gm_op_from_log(GM_DUMP)
+        self.assertEqual(op["op"], 0.33153984744)
+        self.assertEqual(op["on"], 0.33053984744)
+        self.assertEqual(op["ib"], 0.12811047068)
+        self.assertEqual(op["ibcp"], 0.12897448811)
+        self.assertEqual(op["x.n7"], 0.07)
+        self.assertEqual(len(op), 4 + 12)       # no trim0, branch, n.x0..#, x1 or o_0
+
+    def test_missing_fails(self):
+        with self.assertRaises(ValueError):
+            sampler.gm_op_from_log(GM_DUMP.replace("op0 =", "opx ="))
+        short = "\n".join(ln for ln in GM_DUMP.splitlines() if not ln.startswith("x0.n1"))
+        with self.assertRaises(ValueError):       # x0.n1, x0.n10, x0.n11 gone: 9 inner
+            sampler.gm_op_from_log(short)
+        with self.assertRaises(ValueError):
+            sampler.gm_op_from_log("")
+
+    def test_nodesets(self):
+        lines = sampler.gm_nodesets({"x.a": 0.1, "op": 0.3, "ibcp": 0.2}, 2, per=4)
+        self.assertEqual(lines, [".nodeset v(x0.a)=0.100000 v(op0)=0.300000 v(ibcp0)=0.200000 "
+                                 "v(x1.a)=0.100000",
+                                 ".nodeset v(op1)=0.300000 v(ibcp1)=0.200000"])
 
 
 if __name__ == "__main__":
