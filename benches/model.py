@@ -42,8 +42,26 @@ Figures (`name = value`), over every N = 14..18 on the fit's own ring table:
                     0.94, 1.00 and 1.06 of the chosen code's distance from
                     the nearer end of 0..31, min(code, 31 - code); a run that
                     sets trim_fail or band_fail counts -1 (CR-4: at least 2)
+  vc_low_mv_nN, vc_high_mv_nN   for each N, the control's lowest and highest
+                    value (mV, read at the reference edges) after the loop
+                    closes: from the hold's release at the ladder step to the
+                    end of the run, the first overshoot included (printed,
+                    not gated)
+  vc_lock_low_mv_nN, vc_lock_high_mv_nN   the same from the lock flag to the
+                    end of the run (the HOLD_CYCLES cycles the lock bench
+                    runs in lock): where the loop rests
+  static_span_low_mv, static_span_high_mv   the span of control at which the
+                    sampler bench judges static phase, from this bench's own
+                    fit (static_span): [-max(band step, 2 dV), +dV], dV the
+                    fit's lf_dv, the band step the control below mid at which
+                    the band nearest 4 GHz at mid runs as fast as the next
+                    slower band does at mid
 and comment lines with every N's band, trim, trim_fail, lock control, Ks, Gm,
-Kvco, phase margin.  A fit that fails, a model run that fails or does not
+Kvco, phase margin.  Static phase is judged where the loop rests, so the
+gate is on the settled lock control: a vc_lock_low or vc_lock_high outside
+the span exits non-zero, naming N and the figure, after every figure has
+printed; an extreme after the closing outside it (the first overshoot) is
+printed as a comment and not gated.  A fit that fails, a model run that fails or does not
 lock, a band search that fails, a loop with no phase margin or no -3 dB point
 exits non-zero with its reason, and no figure.
 """
@@ -281,8 +299,15 @@ def margin_runs(sim, params, folder, scales=RING_SCALES, n_list=N_LIST):
     return out
 
 
+# static phase's span and the settled lock control (model/fit.py, shared
+# with model/sweep.py)
+static_span, lock_controls, span_failures = fit.static_span, fit.lock_controls, fit.span_failures
+T_RELEASE, HOLD_CYCLES = fit.T_RELEASE, fit.LOCK_HOLD_CYCLES
+
+
 # ---------------------------------------------------------------- the bench
-LOCK_KEYS = ("locked", "lock_us", "band", "trim", "trim_fail", "band_fail", "wall_s")
+LOCK_KEYS = ("locked", "lock_us", "band", "trim", "trim_fail", "band_fail", "wall_s", "vc_lo",
+             "vc_hi", "trace")
 
 
 def lock_runs(sim, params, folder, n_list=N_LIST):
@@ -297,7 +322,8 @@ def lock_runs(sim, params, folder, n_list=N_LIST):
     for n in n_list:
         t0 = time.monotonic()
         try:
-            r = sim.lock(str(params), n, str(work), max_cycles=MAX_CYCLES)
+            r = sim.lock(str(params), n, str(work), max_cycles=MAX_CYCLES,
+                         trace=work / f"trace_n{n}.txt")
         except Exception as err:               # the model's own error, with its reason
             raise ngspice.SimError(f"model run N = {n} failed: {type(err).__name__}: {err}")
         finally:
@@ -317,7 +343,12 @@ def lock_runs(sim, params, folder, n_list=N_LIST):
         lock_us = float(r["lock_us"])
         if not (math.isfinite(lock_us) and lock_us > 0):
             raise ngspice.SimError(f"model run N = {n}: lock time {r['lock_us']!r}")
-        out[n] = dict(r, lock_us=lock_us, band=int(r["band"]), trim=int(r["trim"]))
+        try:
+            lo, hi = lock_controls(r["trace"], lock_us)
+        except ValueError as err:
+            raise ngspice.SimError(f"model run N = {n}: {err}")
+        out[n] = dict(r, lock_us=lock_us, band=int(r["band"]), trim=int(r["trim"]),
+                      vc_lock_lo=lo, vc_lock_hi=hi)
     return out
 
 
@@ -383,7 +414,33 @@ def main():
     print(f"trim_margin_codes = {worst}")
     print(f"# bandwidth after trim {min(bw):.3f} to {max(bw):.3f} MHz, at code {UNTRIMMED} "
           f"{min(bwu):.3f} to {max(bwu):.3f} MHz over N = {', '.join(map(str, runs))}")
+    # ---- the control where the loop locks, against the static-phase span
+    try:
+        span = static_span(p["ring_f"], p["lf_dv"])
+    except ValueError as err:
+        raise ngspice.SimError(str(err))
+    print(f"# static-phase span: band {span['band']} ({span['f_band'] / 1e9:.4f} GHz at mid) "
+          f"reaches band {span['slower']}'s {span['f_slower'] / 1e9:.4f} GHz at "
+          f"{-span['step'] * 1e3:+.2f} mV (one band step below mid); dV {span['dv'] * 1e3:.2f} mV; "
+          f"span -max(band step, 2 dV) to +dV")
+    print(f"static_span_low_mv = {span['low'] * 1e3:.2f}")
+    print(f"static_span_high_mv = {span['high'] * 1e3:.2f}")
+    for n, r in runs.items():
+        print(f"vc_low_mv_n{n} = {r['vc_lo'] * 1e3:.2f}")
+        print(f"vc_high_mv_n{n} = {r['vc_hi'] * 1e3:.2f}")
+        print(f"vc_lock_low_mv_n{n} = {r['vc_lock_lo'] * 1e3:.2f}")
+        print(f"vc_lock_high_mv_n{n} = {r['vc_lock_hi'] * 1e3:.2f}")
+    for n, r in runs.items():
+        out = [f"{k} {r[k] * 1e3:+.2f} mV" for k in ("vc_lo", "vc_hi")
+               if not span["low"] <= r[k] <= span["high"]]
+        if out:
+            print(f"# N = {n}: after the closing, {', '.join(out)} outside the span (the "
+                  f"approach, not gated; the settled lock control is)")
     print(f"# parameter file {params}; bench wall time {time.monotonic() - wall0:.0f} s")
+    bad = span_failures(runs, span)
+    if bad:
+        raise ngspice.SimError("the settled lock control lies outside the static-phase span:\n"
+                               + "\n".join(bad))
     return 0
 
 

@@ -8,10 +8,9 @@
 
 Every figure comes from a transistor run at the corner, through the
 project's own bench libraries (benches/lib, benches/loop.py, benches/pfd_cp.py),
-one ngspice thread at a time.  In run order, with the wall time of each at
-tt on one thread beside a sign-off run using the other cores (build/fit-tt,
-2026-12-21): lf under 1 s, window 8 s, ring 256 s, divpath 116-129 s, kick
-77-126 s, gm 20 s, pfd 121-135 s; about 10 to 11 minutes in all.
+one ngspice thread at a time.  In run order; the `# time` lines of a run
+give each part's wall time (the figures before and after the last cuts are
+in the note on the model bench's cost).
 
   lf      lf_dv from a DC operating point of the filter with hold = 1 at
           vsel 01 and 10 (benches/model/lf_dv.sp)
@@ -33,22 +32,23 @@ tt on one thread beside a sign-off run using the other cores (build/fit-tt,
           less ph0's nearest rising crossing plus a quarter period: the divider's
           path, from the tap's crossing at 3/4 of a ring cycle, as the model's
           divider takes it), ph0's crossing level (the gm's input)
-  kick    the tune's deck (ringtune) at that band and control with the
-          replica pulser and its dummy sampler added as in loop_core, two
-          runs: the free ring's crossings, then two sampling instants placed
-          on ph0's rising crossing (as in lock, the held sample at the
-          crossing level): samp_kick is the step in ph0's crossing times at
-          the second (a straight line plus a slow drift fitted across it),
-          samp_delay the reference pin's rising edge to the main pulser's
-          pulse falling, and the replica's pulseb rising (the PFD's
-          reference) against that instant
-  acq     the same ring, band and control with the sampling path
-          (benches/model/samp_acq.sp): a free run, then three runs placed
-          from it that sample ph0 at offsets stepping between 0, +-12 and
-          +-25 ps (held samples of either sign up to about 120 mV); acq_fit
-          gives samp_acq_up, samp_acq_dn (the share of a step the held
-          sample keeps half a cycle after its pulse) and samp_acq_even (the
-          capture's even part); about 6 minutes at tt
+  kick and acq
+          one deck for both (_placed_run): the tune's deck (ringtune) at
+          that band and control with the replica pulser and its dummy
+          sampler added as in loop_core, two runs: the free ring's
+          crossings, then one run placed from them that samples ph0 once a
+          reference cycle at the offsets of ACQ_SEQ (0, 0, -25, -25, -12,
+          -12, +12, +12, +25, +25 ps from its rising crossing).  The first
+          two instants, on the crossing as in lock, give samp_kick (the
+          step in ph0's crossing times at the second, a straight line plus
+          a slow drift fitted across both, up to the third), samp_delay
+          (the reference pin's rising edge to the main pulser's pulse
+          falling) and the replica's pulseb rising (the PFD's reference)
+          against that instant; all ten give acq_fit's samp_acq_up,
+          samp_acq_dn (the share of a step the held sample keeps half a
+          cycle after its pulse) and samp_acq_even (the capture's even
+          part), from two steps down, three up and a settled pulse at each
+          offset
   gm      a DC sweep of the gm at each trim code 0..31 (benches/model/
           gm_table.sp): Gm the slope at zero output, isat the output at +-
           the ring's differential amplitude at the lock control (mean of the
@@ -445,6 +445,75 @@ def nearest_band(ring_f, f, vc=0.0):
     return min(BANDS, key=lambda b: abs(interp(ring_f, b, vc) - f))
 
 
+# ---------------------------------------------------------------------
+# the control at which static phase is judged, and where the model's loop
+# rests (benches/model.py, model/sweep.py)
+# ---------------------------------------------------------------------
+SPAN_F_MID = 4e9            # the span is taken on the band nearest this at mid
+T_RELEASE = 16e-9           # tb_romsa_lock releases reset on the fourth reference cycle's fall
+LOCK_HOLD_CYCLES = 32       # reference cycles tb_romsa_lock runs past the lock flag (its default)
+
+
+def static_span(ring_f, dv, f_mid=SPAN_F_MID):
+    """The span of control at which the sampler bench judges static phase,
+    from a ring table RING_F {(band, vc): Hz} and the filter's trim step DV
+    (V, lf_dv): [-max(step, 2 DV), +DV], where STEP is one band step below
+    mid: on the band nearest F_MID at mid control (vc = 0), the control
+    below mid at which it runs as fast as the next slower band (the band
+    whose frequency at mid is the highest below this one's) does at mid.
+    Returns {"band", "slower", "f_band", "f_slower", "step", "dv", "low",
+    "high"} (V, Hz); raises ValueError on a table with no slower band, a
+    band step the band's grid does not reach, or a DV that is not positive."""
+    if not (isinstance(dv, (int, float)) and math.isfinite(dv) and dv > 0):
+        raise ValueError(f"static span: lf_dv = {dv!r}, not a positive number")
+    bands = sorted({int(b) for b, _ in ring_f})
+    if len(bands) < 2:
+        raise ValueError(f"static span: the ring table holds {len(bands)} band(s)")
+    at_mid = {b: interp(ring_f, b, 0.0) for b in bands}
+    band = min(bands, key=lambda b: abs(at_mid[b] - f_mid))
+    slower = [b for b in bands if at_mid[b] < at_mid[band]]
+    if not slower:
+        raise ValueError(f"static span: no band slower than band {band} "
+                         f"({at_mid[band] / 1e9:.4f} GHz at mid)")
+    nxt = max(slower, key=lambda b: at_mid[b])
+    v = lock_control(ring_f, band, at_mid[nxt])
+    if v is None or not v < 0:
+        raise ValueError(f"static span: band {band} does not reach band {nxt}'s "
+                         f"{at_mid[nxt] / 1e9:.4f} GHz below mid on its grid")
+    step = -v
+    return {"band": band, "slower": nxt, "f_band": at_mid[band], "f_slower": at_mid[nxt],
+            "step": step, "dv": float(dv), "low": -max(step, 2 * dv), "high": float(dv)}
+
+
+def lock_controls(trace, lock_us, t_release=T_RELEASE, hold=LOCK_HOLD_CYCLES):
+    """The control's lowest and highest value (V) over the trace's lines
+    from the lock flag (T_RELEASE + LOCK_US) to the end of the run: where
+    the loop rests.  Raises ValueError on a run that did not lock, or a
+    trace with fewer than HOLD lines from the flag on (cut short)."""
+    if lock_us is None or not (math.isfinite(lock_us) and lock_us > 0):
+        raise ValueError(f"lock controls: lock time {lock_us!r}")
+    t_lock = t_release + lock_us * 1e-6
+    vc = [r["vc"] for r in trace if r["t"] >= t_lock - 1e-12]
+    if len(vc) < hold:
+        raise ValueError(f"lock controls: {len(vc)} trace lines from the lock flag at "
+                         f"{t_lock * 1e6:.4f} us on, {hold} expected")
+    return min(vc), max(vc)
+
+
+def span_failures(runs, span):
+    """[message] for every N of RUNS ({n: {"vc_lock_lo", "vc_lock_hi"}}, V)
+    whose settled lock control lies outside SPAN (static_span's)."""
+    out = []
+    for n, r in sorted(runs.items()):
+        for key, name in (("vc_lock_lo", "vc_lock_low"), ("vc_lock_hi", "vc_lock_high")):
+            v = r[key]
+            if not (span["low"] <= v <= span["high"]):
+                out.append(f"N = {n}: {name}_mv_n{n} = {v * 1e3:+.2f} mV lies outside the span "
+                           f"{span['low'] * 1e3:+.2f} to {span['high'] * 1e3:+.2f} mV at which "
+                           f"the sampler bench judges static phase")
+    return out
+
+
 # =====================================================================
 # runs
 # =====================================================================
@@ -794,7 +863,13 @@ def _edges_deck(text, edges_at):
     return text.replace(".options method=trap", rep + ".options method=trap", 1)
 
 
-def _kick_run(header, netlist, folder, name, band, vc, cm, vdd, edges_at, tstop, step):
+def _placed_run(header, netlist, folder, name, band, vc, cm, vdd, edges_at, tstop, step):
+    """One run of the sampling deck: the ring tune's deck (ringtune, load
+    'loop': the ring, its buffers, the sampling path on ph0 with the gm
+    biased by cgm_bias, the control on two sources at CM +- VC/2) with its
+    reference a PWL of rising edges at EDGES_AT and the replica pulser with
+    its dummy sampler on the reference (_edges_deck).  The kick and the
+    acquisition both read this deck."""
     # a whole number of 10 ps (an end off the step grid can leave a last
     # step too small to take, benches/lib/ringtune.py)
     tstop = math.ceil(tstop / 10e-12) * 10e-12
@@ -810,7 +885,7 @@ def _kick_run(header, netlist, folder, name, band, vc, cm, vdd, edges_at, tstop,
     raw = f"{name}.raw"
     text = text.replace("echo romsa_run_finished",
                         f"set filetype=binary\nwrite {raw} v(ph0p) v(ph0n) v(pulse) v(prefb) "
-                        f"v(ref)\necho romsa_run_finished", 1)
+                        f"v(ref) v(sp) v(sn)\necho romsa_run_finished", 1)
     (Path(folder) / raw).unlink(missing_ok=True)
     ngspice.run(text, folder, name)
     vec = rawfile.read(Path(folder) / raw)
@@ -864,35 +939,24 @@ def kick_fit(cross, instants, period, skip=KICK_SKIP):
     return [float(x) for x in sol[3:]], float(sol[1]), float(sol[2]), float(np.max(abs(resid)))
 
 
-def measure_kick(header, netlist, folder, band, vc, cm, vdd, period, fets):
-    """The sampler's kick on ph0 and the sampling path's delays (see the
-    module docstring).  Returns a dict."""
-    # at ff a 2 ps step stops in this deck as in the hold bench's: the
-    # corner's step, chosen ahead (ngspice.corner_step)
-    step = min(ringtune.step_for(period), ngspice.corner_step(corner_name()))
-    t_a = KICK_PLACE + 3 * period
-    budget("kick, free ring", t_a * 1e9, fets, step * 1e12)
-    va = _kick_run(header, netlist, folder, "kick_a", band, vc, cm, vdd, [KICK_E1], t_a, step)
-    if not edges.crossings(va["time"], va["v(ref)"], vdd / 2).size:
-        raise ngspice.SimError("kick_a: no sampling pulse")
-    lag, per, c2 = free_ring(va, vdd, period, "kick_a")
-    # the second placed instant: 16 free periods on, plus the kick it meets
-    c3 = c2 + round(T_REF / per) * per + KICK_GUESS
-    e2, e3 = c2 - lag, c3 - lag
-    t_b = c3 + KICK_AFTER * per
-    budget("kick, placed", t_b * 1e9, fets, step * 1e12)
-    vb = _kick_run(header, netlist, folder, "kick_b", band, vc, cm, vdd, [KICK_E1, e2, e3],
-                   t_b, step)
-    t = vb["time"]
-    ph = vb["v(ph0p)"] - vb["v(ph0n)"]
+def kick_read(vec, vdd, per, lag):
+    """The sampler's kick on ph0 and the sampling path's delays from the
+    placed run VEC (its first two placed instants sit on ph0's rising
+    crossing, ACQ_PERIODS ring periods apart; the ring's period PER and the
+    source's edge to the pulse falling LAG from the free run).  The kick fit
+    reads ph0's crossings up to half a period before the third placed
+    instant, where the next sample (off the crossing) would move them.
+    Returns a dict."""
+    t = vec["time"]
+    ph = vec["v(ph0p)"] - vec["v(ph0n)"]
     up = edges.crossings(t, ph, 0.0)
-    fall = edges.crossings(t, vb["v(pulse)"], vdd / 2, rising=False)
-    pin = edges.crossings(t, vb["v(ref)"], vdd / 2)
-    prefb = edges.crossings(t, vb["v(prefb)"], vdd / 2)
-    if fall.size < 3 or pin.size < 3 or prefb.size < 3:
-        raise ngspice.SimError("kick_b: fewer than three sampling pulses")
+    fall = edges.crossings(t, vec["v(pulse)"], vdd / 2, rising=False)
+    pin = edges.crossings(t, vec["v(ref)"], vdd / 2)
+    prefb = edges.crossings(t, vec["v(prefb)"], vdd / 2)
+    if fall.size < 4 or pin.size < 3 or prefb.size < 3:
+        raise ngspice.SimError("kick: fewer than three placed sampling pulses in the run")
     s = fall[1:3]
-    kicks, per_b, drift, resid = kick_fit(up, s, per)
+    kicks, per_b, drift, resid = kick_fit(up[up < fall[3] - 0.5 * per], s, per)
     # how well each instant sat on ph0's crossing (the crossing near it)
     place = [edges.nearest(up, x) for x in s]
     delay = [float(f - pin[pin < f][-1]) for f in s]
@@ -906,15 +970,19 @@ def measure_kick(header, netlist, folder, band, vc, cm, vdd, period, fets):
 
 
 # ---------------------------------------------------------------------
-# the sampler's acquisition of a large step in one pulse (samp_acq_up,
-# samp_acq_dn, samp_acq_even; benches/model/samp_acq.sp)
+# the sampler's kick and its acquisition of a large step in one pulse
+# (samp_kick, samp_delay; samp_acq_up, samp_acq_dn, samp_acq_even)
 # ---------------------------------------------------------------------
-ACQ_DECK = DECKS / "samp_acq.sp"
-# each placed run: ACQ_HOLD_A pulses at offset a, ACQ_HOLD_B at b, then
-# ACQ_BACK at a again (offset: ph0's rising crossing minus the sampling
-# instant, s; positive gives a positive held sample, as the model's)
-ACQ_PAIRS = ((0.0, 25e-12), (0.0, -25e-12), (12e-12, -12e-12))
-ACQ_HOLD_A, ACQ_HOLD_B, ACQ_BACK = 2, 3, 2
+# one placed run samples ph0 at these offsets, one a reference cycle
+# (offset: ph0's rising crossing minus the sampling instant, s; positive
+# gives a positive held sample, as the model's).  Each offset is held for
+# two pulses: the first steps the held sample (the start-up's sample, about
+# +90 to +130 mV at every corner, to 0; then 0 to -25 ps, -25 to -12, -12 to
+# +12 and +12 to +25: two steps down and three up, none over about 110 mV),
+# the second finds it settled within about 15 % of that step, which pins the
+# capture's target at the five offsets (c, d and the even part of acq_fit).
+# The first two, on the crossing, are the kick's two instants.
+ACQ_SEQ = (0.0, 0.0, -25e-12, -25e-12, -12e-12, -12e-12, 12e-12, 12e-12, 25e-12, 25e-12)
 ACQ_PERIODS = 16            # ring periods between placed instants (T_REF in lock)
 ACQ_MIN_STEP = 0.02         # V: a pulse whose target differs less is not an acquisition
 ACQ_FIT_RESID = 0.1         # the law must fit each step to this share of it
@@ -1017,37 +1085,6 @@ def read_acq_table(path):
     return before, after, offsets
 
 
-def _acq_deck(header, netlist, band, vc, cm, vdd, edges_at, tstop, step, raw):
-    ic = ringtune.initial_state(band, vdd, "loop")
-    items = list(ic.items())
-    state = "\n".join(".ic " + " ".join(f"v({n})={v:.5f}" for n, v in items[i:i + 8])
-                      for i in range(0, len(items), 8))
-    subs = {"HEADER": header, "NETLIST": netlist, "RING": ringtune.RING,
-            "VCP": f"{cm + vc / 2:.6f}", "VCN": f"{cm - vc / 2:.6f}",
-            "REF": edges_pwl(edges_at, vdd), "STATE": state, "STEP": f"{step:.3g}",
-            "TSTOP": f"{tstop:.5g}", "RAW": raw}
-    subs.update({f"BAND{b}": f"{vdd if (band >> b) & 1 else 0.0}" for b in range(5)})
-    text = ACQ_DECK.read_text()
-    for key, val in subs.items():
-        text = text.replace(f"@{key}@", str(val))
-    left = re.findall(r"@[A-Z0-9_]+@", text)
-    if left:
-        raise ngspice.SimError(f"{ACQ_DECK.name}: unfilled {sorted(set(left))}")
-    return text
-
-
-def _acq_run(header, netlist, folder, name, band, vc, cm, vdd, edges_at, tstop, step):
-    tstop = math.ceil(tstop / 10e-12) * 10e-12
-    raw = f"{name}.raw"
-    (Path(folder) / raw).unlink(missing_ok=True)
-    ngspice.run(_acq_deck(header, netlist, band, vc, cm, vdd, edges_at, tstop, step, raw),
-                folder, name)
-    vec = rawfile.read(Path(folder) / raw)
-    if vec["time"][-1] < tstop - step:
-        raise ngspice.SimError(f"{name}: run stopped at {vec['time'][-1]:.4g} s of {tstop:.4g}")
-    return vec
-
-
 def acq_pulses(vec, vdd, period):
     """From a placed run's waveforms: for each sampling pulse after the
     first (the start-up's), its instant (pulse falling), ph0's nearest rising
@@ -1073,49 +1110,66 @@ def acq_pulses(vec, vdd, period):
     return out
 
 
-def measure_acq(header, netlist, folder, band, vc, cm, vdd, period, fets, pairs=ACQ_PAIRS):
-    """The sampler's acquisition in one pulse (see ACQ_PAIRS): a free run
-    (one edge in the start-up) gives ph0's crossings and the delay from the
-    source's edge to the sampling instant; each placed run, from the same
-    start, samples ph0 at the pair's offsets.  Returns acq_fit's dict with
-    "pulses": [(pair, instant, offset, before, after)] and "f"."""
+def sampling_fets(netlist):
+    """FinFETs of the sampling deck (_placed_run)."""
+    return _fets(netlist, {"delay_cell": 4, "swing_bias": 1, "cml2cmos": 4, "pulser": 2,
+                           "sampler": 2, "gm": 1, "cgm_bias": 1})
+
+
+def measure_sampling(header, netlist, folder, band, vc, cm, vdd, period, fets, seq=ACQ_SEQ):
+    """The sampler's kick and its acquisition (see ACQ_SEQ), from two runs
+    of one deck (_placed_run): a free run (one edge in the start-up) gives
+    ph0's crossings and the delay from the source's edge to the sampling
+    instant; the placed run, from the same start, samples ph0 at the
+    offsets SEQ, one a reference cycle.  Returns (kick_read's dict,
+    acq_fit's dict with "pulses": [(0, instant, offset, before, after)] and
+    "f")."""
     folder = Path(folder)
     step = min(ringtune.step_for(period), ngspice.corner_step(corner_name()))
     t_a = KICK_PLACE + 3 * period
-    budget("acquisition, free ring", t_a * 1e9, fets, step * 1e12)
-    va = _acq_run(header, netlist, folder, "acq_free", band, vc, cm, vdd, [KICK_E1], t_a, step)
+    budget("kick and acquisition, free ring", t_a * 1e9, fets, step * 1e12)
+    va = _placed_run(header, netlist, folder, "acq_free", band, vc, cm, vdd, [KICK_E1], t_a,
+                     step)
+    if not edges.crossings(va["time"], va["v(ref)"], vdd / 2).size:
+        raise ngspice.SimError("acq_free: no reference edge")
     lag, per, c0 = free_ring(va, vdd, period, "acq_free")
-    rows = []
-    for j, (xa, xb) in enumerate(pairs):
-        xs = [xa] * ACQ_HOLD_A + [xb] * ACQ_HOLD_B + [xa] * ACQ_BACK
-        # instants on the free line, each crossing later by the kicks before it
-        inst = [c0 + k * ACQ_PERIODS * per + k * KICK_GUESS - x for k, x in enumerate(xs)]
-        tstop = inst[-1] + 0.5 * ACQ_PERIODS * per + 10e-12
-        budget(f"acquisition, pair {j}", tstop * 1e9, fets, step * 1e12)
-        vb = _acq_run(header, netlist, folder, f"acq_{j}", band, vc, cm, vdd,
-                      [KICK_E1] + [s - lag for s in inst], tstop, step)
-        got = acq_pulses(vb, vdd, per)
-        if len(got) != len(xs):
-            raise ngspice.SimError(f"acq_{j}: {len(got)} placed pulses of {len(xs)}")
-        rows += [(j,) + g for g in got]
+    if len(seq) < 4 or seq[0] != 0.0 or seq[1] != 0.0:
+        raise ValueError("measure_sampling: the sequence must start with two instants on the "
+                         "crossing (the kick's) and hold four pulses at least")
+    # instants on the free line, each crossing later by the kicks before it
+    inst = [c0 + k * ACQ_PERIODS * per + k * KICK_GUESS - x for k, x in enumerate(seq)]
+    tstop = inst[-1] + 0.5 * ACQ_PERIODS * per + 10e-12
+    budget(f"kick and acquisition, placed ({len(seq)} pulses)", tstop * 1e9, fets, step * 1e12)
+    vb = _placed_run(header, netlist, folder, "acq_run", band, vc, cm, vdd,
+                     [KICK_E1] + [s - lag for s in inst], tstop, step)
+    kick = kick_read(vb, vdd, per, lag)
+    got = acq_pulses(vb, vdd, per)
+    if len(got) != len(seq):
+        raise ngspice.SimError(f"acq_run: {len(got)} placed pulses of {len(seq)}")
+    rows = [(0,) + g for g in got]
     fit = acq_fit([r[3] for r in rows], [r[4] for r in rows], [r[2] for r in rows], 1 / per)
     fit.update(pulses=rows, f=1 / per)
-    return fit
+    return kick, fit
 
 
-def acq_params(header, netlist, folder, band, vc, cm, vdd, period, log=print):
-    """samp_acq_up, samp_acq_dn and samp_acq_even at BAND and control VC
-    (common mode CM), the ring's PERIOD: measure_acq, logged."""
-    fets = _fets(netlist, {"delay_cell": 4, "swing_bias": 1, "cml2cmos": 4, "pulser": 1,
-                           "sampler": 1, "gm": 1, "cgm_bias": 1})
-    a = measure_acq(header, netlist, folder, band, vc, cm, vdd, period, fets)
-    for j, s, x, b, v in a["pulses"]:
-        log(f"# acquisition pair {j}: instant {s * 1e9:.3f} ns, crossing {x * 1e12:+.2f} ps "
+def acq_log(a, log=print):
+    """Log the acquisition pulses and fit of measure_sampling."""
+    for _, s, x, b, v in a["pulses"]:
+        log(f"# acquisition: instant {s * 1e9:.3f} ns, crossing {x * 1e12:+.2f} ps "
             f"from it, held {b * 1e3:+.1f} -> {v * 1e3:+.1f} mV")
     log(f"# acquisition: share kept {a['up']:.4f} up, {a['dn']:.4f} down, even part "
         f"{a['even']:+.3f} /V, sampled amplitude {a['c'] * 1e3:.1f} mV, offset "
         f"{a['d'] * 1e3:+.2f} mV; {a['n_up']} steps up, {a['n_dn']} down, largest residue "
         f"{a['resid'] * 100:.1f} % of its step")
+
+
+def acq_params(header, netlist, folder, band, vc, cm, vdd, period, log=print):
+    """samp_acq_up, samp_acq_dn and samp_acq_even at BAND and control VC
+    (common mode CM), the ring's PERIOD: measure_sampling, logged (its kick
+    is not returned)."""
+    _, a = measure_sampling(header, netlist, folder, band, vc, cm, vdd, period,
+                            sampling_fets(netlist))
+    acq_log(a, log)
     return a["up"], a["dn"], a["even"]
 
 
@@ -1306,11 +1360,10 @@ def run(header, netlist, folder, out=None, log=print):
     info.update(ph0_level=fr["vcm"], f_divpath=fr["f"])
     lap("divpath", t0)
 
-    # ---- kick and the sampling path's delays ----------------------------
+    # ---- kick, the sampling path's delays and the acquisition ---------------
     t0 = time.monotonic()
-    kfets = ring_fets + _fets(netlist, {"pulser": 1, "sampler": 1})
-    k = measure_kick(header, netlist, folder / "kick", b16, v16, win.cm(v16), vdd,
-                     1 / interp(p["ring_f"], b16, v16), kfets)
+    k, acq = measure_sampling(header, netlist, folder / "acq", b16, v16, win.cm(v16), vdd,
+                              1 / interp(p["ring_f"], b16, v16), sampling_fets(netlist))
     p["samp_kick"] = k["kick"]
     p["samp_delay"] = k["samp_delay"]
     log(f"# kick: {', '.join(f'{x * 1e12:+.3f}' for x in k['kicks'])} ps at the two placed "
@@ -1321,13 +1374,8 @@ def run(header, netlist, folder, out=None, log=print):
     log(f"# reference pin to the sampling instant {k['samp_delay'] * 1e12:.2f} ps "
         f"({', '.join(f'{x * 1e12:.2f}' for x in k['delays'])}); replica pulseb rising "
         f"{k['replica'] * 1e12:+.2f} ps from it")
-    lap("kick", t0)
-
-    # ---- the sampler's acquisition of large steps --------------------------
-    t0 = time.monotonic()
-    p["samp_acq_up"], p["samp_acq_dn"], p["samp_acq_even"] = acq_params(
-        header, netlist, folder / "acq", b16, v16, win.cm(v16), vdd,
-        1 / interp(p["ring_f"], b16, v16), log=log)
+    acq_log(acq, log)
+    p["samp_acq_up"], p["samp_acq_dn"], p["samp_acq_even"] = acq["up"], acq["dn"], acq["even"]
     lap("acquisition", t0)
 
     # ---- gm and pump ------------------------------------------------------
@@ -1417,14 +1465,14 @@ def run(header, netlist, folder, out=None, log=print):
                             f"{v16 * 1e3:+.1f} mV with the divider and sampler "
                             f"(benches/loop.py fit_ring)"),
         "samp_delay": ("reference pin (vdd/2, rising) to the main pulser's pulse falling, "
-                       "mean of two instants in the kick run"),
+                       "mean of the two instants on the crossing in the acquisition run"),
         "samp_kick": (f"measured: the step in ph0's crossing times at a sampling instant "
                       f"placed on the crossing (second of two 4 ns apart;\nthe first gave "
                       f"{k['kicks'][0] * 1e12:+.3f} ps), band {b16} at {v16 * 1e3:+.1f} mV, "
                       f"control held by sources"),
         "samp_acq_up": ("share of a step up the held sample keeps half a reference cycle after "
-                        "its pulse (benches/model/samp_acq.sp,\nacq/: held values stepped "
-                        "between ph0 offsets of 0, +-12 and +-25 ps; model/fit.py acq_fit)"),
+                        "its pulse (model/fit.py measure_sampling,\nacq/: held values stepped "
+                        "through ph0 offsets of 0, -25, -12, +12 and +25 ps; acq_fit)"),
         "samp_acq_dn": "the same for a step down",
         "samp_acq_even": "the captured value's even part, w = u + e u^2 (1/V), same runs",
         "gm": (f"trim code, Gm (S) at zero output, isat (A) at +-{amp16 * 1e3:.1f} mV "

@@ -12,6 +12,10 @@ the bench read back:
      'vc_lo': V, 'vc_hi': V, 'acquire_cycles': int, 'acquire_fail': 0/1,
      'ref_lost': 0/1, 'searched': int, 'wall_s': float}
 
+With trace=FILE the bench writes one line a reference cycle there and the
+dict holds it as 'trace' (read_trace: t, vc, f, phase_err, ring_count,
+fll_active, skew).
+
 ring_p0 is the ring's phase (cycles) at en's rise; plusargs go to the bench
 as they are (tb_romsa_lock's header lists them: +ctrl, +band, +trim,
 +hold_cycles).  f_close and vc_close are the ring's frequency and the
@@ -227,11 +231,50 @@ def run(params_file, n, workdir, max_cycles=750, plusargs=()):
     return m, out, wall
 
 
-def lock(params_file, n, workdir, max_cycles=750, ring_p0=0.0, plusargs=()):
-    """Cold start to lock at divide ratio n; see the module's doc."""
+TRACE_KEYS = ("t", "vc", "f", "phase_err", "ring_count", "fll_active", "skew")
+
+
+def read_trace(path):
+    """The lock bench's trace (+trace=FILE): one line a reference cycle,
+    't vc f phase_err ring_count fll_active skew' (SI units).  Returns a
+    list of dicts in time order; SimError on a missing or empty file, a
+    line that does not parse, or times that do not rise."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimError(f"trace {path}: no such file")
+    rows = []
+    for k, line in enumerate(path.read_text().splitlines(), 1):
+        tok = line.split()
+        if not tok:
+            continue
+        try:
+            if len(tok) != len(TRACE_KEYS):
+                raise ValueError(f"{len(tok)} fields, {len(TRACE_KEYS)} expected")
+            row = {key: (int(v) if key in ("ring_count", "fll_active") else float(v))
+                   for key, v in zip(TRACE_KEYS, tok)}
+        except ValueError as e:
+            raise SimError(f"trace {path}:{k}: cannot parse '{line.strip()}' ({e})")
+        if not all(v == v and abs(v) != float("inf") for v in row.values()):
+            raise SimError(f"trace {path}:{k}: a value that is not finite")
+        if rows and not row["t"] > rows[-1]["t"]:
+            raise SimError(f"trace {path}:{k}: time {row['t']!r} does not rise")
+        rows.append(row)
+    if not rows:
+        raise SimError(f"trace {path}: no lines")
+    return rows
+
+
+def lock(params_file, n, workdir, max_cycles=750, ring_p0=0.0, plusargs=(), trace=None):
+    """Cold start to lock at divide ratio n; see the module's doc.  With
+    TRACE (a file name), the bench writes its trace there and the result
+    holds it as 'trace' (read_trace)."""
     extra = list(plusargs)
     if ring_p0 != 0.0:
         extra.append(f"+ring_p0={float(ring_p0)!r}")
+    if trace is not None:
+        trace = Path(trace).resolve()
+        trace.unlink(missing_ok=True)
+        extra.append(f"+trace={trace}")
     m, out, wall = run(params_file, n, workdir, max_cycles, extra)
     a = ACQUIRE.search(out)
     if a is None:
@@ -256,6 +299,7 @@ def lock(params_file, n, workdir, max_cycles=750, ring_p0=0.0, plusargs=()):
         "ref_lost": int(a.group(3)),
         "searched": int(a.group(4)),
         "wall_s": wall,
+        **({"trace": read_trace(trace)} if trace is not None else {}),
     }
 
 

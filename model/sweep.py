@@ -54,13 +54,18 @@ low, N ring cycles a reference cycle, the band still).  A run is
             the trim points, or in an automatic run
   not_refused    a manual band out of reach by the table that did not end in
             band_fail
+  off_span  locked, but the control from the lock flag to the run's end
+            (where the loop rests; fit.lock_controls on the run's trace)
+            lies outside the span at which the sampler bench judges static
+            phase, from the file's own table (fit.static_span: -max(band
+            step, 2 dV) to +dV), as the model bench gates it
 Within REACH_MARGIN (half a count of the trim's 96-cycle window, 1/384 of
 f) of a trim point's frequency the logic's half counts may read either way,
 so there a refusal counts as refused and a lock is judged as any other.
 One line a run, then the summary:
   dr2_runs = R, dr2_parked = P, dr2_late = L, dr2_check = C,
   dr2_off_grid = G, dr2_refused = F, dr2_wrong_refusal = W,
-  dr2_not_refused = U,
+  dr2_not_refused = U, dr2_off_span = O,
   dr2_slowest_us = X (slowest lock of the runs that locked),
   dr2_slowest_acquire_cycles = A (the most reference cycles from the loop's
   closing to locked; ACQUIRE's time-out in rtl/ is twice the largest seen),
@@ -162,7 +167,8 @@ def one(params, n, workdir, mode, p0, band=None, trim=None, p=None, where=None):
     else:
         args += [f"+ctrl={CTRL_MANUAL}", f"+band={band}", f"+trim={trim}"]
     try:
-        r = sim.lock(params, n, workdir, max_cycles=MAX_CYCLES, ring_p0=p0, plusargs=args)
+        r = sim.lock(params, n, workdir, max_cycles=MAX_CYCLES, ring_p0=p0, plusargs=args,
+                     trace=Path(workdir) / "trace.txt")
     except sim.SimError as e:
         status, why = from_checks(str(e))
         if status is None:
@@ -172,7 +178,39 @@ def one(params, n, workdir, mode, p0, band=None, trim=None, p=None, where=None):
         return {"status": status, "locked": None, "lock_us": None, "band": band, "trim": trim,
                 "f_close": None, "fll_tail": None, "acquire_cycles": -1, "searched": -1, "why": why}
     status, why = classify(r, p, where)
+    if r["locked"]:
+        try:
+            r["vc_lock"] = fit.lock_controls(r["trace"], r["lock_us"], hold=HOLD_CYCLES)
+        except ValueError as e:
+            raise SystemExit(f"sweep: run ({params}, N = {n}, {mode}, p0 = {p0}): {e}")
+        if status == "ok":
+            status, why = on_span(r["vc_lock"], span_of(p))
+    r.pop("trace", None)
     return dict(r, status=status, why=why)
+
+
+_SPANS = {}
+
+
+def span_of(p):
+    """fit.static_span of parameters p (kept by the file's object)."""
+    key = id(p)
+    if key not in _SPANS:
+        try:
+            _SPANS[key] = (p, fit.static_span(p["ring_f"], p["lf_dv"]))
+        except ValueError as e:
+            raise SystemExit(f"sweep: {e}")
+    return _SPANS[key][1]
+
+
+def on_span(vc_lock, span):
+    """("ok", "") when both ends of VC_LOCK (V) lie inside SPAN, else
+    ("off_span", why)."""
+    lo, hi = vc_lock
+    if span["low"] <= lo and hi <= span["high"]:
+        return "ok", ""
+    return "off_span", (f"lock control {lo * 1e3:+.1f} to {hi * 1e3:+.1f} mV, static-phase span "
+                        f"{span['low'] * 1e3:+.1f} to {span['high'] * 1e3:+.1f} mV")
 
 
 def from_checks(message):
@@ -245,6 +283,11 @@ def main(argv):
         name = params.stem
         for n in a.n:
             sides = side_bands(p, n)
+            if n == a.n[0]:
+                sp = span_of(p)
+                print(f"# {name}: static-phase span {sp['low'] * 1e3:+.2f} to "
+                      f"{sp['high'] * 1e3:+.2f} mV (band {sp['band']}, band step "
+                      f"{sp['step'] * 1e3:.2f} mV, dV {sp['dv'] * 1e3:.2f} mV)")
             where = {}
             for side, (b, f0, vl) in sides.items():
                 vls = "off the grid" if vl is None else f"{vl * 1e3:+.1f} mV"
@@ -284,6 +327,8 @@ def main(argv):
                               f"ferr_mhz={fe} fll_tail={r['fll_tail']} skew_close_ps={sc} "
                               f"skew_last_pulse_ps={sp} acquire_cycles={r.get('acquire_cycles', -1)} "
                               f"searched={r.get('searched', -1)}"
+                              + (f" vc_lock_mv={r['vc_lock'][0] * 1e3:+.1f}..{r['vc_lock'][1] * 1e3:+.1f}"
+                                 if r.get("vc_lock") else "")
                               + (f"  # {r['why']}" if r["why"] else ""), flush=True)
     locked = [r["lock_us"] for r in runs if r["lock_us"] is not None]
     n_parked = sum(r["status"] == "parked" for r in runs)
@@ -293,6 +338,7 @@ def main(argv):
     n_refused = sum(r["status"] == "refused" for r in runs)
     n_wrong = sum(r["status"] == "wrong_refusal" for r in runs)
     n_kept = sum(r["status"] == "not_refused" for r in runs)
+    n_span = sum(r["status"] == "off_span" for r in runs)
     print(f"# {len(runs)} runs in {time.monotonic() - t_start:.0f} s wall")
     print(f"dr2_runs = {len(runs)}")
     print(f"dr2_parked = {n_parked}")
@@ -302,6 +348,11 @@ def main(argv):
     print(f"dr2_refused = {n_refused}")
     print(f"dr2_wrong_refusal = {n_wrong}")
     print(f"dr2_not_refused = {n_kept}")
+    print(f"dr2_off_span = {n_span}")
+    spans = [r["vc_lock"] for r in runs if r.get("vc_lock")]
+    if spans:
+        print(f"# settled lock control over the locked runs: {min(v[0] for v in spans) * 1e3:+.1f} "
+              f"to {max(v[1] for v in spans) * 1e3:+.1f} mV")
     print(f"dr2_slowest_us = {max(locked):.3f}" if locked else "dr2_slowest_us = none")
     acq = [r for r in runs if r.get("acquire_cycles", -1) >= 0]
     if acq:

@@ -448,23 +448,37 @@ class Bench(unittest.TestCase):
                                       Path(d) / "sim", scales=(1.06,), n_list=(15,))
 
     def test_lock_runs_refuse_failures(self):
+        # a trace of 700 cycles from 2 ns, the lock flag at 2.4 us after the
+        # release at 16 ns (cycle 604), the control -40 mV from there on
+        trace = [{"t": 2e-9 + 4e-9 * k, "vc": -0.040 if k >= 604 else -0.020 - 1e-4 * (k % 7)}
+                 for k in range(700)]
+
         class Sim:
             def __init__(self, **over):
                 self.r = dict(locked=True, lock_us=2.4, band=12, trim=9, trim_fail=False,
-                              band_fail=False, wall_s=1.0)
+                              band_fail=False, wall_s=1.0, vc_lo=-0.05, vc_hi=-0.01,
+                              trace=trace)
                 self.r.update(over)
 
-            def lock(self, params, n, workdir, max_cycles=750):
+            def lock(self, params, n, workdir, max_cycles=750, trace=None):
                 return dict(self.r)
         with tempfile.TemporaryDirectory() as d, contextlib.redirect_stdout(io.StringIO()):
             ok = bench.lock_runs(Sim(), "p", d, n_list=(16,))
             self.assertEqual(ok[16]["band"], 12)
-            for over in ({"locked": False}, {"band_fail": True}, {"lock_us": float("nan")}):
+            self.assertEqual((ok[16]["vc_lock_lo"], ok[16]["vc_lock_hi"]), (-0.040, -0.040))
+            for over in ({"locked": False}, {"band_fail": True}, {"lock_us": float("nan")},
+                         {"lock_us": 2.7}):
                 with self.assertRaises(bench.ngspice.SimError):
                     bench.lock_runs(Sim(**over), "p", d, n_list=(16,))
 
+            class NoTrace(Sim):
+                def lock(self, params, n, workdir, max_cycles=750, trace=None):
+                    return {k: v for k, v in self.r.items() if k != "trace"}
+            with self.assertRaises(bench.ngspice.SimError):
+                bench.lock_runs(NoTrace(), "p", d, n_list=(16,))
+
             class Broken(Sim):
-                def lock(self, params, n, workdir, max_cycles=750):
+                def lock(self, params, n, workdir, max_cycles=750, trace=None):
                     raise RuntimeError("no Verilator")
             with self.assertRaises(bench.ngspice.SimError):
                 bench.lock_runs(Broken(), "p", d, n_list=(16,))

@@ -17,7 +17,12 @@ either side of the target, and how a run is judged.
     band 0.1 % of f from the target at a trim point is at the edge;
   - band_fail is refused where the table puts the band out of reach or at
     the edge, a wrong refusal inside it or in an automatic run, and a lock
-    out of reach is not_refused.
+    out of reach is not_refused;
+  - the static-phase span on the made-up tables: band 12 (3.968 GHz at
+    mid) reaches band 13's 3.802 GHz at -138.3 mV, so with dV = 0.1 V the
+    span is -200 to +100 mV (2 dV) and with dV = 0.05 V -138.3 to +50 mV
+    (the band step); a settled lock control outside it at either end is
+    off_span.
 """
 import sys
 import tempfile
@@ -153,6 +158,30 @@ class Judge(unittest.TestCase):
         self.assertEqual(sweep.from_checks(parked)[0], "parked")
         self.assertEqual(sweep.from_checks(slip)[0], "check")
         self.assertEqual(sweep.from_checks("verilator build failed (exit 1)"), (None, None))
+
+
+
+class StaticSpan(unittest.TestCase):
+    def test_known_span(self):
+        p = made_up()
+        sp = fit.static_span(p["ring_f"], p["lf_dv"])
+        self.assertEqual((sp["band"], sp["slower"]), (12, 13))
+        step = (1 / 252e-12 - 1 / 263e-12) / 1.2e9
+        self.assertAlmostEqual(sp["step"], step, places=9)
+        self.assertAlmostEqual(step, 0.13831, places=5)
+        self.assertAlmostEqual(sp["low"], -0.2, places=12)
+        self.assertAlmostEqual(sp["high"], 0.1, places=12)
+        sp = fit.static_span(p["ring_f"], 0.05)
+        self.assertAlmostEqual(sp["low"], -step, places=9)
+        self.assertAlmostEqual(sp["high"], 0.05, places=12)
+
+    def test_on_span(self):
+        sp = {"low": -0.2, "high": 0.1}
+        self.assertEqual(sweep.on_span((-0.19, 0.09), sp), ("ok", ""))
+        for vc in ((-0.21, -0.1), (0.0, 0.11), (-0.25, 0.15)):
+            st, why = sweep.on_span(vc, sp)
+            self.assertEqual(st, "off_span")
+            self.assertIn("static-phase span", why)
 
 
 if __name__ == "__main__":

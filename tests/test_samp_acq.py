@@ -11,6 +11,15 @@ acq_fit, read_acq_table, acq_pulses) and of the model's sampler law.
     with a clear FitError;
   - acq_pulses reads from waveforms of a known answer the crossing's offset
     from each pulse's fall and the held values half a cycle either side;
+  - kick_read takes the kicks at the first two placed instants (+1.6 and
+    +1.0 ps, unequal, given in both orders), the pin-to-pulse delay (80 ps)
+    and the replica's lag (+8 ps) from waveforms of a known answer, and
+    leaves out the crossings after the third instant, where a 20 ps step
+    (the next sample, off the crossing) would move the second kick by
+    picoseconds;
+  - the acquisition's sequence starts on the crossing twice (the kick's
+    two instants), holds every offset two pulses, and steps at least twice
+    each way between offsets whatever the start-up's sample;
   - the model's sampler (tb_romsa_step, Icarus) takes one pulse as
     v = v0 + alpha (w - v0), w = u + e u^2, with samp_acq_up for a step up
     and samp_acq_dn for a step down.
@@ -178,6 +187,64 @@ class ModelLaw(unittest.TestCase):
             want = v0 + share * (w - v0)
             self.assertAlmostEqual(rows[0]["vs"], want, delta=1e-5 * abs(w - v0),
                                    msg=f"start {pe * 1e12:+.0f} ps from {v0 * 1e3:+.0f} mV")
+
+
+class KickRead(unittest.TestCase):
+    PER, LAG, REP = 250e-12, 80e-12, 8e-12
+
+    def waves(self, k1, k2, big=20e-12):
+        per = self.PER
+        t = np.arange(0, 13e-9, 0.25e-12)
+        s = [11 * per, 27 * per, 43 * per]                    # three placed instants
+        # each step lands a quarter period after its instant (the sine at
+        # its peak: no false crossing), inside kick_fit's left-out window
+        shift = sum(k * (t > x + 0.25 * per) for k, x in zip((k1, k2, big), s))
+        ph = 0.2 * np.sin(2 * np.pi * (t - shift) / per)
+        vdd = 0.7
+        falls = [0.38e-9] + s
+        pulse, ref, prefb = (np.zeros_like(t) for _ in range(3))
+        for f in falls:
+            pulse[(t > f - 50e-12) & (t <= f)] = vdd
+            ref[(t >= f - self.LAG) & (t < f - self.LAG + 2e-9)] = vdd
+            prefb[(t >= f + self.REP) & (t < f + self.REP + 1e-9)] = vdd
+        return {"time": t, "v(ph0p)": ph / 2 + 0.6, "v(ph0n)": -ph / 2 + 0.6, "v(pulse)": pulse,
+                "v(ref)": ref, "v(prefb)": prefb}, vdd
+
+    def test_known_kicks_both_orders(self):
+        for k1, k2 in ((1.6e-12, 1.0e-12), (1.0e-12, 1.6e-12)):
+            vec, vdd = self.waves(k1, k2)
+            k = fit.kick_read(vec, vdd, self.PER, self.LAG)
+            self.assertAlmostEqual(k["kicks"][0], k1, delta=0.01e-12)
+            self.assertAlmostEqual(k["kicks"][1], k2, delta=0.01e-12)
+            self.assertEqual(k["kick"], k["kicks"][1])
+            self.assertAlmostEqual(k["samp_delay"], self.LAG, delta=0.5e-12)
+            self.assertAlmostEqual(k["replica"], self.REP, delta=0.5e-12)
+            self.assertAlmostEqual(k["period"], self.PER, delta=0.01e-12)
+
+    def test_the_third_instant_is_left_out(self):
+        a = fit.kick_read(*self.waves(1.6e-12, 1.0e-12, big=0.0), self.PER, self.LAG)
+        b = fit.kick_read(*self.waves(1.6e-12, 1.0e-12, big=20e-12), self.PER, self.LAG)
+        self.assertAlmostEqual(a["kick"], b["kick"], delta=0.001e-12)
+
+    def test_too_few_pulses_fail(self):
+        vec, vdd = self.waves(1.6e-12, 1.0e-12)
+        vec["v(pulse)"] = np.where(vec["time"] > 8e-9, 0.0, vec["v(pulse)"])
+        with self.assertRaises(fit.ngspice.SimError):
+            fit.kick_read(vec, vdd, self.PER, self.LAG)
+
+
+class Sequence(unittest.TestCase):
+    def test_shape(self):
+        seq = fit.ACQ_SEQ
+        self.assertEqual(seq[:2], (0.0, 0.0))
+        self.assertEqual(len(seq) % 2, 0)
+        self.assertTrue(all(seq[i] == seq[i + 1] for i in range(0, len(seq), 2)))
+        levels = seq[::2]
+        self.assertEqual(sorted(set(levels)), [-25e-12, -12e-12, 0.0, 12e-12, 25e-12])
+        steps = [b - a for a, b in zip(levels, levels[1:])]
+        self.assertGreaterEqual(sum(d > 0 for d in steps), 2)
+        self.assertGreaterEqual(sum(d < 0 for d in steps), 1)   # and the start-up's, down to 0
+        self.assertLessEqual(max(abs(d) for d in steps), 25e-12)
 
 
 if __name__ == "__main__":

@@ -39,7 +39,7 @@ stops the run with `$fatal` and names the file, the line and the field.
 | ring_slew_ratio | r | slew at the crossing over the sine's (about 1.03) |
 | samp_delay | s | reference pin to sampling instant (the main pulser's pulse falling) |
 | samp_kick | s | phase ph0 loses at each sample (the sampler's charge), in s of ring time |
-| samp_acq_up, samp_acq_dn | share | share of a step up (down) that the held sample keeps half a reference cycle after its pulse: it relaxes back towards the last held value after the switches open (model/fit.py measure_acq, benches/model/samp_acq.sp) |
+| samp_acq_up, samp_acq_dn | share | share of a step up (down) that the held sample keeps half a reference cycle after its pulse: it relaxes back towards the last held value after the switches open (model/fit.py measure_sampling: one placed run of the ring tune's deck with the sampling path, offsets ACQ_SEQ) |
 | samp_acq_even | 1/V | the captured value's even-order part, w = u + e·u² (the switch on the lower hold node opens first); same runs |
 | gm | code g isat | small-signal Gm (S) and saturated output (A) at trim code 0..31 (the gm is built to Gm0 (13 + code) / 22, its tail with it; the table holds what the fit measured); the output is isat·tanh(g·v/isat) |
 | gm_offset | v | the gm's input offset (V) |
@@ -301,7 +301,11 @@ clear) turns off the reference-period check, for a bench that runs the
 reference off 250 MHz on purpose.
 
 `model/sim.py`: `lock(params_file, n, workdir, max_cycles=750, ring_p0=0.0,
-plusargs=())` runs one cold start and returns locked, lock_us (reset release to the lock flag), band, trim,
+plusargs=(), trace=None)` runs one cold start (with `trace`, a file name, it
+also returns the bench's trace, one line a reference cycle, read by
+`read_trace`; the model bench and `make model-sweep` read where the loop
+rests from it, `fit.lock_controls`, and judge it against the span at which
+static phase is judged, `fit.static_span`) and returns locked, lock_us (reset release to the lock flag), band, trim,
 trim_fail, band_fail, f_close and vc_close (where the loop closes),
 fll_tail (fll_active cycles in the run's last 64), skew_close and
 skew_pulse (the first divided edge after the closing, and the one of the
