@@ -35,20 +35,18 @@ in the note on the model bench's cost).
   kick and acq
           one deck for both (_placed_run): the tune's deck (ringtune) at
           that band and control with the replica pulser and its dummy
-          sampler added as in loop_core, two runs: the free ring's
-          crossings, then one run placed from them that samples ph0 once a
-          reference cycle at the offsets of ACQ_SEQ (0, 0, -25, -25, -12,
-          -12, +12, +12, +25, +25 ps from its rising crossing).  The first
-          two instants, on the crossing as in lock, give samp_kick (the
-          step in ph0's crossing times at the second, a straight line plus
-          a slow drift fitted across both, up to the third), samp_delay
-          (the reference pin's rising edge to the main pulser's pulse
-          falling) and the replica's pulseb rising (the PFD's reference)
-          against that instant; all ten give acq_fit's samp_acq_up,
-          samp_acq_dn (the share of a step the held sample keeps half a
-          cycle after its pulse) and samp_acq_even (the capture's even
-          part), from two steps down, three up and a settled pulse at each
-          offset
+          sampler added as in loop_core: the free ring's crossings, then
+          two runs placed from them that sample ph0 once a reference cycle
+          (ACQ_PAIRS: 0, 0, +25, +25, +25, 0 ps from its rising crossing,
+          and the same with -25).  The first two instants, on the crossing
+          as in lock, give samp_kick (the step in ph0's crossing times at
+          the second, a straight line plus a slow drift fitted across both,
+          up to the third), samp_delay (the reference pin's rising edge to
+          the main pulser's pulse falling) and the replica's pulseb rising
+          (the PFD's reference) against that instant; all twelve give
+          acq_fit's samp_acq_up, samp_acq_dn (the share of a step the held
+          sample keeps half a cycle after its pulse) and samp_acq_even (the
+          capture's even part)
   gm      a DC sweep of the gm at each trim code 0..31 (benches/model/
           gm_table.sp): Gm the slope at zero output, isat the output at +-
           the ring's differential amplitude at the lock control (mean of the
@@ -973,16 +971,16 @@ def kick_read(vec, vdd, per, lag):
 # the sampler's kick and its acquisition of a large step in one pulse
 # (samp_kick, samp_delay; samp_acq_up, samp_acq_dn, samp_acq_even)
 # ---------------------------------------------------------------------
-# one placed run samples ph0 at these offsets, one a reference cycle
-# (offset: ph0's rising crossing minus the sampling instant, s; positive
-# gives a positive held sample, as the model's).  Each offset is held for
-# two pulses: the first steps the held sample (the start-up's sample, about
-# +90 to +130 mV at every corner, to 0; then 0 to -25 ps, -25 to -12, -12 to
-# +12 and +12 to +25: two steps down and three up, none over about 110 mV),
-# the second finds it settled within about 15 % of that step, which pins the
-# capture's target at the five offsets (c, d and the even part of acq_fit).
-# The first two, on the crossing, are the kick's two instants.
-ACQ_SEQ = (0.0, 0.0, -25e-12, -25e-12, -12e-12, -12e-12, 12e-12, 12e-12, 25e-12, 25e-12)
+# each placed run samples ph0 once a reference cycle: ACQ_HOLD_A pulses at
+# offset a, ACQ_HOLD_B at b, then ACQ_BACK at a again (offset: ph0's rising
+# crossing minus the sampling instant, s; positive gives a positive held
+# sample, as the model's).  The first pulse steps the held sample from the
+# start-up's (+87 to +131 mV at every corner) to a's, the third from a's to
+# b's, the sixth back; the others find it settled, which pins the capture's
+# target at 0 and +-25 ps (c, d and the even part of acq_fit).  Pair 0's
+# first two instants, on the crossing, are the kick's two.
+ACQ_PAIRS = ((0.0, 25e-12), (0.0, -25e-12))
+ACQ_HOLD_A, ACQ_HOLD_B, ACQ_BACK = 2, 3, 1
 ACQ_PERIODS = 16            # ring periods between placed instants (T_REF in lock)
 ACQ_MIN_STEP = 0.02         # V: a pulse whose target differs less is not an acquisition
 ACQ_FIT_RESID = 0.1         # the law must fit each step to this share of it
@@ -1116,15 +1114,18 @@ def sampling_fets(netlist):
                            "sampler": 2, "gm": 1, "cgm_bias": 1})
 
 
-def measure_sampling(header, netlist, folder, band, vc, cm, vdd, period, fets, seq=ACQ_SEQ):
-    """The sampler's kick and its acquisition (see ACQ_SEQ), from two runs
-    of one deck (_placed_run): a free run (one edge in the start-up) gives
+def measure_sampling(header, netlist, folder, band, vc, cm, vdd, period, fets, pairs=ACQ_PAIRS):
+    """The sampler's kick and its acquisition (see ACQ_PAIRS), from runs of
+    one deck (_placed_run): a free run (one edge in the start-up) gives
     ph0's crossings and the delay from the source's edge to the sampling
-    instant; the placed run, from the same start, samples ph0 at the
-    offsets SEQ, one a reference cycle.  Returns (kick_read's dict,
-    acq_fit's dict with "pulses": [(0, instant, offset, before, after)] and
-    "f")."""
+    instant; each placed run, from the same start, samples ph0 at its
+    pair's offsets; the kick is read from the first (kick_read).  Returns
+    (kick_read's dict, acq_fit's dict with "pulses": [(pair, instant,
+    offset, before, after)] and "f")."""
     folder = Path(folder)
+    if not pairs or pairs[0][0] != 0.0 or ACQ_HOLD_A < 2:
+        raise ValueError("measure_sampling: the first pair must start with two instants on "
+                         "the crossing (the kick's)")
     step = min(ringtune.step_for(period), ngspice.corner_step(corner_name()))
     t_a = KICK_PLACE + 3 * period
     budget("kick and acquisition, free ring", t_a * 1e9, fets, step * 1e12)
@@ -1133,20 +1134,21 @@ def measure_sampling(header, netlist, folder, band, vc, cm, vdd, period, fets, s
     if not edges.crossings(va["time"], va["v(ref)"], vdd / 2).size:
         raise ngspice.SimError("acq_free: no reference edge")
     lag, per, c0 = free_ring(va, vdd, period, "acq_free")
-    if len(seq) < 4 or seq[0] != 0.0 or seq[1] != 0.0:
-        raise ValueError("measure_sampling: the sequence must start with two instants on the "
-                         "crossing (the kick's) and hold four pulses at least")
-    # instants on the free line, each crossing later by the kicks before it
-    inst = [c0 + k * ACQ_PERIODS * per + k * KICK_GUESS - x for k, x in enumerate(seq)]
-    tstop = inst[-1] + 0.5 * ACQ_PERIODS * per + 10e-12
-    budget(f"kick and acquisition, placed ({len(seq)} pulses)", tstop * 1e9, fets, step * 1e12)
-    vb = _placed_run(header, netlist, folder, "acq_run", band, vc, cm, vdd,
-                     [KICK_E1] + [s - lag for s in inst], tstop, step)
-    kick = kick_read(vb, vdd, per, lag)
-    got = acq_pulses(vb, vdd, per)
-    if len(got) != len(seq):
-        raise ngspice.SimError(f"acq_run: {len(got)} placed pulses of {len(seq)}")
-    rows = [(0,) + g for g in got]
+    rows, kick = [], None
+    for j, (xa, xb) in enumerate(pairs):
+        xs = [xa] * ACQ_HOLD_A + [xb] * ACQ_HOLD_B + [xa] * ACQ_BACK
+        # instants on the free line, each crossing later by the kicks before it
+        inst = [c0 + k * ACQ_PERIODS * per + k * KICK_GUESS - x for k, x in enumerate(xs)]
+        tstop = inst[-1] + 0.5 * ACQ_PERIODS * per + 10e-12
+        budget(f"kick and acquisition, pair {j}", tstop * 1e9, fets, step * 1e12)
+        vb = _placed_run(header, netlist, folder, f"acq_{j}", band, vc, cm, vdd,
+                         [KICK_E1] + [s - lag for s in inst], tstop, step)
+        if j == 0:
+            kick = kick_read(vb, vdd, per, lag)
+        got = acq_pulses(vb, vdd, per)
+        if len(got) != len(xs):
+            raise ngspice.SimError(f"acq_{j}: {len(got)} placed pulses of {len(xs)}")
+        rows += [(j,) + g for g in got]
     fit = acq_fit([r[3] for r in rows], [r[4] for r in rows], [r[2] for r in rows], 1 / per)
     fit.update(pulses=rows, f=1 / per)
     return kick, fit
@@ -1154,8 +1156,8 @@ def measure_sampling(header, netlist, folder, band, vc, cm, vdd, period, fets, s
 
 def acq_log(a, log=print):
     """Log the acquisition pulses and fit of measure_sampling."""
-    for _, s, x, b, v in a["pulses"]:
-        log(f"# acquisition: instant {s * 1e9:.3f} ns, crossing {x * 1e12:+.2f} ps "
+    for j, s, x, b, v in a["pulses"]:
+        log(f"# acquisition pair {j}: instant {s * 1e9:.3f} ns, crossing {x * 1e12:+.2f} ps "
             f"from it, held {b * 1e3:+.1f} -> {v * 1e3:+.1f} mV")
     log(f"# acquisition: share kept {a['up']:.4f} up, {a['dn']:.4f} down, even part "
         f"{a['even']:+.3f} /V, sampled amplitude {a['c'] * 1e3:.1f} mV, offset "
@@ -1465,14 +1467,14 @@ def run(header, netlist, folder, out=None, log=print):
                             f"{v16 * 1e3:+.1f} mV with the divider and sampler "
                             f"(benches/loop.py fit_ring)"),
         "samp_delay": ("reference pin (vdd/2, rising) to the main pulser's pulse falling, "
-                       "mean of the two instants on the crossing in the acquisition run"),
+                       "mean of the two instants on the crossing in the first acquisition run"),
         "samp_kick": (f"measured: the step in ph0's crossing times at a sampling instant "
                       f"placed on the crossing (second of two 4 ns apart;\nthe first gave "
                       f"{k['kicks'][0] * 1e12:+.3f} ps), band {b16} at {v16 * 1e3:+.1f} mV, "
                       f"control held by sources"),
         "samp_acq_up": ("share of a step up the held sample keeps half a reference cycle after "
                         "its pulse (model/fit.py measure_sampling,\nacq/: held values stepped "
-                        "through ph0 offsets of 0, -25, -12, +12 and +25 ps; acq_fit)"),
+                        "between ph0 offsets of 0 and +-25 ps; acq_fit)"),
         "samp_acq_dn": "the same for a step down",
         "samp_acq_even": "the captured value's even part, w = u + e u^2 (1/V), same runs",
         "gm": (f"trim code, Gm (S) at zero output, isat (A) at +-{amp16 * 1e3:.1f} mV "

@@ -17,9 +17,8 @@ acq_fit, read_acq_table, acq_pulses) and of the model's sampler law.
     leaves out the crossings after the third instant, where a 20 ps step
     (the next sample, off the crossing) would move the second kick by
     picoseconds;
-  - the acquisition's sequence starts on the crossing twice (the kick's
-    two instants), holds every offset two pulses, and steps at least twice
-    each way between offsets whatever the start-up's sample;
+  - the acquisition's first run starts on the crossing twice (the kick's
+    two instants), and its pairs step to +25 and -25 ps and back;
   - the model's sampler (tb_romsa_step, Icarus) takes one pulse as
     v = v0 + alpha (w - v0), w = u + e u^2, with samp_acq_up for a step up
     and samp_acq_dn for a step down.
@@ -233,18 +232,14 @@ class KickRead(unittest.TestCase):
             fit.kick_read(vec, vdd, self.PER, self.LAG)
 
 
-class Sequence(unittest.TestCase):
+class Pairs(unittest.TestCase):
     def test_shape(self):
-        seq = fit.ACQ_SEQ
-        self.assertEqual(seq[:2], (0.0, 0.0))
-        self.assertEqual(len(seq) % 2, 0)
-        self.assertTrue(all(seq[i] == seq[i + 1] for i in range(0, len(seq), 2)))
-        levels = seq[::2]
-        self.assertEqual(sorted(set(levels)), [-25e-12, -12e-12, 0.0, 12e-12, 25e-12])
-        steps = [b - a for a, b in zip(levels, levels[1:])]
-        self.assertGreaterEqual(sum(d > 0 for d in steps), 2)
-        self.assertGreaterEqual(sum(d < 0 for d in steps), 1)   # and the start-up's, down to 0
-        self.assertLessEqual(max(abs(d) for d in steps), 25e-12)
+        # the kick's two instants first, on the crossing; each pair steps
+        # away and back, one pair each sign
+        self.assertEqual(fit.ACQ_PAIRS[0][0], 0.0)
+        self.assertGreaterEqual(fit.ACQ_HOLD_A, 2)
+        self.assertGreaterEqual(fit.ACQ_BACK, 1)
+        self.assertEqual(sorted(b for _, b in fit.ACQ_PAIRS), [-25e-12, 25e-12])
 
 
 if __name__ == "__main__":

@@ -39,7 +39,7 @@ stops the run with `$fatal` and names the file, the line and the field.
 | ring_slew_ratio | r | slew at the crossing over the sine's (about 1.03) |
 | samp_delay | s | reference pin to sampling instant (the main pulser's pulse falling) |
 | samp_kick | s | phase ph0 loses at each sample (the sampler's charge), in s of ring time |
-| samp_acq_up, samp_acq_dn | share | share of a step up (down) that the held sample keeps half a reference cycle after its pulse: it relaxes back towards the last held value after the switches open (model/fit.py measure_sampling: one placed run of the ring tune's deck with the sampling path, offsets ACQ_SEQ) |
+| samp_acq_up, samp_acq_dn | share | share of a step up (down) that the held sample keeps half a reference cycle after its pulse: it relaxes back towards the last held value after the switches open (model/fit.py measure_sampling: one placed run of the ring tune's deck with the sampling path, offsets ACQ_PAIRS) |
 | samp_acq_even | 1/V | the captured value's even-order part, w = u + e·u² (the switch on the lower hold node opens first); same runs |
 | gm | code g isat | small-signal Gm (S) and saturated output (A) at trim code 0..31 (the gm is built to Gm0 (13 + code) / 22, its tail with it; the table holds what the fit measured); the output is isat·tanh(g·v/isat) |
 | gm_offset | v | the gm's input offset (V) |
