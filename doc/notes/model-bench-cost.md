@@ -1,4 +1,4 @@
-# The model bench's cost: one sampling deck and one placed run (RV-4)
+# The model bench's cost: one sampling deck, the kick read from the acquisition (RV-4)
 
 **What cost.** Run C14's model bench took 12.1 / 11.9 / 18.1 wall minutes
 (tt / ss / ff) under the sign-off's load. Its fit times at tt (C14's log):
@@ -57,10 +57,30 @@ The dropped pair (+-12 ps) held the steps the law fitted worst.
 
 **Before and after** (`signoff sim signoff/romsa.toml model --corner C`;
 before: the worktree at 8a5c8fc, tt 01:48 to 02:02 UTC, figures equal to
-C14's to the last digit; after: RESULTS_COMMIT, TIMES; the machine shared
+C14's to the last digit; after: 37c6982, tt and ff 03:23 to 03:33 / 03:36 UTC, ss 03:34 to 03:44 UTC; the machine shared
 with other work, load 2 to 9):
 
-RESULTS_TABLE
+| | tt before | tt after | ss after | ff after |
+|---|---|---|---|---|
+| bench CPU (its `# cpu` line) | 744.1 s | 564.3 s (-24.2 %) | 595.4 s | 733.5 s |
+| bench wall | 818 s | 568 s (-31 %) | 596 s | 736 s (C14: 1086) |
+| kick + acquisition (fit's `# time`) | 50 + 368 s | 194 s (-54 %) | 173 s (C14 43 + 268) | 241 s (C14 62 + 393) |
+| bw_mhz, peaking_db | 8.0415, 1.2398 | the same | 8.5664, 0.9580 (C14's) | 10.9258, 1.4394 (C14's) |
+| bw_trim_m2 / p2_mhz | 7.3091 / 11.8384 | the same | 7.8899 / 9.7170 (C14's) | 8.8396 / 11.9699 (C14's) |
+| lock_us, trim_margin_codes | 2.4260, 7 | the same (N = 17: 1.990 -> 1.998 us) | 2.2500, 11, every N as C14 | 2.4180, 4, every N as C14 |
+| samp_kick | 0.9908 ps | 0.9846 ps (-0.6 %) | 1.3614 ps (C14 1.3663, -0.4 %) | 0.6605 ps (C14 0.6613, -0.1 %) |
+| samp_delay | 80.83 ps | 80.83 ps | 105.98 ps (C14's) | 65.51 ps (C14's) |
+| samp_acq_up / dn | 0.8514 / 0.8626 | 0.8555 / 0.8624 | 0.8788 / 0.8941 (C14 0.8774 / 0.8941) | 0.8463 / 0.8451 (C14 0.8398 / 0.8415) |
+| samp_acq_even | 1.506 /V | 1.521 /V | 1.489 (C14 1.465) | 1.469 (C14 1.476) |
+| largest residue of the law | 7.5 % | 1.5 % | 0.7 % (C14 1.6) | 1.9 % (C14 7.8) |
+
+The acquisition figures match the fits of C14's own pulses on the same
+subsets (the table above) to 0.0004 in the shares and 0.003 /V in the even
+part: the replica on the reference moves nothing there. Every change lies
+inside the tolerance below; the largest, +0.0065 in samp_acq_up at ff. The
+model bench's CPU falls by 24 % at tt, short of the third aimed at; the
+acquisition by 54 % at tt (half of today's in the model bench) and, in the
+hold bench, from 89.6 to 52.9 ns of simulated time (59 %, more than half).
 
 **Tolerance.** The loop figures the rows read (bandwidth, peaking, lock
 time, trim margin) within 0.5 % and the codes the same: the acquisition law
@@ -72,7 +92,7 @@ tt), and 0.4 /V is the spread of C14's own fit over subsets of its pulses
 (1.34 to 1.89 /V at tt over the three two-pair subsets).
 
 **The hold bench** calls the same fit.acq_params, so its acquisition drops
-from 3.5 + 86.1 ns to 3.5 + 49.4 ns; its three parameters move as above,
+from 3.5 + 86.1 ns to 3.5 + 49.4 ns of simulated time; its three parameters move as above,
 and its model_agreement was not run again here.
 
 **Not cut.** The gm table (88 s at tt, 234 s at ff in C14): its cost is its

@@ -34,19 +34,19 @@ the closing outside the span is printed as a comment, not gated.
 `make model-sweep` applies the same check to every locked start (status
 off_span, counted as a failure).
 
-**Runs.** `signoff sim signoff/romsa.toml model --corner tt` (fbdffe0,
-02:59 to 03:08 UTC), `--corner ss` (02:59 to 03:08 UTC), `--corner ff`
-(FF_TIME):
+**Runs.** `signoff sim signoff/romsa.toml model --corner tt` and `--corner
+ff` (37c6982, 03:23 to 03:33 and 03:36 UTC), `--corner ss` (03:34 to 03:44
+UTC):
 
 | | tt | ss | ff |
 |---|---|---|---|
-| span (mV) | -199.46 to +99.73 | -185.74 to +92.87 | FF_SPAN |
-| band step (band, next slower) | 124.98 mV (12, 13) | 179.08 mV (6, 7) | FF_STEP |
-| settled lock control over N (mV) | -61.8 to +20.3 | -121.4 to -81.0 | FF_LOCK |
-| after the closing, over N (mV) | -68.0 to +24.9 | -126.4 to -75.5 | FF_CLOSE |
+| span (mV) | -199.46 to +99.73 | -185.74 to +92.87 | -211.05 to +105.52 |
+| band step (band, next slower) | 124.98 mV (12, 13) | 179.08 mV (6, 7) | 77.97 mV (23, 24) |
+| settled lock control over N (mV) | -61.8 to +20.3 | -121.4 to -81.0 | -33.1 to +18.9 |
+| after the closing, over N (mV) | -68.0 to +24.9 | -126.4 to -75.5 | -36.1 to +27.1 |
 
 Every settled lock control lies inside its span at every corner. `make
-model-sweep` on the committed fits (03:01 to 03:03 UTC, 1296 starts, 87 s):
+model-sweep` on the committed fits (fbdffe0, 03:01 to 03:03 UTC, 1296 starts, 87 s):
 dr2_off_span = 0, settled lock controls -121.6 to +92.9 mV over all starts
 (spans: tt -199.46 to +99.73, ss -185.74 to +92.87, ff -211.05 to
 +105.52 mV), and every other figure as before (0 parked, 0 late, 240
