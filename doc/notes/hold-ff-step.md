@@ -46,3 +46,8 @@ state, stopped with "Timestep too small" 12.2 ns into its ten cycles at
 2026-12-21 23:40 UTC). The corner's step is now 1.5 ps, which C3 and C4
 ran before; it is chosen ahead for every run of the bench and the model's
 fit at ff.
+
+**Since.** The runs from a saved state at ff (settle, cal, hold, hold_neg,
+cm_step) take 1.8 ps as one chain, and all again at 1.5 ps where ngspice
+stops on it; the pre-run and the tune keep 1.5 ps (the note on the hold and
+loop benches' cost, with the whole-chain runs that set it).

@@ -7,7 +7,9 @@ model's (tt −66.3 against −89.0 mV) and built up over two or three pulses;
 with +20 ps it was 94 to 102 %. The model took the whole sample at every
 pulse.
 
-**Measurement** (benches/model/samp_acq.sp, model/fit.py `measure_acq`). The
+**Measurement** (as first built: benches/model/samp_acq.sp, model/fit.py
+`measure_acq`; since the note on the model bench's cost, the kick's deck and
+two six-pulse pairs, without the (+12, -12) pair). The
 ring and swing_bias at the band and control of N = 16, loaded as in the loop,
 the real pulser, sampler and gm (cgm_bias, trim code 9) on ph0, the reference
 a PWL of placed edges. A free run (one edge in the start-up) gives ph0's
