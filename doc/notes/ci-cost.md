@@ -207,3 +207,55 @@ Sum of the budgets: 15 + 3 x 18 + one model bench (about 20 today) + 10 +
 2, about 100 CPU minutes at most, so the present CI must stay near 100 to
 keep the whole within 200; what it reaches is the section below, and what
 is left over is on the open list under key bench_time.
+
+## RV-4: the third round of cuts (review of the corners' landing)
+
+**What failed.** Run C14 (`bash .ci/run` on a clean clone of fc35b41,
+2026-12-22 23:26 to 2026-12-23 00:18 UTC) took 330.2 CPU minutes and 52.1
+minutes (its sign-off 46.1), against 200 CPU minutes and 45 minutes (30
+aimed at); the hold bench's second sign and the model's acquisition runs had
+added about 40 since C12 (287.6).
+
+**How it was measured.** Each cut by its bench at one corner, before and
+after on the same seeds, the same deck and circuit, from `signoff sim
+signoff/romsa.toml BENCH --corner C` (or `tools/handrun.py` on the bench's
+own decks), the figures compared digit by digit; CPU from the bench's last
+line, `# cpu:` (user plus system time of the bench and of every simulation
+it waited for; benches/lib/ngspice.py, added for this round), which C14 did
+not print, so C14's figures are the before-figures and its bench-minutes
+under load the before-cost. The machine was shared by up to five such runs
+(load 4 to 11), and the same deck's CPU moved by up to 1.24 times between
+runs; where that matters the figure is given at the before-run's speed. The
+notes named below hold every run, its UTC time and every figure.
+
+| cut (note) | bench | before -> after (figures) | tolerance, and why | CPU at the corner, before -> after |
+|---|---|---|---|---|
+| the drift row's settled frequency from a 10 ns run at the new band from its operating point, beside the first 19 ns of the change run (ring-pfd-bench-cost) | ring, tt | drift_pct 0.0004 -> 0.0007 %; the 16 ns figure 4.26995 GHz in both; settled 4.26993 (200 ns) -> 4.26992 GHz | 0.002 % on drift_pct (2 % of its 0.1 % limit): one period read alone scatters by 7.6e-6, and the settled ring creeps by 5e-6 over 20 ns | drift runs 523 -> 59 s wall |
+| the ring's swing runs hold each control six periods instead of ten (ring-pfd-bench-cost) | ring, tt | swing_err_pct -11.09 -> -11.09; swing_max 190.54 -> 190.53 mV; the window's high end +0.2 mV (no row) | 0.1 point on swing_err_pct, 0.25 mV on a printed swing (the read's place against the reference's kicks moves it 0.2 mV) | the ring at tt with both: 874.0 -> 448.8 s (51.4 %) |
+| pfd_cp's band search and swing run sized from the bands measured before them; the gm's window swept at Vc = 0 only, where its tunes are (ring-pfd-bench-cost) | pfd_cp, tt and ff | every figure and table line equal | none needed: the same decks at the same step to a shorter end; the window's common mode within 0.3 uV of the whole sweep's | tt 250.5 -> 212.6 s, ff 325.0 -> 236.0 s (side by side) |
+| the loop's fit run (the loaded ring and divider path) at the corner's step, as its tune, instead of 1 ps (hold-loop-bench-cost) | loop, tt | judged figures equal (locked, settled cycle 44, 16 ring cycles a cycle); projected_ps 40.337 -> 40.920 (limit 54.3); div_offset 0.87 -> 1.19 ps | 1 ps on projected_ps, 0.5 ps on the offsets: the tune that sets the view's f(Vc) runs at that step, so both now carry the same trap error (the ring -0.29 MHz/ps² at tt) | about -25 s at tt, -10 s at ff (back-to-back fit runs) |
+| the hold's runs from a saved state at ff (settle, cal, both holds, cm_step) at 1.8 ps as one chain, all again at 1.5 ps where ngspice stops (hold-loop-bench-cost) | hold, ff | held 1; step_error_pct +/- 18.25 / 13.01 -> 18.35 / 12.23 %; common / reversing part 1.570 / 0.775 -> 1.547 / 0.799 ps; power, spur equal within 0.01 % and 0.01 dB | 0.3 ps an instant, 1 point of step_error_pct, 0.1 ps on each part: a whole chain at one step (a state moved to another step runs off lock by 0.5 ps a cycle, so only the whole chain is a fair test) | the runs' points -16.6 %, about -210 of 1750 s |
+| the sampler's kick and acquisition from one deck (the ring tune's with the replica) and two six-pulse pairs, the +-12 ps pair dropped; samp_acq.sp gone (model-bench-cost) | model, tt, ss, ff; hold (the same fit.acq_params) | bandwidth, peaking, lock_us, trim margin, every N's band and code equal; samp_acq_up / dn / even 0.8514 / 0.8626 / 1.506 -> 0.8555 / 0.8624 / 1.521 at tt (largest change +0.0065, ff); kick -0.6 % | loop figures 0.5 %, codes equal, kick 2 %, shares 0.015 (a fifth of the law's own worst residue, 7.5 % in C14), even part 0.4 /V (the spread of C14's own fit over subsets of its pulses) | the model at tt 744.1 -> 564.3 s; kick and acquisition 418 -> 194 s; the hold's acquisition 89.6 -> 52.9 simulated ns |
+| the 50 seeds' gm DC deck from the nominal gm's operating point (.nodeset) instead of gmin stepping (ssp-bench-cost) | sampler, tt | every figure equal to the last digit | none needed: the same DC solution | 49 to 61 -> 8 s |
+
+**Tried and not kept.** The sampler's seed transients ended after the
+sample's window and one held ring period (0.58 of the steps, 921 -> 535 s
+at tt): within tolerance at tt (spe_3sigma_ps +0.047 ps against 0.20) but
++0.129 ps at ss against 0.055 (a tenth of the margin there), because the
+gm's output common mode settles over 4 to 5 ns after the sample; the whole
+reference period stays. The ring at ff at 1.7 ps (every run ran; nothing
+saved, overlap_pct -0.71 %); the model's gm table read at fewer points or
+with the pump in the sweep (its cost is its 96 operating points, none
+faster than the 101 s of today); one chained ten-pulse acquisition run (the
+kicks moved later pulses off their offsets and the fit failed at ff). The
+pfd_cp divider path at 1.5 or 2 ps (0.13 to 0.44 ps on the dead-zone rows
+for 17 to 20 s) and larger steps at ff where 1.8 to 2 ps stop (the ring's
+band-end points, the sampler's and pulser's decks) were measured and left.
+
+**What is left.** The runs the rows read, at the kit's 2 ps (1.5 at ff):
+the sampler's 300 seed transients (75 to 80 % of a bench of 757 to 1020 s
+a run), the hold's two ten-cycle runs of the whole deck (52 % of the hold),
+the loop's settling run (70 to 78 % of the loop). The whole CI after the
+cuts is the project's run C15 (the README's table of CPU by bench); where
+it stays over 200, the open list carries it under key bench_time, this
+being its third recorded round.
