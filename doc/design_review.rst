@@ -583,18 +583,30 @@ Review of the corners' landing
        a unit test that nothing but the output buffer is on clk_out.
      - Built (analog/ring_div16.sp, 50 FinFETs, on the ph1 dummy tap,
        doc/notes/watchdog-ring-div16.md): div16_errors_fast 0 at tt / ss /
-       ff (8.717 / 6.438 / 12.419 GHz; single divider runs, 2026-12-23
-       01:54 to 02:03 UTC); the stopped reference clears locked in 44.5 ns
-       at most (logic bench, 02:00 UTC).
+       ff (8.717 / 6.438 / 12.419 GHz; run C15 and single divider runs,
+       2026-12-23 01:54 to 02:03 UTC); the stopped reference clears locked
+       within 45.5 ns (logic bench on C15's typical fit, 05:29 UTC).
    * - RV-2
      - static_phase is judged with the gm held at 0 and +-0.12 V, short
        of where the loop locks at ss (about -0.19 V after a skipped move).
      - medium
      - The sampler bench's negative copy one band step (or 2 dV) below
        mid, the positive one at +dV.
-     - Row ``static_phase`` at the new controls; the model bench's lock
-       control range.
-     - Not built (key ``static_phase_controls``).
+     - Row ``static_phase`` (and ``static_phase_wire2``) at the new
+       controls at every corner; the model bench prints each N's lowest
+       and highest control after the loop closes and fails where the
+       settled one lies outside the span from its own fit; make
+       model-sweep the same over its starts (known-answer tests in
+       tests/test_sampler_measures.py and tests/test_model_span.py).
+     - Built: controls -199.5 / +99.7, -185.7 / +92.9, -211.1 / +105.5 mV
+       at tt / ss / ff (2 dV the larger everywhere); at 80 nm the gm's
+       stage-2 pair left Gm*Rout 30 at -0.19 V and ss missed (5.42 ps);
+       the pair at 160 nm (doc/notes/gm-stage2-length.md; 240 nm cost
+       model_agreement at tt, 23.83 %) gives static_phase 2.964 / 4.656 /
+       2.851 ps, wire x2 3.087 / 4.977 / 2.894, gm_rout 88.33 / 42.96 /
+       108.3 (run C15); settled lock controls -60.7 to +20.9, -121.7 to
+       -80.1, -32.8 to +19.1 mV, inside the spans; make model-sweep on
+       C15's fits: none off its span.
    * - RV-3
      - The model's R, C1 and C2 were typed constants: nothing on vcp/vcn
        and no slip in loop_filter.sp moved a model row.
@@ -612,9 +624,16 @@ Review of the corners' landing
      - CI's CPU leaves no room: 287.6 CPU minutes in run C12 against 200.
      - high
      - Cuts that change how a figure is computed, not which.
-     - CPU minutes of the whole CI on a clean clone, per bench.
-     - Pending (key ``bench_time``): 330.2 CPU minutes in run C14, with
-       the hold's second sign and the model's acquisition runs.
+     - CPU minutes of the whole CI on a clean clone, per bench (each
+       bench's ``# cpu:`` line); each cut by its bench's figures before and
+       after at one corner, within a stated tolerance
+       (doc/notes/ci-cost.md and the notes it names).
+     - Pending after a third round of cuts (key ``bench_time``): run C15
+       took 266.8 CPU minutes (C14 330.2) and 44.0 minutes, its sign-off
+       37.9 (45 met, 30 missed); left is the work the rows read (the
+       sampler's seed transients, the hold's two ten-cycle runs, the
+       loop's settling run). Budgets for the noise budget, flow and faults
+       are written in doc/notes/ci-cost.md.
    * - RV-5
      - The hold bench judged a +10 ps start only; a -10 ps start gave
        30.04 % at tt. The common part (up to -1.87 ps) is the control's

@@ -104,28 +104,28 @@ transistor settle takes over 30 minutes a corner:
 
 ## Results
 
-The figures below are of run **C14**: `bash .ci/run` on a clean clone of commit fc35b41 with an empty HOME and a copy of the shared folder beside it, 2026-12-22 23:26:18 to 2026-12-23 00:18:26 UTC (52.1 minutes in all, of which `signoff run` 46.1; 330.2 CPU minutes, user and system time by `/usr/bin/time -v`; nothing else running). Its verdict was `SIGNOFF OPEN` (38 of 44 specification items passed); every failure it printed stands in `signoff/pending`. It is the first run with the hold bench's two signs, the filter's AC fit and the model's acquisition law and common-mode path; every figure of the ring, sampler, loop, pfd_cp, divider and bias benches equals that of run C12 (a clean clone of e3361f8, 2026-12-22 06:01 to 06:49 UTC, 47.2 minutes, 287.6 CPU minutes), which changed no circuit since. All figures are of the schematic (ASAP7 predictive models, estimated wire loads, no layout). Commits after fc35b41 change documents, the open list and the committed fits (model/fit_*.params, copied from C14's own model bench; the logic bench and make model-sweep were run on them), and three changes of form from a review of the change, none of which moves a figure: the gm's output common mode computed in rnm_gm rather than beside it in romsa_core, the hold bench's lock control in one function for the settle and the calibration, and one writer of the placed reference edges in model/fit.py for the kick and acquisition decks. After them the model from each of C14's six hold start states gave C14's model trajectories to the femtosecond, the hold bench at tt alone (`signoff sim signoff/romsa.toml hold --corner tt`, 2026-12-23 00:30 to 00:42 UTC) printed every figure and trajectory of C14's, and the 295 unit tests and the logic bench passed; the whole CI was not run again. Earlier runs are in the history of this file.
+The figures below are of run **C15**: `bash .ci/run` on a clean clone of commit 4c936d7 with an empty HOME and a read-only copy of the shared folder beside it, 2026-12-23 04:41:35 to 05:25:34 UTC (44.0 minutes in all, of which `signoff run` 37.9; 266.8 CPU minutes, user and system time by `/usr/bin/time -v`; nothing else running). Its verdict was `SIGNOFF OPEN` (39 of 45 specification items passed, the new row div16_count_fast among them); every failure it printed stands in `signoff/pending`. Against run C14 (a clean clone of fc35b41, 2026-12-22 23:26 to 2026-12-23 00:18 UTC, 52.1 minutes, 330.2 CPU minutes) it adds the macro's ring_div16 and the watchdog on it (RV-1), static phase judged at the ends of the span where the loop locks and the gm's stage-2 pair at 160 nm that holds it there at ss (RV-2; doc/notes/gm-stage2-length.md), the model bench's check of each N's lock control against that span, and the third round of CI cuts (RV-4; doc/notes/ci-cost.md). All figures are of the schematic (ASAP7 predictive models, estimated wire loads, no layout). Commits after 4c936d7 change documents, the open list and the committed fits (model/fit_*.params, copied from C15's own model bench; the logic bench and make model-sweep were run on them); the whole CI was not run again. Earlier runs are in the history of this file.
 
 | row (specification) | limit | tt | ss | ff |
 |---|---|---|---|---|
-| range_low: slowest band, window's low end | ≤ 3.5 GHz | 1.937 | 1.424 | 2.855 |
-| range_high: fastest band, window's high end | ≥ 4.5 GHz | 8.705 | 6.392 | 12.44 |
-| band_overlap | ≥ 20 % | 148.1 | 86.11 | 221.8 |
-| ring_band_drift (own): 16 ns after a band change against the settled ring at the new band | ≤ 0.1 % | 0.0004 | 0.0008 | 0.0002 |
-| static_phase: 3σ, 50 seeds, driven by the transistor ring | ≤ 5 ps | 3.024 | 4.357 | 2.876 |
-| static_phase_wire2 (stretch) | ≤ 5 ps | 3.148 | 4.687 | 2.912 |
-| gm_rout (own) | ≥ 30 | 85.01 | 33.42 | 104.8 |
-| gm_trim_law (own): Gm(code) against Gm0 (13 + code) / 22 | ≤ 3 % | 0.049 | 0.629 | 0.008 |
+| range_low: slowest band, window's low end | ≤ 3.5 GHz | 1.935 | 1.416 | 2.854 |
+| range_high: fastest band, window's high end | ≥ 4.5 GHz | 8.680 | 6.393 | 12.43 |
+| band_overlap | ≥ 20 % | 144.5 | 95.00 | 220.1 |
+| ring_band_drift (own): 16 ns after a band change against the settled ring at the new band | ≤ 0.1 % | 0.0015 | 0.0005 | 0.0006 |
+| static_phase: 3σ, 50 seeds, driven by the transistor ring, gm held at −max(band step, 2 dV) and at +dV | ≤ 5 ps | 2.964 | 4.656 | 2.851 |
+| static_phase_wire2 (stretch) | ≤ 5 ps | 3.087 | 4.977 | 2.894 |
+| gm_rout (own) | ≥ 30 | 88.33 | 42.96 | 108.3 |
+| gm_trim_law (own): Gm(code) against Gm0 (13 + code) / 22 | ≤ 3 % | 0.061 | 0.544 | 0.010 |
 | lock_tt / lock: settling run | = 1 | 1 | 1 | 1 |
 | hold_tt / hold: ten transistor cycles | = 1 | 1 | 1 | 1 |
-| ref_spur | ≤ −32 dBc | −49.41 | −46.2 | −53.03 |
-| power at 4 GHz (whole deck in the hold run) | ≤ 20 mW | 3.158 |  |  |
-| model_agreement: model against the ten transistor cycles, worse of +10 and −10 ps | ≤ 20 % | 12.95 | 14.00 | 18.25 |
-| bandwidth: after trim, farthest of N = 14..18 (model) | 7 to 13 MHz | 8.042 | 8.566 | 10.93 |
-| bandwidth_untrimmed (stretch, printed): trim code 9 |  | 7.309 | 5.709 | 13.58 |
-| peaking (model) | ≤ 2 dB | 1.240 | 0.9580 | 1.439 |
-| lock_time: reset release to lock flag, largest over N (model) | ≤ 3 µs | 2.426 | 2.250 | 2.418 |
-| lock_time_target (own, CR-6): the same figure's design target | ≤ 2.5 µs | 2.426 | 2.250 | 2.418 |
+| ref_spur | ≤ −32 dBc | −49.36 | −46.16 | −53.02 |
+| power at 4 GHz (whole deck in the hold run) | ≤ 20 mW | 3.159 |  |  |
+| model_agreement: model against the ten transistor cycles, worse of +10 and −10 ps | ≤ 20 % | 17.96 | 12.26 | 18.05 |
+| bandwidth: after trim, farthest of N = 14..18 (model) | 7 to 13 MHz | 7.941 | 8.466 | 11.02 |
+| bandwidth_untrimmed (stretch, printed): trim code 9 |  | 7.220 | 5.426 | 13.74 |
+| peaking (model) | ≤ 2 dB | 1.249 | 0.9643 | 1.433 |
+| lock_time: reset release to lock flag, largest over N (model) | ≤ 3 µs | 2.378 | 2.242 | 2.422 |
+| lock_time_target (own, CR-6): the same figure's design target | ≤ 2.5 µs | 2.378 | 2.242 | 2.422 |
 | trim_margin (own): the chosen code's distance from either end | ≥ 2 codes | 7 | 11 | 4 |
 | logic_bench: failed checks (no corner) | 0 | 0 | | |
 
@@ -134,47 +134,48 @@ The ten transistor cycles of the hold bench, started in lock with about +10 ps a
 | | tt | ss | ff |
 |---|---|---|---|
 | band | 12 | 6 | 23 |
-| lock control (mV) | -43.024 | -80.295 | 17.689 |
-| the hold's start moves the control by (mV) | +0.074 | +0.514 | +0.055 |
-| sampler's kick on ph0 (calibration's last cycle) | +0.882 ps | +1.280 ps | +0.587 ps |
-| held sample, mean, + / − run (mV) | 32.01 / −29.78 | 29.58 / −26.13 | 40.32 / −23.30 |
-| control's motion, + / − run (mV) | 0.433 / −0.553 | 0.392 / −0.533 | 0.606 / −0.381 |
-| power, + run (mW) | 3.1581 | 2.4287 | 4.4310 |
-| step_error_pct, + / − run (%) | 11.37 / 12.95 | 14.00 / 4.84 | 18.25 / 13.01 |
-| part common to both signs, largest (ps) | +0.377 | +0.932 | +1.570 |
-| reversing part, largest (ps; % of the mean start) | +1.068 (10.87) | +0.588 (5.89) | +0.775 (7.86) |
-| the fit's common-mode path: ring_cm_gain (GHz/V), common mode's rise for 40 mV of held sample (mV), τ (ns) | 0.32, +1.318, 1.720 | 0.38, +0.489, 1.469 | 0.19, +1.815, 1.220 |
-| the fit's filter: R (kΩ), C1 (pF), C2 (pF), worst residual | 10.000, 16.000, 0.6070, 0.075 % | 11.998, 18.400, 0.6967, 0.068 % | 8.000, 13.600, 0.5174, 0.089 % |
-| the fit's acquisition: share kept up / down, even part (1/V) | 0.851 / 0.863, 1.51 | 0.877 / 0.894, 1.46 | 0.840 / 0.842, 1.49 |
+| lock control (mV) | -42.364 | -79.443 | 18.096 |
+| sampler's kick on ph0 (calibration's last cycle) | +0.874 ps | +1.281 ps | +0.589 ps |
+| held sample, mean, + / − run (mV) | 29.67 / −32.24 | 28.99 / −27.74 | 39.73 / −23.19 |
+| control's motion, + / − run (mV) | 0.383 / −0.616 | 0.385 / −0.589 | 0.581 / −0.400 |
+| power, + run (mW) | 3.1591 | 2.4300 | 4.4345 |
+| step_error_pct, + / − run (%) | 8.87 / 17.96 | 12.26 / 8.37 | 18.05 / 12.57 |
+| part common to both signs, largest (ps) | −0.419 | +0.364 | +1.543 |
+| reversing part, largest (ps; % of the mean start) | +1.203 (12.25) | +0.905 (9.06) | +0.797 (8.08) |
+| the fit's common-mode path: ring_cm_gain (GHz/V), common mode's rise for 40 mV of held sample (mV), τ (ns) | 0.33, +1.575, 2.071 | 0.39, +0.557, 1.695 | 0.19, +2.263, 1.349 |
+| the fit's filter: R (kΩ), C1 (pF), C2 (pF) | 10.000, 16.000, 0.6070 | 11.998, 18.400, 0.6967 | 8.000, 13.600, 0.5174 |
+| the fit's acquisition: share kept up / down, even part (1/V) | 0.856 / 0.863, 1.53 | 0.879 / 0.894, 1.48 | 0.847 / 0.846, 1.49 |
 
 The phase error at the eleven sampling instants (ps; transistors, then the model from the same state):
 
 | corner, run | trajectory |
 |---|---|
-| tt, +10 transistors | +11.02 +10.45 +9.35 +8.11 +6.92 +5.88 +5.00 +4.26 +3.65 +3.13 +2.68 |
-| tt, +10 model | +11.02 +10.47 +9.27 +7.84 +6.43 +5.16 +4.07 +3.17 +2.45 +1.88 +1.43 |
-| tt, −10 transistors | −8.63 −8.62 −8.39 −7.88 −7.15 −6.27 −5.28 −4.23 −3.16 −2.10 −1.11 |
-| tt, −10 model | −8.63 −8.37 −7.82 −7.04 −6.14 −5.16 −4.17 −3.19 −2.25 −1.39 −0.61 |
-| ss, +10 transistors | +9.79 +9.61 +9.32 +8.90 +8.42 +7.91 +7.41 +6.92 +6.47 +6.05 +5.67 |
-| ss, +10 model | +9.79 +9.60 +9.12 +8.50 +7.82 +7.13 +6.47 +5.84 +5.27 +4.75 +4.29 |
-| ss, −10 transistors | −10.19 −10.02 −9.64 −8.95 −8.01 −6.93 −5.75 −4.54 −3.33 −2.15 −1.05 |
-| ss, −10 model | −10.19 −9.96 −9.40 −8.60 −7.63 −6.59 −5.52 −4.46 −3.43 −2.45 −1.54 |
-| ff, +10 transistors | +11.73 +11.12 +9.95 +8.72 +7.64 +6.73 +5.95 +5.24 +4.60 +4.00 +3.45 |
-| ff, +10 model | +11.73 +11.10 +9.82 +8.34 +6.87 +5.51 +4.33 +3.33 +2.51 +1.86 +1.35 |
-| ff, −10 transistors | −7.99 −7.83 −7.20 −6.22 −5.01 −3.69 −2.34 −1.05 +0.13 +1.13 +1.96 |
-| ff, −10 model | −7.99 −7.59 −6.78 −5.75 −4.63 −3.51 −2.42 −1.41 −0.51 +0.27 +0.92 |
+| tt, +10 transistors | +11.02 +10.40 +9.17 +7.78 +6.45 +5.29 +4.33 +3.56 +2.95 +2.47 +2.07 |
+| tt, +10 model | +11.02 +10.43 +9.11 +7.56 +6.05 +4.72 +3.61 +2.73 +2.04 +1.50 +1.10 |
+| tt, −10 transistors | −8.63 −8.67 −8.55 −8.18 −7.64 −6.96 −6.15 −5.26 −4.30 −3.32 −2.33 |
+| tt, −10 model | −8.63 −8.40 −7.92 −7.25 −6.44 −5.55 −4.63 −3.71 −2.81 −1.95 −1.16 |
+| ss, +10 transistors | +9.79 +9.60 +9.28 +8.83 +8.31 +7.77 +7.23 +6.72 +6.24 +5.81 +5.41 |
+| ss, +10 model | +9.79 +9.60 +9.12 +8.48 +7.78 +7.07 +6.39 +5.76 +5.18 +4.67 +4.21 |
+| ss, −10 transistors | −10.19 −10.06 −9.76 −9.19 −8.41 −7.48 −6.46 −5.37 −4.27 −3.18 −2.12 |
+| ss, −10 model | −10.19 −9.96 −9.42 −8.63 −7.69 −6.66 −5.60 −4.55 −3.52 −2.55 −1.64 |
+| ff, +10 transistors | +11.70 +11.09 +9.91 +8.67 +7.59 +6.66 +5.88 +5.19 +4.56 +3.99 +3.47 |
+| ff, +10 model | +11.70 +11.06 +9.75 +8.26 +6.78 +5.43 +4.26 +3.28 +2.50 +1.87 +1.39 |
+| ff, −10 transistors | −8.03 −7.87 −7.23 −6.25 −5.05 −3.74 −2.39 −1.07 +0.13 +1.17 +2.03 |
+| ff, −10 model | −8.03 −7.63 −6.81 −5.78 −4.66 −3.51 −2.41 −1.38 −0.45 +0.35 +1.02 |
 
-The −10 ps starts sit at −8.63 / −10.19 / −7.99 ps as placed (key cm_model). At ff the common part grows late in the run (+1.57 ps at the eleventh instant), where the transistors' common mode falls back to lock's while the held sample still stands.
+The −10 ps starts sit at −8.63 / −10.19 / −8.03 ps as placed (key cm_model). At ff the common part grows late in the run (+1.54 ps at the eleventh instant), where the transistors' common mode falls back to lock's while the held sample still stands.
 
 The model bench at each corner (the fit, the model's lock at N = 14..18 with the logic inside, |H| at the band and code the logic chose):
 
 | | tt | ss | ff |
 |---|---|---|---|
-| bw_mhz (farthest from 10 MHz over N) | 8.0415 | 8.5664 | 10.9258 |
-| peaking_db | 1.2398 | 0.9580 | 1.4394 |
-| lock_us (largest over N; the lock runs carry the sampler's acquisition law) | 2.4260 | 2.2500 | 2.4180 |
-| bandwidth two codes below the chosen one (least over N) | 7.3091 | 7.8899 | 8.8396 |
-| bandwidth two codes above the chosen one (largest over N) | 11.8384 | 9.7170 | 11.9699 |
+| bw_mhz (farthest from 10 MHz over N) | 7.9411 | 8.4659 | 11.0228 |
+| peaking_db | 1.2491 | 0.9643 | 1.4332 |
+| lock_us (largest over N; the lock runs carry the sampler's acquisition law) | 2.3780 | 2.2420 | 2.4220 |
+| bandwidth two codes below the chosen one (least over N) | 7.2201 | 7.6969 | 8.9282 |
+| bandwidth two codes above the chosen one (largest over N) | 11.9274 | 10.8976 | 12.0782 |
+| static-phase span, −max(band step, 2 dV) to +dV (mV) | −199.46 to +99.73 | −185.74 to +92.87 | −211.05 to +105.52 |
+| settled lock control, lowest to highest over N = 14..18 (mV) | −60.74 to +20.90 | −121.68 to −80.11 | −32.78 to +19.06 |
 | trim_margin_codes | 7 | 11 | 4 |
 
 The model bench's bandwidth and peaking come from its closed-form |H|, which leaves out the sampler's one-cycle memory (key samp_memory_bw), and its fit does not measure the common-mode path, which only the hold bench's fit carries (key cm_model).
@@ -184,25 +185,35 @@ The ring bench (band nearest 4 GHz):
 | | tt | ss | ff |
 |---|---|---|---|
 | band | 12 | 6 | 23 |
-| swing_err_pct against 0.205 V (not held, key ring_swing) | -11.09 | -27.07 | 2.57 |
-| cm_gain_ghz_per_v (key cm_gain) | 0.2791 | 0.3118 | 0.1937 |
-| kvco_ghz_per_v (chord over the window) | 0.8523 | 1.0824 | 0.7419 |
-| ring power (mW) | 2.8650 | 2.1553 | 4.0846 |
+| swing_err_pct against 0.205 V (not held, key ring_swing) | -11.37 | -27.24 | 2.37 |
+| cm_gain_ghz_per_v (key cm_gain) | 0.2854 | 0.3146 | 0.1971 |
+| kvco_ghz_per_v (chord over the window) | 0.8910 | 1.0271 | 0.7582 |
+| ring power (mW) | 2.8609 | 2.1530 | 4.0823 |
+
+The sampler bench's controls (its own tune and the filter's trim point at the corner; wire ×1):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| one band step below mid (mV) | −111.50 | −163.49 | −77.61 |
+| dV (mV) | 99.73 | 92.87 | 105.52 |
+| the copies: neg / pos (mV) | −199.46 / +99.73 | −185.74 / +92.87 | −211.05 / +105.52 |
+| nominal static phase error, mid / pos / neg (ps) | 0.501 / 0.752 / −0.021 | 0.251 / 0.887 / −1.184 | 0.676 / 0.870 / 0.279 |
 
 The loop's rules and the block rows (own rows; I_cp/I_sat at trim codes 0, 16 and 31):
 
 | row (own) | limit | tt | ss | ff |
 |---|---|---|---|---|
-| icp_isat_min | ≥ 80 | 83.05 | 92.02 | 85.98 |
-| icp_isat_max | ≤ 110 | 87.72 | 104.1 | 91.13 |
-| dz_margin | ≥ 25 ps | 56.18 | 39.95 | 42.68 |
-| dz_upper_margin | ≥ 0 ps | 29.87 | 6.22 | 23.1 |
-| pfd_whole_pulse | ≥ 20 ps | 31.4 | 40.9 | 48.1 |
+| icp_isat_min | ≥ 80 | 84.01 | 92.74 | 86.62 |
+| icp_isat_max | ≤ 110 | 88.71 | 102.8 | 91.84 |
+| dz_margin | ≥ 25 ps | 56.16 | 39.93 | 42.68 |
+| dz_upper_margin | ≥ 0 ps | 29.89 | 6.19 | 23.11 |
+| pfd_whole_pulse | ≥ 20 ps | 31.3 | 40.9 | 48.1 |
 | pfd_coincident | 0 | 0 | 0 | 0 |
 | fll_active_def | 1 | 1 | 1 | 1 |
-| cp_leak | ≤ 1 nA | 0.3825 | 0.5537 | 0.3785 |
+| cp_leak | ≤ 1 nA | 0.3748 | 0.5380 | 0.3741 |
 | div_count | 0 | 0 | 0 | 0 |
 | div_count_fast | 0 | 0 | 0 | 0 |
+| div16_count_fast (own, RV-1): ring_div16 at the fastest point | 0 | 0 | 0 | 0 |
 | clkout_duty | 45 to 55 % | 49.84 | 49.62 | 49.97 |
 | bias_current | 8 to 12 µA | 9.936 | 10.55 | 10.34 |
 | bias_settle | ≤ 50 ns | 0.305 | 0.345 | 0.265 |
@@ -212,9 +223,24 @@ The loop's rules and the block rows (own rows; I_cp/I_sat at trim codes 0, 16 an
 | hold_settle: worst step of the vsel[2:0] ladder | ≤ 64 ns | 37.48 | 57.36 | 22.78 |
 | ladder_ratio: the ladder's level farthest from k/4 of dV | ±5 % | −9.3e-09 | −0.00086 | −0.00057 |
 
-Wall time of each bench at a corner in C14 (minutes from its first file to its log's last line, eight benches at a time on 8 cores; tt / ss / ff, wire ×2 in brackets): ring 12.6 / 12.1 / 14.7 (2.8 / 3.4 / 2.8), sampler 14.1 / 14.4 / 18.0 (13.4 / 13.9 / 18.6), hold 17.6 / 17.2 / 21.4, model 12.1 / 11.9 / 18.1, loop 8.8 / 10.9 / 9.5, pfd_cp 7.0 / 7.4 / 9.7, divider 3.4 / 3.8 / 5.0, bias 2.2 / 2.3 / 2.1, logic under 0.1; 311.2 bench-minutes in all against 282.6 in C12. The hold bench now runs three ngspice processes at once (its two hold runs and the sampler's acquisition runs, then the common mode's step run), so its CPU is above its wall time; the model bench's fit gained the acquisition runs (about 5 minutes a corner) and the filter's AC runs (seconds). Every bench kept within 25 minutes a corner (the largest the hold at ff, 21.4), but the sign-off took 46.1 minutes against the 45 allowed and 30 aimed at, and the whole CI 330.2 CPU minutes against 200: a 2-core machine would need about 165 minutes against CI's 120 (key bench_time). The sign-off started the hold benches 21 to 25 minutes into its run, after the ring, sampler, model and loop benches, so the hold sets its end.
+CPU and wall time of each bench, before (C14) and after (C15) the cuts of RV-4 (doc/notes/ci-cost.md). C14 printed no CPU time a bench, so its figure is the bench-minutes under the sign-off's load (from its first file to its log's last line, eight benches at a time on 8 cores), which came to 311.2 for 330.2 CPU minutes in all; C15's CPU is each bench's own last line (`# cpu:`, user plus system time of the bench and its simulations), tt / ss / ff with wire ×2 in brackets:
 
-`make hold-pm20` (commit 57e069f, 2026-12-22 23:03:53 to 23:23:24 UTC, the three corners at once beside a hold bench at tt; doc/notes/hold-pm20.md), the hold bench at +20 and −20 ps:
+| bench | C14 bench-minutes | C15 CPU seconds | C15 CPU minutes | C15 wall minutes (tt / ss / ff) |
+|---|---|---|---|---|
+| sampler | 92.4 | 772 / 777 / 1021 (773 / 828 / 1006) | 86.2 | 12.9 / 12.9 / 17.0 (12.9 / 13.8 / 17.2) |
+| hold | 56.2 (three processes at once: more CPU than wall) | 1309 / 1257 / 1570 | 68.9 | 15.5 / 15.0 / 18.2 |
+| model | 42.1 | 566 / 572 / 740 | 31.3 | 9.5 / 9.6 / 14.0 |
+| loop | 29.2 | 495 / 565 / 511 | 26.1 | 8.9 / 11.1 / 10.4 |
+| ring | 48.4 | 313 / 330 / 350 (160 / 189 / 155) | 24.9 | 5.2 / 5.5 / 5.8 (2.7 / 3.2 / 2.6) |
+| pfd_cp | 24.1 | 217 / 229 / 232 | 11.2 | 5.0 / 5.4 / 4.9 |
+| divider | 12.2 | 110 / 130 / 196 | 7.2 | 2.4 / 2.8 / 3.9 |
+| bias | 6.6 | 81 / 81 / 92 | 4.2 | 1.8 / 1.7 / 1.6 |
+| logic | under 0.1 | 1.4 | under 0.1 | under 0.1 |
+| all benches | 311.2 | | 260.0 | |
+
+The build, the unit tests and pip took the other 6.8 of C15's 266.8 CPU minutes. The cuts took 63.4 CPU minutes off C14's 330.2 (the ring half, pfd_cp a sixth, the model a quarter, the hold's acquisition two fifths; the hold's deck grew 6 % with ring_div16's 50 FinFETs), and the sign-off 8.2 minutes off its 46.1, within the 45 allowed but not the 30 aimed at; the whole CI stays over its 200 CPU minutes, and a 2-core machine would need about 135 minutes against CI's 120 (key bench_time). What is left is the work the rows read: the sampler's 300 seed transients, the hold's two ten-cycle runs of the whole deck and the loop's settling run. Every bench kept within 25 minutes a corner (the largest the hold at ff, 18.2).
+
+`make hold-pm20` (commit 57e069f, 2026-12-22 23:03:53 to 23:23:24 UTC, the three corners at once beside a hold bench at tt; doc/notes/hold-pm20.md), the hold bench at +20 and −20 ps; it was not run again on the gm's 160 nm stage-2 pair or the cut acquisition runs of C15:
 
 | | tt | ss | ff |
 |---|---|---|---|
@@ -233,7 +259,7 @@ At tt the −20 ps run is not held: its error grows for five cycles, the held sa
 Runs outside the sign-off for the logic at its limits (each named in doc/notes/logic-limits.md and doc/notes/ci-cost.md):
 
 - The logic bench (`signoff sim signoff/romsa.toml logic -j 1`, 2026-12-22 03:52 UTC): failures = 0. With the reference stopped 1 µs in lock, locked and busy fall 42.4 to 43.2 ns after its last edge; with auto-relock the PLL relocks 2.280 µs after the reference returns; stopped in the band search (div_rst high), ref_lost is set and busy falls; a reference 1 % slow or fast never trips the watchdog; a loop that never locks ends with acquire_fail after 702 cycles and a new start then locks; a CTRL write while busy changes nothing.
-- `make model-sweep` on the committed fits of run C14 (2026-12-23 00:23 to 00:25 UTC): 1296 starts, 0 parked, 0 late, no automatic start refused, 240 manual bands refused where their lock control lies past the trim points, none wrongly; slowest lock 2.478 µs, slowest acquisition 354 cycles (the ACQUIRE time-out is 702). The logic bench on the committed typical fit of C14 (`python3 benches/logic.py --params model/fit_tt.params`, 00:23 UTC): failures = 0; with the reference stopped, locked and busy fall 42.7 ns after its last edge. The logic bench run in the line above (03:52 UTC) is on the fits before C14; the runs below are of 2026-12-22 as named.
+- `make model-sweep` on the committed fits of run C15 (2026-12-23 05:30 to 05:31 UTC): 1296 starts, 0 parked, 0 late, none off the static-phase span (the settled lock control over every locked run −122.1 to +94.0 mV, each inside its corner's span), no automatic start refused, 240 manual bands refused where their lock control lies past the trim points, none wrongly; slowest lock 2.474 µs. The logic bench on the committed typical fit of C15 (`python3 benches/logic.py --params model/fit_tt.params`, 05:29 UTC): failures = 0; with the reference stopped, the watchdog on ring_div16 clears locked within 45.5 ns of its last edge. The runs below are of 2026-12-22 as named, on the circuits before RV-1, RV-2 and RV-4.
 - The model on a fit at the ss-cold crossing with slow passives (−40 °C, 0.665 V, R ×1.2, C ×1.15; `signoff sim signoff/romsa.toml model --corner ss --at temp=-40 --at vdd=0.665 --at res_scale=1.2 --at cap_scale=1.15`, 04:26 to 04:44 UTC): N = 14, 15, 16 lock in 2.634, 1.862 and 2.482 µs (N = 18 in 2.458 µs by a hand run of the same fit), within 3 µs; N = 17 locks at 2.474 µs, but its phase error still sits at about 50 ps, near the dead zone's edge, when the flag rises, and the PFD fires once 44 ns later, which the model's check stops on (key crossing_lock).
 - `make` on a clean clone with an empty HOME (04:06 to 04:16 UTC): 10.3 minutes, locked = 1, matplotlib installed by pip, the lock plot drawn.
 - The preset ladder (bias bench, tt / ss / ff, 03:48 to 03:55 UTC on the ladder's branch): every level within 0.001 % of k/4 of the trim point; the slowest step, +dV to −dV, settles in 37.5 / 57.4 / 22.8 ns against the 64 the logic waits; the old 2-bit filter took 65.0 ns for that step at ss, a miss no row had judged (doc/notes/lf-ladder-trim-step.md).
@@ -275,8 +301,8 @@ The plots (`doc/plots/tuning_tt.png`, ring tuning over the window, C1; `doc/plot
 | path | holds |
 |---|---|
 | `rtl/` | the control logic, SystemVerilog, one module a file: `romsa_ctrl` (top), `apb_regs`, `seq`, `band_search`, `trim_cal`, `lock_mon`, `div_count`, `ref_watchdog`, `sync2`; ports and registers in `doc/interfaces.md` |
-| `model/` | the real-number model, one module a block (`rnm_*.sv`), `romsa_core` (the blocks wired), the top `romsa_model` (`romsa_core` with `romsa_ctrl`), its lock bench and its step bench (`tb_romsa_step`: the loop from a given state), `sim.py` (lock and step runs), `fit.py` (the per-corner fit), `sweep.py` (the DR-2 sweep) and `fit_tt.params`, `fit_ss.params`, `fit_ff.params` (the model bench's fits of run C14 at tt, ss and ff, generated by `fit.py`; `make -C model fits` makes them again); equations in `doc/model.md` |
-| `analog/` | one subcircuit a file: the leaves `delay_cell`, `swing_bias`, `cml2cmos`, `div23`, `div_ctl`, `pulser`, `sampler`, `gm`, `cgm_bias`, `loop_filter`, `pfd_dz`, `cp`; the parents `ring`, `divider`, `loop_core` and `romsa_pll` only wire them |
+| `model/` | the real-number model, one module a block (`rnm_*.sv`), `romsa_core` (the blocks wired), the top `romsa_model` (`romsa_core` with `romsa_ctrl`), its lock bench and its step bench (`tb_romsa_step`: the loop from a given state), `sim.py` (lock and step runs), `fit.py` (the per-corner fit), `sweep.py` (the DR-2 sweep) and `fit_tt.params`, `fit_ss.params`, `fit_ff.params` (the model bench's fits of run C15 at tt, ss and ff, generated by `fit.py`; `make -C model fits` makes them again); equations in `doc/model.md` |
+| `analog/` | one subcircuit a file: the leaves `delay_cell`, `swing_bias`, `cml2cmos`, `div23`, `div_ctl`, `ring_div16`, `pulser`, `sampler`, `gm`, `cgm_bias`, `loop_filter`, `pfd_dz`, `cp`; the parents `ring`, `divider`, `loop_core` and `romsa_pll` only wire them |
 | `benches/` | command benches (`ring`, `sampler`, `pfd_cp`, `divider`, `bias`, `loop`, `hold`, `model`, `logic`), their decks (`*.sp`), the whole-deck settle (`whole.py`), the settling run's behavioural views (`views/`) and the shared helpers (`lib/`) |
 | `signoff/` | `romsa.limits.toml` (the locked limits, an exact copy), `romsa.toml` (cells, benches, own rows), `pending` (the open list) |
 | `doc/` | `design_review.rst` (the review table), `blocks.md` (how the leaf blocks work), `interfaces.md` (block contract, the logic's ports and registers), `model.md` (the model's equations and parameters), `trim.md` (the trim and the loop gain, DR-5 and LR-5), `crossings.md` (the corner crossings, generated by `tools/crossings.py`), `notes/` (a note for each design failure met), `plots/` |

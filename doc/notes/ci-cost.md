@@ -203,10 +203,12 @@ command that is not a bench, by `/usr/bin/time -v`:
 | the flow (Yosys and OpenROAD on the logic, slow and fast corners) | 10 minutes | one command bench with no corners |
 | the bring-up (C++ against the Verilated model) | inside the logic bench's 2 minutes' class | one command bench with no corners |
 
-Sum of the budgets: 15 + 3 x 18 + one model bench (about 20 today) + 10 +
-2, about 100 CPU minutes at most, so the present CI must stay near 100 to
-keep the whole within 200; what it reaches is the section below, and what
-is left over is on the open list under key bench_time.
+Sum of the budgets: 15 + 3 x 18 + one model bench (about 31 in run C15) +
+10 + 2, about 110 CPU minutes at most, so the present CI would have to come
+down to about 90 to keep the whole within 200. Run C15 took 266.8 (the
+section below), so the whole would reach about 380: the open list carries
+this under key bench_time, and each part still to come is held to its own
+line here so that it adds no more than that.
 
 ## RV-4: the third round of cuts (review of the corners' landing)
 
@@ -256,6 +258,12 @@ band-end points, the sampler's and pulser's decks) were measured and left.
 the sampler's 300 seed transients (75 to 80 % of a bench of 757 to 1020 s
 a run), the hold's two ten-cycle runs of the whole deck (52 % of the hold),
 the loop's settling run (70 to 78 % of the loop). The whole CI after the
-cuts is the project's run C15 (the README's table of CPU by bench); where
-it stays over 200, the open list carries it under key bench_time, this
-being its third recorded round.
+cuts is the project's run C15 (`bash .ci/run` on a clean clone of 4c936d7,
+2026-12-23 04:41 to 05:25 UTC, nothing else running): 266.8 CPU minutes
+against C14's 330.2, 44.0 minutes in all, its sign-off 37.9 against 46.1.
+By bench (CPU minutes, each bench's `# cpu:` line): sampler 86.2, hold
+68.9, model 31.3, loop 26.1, ring 24.9, pfd_cp 11.2, divider 7.2, bias 4.2;
+the build, unit tests and pip 6.8. C15 also carries the macro's ring_div16
+(50 FinFETs more in the hold's deck, 6 %) and the gm's 160 nm stage-2 pair,
+which the before-runs above did not. It stays over 200, so the open list
+carries it under key bench_time, this being its third recorded round.
