@@ -140,3 +140,8 @@ from run c's, and says so in its log (commit a67dfc6; `signoff sim
 signoff/romsa.toml sampler --corner ff --at wire_scale=2 -j 1 --out
 build/s/ff_w2_fix`, 02:42 to 02:53 UTC, reran run c so). The whole-period
 decks of build/s/ff_final found every operating point without it.
+
+**Since.** The stage-2 pair at 240 nm cost model_agreement at tt (23.83 %
+against 20); the landed pair is 160 nm, its degeneration 0.93 of 80 nm's,
+with static_phase 2.964 / 4.656 / 2.851 ps and static_phase_wire2 3.087 /
+4.977 / 2.894 ps at tt / ss / ff in run C15 (doc/notes/gm-stage2-length.md).
