@@ -155,7 +155,8 @@ Second reading of the plan
        the loop takes the nearer band.
      - ``sampler`` bench holds the gm outputs at 0 and +-0.12 V; own row
        ``gm_rout`` (Gm*Rout >= 20).
-     - Built.
+     - Built; since RV-2 the bench holds them at the lock span's ends, and
+       gm_rout's gate is 30 (CR-3).
 
 Review of the first transistor loop
 ===================================
