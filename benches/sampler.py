@@ -422,7 +422,7 @@ def lock_span(band_step_vc, dv):
     if not band_step_vc < 0 < dv:
         raise ValueError(f"lock_span: band step at {band_step_vc * 1e3:+.1f} mV and dV "
                          f"{dv * 1e3:+.1f} mV: the step must lie below mid and dV above it")
-    return -max(-band_step_vc, 2 * dv), dv
+    return fit.span_ends(-band_step_vc, dv)
 
 
 def lock_point(points):

@@ -452,6 +452,15 @@ T_RELEASE = 16e-9           # tb_romsa_lock releases reset on the fourth referen
 LOCK_HOLD_CYCLES = 32       # reference cycles tb_romsa_lock runs past the lock flag (its default)
 
 
+def span_ends(step, dv):
+    """The ends of the static-phase span (V): (-max(STEP, 2 DV), +DV), with
+    STEP the size of one band step below mid and DV the filter's trim point,
+    both positive.  The one statement of the span: the sampler bench holds
+    its copies there, and the model bench and make model-sweep gate the
+    settled lock control on it."""
+    return -max(step, 2 * dv), dv
+
+
 def static_span(ring_f, dv, f_mid=SPAN_F_MID):
     """The span of control at which the sampler bench judges static phase,
     from a ring table RING_F {(band, vc): Hz} and the filter's trim step DV
@@ -479,8 +488,9 @@ def static_span(ring_f, dv, f_mid=SPAN_F_MID):
         raise ValueError(f"static span: band {band} does not reach band {nxt}'s "
                          f"{at_mid[nxt] / 1e9:.4f} GHz below mid on its grid")
     step = -v
+    low, high = span_ends(step, float(dv))
     return {"band": band, "slower": nxt, "f_band": at_mid[band], "f_slower": at_mid[nxt],
-            "step": step, "dv": float(dv), "low": -max(step, 2 * dv), "high": float(dv)}
+            "step": step, "dv": float(dv), "low": low, "high": high}
 
 
 def lock_controls(trace, lock_us, t_release=T_RELEASE, hold=LOCK_HOLD_CYCLES):

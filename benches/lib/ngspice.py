@@ -46,6 +46,10 @@ def env():
 # sliced gm, with which the hold run stopped at 12 ns, so ff takes 1.5 ps
 # (doc/notes/hold-ff-step.md); a corner not listed takes 1.5 ps.  Chosen
 # ahead, never by a run that stops: signoff voids a bench whose run stopped.
+# One bench takes a larger step of its own: the hold's runs from a state at
+# ff, 1.8 ps as one chain (whole-chain convergence runs, note "Hold and loop
+# benches: CPU cuts"); should ngspice stop on it, that bench runs the whole
+# chain again at this step, which costs it about the chain's time again.
 CORNER_STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 1.5e-12}
 OTHER_STEP = 1.5e-12
 
