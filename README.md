@@ -104,7 +104,7 @@ transistor settle takes over 30 minutes a corner:
 
 ## Results
 
-The figures below are of run **C15**: `bash .ci/run` on a clean clone of commit 4c936d7 with an empty HOME and a read-only copy of the shared folder beside it, 2026-12-23 04:41:35 to 05:25:34 UTC (44.0 minutes in all, of which `signoff run` 37.9; 266.8 CPU minutes, user and system time by `/usr/bin/time -v`; nothing else running). Its verdict was `SIGNOFF OPEN` (39 of 45 specification items passed, the new row div16_count_fast among them); every failure it printed stands in `signoff/pending`. Against run C14 (a clean clone of fc35b41, 2026-12-22 23:26 to 2026-12-23 00:18 UTC, 52.1 minutes, 330.2 CPU minutes) it adds the macro's ring_div16 and the watchdog on it (RV-1), static phase judged at the ends of the span where the loop locks and the gm's stage-2 pair at 160 nm that holds it there at ss (RV-2; doc/notes/gm-stage2-length.md), the model bench's check of each N's lock control against that span, and the third round of CI cuts (RV-4; doc/notes/ci-cost.md). All figures are of the schematic (ASAP7 predictive models, estimated wire loads, no layout). Commits after 4c936d7 change documents, the open list, the committed fits (model/fit_*.params, copied from C15's own model bench; the logic bench and make model-sweep were run on them) and, from a review of the change, one change of form that moves no figure (the static-phase span's ends in one function, model/fit.py span_ends, for the sampler bench and the model's gate; the 345 unit tests pass after it); the whole CI was not run again. Earlier runs are in the history of this file.
+The figures below are of run **C15**: `bash .ci/run` on a clean clone of commit 4c936d7 with an empty HOME and a read-only copy of the shared folder beside it, 2026-12-23 04:41:35 to 05:25:34 UTC (44.0 minutes in all, of which `signoff run` 37.9; 266.8 CPU minutes, user and system time by `/usr/bin/time -v`; nothing else running). Its verdict was `SIGNOFF OPEN` (39 of 45 specification items passed, the new row div16_count_fast among them); every failure it printed stands in `signoff/pending`. Against run C14 (a clean clone of fc35b41, 2026-12-22 23:26 to 2026-12-23 00:18 UTC, 52.1 minutes, 330.2 CPU minutes) it adds the macro's ring_div16 and the watchdog on it (RV-1), static phase judged at the ends of the span where the loop locks and the gm's stage-2 pair at 160 nm that holds it there at ss (RV-2; doc/notes/gm-stage2-length.md), the model bench's check of each N's lock control against that span, and the third round of CI cuts (RV-4; doc/notes/ci-cost.md). All figures are of the schematic (ASAP7 predictive models, estimated wire loads, no layout). Commits after 4c936d7 change documents, the open list, the committed fits (model/fit_*.params, copied from C15's own model bench; the logic bench and make model-sweep were run on them) and, from a review of the change, one change of form that moves no figure (the static-phase span's ends in one function, model/fit.py span_ends, for the sampler bench and the model's gate; the 345 unit tests pass after it). Run **C16**, `bash .ci/run` on a clean clone of 50f785d the same way (2026-12-23 06:01:59 to 06:52:24 UTC, nothing else running), printed every figure of C15 unchanged (`SIGNOFF OPEN`, 39 of 45, the same six failures, 345 unit tests passed), but took 50.4 minutes in all (its sign-off 43.1) and 305.4 CPU minutes: on that boot's machine each bench took 10 to 38 % more CPU on the same decks than in C15 (297.7 bench CPU minutes against 260.0; sampler 94.4, hold 83.2, model 33.3, ring 29.3, loop 29.0, pfd_cp 13.3, divider 8.9, bias 5.9), the hold at ff 31.7 minutes' CPU against 26.2 with the same 1.8 ps chain (key bench_time). Earlier runs are in the history of this file.
 
 | row (specification) | limit | tt | ss | ff |
 |---|---|---|---|---|

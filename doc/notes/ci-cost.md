@@ -267,3 +267,8 @@ the build, unit tests and pip 6.8. C15 also carries the macro's ring_div16
 (50 FinFETs more in the hold's deck, 6 %) and the gm's 160 nm stage-2 pair,
 which the before-runs above did not. It stays over 200, so the open list
 carries it under key bench_time, this being its third recorded round.
+Run C16 (the same on a clean clone of 50f785d, 2026-12-23 06:01 to 06:52
+UTC, nothing else running) printed every figure of C15 unchanged and took
+305.4 CPU minutes (benches 297.7 against 260.0), 50.4 minutes in all and
+43.1 for the sign-off: each bench took 10 to 38 % more CPU on the same decks,
+so the machine's speed moves this figure by as much as a round of cuts.
