@@ -130,8 +130,10 @@ Steps:
      tail, so Gm and I_sat, as on the chip.
   6. DC decks of the gm alone (benches/sampler_gm.sp), input common mode at
      ph0's crossing level: Gm at trim codes 0, 9, 16, 31 (+-10 mV), output
-     resistance (differential, code 9, Vc = +-0.12 V), and each seed's gm
-     output current at zero input (its own offset).  AC deck
+     resistance (differential, code 9: the chord from Vc = 0 to each end of
+     the span, the copies' controls of step 1, the lower taken, since the
+     input error the gm needs to hold the control grows where it is lower),
+     and each seed's gm output current at zero input (its own offset).  AC deck
      (benches/sampler_chold.sp): hold capacitance per side, and the open
      sampler's input capacitance.  Not made at a doubled wire load
      (wire_scale 2), where the one row read is static_phase_wire2
@@ -151,7 +153,8 @@ of the 50 seeds), spe_ps_mid, spe_ps_pos, spe_ps_neg (nominal),
 pulse_width_ps, t_insert_ps (ref pin rising through vdd/2 to the sampling
 instant), pulseb_lag_ps, c_hold_ff, kick_ps, gm_us_code0, gm_us_code9,
 gm_us_code16, gm_us_code31, gm_law_err_pct (the largest |Gm(code) / Gm(9)
-/ ((13 + code) / 22) - 1| of those codes), rout_mohm, gm_rout, ks_mv_per_ps (the ring's slew,
+/ ((13 + code) / 22) - 1| of those codes), rout_mohm and gm_rout (at the span's
+worse end, step 6), ks_mv_per_ps (the ring's slew,
 d(ph0p - ph0n)/dt, at its loaded crossing in the nominal mid copy),
 offset_mv_3sigma (sampler + gm, input-referred, |mean| + 3 sigma of the
 seeds' shift at Vc = 0, times ks), gm_offset_mv_3sigma (gm alone),
@@ -979,12 +982,11 @@ def main():
 
     # ---- 1b. the lock span: one band step below mid, and dV ------------------
     vc_step, f_slow = band_step(header, netlist, folder, band, tuned["rows"], win)
-    lf_net = netlist if "loop_filter" in subs else ROOT / "analog" / "loop_filter.sp"
-    if lf_net != netlist:
-        print(f"# note: the cell list has no loop_filter: the trim point is read from "
-              f"{lf_net.relative_to(ROOT)}", flush=True)
+    if "loop_filter" not in subs:
+        raise SimError("the bench's cell list has no loop_filter: the filter's trim point "
+                       "dV cannot be measured")
     try:
-        dvp, dvn = fit.measure_lf_dv(header, lf_net, folder, vdd)
+        dvp, dvn = fit.measure_lf_dv(header, netlist, folder, vdd)
     except fit.FitError as err:
         raise SimError(f"the filter's trim points: {err}")
     dv = 0.5 * (dvp - dvn)
@@ -1170,7 +1172,7 @@ def main():
     gm_figures = p.get("wire_scale", 1.0) == 1.0
     if gm_figures:
         gm = gm_measure(header, netlist, folder, vdd, ring["vx"], ibm, gm_texts, shift_mid,
-                        slope["mid"], ks)
+                        slope["mid"], ks, vcs)
         ch = chold(ring["vx"], ibm)
 
     # ---- the check's verdict -----------------------------------------------------
@@ -1200,6 +1202,8 @@ def main():
         for code in GM_CODES:
             print(f"gm_us_code{code} = {gm['gm_us'][code]:.4f}")
         print(f"gm_law_err_pct = {gm['law_err']:.3f}")
+        print(f"# note: the gm's output resistance is read at the span's worse end, "
+              f"{gm['rout_vc'] * 1e3:+.2f} mV (its chord from mid)", flush=True)
         print(f"rout_mohm = {gm['rout'] * 1e-6:.3f}")
         print(f"gm_rout = {gm['gm_us'][TRIM_CODE] * 1e-6 * gm['rout']:.2f}")
     print(f"ks_mv_per_ps = {ks:.3f}")
@@ -1238,14 +1242,36 @@ def main():
     return 0
 
 
-def gm_measure(header, netlist, folder, vdd, vx, ibm, gm_texts, shift_mid, slope_mid, ks):
+def span_rout(i_mid, ends):
+    """The gm's differential output resistance (Ohm) at the worse end of the
+    lock span: ENDS [(vc, output current)] at the span's ends, I_MID the
+    current at Vc = 0; each end's resistance is its chord from mid, and the
+    lower is returned with the control it was found at.  A chord that is
+    not a positive resistance, or an end at mid, raises ValueError."""
+    worst = None
+    for vc, i in ends:
+        if vc == 0:
+            raise ValueError("span_rout: an end of the span at mid")
+        g = (i_mid - i) / vc
+        if not (math.isfinite(g) and g > 0):
+            raise ValueError(f"span_rout: the output conductance at {vc * 1e3:+.1f} mV "
+                             f"is not positive ({g:.3e} S)")
+        if worst is None or g > worst[1]:
+            worst = (vc, g)
+    if worst is None:
+        raise ValueError("span_rout: no end of the span")
+    return 1.0 / worst[1], worst[0]
+
+
+def gm_measure(header, netlist, folder, vdd, vx, ibm, gm_texts, shift_mid, slope_mid, ks, vcs):
     """Step 6's DC decks: Gm at GM_CODES and its law's error, the output
-    resistance, and the seeds' offsets (the gm alone, and the sampler's
-    share of SHIFT_MID, the seeds' lock shifts at Vc = 0 in ps)."""
+    resistance at the worse end of the lock span (VCS, the copies'
+    controls: span_rout), and the seeds' offsets (the gm alone, and the
+    sampler's share of SHIFT_MID, the seeds' lock shifts at Vc = 0 in ps)."""
     pts = []
     for code in GM_CODES:
         pts += [(f"ip{code}", 0.01, 0.0, code), (f"in{code}", -0.01, 0.0, code)]
-    pts += [("rp", 0.0, 0.12, TRIM_CODE), ("rn", 0.0, -0.12, TRIM_CODE),
+    pts += [("rp", 0.0, vcs["pos"], TRIM_CODE), ("rn", 0.0, vcs["neg"], TRIM_CODE),
             ("o", 0.0, 0.0, TRIM_CODE)]
     g = gm_dc(header, netlist, folder, "gm_dc", vdd, vx, ibm, pts, dump="o")
     # the seeds' deck starts every copy's operating point at the nominal
@@ -1261,10 +1287,10 @@ def gm_measure(header, netlist, folder, vdd, vx, ibm, gm_texts, shift_mid, slope
         law_err = gm_law_error(gm_us)
     except ValueError as err:
         raise SimError(f"gm DC: {err}")
-    gout = (g["rn_0"] - g["rp_0"]) / 0.24             # S, differential
-    if gout <= 0:
-        raise SimError("output conductance not positive")
-    rout = 1.0 / gout
+    try:
+        rout, rout_vc = span_rout(g["o_0"], [(vcs["pos"], g["rp_0"]), (vcs["neg"], g["rn_0"])])
+    except ValueError as err:
+        raise SimError(f"gm DC: {err}")
     go = gm_dc(header, netlist, folder, "gm_seeds", vdd, vx, ibm, [("o", 0.0, 0.0, TRIM_CODE)],
                extra="\n".join(gm_texts), copies=[f"_s{n:02d}" for n in range(len(SEEDS))],
                nodeset=gm_op)
@@ -1275,7 +1301,8 @@ def gm_measure(header, netlist, folder, vdd, vx, ibm, gm_texts, shift_mid, slope
     # gm's own output current at Vc = 0 explains (i0 / slope)
     sam = (np.asarray(shift_mid) + i0 / slope_mid * 1e12) * ks
     sam_off3 = abs(sam.mean()) + 3 * sam.std(ddof=1)
-    return {"gm_us": gm_us, "law_err": law_err, "rout": rout, "gm_off3": gm_off3,
+    return {"gm_us": gm_us, "law_err": law_err, "rout": rout, "rout_vc": rout_vc,
+            "gm_off3": gm_off3,
             "sam_off3": sam_off3}
 
 

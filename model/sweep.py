@@ -189,18 +189,12 @@ def one(params, n, workdir, mode, p0, band=None, trim=None, p=None, where=None):
     return dict(r, status=status, why=why)
 
 
-_SPANS = {}
-
-
 def span_of(p):
-    """fit.static_span of parameters p (kept by the file's object)."""
-    key = id(p)
-    if key not in _SPANS:
-        try:
-            _SPANS[key] = (p, fit.static_span(p["ring_f"], p["lf_dv"]))
-        except ValueError as e:
-            raise SystemExit(f"sweep: {e}")
-    return _SPANS[key][1]
+    """fit.static_span of parameters p (a table lookup, so made again each run)."""
+    try:
+        return fit.static_span(p["ring_f"], p["lf_dv"])
+    except ValueError as e:
+        raise SystemExit(f"sweep: {e}")
 
 
 def on_span(vc_lock, span):

@@ -22,6 +22,9 @@ no two points bracket (a missing point), a falling curve, a repeated
 control, a nan, or a control above mid fail.
 lock_span: unequal band steps and 2 dV, the larger in either place, give
 -max(band step, 2 dV) and +dV; wrong signs or a nan fail.
+span_rout: two ends of known resistance, the lower at either end, give
+the lower and its control, with an offset current at mid taken out; a
+conductance that is not positive, an end at mid or no end fail.
 gm_op_from_log, gm_nodesets: copy 0's nodes of a `print all` come back,
 inner and top-level, without device-internal nodes, branch currents or
 other copies; a dump without a top-level node, or with too few inner
@@ -383,6 +386,25 @@ class GmOp(unittest.TestCase):
         self.assertEqual(lines, [".nodeset v(x0.a)=0.100000 v(op0)=0.300000 v(ibcp0)=0.200000 "
                                  "v(x1.a)=0.100000",
                                  ".nodeset v(op1)=0.300000 v(ibcp1)=0.200000"])
+
+
+class SpanRout(unittest.TestCase):
+    # the gm sinks current into its positive output as Vc rises: i = i0 - vc / R
+    def test_lower_at_the_negative_end(self):
+        i0 = 3e-12
+        r, vc = sampler.span_rout(i0, [(0.1, i0 - 0.1 / 30e6), (-0.2, i0 + 0.2 / 20e6)])
+        self.assertAlmostEqual(r / 20e6, 1.0, places=9)
+        self.assertEqual(vc, -0.2)
+
+    def test_lower_at_the_positive_end(self):
+        r, vc = sampler.span_rout(0.0, [(0.1, -0.1 / 15e6), (-0.2, 0.2 / 40e6)])
+        self.assertAlmostEqual(r / 15e6, 1.0, places=9)
+        self.assertEqual(vc, 0.1)
+
+    def test_bad_input_fails(self):
+        for ends in ([(0.1, 1e-9)], [(0.0, -1e-9)], [(-0.2, float("nan"))], []):
+            with self.assertRaises(ValueError):
+                sampler.span_rout(0.0, ends)
 
 
 if __name__ == "__main__":

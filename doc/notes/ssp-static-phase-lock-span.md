@@ -145,3 +145,26 @@ decks of build/s/ff_final found every operating point without it.
 against 20); the landed pair is 160 nm, its degeneration 0.93 of 80 nm's,
 with static_phase 2.964 / 4.656 / 2.851 ps and static_phase_wire2 3.087 /
 4.977 / 2.894 ps at tt / ss / ff in run C15 (doc/notes/gm-stage2-length.md).
+
+**gm_rout at the span (review of the change).** The row gm_rout asks that
+the gm hold the control at its largest lock voltage with little input
+error, but the bench still read Rout between +-0.12 V, the old controls,
+after its copies had moved to the span: 88.33 / 42.96 / 108.3 in runs C15
+and C16, where the gm.sp comment called the ss figure the span's. The
+bench now reads it where its copies are held: the chord from Vc = 0 to
+each end of the span, the lower (benches/sampler.py span_rout). On C16's
+own gm decks at each corner (its `gm_dc.sp` with the two Vc points moved to
+the run's printed vc_neg_mv and vc_pos_mv, ngspice by hand in /tmp,
+2026-12-23 07:25 UTC; and gm_measure itself on the ss deck, the seeds'
+deck stubbed, 07:35 UTC):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| Gm*Rout, chord to +dV | 88.62 | 44.01 | 108.35 |
+| Gm*Rout, chord to the low end | 85.91 | 40.36 | 107.26 |
+| gm_rout now (the lower; limit 30) | 85.91 | 40.36 | 107.26 |
+| gm_rout before (+-0.12 V) | 88.33 | 42.96 | 108.3 |
+
+The limit holds with 10 in hand at ss; no other figure reads this deck's
+Rout. The whole CI's figures are those of the run that follows (the
+README).
