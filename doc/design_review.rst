@@ -604,8 +604,9 @@ Review of the corners' landing
        stage-2 pair left Gm*Rout 30 at -0.19 V and ss missed (5.42 ps);
        the pair at 160 nm (doc/notes/gm-stage2-length.md; 240 nm cost
        model_agreement at tt, 23.83 %) gives static_phase 2.964 / 4.656 /
-       2.851 ps, wire x2 3.087 / 4.977 / 2.894, gm_rout 88.33 / 42.96 /
-       108.3 (run C15); settled lock controls -60.7 to +20.9, -121.7 to
+       2.851 ps, wire x2 3.087 / 4.977 / 2.894 (run C15, the same in C17);
+       gm_rout read at the span's worse end 85.90 / 40.36 / 107.26 (run
+       C17; 88.33 / 42.96 / 108.3 between +-0.12 V in C15); settled lock controls -60.7 to +20.9, -121.7 to
        -80.1, -32.8 to +19.1 mV, inside the spans; make model-sweep on
        C15's fits: none off its span.
    * - RV-3
@@ -631,7 +632,8 @@ Review of the corners' landing
        (doc/notes/ci-cost.md and the notes it names).
      - Pending after a third round of cuts (key ``bench_time``): run C15
        took 266.8 CPU minutes (C14 330.2) and 44.0 minutes, its sign-off
-       37.9 (45 met, 30 missed); left is the work the rows read (the
+       37.9 (45 met, 30 missed); C17 292.7 and 47.3, its sign-off 41.1,
+       on a slower boot; left is the work the rows read (the
        sampler's seed transients, the hold's two ten-cycle runs, the
        loop's settling run). Budgets for the noise budget, flow and faults
        are written in doc/notes/ci-cost.md.

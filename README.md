@@ -104,7 +104,7 @@ transistor settle takes over 30 minutes a corner:
 
 ## Results
 
-The figures below are of run **C15**: `bash .ci/run` on a clean clone of commit 4c936d7 with an empty HOME and a read-only copy of the shared folder beside it, 2026-12-23 04:41:35 to 05:25:34 UTC (44.0 minutes in all, of which `signoff run` 37.9; 266.8 CPU minutes, user and system time by `/usr/bin/time -v`; nothing else running). Its verdict was `SIGNOFF OPEN` (39 of 45 specification items passed, the new row div16_count_fast among them); every failure it printed stands in `signoff/pending`. Against run C14 (a clean clone of fc35b41, 2026-12-22 23:26 to 2026-12-23 00:18 UTC, 52.1 minutes, 330.2 CPU minutes) it adds the macro's ring_div16 and the watchdog on it (RV-1), static phase judged at the ends of the span where the loop locks and the gm's stage-2 pair at 160 nm that holds it there at ss (RV-2; doc/notes/gm-stage2-length.md), the model bench's check of each N's lock control against that span, and the third round of CI cuts (RV-4; doc/notes/ci-cost.md). All figures are of the schematic (ASAP7 predictive models, estimated wire loads, no layout). Commits after 4c936d7 change documents, the open list, the committed fits (model/fit_*.params, copied from C15's own model bench; the logic bench and make model-sweep were run on them) and, from a review of the change, one change of form that moves no figure (the static-phase span's ends in one function, model/fit.py span_ends, for the sampler bench and the model's gate; the 345 unit tests pass after it). Run **C16**, `bash .ci/run` on a clean clone of 50f785d the same way (2026-12-23 06:01:59 to 06:52:24 UTC, nothing else running), printed every figure of C15 unchanged (`SIGNOFF OPEN`, 39 of 45, the same six failures, 345 unit tests passed), but took 50.4 minutes in all (its sign-off 43.1) and 305.4 CPU minutes: on that boot's machine each bench took 10 to 38 % more CPU on the same decks than in C15 (297.7 bench CPU minutes against 260.0; sampler 94.4, hold 83.2, model 33.3, ring 29.3, loop 29.0, pfd_cp 13.3, divider 8.9, bias 5.9), the hold at ff 31.7 minutes' CPU against 26.2 with the same 1.8 ps chain (key bench_time). Earlier runs are in the history of this file.
+The figures below are of run **C17**: `bash .ci/run` on a clean clone of commit 919770d with an empty HOME and a read-only copy of the shared folder beside it, 2026-12-23 07:06:32 to 07:53:50 UTC (47.3 minutes in all, of which `signoff run` 41.1; 292.7 CPU minutes, user and system time by `/usr/bin/time -v`; nothing else running). Its verdict was `SIGNOFF OPEN` (39 of 45 specification items passed, the row div16_count_fast among them; 348 unit tests passed); every failure it printed stands in `signoff/pending`. It carries issue 21's work: the macro's ring_div16 and the watchdog on it (RV-1), static phase judged at the ends of the span where the loop locks and the gm's stage-2 pair at 160 nm that holds it there at ss (RV-2; doc/notes/gm-stage2-length.md), the model bench's check of each N's lock control against that span, and the third round of CI cuts (RV-4; doc/notes/ci-cost.md). Against run C15 (a clean clone of 4c936d7, 2026-12-23 04:41:35 to 05:25:34 UTC, 44.0 minutes, 266.8 CPU minutes) and run C16 (a clean clone of 50f785d, 06:01:59 to 06:52:24 UTC, 50.4 minutes, 305.4 CPU minutes), both with the same verdict, one figure moved: gm_rout, which a review of the change found still read between ±0.12 V and which now reads Rout where the sampler's copies are held, at the span's worse end (88.33 / 42.96 / 108.3 before, 85.90 / 40.36 / 107.26 now; doc/notes/ssp-static-phase-lock-span.md); every other printed figure of C15, C16 and C17 is the same to its last digit. The same decks took 10 to 38 % more CPU in C16 and C17 than in C15 (the machines of those boots were slower; see the time table below). All figures are of the schematic (ASAP7 predictive models, estimated wire loads, no layout). The committed fits (model/fit_*.params) are C15's own model bench's, which C16 and C17 reproduce; the logic bench and make model-sweep were run on them. Earlier runs are in the history of this file.
 
 | row (specification) | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -114,7 +114,7 @@ The figures below are of run **C15**: `bash .ci/run` on a clean clone of commit 
 | ring_band_drift (own): 16 ns after a band change against the settled ring at the new band | ≤ 0.1 % | 0.0015 | 0.0005 | 0.0006 |
 | static_phase: 3σ, 50 seeds, driven by the transistor ring, gm held at −max(band step, 2 dV) and at +dV | ≤ 5 ps | 2.964 | 4.656 | 2.851 |
 | static_phase_wire2 (stretch) | ≤ 5 ps | 3.087 | 4.977 | 2.894 |
-| gm_rout (own) | ≥ 30 | 88.33 | 42.96 | 108.3 |
+| gm_rout (own): Gm·Rout at the span's worse end | ≥ 30 | 85.90 | 40.36 | 107.26 |
 | gm_trim_law (own): Gm(code) against Gm0 (13 + code) / 22 | ≤ 3 % | 0.061 | 0.544 | 0.010 |
 | lock_tt / lock: settling run | = 1 | 1 | 1 | 1 |
 | hold_tt / hold: ten transistor cycles | = 1 | 1 | 1 | 1 |
@@ -240,6 +240,8 @@ CPU and wall time of each bench, before (C14) and after (C15) the cuts of RV-4 (
 
 The build, the unit tests and pip took the other 6.8 of C15's 266.8 CPU minutes. The cuts took 63.4 CPU minutes off C14's 330.2 (the ring half, pfd_cp a sixth, the model a quarter, the hold's acquisition two fifths; the hold's deck grew 6 % with ring_div16's 50 FinFETs), and the sign-off 8.2 minutes off its 46.1, within the 45 allowed but not the 30 aimed at; the whole CI stays over its 200 CPU minutes, and a 2-core machine would need about 135 minutes against CI's 120 (key bench_time). What is left is the work the rows read: the sampler's 300 seed transients, the hold's two ten-cycle runs of the whole deck and the loop's settling run. Every bench kept within 25 minutes a corner (the largest the hold at ff, 18.2).
 
+Runs C16 and C17 made the same work on later boots and took more: C16 305.4 CPU minutes (benches 297.7), 50.4 minutes in all, its sign-off 43.1; C17 292.7 CPU minutes (benches 286.2: sampler 94.9, hold 75.8, model 35.0, loop 28.0, ring 26.9, pfd_cp 12.4, divider 7.9, bias 4.8; the build, unit tests and pip 6.5), 47.3 minutes in all, its sign-off 41.1, the largest bench at a corner the hold at ff at 19.5 minutes. The sign-off stays within 45 minutes and every bench within 25; the CPU stays over 200 (key bench_time), and the speed of the machine moves it by as much as a round of cuts.
+
 `make hold-pm20` (commit 57e069f, 2026-12-22 23:03:53 to 23:23:24 UTC, the three corners at once beside a hold bench at tt; doc/notes/hold-pm20.md), the hold bench at +20 and −20 ps; it was not run again on the gm's 160 nm stage-2 pair or the cut acquisition runs of C15:
 
 | | tt | ss | ff |
@@ -259,7 +261,7 @@ At tt the −20 ps run is not held: its error grows for five cycles, the held sa
 Runs outside the sign-off for the logic at its limits (each named in doc/notes/logic-limits.md and doc/notes/ci-cost.md):
 
 - The logic bench (`signoff sim signoff/romsa.toml logic -j 1`, 2026-12-22 03:52 UTC): failures = 0. With the reference stopped 1 µs in lock, locked and busy fall 42.4 to 43.2 ns after its last edge; with auto-relock the PLL relocks 2.280 µs after the reference returns; stopped in the band search (div_rst high), ref_lost is set and busy falls; a reference 1 % slow or fast never trips the watchdog; a loop that never locks ends with acquire_fail after 702 cycles and a new start then locks; a CTRL write while busy changes nothing.
-- `make model-sweep` on the committed fits of run C15 (2026-12-23 05:30 to 05:31 UTC): 1296 starts, 0 parked, 0 late, none off the static-phase span (the settled lock control over every locked run −122.1 to +94.0 mV, each inside its corner's span), no automatic start refused, 240 manual bands refused where their lock control lies past the trim points, none wrongly; slowest lock 2.474 µs. The logic bench on the committed typical fit of C15 (`python3 benches/logic.py --params model/fit_tt.params`, 05:29 UTC): failures = 0; with the reference stopped, the watchdog on ring_div16 clears locked within 45.5 ns of its last edge. The runs below are of 2026-12-22 as named, on the circuits before RV-1, RV-2 and RV-4.
+- `make model-sweep` on the committed fits of run C15 (2026-12-23 05:30 to 05:31 UTC): 1296 starts, 0 parked, 0 late, none off the static-phase span (the settled lock control over every locked run −122.1 to +94.0 mV, each inside its corner's span), no automatic start refused, 240 manual bands refused where their lock control lies past the trim points, none wrongly; slowest lock 2.474 µs; run again after the review's change to model/sweep.py (07:04 to 07:06 UTC) with the same counts and figures. The logic bench on the committed typical fit of C15 (`python3 benches/logic.py --params model/fit_tt.params`, 05:29 UTC): failures = 0; with the reference stopped, the watchdog on ring_div16 clears locked within 45.5 ns of its last edge. The runs below are of 2026-12-22 as named, on the circuits before RV-1, RV-2 and RV-4.
 - The model on a fit at the ss-cold crossing with slow passives (−40 °C, 0.665 V, R ×1.2, C ×1.15; `signoff sim signoff/romsa.toml model --corner ss --at temp=-40 --at vdd=0.665 --at res_scale=1.2 --at cap_scale=1.15`, 04:26 to 04:44 UTC): N = 14, 15, 16 lock in 2.634, 1.862 and 2.482 µs (N = 18 in 2.458 µs by a hand run of the same fit), within 3 µs; N = 17 locks at 2.474 µs, but its phase error still sits at about 50 ps, near the dead zone's edge, when the flag rises, and the PFD fires once 44 ns later, which the model's check stops on (key crossing_lock).
 - `make` on a clean clone with an empty HOME (04:06 to 04:16 UTC): 10.3 minutes, locked = 1, matplotlib installed by pip, the lock plot drawn.
 - The preset ladder (bias bench, tt / ss / ff, 03:48 to 03:55 UTC on the ladder's branch): every level within 0.001 % of k/4 of the trim point; the slowest step, +dV to −dV, settles in 37.5 / 57.4 / 22.8 ns against the 64 the logic waits; the old 2-bit filter took 65.0 ns for that step at ss, a miss no row had judged (doc/notes/lf-ladder-trim-step.md).

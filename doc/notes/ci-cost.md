@@ -272,3 +272,6 @@ UTC, nothing else running) printed every figure of C15 unchanged and took
 305.4 CPU minutes (benches 297.7 against 260.0), 50.4 minutes in all and
 43.1 for the sign-off: each bench took 10 to 38 % more CPU on the same decks,
 so the machine's speed moves this figure by as much as a round of cuts.
+Run C17 (a clean clone of 919770d, 07:06 to 07:53 UTC, one figure moved by a
+review mend, gm_rout) took 292.7 CPU minutes (benches 286.2), 47.3 minutes in
+all and 41.1 for the sign-off.

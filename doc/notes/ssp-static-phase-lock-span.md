@@ -166,5 +166,7 @@ deck stubbed, 07:35 UTC):
 | gm_rout before (+-0.12 V) | 88.33 | 42.96 | 108.3 |
 
 The limit holds with 10 in hand at ss; no other figure reads this deck's
-Rout. The whole CI's figures are those of the run that follows (the
-README).
+Rout. Run C17 (the whole CI on a clean clone of 919770d, 2026-12-23 07:06
+to 07:53 UTC) printed gm_rout 85.90 / 40.36 / 107.26 and rout_mohm 41.561 /
+23.858 / 37.672 (tt's 85.90 against the hand run's 85.91: the hand run took
+the controls as printed, to 0.01 mV); every other figure equal to C16's.
