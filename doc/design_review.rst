@@ -763,3 +763,10 @@ Faults the project's runs found after the reviews, entered the same way.
        (doc/notes/crossing-pfd_cp.md).
      - ``make crossings`` (2026-12-22 03:00 to 04:22 UTC).
      - Pending (key ``crossings``).
+   * - OR-10
+     - No user document said what static phase is measured against, nor
+       that the trim holds only at its start's temperature and supply.
+     - low
+     - Stated in the README, interfaces and trim pages.
+     - None: documents only.
+     - Mended in the documents.

@@ -58,7 +58,10 @@ cycles with the sticky acquire_fail; a loss of lock (the PFD active in 4 of
 watchdog clocked from the ring (the macro's ring_div16, the ring divided by
 16 in TSPC stages, which the reference domain cannot hold in reset) clears locked within about 45 ns when the reference
 stops and sets the sticky ref_lost. NDIV and CTRL's manual bits are taken
-only by a new start. Its ports, registers and timing are in
+only by a new start. The band and trim are set at a start and kept. The
+bandwidth after trim is that of the temperature and supply at the start, so
+a part whose temperature or supply moves across the range afterwards must be
+started again to trim anew. Its ports, registers and timing are in
 `doc/interfaces.md`. The real-number model (`model/`, one module a block,
 events at the edges and closed-form states between them, `doc/model.md`)
 carries the logic unchanged; `model/fit.py` fits its parameters at a corner
@@ -112,7 +115,7 @@ The figures below are of run **C17**: `bash .ci/run` on a clean clone of commit 
 | range_high: fastest band, window's high end | ≥ 4.5 GHz | 8.680 | 6.393 | 12.43 |
 | band_overlap | ≥ 20 % | 144.5 | 95.00 | 220.1 |
 | ring_band_drift (own): 16 ns after a band change against the settled ring at the new band | ≤ 0.1 % | 0.0015 | 0.0005 | 0.0006 |
-| static_phase: 3σ, 50 seeds, driven by the transistor ring, gm held at −max(band step, 2 dV) and at +dV | ≤ 5 ps | 2.964 | 4.656 | 2.851 |
+| static_phase: 50 seeds, driven by the transistor ring, gm held at −max(band step, 2 dV) and at +dV. Static phase error is ph0's crossing against the sampling instant in lock, \|mean\| + 3σ over the seeds. The delay from the ref pin to the sampling instant is an insertion delay, and its mismatch spread is not in this figure. | ≤ 5 ps | 2.964 | 4.656 | 2.851 |
 | static_phase_wire2 (stretch) | ≤ 5 ps | 3.087 | 4.977 | 2.894 |
 | gm_rout (own): Gm·Rout at the span's worse end | ≥ 30 | 85.90 | 40.36 | 107.26 |
 | gm_trim_law (own): Gm(code) against Gm0 (13 + code) / 22 | ≤ 3 % | 0.061 | 0.544 | 0.010 |

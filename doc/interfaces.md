@@ -23,7 +23,7 @@ what it leaves open. A block that must differ says so in `doc/notes/`.
 | itail | gate voltage of the NMOS tail devices | swing_bias drives it; each delay_cell mirrors it |
 | ibias_gm, ibias_cp, ibias_pul | currents that cgm_bias sources from vdd into the user's diode-connected NMOS, 10 µA nominal each | constant-gm: they track 1/R; ibias_cp is left unused (the cp copies the gm's bias line) |
 | ibias (gm, cp) | the gm's NMOS bias line: ibias_gm into the gm's 200-fin diode; the cp's ibias port is a gate input on the same net (no diode, no current) | the gm's stage-2 tail and the pump copy one line, so I_cp / I_sat is a ratio of fins (doc/notes/cp-bias-from-gm-tail.md) |
-| pulse, pulseb | CMOS; pulse high 40–80 ps from each ref rising edge | the sampler tracks while pulse is high; the sampling instant is pulse's falling edge |
+| pulse, pulseb | CMOS; pulse high 40–80 ps from each ref rising edge | the sampler tracks while pulse is high; the sampling instant is pulse's falling edge. Static phase error is ph0's crossing against the sampling instant in lock, \|mean\| + 3σ over the seeds. The delay from the ref pin to the sampling instant is an insertion delay, and its mismatch spread is not in this figure. |
 | up, dn | CMOS pulses from pfd_dz | up = divided clock late: raise Vc (faster) |
 | ioutp, ioutn (gm) | currents into vcp, vcn | inp − inn > 0 drives current into ioutp and out of ioutn (raises Vc) |
 | div_clk | CMOS | its rising edge is the timing edge, one every N clk cycles |

@@ -62,6 +62,11 @@ count. The fitted tables add one more error (doc/notes/logic-band-nearest.md):
 the trim measures the chord of f(vc) between ±dV, and the loop runs at the
 local slope at its lock control, 0.75 to 1.24 of the chord over the window.
 
+The band and trim are set at a start and kept. The bandwidth after trim is
+that of the temperature and supply at the start, so a part whose temperature
+or supply moves across the range afterwards must be started again to trim
+anew.
+
 ## The choice
 
 Of the two fixes the design review names (hold the oscillation swing in
