@@ -243,7 +243,7 @@ CPU and wall time of each bench, before (C14) and after (C15) the cuts of RV-4 (
 
 The build, the unit tests and pip took the other 6.8 of C15's 266.8 CPU minutes. The cuts took 63.4 CPU minutes off C14's 330.2 (the ring half, pfd_cp a sixth, the model a quarter, the hold's acquisition two fifths; the hold's deck grew 6 % with ring_div16's 50 FinFETs), and the sign-off 8.2 minutes off its 46.1, within the 45 allowed but not the 30 aimed at; the whole CI stays over its 200 CPU minutes, and a 2-core machine would need about 135 minutes against CI's 120 (key bench_time). What is left is the work the rows read: the sampler's 300 seed transients, the hold's two ten-cycle runs of the whole deck and the loop's settling run. Every bench kept within 25 minutes a corner (the largest the hold at ff, 18.2).
 
-Runs C16 and C17 made the same work on later boots and took more: C16 305.4 CPU minutes (benches 297.7), 50.4 minutes in all, its sign-off 43.1; C17 292.7 CPU minutes (benches 286.2: sampler 94.9, hold 75.8, model 35.0, loop 28.0, ring 26.9, pfd_cp 12.4, divider 7.9, bias 4.8; the build, unit tests and pip 6.5), 47.3 minutes in all, its sign-off 41.1, the largest bench at a corner the hold at ff at 19.5 minutes. The sign-off stays within 45 minutes and every bench within 25; the CPU stays over 200 (key bench_time), and the speed of the machine moves it by as much as a round of cuts.
+Runs C16 and C17 made the same work on later boots and took more: C16 305.4 CPU minutes (benches 297.7), 50.4 minutes in all, its sign-off 43.1; C17 292.7 CPU minutes (benches 286.2: sampler 94.9, hold 75.8, model 35.0, loop 28.0, ring 26.9, pfd_cp 12.4, divider 7.9, bias 4.8; the build, unit tests and pip 6.5), 47.3 minutes in all, its sign-off 41.1, the largest bench at a corner the hold at ff at 19.5 minutes. Run C18 (a clean clone of da936ce, which changed documents only, 2026-12-23 19:12:55 to 20:03:26 UTC, nothing else running) printed every figure of the results table above as C17 did (each compared with its bench log at its corner) and took 306.7 CPU minutes (benches 299.9: sampler 92.6, hold 87.0, model 33.9, loop 29.6, ring 27.3, pfd_cp 15.0, divider 9.3, bias 5.1; the build, unit tests and pip 6.8), 50.5 minutes in all, its sign-off 44.0, the largest bench at a corner the hold at ff at about 22.5 minutes (its run folder's first file to its log's last write). The sign-off stays within 45 minutes and every bench within 25; the CPU stays over 200 (key bench_time), and the speed of the machine moves it by as much as a round of cuts.
 
 `make hold-pm20` (commit 57e069f, 2026-12-22 23:03:53 to 23:23:24 UTC, the three corners at once beside a hold bench at tt; doc/notes/hold-pm20.md), the hold bench at +20 and −20 ps; it was not run again on the gm's 160 nm stage-2 pair or the cut acquisition runs of C15:
 
